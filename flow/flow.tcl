@@ -1,0 +1,461 @@
+# flow.tcl — matchgrid's one wrapper around each sign-off tool, for any cell.
+#
+#   source flow/flow.tcl
+#   flow::magic_build   script outdir cell        -> builds .mag + .gds with our Magic Tcl
+#   flow::magic_extract outdir cell lvs|c|rc      -> extracted SPICE netlist (fresh Magic session)
+#   flow::magic_drc     outdir cell               -> dict count/rules (full style, run last)
+#   flow::klayout_drc   gds cell rundir           -> dict count/rules from the kit deck's .lyrdb
+#   flow::klayout_lvs   gds cdl cell rundir       -> dict verdict/devices from the kit deck's .lvsdb
+#   flow::netgen_lvs    lay sch cell outfile      -> dict verdict/devices from netgen's report
+#   flow::xschem_netlist sch outfile              -> ngspice-style netlist (top as .subckt)
+#   flow::spice_to_cdl  spice cdl                 -> CDL netlist for the KLayout deck
+#   flow::count_devices netlist ?cell?            -> dict model -> count (flattened)
+#   flow::ngspice       deck rundir               -> runs one ngspice process with the kit .spiceinit
+#
+# Every proc reads the tool's own verdict and raises a Tcl error ("FLOW: ...") when a
+# tool did not run, a result file is missing or empty, or a netlist has no devices.
+# Verdict procs return a dict with key `pass` (0/1) and `reason`; they never trust an
+# exit code alone.
+
+namespace eval flow {
+    variable root [file dirname [file dirname [file normalize [info script]]]]
+    variable log_all 1
+}
+
+proc flow::fail {msg} { return -code error "FLOW: $msg" }
+
+proc flow::env_setup {} {
+    # The kit's .spiceinit selects OSDI models by $PDK; the shell default is sky130A.
+    set ::env(PDK) ihp-sg13g2
+    if {![info exists ::env(PDK_ROOT)]} { set ::env(PDK_ROOT) /opt/pdk }
+    set k [kit]
+    if {![file isdirectory $k]} { fail "kit not found at $k (set PDK_ROOT)" }
+    if {![info exists ::env(PYTHON_EXE)]} { set ::env(PYTHON_EXE) python3 }
+}
+
+proc flow::kit {} { return [file join $::env(PDK_ROOT) ihp-sg13g2] }
+proc flow::root {} { variable root; return $root }
+proc flow::build {args} { return [file join [root] build {*}$args] }
+
+# Run a command, capture stdout+stderr to a log; return {rc output}. Never raises.
+proc flow::run {logfile args} {
+    file mkdir [file dirname $logfile]
+    set rc [catch {exec {*}$args >& $logfile} err opts]
+    if {$rc} {
+        set ec [dict get $opts -errorcode]
+        switch -- [lindex $ec 0] {
+            CHILDSTATUS { set rc [lindex $ec 2] }
+            CHILDKILLED { set rc [expr {128 + 1}] ; set ::flow::killed [lindex $ec 2] }
+            NONE        { set rc 0 }
+            default     { set rc 127 }
+        }
+    }
+    set out ""
+    if {[file exists $logfile]} { set fh [open $logfile]; set out [read $fh]; close $fh }
+    if {$rc == 127 && $out eq ""} { set out $err }
+    return [list $rc $out]
+}
+
+proc flow::slurp {f} {
+    if {![file exists $f]} { fail "missing result file $f" }
+    set fh [open $f]; set s [read $fh]; close $fh
+    return $s
+}
+proc flow::spit {f s} { file mkdir [file dirname $f]; set fh [open $f w]; puts -nonewline $fh $s; close $fh }
+
+# ---------------------------------------------------------------- Magic
+# Magic runs with the patched copy of the kit's tech (flow/magic_tech.tcl writes it
+# to build/tech/magic/) when present, else with the kit's own rc file.
+proc flow::magicrc {} {
+    set p [build tech magic ihp-sg13g2.magicrc]
+    if {[file exists $p]} { return $p }
+    return [file join [kit] libs.tech magic ihp-sg13g2.magicrc]
+}
+
+proc flow::magic {script logfile {envs {}}} {
+    set saved {}
+    foreach {k v} $envs {
+        if {[info exists ::env($k)]} { dict set saved $k $::env($k) }
+        set ::env($k) $v
+    }
+    set r [run $logfile magic -dnull -noconsole -rcfile [magicrc] $script]
+    foreach {k v} $envs {
+        if {[dict exists $saved $k]} { set ::env($k) [dict get $saved $k] } else { unset ::env($k) }
+    }
+    return $r
+}
+
+# Build a cell from a Magic Tcl layout script. The script reads MG_OUT (output
+# directory) and MG_ROOT (repository root) and must write $MG_OUT/<cell>.mag and .gds.
+proc flow::magic_build {script outdir cell {envs {}}} {
+    if {$cell eq ""} { fail "magic_build: no cell name given" }
+    if {![file exists $script]} { fail "magic_build: layout script $script not found" }
+    file mkdir $outdir
+    foreach ext {mag gds} { file delete -force [file join $outdir $cell.$ext] }
+    lassign [magic $script [file join $outdir magic_build.log] \
+                 [list MG_OUT [file normalize $outdir] MG_ROOT [root] {*}$envs]] rc out
+    foreach ext {mag gds} {
+        set f [file join $outdir $cell.$ext]
+        if {![file exists $f] || [file size $f] == 0} {
+            fail "magic_build: $cell.$ext not written by $script (rc $rc; see $outdir/magic_build.log)"
+        }
+    }
+    return [file join $outdir $cell.gds]
+}
+
+# Extraction in a fresh session (Magic extracts rppd only from a cell loaded from disk).
+#   lvs: ext2spice lvs;  c: with parasitic C;  rc: extresist R network plus C.
+proc flow::magic_extract {outdir cell mode} {
+    set outdir [file normalize $outdir]
+    if {![file exists [file join $outdir $cell.mag]]} { fail "magic_extract: $outdir/$cell.mag missing" }
+    set edir [file join $outdir ext_$mode]
+    file delete -force $edir; file mkdir $edir
+    set spice [file join $outdir ${cell}_$mode.spice]
+    file delete -force $spice
+    set s "drc off\ncrashbackups stop\naddpath $outdir\ncd $edir\nload $cell\nselect top cell\n"
+    switch -- $mode {
+        lvs { append s "extract all\next2spice lvs\n" }
+        c   { append s "extract all\next2spice cthresh 0\next2spice rthresh 0\n" }
+        rc  { append s "extract do resistance\nextract all\nextresist tolerance 10\nextresist all\n"
+              append s "ext2spice extresist on\next2spice cthresh 0\next2spice rthresh 0\n" }
+        default { fail "magic_extract: mode must be lvs, c or rc (got $mode)" }
+    }
+    append s "ext2spice -o $spice\nquit -noprompt\n"
+    spit [file join $edir extract.tcl] $s
+    lassign [magic [file join $edir extract.tcl] [file join $edir extract.log]] rc out
+    if {![file exists $spice] || [file size $spice] == 0} {
+        fail "magic_extract: no netlist written for $cell ($mode); see $edir/extract.log"
+    }
+    if {[dict size [count_devices $spice $cell]] == 0} {
+        fail "magic_extract: extracted netlist of $cell ($mode) has no devices: $spice"
+    }
+    return $spice
+}
+
+# Magic DRC, full style, in its own session after extraction and GDS. Counts the
+# error boxes from `drc listall why` (count total and listall can disagree).
+proc flow::magic_drc {outdir cell} {
+    set outdir [file normalize $outdir]
+    set res [file join $outdir magic_drc.txt]
+    file delete -force $res
+    set s "crashbackups stop\naddpath $outdir\nload $cell\ndrc style drc(full)\ndrc on\n"
+    append s "select top cell\ndrc check\ndrc catchup\n"
+    append s "set n 0\nset fh \[open $res w\]\n"
+    append s "foreach \{why boxes\} \[drc listall why\] \{ incr n \[llength \$boxes\]; puts \$fh \"rule \[llength \$boxes\] \$why\" \}\n"
+    append s "puts \$fh \"count \$n\"\nclose \$fh\nquit -noprompt\n"
+    spit [file join $outdir magic_drc.tcl] $s
+    lassign [magic [file join $outdir magic_drc.tcl] [file join $outdir magic_drc.log]] rc out
+    set txt [slurp $res]
+    if {![regexp -line {^count (\d+)$} $txt -> n]} { fail "magic_drc: no count in $res" }
+    set rules {}
+    foreach line [split $txt \n] {
+        if {[regexp {^rule (\d+) (.*)$} $line -> k why]} { lappend rules $why $k }
+    }
+    return [dict create pass [expr {$n == 0}] count $n rules $rules \
+                reason [expr {$n == 0 ? "clean" : "$n Magic DRC errors"}]]
+}
+
+# ---------------------------------------------------------------- KLayout (kit decks)
+proc flow::klayout_script {kind} {
+    return [file join [kit] libs.tech klayout tech $kind run_$kind.py]
+}
+
+# Kit DRC deck, full rule set, no density at cell level. A crash (signal) is retried
+# once; a violation never. Verdict from the .lyrdb: the number of <item> entries.
+proc flow::klayout_drc {gds cell rundir args} {
+    if {![file exists $gds]} { fail "klayout_drc: GDS $gds missing" }
+    set rundir [file normalize $rundir]
+    for {set try 1} {$try <= 2} {incr try} {
+        file delete -force $rundir; file mkdir $rundir
+        lassign [run [file join $rundir drc.log] $::env(PYTHON_EXE) [klayout_script drc] \
+                     --path=[file normalize $gds] --topcell=$cell --run_dir=$rundir --no_density {*}$args] rc out
+        set dbs [glob -nocomplain -directory $rundir *.lyrdb]
+        set crashed [expr {$rc > 128 || [regexp -nocase {segmentation fault|core dumped|signal} $out]}]
+        if {!$crashed || [llength $dbs]} break
+        puts "klayout_drc: run crashed (rc $rc), retrying once"
+    }
+    if {![llength $dbs]} { fail "klayout_drc: no .lyrdb written for $cell (rc $rc); see $rundir/drc.log" }
+    set n 0; set rules {}
+    foreach db $dbs {
+        set x [slurp $db]
+        if {![string match *<report-database>* $x]} { fail "klayout_drc: $db is not a report database" }
+        foreach item [lrange [split [string map {<item> \x01} $x] \x01] 1 end] {
+            set cat ?
+            regexp {<category>'?([^<']*)'?</category>} $item -> cat
+            incr n; dict incr rules $cat
+        }
+    }
+    if {$n == 0 && $rc != 0} { fail "klayout_drc: exit $rc with an empty report; see $rundir/drc.log" }
+    return [dict create pass [expr {$n == 0}] count $n rules $rules \
+                reason [expr {$n == 0 ? "clean" : "$n violations: $rules"}]]
+}
+
+# Kit LVS deck against a CDL netlist. It exits 0 on a mismatch: the verdict is read
+# from the .lvsdb (flow/lvsdb_report.py) and its Status line, device counts by type
+# must agree and be non-zero on both sides.
+proc flow::klayout_lvs {gds cdl cell rundir args} {
+    if {![file exists $gds]} { fail "klayout_lvs: GDS $gds missing" }
+    if {![file exists $cdl]} { fail "klayout_lvs: CDL $cdl missing" }
+    if {[dict size [count_devices $cdl $cell]] == 0} { fail "klayout_lvs: schematic CDL $cdl has no devices in $cell" }
+    set rundir [file normalize $rundir]
+    for {set try 1} {$try <= 2} {incr try} {
+        file delete -force $rundir; file mkdir $rundir
+        lassign [run [file join $rundir lvs.log] $::env(PYTHON_EXE) [klayout_script lvs] \
+                     --layout=[file normalize $gds] --netlist=[file normalize $cdl] --topcell=$cell \
+                     --run_dir=$rundir {*}$args] rc out
+        set db [glob -nocomplain -directory $rundir *.lvsdb]
+        set crashed [expr {$rc > 128 || [regexp -nocase {segmentation fault|core dumped} $out]}]
+        if {!$crashed || [llength $db]} break
+        puts "klayout_lvs: run crashed (rc $rc), retrying once"
+    }
+    if {![llength $db]} { fail "klayout_lvs: no .lvsdb written for $cell (rc $rc); see $rundir/lvs.log" }
+    set status ""
+    regexp {\|\s*Status\s*\|\s*(\S+)} $out -> status
+    lassign [run [file join $rundir lvsdb_report.txt.log] $::env(PYTHON_EXE) \
+                 [file join [root] flow lvsdb_report.py] [lindex $db 0] $cell] rrc rep
+    spit [file join $rundir lvsdb_report.txt] $rep
+    if {![regexp -line {^verdict (\S+)} $rep -> verdict]} { fail "klayout_lvs: could not read $db ($rep)" }
+    set lay {}; set sch {}; set msgs {}
+    foreach line [split $rep \n] {
+        if {[regexp {^devices (layout|schematic) (\S+) (\d+)} $line -> side cls k]} {
+            if {$cls eq "none"} continue
+            dict incr [expr {$side eq "layout" ? "lay" : "sch"}] [string tolower $cls] $k
+        } elseif {[regexp {^message E (.*)} $line -> m]} { lappend msgs $m }
+    }
+    set why {}
+    if {$verdict ne "MATCH"} { lappend why "lvsdb says $verdict" }
+    if {$status ne "PASS"} { lappend why "deck status '$status'" }
+    if {[dict size $lay] == 0} { lappend why "no devices extracted from layout" }
+    if {[dict size $sch] == 0} { lappend why "no devices in schematic" }
+    set cmp [compare_counts $lay $sch]
+    if {$cmp ne ""} { lappend why "device counts differ: $cmp" }
+    set pass [expr {[llength $why] == 0}]
+    if {!$pass && [llength $msgs]} { lappend why "first errors: [lrange $msgs 0 2]" }
+    return [dict create pass $pass verdict $verdict status $status layout $lay schematic $sch \
+                reason [expr {$pass ? "match, [devsum $lay]" : [join $why {; }]}]]
+}
+
+# "type a/b" differences between two device-count dicts, "" when equal.
+proc flow::compare_counts {a b} {
+    set d {}
+    foreach k [lsort -unique [concat [dict keys $a] [dict keys $b]]] {
+        set x [expr {[dict exists $a $k] ? [dict get $a $k] : 0}]
+        set y [expr {[dict exists $b $k] ? [dict get $b $k] : 0}]
+        if {$x != $y} { lappend d "$k layout $x schematic $y" }
+    }
+    return [join $d {, }]
+}
+proc flow::devsum {d} {
+    set s {}
+    dict for {k v} $d { lappend s "$v $k" }
+    return [join $s {, }]
+}
+
+# ---------------------------------------------------------------- netgen
+proc flow::netgen_lvs {lay sch cell outfile} {
+    foreach f [list $lay $sch] { if {![file exists $f]} { fail "netgen_lvs: netlist $f missing" } }
+    set cl [count_devices $lay $cell]; set cs [count_devices $sch $cell]
+    if {[dict size $cl] == 0} { fail "netgen_lvs: layout netlist $lay has no devices in $cell" }
+    if {[dict size $cs] == 0} { fail "netgen_lvs: schematic netlist $sch has no devices in $cell" }
+    file delete -force $outfile
+    set setup [file join [kit] libs.tech netgen ihp-sg13g2_setup.tcl]
+    lassign [run $outfile.log netgen -batch lvs "$lay $cell" "$sch $cell" $setup $outfile] rc out
+    if {![file exists $outfile]} { fail "netgen_lvs: netgen wrote no report (rc $rc); see $outfile.log" }
+    set rep [slurp $outfile]
+    set why {}
+    if {[regexp {Not checked|could not be read|No such file} "$rep$out"]} { lappend why "netgen did not compare ('Not checked')" }
+    # The final verdict is the last "Netlists match" / "Netlists do not match" / "Circuits match" line.
+    set final ""
+    foreach line [split $out \n] {
+        if {[regexp {^(Netlists|Circuits) (match uniquely|do not match|match with)} $line]} { set final $line }
+    }
+    if {![regexp {match uniquely} $final] || [regexp {do not match} $out] || [regexp {do not match} $rep]} {
+        lappend why "netgen: [expr {$final eq "" ? "no verdict line" : $final}]"
+    }
+    set cmp [compare_counts [lower_keys $cl] [lower_keys $cs]]
+    if {$cmp ne ""} { lappend why "device counts differ: $cmp" }
+    set pass [expr {[llength $why] == 0}]
+    return [dict create pass $pass layout $cl schematic $cs \
+                reason [expr {$pass ? "match, [devsum $cl]" : [join $why {; }]}]]
+}
+proc flow::lower_keys {d} { set r {}; dict for {k v} $d { dict incr r [string tolower $k] $v }; return $r }
+
+# ---------------------------------------------------------------- netlists
+# Joined logical lines of a SPICE file (continuations folded, comments dropped).
+proc flow::spice_lines {file} {
+    set lines {}
+    foreach l [split [slurp $file] \n] {
+        set l [string trimright $l "\r"]
+        if {[string match "+*" $l] && [llength $lines]} {
+            lset lines end "[lindex $lines end] [string range $l 1 end]"
+        } elseif {[string match {\**} [string trimleft $l]] || [string trim $l] eq ""} {
+            continue
+        } else { lappend lines $l }
+    }
+    return $lines
+}
+
+# The model of a device line: X lines name it as the last token before the first
+# param=value; M/Q/R/C lines likewise (CDL), else by letter.
+proc flow::device_model {toks} {
+    set name [lindex $toks 0]
+    set pos {}
+    foreach t [lrange $toks 1 end] { if {[string first = $t] >= 0} break; lappend pos $t }
+    set letter [string tolower [string index $name 0]]
+    switch -- $letter {
+        x - m - q { return [lindex $pos end] }
+        r - c {
+            if {[llength $pos] >= 3 && ![string is double -strict [lindex $pos end]]
+                && ![regexp {^[0-9.]+[a-zA-Z]*$} [lindex $pos end]]} { return [lindex $pos end] }
+            return [expr {$letter eq "r" ? "resistor" : "capacitor"}]
+        }
+        default { return "" }
+    }
+}
+
+# Device counts by model, flattened through subcircuit calls, for cell (or the
+# whole file when no .subckt of that name exists). Parasitic R/C count as
+# "resistor"/"capacitor" and are left out of device counts.
+proc flow::count_devices {file {cell ""}} {
+    set subs {}; set cur ""; set topbody {}
+    foreach l [spice_lines $file] {
+        set toks [regexp -all -inline {\S+} $l]
+        set k [string tolower [lindex $toks 0]]
+        if {$k eq ".subckt"} { set cur [string tolower [lindex $toks 1]]; dict set subs $cur {}; continue }
+        if {$k eq ".ends"} { set cur ""; continue }
+        if {[string match .* $k]} continue
+        if {$cur eq ""} { lappend topbody $toks } else { dict lappend subs $cur $toks }
+    }
+    set c [string tolower $cell]
+    set body [expr {$c ne "" && [dict exists $subs $c] ? [dict get $subs $c] : $topbody}]
+    set counts {}
+    count_walk $subs $body 1 counts 0
+    return $counts
+}
+proc flow::count_walk {subs body mult countsVar depth} {
+    upvar $countsVar counts
+    if {$depth > 50} { fail "count_devices: recursion too deep" }
+    foreach toks $body {
+        set m [device_model $toks]
+        if {$m eq "" || $m in {resistor capacitor}} continue
+        set mm 1
+        foreach t $toks { if {[regexp -nocase {^m=(\d+)$} $t -> v]} { set mm $v } }
+        if {[dict exists $subs [string tolower $m]]} {
+            count_walk $subs [dict get $subs [string tolower $m]] [expr {$mult*$mm}] counts [expr {$depth+1}]
+        } else {
+            dict incr counts $m [expr {$mult*$mm}]
+        }
+    }
+}
+
+# xschem netlist of a schematic, top level written as a .subckt with its pins.
+# xschem exits 10 even on success: the file is checked instead.
+proc flow::xschem_netlist {sch outfile} {
+    if {![file exists $sch]} { fail "xschem_netlist: schematic $sch not found" }
+    set outfile [file normalize $outfile]
+    set dir [file dirname $outfile]; file mkdir $dir
+    file delete -force $outfile
+    set rc [file join [kit] libs.tech xschem xschemrc]
+    lassign [run $outfile.log xschem -n -s -q -x --rcfile $rc --tcl {set top_subckt 1} \
+                 -o $dir -N [file tail $outfile] [file normalize $sch]] xrc out
+    if {![file exists $outfile] || [file size $outfile] == 0} {
+        fail "xschem_netlist: $sch did not netlist (xschem rc $xrc); see $outfile.log"
+    }
+    if {[regexp -nocase {error|unknown symbol|missing} $out] && ![regexp -nocase {\.subckt} [slurp $outfile]]} {
+        fail "xschem_netlist: errors netlisting $sch; see $outfile.log"
+    }
+    return $outfile
+}
+
+# ngspice-style netlist (X instances of the kit's subcircuit models) to the CDL the
+# KLayout deck reads: M for MOS, R (3 terminals) for rppd/rsil/rhigh, C for
+# cap_cmim, Q for npn13G2 (Nx kept; xschem's lvs netlist would write it as m=).
+proc flow::spice_to_cdl {spice cdl} {
+    set out "* CDL written by flow::spice_to_cdl from [file tail $spice]\n"
+    foreach l [spice_lines $spice] {
+        set toks [regexp -all -inline {\S+} $l]
+        set k [string tolower [lindex $toks 0]]
+        if {[string match .* $k]} {
+            if {$k in {.subckt .ends .end .global}} { append out "[string toupper $k] [join [lrange $toks 1 end]]\n" }
+            continue
+        }
+        set model [device_model $toks]
+        set nodes {}; set params {}
+        foreach t [lrange $toks 1 end] {
+            if {[string first = $t] >= 0} { lappend params $t } else { lappend nodes $t }
+        }
+        set nodes [lrange $nodes 0 end-1]
+        set name [string range [lindex $toks 0] 1 end]
+        set p [pdict $params]
+        switch -glob -- [string tolower $model] {
+            sg13_lv_nmos - sg13_lv_pmos - sg13_hv_nmos - sg13_hv_pmos {
+                set s "M$name [join $nodes] $model W=[pget $p w] L=[pget $p l]"
+                if {[pget $p m 1] != 1} { append s " m=[pget $p m]" }
+            }
+            rppd - rsil - rhigh {
+                set s "R$name [join $nodes] $model w=[pget $p w] l=[pget $p l]"
+                if {[pget $p m 1] != 1} { append s " m=[pget $p m]" }
+            }
+            cap_cmim {
+                set s "C$name [join [lrange $nodes 0 1]] $model w=[pget $p w] l=[pget $p l]"
+                if {[pget $p m 1] != 1} { append s " m=[pget $p m]" }
+            }
+            npn13g2* {
+                set s "Q$name [join $nodes] $model we=[pget $p we 70n] le=[pget $p le 900n] Nx=[pget $p nx 1]"
+                if {[pget $p m 1] != 1} { append s " m=[pget $p m]" }
+            }
+            default {
+                if {$k eq "x"} { set s "X[string range $l 1 end]" } else { set s $l }
+                if {[string index $k 0] eq "x"} { set s $l }
+            }
+        }
+        append out "$s\n"
+    }
+    spit $cdl $out
+    return $cdl
+}
+proc flow::pdict {params} {
+    set d {}
+    foreach t $params { set i [string first = $t]; dict set d [string tolower [string range $t 0 $i-1]] [string range $t $i+1 end] }
+    return $d
+}
+proc flow::pget {d k {def ""}} {
+    if {[dict exists $d $k]} {
+        set v [string trim [dict get $d $k] "'\""]
+        return $v
+    }
+    if {$def eq ""} { fail "spice_to_cdl: parameter $k missing" }
+    return $def
+}
+
+# ---------------------------------------------------------------- ngspice
+# One ngspice process per deck, in rundir with the kit's .spiceinit beside it.
+# The deck must end its .control with `quit`; ngspice -b returns 1 otherwise.
+proc flow::ngspice {deck rundir} {
+    if {![file exists $deck]} { fail "ngspice: deck $deck not found" }
+    file mkdir $rundir
+    file copy -force [file join [kit] libs.tech ngspice .spiceinit] [file join $rundir .spiceinit]
+    set d [file normalize $deck]
+    set here [pwd]
+    cd $rundir
+    lassign [run [file join [file normalize $rundir] [file rootname [file tail $deck]].log] ngspice -b $d] rc out
+    cd $here
+    if {$rc != 0} { fail "ngspice: $deck exited $rc; see $rundir/[file rootname [file tail $deck]].log" }
+    if {[regexp -nocase {no simulations run|fatal|aborted|could not find|unknown subckt} $out]} {
+        fail "ngspice: $deck reported an error; see $rundir/[file rootname [file tail $deck]].log"
+    }
+    return $out
+}
+
+# Seeded Monte Carlo wrapper: writes a .control that sets the seed, resets, loops
+# `runs` times (re-drawing mismatch on each reset) and runs `body` (ngspice commands
+# that measure and `echo`/write values); prints seed and run count.
+proc flow::mc_control {seed runs body} {
+    set c ".control\nsetseed $seed\nreset\necho \"MC seed $seed runs $runs\"\nlet mc_k = 0\n"
+    append c "repeat $runs\n  let mc_k = mc_k + 1\n  echo \"MC run \$&mc_k of $runs (seed $seed)\"\n"
+    append c $body
+    append c "\n  reset\nend\necho \"MC done: $runs runs, seed $seed\"\nquit\n.endc\n"
+    return $c
+}
+
+flow::env_setup

@@ -1,0 +1,23 @@
+# matchgrid: cap_cmim (MIM capacitor) drawn directly in Magic (own geometry).
+# MIM w x l (um) over a Metal5 bottom plate (0.6 um larger on each side), TopMetal1 top plate
+# over the Vmim contact region (inset 0.48 um). Origin (x,y) = lower-left corner of the MIM.
+# Pins: plus = TopMetal1 (metal6) box, minus = Metal5 box.
+proc matchgrid::cmim_defaults {} {
+    return [dict create x 0 y 0 w 6.0 l 6.0]
+}
+proc matchgrid::cmim_check {params} {
+    # 2.6 um: the TopMetal1 over the 0.48 um-inset contact must stay >= 1.64 um wide
+    set p [_params cmim [cmim_defaults] {x coord y coord w {len 2.6} l {len 2.6}} $params]
+    return $p
+}
+proc matchgrid::cmim_draw {params} {
+    set p [cmim_check $params]
+    dict with p {}
+    set x2 [expr {$x + $w}]; set y2 [expr {$y + $l}]
+    set m5 [list [expr {$x - 0.6}] [expr {$y - 0.6}] [expr {$x2 + 0.6}] [expr {$y2 + 0.6}]]
+    rect metal5 {*}$m5
+    rect mimcap $x $y $x2 $y2
+    set top [list [expr {$x + 0.48}] [expr {$y + 0.48}] [expr {$x2 - 0.48}] [expr {$y2 - 0.48}]]
+    rect mimcc {*}$top
+    return [dict create plus $top minus $m5 bbox $m5]
+}

@@ -1,0 +1,41 @@
+# matchgrid
+
+Matched analog primitives and their sign-off on the open IHP SG13G2 kit.
+
+matchgrid is a library of Magic Tcl procedures that draw matched device groups for SG13G2
+(a cross-coupled npn13G2 quad with dummy emitters, sg13_lv MOS mirrors with dummies, an rppd
+reference ladder, cap_cmim unit arrays, a transmission gate with half-size dummy switches, guard
+rings around any of these), the blocks built from them (first the 4-channel time-interleaved 4-bit
+flash converter), and a sign-off flow in which every check can fail: the kit's KLayout DRC and LVS
+decks read for their own verdict, netgen LVS, extraction and re-simulation, CACE datasheets over
+corners and a fixed-seed Monte Carlo, each with a planted fault in the tests that must make it fail.
+
+## What it needs
+
+A machine of the project's `chip` kind: the IHP SG13G2 kit under `$PDK_ROOT/ihp-sg13g2`
+(`PDK_ROOT` defaults to `/opt/pdk`), and `magic`, `klayout`, `netgen`, `xschem`, `ngspice`, `tclsh`
+(with tcltest) and `python3` on `PATH`, plus `$PYTHON_EXE` (a Python with the `klayout` module, pandas
+and PyYAML, for the kit's `run_drc.py`/`run_lvs.py`). The Makefile sets `PDK=ihp-sg13g2` whatever the
+shell says. It creates `.venv/` with pinned CACE 2.13.0 and numpy itself. If the kit or a tool is
+missing, `make` stops at once and names it.
+
+## The two commands
+
+    make        # builds every layout, runs DRC, LVS, extraction and the datasheets, writes docs/
+    make test   # the test suite (tests/all.tcl); ends with "N passed, N failed, N skipped"
+
+CI runs `.ci/run`, which calls `make test`.
+
+## Where things are
+
+- `flow/` — one wrapper per tool for any cell (`flow.tcl`), the cell sign-off driver
+  (`signoff.tcl`), the KLayout LVS report reader (`lvsdb_report.py`), the tool check, the result
+  checker, and the build-time patch of the kit's Magic tech (`magic_tech.tcl`).
+- `lib/matchgrid/` — the Magic Tcl package (device drawers, placer, guard rings, checker).
+- `cells/<name>/` — one CACE-style project per primitive and block (`xschem/ cace/ mag/ bench/ docs/`).
+- `spec/`, `docs/spec.md` — the specification table, its hand analysis and the corner set.
+- `tests/` — the suite; `tests/cases/` holds inputs we wrote (e.g. the small cell `tc_small`).
+- `build/` — everything generated (GDS, extraction, runs); never committed.
+
+Single steps: `tclsh flow/signoff.tcl tests/cases/tc_small` signs off one cell and ends with
+`SIGNOFF tc_small: PASS|FAIL (...)`; `make help` lists the targets.
