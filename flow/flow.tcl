@@ -64,12 +64,25 @@ proc flow::slurp {f} {
 proc flow::spit {f s} { file mkdir [file dirname $f]; set fh [open $f w]; puts -nonewline $fh $s; close $fh }
 
 # ---------------------------------------------------------------- Magic
-# Magic runs with the patched copy of the kit's tech (flow/magic_tech.tcl writes it
-# to build/tech/magic/) when present, else with the kit's own rc file.
+# Magic always runs with the patched copy of the kit's tech that flow/magic_tech.tcl
+# writes to build/tech/magic/ (npn13G2 emitter contact, EXTBlock over rppd, ...). It
+# is (re)made here when missing or older than the patch; a patch that no longer
+# applies stops the flow. MG_MAGICRC overrides (the tests use the kit's own rc to
+# plant an "rppd without marker" fault).
 proc flow::magicrc {} {
+    if {[info exists ::env(MG_MAGICRC)] && $::env(MG_MAGICRC) ne ""} { return $::env(MG_MAGICRC) }
     set p [build tech magic ihp-sg13g2.magicrc]
-    if {[file exists $p]} { return $p }
-    return [file join [kit] libs.tech magic ihp-sg13g2.magicrc]
+    set stamp [build tech magic PATCHED]
+    set newest 0
+    foreach f [list [file join [root] flow magic_tech.tcl] [file join [root] flow magic_tech_patch.tcl]] {
+        if {[file exists $f]} { set newest [expr {max($newest, [file mtime $f])}] }
+    }
+    if {![file exists $p] || ![file exists $stamp] || [file mtime $stamp] < $newest} {
+        lassign [run [build tech magic_tech.log] [info nameofexecutable] \
+                     [file join [root] flow magic_tech.tcl]] rc out
+        if {$rc != 0 || ![file exists $p]} { fail "patched Magic tech could not be made: $out" }
+    }
+    return $p
 }
 
 proc flow::magic {script logfile {envs {}}} {
@@ -100,6 +113,19 @@ proc flow::magic_build {script outdir cell {envs {}}} {
             fail "magic_build: $cell.$ext not written by $script (rc $rc; see $outdir/magic_build.log)"
         }
     }
+    return [file join $outdir $cell.gds]
+}
+
+# Edit a built cell in place (load from disk, run Magic commands, write .mag and
+# GDS again). Used by the tests to plant faults in a layout that signed off.
+proc flow::magic_edit {outdir cell cmds} {
+    set outdir [file normalize $outdir]
+    if {![file exists [file join $outdir $cell.mag]]} { fail "magic_edit: $outdir/$cell.mag missing" }
+    set s "drc off\ncrashbackups stop\nbox values 0 0 0 0\naddpath $outdir\ncd $outdir\nload $cell\n"
+    append s "select top cell\nedit\n$cmds\nselect top cell\nwriteall force $cell\ngds write $cell.gds\nquit -noprompt\n"
+    spit [file join $outdir magic_edit.tcl] $s
+    lassign [magic [file join $outdir magic_edit.tcl] [file join $outdir magic_edit.log]] rc out
+    if {[regexp -line {^Error.*} $out e]} { fail "magic_edit: $e" }
     return [file join $outdir $cell.gds]
 }
 
@@ -352,17 +378,24 @@ proc flow::count_walk {subs body mult countsVar depth} {
 # xschem exits 10 even on success: the file is checked instead.
 proc flow::xschem_netlist {sch outfile} {
     if {![file exists $sch]} { fail "xschem_netlist: schematic $sch not found" }
+    if {![string match "v \{xschem version=*" [string range [slurp $sch] 0 40]]} {
+        fail "xschem_netlist: $sch did not netlist: not an xschem schematic (no xschem version header)"
+    }
     set outfile [file normalize $outfile]
     set dir [file dirname $outfile]; file mkdir $dir
     file delete -force $outfile
     set rc [file join [kit] libs.tech xschem xschemrc]
-    lassign [run $outfile.log xschem -n -s -q -x --rcfile $rc --tcl {set top_subckt 1} \
+    lassign [run $outfile.log xschem -n -s -q -x --rcfile $rc --tcl {set top_is_subckt 1} \
                  -o $dir -N [file tail $outfile] [file normalize $sch]] xrc out
     if {![file exists $outfile] || [file size $outfile] == 0} {
         fail "xschem_netlist: $sch did not netlist (xschem rc $xrc); see $outfile.log"
     }
     if {[regexp -nocase {error|unknown symbol|missing} $out] && ![regexp -nocase {\.subckt} [slurp $outfile]]} {
         fail "xschem_netlist: errors netlisting $sch; see $outfile.log"
+    }
+    set cell [file rootname [file tail $sch]]
+    if {[dict size [count_devices $outfile $cell]] == 0} {
+        fail "xschem_netlist: $sch did not netlist to any device (see $outfile)"
     }
     return $outfile
 }

@@ -1,9 +1,15 @@
 # Which decks `make spec` runs, and on which corners. A corner entry is either the name of a
 # set in corners.tcl (nominal, ci, speed_worst, vce_worst, ...) or a dict of fields to sweep
-# (mos hbt res cap temp vddl vddh; lists allowed); unnamed fields take the nominal value.
+# (mos hbt res cap temp vddl vddh; lists allowed; vddl/vddh by name low/nom/high);
+# unnamed fields take the nominal value.
 set ::spec_decks {
     hbt_dc   {{hbt {typ bcs wcs} temp {-40 27 85}}}
     hbt_mc   {nominal}
+    mos_mc   {nominal}
+    rppd     {{res {typ bcs wcs} temp {-40 27 85}}}
+    tgate    {nominal speed_worst}
+    latch    {{mos {tt ss ff sf fs} temp {-40 27 85} vddl {low nom high}}}
+    preamp   {nominal speed_worst vce_worst {hbt {typ bcs wcs} res {typ bcs wcs} temp {-40 85} vddh high}}
 }
 proc deck_corners {s} {
     if {[llength $s] == 1} { return [matchgrid::corners::set_of $s] }
@@ -17,5 +23,3 @@ proc deck_corners {s} {
     }
     return [lmap c $combos {matchgrid::corners::resolve $c}]
 }
-lappend ::spec_decks mos_mc {nominal}
-lappend ::spec_decks rppd {{res {typ bcs wcs} temp {-40 27 85}}}

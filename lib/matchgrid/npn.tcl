@@ -142,3 +142,36 @@ proc matchgrid::npn_draw {params} {
     units {*}$curunits
     return [dict create bbox $bb pins [list $cpin $bpin $epin $subpin] Nx $Nx we $we le $le]
 }
+
+# Emitter-area route for simulation (pure Tcl, no Magic needed).
+# The kit's VBIC npn13G2 scales with Nx only; we/le on the instance are ignored by the model.
+# Rewrites every npn13G2 instance line of a SPICE netlist (as written by Magic ext2spice) so that
+# Nx = Nx_drawn * (we*le) / (0.07u*0.9u): a drawn emitter smaller than the model's 0.063 um^2 then
+# simulates with proportionally smaller saturation current (and the other area-scaled parameters).
+# Returns the number of instances rewritten.  Errors on an npn13G2 line without we= and le=.
+proc matchgrid::_spice_num {v} {
+    array set sc {f 1e-15 p 1e-12 n 1e-9 u 1e-6 m 1e-3 k 1e3 meg 1e6 g 1e9 t 1e12}
+    if {![regexp -nocase {^([-+0-9.eE]+?)(meg|[fpnumkgt])?$} $v -> num suf]} { error "npn: cannot parse number '$v'" }
+    if {$suf eq ""} { return [expr {double($num)}] }
+    return [expr {$num * $sc([string tolower $suf])}]
+}
+proc matchgrid::npn_area_scale {infile outfile {we0 0.07e-6} {le0 0.9e-6}} {
+    set fh [open $infile r]; set lines [split [read $fh] \n]; close $fh
+    set n 0; set out {}
+    foreach line $lines {
+        if {[regexp -nocase {^\s*X\S*(\s+\S+){4}\s+npn13g2(\s|$)} $line]} {
+            set nx 1.0
+            if {![regexp -nocase {\swe=(\S+)} $line -> we] || ![regexp -nocase {\sle=(\S+)} $line -> le]} {
+                error "npn_area_scale: npn13G2 instance without we=/le=: $line"
+            }
+            if {[regexp -nocase {\snx=(\S+)} $line -> nxs]} { set nx [_spice_num $nxs] }
+            set f [expr {[_spice_num $we] * [_spice_num $le] / ($we0 * $le0)}]
+            set line [regsub -all -nocase {\s+nx=\S+} $line ""]
+            append line [format " Nx=%.6g" [expr {$nx * $f}]]
+            incr n
+        }
+        lappend out $line
+    }
+    set fh [open $outfile w]; puts -nonewline $fh [join $out \n]; close $fh
+    return $n
+}

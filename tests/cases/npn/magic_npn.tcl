@@ -6,6 +6,7 @@ if {![info exists ::matchgrid_tech_patched]} { puts "RESULT error not-patched-te
 source $top/lib/matchgrid/npn.tcl
 file mkdir $out
 cd $out
+foreach f [glob -nocomplain $cell.*] { file delete $f }
 load $cell -silent
 if {[catch {matchgrid::npn_draw $params} info]} { puts "RESULT error draw: $info"; quit -noprompt }
 select top cell

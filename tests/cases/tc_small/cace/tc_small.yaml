@@ -118,15 +118,15 @@ parameters:
       idd:
         display: Idd
         description: Supply current
-        unit: A
+        unit: uA
         minimum:
-          value: 1.0e-4
+          value: 100
         typical:
           value: any
         maximum:
-          value: 3.5e-4
+          value: 350
       gain:
-        display: "|Av|"
+        display: Gain
         description: Small-signal gain magnitude at 1 kHz
         unit: V/V
         minimum:
@@ -138,13 +138,13 @@ parameters:
       f3db:
         display: f-3dB
         description: Output RC pole
-        unit: Hz
+        unit: GHz
         minimum:
-          value: 0.8e9
+          value: 0.8
         typical:
           value: any
         maximum:
-          value: 1.6e9
+          value: 1.6
     tool:
       ngspice:
         template: tb_tc_small.sch
@@ -173,15 +173,15 @@ parameters:
           value: 0.95
       idd_mc:
         display: Idd MC
-        unit: A
+        unit: uA
         minimum:
-          value: 1.0e-4
+          value: 100
         typical:
           value: any
         maximum:
-          value: 3.5e-4
+          value: 350
       gain_mc:
-        display: "|Av| MC"
+        display: Gain MC
         unit: V/V
         minimum:
           value: 0.9
@@ -191,13 +191,13 @@ parameters:
           value: 2.5
       f3db_mc:
         display: f-3dB MC
-        unit: Hz
+        unit: GHz
         minimum:
-          value: 0.8e9
+          value: 0.8
         typical:
           value: any
         maximum:
-          value: 1.6e9
+          value: 1.6
     tool:
       ngspice:
         template: tb_tc_small.sch

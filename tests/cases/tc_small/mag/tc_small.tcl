@@ -27,12 +27,16 @@ proc tc_small_build {} {
     matchgrid::rect metal1 $a -1.0 $cc $d
     # OUT: drain -> rppd bottom -> via stack up to TopMetal1 -> MIM top plate
     lassign [dict get $m d] a b cc d
-    matchgrid::rect metal1 $a 0.8 4.4 1.1
+    matchgrid::rect metal1 $a 0.8 4.0 1.1
     lassign [dict get $r m] a b cc d
     matchgrid::rect metal1 $a 0.8 $cc $d
-    matchgrid::via_stack 4.2 1.45 1 6
-    matchgrid::rect metal1 3.02 0.8 4.4 1.65
-    matchgrid::rect metal6 3.38 0.63 6.6 2.27
+    # Magic's MIM.e check treats any plain metal6 near the MIM as unrelated, so the top plate
+    # leaves upwards: TopVia2 on the plate, TopMetal2 strip, TopVia2 + stack down outside the MIM.
+    matchgrid::via_stack 3.8 1.6 1 6
+    matchgrid::rect metal1 3.02 0.8 4.0 1.8
+    matchgrid::rect via6 2.8 0.6 4.8 2.6
+    matchgrid::rect via6 6.48 0.48 11.52 5.52
+    matchgrid::rect metal7 2.8 0.6 8.6 2.6
     # VSS: MIM bottom plate (Metal5) tab down to the tap through a via stack
     matchgrid::rect metal5 6.0 -1.6 7.0 -0.6
     matchgrid::via_stack 6.5 -0.95 1 5
@@ -46,6 +50,8 @@ proc tc_small_build {} {
 }
 
 cd $mg_out
+# start from nothing: an old tc_small.mag in the output dir would be loaded and drawn over
+file delete -force $mg_out/tc_small.mag $mg_out/tc_small.gds
 tc_small_build
 writeall force tc_small
 gds write tc_small.gds

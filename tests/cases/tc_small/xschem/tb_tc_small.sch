@@ -4,10 +4,10 @@ K {}
 V {}
 S {}
 E {}
-T {tb_tc_small: CACE template bench for tc_small (CACE\{...\} conditions).
+T {tb_tc_small: CACE template bench for tc_small (conditions are CACE placeholders).
 OP: v(OUT), supply current at the IN bias; AC (1 V on VIN): low-frequency |gain| at 1 kHz and the
 -3 dB frequency of the output RC pole. One line of 4 numbers per run: vout idd gain f3db (SI units).
-Monte Carlo: setseed CACE\{iterations\} then reset draws the mismatch of this iteration.} -420 -420 0 0 0.25 0.25 {}
+Monte Carlo: setseed (the iteration number) then reset draws the mismatch of this iteration.} -420 -420 0 0 0.25 0.25 {}
 N -300 -200 -300 -160 {lab=vdd}
 N -300 -100 -300 -60 {lab=GND}
 N -200 -20 -200 20 {lab=in}

@@ -11,8 +11,8 @@ N -200 -150 -140 -150 {lab=IN}
 N -200 -100 -140 -100 {lab=OUT}
 N -200 -50 -140 -50 {lab=VSS}
 C {devices/iopin.sym} -200 -200 0 1 {name=p1 lab=VDD}
-C {devices/iopin.sym} -200 -150 0 1 {name=p2 lab=IN}
-C {devices/iopin.sym} -200 -100 0 1 {name=p3 lab=OUT}
+C {devices/ipin.sym} -200 -150 0 0 {name=p2 lab=IN}
+C {devices/opin.sym} -200 -100 0 1 {name=p3 lab=OUT}
 C {devices/iopin.sym} -200 -50 0 1 {name=p4 lab=VSS}
 C {devices/lab_pin.sym} -140 -200 0 1 {name=l1 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} -140 -150 0 1 {name=l2 sig_type=std_logic lab=IN}

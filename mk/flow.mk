@@ -1,0 +1,12 @@
+# Cell sign-off through flow/signoff.tcl (one driver for every cell).
+# `make signoff-<celldir-name>` for a cell under cells/ or tests/cases/.
+.PHONY: tc_small-signoff help
+tc_small-signoff: check-tools
+	$(TCLSH) flow/signoff.tcl tests/cases/tc_small $(BUILD)/tc_small/signoff
+
+help:
+	@echo "make            build, sign off and write docs/ for every cell: $(ALL_TARGETS)"
+	@echo "make test       the suite (tests/all.tcl); TESTS='x.test' MATCH='name*' narrow it"
+	@echo "targets:        $(ALL_TARGETS)"
+
+ALL_TARGETS += tc_small-signoff

@@ -1,0 +1,122 @@
+# The sign-off flow on the small cell tc_small, and the negative controls: each
+# planted fault must make its check FAIL, for the reason asserted.
+package require tcltest 2.5
+namespace import ::tcltest::*
+eval ::tcltest::configure $argv
+set root [file dirname [file dirname [file normalize [info script]]]]
+source [file join $root flow signoff.tcl]
+
+set case [file join $root tests cases tc_small]
+set work [file join $root build tests flow]
+file delete -force $work
+file mkdir $work
+set good [file join $work good]
+set res [signoff::run $case $good]
+
+# A copy of the signed-off build to plant a fault in.
+proc fresh {name} {
+    global good work
+    set d [file join $work $name]
+    file delete -force $d
+    file copy $good $d
+    return $d
+}
+proc step_ok {step} { global res; expr {[dict exists $res $step] && [dict get $res $step pass]} }
+
+test flow-1.1 {tc_small builds and extracts with its three devices} {
+    list [step_ok build] [step_ok extract] \
+        [flow::count_devices [file join $good tc_small_lvs.spice] tc_small]
+} {1 1 {rppd 1 cap_cmim 1 sg13_lv_nmos 1}}
+test flow-1.2 {tc_small is clean in the kit's KLayout DRC deck} { step_ok klayout_drc } 1
+test flow-1.3 {tc_small matches in KLayout LVS with device counts on both sides} {
+    set r [dict get $res klayout_lvs]
+    list [dict get $r pass] [dict get $r verdict] [dict get $r layout]
+} {1 MATCH {cap_cmim 1 rppd 1 sg13_lv_nmos 1}}
+test flow-1.4 {tc_small matches in netgen} { step_ok netgen_lvs } 1
+test flow-1.5 {tc_small is clean in Magic DRC (full style)} { step_ok magic_drc } 1
+test flow-1.6 {parasitic extractions (C and R+C) are written} {
+    list [step_ok parasitics] [file exists [file join $good tc_small_c.spice]] [file exists [file join $good tc_small_rc.spice]]
+} {1 1 1}
+test flow-1.7 {the summary line says PASS} {
+    signoff::summary tc_small $res
+} {SIGNOFF tc_small: PASS (build ok, extract ok, netlist ok, klayout_drc ok, klayout_lvs ok, netgen_lvs ok, parasitics ok, magic_drc ok)}
+
+# ---- negative controls
+test flow-neg-drc {metal1 spacing cut below the rule fails both DRCs, on rule M1.b} {
+    set d [fresh drc]
+    # two metal1 shapes 0.10 um apart (M1.b: 0.18 um), clear of the cell
+    flow::magic_edit $d tc_small "box 30um 30um 31um 31um\npaint metal1\nbox 31.1um 30um 32um 31um\npaint metal1"
+    set k [flow::klayout_drc [file join $d tc_small.gds] tc_small [file join $d kdrc]]
+    set m [flow::magic_drc $d tc_small]
+    list [dict get $k pass] [dict exists [dict get $k rules] M1.b] [dict get $m pass] \
+        [expr {[string first M1.b [dict get $m rules]] >= 0}]
+} {0 1 0 1}
+
+test flow-neg-open {an opened OUT wire fails KLayout LVS and netgen} {
+    set d [fresh open]
+    # cut the metal1 strip that joins the nmos drain to the resistor and the MIM cap
+    flow::magic_edit $d tc_small "box 2.7um 0.7um 2.9um 1.2um\nerase metal1"
+    flow::magic_extract $d tc_small lvs
+    set k [flow::klayout_lvs [file join $d tc_small.gds] [file join $d tc_small_sch.cdl] tc_small [file join $d klvs]]
+    set n [flow::netgen_lvs [file join $d tc_small_lvs.spice] [file join $d tc_small_sch.spice] tc_small [file join $d ng.out]]
+    list [dict get $k pass] [dict get $k verdict] [dict get $n pass] [string match *netgen:* [dict get $n reason]]
+} {0 MISMATCH 0 1}
+
+test flow-neg-schematic {a device missing from the schematic fails LVS on the device count} {
+    set d [fresh sch]
+    set cdl [file join $d tc_small_sch.cdl]
+    set txt [join [lsearch -all -inline -not [split [flow::slurp $cdl] \n] CC1*] \n]
+    flow::spit $cdl $txt
+    set k [flow::klayout_lvs [file join $d tc_small.gds] $cdl tc_small [file join $d klvs]]
+    list [dict get $k pass] [string match "*cap_cmim layout 1 schematic 0*" [dict get $k reason]]
+} {0 1}
+
+test flow-neg-unrecognised {an rppd without its EXTBlock marker vanishes in KLayout and is caught by count} {
+    set d [fresh marker]
+    # the same layout written by the kit's own, unpatched Magic tech: no EXTBlock over rppd
+    set ::env(MG_MAGICRC) [file join [flow::kit] libs.tech magic ihp-sg13g2.magicrc]
+    catch {flow::magic_edit $d tc_small ""} e
+    unset ::env(MG_MAGICRC)
+    set k [flow::klayout_lvs [file join $d tc_small.gds] [file join $d tc_small_sch.cdl] tc_small [file join $d klvs]]
+    list [dict get $k pass] [dict exists [dict get $k layout] rppd] [string match "*rppd layout 0 schematic 1*" [dict get $k reason]]
+} {0 0 1}
+
+test flow-neg-empty {an empty extracted netlist fails netgen LVS instead of passing} {
+    set d [fresh empty]
+    flow::spit [file join $d tc_small_lvs.spice] ".subckt tc_small VDD IN OUT VSS\n.ends\n"
+    list [catch {flow::netgen_lvs [file join $d tc_small_lvs.spice] [file join $d tc_small_sch.spice] tc_small [file join $d ng.out]} e] \
+        [string match "*has no devices*" $e]
+} {1 1}
+
+test flow-neg-empty-cdl {an empty schematic CDL fails KLayout LVS instead of passing} {
+    set d [fresh emptycdl]
+    flow::spit [file join $d e.cdl] ".SUBCKT tc_small VDD IN OUT VSS\n.ENDS\n"
+    list [catch {flow::klayout_lvs [file join $d tc_small.gds] [file join $d e.cdl] tc_small [file join $d klvs]} e] \
+        [string match "*has no devices*" $e]
+} {1 1}
+
+test flow-neg-missing {missing result files and GDS are errors, not passes} {
+    set d [fresh missing]
+    list [catch {flow::klayout_drc [file join $d nope.gds] tc_small [file join $d k]} e1] [string match *missing* $e1] \
+         [catch {flow::magic_extract [file join $d nowhere] tc_small lvs} e2] [string match *missing* $e2]
+} {1 1 1 1}
+
+# ---- bad input
+test flow-bad-cellname {a cell description without a cell name is a clear error} {
+    set d [file join $work badcell]; file mkdir $d
+    flow::spit [file join $d cell.tcl] "set layout x.tcl\nset schematic x.sch\n"
+    list [catch {signoff::load_cell $d} e] $e
+} [list 1 "FLOW: signoff: [file join $work badcell cell.tcl] does not set 'cell'"]
+
+test flow-bad-schematic {a schematic that does not netlist is a clear error} {
+    set d [file join $work badsch]; file mkdir $d
+    flow::spit [file join $d broken.sch] "this is not a schematic\n"
+    list [catch {flow::xschem_netlist [file join $d broken.sch] [file join $d broken.spice]} e] [string match "*did not netlist*" $e]
+} {1 1}
+
+test flow-bad-kit {a missing kit is named by the tool check} {
+    set rc [catch {exec env PDK_ROOT=/nonexistent/pdk tclsh [file join $root flow check_tools.tcl] 2>@1} out]
+    list $rc [string match "*kit file /nonexistent/pdk/ihp-sg13g2*" $out]
+} {1 1}
+
+cleanupTests
