@@ -141,9 +141,9 @@ proc flow::magic_extract {outdir cell mode} {
     set s "drc off\ncrashbackups stop\naddpath $outdir\ncd $edir\nload $cell\nselect top cell\n"
     switch -- $mode {
         lvs { append s "extract all\next2spice lvs\n" }
-        c   { append s "extract all\next2spice cthresh 0\next2spice rthresh 0\n" }
+        c   { append s "extract all\next2spice subcircuit top on\next2spice cthresh 0\next2spice rthresh 0\n" }
         rc  { append s "extract do resistance\nextract all\nextresist tolerance 10\nextresist all\n"
-              append s "ext2spice extresist on\next2spice cthresh 0\next2spice rthresh 0\n" }
+              append s "ext2spice subcircuit top on\next2spice extresist on\next2spice cthresh 0\next2spice rthresh 0\n" }
         default { fail "magic_extract: mode must be lvs, c or rc (got $mode)" }
     }
     append s "ext2spice -o $spice\nquit -noprompt\n"
@@ -152,10 +152,52 @@ proc flow::magic_extract {outdir cell mode} {
     if {![file exists $spice] || [file size $spice] == 0} {
         fail "magic_extract: no netlist written for $cell ($mode); see $edir/extract.log"
     }
+    # ngspice does not take Magic's inline " **FLOATING" marks: drop them.
+    set txt [slurp $spice]
+    if {[regsub -all {[ \t]+\*\*FLOATING} $txt {} txt]} { spit $spice $txt }
+    if {$mode ne "lvs"} { split_body_caps $spice [file join $outdir $cell.ext] }
     if {[dict size [count_devices $spice $cell]] == 0} {
         fail "magic_extract: extracted netlist of $cell ($mode) has no devices: $spice"
     }
     return $spice
+}
+
+# Magic gives an rppd's body (the poly between its contacts) a node of its own that
+# carries only capacitance: a floating node, singular at DC. Each capacitor on such
+# a body node is split in halves onto the resistor's two terminals (the body is
+# the distributed resistor between them). Body nodes come from the .ext
+# ("device rsubckt <model> ... <sub> <body> ... <p> ... <m> ...").
+proc flow::split_body_caps {spice ext} {
+    if {![file exists $ext]} return
+    set ends {}
+    foreach l [split [slurp $ext] \n] {
+        if {[regexp {^device rsubckt \S+ .*?"([^"]+)" "([^"]+)" \S+ \S+ "([^"]+)" \S+ \S+ "([^"]+)"} $l -> sub body p m]} {
+            dict set ends $body [list $p $m]
+        }
+    }
+    if {![dict size $ends]} return
+    set out {}; set n 0
+    foreach l [split [slurp $spice] \n] {
+        set t [regexp -all -inline {\S+} $l]
+        if {[string match -nocase c* [lindex $t 0]] && [llength $t] == 4} {
+            lassign $t name a b v
+            foreach {x y} [list $a $b $b $a] {
+                if {[dict exists $ends $x] && ![dict exists $ends $y]} {
+                    lassign [dict get $ends $x] p m
+                    set h "([string map {f e-15} $v])/2"
+                    if {[string is double -strict [string map {f e-15} $v]]} {
+                        set h [format %.6g [expr {[string map {f e-15} $v]/2.0}]]
+                    }
+                    set l "${name}a $y $p $h\n${name}b $y $m $h"
+                    incr n
+                    break
+                }
+            }
+        }
+        lappend out $l
+    }
+    if {$n} { spit $spice [join $out \n] }
+    return $n
 }
 
 # Magic DRC, full style, in its own session after extraction and GDS. Counts the
@@ -312,6 +354,8 @@ proc flow::spice_lines {file} {
     set lines {}
     foreach l [split [slurp $file] \n] {
         set l [string trimright $l "\r"]
+        # inline comments: Magic's " **FLOATING", SPICE's " $ ..." and " ; ..."
+        regsub {\s+(\*\*|\$|;).*$} $l {} l
         if {[string match "+*" $l] && [llength $lines]} {
             lset lines end "[lindex $lines end] [string range $l 1 end]"
         } elseif {[string match {\**} [string trimleft $l]] || [string trim $l] eq ""} {

@@ -93,7 +93,13 @@ proc signoff::step_parasitics {c outdir gds} {
     set cell [dict get $c cell]
     set a [flow::magic_extract $outdir $cell c]
     set b [flow::magic_extract $outdir $cell rc]
-    return [dict create pass 1 reason "[file tail $a], [file tail $b]"]
+    # The parasitic netlists must carry the same devices as the LVS extraction.
+    set ref [flow::count_devices [file join $outdir ${cell}_lvs.spice] $cell]
+    foreach f [list $a $b] {
+        set d [flow::compare_counts [flow::count_devices $f $cell] $ref]
+        if {$d ne ""} { return [dict create pass 0 reason "[file tail $f] lost devices: $d"] }
+    }
+    return [dict create pass 1 reason "[file tail $a], [file tail $b] with [flow::devsum $ref]"]
 }
 proc signoff::step_magic_drc {c outdir gds} {
     return [flow::magic_drc $outdir [dict get $c cell]]

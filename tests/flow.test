@@ -41,6 +41,23 @@ test flow-1.7 {the summary line says PASS} {
     signoff::summary tc_small $res
 } {SIGNOFF tc_small: PASS (build ok, extract ok, netlist ok, klayout_drc ok, klayout_lvs ok, netgen_lvs ok, parasitics ok, magic_drc ok)}
 
+test flow-1.8 {the extracted R+C netlist has no floating rppd body node and re-simulates within the limits} {
+    set rc [file join $good tc_small_rc.spice]
+    set bench [file join $root tests cases tc_small bench run_bench.tcl]
+    set code [catch {exec tclsh $bench -out [file join $work pex_rc] -netlist $rc 2>@1} out]
+    list $code [regexp {checker: (\d+) checked, \1 passed, 0 failed} $out] [regexp {a_\d+_\d+#} [flow::slurp $rc]]
+} {0 1 0}
+test flow-1.9 {post-layout shifts are small and the pole moves down (more C), not up} {
+    set r [dict create]
+    foreach {dir} [list [file join $work pex_rc]] {
+        foreach l [split [flow::slurp [file join $dir results.txt]] \n] {
+            if {[regexp {^(vout|f3db) mos_tt/27 (\S+)} $l -> q v]} { dict set r $q $v }
+        }
+    }
+    # schematic values at tt/27: vout 0.6767 V, f3db 1.143 GHz (tests/tc_small_bench.test)
+    list [expr {abs([dict get $r vout] - 0.6767) < 0.02}] [expr {[dict get $r f3db] < 1.143e9 && [dict get $r f3db] > 0.9e9}]
+} {1 1}
+
 # ---- negative controls
 test flow-neg-drc {metal1 spacing cut below the rule fails both DRCs, on rule M1.b} {
     set d [fresh drc]

@@ -2,12 +2,15 @@
 # MIM w x l (um) over a Metal5 bottom plate (0.6 um larger on each side), TopMetal1 top plate
 # over the Vmim contact region (inset 0.48 um). Origin (x,y) = lower-left corner of the MIM.
 # Pins: plus = TopMetal1 (metal6) box, minus = Metal5 box.
+# topvia2 1: TopVia2 array over the whole top plate and TopMetal2 (metal7) over it; plus is then
+#   the TopMetal2 box. Use it to leave the plate: Magic's MIM.e check counts any plain metal6
+#   within 0.6 um of the MIM as unrelated, even a strip touching the plate (the KLayout deck does not).
 proc matchgrid::cmim_defaults {} {
-    return [dict create x 0 y 0 w 6.0 l 6.0]
+    return [dict create x 0 y 0 w 6.0 l 6.0 topvia2 0]
 }
 proc matchgrid::cmim_check {params} {
     # 2.6 um: the TopMetal1 over the 0.48 um-inset contact must stay >= 1.64 um wide
-    set p [_params cmim [cmim_defaults] {x coord y coord w {len 2.6} l {len 2.6}} $params]
+    set p [_params cmim [cmim_defaults] {x coord y coord w {len 2.6} l {len 2.6} topvia2 enum:0|1} $params]
     return $p
 }
 proc matchgrid::cmim_draw {params} {
@@ -19,5 +22,9 @@ proc matchgrid::cmim_draw {params} {
     rect mimcap $x $y $x2 $y2
     set top [list [expr {$x + 0.48}] [expr {$y + 0.48}] [expr {$x2 - 0.48}] [expr {$y2 - 0.48}]]
     rect mimcc {*}$top
+    if {$topvia2} {
+        rect via6 {*}$top
+        rect metal7 {*}$top
+    }
     return [dict create plus $top minus $m5 bbox $m5]
 }

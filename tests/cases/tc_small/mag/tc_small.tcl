@@ -9,7 +9,7 @@
 # Only builds and writes: extraction and DRC are separate steps (rppd extracts only from a cell
 # loaded from disk, and DRC must run after extraction).
 set mg_top [file normalize [file join [file dirname [info script]] .. .. .. ..]]
-set mg_out [expr {[info exists ::env(MG_OUT)] && $::env(MG_OUT) ne "" ? $::env(MG_OUT) : "$mg_top/build/tc_small"}]
+set mg_out [file normalize [expr {[info exists ::env(MG_OUT)] && $::env(MG_OUT) ne "" ? $::env(MG_OUT) : "$mg_top/build/tc_small"}]]
 file mkdir $mg_out
 source $mg_top/lib/matchgrid/matchgrid.tcl
 
@@ -19,13 +19,13 @@ proc tc_small_build {} {
     # devices
     set m [matchgrid::nmos_draw {x 0 y 0 w 2.0 l 0.5 ng 1 body none}]
     set r [matchgrid::rppd_draw {x 3.0 y 3.0 w 0.5 l 5.0}]
-    set c [matchgrid::cmim_draw {x 6.0 y 0 w 6.0 l 6.0}]
+    set c [matchgrid::cmim_draw {x 6.0 y 0 w 6.0 l 6.0 topvia2 1}]
     # substrate tie (p+ tap) along the bottom, VSS
     set t [matchgrid::tap_draw {type p x -0.2 y -1.1 w 7.4 h 0.3}]
     # VSS: nmos source column down to the tap
     lassign [dict get $m s] a b cc d
     matchgrid::rect metal1 $a -1.0 $cc $d
-    # OUT: drain -> rppd bottom -> via stack up to TopMetal1 -> MIM top plate
+    # OUT: drain -> rppd bottom -> via stack up to TopMetal2 -> MIM top plate
     lassign [dict get $m d] a b cc d
     matchgrid::rect metal1 $a 0.8 4.0 1.1
     lassign [dict get $r m] a b cc d
@@ -35,7 +35,6 @@ proc tc_small_build {} {
     matchgrid::via_stack 3.8 1.6 1 6
     matchgrid::rect metal1 3.02 0.8 4.0 1.8
     matchgrid::rect via6 2.8 0.6 4.8 2.6
-    matchgrid::rect via6 6.48 0.48 11.52 5.52
     matchgrid::rect metal7 2.8 0.6 8.6 2.6
     # VSS: MIM bottom plate (Metal5) tab down to the tap through a via stack
     matchgrid::rect metal5 6.0 -1.6 7.0 -0.6
