@@ -155,7 +155,15 @@ proc flow::magic_extract {outdir cell mode} {
     # ngspice does not take Magic's inline " **FLOATING" marks: drop them.
     set txt [slurp $spice]
     if {[regsub -all {[ \t]+\*\*FLOATING} $txt {} txt]} { spit $spice $txt }
-    if {$mode ne "lvs"} { split_body_caps $spice [file join $outdir $cell.ext] }
+    if {$mode ne "lvs"} {
+        split_body_caps $spice [file join $outdir $cell.ext]
+        # The kit's VBIC npn13G2 scales with Nx only: carry the drawn emitter area
+        # (Magic's we x le) into the simulated device as Nx = we*le / (70n*900n).
+        if {[llength [info commands ::matchgrid::npn_area_scale]] == 0} {
+            uplevel #0 [list source [file join [root] lib matchgrid npn.tcl]]
+        }
+        ::matchgrid::npn_area_scale $spice $spice
+    }
     if {[dict size [count_devices $spice $cell]] == 0} {
         fail "magic_extract: extracted netlist of $cell ($mode) has no devices: $spice"
     }

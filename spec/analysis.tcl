@@ -10,6 +10,12 @@ proc r {name} { global R; if {![info exists R($name)]} { error "analysis: missin
 proc maxof {pat} { global R; set m -1e99; foreach n [array names R $pat] { if {$R($n) > $m} { set m $R($n) } }; if {$m == -1e99} { error "no $pat" }; return $m }
 proc minof {pat} { global R; set m 1e99; foreach n [array names R $pat] { if {$R($n) < $m} { set m $R($n) } }; if {$m == 1e99} { error "no $pat" }; return $m }
 set D {}
+# complementary error function (Numerical Recipes erfcc, relative error < 1.2e-7)
+proc tcl::mathfunc::erfc {x} {
+    set z [expr {abs($x)}]; set t [expr {1.0/(1.0+0.5*$z)}]
+    set r [expr {$t*exp(-$z*$z-1.26551223+$t*(1.00002368+$t*(0.37409196+$t*(0.09678418+$t*(-0.18628806+$t*(0.27886807+$t*(-1.13520398+$t*(1.48851587+$t*(-0.82215223+$t*0.17087277)))))))))}]
+    return [expr {$x >= 0 ? $r : 2.0-$r}]
+}
 proc d {name value unit note} { global D; lappend D [list $name $value $unit $note] }
 set nom tt_typ_typ_T27_Lnom_Hnom
 set k 1.380649e-23
@@ -63,7 +69,7 @@ set vl [matchgrid::corners::field supply vddl low]
 set pm [expr {($vl/2.0)/($gain*$LSB)*exp(-$Tregen/$tau_w)}]
 d latch.tau_worst $tau_w s "max over mos corners x temps x vddl"
 d meta.p_per_decision $pm - "(VDDL_low/2)/(A_pre*LSB)*exp(-T/tau_worst), T = half channel period"
-d meta.rate_per_s [expr {$pm*$fs_ch*$nch}] 1/s "one comparator near threshold per sample: P * 5 GS/s"
+d latch.tau_required [expr {$Tregen/log(($vl/2.0)/($gain*$LSB)/1e-6)}] s "tau for P(meta) <= 1e-6 per decision with the same T and gain"
 set tau_t [r latch.tau.tt_typ_typ_T27_Lnom_Hnom]
 d meta.p_per_decision_tt [expr {($vl/2.0)/($gain*$LSB)*exp(-$Tregen/$tau_t)}] - "same at tt 27 C (VDDL nominal tau)"
 # --- Vce ---
@@ -71,16 +77,18 @@ d vce.max_any [maxof pre.vce_in.*] V "largest npn13G2 Vce in the preamp over the
 d vce.tail_min [minof pre.vce_tail.*] V "smallest tail Vce (saturation risk at cold)"
 # --- power (estimate) ---
 set icc [maxof pre.icc.*]
-set p_pre [expr {$nch*$ncmp*2*$icc*[matchgrid::corners::field supply vddh high]}]
-d power.preamps.quad [format %.4f $p_pre] W "60 comparators x 2 pairs x Icc(pair incl. mirror) x VDDH_high (est)"
+d power.preamp_bench_per_pair [expr {$icc*[matchgrid::corners::field supply vddh high]}] W "measured bench: 200 uA tail + 200 uA mirror reference, VDDH high"
+set itail_design 100e-6   ;# choice: 100 uA per pair, mirror reference shared per channel
+set p_pre [expr {$nch*$ncmp*2*$itail_design*[matchgrid::corners::field supply vddh high]}]
+d power.preamps.quad [format %.4f $p_pre] W "60 comparators x 2 pairs x 100 uA x VDDH_high (design choice, est)"
 set ilad [expr {0.4/($nseg*$rseg_max)}]
 set p_ladder [expr {$nch*$ilad*1.5}]
 d power.ladders $p_ladder W "4 ladders, current at Rseg_max, from VDDH (est)"
 # latch: C*V^2*f with 2x(5 fF load + 10 fF internal) per comparator (est)
 set p_latch [expr {$nch*$ncmp*2*15e-15*1.32**2*$fs_ch}]
 d power.latches $p_latch W "60 x 2 x 15 fF x VDDL_high^2 x 1.25 GHz (est)"
-# digital (encoder, decoder, mux, clocking, S/H drive): 200 fF per gate-equivalent node, 400 nodes, a=0.5 (est)
-set p_dig [expr {400*200e-15*1.32**2*$fs_ch*0.5 + $nch*2*2*(3*32e-15)*1.32**2*$fs_ch}]
+# digital (encoder, decoder, mux, clocking, S/H drive): 20 fF per gate-equivalent node, 400 nodes, a=0.5 (est)
+set p_dig [expr {400*20e-15*1.32**2*$fs_ch*0.5 + $nch*2*2*(3*32e-15)*1.32**2*$fs_ch}]
 d power.digital_clock $p_dig W "encoder/decoder/mux/clock + S/H gate drive (est)"
 set ptot [expr {$p_pre+$p_ladder+$p_latch+$p_dig}]
 d power.total $ptot W "sum (est)"

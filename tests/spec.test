@@ -1,0 +1,68 @@
+package require tcltest 2.5
+namespace import ::tcltest::*
+eval ::tcltest::configure $argv
+# spec area: corner data, one deck end to end, and the verdicts of docs/spec.md.
+set top [file dirname [file dirname [file normalize [info script]]]]
+source [file join $top spec corners.tcl]
+
+test spec-corners-1 {corner data has the required corners} -body {
+    set c [matchgrid::corners::get]
+    list [dict get $c mos] [dict get $c hbt] [dict get $c res] [dict get $c cap] [llength [dict get $c temp]]
+} -result {{tt ss ff sf fs} {typ bcs wcs} {typ bcs wcs} {typ bcs wcs} 3}
+
+test spec-corners-2 {supplies: nominal, tolerance and high supply consistent} -body {
+    set bad {}
+    foreach d {vddl vddh} {
+        set s [matchgrid::corners::field supply $d]
+        set hi [expr {[dict get $s nom]*(1+[dict get $s tol_pct]/100.0)}]
+        set lo [expr {[dict get $s nom]*(1-[dict get $s tol_pct]/100.0)}]
+        if {abs($hi-[dict get $s high]) > 1e-9 || abs($lo-[dict get $s low]) > 1e-9} { lappend bad $d }
+    }
+    # HBT high supply must stay below the npn13G2 model's vce_max of 1.6 V
+    if {[matchgrid::corners::field supply vddh high] >= 1.6} { lappend bad vddh_over_vcemax }
+    set bad
+} -result {}
+
+test spec-corners-3 {named sets resolve; ci has 3 corners with volts} -body {
+    set ci [matchgrid::corners::set_of ci]
+    list [llength $ci] [dict get [lindex $ci 1] vddl] [dict get [lindex $ci 2] vddh] [llength [matchgrid::corners::set_of full]]
+} -result {3 1.08 1.575 1215}
+
+test spec-deck-1 {hbt_dc deck runs in ngspice; Vbe and beta at 100 uA land in range} -body {
+    set out [file join $top build spec test]
+    file delete -force $out
+    set log [exec [info nameofexecutable] [file join $top spec run.tcl] -out $out hbt_dc 2>@1]
+    set f [open [file join $out results.txt]]; set t [read $f]; close $f
+    set vbe [lindex [regexp -inline -line {^hbt\.vbe\.tt_typ_typ_T27_Lnom_Hnom\.ic100u\s+(\S+)} $t] 1]
+    set beta [lindex [regexp -inline -line {^hbt\.beta\.tt_typ_typ_T27_Lnom_Hnom\.ic100u\s+(\S+)} $t] 1]
+    list [expr {$vbe > 0.75 && $vbe < 0.83}] [expr {$beta > 300 && $beta < 1500}]
+} -result {1 1}
+
+test spec-deck-2 {a deck with a broken measurement makes run.tcl fail} -body {
+    set out [file join $top build spec test_fail]
+    file delete -force $out; file mkdir $out
+    # a private copy of the spec dir with a deck that measures a node that does not exist
+    set d [file join $out spec]; file mkdir $d
+    foreach f {corners.tcl run.tcl} { file copy [file join $top spec $f] $d }
+    set g [open [file join $d decks.tcl] w]
+    puts $g {set ::spec_decks {bad nominal}; proc deck_corners {s} { matchgrid::corners::set_of $s }}
+    close $g
+    set g [open [file join $d bad.cir] w]
+    puts $g "* bad\n.lib cornerHBT.lib hbt_@HBT@\nV1 a 0 1\nR1 a 0 1k\n.control\nop\nmeas op x find v(nonode)\necho RESULT bad.x \$&x V\nquit\n.endc\n.end"
+    close $g
+    catch {exec [info nameofexecutable] [file join $d run.tcl] -out [file join $out b] 2>@1} msg
+    regexp {FAIL} $msg
+} -result 1
+
+test spec-doc-1 {every line of the spec table has a CONFIRMED or REVISED verdict} -body {
+    set f [open [file join $top docs spec.md]]; set t [read $f]; close $f
+    set lines {}
+    foreach line [split $t \n] {
+        if {[regexp {^\|\s*(full scale|rate|comparator input offset sigma|static DNL and INL|total power|converter area)\s*\|} $line -> name]} {
+            lappend lines $name [regexp {\*\*(CONFIRMED|REVISED)\*\*} $line]
+        }
+    }
+    set lines
+} -result {{full scale} 1 rate 1 {comparator input offset sigma} 1 {static DNL and INL} 1 {total power} 1 {converter area} 1}
+
+cleanupTests
