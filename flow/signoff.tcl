@@ -7,6 +7,10 @@
 #   set layout    mag/tc_small.tcl          ;# Magic Tcl layout script (reads MG_OUT, MG_ROOT)
 #   set schematic xschem/tc_small.sch       ;# xschem schematic of the cell
 #   set layout_env {}                       ;# optional env pairs for the layout script
+#   set variants {}                         ;# optional: sizes of the same cell, each
+#       ;# name -> {schematic xschem/x.sch env {MG_SIZE 4}}; the cell name is the variant
+#       ;# name, the layout script gets MG_CELL=<name> plus env; each signs off on its own
+#       ;# into <outdir>/<name>, one SIGNOFF line each, then "SIGNOFF <celldir>: PASS|FAIL".
 # Steps, in this order (extraction and GDS before Magic DRC, see toolchain notes):
 #   build extract netlist klayout_drc klayout_lvs netgen_lvs parasitics magic_drc
 # Each step's verdict and time go to <outdir>/signoff.txt; the last line printed is
@@ -16,23 +20,30 @@ source [file join [file dirname [file normalize [info script]]] flow.tcl]
 
 namespace eval signoff {}
 
-proc signoff::load_cell {celldir} {
+proc signoff::load_cell {celldir {variant ""}} {
     set celldir [file normalize $celldir]
     set cf [file join $celldir cell.tcl]
     if {![file exists $cf]} { flow::fail "signoff: $cf not found (no cell description)" }
-    set layout_env {}
+    set layout_env {}; set variants {}
     set cell ""; set layout ""; set schematic ""
     source $cf
+    if {$variant ne ""} {
+        if {![dict exists $variants $variant]} { flow::fail "signoff: $cf has no variant '$variant' (has: [dict keys $variants])" }
+        set v [dict get $variants $variant]
+        set cell $variant
+        if {[dict exists $v schematic]} { set schematic [dict get $v schematic] }
+        set layout_env [concat $layout_env [list MG_CELL $variant] [expr {[dict exists $v env] ? [dict get $v env] : {}}]]
+    }
     foreach v {cell layout schematic} {
         if {[set $v] eq ""} { flow::fail "signoff: $cf does not set '$v'" }
     }
     return [dict create dir $celldir cell $cell layout [file join $celldir $layout] \
-                schematic [file join $celldir $schematic] layout_env $layout_env]
+                schematic [file join $celldir $schematic] layout_env $layout_env variants [dict keys $variants]]
 }
 
 # Runs the steps; returns a dict step -> {pass reason seconds}.
-proc signoff::run {celldir outdir {steps {}}} {
-    set c [load_cell $celldir]
+proc signoff::run {celldir outdir {steps {}} {variant ""}} {
+    set c [load_cell $celldir $variant]
     set cell [dict get $c cell]
     set all {build extract netlist klayout_drc klayout_lvs netgen_lvs parasitics magic_drc}
     if {![llength $steps]} { set steps $all }
@@ -120,8 +131,20 @@ if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info scri
     set celldir [lindex $argv 0]
     if {[catch {signoff::load_cell $celldir} c]} { puts stderr $c; exit 2 }
     set outdir [expr {[llength $argv] > 1 ? [lindex $argv 1] : [flow::build [dict get $c cell]]}]
-    set res [signoff::run $celldir $outdir [lrange $argv 2 end]]
-    set line [signoff::summary [dict get $c cell] $res]
-    puts $line
-    exit [expr {[string match "*: PASS *" $line] ? 0 : 1}]
+    set steps [lrange $argv 2 end]
+    if {![llength [dict get $c variants]]} {
+        set res [signoff::run $celldir $outdir $steps]
+        set line [signoff::summary [dict get $c cell] $res]
+        puts $line
+        exit [expr {[string match "*: PASS *" $line] ? 0 : 1}]
+    }
+    set lines {}; set ok 1
+    foreach v [dict get $c variants] {
+        set res [signoff::run $celldir [file join $outdir $v] $steps $v]
+        set line [signoff::summary $v $res]
+        puts $line; lappend lines $line
+        if {![string match "*: PASS *" $line]} { set ok 0 }
+    }
+    puts "SIGNOFF [file tail [dict get $c dir]]: [expr {$ok ? "PASS" : "FAIL"}] ([llength $lines] variants: [join [dict get $c variants] {, }])"
+    exit [expr {!$ok}]
 }
