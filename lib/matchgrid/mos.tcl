@@ -137,3 +137,295 @@ proc matchgrid::mos_draw {params} {
 }
 proc matchgrid::nmos_draw {params} { return [mos_draw [dict replace $params type n]] }
 proc matchgrid::pmos_draw {params} { return [mos_draw [dict replace $params type p]] }
+
+# ---------------------------------------------------------------- unit cell for matched rows
+# One MOS "unit" (issue 5): nf fingers of width w, own active island, drawn so that every unit of a
+# row is identical and leaves the device only through vertical Metal2 stubs:
+#   - each S/D contact column: via1 near its bottom, Metal2 stub down to y = ybot;
+#   - the gate bar (top): Metal1 pad, via1 at the bar centre, Metal2 stub up to y = ytop;
+#   - casc 1: every finger is a stacked pair (main gate next to the source column, cascode gate
+#     next to the drain column, shared diffusion between them, no contact); the cascode gate bar
+#     is at the bottom, its pad runs right past the last column, via1 + Metal2 stub down to ybot.
+# Columns: even = source, odd = drain.  Origin (x,y) = lower-left corner of the active.
+# The caller routes Metal3 tracks across the stubs (via2 where a stub's net is) and, for pmos,
+# draws the nwell over the whole row (well 0), or well 1 draws one for this unit.
+# Returns dict: bot {{role x1 x2} ...} (role s|d|gc), top {{g x1 x2}}, bbox (paint extent incl.
+# stubs), foot (x extent of the FEOL/M1 footprint), yb (lowest FEOL/M1 y), yt (highest).
+proc matchgrid::mos_unit_defaults {} {
+    return [dict create type n x 0 y 0 w 1.0 l 0.13 nf 1 casc 0 lc 0.13 ybot -2.0 ytop 3.0 well 0]
+}
+proc matchgrid::mos_unit_check {params} {
+    set p [_params mos_unit [mos_unit_defaults] {type enum:n|p x coord y coord w {len 0.45}
+        l {len 0.13} nf {int 1} casc enum:0|1 lc {len 0.13} ybot coord ytop coord well enum:0|1} $params]
+    if {[dict get $p nf] > 32} { error "matchgrid::mos_unit: nf=[dict get $p nf] is above 32" }
+    if {[dict get $p w] > 10.0} { error "matchgrid::mos_unit: w=[dict get $p w] is above 10 um per finger (model)" }
+    set g [mos_unit_geom $p]
+    if {[dict get $p ybot] > [dict get $g ystub_bot_max]} {
+        error "matchgrid::mos_unit: ybot=[dict get $p ybot] must be <= [dict get $g ystub_bot_max]"
+    }
+    if {[dict get $p ytop] < [dict get $g ystub_top_min]} {
+        error "matchgrid::mos_unit: ytop=[dict get $p ytop] must be >= [dict get $g ystub_top_min]"
+    }
+    return $p
+}
+# Geometry of a unit relative to its parameters (no painting).
+proc matchgrid::mos_unit_geom {p} {
+    dict with p {}
+    set fp [expr {$casc ? $l + $lc + 0.56 : $l + 0.38}]
+    set y2 [expr {$y + $w}]
+    set ax2 [expr {$x + $nf * $fp + 0.30}]
+    set cxn [expr {$x + 0.07 + $nf * $fp}]
+    set tbar [expr {$y2 + ($casc ? 0.36 : 0.18)}]
+    set bbar [expr {$y - 0.66}]
+    set yb [expr {$casc ? $bbar : $y - 0.18}]
+    set fx2 [expr {$casc ? $cxn + 0.67 : $ax2}]
+    return [dict create fp $fp y2 $y2 ax2 $ax2 cxn $cxn tbar $tbar bbar $bbar \
+                ystub_bot_max [expr {$yb - 0.3}] ystub_top_min [expr {$tbar + 0.6}] \
+                foot [list [expr {$x - 0.05}] $fx2] yb $yb yt [expr {$tbar + 0.30}]]
+}
+proc matchgrid::mos_unit_draw {params} {
+    set p [mos_unit_check $params]
+    set g [mos_unit_geom $p]
+    dict with p {}
+    dict with g {}
+    if {$type eq "n"} { set diff ndiff; set fet nfet; set dc ndc } else { set diff pdiff; set fet pfet; set dc pdc }
+    if {$well && $type eq "p"} {
+        rect nwell [expr {$x - 0.31}] [expr {$y - 0.31}] [expr {$ax2 + 0.31}] [expr {$y2 + 0.31}]
+    }
+    rect $diff $x $y $ax2 $y2
+    # gate fingers: main (m) and cascode (c) x positions
+    set mains {}; set cascs {}
+    for {set j 0} {$j < $nf} {incr j} {
+        set c0 [expr {$x + 0.07 + $j * $fp + 0.16 + 0.11}]
+        if {!$casc} { lappend mains $c0; continue }
+        if {$j % 2 == 0} {
+            lappend mains $c0; lappend cascs [expr {$c0 + $l + 0.18}]
+        } else {
+            lappend cascs $c0; lappend mains [expr {$c0 + $lc + 0.18}]
+        }
+    }
+    foreach gx $mains {
+        rect $fet $gx $y [expr {$gx + $l}] $y2
+        rect poly $gx [expr {$y - 0.18}] [expr {$gx + $l}] $y
+        rect poly $gx $y2 [expr {$gx + $l}] $tbar
+    }
+    foreach gx $cascs {
+        rect $fet $gx $y [expr {$gx + $lc}] $y2
+        rect poly $gx $y2 [expr {$gx + $lc}] [expr {$y2 + 0.18}]
+        rect poly $gx [expr {$bbar + 0.30}] [expr {$gx + $lc}] $y
+    }
+    # top (main) gate bar, pad, via1, stub up
+    set m0 [lindex [lsort -real $mains] 0]; set m1 [expr {[lindex [lsort -real $mains] end] + $l}]
+    set ext [expr {$m1 - $m0 < 0.30 ? [snap [expr {(0.30 - ($m1 - $m0)) / 2.0 + 0.0025}]] : 0}]
+    set bx1 [expr {$m0 - $ext}]; set bx2 [expr {$m1 + $ext}]
+    rect poly $bx1 $tbar $bx2 [expr {$tbar + 0.30}]
+    rect pc [expr {$bx1 + 0.07}] [expr {$tbar + 0.07}] [expr {$bx2 - 0.07}] [expr {$tbar + 0.23}]
+    set px1 [expr {$bx1 + 0.02}]; set px2 [expr {$bx2 - 0.02}]
+    set xg [snap [expr {($bx1 + $bx2) / 2.0}]]
+    if {$px2 - $px1 < 0.36} { set px1 [snap [expr {$xg - 0.18}]]; set px2 [snap [expr {$xg + 0.18}]] }
+    rect metal1 $px1 [expr {$tbar + 0.02}] $px2 [expr {$tbar + 0.28}]
+    rect via1 [expr {$xg - 0.10}] [expr {$tbar + 0.05}] [expr {$xg + 0.10}] [expr {$tbar + 0.25}]
+    rect metal2 [expr {$xg - 0.11}] $tbar [expr {$xg + 0.11}] $ytop
+    set res [dict create top [list [list g [expr {$xg - 0.11}] [expr {$xg + 0.11}]]]]
+    # S/D columns, via1 low in each column, Metal2 stub down
+    set bot {}
+    for {set i 0} {$i <= $nf} {incr i} {
+        set cx [expr {$x + 0.07 + $i * $fp}]
+        rect $dc $cx [expr {$y + 0.07}] [expr {$cx + 0.16}] [expr {$y2 - 0.07}]
+        rect metal1 [expr {$cx - 0.03}] [expr {$y + 0.02}] [expr {$cx + 0.19}] [expr {$y2 - 0.02}]
+        rect via1 [expr {$cx - 0.02}] [expr {$y + 0.07}] [expr {$cx + 0.18}] [expr {$y + 0.27}]
+        rect metal2 [expr {$cx - 0.03}] $ybot [expr {$cx + 0.19}] [expr {$y + 0.32}]
+        lappend bot [list [expr {$i % 2 ? "d" : "s"}] [expr {$cx - 0.03}] [expr {$cx + 0.19}]]
+    }
+    # cascode gate bar at the bottom, pad to the right, via1, stub down
+    if {$casc} {
+        set c0 [lindex [lsort -real $cascs] 0]; set c1 [expr {[lindex [lsort -real $cascs] end] + $lc}]
+        set e2 [expr {$c1 - $c0 < 0.30 ? [snap [expr {(0.30 - ($c1 - $c0)) / 2.0 + 0.0025}]] : 0}]
+        set cb1 [expr {$c0 - $e2}]; set cb2 [expr {$c1 + $e2}]
+        rect poly $cb1 $bbar $cb2 [expr {$bbar + 0.30}]
+        rect pc [expr {$cb1 + 0.07}] [expr {$bbar + 0.07}] [expr {$cb2 - 0.07}] [expr {$bbar + 0.23}]
+        rect metal1 [expr {$cb1 + 0.02}] [expr {$bbar + 0.02}] [expr {$cxn + 0.67}] [expr {$bbar + 0.28}]
+        rect via1 [expr {$cxn + 0.42}] [expr {$bbar + 0.05}] [expr {$cxn + 0.62}] [expr {$bbar + 0.25}]
+        rect metal2 [expr {$cxn + 0.41}] $ybot [expr {$cxn + 0.63}] [expr {$bbar + 0.30}]
+        lappend bot [list gc [expr {$cxn + 0.41}] [expr {$cxn + 0.63}]]
+    }
+    dict set res bot $bot
+    dict set res foot $foot
+    dict set res yb $yb
+    dict set res yt [dict get $g yt]
+    dict set res bbox [list [lindex $foot 0] $ybot [lindex $foot 1] $ytop]
+    return $res
+}
+
+# ---------------------------------------------------------------- matched MOS group
+# A matched group of identical mos_unit cells placed by a pattern (place.tcl), routed the same way
+# for every unit, enclosed by a guard ring (guard_ring.tcl):
+#   - per row, Metal3 tracks below the units (one per S/D/cascode-gate net of the row, `bot`) and
+#     above them (one per gate net, `top`); every unit's Metal2 stubs cross all tracks of its side
+#     and get a via2 only on the track of their own net (the same stubs and the same crossings
+#     for every unit, dummies included);
+#   - `nets` maps each letter (D included) to {g <net> s <net> d <net> ?gc <net>?};
+#   - mos_group_spines then joins the tracks on Metal4 spines left and right of the ring and
+#     connects the ring to its net's spine.
+# params: name type w l nf casc lc pattern (rows bottom first, D at both ends: sides lr)
+#         nets top bot x0 y0 ring (guard_ring options: kind, space, ...) ringnet
+# Returns dict: bbox (group), ring (guard_ring result), tracks {{net y x1 x2} ...} (Metal3,
+#         0.3 um wide, centre y), units, pitch {px py}, unit (params of one unit), ringnet.
+namespace eval matchgrid { variable _mg_ctx {} }
+proc matchgrid::mos_group_defaults {} {
+    return [dict create name g type n w 1.0 l 0.13 nf 1 casc 0 lc 0.13 pattern {DAD} nets {} \
+                top {} bot {} x0 0 y0 0 ring {} ringnet ""]
+}
+proc matchgrid::mos_group_check {params} {
+    set p [_params mos_group [mos_group_defaults] {type enum:n|p w {len 0.45} l {len 0.13} nf {int 1}
+        casc enum:0|1 lc {len 0.13} x0 coord y0 coord} $params]
+    set rows [pattern_check [dict get $p pattern] 0]
+    set why [pattern_sides_ok $rows lr]
+    if {$why ne ""} { error "matchgrid::mos_group: $why" }
+    dict set p pattern $rows
+    set roles [expr {[dict get $p casc] ? {g s d gc} : {g s d}}]
+    foreach l [lsort -unique [split [join $rows ""] ""]] {
+        if {![dict exists [dict get $p nets] $l]} { error "matchgrid::mos_group: no nets given for letter $l" }
+        foreach r $roles {
+            if {![dict exists [dict get $p nets] $l $r]} { error "matchgrid::mos_group: letter $l has no '$r' net" }
+            set n [dict get $p nets $l $r]
+            set side [expr {$r eq "g" ? "top" : "bot"}]
+            if {$n ni [dict get $p $side]} { error "matchgrid::mos_group: net $n ($l $r) is not in the $side track list" }
+        }
+    }
+    if {[dict get $p ringnet] eq ""} { error "matchgrid::mos_group: ringnet (the ring's net) is required" }
+    return $p
+}
+proc matchgrid::mos_group_draw {params} {
+    variable _mg_ctx
+    set p [mos_group_check $params]
+    dict with p {}
+    set nb [llength $bot]; set nt [llength $top]
+    # vertical layout of one site (relative to the site's lower edge)
+    set tb [expr {0.35 + ($nb - 1) * 0.55 + 0.15}]
+    set u0 [dict create type $type x 0 y 0 w $w l $l nf $nf casc $casc lc $lc ybot -9 ytop 99]
+    set g0 [mos_unit_geom $u0]
+    set uy [snap [expr {$tb + 0.35 - [dict get $g0 yb]}]]
+    set g [mos_unit_geom [dict replace $u0 y $uy]]
+    set yt [dict get $g yt]
+    set ttop0 [snap [expr {$yt + 0.50}]]
+    set py [snap [expr {$ttop0 + ($nt - 1) * 0.55 + 0.15 + 0.35}]]
+    lassign [dict get $g foot] fx1 fx2
+    set px [snap [expr {$fx2 - $fx1 + 0.30}]]
+    set ux [snap [expr {0.15 - $fx1}]]
+    set ybot_rel 0.20
+    set ytop_rel [snap [expr {$ttop0 + ($nt - 1) * 0.55 + 0.15}]]
+    set _mg_ctx [dict create unit $u0 ux $ux uy $uy ybot $ybot_rel ytop $ytop_rel stubs {}]
+    set kind [expr {$type eq "n" ? "nmos" : "pmos"}]
+    set pl [place_group $name $pattern $px $py $x0 $y0 matchgrid::_mos_group_unit $kind lr]
+    set ctx $_mg_ctx
+    # tracks and vias
+    set nr [llength $pattern]
+    lassign [dict get $pl bbox] bx1 by1 bx2 by2
+    set tracks {}
+    for {set r 0} {$r < $nr} {incr r} {
+        set sy [expr {$y0 + $r * $py}]
+        set i 0
+        foreach n $bot { lappend tracks [list $n [snap [expr {$sy + 0.35 + $i * 0.55}]] $bx1 $bx2 $r bot]; incr i }
+        set i 0
+        foreach n $top { lappend tracks [list $n [snap [expr {$sy + $ttop0 + $i * 0.55}]] $bx1 $bx2 $r top]; incr i }
+    }
+    foreach u [dict get $pl units] {
+        lassign $u letter r c x y pins
+        foreach s $pins {
+            lassign $s role sx1 sx2
+            set net [dict get $nets $letter $role]
+            set side [expr {$role eq "g" ? "top" : "bot"}]
+            set i [lsearch -exact [set $side] $net]
+            set sy [expr {$y0 + $r * $py}]
+            set ty [snap [expr {$sy + ($side eq "bot" ? 0.35 : $ttop0) + $i * 0.55}]]
+            set cx [snap [expr {($sx1 + $sx2) / 2.0}]]
+            rect via2 [expr {$cx - 0.10}] [expr {$ty - 0.10}] [expr {$cx + 0.10}] [expr {$ty + 0.10}]
+        }
+    }
+    # guard ring around the group
+    set rp [dict merge [dict create kind [expr {$type eq "n" ? "psub" : "nwell"}]] $ring]
+    set rg [guard_ring $name [dict get $pl bbox] $rp]
+    return [dict create bbox [dict get $pl bbox] ring $rg tracks $tracks units [dict get $pl units] \
+                pitch [list $px $py] unit [dict replace $u0 y $uy] ringnet $ringnet name $name]
+}
+# unit command for place_group: draws one unit in its site, returns its stubs (absolute x)
+proc matchgrid::_mos_group_unit {letter row col x y} {
+    variable _mg_ctx
+    set u [dict get $_mg_ctx unit]
+    set ux [snap [expr {$x + [dict get $_mg_ctx ux]}]]
+    set uy [snap [expr {$y + [dict get $_mg_ctx uy]}]]
+    dict set u x $ux; dict set u y $uy
+    dict set u ybot [snap [expr {$y + [dict get $_mg_ctx ybot]}]]
+    dict set u ytop [snap [expr {$y + [dict get $_mg_ctx ytop]}]]
+    set r [mos_unit_draw $u]
+    set pins {}
+    foreach s [concat [dict get $r bot] [dict get $r top]] {
+        lassign $s role a b
+        lappend pins [list $role [snap $a] [snap $b]]
+    }
+    return $pins
+}
+
+# Metal4 spines for the tracks of one or more groups: one spine per net on each side, at
+# xl - i*0.7 (left) and xr + i*0.7 (right) for the i-th net of `order`; every track is extended
+# to the outermost spines with a via3 on its own net's spines; each group's ring is tied to its
+# net's left and right spines (Metal1 tab below the ring, via stack 1-4). Pins (index = position
+# in `ports`) on the left spines' top ends. Returns dict net -> {x1 y1 x2 y2} of the left spine.
+proc matchgrid::mos_group_spines {groups order ports xl xr} {
+    set tracks {}
+    set ys {}
+    foreach gr $groups {
+        lappend tracks {*}[dict get $gr tracks]
+        set n [dict get $gr ringnet]
+        lassign [dict get $gr ring outer] ox1 oy1 ox2 oy2
+        dict lappend ys $n [expr {$oy1 - 0.55}]
+    }
+    foreach t $tracks { dict lappend ys [lindex $t 0] [lindex $t 1] }
+    foreach n [dict keys $ys] { if {$n ni $order} { error "matchgrid::mos_group_spines: net $n not in the spine order '$order'" } }
+    set k [llength $order]
+    set xmin [expr {$xl - ($k - 1) * 0.7 - 0.15}]
+    set xmax [expr {$xr + ($k - 1) * 0.7 + 0.15}]
+    set res {}
+    set ytopall -1e9
+    dict for {n l} $ys { foreach y $l { set ytopall [expr {max($ytopall, $y)}] } }
+    set i 0
+    foreach n $order {
+        if {![dict exists $ys $n]} { incr i; continue }
+        set l [lsort -real [dict get $ys $n]]
+        set y1 [snap [expr {[lindex $l 0] - 0.30}]]
+        set y2 [snap [expr {$ytopall + 1.0}]]
+        foreach xc [list [snap [expr {$xl - $i * 0.7}]] [snap [expr {$xr + $i * 0.7}]]] {
+            rect metal4 [expr {$xc - 0.15}] $y1 [expr {$xc + 0.15}] $y2
+        }
+        dict set res $n [list [snap [expr {$xl - $i * 0.7 - 0.15}]] $y1 [snap [expr {$xl - $i * 0.7 + 0.15}]] $y2]
+        incr i
+    }
+    foreach t $tracks {
+        lassign $t n y
+        rect metal3 $xmin [expr {$y - 0.15}] $xmax [expr {$y + 0.15}]
+        set i [lsearch -exact $order $n]
+        foreach xc [list [snap [expr {$xl - $i * 0.7}]] [snap [expr {$xr + $i * 0.7}]]] {
+            rect via3 [expr {$xc - 0.10}] [expr {$y - 0.10}] [expr {$xc + 0.10}] [expr {$y + 0.10}]
+        }
+    }
+    foreach gr $groups {
+        set n [dict get $gr ringnet]
+        set i [lsearch -exact $order $n]
+        lassign [dict get $gr ring outer] ox1 oy1 ox2 oy2
+        set y [snap [expr {$oy1 - 0.55}]]
+        foreach xc [list [snap [expr {$xl - $i * 0.7}]] [snap [expr {$xr + $i * 0.7}]]] {
+            via_stack $xc $y 1 4
+        }
+        # Metal1 tab under the ring's bottom side, from the left to the right spine
+        rect metal1 [snap [expr {$xl - $i * 0.7 - 0.2}]] [expr {$y - 0.2}] [snap [expr {$xr + $i * 0.7 + 0.2}]] [expr {$oy1 + 0.2}]
+    }
+    set pi 1
+    foreach n $ports {
+        if {![dict exists $res $n]} { error "matchgrid::mos_group_spines: port $n has no spine" }
+        lassign [dict get $res $n] a b c d
+        pin $n metal4 [list $a [snap [expr {$d - 0.5}]] $c $d] $pi
+        incr pi
+    }
+    return $res
+}

@@ -1,0 +1,45 @@
+v {xschem version=3.4.7 file_version=1.2}
+G {}
+K {type=subcircuit
+format="@name @pinlist @symname"
+template="name=x1"
+}
+V {}
+S {}
+E {}
+L 4 -60 -20 60 -20 {}
+L 4 60 -20 60 220 {}
+L 4 60 220 -60 220 {}
+L 4 -60 220 -60 -20 {}
+L 4 -80 0 -60 0 {}
+B 5 -82.5 -2.5 -77.5 2.5 {name=T0 dir=inout}
+T {T0} -55 -5 0 0 0.15 0.15 {}
+L 4 -80 20 -60 20 {}
+B 5 -82.5 17.5 -77.5 22.5 {name=T1 dir=inout}
+T {T1} -55 15 0 0 0.15 0.15 {}
+L 4 -80 40 -60 40 {}
+B 5 -82.5 37.5 -77.5 42.5 {name=T2 dir=inout}
+T {T2} -55 35 0 0 0.15 0.15 {}
+L 4 -80 60 -60 60 {}
+B 5 -82.5 57.5 -77.5 62.5 {name=T3 dir=inout}
+T {T3} -55 55 0 0 0.15 0.15 {}
+L 4 -80 80 -60 80 {}
+B 5 -82.5 77.5 -77.5 82.5 {name=T4 dir=inout}
+T {T4} -55 75 0 0 0.15 0.15 {}
+L 4 -80 100 -60 100 {}
+B 5 -82.5 97.5 -77.5 102.5 {name=T5 dir=inout}
+T {T5} -55 95 0 0 0.15 0.15 {}
+L 4 -80 120 -60 120 {}
+B 5 -82.5 117.5 -77.5 122.5 {name=T6 dir=inout}
+T {T6} -55 115 0 0 0.15 0.15 {}
+L 4 -80 140 -60 140 {}
+B 5 -82.5 137.5 -77.5 142.5 {name=T7 dir=inout}
+T {T7} -55 135 0 0 0.15 0.15 {}
+L 4 -80 160 -60 160 {}
+B 5 -82.5 157.5 -77.5 162.5 {name=T8 dir=inout}
+T {T8} -55 155 0 0 0.15 0.15 {}
+L 4 -80 180 -60 180 {}
+B 5 -82.5 177.5 -77.5 182.5 {name=VSS dir=inout}
+T {VSS} -55 175 0 0 0.15 0.15 {}
+T {@symname} -20 190 0 0 0.2 0.2 {}
+T {@name} -55 -40 0 0 0.2 0.2 {}

@@ -12,11 +12,11 @@ Numbers below are measured unless marked **(est)**. MC: seed 1, 300 runs (`SPEC_
 | line | value | verdict |
 |---|---|---|
 | full scale | 0.8 Vpp differential (LSB 50 mV) | **CONFIRMED** — the limit is headroom, not noise: kT/C at 150 fF, 85 C is 0.18 mV rms (0.004 LSB); the sampled swing is 0.4 Vpp per side at a 1.0 V common mode set by the HBT preamp (section 3). |
-| rate | 5 GS/s aggregate, 1.25 GS/s per channel | **CONFIRMED, with conditions** — the track window is one aggregate period, 200 ps. A 32/0.13 um lv transmission gate on 150 fF settles a 0.4 V step to 4.4 mV (< 6.25 mV = LSB/8 per side) at ss/85 C/VDDL low; at 300 fF it misses (21 mV). So the hold node, including the 15 preamp inputs, must stay <= 150 fF. The latch does NOT meet a 1e-6 metastability target at the worst corner with the first-cut latch (section 5): that is a design requirement on the latch, not a reason to lower the rate. |
+| rate | 5 GS/s aggregate, 1.25 GS/s per channel | **CONFIRMED** (with conditions) — the track window is one aggregate period, 200 ps. A 32/0.13 um lv transmission gate on 150 fF settles a 0.4 V step to 4.4 mV (< 6.25 mV = LSB/8 per side) at ss/85 C/VDDL low; at 300 fF it misses (21 mV). So the hold node, including the 15 preamp inputs, must stay <= 150 fF. The latch does NOT meet a 1e-6 metastability target at the worst corner with the first-cut latch (section 5): that is a design requirement on the latch, not a reason to lower the rate. |
 | comparator input offset sigma | <= 5 mV | **CONFIRMED** — with 4 parallel Nx=1 npn13G2 per transistor: quad-input preamp 2.85 mV (MC), plus latch 1.85 mV in-referred, plus loads: 3.4 mV total (derived). A single Nx=1 pair alone is 4.2 mV and a quad of single devices 6.2 mV: the device count is what makes the limit. |
 | static DNL and INL | within 0.5 LSB over corners and mismatch | **CONFIRMED** (offset part) — sigma(DNL) = sqrt(2)*3.4 mV/50 mV = 0.096 LSB; P(|DNL|>0.5 LSB) = 1.9e-7 per transition, so all 56 transitions pass with probability ~1 - 1e-5. Ladder tap error from rppd mismatch 0.18 mV (est), base-current error held to 0.1 LSB by Rseg <= 124 ohm. Systematic (layout) offset is not in this number and must be checked after extraction. |
-| total power | < 50 mW | **CONFIRMED as a budget (est)** — 36 mW estimated: preamps 18.9 mW at 100 uA per pair (design choice; the 200 uA bench would give 38 mW for preamps alone), ladders 1.2 mW, latches 3.9 mW, digital/clock/S&H drive 12 mW. Not yet measured on a netlist. |
-| converter area | < 0.15 mm^2 | **CONFIRMED as a budget (est)** — 0.058 mm^2 estimated (60 comparators x 440 um^2 + 4 x 3000 um^2 + 20000 um^2); margin covers guard rings and routing not yet drawn. |
+| total power | < 50 mW | **CONFIRMED** (as a budget, est) — 36 mW estimated: preamps 18.9 mW at 100 uA per pair (design choice; the 200 uA bench would give 38 mW for preamps alone), ladders 1.2 mW, latches 3.9 mW, digital/clock/S&H drive 12 mW. Not yet measured on a netlist. |
+| converter area | < 0.15 mm^2 | **CONFIRMED** (as a budget, est) — 0.058 mm^2 estimated (60 comparators x 440 um^2 + 4 x 3000 um^2 + 20000 um^2); margin covers guard rings and routing not yet drawn. |
 
 New lines this analysis adds (limits later datasheets read):
 
