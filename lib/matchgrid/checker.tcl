@@ -10,6 +10,7 @@
 # Prints "GROUP <name> PASS|FAIL <reason>" per mg_group; exit 1 when any fails or none exists.
 
 namespace eval matchgrid {
+    variable checker_dir [file dirname [file normalize [info script]]]
     # device layers (Magic .mag type names and aliases) per group kind
     variable check_device_types {
         npn  {pbase npn gemitterc gec}
@@ -27,8 +28,8 @@ namespace eval matchgrid {
 # lambda in um for a tech name, from its cifoutput scalefactor
 proc matchgrid::_check_lambda {tech magfile} {
     set cands {}
-    set here [file dirname [file normalize [info script]]]
-    if {[info exists ::matchgrid::libdir]} { set here $::matchgrid::libdir }
+    variable checker_dir
+    set here $checker_dir
     lappend cands [file join $here .. .. build tech magic $tech.tech]
     if {[info exists ::env(PDK_ROOT)]} { lappend cands [file join $::env(PDK_ROOT) $tech libs.tech magic $tech.tech] }
     foreach f $cands {
@@ -218,8 +219,10 @@ proc matchgrid::_check_group {mag g rings units tol} {
         lassign [split $k ,] r c
         if {$r >= $nr || $c >= $nc} { lappend fails "unit mark row $r col $c outside the ${nr}x$nc pattern" }
     }
-    # ---- centroid (for patterns that are common-centroid by construction)
-    if {[dict size $cent] >= 2 && [pattern_is_cc $rows]} {
+    # ---- centroid (for patterns that are common-centroid by construction; only when every
+    #      site has its mark, else the missing mark is the reason)
+    set missing [llength [lsearch -all $fails "*no mg_unit mark*"]]
+    if {!$missing && [dict size $cent] >= 2 && [pattern_is_cc $rows]} {
         set ref ""; set bad 0; set txt {}
         dict for {l pts} $cent {
             set sx 0.0; set sy 0.0

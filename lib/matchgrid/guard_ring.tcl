@@ -24,14 +24,18 @@ namespace eval matchgrid {
         active  {0.31 0.31 0.31 0.31}
         nwell   {0.31 0.31 0.31 0.31}
         poly    {0.20 0.20 0.20 0.20}
-        rppd    {0.80 0.80 0.80 0.80}
+        rppd    {0.60 0.60 0.60 0.60}
+        gate    {0.35 0.35 0.35 0.35}
+        metal1  {0.20 0.20 0.20 0.20}
         npn     {1.635 0.16 1.635 2.10}
     }
     # nwell ring (n+ Activ in NWell): p+ Activ and poly; n-type devices / npn are refused
     variable ring_rules_nwell {
         active  {0.31 0.31 0.31 0.31}
         poly    {0.20 0.20 0.20 0.20}
-        rppd    {0.80 0.80 0.80 0.80}
+        rppd    {0.60 0.60 0.60 0.60}
+        gate    {0.35 0.35 0.35 0.35}
+        metal1  {0.20 0.20 0.20 0.20}
     }
     variable ring_layers {
         active  {ndiff pdiff ndc pdc nfet pfet psd nsd psc nsc}
@@ -39,9 +43,13 @@ namespace eval matchgrid {
         poly    {poly pc}
         rppd    {rppd}
         npn     {npn}
+        gate    {nfet pfet}
+        metal1  {metal1 ndc pdc pc psc nsc via1 gec pbc}
         ntype   {ndiff ndc nfet}
     }
 }
+
+proc matchgrid::_gr_um {args} { return [lmap v $args {format %.3f $v}] }
 
 proc matchgrid::guard_ring_defaults {} {
     return [dict create kind psub space 0.3 width 0.3 pitch 0 pin "" pinindex "" pinlayer metal1 search 2.5]
@@ -129,6 +137,11 @@ proc matchgrid::guard_ring {name bbox {params {}}} {
         set ix1 [expr {min($ix1, $a - $cl_l)}]; set iy1 [expr {min($iy1, $b - $cl_b)}]
         set ix2 [expr {max($ix2, $c + $cl_r)}]; set iy2 [expr {max($iy2, $d + $cl_t)}]
     }
+    # the hole must stay legal (Act.b notch 0.21, pSD.l enclosed area 0.25 um2): >= 1.0 um each way
+    foreach {lo hi} {ix1 ix2 iy1 iy2} {
+        set d [expr {[set $hi] - [set $lo]}]
+        if {$d < 1.0} { set $lo [expr {[set $lo] - (1.0 - $d) / 2.0}]; set $hi [expr {[set $hi] + (1.0 - $d) / 2.0}] }
+    }
     # snap outward to the grid
     set ix1 [expr {floor($ix1 / 0.005 + 1e-6) * 0.005}]; set iy1 [expr {floor($iy1 / 0.005 + 1e-6) * 0.005}]
     set ix2 [expr {ceil($ix2 / 0.005 - 1e-6) * 0.005}];  set iy2 [expr {ceil($iy2 / 0.005 - 1e-6) * 0.005}]
@@ -137,12 +150,12 @@ proc matchgrid::guard_ring {name bbox {params {}}} {
     set ox1 [snap [expr {$ix1 - $w}]]; set oy1 [snap [expr {$iy1 - $w}]]
     set ox2 [snap [expr {$ix2 + $w}]]; set oy2 [snap [expr {$iy2 + $w}]]
     set tt [expr {$kind eq "psub" ? "p" : "n"}]
-    set res [dict create inner [list $ix1 $iy1 $ix2 $iy2] outer [list $ox1 $oy1 $ox2 $oy2] found $found]
+    set res [dict create inner [_gr_um $ix1 $iy1 $ix2 $iy2] outer [_gr_um $ox1 $oy1 $ox2 $oy2] found $found]
     if {$kind eq "nwell"} {
         # NW.e: NWell enclosure of the n+ tie 0.24 (0.31 used); the well fills the ring
         set well [list [snap [expr {$ox1 - 0.31}]] [snap [expr {$oy1 - 0.31}]] [snap [expr {$ox2 + 0.31}]] [snap [expr {$oy2 + 0.31}]]]
         rect nwell {*}$well
-        dict set res well $well
+        dict set res well [_gr_um {*}$well]
     }
     set ow [snap [expr {$ox2 - $ox1}]]; set oh [snap [expr {$oy2 - $oy1}]]
     if {$pitch == 0} {
@@ -178,7 +191,7 @@ proc matchgrid::guard_ring {name bbox {params {}}} {
     # pin: metal1 box in the middle of the bottom side
     set mx [snap [expr {($ox1 + $ox2) / 2.0}]]
     set pb [list [snap [expr {$mx - 0.15}]] [snap [expr {$oy1 + 0.02}]] [snap [expr {$mx + 0.15}]] [snap [expr {$iy1 - 0.02}]]]
-    dict set res pin $pb
+    dict set res pin [_gr_um {*}$pb]
     if {$pin ne ""} { pin $pin metal1 $pb $pinindex }
     _mark mg_ring:$name:$kind:[format %g $w] $ox1 $oy1 $ox2 $oy2
     return $res

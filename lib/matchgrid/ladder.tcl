@@ -24,7 +24,10 @@
 # patterns the strips of segments k and k+1 sit side by side, so the ladder current crosses
 # exactly one site pitch of tap metal between any two segments: every segment sees the same
 # metal. Every strip (dummies too) has the same Metal1 stub crossing all tracks of its side,
-# with a via1 only on its own tap's track; every track spans the full row. Tap pins sit on the
+# with a via1 row only on its own tap's track; every track spans the full row. The top tracks
+# are stacked in reverse tap order, so the stub metal between a segment's pads and its two vias
+# is the same for all even segments and one track pitch more for the odd ones (with pad-wide
+# stubs a few milliohm), instead of growing along the ladder. Tap pins sit on the
 # tracks at the row centre (symmetric feed of the bias ends). Dummies: bottom end to VSS (the
 # ring), top end open (a dummy with both ends on one net is dropped by the KLayout deck).
 
@@ -32,10 +35,11 @@ namespace eval matchgrid {
     variable ladder_letters {A B C E F G H I J K L M N O P Q R S T U V W X Y Z}
     variable ladder_track_w 0.4
     variable ladder_track_pitch 0.7
+    variable ladder_end_w 3.0
 }
 
 proc matchgrid::ladder_defaults {} {
-    return [dict create n 16 w 2.0 l 1.6 s 2 pattern mirror ring psub gap 0.6 x 0 y 0 name ladder]
+    return [dict create n 16 w 2.0 l 1.4 s 2 pattern mirror ring psub gap 0.6 x 0 y 0 name ladder]
 }
 
 proc matchgrid::ladder_check {params} {
@@ -125,6 +129,7 @@ proc matchgrid::_ladder_unit {w l gap letter row col x y} {
 proc matchgrid::ladder_draw {params} {
     variable ladder_track_w
     variable ladder_track_pitch
+    variable ladder_end_w
     set p [ladder_check $params]
     dict with p {}
     set tw $ladder_track_w; set tp $ladder_track_pitch
@@ -137,22 +142,27 @@ proc matchgrid::ladder_draw {params} {
     # tap tracks: even taps below the row, odd taps above, nearest first
     set bot {}; set top {}
     for {set k 0} {$k <= $n} {incr k} { if {$k % 2} { lappend top T$k } else { lappend bot T$k } }
+    # top tracks in reverse order: the stub length from pad to via of a segment's two ends
+    # then adds up to the same number of track pitches for every segment (+1 for odd ones)
+    set top [lreverse $top]
     set yb [snap [expr {$y + 0.61}]]; set yt [snap [expr {$yb + $l}]]
+    # the bias-end tracks (T0, Tn) carry the whole ladder current from the pin at the row
+    # centre to strips across the row: drawn ladder_end_w wide, the others ladder_track_w
     set tracks {}
-    set j 0
+    set yy [snap [expr {$yb - 0.43 - 0.35}]]
     foreach t $bot {
-        set y2 [snap [expr {$yb - 0.43 - 0.35 - $j * $tp}]]
-        dict set tracks $t [list $gx1 [snap [expr {$y2 - $tw}]] $gx2 $y2]
-        incr j
+        set tw_t [expr {$t in [list T0 T$n] ? $ladder_end_w : $tw}]
+        dict set tracks $t [list $gx1 [snap [expr {$yy - $tw_t}]] $gx2 $yy]
+        set yy [snap [expr {$yy - $tw_t - ($tp - $tw)}]]
     }
-    set ybl [snap [expr {$yb - 0.43 - 0.35 - ($j - 1) * $tp - $tw}]]
-    set j 0
+    set ybl [snap [expr {$yy + ($tp - $tw)}]]
+    set yy [snap [expr {$yt + 0.43 + 0.35}]]
     foreach t $top {
-        set y1 [snap [expr {$yt + 0.43 + 0.35 + $j * $tp}]]
-        dict set tracks $t [list $gx1 $y1 $gx2 [snap [expr {$y1 + $tw}]]]
-        incr j
+        set tw_t [expr {$t in [list T0 T$n] ? $ladder_end_w : $tw}]
+        dict set tracks $t [list $gx1 $yy $gx2 [snap [expr {$yy + $tw_t}]]]
+        set yy [snap [expr {$yy + $tw_t + ($tp - $tw)}]]
     }
-    set ytl [snap [expr {$yt + 0.43 + 0.35 + ($j - 1) * $tp + $tw}]]
+    set ytl [snap [expr {$yy - ($tp - $tw)}]]
     dict for {t b} $tracks { rect metal2 {*}$b }
     # stubs and vias
     set units [dict get $g units]
@@ -161,7 +171,8 @@ proc matchgrid::ladder_draw {params} {
     foreach u $units {
         lassign $u letter r c ux uy pins
         set cx [expr {$ux + $gap / 2.0 + $w / 2.0}]
-        set sx1 [snap [expr {$cx - 0.2}]]; set sx2 [snap [expr {$sx1 + 0.4}]]
+        # stub as wide as the head's pad: little metal resistance between pad and via
+        set sx1 [snap [expr {$ux + $gap / 2.0 + 0.02}]]; set sx2 [snap [expr {$ux + $gap / 2.0 + $w - 0.02}]]
         lassign [dict get $pins m] - - - mtop
         lassign [dict get $pins p] - pbot - -
         rect metal1 $sx1 $ybl $sx2 $mtop
@@ -171,7 +182,7 @@ proc matchgrid::ladder_draw {params} {
             foreach net [ladder_ends $k] {
                 lassign [dict get $tracks $net] - ty1 - ty2
                 set vy [expr {($ty1 + $ty2) / 2.0}]
-                rect via1 [snap [expr {$cx - 0.13}]] [snap [expr {$vy - 0.13}]] [snap [expr {$cx + 0.13}]] [snap [expr {$vy + 0.13}]]
+                rect via1 [snap [expr {$sx1 + 0.07}]] [snap [expr {$vy - 0.13}]] [snap [expr {$sx2 - 0.07}]] [snap [expr {$vy + 0.13}]]
             }
         }
         incr i

@@ -149,7 +149,7 @@ proc matchgrid::mirror_nets {p plan} {
 }
 
 # Schematic devices: {name d g s b model w l ng m}. Plain mirror: one instance per letter with
-# m = units (ng = nf fingers of w each). Cascode: per unit and finger a lower/upper pair with
+# m = units * nf (single fingers of w: Magic extracts every finger as a device of its own). Cascode: per unit and finger a lower/upper pair with
 # its own middle node (the layout has no contact between the stacked gates).
 proc matchgrid::mirror_devices {params} {
     set p [mirror_check $params]
@@ -167,7 +167,7 @@ proc matchgrid::mirror_devices {params} {
         set tag [expr {$letter eq "D" ? "DUM" : $letter}]
         if {![dict get $p casc]} {
             lappend devs [list M$tag [dict get $nt d] [dict get $nt g] [dict get $nt s] $vs $model \
-                              [_um [expr {$w * $nf}]] [_um $l] $nf $n]
+                              [_um $w] [_um $l] 1 [expr {$n * $nf}]]
         } else {
             for {set j 0} {$j < $n * $nf} {incr j} {
                 set mid m${tag}_$j

@@ -248,7 +248,7 @@ proc matchgrid::place_group {name pattern pitch_x pitch_y x0 y0 unitcmd kind sid
     if {$why ne ""} { error "matchgrid::place_group: group $name: $why" }
     if {![llength $unitcmd]} { error "matchgrid::place_group: empty unit command" }
     set nr [llength $rows]; set nc [string length [lindex $rows 0]]
-    set bbox [list $x0 $y0 [expr {$x0 + $nc * $pitch_x}] [expr {$y0 + $nr * $pitch_y}]]
+    set bbox [lmap v [list $x0 $y0 [expr {$x0 + $nc * $pitch_x}] [expr {$y0 + $nr * $pitch_y}]] {format %.3f $v}]
     # ---- marks first (on an empty area), made sticky, then the units
     set sidetxt [expr {$sides eq "" ? "none" : $sides}]
     _mark mg_group:$name:$kind:$sidetxt:[join $rows -] {*}$bbox
@@ -266,7 +266,7 @@ proc matchgrid::place_group {name pattern pitch_x pitch_y x0 y0 unitcmd kind sid
     foreach s $sites {
         lassign $s l r c x y
         set pins [uplevel #0 [list {*}$unitcmd $l $r $c [format %.3f $x] [format %.3f $y]]]
-        lappend units [list $l $r $c $x $y $pins]
+        lappend units [list $l $r $c [format %.3f $x] [format %.3f $y] $pins]
     }
     return [dict create units $units bbox $bbox name $name kind $kind sides $sides pattern $rows]
 }

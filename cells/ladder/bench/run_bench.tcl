@@ -16,8 +16,9 @@
 #   t_kick     time for the middle tap to settle within 0.01 LSB after a kickback charge q
 #              (20 ps pulse) into it; every inner tap carries ctap (comparator input, ideal)
 #   t_load     same after every inner tap's load steps 0 -> ib (preamps switching on)
-# LSB: 50 mV, the converter's LSB (0.8 Vpp differential / 16); one tap's error moves one
-# differential threshold by the same voltage (docs/spec.md section 1, 6).
+# LSB: 2 (vrt - vrb) / n, i.e. 50 mV for the converter's 16 segments (0.8 Vpp differential / 16);
+# one tap's error moves one differential threshold by the same voltage (docs/spec.md 1, 6).
+# -tranonly 1 skips the Monte Carlo (quick checks, negative controls).
 # Writes DIR/results.txt ("<quantity> <kind>/<corner tag> <value>") and, with -limits, runs
 # flow/checker.tcl on it. Exit 0 pass, 1 a check failed, 2 a tool/input error.
 
@@ -27,7 +28,7 @@ source [file join $top flow flow.tcl]
 source [file join $top spec corners.tcl]
 
 array set o {-cell ladder16 -netlist "" -out "" -kind sch -set ci -runs 30 -seed 1 -limits ""
-             -vrb 0.8 -vrt 1.2 -ib 1.26e-6 -q 2e-15 -ctap 20e-15 -lsb 0.05 -tranonly 0}
+             -vrb 0.8 -vrt 1.2 -ib 1.26e-6 -q 2e-15 -ctap 20e-15 -lsb "" -tranonly 0}
 foreach {k v} $argv {
     if {![info exists o($k)]} { puts stderr "run_bench: unknown option $k"; exit 2 }
     set o($k) $v
@@ -56,6 +57,8 @@ for {set k 0} {$k <= $n} {incr k} { if {"T$k" ni $ports} { die "$o(-cell): port 
 set ndev [dict size [flow::count_devices $net $o(-cell)]]
 if {!$ndev} { die "netlist $net has no devices in $o(-cell)" }
 set mid [expr {$n / 2}]
+# LSB: the differential step of an n-segment ladder over the span (50 mV for n = 16)
+if {$o(-lsb) eq ""} { set o(-lsb) [expr {2.0 * ($o(-vrt) - $o(-vrb)) / $n}] }
 set out [file normalize $o(-out)]
 file mkdir $out
 set xline "XDUT [join $ports] $o(-cell)"
@@ -89,14 +92,17 @@ foreach c [matchgrid::corners::set_of $o(-set)] {
     puts "run_bench: $o(-cell) $o(-kind) corner $tag"; flush stdout
     # --- DC (unloaded, loaded) and the two transients
     set d [deck_head $c 0]
-    append d "Vctl ctl 0 0\nIK T$mid 0 0\n.control\nop\n[echo_taps DC0]alter Vctl dc=1\nop\n[echo_taps DC1]"
     set ik [expr {$o(-q) / 20e-12}]
-    append d "alter Vctl dc=0\nalter IK pulse(0 $ik 100p 2p 2p 18p 1)\ntran 1p 1.5n\n"
-    append d "let vfin = v(T$mid)\[length(v(T$mid))-1\]\nlet dev = abs(v(T$mid) - vfin)\n"
-    append d "meas tran tk when dev=[expr {0.01 * $o(-lsb)}] cross=LAST\necho \"TKICK \$&tk\"\n"
-    append d "alter IK pulse(0 0 0 1p 1p 1p 1)\nalter Vctl pwl(0 0 100p 0 102p 1)\ntran 1p 1.5n\n"
-    append d "let vfin = v(T$mid)\[length(v(T$mid))-1\]\nlet dev = abs(v(T$mid) - vfin)\n"
-    append d "meas tran tl when dev=[expr {0.01 * $o(-lsb)}] cross=LAST\necho \"TLOAD \$&tl\"\nquit\n.endc\n.end\n"
+    set tol [expr {0.01 * $o(-lsb)}]
+    append d "Vctl ctl 0 dc 0 pwl(0 0 1.5n 0 1.502n 1)\nIK T$mid 0 dc 0 pulse(0 $ik 100p 2p 2p 18p 1)\n"
+    append d ".control\nop\n[echo_taps DC0]alter Vctl dc=1\nop\n[echo_taps DC1]alter Vctl dc=0\ntran 1p 3n\n"
+    append d "meas tran vf1 find v(T$mid) at=1.45n\nmeas tran vf2 find v(T$mid) at=3n\n"
+    append d "let dev1 = abs(v(T$mid) - vf1)\nlet dev2 = abs(v(T$mid) - vf2)\n"
+    # settling: last crossing of the tolerance band; a node that never leaves it settled at once
+    append d "meas tran dm1 max dev1 from=100p to=1.45n\nmeas tran dm2 max dev2 from=1.5n\n"
+    append d "let tk = 100p\nlet tl = 1.5n\n"
+    append d "if dm1 > $tol\n  meas tran tk when dev1=$tol cross=LAST to=1.45n\nend\necho \"TKICK \$&tk\"\n"
+    append d "if dm2 > $tol\n  meas tran tl when dev2=$tol cross=LAST from=1.5n\nend\necho \"TLOAD \$&tl\"\nquit\n.endc\n.end\n"
     flow::spit [file join $cdir dc.cir] $d
     set log [flow::ngspice [file join $cdir dc.cir] $cdir]
     foreach {q var} {DC0 v0 DC1 v1} {
@@ -122,7 +128,7 @@ foreach c [matchgrid::corners::set_of $o(-set)] {
         set smin [expr {min($smin, $st)}]; set smax [expr {max($smax, $st)}]
     }
     lappend res [list step_min $o(-kind)/$tag $smin] [list step_max $o(-kind)/$tag $smax]
-    lappend res [list t_kick $o(-kind)/$tag [expr {$tk - 100e-12}]] [list t_load $o(-kind)/$tag [expr {$tl - 100e-12}]]
+    lappend res [list t_kick $o(-kind)/$tag [expr {$tk - 100e-12}]] [list t_load $o(-kind)/$tag [expr {$tl - 1.5e-9}]]
     if {$o(-tranonly)} continue
     # --- Monte Carlo, mismatch library of the corner, unloaded
     set d [deck_head $c 1]

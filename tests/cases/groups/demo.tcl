@@ -3,7 +3,7 @@
 # Units are not wired: this cell exercises placement, ring and checker (DRC-clean in both decks).
 # Run:  MG_OUT=<dir> magic -dnull -noconsole -rcfile <patched magicrc> tests/cases/groups/demo.tcl
 # Writes <dir>/<cell>.mag and .gds; cell = $MG_CELL or groups_demo.
-# MG_DEMO selects what is drawn (for the ring tests): nmos (default) | pmos | rppd | cmim | npn
+# MG_DEMO selects what is drawn (for the ring tests): nmos (default) | pmos | rppd | cmim | npn | cell
 set mg_top [file normalize [file join [file dirname [info script]] .. .. ..]]
 set mg_out [file normalize [expr {[info exists ::env(MG_OUT)] && $::env(MG_OUT) ne "" ? $::env(MG_OUT) : "$mg_top/build/groups/demo"}]]
 set mg_cell [expr {[info exists ::env(MG_CELL)] && $::env(MG_CELL) ne "" ? $::env(MG_CELL) : "groups_demo"}]
@@ -48,6 +48,12 @@ switch -- $mg_demo {
         # one npn13G2 (Nx=1, no own ring) inside the guard ring; npn_draw paints at the origin
         matchgrid::npn_draw {Nx 1 ring 0}
         set r [matchgrid::guard_ring q1 {-0.925 -1.26 0.925 1.28} {kind psub pin sub! pinindex 4 space 0}]
+    }
+    cell {
+        # guard_ring_cell around a whole (ungrouped) cell, separate contacts at 0.5 um pitch
+        matchgrid::nmos_draw {x 0 y 0 w 1.0 l 0.5 ng 1 body none}
+        matchgrid::rppd_draw {x 3 y 0 w 0.5 l 2.0}
+        set r [matchgrid::guard_ring_cell "" {kind psub pitch 0.5 pin VSS pinindex 1}]
     }
     default { error "demo.tcl: unknown MG_DEMO '$mg_demo'" }
 }

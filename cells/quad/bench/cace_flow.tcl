@@ -1,0 +1,182 @@
+# cace_flow.tcl -- CACE datasheet of one quad variant on the schematic or on the extracted layout.
+#
+#   tclsh cace_flow.tcl -cell quad_e2 -source schematic|rcx -build DIR -cace PATH_TO_cace
+#                       ?-signoff DIR? ?-plain RESULTS? ?-docs DIR?
+#
+#  1. a fresh project copy in DIR (cace/ xschem/; for rcx also gds/<cell>.gds from the sign-off
+#     folder and netlist/{layout,pex,rcx}/<cell>.spice = the flow's LVS, C and RC extractions,
+#     written after the GDS so CACE finds them up to date and does not re-extract with the
+#     kit's unpatched Magic tech, which cannot extract npn13G2);
+#  2. CACE 2.13 `-s <source>`; exit 0 pass, 2 a spec fails, 1 error (read, never trusted
+#     alone: a run without summary.md or without every parameter's results is an error);
+#  3. CACE's raw numbers -> DIR/cace_results.txt (checker format, SI units), judged by
+#     flow/checker.tcl with bench/<cell>.limits (Monte Carlo mean/sigma computed here);
+#  4. with -plain: the corner values must agree with the plain bench on the same netlist
+#     (relative 1e-3) and the Monte Carlo sigma ratio must lie within [0.5, 2];
+#  5. the datasheet (docs/*.md) copied to -docs when given and everything passed.
+# Prints the time of each step and one last line "cace_flow <cell> <source>: PASS|FAIL (...)".
+set here [file dirname [file normalize [info script]]]
+set proj [file normalize [file join $here ..]]
+set top  [file normalize [file join $proj .. ..]]
+source [file join $top flow flow.tcl]
+source [file join $top flow checker.tcl]
+
+array set o {-cell "" -source schematic -build "" -cace "" -signoff "" -plain "" -docs ""}
+foreach {k v} $argv {
+    if {![info exists o($k)]} { puts stderr "cace_flow: unknown option $k"; exit 2 }
+    set o($k) $v
+}
+foreach k {-cell -build -cace} { if {$o($k) eq ""} { puts stderr "cace_flow: $k is required"; exit 2 } }
+if {$o(-source) ni {schematic rcx}} { puts stderr "cace_flow: -source must be schematic or rcx"; exit 2 }
+if {![file executable $o(-cace)]} { puts stderr "cace_flow: CACE not found at '$o(-cace)' (make venv)"; exit 2 }
+set cell $o(-cell); set src $o(-source)
+set o(-cace) [file normalize $o(-cace)]
+set build [file normalize $o(-build)]
+set tag [expr {$src eq "schematic" ? "sch" : "rcx"}]
+set times {}; set fails {}
+proc step {name body} {
+    set t0 [clock milliseconds]
+    set rc [catch {uplevel 1 $body} msg]
+    set dt [expr {([clock milliseconds] - $t0) / 1000.0}]
+    lappend ::times $name $dt
+    puts "cace_flow $::cell $::src: step $name: [expr {$rc ? "FAILED ($msg)" : "ok"}] in $dt s"
+    flush stdout
+    if {$rc} { lappend ::fails $name }
+    return $rc
+}
+
+# 1. project copy
+step project {
+    file delete -force $build
+    file mkdir $build
+    foreach d {cace xschem} { file copy [file join $proj $d] [file join $build $d] }
+    if {![file exists $build/cace/$cell.yaml]} { error "datasheet cace/$cell.yaml missing" }
+    if {$src eq "rcx"} {
+        set so [file normalize $o(-signoff)]
+        file mkdir $build/gds
+        file copy [file join $so $cell.gds] $build/gds/$cell.gds
+        after 1100   ;# netlists strictly newer than the GDS (1 s mtime resolution)
+        foreach {sub f} [list layout ${cell}_lvs.spice pex ${cell}_c.spice rcx ${cell}_rc.spice] {
+            file mkdir $build/netlist/$sub
+            if {![file exists [file join $so $f]]} { error "extracted netlist $so/$f missing (run the sign-off first)" }
+            file copy [file join $so $f] $build/netlist/$sub/$cell.spice
+        }
+    }
+}
+
+# 2. CACE
+if {![llength $fails]} {
+    step cace {
+        set cwd [pwd]; cd $build
+        set rc [catch {exec $o(-cace) cace/$cell.yaml -s $src --run-path runs --no-progress-bar -j 2 > $build/cace.log 2>@1} msg opts]
+        cd $cwd
+        set code [expr {$rc ? ([lindex [dict get $opts -errorcode] 0] eq "CHILDSTATUS" ? [lindex [dict get $opts -errorcode] 2] : 99) : 0}]
+        set ::run [lindex [lsort [glob -nocomplain -type d $build/runs/RUN_*]] end]
+        puts "cace_flow $cell $src: CACE exit $code, run [file tail $::run]"
+        if {$::run eq "" || ![file exists $::run/summary.md]} { error "no CACE summary (exit $code, log $build/cace.log)" }
+        if {$code ni {0 2}} { error "CACE error exit $code (log $build/cace.log)" }
+        if {$src eq "rcx" && [regexp -nocase {Extracting rcx netlist} [flow::slurp $build/cace.log]]} {
+            error "CACE re-extracted the layout with the kit's Magic tech instead of using the flow's netlist"
+        }
+        set ::cace_code $code
+    }
+}
+
+# 3. CACE numbers -> checker
+proc yflat {file} {
+    set d {}
+    foreach l [split [flow::slurp $file] \n] { if {[regexp {^(\w+):\s*'?([^']*)'?\s*$} $l -> k v]} { dict set d $k $v } }
+    return $d
+}
+if {![llength $fails]} {
+    step results {
+        set lines {}; set mc {}
+        set pars [glob -nocomplain -type d $::run/parameters/*]
+        if {[llength $pars] != 4} { error "expected 4 parameters in $::run/parameters, found [llength $pars]" }
+        foreach pd $pars {
+            set par [file tail $pd]
+            set datas [glob -nocomplain $pd/run_*/tb_${cell}_*.data $pd/run_*/run_*/tb_${cell}_*.data]
+            if {![llength $datas]} { error "no results for $par" }
+            foreach f [lsort $datas] {
+                set c [yflat [file join [file dirname $f] conditions.yaml]]
+                set v [regexp -all -inline {\S+} [flow::slurp $f]]
+                if {[llength $v] != 5} { error "$f: expected 5 values, got '$v'" }
+                if {$par eq "montecarlo"} {
+                    lappend lines "offset_mc $tag/mc/seed[dict get $c iterations] [lindex $v 0]"
+                    lappend mc [lindex $v 0]
+                } else {
+                    set ct [string map {_Tm _T-} [string range $par 7 end]]
+                    foreach q {offset_sys gain vout_cm vtail icc} x $v { lappend lines "$q $tag/$ct $x" }
+                }
+            }
+        }
+        set n [llength $mc]
+        if {$n != 30} { error "Monte Carlo: $n results, expected 30" }
+        set m [expr {[tcl::mathop::+ {*}$mc] / double($n)}]
+        set q 0.0; foreach x $mc { set q [expr {$q + ($x - $m) ** 2}] }
+        set ::cace_sigma [expr {sqrt($q / ($n - 1))}]
+        lappend lines "offset_mc_mean $tag/mc $m" "offset_mc_sigma $tag/mc $::cace_sigma" "mc_runs $tag/cace $n"
+        flow::spit $build/cace_results.txt "[join $lines \n]\n"
+        # vce is not in the CACE bench: drop its limit line
+        set lim {}
+        foreach l [split [flow::slurp [file join $here $cell.limits]] \n] { if {![string match vce* $l]} { lappend lim $l } }
+        flow::spit $build/cace.limits [join $lim \n]
+        set rc [catch {exec tclsh [file join $top flow checker.tcl] $build/cace_results.txt $build/cace.limits > $build/cace_check.log 2>@1}]
+        puts "cace_flow $cell $src: checker on CACE numbers: [lindex [split [string trim [flow::slurp $build/cace_check.log]] \n] end]"
+        puts [format "cace_flow %s %s: CACE offset MC mean %.3f mV sigma %.3f mV (30 iterations); systematic %s" $cell $src [expr {$m*1e3}] [expr {$::cace_sigma*1e3}] \
+                  [join [lmap l [lsearch -all -inline $lines offset_sys*] {format %.4fmV [expr {[lindex $l 2]*1e3}]}] " "]]
+        if {$rc} { error "checker fails CACE's numbers (see $build/cace_check.log)" }
+        if {$::cace_code != 0} { error "CACE reports a failing spec (exit 2)" }
+    }
+}
+
+# 4. agreement with the plain bench
+if {![llength $fails] && $o(-plain) ne ""} {
+    step compare {
+        set P {}
+        foreach l [split [flow::slurp $o(-plain)] \n] { if {[llength $l] == 3} { dict set P "[lindex $l 0] [lindex [split [lindex $l 1] /] end]" [lindex $l 2] } }
+        set bad {}; set k 0
+        foreach l [split [flow::slurp $build/cace_results.txt] \n] {
+            if {[llength $l] != 3} continue
+            lassign $l q c v
+            if {$q ni {gain vout_cm vtail icc}} continue
+            set key "$q [lindex [split $c /] end]"
+            if {![dict exists $P $key]} { lappend bad "$key missing in the plain bench"; continue }
+            set p [dict get $P $key]
+            if {abs($v - $p) > 1e-3 * max(abs($p), 1e-9)} { lappend bad "$key CACE $v plain $p" }
+            incr k
+        }
+        # offsets near zero: absolute agreement within 10 uV
+        foreach l [split [flow::slurp $build/cace_results.txt] \n] {
+            if {[llength $l] != 3 || [lindex $l 0] ne "offset_sys"} continue
+            set key "offset_sys [lindex [split [lindex $l 1] /] end]"
+            if {[dict exists $P $key] && abs([lindex $l 2] - [dict get $P $key]) > 1e-5} { lappend bad "$key CACE [lindex $l 2] plain [dict get $P $key]" }
+            incr k
+        }
+        set ps ""
+        foreach key [dict keys $P] { if {[string match "offset_mc_sigma *" $key]} { set ps [dict get $P $key] } }
+        if {$ps eq ""} { lappend bad "no Monte Carlo sigma in the plain bench" } else {
+            set r [expr {$::cace_sigma / $ps}]
+            if {$r < 0.5 || $r > 2.0} { lappend bad "sigma ratio CACE/plain $r" }
+            puts [format "cace_flow %s %s: sigma CACE/plain = %.3f" $cell $src $r]
+        }
+        if {$k < 15} { lappend bad "only $k corner values compared" }
+        if {[llength $bad]} { error [join $bad "; "] }
+        puts "cace_flow $cell $src: CACE agrees with the plain bench ($k corner values, sigma ratio)"
+    }
+}
+
+# 5. datasheet
+if {![llength $fails] && $o(-docs) ne ""} {
+    step docs {
+        set mds [glob -nocomplain -directory $build/docs *.md]
+        if {![llength $mds]} { error "CACE wrote no datasheet in $build/docs" }
+        file mkdir $o(-docs)
+        foreach f $mds { file copy -force $f $o(-docs) }
+        puts "cace_flow $cell $src: datasheet [lmap f $mds {file tail $f}] -> $o(-docs)"
+    }
+}
+set ok [expr {![llength $fails]}]
+puts "cace_flow $cell $src: times (s): $times"
+puts "cace_flow $cell $src: [expr {$ok ? "PASS" : "FAIL ($fails)"}]"
+exit [expr {!$ok}]

@@ -1,0 +1,35 @@
+# Magic Tcl layout script of the cross-coupled npn13G2 quad (lib/matchgrid/quad.tcl).
+#   env: MG_OUT (output dir), MG_ROOT (repo), MG_CELL (cell name, default quad_e<emitters>),
+#        MG_EMITTERS (units per side, default 2), MG_PARAMS (more quad_draw parameters, a dict)
+# Writes $MG_OUT/<cell>.mag and .gds and prints "MG_BUILD_DONE"; on a bad parameter prints
+# "MG_BUILD_ERROR <message>" and writes no cell.
+set mg_top [expr {[info exists ::env(MG_ROOT)] ? $::env(MG_ROOT) : [file normalize [file join [file dirname [info script]] .. .. ..]]}]
+foreach f {tap npn place guard_ring quad} { source $mg_top/lib/matchgrid/$f.tcl }
+set e [expr {[info exists ::env(MG_EMITTERS)] ? $::env(MG_EMITTERS) : 2}]
+set cell [expr {[info exists ::env(MG_CELL)] && $::env(MG_CELL) ne "" ? $::env(MG_CELL) : "quad_e$e"}]
+set out [file normalize [expr {[info exists ::env(MG_OUT)] && $::env(MG_OUT) ne "" ? $::env(MG_OUT) : "$mg_top/build/quad/$cell"}]]
+set params [list emitters $e]
+if {[info exists ::env(MG_PARAMS)]} { lappend params {*}$::env(MG_PARAMS) }
+if {[catch {matchgrid::quad_check $params} msg]} {
+    puts "MG_BUILD_ERROR $msg"
+    quit -noprompt
+}
+file mkdir $out
+cd $out
+file delete -force $cell.mag $cell.gds
+box values 0 0 0 0
+load $cell -silent
+if {[catch {matchgrid::quad_draw $params} r]} {
+    puts "MG_BUILD_ERROR $r"
+    quit -noprompt
+}
+set fh [open $out/$cell.route.txt w]
+dict for {k v} [dict get $r route] { puts $fh "$k $v" }
+puts $fh "pattern [join [dict get $r pattern] /]"
+close $fh
+puts "MG_ROUTE symmetric [dict get $r route symmetric] [dict get $r route diff]"
+select top cell
+writeall force $cell
+gds write $cell.gds
+puts "MG_BUILD_DONE $out"
+quit -noprompt

@@ -1,0 +1,341 @@
+# matchgrid: cross-coupled npn13G2 quad (issue 4 item 2): a differential pair of separate Nx=1
+# npn13G2 units per side, placed A B / B A (common centroid, matchgrid::pattern_common_centroid
+# with 2 rows) with a full ring of dummy units around it (pattern sides lrtb, always present),
+# symmetric emitter/base/collector routing, and a p+ guard ring (matchgrid::guard_ring).
+#
+#   matchgrid::quad_defaults            -> dict of parameters and defaults
+#   matchgrid::quad_check params        -> full parameter dict, or a Tcl error (nothing drawn)
+#   matchgrid::quad_draw params         -> paints into the current (empty) edit cell; returns
+#        dict pattern bbox ring pins {name {x1 y1 x2 y2}} route {net metrics} units ...
+#
+# Parameters:
+#   emitters  Nx=1 units per side (even, 2..16; 2 -> AB/BA, 4 -> ABBA/BAAB)
+#   pitch_x pitch_y   unit pitch (um, 0.005 grid, >= quad_min_pitch)
+#   route     metal3 | metal4: layer of the horizontal tracks (vertical jumpers one layer up)
+#   pin_ca pin_cb pin_ba pin_bb pin_e pin_vss   pin names (port order is this order)
+#   name      group name written in the mg_group / mg_ring marks
+#   ring_width  guard ring tap width (um, >= 0.3)
+#   unsafe_pitch 1: skip the minimum-pitch check (negative control for DRC only)
+#   fault_le  "" or {row col le}: draw the unit at pattern site (row, col) with a shorter emitter
+#             (npn_draw allow_small_emitter; negative control for the offset bench only)
+#
+# Terminals: side A units C=pin_ca B=pin_ba E=pin_e, side B C=pin_cb B=pin_bb E=pin_e; the
+# substrate of every unit is the guard ring (pin_vss).  Dummies: C, B and E tied together by a
+# Metal2 strip and to the guard ring (pin_vss) in Metal1: they are npn13G2 devices with all four
+# terminals on VSS (see cells/quad/docs/quad.md for how they appear in the LVS netlists).
+#
+# Routing (route layer R = metal3 or metal4, jumpers J = R+1):
+#   each core row k (k = 0 bottom, 1 top) has two collector tracks above its units and two base
+#   tracks below them, on R; the track nearer the units belongs to letter A in row 0 and to B in
+#   row 1, so each side has the same number of near and far stubs.  Each unit reaches its track
+#   with a Metal2 stub (Via1 on the unit's C or B bar, Via2 [+ Metal3 pad + Via3] at the track).
+#   Emitters: Via2 [+Via3] on each active unit's Metal2 emitter, one emitter track on R per row,
+#   joined by a vertical J strip at the array centre.  The A tracks end in J jumpers over the
+#   left dummy column, the B tracks in mirror-image jumpers over the right dummy column; track
+#   and jumper lengths are equal for A and B by construction and verified by quad_route_report.
+package provide matchgrid::quad 0.1
+
+namespace eval matchgrid {
+    # minimum pitch (um) measured with the kit KLayout deck and Magic DRC (cells/quad/docs/quad.md)
+    variable quad_min_pitch {x 5.8 y 6.21}
+    variable quad_route_log {}
+}
+
+proc matchgrid::quad_defaults {} {
+    return [dict create emitters 2 pitch_x 5.8 pitch_y 6.21 route metal3 \
+                pin_ca CA pin_cb CB pin_ba BA pin_bb BB pin_e E pin_vss VSS \
+                name quad ring_width 0.5 unsafe_pitch 0 fault_le ""]
+}
+
+proc matchgrid::quad_check {params} {
+    if {[catch {llength $params} n] || $n % 2} { error "matchgrid::quad: parameters must be a dict (key value ...), got '$params'" }
+    set p [quad_defaults]
+    dict for {k v} $params {
+        if {![dict exists $p $k]} { error "matchgrid::quad: unknown parameter '$k' (known: [lsort [dict keys $p]])" }
+        dict set p $k $v
+    }
+    set e [dict get $p emitters]
+    if {![string is integer -strict $e]} { error "matchgrid::quad: emitters must be an integer, got '$e'" }
+    if {$e < 2 || $e > 16} { error "matchgrid::quad: emitters must be 2..16 per side, got $e" }
+    if {$e % 2} { error "matchgrid::quad: emitters must be even (a 2-row common centroid needs an even count per side), got $e" }
+    foreach k {unsafe_pitch} {
+        if {[dict get $p $k] ni {0 1}} { error "matchgrid::quad: $k must be 0 or 1, got '[dict get $p $k]'" }
+    }
+    variable quad_min_pitch
+    foreach {k axis} {pitch_x x pitch_y y} {
+        set v [dict get $p $k]
+        if {![string is double -strict $v]} { error "matchgrid::quad: $k must be a number (um), got '$v'" }
+        if {$v <= 0} { error "matchgrid::quad: $k must be > 0, got $v" }
+        if {abs(round($v / 0.005) * 0.005 - $v) > 1e-6} { error "matchgrid::quad: $k=$v is not on the 0.005 um grid" }
+        set m [dict get $quad_min_pitch $axis]
+        if {![dict get $p unsafe_pitch] && $v < $m - 1e-9} {
+            error "matchgrid::quad: $k=$v is below the minimum $m um (device spacing rules)"
+        }
+        if {$v > 50} { error "matchgrid::quad: $k=$v is above 50 um" }
+    }
+    if {[dict get $p route] ni {metal3 metal4}} { error "matchgrid::quad: route must be metal3 or metal4, got '[dict get $p route]'" }
+    set names {}
+    foreach k {pin_ca pin_cb pin_ba pin_bb pin_e pin_vss} {
+        set v [dict get $p $k]
+        if {![regexp {^[A-Za-z_][A-Za-z0-9_]*$} $v]} { error "matchgrid::quad: bad pin name $k='$v' (letters, digits, _)" }
+        if {[string tolower $v] in $names} { error "matchgrid::quad: pin name '$v' used twice" }
+        lappend names [string tolower $v]
+    }
+    if {![regexp {^[A-Za-z][A-Za-z0-9_]*$} [dict get $p name]]} { error "matchgrid::quad: bad group name '[dict get $p name]'" }
+    set w [dict get $p ring_width]
+    if {![string is double -strict $w] || $w < 0.3 - 1e-9 || $w > 5} { error "matchgrid::quad: ring_width must be a number 0.3..5 um, got '$w'" }
+    set f [dict get $p fault_le]
+    if {$f ne ""} {
+        if {[llength $f] != 3} { error "matchgrid::quad: fault_le must be {row col le}, got '$f'" }
+        lassign $f r c le
+        set pat [quad_pattern $e]
+        if {![string is integer -strict $r] || ![string is integer -strict $c] || $r < 0 || $c < 0
+            || $r >= [llength $pat] || $c >= [string length [lindex $pat 0]]} {
+            error "matchgrid::quad: fault_le site ($r, $c) is outside the pattern"
+        }
+        if {[string index [lindex $pat $r] $c] eq "D"} { error "matchgrid::quad: fault_le site ($r, $c) is a dummy" }
+        if {![string is double -strict $le] || $le < 0.2 || $le >= 0.9} { error "matchgrid::quad: fault_le length must be 0.2..0.9 um, got '$le'" }
+    }
+    return $p
+}
+
+# The placement pattern (bottom row first), dummy ring included.
+proc matchgrid::quad_pattern {emitters} {
+    return [pattern_dummies [pattern_common_centroid 2 {A B} $emitters] lrtb]
+}
+
+# ---------------------------------------------------------------- drawing helpers
+# paint a rect for a net and remember it (route metrics)
+proc matchgrid::_qr {net layer x1 y1 x2 y2} {
+    variable quad_route_log
+    set x1 [snap $x1]; set y1 [snap $y1]; set x2 [snap $x2]; set y2 [snap $y2]
+    rect $layer $x1 $y1 $x2 $y2
+    lappend quad_route_log [list $net $layer $x1 $y1 $x2 $y2]
+}
+# one via (Magic region 0.2 square = cut 0.19 + 0.005) between metal n and n+1 at (x, y); the metals around it are
+# drawn by the caller with >= 0.05 enclosure on two opposite sides
+proc matchgrid::_qvia {net n x y} {
+    _qr $net via$n [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
+}
+# from a Metal2 stub end at (x, y) up to the track layer R (3 or 4)
+proc matchgrid::_qup {net R x y} {
+    _qvia $net 2 $x $y
+    if {$R == 4} {
+        _qr $net metal3 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
+        _qvia $net 3 $x $y
+    }
+}
+
+# one unit at site (x, y): emitter centre at the site centre shifted up by 0.595 um so the
+# device (-2.47 .. 1.28 about the emitter) sits centred in its site.
+proc matchgrid::_quad_unit {p letter row col x y} {
+    set px [dict get $p pitch_x]; set py [dict get $p pitch_y]
+    set ux [snap [expr {$x + $px / 2.0}]]
+    set uy [snap [expr {$y + $py / 2.0 - 0.225}]]
+    switch -- $letter {
+        A { set c [dict get $p pin_ca]; set b [dict get $p pin_ba]; set e [dict get $p pin_e] }
+        B { set c [dict get $p pin_cb]; set b [dict get $p pin_bb]; set e [dict get $p pin_e] }
+        default { set c [dict get $p pin_e]; set b $c; set e $c }
+    }
+    # every unit has its own p+ substrate ring (npn_draw ring 1): Magic's TRANS layer grows from
+    # the emitter up to the nearest p+ tap, and the kit LVS deck makes one device of each TRANS
+    # region, so units sharing one ring hole would merge into a single device.  Neighbouring
+    # rings overlap (pitch = ring size - ring width at the minimum).
+    set np [list ring 1 ports 0 cpin $c bpin $b epin $e subpin [dict get $p pin_vss]]
+    set f [dict get $p fault_le]
+    if {$f ne "" && [lindex $f 0] == $row && [lindex $f 1] == $col} {
+        lappend np le [lindex $f 2] allow_small_emitter 1
+    }
+    # The Metal2 emitter carries a port label (the kit DRC deck recognises an npn13G2 only with
+    # a Metal2 pin touching its TEXT "E").  Magic makes a port only from the one label under the
+    # box, so the port label is made first, then npn_draw paints at the origin (kept empty: the
+    # quad is drawn away from it), then everything is moved to the site.
+    set idx [dict get $p _idx]
+    rect metal2 -0.15 -0.15 0.15 0.15
+    pin $e metal2 {-0.15 -0.15 0.15 0.15} [dict get $idx $e]
+    npn_draw $np
+    box values -3.5um -3.5um 3.5um 4.0um
+    select area
+    move to [format %.3fum [expr {$ux - 3.5}]] [format %.3fum [expr {$uy - 3.5}]]
+    select clear
+    if {$letter eq "D"} {
+        # dummy: C bar - Metal2 strip over the emitter - B bar, all one node
+        _qvia $c 1 $ux [expr {$uy + 1.13}]
+        _qvia $c 1 $ux [expr {$uy - 1.14}]
+        _qr $c metal2 [expr {$ux - 0.145}] [expr {$uy - 1.26}] [expr {$ux + 0.145}] [expr {$uy + 1.25}]
+    }
+    return [dict create ux $ux uy $uy c $c b $b e $e]
+}
+
+# ---------------------------------------------------------------- the quad
+proc matchgrid::quad_draw {params} {
+    set p [quad_check $params]
+    variable quad_route_log
+    set quad_route_log {}
+    set pat [quad_pattern [dict get $p emitters]]
+    set px [dict get $p pitch_x]; set py [dict get $p pitch_y]
+    set R [string index [dict get $p route] end]
+    set J [expr {$R + 1}]
+    set LR metal$R; set LJ metal$J
+    set i 1; set idx {}
+    foreach k {pin_ca pin_cb pin_ba pin_bb pin_e pin_vss} { dict set idx [dict get $p $k] $i; incr i }
+    dict set p _idx $idx
+    set nr [llength $pat]; set nc [string length [lindex $pat 0]]
+    # the group is drawn with its lower-left site at (X0, Y0), away from the origin
+    set X0 20.0; set Y0 20.0
+    set cu [units]
+    units internal
+    box values 0 0 0 0
+    set g [place_group [dict get $p name] $pat $px $py $X0 $Y0 [list matchgrid::_quad_unit $p] npn lrtb]
+    # unit table
+    set U {}
+    foreach u [dict get $g units] {
+        lassign $u l r c x y pins
+        dict set U $r,$c [dict merge $pins [dict create letter $l]]
+    }
+    set cc {pin_ca pin_cb}; set bb {pin_ba pin_bb}
+    set net [dict create A,c [dict get $p pin_ca] B,c [dict get $p pin_cb] A,b [dict get $p pin_ba] B,b [dict get $p pin_bb]]
+    set E [dict get $p pin_e]; set VSS [dict get $p pin_vss]
+    # x positions
+    set ux0 [dict get $U 1,0 ux]; set uxl [dict get $U 1,[expr {$nc - 1}] ux]
+    set ux1 [dict get $U 1,1 ux]; set uxr [dict get $U 1,[expr {$nc - 2}] ux]
+    set xmid [expr {($ux0 + $uxl) / 2.0}]
+    set core_l [expr {$ux1 - 1.0}]; set core_r [expr {$uxr + 1.0}]
+    # jumpers over the dummy columns: base outer, collector inner; B mirrors A about xmid
+    set xj [dict create A,b [expr {$ux0 - 0.35}] A,c [expr {$ux0 + 0.35}]]
+    dict set xj B,b [expr {2 * $xmid - [dict get $xj A,b]}]
+    dict set xj B,c [expr {2 * $xmid - [dict get $xj A,c]}]
+    set tw 0.15 ;# track half width
+    set tp 0.55 ;# track pitch
+    set tracks {}
+    # ---- per core row: stubs and tracks
+    foreach k {0 1} {
+        set r [expr {$k + 1}]
+        set uy [dict get $U $r,1 uy]
+        set near [expr {$k == 0 ? "A" : "B"}]
+        set far  [expr {$k == 0 ? "B" : "A"}]
+        set ty [dict create $near,c [expr {$uy + 1.60}] $far,c [expr {$uy + 1.60 + $tp}] \
+                            $near,b [expr {$uy - 1.60}] $far,b [expr {$uy - 1.60 - $tp}]]
+        for {set c 1} {$c < $nc - 1} {incr c} {
+            set u [dict get $U $r,$c]
+            set l [dict get $u letter]
+            set x [dict get $u ux]
+            # collector: Via1 on the C bar at ux-0.45, Metal2 stub up to the track
+            set n [dict get $net $l,c]; set sx [expr {$x - 0.45}]; set y [dict get $ty $l,c]
+            _qvia $n 1 $sx [expr {$uy + 1.13}]
+            _qr $n metal2 [expr {$sx - 0.145}] [expr {$uy + 1.01}] [expr {$sx + 0.145}] [expr {$y + 0.15}]
+            _qup $n $R $sx $y
+            # base: Via1 on the B bar at ux+0.45, Metal2 stub down to the track
+            set n [dict get $net $l,b]; set sx [expr {$x + 0.45}]; set y [dict get $ty $l,b]
+            _qvia $n 1 $sx [expr {$uy - 1.14}]
+            _qr $n metal2 [expr {$sx - 0.145}] [expr {$y - 0.15}] [expr {$sx + 0.145}] [expr {$uy - 1.02}]
+            _qup $n $R $sx $y
+        }
+        # collector and base tracks: A from its left jumper to the right end of the core,
+        # B from the left end of the core to its right jumper
+        foreach l {A B} {
+            foreach t {c b} {
+                set y [dict get $ty $l,$t]
+                if {$l eq "A"} { set xa [expr {[dict get $xj A,$t] - $tw}]; set xb $core_r } else { set xa $core_l; set xb [expr {[dict get $xj B,$t] + $tw}] }
+                _qr [dict get $net $l,$t] $LR $xa [expr {$y - $tw}] $xb [expr {$y + $tw}]
+                dict lappend tracks $l,$t $y
+            }
+        }
+    }
+    # ---- jumpers: the same span for A and B (the union of both sides' track spans)
+    foreach t {c b} {
+        set ys [concat [dict get $tracks A,$t] [dict get $tracks B,$t]]
+        set y1 [expr {[tcl::mathfunc::min {*}$ys] - $tw}]; set y2 [expr {[tcl::mathfunc::max {*}$ys] + $tw}]
+        foreach l {A B} {
+            set x [dict get $xj $l,$t]; set n [dict get $net $l,$t]
+            _qr $n $LJ [expr {$x - $tw}] $y1 [expr {$x + $tw}] $y2
+            foreach y [dict get $tracks $l,$t] { _qvia $n $R $x $y }
+            dict set pins $n [list [expr {$x - 0.1}] [expr {($y1 + $y2) / 2.0 - 0.1}] [expr {$x + 0.1}] [expr {($y1 + $y2) / 2.0 + 0.1}]]
+        }
+    }
+    # ---- emitter: Via2 (+Via3) on every unit's Metal2 emitter (dummies included: their C, B
+    # and E are tied to it), one emitter track per row over all units, joined by a vertical
+    # strip at the array centre
+    set ye {}
+    for {set r 0} {$r < $nr} {incr r} {
+        set uy [dict get $U $r,0 uy]
+        lappend ye $uy
+        for {set c 0} {$c < $nc} {incr c} { _qup $E $R [dict get $U $r,$c ux] $uy }
+        _qr $E $LR [expr {$ux0 - 0.3}] [expr {$uy - $tw}] [expr {$uxl + 0.3}] [expr {$uy + $tw}]
+        _qvia $E $R $xmid $uy
+    }
+    _qr $E $LJ [expr {$xmid - $tw}] [expr {[lindex $ye 0] - $tw}] [expr {$xmid + $tw}] [expr {[lindex $ye end] + $tw}]
+    set e0 [lindex $ye 1]; set e1 [lindex $ye 2]
+    dict set pins $E [list [expr {$xmid - 0.1}] [expr {($e0 + $e1) / 2.0 - 0.1}] [expr {$xmid + 0.1}] [expr {($e0 + $e1) / 2.0 + 0.1}]]
+    # ---- guard ring around the placed group
+    set ring [guard_ring [dict get $p name] [dict get $g bbox] [list pin $VSS pinindex [dict get $idx $VSS] width [dict get $p ring_width]]]
+    lassign [dict get $ring inner] ix1 iy1 ix2 iy2
+    dict set pins $VSS [dict get $ring pin]
+    # ---- the unit rings' Metal1 joined to the guard ring's Metal1 on all four sides
+    set u00 [dict get $U 0,0]; set unn [dict get $U [expr {$nr - 1}],[expr {$nc - 1}]]
+    set ax1 [expr {[dict get $u00 ux] - 3.15}]; set ay1 [expr {[dict get $u00 uy] - 3.13}]
+    set ax2 [expr {[dict get $unn ux] + 3.15}]; set ay2 [expr {[dict get $unn uy] + 3.58}]
+    _qr $VSS metal1 $ix1 $iy1 [expr {$ax1 + 0.1}] $iy2
+    _qr $VSS metal1 [expr {$ax2 - 0.1}] $iy1 $ix2 $iy2
+    _qr $VSS metal1 $ix1 $iy1 $ix2 [expr {$ay1 + 0.1}]
+    _qr $VSS metal1 $ix1 [expr {$ay2 - 0.1}] $ix2 $iy2
+    # ---- pins (port order: ca cb ba bb e vss)
+    foreach k {pin_ca pin_cb pin_ba pin_bb pin_e} {
+        set n [dict get $p $k]
+        pin $n $LJ [dict get $pins $n] [dict get $idx $n]
+    }
+    units {*}$cu
+    set rep [quad_route_report $quad_route_log $p]
+    return [dict create pattern $pat bbox [dict get $ring outer] group_bbox [dict get $g bbox] ring $ring \
+                pins $pins route $rep params $p]
+}
+
+# Route metrics from the painted rects {net layer x1 y1 x2 y2}: per net, area per layer, via
+# count per via layer, and crossings (overlaps with rects of other nets on other layers, as
+# "layer/otherlayer/othernet" counts).  A and B nets must match under the A<->B swap;
+# returns dict net -> metrics plus key "symmetric" 0/1 and "diff" (what differs).
+proc matchgrid::_qinc {var n k d} {
+    upvar $var m
+    dict set m $n $k [expr {([dict exists $m $n] && [dict exists [dict get $m $n] $k] ? [dict get $m $n $k] : 0) + $d}]
+}
+proc matchgrid::quad_route_report {log p} {
+    set m {}
+    foreach r $log {
+        lassign $r n l x1 y1 x2 y2
+        if {[string match via* $l]} { _qinc m $n vias,$l 1 } else {
+            _qinc m $n area,$l [expr {($x2 - $x1) * ($y2 - $y1)}]
+        }
+    }
+    set swap [dict create [dict get $p pin_ca] [dict get $p pin_cb] [dict get $p pin_cb] [dict get $p pin_ca] \
+                  [dict get $p pin_ba] [dict get $p pin_bb] [dict get $p pin_bb] [dict get $p pin_ba]]
+    set metals {}
+    foreach r $log { if {![string match via* [lindex $r 1]]} { lappend metals $r } }
+    foreach a $metals {
+        lassign $a n l x1 y1 x2 y2
+        foreach b $metals {
+            lassign $b n2 l2 a1 b1 a2 b2
+            if {$n2 eq $n || $l2 eq $l} continue
+            if {min($x2, $a2) - max($x1, $a1) > 1e-6 && min($y2, $b2) - max($y1, $b1) > 1e-6} {
+                _qinc m $n cross,$l/$l2/$n2 1
+            }
+        }
+    }
+    set diff {}
+    foreach {a b} [list [dict get $p pin_ca] [dict get $p pin_cb] [dict get $p pin_ba] [dict get $p pin_bb]] {
+        set ma [dict get $m $a]; set mb [dict get $m $b]
+        # the B net's crossings are named with the A<->B swap applied to the other net
+        set mb2 {}
+        dict for {k v} $mb {
+            if {[regexp {^(cross,[^/]+/[^/]+/)(.*)$} $k -> pre o] && [dict exists $swap $o]} { set k $pre[dict get $swap $o] }
+            dict set mb2 $k $v
+        }
+        foreach k [lsort -unique [concat [dict keys $ma] [dict keys $mb2]]] {
+            set va [expr {[dict exists $ma $k] ? [dict get $ma $k] : 0}]
+            set vb [expr {[dict exists $mb2 $k] ? [dict get $mb2 $k] : 0}]
+            if {abs($va - $vb) > 1e-6} { lappend diff "$a/$b $k $va/$vb" }
+        }
+    }
+    dict set m symmetric [expr {[llength $diff] == 0}]
+    dict set m diff $diff
+    return $m
+}
