@@ -7,7 +7,7 @@ set schematic xschem/tgate_m.sch
 set tgate_params {
     tgate_s   {units 4 nf 1 wn 4.0 wp 4.0 l 0.13 rows 1}
     tgate_m   {units 4 nf 2 wn 4.0 wp 4.0 l 0.13 rows 1}
-    tgate_l   {units 8 nf 2 wn 4.0 wp 4.0 l 0.13 rows 2}
+    tgate_l   {units 8 nf 2 wn 4.0 wp 4.0 l 0.13 rows 1}
 }
 set variants {}
 foreach {v p} $tgate_params {

@@ -1,44 +1,64 @@
-# Gate list of the timing block (issue 8): 2-bit JK ring (Johnson) counter clocked by the 5 GHz
-# master clock, 2-to-4 decoder, non-overlap stage and sampling-switch drivers.
-#   Clock: complementary pair CLK/CLKB in (e.g. from the clock receiver); one inverter each
-#   gives the flip-flops' ck_i/ckb_i with equal delay.
-#   Counter: ff0 J = K-bar = QN1, ff1 J = K-bar = Q0  ->  states Q1Q0 = 00, 01, 11, 10 (Gray: one
-#   bit changes per edge, so the decoder has no race). No reset: all 4 states are in the cycle.
-#   Decoder (from buffers: a = !qn, an = !a, ap = !an, so an/ap are equally delayed): D0 = !(Q1+Q0) (00), D1 = !(Q1+QN0) (01),
-#   D2 = !(QN1+QN0) (11), D3 = !(QN1+Q0) (10).
-#   Non-overlap: P = D . delay(D): the rising edge waits for a 2-inverter delay, the falling edge
-#   does not, so pulse k+1 rises a delay after pulse k falls.
-#   Drivers: P (n-switch gate, p-dummy gate) through 3 inverters, PB (p-switch gate, n-dummy)
-#   through 2 inverters and an always-on transmission gate (delay match).
-#   SEL0..3: buffered D (one-hot mux selects, change right after each clock edge).
+# Gate list of the timing block (issue 8): counter, 2-to-4 pulse decoder with non-overlap, drivers
+# for the four sampling switches, and the one-hot mux selects.
+#
+# Clock: a complementary pair CLK/CLKB at 2.5 GHz, both edges used (DDR): 5 GS/s aggregate,
+# 1.25 GS/s per channel, one 200 ps slot per half clock period. Why not a 5 GHz master clock: at
+# speed_worst (ss, 85 C, 1.08 V) an sg13_lv FO4 delay is 71 ps (27 C tt: 43 ps), so a 200 ps
+# period is 2.8 FO4; a static master-slave ring of our gates was measured to need 300 ps at
+# speed_worst (the static 5 GHz counter works at tt/ff only). With DDR the only loop (the toggle
+# flip-flop) has 400 ps.
+#
+# Counter ("JK ring"): ffa is a JK flip-flop with J = 1, K-bar = 0 (toggle) on CLK rising: A
+# (its clock-to-q is up to 190 ps at speed_worst, too close to the half period to gate a slot).
+# Latches re-time it, each a TG, an inverter and a C2MOS keeper, in complementary pairs so that
+# both polarities come out of one inverter: l1/l2 (transparent while CLK is low, from A and !A)
+# give nbx = !B and bx = B, which change about 100 ps after CLK falls; l3/l4 (transparent while
+# CLK is high, from !B and B) give cx = C = B and ncx = !C, changing after CLK rises. So B is
+# stable over every CLK-high half and C over every CLK-low half. Slots (one-hot, 200 ps each):
+#   s0 = CLK.!B   s1 = CLKB.!C   s2 = CLK.B   s3 = CLKB.C      -> always in the order 0 1 2 3.
+# Every slot edge is a clock edge; B and C only gate (they change in the other half period).
+# Each slot is made twice, as s = NOR (active high) and ns = NAND of the complementary inputs
+# (active low), so P = s through 2 inverters and PB = ns through 2 inverters have the same
+# structure and delay (no n/p gate skew from an odd inverter).
+# Non-overlap: a slot starts through a series stack (NOR: 2 PMOS, NAND: 2 NMOS) and ends through
+# a single device, so it starts late and ends early: that edge asymmetry is the gap. (An explicit
+# s.delay(s) stage cost 70 ps of the 200 ps at tt: FO4 is 43 ps.)
+# SEL0..3: !ns through one inverter (one-hot, for the output mux).
+# Ports: VDD CLK CLKB P0..P3 PB0..PB3 SEL0..SEL3 VSS
 set timing_ports {VDD CLK CLKB P0 P1 P2 P3 PB0 PB1 PB2 PB3 SEL0 SEL1 SEL2 SEL3 VSS}
 set timing_insts {
-    {inv  ck   {a CLKB y ck_i} {wn 1.0 wp 2.0 nf 3}}
-    {inv  ckb  {a CLK y ckb_i} {wn 1.0 wp 2.0 nf 3}}
-    {jkff ff0  {j sn1 kb sn1 clk ck_i clkb ckb_i q q0 qn sn0}}
-    {jkff ff1  {j q0 kb q0 clk ck_i clkb ckb_i q q1 qn sn1}}
-    {inv  a0   {a sn0 y a0} {wn 0.5 wp 1.0}}
-    {inv  a1   {a sn1 y a1} {wn 0.5 wp 1.0}}
-    {inv  an0  {a a0 y an0} {wn 0.6 wp 1.2 nf 2}}
-    {inv  an1  {a a1 y an1} {wn 0.6 wp 1.2 nf 2}}
-    {inv  ap0  {a an0 y ap0} {wn 0.6 wp 1.2 nf 2}}
-    {inv  ap1  {a an1 y ap1} {wn 0.6 wp 1.2 nf 2}}
-    {nor2 d0 {a ap1 b ap0 y d0}}
-    {nor2 d1 {a ap1 b an0 y d1}}
-    {nor2 d2 {a an1 b an0 y d2}}
-    {nor2 d3 {a an1 b ap0 y d3}}
+    {inv  ck   {a CLKB y ck_i}  {wn 1.0 wp 2.0 nf 3}}
+    {inv  ckb  {a CLK y ckb_i}  {wn 1.0 wp 2.0 nf 3}}
+    {inv  kd   {a CLKB y kd}    {wn 1.2 wp 2.4 nf 4}}
+    {inv  kbd  {a CLK y kbd}    {wn 1.2 wp 2.4 nf 4}}
+    {jkff ffa  {j VDD kb VSS clk ck_i clkb ckb_i q qa qn sa}}
+    {inv  na   {a qa y na}      {wn 1.2 wp 2.4}}
+    {tgate l1t {a qa y l1 en ckb_i enb ck_i}  {wn 1.5 wp 3.0}}
+    {inv  l1i  {a l1 y nbx}                   {wn 1.0 wp 2.0 nf 3}}
+    {c2inv l1k {a nbx y l1 en ck_i enb ckb_i} {wn 0.5 wp 0.5}}
+    {tgate l2t {a na y l2 en ckb_i enb ck_i}  {wn 1.5 wp 3.0}}
+    {inv  l2i  {a l2 y bx}                    {wn 1.0 wp 2.0 nf 3}}
+    {c2inv l2k {a bx y l2 en ck_i enb ckb_i}  {wn 0.5 wp 0.5}}
+    {tgate l3t {a nbx y l3 en ck_i enb ckb_i} {wn 1.5 wp 3.0}}
+    {inv  l3i  {a l3 y cx}                    {wn 1.0 wp 2.0 nf 3}}
+    {c2inv l3k {a cx y l3 en ckb_i enb ck_i}  {wn 0.5 wp 0.5}}
+    {tgate l4t {a bx y l4 en ck_i enb ckb_i}  {wn 1.5 wp 3.0}}
+    {inv  l4i  {a l4 y ncx}                   {wn 1.0 wp 2.0 nf 3}}
+    {c2inv l4k {a ncx y l4 en ckb_i enb ck_i} {wn 0.5 wp 0.5}}
+    {nor2 s0   {a kbd b bx y s0}    {wn 1.8 wp 3.6 m 2}}
+    {nand2 ns0 {a kd b nbx y ns0}   {wn 1.6 wp 2.4 m 2}}
+    {nor2 s1   {a kd b cx y s1}     {wn 1.8 wp 3.6 m 2}}
+    {nand2 ns1 {a kbd b ncx y ns1}  {wn 1.6 wp 2.4 m 2}}
+    {nor2 s2   {a kbd b nbx y s2}   {wn 1.8 wp 3.6 m 2}}
+    {nand2 ns2 {a kd b bx y ns2}    {wn 1.6 wp 2.4 m 2}}
+    {nor2 s3   {a kd b ncx y s3}    {wn 1.8 wp 3.6 m 2}}
+    {nand2 ns3 {a kbd b cx y ns3}   {wn 1.6 wp 2.4 m 2}}
 }
 foreach k {0 1 2 3} {
     lappend timing_insts \
-        [list inv  e${k}a [list a d$k y e${k}a] {wn 0.5 wp 0.5}] \
-        [list inv  e${k}b [list a e${k}a y e${k}b] {wn 0.5 wp 0.5}] \
-        [list nand2 n$k [list a d$k b e${k}b y nb$k] {wn 1.2 wp 1.2}] \
-        [list inv  p${k}a [list a nb$k y p${k}a] {wn 0.8 wp 1.6}] \
-        [list inv  p${k}b [list a p${k}a y p${k}b] {wn 1.0 wp 2.0 nf 2}] \
-        [list inv  p${k}c [list a p${k}b y P$k] {wn 1.0 wp 2.0 nf 6}] \
-        [list inv  q${k}a [list a nb$k y q${k}a] {wn 1.0 wp 2.0 nf 2}] \
-        [list tgate q${k}t [list a q${k}a y q${k}t en VDD enb VSS] {wn 1.0 wp 2.0 m 2}] \
-        [list inv  q${k}c [list a q${k}t y PB$k] {wn 1.0 wp 2.0 nf 6}] \
-        [list inv  s${k}a [list a d$k y s${k}a] {wn 0.5 wp 1.0}] \
-        [list inv  s${k}b [list a s${k}a y SEL$k] {wn 1.0 wp 2.0 nf 2}]
+        [list inv  p${k}a [list a s$k y p${k}a] {wn 1.3 wp 2.6 nf 2}] \
+        [list inv  p${k}b [list a p${k}a y P$k] {wn 1.6 wp 3.2 nf 4}] \
+        [list inv  q${k}a [list a ns$k y q${k}a] {wn 1.3 wp 2.6 nf 2}] \
+        [list inv  q${k}b [list a q${k}a y PB$k] {wn 1.6 wp 3.2 nf 4}] \
+        [list inv  t${k}a [list a ns$k y SEL$k] {wn 0.8 wp 1.6 nf 2}]
 }

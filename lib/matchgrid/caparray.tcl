@@ -44,7 +44,7 @@
 
 namespace eval matchgrid {
     variable cap_letters {A B C E F G H I J K L M N O P Q R S T U V W X Y Z}
-    variable cap_track_pitch 1.2
+    variable cap_track_pitch 1.3
     variable cap_bus_pitch 1.4
 }
 
@@ -191,7 +191,7 @@ proc matchgrid::caparray_devices {params} {
 # the Metal5 plates.
 proc matchgrid::_cap_channel {k} {
     variable cap_track_pitch
-    return [snap [expr {max(3.6, 0.9 + ($k - 1) * $cap_track_pitch)}]]
+    return [snap [expr {max(3.6, 2.0 + ($k - 1) * $cap_track_pitch)}]]
 }
 
 proc matchgrid::_cap_unit {u letter row col x y} {
@@ -215,7 +215,7 @@ proc matchgrid::caparray_draw {params} {
     set nrow [llength $pat]; set ncol [string length [lindex $pat 0]]
     # ---- geometry of one site (offsets from the site's lower-left corner)
     set ch0 [expr {$u + 1.2}]                  ;# channel left edge (= plate right edge)
-    set tx0 [expr {$ch0 + 0.45}]               ;# first track centre
+    set tx0 [expr {$ch0 + 1.0}]                ;# first track centre (1 um from the plates)
     # TopMetal1 pad / TopMetal2 stub end centre in the channel
     set xlo [expr {$u + 0.12 + 1.64 + 1.0}]
     set xhi [expr {$px + 1.08 - 2.0 - 1.0}]
@@ -303,9 +303,12 @@ proc matchgrid::caparray_draw {params} {
         set sy [snap [expr {[lindex $busy $j] + 0.7}]]
         rect metal4 $gx1 [snap [expr {$sy - 0.2}]] $gx2 [snap [expr {$sy + 0.2}]]
         for {set c 0} {$c < $ncol} {incr c} {
-            via_stack [snap [expr {$gx1 + $c * $px + 0.6 + $u / 2.0}]] $sy 3 4
+            via_stack [snap [expr {$gx1 + $c * $px + 0.6 + $u / 2.0}]] $sy 3 5
         }
     }
+    # a Metal5 plate (VSS) over the bus region: the buses sit between two shields (the first
+    # bus would otherwise see the bottom row's plates more than the others)
+    rect metal5 $gx1 $ybot $gx2 [snap [expr {$gy1 - 0.4}]]
     # ---- buses (Metal4) and the BOT bar (Metal5)
     set pins {}
     set mx [snap [expr {($gx1 + $gx2) / 2.0}]]

@@ -40,6 +40,7 @@
 # All params except pins: any type also takes m (parallel copies of the whole gate).
 
 namespace eval matchgrid {
+    variable logic_root [file normalize [file join [file dirname [info script]] .. ..]]
     variable logic_slot 0.48
     variable logic_types {
         inv   {pins {a y}         p {wn 0.6 wp 1.2 nf 1}}
@@ -128,7 +129,7 @@ proc matchgrid::_logic_comp {type p} {
                 {inv   im {a ma y mb}                {wn 1.2 wp 2.4 nf 2}}
                 {c2inv fm {a mb y ma en clk enb clkb} {wn 0.5 wp 0.5}}
                 {tgate ts {a mb y qn en clk enb clkb} {wn 1.5 wp 3.0}}
-                {inv   is {a qn y q}                 {wn 1.2 wp 2.4}}
+                {inv   is {a qn y q}                 {wn 1.2 wp 2.4 nf 2}}
                 {c2inv fs {a q y qn en clkb enb clk} {wn 0.5 wp 0.5}}
             }
         }
@@ -556,3 +557,75 @@ foreach _lg_t [dict keys $matchgrid::logic_types] {
     }]
 }
 unset _lg_t
+
+# ---------------------------------------------------------------- bench helpers (plain tclsh)
+# Corners for the digital benches: a set name of spec/corners.tcl (nominal, ci, speed_worst,
+# vce_worst) or "digital" (mos tt ss ff sf fs x temp -40 27 85 x VDDL low nom high, 45 corners).
+# Returns a list of dicts: tag mos temp vdd.
+proc matchgrid::logic_corners {name} {
+    variable logic_root
+    if {[llength [info commands ::matchgrid::corners::set_of]] == 0} {
+        uplevel #0 [list source [file join $logic_root spec corners.tcl]]
+    }
+    set out {}
+    if {$name eq "digital"} {
+        set sup [matchgrid::corners::field supply vddl]
+        foreach m {tt ss ff sf fs} { foreach t {-40 27 85} { foreach v {low nom high} {
+            lappend out [dict create tag ${m}_T${t}_L$v mos $m temp $t vdd [dict get $sup $v]]
+        }}}
+        return $out
+    }
+    foreach c [matchgrid::corners::set_of $name] {
+        lappend out [dict create tag "[dict get $c mos]_T[dict get $c temp]_L[dict get $c vddl_name]" \
+                         mos [dict get $c mos] temp [dict get $c temp] vdd [dict get $c vddl]]
+    }
+    return $out
+}
+
+# Reads an ngspice `wrdata` file written with `set wr_singlescale` (time, then one column per
+# vector). Returns dict: t {times} and name -> {values} for the given names, in column order.
+proc matchgrid::logic_wave_read {file names} {
+    set fh [open $file]; set txt [read $fh]; close $fh
+    set t {}; foreach n $names { set col($n) {} }
+    foreach line [split $txt \n] {
+        set w [regexp -all -inline {\S+} $line]
+        if {[llength $w] != [llength $names] + 1 || ![string is double -strict [lindex $w 0]]} continue
+        lappend t [lindex $w 0]
+        set i 1
+        foreach n $names { lappend col($n) [lindex $w $i]; incr i }
+    }
+    if {![llength $t]} { error "matchgrid::logic_wave_read: no data in $file" }
+    set d [dict create t $t]
+    foreach n $names { dict set d $n $col($n) }
+    return $d
+}
+
+# Threshold crossings of a sampled waveform: list of {time r|f}, linearly interpolated.
+proc matchgrid::logic_cross {t v th} {
+    set out {}
+    set n [llength $t]
+    for {set i 1} {$i < $n} {incr i} {
+        set a [lindex $v [expr {$i - 1}]]; set b [lindex $v $i]
+        if {($a < $th && $b >= $th) || ($a >= $th && $b < $th)} {
+            set ta [lindex $t [expr {$i - 1}]]; set tb [lindex $t $i]
+            set tc [expr {$ta + ($th - $a) * ($tb - $ta) / ($b - $a)}]
+            lappend out [list $tc [expr {$b > $a ? "r" : "f"}]]
+        }
+    }
+    return $out
+}
+
+# Value of a sampled waveform at time tx (linear interpolation).
+proc matchgrid::logic_at {t v tx} {
+    set n [llength $t]
+    set lo 0; set hi [expr {$n - 1}]
+    if {$tx <= [lindex $t 0]} { return [lindex $v 0] }
+    if {$tx >= [lindex $t end]} { return [lindex $v end] }
+    while {$hi - $lo > 1} {
+        set mid [expr {($lo + $hi) / 2}]
+        if {[lindex $t $mid] <= $tx} { set lo $mid } else { set hi $mid }
+    }
+    set ta [lindex $t $lo]; set tb [lindex $t $hi]
+    set a [lindex $v $lo]; set b [lindex $v $hi]
+    return [expr {$tb > $ta ? $a + ($b - $a) * ($tx - $ta) / ($tb - $ta) : $a}]
+}

@@ -149,14 +149,30 @@ proc matchgrid::pmos_draw {params} { return [mos_draw [dict replace $params type
 # Columns: even = source, odd = drain.  Origin (x,y) = lower-left corner of the active.
 # The caller routes Metal3 tracks across the stubs (via2 where a stub's net is) and, for pmos,
 # draws the nwell over the whole row (well 0), or well 1 draws one for this unit.
-# Returns dict: bot {{role x1 x2} ...} (role s|d|gc), top {{g x1 x2}}, bbox (paint extent incl.
+#   - up {i ...}: those S/D columns take their via1 near the top and their stub up (gright 1
+#     then moves the gate stub right of the last column, so the stubs keep their spacing);
+#   - vcuts n: up to n via1 cuts per column (0.42 um pitch), from the stub's end.
+# Returns dict: bot {{role x1 x2} ...} (role s|d|gc), top {{g|s|d x1 x2}}, bbox (paint extent incl.
 # stubs), foot (x extent of the FEOL/M1 footprint), yb (lowest FEOL/M1 y), yt (highest).
 proc matchgrid::mos_unit_defaults {} {
-    return [dict create type n x 0 y 0 w 1.0 l 0.13 nf 1 casc 0 lc 0.13 ybot -2.0 ytop 3.0 well 0]
+    return [dict create type n x 0 y 0 w 1.0 l 0.13 nf 1 casc 0 lc 0.13 ybot -2.0 ytop 3.0 well 0 \
+                up {} gright 0 vcuts 1]
 }
 proc matchgrid::mos_unit_check {params} {
     set p [_params mos_unit [mos_unit_defaults] {type enum:n|p x coord y coord w {len 0.45}
-        l {len 0.13} nf {int 1} casc enum:0|1 lc {len 0.13} ybot coord ytop coord well enum:0|1} $params]
+        l {len 0.13} nf {int 1} casc enum:0|1 lc {len 0.13} ybot coord ytop coord well enum:0|1
+        gright enum:0|1 vcuts {int 1}} $params]
+    foreach i [dict get $p up] {
+        if {![string is integer -strict $i] || $i < 0 || $i > [dict get $p nf]} {
+            error "matchgrid::mos_unit: up: column index '$i' is not in 0..[dict get $p nf]"
+        }
+    }
+    if {[llength [dict get $p up]] && ![dict get $p gright]} {
+        error "matchgrid::mos_unit: columns going up (up [dict get $p up]) need the gate stub at the right (gright 1)"
+    }
+    if {[llength [dict get $p up]] && [dict get $p casc]} {
+        error "matchgrid::mos_unit: columns going up are not supported with casc 1"
+    }
     if {[dict get $p nf] > 32} { error "matchgrid::mos_unit: nf=[dict get $p nf] is above 32" }
     if {[dict get $p w] > 10.0} { error "matchgrid::mos_unit: w=[dict get $p w] is above 10 um per finger (model)" }
     set g [mos_unit_geom $p]
@@ -178,7 +194,7 @@ proc matchgrid::mos_unit_geom {p} {
     set tbar [expr {$y2 + ($casc ? 0.36 : 0.18)}]
     set bbar [expr {$y - 0.66}]
     set yb [expr {$casc ? $bbar : $y - 0.18}]
-    set fx2 [expr {$casc ? $cxn + 0.67 : $ax2}]
+    set fx2 [expr {$casc || $gright ? $cxn + 0.67 : $ax2}]
     return [dict create fp $fp y2 $y2 ax2 $ax2 cxn $cxn tbar $tbar bbar $bbar \
                 ystub_bot_max [expr {$yb - 0.3}] ystub_top_min [expr {$tbar + 0.6}] \
                 foot [list [expr {$x - 0.05}] $fx2] yb $yb yt [expr {$tbar + 0.30}]]
@@ -223,19 +239,39 @@ proc matchgrid::mos_unit_draw {params} {
     set px1 [expr {$bx1 + 0.02}]; set px2 [expr {$bx2 - 0.02}]
     set xg [snap [expr {($bx1 + $bx2) / 2.0}]]
     if {$px2 - $px1 < 0.36} { set px1 [snap [expr {$xg - 0.18}]]; set px2 [snap [expr {$xg + 0.18}]] }
+    if {$gright} {
+        # gate stub right of the last column (columns may go up): pad runs right to it
+        set xg [snap [expr {$cxn + 0.52}]]
+        set px2 [expr {$cxn + 0.67}]
+    }
     rect metal1 $px1 [expr {$tbar + 0.02}] $px2 [expr {$tbar + 0.28}]
     rect via1 [expr {$xg - 0.10}] [expr {$tbar + 0.05}] [expr {$xg + 0.10}] [expr {$tbar + 0.25}]
     rect metal2 [expr {$xg - 0.11}] $tbar [expr {$xg + 0.11}] $ytop
     set res [dict create top [list [list g [expr {$xg - 0.11}] [expr {$xg + 0.11}]]]]
-    # S/D columns, via1 low in each column, Metal2 stub down
-    set bot {}
+    # S/D columns, via1 low in each column, Metal2 stub down (or high, stub up: `up`)
+    set bot {}; set topst {}
     for {set i 0} {$i <= $nf} {incr i} {
         set cx [expr {$x + 0.07 + $i * $fp}]
         rect $dc $cx [expr {$y + 0.07}] [expr {$cx + 0.16}] [expr {$y2 - 0.07}]
         rect metal1 [expr {$cx - 0.03}] [expr {$y + 0.02}] [expr {$cx + 0.19}] [expr {$y2 - 0.02}]
-        rect via1 [expr {$cx - 0.02}] [expr {$y + 0.07}] [expr {$cx + 0.18}] [expr {$y + 0.27}]
-        rect metal2 [expr {$cx - 0.03}] $ybot [expr {$cx + 0.19}] [expr {$y + 0.32}]
-        lappend bot [list [expr {$i % 2 ? "d" : "s"}] [expr {$cx - 0.03}] [expr {$cx + 0.19}]]
+        # vcuts via1 cuts (0.2 um, pitch 0.42) from the stub's end of the column, as many as fit
+        set nc [expr {max(1, min($vcuts, int(($w - 0.14 + 0.22) / 0.42 + 1e-6)))}]
+        set role [expr {$i % 2 ? "d" : "s"}]
+        if {$i in $up} {
+            for {set k 0} {$k < $nc} {incr k} {
+                set vy [expr {$y2 - 0.27 - $k * 0.42}]
+                rect via1 [expr {$cx - 0.02}] $vy [expr {$cx + 0.18}] [expr {$vy + 0.20}]
+            }
+            rect metal2 [expr {$cx - 0.03}] [expr {$y2 - 0.32 - ($nc - 1) * 0.42}] [expr {$cx + 0.19}] $ytop
+            lappend topst [list $role [expr {$cx - 0.03}] [expr {$cx + 0.19}]]
+        } else {
+            for {set k 0} {$k < $nc} {incr k} {
+                set vy [expr {$y + 0.07 + $k * 0.42}]
+                rect via1 [expr {$cx - 0.02}] $vy [expr {$cx + 0.18}] [expr {$vy + 0.20}]
+            }
+            rect metal2 [expr {$cx - 0.03}] $ybot [expr {$cx + 0.19}] [expr {$y + 0.32 + ($nc - 1) * 0.42}]
+            lappend bot [list $role [expr {$cx - 0.03}] [expr {$cx + 0.19}]]
+        }
     }
     # cascode gate bar at the bottom, pad to the right, via1, stub down
     if {$casc} {
@@ -250,6 +286,7 @@ proc matchgrid::mos_unit_draw {params} {
         lappend bot [list gc [expr {$cxn + 0.41}] [expr {$cxn + 0.63}]]
     }
     dict set res bot $bot
+    dict set res top [concat [dict get $res top] $topst]
     dict set res foot $foot
     dict set res yb $yb
     dict set res yt [dict get $g yt]
@@ -274,11 +311,11 @@ proc matchgrid::mos_unit_draw {params} {
 namespace eval matchgrid { variable _mg_ctx {} }
 proc matchgrid::mos_group_defaults {} {
     return [dict create name g type n w 1.0 l 0.13 nf 1 casc 0 lc 0.13 pattern {DAD} nets {} \
-                top {} bot {} x0 0 y0 0 ring {} ringnet ""]
+                top {} bot {} x0 0 y0 0 ring {} ringnet "" tw 0.3 vcuts 1]
 }
 proc matchgrid::mos_group_check {params} {
     set p [_params mos_group [mos_group_defaults] {type enum:n|p w {len 0.45} l {len 0.13} nf {int 1}
-        casc enum:0|1 lc {len 0.13} x0 coord y0 coord} $params]
+        casc enum:0|1 lc {len 0.13} x0 coord y0 coord tw {len 0.3} vcuts {int 1}} $params]
     set rows [pattern_check [dict get $p pattern] 0]
     set why [pattern_sides_ok $rows lr]
     if {$why ne ""} { error "matchgrid::mos_group: $why" }
@@ -289,36 +326,54 @@ proc matchgrid::mos_group_check {params} {
         foreach r $roles {
             if {![dict exists [dict get $p nets] $l $r]} { error "matchgrid::mos_group: letter $l has no '$r' net" }
             set n [dict get $p nets $l $r]
-            set side [expr {$r eq "g" ? "top" : "bot"}]
-            if {$n ni [dict get $p $side]} { error "matchgrid::mos_group: net $n ($l $r) is not in the $side track list" }
+            if {$r in {g}} {
+                if {$n ni [dict get $p top]} { error "matchgrid::mos_group: gate net $n ($l) is not in the top track list" }
+            } elseif {$r eq "gc"} {
+                if {$n ni [dict get $p bot]} { error "matchgrid::mos_group: cascode gate net $n ($l) is not in the bottom track list" }
+            } elseif {$n ni [dict get $p bot] && $n ni [dict get $p top]} {
+                error "matchgrid::mos_group: net $n ($l $r) is in no track list"
+            }
         }
     }
     if {[dict get $p ringnet] eq ""} { error "matchgrid::mos_group: ringnet (the ring's net) is required" }
     return $p
+}
+# S/D columns of a letter whose net has only a top track: their stubs go up.
+proc matchgrid::_mos_group_up {p letter} {
+    set up {}
+    for {set i 0} {$i <= [dict get $p nf]} {incr i} {
+        set n [dict get $p nets $letter [expr {$i % 2 ? "d" : "s"}]]
+        if {$n ni [dict get $p bot]} { lappend up $i }
+    }
+    return $up
 }
 proc matchgrid::mos_group_draw {params} {
     variable _mg_ctx
     set p [mos_group_check $params]
     dict with p {}
     set nb [llength $bot]; set nt [llength $top]
+    set tp [snap [expr {$tw + 0.25}]]
+    set th [expr {$tw / 2.0}]
+    set gright 0
+    foreach lt [dict keys $nets] { if {[llength [_mos_group_up $p $lt]]} { set gright 1 } }
+    if {$gright && $casc} { error "matchgrid::mos_group: S/D nets on top tracks are not supported with casc 1" }
     # vertical layout of one site (relative to the site's lower edge)
-    set tb [expr {0.35 + ($nb - 1) * 0.55 + 0.15}]
-    set u0 [dict create type $type x 0 y 0 w $w l $l nf $nf casc $casc lc $lc ybot -9 ytop 99]
+    set b0 [snap [expr {0.20 + $th}]]
+    set tb [expr {$b0 + ($nb - 1) * $tp + $th}]
+    set u0 [dict create type $type x 0 y 0 w $w l $l nf $nf casc $casc lc $lc ybot -9 ytop 99 gright $gright vcuts $vcuts]
     set g0 [mos_unit_geom $u0]
     set uy [snap [expr {$tb + 0.35 - [dict get $g0 yb]}]]
     set g [mos_unit_geom [dict replace $u0 y $uy]]
     set yt [dict get $g yt]
-    set ttop0 [snap [expr {$yt + 0.50}]]
-    set py [snap [expr {$ttop0 + ($nt - 1) * 0.55 + 0.15 + 0.35}]]
+    set ttop0 [snap [expr {$yt + 0.35 + $th}]]
+    set ytop_rel [snap [expr {$ttop0 + ($nt - 1) * $tp + $th}]]
+    set py [snap [expr {$ytop_rel + 0.35}]]
     lassign [dict get $g foot] fx1 fx2
     set px [snap [expr {$fx2 - $fx1 + 0.30}]]
     set ux [snap [expr {0.15 - $fx1}]]
-    set ybot_rel 0.20
-    set ytop_rel [snap [expr {$ttop0 + ($nt - 1) * 0.55 + 0.15}]]
-    set _mg_ctx [dict create unit $u0 ux $ux uy $uy ybot $ybot_rel ytop $ytop_rel stubs {}]
+    set _mg_ctx [dict create unit $u0 ux $ux uy $uy ybot 0.20 ytop $ytop_rel p $p]
     set kind [expr {$type eq "n" ? "nmos" : "pmos"}]
     set pl [place_group $name $pattern $px $py $x0 $y0 matchgrid::_mos_group_unit $kind lr]
-    set ctx $_mg_ctx
     # tracks and vias
     set nr [llength $pattern]
     lassign [dict get $pl bbox] bx1 by1 bx2 by2
@@ -326,21 +381,25 @@ proc matchgrid::mos_group_draw {params} {
     for {set r 0} {$r < $nr} {incr r} {
         set sy [expr {$y0 + $r * $py}]
         set i 0
-        foreach n $bot { lappend tracks [list $n [snap [expr {$sy + 0.35 + $i * 0.55}]] $bx1 $bx2 $r bot]; incr i }
+        foreach n $bot { lappend tracks [list $n [snap [expr {$sy + $b0 + $i * $tp}]] $bx1 $bx2 $r bot $tw]; incr i }
         set i 0
-        foreach n $top { lappend tracks [list $n [snap [expr {$sy + $ttop0 + $i * 0.55}]] $bx1 $bx2 $r top]; incr i }
+        foreach n $top { lappend tracks [list $n [snap [expr {$sy + $ttop0 + $i * $tp}]] $bx1 $bx2 $r top $tw]; incr i }
     }
+    set ncut [expr {max(1, int(($tw - 0.10 + 0.22) / 0.42 + 1e-6))}]
     foreach u [dict get $pl units] {
         lassign $u letter r c x y pins
         foreach s $pins {
-            lassign $s role sx1 sx2
+            lassign $s side role sx1 sx2
             set net [dict get $nets $letter $role]
-            set side [expr {$role eq "g" ? "top" : "bot"}]
             set i [lsearch -exact [set $side] $net]
+            if {$i < 0} { error "matchgrid::mos_group: internal: $letter $role net $net has no $side track" }
             set sy [expr {$y0 + $r * $py}]
-            set ty [snap [expr {$sy + ($side eq "bot" ? 0.35 : $ttop0) + $i * 0.55}]]
+            set ty [snap [expr {$sy + ($side eq "bot" ? $b0 : $ttop0) + $i * $tp}]]
             set cx [snap [expr {($sx1 + $sx2) / 2.0}]]
-            rect via2 [expr {$cx - 0.10}] [expr {$ty - 0.10}] [expr {$cx + 0.10}] [expr {$ty + 0.10}]
+            for {set k 0} {$k < $ncut} {incr k} {
+                set vy [snap [expr {$ty + ($k - ($ncut - 1) / 2.0) * 0.42}]]
+                rect via2 [expr {$cx - 0.10}] [expr {$vy - 0.10}] [expr {$cx + 0.10}] [expr {$vy + 0.10}]
+            }
         }
     }
     # guard ring around the group
@@ -349,7 +408,8 @@ proc matchgrid::mos_group_draw {params} {
     return [dict create bbox [dict get $pl bbox] ring $rg tracks $tracks units [dict get $pl units] \
                 pitch [list $px $py] unit [dict replace $u0 y $uy] ringnet $ringnet name $name]
 }
-# unit command for place_group: draws one unit in its site, returns its stubs (absolute x)
+# unit command for place_group: draws one unit in its site, returns its stubs
+# {side role x1 x2} (absolute x)
 proc matchgrid::_mos_group_unit {letter row col x y} {
     variable _mg_ctx
     set u [dict get $_mg_ctx unit]
@@ -358,21 +418,37 @@ proc matchgrid::_mos_group_unit {letter row col x y} {
     dict set u x $ux; dict set u y $uy
     dict set u ybot [snap [expr {$y + [dict get $_mg_ctx ybot]}]]
     dict set u ytop [snap [expr {$y + [dict get $_mg_ctx ytop]}]]
+    dict set u up [_mos_group_up [dict get $_mg_ctx p] $letter]
     set r [mos_unit_draw $u]
     set pins {}
-    foreach s [concat [dict get $r bot] [dict get $r top]] {
-        lassign $s role a b
-        lappend pins [list $role [snap $a] [snap $b]]
+    foreach side {bot top} {
+        foreach s [dict get $r $side] {
+            lassign $s role a b
+            lappend pins [list $side $role [snap $a] [snap $b]]
+        }
     }
     return $pins
 }
 
-# Metal4 spines for the tracks of one or more groups: one spine per net on each side, at
-# xl - i*0.7 (left) and xr + i*0.7 (right) for the i-th net of `order`; every track is extended
+# Metal4 spines for the tracks of one or more groups: one spine per net on each side, the
+# nets of `order` (net or net:width) going outwards from xl (left) and xr (right), 0.4 um
+# apart; every track is extended
 # to the outermost spines with a via3 on its own net's spines; each group's ring is tied to its
 # net's left and right spines (Metal1 tab below the ring, via stack 1-4). Pins (index = position
-# in `ports`) on the left spines' top ends. Returns dict net -> {x1 y1 x2 y2} of the left spine.
-proc matchgrid::mos_group_spines {groups order ports xl xr} {
+# in `ports`) on the left spines' top ends. Nets in `leftonly` get the left spine only (less
+# wiring capacitance). Returns dict net -> {x1 y1 x2 y2} of the left spine.
+proc matchgrid::mos_group_spines {groups order ports xl xr {leftonly {}}} {
+    # order entries: net or net:width (spine width, default 0.3); 0.4 um between spines
+    set sw {}; set off {}; set names {}
+    set o 0.0; set prev ""
+    foreach e $order {
+        lassign [split $e :] n w
+        if {$w eq ""} { set w 0.3 }
+        if {$prev ne ""} { set o [expr {$o + $prev / 2.0 + 0.4 + $w / 2.0}] }
+        dict set sw $n $w; dict set off $n [snap $o]; lappend names $n
+        set prev $w
+    }
+    set order $names
     set tracks {}
     set ys {}
     foreach gr $groups {
@@ -383,42 +459,52 @@ proc matchgrid::mos_group_spines {groups order ports xl xr} {
     }
     foreach t $tracks { dict lappend ys [lindex $t 0] [lindex $t 1] }
     foreach n [dict keys $ys] { if {$n ni $order} { error "matchgrid::mos_group_spines: net $n not in the spine order '$order'" } }
-    set k [llength $order]
-    set xmin [expr {$xl - ($k - 1) * 0.7 - 0.15}]
-    set xmax [expr {$xr + ($k - 1) * 0.7 + 0.15}]
+    set last [lindex $order end]
+    set xmin [snap [expr {$xl - [dict get $off $last] - [dict get $sw $last] / 2.0}]]
+    set xmax [snap [expr {$xr + [dict get $off $last] + [dict get $sw $last] / 2.0}]]
     set res {}
     set ytopall -1e9
     dict for {n l} $ys { foreach y $l { set ytopall [expr {max($ytopall, $y)}] } }
-    set i 0
     foreach n $order {
-        if {![dict exists $ys $n]} { incr i; continue }
+        if {![dict exists $ys $n]} continue
         set l [lsort -real [dict get $ys $n]]
-        set y1 [snap [expr {[lindex $l 0] - 0.30}]]
+        set y1 [snap [expr {[lindex $l 0] - 0.60}]]
         set y2 [snap [expr {$ytopall + 1.0}]]
-        foreach xc [list [snap [expr {$xl - $i * 0.7}]] [snap [expr {$xr + $i * 0.7}]]] {
-            rect metal4 [expr {$xc - 0.15}] $y1 [expr {$xc + 0.15}] $y2
+        set h [expr {[dict get $sw $n] / 2.0}]
+        set xs [list [snap [expr {$xl - [dict get $off $n]}]]]
+        if {$n ni $leftonly} { lappend xs [snap [expr {$xr + [dict get $off $n]}]] }
+        foreach xc $xs {
+            rect metal4 [snap [expr {$xc - $h}]] $y1 [snap [expr {$xc + $h}]] $y2
         }
-        dict set res $n [list [snap [expr {$xl - $i * 0.7 - 0.15}]] $y1 [snap [expr {$xl - $i * 0.7 + 0.15}]] $y2]
-        incr i
+        set xc [lindex $xs 0]
+        dict set res $n [list [snap [expr {$xc - $h}]] $y1 [snap [expr {$xc + $h}]] $y2]
     }
     foreach t $tracks {
-        lassign $t n y
-        rect metal3 $xmin [expr {$y - 0.15}] $xmax [expr {$y + 0.15}]
-        set i [lsearch -exact $order $n]
-        foreach xc [list [snap [expr {$xl - $i * 0.7}]] [snap [expr {$xr + $i * 0.7}]]] {
-            rect via3 [expr {$xc - 0.10}] [expr {$y - 0.10}] [expr {$xc + 0.10}] [expr {$y + 0.10}]
+        lassign $t n y - - - - tw
+        set th [expr {$tw / 2.0}]
+        rect metal3 $xmin [expr {$y - $th}] $xmax [expr {$y + $th}]
+        set ncut [expr {max(1, int(($tw - 0.10 + 0.22) / 0.42 + 1e-6))}]
+        set mcut [expr {max(1, int(([dict get $sw $n] - 0.10 + 0.22) / 0.42 + 1e-6))}]
+        set xs [list [snap [expr {$xl - [dict get $off $n]}]]]
+        if {$n ni $leftonly} { lappend xs [snap [expr {$xr + [dict get $off $n]}]] }
+        foreach xc $xs {
+            for {set k 0} {$k < $ncut} {incr k} {
+                for {set j 0} {$j < $mcut} {incr j} {
+                    set vy [snap [expr {$y + ($k - ($ncut - 1) / 2.0) * 0.42}]]
+                    set vx [snap [expr {$xc + ($j - ($mcut - 1) / 2.0) * 0.42}]]
+                    rect via3 [expr {$vx - 0.10}] [expr {$vy - 0.10}] [expr {$vx + 0.10}] [expr {$vy + 0.10}]
+                }
+            }
         }
     }
     foreach gr $groups {
         set n [dict get $gr ringnet]
-        set i [lsearch -exact $order $n]
         lassign [dict get $gr ring outer] ox1 oy1 ox2 oy2
         set y [snap [expr {$oy1 - 0.55}]]
-        foreach xc [list [snap [expr {$xl - $i * 0.7}]] [snap [expr {$xr + $i * 0.7}]]] {
-            via_stack $xc $y 1 4
-        }
+        set xa [snap [expr {$xl - [dict get $off $n]}]]; set xb [snap [expr {$xr + [dict get $off $n]}]]
+        foreach xc [list $xa $xb] { via_stack $xc $y 1 4 }
         # Metal1 tab under the ring's bottom side, from the left to the right spine
-        rect metal1 [snap [expr {$xl - $i * 0.7 - 0.2}]] [expr {$y - 0.2}] [snap [expr {$xr + $i * 0.7 + 0.2}]] [expr {$oy1 + 0.2}]
+        rect metal1 [snap [expr {$xa - 0.2}]] [expr {$y - 0.2}] [snap [expr {$xb + 0.2}]] [expr {$oy1 + 0.2}]
     }
     set pi 1
     foreach n $ports {

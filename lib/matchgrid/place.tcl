@@ -265,7 +265,9 @@ proc matchgrid::place_group {name pattern pitch_x pitch_y x0 y0 unitcmd kind sid
     set units {}
     foreach s $sites {
         lassign $s l r c x y
-        set pins [uplevel #0 [list {*}$unitcmd $l $r $c [format %.3f $x] [format %.3f $y]]]
+        if {[catch {uplevel #0 [list {*}$unitcmd $l $r $c [format %.3f $x] [format %.3f $y]]} pins]} {
+            error "matchgrid::place_group: group $name: unit command failed at row $r col $c ($l): $pins"
+        }
         lappend units [list $l $r $c [format %.3f $x] [format %.3f $y] $pins]
     }
     return [dict create units $units bbox $bbox name $name kind $kind sides $sides pattern $rows]

@@ -19,15 +19,19 @@
 #   wn wp  finger width of the n and p units (0.45 .. 10)     l  gate length (>= 0.13)
 #   rows   rows per device type (1..4)
 #   gap    vertical space between the n ring and the p group (>= 2.5)
+#   tw     Metal3 track width (default 0.72: two via cuts per crossing)
+# Routing: source columns (IN) go down to the IN track, drain columns (OUT) up to the OUT track,
+# the outermost of the top tracks (above CLK, CLKB and the rail), so IN and OUT wiring never
+# run side by side and every OUT stub crosses both clock tracks once.
 #   name   base name of the groups (<name>_n, <name>_p)         x y  lower-left corner
 
 proc matchgrid::tgate_defaults {} {
-    return [dict create units 4 nf 2 wn 4.0 wp 4.0 l 0.13 rows 1 gap 2.5 name tg x 0 y 0]
+    return [dict create units 4 nf 2 wn 4.0 wp 4.0 l 0.13 rows 1 gap 2.5 tw 0.72 name tg x 0 y 0]
 }
 proc matchgrid::tgate_check {params} {
     if {[llength $params] % 2} { error "matchgrid::tgate: parameters must be a dict (key value ...), got '$params'" }
     set p [_params tgate [tgate_defaults] {units {int 4} nf {int 1} wn {len 0.45} wp {len 0.45} l {len 0.13}
-        rows {int 1} gap {len 2.5} x coord y coord} $params]
+        rows {int 1} gap {len 2.5} tw {len 0.3} x coord y coord} $params]
     dict with p {}
     if {$units % 4} { error "matchgrid::tgate: units=$units must be a multiple of 4 (two half-size dummies of an even unit count)" }
     if {$units > 32} { error "matchgrid::tgate: units=$units is above 32" }
@@ -90,9 +94,11 @@ proc matchgrid::tgate_draw {params} {
     set y0 $y
     foreach type {n p} {
         set rail [expr {$type eq "n" ? "VSS" : "VDD"}]
-        set top [expr {$type eq "n" ? {CLK CLKB VSS} : {CLKB CLK VDD}}]
+        # OUT on the outermost top track: every OUT stub crosses the CLK and the CLKB track once
+        # (equal clock coupling); IN alone below. IN and OUT never share a side.
+        set top [expr {$type eq "n" ? {CLK CLKB VSS OUT} : {CLKB CLK VDD OUT}}]
         set gp [dict create name ${name}_$type type $type w [set w$type] l $l nf $nf casc 0 lc $l \
-                    pattern [dict get $plan pattern] nets [tgate_nets $type] top $top bot {IN OUT} \
+                    pattern [dict get $plan pattern] nets [tgate_nets $type] top $top bot {IN} tw $tw vcuts 4 \
                     x0 $x y0 $y0 ring [dict create kind [expr {$type eq "n" ? "psub" : "nwell"}]] ringnet $rail]
         set g [mos_group_draw $gp]
         lappend groups $g
@@ -103,7 +109,9 @@ proc matchgrid::tgate_draw {params} {
         lassign [dict get $g ring outer] a b c d
         set ox1 [expr {min($ox1, $a)}]; set ox2 [expr {max($ox2, $c)}]
     }
-    set sp [mos_group_spines $groups {VSS VDD IN OUT CLK CLKB} {IN OUT CLK CLKB VDD VSS} \
-                [snap [expr {$ox1 - 0.8}]] [snap [expr {$ox2 + 0.8}]]]
+    # spine order from the ring outwards: OUT outermost with the quiet VDD spine as its only
+    # neighbour, and on the left side only (hold-node capacitance)
+    set sp [mos_group_spines $groups {IN:1.2 CLK CLKB VSS VDD OUT:1.2} {IN OUT CLK CLKB VDD VSS} \
+                [snap [expr {$ox1 - 0.8}]] [snap [expr {$ox2 + 0.8}]] {OUT}]
     return [dict create groups $groups spines $sp plan $plan ports {IN OUT CLK CLKB VDD VSS}]
 }

@@ -10,7 +10,8 @@
 # wiring capacitance to VSS/shield is not counted, only what couples top plate to BOT.
 # Per corner of the set (spec/corners.tcl: the MIM library and temperature):
 #   cunit      C_total / total units, fF (absolute value of one unit, wiring included)
-#   c_<j>      C_j in fF
+#   c          C_j in fF (condition <kind>/<tag>/P<j>)
+#   cdens      cunit / u^2, fF/um^2 (the absolute value, comparable between unit sizes)
 #   ratio_err  max_j |C_j / (ratio_j * k * cunit_active) - 1| in %, cunit_active = sum C / sum units
 #              (systematic: 0 in the schematic, wiring differences in the extraction)
 #   c_cross    max_j>1 of the capacitance between P1 and Pj (P1 driven, BOT at AC ground), fF:
@@ -105,8 +106,9 @@ foreach c [matchgrid::corners::set_of $o(-set)] {
         if {[dict size $v] != $nc} { die "$tag: $q: [dict size $v] values, expected $nc (log $cdir/ac.log)" }
         set rr($q) $v
     }
-    set sum 0.0; dict for {j x} $rr(CAP) { set sum [expr {$sum + $x}]; lappend res [list c_$j $o(-kind)/$tag [expr {$x * 1e15}]] }
+    set sum 0.0; dict for {j x} $rr(CAP) { set sum [expr {$sum + $x}]; lappend res [list c $o(-kind)/$tag/P$j [expr {$x * 1e15}]] }
     lappend res [list cunit $o(-kind)/$tag [expr {$sum / $utot * 1e15}]]
+    lappend res [list cdens $o(-kind)/$tag [expr {$sum / $utot * 1e15 / ([dict get $prm u] ** 2)}]]
     set em 0.0
     dict for {j e} [ratio_errs $rr(CAP)] { set em [expr {max($em, abs($e))}] }
     lappend res [list ratio_err $o(-kind)/$tag [expr {$em * 100}]]

@@ -3,6 +3,7 @@
 #   tclsh ladder_flow.tcl ?-build DIR? ?-runs 100? ?-seed 1? ?-variants {ladder16 ...}?
 #                         ?-cace PATH_TO_cace? ?-docs DIR?
 #
+#  0. xschem/gen_sch.tcl output matches the committed files (schematics follow cell.tcl)
 #  1. flow/signoff.tcl cells/ladder   (build, extract, KLayout DRC/LVS, netgen, parasitics,
 #     Magic DRC per variant; its SIGNOFF lines are read)
 #  2. the KLayout deck sees every strip: the m= of its extracted rppd add up to n*s + 2
@@ -42,6 +43,18 @@ proc runcmd {log args} {
     if {$rc && [lindex [dict get $opts -errorcode] 0] ne "CHILDSTATUS"} { error "cannot run $args: $msg" }
     return [flow::slurp $log]
 }
+
+# 0. the committed schematics/benches/datasheets are what xschem/gen_sch.tcl makes of cell.tcl
+set gdir $b/gen_sch
+file delete -force $gdir; file mkdir $gdir/xschem $gdir/cace
+runcmd $b/gen_sch.log tclsh [file join $proj xschem gen_sch.tcl] $gdir/xschem
+set stale {}
+foreach f [concat [glob -directory $gdir/xschem *] [glob -directory $gdir/cace *]] {
+    set rel [file join [file tail [file dirname $f]] [file tail $f]]
+    set mine [file join $proj $rel]
+    if {![file exists $mine] || [flow::slurp $mine] ne [flow::slurp $f]} { lappend stale $rel }
+}
+verdict generated [expr {![llength $stale]}] [expr {[llength $stale] ? "stale (run tclsh xschem/gen_sch.tcl): $stale" : "schematics, symbols, benches and CACE YAML match cell.tcl"}]
 
 # 1. sign-off, all variants in one driver run (variants not asked for are still signed off)
 say "sign-off of cells/ladder -> $b/signoff"

@@ -95,7 +95,7 @@ foreach c [matchgrid::corners::set_of $o(-set)] {
     set ik [expr {$o(-q) / 20e-12}]
     set tol [expr {0.01 * $o(-lsb)}]
     append d "Vctl ctl 0 dc 0 pwl(0 0 1.5n 0 1.502n 1)\nIK T$mid 0 dc 0 pulse(0 $ik 100p 2p 2p 18p 1)\n"
-    append d ".control\nop\n[echo_taps DC0]alter Vctl dc=1\nop\n[echo_taps DC1]alter Vctl dc=0\ntran 1p 3n\n"
+    append d ".control\nop\n[echo_taps DC0]alter Vctl dc=1\nop\n[echo_taps DC1]alter Vctl dc=0\ntran 1p 3n 0 2p\n"
     append d "meas tran vf1 find v(T$mid) at=1.45n\nmeas tran vf2 find v(T$mid) at=3n\n"
     append d "let dev1 = abs(v(T$mid) - vf1)\nlet dev2 = abs(v(T$mid) - vf2)\n"
     # settling: last crossing of the tolerance band; a node that never leaves it settled at once

@@ -18,7 +18,8 @@
 #   ped_nodum  the same with the dummy switches removed from the netlist (schematic or
 #              extraction: devices with source = drain on IN/OUT are dropped)
 #   ped_gain   |ped(1.2) - ped(0.8)| / 0.4 V: the input-dependent part (a gain error)
-#   ft         hold feedthrough: change of OUT / change of IN for a 0.4 V input step during hold
+#   ft         hold feedthrough: change of OUT / change of IN for a 0.8 -> 1.2 V input step
+#              during hold (sample taken at 0.8 V)
 # Exit 0 pass, 1 a limit failed, 2 a tool or input error.
 
 set here [file dirname [file normalize [info script]]]
@@ -97,7 +98,7 @@ proc tbench::ctl_tran {raw prefix} {
         append s "alterparam vpre=$v\nalterparam vin=$v\nalterparam vstep=0\nreset\ntran 1p 2.4n\n"
         append s "meas tran vh find v(out) at=1.95n\nlet e = vh - $v\necho RES ${prefix}ped_$v \$&e >> $raw\ndestroy all\n"
     }
-    append s "alterparam vpre=1.0\nalterparam vin=1.0\nalterparam vstep=0.4\nreset\ntran 1p 2.4n\n"
+    append s "alterparam vpre=0.8\nalterparam vin=0.8\nalterparam vstep=0.4\nreset\ntran 1p 2.4n\n"
     append s "meas tran va find v(out) at=1.95n\nmeas tran vb find v(out) at=2.35n\nlet e = (vb - va)/0.4\necho RES ${prefix}ft \$&e >> $raw\ndestroy all\n"
     return $s
 }

@@ -1,0 +1,207 @@
+# decks.tcl -- ngspice decks of the comparator benches (sourced by run_bench.tcl and the tests).
+#
+# Every deck instantiates the DUT subcircuit `comparator` (ports VDDH VDDL VSS INP INN REFP REFN
+# CKH IBIAS OUT OUTB) as X1 and reads its internal nets by name (x1.pp x1.pn x1.e1 x1.e2 x1.on
+# x1.op: the schematic's net names, which the layout labels too).  Bench elements are ideal:
+#   supplies VDDH/VDDL of the corner; IBIAS 25 uA from VDDH (counted in VDDH power);
+#   inputs  INP/INN = VCM +- vid/2 (VD: the differential input), REFP/REFN = VCM +- vr/2 through
+#           the ladder-tap Thevenin resistance rtap (docs/spec.md section 6: 0.5 kohm);
+#   clock   CKH 0..VDDH, 20 ps edges, period 800 ps (1.25 GS/s), rising edge 50 % at 110 ps,
+#           high (evaluate) for 400 ps;
+#   loads   OUT/OUTB 5 fF each (encoder input and wiring, estimate).
+# Result lines are "echo"ed as  RESULT <quantity> <condition> <value>  (collected by run_bench).
+namespace eval cbench {
+    variable period 800e-12
+    variable t_edge 110e-12      ;# 50 % of the first rising clock edge
+    variable lsb 0.05
+}
+
+# corner dict (spec/corners.tcl resolve) -> .lib lines; mc 1: the _mismatch sections
+proc cbench::libs {c {mc 0}} {
+    set m [expr {$mc ? "_mismatch" : ""}]
+    set mos [dict get $c mos]; set hbt [dict get $c hbt]; set res [dict get $c res]
+    if {$mc} { set mos tt; set hbt typ; set res typ }
+    return ".lib cornerMOSlv.lib mos_$mos$m\n.lib cornerHBT.lib hbt_$hbt$m\n.lib cornerRES.lib res_$res$m\n"
+}
+
+# Common deck head. opts: vcm vr rtap vid (dc differential input) inwave (PWL for VD or "")
+proc cbench::head {title dut c {mc 0} {opts {}}} {
+    set o [dict merge {vcm 1.1 vr 0 rtap 500 vid 0 inwave "" clock 1 cl 5f} $opts]
+    set vh [dict get $c vddh]; set vl [dict get $c vddl]
+    set s "* comparator bench: $title ([dict get $c tag])\n"
+    append s [libs $c $mc]
+    append s ".include $dut\n.temp [dict get $c temp]\n"
+    append s ".param vcm=[dict get $o vcm] vr=[dict get $o vr] vh=$vh vl=$vl\n"
+    append s "VH vddh 0 $vh\nVL vddl 0 $vl\n"
+    append s "IB vddh ibias 25u\n"
+    if {[dict get $o inwave] ne ""} {
+        append s "VD d 0 dc [dict get $o vid] pwl([dict get $o inwave])\n"
+    } else {
+        append s "VD d 0 dc [dict get $o vid]\n"
+    }
+    append s "VCM cm 0 {vcm}\nEP inp cm d 0 0.5\nEN inn cm d 0 -0.5\n"
+    append s "VRP trp 0 {vcm+vr/2}\nVRN trn 0 {vcm-vr/2}\n"
+    append s "RTP trp refp [dict get $o rtap]\nRTN trn refn [dict get $o rtap]\n"
+    if {[dict get $o clock]} {
+        append s "VCK ckh 0 pulse(0 $vh 100p 20p 20p 380p 800p)\n"
+    } else {
+        append s "VCK ckh 0 0\n"
+    }
+    append s "X1 vddh vddl 0 inp inn refp refn ckh ibias out outb comparator\n"
+    append s "CO out 0 [dict get $o cl]\nCOB outb 0 [dict get $o cl]\n"
+    # the output latch is bistable: start the operating point in one state (not the metastable one)
+    append s ".nodeset v(out)=0 v(outb)=$vl\n"
+    return $s
+}
+
+# --- static: supply currents, node voltages, preamp gain/bandwidth, preamp systematic offset
+proc cbench::deck_static {dut c} {
+    set tag [dict get $c tag]
+    set s [head static $dut $c 0 {clock 0}]
+    append s ".control\nop\n"
+    append s "let ih = -i(VH)\nlet il = -i(VL)\n"
+    foreach {q e} {icc_vddh ih icc_vddl il vc v(x1.vc) vpp v(x1.pp) ve1 v(x1.e1) ve2 v(x1.e2)} {
+        append s "echo RESULT $q $tag \$&$e\n"
+    }
+    append s "alter VD ac=1\nac dec 40 1e7 1e11\nlet g = mag(v(x1.pp)-v(x1.pn))\n"
+    append s "meas ac gdc find g at=1e7\nlet g3 = gdc/sqrt(2)\nmeas ac f3db when g=g3 fall=1\n"
+    append s "echo RESULT gain $tag \$&gdc\necho RESULT f3db $tag \$&f3db\n"
+    append s "dc VD -0.01 0.01 0.0001\nlet dd = v(x1.pp)-v(x1.pn)\nmeas dc vos when dd=0 cross=1\n"
+    append s "echo RESULT offset_pre_sys $tag \$&vos\n"
+    append s "quit\n.endc\n.end\n"
+    return $s
+}
+
+# ngspice lines: bisection of the decision threshold (the input vid at which OUT flips) with
+# short transients from reset, single decision at the first clock edge; VD altered in place
+# (no reset: a Monte Carlo draw stays).  Leaves vector const.thr.  lo/hi: search window.
+proc cbench::bisect {lo hi n vl} {
+    set s "setplot const\nlet blo = $lo\nlet bhi = $hi\n"
+    append s "repeat $n\n  setplot const\n  let bmid = (blo+bhi)/2\n  alter VD dc = \$&bmid\n"
+    append s "  tran 2p 480p 0 5p\n  meas tran vq find v(out) at=470p\n  meas tran vqb find v(outb) at=470p\n"
+    append s "  setplot const\n  if tran1.vq > tran1.vqb\n    let bhi = bmid\n  else\n    let blo = bmid\n  end\n"
+    append s "  destroy all\nend\nsetplot const\nlet thr = (blo+bhi)/2\n"
+    return $s
+}
+
+# --- systematic (corner) threshold at the middle tap and at an extreme tap
+proc cbench::deck_offset_sys {dut c} {
+    set tag [dict get $c tag]
+    set s [head offset_sys $dut $c 0]
+    append s ".control\n"
+    append s [bisect -0.02 0.02 12 [dict get $c vddl]]
+    append s "echo RESULT offset_sys $tag \$&thr\n"
+    append s "alterparam vr = 0.35\nreset\n"
+    append s [bisect 0.33 0.37 12 [dict get $c vddl]]
+    append s "let thr2 = thr - 0.35\necho RESULT offset_sys_tap $tag \$&thr2\n"
+    append s "quit\n.endc\n.end\n"
+    return $s
+}
+
+# --- Monte Carlo offset (mismatch sections, nominal temperature/supplies of corner c):
+# per run the comparator threshold (bisection) and the preamp-only zero crossing (DC, latch in
+# reset: clock source held low by alter).
+proc cbench::deck_offset_mc {dut c seed runs} {
+    set tag [dict get $c tag]
+    set s [head offset_mc $dut $c 1]
+    set body [bisect -0.03 0.03 12 [dict get $c vddl]]
+    append body "  echo RESULT offset_mc run\$&mc_k \$&thr\n"
+    append body "  alter VD dc=0\n  dc VD -0.03 0.03 0.0002\n  let dd = v(x1.pp)-v(x1.pn)\n  meas dc vosp when dd=0 cross=1\n"
+    append body "  echo RESULT offset_pre_mc run\$&mc_k \$&vosp\n  destroy all\n"
+    append s [flow::mc_control $seed $runs $body]
+    append s ".end\n"
+    return $s
+}
+
+# --- resolve time versus overdrive, after a full-scale opposite input in the previous cycle.
+# Input: -s*0.4 V in cycle 1, +s*od from 500 ps (50 ps ramp), decision at the edge at 910 ps.
+# t_res = time from that edge (50 %) until OUT and OUTB have both crossed VDDL/2 (the later).
+proc cbench::deck_resolve {dut c ods} {
+    set tag [dict get $c tag]; set vl [dict get $c vddl]
+    set s [head resolve $dut $c 0 {inwave "0 {-sg*0.4} 500p {-sg*0.4} 550p {sg*od}" vid 0}]
+    set s [string map {".param vcm=" ".param sg=1 od=0.0125 vcm="} $s]
+    append s ".control\n"
+    foreach od $ods {
+        foreach sg {1 -1} {
+            set q [expr {$sg > 0 ? "out" : "outb"}]; set qb [expr {$sg > 0 ? "outb" : "out"}]
+            append s "alterparam od = $od\nalterparam sg = $sg\nreset\ntran 2p 1.4n 0 5p\n"
+            append s "meas tran ta when v($q)=[expr {$vl/2}] rise=1 from=900p\n"
+            append s "meas tran tb when v($qb)=[expr {$vl/2}] fall=1 from=900p\n"
+            append s "let tr = max(ta, tb) - 910p\n"
+            append s "echo RESULT tres_[format %g [expr {$od*1e3}]]m_[expr {$sg > 0 ? "p" : "n"}] $tag \$&tr\n"
+            append s "destroy all\n"
+        }
+    }
+    append s "quit\n.endc\n.end\n"
+    return $s
+}
+
+# --- regeneration: steady small input (same in both cycles), decision time of the latch
+# (|v(x1.op)-v(x1.on)| reaching VDDH/2 after the edge at 910 ps) and of OUT/OUTB, at od1 and
+# od1/10, both polarities (the mean cancels the small memory of the previous decision).
+proc cbench::deck_regen {dut c {od1 1e-3}} {
+    set tag [dict get $c tag]; set vh [dict get $c vddh]; set vl [dict get $c vddl]
+    set s [head regen $dut $c 0 {vid 0}]
+    append s ".control\n"
+    foreach od [list $od1 [expr {$od1/10.0}]] k {a b} {
+        foreach sg {1 -1} {
+            set v [expr {$sg * $od}]
+            set q [expr {$sg > 0 ? "out" : "outb"}]
+            append s "alter VD dc = $v\ntran 1p 1.4n 0 2p\n"
+            append s "let sep = abs(v(x1.op)-v(x1.on))\n"
+            append s "meas tran tl when sep=[expr {$vh/2}] rise=1 from=900p\n"
+            set pn [expr {$sg > 0 ? "p" : "n"}]
+            append s "let tl$k$pn = tl - 910p\n"
+            append s "echo RESULT tlatch_$k$pn $tag \$&tl$k$pn\n"
+            append s "destroy all\n"
+        }
+    }
+    append s "quit\n.endc\n.end\n"
+    return $s
+}
+
+# --- kickback on the ladder tap (rtap) and SOA (Vce, Vbc of every npn13G2 group) over three
+# cycles with the input toggling between +-full scale (worst swing) at tap vr.
+proc cbench::deck_swing {dut c vr {vcm 1.1}} {
+    set tag [dict get $c tag]
+    set w "0 -0.4 500p -0.4 550p 0.4 1300p 0.4 1350p -0.4 2100p -0.4 2150p 0.4"
+    set s [head swing $dut $c 0 [list vr $vr vcm $vcm inwave $w]]
+    set cond "$tag/vr[format %g $vr]/cm$vcm"
+    append s ".control\ntran 2p 2.5n 0 5p\n"
+    # npn groups: P1A C=PN B=INP E=E1, P1B C=PP B=REFP E=E1, P2A C=PP B=INN E=E2, P2B C=PN B=REFN E=E2
+    set i 0
+    foreach {g cn bn en} {P1A x1.pn inp x1.e1 P1B x1.pp refp x1.e1 P2A x1.pp inn x1.e2 P2B x1.pn refn x1.e2} {
+        append s "let vce$i = v($cn)-v($en)\nlet vcb$i = v($cn)-v($bn)\n"
+        append s "meas tran mce$i max vce$i from=100p\nmeas tran mcb$i max vcb$i from=100p\nmeas tran mfw$i min vcb$i from=100p\n"
+        incr i
+    }
+    append s "let vcemax = max(max(mce0,mce1),max(mce2,mce3))\n"
+    append s "let vcbmax = max(max(mcb0,mcb1),max(mcb2,mcb3))\n"
+    append s "let vbcfwd = -min(min(mfw0,mfw1),min(mfw2,mfw3))\n"
+    append s "echo RESULT vce_max $cond \$&vcemax\necho RESULT vcb_max $cond \$&vcbmax\necho RESULT vbc_fwd $cond \$&vbcfwd\n"
+    # kickback: deviation of the tap node from its source (the divider error, DC part removed
+    # by taking it relative to the value just before each edge) and residual at the next edge
+    append s "let kp = v(refp) - v(trp)\nlet kn = v(refn) - v(trn)\n"
+    append s "meas tran kp0 find kp at=890p\nmeas tran kpmax max kp from=900p to=1690p\nmeas tran kpmin min kp from=900p to=1690p\n"
+    append s "meas tran kp1 find kp at=1690p\n"
+    append s "let kpk = max(kpmax-kp0, kp0-kpmin)\nlet kres = abs(kp1-kp0)\n"
+    append s "echo RESULT kick_peak $cond \$&kpk\necho RESULT kick_residual $cond \$&kres\n"
+    append s "quit\n.endc\n.end\n"
+    return $s
+}
+
+# --- power: input toggling +-LSB/4 every cycle (the latch and the output flip every cycle),
+# average supply currents and the clock source's charge over cycles 2..4.
+proc cbench::deck_power {dut c} {
+    set tag [dict get $c tag]
+    set w "0 0.0125 500p 0.0125 550p -0.0125 1300p -0.0125 1350p 0.0125 2100p 0.0125 2150p -0.0125 2900p -0.0125 2950p 0.0125"
+    set s [head power $dut $c 0 [list inwave $w]]
+    append s ".control\ntran 2p 3.3n 0 5p\n"
+    append s "let ih = -i(VH)\nlet il = -i(VL)\nlet ik = -i(VCK)\n"
+    append s "meas tran ihav avg ih from=900p to=3300p\nmeas tran ilav avg il from=900p to=3300p\nmeas tran ikav avg ik from=900p to=3300p\n"
+    append s "let ph = ihav*[dict get $c vddh]\nlet pl = ilav*[dict get $c vddl]\nlet pk = ikav*[dict get $c vddh]\n"
+    append s "echo RESULT power_vddh $tag \$&ph\necho RESULT power_vddl $tag \$&pl\necho RESULT power_clock $tag \$&pk\n"
+    append s "let ptot = ph + pl + pk\necho RESULT power_total $tag \$&ptot\n"
+    append s "quit\n.endc\n.end\n"
+    return $s
+}

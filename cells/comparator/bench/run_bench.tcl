@@ -1,0 +1,225 @@
+# run_bench.tcl -- plain ngspice benches of the comparator slice, judged by flow/checker.tcl.
+#
+#   tclsh run_bench.tcl -out DIR ?-dut NETLIST | -sch FILE? ?-set tests? ?-seed 1? ?-runs 30?
+#                       ?-limits FILE? ?-only {static offset_sys mc resolve regen swing power}?
+#                       ?-jobs 2? ?-tag sch?
+#
+# Corner sets: any name of spec/corners.tcl (nominal ci speed_worst vce_worst), or
+#   tests  = ci + the cold latch corner the spec names (ss/wcs/wcs, -40 C, both supplies low),
+#   sheet  = tests + sf and fs at 27 C nominal + ss/wcs/wcs at -40 C nominal supplies
+#            + ff/bcs/bcs at 85 C high supplies (the datasheet of `make comparator`).
+# Benches (decks.tcl): static (currents, gain, bandwidth, preamp offset), offset_sys (threshold
+# at the middle and an extreme tap), mc (seeded Monte Carlo offset at 27 C, nominal supplies,
+# one ngspice process), resolve (time vs overdrive after a full-scale opposite input), regen
+# (latch regeneration tau and metastability), swing (SOA Vce/Vbc and ladder-tap kickback at the
+# taps -0.35, 0, +0.35 V), power (per supply, and the clock source).
+# Derived results: tau, p_meta (per corner), offset_mc_mean/sigma, yield at several limits,
+# the worst Vce.  Writes DIR/results.txt and DIR/mc_offsets.txt; exit 0 pass, 1 a check failed,
+# 2 a tool or input error.
+set here [file dirname [file normalize [info script]]]
+set top  [file normalize [file join $here .. .. ..]]
+source [file join $top flow flow.tcl]
+source [file join $top flow checker.tcl]
+source [file join $top spec corners.tcl]
+source [file join $here decks.tcl]
+
+namespace eval ::crun {
+    variable T_meta 400e-12    ;# regeneration window: the evaluate phase (half the 800 ps period)
+    variable od_regen 1e-3
+    variable yield_limits {1e-3 2e-3 3e-3 5e-3 7.5e-3 10e-3}
+}
+
+proc ::crun::corners {name} {
+    set base {}
+    switch -- $name {
+        tests { set base [matchgrid::corners::set_of ci]
+                lappend base [matchgrid::corners::resolve {mos ss hbt wcs res wcs cap wcs temp -40 vddl low vddh low}] }
+        sheet { set base [corners tests]
+                foreach c {
+                    {mos sf hbt typ res typ cap typ temp 27 vddl nom vddh nom}
+                    {mos fs hbt typ res typ cap typ temp 27 vddl nom vddh nom}
+                    {mos ss hbt wcs res wcs cap wcs temp -40 vddl nom vddh nom}
+                    {mos ff hbt bcs res bcs cap bcs temp 85 vddl high vddh high}
+                } { lappend base [matchgrid::corners::resolve $c] } }
+        default { set base [matchgrid::corners::set_of $name] }
+    }
+    return $base
+}
+
+# run decks (list of {name text}) in parallel, at most $jobs ngspice at a time; returns
+# dict name -> log text. An ngspice error or a missing 'quit' makes the deck fail.
+proc ::crun::run_decks {dir decks jobs} {
+    # the kit's .spiceinit plus one thread per ngspice: the OSDI models otherwise start a thread
+    # per core in every process, and parallel decks slow each other down 30x
+    flow::spit [file join $dir .spiceinit] "[flow::slurp [file join [flow::kit] libs.tech ngspice .spiceinit]]\nset num_threads=1\n"
+    set pending $decks; set running {}; set logs {}
+    while {[llength $pending] || [dict size $running]} {
+        while {[llength $pending] && [dict size $running] < $jobs} {
+            lassign [lindex $pending 0] name text
+            set pending [lrange $pending 1 end]
+            flow::spit [file join $dir $name.cir] $text
+            file delete -force [file join $dir $name.rc]
+            exec sh -c "cd '$dir' && ngspice -b $name.cir > $name.log 2>&1; echo \$? > $name.rc" &
+            dict set running $name [clock milliseconds]
+        }
+        after 200
+        dict for {name t0} $running {
+            set rcf [file join $dir $name.rc]
+            if {[file exists $rcf] && [string trim [flow::slurp $rcf]] ne ""} {
+                set rc [string trim [flow::slurp $rcf]]
+                set log [flow::slurp [file join $dir $name.log]]
+                set dt [expr {([clock milliseconds] - $t0) / 1000.0}]
+                puts "run_bench: $name done in $dt s (rc $rc)"; flush stdout
+                if {$rc != 0} { error "ngspice $name exited $rc (see $dir/$name.log)" }
+                if {[regexp -line {^(.*(no such vector|[Ee]rror: .*vector|fatal|aborted|Timestep too small).*)$} $log -> l]} {
+                    error "ngspice $name: '$l' (see $dir/$name.log)"
+                }
+                dict set logs $name $log
+                dict unset running $name
+            }
+        }
+    }
+    return $logs
+}
+
+proc ::crun::results_of {log} {
+    set out {}
+    foreach l [split $log \n] {
+        if {[regexp {^RESULT (\S+) (\S+) ?(\S*)\s*$} $l -> q cnd v]} { lappend out [list $q $cnd $v] }
+    }
+    return $out
+}
+
+proc ::crun::stats {xs} {
+    set n [llength $xs]; set s 0.0
+    foreach x $xs { set s [expr {$s + $x}] }
+    set m [expr {$s / $n}]; set q 0.0
+    foreach x $xs { set q [expr {$q + ($x - $m) ** 2}] }
+    return [list $m [expr {$n > 1 ? sqrt($q / ($n - 1)) : 0.0}]]
+}
+
+proc ::crun::main {argv} {
+    variable T_meta; variable od_regen; variable yield_limits
+    array set o [list -out "" -dut "" -sch [file join $::here .. xschem comparator.sch] -set tests \
+        -seed 1 -runs 30 -limits [file join $::here comparator.limits] \
+        -only {static offset_sys mc resolve regen swing power} -jobs 2 -tag sch]
+    foreach {k v} $argv {
+        if {![info exists o($k)]} { puts stderr "run_bench: unknown option '$k'"; return 2 }
+        set o($k) $v
+    }
+    if {$o(-out) eq ""} { puts stderr "run_bench: -out DIR is required"; return 2 }
+    set ::env(PDK) ihp-sg13g2
+    set out [file normalize $o(-out)]
+    file mkdir $out
+    set T0 [clock milliseconds]
+    if {[catch {
+        if {$o(-dut) eq ""} {
+            set dut [flow::xschem_netlist [file normalize $o(-sch)] [file join $out comparator.spice]]
+        } else {
+            set dut [file normalize $o(-dut)]
+            if {![file exists $dut]} { error "netlist '$dut' does not exist" }
+        }
+        set txt [flow::slurp $dut]
+        if {![regexp -nocase -line {^\.subckt\s+comparator\s+VDDH\s+VDDL\s+VSS\s+INP\s+INN\s+REFP\s+REFN\s+CKH\s+IBIAS\s+OUT\s+OUTB\s*$} $txt]} {
+            error "netlist '$dut' has no '.subckt comparator VDDH VDDL VSS INP INN REFP REFN CKH IBIAS OUT OUTB'"
+        }
+        set counts [flow::count_devices $dut comparator]
+        puts "run_bench: DUT $dut devices: $counts"
+        set cs [corners $o(-set)]
+        set nom [lindex [matchgrid::corners::set_of nominal] 0]
+        set decks {}
+        foreach c $cs {
+            set t [dict get $c tag]
+            if {"static" in $o(-only)}     { lappend decks [list static_$t [cbench::deck_static $dut $c]] }
+            if {"offset_sys" in $o(-only)} { lappend decks [list osys_$t [cbench::deck_offset_sys $dut $c]] }
+            if {"resolve" in $o(-only)}    { lappend decks [list resolve_$t [cbench::deck_resolve $dut $c {0.1 0.025 0.0125}]] }
+            if {"regen" in $o(-only)}      { lappend decks [list regen_$t [cbench::deck_regen $dut $c $od_regen]] }
+            if {"swing" in $o(-only)}      { foreach vr {-0.35 0 0.35} { lappend decks [list swing_${t}_$vr [cbench::deck_swing $dut $c $vr]] } }
+            if {"power" in $o(-only)}      { lappend decks [list power_$t [cbench::deck_power $dut $c]] }
+        }
+        if {"mc" in $o(-only) && $o(-runs) > 0} {
+            set decks [linsert $decks 0 [list mc [cbench::deck_offset_mc $dut $nom $o(-seed) $o(-runs)]]]
+        }
+        set logs [run_decks $out $decks $o(-jobs)]
+    } msg]} { puts stderr "run_bench: $msg"; return 2 }
+
+    # ---- collect and derive
+    set res {}
+    dict for {name log} $logs {
+        foreach r [results_of $log] {
+            lassign $r q cnd v
+            if {$q in {offset_mc offset_pre_mc}} { set cnd "$o(-tag)/mc/$cnd" } else { set cnd "$o(-tag)/$cnd" }
+            lappend res [list $q $cnd $v]
+        }
+    }
+    set derived {}
+    # tau and metastability per corner (regen)
+    set by {}
+    foreach r $res { lassign $r q cnd v; if {[string match tlatch_* $q]} { dict set by $cnd $q $v } }
+    dict for {cnd d} $by {
+        if {[catch {
+            set ta [expr {([dict get $d tlatch_ap] + [dict get $d tlatch_an]) / 2.0}]
+            set tb [expr {([dict get $d tlatch_bp] + [dict get $d tlatch_bn]) / 2.0}]
+            set tau [expr {($tb - $ta) / log(10.0)}]
+            set vmin [expr {$od_regen / 10.0 * exp(-($T_meta - $tb) / $tau)}]
+            set pm [expr {2.0 * $vmin / $cbench::lsb}]
+            lappend derived [list tau $cnd [format %.4g $tau]] [list p_meta $cnd [format %.3g $pm]]
+        }]} { lappend derived [list tau $cnd ""] [list p_meta $cnd ""] }
+    }
+    # Monte Carlo
+    set mcv {}; set mcp {}
+    foreach r $res {
+        lassign $r q cnd v
+        if {$q eq "offset_mc" && [string is double -strict $v]} { lappend mcv $v }
+        if {$q eq "offset_pre_mc" && [string is double -strict $v]} { lappend mcp $v }
+    }
+    if {[llength $mcv] > 1} {
+        lassign [stats $mcv] m sd
+        lappend derived [list offset_mc_mean $o(-tag)/mc [format %.4g $m]] [list offset_mc_sigma $o(-tag)/mc [format %.4g $sd]]
+        lappend derived [list mc_runs $o(-tag)/mc/seed$o(-seed) [llength $mcv]]
+        foreach lim $yield_limits {
+            set k 0; foreach x $mcv { if {abs($x) <= $lim} { incr k } }
+            lappend derived [list yield_[format %g [expr {$lim*1e3}]]mV $o(-tag)/mc [format %.4g [expr {100.0 * $k / [llength $mcv]}]]]
+        }
+        set fh [open [file join $out mc_offsets.txt] w]
+        puts $fh "# comparator offset Monte Carlo ($o(-tag)): seed $o(-seed), [llength $mcv] runs, V; columns: comparator preamp"
+        foreach a $mcv b $mcp { puts $fh "$a $b" }
+        close $fh
+        if {[llength $mcp] > 1} {
+            lassign [stats $mcp] m2 sd2
+            lappend derived [list offset_pre_mc_sigma $o(-tag)/mc [format %.4g $sd2]]
+        }
+    }
+    set all [concat $res $derived]
+    set fh [open [file join $out results.txt] w]
+    foreach r $all { puts $fh [join $r " "] }
+    close $fh
+    puts "run_bench: [llength $all] results in $out/results.txt ([expr {([clock milliseconds]-$T0)/1000.0}] s)"
+    if {$o(-limits) eq ""} { return 0 }
+    # limits with expected counts for this run: per-corner quantities x corners, swing x 3 taps
+    set nc [llength $cs]
+    set lim ""
+    foreach line [split [flow::slurp $o(-limits)] \n] {
+        if {[regexp {^\s*#} $line] || [string trim $line] eq ""} continue
+        lassign $line q mn mx kind
+        set bench [lindex [split $kind :] 0]
+        set mult  [lindex [split $kind :] 1]
+        if {$bench ni $o(-only)} continue
+        switch -- $mult {
+            corner { set n $nc }
+            swing  { set n [expr {3 * $nc}] }
+            runs   { set n $o(-runs) }
+            one    { set n 1 }
+            default { set n "" }
+        }
+        if {$bench eq "mc" && $o(-runs) <= 1} continue
+        append lim "$q $mn $mx $n\n"
+    }
+    set lf [file join $out limits.txt]
+    flow::spit $lf $lim
+    return [::checker::run [file join $out results.txt] $lf]
+}
+
+if {[info exists ::argv0] && [file normalize $::argv0] eq [file normalize [info script]]} {
+    exit [::crun::main $::argv]
+}

@@ -1,0 +1,141 @@
+# comparator.tcl -- the comparator slice (issue 7): one description, read by the schematic
+# generator (xschem/gen_sch.tcl), the layout script (mag/comparator.tcl) and the benches.
+# Plain tclsh (sources the pure-Tcl parts of lib/matchgrid).
+#
+# Circuit (docs/comparator.md has the reasoning and the numbers):
+#   preamp on VDDH (1.5 V +-5 %): two npn13G2 quads (lib/matchgrid/quad.tcl, 4 Nx=1 units per
+#     side, common centroid, 16 dummies each), cross-coupled into one pair of rppd loads:
+#       quad P1: A = INP -> PN, B = REFP -> PP, emitters E1 (tail 1)
+#       quad P2: A = INN -> PP, B = REFN -> PN, emitters E2 (tail 2)
+#     so PP - PN = gain * ((INP - INN) - (REFP - REFN)).  Loads RL1 (VC->PN), RL2 (VC->PP),
+#     common resistor RC (VDDH->VC) carrying the constant 200 uA (lowers the collectors: SOA).
+#     Tails: sg13_lv NMOS mirror (lib/matchgrid/mirror.tcl) ratio 1:4:4 from IBIAS (25 uA in).
+#   latch on VDDH, clocked by CKH (0..VDDH, high = evaluate): NMOS input pair (gates PP/PN,
+#     sources VSS, drains X/Y), clock switches X->XS / Y->YS, cross-coupled NMOS (ON/OP over
+#     XS/YS) and PMOS, PMOS reset of ON/OP plus ON-OP and XS-YS equalisers.  No reset device on
+#     X/Y and no clocked tail: the latch's common source is ground, so its reset does not kick
+#     the preamp outputs (that kick set the worst npn Vce, see docs).
+#   output stage on VDDL (1.2 V +-10 %), lib/matchgrid/logic.tcl gates: inverters S = !ON,
+#     R = !OP (inputs swing 0..VDDH: fine for lv gates), NOR set/reset latch
+#     OUT = nor(R, OUTB), OUTB = nor(S, OUT).  OUT = 1 when INP-INN > REFP-REFN.
+# Ports (this order, schematic symbol and layout):
+#   VDDH VDDL VSS INP INN REFP REFN CKH IBIAS OUT OUTB
+
+namespace eval comparator {
+    variable here [file dirname [file normalize [info script]]]
+    variable top  [file normalize [file join $here .. ..]]
+    variable ports {VDDH VDDL VSS INP INN REFP REFN CKH IBIAS OUT OUTB}
+}
+foreach f {tap place mos mirror quad logic} {
+    source [file join $comparator::top lib matchgrid $f.tcl]
+}
+
+# All sizes (um). Changing one here changes schematic, layout and benches together.
+proc comparator::params {} {
+    return [dict create \
+        emitters 4 \
+        rl_w 1.0 rl_l 6.0   rc_w 2.0 rc_l 1.0 \
+        mirror {type n w 4 l 0.5 nf 2 ratio {1 4 4} rows 1} \
+        ibias 25e-6 \
+        wi 4.0 ngi 2  wsw 4.0 ngsw 2  wn 4.0 wp 4.0  wr 1.0 weq 1.0  lmin 0.13 \
+        inv {wn 1 wp 2} nor {wn 1 wp 4}]
+}
+
+# Logic gate list of the output stage (lib/matchgrid/logic.tcl); its VDD is VDDL.
+proc comparator::logic_insts {p} {
+    set i [dict get $p inv]; set n [dict get $p nor]
+    return [list \
+        [list inv iS  {a ON y S}  $i] \
+        [list inv iR  {a OP y R}  $i] \
+        [list nor2 nQ  {a R b OUTB y OUT}  $n] \
+        [list nor2 nQB {a S b OUT y OUTB}  $n]]
+}
+
+# Flat device list: {name kind {pin net ...} {attr value ...}}
+#   kind npn (pins C B E S), nmos/pmos (D G S B), rppd (P M; attr body)
+proc comparator::devices {{p ""}} {
+    if {$p eq ""} { set p [params] }
+    set d {}
+    # --- preamp quads (same devices as cells/quad/xschem/quad_e<N>.sch, dummies C=B=E=E)
+    set ne [dict get $p emitters]
+    set pat [matchgrid::quad_pattern $ne]
+    set nd 0; foreach row $pat { incr nd [regexp -all D $row] }
+    foreach {q ca cb ba bb e} {P1 PN PP INP REFP E1  P2 PP PN INN REFN E2} {
+        for {set i 1} {$i <= $ne} {incr i} {
+            lappend d [list Q${q}A$i npn [list C $ca B $ba E $e S VSS] {Nx 1}]
+            lappend d [list Q${q}B$i npn [list C $cb B $bb E $e S VSS] {Nx 1}]
+        }
+        for {set i 1} {$i <= $nd} {incr i} {
+            lappend d [list Q${q}D$i npn [list C $e B $e E $e S VSS] {Nx 1}]
+        }
+    }
+    # --- loads
+    lappend d [list RC  rppd {P VDDH M VC} [list w [dict get $p rc_w] l [dict get $p rc_l] body VSS]]
+    lappend d [list RL1 rppd {P VC M PN}   [list w [dict get $p rl_w] l [dict get $p rl_l] body VSS]]
+    lappend d [list RL2 rppd {P VC M PP}   [list w [dict get $p rl_w] l [dict get $p rl_l] body VSS]]
+    # --- tail mirror (lib/matchgrid/mirror.tcl devices; IN=IBIAS OUT1=E1 OUT2=E2)
+    foreach md [matchgrid::mirror_devices [dict get $p mirror]] {
+        lassign $md name dn gn sn bn model w l ng m
+        set map {IN IBIAS OUT1 E1 OUT2 E2 VSS VSS}
+        lappend d [list MT[string range $name 1 end] nmos \
+            [list D [string map $map $dn] G [string map $map $gn] S [string map $map $sn] B VSS] \
+            [list w [string trimright $w u] l [string trimright $l u] ng $ng m $m]]
+    }
+    # --- latch (VDDH)
+    set l [dict get $p lmin]
+    set wi [dict get $p wi]; set ngi [dict get $p ngi]
+    set ws [dict get $p wsw]; set ngs [dict get $p ngsw]
+    lappend d [list MI1 nmos {D X G PP S VSS B VSS} [list w $wi l $l ng $ngi m 1]]
+    lappend d [list MI2 nmos {D Y G PN S VSS B VSS} [list w $wi l $l ng $ngi m 1]]
+    lappend d [list MS1 nmos {D XS G CKH S X B VSS} [list w $ws l $l ng $ngs m 1]]
+    lappend d [list MS2 nmos {D YS G CKH S Y B VSS} [list w $ws l $l ng $ngs m 1]]
+    lappend d [list MN1 nmos {D ON G OP S XS B VSS} [list w [dict get $p wn] l $l ng 1 m 1]]
+    lappend d [list MN2 nmos {D OP G ON S YS B VSS} [list w [dict get $p wn] l $l ng 1 m 1]]
+    lappend d [list MP1 pmos {D ON G OP S VDDH B VDDH} [list w [dict get $p wp] l $l ng 1 m 1]]
+    lappend d [list MP2 pmos {D OP G ON S VDDH B VDDH} [list w [dict get $p wp] l $l ng 1 m 1]]
+    lappend d [list MR1 pmos {D ON G CKH S VDDH B VDDH} [list w [dict get $p wr] l $l ng 1 m 1]]
+    lappend d [list MR2 pmos {D OP G CKH S VDDH B VDDH} [list w [dict get $p wr] l $l ng 1 m 1]]
+    lappend d [list MQ1 pmos {D ON G CKH S OP B VDDH} [list w [dict get $p weq] l $l ng 1 m 1]]
+    lappend d [list MQ2 pmos {D XS G CKH S YS B VDDH} [list w [dict get $p weq] l $l ng 1 m 1]]
+    # --- output stage (VDDL)
+    foreach ld [matchgrid::logic_devices [matchgrid::logic_expand [logic_insts $p]]] {
+        lassign $ld name side a g b w ll
+        set kind [expr {$side eq "n" ? "nmos" : "pmos"}]
+        set map {VDD VDDL}
+        set bulk [expr {$side eq "n" ? "VSS" : "VDDL"}]
+        lappend d [list $name $kind [list D [string map $map $a] G [string map $map $g] S [string map $map $b] B $bulk] \
+                       [list w $w l $ll ng 1 m 1]]
+    }
+    return $d
+}
+
+# Device counts by model (what LVS must find): npn, nmos, pmos, rppd (m expanded).
+proc comparator::counts {{p ""}} {
+    set c [dict create npn 0 nmos 0 pmos 0 rppd 0]
+    foreach dv [devices $p] {
+        lassign $dv name kind pins attrs
+        set m [expr {[dict exists $attrs m] ? [dict get $attrs m] : 1}]
+        dict incr c $kind $m
+    }
+    return $c
+}
+
+# ngspice subcircuit text (same as xschem's netlist of the generated schematic, modulo
+# formatting): used by the unit tests to cross-check the schematic.
+proc comparator::spice {{p ""}} {
+    variable ports
+    set s ".subckt comparator [join $ports]\n"
+    foreach dv [devices $p] {
+        lassign $dv name kind pins attrs
+        switch $kind {
+            npn  { append s "X$name [dict get $pins C] [dict get $pins B] [dict get $pins E] [dict get $pins S] npn13g2 Nx=1\n" }
+            rppd { append s "X$name [dict get $pins P] [dict get $pins M] [dict get $attrs body] rppd w=[dict get $attrs w]u l=[dict get $attrs l]u m=1 b=0\n" }
+            default {
+                set model [expr {$kind eq "nmos" ? "sg13_lv_nmos" : "sg13_lv_pmos"}]
+                append s "X$name [dict get $pins D] [dict get $pins G] [dict get $pins S] [dict get $pins B] $model w=[dict get $attrs w]u l=[dict get $attrs l]u ng=[dict get $attrs ng] m=[dict get $attrs m]\n"
+            }
+        }
+    }
+    append s ".ends comparator\n"
+    return $s
+}

@@ -1,0 +1,193 @@
+package require tcltest 2.5
+namespace import ::tcltest::*
+eval ::tcltest::configure $argv
+# The cross-coupled npn13G2 quad (issue 4 items 2, 5, 6): parameters, layouts of both variants
+# through the sign-off flow, the matched-group checker, the routing symmetry, how the dummies
+# appear in both LVS tools, the offset bench, and the negative controls (each planted fault must
+# make its check FAIL for the reason asserted).  Outputs under build/tests/quad/.
+set root [file dirname [file dirname [file normalize [info script]]]]
+source [file join $root flow signoff.tcl]
+foreach f {place quad checker} { source [file join $root lib matchgrid $f.tcl] }
+set cell  [file join $root cells quad]
+set work  [file join $root build tests quad]
+set bench [file join $cell bench run_bench.tcl]
+set checker [file join $root lib matchgrid checker.tcl]
+file delete -force $work
+file mkdir $work
+
+proc run {args} {   ;# -> {rc output}
+    set rc [catch {exec {*}$args 2>@1} o opts]
+    if {$rc} { set ec [dict get $opts -errorcode]; set rc [expr {[lindex $ec 0] eq "CHILDSTATUS" ? [lindex $ec 2] : 99}] }
+    return [list $rc $o]
+}
+proc err {params} {   ;# first words of quad_check's error, or ok
+    if {[catch {matchgrid::quad_check $params} m]} { regexp {^(\S+):} $m -> m; return $m }
+    return ok
+}
+proc build {name env} {   ;# build one layout with the cell's script into work/name
+    set d [file join $::work $name]
+    flow::magic_build [file join $::cell mag quad.tcl] $d quad_e2 [concat {MG_CELL quad_e2} $env]
+    return $d
+}
+proc check_mag {mag} { run tclsh $::checker $mag }
+
+# ---------------------------------------------------------------- parameters
+test quad-param-1 {invalid parameters give a clear matchgrid::quad error} -body {
+    lmap p {{foo 1} {emitters 3} {emitters 0} {emitters -2} {emitters x} {emitters 18} {pitch_x 5.0}
+            {pitch_y abc} {pitch_x 5.801} {route metal2} {pin_ca CB} {pin_e 1x} {ring_width 0.2}
+            {fault_le {0 0 0.7}} {fault_le {1 1 0.95}} {unsafe_pitch 2} {emitters}} { err $p }
+} -result [lrepeat 17 matchgrid::quad]
+test quad-param-2 {the messages name the problem} -body {
+    list [catch {matchgrid::quad_check {emitters 3}} m] $m [catch {matchgrid::quad_check {pitch_x 5.0}} m2] $m2
+} -result {1 {matchgrid::quad: emitters must be even (a 2-row common centroid needs an even count per side), got 3} 1 {matchgrid::quad: pitch_x=5.0 is below the minimum 5.8 um (device spacing rules)}}
+test quad-param-3 {a bad parameter writes no cell (layout script)} -body {
+    set d [file join $work bad]
+    list [catch {flow::magic_build [file join $cell mag quad.tcl] $d quad_e2 {MG_CELL quad_e2 MG_EMITTERS 3}} m] \
+        [regexp {MG_BUILD_ERROR matchgrid::quad: emitters must be even} [flow::slurp $d/magic_build.log]] \
+        [file exists $d/quad_e2.mag] [file exists $d/quad_e2.gds]
+} -result {1 1 0 0}
+test quad-pattern-1 {patterns: AB/BA and ABBA/BAAB inside a full dummy ring, common centroid} -body {
+    list [matchgrid::quad_pattern 2] [matchgrid::quad_pattern 4] [matchgrid::pattern_is_cc [matchgrid::quad_pattern 6]]
+} -result {{DDDD DABD DBAD DDDD} {DDDDDD DABBAD DBAABD DDDDDD} 1}
+
+# ---------------------------------------------------------------- both variants signed off
+set so {}
+foreach v {quad_e2 quad_e4} {
+    dict set so $v [signoff::run $cell [file join $work $v] {} $v]
+}
+proc sok {v step} { expr {[dict get $::so $v $step pass]} }
+test quad-signoff-1 {quad_e2: Magic DRC, KLayout DRC, KLayout LVS, netgen LVS, extraction all pass} -body {
+    lmap s {build extract netlist klayout_drc klayout_lvs netgen_lvs parasitics magic_drc} { sok quad_e2 $s }
+} -result {1 1 1 1 1 1 1 1}
+test quad-signoff-2 {quad_e4: all sign-off steps pass} -body {
+    lmap s {build extract netlist klayout_drc klayout_lvs netgen_lvs parasitics magic_drc} { sok quad_e4 $s }
+} -result {1 1 1 1 1 1 1 1}
+test quad-signoff-3 {device counts: 4+12 and 8+16 npn13G2 (each an Nx=1 unit), in layout and schematic} -body {
+    list [flow::count_devices $work/quad_e2/quad_e2_lvs.spice quad_e2] [flow::count_devices $work/quad_e2/quad_e2_sch.spice quad_e2] \
+         [flow::count_devices $work/quad_e4/quad_e4_lvs.spice quad_e4]
+} -result {{npn13g2 16} {npn13g2 16} {npn13g2 24}}
+test quad-signoff-4 {extraction: active units on CA/BA and CB/BB, dummies C=B=E=E, substrate VSS, port order} -body {
+    set t [flow::slurp $work/quad_e2/quad_e2_lvs.spice]
+    list [regexp -line {^\.subckt quad_e2 CA CB BA BB E VSS$} $t] [regexp -all -line {^X\S+ CA BA E VSS npn13g2} $t] \
+         [regexp -all -line {^X\S+ CB BB E VSS npn13g2} $t] [regexp -all -line {^X\S+ E E E VSS npn13g2} $t]
+} -result {1 2 2 12}
+test quad-checker-1 {the matched-group checker accepts both layouts (ring closed, dummies, centroid)} -body {
+    lmap v {quad_e2 quad_e4} { lindex [check_mag $work/$v/$v.mag] 0 }
+} -result {0 0}
+test quad-route-1 {routing of A and B: same metal areas per layer, same vias, same crossings} -body {
+    lmap v {quad_e2 quad_e4} { regexp -line {^symmetric 1$} [flow::slurp $work/$v/$v.route.txt] }
+} -result {1 1}
+
+# ---------------------------------------------------------------- dummies in the LVS netlists
+# Dummies are drawn with C = B = E on the emitter rail and the substrate on VSS, and are in the
+# schematic the same way: both tools then match (quad-signoff-1).  The alternatives fail:
+proc cdl_variant {name text} { set f [file join $::work $name]; flow::spit $f $text; return $f }
+set lay2 $work/quad_e2
+set sch2 [flow::slurp $lay2/quad_e2_sch.spice]
+test quad-dummy-1 {schematic without the dummies: KLayout LVS and netgen both FAIL} -body {
+    set s [join [lsearch -all -inline -not -regexp [split $sch2 \n] {^XQD}] \n]
+    set sp [cdl_variant nodum.spice $s]
+    flow::spice_to_cdl $sp $work/nodum.cdl
+    list [dict get [flow::klayout_lvs $lay2/quad_e2.gds $work/nodum.cdl quad_e2 $work/klvs_nodum] pass] \
+         [dict get [flow::netgen_lvs $lay2/quad_e2_lvs.spice $sp quad_e2 $work/netgen_nodum.out] pass]
+} -result {0 0}
+test quad-dummy-2 {dummies fully shorted to VSS in the schematic: KLayout FAIL (layout has them on E)} -body {
+    set sp [cdl_variant vssdum.spice [regsub -all -line {^(XQD\S+) E E E VSS} $sch2 {\1 VSS VSS VSS VSS}]]
+    flow::spice_to_cdl $sp $work/vssdum.cdl
+    dict get [flow::klayout_lvs $lay2/quad_e2.gds $work/vssdum.cdl quad_e2 $work/klvs_vssdum] pass
+} -result 0
+test quad-dummy-3 {model name npn13G2 (kit case) in the schematic: netgen merges only the schematic's parallel units and FAILS} -body {
+    set sp [cdl_variant upper.spice [string map {npn13g2 npn13G2} $sch2]]
+    dict get [flow::netgen_lvs $lay2/quad_e2_lvs.spice $sp quad_e2 $work/netgen_upper.out] pass
+} -result 0
+test quad-lvs-neg-1 {a swapped collector pair (CA/CB on one A unit) fails KLayout LVS and netgen} -body {
+    set s [regsub -line {^(XQA1) CA BA} $sch2 {\1 CB BA}]
+    set sp [cdl_variant swap.spice $s]
+    flow::spice_to_cdl $sp $work/swap.cdl
+    list [dict get [flow::klayout_lvs $lay2/quad_e2.gds $work/swap.cdl quad_e2 $work/klvs_swap] pass] \
+         [dict get [flow::netgen_lvs $lay2/quad_e2_lvs.spice $sp quad_e2 $work/netgen_swap.out] pass]
+} -result {0 0}
+
+# ---------------------------------------------------------------- route on metal4
+test quad-m4-1 {route metal4 (jumpers on metal5): DRC clean in both decks, checker and symmetry pass} -body {
+    set d [build m4 {MG_EMITTERS 2 MG_PARAMS {route metal4}}]
+    flow::magic_extract $d quad_e2 lvs
+    list [dict get [flow::klayout_drc $d/quad_e2.gds quad_e2 $d/kdrc] pass] [dict get [flow::magic_drc $d quad_e2] pass] \
+         [lindex [check_mag $d/quad_e2.mag] 0] [regexp -line {^symmetric 1$} [flow::slurp $d/quad_e2.route.txt]] \
+         [string match {*area,metal5 *} [flow::slurp $d/quad_e2.route.txt]]
+} -result {1 1 0 1 1}
+
+# ---------------------------------------------------------------- offset bench
+test quad-bench-1 {offset bench on the schematic (ci corners + 30 seeded MC runs) passes its limits} -body {
+    lassign [run tclsh $bench -dut $work/quad_e2/quad_e2_sch.spice -cell quad_e2 -out $work/bench_sch -tag sch \
+                 -runs 30 -seed 1 -limits [file join $cell bench quad_e2.limits]] rc out
+    puts [join [lsearch -all -inline -regexp [split $out \n] {MC|systematic .*tt}] \n]
+    list $rc [regexp {Monte Carlo seed 1, 30 runs} $out] [regexp {checker: (\d+) checked, \1 passed, 0 failed} $out]
+} -result {0 1 1}
+test quad-bench-2 {offset bench on the RC-extracted layout passes the same limits} -body {
+    lassign [run tclsh $bench -dut $work/quad_e2/quad_e2_rc.spice -cell quad_e2 -out $work/bench_rc -tag rcx \
+                 -runs 30 -seed 1 -limits [file join $cell bench quad_e2.limits]] rc out
+    puts [join [lsearch -all -inline -regexp [split $out \n] {MC|systematic .*tt}] \n]
+    list $rc [regexp {checker: (\d+) checked, \1 passed, 0 failed} $out]
+} -result {0 1}
+
+# ---------------------------------------------------------------- negative controls
+test quad-neg-spacing {device spacing cut below the rule (pitch_x 5.3 < 5.8, unsafe_pitch): both DRC decks FAIL} -body {
+    set d [build tight {MG_EMITTERS 2 MG_PARAMS {unsafe_pitch 1 pitch_x 5.3}}]
+    flow::magic_extract $d quad_e2 lvs
+    set k [flow::klayout_drc $d/quad_e2.gds quad_e2 $d/kdrc]
+    set m [flow::magic_drc $d quad_e2]
+    puts "  tight pitch: KLayout [dict get $k reason]; Magic [dict get $m count] errors"
+    list [dict get $k pass] [dict get $m pass]
+} -result {0 0}
+
+# copy of the signed-off quad_e2 to plant a fault in
+proc fresh {name} {
+    set d [file join $::work $name]
+    file delete -force $d
+    file copy [file join $::work quad_e2] $d
+    return $d
+}
+# mark rectangles (um) of a label text prefix in a .mag
+proc marks {mag prefix} {
+    set m [matchgrid::read_mag $mag]
+    set r {}
+    foreach l [dict get $m labels] { if {[string match $prefix* [lindex $l 5]]} { lappend r [lrange $l 1 5] } }
+    return $r
+}
+test quad-neg-ring {guard ring deleted: the checker FAILS naming the ring} -body {
+    set d [fresh noring]
+    lassign [lindex [marks $d/quad_e2.mag mg_ring] 0] x1 y1 x2 y2 text
+    set w [lindex [split $text :] 3]
+    set cmds ""
+    foreach b [list [list $x1 $y1 $x2 [expr {$y1+$w}]] [list $x1 [expr {$y2-$w}] $x2 $y2] \
+                   [list $x1 $y1 [expr {$x1+$w}] $y2] [list [expr {$x2-$w}] $y1 $x2 $y2]] {
+        append cmds "box values [join [lmap v $b {format %.3fum $v}]]\nerase psd,psc\n"
+    }
+    flow::magic_edit $d quad_e2 $cmds
+    lassign [check_mag $d/quad_e2.mag] rc out
+    puts "  $out"
+    list $rc [regexp {GROUP quad FAIL .*ring: quad psub tap paint open} $out]
+} -result {1 1}
+test quad-neg-dummy {a dummy removed (its site erased): the checker FAILS naming the unit} -body {
+    set d [fresh nodummy]
+    set u [lsearch -inline -index 4 [marks $d/quad_e2.mag mg_unit] mg_unit:quad:D:0:1]
+    lassign $u x1 y1 x2 y2
+    # the device layers only (the mg_unit mark stays: the checker must see the missing device)
+    flow::magic_edit $d quad_e2 "box values [join [lmap v [list $x1 $y1 $x2 $y2] {format %.3fum $v}]]\nerase npn,gec,nemitter,pbc,ndiff,ndc\n"
+    lassign [check_mag $d/quad_e2.mag] rc out
+    puts "  $out"
+    list $rc [regexp {GROUP quad FAIL .*unit D row 0 col 1: no npn device paint} $out]
+} -result {1 1}
+test quad-neg-emitter {one emitter of side A shrunk (le 0.7): the offset bench on the extracted netlist FAILS its offset limit} -body {
+    set d [build small {MG_EMITTERS 2 MG_PARAMS {fault_le {1 1 0.7}}}]
+    set sp [flow::magic_extract $d quad_e2 c]
+    lassign [run tclsh $bench -dut $sp -cell quad_e2 -out $d/bench -tag c -runs 0 \
+                 -limits [file join $cell bench quad_e2.limits]] rc out
+    set fails [lsearch -all -inline -regexp [split $out \n] {^FAIL offset_sys}]
+    puts "  [join [lsearch -all -inline -regexp [split $out \n] {systematic}] "\n  "]"
+    set v [lindex [lindex $fails 0] 3]
+    list $rc [llength $fails] [expr {$v > 2e-3}] [regexp -line {CA BA E VSS npn13g2 we=70n le=0.7u\s+Nx=0.777778$} [flow::slurp $sp]]
+} -result {1 3 1 1}
+
+cleanupTests

@@ -36,7 +36,8 @@ pattern sides` returns "" or why the promise is broken; `matchgrid::pattern_is_c
 
 - calls `{*}$unitcmd $letter $row $col $x $y` for every site (lower-left corner `x y` in um); the
   unit command paints one unit and returns a dict of its pin boxes (`{pin {x1 y1 x2 y2} ...}`).
-- returns a dict: `units` (list of `{letter row col x y pins}`), `bbox` `{x1 y1 x2 y2}` of all units.
+- returns a dict: `units` (list of `{letter row col x y pins}`), `bbox` `{x1 y1 x2 y2}`, and
+  `name kind sides pattern` (x, y, bbox as %.3f strings).
 - `bbox` is the site grid: `{x0 y0 x0+cols*pitch_x y0+rows*pitch_y}`; a unit may paint outside
   its site (the guard ring looks at the real paint, below).
 - writes the group's marks into the layout as sticky labels on Magic's `comment` layer. Magic
@@ -52,7 +53,11 @@ pattern sides` returns "" or why the promise is broken; `matchgrid::pattern_is_c
   - `mg_unit:<name>:<letter>:<row>:<col>` on each unit's site box.
 - `name`: letters, digits, `_`. `kind`: `npn nmos pmos rppd cmim`. Pitches and origin on the
   0.005 um grid. The unit command runs at global level (`uplevel #0`) and must paint flat into
-  the edit cell (the checker reads flat paint only; subcell instances are not seen).
+  the edit cell (the checker reads flat paint only; subcell instances are not seen). A unit
+  command error is re-raised naming the site (units already drawn stay). The marks are made
+  first (each in an empty spot 1000 um below, set sticky there, then moved into place), so a
+  unit command that selects and moves an area around its site also moves marks lying there.
+  place_group and guard_ring change Magic's box and clear the selection.
   `kind` says which device layer proves a unit is really there: `npn`, `nmos`, `pmos`, `rppd`,
   `cmim` (checker below).
 
