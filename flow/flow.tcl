@@ -345,7 +345,8 @@ proc flow::netgen_lvs {lay sch cell outfile} {
     foreach line [split $out \n] {
         if {[regexp {^(Netlists|Circuits) (match uniquely|do not match|match with)} $line]} { set final $line }
     }
-    if {![regexp {match uniquely} $final] || [regexp {do not match} $out] || [regexp {do not match} $rep]} {
+    if {![regexp {match uniquely} $final] || [regexp {do not match|failed pin matching} "$out$rep"]} {
+        if {[regexp {failed pin matching} "$out$rep"]} { set final "top level cell failed pin matching" }
         lappend why "netgen: [expr {$final eq "" ? "no verdict line" : $final}]"
     }
     set cmp [compare_counts [lower_keys $cl] [lower_keys $cs]]
