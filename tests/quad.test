@@ -34,9 +34,9 @@ proc check_mag {mag} { run tclsh $::checker $mag }
 # ---------------------------------------------------------------- parameters
 test quad-param-1 {invalid parameters give a clear matchgrid::quad error} -body {
     lmap p {{foo 1} {emitters 3} {emitters 0} {emitters -2} {emitters x} {emitters 18} {pitch_x 5.0}
-            {pitch_y abc} {pitch_x 5.801} {route metal2} {pin_ca CB} {pin_e 1x} {ring_width 0.2}
+            {pitch_y abc} {pitch_x 5.801} {pitch_x 6.0} {route metal2} {pin_ca CB} {pin_e 1x} {ring_width 0.2}
             {fault_le {0 0 0.7}} {fault_le {1 1 0.95}} {unsafe_pitch 2} {emitters}} { err $p }
-} -result [lrepeat 17 matchgrid::quad]
+} -result [lrepeat 18 matchgrid::quad]
 test quad-param-2 {the messages name the problem} -body {
     list [catch {matchgrid::quad_check {emitters 3}} m] $m [catch {matchgrid::quad_check {pitch_x 5.0}} m2] $m2
 } -result {1 {matchgrid::quad: emitters must be even (a 2-row common centroid needs an even count per side), got 3} 1 {matchgrid::quad: pitch_x=5.0 is below the minimum 5.8 um (device spacing rules)}}
@@ -77,6 +77,15 @@ test quad-checker-1 {the matched-group checker accepts both layouts (ring closed
 test quad-route-1 {routing of A and B: same metal areas per layer, same vias, same crossings} -body {
     lmap v {quad_e2 quad_e4} { regexp -line {^symmetric 1$} [flow::slurp $work/$v/$v.route.txt] }
 } -result {1 1}
+
+test quad-route-2 {the symmetry report can fail: one extra Metal3 piece on CA is reported} -body {
+    set p [matchgrid::quad_check {}]
+    set log {{CA metal3 0 0 1 0.3} {CB metal3 0 1 1 1.3} {CA via2 0 0 0.2 0.2} {CB via2 0 1 0.2 1.2}}
+    set a [dict get [matchgrid::quad_route_report $log $p] symmetric]
+    lappend log {CA metal3 2 0 2.5 0.3}
+    set r [matchgrid::quad_route_report $log $p]
+    list $a [dict get $r symmetric] [llength [dict get $r diff]]
+} -result {1 0 1}
 
 # ---------------------------------------------------------------- dummies in the LVS netlists
 # Dummies are drawn with C = B = E on the emitter rail and the substrate on VSS, and are in the
@@ -132,8 +141,8 @@ test quad-bench-2 {offset bench on the RC-extracted layout passes the same limit
 } -result {0 1}
 
 # ---------------------------------------------------------------- negative controls
-test quad-neg-spacing {device spacing cut below the rule (pitch_x 5.3 < 5.8, unsafe_pitch): both DRC decks FAIL} -body {
-    set d [build tight {MG_EMITTERS 2 MG_PARAMS {unsafe_pitch 1 pitch_x 5.3}}]
+test quad-neg-spacing {device spacing cut below the rule (pitch_x 4.3 < 5.8, unsafe_pitch): both DRC decks FAIL} -body {
+    set d [build tight {MG_EMITTERS 2 MG_PARAMS {unsafe_pitch 1 pitch_x 4.3}}]
     flow::magic_extract $d quad_e2 lvs
     set k [flow::klayout_drc $d/quad_e2.gds quad_e2 $d/kdrc]
     set m [flow::magic_drc $d quad_e2]

@@ -10,11 +10,11 @@
 #     so PP - PN = gain * ((INP - INN) - (REFP - REFN)).  Loads RL1 (VC->PN), RL2 (VC->PP),
 #     common resistor RC (VDDH->VC) carrying the constant 200 uA (lowers the collectors: SOA).
 #     Tails: sg13_lv NMOS mirror (lib/matchgrid/mirror.tcl) ratio 1:4:4 from IBIAS (25 uA in).
-#   latch on VDDH, clocked by CKH (0..VDDH, high = evaluate): NMOS input pair (gates PP/PN,
-#     sources VSS, drains X/Y), clock switches X->XS / Y->YS, cross-coupled NMOS (ON/OP over
-#     XS/YS) and PMOS, PMOS reset of ON/OP plus ON-OP and XS-YS equalisers.  No reset device on
-#     X/Y and no clocked tail: the latch's common source is ground, so its reset does not kick
-#     the preamp outputs (that kick set the worst npn Vce, see docs).
+#   latch on VDDH, clocked by CKH (0..VDDH, high = evaluate): StrongARM-type: clocked NMOS tail
+#     MT (node T), NMOS input pair (gates PP/PN, drains X/Y), cross-coupled NMOS (ON/OP over X/Y)
+#     and PMOS, PMOS reset of ON/OP, equalisers ON-OP and X-Y.  No reset device from X/Y to VDDH
+#     (X/Y charge to VDDH-Vth through the cross-coupled NMOS): a hard X/Y reset raises node T
+#     fast and kicks the preamp outputs up (that kick set the worst npn Vce, see docs).
 #   output stage on VDDL (1.2 V +-10 %), lib/matchgrid/logic.tcl gates: inverters S = !ON,
 #     R = !OP (inputs swing 0..VDDH: fine for lv gates), NOR set/reset latch
 #     OUT = nor(R, OUTB), OUTB = nor(S, OUT).  OUT = 1 when INP-INN > REFP-REFN.
@@ -37,8 +37,8 @@ proc comparator::params {} {
         rl_w 1.0 rl_l 6.0   rc_w 2.0 rc_l 1.0 \
         mirror {type n w 4 l 0.5 nf 2 ratio {1 4 4} rows 1} \
         ibias 25e-6 \
-        wi 4.0 ngi 2  wsw 4.0 ngsw 2  wn 4.0 wp 4.0  wr 1.0 weq 1.0  lmin 0.13 \
-        inv {wn 1 wp 2} nor {wn 1 wp 4}]
+        wt 12.0 ngt 2  wi 4.0 ngi 2  wn 4.0 wp 4.0  wr 1.5 weq 1.0  lmin 0.13 \
+        inv {wn 0.6 wp 1.2} nor {wn 1 wp 4}]
 }
 
 # Logic gate list of the output stage (lib/matchgrid/logic.tcl); its VDD is VDDL.
@@ -84,19 +84,17 @@ proc comparator::devices {{p ""}} {
     # --- latch (VDDH)
     set l [dict get $p lmin]
     set wi [dict get $p wi]; set ngi [dict get $p ngi]
-    set ws [dict get $p wsw]; set ngs [dict get $p ngsw]
-    lappend d [list MI1 nmos {D X G PP S VSS B VSS} [list w $wi l $l ng $ngi m 1]]
-    lappend d [list MI2 nmos {D Y G PN S VSS B VSS} [list w $wi l $l ng $ngi m 1]]
-    lappend d [list MS1 nmos {D XS G CKH S X B VSS} [list w $ws l $l ng $ngs m 1]]
-    lappend d [list MS2 nmos {D YS G CKH S Y B VSS} [list w $ws l $l ng $ngs m 1]]
-    lappend d [list MN1 nmos {D ON G OP S XS B VSS} [list w [dict get $p wn] l $l ng 1 m 1]]
-    lappend d [list MN2 nmos {D OP G ON S YS B VSS} [list w [dict get $p wn] l $l ng 1 m 1]]
+    lappend d [list MT  nmos {D T G CKH S VSS B VSS} [list w [dict get $p wt] l $l ng [dict get $p ngt] m 1]]
+    lappend d [list MI1 nmos {D X G PP S T B VSS} [list w $wi l $l ng $ngi m 1]]
+    lappend d [list MI2 nmos {D Y G PN S T B VSS} [list w $wi l $l ng $ngi m 1]]
+    lappend d [list MN1 nmos {D ON G OP S X B VSS} [list w [dict get $p wn] l $l ng 1 m 1]]
+    lappend d [list MN2 nmos {D OP G ON S Y B VSS} [list w [dict get $p wn] l $l ng 1 m 1]]
     lappend d [list MP1 pmos {D ON G OP S VDDH B VDDH} [list w [dict get $p wp] l $l ng 1 m 1]]
     lappend d [list MP2 pmos {D OP G ON S VDDH B VDDH} [list w [dict get $p wp] l $l ng 1 m 1]]
     lappend d [list MR1 pmos {D ON G CKH S VDDH B VDDH} [list w [dict get $p wr] l $l ng 1 m 1]]
     lappend d [list MR2 pmos {D OP G CKH S VDDH B VDDH} [list w [dict get $p wr] l $l ng 1 m 1]]
     lappend d [list MQ1 pmos {D ON G CKH S OP B VDDH} [list w [dict get $p weq] l $l ng 1 m 1]]
-    lappend d [list MQ2 pmos {D XS G CKH S YS B VDDH} [list w [dict get $p weq] l $l ng 1 m 1]]
+    lappend d [list MQ2 pmos {D X G CKH S Y B VDDH} [list w [dict get $p weq] l $l ng 1 m 1]]
     # --- output stage (VDDL)
     foreach ld [matchgrid::logic_devices [matchgrid::logic_expand [logic_insts $p]]] {
         lassign $ld name side a g b w ll

@@ -33,29 +33,30 @@ set timing_insts {
     {inv  kbd  {a CLK y kbd}    {wn 1.2 wp 2.4 nf 4}}
     {jkff ffa  {j VDD kb VSS clk ck_i clkb ckb_i q qa qn sa}}
     {inv  na   {a qa y na}      {wn 1.2 wp 2.4}}
-    {tgate l1t {a qa y l1 en ckb_i enb ck_i}  {wn 1.5 wp 3.0}}
+    {tgate l1t {a qa y l1 en CLKB enb CLK}  {wn 1.5 wp 3.0}}
     {inv  l1i  {a l1 y nbx}                   {wn 1.0 wp 2.0 nf 3}}
-    {c2inv l1k {a nbx y l1 en ck_i enb ckb_i} {wn 0.5 wp 0.5}}
-    {tgate l2t {a na y l2 en ckb_i enb ck_i}  {wn 1.5 wp 3.0}}
+    {c2inv l1k {a nbx y l1 en CLK enb CLKB} {wn 0.5 wp 0.5}}
+    {tgate l2t {a na y l2 en CLKB enb CLK}  {wn 1.5 wp 3.0}}
     {inv  l2i  {a l2 y bx}                    {wn 1.0 wp 2.0 nf 3}}
-    {c2inv l2k {a bx y l2 en ck_i enb ckb_i}  {wn 0.5 wp 0.5}}
-    {tgate l3t {a nbx y l3 en ck_i enb ckb_i} {wn 1.5 wp 3.0}}
+    {c2inv l2k {a bx y l2 en CLK enb CLKB}  {wn 0.5 wp 0.5}}
+    {tgate l3t {a nbx y l3 en CLK enb CLKB} {wn 1.5 wp 3.0}}
     {inv  l3i  {a l3 y cx}                    {wn 1.0 wp 2.0 nf 3}}
-    {c2inv l3k {a cx y l3 en ckb_i enb ck_i}  {wn 0.5 wp 0.5}}
-    {tgate l4t {a bx y l4 en ck_i enb ckb_i}  {wn 1.5 wp 3.0}}
+    {c2inv l3k {a cx y l3 en CLKB enb CLK}  {wn 0.5 wp 0.5}}
+    {tgate l4t {a bx y l4 en CLK enb CLKB}  {wn 1.5 wp 3.0}}
     {inv  l4i  {a l4 y ncx}                   {wn 1.0 wp 2.0 nf 3}}
-    {c2inv l4k {a ncx y l4 en ckb_i enb ck_i} {wn 0.5 wp 0.5}}
-    {nor2 s0   {a kbd b bx y s0}    {wn 1.8 wp 3.6 m 2}}
-    {nand2 ns0 {a kd b nbx y ns0}   {wn 1.6 wp 2.4 m 2}}
-    {nor2 s1   {a kd b cx y s1}     {wn 1.8 wp 3.6 m 2}}
-    {nand2 ns1 {a kbd b ncx y ns1}  {wn 1.6 wp 2.4 m 2}}
-    {nor2 s2   {a kbd b nbx y s2}   {wn 1.8 wp 3.6 m 2}}
-    {nand2 ns2 {a kd b bx y ns2}    {wn 1.6 wp 2.4 m 2}}
-    {nor2 s3   {a kd b ncx y s3}    {wn 1.8 wp 3.6 m 2}}
-    {nand2 ns3 {a kbd b cx y ns3}   {wn 1.6 wp 2.4 m 2}}
+    {c2inv l4k {a ncx y l4 en CLKB enb CLK} {wn 0.5 wp 0.5}}
+}
+set timing_slot {
+    0 {{nor2 s0 {a kbd b bx y s0}} {nand2 ns0 {a kd b nbx y ns0}}}
+    1 {{nor2 s1 {a kd b cx y s1}} {nand2 ns1 {a kbd b ncx y ns1}}}
+    2 {{nor2 s2 {a kbd b nbx y s2}} {nand2 ns2 {a kd b bx y ns2}}}
+    3 {{nor2 s3 {a kd b ncx y s3}} {nand2 ns3 {a kbd b cx y ns3}}}
 }
 foreach k {0 1 2 3} {
+    lassign [dict get $timing_slot $k] nr nd
     lappend timing_insts \
+        [concat $nr {{wn 1.8 wp 3.6 m 2}}] \
+        [concat $nd {{wn 1.6 wp 2.4 m 2}}] \
         [list inv  p${k}a [list a s$k y p${k}a] {wn 1.3 wp 2.6 nf 2}] \
         [list inv  p${k}b [list a p${k}a y P$k] {wn 1.6 wp 3.2 nf 4}] \
         [list inv  q${k}a [list a ns$k y q${k}a] {wn 1.3 wp 2.6 nf 2}] \

@@ -10,12 +10,12 @@
 #
 # Parameters:
 #   emitters  Nx=1 units per side (even, 2..16; 2 -> AB/BA, 4 -> ABBA/BAAB)
-#   pitch_x pitch_y   unit pitch (um, 0.005 grid, >= quad_min_pitch)
+#   pitch_x pitch_y   unit pitch (um, 0.005 grid, inside quad_pitch_window: x 5.8..5.95, y 6.21..6.35)
 #   route     metal3 | metal4: layer of the horizontal tracks (vertical jumpers one layer up)
 #   pin_ca pin_cb pin_ba pin_bb pin_e pin_vss   pin names (port order is this order)
 #   name      group name written in the mg_group / mg_ring marks
 #   ring_width  guard ring tap width (um, >= 0.3)
-#   unsafe_pitch 1: skip the minimum-pitch check (negative control for DRC only)
+#   unsafe_pitch 1: skip the pitch window check (negative control for DRC only)
 #   fault_le  "" or {row col le}: draw the unit at pattern site (row, col) with a shorter emitter
 #             (npn_draw allow_small_emitter; negative control for the offset bench only)
 #
@@ -36,8 +36,11 @@
 package provide matchgrid::quad 0.1
 
 namespace eval matchgrid {
-    # minimum pitch (um) measured with the kit KLayout deck and Magic DRC (cells/quad/docs/quad.md)
-    variable quad_min_pitch {x 5.8 y 6.21}
+    # legal pitch window (um), measured with the kit KLayout deck and Magic DRC (sweep in
+    # cells/quad/docs/quad.md): every unit has its own substrate ring and neighbouring rings
+    # share their p+ band at the minimum pitch; other overlaps misalign the ring contacts (Cnt.b)
+    # and separate rings need more room than the pSD rules leave (pSD.b).
+    variable quad_pitch_window {x {5.8 5.95} y {6.21 6.35}}
     variable quad_route_log {}
 }
 
@@ -61,15 +64,16 @@ proc matchgrid::quad_check {params} {
     foreach k {unsafe_pitch} {
         if {[dict get $p $k] ni {0 1}} { error "matchgrid::quad: $k must be 0 or 1, got '[dict get $p $k]'" }
     }
-    variable quad_min_pitch
+    variable quad_pitch_window
     foreach {k axis} {pitch_x x pitch_y y} {
         set v [dict get $p $k]
         if {![string is double -strict $v]} { error "matchgrid::quad: $k must be a number (um), got '$v'" }
         if {$v <= 0} { error "matchgrid::quad: $k must be > 0, got $v" }
         if {abs(round($v / 0.005) * 0.005 - $v) > 1e-6} { error "matchgrid::quad: $k=$v is not on the 0.005 um grid" }
-        set m [dict get $quad_min_pitch $axis]
-        if {![dict get $p unsafe_pitch] && $v < $m - 1e-9} {
-            error "matchgrid::quad: $k=$v is below the minimum $m um (device spacing rules)"
+        lassign [dict get $quad_pitch_window $axis] lo hi
+        if {![dict get $p unsafe_pitch]} {
+            if {$v < $lo - 1e-9} { error "matchgrid::quad: $k=$v is below the minimum $lo um (device spacing rules)" }
+            if {$v > $hi + 1e-9} { error "matchgrid::quad: $k=$v is above $hi um (outside the DRC-clean window $lo..$hi um)" }
         }
         if {$v > 50} { error "matchgrid::quad: $k=$v is above 50 um" }
     }
@@ -322,7 +326,8 @@ proc matchgrid::quad_route_report {log p} {
     }
     set diff {}
     foreach {a b} [list [dict get $p pin_ca] [dict get $p pin_cb] [dict get $p pin_ba] [dict get $p pin_bb]] {
-        set ma [dict get $m $a]; set mb [dict get $m $b]
+        set ma [expr {[dict exists $m $a] ? [dict get $m $a] : {}}]
+        set mb [expr {[dict exists $m $b] ? [dict get $m $b] : {}}]
         # the B net's crossings are named with the A<->B swap applied to the other net
         set mb2 {}
         dict for {k v} $mb {

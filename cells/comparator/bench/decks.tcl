@@ -49,8 +49,9 @@ proc cbench::head {title dut c {mc 0} {opts {}}} {
     }
     append s "X1 vddh vddl 0 inp inn refp refn ckh ibias out outb comparator\n"
     append s "CO out 0 [dict get $o cl]\nCOB outb 0 [dict get $o cl]\n"
-    # the output latch is bistable: start the operating point in one state (not the metastable one)
-    append s ".nodeset v(out)=0 v(outb)=$vl\n"
+    # the output latch is bistable and symmetric: the operating point would sit in its metastable
+    # state (.nodeset is released before convergence); a 100 Mohm pull-up on OUTB (12 nA) picks a state
+    append s "RPU outb vddl 100meg\n"
     return $s
 }
 
@@ -104,10 +105,13 @@ proc cbench::deck_offset_sys {dut c} {
 proc cbench::deck_offset_mc {dut c seed runs} {
     set tag [dict get $c tag]
     set s [head offset_mc $dut $c 1]
-    set body [bisect -0.03 0.03 12 [dict get $c vddl]]
-    append body "  echo RESULT offset_mc run\$&mc_k \$&thr\n"
-    append body "  alter VD dc=0\n  dc VD -0.03 0.03 0.0002\n  let dd = v(x1.pp)-v(x1.pn)\n  meas dc vosp when dd=0 cross=1\n"
+    # DC first: measured (ngspice 45 + kit mismatch libraries) a DC analysis that follows a
+    # transient in the same draw sees a NEW mismatch draw (a DC before the transients and the
+    # transients themselves agree, see cells/comparator/docs/comparator.md).
+    set body "  dc VD -0.04 0.04 0.0002\n  let dd = v(x1.pp)-v(x1.pn)\n  meas dc vosp when dd=0 cross=1\n"
     append body "  echo RESULT offset_pre_mc run\$&mc_k \$&vosp\n  destroy all\n"
+    append body [bisect -0.04 0.04 13 [dict get $c vddl]]
+    append body "  echo RESULT offset_mc run\$&mc_k \$&thr\n"
     append s [flow::mc_control $seed $runs $body]
     append s ".end\n"
     return $s
@@ -136,23 +140,30 @@ proc cbench::deck_resolve {dut c ods} {
     return $s
 }
 
-# --- regeneration: steady small input (same in both cycles), decision time of the latch
-# (|v(x1.op)-v(x1.on)| reaching VDDH/2 after the edge at 910 ps) and of OUT/OUTB, at od1 and
-# od1/10, both polarities (the mean cancels the small memory of the previous decision).
-proc cbench::deck_regen {dut c {od1 1e-3}} {
-    set tag [dict get $c tag]; set vh [dict get $c vddh]; set vl [dict get $c vddl]
+# --- regeneration: steady small input (the same in both cycles), latch differential
+# sep = |v(x1.op)-v(x1.on)| after the edge at 910 ps, both polarities (their mean cancels the
+# small memory of the previous decision).  At od1 (default 0.1 mV): times at which sep reaches
+# 30 mV, 300 mV (regeneration: tau = dt/ln 10, read off the exponential growth itself) and
+# VDDH/2 (the decision).  At 10*od1 the decision time again (consistency of the tau used for
+# the metastability extrapolation).  reltol 1e-5: the default leaves a numerical floor near
+# 10 uV at the preamp input.
+proc cbench::deck_regen {dut c {od1 1e-4}} {
+    set tag [dict get $c tag]; set vh [dict get $c vddh]
     set s [head regen $dut $c 0 {vid 0}]
-    append s ".control\n"
-    foreach od [list $od1 [expr {$od1/10.0}]] k {a b} {
+    append s ".options reltol=1e-5\n.control\n"
+    foreach od [list $od1 [expr {$od1*10.0}]] k {a b} {
         foreach sg {1 -1} {
-            set v [expr {$sg * $od}]
-            set q [expr {$sg > 0 ? "out" : "outb"}]
-            append s "alter VD dc = $v\ntran 1p 1.4n 0 2p\n"
-            append s "let sep = abs(v(x1.op)-v(x1.on))\n"
-            append s "meas tran tl when sep=[expr {$vh/2}] rise=1 from=900p\n"
             set pn [expr {$sg > 0 ? "p" : "n"}]
-            append s "let tl$k$pn = tl - 910p\n"
-            append s "echo RESULT tlatch_$k$pn $tag \$&tl$k$pn\n"
+            append s "alter VD dc = [expr {$sg * $od}]\ntran 1p 1.4n 0 2p\n"
+            # signed: the decision must go the input's way (a memory of the previous decision
+            # stronger than od would flip it: the measurement then fails)
+            append s "let sep = [expr {$sg > 0 ? "v(x1.op)-v(x1.on)" : "v(x1.on)-v(x1.op)"}]\n"
+            set th [list d [expr {$vh/2}]]
+            if {$k eq "a"} { set th [list 30 0.03 300 0.3 d [expr {$vh/2}]] }
+            foreach {nm v} $th {
+                append s "meas tran t$nm when sep=$v rise=1 from=900p\nlet t$nm$k$pn = t$nm - 910p\n"
+                append s "echo RESULT tl${nm}_$k$pn $tag \$&t$nm$k$pn\n"
+            }
             append s "destroy all\n"
         }
     }

@@ -25,7 +25,7 @@ source [file join $here decks.tcl]
 
 namespace eval ::crun {
     variable T_meta 400e-12    ;# regeneration window: the evaluate phase (half the 800 ps period)
-    variable od_regen 1e-3
+    variable od_regen 1e-4
     variable yield_limits {1e-3 2e-3 3e-3 5e-3 7.5e-3 10e-3}
 }
 
@@ -153,18 +153,26 @@ proc ::crun::main {argv} {
         }
     }
     set derived {}
-    # tau and metastability per corner (regen)
+    # tau and metastability per corner (regen): tau from the exponential growth (30 -> 300 mV of
+    # latch differential) at od_regen; the decision time t_d(od) = t0 - tau*ln(od) extrapolated to
+    # the input Vmin that decides exactly at T_meta: Vmin = od*exp(-(T_meta - t_d(od))/tau);
+    # P(metastable) per decision = 2*Vmin/LSB (input uniform over one LSB around the threshold,
+    # the +-Vmin window: twice the one-sided figure of docs/spec.md section 5).
     set by {}
-    foreach r $res { lassign $r q cnd v; if {[string match tlatch_* $q]} { dict set by $cnd $q $v } }
+    foreach r $res { lassign $r q cnd v; if {[string match tl* $q]} { dict set by $cnd $q $v } }
     dict for {cnd d} $by {
         if {[catch {
-            set ta [expr {([dict get $d tlatch_ap] + [dict get $d tlatch_an]) / 2.0}]
-            set tb [expr {([dict get $d tlatch_bp] + [dict get $d tlatch_bn]) / 2.0}]
-            set tau [expr {($tb - $ta) / log(10.0)}]
-            set vmin [expr {$od_regen / 10.0 * exp(-($T_meta - $tb) / $tau)}]
+            set t30  [expr {([dict get $d tl30_ap] + [dict get $d tl30_an]) / 2.0}]
+            set t300 [expr {([dict get $d tl300_ap] + [dict get $d tl300_an]) / 2.0}]
+            set tda  [expr {([dict get $d tld_ap] + [dict get $d tld_an]) / 2.0}]
+            set tdb  [expr {([dict get $d tld_bp] + [dict get $d tld_bn]) / 2.0}]
+            set tau [expr {($t300 - $t30) / log(10.0)}]
+            set tau_dec [expr {($tda - $tdb) / log(10.0)}]
+            set vmin [expr {$od_regen * exp(-($T_meta - $tda) / $tau)}]
             set pm [expr {2.0 * $vmin / $cbench::lsb}]
-            lappend derived [list tau $cnd [format %.4g $tau]] [list p_meta $cnd [format %.3g $pm]]
-        }]} { lappend derived [list tau $cnd ""] [list p_meta $cnd ""] }
+            lappend derived [list tau $cnd [format %.4g $tau]] [list tau_decision $cnd [format %.4g $tau_dec]] \
+                [list p_meta $cnd [format %.3g $pm]]
+        }]} { lappend derived [list tau $cnd ""] [list tau_decision $cnd ""] [list p_meta $cnd ""] }
     }
     # Monte Carlo
     set mcv {}; set mcp {}

@@ -79,6 +79,21 @@ if {$o(-mode) eq "check"} {
             puts "quad_flow: $v routing symmetric (A/B lengths, vias, crossings equal)"
         }
     }
+    step views {
+        foreach v $variants {
+            set png [file join $docs ${v}_layout.png]
+            set rc [run_tool $build/view_$v.log $::env(PYTHON_EXE) [file join $here layout_png.py] [file join $so $v $v.gds] $png 900]
+            if {$rc || ![file exists $png] || [file size $png] > 200000} { error "layout view of $v failed or too large (log $build/view_$v.log)" }
+            foreach {kind f} [list schematic $v.sch symbol $v.sym] {
+                set svg [file join $docs ${v}_$kind.svg]
+                file delete -force $svg
+                catch {exec xschem -x -q --rcfile [file join $proj xschem xschemrc] --tcl "set dark_colorscheme 0" \
+                           --command "xschem zoom_full; xschem print svg $svg" [file join $proj xschem $f] 2>@1}
+                if {![file exists $svg] || [regexp -all {<path|<text} [flow::slurp $svg]] < 5} { error "xschem drew no $kind of $v" }
+            }
+        }
+        puts "quad_flow: layout PNGs and schematic/symbol SVGs in $docs"
+    }
     foreach v $variants {
         foreach {tag net} [list sch [file join $so $v ${v}_sch.spice] rcx [file join $so $v ${v}_rc.spice]] {
             step bench_${v}_$tag {
