@@ -40,6 +40,12 @@ proc comparator::params {} {
         wt 12.0 ngt 2  wi 4.0 ngi 2  wn 4.0 wp 4.0  wr 1.5 weq 1.0  lmin 0.13 \
         inv {wn 0.6 wp 1.2} nor {wn 1 wp 4}]
 }
+# Exploration only: COMPARATOR_OVERRIDE="key value ..." merges into params (never set in the flow).
+proc comparator::params_x {} {
+    set p [params]
+    if {[info exists ::env(COMPARATOR_OVERRIDE)]} { set p [dict merge $p $::env(COMPARATOR_OVERRIDE)] }
+    return $p
+}
 
 # Logic gate list of the output stage (lib/matchgrid/logic.tcl); its VDD is VDDL.
 proc comparator::logic_insts {p} {

@@ -27,23 +27,22 @@
 # Ports: VDD CLK CLKB P0..P3 PB0..PB3 SEL0..SEL3 VSS
 set timing_ports {VDD CLK CLKB P0 P1 P2 P3 PB0 PB1 PB2 PB3 SEL0 SEL1 SEL2 SEL3 VSS}
 set timing_insts {
-    {inv  ck   {a CLKB y ck_i}  {wn 1.0 wp 2.0 nf 3}}
-    {inv  ckb  {a CLK y ckb_i}  {wn 1.0 wp 2.0 nf 3}}
-    {inv  kd   {a CLKB y kd}    {wn 1.2 wp 2.4 nf 4}}
-    {inv  kbd  {a CLK y kbd}    {wn 1.2 wp 2.4 nf 4}}
-    {jkff ffa  {j VDD kb VSS clk ck_i clkb ckb_i q qa qn sa}}
-    {inv  na   {a qa y na}      {wn 1.2 wp 2.4}}
-    {tgate l1t {a qa y l1 en CLKB enb CLK}  {wn 1.5 wp 3.0}}
-    {inv  l1i  {a l1 y nbx}                   {wn 1.0 wp 2.0 nf 3}}
+    {inv  ck   {a CLKB y ck_i}  {wn 3.0 wp 6.0}}
+    {inv  ckb  {a CLK y ckb_i}  {wn 3.0 wp 6.0}}
+    {inv  kd   {a CLKB y kd}    {wn 2.4 wp 4.8 nf 2}}
+    {inv  kbd  {a CLK y kbd}    {wn 2.4 wp 4.8 nf 2}}
+    {tff  ffa  {clk ck_i clkb ckb_i q qa qn sa}}
+        {tgate l1t {a qa y l1 en CLKB enb CLK}  {wn 1.5 wp 3.0}}
+    {inv  l1i  {a l1 y nbx}                   {wn 3.0 wp 6.0}}
     {c2inv l1k {a nbx y l1 en CLK enb CLKB} {wn 0.5 wp 0.5}}
-    {tgate l2t {a na y l2 en CLKB enb CLK}  {wn 1.5 wp 3.0}}
-    {inv  l2i  {a l2 y bx}                    {wn 1.0 wp 2.0 nf 3}}
+    {tgate l2t {a sa y l2 en CLKB enb CLK}  {wn 1.5 wp 3.0}}
+    {inv  l2i  {a l2 y bx}                    {wn 3.0 wp 6.0}}
     {c2inv l2k {a bx y l2 en CLK enb CLKB}  {wn 0.5 wp 0.5}}
     {tgate l3t {a nbx y l3 en CLK enb CLKB} {wn 1.5 wp 3.0}}
-    {inv  l3i  {a l3 y cx}                    {wn 1.0 wp 2.0 nf 3}}
+    {inv  l3i  {a l3 y cx}                    {wn 3.0 wp 6.0}}
     {c2inv l3k {a cx y l3 en CLKB enb CLK}  {wn 0.5 wp 0.5}}
     {tgate l4t {a bx y l4 en CLK enb CLKB}  {wn 1.5 wp 3.0}}
-    {inv  l4i  {a l4 y ncx}                   {wn 1.0 wp 2.0 nf 3}}
+    {inv  l4i  {a l4 y ncx}                   {wn 3.0 wp 6.0}}
     {c2inv l4k {a ncx y l4 en CLKB enb CLK} {wn 0.5 wp 0.5}}
 }
 set timing_slot {
@@ -55,11 +54,11 @@ set timing_slot {
 foreach k {0 1 2 3} {
     lassign [dict get $timing_slot $k] nr nd
     lappend timing_insts \
-        [concat $nr {{wn 1.8 wp 3.6 m 2}}] \
-        [concat $nd {{wn 1.6 wp 2.4 m 2}}] \
-        [list inv  p${k}a [list a s$k y p${k}a] {wn 1.3 wp 2.6 nf 2}] \
-        [list inv  p${k}b [list a p${k}a y P$k] {wn 1.6 wp 3.2 nf 4}] \
-        [list inv  q${k}a [list a ns$k y q${k}a] {wn 1.3 wp 2.6 nf 2}] \
-        [list inv  q${k}b [list a q${k}a y PB$k] {wn 1.6 wp 3.2 nf 4}] \
-        [list inv  t${k}a [list a ns$k y SEL$k] {wn 0.8 wp 1.6 nf 2}]
+        [concat $nr {{wn 3.6 wp 7.2}}] \
+        [concat $nd {{wn 3.2 wp 4.8}}] \
+        [list inv  p${k}a [list a s$k y p${k}a] {wn 2.6 wp 5.2}] \
+        [list inv  p${k}b [list a p${k}a y P$k] {wn 3.2 wp 6.4 nf 2}] \
+        [list inv  q${k}a [list a ns$k y q${k}a] {wn 2.6 wp 5.2}] \
+        [list inv  q${k}b [list a q${k}a y PB$k] {wn 3.2 wp 6.4 nf 2}] \
+        [list inv  t${k}a [list a ns$k y SEL$k] {wn 1.6 wp 3.2}]
 }

@@ -32,16 +32,21 @@
 #   pload y              PMOS load, gate on VSS wp 0.5 lp 0.5
 #   npar  i0..ik y       parallel NMOS pull-downs to VSS, one per input (n = k+1) wn 0.6
 #   abbar a b y          y = a.!b  (inv + nor2)           composite
-#   jkff  j kb clk clkb q qn  rising-edge JK-bar flip-flop: D = j.!q + kb.q, the J/K-bar choice
-#         made by a TG 2:1 mux selected by q/qn (no gate delay in the D path), TG master (open
-#         while clk=0) and TG slave with C2MOS feedback. qn is the slave's storage node (keep its
-#         load small), q its inverter output (drive).
+#   tff   clk clkb q qn   rising-edge toggle flip-flop (a JK flip-flop with J = K = 1): C2MOS
+#         master and slave (clocked inverter + inverter + clocked-inverter keeper), loop
+#         qn -> master -> slave -> qn of three gates and no transmission gate; q, qn inverter outputs
+#   jkff  j kb clk clkb q qn  rising-edge JK-bar flip-flop: D = j.!q + kb.q from an AOI22
+#         (!D), TG master (open while clk=0), TG slave, C2MOS keepers; q and qn are inverter
+#         outputs (the slave's storage node stays inside). (A TG 2:1 mux for the J/K choice was
+#         tried: two TGs in series into the master were too slow at ss in the extracted layout.)
 # Every type has <type>_defaults, <type>_check and <type>_draw (draws that one gate as a row).
 # All params except pins: any type also takes m (parallel copies of the whole gate).
 
 namespace eval matchgrid {
     variable logic_root [file normalize [file join [file dirname [info script]] .. ..]]
     variable logic_slot 0.48
+    # track pitch (y) of the routing channel: 0.48 is the Metal3 minimum; wider cuts coupling
+    variable logic_tpitch 0.72
     variable logic_types {
         inv   {pins {a y}         p {wn 0.6 wp 1.2 nf 1}}
         nand2 {pins {a b y}       p {wn 0.9 wp 1.2}}
@@ -56,6 +61,7 @@ namespace eval matchgrid {
         npar  {pins {}            p {wn 0.6 n 2}}
         abbar {pins {a b y}       p {wn 0.6 wp 1.2}}
         jkff  {pins {j kb clk clkb q qn} p {}}
+        tff   {pins {clk clkb q qn} p {}}
     }
 }
 
@@ -121,16 +127,27 @@ proc matchgrid::_logic_comp {type p} {
             return [list [list inv i {a a y an} [list wn $wn wp $wp]] \
                          [list nor2 n {a an b b y y} [list wn $wn wp [expr {2 * $wp}]]]]
         }
+        tff {
+            return {
+                {c2inv m1 {a qn y m en clkb enb clk} {wn 1.6 wp 3.2}}
+                {inv   mi {a m y mb}                 {wn 0.6 wp 1.2}}
+                {c2inv mk {a mb y m en clk enb clkb} {wn 0.5 wp 0.5}}
+                {c2inv s1 {a m y s en clk enb clkb}  {wn 1.6 wp 3.2}}
+                {inv   si {a s y qn}                 {wn 1.6 wp 3.2}}
+                {c2inv sk {a qn y s en clkb enb clk} {wn 0.5 wp 0.5}}
+                {inv   qi {a qn y q}                 {wn 1.6 wp 3.2}}
+            }
+        }
         jkff {
             return {
-                {tgate mj {a j y dm en qn enb q}     {wn 0.9 wp 1.8}}
-                {tgate mk {a kb y dm en q enb qn}    {wn 0.9 wp 1.8}}
-                {tgate tm {a dm y ma en clkb enb clk} {wn 1.5 wp 3.0}}
-                {inv   im {a ma y mb}                {wn 1.2 wp 2.4 nf 2}}
+                {aoi22 g  {a j b qn c kb d q y x}    {wn 1.6 wp 3.2}}
+                {tgate tm {a x y ma en clkb enb clk} {wn 1.5 wp 3.0}}
+                {inv   im {a ma y mb}                {wn 1.6 wp 3.2}}
                 {c2inv fm {a mb y ma en clk enb clkb} {wn 0.5 wp 0.5}}
-                {tgate ts {a mb y qn en clk enb clkb} {wn 1.5 wp 3.0}}
-                {inv   is {a qn y q}                 {wn 1.2 wp 2.4 nf 2}}
-                {c2inv fs {a q y qn en clkb enb clk} {wn 0.5 wp 0.5}}
+                {tgate ts {a mb y sq en clk enb clkb} {wn 1.5 wp 3.0}}
+                {inv   is {a sq y qn}                {wn 1.6 wp 3.2}}
+                {c2inv fs {a qn y sq en clkb enb clk} {wn 0.5 wp 0.5}}
+                {inv   iq {a qn y q}                 {wn 1.6 wp 3.2}}
             }
         }
     }
@@ -387,7 +404,9 @@ proc matchgrid::logic_plan {insts} {
 # Returns dict: bbox, plan, y (key heights).
 proc matchgrid::logic_row_draw {insts ports} {
     variable logic_slot
+    variable logic_tpitch
     set S $logic_slot
+    set TP $logic_tpitch
     set plan [logic_plan $insts]
     dict with plan {}
     set nets [logic_nets $insts]
@@ -401,7 +420,7 @@ proc matchgrid::logic_row_draw {insts ports} {
     set yn 1.0
     set ychb [snap [expr {$yn + $wn + 0.48 + 0.30}]]
     set ytr0 [snap [expr {$ychb + 0.25}]]
-    set ycht [snap [expr {$ytr0 + ($ntracks - 1) * $S + 0.25}]]
+    set ycht [snap [expr {$ytr0 + ($ntracks - 1) * $TP + 0.25}]]
     set yp [snap [expr {$ycht + 0.80}]]
     set yv [snap [expr {$yp + $wp + 0.60}]]
     # rails
@@ -480,7 +499,7 @@ proc matchgrid::logic_row_draw {insts ports} {
     # tracks
     dict for {net t} $tracks {
         lassign $t k a b
-        set yt [expr {$ytr0 + $k * $S}]
+        set yt [expr {$ytr0 + $k * $TP}]
         rect metal3 [snap [expr {$a * $S - 0.16}]] [snap [expr {$yt - 0.11}]] [snap [expr {$b * $S + 0.16}]] [snap [expr {$yt + 0.11}]]
     }
     # supply feeds at slot 0
@@ -497,6 +516,16 @@ proc matchgrid::logic_row_draw {insts ports} {
         rect metal3 -0.11 [expr {$yc - 0.33}] 0.11 [expr {$yc + 0.33}]
         _logic_stub metal4 0 [expr {$yc + 0.15}] VDD $tracks $ytr0 via3
     }
+    # every other net gets a plain label on its track: the extracted netlists keep the gate list's
+    # net names (benches can probe them; LVS still matches by topology)
+    dict for {net t} $tracks {
+        if {$net in $ports || $net in {VDD VSS}} continue
+        lassign $t k a b
+        set yt [expr {$ytr0 + $k * $TP}]
+        box values [format %.3fum [expr {$a * $S - 0.16}]] [format %.3fum [expr {$yt - 0.11}]] \
+            [format %.3fum [expr {$a * $S + 0.16}]] [format %.3fum [expr {$yt + 0.11}]]
+        label $net c metal3
+    }
     # ports
     set pi 1
     foreach pn $ports {
@@ -506,7 +535,7 @@ proc matchgrid::logic_row_draw {insts ports} {
             pin VDD metal1 [list $xl [expr {$yv + 0.05}] [expr {$xl + 0.5}] [expr {$yv + 0.35}]] $pi
         } else {
             lassign [dict get $tracks $pn] k a b
-            set yt [expr {$ytr0 + $k * $S}]
+            set yt [expr {$ytr0 + $k * $TP}]
             pin $pn metal3 [list [snap [expr {$a * $S - 0.16}]] [snap [expr {$yt - 0.11}]] [snap [expr {$a * $S + 0.16}]] [snap [expr {$yt + 0.11}]]] $pi
         }
         incr pi
@@ -517,9 +546,9 @@ proc matchgrid::logic_row_draw {insts ports} {
 
 # Vertical stub from y0 to the net's track (Metal2 up with via2 / Metal4 down with via3).
 proc matchgrid::_logic_stub {layer xc y0 net tracks ytr0 via} {
-    variable logic_slot
+    variable logic_tpitch
     if {![dict exists $tracks $net]} { error "matchgrid::logic: net $net has no track" }
-    set yt [expr {$ytr0 + [lindex [dict get $tracks $net] 0] * $logic_slot}]
+    set yt [expr {$ytr0 + [lindex [dict get $tracks $net] 0] * $logic_tpitch}]
     if {$y0 < $yt} {
         rect $layer [expr {$xc - 0.11}] $y0 [expr {$xc + 0.11}] [expr {$yt + 0.15}]
     } else {

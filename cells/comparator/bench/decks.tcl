@@ -79,7 +79,10 @@ proc cbench::deck_static {dut c} {
 proc cbench::bisect {lo hi n vl} {
     set s "setplot const\nlet blo = $lo\nlet bhi = $hi\n"
     append s "repeat $n\n  setplot const\n  let bmid = (blo+bhi)/2\n  alter VD dc = \$&bmid\n"
-    append s "  tran 2p 480p 0 5p\n  meas tran vq find v(out) at=470p\n  meas tran vqb find v(outb) at=470p\n"
+    # OUT read just before the next edge (890 ps): a late decision still reaches OUT through the
+    # set/reset latch after the latch resets; reading it earlier biases the threshold towards
+    # the initial state of the output latch
+    append s "  tran 2p 895p 0 5p\n  meas tran vq find v(out) at=890p\n  meas tran vqb find v(outb) at=890p\n"
     append s "  setplot const\n  if tran1.vq > tran1.vqb\n    let bhi = bmid\n  else\n    let blo = bmid\n  end\n"
     append s "  destroy all\nend\nsetplot const\nlet thr = (blo+bhi)/2\n"
     return $s
@@ -168,6 +171,26 @@ proc cbench::deck_regen {dut c {od1 1e-4}} {
         }
     }
     append s "quit\n.endc\n.end\n"
+    return $s
+}
+
+# --- memory (hysteresis): the decision threshold of cycle 2 after a decision of +-10 mV in cycle
+# 1 (input step at 500 ps, 50 ps ramp); bisection over the cycle-2 input with alterparam+reset
+# (no Monte Carlo here).  hysteresis = thr(after a low decision) - thr(after a high decision).
+proc cbench::deck_memory {dut c} {
+    set tag [dict get $c tag]; set vl [dict get $c vddl]
+    set s [head memory $dut $c 0 {inwave "0 {-sg*0.01} 500p {-sg*0.01} 550p {x}" vid 0}]
+    set s [string map {".param vcm=" ".param sg=1 x=0 vcm="} $s]
+    append s ".control\n"
+    foreach sg {1 -1} {
+        append s "setplot const\nlet blo = -0.003\nlet bhi = 0.003\nrepeat 11\n  setplot const\n  let bmid = (blo+bhi)/2\n"
+        append s "  alterparam sg = $sg\n  alterparam x = \$&bmid\n  reset\n  tran 2p 1.7n 0 5p\n"
+        append s "  meas tran vq find v(out) at=1.69n\n  meas tran vqb find v(outb) at=1.69n\n"
+        append s "  setplot const\n  if tran1.vq > tran1.vqb\n    let bhi = bmid\n  else\n    let blo = bmid\n  end\n  destroy all\nend\n"
+        append s "setplot const\nlet thr[expr {$sg > 0 ? "lo" : "hi"}] = (blo+bhi)/2\n"
+    }
+    append s "let hyst = thrlo - thrhi\necho RESULT thr_after_low $tag \$&thrlo\necho RESULT thr_after_high $tag \$&thrhi\n"
+    append s "echo RESULT hysteresis $tag \$&hyst\nquit\n.endc\n.end\n"
     return $s
 }
 

@@ -1,7 +1,7 @@
 # run_bench.tcl -- plain ngspice benches of the comparator slice, judged by flow/checker.tcl.
 #
 #   tclsh run_bench.tcl -out DIR ?-dut NETLIST | -sch FILE? ?-set tests? ?-seed 1? ?-runs 30?
-#                       ?-limits FILE? ?-only {static offset_sys mc resolve regen swing power}?
+#                       ?-limits FILE? ?-only {static offset_sys mc resolve regen memory swing power}?
 #                       ?-jobs 2? ?-tag sch?
 #
 # Corner sets: any name of spec/corners.tcl (nominal ci speed_worst vce_worst), or
@@ -102,7 +102,7 @@ proc ::crun::main {argv} {
     variable T_meta; variable od_regen; variable yield_limits
     array set o [list -out "" -dut "" -sch [file join $::here .. xschem comparator.sch] -set tests \
         -seed 1 -runs 30 -limits [file join $::here comparator.limits] \
-        -only {static offset_sys mc resolve regen swing power} -jobs 2 -tag sch]
+        -only {static offset_sys mc resolve regen memory swing power} -jobs 2 -tag sch]
     foreach {k v} $argv {
         if {![info exists o($k)]} { puts stderr "run_bench: unknown option '$k'"; return 2 }
         set o($k) $v
@@ -134,6 +134,7 @@ proc ::crun::main {argv} {
             if {"offset_sys" in $o(-only)} { lappend decks [list osys_$t [cbench::deck_offset_sys $dut $c]] }
             if {"resolve" in $o(-only)}    { lappend decks [list resolve_$t [cbench::deck_resolve $dut $c {0.1 0.025 0.0125}]] }
             if {"regen" in $o(-only)}      { lappend decks [list regen_$t [cbench::deck_regen $dut $c $od_regen]] }
+            if {"memory" in $o(-only)}     { lappend decks [list memory_$t [cbench::deck_memory $dut $c]] }
             if {"swing" in $o(-only)}      { foreach vr {-0.35 0 0.35} { lappend decks [list swing_${t}_$vr [cbench::deck_swing $dut $c $vr]] } }
             if {"power" in $o(-only)}      { lappend decks [list power_$t [cbench::deck_power $dut $c]] }
         }

@@ -69,7 +69,7 @@ foreach v $variants {
     set steps {}
     foreach l [split $s \n] { if {[regexp {^(\S+) (PASS|FAIL)} $l -> st vv]} { lappend steps "$st [string tolower $vv]" } }
     set mag [file join $b signoff $v $v.mag]
-    set g [expr {[file exists $mag] ? [join [lmap r [matchgrid::check_groups $mag] {lrange $r 1 2}] {; }] : "not built"}]
+    set g [expr {[file exists $mag] ? [join [lmap r [matchgrid::check_groups $mag] {join [lrange $r 1 2]}] {; }] : "not built"}]
     append md "| $v | [join $steps {, }] | $g |\n"
 }
 append md "\n## Ratio error\n\nerr = (I_out / I_ref) / (ratio_out / ratio_ref) - 1, in percent. I_ref = 15 uA x W/L (n) or 5 uA x W/L (p) per\n"
@@ -99,7 +99,7 @@ foreach v $variants {
 set mcinfo ""
 foreach v $variants {
     set f [file join $b bench ${v}_sch mc.txt]
-    if {[file exists $f]} { regexp {seed (\S+) runs (\S+)} [flow::slurp $f] -> sd nr; set mcinfo "seed $sd, $nr runs per variant"; break }
+    if {[file exists $f]} { regexp {seed (\S+) runs (\d+)} [flow::slurp $f] -> sd nr; set mcinfo "seed $sd, $nr runs per variant"; break }
 }
 append md "\nMonte Carlo: $mcinfo (`make mirror`: 60 runs; `make mirror-mc`: 400 runs). Limits: cells/mirror/bench/mirror.limits (reasoning there).\n\n"
 # plots
@@ -112,7 +112,7 @@ if {[llength $pairs]} {
     set png [file join $docs mirror_mc_hist.png]
     lassign [flow::run [file join $b plot_hist.log] $o(-py) [file join $here plot.py] hist $png "mirror ratio error, Monte Carlo ($mcinfo), schematic, tt 27 C, VO = V(IN)" {*}$pairs] prc ptxt
     if {$prc} { puts stderr "plot failed: $ptxt"; exit 1 }
-    append md "![ratio error distribution](mirror_mc_hist.png)\n\n"
+    append md "!\[ratio error distribution\](mirror_mc_hist.png)\n\n"
 }
 set sp {}
 foreach v $variants {
@@ -123,7 +123,7 @@ if {[llength $sp]} {
     set png [file join $docs mirror_err_vs_vo.png]
     lassign [flow::run [file join $b plot_sweep.log] $o(-py) [file join $here plot.py] sweep $png "ratio error vs output voltage (extracted RC, tt 27 C)" 0 {*}$sp] prc ptxt
     if {$prc} { puts stderr "plot failed: $ptxt"; exit 1 }
-    append md "![ratio error vs VO](mirror_err_vs_vo.png)\n\n(Error vs VO, extracted RC netlists, tt 27 C; the n mirrors' V(IN) is 0.55-0.60 V, the p mirror's about 0.60 V.)\n\n"
+    append md "!\[ratio error vs VO\](mirror_err_vs_vo.png)\n\n(Error vs VO, extracted RC netlists, tt 27 C; V(IN) of each variant in the table above; the window of err_win is V(IN) -0.15..+0.25 V for n, -0.25..+0.15 V for p.)\n\n"
 }
 append md "## How to run\n\n- `make mirror`: schematics check, sign-off, group checker, benches (sch + extracted RC), this page.\n"
 append md "- `make mirror-mc`: the same with 400 Monte Carlo runs.\n"
