@@ -7,9 +7,9 @@ MIRROR_RUNS ?= 60
 MIRROR_SEED ?= 1
 .PHONY: mirror mirror-mc
 mirror: check-tools venv
-	$(TCLSH) cells/mirror/bench/make_mirror.tcl -runs $(MIRROR_RUNS) -seed $(MIRROR_SEED) -py $(PY) -out $(BUILD)/mirror
+	$(TCLSH) cells/mirror/bench/make_mirror.tcl -runs $(MIRROR_RUNS) -seed $(MIRROR_SEED) -py $(PY) -cace $(dir $(PY))cace -out $(BUILD)/mirror
 
 mirror-mc: check-tools venv
-	$(TCLSH) cells/mirror/bench/make_mirror.tcl -runs 400 -seed $(MIRROR_SEED) -py $(PY) -out $(BUILD)/mirror
+	$(TCLSH) cells/mirror/bench/make_mirror.tcl -runs 400 -seed $(MIRROR_SEED) -py $(PY) -cace $(dir $(PY))cace -out $(BUILD)/mirror
 
 ALL_TARGETS += mirror

@@ -5,6 +5,6 @@
 #                last line "TGATE: PASS|FAIL"
 .PHONY: tgate
 tgate: check-tools venv
-	$(TCLSH) cells/tgate/bench/make_tgate.tcl -py $(PY) -out $(BUILD)/tgate
+	$(TCLSH) cells/tgate/bench/make_tgate.tcl -py $(PY) -cace $(dir $(PY))cace -out $(BUILD)/tgate
 
 ALL_TARGETS += tgate

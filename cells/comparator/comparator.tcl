@@ -37,7 +37,7 @@ proc comparator::params {} {
         rl_w 1.0 rl_l 6.0   rc_w 2.0 rc_l 1.0 \
         mirror {type n w 4 l 0.5 nf 2 ratio {1 4 4} rows 1} \
         ibias 25e-6 \
-        wt 12.0 ngt 2  wi 4.0 ngi 2  wn 4.0 wp 4.0  wr 1.5 weq 1.0  lmin 0.13 \
+        wt 12.0 ngt 2  wi 8.0 ngi 2  wn 4.0 wp 4.0  wr 1.5 weq 1.0  lmin 0.13 \
         inv {wn 0.6 wp 1.2} nor {wn 1 wp 4}]
 }
 # Exploration only: COMPARATOR_OVERRIDE="key value ..." merges into params (never set in the flow).

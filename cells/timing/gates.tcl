@@ -27,22 +27,22 @@
 # Ports: VDD CLK CLKB P0..P3 PB0..PB3 SEL0..SEL3 VSS
 set timing_ports {VDD CLK CLKB P0 P1 P2 P3 PB0 PB1 PB2 PB3 SEL0 SEL1 SEL2 SEL3 VSS}
 set timing_insts {
-    {inv  ck   {a CLKB y ck_i}  {wn 3.0 wp 6.0}}
-    {inv  ckb  {a CLK y ckb_i}  {wn 3.0 wp 6.0}}
+    {inv  ck   {a CLKB y ck_i}  {wn 3.0 wp 6.0 nf 2}}
+    {inv  ckb  {a CLK y ckb_i}  {wn 3.0 wp 6.0 nf 2}}
     {inv  kd   {a CLKB y kd}    {wn 2.4 wp 4.8 nf 2}}
     {inv  kbd  {a CLK y kbd}    {wn 2.4 wp 4.8 nf 2}}
     {tff  ffa  {clk ck_i clkb ckb_i q qa qn sa}}
         {tgate l1t {a qa y l1 en CLKB enb CLK}  {wn 1.5 wp 3.0}}
-    {inv  l1i  {a l1 y nbx}                   {wn 3.0 wp 6.0}}
+    {inv  l1i  {a l1 y nbx}                   {wn 2.0 wp 4.0}}
     {c2inv l1k {a nbx y l1 en CLK enb CLKB} {wn 0.5 wp 0.5}}
     {tgate l2t {a sa y l2 en CLKB enb CLK}  {wn 1.5 wp 3.0}}
-    {inv  l2i  {a l2 y bx}                    {wn 3.0 wp 6.0}}
+    {inv  l2i  {a l2 y bx}                    {wn 2.0 wp 4.0}}
     {c2inv l2k {a bx y l2 en CLK enb CLKB}  {wn 0.5 wp 0.5}}
     {tgate l3t {a nbx y l3 en CLK enb CLKB} {wn 1.5 wp 3.0}}
-    {inv  l3i  {a l3 y cx}                    {wn 3.0 wp 6.0}}
+    {inv  l3i  {a l3 y cx}                    {wn 2.0 wp 4.0}}
     {c2inv l3k {a cx y l3 en CLKB enb CLK}  {wn 0.5 wp 0.5}}
     {tgate l4t {a bx y l4 en CLK enb CLKB}  {wn 1.5 wp 3.0}}
-    {inv  l4i  {a l4 y ncx}                   {wn 3.0 wp 6.0}}
+    {inv  l4i  {a l4 y ncx}                   {wn 2.0 wp 4.0}}
     {c2inv l4k {a ncx y l4 en CLKB enb CLK} {wn 0.5 wp 0.5}}
 }
 set timing_slot {
@@ -55,7 +55,7 @@ foreach k {0 1 2 3} {
     lassign [dict get $timing_slot $k] nr nd
     lappend timing_insts \
         [concat $nr {{wn 3.6 wp 7.2}}] \
-        [concat $nd {{wn 3.2 wp 4.8}}] \
+        [concat $nd {{wn 3.2 wp 7.2}}] \
         [list inv  p${k}a [list a s$k y p${k}a] {wn 2.6 wp 5.2}] \
         [list inv  p${k}b [list a p${k}a y P$k] {wn 3.2 wp 6.4 nf 2}] \
         [list inv  q${k}a [list a ns$k y q${k}a] {wn 2.6 wp 5.2}] \

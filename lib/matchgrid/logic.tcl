@@ -129,13 +129,13 @@ proc matchgrid::_logic_comp {type p} {
         }
         tff {
             return {
-                {c2inv m1 {a qn y m en clkb enb clk} {wn 1.6 wp 3.2}}
+                {c2inv m1 {a qn y m en clkb enb clk} {wn 3.6 wp 7.2}}
                 {inv   mi {a m y mb}                 {wn 0.6 wp 1.2}}
                 {c2inv mk {a mb y m en clk enb clkb} {wn 0.5 wp 0.5}}
-                {c2inv s1 {a m y s en clk enb clkb}  {wn 1.6 wp 3.2}}
-                {inv   si {a s y qn}                 {wn 1.6 wp 3.2}}
+                {c2inv s1 {a m y s en clk enb clkb}  {wn 3.6 wp 7.2}}
+                {inv   si {a s y qn}                 {wn 3.6 wp 7.2}}
                 {c2inv sk {a qn y s en clkb enb clk} {wn 0.5 wp 0.5}}
-                {inv   qi {a qn y q}                 {wn 1.6 wp 3.2}}
+                {inv   qi {a qn y q}                 {wn 2.4 wp 4.8}}
             }
         }
         jkff {

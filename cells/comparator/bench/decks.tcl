@@ -58,12 +58,17 @@ proc cbench::head {title dut c {mc 0} {opts {}}} {
 # --- static: supply currents, node voltages, preamp gain/bandwidth, preamp systematic offset
 proc cbench::deck_static {dut c} {
     set tag [dict get $c tag]
-    set s [head static $dut $c 0 {clock 0}]
-    append s ".control\nop\n"
+    # static currents and node voltages at the end of the reset phase after one decision
+    # (an operating point alone would leave the output latch in its metastable state)
+    set s [head static $dut $c 0 {vid 0.01}]
+    append s ".control\ntran 2p 880p 0 5p\n"
     append s "let ih = -i(VH)\nlet il = -i(VL)\n"
-    foreach {q e} {icc_vddh ih icc_vddl il vc v(x1.vc) vpp v(x1.pp) ve1 v(x1.e1) ve2 v(x1.e2)} {
+    append s "meas tran icch avg ih from=800p to=880p\nmeas tran iccl avg il from=800p to=880p\n"
+    foreach {q e} {vc x1.vc vpp x1.pp ve1 x1.e1 ve2 x1.e2} { append s "meas tran m$q find v($e) at=880p\n" }
+    foreach {q e} {icc_vddh icch icc_vddl iccl vc mvc vpp mvpp ve1 mve1 ve2 mve2} {
         append s "echo RESULT $q $tag \$&$e\n"
     }
+    append s "destroy all\nalter VD dc=0\nalter VCK dc=0\n"
     append s "alter VD ac=1\nac dec 40 1e7 1e11\nlet g = mag(v(x1.pp)-v(x1.pn))\n"
     append s "meas ac gdc find g at=1e7\nlet g3 = gdc/sqrt(2)\nmeas ac f3db when g=g3 fall=1\n"
     append s "echo RESULT gain $tag \$&gdc\necho RESULT f3db $tag \$&f3db\n"
@@ -145,12 +150,12 @@ proc cbench::deck_resolve {dut c ods} {
 
 # --- regeneration: steady small input (the same in both cycles), latch differential
 # sep = |v(x1.op)-v(x1.on)| after the edge at 910 ps, both polarities (their mean cancels the
-# small memory of the previous decision).  At od1 (default 0.1 mV): times at which sep reaches
+# small memory of the previous decision).  At od1 (default 1 mV: 10x the latch memory, see the memory bench): times at which sep reaches
 # 30 mV, 300 mV (regeneration: tau = dt/ln 10, read off the exponential growth itself) and
 # VDDH/2 (the decision).  At 10*od1 the decision time again (consistency of the tau used for
 # the metastability extrapolation).  reltol 1e-5: the default leaves a numerical floor near
 # 10 uV at the preamp input.
-proc cbench::deck_regen {dut c {od1 1e-4}} {
+proc cbench::deck_regen {dut c {od1 1e-3}} {
     set tag [dict get $c tag]; set vh [dict get $c vddh]
     set s [head regen $dut $c 0 {vid 0}]
     append s ".options reltol=1e-5\n.control\n"
@@ -213,13 +218,37 @@ proc cbench::deck_swing {dut c vr {vcm 1.1}} {
     append s "let vcbmax = max(max(mcb0,mcb1),max(mcb2,mcb3))\n"
     append s "let vbcfwd = -min(min(mfw0,mfw1),min(mfw2,mfw3))\n"
     append s "echo RESULT vce_max $cond \$&vcemax\necho RESULT vcb_max $cond \$&vcbmax\necho RESULT vbc_fwd $cond \$&vbcfwd\n"
-    # kickback: deviation of the tap node from its source (the divider error, DC part removed
-    # by taking it relative to the value just before each edge) and residual at the next edge
-    append s "let kp = v(refp) - v(trp)\nlet kn = v(refn) - v(trn)\n"
-    append s "meas tran kp0 find kp at=890p\nmeas tran kpmax max kp from=900p to=1690p\nmeas tran kpmin min kp from=900p to=1690p\n"
+    # kickback: deviation of the tap node from its source (the drop across rtap), relative to
+    # its value just before the edge at 910 ps; the decision window is 900..1290 ps (the input
+    # is held); the input step at 1300..1350 ps couples through the reference devices'
+    # base-emitter capacitance (input_couple, reported apart); residual: at the next edge
+    append s "let kp = v(refp) - v(trp)\nlet kn = v(refn) - v(trn)\nlet kd = kp - kn\n"
+    append s "meas tran kp0 find kp at=890p\nmeas tran kd0 find kd at=890p\n"
+    append s "meas tran kpmax max kp from=900p to=1290p\nmeas tran kpmin min kp from=900p to=1290p\n"
+    append s "meas tran kdmax max kd from=900p to=1290p\nmeas tran kdmin min kd from=900p to=1290p\n"
+    append s "meas tran kimax max kp from=1290p to=1690p\nmeas tran kimin min kp from=1290p to=1690p\n"
     append s "meas tran kp1 find kp at=1690p\n"
-    append s "let kpk = max(kpmax-kp0, kp0-kpmin)\nlet kres = abs(kp1-kp0)\n"
-    append s "echo RESULT kick_peak $cond \$&kpk\necho RESULT kick_residual $cond \$&kres\n"
+    append s "let kpk = max(kpmax-kp0, kp0-kpmin)\nlet kdk = max(kdmax-kd0, kd0-kdmin)\n"
+    append s "let kin = max(kimax-kp0, kp0-kimin)\nlet kres = abs(kp1-kp0)\n"
+    append s "echo RESULT kick_peak $cond \$&kpk\necho RESULT kick_diff_peak $cond \$&kdk\n"
+    append s "echo RESULT input_couple $cond \$&kin\necho RESULT kick_residual $cond \$&kres\n"
+    append s "quit\n.endc\n.end\n"
+    return $s
+}
+
+# --- neighbour kickback: in a differential ladder the tap at VCM+0.175 V feeds REFP of the
+# comparator with vr = +0.35 V (A, the DUT X1) and REFN of the one with vr = -0.35 V (B, X2), and
+# the tap at VCM-0.175 V the other two bases: A and B share both taps (0.5 kohm each).  A's
+# threshold is found by bisection near vid = 0.35 V while B decides with 0.7 V overdrive at the
+# same edge and kicks the shared taps; kick_shift = A's threshold with B minus without B.
+proc cbench::deck_neighbour {dut c} {
+    set tag [dict get $c tag]
+    set s [head neighbour $dut $c 0 {vr 0.35}]
+    append s "X2 vddh vddl 0 inp inn refn refp ckh ibias outb2 out2 comparator\nCO2 out2 0 5f\nCOB2 outb2 0 5f\nRPU2 outb2 vddl 100meg\n"
+    append s "IB2 vddh ibias 25u\n"
+    append s ".control\n"
+    append s [bisect 0.33 0.37 12 [dict get $c vddl]]
+    append s "let thrab = thr - 0.35\necho RESULT thr_tap_pair $tag \$&thrab\n"
     append s "quit\n.endc\n.end\n"
     return $s
 }
@@ -231,7 +260,9 @@ proc cbench::deck_power {dut c} {
     set w "0 0.0125 500p 0.0125 550p -0.0125 1300p -0.0125 1350p 0.0125 2100p 0.0125 2150p -0.0125 2900p -0.0125 2950p 0.0125"
     set s [head power $dut $c 0 [list inwave $w]]
     append s ".control\ntran 2p 3.3n 0 5p\n"
-    append s "let ih = -i(VH)\nlet il = -i(VL)\nlet ik = -i(VCK)\n"
+    # clock: the ideal source returns the charge it delivers; a driver on VDDH draws only the
+    # charging part from its supply: average of the positive part of the source current
+    append s "let ih = -i(VH)\nlet il = -i(VL)\nlet ik = (abs(i(VCK))-i(VCK))/2\n"
     append s "meas tran ihav avg ih from=900p to=3300p\nmeas tran ilav avg il from=900p to=3300p\nmeas tran ikav avg ik from=900p to=3300p\n"
     append s "let ph = ihav*[dict get $c vddh]\nlet pl = ilav*[dict get $c vddl]\nlet pk = ikav*[dict get $c vddh]\n"
     append s "echo RESULT power_vddh $tag \$&ph\necho RESULT power_vddl $tag \$&pl\necho RESULT power_clock $tag \$&pk\n"

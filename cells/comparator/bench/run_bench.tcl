@@ -1,7 +1,7 @@
 # run_bench.tcl -- plain ngspice benches of the comparator slice, judged by flow/checker.tcl.
 #
 #   tclsh run_bench.tcl -out DIR ?-dut NETLIST | -sch FILE? ?-set tests? ?-seed 1? ?-runs 30?
-#                       ?-limits FILE? ?-only {static offset_sys mc resolve regen memory swing power}?
+#                       ?-limits FILE? ?-only {static offset_sys mc resolve regen memory swing neighbour power}?
 #                       ?-jobs 2? ?-tag sch?
 #
 # Corner sets: any name of spec/corners.tcl (nominal ci speed_worst vce_worst), or
@@ -25,7 +25,7 @@ source [file join $here decks.tcl]
 
 namespace eval ::crun {
     variable T_meta 400e-12    ;# regeneration window: the evaluate phase (half the 800 ps period)
-    variable od_regen 1e-4
+    variable od_regen 1e-3
     variable yield_limits {1e-3 2e-3 3e-3 5e-3 7.5e-3 10e-3}
 }
 
@@ -102,7 +102,7 @@ proc ::crun::main {argv} {
     variable T_meta; variable od_regen; variable yield_limits
     array set o [list -out "" -dut "" -sch [file join $::here .. xschem comparator.sch] -set tests \
         -seed 1 -runs 30 -limits [file join $::here comparator.limits] \
-        -only {static offset_sys mc resolve regen memory swing power} -jobs 2 -tag sch]
+        -only {static offset_sys mc resolve regen memory swing neighbour power} -jobs 2 -tag sch]
     foreach {k v} $argv {
         if {![info exists o($k)]} { puts stderr "run_bench: unknown option '$k'"; return 2 }
         set o($k) $v
@@ -136,6 +136,7 @@ proc ::crun::main {argv} {
             if {"regen" in $o(-only)}      { lappend decks [list regen_$t [cbench::deck_regen $dut $c $od_regen]] }
             if {"memory" in $o(-only)}     { lappend decks [list memory_$t [cbench::deck_memory $dut $c]] }
             if {"swing" in $o(-only)}      { foreach vr {-0.35 0 0.35} { lappend decks [list swing_${t}_$vr [cbench::deck_swing $dut $c $vr]] } }
+            if {"neighbour" in $o(-only)}  { lappend decks [list neigh_$t [cbench::deck_neighbour $dut $c]] }
             if {"power" in $o(-only)}      { lappend decks [list power_$t [cbench::deck_power $dut $c]] }
         }
         if {"mc" in $o(-only) && $o(-runs) > 0} {
@@ -175,6 +176,15 @@ proc ::crun::main {argv} {
                 [list p_meta $cnd [format %.3g $pm]]
         }]} { lappend derived [list tau $cnd ""] [list tau_decision $cnd ""] [list p_meta $cnd ""] }
     }
+    # neighbour kickback: threshold shift of A caused by B (both share the taps)
+    set tp {}
+    foreach r $res { lassign $r q cnd v; if {$q in {offset_sys_tap thr_tap_pair}} { dict set tp $cnd $q $v } }
+    dict for {cnd d} $tp {
+        if {[dict exists $d thr_tap_pair]} {
+            if {[catch {format %.4g [expr {[dict get $d thr_tap_pair] - [dict get $d offset_sys_tap]}]} ks]} { set ks "" }
+            lappend derived [list kick_shift $cnd $ks]
+        }
+    }
     # Monte Carlo
     set mcv {}; set mcp {}
     foreach r $res {
@@ -213,7 +223,9 @@ proc ::crun::main {argv} {
         lassign $line q mn mx kind
         set bench [lindex [split $kind :] 0]
         set mult  [lindex [split $kind :] 1]
-        if {$bench ni $o(-only)} continue
+        set need 1
+        foreach b [split $bench +] { if {$b ni $o(-only)} { set need 0 } }
+        if {!$need} continue
         switch -- $mult {
             corner { set n $nc }
             swing  { set n [expr {3 * $nc}] }

@@ -62,12 +62,12 @@ foreach v $variants {
     set bb [expr {[file exists $mag] ? [bbox_of $mag] : {? ?}}]
     append md "| $v | [dict get $p type]mos | [join [dict get $p ratio] :] | [dict get $p w] x [dict get $p nf] / [dict get $p l] | [dict get $p rows] | [expr {[dict get $p casc] ? "yes (Lc [dict get $p lc])" : "no"}] | `[join [dict get $plan pattern] /]` | [fmt [lindex $bb 0] %.1f] x [fmt [lindex $bb 1] %.1f] |\n"
 }
-append md "\n## Sign-off\n\n| variant | sign-off steps | matched-group checker |\n|---|---|---|\n"
+append md "\n## Sign-off\n\nflow/signoff.tcl, every step with its verdict and wall time (one core).\n\n| variant | sign-off steps | matched-group checker |\n|---|---|---|\n"
 foreach v $variants {
     set so [file join $b signoff $v signoff.txt]
     set s [expr {[file exists $so] ? [flow::slurp $so] : ""}]
     set steps {}
-    foreach l [split $s \n] { if {[regexp {^(\S+) (PASS|FAIL)} $l -> st vv]} { lappend steps "$st [string tolower $vv]" } }
+    foreach l [split $s \n] { if {[regexp {^(\S+) (PASS|FAIL) (\S+) s} $l -> st vv sec]} { lappend steps "$st [string tolower $vv] $sec s" } }
     set mag [file join $b signoff $v $v.mag]
     set g [expr {[file exists $mag] ? [join [lmap r [matchgrid::check_groups $mag] {join [lrange $r 1 2]}] {; }] : "not built"}]
     append md "| $v | [join $steps {, }] | $g |\n"
@@ -125,6 +125,7 @@ if {[llength $sp]} {
     if {$prc} { puts stderr "plot failed: $ptxt"; exit 1 }
     append md "!\[ratio error vs VO\](mirror_err_vs_vo.png)\n\n(Error vs VO, extracted RC netlists, tt 27 C; V(IN) of each variant in the table above; the window of err_win is V(IN) -0.15..+0.25 V for n, -0.25..+0.15 V for p.)\n\n"
 }
+append md "CACE (2.13) datasheet of mirror_n12, schematic level over tt/ss/ff x -40/27/85 C x 1.08/1.2/1.32 V and\n20 seeded mismatch runs: \[mirror_n12.md\](mirror_n12.md), summary \[mirror_n12_cace_summary.md\](mirror_n12_cace_summary.md).\n\n"
 append md "## How to run\n\n- `make mirror`: schematics check, sign-off, group checker, benches (sch + extracted RC), this page.\n"
 append md "- `make mirror-mc`: the same with 400 Monte Carlo runs.\n"
 append md "- One bench: `tclsh cells/mirror/bench/run_bench.tcl -variant mirror_n12 -dut sch|c|rc -out DIR ?-runs N -seed S -ratio {1 2}?`\n"

@@ -15,7 +15,7 @@ source [file join $top flow flow.tcl]
 namespace eval matchgrid {}
 foreach f {tap place mos mirror} { source [file join $top lib matchgrid $f.tcl] }
 
-array set o [list -runs 60 -seed 1 -variants "" -docs [file join $here .. docs] -py python3 -out [flow::build mirror]]
+array set o [list -runs 60 -seed 1 -variants "" -docs [file join $here .. docs] -py python3 -cace "" -out [flow::build mirror]]
 foreach {k v} $argv {
     if {![info exists o($k)]} { puts stderr "make_mirror: unknown option $k"; exit 2 }
     set o($k) $v
@@ -77,6 +77,17 @@ foreach v $variants {
     set line "MIRROR $v: [expr {$ok ? "PASS" : "FAIL"}] ([join $parts {, }])"
     puts $line
     dict set res $v $ok
+}
+# CACE datasheet of mirror_n12 (schematic level, cells/mirror/cace/mirror_n12.yaml), into the docs folder
+if {$o(-docs) ne "none" && "mirror_n12" in $variants} {
+    if {$o(-cace) eq ""} {
+        puts "make_mirror: CACE datasheet skipped (no -cace given)"
+    } else {
+        lassign [run_tcl $out/cace_flow.log [file join $here cace_flow.tcl] -variant mirror_n12 -build $out/cace -cace $o(-cace) -docs $o(-docs)] crc ctxt
+        set cl "cace_flow: no verdict"; regexp -line {^cace_flow: .*$} $ctxt cl
+        puts "make_mirror: $cl"
+        if {$crc} { dict set res cace 0 }
+    }
 }
 # 5. datasheet
 if {$o(-docs) ne "none"} {

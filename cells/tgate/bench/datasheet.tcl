@@ -53,7 +53,12 @@ foreach v $variants {
         set grp [join [lmap r [matchgrid::check_groups $mag] {join [lrange $r 0 1]}] ", "]
     }
     set so [file join $b signoff $v signoff.txt]
-    set sov [expr {[file exists $so] && ![string match *FAIL* [flow::slurp $so]] ? "PASS (8 steps)" : "FAIL/missing"}]
+    set sov [expr {[file exists $so] && ![string match *FAIL* [flow::slurp $so]] ? "PASS" : "FAIL/missing"}]
+    if {[file exists $so]} {
+        set t 0.0
+        foreach l [split [flow::slurp $so] \n] { if {[regexp {^\S+ \S+ (\S+) s} $l -> sec]} { set t [expr {$t + $sec}] } }
+        append sov " (8 steps, [format %.0f $t] s)"
+    }
     append md "| $v | [expr {$u*$nf*$w}] um ($u x $nf x $w) | 2 x [expr {$u*$nf*$w/2}] um | `[join [dict get $plan pattern] /]` | $bb | $sov | $grp |\n"
 }
 append md "\n## Measurements\n\n"
@@ -79,14 +84,15 @@ append md "\nLimits of the primitive: cells/tgate/bench/tgate.limits (they gate 
 append md "## Against the converter's requirement (docs/spec.md: settling <= LSB/8 = 6.25 mV at every ci corner)\n\n"
 set sl [file join $b spec_lines.txt]
 if {[file exists $sl]} { foreach l [split [flow::slurp $sl] \n] { if {$l ne ""} { append md "- `$l`\n" } } }
-append md "\n**Shortfall.** The spec's 32 um switch (tgate_m) meets the settling requirement only without layout\n"
-append md "parasitics (the spec deck measured 4.4 mV with multi-finger devices; this schematic with single fingers\n"
-append md "gives 7.0 mV at ss). Extracted, its OUT node carries about 40 fF of wiring and junction capacitance\n"
-append md "(OUT-VSS, OUT-VDD, IN-OUT, OUT-CLK/CLKB in the C netlist) on top of the 150 fF, and the RC netlist adds\n"
-append md "~10 ohm of wiring: settling at ss/85 C/1.08 V is 12.7 mV (C) and 16.9 mV (RC). Even the 64 um tgate_l\n"
-append md "misses in RC at ss (8.2 mV). The hold-node budget of docs/spec.md must count the switch's layout\n"
-append md "parasitics, or the switch needs a compact OUT routing (no track/spine; this generic row routing was\n"
-append md "built for matching, not for a minimal hold node), or the VDDH-driven fallback of the spec.\n"
+append md "\n**Shortfall.** The spec's 32 um switch (tgate_m) meets the settling requirement only in the spec deck\n"
+append md "(spec/tgate.cir: multi-finger devices, no layout: 4.4 mV at ss, reproduced by this bench on that netlist).\n"
+append md "This schematic, with single-finger devices (more OUT junction area), gives 7.0 mV at ss. Extracted, the OUT\n"
+append md "node carries about 35 fF of wiring capacitance to the rails and clocks plus 11 fF to IN (C netlist of\n"
+append md "tgate_m) on top of the 150 fF, and the RC netlist adds ~10 ohm of wiring: 12.7 mV (C) and 16.9 mV (RC) at\n"
+append md "ss/85 C/1.08 V. The 64 um tgate_l passes in C (4.7 mV) and misses in RC (8.2 mV). So the hold-node budget\n"
+append md "of docs/spec.md must count the switch's layout parasitics, or the switch needs a compact OUT routing (this\n"
+append md "generic track-and-spine row routing was built for matching, not for a minimal hold node), or the spec's\n"
+append md "VDDH-driven fallback.\n"
 append md "Hold feedthrough in the layout is 3-4 % (IN-OUT coupling of the interleaved S/D Metal1 columns, ~11 fF).\n\n"
 # plot
 set pairs {}
@@ -101,6 +107,7 @@ if {[llength $pairs]} {
     if {$prc} { puts stderr "plot failed: $ptxt"; exit 1 }
     append md "!\[Ron vs IN\](tgate_ron.png)\n\n"
 }
+append md "CACE (2.13) datasheet of tgate_m, schematic level over tt/ss/ff x -40/27/85 C x 1.08/1.2/1.32 V and\n20 seeded mismatch runs: \[tgate_m.md\](tgate_m.md), summary \[tgate_m_cace_summary.md\](tgate_m_cace_summary.md).\n\n"
 append md "## How to run\n\n- `make tgate`: schematics check, sign-off, group checker, benches (sch, c, rc), SPEC lines, this page.\n"
 append md "- One bench: `tclsh cells/tgate/bench/run_bench.tcl -variant tgate_m -dut sch|c|rc -out DIR ?-corners ci -chold 150f?`\n"
 flow::spit [file join $docs tgate.md] $md

@@ -11,7 +11,7 @@
 set here [file dirname [file normalize [info script]]]
 set top  [file normalize [file join $here .. .. ..]]
 source [file join $top flow flow.tcl]
-array set o [list -variants "" -docs [file join $here .. docs] -py python3 -out [flow::build tgate]]
+array set o [list -variants "" -docs [file join $here .. docs] -py python3 -cace "" -out [flow::build tgate]]
 foreach {k v} $argv {
     if {![info exists o($k)]} { puts stderr "make_tgate: unknown option $k"; exit 2 }
     set o($k) $v
@@ -85,6 +85,17 @@ foreach v $variants {
     set line "TGATE $v: [expr {$ok ? "PASS" : "FAIL"}] ([join $parts {, }])"
     puts $line
     dict set res $v $ok
+}
+# CACE datasheet of tgate_m (schematic level, cells/tgate/cace/tgate_m.yaml), into the docs folder
+if {$o(-docs) ne "none" && "tgate_m" in $variants} {
+    if {$o(-cace) eq ""} {
+        puts "make_tgate: CACE datasheet skipped (no -cace given)"
+    } else {
+        lassign [run_tcl $out/cace_flow.log [file join $here cace_flow.tcl] -variant tgate_m -build $out/cace -cace $o(-cace) -docs $o(-docs)] crc ctxt
+        set cl "cace_flow: no verdict"; regexp -line {^cace_flow: .*$} $ctxt cl
+        puts "make_tgate: $cl"
+        if {$crc} { dict set res cace 0 }
+    }
 }
 if {$o(-docs) ne "none"} {
     flow::spit $out/spec_lines.txt [join $spec \n]

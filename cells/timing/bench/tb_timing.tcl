@@ -8,6 +8,7 @@
 #   -netlist: a SPICE file with .subckt timing (ports in the order of gates.tcl); default: the
 #             schematic-level netlist written from the gate list (matchgrid::logic_spice).
 #   -corners: a set of matchgrid::logic_corners (nominal, ci, speed_worst, vce_worst, digital).
+#   -period:  CLK period (default 400e-12: 2.5 GHz, 5 GS/s); widths/gaps scale, limits do not.
 # Clock: CLK/CLKB complementary, 2.5 GHz, 20 ps edges; 2 cycles (1.6 ns) of settling, then ncyc
 # channel cycles (800 ps each) are measured. Thresholds at VDD/2.
 # Per corner (results.txt, "<quantity> <corner> <value>", times in ps):
@@ -32,7 +33,7 @@ source [file join $top lib matchgrid tap.tcl]
 source [file join $top lib matchgrid logic.tcl]
 source [file join $here .. gates.tcl]
 
-set opt [dict create -out "" -netlist "" -corners ci -limits [file join $here timing.limits] -ncyc 4 -wave ""]
+set opt [dict create -out "" -netlist "" -corners ci -limits [file join $here timing.limits] -ncyc 4 -wave "" -period 400e-12]
 foreach {k v} $argv {
     if {![dict exists $opt $k]} { puts stderr "tb_timing: unknown option $k"; exit 2 }
     dict set opt $k $v
@@ -59,7 +60,7 @@ if {$pl ne [string tolower $timing_ports]} { die "$net: ports '$pl' differ from 
 set ndev [flow::count_devices $net timing]
 puts "tb_timing: DUT $net: [flow::devsum $ndev]"
 
-set T 400e-12
+set T [dict get $opt -period]
 set t0 [expr {4 * $T}]
 set t1 [expr {$t0 + $ncyc * 2 * $T}]
 set sigs {}

@@ -1,0 +1,23 @@
+# Gate list of the PLA-ROM encoder (issue 8, seed paper section 3.2.4): one-of-15 inputs C1..C15
+# to the 4-bit binary D0..D3 (D0 = LSB). NMOS ROM: bit line Lj has one NMOS pull-down (gate Ck)
+# for every k whose binary code has bit j set, and a PMOS load (gate on VSS, always on); the
+# output inverter gives Dj = !Lj. No input active (code 0): every line high, D = 0000.
+# Ratioed logic: a line pulled low carries static current through its load (counted in the power
+# budget); the load is weak enough for a low level well below the inverter threshold at the
+# sf corner (slow NMOS, fast PMOS) and strong enough to recharge the line within the 800 ps
+# channel period.
+# Ports: VDD C1..C15 D0..D3 VSS
+set encoder_ports {VDD}
+for {set k 1} {$k <= 15} {incr k} { lappend encoder_ports C$k }
+lappend encoder_ports D0 D1 D2 D3 VSS
+set encoder_insts {}
+foreach j {0 1 2 3} {
+    set pins {}; set i 0
+    for {set k 1} {$k <= 15} {incr k} {
+        if {($k >> $j) & 1} { lappend pins i$i C$k; incr i }
+    }
+    lappend pins y L$j
+    lappend encoder_insts [list npar rom$j $pins [list n $i wn 0.8]]
+    lappend encoder_insts [list pload ld$j [list y L$j] {wp 0.8 lp 0.4}]
+    lappend encoder_insts [list inv od$j [list a L$j y D$j] {wn 0.8 wp 1.6}]
+}

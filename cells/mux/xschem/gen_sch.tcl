@@ -1,0 +1,4 @@
+# Writes mux.sch and mux.sym from ../gates.tcl (the shared writer is cells/timing/xschem/gen_sch.tcl):
+#   tclsh gen_sch.tcl ?outdir?
+set argv [concat mux $argv]
+source [file join [file dirname [file normalize [info script]]] .. .. timing xschem gen_sch.tcl]

@@ -33,14 +33,16 @@ LVS tools match with the same schematic. Cost: the dummies' gate capacitance is 
 
 ## Sign-off
 
+flow/signoff.tcl, every step with its verdict and wall time (one core).
+
 | variant | sign-off steps | matched-group checker |
 |---|---|---|
-| mirror_n11 | build pass, extract pass, netlist pass, klayout_drc pass, klayout_lvs pass, netgen_lvs pass, parasitics pass, magic_drc pass | PASS 6 units, ring mirror closed, common centroid |
-| mirror_n12 | build pass, extract pass, netlist pass, klayout_drc pass, klayout_lvs pass, netgen_lvs pass, parasitics pass, magic_drc pass | PASS 5 units, ring mirror closed, common centroid |
-| mirror_n14 | build pass, extract pass, netlist pass, klayout_drc pass, klayout_lvs pass, netgen_lvs pass, parasitics pass, magic_drc pass | PASS 14 units, ring mirror closed, common centroid |
-| mirror_n23 | build pass, extract pass, netlist pass, klayout_drc pass, klayout_lvs pass, netgen_lvs pass, parasitics pass, magic_drc pass | PASS 7 units, ring mirror closed, common centroid |
-| mirror_p112 | build pass, extract pass, netlist pass, klayout_drc pass, klayout_lvs pass, netgen_lvs pass, parasitics pass, magic_drc pass | PASS 12 units, ring mirror closed, common centroid |
-| mirror_nc12 | build pass, extract pass, netlist pass, klayout_drc pass, klayout_lvs pass, netgen_lvs pass, parasitics pass, magic_drc pass | PASS 5 units, ring mirror closed, common centroid |
+| mirror_n11 | build pass 0.3 s, extract pass 0.4 s, netlist pass 0.1 s, klayout_drc pass 13.6 s, klayout_lvs pass 5.2 s, netgen_lvs pass 0.0 s, parasitics pass 0.9 s, magic_drc pass 1.3 s | PASS 6 units, ring mirror closed, common centroid |
+| mirror_n12 | build pass 0.5 s, extract pass 0.4 s, netlist pass 0.1 s, klayout_drc pass 14.1 s, klayout_lvs pass 5.1 s, netgen_lvs pass 0.0 s, parasitics pass 0.8 s, magic_drc pass 1.0 s | PASS 5 units, ring mirror closed, common centroid |
+| mirror_n14 | build pass 0.5 s, extract pass 0.4 s, netlist pass 0.1 s, klayout_drc pass 13.5 s, klayout_lvs pass 4.7 s, netgen_lvs pass 0.0 s, parasitics pass 1.0 s, magic_drc pass 1.1 s | PASS 14 units, ring mirror closed, common centroid |
+| mirror_n23 | build pass 0.4 s, extract pass 0.5 s, netlist pass 0.1 s, klayout_drc pass 12.9 s, klayout_lvs pass 4.9 s, netgen_lvs pass 0.0 s, parasitics pass 0.8 s, magic_drc pass 0.9 s | PASS 7 units, ring mirror closed, common centroid |
+| mirror_p112 | build pass 0.4 s, extract pass 0.4 s, netlist pass 0.1 s, klayout_drc pass 14.0 s, klayout_lvs pass 4.8 s, netgen_lvs pass 0.0 s, parasitics pass 0.8 s, magic_drc pass 1.2 s | PASS 12 units, ring mirror closed, common centroid |
+| mirror_nc12 | build pass 0.5 s, extract pass 0.4 s, netlist pass 0.1 s, klayout_drc pass 12.8 s, klayout_lvs pass 5.2 s, netgen_lvs pass 0.0 s, parasitics pass 0.8 s, magic_drc pass 0.9 s | PASS 5 units, ring mirror closed, common centroid |
 
 ## Ratio error
 
@@ -52,21 +54,24 @@ per-device mismatch, so sch and rc sigmas agree within sampling error.
 
 | variant | out | V(IN) tt (V) | err_op sch tt/ss/ff (%) | err_op rc tt/ss/ff (%) | err_win sch worst (%) | MC sigma sch (%) | MC mean sch (%) | MC sigma rc (%) |
 |---|---|---|---|---|---|---|---|---|
-| mirror_n11 | OUT1 | 0.591 | -0.0000/-0.0000/-0.0001 | -0.030/-0.026/-0.035 | 6.52 | 2.65 | -0.52 | 2.16 |
-| mirror_n12 | OUT1 | 0.599 | -0.0001/-0.0000/-0.0001 | -0.008/-0.007/-0.007 | 6.54 | 3.14 | -0.67 | 3.01 |
-| mirror_n14 | OUT1 | 0.551 | -0.0002/-0.0001/-0.0003 | -0.015/-0.013/-0.017 | 5.85 | 1.48 | -0.34 | 1.79 |
-| mirror_n23 | OUT1 | 0.599 | -0.0001/-0.0000/-0.0001 | -0.006/-0.006/-0.006 | 6.54 | 3.34 | -0.69 | 3.27 |
-| mirror_p112 | OUT1 | 0.493 | -0.0002/-0.0001/-0.0003 | -0.207/-0.241/-0.187 | 2.07 | 1.35 | -0.02 | 1.28 |
-| mirror_p112 | OUT2 | 0.493 | -0.0002/-0.0001/-0.0003 | -0.111/-0.128/-0.100 | 2.07 | 1.23 | -0.06 | 1.21 |
-| mirror_nc12 | OUT1 | 0.610 | -0.0001/-0.0000/-0.0001 | 0.010/0.007/0.014 | -1.20 | 2.62 | 0.38 | 3.15 |
+| mirror_n11 | OUT1 | 0.591 | -0.0000/-0.0000/-0.0001 | -0.030/-0.026/-0.035 | 6.52 | 2.43 | 0.11 | 2.43 |
+| mirror_n12 | OUT1 | 0.599 | -0.0001/-0.0000/-0.0001 | -0.008/-0.007/-0.007 | 6.54 | 2.96 | 0.11 | 2.91 |
+| mirror_n14 | OUT1 | 0.551 | -0.0002/-0.0001/-0.0003 | -0.015/-0.013/-0.017 | 5.85 | 1.41 | 0.03 | 1.50 |
+| mirror_n23 | OUT1 | 0.599 | -0.0001/-0.0000/-0.0001 | -0.006/-0.006/-0.006 | 6.54 | 3.12 | 0.13 | 3.21 |
+| mirror_p112 | OUT1 | 0.493 | -0.0002/-0.0001/-0.0003 | -0.207/-0.241/-0.187 | 2.07 | 1.31 | -0.01 | 1.27 |
+| mirror_p112 | OUT2 | 0.493 | -0.0002/-0.0001/-0.0003 | -0.111/-0.128/-0.100 | 2.07 | 1.21 | -0.01 | 1.11 |
+| mirror_nc12 | OUT1 | 0.610 | -0.0001/-0.0000/-0.0001 | 0.010/0.007/0.014 | -1.20 | 2.69 | -0.03 | 2.63 |
 
-Monte Carlo: seed 1, 60 runs per variant (`make mirror`: 60 runs; `make mirror-mc`: 400 runs). Limits: cells/mirror/bench/mirror.limits (reasoning there).
+Monte Carlo: seed 1, 400 runs per variant (`make mirror`: 60 runs; `make mirror-mc`: 400 runs). Limits: cells/mirror/bench/mirror.limits (reasoning there).
 
 ![ratio error distribution](mirror_mc_hist.png)
 
 ![ratio error vs VO](mirror_err_vs_vo.png)
 
 (Error vs VO, extracted RC netlists, tt 27 C; V(IN) of each variant in the table above; the window of err_win is V(IN) -0.15..+0.25 V for n, -0.25..+0.15 V for p.)
+
+CACE (2.13) datasheet of mirror_n12, schematic level over tt/ss/ff x -40/27/85 C x 1.08/1.2/1.32 V and
+20 seeded mismatch runs: [mirror_n12.md](mirror_n12.md), summary [mirror_n12_cace_summary.md](mirror_n12_cace_summary.md).
 
 ## How to run
 

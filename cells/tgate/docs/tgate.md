@@ -20,9 +20,9 @@ S = D = IN) are not fully shorted, so the KLayout deck and netgen both keep them
 
 | variant | main n and p | dummy switches | pattern (per row) | rings box (um) | sign-off | groups |
 |---|---|---|---|---|---|---|
-| tgate_s | 16.0 um (4 x 1 x 4.0) | 2 x 8.0 um | `DABCAACBAD` | 17.2 x 24.8 | PASS (8 steps) | tg_n PASS, tg_p PASS |
-| tgate_m | 32.0 um (4 x 2 x 4.0) | 2 x 16.0 um | `DABCAACBAD` | 22.3 x 24.8 | PASS (8 steps) | tg_n PASS, tg_p PASS |
-| tgate_l | 64.0 um (8 x 2 x 4.0) | 2 x 32.0 um | `DABCAABCAACBAACBAD` | 39.2 x 24.8 | PASS (8 steps) | tg_n PASS, tg_p PASS |
+| tgate_s | 16.0 um (4 x 1 x 4.0) | 2 x 8.0 um | `DABCAACBAD` | 17.2 x 24.8 | PASS (8 steps, 22 s) | tg_n PASS, tg_p PASS |
+| tgate_m | 32.0 um (4 x 2 x 4.0) | 2 x 16.0 um | `DABCAACBAD` | 22.3 x 24.8 | PASS (8 steps, 24 s) | tg_n PASS, tg_p PASS |
+| tgate_l | 64.0 um (8 x 2 x 4.0) | 2 x 32.0 um | `DABCAABCAACBAACBAD` | 39.2 x 24.8 | PASS (8 steps, 28 s) | tg_n PASS, tg_p PASS |
 
 ## Measurements
 
@@ -75,17 +75,21 @@ Limits of the primitive: cells/tgate/bench/tgate.limits (they gate `make tgate`)
 - `SPEC tgate_l c: sampling-switch settling <= 6.25 mV: PASS (worst 4.73 mV)`
 - `SPEC tgate_l rc: sampling-switch settling <= 6.25 mV: FAIL (worst 8.24 mV)`
 
-**Shortfall.** The spec's 32 um switch (tgate_m) meets the settling requirement only without layout
-parasitics (the spec deck measured 4.4 mV with multi-finger devices; this schematic with single fingers
-gives 7.0 mV at ss). Extracted, its OUT node carries about 40 fF of wiring and junction capacitance
-(OUT-VSS, OUT-VDD, IN-OUT, OUT-CLK/CLKB in the C netlist) on top of the 150 fF, and the RC netlist adds
-~10 ohm of wiring: settling at ss/85 C/1.08 V is 12.7 mV (C) and 16.9 mV (RC). Even the 64 um tgate_l
-misses in RC at ss (8.2 mV). The hold-node budget of docs/spec.md must count the switch's layout
-parasitics, or the switch needs a compact OUT routing (no track/spine; this generic row routing was
-built for matching, not for a minimal hold node), or the VDDH-driven fallback of the spec.
+**Shortfall.** The spec's 32 um switch (tgate_m) meets the settling requirement only in the spec deck
+(spec/tgate.cir: multi-finger devices, no layout: 4.4 mV at ss, reproduced by this bench on that netlist).
+This schematic, with single-finger devices (more OUT junction area), gives 7.0 mV at ss. Extracted, the OUT
+node carries about 35 fF of wiring capacitance to the rails and clocks plus 11 fF to IN (C netlist of
+tgate_m) on top of the 150 fF, and the RC netlist adds ~10 ohm of wiring: 12.7 mV (C) and 16.9 mV (RC) at
+ss/85 C/1.08 V. The 64 um tgate_l passes in C (4.7 mV) and misses in RC (8.2 mV). So the hold-node budget
+of docs/spec.md must count the switch's layout parasitics, or the switch needs a compact OUT routing (this
+generic track-and-spine row routing was built for matching, not for a minimal hold node), or the spec's
+VDDH-driven fallback.
 Hold feedthrough in the layout is 3-4 % (IN-OUT coupling of the interleaved S/D Metal1 columns, ~11 fF).
 
 ![Ron vs IN](tgate_ron.png)
+
+CACE (2.13) datasheet of tgate_m, schematic level over tt/ss/ff x -40/27/85 C x 1.08/1.2/1.32 V and
+20 seeded mismatch runs: [tgate_m.md](tgate_m.md), summary [tgate_m_cace_summary.md](tgate_m_cace_summary.md).
 
 ## How to run
 
