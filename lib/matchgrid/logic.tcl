@@ -268,6 +268,7 @@ proc matchgrid::logic_nets {insts} {
 # ---------------------------------------------------------------- xschem schematic (flat)
 # Writes <file>.sch (kit MOS symbols, lab_pins) and <file>.sym (box with the ports in order).
 proc matchgrid::logic_xschem {file name ports insts {title ""}} {
+    logic_case_check $insts $ports
     set devs [logic_devices [logic_expand $insts]]
     set s "v {xschem version=3.4.7 file_version=1.2}\nG {}\nK {}\nV {}\nS {}\nE {}\n"
     set gl {}
@@ -403,6 +404,7 @@ proc matchgrid::logic_plan {insts} {
 # ports: port order (VDD and VSS are rail labels, other ports label their Metal3 track).
 # Returns dict: bbox, plan, y (key heights).
 proc matchgrid::logic_row_draw {insts ports} {
+    logic_case_check $insts $ports
     variable logic_slot
     variable logic_tpitch
     set S $logic_slot
