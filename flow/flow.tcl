@@ -443,7 +443,10 @@ proc flow::xschem_netlist {sch outfile} {
     if {![file exists $outfile] || [file size $outfile] == 0} {
         fail "xschem_netlist: $sch did not netlist (xschem rc $xrc); see $outfile.log"
     }
-    if {[regexp -nocase {error|unknown symbol|missing} $out] && ![regexp -nocase {\.subckt} [slurp $outfile]]} {
+    if {[regexp -nocase {IS MISSING|^\s*\*\*\s*error} [slurp $outfile]]} {
+        fail "xschem_netlist: netlist of $sch reports a missing symbol/subcircuit (see $outfile)"
+    }
+    if {[regexp -nocase {error|unknown symbol|missing|not found} $out] && ![regexp -nocase {\.subckt} [slurp $outfile]]} {
         fail "xschem_netlist: errors netlisting $sch; see $outfile.log"
     }
     set cell [file rootname [file tail $sch]]
@@ -517,7 +520,10 @@ proc flow::pget {d k {def ""}} {
 # ---------------------------------------------------------------- ngspice
 # One ngspice process per deck, in rundir with the kit's .spiceinit beside it.
 # The deck must end its .control with `quit`; ngspice -b returns 1 otherwise.
-proc flow::ngspice {deck rundir} {
+# Fails on a non-zero exit, on a fatal/abort/missing-model message anywhere in the output, on a
+# line starting with "error" and on "no such vector". `extra`: a further regexp a caller counts
+# as an error when a line matches it (e.g. {failed}; gmin-stepping warnings contain "failed").
+proc flow::ngspice {deck rundir {extra ""}} {
     if {![file exists $deck]} { fail "ngspice: deck $deck not found" }
     file mkdir $rundir
     file copy -force [file join [kit] libs.tech ngspice .spiceinit] [file join $rundir .spiceinit]
@@ -529,6 +535,11 @@ proc flow::ngspice {deck rundir} {
     if {$rc != 0} { fail "ngspice: $deck exited $rc; see $rundir/[file rootname [file tail $deck]].log" }
     if {[regexp -nocase {no simulations run|fatal|aborted|could not find|unknown subckt} $out]} {
         fail "ngspice: $deck reported an error; see $rundir/[file rootname [file tail $deck]].log"
+    }
+    foreach l [split $out \n] {
+        if {[regexp -nocase {^\s*error|no such vector} $l] || ($extra ne "" && [regexp -nocase $extra $l])} {
+            fail "ngspice: $deck: '$l'; see $rundir/[file rootname [file tail $deck]].log"
+        }
     }
     return $out
 }

@@ -19,14 +19,17 @@
 #     R = !OP (inputs swing 0..VDDH: fine for lv gates), NOR set/reset latch
 #     OUT = nor(R, OUTB), OUTB = nor(S, OUT).  OUT = 1 when INP-INN > REFP-REFN.
 # Ports (this order, schematic symbol and layout):
-#   VDDH VDDL VSS INP INN REFP REFN CKH IBIAS OUT OUTB
+#   VDDH VDDL VSS INP INN REFP REFN CKH IBIAS OUT OUTB E1 E2
+#   E1/E2 (the emitter nodes of the two input pairs) are ports because the kit's KLayout DRC deck
+#   recognises an npn13G2 only with a Metal2 pin on its emitter, and Magic writes pins only for
+#   ports: they are test points, left open in the converter.
 
 namespace eval comparator {
     variable here [file dirname [file normalize [info script]]]
     variable top  [file normalize [file join $here .. ..]]
-    variable ports {VDDH VDDL VSS INP INN REFP REFN CKH IBIAS OUT OUTB}
+    variable ports {VDDH VDDL VSS INP INN REFP REFN CKH IBIAS OUT OUTB E1 E2}
 }
-foreach f {tap place mos mirror quad logic} {
+foreach f {tap place mos mirror quad logic latch} {
     source [file join $comparator::top lib matchgrid $f.tcl]
 }
 
@@ -35,9 +38,9 @@ proc comparator::params {} {
     return [dict create \
         emitters 4 \
         rl_w 1.0 rl_l 6.0   rc_w 2.0 rc_l 1.0 \
-        mirror {type n w 4 l 0.5 nf 2 ratio {1 4 4} rows 1} \
+        mirror {type n w 4 l 0.5 nf 2 ratio {1 4 4} rows 3} \
         ibias 25e-6 \
-        wt 12.0 ngt 2  wi 8.0 ngi 2  wn 4.0 wp 4.0  wr 1.5 weq 1.0  lmin 0.13 \
+        latch {wt 6.0 wi 4.0 wn 2.0 wp 2.0 wr 1.5 l 0.13} \
         inv {wn 0.6 wp 1.2} nor {wn 1 wp 4}]
 }
 # Exploration only: COMPARATOR_OVERRIDE="key value ..." merges into params (never set in the flow).
@@ -87,20 +90,12 @@ proc comparator::devices {{p ""}} {
             [list D [string map $map $dn] G [string map $map $gn] S [string map $map $sn] B VSS] \
             [list w [string trimright $w u] l [string trimright $l u] ng $ng m $m]]
     }
-    # --- latch (VDDH)
-    set l [dict get $p lmin]
-    set wi [dict get $p wi]; set ngi [dict get $p ngi]
-    lappend d [list MT  nmos {D T G CKH S VSS B VSS} [list w [dict get $p wt] l $l ng [dict get $p ngt] m 1]]
-    lappend d [list MI1 nmos {D X G PP S T B VSS} [list w $wi l $l ng $ngi m 1]]
-    lappend d [list MI2 nmos {D Y G PN S T B VSS} [list w $wi l $l ng $ngi m 1]]
-    lappend d [list MN1 nmos {D ON G OP S X B VSS} [list w [dict get $p wn] l $l ng 1 m 1]]
-    lappend d [list MN2 nmos {D OP G ON S Y B VSS} [list w [dict get $p wn] l $l ng 1 m 1]]
-    lappend d [list MP1 pmos {D ON G OP S VDDH B VDDH} [list w [dict get $p wp] l $l ng 1 m 1]]
-    lappend d [list MP2 pmos {D OP G ON S VDDH B VDDH} [list w [dict get $p wp] l $l ng 1 m 1]]
-    lappend d [list MR1 pmos {D ON G CKH S VDDH B VDDH} [list w [dict get $p wr] l $l ng 1 m 1]]
-    lappend d [list MR2 pmos {D OP G CKH S VDDH B VDDH} [list w [dict get $p wr] l $l ng 1 m 1]]
-    lappend d [list MQ1 pmos {D ON G CKH S OP B VDDH} [list w [dict get $p weq] l $l ng 1 m 1]]
-    lappend d [list MQ2 pmos {D X G CKH S Y B VDDH} [list w [dict get $p weq] l $l ng 1 m 1]]
+    # --- latch (VDDH): lib/matchgrid/latch.tcl devices, one per group letter (m = units)
+    foreach ld [matchgrid::latch_devices [dict get $p latch]] {
+        lassign $ld name model dn gn sn bn w ll m
+        set kind [expr {$model eq "sg13_lv_nmos" ? "nmos" : "pmos"}]
+        lappend d [list $name $kind [list D $dn G $gn S $sn B $bn] [list w $w l $ll ng 1 m $m]]
+    }
     # --- output stage (VDDL)
     foreach ld [matchgrid::logic_devices [matchgrid::logic_expand [logic_insts $p]]] {
         lassign $ld name side a g b w ll

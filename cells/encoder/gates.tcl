@@ -18,6 +18,6 @@ foreach j {0 1 2 3} {
     }
     lappend pins y L$j
     lappend encoder_insts [list npar rom$j $pins [list n $i wn 0.8]]
-    lappend encoder_insts [list pload ld$j [list y L$j] {wp 0.8 lp 0.4}]
-    lappend encoder_insts [list inv od$j [list a L$j y D$j] {wn 0.8 wp 1.6}]
+    lappend encoder_insts [list pload ld$j [list y L$j] {wp 1.4 lp 0.4}]
+    lappend encoder_insts [list inv od$j [list a L$j y D$j] {wn 1.6 wp 0.8}]
 }

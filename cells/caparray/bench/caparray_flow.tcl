@@ -19,6 +19,7 @@ set here [file dirname [file normalize [info script]]]
 set proj [file normalize [file join $here ..]]
 set top  [file normalize [file join $proj .. ..]]
 source [file join $top flow flow.tcl]
+source [file join $top flow bench.tcl]
 source [file join $proj cell.tcl]
 namespace eval matchgrid {}
 proc matchgrid::snap {v} { return [expr {round($v / 0.005) * 0.005}] }
@@ -34,29 +35,15 @@ foreach {k v} $argv {
 }
 set b [file normalize $o(-build)]
 file mkdir $b
-set verdicts {}
 set T0 [clock milliseconds]
-proc say {s} { puts "caparray_flow: $s"; flush stdout }
-proc verdict {name ok why} {
-    lappend ::verdicts [list $name $ok $why]
-    say "[expr {$ok ? "PASS" : "FAIL"}] $name: $why"
-}
-proc runcmd {log args} {
-    set rc [catch {exec {*}$args > $log 2>@1} msg opts]
-    if {$rc && [lindex [dict get $opts -errorcode] 0] ne "CHILDSTATUS"} { error "cannot run $args: $msg" }
-    return [flow::slurp $log]
-}
+flow::bench::init caparray_flow
+namespace import flow::bench::say flow::bench::verdict flow::bench::runcmd
 
 # 0. the committed schematics/benches/datasheets are what xschem/gen_sch.tcl makes of cell.tcl
 set gdir $b/gen_sch
 file delete -force $gdir; file mkdir $gdir/xschem $gdir/cace
 runcmd $b/gen_sch.log tclsh [file join $proj xschem gen_sch.tcl] $gdir/xschem
-set stale {}
-foreach f [concat [glob -directory $gdir/xschem *] [glob -directory $gdir/cace *]] {
-    set rel [file join [file tail [file dirname $f]] [file tail $f]]
-    set mine [file join $proj $rel]
-    if {![file exists $mine] || [flow::slurp $mine] ne [flow::slurp $f]} { lappend stale $rel }
-}
+set stale [flow::bench::gen_stale $gdir $proj]
 verdict generated [expr {![llength $stale]}] [expr {[llength $stale] ? "stale (run tclsh xschem/gen_sch.tcl): $stale" : "schematics, symbols, benches and CACE YAML match cell.tcl"}]
 
 # 1. sign-off, all variants in one driver run (variants not asked for are still signed off)
@@ -75,12 +62,7 @@ foreach v $o(-variants) {
     # 2. KLayout saw every unit (dummy ring included)
     set want [expr {([dict get $prm rows] + 2) * ([dict get $prm cols] + 2)}]
     set cir $d/klayout_lvs/${v}_extracted.cir
-    set got 0
-    if {[file exists $cir]} {
-        foreach l [flow::spice_lines $cir] {
-            if {[regexp -nocase {^C\S*\s.*\scap_cmim\s.*\sm=(\d+)} $l -> m]} { incr got $m }
-        }
-    }
+    set got [flow::bench::strip_count $cir {^C\S*\s.*\scap_cmim\s.*\sm=(\d+)}]
     verdict units/$v [expr {$got == $want}] "KLayout extracted $got cap_cmim units (m summed), layout has $want"
     dict set summary $v strips "$got/$want"
     # 3. matched-group checker
@@ -110,10 +92,8 @@ foreach v $o(-variants) {
 if {$o(-cace) ne ""} {
     foreach v $o(-variants) {
         say "CACE datasheet of $v"
-        set clog [runcmd $b/cace_$v.log tclsh [file join $here cace_flow.tcl] -variant $v -build $b/cace_$v \
-                      -cace $o(-cace) -docs $o(-docs)]
-        set ok [regexp -line {^cace_flow: PASS} $clog]
-        verdict cace/$v $ok [lindex [split [string trim $clog] \n] end]
+        lassign [flow::bench::cace_variant [file join $here cace_flow.tcl] $b/cace_$v.log $v $b/cace_$v $o(-cace) $o(-docs)] crc cl
+        verdict cace/$v [string match "cace_flow: PASS*" $cl] $cl
     }
 }
 
@@ -136,8 +116,6 @@ foreach v $o(-variants) {
 file mkdir $o(-docs)
 flow::spit [file join $o(-docs) caparray_results.md] $md
 
-set ok 1; set parts {}
-foreach r $verdicts { lassign $r n k; if {!$k} { set ok 0; lappend parts "$n FAIL" } }
-set t [expr {([clock milliseconds] - $T0) / 1000.0}]
-puts "CAPARRAY: [expr {$ok ? "PASS" : "FAIL"}] ([llength $verdicts] checks[expr {$ok ? "" : ": [join $parts {, }]"}]; [llength $o(-variants)] variants; $t s)"
+lassign [flow::bench::summary CAPARRAY [llength $o(-variants)] $T0] ok line
+puts $line
 exit [expr {!$ok}]

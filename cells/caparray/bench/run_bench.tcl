@@ -25,6 +25,7 @@
 set here [file dirname [file normalize [info script]]]
 set top  [file normalize [file join $here .. .. ..]]
 source [file join $top flow flow.tcl]
+source [file join $top flow bench.tcl]
 source [file join $top spec corners.tcl]
 namespace eval matchgrid {}
 proc matchgrid::snap {v} { return [expr {round($v / 0.005) * 0.005}] }
@@ -146,14 +147,4 @@ foreach c [matchgrid::corners::set_of $o(-set)] {
     puts "run_bench: $tag MC seed $sd, $nr runs"
 }
 if {!$o(-tranonly)} { lappend res [list mc_runs $o(-kind) $o(-runs)] }
-set fh [open [file join $out results.txt] w]
-foreach r $res { puts $fh [join $r " "] }
-close $fh
-foreach r $res { puts "run_bench: [join $r { }]" }
-puts "run_bench: [llength $res] results in [expr {([clock milliseconds]-$t0)/1000.0}] s -> $out/results.txt"
-if {$o(-limits) ne ""} {
-    set rc [catch {exec tclsh [file join $top flow checker.tcl] [file join $out results.txt] $o(-limits) 2>@1} msg]
-    puts [join [lsearch -all -inline -regexp [split $msg \n] {^(FAIL|checker)}] \n]
-    exit [expr {$rc ? 1 : 0}]
-}
-exit 0
+flow::bench::results_exit $out $res $t0 $o(-limits)

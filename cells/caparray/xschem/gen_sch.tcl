@@ -12,24 +12,8 @@ source [file join $top lib matchgrid caparray.tcl]
 source [file join $here .. cell.tcl]
 set out [expr {[llength $argv] ? [lindex $argv 0] : $here}]
 
-proc um {v} { return [format %.4ge-6 $v] }
-
-proc write_sym {file ports} {
-    set n [llength $ports]
-    set h [expr {($n - 1) * 20 + 40}]
-    set s "v {xschem version=3.4.7 file_version=1.2}\nG {}\nK {type=subcircuit\nformat=\"@name @pinlist @symname\"\ntemplate=\"name=x1\"\n}\nV {}\nS {}\nE {}\n"
-    append s "L 4 -60 -20 60 -20 {}\nL 4 60 -20 60 $h {}\nL 4 60 $h -60 $h {}\nL 4 -60 $h -60 -20 {}\n"
-    set i 0
-    foreach p $ports {
-        set y [expr {$i * 20}]
-        append s "L 4 -80 $y -60 $y {}\n"
-        append s "B 5 -82.5 [expr {$y - 2.5}] -77.5 [expr {$y + 2.5}] {name=$p dir=inout}\n"
-        append s "T {$p} -55 [expr {$y - 5}] 0 0 0.15 0.15 {}\n"
-        incr i
-    }
-    append s "T {@symname} -20 [expr {$h - 30}] 0 0 0.2 0.2 {}\nT {@name} -55 -40 0 0 0.2 0.2 {}\n"
-    set fh [open $file w]; puts -nonewline $fh $s; close $fh
-}
+source [file join $top flow schgen.tcl]
+namespace import schgen::um
 
 proc write_sch {file v prm} {
     set p [matchgrid::caparray_check $prm]
@@ -56,7 +40,7 @@ proc write_sch {file v prm} {
         incr i
     }
     set fh [open $file w]; puts -nonewline $fh $s; close $fh
-    write_sym [file rootname $file].sym $ports
+    schgen::write_box_sym [file rootname $file].sym $ports
 }
 
 # CACE template bench: 1 V AC on BOT at 1 MHz, every Pj at AC ground: C_j = |i(VPj)| / (2 pi f).

@@ -1,7 +1,7 @@
 # decks.tcl -- ngspice decks of the comparator benches (sourced by run_bench.tcl and the tests).
 #
 # Every deck instantiates the DUT subcircuit `comparator` (ports VDDH VDDL VSS INP INN REFP REFN
-# CKH IBIAS OUT OUTB) as X1 and reads its internal nets by name (x1.pp x1.pn x1.e1 x1.e2 x1.on
+# CKH IBIAS OUT OUTB E1 E2) as X1 and reads its internal nets by name (x1.pp x1.pn x1.on
 # x1.op: the schematic's net names, which the layout labels too).  Bench elements are ideal:
 #   supplies VDDH/VDDL of the corner; IBIAS 25 uA from VDDH (counted in VDDH power);
 #   inputs  INP/INN = VCM +- vid/2 (VD: the differential input), REFP/REFN = VCM +- vr/2 through
@@ -47,7 +47,7 @@ proc cbench::head {title dut c {mc 0} {opts {}}} {
     } else {
         append s "VCK ckh 0 0\n"
     }
-    append s "X1 vddh vddl 0 inp inn refp refn ckh ibias out outb comparator\n"
+    append s "X1 vddh vddl 0 inp inn refp refn ckh ibias out outb e1 e2 comparator\n"
     append s "CO out 0 [dict get $o cl]\nCOB outb 0 [dict get $o cl]\n"
     # the output latch is bistable and symmetric: the operating point would sit in its metastable
     # state (.nodeset is released before convergence); a 100 Mohm pull-up on OUTB (12 nA) picks a state
@@ -64,7 +64,7 @@ proc cbench::deck_static {dut c} {
     append s ".control\ntran 2p 880p 0 5p\n"
     append s "let ih = -i(VH)\nlet il = -i(VL)\n"
     append s "meas tran icch avg ih from=800p to=880p\nmeas tran iccl avg il from=800p to=880p\n"
-    foreach {q e} {vc x1.vc vpp x1.pp ve1 x1.e1 ve2 x1.e2} { append s "meas tran m$q find v($e) at=880p\n" }
+    foreach {q e} {vc x1.vc vpp x1.pp ve1 e1 ve2 e2} { append s "meas tran m$q find v($e) at=880p\n" }
     foreach {q e} {icc_vddh icch icc_vddl iccl vc mvc vpp mvpp ve1 mve1 ve2 mve2} {
         append s "echo RESULT $q $tag \$&$e\n"
     }
@@ -209,7 +209,7 @@ proc cbench::deck_swing {dut c vr {vcm 1.1}} {
     append s ".control\ntran 2p 2.5n 0 5p\n"
     # npn groups: P1A C=PN B=INP E=E1, P1B C=PP B=REFP E=E1, P2A C=PP B=INN E=E2, P2B C=PN B=REFN E=E2
     set i 0
-    foreach {g cn bn en} {P1A x1.pn inp x1.e1 P1B x1.pp refp x1.e1 P2A x1.pp inn x1.e2 P2B x1.pn refn x1.e2} {
+    foreach {g cn bn en} {P1A x1.pn inp e1 P1B x1.pp refp e1 P2A x1.pp inn e2 P2B x1.pn refn e2} {
         append s "let vce$i = v($cn)-v($en)\nlet vcb$i = v($cn)-v($bn)\n"
         append s "meas tran mce$i max vce$i from=100p\nmeas tran mcb$i max vcb$i from=100p\nmeas tran mfw$i min vcb$i from=100p\n"
         incr i
@@ -244,7 +244,7 @@ proc cbench::deck_swing {dut c vr {vcm 1.1}} {
 proc cbench::deck_neighbour {dut c} {
     set tag [dict get $c tag]
     set s [head neighbour $dut $c 0 {vr 0.35}]
-    append s "X2 vddh vddl 0 inp inn refn refp ckh ibias outb2 out2 comparator\nCO2 out2 0 5f\nCOB2 outb2 0 5f\nRPU2 outb2 vddl 100meg\n"
+    append s "X2 vddh vddl 0 inp inn refn refp ckh ibias outb2 out2 e1b e2b comparator\nCO2 out2 0 5f\nCOB2 outb2 0 5f\nRPU2 outb2 vddl 100meg\n"
     append s "IB2 vddh ibias 25u\n"
     append s ".control\n"
     append s [bisect 0.33 0.37 12 [dict get $c vddl]]

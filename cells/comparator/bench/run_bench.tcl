@@ -120,8 +120,8 @@ proc ::crun::main {argv} {
             if {![file exists $dut]} { error "netlist '$dut' does not exist" }
         }
         set txt [flow::slurp $dut]
-        if {![regexp -nocase -line {^\.subckt\s+comparator\s+VDDH\s+VDDL\s+VSS\s+INP\s+INN\s+REFP\s+REFN\s+CKH\s+IBIAS\s+OUT\s+OUTB\s*$} $txt]} {
-            error "netlist '$dut' has no '.subckt comparator VDDH VDDL VSS INP INN REFP REFN CKH IBIAS OUT OUTB'"
+        if {![regexp -nocase -line {^\.subckt\s+comparator\s+VDDH\s+VDDL\s+VSS\s+INP\s+INN\s+REFP\s+REFN\s+CKH\s+IBIAS\s+OUT\s+OUTB\s+E1\s+E2\s*$} $txt]} {
+            error "netlist '$dut' has no '.subckt comparator VDDH VDDL VSS INP INN REFP REFN CKH IBIAS OUT OUTB E1 E2'"
         }
         set counts [flow::count_devices $dut comparator]
         puts "run_bench: DUT $dut devices: $counts"

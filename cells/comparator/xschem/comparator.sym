@@ -44,5 +44,11 @@ T {OUT} 60 -45 0 0 0.15 0.15 {}
 L 4 120 40 100 40 {}
 B 5 117.5 37.5 122.5 42.5 {name=OUTB dir=out}
 T {OUTB} 55 35 0 0 0.15 0.15 {}
+L 4 40 140 40 120 {}
+B 5 37.5 137.5 42.5 142.5 {name=E1 dir=inout}
+T {E1} 45 100 0 0 0.15 0.15 {}
+L 4 80 140 80 120 {}
+B 5 77.5 137.5 82.5 142.5 {name=E2 dir=inout}
+T {E2} 65 100 0 0 0.15 0.15 {}
 T {@symname} -50 -10 0 0 0.2 0.2 {}
 T {@name} -95 -145 0 0 0.2 0.2 {}

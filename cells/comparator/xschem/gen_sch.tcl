@@ -71,6 +71,8 @@ foreach {pn x y x2 y2 dir tx ty} {
     IBIAS -40 140 -40 120 in -35 100
     OUT 120 -40 100 -40 out 60 -45
     OUTB 120 40 100 40 out 55 35
+    E1 40 140 40 120 inout 45 100
+    E2 80 140 80 120 inout 65 100
 } {
     append s "L 4 $x $y $x2 $y2 {}\n"
     append s "B 5 [expr {$x - 2.5}] [expr {$y - 2.5}] [expr {$x + 2.5}] [expr {$y + 2.5}] {name=$pn dir=$dir}\n"

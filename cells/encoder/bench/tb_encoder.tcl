@@ -51,7 +51,7 @@ foreach {cell ports insts} [list abbar $abbar_ports $abbar_insts encoder $encode
     }
     set f [file normalize $f]
     if {![file exists $f]} { die "netlist $f not found" }
-    if {![regexp -nocase -line "^\\.subckt\\s+$cell\\s+(.*)\$" [flow::slurp $f] -> pl]} { die "$f has no .subckt $cell" }
+    if {![regexp -nocase -line "^\\.subckt\\s+$cell\\s+(.*)\$" [join [flow::spice_lines $f] \n] -> pl]} { die "$f has no .subckt $cell" }
     if {[string tolower [regexp -all -inline {\S+} $pl]] ne [string tolower $ports]} { die "$f: ports differ from gates.tcl" }
     set net($cell) $f
     puts "tb_encoder: $cell [file tail $f]: [flow::devsum [flow::count_devices $f $cell]]"
@@ -118,7 +118,7 @@ proc deck {c} {
     # output load: a latch / register input, about 5 fF
     foreach j {0 1 2 3} { append s "CD$j d$j 0 5f\n" }
     set tend [expr {$n * $Tc}]
-    append s ".control\nset wr_singlescale\ntran 2p [format %.5g $tend]\n"
+    append s ".control\nset wr_singlescale\ntran 5p [format %.5g $tend]\n"
     set pe [expr {($n - 1) * $Tc}]
     append s "meas tran ia avg i(VDDA) from=0 to=[format %.5g $pe]\n"
     append s "meas tran ie avg i(VDDE) from=0 to=[format %.5g $pe]\n"

@@ -5,29 +5,11 @@
 # Writes <MG_OUT>/<cell>.mag and .gds. A bad parameter stops with the Tcl error and writes no cell.
 set mg_top [file normalize [file join [file dirname [info script]] .. .. ..]]
 source $mg_top/lib/matchgrid/matchgrid.tcl
-set mg_cell [expr {[info exists ::env(MG_CELL)] && $::env(MG_CELL) ne "" ? $::env(MG_CELL) : "ladder16"}]
+set mg_cell [matchgrid::env_or MG_CELL ladder16]
 if {[info exists ::env(MG_PARAMS)] && $::env(MG_PARAMS) ne ""} {
     set mg_params $::env(MG_PARAMS)
 } else {
     source [file join $mg_top cells ladder cell.tcl]
     set mg_params [dict get $ladder_params $mg_cell]
 }
-set mg_out [file normalize [expr {[info exists ::env(MG_OUT)] && $::env(MG_OUT) ne "" ? $::env(MG_OUT) : "$mg_top/build/ladder/$mg_cell"}]]
-file mkdir $mg_out
-cd $mg_out
-file delete -force $mg_out/$mg_cell.mag $mg_out/$mg_cell.gds
-if {[catch {matchgrid::ladder_check $mg_params} err]} {
-    puts "MG_BUILD_ERROR $err"
-    quit -noprompt
-}
-box values 0 0 0 0
-load $mg_cell -silent
-if {[catch {matchgrid::ladder_draw $mg_params} err]} {
-    puts "MG_BUILD_ERROR $err"
-    quit -noprompt
-}
-select top cell
-writeall force $mg_cell
-gds write $mg_cell.gds
-puts "MG_BUILD_DONE $mg_out"
-quit -noprompt
+matchgrid::layout_main $mg_top ladder $mg_cell $mg_params

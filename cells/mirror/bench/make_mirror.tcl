@@ -12,6 +12,7 @@
 set here [file dirname [file normalize [info script]]]
 set top  [file normalize [file join $here .. .. ..]]
 source [file join $top flow flow.tcl]
+source [file join $top flow bench.tcl]
 namespace eval matchgrid {}
 foreach f {tap place mos mirror} { source [file join $top lib matchgrid $f.tcl] }
 
@@ -34,22 +35,14 @@ proc run_tcl {log args} {
 
 # 1. schematics up to date
 lassign [run_tcl $out/gen_sch.log [file join $here gen_sch.tcl] $out/sch_check] rc txt
-set stale {}
-foreach v $variants {
-    foreach ext {sch sym} {
-        set a [file join $here .. xschem $v.$ext]; set b [file join $out sch_check $v.$ext]
-        if {![file exists $a] || ![file exists $b] || [flow::slurp $a] ne [flow::slurp $b]} { lappend stale $v.$ext }
-    }
-}
+set stale [flow::bench::sch_stale $out/sch_check [file join $here .. xschem] $variants]
 puts "make_mirror: schematics [expr {[llength $stale] ? "STALE: $stale (run tclsh cells/mirror/bench/gen_sch.tcl)" : "up to date"}]"
 
 # 2. sign-off (all variants in one run of flow/signoff.tcl)
 puts "make_mirror: sign-off of [llength $variants] variants ..."; flush stdout
 lassign [run_tcl $out/signoff.log [file join $top flow signoff.tcl] [file join $here ..] $out/signoff] rc txt
-set so {}
-foreach l [split $txt \n] {
-    if {[regexp {^SIGNOFF (\S+): (PASS|FAIL) (.*)$} $l -> v verdict why]} { dict set so $v [list $verdict $why]; puts $l }
-}
+set so [flow::bench::signoff_lines $txt]
+foreach l [split $txt \n] { if {[regexp {^SIGNOFF \S+: (PASS|FAIL) } $l]} { puts $l } }
 set res {}
 foreach v $variants {
     set parts {}; set ok 1
@@ -83,8 +76,7 @@ if {$o(-docs) ne "none" && "mirror_n12" in $variants} {
     if {$o(-cace) eq ""} {
         puts "make_mirror: CACE datasheet skipped (no -cace given)"
     } else {
-        lassign [run_tcl $out/cace_flow.log [file join $here cace_flow.tcl] -variant mirror_n12 -build $out/cace -cace $o(-cace) -docs $o(-docs)] crc ctxt
-        set cl "cace_flow: no verdict"; regexp -line {^cace_flow: .*$} $ctxt cl
+        lassign [flow::bench::cace_variant [file join $here cace_flow.tcl] $out/cace_flow.log mirror_n12 $out/cace $o(-cace) $o(-docs)] crc cl
         puts "make_mirror: $cl"
         if {$crc} { dict set res cace 0 }
     }

@@ -27,6 +27,7 @@
 set here [file dirname [file normalize [info script]]]
 set top  [file normalize [file join $here .. .. ..]]
 source [file join $top flow flow.tcl]
+source [file join $top flow bench.tcl]
 source [file join $top flow checker.tcl]
 source [file join $top spec corners.tcl]
 namespace eval matchgrid {}
@@ -101,15 +102,7 @@ proc mbench::main {argv} {
     set t0 [clock milliseconds]
     # ---- DUT netlist
     if {[catch {
-        switch -- $o(-dut) {
-            sch { set dut [flow::xschem_netlist [file join $::here .. xschem $v.sch] [file join $out ${v}_sch.spice]] }
-            c - rc {
-                set lay [expr {$o(-layout) ne "" ? $o(-layout) : [flow::build mirror signoff $v]}]
-                if {![file exists [file join $lay $v.mag]]} { error "no layout $lay/$v.mag (run make mirror first)" }
-                set dut [flow::magic_extract $lay $v $o(-dut)]
-            }
-            default { set dut [file normalize $o(-dut)] }
-        }
+        set dut [flow::bench::dut_netlist $o(-dut) mirror $v [file join $::here .. xschem] $out $o(-layout)]
         set ports [ports $dut $v]
         set cnt [flow::count_devices $dut $v]
         if {![dict size $cnt]} { error "DUT $dut has no devices" }

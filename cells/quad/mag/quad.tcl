@@ -4,32 +4,16 @@
 # Writes $MG_OUT/<cell>.mag and .gds and prints "MG_BUILD_DONE"; on a bad parameter prints
 # "MG_BUILD_ERROR <message>" and writes no cell.
 set mg_top [expr {[info exists ::env(MG_ROOT)] ? $::env(MG_ROOT) : [file normalize [file join [file dirname [info script]] .. .. ..]]}]
-foreach f {tap npn place guard_ring quad} { source $mg_top/lib/matchgrid/$f.tcl }
+foreach f {tap npn place guard_ring quad layout_script} { source $mg_top/lib/matchgrid/$f.tcl }
 set e [expr {[info exists ::env(MG_EMITTERS)] ? $::env(MG_EMITTERS) : 2}]
-set cell [expr {[info exists ::env(MG_CELL)] && $::env(MG_CELL) ne "" ? $::env(MG_CELL) : "quad_e$e"}]
-set out [file normalize [expr {[info exists ::env(MG_OUT)] && $::env(MG_OUT) ne "" ? $::env(MG_OUT) : "$mg_top/build/quad/$cell"}]]
 set params [list emitters $e]
 if {[info exists ::env(MG_PARAMS)]} { lappend params {*}$::env(MG_PARAMS) }
-if {[catch {matchgrid::quad_check $params} msg]} {
-    puts "MG_BUILD_ERROR $msg"
-    quit -noprompt
+# the routing report: <cell>.route.txt (A/B lengths, vias, crossings) and one MG_ROUTE line
+proc quad_route_report {r out cell} {
+    set fh [open $out/$cell.route.txt w]
+    dict for {k v} [dict get $r route] { puts $fh "$k $v" }
+    puts $fh "pattern [join [dict get $r pattern] /]"
+    close $fh
+    puts "MG_ROUTE symmetric [dict get $r route symmetric] [dict get $r route diff]"
 }
-file mkdir $out
-cd $out
-file delete -force $cell.mag $cell.gds
-box values 0 0 0 0
-load $cell -silent
-if {[catch {matchgrid::quad_draw $params} r]} {
-    puts "MG_BUILD_ERROR $r"
-    quit -noprompt
-}
-set fh [open $out/$cell.route.txt w]
-dict for {k v} [dict get $r route] { puts $fh "$k $v" }
-puts $fh "pattern [join [dict get $r pattern] /]"
-close $fh
-puts "MG_ROUTE symmetric [dict get $r route symmetric] [dict get $r route diff]"
-select top cell
-writeall force $cell
-gds write $cell.gds
-puts "MG_BUILD_DONE $out"
-quit -noprompt
+matchgrid::layout_main $mg_top quad [matchgrid::env_or MG_CELL quad_e$e] $params quad_route_report

@@ -5,7 +5,7 @@ set here [file dirname [file normalize [info script]]]
 set top [file normalize [file join $here .. .. ..]]
 namespace eval matchgrid {}
 foreach f {tap place mos mirror tgate} { source [file join $top lib matchgrid $f.tcl] }
-source [file join $top cells mirror bench schgen.tcl]
+source [file join $top flow schgen.tcl]
 set out [expr {[llength $argv] ? [lindex $argv 0] : [file join $here .. xschem]}]
 file mkdir $out
 source [file join $here .. cell.tcl]

@@ -11,6 +11,7 @@
 set here [file dirname [file normalize [info script]]]
 set top  [file normalize [file join $here .. .. ..]]
 source [file join $top flow flow.tcl]
+source [file join $top flow bench.tcl]
 array set o [list -variants "" -docs [file join $here .. docs] -py python3 -cace "" -out [flow::build tgate]]
 foreach {k v} $argv {
     if {![info exists o($k)]} { puts stderr "make_tgate: unknown option $k"; exit 2 }
@@ -39,20 +40,12 @@ proc ::checker_run_spec {bo speclimits chan} {
 }
 
 lassign [run_tcl $out/gen_sch.log [file join $here gen_sch.tcl] $out/sch_check] rc txt
-set stale {}
-foreach v $variants {
-    foreach ext {sch sym} {
-        set a [file join $here .. xschem $v.$ext]; set b [file join $out sch_check $v.$ext]
-        if {![file exists $a] || ![file exists $b] || [flow::slurp $a] ne [flow::slurp $b]} { lappend stale $v.$ext }
-    }
-}
+set stale [flow::bench::sch_stale $out/sch_check [file join $here .. xschem] $variants]
 puts "make_tgate: schematics [expr {[llength $stale] ? "STALE: $stale (run tclsh cells/tgate/bench/gen_sch.tcl)" : "up to date"}]"
 puts "make_tgate: sign-off of [llength $variants] variants ..."; flush stdout
 lassign [run_tcl $out/signoff.log [file join $top flow signoff.tcl] [file join $here ..] $out/signoff] rc txt
-set so {}
-foreach l [split $txt \n] {
-    if {[regexp {^SIGNOFF (\S+): (PASS|FAIL) (.*)$} $l -> v verdict why]} { dict set so $v $verdict; puts $l }
-}
+set so [dict map {v r} [flow::bench::signoff_lines $txt] {lindex $r 0}]
+foreach l [split $txt \n] { if {[regexp {^SIGNOFF \S+: (PASS|FAIL) } $l]} { puts $l } }
 set res {}; set spec {}
 foreach v $variants {
     set parts {}; set ok 1
@@ -91,8 +84,7 @@ if {$o(-docs) ne "none" && "tgate_m" in $variants} {
     if {$o(-cace) eq ""} {
         puts "make_tgate: CACE datasheet skipped (no -cace given)"
     } else {
-        lassign [run_tcl $out/cace_flow.log [file join $here cace_flow.tcl] -variant tgate_m -build $out/cace -cace $o(-cace) -docs $o(-docs)] crc ctxt
-        set cl "cace_flow: no verdict"; regexp -line {^cace_flow: .*$} $ctxt cl
+        lassign [flow::bench::cace_variant [file join $here cace_flow.tcl] $out/cace_flow.log tgate_m $out/cace $o(-cace) $o(-docs)] crc cl
         puts "make_tgate: $cl"
         if {$crc} { dict set res cace 0 }
     }

@@ -54,7 +54,7 @@ if {$net eq ""} {
 }
 set net [file normalize $net]
 if {![file exists $net]} { die "netlist $net not found" }
-if {![regexp -nocase -line {^\.subckt\s+timing\s+(.*)$} [flow::slurp $net] -> pl]} { die "$net has no .subckt timing" }
+if {![regexp -nocase -line {^\.subckt\s+timing\s+(.*)$} [join [flow::spice_lines $net] \n] -> pl]} { die "$net has no .subckt timing" }
 set pl [string tolower [regexp -all -inline {\S+} $pl]]
 if {$pl ne [string tolower $timing_ports]} { die "$net: ports '$pl' differ from '$timing_ports'" }
 set ndev [flow::count_devices $net timing]

@@ -16,6 +16,7 @@
 
 set here [file dirname [file normalize [info script]]]
 set top  [file normalize [file join $here .. .. .. ..]]
+source [file join $top flow flow.tcl]
 source [file join $top flow checker.tcl]
 
 namespace eval ::tcbench {}
@@ -25,27 +26,11 @@ proc ::tcbench::die {code msg} {
     exit $code
 }
 
-# Netlist an xschem schematic; returns the netlist path or raises an error
-# that names the schematic.
+# Netlist an xschem schematic with flow::xschem_netlist (which also fails on a netlist that
+# reports a missing symbol/subcircuit); returns the netlist path or raises an error naming it.
 proc ::tcbench::netlist {sch outdir name} {
     if {![file exists $sch]} { error "schematic '$sch' does not exist" }
-    set rc [file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech xschem xschemrc]
-    set out [file join $outdir $name]
-    file delete -force $out
-    catch {exec xschem -n -s -q -x --tcl "set top_is_subckt 1" --rcfile $rc \
-               -o $outdir -N $name $sch 2>@1} log
-    set fh [open [file join $outdir $name.log] w]; puts $fh $log; close $fh
-    if {![file exists $out] || [file size $out] == 0} {
-        error "xschem wrote no netlist for '$sch' (log: $outdir/$name.log)"
-    }
-    set fh [open $out]; set text [read $fh]; close $fh
-    if {[regexp -nocase {IS MISSING|^\s*\*\*\s*error} $text]} {
-        error "netlist of '$sch' reports a missing symbol/subcircuit (see $out)"
-    }
-    if {[regexp {Error:|Symbol not found|not found} $log] && ![regexp {\.subckt} $text]} {
-        error "xschem failed on '$sch': [string range $log 0 400]"
-    }
-    return $out
+    return [flow::xschem_netlist $sch [file join $outdir $name]]
 }
 
 # Check that the DUT netlist holds .subckt tc_small with its devices.
@@ -70,21 +55,13 @@ proc ::tcbench::fill {template map out} {
     set fh [open $out w]; puts -nonewline $fh $t; close $fh
 }
 
-# Run one ngspice deck in dir; returns elapsed seconds. Errors on a non-zero
-# exit or on an ngspice error line.
+# Run one ngspice deck in dir (flow::ngspice: kit .spiceinit, log dir/<deck>.log); returns
+# {elapsed-seconds output}. Errors on a non-zero exit or an ngspice error line; here also on any
+# line with "failed" (this bench's decks converge without gmin stepping).
 proc ::tcbench::ngspice {dir deck} {
     set t0 [clock milliseconds]
-    set cwd [pwd]; cd $dir
-    set rc [catch {exec ngspice -b $deck > $deck.log 2>@1} msg]
-    cd $cwd
-    set fh [open [file join $dir $deck.log]]; set log [read $fh]; close $fh
-    if {$rc} { error "ngspice $deck failed: $msg (log $dir/$deck.log)" }
-    foreach l [split $log \n] {
-        if {[regexp -nocase {^\s*error|fatal|no such vector|failed} $l]} {
-            error "ngspice $deck: '$l' (log $dir/$deck.log)"
-        }
-    }
-    return [expr {([clock milliseconds] - $t0) / 1000.0}]
+    set out [flow::ngspice [file join $dir $deck] $dir {failed}]
+    return [list [expr {([clock milliseconds] - $t0) / 1000.0}] $out]
 }
 
 proc ::tcbench::main {argv} {
@@ -111,7 +88,6 @@ proc ::tcbench::main {argv} {
     }
     if {[catch {check_dut $dut} counts]} { die 2 $counts }
     puts "run_bench: DUT $dut devices: $counts"
-    file copy -force [file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice .spiceinit] $out
     set res [file join $out results.txt]
     file delete -force $res
     set times {}
@@ -120,14 +96,14 @@ proc ::tcbench::main {argv} {
             fill [file join $::here tb_tc_small_corners.spice] \
                 [list @CORNER@ $c @DUT@ $dut @RESULTS@ $res @TEMPS@ $o(-temps)] \
                 [file join $out tb_$c.spice]
-            lappend times $c [ngspice $out tb_$c.spice]
+            lappend times $c [lindex [ngspice $out tb_$c.spice] 0]
         }
         if {$o(-runs) > 0} {
             fill [file join $::here tb_tc_small_mc.spice] \
                 [list @SEED@ $o(-seed) @RUNS@ $o(-runs) @DUT@ $dut @RESULTS@ $res] \
                 [file join $out tb_mc.spice]
-            lappend times mc [ngspice $out tb_mc.spice]
-            set fh [open [file join $out tb_mc.spice.log]]; set l [read $fh]; close $fh
+            lassign [ngspice $out tb_mc.spice] dt l
+            lappend times mc $dt
             if {[regexp {TC_SMALL MC seed (\S+) runs (\S+)} $l -> s n]} {
                 puts "run_bench: Monte Carlo seed $s runs $n (one ngspice process)"
             }

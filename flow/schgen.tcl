@@ -1,11 +1,13 @@
-# schgen.tcl -- write xschem schematics and symbols of generated MOS primitives (mirror, tgate).
+# flow/schgen.tcl -- write xschem schematics and symbols of generated primitives (cells' gen_sch.tcl).
 # Plain tclsh. Every device is an sg13g2_pr/sg13_lv_{n,p}mos instance (spiceprefix X, so the
 # ngspice netlist calls the kit subcircuit and flow::spice_to_cdl turns it into an M line), its
 # four pins tied to nets by lab_pin symbols; the ports are iopin symbols, in port order.
 #   schgen::write_sch file cell ports devices ?comment?
 #       devices: {name d g s b model w l ng m} ...
 #   schgen::write_sym file cell ports ?left? ?right?
-namespace eval schgen {}
+#   schgen::write_box_sym file ports     plain box symbol, every port an inout pin on the left
+#   schgen::um v                           micrometres -> "<v>e-6" (4 significant digits)
+namespace eval schgen { namespace export um }
 
 proc schgen::spit {f s} { set fh [open $f w]; puts -nonewline $fh $s; close $fh }
 
@@ -68,4 +70,24 @@ proc schgen::write_sym {file cell ports {left ""} {right ""}} {
     append s "T {@symname} -40 [expr {-$h - 25}] 0 0 0.2 0.2 {}\nT {@name} -55 [expr {$h + 5}] 0 0 0.2 0.2 {}\n"
     spit $file $s
     return $file
+}
+
+proc schgen::um {v} { return [format %.4ge-6 $v] }
+
+# Box symbol with every port, in order, as an inout pin on the left (ladder, caparray).
+proc schgen::write_box_sym {file ports} {
+    set n [llength $ports]
+    set h [expr {($n - 1) * 20 + 40}]
+    set s "v {xschem version=3.4.7 file_version=1.2}\nG {}\nK {type=subcircuit\nformat=\"@name @pinlist @symname\"\ntemplate=\"name=x1\"\n}\nV {}\nS {}\nE {}\n"
+    append s "L 4 -60 -20 60 -20 {}\nL 4 60 -20 60 $h {}\nL 4 60 $h -60 $h {}\nL 4 -60 $h -60 -20 {}\n"
+    set i 0
+    foreach p $ports {
+        set y [expr {$i * 20}]
+        append s "L 4 -80 $y -60 $y {}\n"
+        append s "B 5 -82.5 [expr {$y - 2.5}] -77.5 [expr {$y + 2.5}] {name=$p dir=inout}\n"
+        append s "T {$p} -55 [expr {$y - 5}] 0 0 0.15 0.15 {}\n"
+        incr i
+    }
+    append s "T {@symname} -20 [expr {$h - 30}] 0 0 0.2 0.2 {}\nT {@name} -55 -40 0 0 0.2 0.2 {}\n"
+    set fh [open $file w]; puts -nonewline $fh $s; close $fh
 }

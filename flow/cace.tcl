@@ -1,0 +1,77 @@
+# flow/cace.tcl -- the CACE datasheet of one variant of a cell (schematic level), shared by the
+# cells' bench/cace_flow.tcl drivers.
+#
+#   flow::cace_datasheet proj variant build cace docs ?jobs? ?nspec_re?  -> {ok message}
+#
+# Copies the project's cace/ and xschem/ to a fresh BUILD/proj (a stale netlist/ can never be
+# simulated), runs CACE 2.13 on cace/<variant>.yaml with -s schematic, reads its exit code
+# (0 pass, 2 a spec fails, 1 error; CACE's exit 0 alone is never trusted) and its summary (every
+# result Pass, the expected count = lines of the YAML matching nspec_re), then copies the
+# datasheet (V.md, V_*.md/svg) to DOCS and redraws the schematic/symbol SVGs (CACE 2.13 exports
+# empty ones). Returns {1 msg} on pass, {0 reason} on the first failure.
+
+namespace eval flow {}
+
+# default count: specs with a maximum/minimum value that is not 'any'
+proc flow::cace_datasheet {proj v build cace docs {jobs 2} {nspec_re {^\s+value: (?!any)\S}}} {
+    if {![file executable $cace]} { return [list 0 "CACE not found at '$cace' (run make venv)"] }
+    set ::env(PDK) ihp-sg13g2
+    set yaml [file join $proj cace $v.yaml]
+    if {![file exists $yaml]} { return [list 0 "no datasheet $yaml"] }
+    set fh [open $yaml]; set nspec [regexp -all -line $nspec_re [read $fh]]; close $fh
+    set b [file normalize $build]
+    set cp [file join $b proj]
+    file delete -force $cp
+    file mkdir $cp
+    foreach d {cace xschem} { file copy [file join $proj $d] [file join $cp $d] }
+    set t0 [clock milliseconds]
+    set cwd [pwd]; cd $cp
+    set rc [catch {exec $cace cace/$v.yaml -s schematic --run-path runs --no-progress-bar -j $jobs > $b/cace.log 2>@1} msg opts]
+    cd $cwd
+    if {$rc} {
+        if {[lindex [dict get $opts -errorcode] 0] ne "CHILDSTATUS"} { return [list 0 "cannot run CACE: $msg"] }
+        set rc [lindex [dict get $opts -errorcode] 2]
+    }
+    set dt [expr {([clock milliseconds] - $t0) / 1000.0}]
+    set run [lindex [lsort [glob -nocomplain -type d $cp/runs/RUN_*]] end]
+    if {$rc != 0} { return [list 0 "CACE exit $rc ([expr {$rc == 2 ? "a spec fails" : "error"}]) for $v in $dt s; log $b/cace.log"] }
+    if {$run eq "" || ![file exists $run/summary.md]} { return [list 0 "CACE exit 0 but no summary.md (log $b/cace.log)"] }
+    set fh [open $run/summary.md]; set s [read $fh]; close $fh
+    set npass [regexp -all {Pass} $s]
+    if {[regexp {Fail} $s] || $npass != $nspec} { return [list 0 "summary shows $npass Pass, expected $nspec, or a Fail: $run/summary.md"] }
+    if {![file exists $cp/docs/$v.md]} { return [list 0 "CACE wrote no datasheet $cp/docs/$v.md"] }
+    file mkdir $docs
+    foreach f [glob -directory $cp/docs $v.md ${v}_*.md ${v}_*.svg] { file copy -force $f $docs }
+    file copy -force $run/summary.md [file join $docs ${v}_cace_summary.md]
+    foreach {kind f} [list schematic $v.sch symbol $v.sym] {
+        set svg [file join $docs ${v}_$kind.svg]
+        if {![flow::xschem_svg $proj $f $svg]} { return [list 0 "xschem drew no $kind SVG"] }
+        set fh [open $svg]; set t [read $fh]; close $fh
+        if {[regexp -all {<path|<text} $t] < 5} { return [list 0 "xschem drew an empty $kind SVG ($svg)"] }
+    }
+    return [list 1 "$v: CACE exit 0, $npass/$nspec specs pass, $dt s, datasheet in $docs"]
+}
+
+# Draw proj/xschem/<file> (.sch or .sym) as an SVG with the project's xschemrc; 1 if the file exists.
+proc flow::xschem_svg {proj f svg} {
+    catch {exec xschem -x -q --rcfile [file join $proj xschem xschemrc] --tcl "set dark_colorscheme 0" \
+               --command "xschem zoom_full; xschem print svg $svg" [file join $proj xschem $f] 2>@1}
+    return [file exists $svg]
+}
+
+# The command-line driver of a cell's bench/cace_flow.tcl:
+#   tclsh cace_flow.tcl -variant V -build DIR -cace PATH_TO_cace ?-docs DIR? ?-jobs 2?
+# Last line "cace_flow: PASS|FAIL ...". Exits 0 on PASS.
+proc flow::cace_main {proj argv {nspec_re {^\s+value: (?!any)\S}}} {
+    array set o [list -variant "" -build "" -cace "" -docs [file join $proj docs] -jobs 2]
+    foreach {k v} $argv {
+        if {![info exists o($k)]} { puts stderr "cace_flow: unknown option $k"; exit 2 }
+        set o($k) $v
+    }
+    if {$o(-variant) eq "" || $o(-build) eq "" || $o(-cace) eq ""} {
+        puts stderr "usage: tclsh cace_flow.tcl -variant V -build DIR -cace PATH_TO_cace ?-docs DIR?"; exit 2
+    }
+    lassign [cace_datasheet $proj $o(-variant) $o(-build) $o(-cace) $o(-docs) $o(-jobs) $nspec_re] ok msg
+    puts "cace_flow: [expr {$ok ? "PASS" : "FAIL"}] $msg"
+    exit [expr {!$ok}]
+}

@@ -112,3 +112,25 @@ per side (pair2 2.8 mV) with no margin; pair4 (2.0 mV) is the safe choice.
 4. npn13G2 breakdown: BVCEO 1.4 V min in the process spec; the design keeps Vce <= 1.26 V measured,
    and VDDH tolerance is limited to +5 %.
 5. Power: the preamp current is 50 % of the budget; 200 uA tails would break 50 mW.
+
+## 10. What the primitives measured after layout (feeds back into this table)
+Numbers from the primitives' own sign-off (`make quad mirror tgate ladder caparray`; each cell's
+`docs/` has the datasheet). No limit above is changed by them; they are findings for the blocks.
+- **Sampling switch (tgate_m, 32/0.13 um, half-size dummies), ss / 85 C / VDDL 1.08 V, 150 fF hold:**
+  settling error 7.0 mV on the schematic, 12.7 mV with extracted C, 16.9 mV with extracted R+C,
+  against LSB/8 = 6.25 mV. The 4.4 mV of section 3 did not include the switch's own wiring
+  (about 35 fF on OUT to rails and clocks, 11 fF OUT-IN). **The rate line's condition is not met by
+  the drawn switch.** Open options, in order: the VDDH-driven lv gate of section 3 (1.8 mV on the
+  schematic, 75 mV oxide margin), a compact OUT routing for the switch (the primitive's routing is
+  built for matching), or a smaller hold node. Hold feedthrough after layout: 3-4 %.
+  Pedestal with dummies -0.1 to -1.5 mV (extracted), without 3-14 mV.
+- **Preamp pair (quad):** offset sigma 2.71 mV (2 units/side) and 2.04 mV (4 units/side) on the
+  schematic, 2.80 / 1.90 mV extracted (500 runs, seed 1); systematic offset from layout below 1 uV,
+  but Magic's R extraction does not attach wiring resistance to npn13G2 terminals, so wiring
+  resistance is not in that number (the A/B routing is symmetric by the route report).
+- **Ladder (16 x 108 ohm):** tap error with base-current loading 0.083-0.097 LSB extracted (budget
+  0.1 LSB), random 0.006 LSB sigma; settling after a 2 fC kick 385-447 ps extracted (tap-track
+  coupling), longer than the 200 ps track window: kickback must be settled by the next track phase
+  of the same channel (800 ps), which it is.
+- **Mirrors:** random ratio error sigma 1.1-3.2 % at the drawn unit sizes; systematic after extraction
+  below 0.25 %.
