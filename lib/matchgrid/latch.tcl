@@ -14,8 +14,9 @@
 #   cross NMOS MN1: d ON g OP s X, MN2: d OP g ON s Y;  cross PMOS MP1: d ON g OP, MP2: d OP g ON
 #   (s VDDH);  reset MR1: d ON, MR2: d OP (s VDDH, g CKH);  equalisers MQ1: ON-OP, MQ2: X-Y
 #   (g CKH).  Bodies: VSS (nmos), VDDH (pmos).
-# Matched groups (pattern, bottom row first; D = dummy, gate CKH, source/drain on the rail (or
-#   T), never fully shorted, so both LVS tools keep them):
+# Matched groups (pattern, bottom row first; D = dummy, never fully shorted so both LVS tools
+#   keep them: nmos dummies gate VSS (off), source/drain VSS/T; pmos dummies gate CKH,
+#   source/drain VDDH):
 #   lt_tail DAAD, lt_in DABBAD (A = MI1, B = MI2), lt_xn DABBAD, lt_xp DABBAD,
 #   lt_rst DAECBD (A = MR1, B = MR2, C = MQ1, E = MQ2).
 # Column 1 (nmos, bottom to top): lt_tail, lt_in, lt_xn; column 2 (pmos): lt_xp, lt_rst.
@@ -35,13 +36,13 @@ proc matchgrid::latch_groups {params} {
     dict with p {}
     set g {}
     lappend g [dict create name lt_tail type n w $wt pattern {DAAD} \
-        nets {A {g CKH s VSS d T} D {g CKH s VSS d VSS}} bot {VSS T} top {CKH} ringnet VSS \
+        nets {A {g CKH s VSS d T} D {g VSS s VSS d T}} bot {VSS T} top {CKH VSS} ringnet VSS \
         models {A MT D MDT}]
     lappend g [dict create name lt_in type n w $wi pattern {DABBAD} \
-        nets {A {g PP s T d X} B {g PN s T d Y} D {g CKH s T d T}} bot {T X Y} top {PP PN CKH} ringnet VSS \
+        nets {A {g PP s T d X} B {g PN s T d Y} D {g VSS s T d T}} bot {T X Y} top {PP PN VSS} ringnet VSS \
         models {A MI1 B MI2 D MDI}]
     lappend g [dict create name lt_xn type n w $wn pattern {DABBAD} \
-        nets {A {g OP s X d ON} B {g ON s Y d OP} D {g CKH s VSS d VSS}} bot {VSS X Y ON OP} top {OP ON CKH} ringnet VSS \
+        nets {A {g OP s X d ON} B {g ON s Y d OP} D {g VSS s VSS d T}} bot {VSS T X Y ON OP} top {OP ON VSS} ringnet VSS \
         models {A MN1 B MN2 D MDN}]
     lappend g [dict create name lt_xp type p w $wp pattern {DABBAD} \
         nets {A {g OP s VDDH d ON} B {g ON s VDDH d OP} D {g CKH s VDDH d VDDH}} bot {VDDH ON OP} top {OP ON CKH} ringnet VDDH \

@@ -9,11 +9,11 @@ set e [expr {[info exists ::env(MG_EMITTERS)] ? $::env(MG_EMITTERS) : 2}]
 set params [list emitters $e]
 if {[info exists ::env(MG_PARAMS)]} { lappend params {*}$::env(MG_PARAMS) }
 # the routing report: <cell>.route.txt (A/B lengths, vias, crossings) and one MG_ROUTE line
-proc quad_route_report {r out cell} {
+proc ::mg_quad_route_file {r out cell} {
     set fh [open $out/$cell.route.txt w]
     dict for {k v} [dict get $r route] { puts $fh "$k $v" }
     puts $fh "pattern [join [dict get $r pattern] /]"
     close $fh
     puts "MG_ROUTE symmetric [dict get $r route symmetric] [dict get $r route diff]"
 }
-matchgrid::layout_main $mg_top quad [matchgrid::env_or MG_CELL quad_e$e] $params quad_route_report
+matchgrid::layout_main $mg_top quad [matchgrid::env_or MG_CELL quad_e$e] $params ::mg_quad_route_file
