@@ -21,6 +21,9 @@
 #   lt_rst DAECBD (A = MR1, B = MR2, C = MQ1, E = MQ2).
 # Column 1 (nmos, bottom to top): lt_tail, lt_in, lt_xn; column 2 (pmos): lt_xp, lt_rst.
 # Each column's tracks go to Metal4 spines left and right of it (mos_group_spines).
+# Track and spine orders keep the two nets of every differential pair (PP/PN, ON/OP, X/Y) apart,
+# with another net between them: adjacent they couple 0.1-0.2 fF/um (Magic), which the latch
+# sees as a differential (Miller) load.
 namespace eval matchgrid {}
 
 proc matchgrid::latch_defaults {} {
@@ -39,17 +42,17 @@ proc matchgrid::latch_groups {params} {
         nets {A {g CKH s VSS d T} D {g VSS s VSS d T}} bot {VSS T} top {CKH VSS} ringnet VSS \
         models {A MT D MDT}]
     lappend g [dict create name lt_in type n w $wi pattern {DABBAD} \
-        nets {A {g PP s T d X} B {g PN s T d Y} D {g VSS s T d T}} bot {T X Y} top {PP PN VSS} ringnet VSS \
+        nets {A {g PP s T d X} B {g PN s T d Y} D {g VSS s T d T}} bot {X T Y} top {PP VSS PN} ringnet VSS \
         models {A MI1 B MI2 D MDI}]
     lappend g [dict create name lt_xn type n w $wn pattern {DABBAD} \
-        nets {A {g OP s X d ON} B {g ON s Y d OP} D {g VSS s VSS d T}} bot {VSS T X Y ON OP} top {OP ON VSS} ringnet VSS \
+        nets {A {g OP s X d ON} B {g ON s Y d OP} D {g VSS s VSS d T}} bot {X ON VSS T OP Y} top {OP VSS ON} ringnet VSS \
         models {A MN1 B MN2 D MDN}]
     lappend g [dict create name lt_xp type p w $wp pattern {DABBAD} \
-        nets {A {g OP s VDDH d ON} B {g ON s VDDH d OP} D {g CKH s VDDH d VDDH}} bot {VDDH ON OP} top {OP ON CKH} ringnet VDDH \
+        nets {A {g OP s VDDH d ON} B {g ON s VDDH d OP} D {g CKH s VDDH d VDDH}} bot {ON VDDH OP} top {OP CKH ON} ringnet VDDH \
         models {A MP1 B MP2 D MDP}]
     lappend g [dict create name lt_rst type p w $wr pattern {DAECBD} \
         nets {A {g CKH s VDDH d ON} B {g CKH s VDDH d OP} C {g CKH s ON d OP} E {g CKH s X d Y} D {g CKH s VDDH d VDDH}} \
-        bot {VDDH ON OP X Y} top {CKH} ringnet VDDH \
+        bot {X ON VDDH OP Y} top {CKH} ringnet VDDH \
         models {A MR1 B MR2 C MQ1 E MQ2 D MDR}]
     return [lmap gr $g {dict set gr l $l}]
 }
@@ -78,8 +81,8 @@ proc matchgrid::latch_draw {params} {
     set x [dict get $p x]; set y [dict get $p y]
     set spines {}; set cols {}
     set col1 {lt_tail lt_in lt_xn}; set col2 {lt_xp lt_rst}
-    set order1 {VSS T X Y PP PN CKH ON OP}
-    set order2 {VDDH ON OP CKH X Y}
+    set order1 {PP T PN VSS X ON CKH OP Y}
+    set order2 {X ON CKH OP Y VDDH}
     set xcol [expr {$x + 0.7 * [llength $order1] + 1.5}]
     foreach names [list $col1 $col2] order [list $order1 $order2] {
         set drawn {}

@@ -82,6 +82,28 @@ proc ::crun::run_decks {dir decks jobs} {
     return $logs
 }
 
+proc ::crun::clean_floating_caps {in out} {
+    set lines [flow::spice_lines $in]
+    set used {}
+    foreach l $lines {
+        set t [regexp -all -inline {\S+} $l]
+        set k [string tolower [string index [lindex $t 0] 0]]
+        if {$k in {c .}} continue
+        foreach n [lrange $t 1 end] { if {[string first = $n] < 0} { dict set used $n 1 } }
+    }
+    set o {}; set dropped 0
+    foreach l $lines {
+        set t [regexp -all -inline {\S+} $l]
+        if {[string tolower [string index [lindex $t 0] 0]] eq "c" && [llength $t] >= 4
+            && ![dict exists $used [lindex $t 1]] && ![dict exists $used [lindex $t 2]]} { incr dropped; continue }
+        lappend o $l
+    }
+    if {!$dropped} { return $in }
+    flow::spit $out "* $in with $dropped capacitor(s) between device-free nodes removed (run_bench.tcl)\n[join $o \n]\n"
+    puts "run_bench: removed $dropped capacitor(s) between device-free nodes"
+    return $out
+}
+
 proc ::crun::results_of {log} {
     set out {}
     foreach l [split $log \n] {
@@ -119,6 +141,10 @@ proc ::crun::main {argv} {
             set dut [file normalize $o(-dut)]
             if {![file exists $dut]} { error "netlist '$dut' does not exist" }
         }
+        # extracted netlists: drop capacitors between two nodes that no device touches (Magic's
+        # rppd body nodes coupled to each other: floating, a singular matrix at DC; flow.tcl's
+        # split_body_caps handles a body coupled to a real node only)
+        set dut [clean_floating_caps $dut [file join $out dut_clean.spice]]
         set txt [flow::slurp $dut]
         if {![regexp -nocase -line {^\.subckt\s+comparator\s+VDDH\s+VDDL\s+VSS\s+INP\s+INN\s+REFP\s+REFN\s+CKH\s+IBIAS\s+OUT\s+OUTB\s+E1\s+E2\s*$} $txt]} {
             error "netlist '$dut' has no '.subckt comparator VDDH VDDL VSS INP INN REFP REFN CKH IBIAS OUT OUTB E1 E2'"

@@ -250,7 +250,7 @@ lassign [box values] ex1 ey1 ex2 ey2
 set ytopb [expr {max($ytopb, $ey2 / 1.0)}]
 # extent in um (box values are in the current units = microns)
 set ych0 [matchgrid::snap [expr {$ytopb + 1.5}]]
-set TPC 0.8
+set TPC [expr {[info exists ::env(MG_TPC)] ? $::env(MG_TPC) : 0.8}]
 set xleft $BX
 set xedge [matchgrid::snap [expr {$xright + 1.5}]]
 # straps: shared nets, TopMetal1 (Magic metal6), left part of the slice
@@ -266,7 +266,8 @@ dict for {n fl} $cl::risers {
 }
 set nets [lsort -unique $nets]
 set i 0
-foreach n {PP PN ON OP X Y E1 E2 VC IBIAS CKH INP INN REFP REFN VDDH VDDL VSS} {
+# differential pairs never on adjacent tracks (a static or unrelated net between them)
+foreach n {PP E1 VDDH PN E2 X ON VSS OP Y VDDL VC IBIAS CKH INP REFP INN REFN} {
     if {$n ni $nets} continue
     dict set tracky $n [matchgrid::snap [expr {$ych0 + $i * $TPC}]]
     incr i
@@ -335,6 +336,7 @@ box values [cl::um [expr {$BX - 5}]] [cl::um [expr {$BY - 5}]] [cl::um [expr {$x
 select clear; select area
 move to [cl::um -5] [cl::um -5]
 select clear
+foreach n {ON OP X Y} { puts "MG_RISERS $n [dict get $cl::risers $n] track [dict get $tracky $n]" }
 puts "MG_SLICE width [expr {$xedge - $BX}] height $H tracks [dict size $tracky]"
 select top cell
 puts "MG_EXTENT [box values]"
