@@ -9,8 +9,8 @@
 #   - the two bubbles next to the transition (1..1 0 1 | 0.. and ..1 | 0 1 0..): output one LSB
 #     below / above the transition (1 LSB error, within the spec's "no further than 1 LSB").
 #   Not corrected: two adjacent wrong inputs (a double bubble) -- the majority cannot see it.
-# Gates per bit: maj3b (10 T, mkb = !Mk), inv (Mk), nand2 (nCk = !(Mk . !M[k+1])), inv (Ck): the
-# output inverter drives the long C line and its ROM gates (a NOR2 there was too slow at ss).
+# Gates per bit: maj3b (10 T, mkb = !Mk), inv (Mk), nor2 (Ck = !(mkb_k + M[k+1])), sized to
+# drive the long C line and its ROM gates (three stages: a NAND2 + inverter version was slower).
 # Ports: VDD T1..T15 C1..C15 VSS
 set abbar_ports {VDD}
 for {set k 1} {$k <= 15} {incr k} { lappend abbar_ports T$k }
@@ -25,11 +25,10 @@ for {set k 1} {$k <= 15} {incr k} {
 }
 for {set k 1} {$k <= 15} {incr k} {
     if {$k < 15} {
-        lappend abbar_insts [list nand2 ab$k [list a m$k b mkb[expr {$k + 1}] y nc$k] {wn 1.2 wp 1.6}]
+        lappend abbar_insts [list nor2 ab$k [list a mkb$k b m[expr {$k + 1}] y C$k] {wn 1.0 wp 4.0}]
     } else {
-        lappend abbar_insts [list inv ab15 [list a m15 y nc15] {wn 0.6 wp 1.2}]
+        lappend abbar_insts [list inv ab15 [list a mkb15 y C15] {wn 1.0 wp 2.0}]
     }
-    lappend abbar_insts [list inv ob$k [list a nc$k y C$k] {wn 1.2 wp 2.4}]
 }
 # placement order: bit by bit (maj, inv, row gate) keeps the nets short
 set abbar_insts [lsort -command {apply {{a b} {

@@ -17,7 +17,7 @@ foreach j {0 1 2 3} {
         if {($k >> $j) & 1} { lappend pins i$i C$k; incr i }
     }
     lappend pins y L$j
-    lappend encoder_insts [list npar rom$j $pins [list n $i wn 0.8]]
-    lappend encoder_insts [list pload ld$j [list y L$j] {wp 1.4 lp 0.4}]
-    lappend encoder_insts [list inv od$j [list a L$j y D$j] {wn 1.6 wp 0.8}]
+    lappend encoder_insts [list npar rom$j $pins [list n $i wn 1.6]]
+    lappend encoder_insts [list pload ld$j [list y L$j] {wp 1.6 lp 0.4}]
+    lappend encoder_insts [list inv od$j [list a L$j y D$j] {wn 1.0 wp 1.2}]
 }

@@ -32,10 +32,11 @@ set timing_insts {
     {inv  kd   {a CLKB y kd}    {wn 2.4 wp 4.8 nf 2}}
     {inv  kbd  {a CLK y kbd}    {wn 2.4 wp 4.8 nf 2}}
     {tff  ffa  {clk ck_i clkb ckb_i q qa qn sa}}
+    {inv  na   {a qa y na}      {wn 1.2 wp 2.4}}
         {tgate l1t {a qa y l1 en CLKB enb CLK}  {wn 1.5 wp 3.0}}
     {inv  l1i  {a l1 y nbx}                   {wn 2.0 wp 4.0}}
     {c2inv l1k {a nbx y l1 en CLK enb CLKB} {wn 0.5 wp 0.5}}
-    {tgate l2t {a sa y l2 en CLKB enb CLK}  {wn 1.5 wp 3.0}}
+    {tgate l2t {a na y l2 en CLKB enb CLK}  {wn 1.5 wp 3.0}}
     {inv  l2i  {a l2 y bx}                    {wn 2.0 wp 4.0}}
     {c2inv l2k {a bx y l2 en CLK enb CLKB}  {wn 0.5 wp 0.5}}
     {tgate l3t {a nbx y l3 en CLK enb CLKB} {wn 1.5 wp 3.0}}

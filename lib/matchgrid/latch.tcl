@@ -15,10 +15,10 @@
 #   (s VDDH);  reset MR1: d ON, MR2: d OP (s VDDH, g CKH);  equalisers MQ1: ON-OP, MQ2: X-Y
 #   (g CKH).  Bodies: VSS (nmos), VDDH (pmos).
 # Matched groups (pattern, bottom row first; D = dummy, never fully shorted so both LVS tools
-#   keep them: nmos dummies gate VSS (off), source/drain VSS/T; pmos dummies gate CKH,
-#   source/drain VDDH):
+#   keep them: nmos dummies gate VSS (off), source/drain VSS/T (lt_xn: gate CKH, source/drain
+#   VSS, so that no T track sits next to ON/OP); pmos dummies gate CKH, source/drain VDDH):
 #   lt_tail DAAD, lt_in DABBAD (A = MI1, B = MI2), lt_xn DABBAD, lt_xp DABBAD,
-#   lt_rst DAECBD (A = MR1, B = MR2, C = MQ1, E = MQ2).
+#   lt_rst DAECCEBD (A = MR1, B = MR2, C = MQ1 (2 units), E = MQ2 (2 units): mirror symmetric).
 # Column 1 (nmos, bottom to top): lt_tail, lt_in, lt_xn; column 2 (pmos): lt_xp, lt_rst.
 # Each column's tracks go to Metal4 spines left and right of it (mos_group_spines).
 # Track and spine orders keep the two nets of every differential pair (PP/PN, ON/OP, X/Y) apart,
@@ -27,7 +27,7 @@
 namespace eval matchgrid {}
 
 proc matchgrid::latch_defaults {} {
-    return [dict create wt 6.0 wi 4.0 wn 2.0 wp 2.0 wr 1.5 l 0.13 x 0 y 0 gap 1.0]
+    return [dict create wt 6.0 wi 4.0 wn 2.0 wp 2.0 wr 1.0 l 0.13 x 0 y 0 gap 1.0]
 }
 proc matchgrid::latch_check {params} {
     return [_params latch [latch_defaults] {wt {len 0.45} wi {len 0.45} wn {len 0.45} wp {len 0.45}
@@ -45,12 +45,12 @@ proc matchgrid::latch_groups {params} {
         nets {A {g PP s T d X} B {g PN s T d Y} D {g VSS s T d T}} bot {X T Y} top {PP VSS PN} ringnet VSS \
         models {A MI1 B MI2 D MDI}]
     lappend g [dict create name lt_xn type n w $wn pattern {DABBAD} \
-        nets {A {g OP s X d ON} B {g ON s Y d OP} D {g VSS s VSS d T}} bot {X ON VSS T OP Y} top {OP VSS ON} ringnet VSS \
+        nets {A {g OP s X d ON} B {g ON s Y d OP} D {g CKH s VSS d VSS}} bot {X ON VSS OP Y} top {OP CKH ON} ringnet VSS \
         models {A MN1 B MN2 D MDN}]
     lappend g [dict create name lt_xp type p w $wp pattern {DABBAD} \
         nets {A {g OP s VDDH d ON} B {g ON s VDDH d OP} D {g CKH s VDDH d VDDH}} bot {ON VDDH OP} top {OP CKH ON} ringnet VDDH \
         models {A MP1 B MP2 D MDP}]
-    lappend g [dict create name lt_rst type p w $wr pattern {DAECBD} \
+    lappend g [dict create name lt_rst type p w $wr pattern {DAECCEBD} \
         nets {A {g CKH s VDDH d ON} B {g CKH s VDDH d OP} C {g CKH s ON d OP} E {g CKH s X d Y} D {g CKH s VDDH d VDDH}} \
         bot {X ON VDDH OP Y} top {CKH} ringnet VDDH \
         models {A MR1 B MR2 C MQ1 E MQ2 D MDR}]
@@ -81,9 +81,11 @@ proc matchgrid::latch_draw {params} {
     set x [dict get $p x]; set y [dict get $p y]
     set spines {}; set cols {}
     set col1 {lt_tail lt_in lt_xn}; set col2 {lt_xp lt_rst}
-    set order1 {PP T PN VSS X ON CKH OP Y}
-    set order2 {X ON CKH OP Y VDDH}
-    set xcol [expr {$x + 0.7 * [llength $order1] + 1.5}]
+    # left / right spine orders (from the ring outwards): mirror images of each other, so every
+    # net of a pair has one spine near and one far from the ring, and the same neighbours
+    set order1 {{VSS PP T PN X _s1 ON CKH OP _s2 Y} {VSS PN T PP Y _s1 OP CKH ON _s2 X}}
+    set order2 {{VDDH X _s1 ON CKH OP _s2 Y} {VDDH Y _s1 OP CKH ON _s2 X}}
+    set xcol [expr {$x + 0.7 * [llength [lindex $order1 0]] + 1.5}]
     foreach names [list $col1 $col2] order [list $order1 $order2] {
         set drawn {}
         set yc $y
@@ -103,10 +105,71 @@ proc matchgrid::latch_draw {params} {
         }
         # spines: left of the column's rings, right of the widest ring
         set xl0 [expr {min(1e9, [tcl::mathfunc::min {*}[lmap r $drawn {lindex [dict get $r ring outer] 0}]])}]
-        set sp [mos_group_spines $drawn $order {} [snap [expr {$xl0 - 0.8}]] [snap [expr {$xr + 0.8}]]]
-        dict for {n b} $sp { dict lappend spines $n $b }
+        # Metal4 spines on the left only (latch_spines): half the parallel wiring of
+        # mos_group_spines' two-sided spines and tracks extended to the left only, so less
+        # coupling between the latch nodes.  Names _s* in the order are spacers.
+        set sp [latch_spines $drawn [lindex $order 0] [lindex $order 1] [snap [expr {$xl0 - 0.8}]] [snap [expr {$xr + 0.8}]]]
+        dict for {n bl} $sp { foreach b $bl { dict lappend spines $n $b } }
         lappend cols [dict create groups $drawn xl $xl0 xr $xr ytop $yc]
-        set xcol [snap [expr {$xr + 0.8 + 0.7 * [llength $order] + [dict get $p gap] + 0.7 * [llength $order2] + 1.0}]]
+        set xcol [snap [expr {$xr + 0.8 + 0.7 * [llength [lindex $order 1]] + [dict get $p gap] + 0.7 * [llength [lindex $order2 0]] + 1.0}]]
     }
     return [dict create spines $spines columns $cols]
+}
+
+# Spines for a column of mos groups on both sides: net n's left spine at xl - 0.7*slot (lorder),
+# its right spine at xr + 0.7*slot (rorder); spacer names _s* keep a slot empty. Every track is
+# drawn (Metal3) from the outermost left to the outermost right spine (equal lengths), with via3
+# cuts on its net's two spines; each group's ring is tied to its ring net's left spine by a Metal1
+# tab (via stack 1-4 on the spine). Returns dict net -> {leftrect rightrect}.
+proc matchgrid::latch_spines {groups lorder rorder xl xr} {
+    set offl {}; set offr {}; set k 0
+    foreach n $lorder { dict set offl $n [snap [expr {$k * 0.7}]]; incr k }
+    set k 0
+    foreach n $rorder { dict set offr $n [snap [expr {$k * 0.7}]]; incr k }
+    set ys {}; set tracks {}
+    foreach gr $groups {
+        lappend tracks {*}[dict get $gr tracks]
+        set n [dict get $gr ringnet]
+        lassign [dict get $gr ring outer] ox1 oy1 ox2 oy2
+        dict lappend ys $n [expr {$oy1 - 0.55}]
+    }
+    foreach t $tracks { dict lappend ys [lindex $t 0] [lindex $t 1] }
+    foreach n [dict keys $ys] {
+        if {![dict exists $offl $n] || ![dict exists $offr $n]} { error "matchgrid::latch_spines: net $n not in both orders" }
+    }
+    set ytopall -1e9
+    dict for {n l} $ys { foreach y $l { set ytopall [expr {max($ytopall, $y)}] } }
+    set xmin 1e9; set xmax -1e9
+    dict for {n l} $ys {
+        set xmin [expr {min($xmin, [snap [expr {$xl - [dict get $offl $n]}]])}]
+        set xmax [expr {max($xmax, [snap [expr {$xr + [dict get $offr $n]}]])}]
+    }
+    set res {}
+    dict for {n l} $ys {
+        set l [lsort -real $l]
+        set y1 [snap [expr {[lindex $l 0] - 0.60}]]; set y2 [snap [expr {$ytopall + 1.0}]]
+        set rs {}
+        foreach xc [list [snap [expr {$xl - [dict get $offl $n]}]] [snap [expr {$xr + [dict get $offr $n]}]]] {
+            rect metal4 [expr {$xc - 0.15}] $y1 [expr {$xc + 0.15}] $y2
+            lappend rs [list [expr {$xc - 0.15}] $y1 [expr {$xc + 0.15}] $y2]
+        }
+        dict set res $n $rs
+    }
+    foreach t $tracks {
+        lassign $t n y x1 x2 - - tw
+        set th [expr {$tw / 2.0}]
+        rect metal3 [expr {$xmin - 0.15}] [expr {$y - $th}] [expr {$xmax + 0.15}] [expr {$y + $th}]
+        foreach xc [list [snap [expr {$xl - [dict get $offl $n]}]] [snap [expr {$xr + [dict get $offr $n]}]]] {
+            rect via3 [expr {$xc - 0.10}] [expr {$y - 0.10}] [expr {$xc + 0.10}] [expr {$y + 0.10}]
+        }
+    }
+    foreach gr $groups {
+        set n [dict get $gr ringnet]
+        lassign [dict get $gr ring outer] ox1 oy1 ox2 oy2
+        set y [snap [expr {$oy1 - 0.55}]]
+        set xc [snap [expr {$xl - [dict get $offl $n]}]]
+        via_stack $xc $y 1 4
+        rect metal1 [snap [expr {$xc - 0.2}]] [expr {$y - 0.2}] [snap [expr {$ox1 + 1.0}]] [expr {$oy1 + 0.2}]
+    }
+    return $res
 }

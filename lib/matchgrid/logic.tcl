@@ -660,3 +660,18 @@ proc matchgrid::logic_at {t v tx} {
     set a [lindex $v $lo]; set b [lindex $v $hi]
     return [expr {$tb > $ta ? $a + ($b - $a) * ($tx - $ta) / ($tb - $ta) : $a}]
 }
+
+# Where the via1 of the k-th gate pad of the first NMOS strip of instance `inst` is drawn (box in
+# um, for planting an open gate connection in a test): the pad joins the gate to its Metal2 stub.
+proc matchgrid::logic_gate_via {insts inst {k 0}} {
+    variable logic_slot
+    set plan [logic_plan $insts]
+    foreach s [dict get $plan strips] {
+        lassign $s side w l cols in s0
+        if {$in ne $inst || $side ne "n"} continue
+        set xc [snap [expr {($s0 + 2 * $k + 1) * $logic_slot}]]
+        set y2 [expr {1.0 + $w}]
+        return [list [expr {$xc - 0.10}] [expr {$y2 + 0.23}] [expr {$xc + 0.10}] [expr {$y2 + 0.43}]]
+    }
+    error "matchgrid::logic_gate_via: no NMOS strip of instance $inst"
+}

@@ -1,4 +1,4 @@
 # Writes abbar.sch and abbar.sym from ../gates.tcl (the shared writer is cells/timing/xschem/gen_sch.tcl):
 #   tclsh gen_sch.tcl ?outdir?
-set argv [concat abbar $argv]
+set gen_cell abbar
 source [file join [file dirname [file normalize [info script]]] .. .. timing xschem gen_sch.tcl]

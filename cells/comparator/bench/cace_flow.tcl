@@ -27,12 +27,12 @@ foreach {k v} $argv {
     set o($k) $v
 }
 foreach k {-build -cace} { if {$o($k) eq ""} { puts stderr "cace_flow: $k is required"; exit 2 } }
-if {$o(-source) ni {schematic rcx}} { puts stderr "cace_flow: -source must be schematic or rcx"; exit 2 }
+if {$o(-source) ni {schematic rcx pex}} { puts stderr "cace_flow: -source must be schematic, rcx or pex"; exit 2 }
 if {![file executable $o(-cace)]} { puts stderr "cace_flow: CACE not found at '$o(-cace)' (make venv)"; exit 2 }
 set cell comparator; set src $o(-source)
 set o(-cace) [file normalize $o(-cace)]
 set build [file normalize $o(-build)]
-set tag [expr {$src eq "schematic" ? "sch" : "rcx"}]
+set tag [dict get {schematic sch rcx rcx pex pex} $src]
 set times {}; set fails {}
 proc step {name body} {
     set t0 [clock milliseconds]
@@ -50,15 +50,18 @@ step project {
     file mkdir $build
     foreach d {cace xschem} { file copy [file join $proj $d] [file join $build $d] }
     if {![file exists $build/cace/$cell.yaml]} { error "datasheet cace/$cell.yaml missing" }
-    if {$src eq "rcx"} {
+    if {$src in {rcx pex}} {
         set so [file normalize $o(-signoff)]
         file mkdir $build/gds
         file copy [file join $so $cell.gds] $build/gds/$cell.gds
         after 1100   ;# netlists strictly newer than the GDS (1 s mtime resolution)
-        foreach {sub f} [list layout ${cell}_lvs.spice pex ${cell}_c.spice rcx ${cell}_rc.spice] {
+        # the C netlist without Magic's floating rppd-body capacitors (as run_bench.tcl uses it)
+        source [file join $here run_bench.tcl]
+        set cc [::crun::clean_floating_caps [file join $so ${cell}_c.spice] [file join $build c_clean.spice]]
+        foreach {sub f} [list layout [file join $so ${cell}_lvs.spice] pex $cc rcx [file join $so ${cell}_rc.spice]] {
             file mkdir $build/netlist/$sub
-            if {![file exists [file join $so $f]]} { error "extracted netlist $so/$f missing (run the sign-off first)" }
-            file copy [file join $so $f] $build/netlist/$sub/$cell.spice
+            if {![file exists $f]} { error "extracted netlist $f missing (run the sign-off first)" }
+            file copy $f $build/netlist/$sub/$cell.spice
         }
     }
 }
@@ -73,7 +76,7 @@ if {![llength $fails]} {
         puts "cace_flow comparator $src: CACE exit $code, run [file tail $::run]"
         if {$::run eq "" || ![file exists $::run/summary.md]} { error "no CACE summary (exit $code, log $build/cace.log)" }
         if {$code ni {0 2}} { error "CACE error exit $code (log $build/cace.log)" }
-        if {$src eq "rcx" && [regexp -nocase {Extracting rcx netlist} [flow::slurp $build/cace.log]]} {
+        if {$src ne "schematic" && [regexp -nocase {Extracting (rcx|pex) netlist} [flow::slurp $build/cace.log]]} {
             error "CACE re-extracted the layout with the kit's Magic tech instead of using the flow's netlist"
         }
         set ::cace_code $code

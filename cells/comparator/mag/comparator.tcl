@@ -62,7 +62,7 @@ set blocks {}
 set qx $BX
 foreach {q ca cb ba bb e} {qp1 PN PP INP REFP E1 qp2 PP PN INN REFN E2} {
     set qp [list emitters [dict get $P emitters] pin_ca $ca pin_cb $cb pin_ba $ba pin_bb $bb pin_e $e pin_vss VSS name $q]
-    if {$fault eq "emitter" && $q eq "qp1"} { lappend qp fault_le {1 1 0.6} }
+    if {$fault eq "emitter" && $q eq "qp1"} { lappend qp fault_le {1 1 0.3} }
     set r [matchgrid::quad_draw $qp]
     # only the emitter labels stay ports (npn13G2 recognition), each quad with its own index
     foreach n [list $ca $cb $ba $bb VSS] { for {set k 0} {$k < 100} {incr k} { if {[catch {port $n index}] || [catch {port $n remove}]} break } }
@@ -170,13 +170,13 @@ dict for {n bl} [dict get $r spines] { foreach b $bl { lassign $b a c d e
 # right spines mirror the left ones about each column: take the extent from the columns
 foreach col [dict get $r columns] {
     foreach g [dict get $col groups] { lassign [dict get $g ring outer] a c d e
-        set ly1 [expr {min($ly1, $c)}]; set ly2 [expr {max($ly2, $e)}]; set lx2 [expr {max($lx2, $d + 0.8 + 0.7 * 9 + 0.5)}] }
+        set ly1 [expr {min($ly1, $c)}]; set ly2 [expr {max($ly2, $e)}]; set lx2 [expr {max($lx2, $d + 1.0)}] }
 }
 set lbb [list [expr {$lx1 - 0.5}] [expr {$ly1 - 1.5}] $lx2 [expr {$ly2 + 0.5}]]
 lassign $lbb x1 y1 x2 y2
 set dx [expr {$xnext - $x1}]; set dy [expr {$ybot - $y1}]
 cl::move_block $lbb $dx $dy 0.5
-dict for {n bl} [dict get $r spines] { foreach b $bl { lassign $b a c d e; cl::riser $n [expr {($a + $d) / 2.0 + $dx}] [expr {$e + $dy}] } }
+dict for {n bl} [dict get $r spines] { if {$n eq "T"} continue; foreach b $bl { lassign $b a c d e; cl::riser $n [expr {($a + $d) / 2.0 + $dx}] [expr {$e + $dy}] } }
 set xnext [expr {$x2 + $dx + 1.5}]
 puts "MG_BLOCK latch [cl::shift $lbb $dx $dy]"
 
@@ -267,19 +267,31 @@ dict for {n fl} $cl::risers {
 set nets [lsort -unique $nets]
 set i 0
 # differential pairs never on adjacent tracks (a static or unrelated net between them)
-foreach n {PP E1 VDDH PN E2 X ON VSS OP Y VDDL VC IBIAS CKH INP REFP INN REFN} {
+# ("-": an empty track position between two switching nets)
+# nested pairs around CKH (X ON CKH OP Y): each net of a pair has mirror-image neighbours
+# (a pair's two tracks get the same x span below, so their couplings match)
+foreach n {VDDH E1 E2 - PP - PN - X - ON - CKH - OP - Y - VC IBIAS INP REFP INN REFN VDDL VSS} {
+    if {$n eq "-"} { incr i; continue }
     if {$n ni $nets} continue
     dict set tracky $n [matchgrid::snap [expr {$ych0 + $i * $TPC}]]
     incr i
 }
 foreach n $nets { if {![dict exists $tracky $n]} { error "net $n has no channel track" } }
 set ytop [matchgrid::snap [expr {$ych0 + ($i - 1) * $TPC + 2.0}]]
-dict for {n y} $tracky {
+proc cl::span {n strapx xleft} {
     set xs {}
     if {[dict exists $cl::risers $n]} { foreach f [dict get $cl::risers $n] { lappend xs [lindex $f 0] } }
     if {[dict exists $strapx $n]} { lappend xs [dict get $strapx $n] }
     if {$n in {REFP REFN}} { lappend xs $xleft }
-    set xa [expr {[tcl::mathfunc::min {*}$xs] - 0.2}]; set xb [expr {[tcl::mathfunc::max {*}$xs] + 0.2}]
+    return [list [expr {[tcl::mathfunc::min {*}$xs] - 0.2}] [expr {[tcl::mathfunc::max {*}$xs] + 0.2}]]
+}
+set mate {PP PN PN PP E1 E2 E2 E1 X Y Y X ON OP OP ON INP INN INN INP REFP REFN REFN REFP}
+dict for {n y} $tracky {
+    lassign [cl::span $n $strapx $xleft] xa xb
+    if {[dict exists $mate $n] && [dict exists $tracky [dict get $mate $n]]} {
+        lassign [cl::span [dict get $mate $n] $strapx $xleft] ma mb
+        set xa [expr {min($xa, $ma)}]; set xb [expr {max($xb, $mb)}]
+    }
     if {$n in {REFP REFN}} { set xa $xleft }
     matchgrid::rect metal5 $xa [expr {$y - 0.15}] $xb [expr {$y + 0.15}]
     if {[dict exists $cl::risers $n]} {

@@ -1,4 +1,4 @@
 # Writes encoder.sch and encoder.sym from ../gates.tcl (the shared writer is cells/timing/xschem/gen_sch.tcl):
 #   tclsh gen_sch.tcl ?outdir?
-set argv [concat encoder $argv]
+set gen_cell encoder
 source [file join [file dirname [file normalize [info script]]] .. .. timing xschem gen_sch.tcl]

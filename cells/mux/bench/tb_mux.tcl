@@ -6,7 +6,7 @@
 #   -swap {0 1}: connects SEL0 and SEL1 of the bench the wrong way round (negative control:
 #                the order check must fail).
 #   -latency: where the downstream sampler (a retiming register, not part of this block) reads
-#             slot k: at the centre of SEL k's slot plus this delay (default 135 ps, centred on the common eye of the
+#             slot k: at the centre of SEL k's slot plus this delay (default 140 ps, centred on the common eye of the
 #             corners; a fixed clock phase of the system, the same at every corner).
 # Stimulus: one-hot selects as the timing block makes them (200 ps slots, 40 ps edges, 20 ps gap
 # between slots, SEL k = channel k), channel words from ideal sources (30 ps edges):
@@ -34,7 +34,7 @@ source [file join $top lib matchgrid tap.tcl]
 source [file join $top lib matchgrid logic.tcl]
 source [file join $here .. gates.tcl]
 
-set opt [dict create -out "" -netlist "" -corners ci -limits [file join $here mux.limits] -swap "" -latency 135e-12]
+set opt [dict create -out "" -netlist "" -corners ci -limits [file join $here mux.limits] -swap "" -latency 140e-12]
 foreach {k v} $argv {
     if {![dict exists $opt $k]} { puts stderr "tb_mux: unknown option $k"; exit 2 }
     dict set opt $k $v

@@ -8,6 +8,8 @@
 #   -netlist: a SPICE file with .subckt timing (ports in the order of gates.tcl); default: the
 #             schematic-level netlist written from the gate list (matchgrid::logic_spice).
 #   -corners: a set of matchgrid::logic_corners (nominal, ci, speed_worst, vce_worst, digital).
+#   -swap {1 2}: connects outputs k and j (P and PB) the wrong way round in the bench (negative
+#             control: the order check must fail).
 #   -period:  CLK period (default 400e-12: 2.5 GHz, 5 GS/s); widths/gaps scale, limits do not.
 # Clock: CLK/CLKB complementary, 2.5 GHz, 20 ps edges; 2 cycles (1.6 ns) of settling, then ncyc
 # channel cycles (800 ps each) are measured. Thresholds at VDD/2.
@@ -33,7 +35,7 @@ source [file join $top lib matchgrid tap.tcl]
 source [file join $top lib matchgrid logic.tcl]
 source [file join $here .. gates.tcl]
 
-set opt [dict create -out "" -netlist "" -corners ci -limits [file join $here timing.limits] -ncyc 4 -wave "" -period 400e-12]
+set opt [dict create -out "" -netlist "" -corners ci -limits [file join $here timing.limits] -ncyc 4 -wave "" -period 400e-12 -swap ""]
 foreach {k v} $argv {
     if {![dict exists $opt $k]} { puts stderr "tb_timing: unknown option $k"; exit 2 }
     dict set opt $k $v
@@ -77,7 +79,12 @@ proc deck {c} {
     append s "VDD vdd 0 $vdd\nVDDS vdds 0 $vdd\nVIN in 0 1.0\n"
     append s "VCLK clk 0 PULSE(0 $vdd 100p $tr $tr [expr {$T/2 - $tr}] $T)\n"
     append s "VCLKB clkb 0 PULSE($vdd 0 100p $tr $tr [expr {$T/2 - $tr}] $T)\n"
-    append s "X1 vdd clk clkb p0 p1 p2 p3 pb0 pb1 pb2 pb3 sel0 sel1 sel2 sel3 0 timing\n"
+    set o {0 1 2 3}
+    if {[llength [dict get $::opt -swap]] == 2} {
+        lassign [dict get $::opt -swap] a b
+        lset o $a $b; lset o $b $a
+    }
+    append s "X1 vdd clk clkb [join [lmap k $o {string cat p $k}]] [join [lmap k $o {string cat pb $k}]] [join [lmap k $o {string cat sel $k}]] 0 timing\n"
     foreach k {0 1 2 3} {
         # docs/spec.md sampling switch: n and p 32/0.13 (8 fingers of 4 um), half-size dummies
         # on the hold side driven by the opposite phase, 150 fF hold capacitance

@@ -1,14 +1,15 @@
 # Writes <cell>.sch and <cell>.sym (flat, kit MOS symbols) from the gate list in ../gates.tcl
-# (variables <cell>_ports, <cell>_insts); the same script serves abbar, encoder, mux, timing:
-#   tclsh gen_sch.tcl ?cell? ?outdir?      (default cell: the folder above this one)
+# (variables <cell>_ports, <cell>_insts); the same script serves abbar, encoder, mux, timing
+# (their xschem/gen_sch.tcl set gen_cell and source this file):
+#   tclsh gen_sch.tcl ?outdir?      (default: the cell's xschem folder)
 set here [file dirname [file normalize [info script]]]
 namespace eval matchgrid {}
 source [file join $here .. .. .. lib matchgrid tap.tcl]
 source [file join $here .. .. .. lib matchgrid logic.tcl]
-set cell [expr {[llength $argv] ? [lindex $argv 0] : [file tail [file dirname $here]]}]
+set cell [expr {[info exists gen_cell] ? $gen_cell : "timing"}]
 set cdir [file join $here .. .. $cell]
 source [file join $cdir gates.tcl]
-set out [expr {[llength $argv] > 1 ? [lindex $argv 1] : [file join $cdir xschem]}]
+set out [expr {[llength $argv] ? [lindex $argv 0] : [file join $cdir xschem]}]
 set titles {
     timing  "Counter (toggle flip-flop + re-timing latches), 2-to-4 pulse decoder (NOR/NAND pairs), switch drivers; see gates.tcl."
     abbar   "Majority bubble correction and AB-bar row: 15 thermometer inputs to one-of-15; see gates.tcl."

@@ -1,0 +1,137 @@
+# comparator_flow.tcl -- everything `make comparator` and `make comparator-mc` do for the slice.
+#
+#   tclsh comparator_flow.tcl -build DIR -cace PATH_TO_cace -py PATH_TO_python ?-mode check|mc?
+#                             ?-set sheet? ?-runs N? ?-seed S? ?-docs DIR? ?-jobs J?
+#
+# mode check (make comparator):
+#   1. sign-off: flow/signoff.tcl cells/comparator (Magic build, extraction, xschem netlist,
+#      KLayout DRC, KLayout LVS, netgen LVS, C and RC extraction, Magic DRC);
+#   2. the matched-group checker on the layout (lib/matchgrid/checker.tcl: every quad, mirror
+#      and latch group ringed, dummies present, centroids);
+#   3. benches (bench/run_bench.tcl) on the schematic and on the C-extracted layout (Magic
+#      ext2spice with capacitances: the RC netlist does not converge at DC), corner set -set
+#      (default sheet) and RUNS seeded Monte Carlo runs (default 60), each judged by the limits;
+#      the extracted systematic offset (offset_sys, typical models) is reported apart from the
+#      random part (offset_mc_sigma);
+#   4. CACE datasheets (bench/cace_flow.tcl) on the schematic (compared with the plain bench)
+#      and on the extracted layout (source pex), copied to the docs folder;
+#   5. yield table and histogram of the Monte Carlo offsets (schematic and extracted).
+# mode mc (make comparator-mc): RUNS (default 300) seeded runs on the schematic and the
+#   extracted netlist, histogram PNG + yield table into the docs folder.
+# The last line is "COMPARATOR: PASS|FAIL (...)" ("COMPARATOR-MC: ..."). Exit 0 on PASS.
+set here [file dirname [file normalize [info script]]]
+set proj [file normalize [file join $here ..]]
+set top  [file normalize [file join $proj .. ..]]
+source [file join $top flow flow.tcl]
+
+array set o {-build "" -cace "" -py "" -mode check -set sheet -runs "" -seed 1 -docs "" -jobs 2}
+foreach {k v} $argv {
+    if {![info exists o($k)]} { puts stderr "comparator_flow: unknown option $k"; exit 2 }
+    set o($k) $v
+}
+if {$o(-build) eq ""} { puts stderr "comparator_flow: -build DIR is required"; exit 2 }
+if {$o(-mode) ni {check mc}} { puts stderr "comparator_flow: -mode must be check or mc"; exit 2 }
+if {$o(-runs) eq ""} { set o(-runs) [expr {$o(-mode) eq "mc" ? 300 : 60}] }
+set build [file normalize $o(-build)]
+set docs [file normalize [expr {$o(-docs) ne "" ? $o(-docs) : [file join $build docs]}]]
+file mkdir $build $docs
+set ::env(PDK) ihp-sg13g2
+set times {}; set verdicts {}; set ok 1
+set T0 [clock milliseconds]
+
+proc run_tool {log args} {
+    set rc [catch {exec {*}$args > $log 2>@1} msg opts]
+    if {$rc == 0} { return 0 }
+    set ec [dict get $opts -errorcode]
+    if {[lindex $ec 0] eq "CHILDSTATUS"} { return [lindex $ec 2] }
+    error "cannot run [lindex $args 0]: $msg"
+}
+proc step {name body} {
+    set t0 [clock milliseconds]
+    set rc [catch {uplevel 1 $body} msg]
+    if {$rc == 2} { set rc 0 }   ;# `return` from the body
+    set dt [expr {([clock milliseconds] - $t0) / 1000.0}]
+    lappend ::times $name $dt
+    set v [expr {$rc == 0 ? ($msg eq "" ? "PASS" : $msg) : "FAIL"}]
+    if {$rc} { puts "comparator_flow: $name: $msg" }
+    puts "comparator_flow: step $name: $v in $dt s"; flush stdout
+    lappend ::verdicts "$name $v"
+    if {$v ne "PASS"} { set ::ok 0 }
+}
+proc last_line {f} { return [lindex [split [string trim [flow::slurp $f]] \n] end] }
+proc get {f q cond} {
+    foreach l [split [flow::slurp $f] \n] { if {[lindex $l 0] eq $q && [string match $cond [lindex $l 1]]} { return [lindex $l 2] } }
+    return ""
+}
+
+set so [file join $build signoff]
+if {$o(-mode) eq "check" || ![file exists $so/comparator_c.spice]} {
+    step signoff {
+        set rc [run_tool $build/signoff.log [info nameofexecutable] [file join $top flow signoff.tcl] $proj $so]
+        puts "comparator_flow: [last_line $build/signoff.log]"
+        if {$rc} { error "sign-off failed (see $build/signoff.log)" }
+        return ""
+    }
+}
+if {$o(-mode) eq "check"} {
+    step groups {
+        set rc [run_tool $build/groups.log [info nameofexecutable] [file join $top lib matchgrid checker.tcl] $so/comparator.mag]
+        puts [flow::slurp $build/groups.log]
+        if {$rc} { error "matched-group checker failed" }
+        return ""
+    }
+}
+# benches
+foreach {tag dut} [list sch "" pex $so/comparator_c.spice] {
+    set args [list -out $build/bench_$tag -tag $tag -seed $o(-seed) -runs $o(-runs) -jobs $o(-jobs)]
+    if {$dut ne ""} { lappend args -dut $dut }
+    if {$o(-mode) eq "check"} { lappend args -set $o(-set) } else { lappend args -set nominal -only {mc} -limits "" }
+    step bench_$tag {
+        if {$::dut ne "" && ![file exists $::dut]} { error "no extracted netlist $::dut (sign-off first)" }
+        set rc [run_tool $::build/bench_$::tag.log [info nameofexecutable] [file join $::here run_bench.tcl] {*}$::args]
+        puts "comparator_flow: bench $::tag: [last_line $::build/bench_$::tag.log]"
+        if {$rc == 2} { error "bench error (see $::build/bench_$::tag.log)" }
+        if {$rc} { return "FAIL" }
+        return ""
+    }
+}
+# systematic (extracted, typical) vs random
+set rf $build/bench_pex/results.txt
+if {[file exists $rf]} {
+    puts [format "comparator_flow: extracted offset: systematic %s mV (tt), random sigma %s mV (%s runs)" \
+        [expr {[get $rf offset_sys */tt_*] ne "" ? [format %.3f [expr {[get $rf offset_sys */tt_*]*1e3}]] : "-"}] \
+        [expr {[get $rf offset_mc_sigma *] ne "" ? [format %.3f [expr {[get $rf offset_mc_sigma *]*1e3}]] : "-"}] $o(-runs)]
+}
+if {$o(-mode) eq "check" && $o(-cace) ne ""} {
+    step cace_sch {
+        set rc [run_tool $::build/cace_sch.log [info nameofexecutable] [file join $::here cace_flow.tcl] -source schematic \
+            -build $::build/cace_sch -cace $::o(-cace) -plain $::build/bench_sch/results.txt -docs $::docs -jobs $::o(-jobs)]
+        puts "comparator_flow: [last_line $::build/cace_sch.log]"
+        if {$rc} { return "FAIL" }
+        return ""
+    }
+    step cace_pex {
+        set rc [run_tool $::build/cace_pex.log [info nameofexecutable] [file join $::here cace_flow.tcl] -source pex \
+            -build $::build/cace_pex -cace $::o(-cace) -signoff $::so -docs $::docs -jobs $::o(-jobs)]
+        puts "comparator_flow: [last_line $::build/cace_pex.log]"
+        if {$rc} { return "FAIL" }
+        return ""
+    }
+}
+if {$o(-py) ne ""} {
+    step yield {
+        set ins {}
+        foreach t {sch pex} { if {[file exists $::build/bench_$t/mc_offsets.txt]} { lappend ins "[expr {$t eq "sch" ? "schematic" : "extracted"}]=$::build/bench_$t/mc_offsets.txt:0" } }
+        if {![llength $ins]} { error "no Monte Carlo offsets" }
+        set n $::o(-runs)
+        set rc [run_tool $::build/yield.log $::o(-py) [file join $::here plot_mc.py] --png $::docs/comparator_offset_mc$n.png \
+            --table $::docs/comparator_yield_mc$n.md --title "comparator slice offset, seed $::o(-seed), $n runs" {*}$ins]
+        puts [flow::slurp $::build/yield.log]
+        if {$rc} { error "plot_mc failed" }
+        return ""
+    }
+}
+set dt [expr {([clock milliseconds] - $T0) / 1000.0}]
+puts "comparator_flow: times (s): $times; total $dt"
+puts "[expr {$o(-mode) eq "mc" ? "COMPARATOR-MC" : "COMPARATOR"}]: [expr {$ok ? "PASS" : "FAIL"}] ([join $verdicts {, }])"
+exit [expr {!$ok}]
