@@ -61,6 +61,30 @@ test logic-1.6 {the toggle flip-flop and the JK flip-flop expand to their docume
          [llength [matchgrid::logic_devices [matchgrid::logic_expand {{jkff f {j J kb K clk C clkb CB q Q qn QN}}}]]]
 } {22 26}
 
+test logic-1.7 {the JK-bar flip-flop sets, holds, resets and toggles (schematic level, tt, 1 GHz)} {
+    set d [file join $work jkff]; file mkdir $d
+    set net [matchgrid::logic_spice jk {VDD J KB CLK CLKB Q QN VSS} {{jkff f {j J kb KB clk CLK clkb CLKB q Q qn QN}}}]
+    # per cycle (1 ns, rising edge at 0.5 ns): J, KB; expected Q after the edge
+    set seq {{1 1} {0 1} {0 0} {0 1} {1 0} {1 0} {1 0}}
+    set s "* jkff check\n.lib cornerMOSlv.lib mos_tt\n$net\nVDD vdd 0 1.2\n"
+    append s "VC clk 0 PULSE(0 1.2 0.5n 20p 20p 480p 1n)\nVCB clkb 0 PULSE(1.2 0 0.5n 20p 20p 480p 1n)\n"
+    foreach {n col} {J 0 KB 1} {
+        set pwl "0 [expr {[lindex $seq 0 $col] * 1.2}]"
+        for {set i 1} {$i < [llength $seq]} {incr i} {
+            append pwl " ${i}n [expr {[lindex $seq [expr {$i-1}] $col] * 1.2}] [expr {$i}].03n [expr {[lindex $seq $i $col] * 1.2}]"
+        }
+        append s "V$n [string tolower $n] 0 PWL($pwl)\n"
+    }
+    append s "X1 vdd j kb clk clkb q qn 0 jk\n.control\ntran 5p [llength $seq].2n\n"
+    for {set i 0} {$i < [llength $seq]} {incr i} { append s "meas tran q$i find v(q) at=[expr {$i}].95n\necho \"RESULT q$i \$&q$i\"\n" }
+    append s "quit\n.endc\n.end\n"
+    flow::spit [file join $d jk.cir] $s
+    set log [flow::ngspice [file join $d jk.cir] $d]
+    set q {}
+    for {set i 0} {$i < [llength $seq]} {incr i} { regexp "RESULT q$i (\\S+)" $log -> v; lappend q [expr {$v > 0.6}] }
+    set q
+} {1 1 0 0 1 0 1}
+
 # ---------------------------------------------------------------- sign-off
 set res {}
 foreach cell {abbar encoder mux timing} {

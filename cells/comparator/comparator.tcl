@@ -2,7 +2,7 @@
 # generator (xschem/gen_sch.tcl), the layout script (mag/comparator.tcl) and the benches.
 # Plain tclsh (sources the pure-Tcl parts of lib/matchgrid).
 #
-# Circuit (docs/comparator.md has the reasoning and the numbers):
+# Circuit (docs/design.md has the reasoning and the numbers):
 #   preamp on VDDH (1.5 V +-5 %): two npn13G2 quads (lib/matchgrid/quad.tcl, 4 Nx=1 units per
 #     side, common centroid, 16 dummies each), cross-coupled into one pair of rppd loads:
 #       quad P1: A = INP -> PN, B = REFP -> PP, emitters E1 (tail 1)

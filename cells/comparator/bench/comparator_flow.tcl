@@ -82,21 +82,22 @@ if {$o(-mode) eq "check"} {
     }
 }
 # benches
+set bdir [expr {$o(-mode) eq "mc" ? "mc_" : "bench_"}]
 foreach {tag dut} [list sch "" pex $so/comparator_c.spice] {
-    set args [list -out $build/bench_$tag -tag $tag -seed $o(-seed) -runs $o(-runs) -jobs $o(-jobs)]
+    set args [list -out $build/$bdir$tag -tag $tag -seed $o(-seed) -runs $o(-runs) -jobs $o(-jobs)]
     if {$dut ne ""} { lappend args -dut $dut }
     if {$o(-mode) eq "check"} { lappend args -set $o(-set) } else { lappend args -set nominal -only {mc} -limits "" }
-    step bench_$tag {
+    step $bdir$tag {
         if {$::dut ne "" && ![file exists $::dut]} { error "no extracted netlist $::dut (sign-off first)" }
-        set rc [run_tool $::build/bench_$::tag.log [info nameofexecutable] [file join $::here run_bench.tcl] {*}$::args]
-        puts "comparator_flow: bench $::tag: [last_line $::build/bench_$::tag.log]"
-        if {$rc == 2} { error "bench error (see $::build/bench_$::tag.log)" }
+        set rc [run_tool $::build/$::bdir$::tag.log [info nameofexecutable] [file join $::here run_bench.tcl] {*}$::args]
+        puts "comparator_flow: bench $::tag: [last_line $::build/$::bdir$::tag.log]"
+        if {$rc == 2} { error "bench error (see $::build/$::bdir$::tag.log)" }
         if {$rc} { return "FAIL" }
         return ""
     }
 }
 # systematic (extracted, typical) vs random
-set rf $build/bench_pex/results.txt
+set rf $build/${bdir}pex/results.txt
 if {[file exists $rf]} {
     puts [format "comparator_flow: extracted offset: systematic %s mV (tt), random sigma %s mV (%s runs)" \
         [expr {[get $rf offset_sys */tt_*] ne "" ? [format %.3f [expr {[get $rf offset_sys */tt_*]*1e3}]] : "-"}] \
@@ -121,7 +122,7 @@ if {$o(-mode) eq "check" && $o(-cace) ne ""} {
 if {$o(-py) ne ""} {
     step yield {
         set ins {}
-        foreach t {sch pex} { if {[file exists $::build/bench_$t/mc_offsets.txt]} { lappend ins "[expr {$t eq "sch" ? "schematic" : "extracted"}]=$::build/bench_$t/mc_offsets.txt:0" } }
+        foreach t {sch pex} { if {[file exists $::build/$::bdir$t/mc_offsets.txt]} { lappend ins "[expr {$t eq "sch" ? "schematic" : "extracted"}]=$::build/$::bdir$t/mc_offsets.txt:0" } }
         if {![llength $ins]} { error "no Monte Carlo offsets" }
         set n $::o(-runs)
         set rc [run_tool $::build/yield.log $::o(-py) [file join $::here plot_mc.py] --png $::docs/comparator_offset_mc$n.png \

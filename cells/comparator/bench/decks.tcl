@@ -115,7 +115,7 @@ proc cbench::deck_offset_mc {dut c seed runs} {
     set s [head offset_mc $dut $c 1]
     # DC first: measured (ngspice 45 + kit mismatch libraries) a DC analysis that follows a
     # transient in the same draw sees a NEW mismatch draw (a DC before the transients and the
-    # transients themselves agree, see cells/comparator/docs/comparator.md).
+    # transients themselves agree, see cells/comparator/docs/design.md).
     set body "  dc VD -0.04 0.04 0.0002\n  let dd = v(x1.pp)-v(x1.pn)\n  meas dc vosp when dd=0 cross=1\n"
     append body "  echo RESULT offset_pre_mc run\$&mc_k \$&vosp\n  destroy all\n"
     append body [bisect -0.04 0.04 13 [dict get $c vddl]]
