@@ -6,15 +6,19 @@
 # speed_worst (ss, 85 C, 1.08 V) an sg13_lv FO4 delay is 71 ps (27 C tt: 43 ps), so a 200 ps
 # period is 2.8 FO4; a static master-slave ring of our gates was measured to need 300 ps at
 # speed_worst (the static 5 GHz counter works at tt/ff only). With DDR the only loop (the toggle
-# flip-flop) has 400 ps.
+# flip-flop) has 400 ps. The 2-bit JK ring counter of the seed paper becomes the toggle JK
+# flip-flop plus the two latch pairs below (same four states, each lasting one half period).
 #
-# Counter ("JK ring"): ffa is a JK flip-flop with J = 1, K-bar = 0 (toggle) on CLK rising: A
-# (its clock-to-q is up to 190 ps at speed_worst, too close to the half period to gate a slot).
-# Latches re-time it, each a TG, an inverter and a C2MOS keeper, in complementary pairs so that
-# both polarities come out of one inverter: l1/l2 (transparent while CLK is low, from A and !A)
-# give nbx = !B and bx = B, which change about 100 ps after CLK falls; l3/l4 (transparent while
-# CLK is high, from !B and B) give cx = C = B and ncx = !C, changing after CLK rises. So B is
-# stable over every CLK-high half and C over every CLK-low half. Slots (one-hot, 200 ps each):
+# Counter ("JK ring"): ffa is a toggle flip-flop (a JK flip-flop with J = K = 1, drawn as
+# lib/matchgrid/logic.tcl's tff: C2MOS master and slave, three gates in the loop) on CLK rising:
+# A = qa, !A = na. Its clock-to-q is too close to the 200 ps half period at ss to gate a slot
+# directly, so latches re-time it, each a TG, an inverter and a C2MOS keeper, in complementary
+# pairs so that both polarities come out of one inverter: l1/l2 (transparent while CLK is low,
+# from A and !A) give nbx = !B and bx = B, which change after CLK falls; l3/l4 (transparent
+# while CLK is high, from !B and B) give cx = C = B and ncx = !C, changing after CLK rises. So B
+# is stable over every CLK-high half and C over every CLK-low half, as long as A arrives at the
+# l1/l2 latches early enough (this is what fails at VDDL = 1.08 V and at ss, see the datasheet).
+# Slots (one-hot, 200 ps each):
 #   s0 = CLK.!B   s1 = CLKB.!C   s2 = CLK.B   s3 = CLKB.C      -> always in the order 0 1 2 3.
 # Every slot edge is a clock edge; B and C only gate (they change in the other half period).
 # Each slot is made twice, as s = NOR (active high) and ns = NAND of the complementary inputs

@@ -35,6 +35,13 @@ foreach {k v} $argv {
     if {![dict exists $opt $k]} { puts stderr "tb_encoder: unknown option $k"; exit 2 }
     dict set opt $k $v
 }
+# a value for results.txt: numbers formatted (integers as they are), anything else (nan) as is
+proc fmtv {v fmt} {
+    if {[catch {expr {double($v) == double($v)}} same] || !$same} { return nan }
+    if {[string is integer -strict $v]} { return $v }
+    if {$fmt ne "%.4g" && $v == int($v)} { return $v }
+    return [format $fmt $v]
+}
 proc die {msg} { puts stderr "tb_encoder: $msg"; exit 2 }
 set out [dict get $opt -out]
 if {$out eq ""} { die "-out DIR is required" }
@@ -176,8 +183,8 @@ foreach c $corners {
     if {[catch {analyse $c [file join $d wave_$tag.txt] $log} r]} { die "analysis of $tag: $r" }
     set line "  "
     dict for {q v} $r {
-        puts $res "$q $tag [expr {[string is double -strict $v] && $v != int($v) ? [format %.3f $v] : $v}]"
-        append line "$q=[expr {[string is double -strict $v] ? [format %.4g $v] : $v}] "
+        puts $res "$q $tag [fmtv $v %.3f]"
+        append line "$q=[fmtv $v %.4g] "
     }
     puts $line
 }

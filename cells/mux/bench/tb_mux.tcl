@@ -39,6 +39,13 @@ foreach {k v} $argv {
     if {![dict exists $opt $k]} { puts stderr "tb_mux: unknown option $k"; exit 2 }
     dict set opt $k $v
 }
+# a value for results.txt: numbers formatted (integers as they are), anything else (nan) as is
+proc fmtv {v fmt} {
+    if {[catch {expr {double($v) == double($v)}} same] || !$same} { return nan }
+    if {[string is integer -strict $v]} { return $v }
+    if {$fmt ne "%.4g" && $v == int($v)} { return $v }
+    return [format $fmt $v]
+}
 proc die {msg} { puts stderr "tb_mux: $msg"; exit 2 }
 set out [dict get $opt -out]
 if {$out eq ""} { die "-out DIR is required" }
@@ -198,8 +205,8 @@ foreach c $corners {
     if {[catch {analyse $c [file join $d wave_$tag.txt] $log} r]} { die "analysis of $tag: $r" }
     set line "  "
     dict for {q v} $r {
-        puts $res "$q $tag [expr {[string is double -strict $v] && $v != int($v) ? [format %.2f $v] : $v}]"
-        append line "$q=[expr {[string is double -strict $v] ? [format %.4g $v] : $v}] "
+        puts $res "$q $tag [fmtv $v %.2f]"
+        append line "$q=[fmtv $v %.4g] "
     }
     puts $line
 }

@@ -95,7 +95,7 @@ proc datasheet::write {cell build tb corners ext} {
         timing {
             append s "Timing check, cells/timing/bench/tb_timing.tcl, corners `$corners`: four sampling switches\n"
             append s "(32/0.13 um n and p, half-size dummies, 150 fF) on P/PB; times in ps, power in mW.\n\n"
-            append s "![timing](timing.png)\n\n"
+            append s "!\[timing\](timing.png)\n\n"
             if {[dict exists $tb timing]} { append s [table [dict get $tb timing] [file join $top cells timing bench timing.limits]] }
         }
         encoder - abbar {

@@ -46,6 +46,13 @@ file mkdir $out
 set out [file normalize $out]
 set ncyc [dict get $opt -ncyc]
 
+# a value for results.txt: numbers formatted (integers as they are), anything else (nan) as is
+proc fmtv {v fmt} {
+    if {[catch {expr {double($v) == double($v)}} same] || !$same} { return nan }
+    if {[string is integer -strict $v]} { return $v }
+    if {$fmt ne "%.4g" && $v == int($v)} { return $v }
+    return [format $fmt $v]
+}
 proc die {msg} { puts stderr "tb_timing: $msg"; exit 2 }
 
 # the device under test
@@ -156,7 +163,7 @@ proc analyse {c wfile log} {
     }
     # skew: sampling instants against a 200 ps grid fitted through all of them
     set n 0; set sum 0; set idx {}
-    if {![llength $inst]} { set ok 0; set gp -1; set gb -1; set gs -1; set wmin 0; set inst {} }
+    if {![llength $inst]} { set ok 0; set gp nan; set gb nan; set gs nan; set wmin nan; set wmax nan; set nps nan; set inst {} }
     set e0 [lindex $inst 0 1]
     foreach x $inst {
         lassign $x k e
@@ -184,13 +191,10 @@ proc analyse {c wfile log} {
     }
     if {![regexp {RESULT iavg (\S+)} $log -> iavg]} { set iavg nan }
     dict set r order_ok $ok
-    dict set r gap_p [expr {$gp * 1e12}]
-    dict set r gap_pb [expr {$gb * 1e12}]
-    dict set r gap_sw [expr {$gs * 1e12}]
-    dict set r width_min [expr {$wmin * 1e12}]
-    dict set r width_max [expr {$wmax * 1e12}]
-    dict set r skew [expr {$skew * 1e12}]
-    dict set r np_skew [expr {$nps * 1e12}]
+    foreach {q v} [list gap_p $gp gap_pb $gb gap_sw $gs width_min $wmin width_max $wmax skew $skew np_skew $nps] {
+        if {[catch {expr {$v * 1e12}} x] || [catch {expr {$x == $x}}]} { set x nan }
+        dict set r $q $x
+    }
     dict set r sel_ok $sok
     dict set r power [expr {[string is double -strict $iavg] ? abs($iavg) * $vdd * 1e3 : "nan"}]
     return $r
@@ -211,8 +215,8 @@ foreach c $corners {
     set line "  "
     foreach q {order_ok gap_p gap_pb gap_sw width_min width_max skew np_skew sel_ok power} {
         set v [dict get $r $q]
-        puts $res "$q $tag [expr {[string is double -strict $v] && $v != int($v) ? [format %.2f $v] : $v}]"
-        append line "$q=[expr {[string is double -strict $v] ? [format %.4g $v] : $v}] "
+        puts $res "$q $tag [fmtv $v %.2f]"
+        append line "$q=[fmtv $v %.4g] "
     }
     foreach k {0 1 2 3} { puts $res "# offset ch$k $tag [format %.2f [dict get $r off$k]] ps" }
     puts $line
