@@ -55,7 +55,8 @@ proc datasheet::table {dir limfile} {
     foreach c [dict get $r order] {
         set row {}
         foreach q $qs {
-            set v [expr {[dict exists [dict get $r data] $c $q] ? [dict get [dict get $r data] $c $q] : "-"}]
+            set v "-"
+            if {[dict exists [dict get $r data] $c $q]} { set v [dict get [dict get $r data] $c $q] }
             if {"$q $c" in $fails} { set v "**$v**" }
             lappend row $v
         }
