@@ -247,7 +247,7 @@ proc flow::klayout_drc {gds cell rundir args} {
                      --path=[file normalize $gds] --topcell=$cell --run_dir=$rundir --no_density {*}$args] rc out
         set dbs [glob -nocomplain -directory $rundir *.lyrdb]
         set crashed [expr {$rc > 128 || [regexp -nocase {segmentation fault|core dumped|signal} $out]}]
-        if {!$crashed || [llength $dbs]} break
+        if {[llength $dbs] || (!$crashed && $rc == 0)} break
         puts "klayout_drc: run crashed (rc $rc), retrying once"
     }
     if {![llength $dbs]} { fail "klayout_drc: no .lyrdb written for $cell (rc $rc); see $rundir/drc.log" }

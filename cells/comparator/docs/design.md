@@ -53,10 +53,11 @@ differential, 1.9 mV left at the next decision. Worst forward Vbc 0.51 V.
 ## Offset (seeded MC, mos/hbt/res mismatch, 27 C): schematic vs extracted layout
 | netlist | runs | mean (mV) | sigma (mV) | yield +-1 | +-2 | +-3 | +-5 | +-7.5 | +-10 mV |
 |---|---:|---:|---:|---:|---:|---:|---:|---:|---:|
-| schematic | 60 | -0.30 | 3.75 | 20 % | 32 % | 58 % | 80 % | 98 % | 100 % |
-| extracted (C) | 60 | -0.95 | 3.54 | 20 % | 37 % | 53 % | 80 % | 98 % | 98 % |
-(300-run table and histogram: `comparator_yield_mc300.md`, `comparator_offset_mc300.png`.)
-Preamp alone 3.0 mV; spec budget 3.4 mV, limit 5 mV: met with 1.3 mV margin. Extracted
+| schematic | 300 | -0.33 | 3.40 | 22 % | 44 % | 63 % | 85 % | 97 % | 100 % |
+| extracted (C) | 300 | -0.41 | 3.42 | 24 % | 44 % | 60 % | 84 % | 97 % | 99.7 % |
+(seed 1; `comparator_yield_mc300.md`, histogram `comparator_offset_mc300.png`; the 60-run
+`make comparator` numbers: 3.75 / 3.54 mV.)
+Preamp alone 3.0 mV; spec budget 3.4 mV, limit 5 mV: met with 1.6 mV margin (schematic and extracted). Extracted
 **systematic** offset (typical models, no mismatch): -0.38 mV tt, -0.9..+0.6 mV over the sheet
 corners. Planted fault (one P1 emitter le 0.9 -> 0.3 um): +4.6 mV, caught.
 Measured ngspice fact: in one mismatch draw, a DC analysis that follows a transient sees a new
