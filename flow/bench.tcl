@@ -122,3 +122,113 @@ proc flow::bench::results_exit {out res t0 limits} {
     }
     exit 0
 }
+
+# ---------------------------------------------------------------- array cells (ladder, caparray)
+# Everything `make <cell>` does for a matched-array cell whose variants are in cell.tcl:
+#  0. xschem/gen_sch.tcl output matches the committed files
+#  1. flow/signoff.tcl on the cell (its SIGNOFF lines are read)
+#  2. the KLayout deck sees every unit: the m= of the extracted devices matching unit_re add up
+#     to [want $prm]
+#  3. lib/matchgrid/checker.tcl on each variant's .mag
+#  4. bench/run_bench.tcl on the schematic and the extracted R+C netlist (+ Monte Carlo), judged
+#     by flow/checker.tcl with bench/<variant>.limits or bench/<cell>.limits
+#  5. with -cace: the CACE datasheet of each variant (bench/cace_flow.tcl)
+#  6. docs/<cell>_results.md
+# cfg (dict): cell, params (variant -> parameter dict), unit (word for the count, e.g. "rppd strips"),
+# unit_re, want (lambda {prm} -> count), title, intro (lines under the title), pattern (lambda
+# {prm} -> text for the results note), value (lambda {q val} -> formatted value).
+# argv: -build -runs -seed -variants -cace -docs. Ends with "<CELL>: PASS|FAIL (...)"; exit 0 on PASS.
+proc flow::bench::array_flow {cfg proj argv} {
+    dict with cfg {}
+    set here [file join $proj bench]
+    set top [flow::root]
+    array set o [list -build [file join $top build $cell] -runs 100 -seed 1 -variants [dict keys $params] \
+                     -cace "" -docs [file join $proj docs]]
+    foreach {k v} $argv {
+        if {![info exists o($k)]} { puts stderr "${cell}_flow: unknown option $k"; exit 2 }
+        set o($k) $v
+    }
+    set b [file normalize $o(-build)]
+    file mkdir $b
+    set T0 [clock milliseconds]
+    init ${cell}_flow
+
+    # 0. the committed schematics/benches/datasheets are what xschem/gen_sch.tcl makes of cell.tcl
+    set gdir $b/gen_sch
+    file delete -force $gdir; file mkdir $gdir/xschem $gdir/cace
+    runcmd $b/gen_sch.log tclsh [file join $proj xschem gen_sch.tcl] $gdir/xschem
+    set stale [gen_stale $gdir $proj]
+    verdict generated [expr {![llength $stale]}] [expr {[llength $stale] ? "stale (run tclsh xschem/gen_sch.tcl): $stale" : "schematics, symbols, benches and CACE YAML match cell.tcl"}]
+
+    # 1. sign-off, all variants in one driver run (variants not asked for are still signed off)
+    say "sign-off of cells/$cell -> $b/signoff"
+    set log [runcmd $b/signoff.log tclsh [file join $top flow signoff.tcl] $proj $b/signoff]
+    foreach v $o(-variants) {
+        if {[regexp -line "^SIGNOFF $v: (PASS|FAIL) \\((.*)\\)$" $log -> s why]} {
+            verdict signoff/$v [expr {$s eq "PASS"}] $why
+        } else { verdict signoff/$v 0 "no SIGNOFF line (see $b/signoff.log)" }
+    }
+
+    set summary {}
+    foreach v $o(-variants) {
+        set prm [dict get $params $v]
+        set d $b/signoff/$v
+        # 2. KLayout saw every unit
+        set nwant [apply $want $prm]
+        set got [strip_count $d/klayout_lvs/${v}_extracted.cir $unit_re]
+        verdict units/$v [expr {$got == $nwant}] "KLayout extracted $got $unit (m summed), layout has $nwant"
+        dict set summary $v units "$got/$nwant"
+        # 3. matched-group checker
+        set rc [catch {exec tclsh [file join $top lib matchgrid checker.tcl] $d/$v.mag 2>@1} msg]
+        verdict groups/$v [expr {!$rc && [regexp {GROUP \S+ PASS} $msg]}] [string trim $msg]
+        dict set summary $v checker [string trim $msg]
+        # 4. benches
+        set lim [file join $here $v.limits]
+        if {![file exists $lim]} { set lim [file join $here $cell.limits] }
+        set all {}
+        foreach {kind net} [list sch $d/${v}_sch.spice rc $d/${v}_rc.spice] {
+            say "bench $v $kind ($o(-runs) MC runs per corner)"
+            set out $b/bench/${v}_$kind
+            set blog [runcmd $b/bench_${v}_$kind.log tclsh [file join $here run_bench.tcl] -cell $v -netlist $net \
+                          -out $out -kind $kind -runs $o(-runs) -seed $o(-seed)]
+            if {![file exists $out/results.txt]} { verdict bench/$v/$kind 0 "no results ([lindex [split [string trim $blog] \n] end])"; continue }
+            append all [flow::slurp $out/results.txt]
+        }
+        flow::spit $b/bench/$v.results.txt $all
+        set rc [catch {exec tclsh [file join $top flow checker.tcl] $b/bench/$v.results.txt $lim 2>@1} msg]
+        flow::spit $b/bench/$v.check.txt $msg
+        verdict bench/$v [expr {!$rc}] "[lindex [split [string trim $msg] \n] end] ([file tail $lim])"
+        dict set summary $v results $all
+    }
+
+    # 5. CACE datasheets
+    if {$o(-cace) ne ""} {
+        foreach v $o(-variants) {
+            say "CACE datasheet of $v"
+            lassign [cace_variant [file join $here cace_flow.tcl] $b/cace_$v.log $v $b/cace_$v $o(-cace) $o(-docs)] crc cl
+            verdict cace/$v [string match "cace_flow: PASS*" $cl] $cl
+        }
+    }
+
+    # 6. results note
+    set md "# $title: measured results\n\nWritten by `make $cell` (bench/${cell}_flow.tcl), [clock format [clock seconds] -format %Y-%m-%d].\n"
+    append md $intro
+    append md "Monte Carlo: seed $o(-seed), $o(-runs) runs per corner (mismatch library of the corner).\n\n"
+    foreach v $o(-variants) {
+        if {![dict exists $summary $v results]} continue
+        append md "## $v  `[dict get $params $v]`\n\n"
+        append md "- [apply $pattern [dict get $params $v]], KLayout [lindex $unit end] [dict get $summary $v units], checker: [dict get $summary $v checker]\n\n"
+        append md "| quantity | netlist/corner | value |\n|---|---|---|\n"
+        foreach l [split [string trim [dict get $summary $v results]] \n] {
+            lassign $l q c val
+            append md "| $q | $c | [apply $value $q $val] |\n"
+        }
+        append md "\n"
+    }
+    file mkdir $o(-docs)
+    flow::spit [file join $o(-docs) ${cell}_results.md] $md
+
+    lassign [summary [string toupper $cell] [llength $o(-variants)] $T0] ok line
+    puts $line
+    exit [expr {!$ok}]
+}

@@ -3,16 +3,10 @@
 #   tclsh ladder_flow.tcl ?-build DIR? ?-runs 100? ?-seed 1? ?-variants {ladder16 ...}?
 #                         ?-cace PATH_TO_cace? ?-docs DIR?
 #
-#  0. xschem/gen_sch.tcl output matches the committed files (schematics follow cell.tcl)
-#  1. flow/signoff.tcl cells/ladder   (build, extract, KLayout DRC/LVS, netgen, parasitics,
-#     Magic DRC per variant; its SIGNOFF lines are read)
-#  2. the KLayout deck sees every strip: the m= of its extracted rppd add up to n*s + 2
-#  3. lib/matchgrid/checker.tcl on each variant's .mag (ring, dummies, centroid)
-#  4. bench/run_bench.tcl on the schematic netlist and on the extracted R+C netlist over the
-#     `ci` corner set (+ Monte Carlo), judged by flow/checker.tcl with bench/<variant>.limits
-#     (or bench/ladder.limits)
-#  5. with -cace: the CACE datasheet of each variant (schematic level, bench/cace_flow.tcl)
-#  6. docs/ladder_results.md: the numbers of steps 1-4
+# The steps are flow::bench::array_flow's (flow/bench.tcl): generated views up to date, sign-off,
+# the KLayout deck sees every strip (the m= of its extracted rppd add up to n*s + 2), the group
+# checker, the benches on the schematic and extracted R+C netlists over the `ci` corners (+ MC),
+# CACE datasheets with -cace, docs/ladder_results.md.
 # Last line: "LADDER: PASS|FAIL (...)". Exit 0 on PASS.
 
 set here [file dirname [file normalize [info script]]]
@@ -24,95 +18,13 @@ source [file join $proj cell.tcl]
 source [file join $top lib matchgrid ladder.tcl]
 set ::env(PDK) ihp-sg13g2
 
-array set o [list -build [file join $top build ladder] -runs 100 -seed 1 -variants [dict keys $ladder_params] \
-                 -cace "" -docs [file join $proj docs]]
-foreach {k v} $argv {
-    if {![info exists o($k)]} { puts stderr "ladder_flow: unknown option $k"; exit 2 }
-    set o($k) $v
-}
-set b [file normalize $o(-build)]
-file mkdir $b
-set T0 [clock milliseconds]
-flow::bench::init ladder_flow
-namespace import flow::bench::say flow::bench::verdict flow::bench::runcmd
-
-# 0. the committed schematics/benches/datasheets are what xschem/gen_sch.tcl makes of cell.tcl
-set gdir $b/gen_sch
-file delete -force $gdir; file mkdir $gdir/xschem $gdir/cace
-runcmd $b/gen_sch.log tclsh [file join $proj xschem gen_sch.tcl] $gdir/xschem
-set stale [flow::bench::gen_stale $gdir $proj]
-verdict generated [expr {![llength $stale]}] [expr {[llength $stale] ? "stale (run tclsh xschem/gen_sch.tcl): $stale" : "schematics, symbols, benches and CACE YAML match cell.tcl"}]
-
-# 1. sign-off, all variants in one driver run (variants not asked for are still signed off)
-say "sign-off of cells/ladder -> $b/signoff"
-set log [runcmd $b/signoff.log tclsh [file join $top flow signoff.tcl] $proj $b/signoff]
-foreach v $o(-variants) {
-    if {[regexp -line "^SIGNOFF $v: (PASS|FAIL) \\((.*)\\)$" $log -> s why]} {
-        verdict signoff/$v [expr {$s eq "PASS"}] $why
-    } else { verdict signoff/$v 0 "no SIGNOFF line (see $b/signoff.log)" }
-}
-
-set summary {}
-foreach v $o(-variants) {
-    set prm [dict get $ladder_params $v]
-    set d $b/signoff/$v
-    # 2. KLayout saw every strip
-    set want [expr {[dict get $prm n] * [dict get $prm s] + 2}]
-    set cir $d/klayout_lvs/${v}_extracted.cir
-    set got [flow::bench::strip_count $cir {^R\S*\s.*\srppd\s.*\sm=(\d+)}]
-    verdict strips/$v [expr {$got == $want}] "KLayout extracted $got rppd strips (m summed), layout has $want"
-    dict set summary $v strips "$got/$want"
-    # 3. matched-group checker
-    set rc [catch {exec tclsh [file join $top lib matchgrid checker.tcl] $d/$v.mag 2>@1} msg]
-    verdict groups/$v [expr {!$rc && [regexp {GROUP \S+ PASS} $msg]}] [string trim $msg]
-    dict set summary $v checker [string trim $msg]
-    # 4. benches
-    set lim [file join $here $v.limits]
-    if {![file exists $lim]} { set lim [file join $here ladder.limits] }
-    set all {}
-    foreach {kind net} [list sch $d/${v}_sch.spice rc $d/${v}_rc.spice] {
-        say "bench $v $kind ($o(-runs) MC runs per corner)"
-        set out $b/bench/${v}_$kind
-        set blog [runcmd $b/bench_${v}_$kind.log tclsh [file join $here run_bench.tcl] -cell $v -netlist $net \
-                      -out $out -kind $kind -runs $o(-runs) -seed $o(-seed)]
-        if {![file exists $out/results.txt]} { verdict bench/$v/$kind 0 "no results ([lindex [split [string trim $blog] \n] end])"; continue }
-        append all [flow::slurp $out/results.txt]
-    }
-    flow::spit $b/bench/$v.results.txt $all
-    set rc [catch {exec tclsh [file join $top flow checker.tcl] $b/bench/$v.results.txt $lim 2>@1} msg]
-    flow::spit $b/bench/$v.check.txt $msg
-    verdict bench/$v [expr {!$rc}] "[lindex [split [string trim $msg] \n] end] ([file tail $lim])"
-    dict set summary $v results $all
-}
-
-# 5. CACE datasheets
-if {$o(-cace) ne ""} {
-    foreach v $o(-variants) {
-        say "CACE datasheet of $v"
-        lassign [flow::bench::cace_variant [file join $here cace_flow.tcl] $b/cace_$v.log $v $b/cace_$v $o(-cace) $o(-docs)] crc cl
-        verdict cace/$v [string match "cace_flow: PASS*" $cl] $cl
-    }
-}
-
-# 6. results note
-set md "# rppd ladder: measured results\n\nWritten by `make ladder` (bench/ladder_flow.tcl), [clock format [clock seconds] -format %Y-%m-%d].\n"
-append md "LSB = 2 x (0.4 V span) / n (50 mV for the 16-segment converter ladder). Corners: `ci` set of spec/corners.tcl.\n"
-append md "Monte Carlo: seed $o(-seed), $o(-runs) runs per corner (mismatch library of the corner).\n\n"
-foreach v $o(-variants) {
-    if {![dict exists $summary $v results]} continue
-    append md "## $v  `[dict get $ladder_params $v]`\n\n"
-    append md "- pattern `[matchgrid::ladder_pattern [dict get $ladder_params $v]]`, KLayout strips [dict get $summary $v strips], checker: [dict get $summary $v checker]\n\n"
-    append md "| quantity | netlist/corner | value |\n|---|---|---|\n"
-    foreach l [split [string trim [dict get $summary $v results]] \n] {
-        lassign $l q c val
-        if {[string match t_* $q]} { set val "[format %.0f [expr {$val * 1e12}]] ps" } elseif {[string is double -strict $val]} { set val [format %.4g $val] }
-        append md "| $q | $c | $val |\n"
-    }
-    append md "\n"
-}
-file mkdir $o(-docs)
-flow::spit [file join $o(-docs) ladder_results.md] $md
-
-lassign [flow::bench::summary LADDER [llength $o(-variants)] $T0] ok line
-puts $line
-exit [expr {!$ok}]
+flow::bench::array_flow [dict create cell ladder params $ladder_params title "rppd ladder" \
+    intro "LSB = 2 x (0.4 V span) / n (50 mV for the 16-segment converter ladder). Corners: `ci` set of spec/corners.tcl.\n" \
+    unit "rppd strips" unit_re {^R\S*\s.*\srppd\s.*\sm=(\d+)} \
+    want {{prm} { expr {[dict get $prm n] * [dict get $prm s] + 2} }} \
+    pattern {{prm} { return "pattern `[matchgrid::ladder_pattern $prm]`" }} \
+    value {{q val} {
+        if {[string match t_* $q]} { return "[format %.0f [expr {$val * 1e12}]] ps" }
+        if {[string is double -strict $val]} { return [format %.4g $val] }
+        return $val
+    }}] $proj $argv
