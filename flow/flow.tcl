@@ -373,6 +373,16 @@ proc flow::spice_lines {file} {
     }
     return $lines
 }
+# Ports of the .subckt cell in a netlist file (error when there is none).
+proc flow::subckt_ports {file cell} {
+    foreach l [spice_lines $file] {
+        set t [regexp -all -inline {\S+} $l]
+        if {[string tolower [lindex $t 0]] eq ".subckt" && [string equal -nocase [lindex $t 1] $cell]} {
+            return [lrange $t 2 end]
+        }
+    }
+    error "no .subckt $cell in $file"
+}
 
 # The model of a device line: X lines name it as the last token before the first
 # param=value; M/Q/R/C lines likewise (CDL), else by letter.

@@ -37,17 +37,6 @@ namespace eval mbench {}
 
 proc mbench::die {code msg} { puts stderr "mirror bench: $msg"; exit $code }
 
-# ports of the top subcircuit of a netlist
-proc mbench::ports {file cell} {
-    foreach l [flow::spice_lines $file] {
-        set t [regexp -all -inline {\S+} $l]
-        if {[string tolower [lindex $t 0]] eq ".subckt" && [string equal -nocase [lindex $t 1] $cell]} {
-            return [lrange $t 2 end]
-        }
-    }
-    error "no .subckt $cell in $file"
-}
-
 proc mbench::deck_head {p dut cell ports corner ratio lib} {
     set n [expr {[dict get $p type] eq "n"}]
     set vdd [dict get $corner vddl]
@@ -103,7 +92,7 @@ proc mbench::main {argv} {
     # ---- DUT netlist
     if {[catch {
         set dut [flow::bench::dut_netlist $o(-dut) mirror $v [file join $::here .. xschem] $out $o(-layout)]
-        set ports [ports $dut $v]
+        set ports [flow::subckt_ports $dut $v]
         set cnt [flow::count_devices $dut $v]
         if {![dict size $cnt]} { error "DUT $dut has no devices" }
     } err]} { die 2 $err }

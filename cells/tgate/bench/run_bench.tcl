@@ -32,16 +32,6 @@ source [file join $top spec corners.tcl]
 namespace eval tbench {}
 proc tbench::die {code msg} { puts stderr "tgate bench: $msg"; exit $code }
 
-proc tbench::ports {file cell} {
-    foreach l [flow::spice_lines $file] {
-        set t [regexp -all -inline {\S+} $l]
-        if {[string tolower [lindex $t 0]] eq ".subckt" && [string equal -nocase [lindex $t 1] $cell]} {
-            return [lrange $t 2 end]
-        }
-    }
-    error "no .subckt $cell in $file"
-}
-
 # Copy of a netlist without the dummy switches: MOS lines (X or M) of cell whose drain and
 # source are the same net, that net being IN or OUT, and whose gate is a clock. (In an RC
 # netlist the dropped dummy leaves its wire pieces: their capacitance stays.)
@@ -120,7 +110,7 @@ proc tbench::main {argv} {
     set t0 [clock milliseconds]
     if {[catch {
         set dut [flow::bench::dut_netlist $o(-dut) tgate $v [file join $::here .. xschem] $out $o(-layout)]
-        set ports [ports $dut $v]
+        set ports [flow::subckt_ports $dut $v]
         set cnt [flow::count_devices $dut $v]
         if {![dict size $cnt]} { error "DUT $dut has no devices" }
         set nodum [file join $out ${v}_nodummy.spice]
