@@ -36,7 +36,7 @@ foreach f {tap place mos mirror quad logic latch} {
 # All sizes (um). Changing one here changes schematic, layout and benches together.
 proc comparator::params {} {
     return [dict create \
-        emitters 4 \
+        emitters 4 quad_track_pitch 0.92 \
         rl_w 1.0 rl_l 6.0   rc_w 2.0 rc_l 1.0 \
         mirror {type n w 4 l 0.5 nf 2 ratio {1 4 4} rows 3} \
         ibias 25e-6 \

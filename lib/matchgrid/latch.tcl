@@ -80,18 +80,25 @@ proc matchgrid::latch_draw {params} {
     set groups [latch_groups $p]
     set x [dict get $p x]; set y [dict get $p y]
     set spines {}; set cols {}
-    set col1 {lt_tail lt_in lt_xn}; set col2 {lt_xp lt_rst}
-    # left / right spine orders (from the ring outwards): mirror images of each other, so every
-    # net of a pair has one spine near and one far from the ring, and the same neighbours
-    set order1 {{VSS PP T PN X _s1 ON CKH OP _s2 Y} {VSS PN T PP Y _s1 OP CKH ON _s2 X}}
-    set order2 {{VDDH X _s1 ON CKH OP _s2 Y} {VDDH Y _s1 OP CKH ON _s2 X}}
-    set xcol [expr {$x + 0.7 * [llength [lindex $order1 0]] + 1.5}]
+    # column 1 bottom to top: tail, cross NMOS, input pair (the input pair on top: the PP/PN
+    # spines run from its tracks to the column top only, short, and so does their riser)
+    set col1 {lt_tail lt_xn lt_in}; set col2 {lt_xp lt_rst}
+    # spine orders {left right} (from the ring outwards).  One spine per net and column: the
+    # signal spines between the two columns (column 1 right, column 2 left), CKH alone on the
+    # far side of each column.  Each order is symmetric by itself: the two nets of every pair
+    # (PP/PN, ON/OP, X/Y) have the same kind of neighbours (T between PP and PN, the supply
+    # between ON and OP, empty slots _s* around X and Y).  Measured (Magic C extraction): CKH
+    # between ON and OP (two-sided spines) coupled ~25 fF onto each; CKH two slots from Y put
+    # 3.8 fF on Y and 0.3 fF on X and the extracted latch was 13 mV off.
+    set order1 {{CKH} {_s0 PP T PN _s1 X _s2 ON VSS OP _s3 Y}}
+    set order2 {{_s0 X _s1 ON VDDH OP _s2 Y} {CKH}}
+    set xcol [expr {$x + 2.2}]
     foreach names [list $col1 $col2] order [list $order1 $order2] {
         set drawn {}
         set yc $y
         set xr $xcol
-        foreach gr $groups {
-            if {[dict get $gr name] ni $names} continue
+        foreach gname $names {
+            set gr [lindex $groups [lsearch -index 1 $groups $gname]]
             set gp [dict create name [dict get $gr name] type [dict get $gr type] w [dict get $gr w] \
                         l [dict get $gr l] nf 1 pattern [dict get $gr pattern] nets [dict get $gr nets] \
                         top [dict get $gr top] bot [dict get $gr bot] x0 $xcol y0 $yc \
@@ -108,6 +115,8 @@ proc matchgrid::latch_draw {params} {
         # Metal4 spines on the left only (latch_spines): half the parallel wiring of
         # mos_group_spines' two-sided spines and tracks extended to the left only, so less
         # coupling between the latch nodes.  Names _s* in the order are spacers.
+        # one-sided spines: column 1 on its right, column 2 on its left (both in the space
+        # between the columns): one spine and one riser per net and column
         set sp [latch_spines $drawn [lindex $order 0] [lindex $order 1] [snap [expr {$xl0 - 0.8}]] [snap [expr {$xr + 0.8}]]]
         dict for {n bl} $sp { foreach b $bl { dict lappend spines $n $b } }
         lappend cols [dict create groups $drawn xl $xl0 xr $xr ytop $yc]
@@ -135,31 +144,38 @@ proc matchgrid::latch_spines {groups lorder rorder xl xr} {
     }
     foreach t $tracks { dict lappend ys [lindex $t 0] [lindex $t 1] }
     foreach n [dict keys $ys] {
-        if {![dict exists $offl $n] || ![dict exists $offr $n]} { error "matchgrid::latch_spines: net $n not in both orders" }
+        if {![dict exists $offl $n] && ![dict exists $offr $n]} { error "matchgrid::latch_spines: net $n in neither order" }
     }
     set ytopall -1e9
     dict for {n l} $ys { foreach y $l { set ytopall [expr {max($ytopall, $y)}] } }
+    # outermost spine on each side
     set xmin 1e9; set xmax -1e9
     dict for {n l} $ys {
-        set xmin [expr {min($xmin, [snap [expr {$xl - [dict get $offl $n]}]])}]
-        set xmax [expr {max($xmax, [snap [expr {$xr + [dict get $offr $n]}]])}]
+        if {[dict exists $offl $n]} { set xmin [expr {min($xmin, [snap [expr {$xl - [dict get $offl $n]}]])}] }
+        if {[dict exists $offr $n]} { set xmax [expr {max($xmax, [snap [expr {$xr + [dict get $offr $n]}]])}] }
     }
     set res {}
     dict for {n l} $ys {
         set l [lsort -real $l]
         set y1 [snap [expr {[lindex $l 0] - 0.60}]]; set y2 [snap [expr {$ytopall + 1.0}]]
         set rs {}
-        foreach xc [list [snap [expr {$xl - [dict get $offl $n]}]] [snap [expr {$xr + [dict get $offr $n]}]]] {
+        foreach xc [_latch_sx $n $offl $offr $xl $xr] {
             rect metal4 [expr {$xc - 0.15}] $y1 [expr {$xc + 0.15}] $y2
             lappend rs [list [expr {$xc - 0.15}] $y1 [expr {$xc + 0.15}] $y2]
         }
         dict set res $n $rs
     }
+    # tracks: from the group across every spine of the side(s) its net has a spine on (all
+    # tracks of a group on one side have the same length and cross the same spines, so the two
+    # nets of a pair see the same track capacitance; ending each track at its own spine left
+    # X/Y 3.3 fF apart and the extracted latch > 20 mV off)
     foreach t $tracks {
         lassign $t n y x1 x2 - - tw
         set th [expr {$tw / 2.0}]
-        rect metal3 [expr {$xmin - 0.15}] [expr {$y - $th}] [expr {$xmax + 0.15}] [expr {$y + $th}]
-        foreach xc [list [snap [expr {$xl - [dict get $offl $n]}]] [snap [expr {$xr + [dict get $offr $n]}]]] {
+        set ta [expr {([dict exists $offl $n] ? min($x1, $xmin) : $x1) - 0.15}]
+        set tb [expr {([dict exists $offr $n] ? max($x2, $xmax) : $x2) + 0.15}]
+        rect metal3 $ta [expr {$y - $th}] $tb [expr {$y + $th}]
+        foreach xc [_latch_sx $n $offl $offr $xl $xr] {
             rect via3 [expr {$xc - 0.10}] [expr {$y - 0.10}] [expr {$xc + 0.10}] [expr {$y + 0.10}]
         }
     }
@@ -167,9 +183,21 @@ proc matchgrid::latch_spines {groups lorder rorder xl xr} {
         set n [dict get $gr ringnet]
         lassign [dict get $gr ring outer] ox1 oy1 ox2 oy2
         set y [snap [expr {$oy1 - 0.55}]]
-        set xc [snap [expr {$xl - [dict get $offl $n]}]]
+        set xc [lindex [_latch_sx $n $offl $offr $xl $xr] 0]
         via_stack $xc $y 1 4
-        rect metal1 [snap [expr {$xc - 0.2}]] [expr {$y - 0.2}] [snap [expr {$ox1 + 1.0}]] [expr {$oy1 + 0.2}]
+        if {$xc < $ox1} {
+            rect metal1 [snap [expr {$xc - 0.2}]] [expr {$y - 0.2}] [snap [expr {$ox1 + 1.0}]] [expr {$oy1 + 0.2}]
+        } else {
+            rect metal1 [snap [expr {$ox2 - 1.0}]] [expr {$y - 0.2}] [snap [expr {$xc + 0.2}]] [expr {$oy1 + 0.2}]
+        }
     }
     return $res
+}
+
+# spine x positions of net n: left if it is in the left order, right if in the right order
+proc matchgrid::_latch_sx {n offl offr xl xr} {
+    set xs {}
+    if {[dict exists $offl $n]} { lappend xs [snap [expr {$xl - [dict get $offl $n]}]] }
+    if {[dict exists $offr $n]} { lappend xs [snap [expr {$xr + [dict get $offr $n]}]] }
+    return $xs
 }

@@ -16,6 +16,12 @@
 #   name      group name written in the mg_group / mg_ring marks
 #   ring_width  guard ring tap width (um, >= 0.3)
 #   unsafe_pitch 1: skip the pitch window check (negative control for DRC only)
+#   track_pitch  pitch (um) of the near and far track of each row (collector pair, base pair),
+#             0.55..1.25, default 0.55 (the layout of issue 4).  At 0.55 the two collector tracks of
+#             a quad_e4 couple by 7.2 fF (Magic C extraction), which a crossed pair of quads (the
+#             comparator preamp) turns into a differential Miller load; 0.92 gives 2.7 fF.  A VSS
+#             shield track between them was drawn and measured worse (0.2 fF across but 13-16 fF
+#             to VSS per collector, at the 0.21 um spacing it leaves), so there is no shield option.
 #   fault_le  "" or {row col le}: draw the unit at pattern site (row, col) with a shorter emitter
 #             (npn_draw allow_small_emitter; negative control for the offset bench only)
 #
@@ -47,7 +53,7 @@ namespace eval matchgrid {
 proc matchgrid::quad_defaults {} {
     return [dict create emitters 2 pitch_x 5.8 pitch_y 6.21 route metal3 \
                 pin_ca CA pin_cb CB pin_ba BA pin_bb BB pin_e E pin_vss VSS \
-                name quad ring_width 0.5 unsafe_pitch 0 fault_le ""]
+                name quad ring_width 0.5 unsafe_pitch 0 track_pitch 0.55 fault_le ""]
 }
 
 proc matchgrid::quad_check {params} {
@@ -86,6 +92,10 @@ proc matchgrid::quad_check {params} {
         lappend names [string tolower $v]
     }
     if {![regexp {^[A-Za-z][A-Za-z0-9_]*$} [dict get $p name]]} { error "matchgrid::quad: bad group name '[dict get $p name]'" }
+    set tp [dict get $p track_pitch]
+    if {![string is double -strict $tp] || $tp < 0.55 - 1e-9 || $tp > 1.25 + 1e-9 || abs(round($tp / 0.005) * 0.005 - $tp) > 1e-6} {
+        error "matchgrid::quad: track_pitch must be 0.55..1.25 um on the 0.005 grid, got '$tp'"
+    }
     set w [dict get $p ring_width]
     if {![string is double -strict $w] || $w < 0.3 - 1e-9 || $w > 5} { error "matchgrid::quad: ring_width must be a number 0.3..5 um, got '$w'" }
     set f [dict get $p fault_le]
@@ -210,7 +220,7 @@ proc matchgrid::quad_draw {params} {
     dict set xj B,b [expr {2 * $xmid - [dict get $xj A,b]}]
     dict set xj B,c [expr {2 * $xmid - [dict get $xj A,c]}]
     set tw 0.15 ;# track half width
-    set tp 0.55 ;# track pitch
+    set tp [dict get $p track_pitch] ;# near-far track pitch
     set tracks {}
     # ---- per core row: stubs and tracks
     foreach k {0 1} {

@@ -58,10 +58,44 @@ set BX 200.0; set BY 200.0
 set ybot [expr {$BY + 2.0}]
 set blocks {}
 
+# scratch area for the other blocks (empty, far from everything)
+set SX -1500.0; set SY -1500.0
+
+# the tail mirror first (left end): E1/E2 run to the quads, the latch sits next to the loads
+set xnext $BX
+# ---- tail mirror (IN = IBIAS, OUT1 = E1, OUT2 = E2)
+set mp [dict merge [dict get $P mirror] [list name mtail x $SX y $SY]]
+set r [matchgrid::mirror_draw $mp]
+set sp [dict get $r spines]
+set bb [dict get $r group ring outer]
+# extent including the spines (left and right)
+set sx1 [tcl::mathfunc::min {*}[lmap {n b} $sp {lindex $b 0}]]
+set sy1 [tcl::mathfunc::min {*}[lmap {n b} $sp {lindex $b 1}]]
+set sy2 [tcl::mathfunc::max {*}[lmap {n b} $sp {lindex $b 3}]]
+set mbb [list [expr {$sx1 - 0.5}] [expr {min($sy1, [lindex $bb 1]) - 0.5}] [expr {[lindex $bb 2] + ([lindex $bb 0] - $sx1) + 0.5}] [expr {max($sy2, [lindex $bb 3]) + 0.5}]]
+foreach n {IN OUT1 OUT2 VSS} { for {set k 0} {$k < 100} {incr k} { if {[catch {port $n index}] || [catch {port $n remove}]} break } }
+# rename the mirror's (former) port labels to the slice's nets
+foreach {n new} {IN IBIAS OUT1 E1 OUT2 E2} {
+    lassign [dict get $sp $n] a b c d
+    box values [cl::um $a] [cl::um [expr {$d - 0.5}]] [cl::um $c] [cl::um $d]
+    select clear; select area label
+    setlabel text $new
+    select clear
+}
+lassign $mbb x1 y1 x2 y2
+set dx [expr {$xnext - $x1}]; set dy [expr {$ybot - $y1}]
+cl::move_block $mbb $dx $dy 0.5
+foreach {n new} {IN IBIAS OUT1 E1 OUT2 E2 VSS VSS} {
+    lassign [dict get $sp $n] a b c d
+    cl::riser $new [expr {($a + $c) / 2.0 + $dx}] [expr {$d + $dy}]
+}
+set xnext [expr {$x2 + $dx + 1.0}]
+puts "MG_BLOCK mirror [cl::shift $mbb $dx $dy]"
+
 # quads: drawn at their fixed spot (20..56 um), moved into place
-set qx $BX
+set qx $xnext
 foreach {q ca cb ba bb e} {qp1 PN PP INP REFP E1 qp2 PP PN INN REFN E2} {
-    set qp [list emitters [dict get $P emitters] pin_ca $ca pin_cb $cb pin_ba $ba pin_bb $bb pin_e $e pin_vss VSS name $q]
+    set qp [list emitters [dict get $P emitters] track_pitch [dict get $P quad_track_pitch] pin_ca $ca pin_cb $cb pin_ba $ba pin_bb $bb pin_e $e pin_vss VSS name $q]
     if {$fault eq "emitter" && $q eq "qp1"} { lappend qp fault_le {1 1 0.3} }
     set r [matchgrid::quad_draw $qp]
     # only the emitter labels stay ports (npn13G2 recognition), each quad with its own index
@@ -79,8 +113,6 @@ foreach {q ca cb ba bb e} {qp1 PN PP INP REFP E1 qp2 PP PN INN REFN E2} {
 puts "MG_BLOCK quads [dict get $blocks qp1 bbox] [dict get $blocks qp2 bbox]"
 set xnext [expr {$qx + 1.0}]
 
-# scratch area for the other blocks (empty, far from everything)
-set SX -1500.0; set SY -1500.0
 
 # ---- rppd loads: RL1, RL2 (matched, side by side), RC; own guard ring
 proc cl::resistors {p sx sy} {
@@ -132,45 +164,17 @@ dict for {n xy} [dict get $r pins] { cl::riser $n [expr {[lindex $xy 0] + $dx}] 
 set xnext [expr {$x2 + $dx + 1.5}]
 puts "MG_BLOCK rloads [cl::shift [dict get $r bbox] $dx $dy]"
 
-# ---- tail mirror (IN = IBIAS, OUT1 = E1, OUT2 = E2)
-set mp [dict merge [dict get $P mirror] [list name mtail x $SX y $SY]]
-set r [matchgrid::mirror_draw $mp]
-set sp [dict get $r spines]
-set bb [dict get $r group ring outer]
-# extent including the spines (left and right)
-set sx1 [tcl::mathfunc::min {*}[lmap {n b} $sp {lindex $b 0}]]
-set sy1 [tcl::mathfunc::min {*}[lmap {n b} $sp {lindex $b 1}]]
-set sy2 [tcl::mathfunc::max {*}[lmap {n b} $sp {lindex $b 3}]]
-set mbb [list [expr {$sx1 - 0.5}] [expr {min($sy1, [lindex $bb 1]) - 0.5}] [expr {[lindex $bb 2] + ([lindex $bb 0] - $sx1) + 0.5}] [expr {max($sy2, [lindex $bb 3]) + 0.5}]]
-foreach n {IN OUT1 OUT2 VSS} { for {set k 0} {$k < 100} {incr k} { if {[catch {port $n index}] || [catch {port $n remove}]} break } }
-# rename the mirror's (former) port labels to the slice's nets
-foreach {n new} {IN IBIAS OUT1 E1 OUT2 E2} {
-    lassign [dict get $sp $n] a b c d
-    box values [cl::um $a] [cl::um [expr {$d - 0.5}]] [cl::um $c] [cl::um $d]
-    select clear; select area label
-    setlabel text $new
-    select clear
-}
-lassign $mbb x1 y1 x2 y2
-set dx [expr {$xnext - $x1}]; set dy [expr {$ybot - $y1}]
-cl::move_block $mbb $dx $dy 0.5
-foreach {n new} {IN IBIAS OUT1 E1 OUT2 E2 VSS VSS} {
-    lassign [dict get $sp $n] a b c d
-    cl::riser $new [expr {($a + $c) / 2.0 + $dx}] [expr {$d + $dy}]
-}
-set xnext [expr {$x2 + $dx + 1.0}]
-puts "MG_BLOCK mirror [cl::shift $mbb $dx $dy]"
-
 # ---- latch (two columns of matched groups)
 set lp [dict merge [dict get $P latch] [list x $SX y $SY]]
 set r [matchgrid::latch_draw $lp]
 set lx1 1e9; set ly1 1e9; set lx2 -1e9; set ly2 -1e9
 dict for {n bl} [dict get $r spines] { foreach b $bl { lassign $b a c d e
     set lx1 [expr {min($lx1, $a)}]; set ly1 [expr {min($ly1, $c)}]; set lx2 [expr {max($lx2, $d)}]; set ly2 [expr {max($ly2, $e)}] } }
-# right spines mirror the left ones about each column: take the extent from the columns
+# the spines lie between the two columns: take the extent from the columns' rings too
 foreach col [dict get $r columns] {
     foreach g [dict get $col groups] { lassign [dict get $g ring outer] a c d e
-        set ly1 [expr {min($ly1, $c)}]; set ly2 [expr {max($ly2, $e)}]; set lx2 [expr {max($lx2, $d + 1.0)}] }
+        set ly1 [expr {min($ly1, $c)}]; set ly2 [expr {max($ly2, $e)}]; set lx2 [expr {max($lx2, $d + 1.0)}]
+        set lx1 [expr {min($lx1, $a - 1.0)}] }
 }
 set lbb [list [expr {$lx1 - 0.5}] [expr {$ly1 - 1.5}] $lx2 [expr {$ly2 + 0.5}]]
 lassign $lbb x1 y1 x2 y2
@@ -268,9 +272,10 @@ set nets [lsort -unique $nets]
 set i 0
 # differential pairs never on adjacent tracks (a static or unrelated net between them)
 # ("-": an empty track position between two switching nets)
-# nested pairs around CKH (X ON CKH OP Y): each net of a pair has mirror-image neighbours
+# nested pairs (X ON OP Y, an empty track between each), CKH beyond them (next to static nets):
+# each net of a pair has mirror-image neighbours
 # (a pair's two tracks get the same x span below, so their couplings match)
-foreach n {VDDH E1 E2 - PP - PN - X - ON - CKH - OP - Y - VC IBIAS INP REFP INN REFN VDDL VSS} {
+foreach n {VDDH E1 E2 - PP - PN - X - ON - OP - Y - CKH VC IBIAS INP REFP INN REFN VDDL VSS} {
     if {$n eq "-"} { incr i; continue }
     if {$n ni $nets} continue
     dict set tracky $n [matchgrid::snap [expr {$ych0 + $i * $TPC}]]
