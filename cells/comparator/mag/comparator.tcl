@@ -272,10 +272,11 @@ set nets [lsort -unique $nets]
 set i 0
 # differential pairs never on adjacent tracks (a static or unrelated net between them)
 # ("-": an empty track position between two switching nets)
-# nested pairs (X ON OP Y, an empty track between each), CKH beyond them (next to static nets):
+# nested pairs (X ON OP Y, an empty track between each), CKH outermost (next to VSS: on the
+# latch side of the channel it put 0.7 fF on Y and none on X):
 # each net of a pair has mirror-image neighbours
 # (a pair's two tracks get the same x span below, so their couplings match)
-foreach n {VDDH E1 E2 - PP - PN - X - ON - OP - Y - CKH VC IBIAS INP REFP INN REFN VDDL VSS} {
+foreach n {VDDH E1 E2 - PP - PN - X - ON - OP - Y - VC IBIAS INP REFP INN REFN VDDL VSS - CKH} {
     if {$n eq "-"} { incr i; continue }
     if {$n ni $nets} continue
     dict set tracky $n [matchgrid::snap [expr {$ych0 + $i * $TPC}]]
