@@ -5,19 +5,28 @@
 # 1.25 GS/s per channel, one 200 ps slot per half clock period. Why not a 5 GHz master clock: at
 # speed_worst (ss, 85 C, 1.08 V) an sg13_lv FO4 delay is 71 ps (27 C tt: 43 ps), so a 200 ps
 # period is 2.8 FO4; a static master-slave ring of our gates was measured to need 300 ps at
-# speed_worst (the static 5 GHz counter works at tt/ff only). With DDR the only loop (the toggle
-# flip-flop) has 400 ps. The 2-bit JK ring counter of the seed paper becomes the toggle JK
-# flip-flop plus the two latch pairs below (same four states, each lasting one half period).
+# speed_worst (the static 5 GHz counter works at tt/ff only). With DDR the counter loop has the
+# full 400 ps period. The 2-bit JK ring counter of the seed paper becomes the 2-bit Johnson
+# ring of DDR latches below (same four states, each lasting one half period).
 #
-# Counter ("JK ring"): ffa is a toggle flip-flop (a JK flip-flop with J = K = 1, drawn as
-# lib/matchgrid/logic.tcl's tff: C2MOS master and slave, three gates in the loop) on CLK rising:
-# A = qa, !A = na. Its clock-to-q is too close to the 200 ps half period at ss to gate a slot
-# directly, so latches re-time it, each a TG, an inverter and a C2MOS keeper, in complementary
-# pairs so that both polarities come out of one inverter: l1/l2 (transparent while CLK is low,
-# from A and !A) give nbx = !B and bx = B, which change after CLK falls; l3/l4 (transparent
-# while CLK is high, from !B and B) give cx = C = B and ncx = !C, changing after CLK rises. So B
-# is stable over every CLK-high half and C over every CLK-low half, as long as A arrives at the
-# l1/l2 latches early enough (this is what fails at VDDL = 1.08 V and at ss, see the datasheet).
+# Counter: a 2-bit Johnson (twisted-ring) counter of two DDR latch stages, no flip-flop. The
+# earlier toggle flip-flop + re-timing latches failed at VDDL 1.08 V in the extracted layout: the
+# flip-flop's clock-to-q (rise -> A, 220-290 ps extracted) plus the re-timing latch (TG +
+# inverter, 130-250 ps) exceeded the 400 ps to the next rising edge, so B missed the CLK-high
+# slot (l1/l2 setup race; the keepers and slot gates were not the cause, np_skew followed it).
+# Now the loop itself is the counter, every stage is clocked by CLK/CLKB directly and each
+# gating signal is at most three gates from a clock edge:
+#   B stage, transparent while CLK is low:  l2 (TG + inverter l2i) from cx gives bx = B = !C;
+#            l1 (TG + inverter l1i) from ncx gives nbx = !B.  B changes after CLK falls.
+#   C stage, transparent while CLK is high: l4 (TG + inverter l4i) from bx gives ncx = !C = !B;
+#            ci inverts it: cx = C.                           C changes after CLK rises.
+# The loop bx -> l4 -> ncx -> ci -> cx -> l2 -> bx has three inversions, so B toggles once a CLK
+# period and C follows half a period later: (B,C) = 00 10 11 01. Both inputs of the B stage come
+# from one net (ncx, and cx = !ncx), so B and !B can never agree: no illegal start state (a ring
+# with two independent latch pairs was tried: it can start and stay with B = !B in simulation).
+# Keepers are C2MOS clocked inverters (0.5/0.5 um). Setup limit: the C side (TG, l4i, ci) must
+# settle within the CLK-high half plus the kd/kbd delay; at ss/VDDL 1.08 V in the extracted
+# layout it does not (see the datasheet).
 # Slots (one-hot, 200 ps each):
 #   s0 = CLK.!B   s1 = CLKB.!C   s2 = CLK.B   s3 = CLKB.C      -> always in the order 0 1 2 3.
 # Every slot edge is a clock edge; B and C only gate (they change in the other half period).
@@ -31,24 +40,18 @@
 # Ports: VDD CLK CLKB P0..P3 PB0..PB3 SEL0..SEL3 VSS
 set timing_ports {VDD CLK CLKB P0 P1 P2 P3 PB0 PB1 PB2 PB3 SEL0 SEL1 SEL2 SEL3 VSS}
 set timing_insts {
-    {inv  ck   {a CLKB y ck_i}  {wn 3.0 wp 6.0 nf 2}}
-    {inv  ckb  {a CLK y ckb_i}  {wn 3.0 wp 6.0 nf 2}}
     {inv  kd   {a CLKB y kd}    {wn 2.4 wp 4.8 nf 2}}
     {inv  kbd  {a CLK y kbd}    {wn 2.4 wp 4.8 nf 2}}
-    {tff  ffa  {clk ck_i clkb ckb_i q qa qn sa}}
-    {inv  na   {a qa y na}      {wn 1.2 wp 2.4}}
-        {tgate l1t {a qa y l1 en CLKB enb CLK}  {wn 1.5 wp 3.0}}
-    {inv  l1i  {a l1 y nbx}                   {wn 2.0 wp 4.0}}
+    {tgate l1t {a ncx y l1 en CLKB enb CLK} {wn 3.0 wp 6.0}}
+    {inv  l1i  {a l1 y nbx}                   {wn 3.0 wp 6.0 nf 4}}
     {c2inv l1k {a nbx y l1 en CLK enb CLKB} {wn 0.5 wp 0.5}}
-    {tgate l2t {a na y l2 en CLKB enb CLK}  {wn 1.5 wp 3.0}}
-    {inv  l2i  {a l2 y bx}                    {wn 2.0 wp 4.0}}
+    {tgate l2t {a cx y l2 en CLKB enb CLK}  {wn 3.0 wp 6.0}}
+    {inv  l2i  {a l2 y bx}                    {wn 3.0 wp 6.0 nf 4}}
     {c2inv l2k {a bx y l2 en CLK enb CLKB}  {wn 0.5 wp 0.5}}
-    {tgate l3t {a nbx y l3 en CLK enb CLKB} {wn 1.5 wp 3.0}}
-    {inv  l3i  {a l3 y cx}                    {wn 2.0 wp 4.0}}
-    {c2inv l3k {a cx y l3 en CLKB enb CLK}  {wn 0.5 wp 0.5}}
-    {tgate l4t {a bx y l4 en CLK enb CLKB}  {wn 1.5 wp 3.0}}
-    {inv  l4i  {a l4 y ncx}                   {wn 2.0 wp 4.0}}
+    {tgate l4t {a bx y l4 en CLK enb CLKB}  {wn 3.0 wp 6.0}}
+    {inv  l4i  {a l4 y ncx}                   {wn 3.0 wp 6.0 nf 4}}
     {c2inv l4k {a ncx y l4 en CLKB enb CLK} {wn 0.5 wp 0.5}}
+    {inv  ci   {a ncx y cx}                   {wn 3.0 wp 6.0 nf 4}}
 }
 set timing_slot {
     0 {{nor2 s0 {a kbd b bx y s0}} {nand2 ns0 {a kd b nbx y ns0}}}

@@ -10,6 +10,7 @@
 #   -corners: a set of matchgrid::logic_corners (nominal, ci, speed_worst, vce_worst, digital).
 #   -swap {1 2}: connects outputs k and j (P and PB) the wrong way round in the bench (negative
 #             control: the order check must fail).
+#   -tags:    only the corners with these tags (e.g. "tt_T27_Llow ss_T85_Lnom"), for diagnosis.
 #   -period:  CLK period (default 400e-12: 2.5 GHz, 5 GS/s); widths/gaps scale, limits do not.
 # Clock: CLK/CLKB complementary, 2.5 GHz, 20 ps edges; 2 cycles (1.6 ns) of settling, then ncyc
 # channel cycles (800 ps each) are measured. Thresholds at VDD/2.
@@ -35,7 +36,7 @@ source [file join $top lib matchgrid tap.tcl]
 source [file join $top lib matchgrid logic.tcl]
 source [file join $here .. gates.tcl]
 
-set opt [dict create -out "" -netlist "" -corners ci -limits [file join $here timing.limits] -ncyc 4 -wave "" -period 400e-12 -swap ""]
+set opt [dict create -out "" -netlist "" -corners ci -limits [file join $here timing.limits] -ncyc 4 -wave "" -period 400e-12 -swap "" -tags ""]
 foreach {k v} $argv {
     if {![dict exists $opt $k]} { puts stderr "tb_timing: unknown option $k"; exit 2 }
     dict set opt $k $v
@@ -201,6 +202,10 @@ proc analyse {c wfile log} {
 }
 
 set corners [matchgrid::logic_corners [dict get $opt -corners]]
+if {[dict get $opt -tags] ne ""} {
+    set corners [lmap c $corners {expr {[dict get $c tag] in [dict get $opt -tags] ? $c : [continue]}}]
+    if {![llength $corners]} { die "no corner of [dict get $opt -corners] is in -tags" }
+}
 set res [open [file join $out results.txt] w]
 set i 0
 foreach c $corners {
