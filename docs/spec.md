@@ -134,3 +134,28 @@ Numbers from the primitives' own sign-off (`make quad mirror tgate ladder caparr
   of the same channel (800 ps), which it is.
 - **Mirrors:** random ratio error sigma 1.1-3.2 % at the drawn unit sizes; systematic after extraction
   below 0.25 %.
+
+## 11. Clock scheme of the digital side (issue 8): decision and reason
+No limit above changes here; this records how the 5 GS/s rate is clocked.
+- **Decision:** the timing block takes a complementary 2.5 GHz clock pair CLK/CLKB and uses both
+  edges (DDR): one 200 ps slot per half period, s0 = CLK.!B, s1 = CLKB.!C, s2 = CLK.B,
+  s3 = CLKB.C, with B, C from a 2-bit Johnson ring of two latch stages (cells/timing/gates.tcl).
+  It does not take a 5 GHz master clock.
+- **Engineering reason:** at speed_worst (ss, 85 C, VDDL 1.08 V) an sg13_lv FO4 delay is 71 ps
+  (43 ps at tt/27 C), so a 5 GHz period (200 ps) is 2.8 FO4. A static master-slave divider of our
+  gates needed about 300 ps per cycle at speed_worst (it worked at tt/ff only), so a 5 GHz
+  counter cannot close at the worst corner. With DDR the counter loop gets the whole 400 ps
+  period, and every sampling edge is a clock edge through the same number of gates (the counter
+  state only gates, it never times an edge).
+- **Cost, and what it asks of the clock source:** channels 0 and 2 sample on CLK falling edges,
+  1 and 3 on CLK rising edges. A duty-cycle error of the CLK/CLKB pair (or an offset of their
+  crossing point) moves the odd channels against the even ones by the same amount: 1 % duty-cycle
+  error is 4 ps of even/odd skew, against the block's 5 ps systematic skew limit (timing.limits).
+  The clock source (outside this block) must therefore hold the duty cycle within about +-1 %,
+  or the even/odd skew must be calibrated with the channel offsets; the bench drives an ideal
+  50 % pair, so the datasheet's skew is the block's own contribution only.
+- **Measured with this scheme (extracted timing block, `make digital`):** see
+  cells/timing/docs/timing.md. The 200 ps track window of section 3 is an upper bound: the
+  switch on-windows are shorter (the non-overlap gaps come out of the slot), and the block's
+  limit is 150 ps; whether the switch settles in the measured window at ss/85 C is open
+  (section 10 already finds the drawn switch short of LSB/8 at 200 ps).
