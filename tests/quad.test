@@ -35,8 +35,9 @@ proc check_mag {mag} { run tclsh $::checker $mag }
 test quad-param-1 {invalid parameters give a clear matchgrid::quad error} -body {
     lmap p {{foo 1} {emitters 3} {emitters 0} {emitters -2} {emitters x} {emitters 18} {pitch_x 5.0}
             {pitch_y abc} {pitch_x 5.801} {pitch_x 6.0} {route metal2} {pin_ca CB} {pin_e 1x} {ring_width 0.2}
-            {fault_le {0 0 0.7}} {fault_le {1 1 0.95}} {unsafe_pitch 2} {emitters}} { err $p }
-} -result [lrepeat 18 matchgrid::quad]
+            {fault_le {0 0 0.7}} {fault_le {1 1 0.95}} {unsafe_pitch 2} {emitters}
+            {track_pitch 0.5} {track_pitch 1.3} {track_pitch 0.921} {track_pitch x}} { err $p }
+} -result [lrepeat 22 matchgrid::quad]
 test quad-param-2 {the messages name the problem} -body {
     list [catch {matchgrid::quad_check {emitters 3}} m] $m [catch {matchgrid::quad_check {pitch_x 5.0}} m2] $m2
 } -result {1 {matchgrid::quad: emitters must be even (a 2-row common centroid needs an even count per side), got 3} 1 {matchgrid::quad: pitch_x=5.0 is below the minimum 5.8 um (device spacing rules)}}
@@ -125,6 +126,28 @@ test quad-m4-1 {route metal4 (jumpers on metal5): DRC clean in both decks, check
          [lindex [check_mag $d/quad_e2.mag] 0] [regexp -line {^symmetric 1$} [flow::slurp $d/quad_e2.route.txt]] \
          [string match {*area,metal5 *} [flow::slurp $d/quad_e2.route.txt]]
 } -result {1 1 0 1 1}
+
+# ---------------------------------------------------------------- wider track pitch (comparator preamp)
+proc ccap {spice a b} {   ;# total extracted capacitance (fF) between nets a and b
+    set c 0.0
+    foreach l [split [flow::slurp $spice] \n] {
+        if {[regexp {^C\S*\s+(\S+)\s+(\S+)\s+([0-9.eE+-]+)f} $l -> n1 n2 v] && [lsort [list $n1 $n2]] eq [lsort [list $a $b]]} {
+            set c [expr {$c + $v}]
+        }
+    }
+    return $c
+}
+test quad-tp-1 {track_pitch 0.92 (quad_e4): DRC clean in both decks, checker and symmetry pass, collector coupling below half the default's} -body {
+    set d [file join $work tp]
+    flow::magic_build [file join $cell mag quad.tcl] $d quad_e4 {MG_CELL quad_e4 MG_EMITTERS 4 MG_PARAMS {track_pitch 0.92}}
+    set c [flow::magic_extract $d quad_e4 c]
+    set c0 $work/quad_e4/quad_e4_c.spice   ;# from the sign-off above (parasitics step)
+    set cc [ccap $c CA CB]; set cc0 [ccap $c0 CA CB]
+    puts "quad_e4 CA-CB: [format %.2f $cc0] fF at track_pitch 0.55, [format %.2f $cc] fF at 0.92"
+    list [dict get [flow::klayout_drc $d/quad_e4.gds quad_e4 $d/kdrc] pass] [dict get [flow::magic_drc $d quad_e4] pass] \
+         [lindex [check_mag $d/quad_e4.mag] 0] [regexp -line {^symmetric 1$} [flow::slurp $d/quad_e4.route.txt]] \
+         [expr {$cc0 > 5.0}] [expr {$cc < 0.5 * $cc0}]
+} -result {1 1 0 1 1 1}
 
 # ---------------------------------------------------------------- offset bench
 test quad-bench-1 {offset bench on the schematic (ci corners + 30 seeded MC runs) passes its limits} -body {

@@ -40,7 +40,7 @@ proc comparator::params {} {
         rl_w 1.0 rl_l 6.0   rc_w 2.0 rc_l 1.0 \
         mirror {type n w 4 l 0.5 nf 2 ratio {1 4 4} rows 3} \
         ibias 25e-6 \
-        latch {wt 6.0 wi 4.0 wn 2.0 wp 2.0 wr 2.0 l 0.13} \
+        latch {wt 6.0 wi 4.0 wn 2.0 wp 2.0 wr 1.0 l 0.13} \
         inv {wn 0.6 wp 1.2} nor {wn 1 wp 4}]
 }
 # Exploration only: COMPARATOR_OVERRIDE="key value ..." merges into params (never set in the flow).
