@@ -11,6 +11,8 @@
 #   Not corrected: two adjacent wrong inputs (a double bubble) -- the majority cannot see it.
 # Gates per bit: maj3b (10 T, mkb = !Mk), inv (Mk), nor2 (Ck = !(mkb_k + M[k+1])), sized to
 # drive the long C line and its ROM gates (three stages: a NAND2 + inverter version was slower).
+# Sizes raised (maj3b 2.4/4.8, inv 2.0/4.0, nor2 1.6/6.0) after the extracted row took about
+# 240 ps from T to C at ss/85 C/1.08 V, leaving the ROM too little of the 800 ps period.
 # Ports: VDD T1..T15 C1..C15 VSS
 set abbar_ports {VDD}
 for {set k 1} {$k <= 15} {incr k} { lappend abbar_ports T$k }
@@ -20,14 +22,14 @@ set abbar_insts {}
 for {set k 1} {$k <= 15} {incr k} {
     set lo [expr {$k == 1 ? "VDD" : "T[expr {$k - 1}]"}]
     set hi [expr {$k == 15 ? "VSS" : "T[expr {$k + 1}]"}]
-    lappend abbar_insts [list maj3b mj$k [list a $lo b T$k c $hi y mkb$k] {wn 1.6 wp 3.2}]
-    lappend abbar_insts [list inv mi$k [list a mkb$k y m$k] {wn 1.2 wp 2.4}]
+    lappend abbar_insts [list maj3b mj$k [list a $lo b T$k c $hi y mkb$k] {wn 2.4 wp 4.8}]
+    lappend abbar_insts [list inv mi$k [list a mkb$k y m$k] {wn 2.0 wp 4.0}]
 }
 for {set k 1} {$k <= 15} {incr k} {
     if {$k < 15} {
-        lappend abbar_insts [list nor2 ab$k [list a mkb$k b m[expr {$k + 1}] y C$k] {wn 1.0 wp 4.0}]
+        lappend abbar_insts [list nor2 ab$k [list a mkb$k b m[expr {$k + 1}] y C$k] {wn 1.6 wp 6.0}]
     } else {
-        lappend abbar_insts [list inv ab15 [list a mkb15 y C15] {wn 1.0 wp 2.0}]
+        lappend abbar_insts [list inv ab15 [list a mkb15 y C15] {wn 1.6 wp 3.0}]
     }
 }
 # placement order: bit by bit (maj, inv, row gate) keeps the nets short

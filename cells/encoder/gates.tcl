@@ -5,7 +5,11 @@
 # Ratioed logic: a line pulled low carries static current through its load (counted in the power
 # budget); the load is weak enough for a low level well below the inverter threshold at the
 # sf corner (slow NMOS, fast PMOS) and strong enough to recharge the line within the 800 ps
-# channel period.
+# channel period. The output inverter is skewed (NMOS 2.0 um, PMOS 0.8 um: threshold below
+# VDD/2) so that a recovering line is read as high before it reaches mid-rail: at ss/85 C/1.08 V
+# in the extracted layout a released line reaches only 0.7-0.86 V within the period, which the
+# balanced inverter (1.0/1.2) read as low (19 wrong codes). The low level of a pulled line stays
+# far below the lowered threshold.
 # Ports: VDD C1..C15 D0..D3 VSS
 set encoder_ports {VDD}
 for {set k 1} {$k <= 15} {incr k} { lappend encoder_ports C$k }
@@ -19,5 +23,5 @@ foreach j {0 1 2 3} {
     lappend pins y L$j
     lappend encoder_insts [list npar rom$j $pins [list n $i wn 1.6]]
     lappend encoder_insts [list pload ld$j [list y L$j] {wp 1.6 lp 0.4}]
-    lappend encoder_insts [list inv od$j [list a L$j y D$j] {wn 1.0 wp 1.2}]
+    lappend encoder_insts [list inv od$j [list a L$j y D$j] {wn 2.0 wp 0.8}]
 }

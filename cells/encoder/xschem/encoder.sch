@@ -140,7 +140,7 @@ C {devices/lab_pin.sym} 980 30 0 1 {name=l34 sig_type=std_logic lab=L0}
 C {devices/lab_pin.sym} 980 0 0 1 {name=l35 sig_type=std_logic lab=VDD}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1080 0 0 0 {name=Mod0_n20
 l=0.13u
-w=1u
+w=2u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -152,7 +152,7 @@ C {devices/lab_pin.sym} 1100 30 0 1 {name=l38 sig_type=std_logic lab=D0}
 C {devices/lab_pin.sym} 1100 0 0 1 {name=l39 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1200 0 0 0 {name=Mod0_p30
 l=0.13u
-w=1.2u
+w=0.8u
 ng=1
 m=1
 model=sg13_lv_pmos
@@ -272,7 +272,7 @@ C {devices/lab_pin.sym} 2300 30 0 1 {name=l78 sig_type=std_logic lab=L1}
 C {devices/lab_pin.sym} 2300 0 0 1 {name=l79 sig_type=std_logic lab=VDD}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 120 0 0 {name=Mod1_n60
 l=0.13u
-w=1u
+w=2u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -284,7 +284,7 @@ C {devices/lab_pin.sym} 20 150 0 1 {name=l82 sig_type=std_logic lab=D1}
 C {devices/lab_pin.sym} 20 120 0 1 {name=l83 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_lv_pmos.sym} 120 120 0 0 {name=Mod1_p70
 l=0.13u
-w=1.2u
+w=0.8u
 ng=1
 m=1
 model=sg13_lv_pmos
@@ -404,7 +404,7 @@ C {devices/lab_pin.sym} 1220 150 0 1 {name=l122 sig_type=std_logic lab=L2}
 C {devices/lab_pin.sym} 1220 120 0 1 {name=l123 sig_type=std_logic lab=VDD}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1320 120 0 0 {name=Mod2_n100
 l=0.13u
-w=1u
+w=2u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -416,7 +416,7 @@ C {devices/lab_pin.sym} 1340 150 0 1 {name=l126 sig_type=std_logic lab=D2}
 C {devices/lab_pin.sym} 1340 120 0 1 {name=l127 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1440 120 0 0 {name=Mod2_p110
 l=0.13u
-w=1.2u
+w=0.8u
 ng=1
 m=1
 model=sg13_lv_pmos
@@ -536,7 +536,7 @@ C {devices/lab_pin.sym} 140 270 0 1 {name=l166 sig_type=std_logic lab=L3}
 C {devices/lab_pin.sym} 140 240 0 1 {name=l167 sig_type=std_logic lab=VDD}
 C {sg13g2_pr/sg13_lv_nmos.sym} 240 240 0 0 {name=Mod3_n140
 l=0.13u
-w=1u
+w=2u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -548,7 +548,7 @@ C {devices/lab_pin.sym} 260 270 0 1 {name=l170 sig_type=std_logic lab=D3}
 C {devices/lab_pin.sym} 260 240 0 1 {name=l171 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_lv_pmos.sym} 360 240 0 0 {name=Mod3_p150
 l=0.13u
-w=1.2u
+w=0.8u
 ng=1
 m=1
 model=sg13_lv_pmos
