@@ -27,6 +27,11 @@
 # Keepers are C2MOS clocked inverters (0.5/0.5 um). Setup limit: the C side (TG, l4i, ci) must
 # settle within the CLK-high half plus the kd/kbd delay; at ss/VDDL 1.08 V in the extracted
 # layout it does not (see the datasheet).
+# Slot clocks kd = !CLKB, kbd = !CLK drive all eight slot gates: four fingers each (9.6/19.2 um).
+# With two fingers the counter outputs, which switch just after a sampling edge at the fast
+# corners, coupled into kd/kbd (ncx-kbd 5 fF extracted) and moved channel 3 by +5 ps and channel
+# 0 by -3.5 ps (skew over its 5 ps limit at 11 corners, n/p skew 43-47 ps at fs/1.08 V); the
+# stronger drivers bring the skew to 1-2 ps (extracted, ff/sf/fs/ss spot corners).
 # Slots (one-hot, 200 ps each):
 #   s0 = CLK.!B   s1 = CLKB.!C   s2 = CLK.B   s3 = CLKB.C      -> always in the order 0 1 2 3.
 # Every slot edge is a clock edge; B and C only gate (they change in the other half period).
@@ -40,8 +45,8 @@
 # Ports: VDD CLK CLKB P0..P3 PB0..PB3 SEL0..SEL3 VSS
 set timing_ports {VDD CLK CLKB P0 P1 P2 P3 PB0 PB1 PB2 PB3 SEL0 SEL1 SEL2 SEL3 VSS}
 set timing_insts {
-    {inv  kd   {a CLKB y kd}    {wn 2.4 wp 4.8 nf 2}}
-    {inv  kbd  {a CLK y kbd}    {wn 2.4 wp 4.8 nf 2}}
+    {inv  kd   {a CLKB y kd}    {wn 2.4 wp 4.8 nf 4}}
+    {inv  kbd  {a CLK y kbd}    {wn 2.4 wp 4.8 nf 4}}
     {tgate l1t {a ncx y l1 en CLKB enb CLK} {wn 3.0 wp 6.0}}
     {inv  l1i  {a l1 y nbx}                   {wn 3.0 wp 6.0 nf 4}}
     {c2inv l1k {a nbx y l1 en CLK enb CLKB} {wn 0.5 wp 0.5}}
