@@ -188,14 +188,17 @@ proc cbench::deck_memory {dut c} {
     set s [string map {".param vcm=" ".param sg=1 x=0 vcm="} $s]
     append s ".control\n"
     foreach sg {1 -1} {
-        append s "setplot const\nlet blo = -0.003\nlet bhi = 0.003\nrepeat 11\n  setplot const\n  let bmid = (blo+bhi)/2\n"
+        append s "setplot const\nlet blo = -0.02\nlet bhi = 0.02\nrepeat 14\n  setplot const\n  let bmid = (blo+bhi)/2\n"
         append s "  alterparam sg = $sg\n  alterparam x = \$&bmid\n  reset\n  tran 2p 1.7n 0 5p\n"
         append s "  meas tran vq find v(out) at=1.69n\n  meas tran vqb find v(outb) at=1.69n\n"
         append s "  setplot const\n  if tran1.vq > tran1.vqb\n    let bhi = bmid\n  else\n    let blo = bmid\n  end\n  destroy all\nend\n"
         append s "setplot const\nlet thr[expr {$sg > 0 ? "lo" : "hi"}] = (blo+bhi)/2\n"
     }
+    # a threshold at the edge of the search window (+-20 mV) is not a measurement: no value is
+    # written and the checker fails it (with a +-3 mV window, both thresholds pinned at -3 mV
+    # read as hysteresis 0 and passed)
     append s "let hyst = thrlo - thrhi\necho RESULT thr_after_low $tag \$&thrlo\necho RESULT thr_after_high $tag \$&thrhi\n"
-    append s "echo RESULT hysteresis $tag \$&hyst\nquit\n.endc\n.end\n"
+    append s "if abs(thrlo) < 0.0199 & abs(thrhi) < 0.0199\n  echo RESULT hysteresis $tag \$&hyst\nelse\n  echo RESULT hysteresis $tag\nend\nquit\n.endc\n.end\n"
     return $s
 }
 

@@ -26,6 +26,11 @@ netlist, about 7 min, `QUAD_MC_RUNS=`, `QUAD_SEED=`), tests: `TESTS=quad.test ma
 `emitters` (even, 2..16), `pitch_x` `pitch_y` (um; DRC-clean window x 5.8..5.95, y 6.21..6.35),
 `route` (`metal3` tracks with `metal4` jumpers, or `metal4` with `metal5`), pin names `pin_ca pin_cb
 pin_ba pin_bb pin_e pin_vss` (port order), `name` (group mark), `ring_width` (guard ring tap),
+`track_pitch` (um, 0.55..1.25, default 0.55: pitch of each row's near and far collector track and
+of its two base tracks; the datasheets here are at the default; the comparator preamp uses 0.92,
+which cuts the CA-CB coupling of a quad_e4 from 7.2 to 2.7 fF, Magic C extraction, checked in
+`tests/quad.test` quad-tp-1; a grounded shield track between them was drawn and measured worse:
+CA-CB 0.2 fF but 13-16 fF from each collector to VSS at the 0.21 um spacing it leaves),
 and two negative-control keys: `unsafe_pitch 1` (skip the pitch window) and `fault_le {row col le}`
 (one unit drawn with a shorter emitter). Unknown keys, odd/zero/negative counts, non-numbers,
 off-grid or out-of-window pitches, duplicate pin names: a `matchgrid::quad: ...` error before
