@@ -14,19 +14,33 @@ Clock: a complementary pair CLK/CLKB at 2.5 GHz, both edges used (DDR): 5 GS/s a
 1.25 GS/s per channel, one 200 ps slot per half clock period. Why not a 5 GHz master clock: at
 speed_worst (ss, 85 C, 1.08 V) an sg13_lv FO4 delay is 71 ps (27 C tt: 43 ps), so a 200 ps
 period is 2.8 FO4; a static master-slave ring of our gates was measured to need 300 ps at
-speed_worst (the static 5 GHz counter works at tt/ff only). With DDR the only loop (the toggle
-flip-flop) has 400 ps. The 2-bit JK ring counter of the seed paper becomes the toggle JK
-flip-flop plus the two latch pairs below (same four states, each lasting one half period).
+speed_worst (the static 5 GHz counter works at tt/ff only). With DDR the counter loop has the
+full 400 ps period. The 2-bit JK ring counter of the seed paper becomes the 2-bit Johnson
+ring of DDR latches below (same four states, each lasting one half period).
 
-Counter ("JK ring"): ffa is a toggle flip-flop (a JK flip-flop with J = K = 1, drawn as
-lib/matchgrid/logic.tcl's tff: C2MOS master and slave, three gates in the loop) on CLK rising:
-A = qa, !A = na. Its clock-to-q is too close to the 200 ps half period at ss to gate a slot
-directly, so latches re-time it, each a TG, an inverter and a C2MOS keeper, in complementary
-pairs so that both polarities come out of one inverter: l1/l2 (transparent while CLK is low,
-from A and !A) give nbx = !B and bx = B, which change after CLK falls; l3/l4 (transparent
-while CLK is high, from !B and B) give cx = C = B and ncx = !C, changing after CLK rises. So B
-is stable over every CLK-high half and C over every CLK-low half, as long as A arrives at the
-l1/l2 latches early enough (this is what fails at VDDL = 1.08 V and at ss, see the datasheet).
+Counter: a 2-bit Johnson (twisted-ring) counter of two DDR latch stages, no flip-flop. The
+earlier toggle flip-flop + re-timing latches failed at VDDL 1.08 V in the extracted layout: the
+flip-flop's clock-to-q (rise -> A, 220-290 ps extracted) plus the re-timing latch (TG +
+inverter, 130-250 ps) exceeded the 400 ps to the next rising edge, so B missed the CLK-high
+slot (l1/l2 setup race; the keepers and slot gates were not the cause, np_skew followed it).
+Now the loop itself is the counter, every stage is clocked by CLK/CLKB directly and each
+gating signal is at most three gates from a clock edge:
+B stage, transparent while CLK is low:  l2 (TG + inverter l2i) from cx gives bx = B = !C;
+l1 (TG + inverter l1i) from ncx gives nbx = !B.  B changes after CLK falls.
+C stage, transparent while CLK is high: l4 (TG + inverter l4i) from bx gives ncx = !C = !B;
+ci inverts it: cx = C.                           C changes after CLK rises.
+The loop bx -> l4 -> ncx -> ci -> cx -> l2 -> bx has three inversions, so B toggles once a CLK
+period and C follows half a period later: (B,C) = 00 10 11 01. Both inputs of the B stage come
+from one net (ncx, and cx = !ncx), so B and !B can never agree: no illegal start state (a ring
+with two independent latch pairs was tried: it can start and stay with B = !B in simulation).
+Keepers are C2MOS clocked inverters (0.5/0.5 um). Setup limit: the C side (TG, l4i, ci) must
+settle within the CLK-high half plus the kd/kbd delay; at ss/VDDL 1.08 V in the extracted
+layout it does not (see the datasheet).
+Slot clocks kd = !CLKB, kbd = !CLK drive all eight slot gates: four fingers each (9.6/19.2 um).
+With two fingers the counter outputs, which switch just after a sampling edge at the fast
+corners, coupled into kd/kbd (ncx-kbd 5 fF extracted) and moved channel 3 by +5 ps and channel
+0 by -3.5 ps (skew over its 5 ps limit at 11 corners, n/p skew 43-47 ps at fs/1.08 V); the
+stronger drivers bring the skew to 1-2 ps (extracted, ff/sf/fs/ss spot corners).
 Slots (one-hot, 200 ps each):
 s0 = CLK.!B   s1 = CLKB.!C   s2 = CLK.B   s3 = CLKB.C      -> always in the order 0 1 2 3.
 Every slot edge is a clock edge; B and C only gate (they change in the other half period).
@@ -42,21 +56,21 @@ Ports: VDD CLK CLKB P0..P3 PB0..PB3 SEL0..SEL3 VSS
 
 ## Layout
 
-- size: 130.0 x 21.0 um (2723 um^2), 9 routing tracks
-- devices (extracted): 80 sg13_lv_pmos, 80 sg13_lv_nmos
+- size: 115.6 x 21.0 um (2421 um^2), 9 routing tracks
+- devices (extracted): 77 sg13_lv_pmos, 77 sg13_lv_nmos
 
 ## Sign-off (flow/signoff.tcl)
 
 | step | verdict | time | detail |
 |---|---|---|---|
-| build | PASS | 0.3 s | wrote timing.gds |
-| extract | PASS | 0.3 s | 80 sg13_lv_pmos, 80 sg13_lv_nmos |
-| netlist | PASS | 0.1 s | 80 sg13_lv_nmos, 80 sg13_lv_pmos |
-| klayout_drc | PASS | 9.5 s | clean |
-| klayout_lvs | PASS | 3.0 s | match, 68 sg13_lv_nmos, 68 sg13_lv_pmos |
-| netgen_lvs | PASS | 0.0 s | match, 80 sg13_lv_pmos, 80 sg13_lv_nmos |
-| parasitics | PASS | 0.8 s | timing_c.spice, timing_rc.spice with 80 sg13_lv_pmos, 80 sg13_lv_nmos |
-| magic_drc | PASS | 0.8 s | clean |
+| build | PASS | 0.7 s | wrote timing.gds |
+| extract | PASS | 0.7 s | 77 sg13_lv_pmos, 77 sg13_lv_nmos |
+| netlist | PASS | 0.2 s | 77 sg13_lv_nmos, 77 sg13_lv_pmos |
+| klayout_drc | PASS | 20.5 s | clean |
+| klayout_lvs | PASS | 6.7 s | match, 51 sg13_lv_nmos, 51 sg13_lv_pmos |
+| netgen_lvs | PASS | 0.0 s | match, 77 sg13_lv_pmos, 77 sg13_lv_nmos |
+| parasitics | PASS | 1.7 s | timing_c.spice, timing_rc.spice with 77 sg13_lv_pmos, 77 sg13_lv_nmos |
+| magic_drc | PASS | 1.7 s | clean |
 
 ## Benches (extracted netlist timing_c.spice)
 
@@ -68,50 +82,50 @@ Timing check, cells/timing/bench/tb_timing.tcl, corners `digital`: four sampling
 | corner | order_ok | gap_p | gap_pb | gap_sw | width_min | width_max | skew | np_skew | sel_ok | power |
 |---|---|---|---|---|---|---|---|---|---|---|
 | limits | 1 .. 1 | 5 .. - | 5 .. - | 5 .. - | 150 .. - | - .. 200 | - .. 5 | - .. 40 | 1 .. 1 | - .. 10 |
-| tt_T-40_Llow | **0** | 39.46 | 115.08 | 39.46 | 158.79 | 163.53 | 0.83 | **48.71** | 1 | 3.69 |
-| tt_T-40_Lnom | 1 | 21.92 | 44.52 | 21.92 | 166.10 | 179.95 | 1.93 | 2.78 | 1 | 5.45 |
-| tt_T-40_Lhigh | 1 | 16.36 | 29.85 | 15.33 | 179.37 | 183.71 | 1.00 | 3.70 | 1 | 6.67 |
-| tt_T27_Llow | **0** | 38.80 | 118.17 | 38.80 | 159.45 | 163.99 | 0.81 | **53.14** | 1 | 3.73 |
-| tt_T27_Lnom | 1 | 22.43 | 49.12 | 22.43 | 162.96 | 179.00 | 2.05 | 4.21 | 1 | 5.41 |
-| tt_T27_Lhigh | 1 | 16.95 | 30.99 | 15.84 | 177.99 | 183.15 | 0.89 | 4.21 | 1 | 6.66 |
-| tt_T85_Llow | **0** | 40.97 | 119.14 | 40.97 | 157.34 | 161.43 | 0.74 | **52.45** | 1 | 3.75 |
-| tt_T85_Lnom | 1 | 25.09 | 54.13 | 25.09 | 158.03 | 175.40 | 2.05 | 6.39 | 1 | 5.40 |
-| tt_T85_Lhigh | 1 | 18.50 | 31.78 | 15.98 | 176.75 | 183.01 | 1.04 | 5.92 | 1 | 6.67 |
-| ss_T-40_Llow | **0** | **nan** | **nan** | **nan** | **nan** | **nan** | 0.0 | **nan** | 1 | 2.73 |
-| ss_T-40_Lnom | **0** | 32.88 | 75.32 | 32.88 | 165.44 | 165.83 | 0.64 | 21.36 | 1 | 4.65 |
-| ss_T-40_Lhigh | 1 | 21.62 | 36.51 | 21.40 | 168.75 | 180.22 | 0.98 | 2.22 | 1 | 6.49 |
-| ss_T27_Llow | **0** | **nan** | **nan** | **nan** | **nan** | **nan** | 0.0 | **nan** | 1 | 2.72 |
-| ss_T27_Lnom | **0** | 34.68 | 89.45 | 34.68 | 163.85 | 166.57 | 0.67 | 34.18 | 1 | 4.71 |
-| ss_T27_Lhigh | 1 | 23.09 | 44.72 | 23.09 | 161.28 | 177.78 | 2.11 | 4.12 | 1 | 6.43 |
-| ss_T85_Llow | **0** | **nan** | **nan** | **nan** | **nan** | **nan** | 0.0 | **nan** | 1 | 2.73 |
-| ss_T85_Lnom | **0** | 37.73 | 101.90 | 37.73 | 161.13 | 163.68 | 0.49 | **42.26** | 1 | 4.58 |
-| ss_T85_Lhigh | 1 | 26.27 | 53.07 | 26.27 | 153.97 | 174.69 | 0.96 | 15.10 | 1 | 6.36 |
-| ff_T-40_Llow | 1 | 26.68 | 48.91 | 23.92 | 162.94 | 177.31 | 2.74 | 4.07 | 1 | 4.48 |
-| ff_T-40_Lnom | 1 | 19.01 | 29.77 | 13.55 | 180.69 | 185.46 | 1.04 | 7.81 | 1 | 5.62 |
-| ff_T-40_Lhigh | 1 | 15.58 | 23.81 | 10.78 | 184.76 | 187.71 | 0.96 | 6.71 | 1 | 6.83 |
-| ff_T27_Llow | 1 | 26.25 | 49.30 | 24.42 | 162.19 | 176.95 | 2.40 | 3.14 | 1 | 4.47 |
-| ff_T27_Lnom | 1 | 19.47 | 30.31 | 13.57 | 180.04 | 185.23 | 1.04 | 8.52 | 1 | 5.62 |
-| ff_T27_Lhigh | 1 | 16.61 | 24.14 | 10.76 | 184.34 | 187.41 | 1.02 | 8.02 | 1 | 6.84 |
-| ff_T85_Llow | 1 | 28.39 | 49.97 | 24.82 | 161.36 | 176.74 | 2.72 | 4.62 | 1 | 4.48 |
-| ff_T85_Lnom | 1 | 21.11 | 30.54 | 13.42 | 179.50 | 185.20 | 1.10 | 10.54 | 1 | 5.65 |
-| ff_T85_Lhigh | 1 | 18.26 | 24.36 | 10.63 | 184.06 | 187.24 | 1.16 | 10.08 | 1 | 6.88 |
-| sf_T-40_Llow | **0** | 48.96 | 80.86 | 48.96 | 150.16 | 153.80 | 1.40 | 10.34 | 1 | 3.87 |
-| sf_T-40_Lnom | 1 | 29.17 | 32.96 | 18.40 | 172.00 | 181.85 | 0.74 | 11.88 | 1 | 5.49 |
-| sf_T-40_Lhigh | 1 | 22.40 | 22.35 | 13.06 | 182.42 | 185.74 | 1.18 | 11.54 | 1 | 6.70 |
-| sf_T27_Llow | **0** | 47.68 | 81.44 | 47.68 | 151.57 | 153.03 | 0.35 | 12.68 | 1 | 3.89 |
-| sf_T27_Lnom | 1 | 29.94 | 35.76 | 20.35 | 168.99 | 180.59 | 0.86 | 10.34 | 1 | 5.46 |
-| sf_T27_Lhigh | 1 | 23.34 | 22.85 | 13.29 | 181.47 | 185.44 | 1.20 | 12.64 | 1 | 6.69 |
-| sf_T85_Llow | **0** | 50.03 | 81.40 | 50.03 | **149.12** | 153.30 | 1.66 | 11.15 | 1 | 3.90 |
-| sf_T85_Lnom | 1 | 32.53 | 39.33 | 21.52 | 166.21 | 179.52 | 2.47 | 11.06 | 1 | 5.45 |
-| sf_T85_Lhigh | 1 | 25.01 | 23.35 | 13.23 | 180.60 | 185.49 | 1.21 | 14.64 | 1 | 6.71 |
-| fs_T-40_Llow | **0** | 633.87 | 721.14 | 633.87 | 165.86 | 166.40 | 0.00 | **53.99** | 1 | 3.50 |
-| fs_T-40_Lnom | 1 | 16.99 | 54.58 | 16.99 | 167.36 | 184.77 | 2.18 | 12.22 | 1 | 5.40 |
-| fs_T-40_Lhigh | 1 | 12.50 | 35.50 | 12.50 | 181.27 | 186.54 | 2.04 | 5.55 | 1 | 6.64 |
-| fs_T27_Llow | **0** | 634.64 | 729.52 | 634.64 | 164.97 | 165.78 | 0.00 | **59.39** | 1 | 3.49 |
-| fs_T27_Lnom | 1 | 17.88 | 62.00 | 17.88 | 162.10 | 181.71 | 2.29 | 17.08 | 1 | 5.35 |
-| fs_T27_Lhigh | 1 | 12.90 | 37.47 | 12.90 | 180.20 | 186.27 | 2.34 | 6.32 | 1 | 6.62 |
-| fs_T85_Llow | **0** | 638.09 | 730.58 | 638.09 | 161.22 | 162.63 | 0.00 | **58.33** | 1 | 3.52 |
-| fs_T85_Lnom | 1 | 21.02 | 69.48 | 21.02 | 155.05 | 179.71 | 2.25 | 22.29 | 1 | 5.32 |
-| fs_T85_Lhigh | 1 | 14.32 | 38.93 | 14.32 | 178.22 | 185.25 | 2.65 | 5.77 | 1 | 6.63 |
+| tt_T-40_Llow | 1 | 39.96 | 69.58 | 38.70 | 151.36 | 163.75 | 1.53 | 6.15 | 1 | 4.40 |
+| tt_T-40_Lnom | 1 | 25.40 | 37.42 | 18.41 | 174.04 | 180.48 | 0.62 | 8.81 | 1 | 5.61 |
+| tt_T-40_Lhigh | 1 | 19.88 | 28.16 | 14.19 | 180.25 | 184.79 | 0.81 | 7.29 | 1 | 6.82 |
+| tt_T27_Llow | 1 | 39.45 | 69.27 | 39.40 | 151.65 | 164.04 | 2.00 | 6.70 | 1 | 4.38 |
+| tt_T27_Lnom | 1 | 26.32 | 38.21 | 19.54 | 172.80 | 179.30 | 0.68 | 8.26 | 1 | 5.60 |
+| tt_T27_Lhigh | 1 | 21.06 | 28.70 | 14.94 | 179.44 | 183.94 | 1.03 | 7.53 | 1 | 6.83 |
+| tt_T85_Llow | 1 | 40.13 | 70.73 | 40.13 | 150.88 | 163.16 | 1.79 | 6.47 | 1 | 4.38 |
+| tt_T85_Lnom | 1 | 27.62 | 39.76 | 20.45 | 172.00 | 178.34 | 0.77 | 8.30 | 1 | 5.61 |
+| tt_T85_Lhigh | 1 | 22.30 | 29.69 | 15.40 | 179.13 | 183.37 | 1.30 | 8.12 | 1 | 6.86 |
+| ss_T-40_Llow | **0** | 272.26 | 341.49 | 272.26 | **113.14** | 139.11 | **5.41** | **53.48** | 1 | 2.91 |
+| ss_T-40_Lnom | 1 | 35.43 | 52.66 | 30.69 | 157.84 | 168.33 | 0.81 | 5.54 | 1 | 5.42 |
+| ss_T-40_Lhigh | 1 | 24.86 | 31.97 | 18.45 | 174.78 | 180.30 | 0.76 | 8.49 | 1 | 6.67 |
+| ss_T27_Llow | **0** | 672.49 | 760.20 | 672.49 | **124.31** | 130.04 | 1.04 | **48.67** | 1 | 2.96 |
+| ss_T27_Lnom | 1 | 38.13 | 57.35 | 35.06 | 154.51 | 164.85 | 0.40 | 3.07 | 1 | 5.36 |
+| ss_T27_Lhigh | 1 | 26.51 | 33.91 | 20.21 | 172.63 | 178.46 | 0.80 | 8.13 | 1 | 6.64 |
+| ss_T85_Llow | **0** | 1077.80 | 1147.66 | 1077.80 | **122.18** | 122.24 | 0.0 | 37.27 | 1 | 3.04 |
+| ss_T85_Lnom | 1 | 40.30 | 62.23 | 38.71 | 151.25 | 162.67 | 0.74 | 4.03 | 1 | 5.33 |
+| ss_T85_Lhigh | 1 | 28.30 | 36.49 | 21.72 | 170.88 | 176.91 | 0.84 | 8.08 | 1 | 6.64 |
+| ff_T-40_Llow | 1 | 27.11 | 42.02 | 17.36 | 174.71 | 181.64 | 0.55 | 11.40 | 1 | 4.63 |
+| ff_T-40_Lnom | 1 | 20.76 | 30.27 | 12.48 | 181.84 | 186.61 | 0.77 | 9.65 | 1 | 5.76 |
+| ff_T-40_Lhigh | 1 | 17.01 | 24.31 | 10.44 | 185.02 | 188.75 | 0.80 | 7.65 | 1 | 6.99 |
+| ff_T27_Llow | 1 | 27.19 | 41.95 | 17.92 | 174.38 | 181.05 | 0.62 | 10.51 | 1 | 4.63 |
+| ff_T27_Lnom | 1 | 21.47 | 30.50 | 12.88 | 181.55 | 186.13 | 1.02 | 9.72 | 1 | 5.77 |
+| ff_T27_Lhigh | 1 | 18.03 | 24.63 | 10.77 | 184.75 | 188.32 | 1.07 | 8.16 | 1 | 7.02 |
+| ff_T85_Llow | 1 | 27.93 | 42.75 | 18.41 | 174.35 | 180.52 | 0.81 | 10.41 | 1 | 4.65 |
+| ff_T85_Lnom | 1 | 22.36 | 31.28 | 13.14 | 181.62 | 185.79 | 1.33 | 10.15 | 1 | 5.81 |
+| ff_T85_Lhigh | 1 | 19.02 | 25.37 | 10.96 | 184.80 | 188.03 | 1.38 | 8.83 | 1 | 7.10 |
+| sf_T-40_Llow | 1 | 41.81 | 64.01 | 33.16 | 154.33 | 166.33 | 2.25 | 8.86 | 1 | 4.44 |
+| sf_T-40_Lnom | 1 | 26.68 | 34.03 | 15.79 | 178.22 | 183.02 | 0.97 | 13.20 | 1 | 5.64 |
+| sf_T-40_Lhigh | 1 | 20.99 | 25.34 | 12.54 | 183.01 | 186.42 | 1.12 | 10.46 | 1 | 6.85 |
+| sf_T27_Llow | 1 | 41.31 | 63.28 | 33.66 | 154.27 | 165.81 | 1.96 | 7.65 | 1 | 4.43 |
+| sf_T27_Lnom | 1 | 27.46 | 34.53 | 16.69 | 177.35 | 182.08 | 1.12 | 12.82 | 1 | 5.63 |
+| sf_T27_Lhigh | 1 | 22.11 | 25.70 | 13.13 | 182.47 | 185.74 | 1.37 | 10.87 | 1 | 6.85 |
+| sf_T85_Llow | 1 | 41.73 | 64.60 | 34.76 | 153.77 | 164.76 | 1.82 | 7.12 | 1 | 4.43 |
+| sf_T85_Lnom | 1 | 28.52 | 35.95 | 17.43 | 176.81 | 181.30 | 1.31 | 12.86 | 1 | 5.64 |
+| sf_T85_Lhigh | 1 | 23.21 | 26.64 | 13.45 | 182.34 | 185.33 | 1.66 | 11.50 | 1 | 6.89 |
+| fs_T-40_Llow | 1 | 39.00 | 72.75 | 39.00 | **149.49** | 164.65 | 1.87 | 13.61 | 1 | 4.34 |
+| fs_T-40_Lnom | 1 | 24.96 | 40.06 | 20.80 | 170.27 | 178.19 | 0.54 | 5.44 | 1 | 5.58 |
+| fs_T-40_Lhigh | 1 | 19.52 | 30.16 | 15.49 | 177.97 | 183.54 | 0.64 | 5.19 | 1 | 6.79 |
+| fs_T27_Llow | 1 | 39.19 | 73.60 | 39.19 | **148.84** | 164.19 | 1.92 | 14.79 | 1 | 4.31 |
+| fs_T27_Lnom | 1 | 26.22 | 41.48 | 22.31 | 168.44 | 176.63 | 0.55 | 4.74 | 1 | 5.56 |
+| fs_T27_Lhigh | 1 | 20.82 | 31.06 | 16.42 | 176.88 | 182.48 | 0.79 | 5.32 | 1 | 6.79 |
+| fs_T85_Llow | 1 | 40.30 | 75.67 | 40.30 | **147.67** | 162.85 | 1.95 | 14.80 | 1 | 4.31 |
+| fs_T85_Lnom | 1 | 27.81 | 43.47 | 23.52 | 167.21 | 175.36 | 0.58 | 4.71 | 1 | 5.56 |
+| fs_T85_Lhigh | 1 | 22.18 | 32.25 | 17.04 | 176.34 | 181.72 | 1.05 | 5.82 | 1 | 6.83 |
 
-checker: 450 checked, 409 passed, 41 failed
+checker: 450 checked, 438 passed, 12 failed
