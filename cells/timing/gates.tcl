@@ -39,7 +39,9 @@
 # (active low), so P = s through 2 inverters and PB = ns through 2 inverters have the same
 # structure and delay (no n/p gate skew from an odd inverter).
 # Non-overlap: a slot starts through a series stack (NOR: 2 PMOS, NAND: 2 NMOS) and ends through
-# a single device, so it starts late and ends early: that edge asymmetry is the gap. (An explicit
+# a single device, so it starts late and ends early: that edge asymmetry is the gap. The NOR's
+# PMOS stack is 8.0 um (7.2 gave on-windows of 148-149 ps at fs/1.08 V, 9.6 closed the switch gap
+# to 3.3 ps at ff/1.32 V; 8.0 measured 160 ps and 7.6 ps there, extracted). (An explicit
 # s.delay(s) stage cost 70 ps of the 200 ps at tt: FO4 is 43 ps.)
 # SEL0..3: !ns through one inverter (one-hot, for the output mux).
 # Ports: VDD CLK CLKB P0..P3 PB0..PB3 SEL0..SEL3 VSS
@@ -67,7 +69,7 @@ set timing_slot {
 foreach k {0 1 2 3} {
     lassign [dict get $timing_slot $k] nr nd
     lappend timing_insts \
-        [concat $nr {{wn 3.6 wp 7.2}}] \
+        [concat $nr {{wn 3.6 wp 8.0}}] \
         [concat $nd {{wn 3.2 wp 7.2}}] \
         [list inv  p${k}a [list a s$k y p${k}a] {wn 2.6 wp 5.2}] \
         [list inv  p${k}b [list a p${k}a y P$k] {wn 3.2 wp 6.4 nf 2}] \
