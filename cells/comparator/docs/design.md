@@ -55,32 +55,117 @@ differential, 1.9 mV left at the next decision. Worst forward Vbc 0.51 V.
 |---|---:|---:|---:|---:|---:|---:|---:|---:|---:|
 | schematic | 300 | -0.33 | 3.40 | 22 % | 44 % | 63 % | 85 % | 97 % | 100 % |
 | extracted (C) | 300 | -0.41 | 3.42 | 24 % | 44 % | 60 % | 84 % | 97 % | 99.7 % |
-(seed 1; `comparator_yield_mc300.md`, histogram `comparator_offset_mc300.png`; the 60-run
-`make comparator` numbers: 3.75 / 3.54 mV.)
-Preamp alone 3.0 mV; spec budget 3.4 mV, limit 5 mV: met with 1.6 mV margin (schematic and extracted). Extracted
-**systematic** offset (typical models, no mismatch): -0.38 mV tt, -0.9..+0.6 mV over the sheet
-corners. Planted fault (one P1 emitter le 0.9 -> 0.3 um): +4.6 mV, caught.
+(seed 1; `comparator_yield_mc300.md`, histogram `comparator_offset_mc300.png`: the extracted
+300-run line is from the layout BEFORE the rework below and was not rerun.)
+After the rework, `make comparator` (60 runs, seed 1, `comparator_yield_mc60.md`): schematic
+sigma 3.75 mV (mean -0.30), extracted 4.10 mV (mean -0.30), preamp alone 2.93 mV extracted;
+yield at +-1/2/3/5/7.5/10 mV: schematic 20/32/58/80/98/100 %, extracted 18/38/50/77/93/100 %.
+Extracted margin to the 5 mV limit: 0.9 mV on 60 runs (the 60-run sigma has a ~9 % standard
+error, so the margin is about one standard error: a 300-run extracted rerun is needed).
+Preamp alone 3.0 mV; spec budget 3.4 mV, limit 5 mV: met with 1.6 mV margin on 300 runs (schematic).
+Extracted **systematic** offset (typical models, no mismatch), after the rework: -0.45 mV tt,
+-1.06..+0.69 mV over the sheet corners (limit +-0.5 mV: fails at 4 of 8 corners; before the
+rework -0.38 mV tt, -0.9..+0.6 mV). Planted fault (one P1 emitter le 0.9 -> 0.3 um): see tests
+(comparator-fault-1).
 Measured ngspice fact: in one mismatch draw, a DC analysis that follows a transient sees a new
 draw (DC before the transients and the transients agree): the MC deck runs the DC sweep first.
 
 ## Layout
-Slice 180.6 x 61.1 um (11,000 um^2: 60 slices 0.66 mm^2, spec area budget 0.15 mm^2 for the
-whole converter). Blocks in a row (quad P1, quad P2, rppd loads, tail mirror, latch nmos and pmos
-columns, output row), a Metal4/Metal5 channel above (one track per net, pairs never adjacent),
-TopMetal1 straps edge to edge for VDDH VDDL VSS INP INN CKH IBIAS (tile 15 slices at 61.08 um;
-not yet checked as an array), REFP/REFN on Metal5 at the left edge, OUT/OUTB on Metal3 at the
-right. Sign-off PASS (Magic + KLayout DRC, KLayout + netgen LVS); group checker 8/8 PASS.
+Slice 169.5 x 61.1 um (10,350 um^2: 60 slices 0.62 mm^2, against the spec's 0.15 mm^2 for the
+whole converter: not met, see below). Blocks in a row (tail mirror, quad P1, quad P2, rppd loads,
+latch nmos and pmos columns, output row), a Metal4/Metal5 channel above (one track per net, pairs
+never adjacent), TopMetal1 straps edge to edge for VDDH VDDL VSS INP INN CKH IBIAS (tile 15
+slices at 61.08 um; not yet checked as an array), REFP/REFN on Metal5 at the left edge, OUT/OUTB
+on Metal3 at the right. Sign-off PASS (Magic + KLayout DRC, KLayout + netgen LVS); group checker
+8/8 PASS.
 
-## What falls short (extracted layout)
-- Preamp bandwidth 0.67-0.84 GHz extracted (schematic 1.95-2.7): each `quad_e4` couples its two
-  collector tracks by 7.2 fF and its two base tracks by 7.2 fF (Magic, quad alone); crossed, the
-  two quads put 14 fF between PP and PN (differential Miller load). Needs a spacing/shield option
-  in quad.tcl (request to issue 4).
-- Latch wiring: CKH couples ~25 fF onto each of ON/OP, ON-OP 7 fF, X-ON 11 fF: the reset is
-  incomplete at 400 ps, the latch keeps a 2-6 mV memory of the previous decision and resolve
-  times below 2 LSB fail; clock power 0.42 mW, total 1.1-1.8 mW per slice extracted. Needs a
-  compact latch layout (shorter spines, ON/OP not routed through the channel).
-- Power: 0.68-0.97 mW per slice schematic = 41-58 mW for 60 slices against a 50 mW converter
-  budget (spec estimate for the comparators 0.38 mW/slice). The VDDH latch and its clock cost
-  ~0.25 mW; a VDDL latch cannot meet tau (above).
-- P(meta) margin is thin at ss corners (7-9.5e-7 vs 1e-6); T = 400 ps assumes a 50 % clock.
+Rework after the first extraction (each step measured on the Magic C-extracted netlist; the
+numbers are the total capacitance of a net and its coupling to another, from `comparator_c.spice`):
+1. Quads: `quad.tcl` got a `track_pitch` parameter (default 0.55 um, unchanged for `make quad`);
+   the slice uses 0.92 um. quad_e4 alone: CA-CB 7.17 -> 2.74 fF (tests/quad.test quad-tp-1).
+   A grounded shield track between the collector tracks was drawn first and measured worse:
+   CA-CB 0.2 fF but 13-16 fF from each collector to VSS (0.21 um spacing on both sides), so the
+   effective load on PP/PN went up, not down; it was not kept. In the slice: PP-PN 20.7 -> 11.8 fF.
+2. Floorplan: the tail mirror moved to the left end, so the loads and the latch sit next to the
+   quads (PP/PN tracks shorter); the latch's input pair is the top group of its column (PP/PN
+   spines short). PP total 64.6 -> 42.9 fF, PP-PN 20.7 -> 10.4 fF.
+3. Latch (`latch.tcl`): one spine per net and column instead of two (column 1's on its right,
+   column 2's on its left, both between the columns), each order symmetric by itself, CKH alone on
+   the far side of each column, CKH's channel track outermost. ON total 74.7 -> 50.2 fF, CKH-ON
+   24.6 -> 2.9 fF (OP 3.4 fF), ON-OP 5.3 -> 6.8 fF, X-ON 17.1 -> 11.5 fF, X 43.9 -> 26.2 fF, CKH
+   total 81.8 -> 38.2 fF; the latch block 48.4 -> 37.3 um wide.
+   Found on the way (measured): with one-sided spines ending at their own spine, X and Y differed
+   by 3.3 fF and the extracted threshold moved by more than 20 mV; CKH two spine slots from Y
+   (0.2 fF to X, 3.8 fF to Y) gave -13 mV; with the pair order of column 2 reversed, +-0.5 fF of
+   CKH imbalance on ON/OP gave -5.8 mV. Tracks now run across every spine of their side (equal
+   lengths); the kept orders give -0.45 mV (tt). The extracted latch is sensitive to about 2 mV
+   per fF of imbalance on X/Y in the second cycle (a 1.4 fF capacitor added to Y moved both
+   cycle-2 thresholds by -2.6 mV).
+4. Reset: 2 um reset/equaliser PMOS (instead of 1 um) brought ON/OP to 1.464 V at the end of
+   reset (1.367 V with 1 um) and the extracted tt memory from 5.5 to 3.0 mV, but on the schematic
+   it raised P(meta) to 2.3e-6 / 1.7e-6 at the ss corners (limit 1e-6) and clock power to
+   0.22 mW at ff: kept at 1 um. Making only the reset stronger in the extracted netlist (4 and
+   6 um by hand) moved the cycle-2 thresholds to +0.6/-3.3 and +2.0/-2.5 mV: the hysteresis grew,
+   so what remains is not only the latch reset (next point).
+5. Estimate (not separated by a bench): the memory bench steps the input by 10 mV + x at 500 ps;
+   with f-3dB ~1 GHz (tau ~160 ps) about e^-2.2 = 11 % of the step is left at the next edge
+   (360 ps later), ~1 mV per direction, ~2 mV of "hysteresis" before the latch adds its own: the
+   memory limit (0.5 mV) needs the bandwidth first.
+6. Memory bench fixed: its bisection window was +-3 mV and the extracted thresholds sat at the
+   window edge (both at -3 mV read as hysteresis 0 and passed at 4 corners). The window is now
+   +-20 mV and a threshold at the edge gives no value (the check fails).
+
+## Extracted layout results (`make comparator`, corner set `sheet`, Magic C extraction)
+After the rework (tres: n/a = no valid decision in the window, i.e. the 12.5 mV decision went the
+wrong way or did not complete; tau/P(meta): n/a where the regeneration bench's 1 mV decision at
+the second edge went the wrong way; thresholds at +-20.00 mV = at the window edge):
+
+| corner | f-3dB (GHz) | gain | tres 12.5 mV p/n (ps) | tau (ps) | P(meta) | thr after low/high, hyst. (mV) | P clock/total (mW) | offset_sys (mV) | Vce max (V) |
+|---|---|---|---|---|---|---|---|---|---|
+| tt_typ_typ_T27_Lnom_Hnom | 0.98 | 3.00 | n/a/n/a | n/a | n/a | -3.31/-8.82, 5.51 | 0.26/1.20 | -0.45 | 1.197 |
+| ss_wcs_wcs_T85_Llow_Hlow | 0.87 | 2.82 | n/a/n/a | 61.6 | 0.0072 | 20.00/-20.00, n/a | 0.23/0.96 | 0.69 | 1.035 |
+| ff_bcs_bcs_T-40_Lhigh_Hhigh | 1.10 | 3.35 | 305/n/a | n/a | n/a | -3.36/-5.22, 1.86 | 0.30/1.34 | -0.40 | 1.375 |
+| ss_wcs_wcs_T-40_Llow_Hlow | 0.87 | 3.71 | n/a/n/a | n/a | n/a | 3.80/-14.22, 18.03 | 0.23/0.89 | 0.59 | 1.224 |
+| sf_typ_typ_T27_Lnom_Hnom | 0.99 | 2.95 | n/a/n/a | n/a | n/a | -4.21/-7.10, 2.89 | 0.26/1.19 | -0.36 | 1.199 |
+| fs_typ_typ_T27_Lnom_Hnom | 0.98 | 3.05 | n/a/n/a | n/a | n/a | -0.12/-12.96, 12.84 | 0.26/1.17 | -0.57 | 1.196 |
+| ss_wcs_wcs_T-40_Lnom_Hnom | 0.87 | 3.71 | n/a/n/a | n/a | n/a | -1.04/-9.98, 8.94 | 0.26/1.11 | -0.21 | 1.298 |
+| ff_bcs_bcs_T85_Lhigh_Hhigh | 1.11 | 2.52 | 359/n/a | n/a | n/a | -5.52/-7.06, 1.54 | 0.30/1.45 | -1.06 | 1.217 |
+
+Before the rework (same bench, memory window then +-3 mV, so 3.00/-3.00 are window edges):
+
+| corner | f-3dB (GHz) | gain | tres 12.5 mV p/n (ps) | tau (ps) | P(meta) | thr after low/high, hyst. (mV) | P clock/total (mW) | offset_sys (mV) | Vce max (V) |
+|---|---|---|---|---|---|---|---|---|---|
+| tt_typ_typ_T27_Lnom_Hnom | 0.75 | 3.00 | n/a/n/a | n/a | n/a | 3.00/-3.00, 6.00 | 0.42/1.41 | -0.38 | 1.232 |
+| ss_wcs_wcs_T85_Llow_Hlow | 0.67 | 2.82 | n/a/n/a | n/a | n/a | 3.00/-3.00, 6.00 | 0.36/1.14 | 0.36 | 1.089 |
+| ff_bcs_bcs_T-40_Lhigh_Hhigh | 0.84 | 3.35 | n/a/n/a | n/a | n/a | -2.04/-3.00, 0.96 | 0.49/1.75 | 0.02 | 1.399 |
+| ss_wcs_wcs_T-40_Llow_Hlow | 0.67 | 3.71 | n/a/n/a | n/a | n/a | 3.00/-3.00, 6.00 | 0.37/1.15 | 0.63 | 1.250 |
+| sf_typ_typ_T27_Lnom_Hnom | 0.75 | 2.95 | n/a/n/a | 55.0 | 0.0028 | 3.00/-3.00, 6.00 | 0.43/1.46 | -0.24 | 1.229 |
+| fs_typ_typ_T27_Lnom_Hnom | 0.75 | 3.05 | n/a/n/a | n/a | n/a | 3.00/-3.00, 6.00 | 0.42/1.37 | -0.55 | 1.235 |
+| ss_wcs_wcs_T-40_Lnom_Hnom | 0.67 | 3.71 | n/a/n/a | n/a | n/a | 3.00/-3.00, 6.00 | 0.42/1.31 | 0.12 | 1.326 |
+| ff_bcs_bcs_T85_Lhigh_Hhigh | 0.84 | 2.52 | n/a/n/a | n/a | n/a | -0.78/-3.00, 2.22 | 0.48/1.79 | -0.91 | 1.252 |
+
+Schematic (unchanged): f-3dB 1.95-2.72 GHz, tres(12.5 mV) 163-362 ps, tau 12.1-23.8 ps, P(meta)
+<= 9.5e-7, hysteresis <= 0.31 mV, power 0.68-0.97 mW, Vce max 1.441 V (ff/bcs, -40 C, high).
+Extracted Vce max 1.375 V at the same corner (limit 1.5 V: 0.125 V margin).
+
+## What falls short (extracted layout, after the rework)
+- Preamp bandwidth 0.87-1.11 GHz extracted (was 0.67-0.84; schematic 1.95-2.72; limit 1.8 GHz).
+  PP/PN carry ~43 fF of wiring each (PP-PN 10.4 fF) on top of the ~43 fF the schematic's devices
+  give (from RL = 1.6 kohm and 2.3 GHz); 1.8 GHz needs a total of ~55 fF, i.e. <= ~12 fF of
+  wiring, while the two quads alone contribute ~16 fF per node (quad_e4 collector 7.8 fF at
+  track_pitch 0.92). Not reachable by routing: the preamp needs a lower RL with more current
+  (power, below) or a different stage; the limit is unchanged.
+- Memory: the extracted thresholds after a +-10 mV decision differ by 1.5-18 mV and sit at the
+  +-20 mV window edge at ss/wcs/85 C/low (limit 0.5 mV); resolve at 12.5 mV (1/4 LSB) fails at
+  every corner, and the regeneration bench's 1 mV decision at the second edge goes the wrong way
+  at 7 of 8 corners (tau measured only at ss/wcs/85 C: 61.6 ps). Causes: preamp settling
+  (above) and an incomplete latch reset at 400 ps (ON/OP 1.367 V of 1.5 V at the end of reset,
+  1 um reset devices; 2 um fixes most of the reset but fails P(meta) on the schematic).
+- Power 0.89-1.45 mW per slice extracted (was 1.14-1.79; schematic 0.68-0.97; limit 0.83 mW),
+  clock 0.23-0.30 mW (was 0.36-0.49; limit 0.2 mW). The rest is VDDH: 0.66-1.04 mW, of which the
+  preamp and bias take ~0.34 mW and the latch's node capacitance (ON/OP ~50 fF, X/Y ~26 fF charged
+  once per cycle) the rest. The tail current was not cut: it would lower the bandwidth further.
+- Area 10,350 um^2 per slice, 0.62 mm^2 for 60 (spec budget 0.15 mm^2 for the converter): the
+  two quads with their 32 dummies and guard rings take 76 x 27 um alone. Not addressed: matching
+  first (the quad's dummy ring is what its own sign-off and the offset numbers rely on).
+- P(meta) margin is thin at ss corners on the schematic (7-9.5e-7 vs 1e-6); T = 400 ps assumes a 50 % clock.
