@@ -111,6 +111,12 @@ test comparator-bench-4 {negative control: a tightened limit (offset sigma <= 1 
     list $rc [regexp {FAIL offset_mc_sigma sch/mc \S+ limits \[0.5e-3, 1e-3\]: above maximum} $out]
 } -result {1 1}
 
+test comparator-bench-5 {memory bench: +-20 mV bisection window, no hysteresis value when a threshold sits at the window edge} -body {
+    source $CELL/bench/decks.tcl
+    set d [cbench::deck_memory dut.spice [dict create tag t vddl 1.2 vddh 1.5 mos tt hbt typ res typ temp 27]]
+    list [regexp -all {let blo = -0.02\n} $d] [regexp {if abs\(thrlo\) < 0.0199 & abs\(thrhi\) < 0.0199\n  echo RESULT hysteresis t \$&hyst\nelse\n  echo RESULT hysteresis t\nend} $d]
+} -result {2 1}
+
 # ---------------------------------------------------------------- layout
 test comparator-layout-1 {sign-off of the slice: every step passes} -constraints {kit tools} -body {
     lassign [run tclsh $TOP/flow/signoff.tcl $CELL $OUT/signoff] rc out
