@@ -66,7 +66,7 @@ Preamp alone 3.0 mV; spec budget 3.4 mV, limit 5 mV: met with 1.6 mV margin on 3
 Extracted **systematic** offset (typical models, no mismatch), after the rework: -0.45 mV tt,
 -1.06..+0.69 mV over the sheet corners (limit +-0.5 mV: fails at 4 of 8 corners; before the
 rework -0.38 mV tt, -0.9..+0.6 mV). Planted fault (one P1 emitter le 0.9 -> 0.3 um, extracted,
-tests/comparator.test comparator-fault-1): +3.87 mV at tt against the +-0.5 mV limit: caught.
+tests/comparator.test comparator-fault-1): +3.65 mV at tt (+3.90 mV at the extreme tap) against the +-0.5 mV limit: caught.
 Measured ngspice fact: in one mismatch draw, a DC analysis that follows a transient sees a new
 draw (DC before the transients and the transients agree): the MC deck runs the DC sweep first.
 
