@@ -88,7 +88,7 @@ numbers are the total capacitance of a net and its coupling to another, from `co
    effective load on PP/PN went up, not down; it was not kept. In the slice: PP-PN 20.7 -> 11.8 fF.
 2. Floorplan: the tail mirror moved to the left end, so the loads and the latch sit next to the
    quads (PP/PN tracks shorter); the latch's input pair is the top group of its column (PP/PN
-   spines short). PP total 64.6 -> 42.9 fF, PP-PN 20.7 -> 10.4 fF.
+   spines short). PP total 64.6 -> 42.5 fF, PP-PN 20.7 -> 10.4 fF.
 3. Latch (`latch.tcl`): one spine per net and column instead of two (column 1's on its right,
    column 2's on its left, both between the columns), each order symmetric by itself, CKH alone on
    the far side of each column, CKH's channel track outermost. ON total 74.7 -> 50.2 fF, CKH-ON
@@ -150,7 +150,7 @@ Extracted Vce max 1.375 V at the same corner (limit 1.5 V: 0.125 V margin).
 
 ## What falls short (extracted layout, after the rework)
 - Preamp bandwidth 0.87-1.11 GHz extracted (was 0.67-0.84; schematic 1.95-2.72; limit 1.8 GHz).
-  PP/PN carry ~43 fF of wiring each (PP-PN 10.4 fF) on top of the ~43 fF the schematic's devices
+  PP/PN carry 42.5 fF of wiring each (PP-PN 10.4 fF) on top of the ~43 fF the schematic's devices
   give (from RL = 1.6 kohm and 2.3 GHz); 1.8 GHz needs a total of ~55 fF, i.e. <= ~12 fF of
   wiring, while the two quads alone contribute ~16 fF per node (quad_e4 collector 7.8 fF at
   track_pitch 0.92). Not reachable by routing: the preamp needs a lower RL with more current
