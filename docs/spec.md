@@ -157,9 +157,8 @@ No limit above changes here; this records how the 5 GS/s rate is clocked.
 - **Measured with this scheme (extracted timing block, 45 corners, cells/timing/docs/timing.md):**
   four ordered, non-overlapping pulses at 42 of 45 corners; not at ss with VDDL 1.08 V (all three
   temperatures: the counter ring, three gates on its slow side, does not settle within a half
-  period in the extracted layout). Where ordered: min switch gap 10.4 ps (ff/high) to 40 ps,
-  on-windows 147.7-188.8 ps (below the 150 ps block limit at fs/1.08 V, 147.7-149.5 ps), channel
-  skew 0.4-2.3 ps, n/p skew 3-15 ps, 4.3-7.1 mW from VDDL. The 200 ps track window of section 3 is an upper bound: the
+  period in the extracted layout). Where ordered: min switch gap 7.6 ps (ff/1.32 V) to 30.5 ps,
+  on-windows 159.9-191.6 ps, channel skew 0.5-2.2 ps, n/p skew 2.2-20.6 ps, 4.4-7.2 mW from VDDL. The 200 ps track window of section 3 is an upper bound: the
   switch on-windows are shorter (the non-overlap gaps come out of the slot), and the block's
   limit is 150 ps; whether the switch settles in the measured window at ss/85 C is open
   (section 10 already finds the drawn switch short of LSB/8 at 200 ps).
