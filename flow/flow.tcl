@@ -531,7 +531,8 @@ proc flow::pget {d k {def ""}} {
 # One ngspice process per deck, in rundir with the kit's .spiceinit beside it.
 # The deck must end its .control with `quit`; ngspice -b returns 1 otherwise.
 # Fails on a non-zero exit, on a fatal/abort/missing-model message anywhere in the output, on a
-# line starting with "error" and on "no such vector". `extra`: a further regexp a caller counts
+# line starting with "error", on "no such vector" and on "vector ... is not available" (a print or
+# let of a vector the run did not make). `extra`: a further regexp a caller counts
 # as an error when a line matches it (e.g. {failed}; gmin-stepping warnings contain "failed").
 proc flow::ngspice {deck rundir {extra ""}} {
     if {![file exists $deck]} { fail "ngspice: deck $deck not found" }
@@ -547,7 +548,7 @@ proc flow::ngspice {deck rundir {extra ""}} {
         fail "ngspice: $deck reported an error; see $rundir/[file rootname [file tail $deck]].log"
     }
     foreach l [split $out \n] {
-        if {[regexp -nocase {^\s*error|no such vector} $l] || ($extra ne "" && [regexp -nocase $extra $l])} {
+        if {[regexp -nocase {^\s*error|no such vector|vector \S+ is not available} $l] || ($extra ne "" && [regexp -nocase $extra $l])} {
             fail "ngspice: $deck: '$l'; see $rundir/[file rootname [file tail $deck]].log"
         }
     }

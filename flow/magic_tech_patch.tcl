@@ -45,12 +45,18 @@ edit comment-text ihp-sg13g2-cifout.tech \
 
 # 6. Extraction: we/le were swapped. (Magic 8.3.629 mis-scales l1 when it is listed before w1:
 #    keep the order w1=le l1=we.)
+#    The emitter terminal is "gec,gemitter", not "gec": extresist dissolves every contact into
+#    its residues before it walks a net, so the emitter net reaches the npn (well plane) through
+#    a gemitter tile, and extresist matches a terminal on another plane only by the terminal's
+#    own type list (Magic resis/: ResAddPlumbing, ResEachTile). With "gec"
+#    alone every npn13G2 emitter stayed on the net's main node in `extresist` output ("Missing
+#    terminal connection"). gemitter exists only under gec, so `extract` writes the same .ext.
 edit extract-npn13g2-msub ihp-sg13g2-extract.tech \
     " device msubcircuit npn13g2 npn gec *ndiff space/w error w1=we l1=le\n" \
-    " device msubcircuit npn13g2 npn gec *ndiff space/w error w1=le l1=we\n"
+    " device msubcircuit npn13g2 npn gec,gemitter *ndiff space/w error w1=le l1=we\n"
 edit extract-npn13g2-bjt ihp-sg13g2-extract.tech \
     " device bjt npn13g2 npn gec *ndiff space/w error w1=we l1=le\n" \
-    " device bjt npn13g2 npn gec *ndiff space/w error w1=le l1=we\n"
+    " device bjt npn13g2 npn gec,gemitter *ndiff space/w error w1=le l1=we\n"
 
 # 7. EXTBlock (111/0) over rppd/rhigh/rsil bodies (the KLayout LVS deck needs it to see rppd).
 edit extblock-res ihp-sg13g2-cifout.tech \

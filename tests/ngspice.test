@@ -50,4 +50,9 @@ test ngspice-neg-1 {a deck that fails (unknown model) is an error, not an empty 
     flow::spit $f "* bad\nXM1 d g 0 0 no_such_model w=1u l=1u\nvd d 0 1\n.control\nop\nquit\n.endc\n.end\n"
     list [catch {flow::ngspice $f [file join $work bad]} e] [string match "FLOW: ngspice:*" $e]
 } {1 1}
+test ngspice-neg-2 {printing a vector that does not exist is an error, not a silent empty value} {
+    set f [file join $work novec.cir]
+    flow::spit $f "* missing vector\nv1 a 0 1\nr1 a 0 1k\n.control\nop\nprint nosuch\nquit\n.endc\n.end\n"
+    list [catch {flow::ngspice $f [file join $work novec]} e] [string match "FLOW: ngspice:*" $e]
+} {1 1}
 cleanupTests

@@ -185,4 +185,47 @@ test area-1 {area route leaves a full emitter unchanged (Nx=1, within 2 %)} -bod
     list [regexp -line {npn13g2 we=70n le=0.9u Nx=1$} [slurp $d/npn_t1.area.spice]] [expr {abs($r) < 0.02}]
 } -result {1 1}
 
+# ---------- extresist: wiring resistance reaches the npn13G2 terminals (rc extraction) ----------
+# flow::magic_extract rc runs `extresist all`. Magic's extresist dissolves contacts before it walks
+# a net, and matches a device terminal on another plane (npn is on the well plane) only by the
+# terminal's type list: the patch lists "gec,gemitter" as the emitter terminal (edit 6).
+source [file join $::top flow flow.tcl]
+proc rcx {cell rcfile} {   ;# -> {npn line, R elements touching an E.* node}
+    set d [file join $::out $cell]
+    set saved [expr {[info exists ::env(MG_MAGICRC)] ? $::env(MG_MAGICRC) : ""}]
+    set ::env(MG_MAGICRC) $rcfile
+    set rc [catch {flow::magic_extract $d $cell rc} sp]
+    set ::env(MG_MAGICRC) $saved
+    if {$rc} { error $sp }
+    set t [slurp $sp]
+    set q [regexp -all -inline -line {^X\S+ .*npn13g2.*$} $t]
+    set r [regexp -all -inline -line {^R\S* (?:E\S* E\.\S+|E\.\S+ E\S*) .*$} $t]
+    return [list [string trim [lindex $q 0]] [llength $r]]
+}
+test rcx-emitter {rc extraction: the npn13G2 emitter sits on a sub-node of E, joined to E by wiring R} -body {
+    lassign [rcx npn_t1 $::rc] q nr
+    list [regexp {^X\S+ C B E\.t\d+ sub npn13g2 we=70n le=0.9u} $q] [expr {$nr >= 1}]
+} -result {1 1}
+test rcx-emitter-neg {negative control: with the emitter terminal "gec" alone, extresist leaves E on the main node} -body {
+    set p [file join $::out patch_gec_only.tcl]
+    set txt [slurp $::top/flow/magic_tech_patch.tcl]
+    set n [regsub -all {npn13g2 npn gec,gemitter \*ndiff} $txt {npn13g2 npn gec *ndiff} txt]
+    spit $p $txt
+    lassign [run [info nameofexecutable] $::top/flow/magic_tech.tcl -patch $p -out $::out/tech_gec_only] rc o
+    lassign [rcx npn_t1 $::out/tech_gec_only/ihp-sg13g2.magicrc] q nr
+    list $n $rc [regexp {^X\S+ C B E sub npn13g2} $q] $nr
+} -result {2 0 1 0}
+test rcx-lvs-same {the patch leaves the LVS extraction of the npn unchanged (C B E sub, we/le)} -body {
+    set d [file join $::out npn_t1]
+    set sp [flow::magic_extract $d npn_t1 lvs]
+    regexp -all -inline -line {^X\S+ .*npn13g2.*$} [slurp $sp]
+} -result {{X0 C B E sub npn13g2 we=70n le=0.9u}}
+test rcx-base-collector-limitation {KNOWN LIMITATION: extresist attaches no wiring R to npn13G2 base and collector} -body {
+    # Base (npn, well plane) is reached from pbc (active plane) only by overlap, which extresist
+    # does not follow; the collector (*ndiff) abuts the base without overlapping it. Neither can
+    # be attached by a device declaration in Magic 8.3.629 (see edit 6 in flow/magic_tech_patch.tcl).
+    lassign [rcx npn_t1 $::rc] q nr
+    regexp {^X\S+ C B } $q
+} -result 1
+
 cleanupTests

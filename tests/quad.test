@@ -162,6 +162,19 @@ test quad-bench-2 {offset bench on the RC-extracted layout passes the same limit
     puts [join [lsearch -all -inline -regexp [split $out \n] {MC|systematic .*tt}] \n]
     list $rc [regexp {checker: (\d+) checked, \1 passed, 0 failed} $out]
 } -result {0 1}
+test quad-rcx-emitters {RC extraction: every active npn13G2 emitter hangs on its own sub-node of E (wiring R reaches it)} -body {
+    # The base and collector terminals stay on the main CA/CB/BA/BB nodes: a known limitation of
+    # Magic 8.3.629 extresist (see edit 6 in flow/magic_tech_patch.tcl).
+    set n {}
+    foreach v {quad_e2 quad_e4} {
+        set t [flow::slurp $work/$v/${v}_rc.spice]
+        set act [regexp -all -inline -line {^X\S+ C[AB] B[AB] \S+ VSS npn13g2 .*$} $t]
+        set sub [lsearch -all -inline -regexp $act {^X\S+ \S+ \S+ E\.t\d+ }]
+        set own [lsort -unique [lmap l $sub {lindex $l 3}]]
+        lappend n [llength $act] [llength $sub] [llength $own]
+    }
+    set n
+} -result {4 4 4 8 8 8}
 
 # ---------------------------------------------------------------- negative controls
 test quad-neg-spacing {device spacing cut below the rule (pitch_x 4.3 < 5.8, unsafe_pitch): both DRC decks FAIL} -body {
