@@ -20,26 +20,28 @@ below / above the transition (1 LSB error, within the spec's "no further than 1 
 Not corrected: two adjacent wrong inputs (a double bubble) -- the majority cannot see it.
 Gates per bit: maj3b (10 T, mkb = !Mk), inv (Mk), nor2 (Ck = !(mkb_k + M[k+1])), sized to
 drive the long C line and its ROM gates (three stages: a NAND2 + inverter version was slower).
+Sizes raised (maj3b 2.4/4.8, inv 2.0/4.0, nor2 1.6/6.0) after the extracted row took about
+240 ps from T to C at ss/85 C/1.08 V, leaving the ROM too little of the 800 ps period.
 Ports: VDD T1..T15 C1..C15 VSS
 ```
 
 ## Layout
 
-- size: 160.7 x 14.3 um (2300 um^2), 7 routing tracks
-- devices (extracted): 119 sg13_lv_pmos, 119 sg13_lv_nmos
+- size: 160.7 x 17.1 um (2750 um^2), 7 routing tracks
+- devices (extracted): 119 sg13_lv_nmos, 119 sg13_lv_pmos
 
 ## Sign-off (flow/signoff.tcl)
 
 | step | verdict | time | detail |
 |---|---|---|---|
-| build | PASS | 0.4 s | wrote abbar.gds |
-| extract | PASS | 0.4 s | 119 sg13_lv_pmos, 119 sg13_lv_nmos |
-| netlist | PASS | 0.2 s | 119 sg13_lv_nmos, 119 sg13_lv_pmos |
-| klayout_drc | PASS | 9.3 s | clean |
-| klayout_lvs | PASS | 2.9 s | match, 119 sg13_lv_nmos, 119 sg13_lv_pmos |
-| netgen_lvs | PASS | 0.0 s | match, 119 sg13_lv_pmos, 119 sg13_lv_nmos |
-| parasitics | PASS | 1.0 s | abbar_c.spice, abbar_rc.spice with 119 sg13_lv_pmos, 119 sg13_lv_nmos |
-| magic_drc | PASS | 0.9 s | clean |
+| build | PASS | 0.8 s | wrote abbar.gds |
+| extract | PASS | 1.0 s | 119 sg13_lv_nmos, 119 sg13_lv_pmos |
+| netlist | PASS | 0.4 s | 119 sg13_lv_nmos, 119 sg13_lv_pmos |
+| klayout_drc | PASS | 37.4 s | clean |
+| klayout_lvs | PASS | 8.8 s | match, 119 sg13_lv_nmos, 119 sg13_lv_pmos |
+| netgen_lvs | PASS | 0.1 s | match, 119 sg13_lv_nmos, 119 sg13_lv_pmos |
+| parasitics | PASS | 2.1 s | abbar_c.spice, abbar_rc.spice with 119 sg13_lv_nmos, 119 sg13_lv_pmos |
+| magic_drc | PASS | 2.2 s | clean |
 
 ## Benches (extracted netlist abbar_c.spice)
 
@@ -50,61 +52,61 @@ Truth table of abbar + encoder (cells/encoder/bench/tb_encoder.tcl), one code pe
 | corner | codes_bad | valid_bad | bubble_err | settle | power_abbar | power_encoder | istatic |
 |---|---|---|---|---|---|---|---|
 | limits | 0 .. 0 | 0 .. 0 | 0 .. 1 | - .. 600 | - .. 2 | - .. 1 | - .. 750 |
-| tt_T27_Lnom | 0 | 0 | 1 | 538.065 | 0.05 | 0.276 | 429.666 |
-| ss_T85_Llow | **19** | **6** | **7** | **799.972** | 0.04 | 0.155 | 268.177 |
-| ff_T-40_Lhigh | 0 | 0 | 1 | 366.132 | 0.062 | 0.486 | 702.285 |
+| tt_T27_Lnom | 0 | 0 | 1 | 478.453 | 0.069 | 0.277 | 429.672 |
+| ss_T85_Llow | 0 | 0 | 1 | **738.433** | 0.054 | 0.156 | 268.940 |
+| ff_T-40_Lhigh | 0 | 0 | 1 | 326.184 | 0.085 | 0.487 | 702.285 |
 
-checker: 21 checked, 17 passed, 4 failed
+checker: 21 checked, 20 passed, 1 failed
 
 ### 16 codes and the 28 bubbles next to the transition, corners `digital`
 
 | corner | codes_bad | valid_bad | bubble_err | settle | power_abbar | power_encoder | istatic |
 |---|---|---|---|---|---|---|---|
 | limits | 0 .. 0 | 0 .. 0 | 0 .. 1 | - .. 600 | - .. 2 | - .. 1 | - .. 750 |
-| tt_T-40_Llow | 0 | 0 | 1 | **643.072** | 0.106 | 0.243 | 364.251 |
-| tt_T-40_Lnom | 0 | 0 | 1 | 508.252 | 0.132 | 0.353 | 490.195 |
-| tt_T-40_Lhigh | 0 | 0 | 1 | 422.67 | 0.16 | 0.487 | 628.221 |
-| tt_T27_Llow | 0 | 0 | 1 | **667.45** | 0.107 | 0.222 | 322.288 |
-| tt_T27_Lnom | 0 | 0 | 1 | 538.065 | 0.133 | 0.318 | 429.666 |
-| tt_T27_Lhigh | 0 | 0 | 1 | 453.95 | 0.162 | 0.436 | 547.624 |
-| tt_T85_Llow | 0 | 0 | 1 | **686.636** | 0.109 | 0.211 | 300.665 |
-| tt_T85_Lnom | 0 | 0 | 1 | 563.689 | 0.135 | 0.3 | 395.912 |
-| tt_T85_Lhigh | 0 | 0 | 1 | 481.772 | 0.165 | 0.407 | 500.353 |
-| ss_T-40_Llow | **5** | **3** | **3** | **771.467** | 0.104 | 0.217 | 324.424 |
-| ss_T-40_Lnom | 0 | 0 | 1 | 593.525 | 0.129 | 0.32 | 438.315 |
-| ss_T-40_Lhigh | 0 | 0 | 1 | 484.425 | 0.157 | 0.449 | 572.192 |
-| ss_T27_Llow | **11** | **5** | **7** | **797.159** | 0.105 | 0.198 | 286.641 |
-| ss_T27_Lnom | 0 | 0 | 1 | **634.108** | 0.131 | 0.288 | 382.394 |
-| ss_T27_Lhigh | 0 | 0 | 1 | 524.567 | 0.159 | 0.4 | 496.781 |
-| ss_T85_Llow | **13** | **6** | **7** | **799.946** | 0.106 | 0.188 | 267.962 |
-| ss_T85_Lnom | 0 | 0 | 1 | **666.04** | 0.132 | 0.27 | 350.516 |
-| ss_T85_Lhigh | 0 | 0 | 1 | 558.601 | 0.161 | 0.372 | 450.857 |
-| ff_T-40_Llow | 0 | 0 | 1 | 530.427 | 0.108 | 0.276 | 423.469 |
-| ff_T-40_Lnom | 0 | 0 | 1 | 431.114 | 0.134 | 0.394 | 557.41 |
-| ff_T-40_Lhigh | 0 | 0 | 1 | 366.132 | 0.163 | 0.537 | 702.285 |
-| ff_T27_Llow | 0 | 0 | 1 | 551.886 | 0.109 | 0.252 | 376.051 |
-| ff_T27_Lnom | 0 | 0 | 1 | 456.877 | 0.136 | 0.357 | 490.761 |
-| ff_T27_Lhigh | 0 | 0 | 1 | 393.183 | 0.166 | 0.483 | 614.997 |
-| ff_T85_Llow | 0 | 0 | 1 | 570.92 | 0.111 | 0.24 | 351.306 |
-| ff_T85_Lnom | 0 | 0 | 1 | 480.212 | 0.139 | 0.336 | 453.68 |
-| ff_T85_Lhigh | 0 | 0 | 1 | 417.906 | 0.169 | 0.452 | 564.417 |
-| sf_T-40_Llow | 0 | 0 | 1 | **647.95** | 0.106 | 0.258 | 393.387 |
-| sf_T-40_Lnom | 0 | 0 | 1 | 512.15 | 0.132 | 0.372 | 523.568 |
-| sf_T-40_Lhigh | 0 | 0 | 1 | 426.502 | 0.16 | 0.511 | 665.352 |
-| sf_T27_Llow | 0 | 0 | 1 | **672.575** | 0.107 | 0.236 | 348.545 |
-| sf_T27_Lnom | 0 | 0 | 1 | 542.681 | 0.133 | 0.336 | 459.687 |
-| sf_T27_Lhigh | 0 | 0 | 1 | 458.682 | 0.162 | 0.457 | 580.94 |
-| sf_T85_Llow | 0 | 0 | 1 | **692.336** | 0.109 | 0.224 | 325.317 |
-| sf_T85_Lnom | 0 | 0 | 1 | 568.828 | 0.135 | 0.316 | 424.168 |
-| sf_T85_Lhigh | 0 | 0 | 1 | 486.966 | 0.165 | 0.427 | 531.857 |
-| fs_T-40_Llow | 0 | 0 | 1 | **634.947** | 0.105 | 0.231 | 341.079 |
-| fs_T-40_Lnom | 0 | 0 | 1 | 501.516 | 0.131 | 0.338 | 464.557 |
-| fs_T-40_Lhigh | 0 | 0 | 1 | 416.617 | 0.16 | 0.469 | 600.838 |
-| fs_T27_Llow | 0 | 0 | 1 | **661.943** | 0.107 | 0.211 | 300.947 |
-| fs_T27_Lnom | 0 | 0 | 1 | 532.668 | 0.133 | 0.304 | 406.0 |
-| fs_T27_Lhigh | 0 | 0 | 1 | 448.52 | 0.162 | 0.419 | 522.364 |
-| fs_T85_Llow | 0 | 0 | 1 | **682.049** | 0.108 | 0.201 | 280.247 |
-| fs_T85_Lnom | 0 | 0 | 1 | 559.001 | 0.135 | 0.286 | 373.028 |
-| fs_T85_Lhigh | 0 | 0 | 1 | 476.909 | 0.164 | 0.391 | 475.578 |
+| tt_T-40_Llow | 0 | 0 | 1 | 573.228 | 0.142 | 0.247 | 364.424 |
+| tt_T-40_Lnom | 0 | 0 | 1 | 452.991 | 0.177 | 0.357 | 490.197 |
+| tt_T-40_Lhigh | 0 | 0 | 1 | 376.420 | 0.216 | 0.492 | 628.221 |
+| tt_T27_Llow | 0 | 0 | 1 | 594.077 | 0.144 | 0.225 | 322.497 |
+| tt_T27_Lnom | 0 | 0 | 1 | 478.453 | 0.180 | 0.322 | 429.672 |
+| tt_T27_Lhigh | 0 | 0 | 1 | 402.891 | 0.219 | 0.441 | 547.624 |
+| tt_T85_Llow | 0 | 0 | 1 | **608.287** | 0.147 | 0.215 | 300.940 |
+| tt_T85_Lnom | 0 | 0 | 1 | 498.575 | 0.183 | 0.304 | 395.929 |
+| tt_T85_Lhigh | 0 | 0 | 1 | 425.030 | 0.223 | 0.412 | 500.361 |
+| ss_T-40_Llow | 0 | 0 | 1 | **687.118** | 0.140 | 0.221 | 325.278 |
+| ss_T-40_Lnom | 0 | 0 | 1 | 528.565 | 0.174 | 0.325 | 438.397 |
+| ss_T-40_Lhigh | 0 | 0 | 1 | 430.885 | 0.212 | 0.453 | 572.193 |
+| ss_T27_Llow | 0 | 0 | 1 | **719.261** | 0.141 | 0.201 | 287.655 |
+| ss_T27_Lnom | 0 | 0 | 1 | 563.841 | 0.176 | 0.292 | 382.577 |
+| ss_T27_Lhigh | 0 | 0 | 1 | 465.546 | 0.215 | 0.405 | 496.789 |
+| ss_T85_Llow | 0 | 0 | 1 | **738.433** | 0.143 | 0.191 | 268.764 |
+| ss_T85_Lnom | 0 | 0 | 1 | 590.029 | 0.179 | 0.274 | 350.843 |
+| ss_T85_Lhigh | 0 | 0 | 1 | 493.735 | 0.218 | 0.376 | 450.880 |
+| ff_T-40_Llow | 0 | 0 | 1 | 473.347 | 0.145 | 0.280 | 423.471 |
+| ff_T-40_Lnom | 0 | 0 | 1 | 384.593 | 0.181 | 0.399 | 557.410 |
+| ff_T-40_Lhigh | 0 | 0 | 1 | 326.184 | 0.221 | 0.542 | 702.285 |
+| ff_T27_Llow | 0 | 0 | 1 | 491.084 | 0.148 | 0.256 | 376.057 |
+| ff_T27_Lnom | 0 | 0 | 1 | 405.885 | 0.184 | 0.361 | 490.765 |
+| ff_T27_Lhigh | 0 | 0 | 1 | 348.388 | 0.225 | 0.488 | 615.001 |
+| ff_T85_Llow | 0 | 0 | 1 | 504.684 | 0.151 | 0.244 | 351.335 |
+| ff_T85_Lnom | 0 | 0 | 1 | 423.489 | 0.188 | 0.341 | 453.712 |
+| ff_T85_Lhigh | 0 | 0 | 1 | 367.399 | 0.230 | 0.457 | 564.458 |
+| sf_T-40_Llow | 0 | 0 | 1 | 575.210 | 0.143 | 0.261 | 393.499 |
+| sf_T-40_Lnom | 0 | 0 | 1 | 454.951 | 0.178 | 0.376 | 523.569 |
+| sf_T-40_Lhigh | 0 | 0 | 1 | 378.675 | 0.216 | 0.515 | 665.352 |
+| sf_T27_Llow | 0 | 0 | 1 | 596.549 | 0.145 | 0.239 | 348.679 |
+| sf_T27_Lnom | 0 | 0 | 1 | 481.138 | 0.180 | 0.340 | 459.689 |
+| sf_T27_Lhigh | 0 | 0 | 1 | 405.978 | 0.220 | 0.462 | 580.940 |
+| sf_T85_Llow | 0 | 0 | 1 | **611.541** | 0.147 | 0.227 | 325.498 |
+| sf_T85_Lnom | 0 | 0 | 1 | 501.825 | 0.183 | 0.320 | 424.176 |
+| sf_T85_Lhigh | 0 | 0 | 1 | 428.533 | 0.224 | 0.432 | 531.860 |
+| fs_T-40_Llow | 0 | 0 | 1 | 568.126 | 0.142 | 0.235 | 341.335 |
+| fs_T-40_Lnom | 0 | 0 | 1 | 448.317 | 0.177 | 0.342 | 464.560 |
+| fs_T-40_Lhigh | 0 | 0 | 1 | 371.959 | 0.215 | 0.474 | 600.839 |
+| fs_T27_Llow | 0 | 0 | 1 | 590.969 | 0.144 | 0.214 | 301.279 |
+| fs_T27_Lnom | 0 | 0 | 1 | 474.841 | 0.179 | 0.309 | 406.011 |
+| fs_T27_Lhigh | 0 | 0 | 1 | 398.953 | 0.219 | 0.424 | 522.366 |
+| fs_T85_Llow | 0 | 0 | 1 | **605.754** | 0.146 | 0.204 | 280.680 |
+| fs_T85_Lnom | 0 | 0 | 1 | 495.502 | 0.182 | 0.290 | 373.063 |
+| fs_T85_Lhigh | 0 | 0 | 1 | 421.561 | 0.223 | 0.396 | 475.595 |
 
-checker: 315 checked, 292 passed, 23 failed
+checker: 315 checked, 309 passed, 6 failed
