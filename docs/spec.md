@@ -162,3 +162,21 @@ No limit above changes here; this records how the 5 GS/s rate is clocked.
   switch on-windows are shorter (the non-overlap gaps come out of the slot), and the block's
   limit is 150 ps; whether the switch settles in the measured window at ss/85 C is open
   (section 10 already finds the drawn switch short of LSB/8 at 200 ps).
+
+## 12. What the comparator slice measured after layout (issue 7, open)
+Numbers from `make comparator` (cells/comparator/docs/design.md has the per-corner tables). No limit
+is changed by them; they say which table lines the drawn slice does not yet meet.
+- **Offset sigma (<= 5 mV): met** — 3.75 mV schematic, 4.10 mV extracted (60 runs, seed 1; the
+  pre-rework layout gave 3.40 / 3.42 mV at 300 runs). Margin 0.9 mV extracted, about one standard
+  error at 60 runs: the 300-run extracted number must be redone on the current layout.
+- **Max npn13G2 Vce (<= 1.5 V): met** — 1.441 V schematic, 1.375 V extracted (ff/bcs, -40 C, high).
+- **Rate / latch tau: not met after layout.** Preamp f-3dB 0.87-1.11 GHz extracted against the
+  1.8 GHz the 360 ps settling window needs (PP/PN carry 42.5 fF of wiring each); with slow
+  preamp settling and an incomplete latch reset the extracted slice keeps a 1.5-18 mV memory of
+  the previous decision and does not resolve 1/4 LSB in 400 ps. Closing it needs a lower load
+  resistance with more current or another preamp stage, which collides with the power line.
+- **Total power (< 50 mW): not met at 60 slices** — 0.89-1.45 mW per slice extracted
+  (53-87 mW for the comparators alone); the section 1 estimate (0.38 mW per slice) left out the
+  VDDH latch, its clock and the wiring capacitance.
+- **Area (< 0.15 mm^2): not met** — 10,350 um^2 per slice, 0.62 mm^2 for 60; the two dummy-ringed
+  quads take 76 x 27 um. The section 1 estimate (440 um^2 per comparator) assumed no dummies or rings.
