@@ -139,14 +139,8 @@ proc matchgrid::latch_spines {groups lorder rorder xl xr} {
     foreach n $lorder { dict set offl $n [snap [expr {$k * 0.7}]]; incr k }
     set k 0
     foreach n $rorder { dict set offr $n [snap [expr {$k * 0.7}]]; incr k }
-    set ys {}; set tracks {}
-    foreach gr $groups {
-        lappend tracks {*}[dict get $gr tracks]
-        set n [dict get $gr ringnet]
-        lassign [dict get $gr ring outer] ox1 oy1 ox2 oy2
-        dict lappend ys $n [expr {$oy1 - 0.55}]
-    }
-    foreach t $tracks { dict lappend ys [lindex $t 0] [lindex $t 1] }
+    set ys [group_spine_ys $groups]
+    set tracks [concat {*}[lmap gr $groups {dict get $gr tracks}]]
     foreach n [dict keys $ys] {
         if {![dict exists $offl $n] && ![dict exists $offr $n]} { error "matchgrid::latch_spines: net $n in neither order" }
     }

@@ -430,6 +430,20 @@ proc matchgrid::_mos_group_unit {letter row col x y} {
     return $pins
 }
 
+# The y of every tap a spine must reach, per net: each group's tracks, and its ring's tab just
+# below the ring (ring net). Returns dict net -> {y ...}.
+proc matchgrid::group_spine_ys {groups} {
+    set ys {}
+    foreach gr $groups {
+        lassign [dict get $gr ring outer] ox1 oy1 ox2 oy2
+        dict lappend ys [dict get $gr ringnet] [expr {$oy1 - 0.55}]
+    }
+    foreach gr $groups {
+        foreach t [dict get $gr tracks] { dict lappend ys [lindex $t 0] [lindex $t 1] }
+    }
+    return $ys
+}
+
 # Metal4 spines for the tracks of one or more groups: one spine per net on each side, the
 # nets of `order` (net or net:width) going outwards from xl (left) and xr (right), 0.4 um
 # apart; every track is extended
@@ -449,15 +463,8 @@ proc matchgrid::mos_group_spines {groups order ports xl xr {leftonly {}}} {
         set prev $w
     }
     set order $names
-    set tracks {}
-    set ys {}
-    foreach gr $groups {
-        lappend tracks {*}[dict get $gr tracks]
-        set n [dict get $gr ringnet]
-        lassign [dict get $gr ring outer] ox1 oy1 ox2 oy2
-        dict lappend ys $n [expr {$oy1 - 0.55}]
-    }
-    foreach t $tracks { dict lappend ys [lindex $t 0] [lindex $t 1] }
+    set ys [group_spine_ys $groups]
+    set tracks [concat {*}[lmap gr $groups {dict get $gr tracks}]]
     foreach n [dict keys $ys] { if {$n ni $order} { error "matchgrid::mos_group_spines: net $n not in the spine order '$order'" } }
     set last [lindex $order end]
     set xmin [snap [expr {$xl - [dict get $off $last] - [dict get $sw $last] / 2.0}]]
