@@ -175,6 +175,12 @@ is changed by them; they say which table lines the drawn slice does not yet meet
   preamp settling and an incomplete latch reset the extracted slice keeps a 1.5-18 mV memory of
   the previous decision and does not resolve 1/4 LSB in 400 ps. Closing it needs a lower load
   resistance with more current or another preamp stage, which collides with the power line.
+  Diagnosed (design.md, "Memory diagnosis"): the extracted memory has three parts: preamp settling
+  (~2 mV at tt, the floor left when the latch is made fast: 1.8-2.0 mV at ff/-40 C), the incomplete
+  latch reset (ON/OP 4 mV apart at the next edge) and a cycle-2 systematic offset (-6 mV mean at tt
+  against -0.45 mV for a decision from a settled reset). Stronger latch devices measured 2.1 / 4.8 /
+  1.8 mV extracted (tt / ss 85 C / ff -40 C) but 2.5e-6 P(meta) on the schematic and +0.2 mW: not kept.
+  The 0.5 mV memory line needs about 1.6 GHz of extracted preamp bandwidth first.
 - **Total power (< 50 mW): not met at 60 slices** — 0.89-1.45 mW per slice extracted
   (53-87 mW for the comparators alone); the section 1 estimate (0.38 mW per slice) left out the
   VDDH latch, its clock and the wiring capacitance.

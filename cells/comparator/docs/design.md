@@ -169,3 +169,52 @@ Extracted Vce max 1.375 V at the same corner (limit 1.5 V: 0.125 V margin).
   two quads with their 32 dummies and guard rings take 76 x 27 um alone. Not addressed: matching
   first (the quad's dummy ring is what its own sign-off and the offset numbers rely on).
 - P(meta) margin is thin at ss corners on the schematic (7-9.5e-7 vs 1e-6); T = 400 ps assumes a 50 % clock.
+
+## Memory diagnosis (branch cmp-speed; no size changed, measurements only)
+Measured on the extracted netlist of the committed layout (Magic C extraction) with the memory
+deck's stimulus (10 mV for the first decision, x = -6 mV from 550 ps, next edge at 910 ps), tt:
+- Three parts, not one. (a) **Preamp settling**: PP-PN at 890 ps is -18.3 mV after the small step
+  and -12.4 mV after the 16 mV step (final -18 mV): 5.9 mV at the preamp output, ~2.0 mV at the
+  input; settling tau ~156 ps (f-3dB 0.98 GHz). Schematic: 0.24 mV left, tau ~45-70 ps.
+  (b) **Latch reset**: at 890 ps ON/OP 1.379/1.375 V (+4.3 mV, the old decision), X/Y 0.749 V still
+  creeping up through the cross NMOS; schematic ON = OP = 1.4718 V (10 uV apart), X/Y 0.913 V.
+  The differential decays with ~40-60 ps after the slow common-mode recharge: ON/OP carry 50 fF of
+  wiring, X/Y 25 fF, against 1 um reset devices. (c) **A second-cycle systematic offset**: both
+  cycle-2 thresholds sit at -3.3/-8.8 mV (mean -6 mV) while the first decision from a settled reset
+  is at -0.45 mV: the layout's capacitance imbalances act through the incomplete, history-dependent
+  X/Y/ON/OP start. 1.38 fF added on Y moved the cycle-2 thresholds by -2.2 mV (~1.6 mV/fF). This part
+  is what makes the regeneration bench's 1 mV decision at the second edge go the wrong way (tau and
+  P(meta) "missing" extracted), more than the hysteresis itself.
+- Hand-edited copies of that extracted netlist (device multiplicity m changed, wiring unchanged;
+  hysteresis in mV at tt / ss-wcs 85 C low / ff-bcs -40 C high):
+  | change | hysteresis | note |
+  |---|---|---|
+  | none | 5.51 / window edge / 1.86 | |
+  | reset + equalisers x3 | 3.41 / 28.0 / 2.02 | ss 85 C: the slow decision leaves the output latch in its old state |
+  | all latch devices x2 | 3.08 / 4.52 / 2.71 | preamp f-3dB -9 % (input pair gates) |
+  | all latch x2, tails x1.5 with RL 4 um (gain kept) | 1.15 / 1.73 / 1.14 | f-3dB 1.23 / 1.11 / 1.36 GHz |
+  | same + X/Y reset PMOS 2 um to VDDH | 1.31 / 3.44 / 1.14 | |
+  | cross pair x2, reset/eq x2, tails x1.5, RL 4 um | 0.76 / 3.42 / 0.75 | |
+  | cross pair x2, reset/eq x2 (preamp as is) | 2.07 / 5.26 / 1.79 | |
+  The ff/-40 C column (fast latch) stays at 1.8-2.0 mV whatever the latch does with the preamp as
+  is: that is the preamp floor, 20 mV of input difference x exp(-360 ps / tau_pre). The 0.5 mV
+  line needs exp(-360/tau) <= 2.5 %, tau <= 97 ps, **f-3dB >= ~1.6 GHz extracted**: the memory
+  limit cannot be met by the latch alone; it needs item "bandwidth" first.
+- Real layouts (params changed, gen_sch, sign-off: DRC/LVS clean each; benches sch and pex):
+  | latch {wt wi wn wp wr} | pex hysteresis tt / ss85 / ff-40 | sch P(meta) ss 85 C (ss -40 C) | P total tt sch / pex (mW) |
+  |---|---|---|---|
+  | 6 4 2 2 1 (committed) | 5.51 / edge / 1.86 | 9.5e-7 (7.4e-7) | 0.81 / 1.20 |
+  | 6 4 4 4 2 | 2.06 / 4.81 / 1.82 | **2.5e-6** | 1.00 / 1.42 |
+  | 10 4 3 3 1.5 | 2.25 / 8.08 / 1.96 | 1.0e-6 (at the limit) | 0.99 / 1.41 |
+  | 8 4 4 4 2 | 2.12 / 4.24 / 1.89 | **1.9e-6** | 1.05 / 1.47 |
+  | 8 4 2 2 2 | 3.01 / 16.96 / 2.06 (ss -40 C 13.6) | **1.9e-6 (1.5e-6)** | 0.92 / 1.33 |
+  None meets the memory line, every one that halves the extracted memory fails P(meta) on the
+  schematic (more capacitance on ON/OP for the same tail) and costs 0.1-0.25 mW: none was kept.
+- Why the preamp current was not raised: tails x1.5 (mirror 1:6:6, RL 4 um) is the measured way to
+  1.2-1.4 GHz extracted, but the design check icc_vddh (150-280 uA, comparator.limits) already reads
+  220-264 uA on the schematic: 2 x 150 + 25 uA cannot pass it, and that limit is not loosened here.
+  Next steps, in order: (1) less capacitance on PP/PN (quad collector tracks ~16 fF/node, the
+  channel and risers ~25 fF) and on ON/OP/X/Y (latch spines and the channel tracks; CKH dummies in
+  lt_xn/lt_xp double with wn/wp), since every gain here is wiring; (2) if the project accepts the
+  power, tails 150 uA with RL 4 um and the icc_vddh line revisited by its owner; (3) then the
+  latch: cross pair and reset x2 (the 0.76 mV row) with the tail widened until P(meta) passes.
