@@ -136,6 +136,22 @@ test comparator-layout-3 {extracted offset: systematic |offset| <= 0.5 mV (tt), 
     list $rc [expr {abs($s) <= 0.5e-3}] [expr {$m > 1e-3 && $m <= 5e-3}]
 } -result {0 1 1}
 
+test comparator-tile-1 {15 slices at the slice pitch: shared straps one net each, per-slice nets distinct} -constraints {kit tools} -body {
+    lassign [run tclsh $CELL/bench/tile.tcl -signoff $OUT/signoff -out $OUT/tile -drc 0] rc out
+    list $rc [regexp {shared nets one net each, per-slice nets distinct} $out] [regexp {tile comparator x15: PASS} $out]
+} -result {0 1 1}
+
+test comparator-tile-2 {negative control: a 1 um gap between slices breaks every shared strap except the substrate} -constraints {kit tools} -body {
+    lassign [run tclsh $CELL/bench/tile.tcl -signoff $OUT/signoff -out $OUT/tile_gap -drc 0 -delta 1.0] rc out
+    list $rc [regexp -all {(VDDH|VDDL|INP|INN|CKH|IBIAS) is 15 nets over the array, expected 1} $out]
+} -result {1 6}
+
+test comparator-tile-3 {two slices at the pitch are DRC clean (Magic and KLayout); overlapped by 30 um they are not, and they connect} -constraints {kit tools} -body {
+    lassign [run tclsh $CELL/bench/tile.tcl -signoff $OUT/signoff -out $OUT/tile2 -n 2] rc1 out1
+    lassign [run tclsh $CELL/bench/tile.tcl -signoff $OUT/signoff -out $OUT/tile2_ovl -n 2 -delta -30.0] rc2 out2
+    list $rc1 [regexp {Magic DRC: clean} $out1] [regexp {KLayout DRC: clean} $out1] $rc2 [regexp {Magic DRC: \d+ Magic DRC errors} $out2] [regexp {KLayout DRC: \d+ violations} $out2] [regexp {slices connect through overlapping paint} $out2]
+} -result {0 1 1 1 1 1 1}
+
 test comparator-fault-1 {planted fault: one preamp emitter shrunk (le 0.3 um) -> extracted offset beyond its limit} -constraints {kit tools} -body {
     set o $OUT/fault
     flow::magic_build $CELL/mag/comparator.tcl $o comparator {MG_FAULT emitter}

@@ -13,7 +13,8 @@
 #  4. with -plain (run_bench.tcl results of the same netlist and corner set): every corner
 #     value must agree (offset within 0.1 mV, time within 2 ps, Vce within 2 mV, power within
 #     1 %) and the Monte Carlo sigma ratio must lie within [0.5, 2];
-#  5. the datasheet (docs/*.md) copied to -docs when given and everything passed.
+#  5. the datasheet (CACE's summary under the flow's verdict) written to -docs when given,
+#     pass or fail.
 # Last line: "cace_flow comparator <source>: PASS|FAIL (...)".
 set here [file dirname [file normalize [info script]]]
 set proj [file normalize [file join $here ..]]
@@ -172,13 +173,20 @@ if {![llength $fails] && $o(-plain) ne ""} {
     }
 }
 
-if {![llength $fails] && $o(-docs) ne ""} {
+# The datasheet is written whether the slice passes or not (a failing datasheet is the honest
+# one): CACE's summary of this run, under the flow's own verdict, which governs (CACE shows an
+# unresolved decision, tres 0, as a pass; the checker counts it as a failure).
+if {$o(-docs) ne "" && [info exists ::run] && [file exists $::run/summary.md]} {
     step docs {
-        set mds [glob -nocomplain -directory $build/docs *.md]
-        if {![llength $mds]} { error "CACE wrote no datasheet in $build/docs" }
+        set name [expr {$src eq "schematic" ? "comparator_schematic.md" : "comparator.md"}]
+        set ck [expr {[file exists $build/cace_check.log] ? [lindex [split [string trim [flow::slurp $build/cace_check.log]] \n] end] : "not run"}]
+        set head "<!-- written by cells/comparator/bench/cace_flow.tcl; do not edit -->\n"
+        append head "**Flow verdict on this CACE run ($src): [expr {[llength $::fails] ? "FAIL ([join $::fails {, }])" : "PASS"}]** — "
+        append head "flow/checker.tcl on CACE's numbers with bench/comparator.limits: $ck. "
+        append head "CACE's own table below shows an unresolved decision (tres 0 ps) as a pass; the checker does not.\n"
         file mkdir $o(-docs)
-        foreach f $mds { file copy -force $f $o(-docs) }
-        puts "cace_flow comparator $src: datasheet [lmap f $mds {file tail $f}] -> $o(-docs)"
+        flow::spit [file join $o(-docs) $name] "$head[flow::slurp $::run/summary.md]"
+        puts "cace_flow comparator $src: datasheet $name -> $o(-docs)"
     }
 }
 set ok [expr {![llength $fails]}]

@@ -7,7 +7,8 @@
 #   1. sign-off: flow/signoff.tcl cells/comparator (Magic build, extraction, xschem netlist,
 #      KLayout DRC, KLayout LVS, netgen LVS, C and RC extraction, Magic DRC);
 #   2. the matched-group checker on the layout (lib/matchgrid/checker.tcl: every quad, mirror
-#      and latch group ringed, dummies present, centroids);
+#      and latch group ringed, dummies present, centroids); the 15-slice array of one channel
+#      (bench/tile.tcl: Magic and KLayout DRC across the seams, shared straps connected);
 #   3. benches (bench/run_bench.tcl) on the schematic and on the C-extracted layout (Magic
 #      ext2spice with capacitances: the RC netlist does not converge at DC), corner set -set
 #      (default sheet) and RUNS seeded Monte Carlo runs (default 60), each judged by the limits;
@@ -78,6 +79,12 @@ if {$o(-mode) eq "check"} {
         set rc [run_tool $build/groups.log [info nameofexecutable] [file join $top lib matchgrid checker.tcl] $so/comparator.mag]
         puts [flow::slurp $build/groups.log]
         if {$rc} { error "matched-group checker failed" }
+        return ""
+    }
+    step tile {
+        set rc [run_tool $build/tile.log [info nameofexecutable] [file join $::here tile.tcl] -signoff $so -out $build/tile -n 15]
+        puts "comparator_flow: [last_line $build/tile.log]"
+        if {$rc} { error "15-slice array fails (see $build/tile.log)" }
         return ""
     }
 }

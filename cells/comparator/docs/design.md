@@ -75,7 +75,9 @@ Slice 169.5 x 61.1 um (10,350 um^2: 60 slices 0.62 mm^2, against the spec's 0.15
 whole converter: not met, see below). Blocks in a row (tail mirror, quad P1, quad P2, rppd loads,
 latch nmos and pmos columns, output row), a Metal4/Metal5 channel above (one track per net, pairs
 never adjacent), TopMetal1 straps edge to edge for VDDH VDDL VSS INP INN CKH IBIAS (tile 15
-slices at 61.08 um; not yet checked as an array), REFP/REFN on Metal5 at the left edge, OUT/OUTB
+slices at 61.08 um: `bench/tile.tcl` builds the 15-slice array, 916.2 um high, Magic and KLayout
+DRC clean, the seven shared nets one net each and the per-slice nets distinct; `make comparator` step
+`tile`), REFP/REFN on Metal5 at the left edge, OUT/OUTB
 on Metal3 at the right. Sign-off PASS (Magic + KLayout DRC, KLayout + netgen LVS); group checker
 8/8 PASS.
 
