@@ -45,8 +45,9 @@
 # switch gap at the fast corner against the on-window at the slow one (extracted, spot corners
 # ss/-40 and 85 C/1.08 V, ff/-40 and 85 C/1.32 V): NOR PMOS 9.0 / NAND NMOS 4.4 um gave
 # windows of 144-147 ps at ss (limit 150); 10.0 / 5.0 gave a 5.1 ps gap at ff (limit 5);
-# 9.6 / 4.8 gives 154-158 ps and 6.1-6.6 ps. (An explicit s.delay(s) stage cost 70 ps of the
-# 200 ps at tt: FO4 is 43 ps.)
+# 9.6 / 4.8 gave 154-158 ps and 6.1-6.6 ps but a 4.8 ps PB gap at sf/1.32 V (45 corners);
+# 9.6 / 4.4 gives 154 ps at ss/85 C/1.08 V and a 7.2 ps switch gap at sf/1.32 V. (An explicit
+# s.delay(s) stage cost 70 ps of the 200 ps at tt: FO4 is 43 ps.)
 # SEL0..3: !ns through one inverter (one-hot, for the output mux).
 # Ports: VDD CLK CLKB P0..P3 PB0..PB3 SEL0..SEL3 VSS
 set timing_ports {VDD CLK CLKB P0 P1 P2 P3 PB0 PB1 PB2 PB3 SEL0 SEL1 SEL2 SEL3 VSS}
@@ -80,7 +81,7 @@ foreach k {0 1 2 3} {
     lassign [dict get $timing_slot $k] nr nd
     set g [list \
         [concat $nr {{wn 3.6 wp 9.6}}] \
-        [concat $nd {{wn 4.8 wp 7.2}}] \
+        [concat $nd {{wn 4.4 wp 7.2}}] \
         [list inv  p${k}a [list a s$k y p${k}a] {wn 2.6 wp 5.2}] \
         [list inv  p${k}b [list a p${k}a y P$k] {wn 3.2 wp 6.4 nf 2}] \
         [list inv  q${k}a [list a ns$k y q${k}a] {wn 2.6 wp 5.2}] \

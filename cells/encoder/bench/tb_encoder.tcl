@@ -2,7 +2,7 @@
 # flow/checker.tcl.
 #
 #   tclsh tb_encoder.tcl -out DIR ?-abbar FILE? ?-encoder FILE? ?-corners ci? ?-codes all|near?
-#                        ?-limits FILE? ?-period 800e-12?
+#                        ?-limits FILE? ?-period 800e-12? ?-tags {corner tags}?
 #   -abbar/-encoder: SPICE files with .subckt abbar / .subckt encoder (ports as in gates.tcl);
 #                    default: the schematic-level netlists written from the gate lists.
 #   -codes all:  the 16 thermometer codes and every single-bubble code (one input flipped that
@@ -29,7 +29,7 @@ source [file join $top lib matchgrid logic.tcl]
 source [file join $top cells abbar gates.tcl]
 source [file join $top cells encoder gates.tcl]
 
-set opt [dict create -out "" -abbar "" -encoder "" -corners ci -codes all \
+set opt [dict create -out "" -abbar "" -encoder "" -corners ci -tags "" -codes all \
              -limits [file join $here encoder.limits] -period 800e-12]
 foreach {k v} $argv {
     if {![dict exists $opt $k]} { puts stderr "tb_encoder: unknown option $k"; exit 2 }
@@ -170,6 +170,10 @@ proc analyse {c wfile log} {
 }
 
 set corners [matchgrid::logic_corners [dict get $opt -corners]]
+if {[dict get $opt -tags] ne ""} {
+    set corners [lmap c $corners {expr {[dict get $c tag] in [dict get $opt -tags] ? $c : [continue]}}]
+    if {![llength $corners]} { puts stderr "tb_encoder: no corner of [dict get $opt -corners] is in -tags"; exit 2 }
+}
 set res [open [file join $out results.txt] w]
 set i 0
 foreach c $corners {

@@ -32,7 +32,7 @@ C {devices/iopin.sym} -400 470 0 1 {name=p20 lab=D3}
 C {devices/iopin.sym} -400 500 0 1 {name=p21 lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=Mrom0_n00
 l=0.13u
-w=1.6u
+w=1u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -44,7 +44,7 @@ C {devices/lab_pin.sym} 20 30 0 1 {name=l2 sig_type=std_logic lab=L0}
 C {devices/lab_pin.sym} 20 0 0 1 {name=l3 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 120 0 0 0 {name=Mrom0_n01
 l=0.13u
-w=1.6u
+w=1u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -56,7 +56,7 @@ C {devices/lab_pin.sym} 140 30 0 1 {name=l6 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 140 0 0 1 {name=l7 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 240 0 0 0 {name=Mrom0_n02
 l=0.13u
-w=1.6u
+w=1u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -68,7 +68,7 @@ C {devices/lab_pin.sym} 260 30 0 1 {name=l10 sig_type=std_logic lab=L0}
 C {devices/lab_pin.sym} 260 0 0 1 {name=l11 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 360 0 0 0 {name=Mrom0_n03
 l=0.13u
-w=1.6u
+w=1u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -80,7 +80,7 @@ C {devices/lab_pin.sym} 380 30 0 1 {name=l14 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 380 0 0 1 {name=l15 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 480 0 0 0 {name=Mrom0_n04
 l=0.13u
-w=1.6u
+w=1u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -92,7 +92,7 @@ C {devices/lab_pin.sym} 500 30 0 1 {name=l18 sig_type=std_logic lab=L0}
 C {devices/lab_pin.sym} 500 0 0 1 {name=l19 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 600 0 0 0 {name=Mrom0_n05
 l=0.13u
-w=1.6u
+w=1u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -104,7 +104,7 @@ C {devices/lab_pin.sym} 620 30 0 1 {name=l22 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 620 0 0 1 {name=l23 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 720 0 0 0 {name=Mrom0_n06
 l=0.13u
-w=1.6u
+w=1u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -116,7 +116,7 @@ C {devices/lab_pin.sym} 740 30 0 1 {name=l26 sig_type=std_logic lab=L0}
 C {devices/lab_pin.sym} 740 0 0 1 {name=l27 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 840 0 0 0 {name=Mrom0_n07
 l=0.13u
-w=1.6u
+w=1u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -164,7 +164,7 @@ C {devices/lab_pin.sym} 1220 30 0 1 {name=l42 sig_type=std_logic lab=D0}
 C {devices/lab_pin.sym} 1220 0 0 1 {name=l43 sig_type=std_logic lab=VDD}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1320 0 0 0 {name=Mrom1_n40
 l=0.13u
-w=1.6u
+w=1u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -176,7 +176,7 @@ C {devices/lab_pin.sym} 1340 30 0 1 {name=l46 sig_type=std_logic lab=L1}
 C {devices/lab_pin.sym} 1340 0 0 1 {name=l47 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1440 0 0 0 {name=Mrom1_n41
 l=0.13u
-w=1.6u
+w=1u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -188,7 +188,7 @@ C {devices/lab_pin.sym} 1460 30 0 1 {name=l50 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 1460 0 0 1 {name=l51 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1560 0 0 0 {name=Mrom1_n42
 l=0.13u
-w=1.6u
+w=1u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -200,7 +200,7 @@ C {devices/lab_pin.sym} 1580 30 0 1 {name=l54 sig_type=std_logic lab=L1}
 C {devices/lab_pin.sym} 1580 0 0 1 {name=l55 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1680 0 0 0 {name=Mrom1_n43
 l=0.13u
-w=1.6u
+w=1u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -212,7 +212,7 @@ C {devices/lab_pin.sym} 1700 30 0 1 {name=l58 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 1700 0 0 1 {name=l59 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1800 0 0 0 {name=Mrom1_n44
 l=0.13u
-w=1.6u
+w=1u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -224,7 +224,7 @@ C {devices/lab_pin.sym} 1820 30 0 1 {name=l62 sig_type=std_logic lab=L1}
 C {devices/lab_pin.sym} 1820 0 0 1 {name=l63 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1920 0 0 0 {name=Mrom1_n45
 l=0.13u
-w=1.6u
+w=1u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -236,7 +236,7 @@ C {devices/lab_pin.sym} 1940 30 0 1 {name=l66 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 1940 0 0 1 {name=l67 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2040 0 0 0 {name=Mrom1_n46
 l=0.13u
-w=1.6u
+w=1u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -248,7 +248,7 @@ C {devices/lab_pin.sym} 2060 30 0 1 {name=l70 sig_type=std_logic lab=L1}
 C {devices/lab_pin.sym} 2060 0 0 1 {name=l71 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2160 0 0 0 {name=Mrom1_n47
 l=0.13u
-w=1.6u
+w=1u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -296,7 +296,7 @@ C {devices/lab_pin.sym} 140 150 0 1 {name=l86 sig_type=std_logic lab=D1}
 C {devices/lab_pin.sym} 140 120 0 1 {name=l87 sig_type=std_logic lab=VDD}
 C {sg13g2_pr/sg13_lv_nmos.sym} 240 120 0 0 {name=Mrom2_n80
 l=0.13u
-w=1.6u
+w=1u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -308,7 +308,7 @@ C {devices/lab_pin.sym} 260 150 0 1 {name=l90 sig_type=std_logic lab=L2}
 C {devices/lab_pin.sym} 260 120 0 1 {name=l91 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 360 120 0 0 {name=Mrom2_n81
 l=0.13u
-w=1.6u
+w=1u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -320,7 +320,7 @@ C {devices/lab_pin.sym} 380 150 0 1 {name=l94 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 380 120 0 1 {name=l95 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 480 120 0 0 {name=Mrom2_n82
 l=0.13u
-w=1.6u
+w=1u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -332,7 +332,7 @@ C {devices/lab_pin.sym} 500 150 0 1 {name=l98 sig_type=std_logic lab=L2}
 C {devices/lab_pin.sym} 500 120 0 1 {name=l99 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 600 120 0 0 {name=Mrom2_n83
 l=0.13u
-w=1.6u
+w=1u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -344,7 +344,7 @@ C {devices/lab_pin.sym} 620 150 0 1 {name=l102 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 620 120 0 1 {name=l103 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 720 120 0 0 {name=Mrom2_n84
 l=0.13u
-w=1.6u
+w=1u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -356,7 +356,7 @@ C {devices/lab_pin.sym} 740 150 0 1 {name=l106 sig_type=std_logic lab=L2}
 C {devices/lab_pin.sym} 740 120 0 1 {name=l107 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 840 120 0 0 {name=Mrom2_n85
 l=0.13u
-w=1.6u
+w=1u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -368,7 +368,7 @@ C {devices/lab_pin.sym} 860 150 0 1 {name=l110 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 860 120 0 1 {name=l111 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 960 120 0 0 {name=Mrom2_n86
 l=0.13u
-w=1.6u
+w=1u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -380,7 +380,7 @@ C {devices/lab_pin.sym} 980 150 0 1 {name=l114 sig_type=std_logic lab=L2}
 C {devices/lab_pin.sym} 980 120 0 1 {name=l115 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1080 120 0 0 {name=Mrom2_n87
 l=0.13u
-w=1.6u
+w=1u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -428,7 +428,7 @@ C {devices/lab_pin.sym} 1460 150 0 1 {name=l130 sig_type=std_logic lab=D2}
 C {devices/lab_pin.sym} 1460 120 0 1 {name=l131 sig_type=std_logic lab=VDD}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1560 120 0 0 {name=Mrom3_n120
 l=0.13u
-w=1.6u
+w=1u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -440,7 +440,7 @@ C {devices/lab_pin.sym} 1580 150 0 1 {name=l134 sig_type=std_logic lab=L3}
 C {devices/lab_pin.sym} 1580 120 0 1 {name=l135 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1680 120 0 0 {name=Mrom3_n121
 l=0.13u
-w=1.6u
+w=1u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -452,7 +452,7 @@ C {devices/lab_pin.sym} 1700 150 0 1 {name=l138 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 1700 120 0 1 {name=l139 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1800 120 0 0 {name=Mrom3_n122
 l=0.13u
-w=1.6u
+w=1u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -464,7 +464,7 @@ C {devices/lab_pin.sym} 1820 150 0 1 {name=l142 sig_type=std_logic lab=L3}
 C {devices/lab_pin.sym} 1820 120 0 1 {name=l143 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1920 120 0 0 {name=Mrom3_n123
 l=0.13u
-w=1.6u
+w=1u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -476,7 +476,7 @@ C {devices/lab_pin.sym} 1940 150 0 1 {name=l146 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 1940 120 0 1 {name=l147 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2040 120 0 0 {name=Mrom3_n124
 l=0.13u
-w=1.6u
+w=1u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -488,7 +488,7 @@ C {devices/lab_pin.sym} 2060 150 0 1 {name=l150 sig_type=std_logic lab=L3}
 C {devices/lab_pin.sym} 2060 120 0 1 {name=l151 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2160 120 0 0 {name=Mrom3_n125
 l=0.13u
-w=1.6u
+w=1u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -500,7 +500,7 @@ C {devices/lab_pin.sym} 2180 150 0 1 {name=l154 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 2180 120 0 1 {name=l155 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2280 120 0 0 {name=Mrom3_n126
 l=0.13u
-w=1.6u
+w=1u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -512,7 +512,7 @@ C {devices/lab_pin.sym} 2300 150 0 1 {name=l158 sig_type=std_logic lab=L3}
 C {devices/lab_pin.sym} 2300 120 0 1 {name=l159 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 240 0 0 {name=Mrom3_n127
 l=0.13u
-w=1.6u
+w=1u
 ng=1
 m=1
 model=sg13_lv_nmos
