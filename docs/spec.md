@@ -166,9 +166,14 @@ No limit above changes here; this records how the 5 GS/s rate is clocked.
 ## 12. What the comparator slice measured after layout (issue 7, open)
 Numbers from `make comparator` (cells/comparator/docs/design.md has the per-corner tables). No limit
 is changed by them; they say which table lines the drawn slice does not yet meet.
-- **Offset sigma (<= 5 mV): met** — 3.75 mV schematic, 4.10 mV extracted (60 runs, seed 1; the
-  pre-rework layout gave 3.40 / 3.42 mV at 300 runs). Margin 0.9 mV extracted, about one standard
-  error at 60 runs: the 300-run extracted number must be redone on the current layout.
+- **Offset sigma (<= 5 mV): met, with little margin** — 300 seeded runs (seed 1,
+  `make comparator-mc`): 3.40 mV schematic, 4.63 mV extracted (60 runs: 3.75 / 4.10 mV). Margin
+  0.37 mV (7 %), about the half-width of the 95 % interval of a 300-run sigma (+-8 %): the
+  extracted slice meets the line but not with room. The extracted sigma is larger than the
+  schematic one although the same devices mismatch; a likely reason, not yet separated by a
+  measurement, is that the slower extracted preamp has less gain at the decision instant, so the
+  latch's own offset weighs more when referred to the input. Yield within +-5 mV: 85.0 % schematic, 75.0 %
+  extracted (cells/comparator/docs/comparator_yield_mc300.md).
 - **Max npn13G2 Vce (<= 1.5 V): met** — 1.441 V schematic, 1.375 V extracted (ff/bcs, -40 C, high).
 - **Rate / latch tau: not met after layout.** Preamp f-3dB 0.87-1.11 GHz extracted against the
   1.8 GHz the 360 ps settling window needs (PP/PN carry 42.5 fF of wiring each); with slow
@@ -184,5 +189,8 @@ is changed by them; they say which table lines the drawn slice does not yet meet
 - **Total power (< 50 mW): not met at 60 slices** — 0.89-1.45 mW per slice extracted
   (53-87 mW for the comparators alone); the section 1 estimate (0.38 mW per slice) left out the
   VDDH latch, its clock and the wiring capacitance.
+- **Channel array:** 15 slices stacked at the 61.08 um pitch (916.2 um) are Magic and KLayout DRC
+  clean, the seven shared straps are one net each and the per-slice nets distinct
+  (cells/comparator/bench/tile.tcl, a `make comparator` step, with negative controls in the tests).
 - **Area (< 0.15 mm^2): not met** — 10,350 um^2 per slice, 0.62 mm^2 for 60; the two dummy-ringed
   quads take 76 x 27 um. The section 1 estimate (440 um^2 per comparator) assumed no dummies or rings.
