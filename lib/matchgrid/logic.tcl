@@ -30,6 +30,7 @@
 #   tgate a y en enb     pass a<->y when en=1   wn 0.9 wp 1.8
 #   c2inv a y en enb     y = !a when en=1       wn 0.6 wp 1.2
 #   pload y              PMOS load, gate on VSS wp 0.5 lp 0.5
+#   pbias g y            PMOS load (or, with g = y, its bias diode), gate on g  wp 0.5 lp 0.5
 #   npar  i0..ik y       parallel NMOS pull-downs to VSS, one per input (n = k+1) wn 0.6
 #   abbar a b y          y = a.!b  (inv + nor2)           composite
 #   tff   clk clkb q qn   rising-edge toggle flip-flop (a JK flip-flop with J = K = 1): C2MOS
@@ -58,6 +59,7 @@ namespace eval matchgrid {
         tgate {pins {a y en enb}  p {wn 0.9 wp 1.8}}
         c2inv {pins {a y en enb}  p {wn 0.6 wp 1.2}}
         pload {pins {y}           p {wp 0.5 lp 0.5}}
+        pbias {pins {g y}         p {wp 0.5 lp 0.5}}
         npar  {pins {}            p {wn 0.6 n 2}}
         abbar {pins {a b y}       p {wn 0.6 wp 1.2}}
         jkff  {pins {j kb clk clkb q qn} p {}}
@@ -109,6 +111,7 @@ proc matchgrid::_logic_prim {type p} {
         tgate { return [list [list n $wn 0.13 {a en y}] [list p $wp 0.13 {a enb y}]] }
         c2inv { return [list [list n $wn 0.13 {VSS a - en y}] [list p $wp 0.13 {VDD a - enb y}]] }
         pload { return [list [list p $wp $lp {VDD VSS y}]] }
+        pbias { return [list [list p $wp $lp {VDD g y}]] }
         npar {
             set c {VSS}
             for {set i 0} {$i < $n} {incr i} { lappend c i$i [expr {$i % 2 ? "VSS" : "y"}] }

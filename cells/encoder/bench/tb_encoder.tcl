@@ -29,7 +29,7 @@ source [file join $top lib matchgrid logic.tcl]
 source [file join $top cells abbar gates.tcl]
 source [file join $top cells encoder gates.tcl]
 
-set opt [dict create -out "" -abbar "" -encoder "" -corners ci -tags "" -codes all \
+set opt [dict create -out "" -abbar "" -encoder "" -corners ci -tags "" -iref $encoder_iref -codes all \
              -limits [file join $here encoder.limits] -period 800e-12]
 foreach {k v} $argv {
     if {![dict exists $opt $k]} { puts stderr "tb_encoder: unknown option $k"; exit 2 }
@@ -121,7 +121,7 @@ proc deck {c} {
     set tl {}; for {set i 1} {$i <= 15} {incr i} { lappend tl t$i }
     set cl {}; for {set i 1} {$i <= 15} {incr i} { lappend cl c$i }
     append s "XA vdda [join $tl] [join $cl] 0 abbar\n"
-    append s "XE vdde [join $cl] d0 d1 d2 d3 0 encoder\n"
+    append s "XE vdde [join $cl] d0 d1 d2 d3 vb 0 encoder\nIREF vb 0 DC [dict get $::opt -iref]\n"
     # output load: a latch / register input, about 5 fF
     foreach j {0 1 2 3} { append s "CD$j d$j 0 5f\n" }
     set tend [expr {$n * $Tc}]

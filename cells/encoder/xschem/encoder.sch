@@ -4,10 +4,10 @@ K {}
 V {}
 S {}
 E {}
-T {encoder: static CMOS on sg13_lv, 44 transistors. PLA-ROM: NMOS pull-down bit lines with PMOS loads and output inverters; see gates.tcl.
-Gates: rom0=npar(C1,C3,C5,C7,C9,C11,C13,C15,L0) ld0=pload(L0) od0=inv(L0,D0) rom1=npar(C2,C3,C6,C7,C10,C11,C14,C15,L1) 
-ld1=pload(L1) od1=inv(L1,D1) rom2=npar(C4,C5,C6,C7,C12,C13,C14,C15,L2) ld2=pload(L2) od2=inv(L2,D2) rom3=npar(C8,C9,C10,C11,C12,C13,C14,C15,L3) 
-ld3=pload(L3) od3=inv(L3,D3) 
+T {encoder: static CMOS on sg13_lv, 45 transistors. PLA-ROM: NMOS pull-down bit lines with PMOS loads and output inverters; see gates.tcl.
+Gates: rom0=npar(C1,C3,C5,C7,C9,C11,C13,C15,L0) ld0=pbias(VB,L0) od0=inv(L0,D0) rom1=npar(C2,C3,C6,C7,C10,C11,C14,C15,L1) 
+ld1=pbias(VB,L1) od1=inv(L1,D1) rom2=npar(C4,C5,C6,C7,C12,C13,C14,C15,L2) ld2=pbias(VB,L2) od2=inv(L2,D2) rom3=npar(C8,C9,C10,C11,C12,C13,C14,C15,L3) 
+ld3=pbias(VB,L3) od3=inv(L3,D3) bd=pbias(VB,VB) 
 Generated from the gate list by matchgrid::logic_xschem: do not edit by hand.} -400 -260 0 0 0.2 0.2 {}
 C {devices/iopin.sym} -400 -100 0 1 {name=p1 lab=VDD}
 C {devices/iopin.sym} -400 -70 0 1 {name=p2 lab=C1}
@@ -29,10 +29,11 @@ C {devices/iopin.sym} -400 380 0 1 {name=p17 lab=D0}
 C {devices/iopin.sym} -400 410 0 1 {name=p18 lab=D1}
 C {devices/iopin.sym} -400 440 0 1 {name=p19 lab=D2}
 C {devices/iopin.sym} -400 470 0 1 {name=p20 lab=D3}
-C {devices/iopin.sym} -400 500 0 1 {name=p21 lab=VSS}
+C {devices/iopin.sym} -400 500 0 1 {name=p21 lab=VB}
+C {devices/iopin.sym} -400 530 0 1 {name=p22 lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=Mrom0_n00
 l=0.13u
-w=1u
+w=2u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -44,7 +45,7 @@ C {devices/lab_pin.sym} 20 30 0 1 {name=l2 sig_type=std_logic lab=L0}
 C {devices/lab_pin.sym} 20 0 0 1 {name=l3 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 120 0 0 0 {name=Mrom0_n01
 l=0.13u
-w=1u
+w=2u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -56,7 +57,7 @@ C {devices/lab_pin.sym} 140 30 0 1 {name=l6 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 140 0 0 1 {name=l7 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 240 0 0 0 {name=Mrom0_n02
 l=0.13u
-w=1u
+w=2u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -68,7 +69,7 @@ C {devices/lab_pin.sym} 260 30 0 1 {name=l10 sig_type=std_logic lab=L0}
 C {devices/lab_pin.sym} 260 0 0 1 {name=l11 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 360 0 0 0 {name=Mrom0_n03
 l=0.13u
-w=1u
+w=2u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -80,7 +81,7 @@ C {devices/lab_pin.sym} 380 30 0 1 {name=l14 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 380 0 0 1 {name=l15 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 480 0 0 0 {name=Mrom0_n04
 l=0.13u
-w=1u
+w=2u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -92,7 +93,7 @@ C {devices/lab_pin.sym} 500 30 0 1 {name=l18 sig_type=std_logic lab=L0}
 C {devices/lab_pin.sym} 500 0 0 1 {name=l19 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 600 0 0 0 {name=Mrom0_n05
 l=0.13u
-w=1u
+w=2u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -104,7 +105,7 @@ C {devices/lab_pin.sym} 620 30 0 1 {name=l22 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 620 0 0 1 {name=l23 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 720 0 0 0 {name=Mrom0_n06
 l=0.13u
-w=1u
+w=2u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -116,7 +117,7 @@ C {devices/lab_pin.sym} 740 30 0 1 {name=l26 sig_type=std_logic lab=L0}
 C {devices/lab_pin.sym} 740 0 0 1 {name=l27 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 840 0 0 0 {name=Mrom0_n07
 l=0.13u
-w=1u
+w=2u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -135,7 +136,7 @@ model=sg13_lv_pmos
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 980 -30 0 1 {name=l32 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 940 0 0 0 {name=l33 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 940 0 0 0 {name=l33 sig_type=std_logic lab=VB}
 C {devices/lab_pin.sym} 980 30 0 1 {name=l34 sig_type=std_logic lab=L0}
 C {devices/lab_pin.sym} 980 0 0 1 {name=l35 sig_type=std_logic lab=VDD}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1080 0 0 0 {name=Mod0_n20
@@ -164,7 +165,7 @@ C {devices/lab_pin.sym} 1220 30 0 1 {name=l42 sig_type=std_logic lab=D0}
 C {devices/lab_pin.sym} 1220 0 0 1 {name=l43 sig_type=std_logic lab=VDD}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1320 0 0 0 {name=Mrom1_n40
 l=0.13u
-w=1u
+w=2u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -176,7 +177,7 @@ C {devices/lab_pin.sym} 1340 30 0 1 {name=l46 sig_type=std_logic lab=L1}
 C {devices/lab_pin.sym} 1340 0 0 1 {name=l47 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1440 0 0 0 {name=Mrom1_n41
 l=0.13u
-w=1u
+w=2u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -188,7 +189,7 @@ C {devices/lab_pin.sym} 1460 30 0 1 {name=l50 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 1460 0 0 1 {name=l51 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1560 0 0 0 {name=Mrom1_n42
 l=0.13u
-w=1u
+w=2u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -200,7 +201,7 @@ C {devices/lab_pin.sym} 1580 30 0 1 {name=l54 sig_type=std_logic lab=L1}
 C {devices/lab_pin.sym} 1580 0 0 1 {name=l55 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1680 0 0 0 {name=Mrom1_n43
 l=0.13u
-w=1u
+w=2u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -212,7 +213,7 @@ C {devices/lab_pin.sym} 1700 30 0 1 {name=l58 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 1700 0 0 1 {name=l59 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1800 0 0 0 {name=Mrom1_n44
 l=0.13u
-w=1u
+w=2u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -224,7 +225,7 @@ C {devices/lab_pin.sym} 1820 30 0 1 {name=l62 sig_type=std_logic lab=L1}
 C {devices/lab_pin.sym} 1820 0 0 1 {name=l63 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1920 0 0 0 {name=Mrom1_n45
 l=0.13u
-w=1u
+w=2u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -236,7 +237,7 @@ C {devices/lab_pin.sym} 1940 30 0 1 {name=l66 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 1940 0 0 1 {name=l67 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2040 0 0 0 {name=Mrom1_n46
 l=0.13u
-w=1u
+w=2u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -248,7 +249,7 @@ C {devices/lab_pin.sym} 2060 30 0 1 {name=l70 sig_type=std_logic lab=L1}
 C {devices/lab_pin.sym} 2060 0 0 1 {name=l71 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2160 0 0 0 {name=Mrom1_n47
 l=0.13u
-w=1u
+w=2u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -267,7 +268,7 @@ model=sg13_lv_pmos
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 2300 -30 0 1 {name=l76 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 2260 0 0 0 {name=l77 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 2260 0 0 0 {name=l77 sig_type=std_logic lab=VB}
 C {devices/lab_pin.sym} 2300 30 0 1 {name=l78 sig_type=std_logic lab=L1}
 C {devices/lab_pin.sym} 2300 0 0 1 {name=l79 sig_type=std_logic lab=VDD}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 120 0 0 {name=Mod1_n60
@@ -296,7 +297,7 @@ C {devices/lab_pin.sym} 140 150 0 1 {name=l86 sig_type=std_logic lab=D1}
 C {devices/lab_pin.sym} 140 120 0 1 {name=l87 sig_type=std_logic lab=VDD}
 C {sg13g2_pr/sg13_lv_nmos.sym} 240 120 0 0 {name=Mrom2_n80
 l=0.13u
-w=1u
+w=2u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -308,7 +309,7 @@ C {devices/lab_pin.sym} 260 150 0 1 {name=l90 sig_type=std_logic lab=L2}
 C {devices/lab_pin.sym} 260 120 0 1 {name=l91 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 360 120 0 0 {name=Mrom2_n81
 l=0.13u
-w=1u
+w=2u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -320,7 +321,7 @@ C {devices/lab_pin.sym} 380 150 0 1 {name=l94 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 380 120 0 1 {name=l95 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 480 120 0 0 {name=Mrom2_n82
 l=0.13u
-w=1u
+w=2u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -332,7 +333,7 @@ C {devices/lab_pin.sym} 500 150 0 1 {name=l98 sig_type=std_logic lab=L2}
 C {devices/lab_pin.sym} 500 120 0 1 {name=l99 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 600 120 0 0 {name=Mrom2_n83
 l=0.13u
-w=1u
+w=2u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -344,7 +345,7 @@ C {devices/lab_pin.sym} 620 150 0 1 {name=l102 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 620 120 0 1 {name=l103 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 720 120 0 0 {name=Mrom2_n84
 l=0.13u
-w=1u
+w=2u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -356,7 +357,7 @@ C {devices/lab_pin.sym} 740 150 0 1 {name=l106 sig_type=std_logic lab=L2}
 C {devices/lab_pin.sym} 740 120 0 1 {name=l107 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 840 120 0 0 {name=Mrom2_n85
 l=0.13u
-w=1u
+w=2u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -368,7 +369,7 @@ C {devices/lab_pin.sym} 860 150 0 1 {name=l110 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 860 120 0 1 {name=l111 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 960 120 0 0 {name=Mrom2_n86
 l=0.13u
-w=1u
+w=2u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -380,7 +381,7 @@ C {devices/lab_pin.sym} 980 150 0 1 {name=l114 sig_type=std_logic lab=L2}
 C {devices/lab_pin.sym} 980 120 0 1 {name=l115 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1080 120 0 0 {name=Mrom2_n87
 l=0.13u
-w=1u
+w=2u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -399,7 +400,7 @@ model=sg13_lv_pmos
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 1220 90 0 1 {name=l120 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 1180 120 0 0 {name=l121 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 1180 120 0 0 {name=l121 sig_type=std_logic lab=VB}
 C {devices/lab_pin.sym} 1220 150 0 1 {name=l122 sig_type=std_logic lab=L2}
 C {devices/lab_pin.sym} 1220 120 0 1 {name=l123 sig_type=std_logic lab=VDD}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1320 120 0 0 {name=Mod2_n100
@@ -428,7 +429,7 @@ C {devices/lab_pin.sym} 1460 150 0 1 {name=l130 sig_type=std_logic lab=D2}
 C {devices/lab_pin.sym} 1460 120 0 1 {name=l131 sig_type=std_logic lab=VDD}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1560 120 0 0 {name=Mrom3_n120
 l=0.13u
-w=1u
+w=2u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -440,7 +441,7 @@ C {devices/lab_pin.sym} 1580 150 0 1 {name=l134 sig_type=std_logic lab=L3}
 C {devices/lab_pin.sym} 1580 120 0 1 {name=l135 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1680 120 0 0 {name=Mrom3_n121
 l=0.13u
-w=1u
+w=2u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -452,7 +453,7 @@ C {devices/lab_pin.sym} 1700 150 0 1 {name=l138 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 1700 120 0 1 {name=l139 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1800 120 0 0 {name=Mrom3_n122
 l=0.13u
-w=1u
+w=2u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -464,7 +465,7 @@ C {devices/lab_pin.sym} 1820 150 0 1 {name=l142 sig_type=std_logic lab=L3}
 C {devices/lab_pin.sym} 1820 120 0 1 {name=l143 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1920 120 0 0 {name=Mrom3_n123
 l=0.13u
-w=1u
+w=2u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -476,7 +477,7 @@ C {devices/lab_pin.sym} 1940 150 0 1 {name=l146 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 1940 120 0 1 {name=l147 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2040 120 0 0 {name=Mrom3_n124
 l=0.13u
-w=1u
+w=2u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -488,7 +489,7 @@ C {devices/lab_pin.sym} 2060 150 0 1 {name=l150 sig_type=std_logic lab=L3}
 C {devices/lab_pin.sym} 2060 120 0 1 {name=l151 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2160 120 0 0 {name=Mrom3_n125
 l=0.13u
-w=1u
+w=2u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -500,7 +501,7 @@ C {devices/lab_pin.sym} 2180 150 0 1 {name=l154 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 2180 120 0 1 {name=l155 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2280 120 0 0 {name=Mrom3_n126
 l=0.13u
-w=1u
+w=2u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -512,7 +513,7 @@ C {devices/lab_pin.sym} 2300 150 0 1 {name=l158 sig_type=std_logic lab=L3}
 C {devices/lab_pin.sym} 2300 120 0 1 {name=l159 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 240 0 0 {name=Mrom3_n127
 l=0.13u
-w=1u
+w=2u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -531,7 +532,7 @@ model=sg13_lv_pmos
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 140 210 0 1 {name=l164 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 100 240 0 0 {name=l165 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 100 240 0 0 {name=l165 sig_type=std_logic lab=VB}
 C {devices/lab_pin.sym} 140 270 0 1 {name=l166 sig_type=std_logic lab=L3}
 C {devices/lab_pin.sym} 140 240 0 1 {name=l167 sig_type=std_logic lab=VDD}
 C {sg13g2_pr/sg13_lv_nmos.sym} 240 240 0 0 {name=Mod3_n140
@@ -558,3 +559,15 @@ C {devices/lab_pin.sym} 380 210 0 1 {name=l172 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 340 240 0 0 {name=l173 sig_type=std_logic lab=L3}
 C {devices/lab_pin.sym} 380 270 0 1 {name=l174 sig_type=std_logic lab=D3}
 C {devices/lab_pin.sym} 380 240 0 1 {name=l175 sig_type=std_logic lab=VDD}
+C {sg13g2_pr/sg13_lv_pmos.sym} 480 240 0 0 {name=Mbd_p160
+l=0.4u
+w=1.6u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 500 210 0 1 {name=l176 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 460 240 0 0 {name=l177 sig_type=std_logic lab=VB}
+C {devices/lab_pin.sym} 500 270 0 1 {name=l178 sig_type=std_logic lab=VB}
+C {devices/lab_pin.sym} 500 240 0 1 {name=l179 sig_type=std_logic lab=VDD}

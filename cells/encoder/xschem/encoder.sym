@@ -8,9 +8,9 @@ V {}
 S {}
 E {}
 L 4 -60 -20 60 -20 {}
-L 4 60 -20 60 440 {}
-L 4 60 440 -60 440 {}
-L 4 -60 440 -60 -20 {}
+L 4 60 -20 60 460 {}
+L 4 60 460 -60 460 {}
+L 4 -60 460 -60 -20 {}
 L 4 -80 0 -60 0 {}
 B 5 -82.5 -2.5 -77.5 2.5 {name=VDD dir=inout}
 T {VDD} -55 -5 0 0 0.15 0.15 {}
@@ -72,7 +72,10 @@ L 4 -80 380 -60 380 {}
 B 5 -82.5 377.5 -77.5 382.5 {name=D3 dir=inout}
 T {D3} -55 375 0 0 0.15 0.15 {}
 L 4 -80 400 -60 400 {}
-B 5 -82.5 397.5 -77.5 402.5 {name=VSS dir=inout}
-T {VSS} -55 395 0 0 0.15 0.15 {}
-T {@symname} -20 410 0 0 0.2 0.2 {}
+B 5 -82.5 397.5 -77.5 402.5 {name=VB dir=inout}
+T {VB} -55 395 0 0 0.15 0.15 {}
+L 4 -80 420 -60 420 {}
+B 5 -82.5 417.5 -77.5 422.5 {name=VSS dir=inout}
+T {VSS} -55 415 0 0 0.15 0.15 {}
+T {@symname} -20 430 0 0 0.2 0.2 {}
 T {@name} -55 -40 0 0 0.2 0.2 {}
