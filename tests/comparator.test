@@ -143,8 +143,9 @@ test comparator-tile-1 {15 slices at the slice pitch: shared straps one net each
 
 test comparator-tile-2 {negative control: a 1 um gap between slices breaks every shared strap except the substrate} -constraints {kit tools} -body {
     lassign [run tclsh $CELL/bench/tile.tcl -signoff $OUT/signoff -out $OUT/tile_gap -drc 0 -delta 1.0] rc out
-    list $rc [regexp -all {(VDDH|VDDL|INP|INN|CKH|IBIAS) is 15 nets over the array, expected 1} $out]
-} -result {1 6}
+    set verdict ""; regexp -line {^tile comparator x15: (.*)$} $out -> verdict
+    list $rc [string match FAIL* $verdict] [regexp -all {(VDDH|VDDL|INP|INN|CKH|IBIAS) is 15 nets over the array, expected 1} $verdict]
+} -result {1 1 6}
 
 test comparator-tile-3 {two slices at the pitch are DRC clean (Magic and KLayout); overlapped by 30 um they are not, and they connect} -constraints {kit tools} -body {
     lassign [run tclsh $CELL/bench/tile.tcl -signoff $OUT/signoff -out $OUT/tile2 -n 2] rc1 out1
