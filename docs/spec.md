@@ -155,10 +155,15 @@ No limit above changes here; this records how the 5 GS/s rate is clocked.
   or the even/odd skew must be calibrated with the channel offsets; the bench drives an ideal
   50 % pair, so the datasheet's skew is the block's own contribution only.
 - **Measured with this scheme (extracted timing block, 45 corners, cells/timing/docs/timing.md):**
-  four ordered, non-overlapping pulses at 42 of 45 corners; not at ss with VDDL 1.08 V (all three
-  temperatures: the counter ring, three gates on its slow side, does not settle within a half
-  period in the extracted layout). Where ordered: min switch gap 7.6 ps (ff/1.32 V) to 30.5 ps,
-  on-windows 159.9-191.6 ps, channel skew 0.5-2.2 ps, n/p skew 2.2-20.6 ps, 4.4-7.2 mW from VDDL. The 200 ps track window of section 3 is an upper bound: the
+  four ordered, non-overlapping pulses at all 45 corners (450 of 450 checks): min switch gap
+  6.15 ps (ff/-40 C/1.32 V; limit 5) to 37.4 ps (ss/85 C/1.08 V), on-windows 154.2 ps (ss/85 C/
+  1.08 V; limit 150) to 195.1 ps, channel skew 0.6-4.4 ps (limit 5), n/p skew 3.4-26.9 ps
+  (limit 40), 4.6-8.0 mW from VDDL. The margins are thin at both ends (1.2 ps of gap at ff,
+  4.2 ps of window at ss): the slot gates trade one against the other (cells/timing/gates.tcl).
+  The earlier counter (a TG latch loop of five elements with an inverter ci) did not run at ss
+  with VDDL 1.08 V after extraction: the loop took longer than the 400 ps period and locked into
+  a divide-by-three mode (measured B period 1200 ps); the B stage is now a C2MOS clocked inverter
+  from ncx, a loop of four elements. The 200 ps track window of section 3 is an upper bound: the
   switch on-windows are shorter (the non-overlap gaps come out of the slot), and the block's
   limit is 150 ps; whether the switch settles in the measured window at ss/85 C is open
   (section 10 already finds the drawn switch short of LSB/8 at 200 ps).
