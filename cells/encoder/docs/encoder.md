@@ -9,36 +9,42 @@ lib/matchgrid/logic.tcl from the gate list cells/encoder/gates.tcl.
 ```
 Gate list of the PLA-ROM encoder (issue 8, seed paper section 3.2.4): one-of-15 inputs C1..C15
 to the 4-bit binary D0..D3 (D0 = LSB). NMOS ROM: bit line Lj has one NMOS pull-down (gate Ck)
-for every k whose binary code has bit j set, and a PMOS load (gate on VSS, always on); the
-output inverter gives Dj = !Lj. No input active (code 0): every line high, D = 0000.
+for every k whose binary code has bit j set, and a PMOS load; the output inverter gives
+Dj = !Lj. No input active (code 0): every line high, D = 0000.
 Ratioed logic: a line pulled low carries static current through its load (counted in the power
-budget); the load is weak enough for a low level well below the inverter threshold at the
-sf corner (slow NMOS, fast PMOS) and strong enough to recharge the line within the 800 ps
-channel period. The output inverter is skewed (NMOS 2.0 um, PMOS 0.8 um: threshold below
-VDD/2) so that a recovering line is read as high before it reaches mid-rail: at ss/85 C/1.08 V
-in the extracted layout a released line reaches only 0.7-0.86 V within the period, which the
-balanced inverter (1.0/1.2) read as low (19 wrong codes). The low level of a pulled line stays
-far below the lowered threshold.
-Ports: VDD C1..C15 D0..D3 VSS
+budget). The output inverter is skewed (NMOS 2.0 um, PMOS 0.8 um: threshold below VDD/2) so
+that a recovering line is read as high before it reaches mid-rail.
+Loads biased by a reference current: the four loads and a bias diode (all 1.6/0.4 um) form a
+PMOS mirror; the reference current encoder_iref (120 uA), sunk from port VB, sets each load's
+current at every corner. Why: with loads whose gates sat on VSS the load current followed the
+corner (282 uA static at ss/85 C/1.08 V, 702 uA at ff/-40 C/1.32 V for the four lines), so the
+750 uA static line at ff capped the current that recharges a released line at ss, and the worst
+settle was 677-738 ps against 600 (extracted). With a corner-independent current the pull-down
+could grow to 2.0 um for the falling lines; sweeps (extracted, ss/1.08 V, near codes):
+1.6 um at 90/110/135 uA: 638/624/640 ps; 2.0 um at 105/112/120/135 uA: 627/611/600/606 ps;
+2.6 um at 100/120 uA: 688/639 ps. 2.0 um and 120 uA: 600 ps at ss, static 600 uA flat over
+corners. The converter must sink 120 uA per channel encoder from VB (a mirror of the
+comparators' IBIAS); the benches use an ideal current source.
+Ports: VDD C1..C15 D0..D3 VB VSS
 ```
 
 ## Layout
 
-- size: 53.2 x 15.9 um (846 um^2), 12 routing tracks
-- devices (extracted): 36 sg13_lv_nmos, 8 sg13_lv_pmos
+- size: 55.1 x 15.9 um (877 um^2), 12 routing tracks
+- devices (extracted): 36 sg13_lv_nmos, 9 sg13_lv_pmos
 
 ## Sign-off (flow/signoff.tcl)
 
 | step | verdict | time | detail |
 |---|---|---|---|
-| build | PASS | 0.6 s | wrote encoder.gds |
-| extract | PASS | 0.6 s | 36 sg13_lv_nmos, 8 sg13_lv_pmos |
-| netlist | PASS | 0.1 s | 36 sg13_lv_nmos, 8 sg13_lv_pmos |
-| klayout_drc | PASS | 27.6 s | clean |
-| klayout_lvs | PASS | 7.9 s | match, 36 sg13_lv_nmos, 8 sg13_lv_pmos |
-| netgen_lvs | PASS | 0.0 s | match, 36 sg13_lv_nmos, 8 sg13_lv_pmos |
-| parasitics | PASS | 1.2 s | encoder_c.spice, encoder_rc.spice with 36 sg13_lv_nmos, 8 sg13_lv_pmos |
-| magic_drc | PASS | 1.4 s | clean |
+| build | PASS | 0.7 s | wrote encoder.gds |
+| extract | PASS | 0.5 s | 36 sg13_lv_nmos, 9 sg13_lv_pmos |
+| netlist | PASS | 0.2 s | 36 sg13_lv_nmos, 9 sg13_lv_pmos |
+| klayout_drc | PASS | 21.7 s | clean |
+| klayout_lvs | PASS | 5.0 s | match, 36 sg13_lv_nmos, 9 sg13_lv_pmos |
+| netgen_lvs | PASS | 0.0 s | match, 36 sg13_lv_nmos, 9 sg13_lv_pmos |
+| parasitics | PASS | 0.9 s | encoder_c.spice, encoder_rc.spice with 36 sg13_lv_nmos, 9 sg13_lv_pmos |
+| magic_drc | PASS | 0.9 s | clean |
 
 ## Benches (extracted netlist encoder_c.spice)
 
@@ -49,9 +55,9 @@ Truth table of abbar + encoder (cells/encoder/bench/tb_encoder.tcl), one code pe
 | corner | codes_bad | valid_bad | bubble_err | settle | power_abbar | power_encoder | istatic |
 |---|---|---|---|---|---|---|---|
 | limits | 0 .. 0 | 0 .. 0 | 0 .. 1 | - .. 600 | - .. 2 | - .. 1 | - .. 750 |
-| tt_T27_Lnom | 0 | 0 | 1 | 478.453 | 0.069 | 0.277 | 429.672 |
-| ss_T85_Llow | 0 | 0 | 1 | **738.433** | 0.054 | 0.156 | 268.940 |
-| ff_T-40_Lhigh | 0 | 0 | 1 | 326.184 | 0.085 | 0.487 | 702.285 |
+| tt_T27_Lnom | 0 | 0 | 1 | 464.494 | 0.069 | 0.451 | 599.414 |
+| ss_T85_Llow | 0 | 0 | 1 | **633.862** | 0.055 | 0.397 | 602.420 |
+| ff_T-40_Lhigh | 0 | 0 | 1 | 396.120 | 0.086 | 0.505 | 604.968 |
 
 checker: 21 checked, 20 passed, 1 failed
 
@@ -60,50 +66,50 @@ checker: 21 checked, 20 passed, 1 failed
 | corner | codes_bad | valid_bad | bubble_err | settle | power_abbar | power_encoder | istatic |
 |---|---|---|---|---|---|---|---|
 | limits | 0 .. 0 | 0 .. 0 | 0 .. 1 | - .. 600 | - .. 2 | - .. 1 | - .. 750 |
-| tt_T-40_Llow | 0 | 0 | 1 | 573.228 | 0.142 | 0.247 | 364.424 |
-| tt_T-40_Lnom | 0 | 0 | 1 | 452.991 | 0.177 | 0.357 | 490.197 |
-| tt_T-40_Lhigh | 0 | 0 | 1 | 376.420 | 0.216 | 0.492 | 628.221 |
-| tt_T27_Llow | 0 | 0 | 1 | 594.077 | 0.144 | 0.225 | 322.497 |
-| tt_T27_Lnom | 0 | 0 | 1 | 478.453 | 0.180 | 0.322 | 429.672 |
-| tt_T27_Lhigh | 0 | 0 | 1 | 402.891 | 0.219 | 0.441 | 547.624 |
-| tt_T85_Llow | 0 | 0 | 1 | **608.287** | 0.147 | 0.215 | 300.940 |
-| tt_T85_Lnom | 0 | 0 | 1 | 498.575 | 0.183 | 0.304 | 395.929 |
-| tt_T85_Lhigh | 0 | 0 | 1 | 425.030 | 0.223 | 0.412 | 500.361 |
-| ss_T-40_Llow | 0 | 0 | 1 | **687.118** | 0.140 | 0.221 | 325.278 |
-| ss_T-40_Lnom | 0 | 0 | 1 | 528.565 | 0.174 | 0.325 | 438.397 |
-| ss_T-40_Lhigh | 0 | 0 | 1 | 430.885 | 0.212 | 0.453 | 572.193 |
-| ss_T27_Llow | 0 | 0 | 1 | **719.261** | 0.141 | 0.201 | 287.655 |
-| ss_T27_Lnom | 0 | 0 | 1 | 563.841 | 0.176 | 0.292 | 382.577 |
-| ss_T27_Lhigh | 0 | 0 | 1 | 465.546 | 0.215 | 0.405 | 496.789 |
-| ss_T85_Llow | 0 | 0 | 1 | **738.433** | 0.143 | 0.191 | 268.764 |
-| ss_T85_Lnom | 0 | 0 | 1 | 590.029 | 0.179 | 0.274 | 350.843 |
-| ss_T85_Lhigh | 0 | 0 | 1 | 493.735 | 0.218 | 0.376 | 450.880 |
-| ff_T-40_Llow | 0 | 0 | 1 | 473.347 | 0.145 | 0.280 | 423.471 |
-| ff_T-40_Lnom | 0 | 0 | 1 | 384.593 | 0.181 | 0.399 | 557.410 |
-| ff_T-40_Lhigh | 0 | 0 | 1 | 326.184 | 0.221 | 0.542 | 702.285 |
-| ff_T27_Llow | 0 | 0 | 1 | 491.084 | 0.148 | 0.256 | 376.057 |
-| ff_T27_Lnom | 0 | 0 | 1 | 405.885 | 0.184 | 0.361 | 490.765 |
-| ff_T27_Lhigh | 0 | 0 | 1 | 348.388 | 0.225 | 0.488 | 615.001 |
-| ff_T85_Llow | 0 | 0 | 1 | 504.684 | 0.151 | 0.244 | 351.335 |
-| ff_T85_Lnom | 0 | 0 | 1 | 423.489 | 0.188 | 0.341 | 453.712 |
-| ff_T85_Lhigh | 0 | 0 | 1 | 367.399 | 0.230 | 0.457 | 564.458 |
-| sf_T-40_Llow | 0 | 0 | 1 | 575.210 | 0.143 | 0.261 | 393.499 |
-| sf_T-40_Lnom | 0 | 0 | 1 | 454.951 | 0.178 | 0.376 | 523.569 |
-| sf_T-40_Lhigh | 0 | 0 | 1 | 378.675 | 0.216 | 0.515 | 665.352 |
-| sf_T27_Llow | 0 | 0 | 1 | 596.549 | 0.145 | 0.239 | 348.679 |
-| sf_T27_Lnom | 0 | 0 | 1 | 481.138 | 0.180 | 0.340 | 459.689 |
-| sf_T27_Lhigh | 0 | 0 | 1 | 405.978 | 0.220 | 0.462 | 580.940 |
-| sf_T85_Llow | 0 | 0 | 1 | **611.541** | 0.147 | 0.227 | 325.498 |
-| sf_T85_Lnom | 0 | 0 | 1 | 501.825 | 0.183 | 0.320 | 424.176 |
-| sf_T85_Lhigh | 0 | 0 | 1 | 428.533 | 0.224 | 0.432 | 531.860 |
-| fs_T-40_Llow | 0 | 0 | 1 | 568.126 | 0.142 | 0.235 | 341.335 |
-| fs_T-40_Lnom | 0 | 0 | 1 | 448.317 | 0.177 | 0.342 | 464.560 |
-| fs_T-40_Lhigh | 0 | 0 | 1 | 371.959 | 0.215 | 0.474 | 600.839 |
-| fs_T27_Llow | 0 | 0 | 1 | 590.969 | 0.144 | 0.214 | 301.279 |
-| fs_T27_Lnom | 0 | 0 | 1 | 474.841 | 0.179 | 0.309 | 406.011 |
-| fs_T27_Lhigh | 0 | 0 | 1 | 398.953 | 0.219 | 0.424 | 522.366 |
-| fs_T85_Llow | 0 | 0 | 1 | **605.754** | 0.146 | 0.204 | 280.680 |
-| fs_T85_Lnom | 0 | 0 | 1 | 495.502 | 0.182 | 0.290 | 373.063 |
-| fs_T85_Lhigh | 0 | 0 | 1 | 421.561 | 0.223 | 0.396 | 475.595 |
+| tt_T-40_Llow | 0 | 0 | 1 | 523.168 | 0.144 | 0.438 | 598.257 |
+| tt_T-40_Lnom | 0 | 0 | 1 | 466.679 | 0.179 | 0.500 | 600.980 |
+| tt_T-40_Lhigh | 0 | 0 | 1 | 434.433 | 0.218 | 0.564 | 603.531 |
+| tt_T27_Llow | 0 | 0 | 1 | 515.229 | 0.145 | 0.437 | 595.984 |
+| tt_T27_Lnom | 0 | 0 | 1 | 464.494 | 0.181 | 0.500 | 599.394 |
+| tt_T27_Lhigh | 0 | 0 | 1 | 435.011 | 0.221 | 0.563 | 602.285 |
+| tt_T85_Llow | 0 | 0 | 1 | 514.586 | 0.148 | 0.436 | 593.822 |
+| tt_T85_Lnom | 0 | 0 | 1 | 467.720 | 0.184 | 0.499 | 597.987 |
+| tt_T85_Lhigh | 0 | 0 | 1 | 439.918 | 0.225 | 0.564 | 601.292 |
+| ss_T-40_Llow | 0 | 0 | 1 | **600.449** | 0.140 | 0.434 | 604.723 |
+| ss_T-40_Lnom | 0 | 0 | 1 | 520.295 | 0.175 | 0.497 | 600.403 |
+| ss_T-40_Lhigh | 0 | 0 | 1 | 477.240 | 0.213 | 0.561 | 602.556 |
+| ss_T27_Llow | 0 | 0 | 1 | **604.444** | 0.142 | 0.432 | 603.479 |
+| ss_T27_Lnom | 0 | 0 | 1 | 522.863 | 0.177 | 0.496 | 598.943 |
+| ss_T27_Lhigh | 0 | 0 | 1 | 482.137 | 0.216 | 0.560 | 601.378 |
+| ss_T85_Llow | 0 | 0 | 1 | **601.232** | 0.144 | 0.431 | 602.241 |
+| ss_T85_Lnom | 0 | 0 | 1 | 528.455 | 0.180 | 0.495 | 597.609 |
+| ss_T85_Lhigh | 0 | 0 | 1 | 489.578 | 0.219 | 0.559 | 600.343 |
+| ff_T-40_Llow | 0 | 0 | 1 | 457.978 | 0.147 | 0.442 | 598.963 |
+| ff_T-40_Lnom | 0 | 0 | 1 | 418.384 | 0.182 | 0.504 | 602.250 |
+| ff_T-40_Lhigh | 0 | 0 | 1 | 396.120 | 0.222 | 0.568 | 604.955 |
+| ff_T27_Llow | 0 | 0 | 1 | 451.726 | 0.149 | 0.441 | 596.913 |
+| ff_T27_Lnom | 0 | 0 | 1 | 416.415 | 0.185 | 0.504 | 600.780 |
+| ff_T27_Lhigh | 0 | 0 | 1 | 396.181 | 0.226 | 0.568 | 603.761 |
+| ff_T85_Llow | 0 | 0 | 1 | 452.442 | 0.152 | 0.441 | 595.043 |
+| ff_T85_Lnom | 0 | 0 | 1 | 419.829 | 0.190 | 0.504 | 599.599 |
+| ff_T85_Lhigh | 0 | 0 | 1 | 400.747 | 0.232 | 0.570 | 602.940 |
+| sf_T-40_Llow | 0 | 0 | 1 | 544.094 | 0.144 | 0.438 | 599.400 |
+| sf_T-40_Lnom | 0 | 0 | 1 | 482.960 | 0.179 | 0.501 | 601.995 |
+| sf_T-40_Lhigh | 0 | 0 | 1 | 448.595 | 0.218 | 0.564 | 604.483 |
+| sf_T27_Llow | 0 | 0 | 1 | 536.948 | 0.146 | 0.437 | 597.272 |
+| sf_T27_Lnom | 0 | 0 | 1 | 482.087 | 0.182 | 0.500 | 600.544 |
+| sf_T27_Lhigh | 0 | 0 | 1 | 450.626 | 0.221 | 0.564 | 603.331 |
+| sf_T85_Llow | 0 | 0 | 1 | 536.799 | 0.148 | 0.436 | 595.264 |
+| sf_T85_Lnom | 0 | 0 | 1 | 486.157 | 0.185 | 0.500 | 599.291 |
+| sf_T85_Lhigh | 0 | 0 | 1 | 456.450 | 0.225 | 0.565 | 602.463 |
+| fs_T-40_Llow | 0 | 0 | 1 | 502.030 | 0.143 | 0.438 | 597.422 |
+| fs_T-40_Lnom | 0 | 0 | 1 | 450.224 | 0.178 | 0.500 | 600.155 |
+| fs_T-40_Lhigh | 0 | 0 | 1 | 420.267 | 0.217 | 0.563 | 602.734 |
+| fs_T27_Llow | 0 | 0 | 1 | 495.685 | 0.145 | 0.436 | 595.127 |
+| fs_T27_Lnom | 0 | 0 | 1 | 448.583 | 0.181 | 0.499 | 598.489 |
+| fs_T27_Lhigh | 0 | 0 | 1 | 420.948 | 0.220 | 0.563 | 601.428 |
+| fs_T85_Llow | 0 | 0 | 1 | 495.658 | 0.147 | 0.435 | 592.919 |
+| fs_T85_Lnom | 0 | 0 | 1 | 451.954 | 0.184 | 0.498 | 596.982 |
+| fs_T85_Lhigh | 0 | 0 | 1 | 425.807 | 0.224 | 0.563 | 600.344 |
 
-checker: 315 checked, 309 passed, 6 failed
+checker: 315 checked, 312 passed, 3 failed

@@ -26,14 +26,14 @@ Ports: VDD SEL0..SEL3 W0_0..W0_3 W1_0 .. W3_3 O0..O3 VSS
 
 | step | verdict | time | detail |
 |---|---|---|---|
-| build | PASS | 0.6 s | wrote mux.gds |
-| extract | PASS | 0.6 s | 40 sg13_lv_pmos, 40 sg13_lv_nmos |
+| build | PASS | 0.4 s | wrote mux.gds |
+| extract | PASS | 0.4 s | 40 sg13_lv_pmos, 40 sg13_lv_nmos |
 | netlist | PASS | 0.2 s | 40 sg13_lv_nmos, 40 sg13_lv_pmos |
-| klayout_drc | PASS | 37.1 s | clean |
-| klayout_lvs | PASS | 8.3 s | match, 40 sg13_lv_nmos, 40 sg13_lv_pmos |
+| klayout_drc | PASS | 22.7 s | clean |
+| klayout_lvs | PASS | 6.7 s | match, 40 sg13_lv_nmos, 40 sg13_lv_pmos |
 | netgen_lvs | PASS | 0.0 s | match, 40 sg13_lv_pmos, 40 sg13_lv_nmos |
-| parasitics | PASS | 1.5 s | mux_c.spice, mux_rc.spice with 40 sg13_lv_pmos, 40 sg13_lv_nmos |
-| magic_drc | PASS | 1.4 s | clean |
+| parasitics | PASS | 1.4 s | mux_c.spice, mux_rc.spice with 40 sg13_lv_pmos, 40 sg13_lv_nmos |
+| magic_drc | PASS | 1.5 s | clean |
 
 ## Benches (extracted netlist mux_c.spice)
 

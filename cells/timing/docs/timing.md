@@ -18,24 +18,26 @@ speed_worst (the static 5 GHz counter works at tt/ff only). With DDR the counter
 full 400 ps period. The 2-bit JK ring counter of the seed paper becomes the 2-bit Johnson
 ring of DDR latches below (same four states, each lasting one half period).
 
-Counter: a 2-bit Johnson (twisted-ring) counter of two DDR latch stages, no flip-flop. The
-earlier toggle flip-flop + re-timing latches failed at VDDL 1.08 V in the extracted layout: the
-flip-flop's clock-to-q (rise -> A, 220-290 ps extracted) plus the re-timing latch (TG +
-inverter, 130-250 ps) exceeded the 400 ps to the next rising edge, so B missed the CLK-high
-slot (l1/l2 setup race; the keepers and slot gates were not the cause, np_skew followed it).
-Now the loop itself is the counter, every stage is clocked by CLK/CLKB directly and each
-gating signal is at most three gates from a clock edge:
-B stage, transparent while CLK is low:  l2 (TG + inverter l2i) from cx gives bx = B = !C;
-l1 (TG + inverter l1i) from ncx gives nbx = !B.  B changes after CLK falls.
+Counter: a 2-bit Johnson (twisted-ring) counter of two DDR latch stages, no flip-flop. (An
+earlier toggle flip-flop + re-timing latches failed at VDDL 1.08 V in the extracted layout:
+clock-to-q plus the re-timing latch exceeded the 400 ps to the next rising edge.) The loop
+itself is the counter and every stage is clocked by CLK/CLKB directly:
+B stage, transparent while CLK is low: l2c, a C2MOS clocked inverter from ncx, and inverter
+l2i give bx = B = !C; l1 (TG + inverter l1i) from ncx gives nbx = !B.
 C stage, transparent while CLK is high: l4 (TG + inverter l4i) from bx gives ncx = !C = !B;
-ci inverts it: cx = C.                           C changes after CLK rises.
-The loop bx -> l4 -> ncx -> ci -> cx -> l2 -> bx has three inversions, so B toggles once a CLK
-period and C follows half a period later: (B,C) = 00 10 11 01. Both inputs of the B stage come
-from one net (ncx, and cx = !ncx), so B and !B can never agree: no illegal start state (a ring
-with two independent latch pairs was tried: it can start and stay with B = !B in simulation).
-Keepers are C2MOS clocked inverters (0.5/0.5 um). Setup limit: the C side (TG, l4i, ci) must
-settle within the CLK-high half plus the kd/kbd delay; at ss/VDDL 1.08 V in the extracted
-layout it does not (see the datasheet).
+l3 (TG + inverter l3i) from nbx gives cxs = C, which only gates slots 1 and 3.
+The loop bx -> l4t -> l4i -> ncx -> l2c -> l2i -> bx has three inversions in four elements,
+so B toggles once a CLK period and C follows half a period later: (B,C) = 00 10 11 01. Every
+net that gates a slot is two elements from a clock edge. Both B-stage inputs come from one net
+(ncx), and cxs is not part of the loop, so no two loop nets can start and stay equal (a ring
+with two independent latch pairs was tried: it starts and stays with B = !B in simulation).
+Why not the earlier loop (TG from cx = !ncx through an inverter ci): five elements, two TGs and
+three inverters, each driving 15-40 fF of row wiring, took more than the 400 ps period at ss
+with VDDL 1.08 V in the extracted layout, and the ring locked into a divide-by-three mode
+(B period 1200 ps, measured). The C2MOS stage takes ci out of the loop; l2c (4 x 3.0/6.0 um)
+and l4t (2 x 3.0/6.0 um) are sized so each half of the loop settles within 200 ps at
+ss/-40..85 C/1.08 V (extracted).
+Keepers are C2MOS clocked inverters (0.5/0.5 um).
 Slot clocks kd = !CLKB, kbd = !CLK drive all eight slot gates: four fingers each (9.6/19.2 um).
 With two fingers the counter outputs, which switch just after a sampling edge at the fast
 corners, coupled into kd/kbd (ncx-kbd 5 fF extracted) and moved channel 3 by +5 ps and channel
@@ -48,9 +50,12 @@ Each slot is made twice, as s = NOR (active high) and ns = NAND of the complemen
 (active low), so P = s through 2 inverters and PB = ns through 2 inverters have the same
 structure and delay (no n/p gate skew from an odd inverter).
 Non-overlap: a slot starts through a series stack (NOR: 2 PMOS, NAND: 2 NMOS) and ends through
-a single device, so it starts late and ends early: that edge asymmetry is the gap. The NOR's
-PMOS stack is 8.0 um (7.2 gave on-windows of 148-149 ps at fs/1.08 V, 9.6 closed the switch gap
-to 3.3 ps at ff/1.32 V; 8.0 measured 160 ps and 7.6 ps there, extracted). (An explicit
+a single device, so it starts late and ends early: that edge asymmetry is the gap. It sets the
+switch gap at the fast corner against the on-window at the slow one (extracted, spot corners
+ss/-40 and 85 C/1.08 V, ff/-40 and 85 C/1.32 V): NOR PMOS 9.0 / NAND NMOS 4.4 um gave
+windows of 144-147 ps at ss (limit 150); 10.0 / 5.0 gave a 5.1 ps gap at ff (limit 5);
+9.6 / 4.8 gave 154-158 ps and 6.1-6.6 ps but a 4.8 ps PB gap at sf/1.32 V (45 corners);
+9.6 / 4.4 gives 154 ps at ss/85 C/1.08 V and a 7.2 ps switch gap at sf/1.32 V. (An explicit
 s.delay(s) stage cost 70 ps of the 200 ps at tt: FO4 is 43 ps.)
 SEL0..3: !ns through one inverter (one-hot, for the output mux).
 Ports: VDD CLK CLKB P0..P3 PB0..PB3 SEL0..SEL3 VSS
@@ -58,21 +63,21 @@ Ports: VDD CLK CLKB P0..P3 PB0..PB3 SEL0..SEL3 VSS
 
 ## Layout
 
-- size: 115.6 x 21.8 um (2514 um^2), 9 routing tracks
-- devices (extracted): 77 sg13_lv_pmos, 77 sg13_lv_nmos
+- size: 131.9 x 24.2 um (3185 um^2), 9 routing tracks
+- devices (extracted): 88 sg13_lv_nmos, 88 sg13_lv_pmos
 
 ## Sign-off (flow/signoff.tcl)
 
 | step | verdict | time | detail |
 |---|---|---|---|
 | build | PASS | 0.7 s | wrote timing.gds |
-| extract | PASS | 0.7 s | 77 sg13_lv_pmos, 77 sg13_lv_nmos |
-| netlist | PASS | 0.3 s | 77 sg13_lv_nmos, 77 sg13_lv_pmos |
-| klayout_drc | PASS | 23.2 s | clean |
-| klayout_lvs | PASS | 5.3 s | match, 51 sg13_lv_nmos, 51 sg13_lv_pmos |
-| netgen_lvs | PASS | 0.0 s | match, 77 sg13_lv_pmos, 77 sg13_lv_nmos |
-| parasitics | PASS | 1.6 s | timing_c.spice, timing_rc.spice with 77 sg13_lv_pmos, 77 sg13_lv_nmos |
-| magic_drc | PASS | 1.3 s | clean |
+| extract | PASS | 0.7 s | 88 sg13_lv_nmos, 88 sg13_lv_pmos |
+| netlist | PASS | 0.3 s | 88 sg13_lv_nmos, 88 sg13_lv_pmos |
+| klayout_drc | PASS | 32.7 s | clean |
+| klayout_lvs | PASS | 9.0 s | match, 61 sg13_lv_nmos, 61 sg13_lv_pmos |
+| netgen_lvs | PASS | 0.1 s | match, 88 sg13_lv_nmos, 88 sg13_lv_pmos |
+| parasitics | PASS | 2.0 s | timing_c.spice, timing_rc.spice with 88 sg13_lv_nmos, 88 sg13_lv_pmos |
+| magic_drc | PASS | 2.3 s | clean |
 
 ## Benches (extracted netlist timing_c.spice)
 
@@ -84,50 +89,50 @@ Timing check, cells/timing/bench/tb_timing.tcl, corners `digital`: four sampling
 | corner | order_ok | gap_p | gap_pb | gap_sw | width_min | width_max | skew | np_skew | sel_ok | power |
 |---|---|---|---|---|---|---|---|---|---|---|
 | limits | 1 .. 1 | 5 .. - | 5 .. - | 5 .. - | 150 .. - | - .. 200 | - .. 5 | - .. 40 | 1 .. 1 | - .. 10 |
-| tt_T-40_Llow | 1 | 30.54 | 69.84 | 30.54 | 162.33 | 172.83 | 2.23 | 10.88 | 1 | 4.44 |
-| tt_T-40_Lnom | 1 | 18.80 | 37.50 | 13.97 | 178.98 | 184.92 | 0.61 | 6.87 | 1 | 5.66 |
-| tt_T-40_Lhigh | 1 | 14.58 | 28.22 | 10.60 | 184.24 | 188.40 | 0.83 | 5.71 | 1 | 6.88 |
-| tt_T27_Llow | 1 | 29.82 | 69.58 | 29.82 | 162.73 | 173.19 | 1.91 | 11.59 | 1 | 4.42 |
-| tt_T27_Lnom | 1 | 19.48 | 38.32 | 15.05 | 177.81 | 183.80 | 0.67 | 6.10 | 1 | 5.64 |
-| tt_T27_Lhigh | 1 | 15.53 | 28.78 | 11.25 | 183.56 | 187.64 | 1.05 | 5.80 | 1 | 6.88 |
-| tt_T85_Llow | 1 | 30.37 | 71.02 | 30.37 | 162.00 | 172.34 | 1.61 | 11.56 | 1 | 4.42 |
-| tt_T85_Lnom | 1 | 20.58 | 39.86 | 16.00 | 177.00 | 182.81 | 0.76 | 5.91 | 1 | 5.65 |
-| tt_T85_Lhigh | 1 | 16.58 | 29.75 | 11.66 | 183.31 | 187.12 | 1.32 | 6.22 | 1 | 6.92 |
-| ss_T-40_Llow | **0** | 255.01 | 348.81 | 255.01 | **132.01** | 156.66 | 4.71 | **65.39** | 1 | 2.98 |
-| ss_T-40_Lnom | 1 | 26.26 | 52.88 | 25.24 | 167.39 | 174.90 | 1.46 | 4.34 | 1 | 5.47 |
-| ss_T-40_Lhigh | 1 | 18.44 | 32.08 | 14.14 | 179.55 | 184.63 | 0.77 | 6.53 | 1 | 6.72 |
-| ss_T27_Llow | **0** | 653.29 | 767.37 | 653.29 | **140.83** | 151.73 | 2.60 | **66.49** | 1 | 3.05 |
-| ss_T27_Lnom | 1 | 28.41 | 57.66 | 28.41 | 165.00 | 173.65 | 2.02 | 7.37 | 1 | 5.41 |
-| ss_T27_Lhigh | 1 | 19.62 | 34.05 | 15.72 | 177.61 | 182.97 | 0.81 | 5.89 | 1 | 6.70 |
-| ss_T85_Llow | **0** | 1059.22 | 1152.70 | 1059.22 | **140.75** | 140.76 | 0.0 | **51.41** | 1 | 3.08 |
-| ss_T85_Lnom | 1 | 30.47 | 62.58 | 30.47 | 162.42 | 171.91 | 1.55 | 9.16 | 1 | 5.38 |
-| ss_T85_Lhigh | 1 | 21.03 | 36.64 | 17.17 | 175.95 | 181.47 | 0.83 | 5.52 | 1 | 6.69 |
-| ff_T-40_Llow | 1 | 20.50 | 41.98 | 13.00 | 179.62 | 186.00 | 0.54 | 9.45 | 1 | 4.67 |
-| ff_T-40_Lnom | 1 | 15.62 | 30.24 | 9.03 | 185.72 | 190.07 | 0.78 | 8.15 | 1 | 5.81 |
-| ff_T-40_Lhigh | 1 | 12.75 | 24.30 | 7.59 | 188.21 | 191.60 | 0.82 | 6.36 | 1 | 7.05 |
-| ff_T27_Llow | 1 | 20.53 | 41.93 | 13.62 | 179.24 | 185.36 | 0.62 | 8.42 | 1 | 4.67 |
-| ff_T27_Lnom | 1 | 16.22 | 30.48 | 9.40 | 185.47 | 189.62 | 1.03 | 8.09 | 1 | 5.82 |
-| ff_T27_Lhigh | 1 | 13.62 | 24.62 | 7.86 | 188.02 | 191.23 | 1.09 | 6.75 | 1 | 7.08 |
-| ff_T85_Llow | 1 | 21.23 | 42.68 | 14.20 | 179.12 | 184.74 | 0.83 | 8.15 | 1 | 4.69 |
-| ff_T85_Lnom | 1 | 17.02 | 31.22 | 9.67 | 185.53 | 189.26 | 1.36 | 8.38 | 1 | 5.86 |
-| ff_T85_Lhigh | 1 | 14.48 | 25.34 | 8.02 | 188.12 | 190.97 | 1.41 | 7.30 | 1 | 7.16 |
-| sf_T-40_Llow | 1 | 32.01 | 63.91 | 27.95 | 161.92 | 171.60 | 1.46 | 5.34 | 1 | 4.49 |
-| sf_T-40_Lnom | 1 | 20.41 | 33.96 | 11.71 | 182.75 | 187.11 | 0.98 | 11.26 | 1 | 5.69 |
-| sf_T-40_Lhigh | 1 | 15.93 | 25.30 | 9.22 | 186.68 | 189.75 | 1.14 | 8.87 | 1 | 6.91 |
-| sf_T27_Llow | 1 | 31.50 | 63.22 | 28.49 | 162.53 | 171.04 | 1.09 | 3.91 | 1 | 4.47 |
-| sf_T27_Lnom | 1 | 20.97 | 34.47 | 12.55 | 181.95 | 186.22 | 1.14 | 10.69 | 1 | 5.68 |
-| sf_T27_Lhigh | 1 | 16.83 | 25.67 | 9.71 | 186.25 | 189.17 | 1.39 | 9.14 | 1 | 6.91 |
-| sf_T85_Llow | 1 | 32.21 | 64.52 | 29.72 | 162.02 | 170.31 | 0.92 | 3.18 | 1 | 4.47 |
-| sf_T85_Lnom | 1 | 21.85 | 35.86 | 13.31 | 181.41 | 185.42 | 1.34 | 10.52 | 1 | 5.69 |
-| sf_T85_Lhigh | 1 | 17.75 | 26.58 | 9.99 | 186.19 | 188.80 | 1.68 | 9.60 | 1 | 6.95 |
-| fs_T-40_Llow | 1 | 28.87 | 73.21 | 28.87 | 161.41 | 174.24 | 1.87 | 18.90 | 1 | 4.38 |
-| fs_T-40_Lnom | 1 | 18.09 | 40.25 | 16.09 | 176.71 | 182.92 | 0.97 | 3.47 | 1 | 5.62 |
-| fs_T-40_Lhigh | 1 | 14.05 | 30.30 | 11.70 | 182.20 | 187.34 | 0.65 | 3.62 | 1 | 6.85 |
-| fs_T27_Llow | 1 | 28.74 | 74.13 | 28.74 | 161.00 | 173.94 | 1.46 | 20.38 | 1 | 4.35 |
-| fs_T27_Lnom | 1 | 19.04 | 41.73 | 17.54 | 175.62 | 181.42 | 1.46 | 2.52 | 1 | 5.60 |
-| fs_T27_Lhigh | 1 | 15.09 | 31.22 | 12.51 | 181.26 | 186.40 | 0.80 | 3.58 | 1 | 6.85 |
-| fs_T85_Llow | 1 | 29.69 | 76.19 | 29.69 | 159.85 | 172.65 | 1.40 | 20.64 | 1 | 4.35 |
-| fs_T85_Lnom | 1 | 20.40 | 43.75 | 18.78 | 174.27 | 180.12 | 1.44 | 2.22 | 1 | 5.61 |
-| fs_T85_Lhigh | 1 | 16.24 | 32.40 | 13.08 | 180.78 | 185.69 | 1.06 | 3.90 | 1 | 6.88 |
+| tt_T-40_Llow | 1 | 16.76 | 29.93 | 16.76 | 176.25 | 184.00 | 1.01 | 5.09 | 1 | 5.04 |
+| tt_T-40_Lnom | 1 | 10.56 | 17.67 | 10.43 | 184.09 | 191.37 | 1.12 | 4.81 | 1 | 6.33 |
+| tt_T-40_Lhigh | 1 | 8.41 | 13.52 | 8.26 | 187.20 | 193.07 | 0.95 | 3.49 | 1 | 7.69 |
+| tt_T27_Llow | 1 | 16.63 | 30.79 | 16.63 | 176.17 | 184.32 | 0.63 | 5.87 | 1 | 5.03 |
+| tt_T27_Lnom | 1 | 11.18 | 18.13 | 11.18 | 183.19 | 190.61 | 1.14 | 4.79 | 1 | 6.32 |
+| tt_T27_Lhigh | 1 | 9.29 | 13.72 | 8.91 | 186.05 | 192.52 | 1.12 | 3.97 | 1 | 7.70 |
+| tt_T85_Llow | 1 | 17.84 | 31.26 | 17.84 | 174.77 | 183.03 | 0.82 | 5.07 | 1 | 5.04 |
+| tt_T85_Lnom | 1 | 12.18 | 18.63 | 11.84 | 181.93 | 190.10 | 1.54 | 5.68 | 1 | 6.34 |
+| tt_T85_Lhigh | 1 | 10.21 | 14.02 | 9.25 | 185.45 | 192.19 | 1.43 | 4.95 | 1 | 7.74 |
+| ss_T-40_Llow | 1 | 34.50 | 53.76 | 34.50 | 154.70 | 168.09 | 3.66 | 18.93 | 1 | 4.67 |
+| ss_T-40_Lnom | 1 | 15.07 | 22.13 | 15.07 | 178.59 | 186.09 | 0.78 | 4.83 | 1 | 6.16 |
+| ss_T-40_Lhigh | 1 | 11.29 | 13.84 | 10.73 | 183.71 | 190.78 | 1.35 | 4.40 | 1 | 7.52 |
+| ss_T27_Llow | 1 | 33.99 | 58.22 | 33.99 | 154.59 | 168.17 | 3.90 | 26.86 | 1 | 4.62 |
+| ss_T27_Lnom | 1 | 16.41 | 24.42 | 16.41 | 176.91 | 185.07 | 0.80 | 5.78 | 1 | 6.12 |
+| ss_T27_Lhigh | 1 | 12.19 | 14.70 | 11.91 | 182.52 | 189.74 | 1.32 | 4.49 | 1 | 7.51 |
+| ss_T85_Llow | 1 | 37.40 | 60.42 | 37.40 | 154.23 | 166.38 | 3.96 | 22.50 | 1 | 4.62 |
+| ss_T85_Lnom | 1 | 18.33 | 26.27 | 18.33 | 174.67 | 183.09 | 0.74 | 5.40 | 1 | 6.11 |
+| ss_T85_Lhigh | 1 | 13.25 | 15.56 | 12.71 | 181.33 | 188.99 | 1.44 | 5.29 | 1 | 7.52 |
+| ff_T-40_Llow | 1 | 11.94 | 19.22 | 9.30 | 184.64 | 192.73 | 3.24 | 7.88 | 1 | 5.23 |
+| ff_T-40_Lnom | 1 | 9.23 | 14.19 | 7.11 | 188.07 | 194.41 | 2.36 | 5.91 | 1 | 6.49 |
+| ff_T-40_Lhigh | 1 | 7.71 | 11.56 | 6.15 | 189.81 | 195.07 | 1.66 | 4.49 | 1 | 7.87 |
+| ff_T27_Llow | 1 | 12.06 | 19.62 | 9.90 | 184.02 | 192.21 | 3.03 | 7.55 | 1 | 5.23 |
+| ff_T27_Lnom | 1 | 9.84 | 14.40 | 7.55 | 187.50 | 194.05 | 2.61 | 6.29 | 1 | 6.50 |
+| ff_T27_Lhigh | 1 | 8.55 | 11.64 | 6.50 | 189.26 | 194.78 | 2.12 | 5.19 | 1 | 7.91 |
+| ff_T85_Llow | 1 | 12.87 | 19.94 | 10.18 | 183.56 | 191.86 | 3.13 | 8.31 | 1 | 5.26 |
+| ff_T85_Lnom | 1 | 10.66 | 14.72 | 7.74 | 187.08 | 193.83 | 2.66 | 7.18 | 1 | 6.55 |
+| ff_T85_Lhigh | 1 | 9.37 | 11.89 | 6.65 | 188.87 | 194.62 | 2.29 | 6.15 | 1 | 7.98 |
+| sf_T-40_Llow | 1 | 20.39 | 22.94 | 14.59 | 176.99 | 187.47 | 4.39 | 12.76 | 1 | 5.09 |
+| sf_T-40_Lnom | 1 | 13.14 | 13.07 | 8.21 | 185.53 | 192.99 | 3.55 | 9.27 | 1 | 6.37 |
+| sf_T-40_Lhigh | 1 | 10.54 | 9.64 | 6.75 | 188.18 | 194.12 | 2.78 | 6.92 | 1 | 7.72 |
+| sf_T27_Llow | 1 | 20.03 | 23.54 | 15.45 | 176.11 | 186.68 | 4.20 | 11.66 | 1 | 5.07 |
+| sf_T27_Lnom | 1 | 13.73 | 13.23 | 8.83 | 184.72 | 192.44 | 3.52 | 9.49 | 1 | 6.36 |
+| sf_T27_Lhigh | 1 | 11.46 | 9.55 | 7.20 | 188.21 | 193.72 | 2.98 | 7.64 | 1 | 7.73 |
+| sf_T85_Llow | 1 | 20.98 | 24.12 | 15.98 | 175.38 | 186.08 | 4.14 | 12.30 | 1 | 5.08 |
+| sf_T85_Lnom | 1 | 14.60 | 13.68 | 9.17 | 184.12 | 192.10 | 3.55 | 10.42 | 1 | 6.38 |
+| sf_T85_Lhigh | 1 | 12.35 | 9.76 | 7.39 | 187.99 | 193.52 | 3.05 | 8.72 | 1 | 7.77 |
+| fs_T-40_Llow | 1 | 14.74 | 35.79 | 14.74 | 177.92 | 186.66 | 2.35 | 10.32 | 1 | 4.99 |
+| fs_T-40_Lnom | 1 | 9.18 | 21.03 | 9.18 | 185.20 | 192.07 | 1.03 | 5.37 | 1 | 6.30 |
+| fs_T-40_Lhigh | 1 | 7.34 | 16.10 | 7.34 | 188.01 | 194.01 | 0.91 | 4.47 | 1 | 7.66 |
+| fs_T27_Llow | 1 | 15.27 | 37.30 | 15.27 | 177.14 | 186.36 | 2.23 | 11.10 | 1 | 4.97 |
+| fs_T27_Lnom | 1 | 9.94 | 21.87 | 9.94 | 184.11 | 191.45 | 1.16 | 5.36 | 1 | 6.28 |
+| fs_T27_Lhigh | 1 | 8.20 | 16.65 | 8.20 | 186.82 | 193.28 | 0.94 | 4.14 | 1 | 7.66 |
+| fs_T85_Llow | 1 | 16.88 | 38.00 | 16.88 | 175.29 | 184.66 | 2.28 | 10.22 | 1 | 4.97 |
+| fs_T85_Lnom | 1 | 11.08 | 22.55 | 11.08 | 182.67 | 190.17 | 0.96 | 4.58 | 1 | 6.30 |
+| fs_T85_Lhigh | 1 | 9.14 | 17.15 | 9.14 | 185.59 | 192.21 | 0.75 | 3.36 | 1 | 7.70 |
 
-checker: 450 checked, 441 passed, 9 failed
+checker: 450 checked, 450 passed, 0 failed
