@@ -168,6 +168,13 @@ No limit above changes here; this records how the 5 GS/s rate is clocked.
   limit is 150 ps; whether the switch settles in the measured window at ss/85 C is open
   (section 10 already finds the drawn switch short of LSB/8 at 200 ps).
 
+- **Encoder load bias (issue 8):** the PLA-ROM loads are a PMOS mirror of a 120 uA reference
+  sunk from the encoder's VB port (cells/encoder/gates.tcl), so the converter must supply one
+  120 uA sink per channel (a mirror of the comparators' IBIAS). Static current about 600 uA per
+  channel at every corner (limit 750); worst settle 600-604 ps at ss/1.08 V on the near codes and
+  634 ps over all 226 codes at ss/85 C/1.08 V against the 600 ps line: not met there by up to
+  34 ps, codes correct at every corner when read 50 ps before the next code.
+
 ## 12. What the comparator slice measured after layout (issue 7, open)
 Numbers from `make comparator` (cells/comparator/docs/design.md has the per-corner tables). No limit
 is changed by them; they say which table lines the drawn slice does not yet meet.
