@@ -595,8 +595,16 @@ unset _lg_t
 # ---------------------------------------------------------------- bench helpers (plain tclsh)
 # Corners for the digital benches: a set name of spec/corners.tcl (nominal, ci, speed_worst,
 # vce_worst) or "digital" (mos tt ss ff sf fs x temp -40 27 85 x VDDL low nom high, 45 corners).
-# Returns a list of dicts: tag mos temp vdd.
-proc matchgrid::logic_corners {name} {
+# Returns a list of dicts: tag mos temp vdd. tags (optional, for diagnosis): only the corners
+# with these tags; an error if none of the set has one.
+proc matchgrid::logic_corners {name {tags {}}} {
+    set out [_logic_corners $name]
+    if {![llength $tags]} { return $out }
+    set out [lmap c $out {expr {[dict get $c tag] in $tags ? $c : [continue]}}]
+    if {![llength $out]} { error "no corner of $name is in the tags '$tags'" }
+    return $out
+}
+proc matchgrid::_logic_corners {name} {
     variable logic_root
     if {[llength [info commands ::matchgrid::corners::set_of]] == 0} {
         uplevel #0 [list source [file join $logic_root spec corners.tcl]]

@@ -169,11 +169,7 @@ proc analyse {c wfile log} {
     return $r
 }
 
-set corners [matchgrid::logic_corners [dict get $opt -corners]]
-if {[dict get $opt -tags] ne ""} {
-    set corners [lmap c $corners {expr {[dict get $c tag] in [dict get $opt -tags] ? $c : [continue]}}]
-    if {![llength $corners]} { puts stderr "tb_encoder: no corner of [dict get $opt -corners] is in -tags"; exit 2 }
-}
+if {[catch {matchgrid::logic_corners [dict get $opt -corners] [dict get $opt -tags]} corners]} { die $corners }
 set res [open [file join $out results.txt] w]
 set i 0
 foreach c $corners {

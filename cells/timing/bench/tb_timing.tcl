@@ -201,11 +201,7 @@ proc analyse {c wfile log} {
     return $r
 }
 
-set corners [matchgrid::logic_corners [dict get $opt -corners]]
-if {[dict get $opt -tags] ne ""} {
-    set corners [lmap c $corners {expr {[dict get $c tag] in [dict get $opt -tags] ? $c : [continue]}}]
-    if {![llength $corners]} { die "no corner of [dict get $opt -corners] is in -tags" }
-}
+if {[catch {matchgrid::logic_corners [dict get $opt -corners] [dict get $opt -tags]} corners]} { die $corners }
 set res [open [file join $out results.txt] w]
 set i 0
 foreach c $corners {
