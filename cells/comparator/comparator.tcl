@@ -28,6 +28,8 @@ namespace eval comparator {
     variable here [file dirname [file normalize [info script]]]
     variable top  [file normalize [file join $here .. ..]]
     variable ports {VDDH VDDL VSS INP INN REFP REFN CKH IBIAS OUT OUTB E1 E2}
+    # nets shared by the slices of a channel: TopMetal1 straps edge to edge (layout, tile check)
+    variable straps {VSS VDDH VDDL INP INN CKH IBIAS}
 }
 foreach f {tap place mos mirror quad logic latch} {
     source [file join $comparator::top lib matchgrid $f.tcl]

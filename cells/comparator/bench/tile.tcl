@@ -61,7 +61,7 @@ if {[llength $inst] != $n} { lappend fails "extracted $cell has [llength $inst] 
 # Magic gives a subcell extra ports when paint of another instance overlaps and connects to it
 set extra [lsort -unique [lmap x $inst {expr {[llength $x] != [llength $ports] ? [llength $x] : [continue]}}]]
 if {[llength $extra]} { lappend fails "slices connect through overlapping paint (instances with $extra nets, expected [llength $ports])"; set ports {} }
-set shared {VDDH VDDL VSS INP INN CKH IBIAS}
+set shared $comparator::straps
 foreach p $ports {
     set i [lsearch -exact $ports $p]
     set nets [lsort -unique [lmap x $inst {lindex $x $i}]]

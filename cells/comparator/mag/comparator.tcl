@@ -258,7 +258,7 @@ set TPC [expr {[info exists ::env(MG_TPC)] ? $::env(MG_TPC) : 0.8}]
 set xleft $BX
 set xedge [matchgrid::snap [expr {$xright + 1.5}]]
 # straps: shared nets, TopMetal1 (Magic metal6), left part of the slice
-set straps {VSS VDDH VDDL INP INN CKH IBIAS}
+set straps $comparator::straps
 set xs0 [expr {$BX + 3.0}]
 set k 0
 foreach n $straps { dict set strapx $n [matchgrid::snap [expr {$xs0 + $k * 4.0}]]; incr k }
