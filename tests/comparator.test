@@ -44,14 +44,14 @@ test comparator-desc-1 {device counts and ports of the slice description} -body 
     set p [$i eval {set comparator::ports}]
     interp delete $i
     list $c $p
-} -result {{npn 48 nmos 52 pmos 20 rppd 3} {VDDH VDDL VSS INP INN REFP REFN CKH IBIAS OUT OUTB E1 E2}}
+} -result {{npn 48 nmos 55 pmos 29 rppd 3} {VDDH VDDL VSS INP INN REFP REFN CKH IBIAS OUT OUTB E1 E2}}
 
 test comparator-sch-1 {xschem netlist: subcircuit ports in order, device counts as described} -constraints {kit tools} -body {
     set f [flow::xschem_netlist $CELL/xschem/comparator.sch $OUT/net/comparator.spice]
     set t [rfile $f]
     list [regexp -line {^\.subckt comparator VDDH VDDL VSS INP INN REFP REFN CKH IBIAS OUT OUTB E1 E2$} $t] \
         [flow::count_devices $f comparator]
-} -result {1 {npn13g2 48 rppd 3 sg13_lv_nmos 52 sg13_lv_pmos 20}}
+} -result {1 {npn13g2 48 rppd 3 sg13_lv_nmos 55 sg13_lv_pmos 29}}
 
 test comparator-sch-2 {the committed schematic matches the description: same devices on the same nodes} -constraints {kit tools} -body {
     set i [interp create]
@@ -77,15 +77,18 @@ test comparator-sch-2 {the committed schematic matches the description: same dev
 } -match glob -result {* * {}}
 
 # ---------------------------------------------------------------- schematic benches
-test comparator-bench-1 {plain benches on the schematic, tests corner set + 20-run MC: every limit passes but the known power shortfall} -constraints {kit tools} -body {
+test comparator-bench-1 {plain benches on the schematic, tests corner set + 20-run MC: every limit passes but the known power and preamp-bandwidth shortfalls} -constraints {kit tools} -body {
     lassign [run tclsh $CELL/bench/run_bench.tcl -out $OUT/sch -set tests -runs 20 -jobs $JOBS] rc out
     regexp {checker: (\d+) checked, (\d+) passed, (\d+) failed} $out -> n p f
-    # the one expected failure (docs/design.md "what falls short"): 0.90 mW per slice at
-    # ff/bcs, -40 C, high supplies against 50 mW / 60 slices = 0.83 mW
+    # the expected failures (docs/design.md "what falls short"): power per slice (0.84-1.12 mW
+    # against 50 mW / 60 slices = 0.83 mW), the clock's share (0.21-0.25 mW against 0.2 mW) and
+    # the preamp f-3dB at the slow corners (1.73 GHz against 1.8 GHz: the output equaliser's
+    # junctions); any other failing line fails this test
     set fails [lsearch -all -inline -regexp [split $out \n] {^FAIL }]
-    list $rc [expr {$n > 250}] [llength $fails] [regexp {^FAIL power_total sch/ff_bcs_bcs_T-40_Lhigh_Hhigh} [lindex $fails 0]] \
+    set other [lsearch -all -inline -not -regexp $fails {^FAIL (power_total|power_clock|f3db) sch/}]
+    list $rc [expr {$n > 250}] [expr {[llength $fails] > 0}] $other \
         [regexp {MC seed 1 runs 20} [rfile $OUT/sch/mc.cir]] [regexp -line {^setseed 1$} [rfile $OUT/sch/mc.cir]]
-} -result {1 1 1 1 1 1}
+} -result {1 1 1 {} 1 1}
 
 test comparator-bench-2 {schematic: latch tau <= 27 ps and P(meta) <= 1e-6 at the cold and hot slow corners} -constraints {kit tools} -body {
     set r $OUT/sch/results.txt
@@ -123,10 +126,10 @@ test comparator-layout-1 {sign-off of the slice: every step passes} -constraints
     list $rc [regexp {SIGNOFF comparator: PASS} $out]
 } -result {0 1}
 
-test comparator-layout-2 {matched-group checker: both quads, the mirror and the five latch groups pass} -constraints {kit tools} -body {
+test comparator-layout-2 {matched-group checker: both quads, the mirror and the six latch groups pass} -constraints {kit tools} -body {
     lassign [run tclsh $TOP/lib/matchgrid/checker.tcl $OUT/signoff/comparator.mag] rc out
     list $rc [regexp -all -line {^GROUP \S+ PASS} $out] [regexp -all -line {^GROUP \S+ FAIL} $out]
-} -result {0 8 0}
+} -result {0 9 0}
 
 test comparator-layout-3 {extracted offset: systematic |offset| <= 0.5 mV (tt), random sigma <= 5 mV (20 runs)} -constraints {kit tools} -body {
     lassign [run tclsh $CELL/bench/run_bench.tcl -out $OUT/pex -dut $OUT/signoff/comparator_c.spice -tag pex \
@@ -152,6 +155,25 @@ test comparator-tile-3 {two slices at the pitch are DRC clean (Magic and KLayout
     lassign [run tclsh $CELL/bench/tile.tcl -signoff $OUT/signoff -out $OUT/tile2_ovl -n 2 -delta -30.0] rc2 out2
     list $rc1 [regexp {Magic DRC: clean} $out1] [regexp {KLayout DRC: clean} $out1] $rc2 [regexp {Magic DRC: \d+ Magic DRC errors} $out2] [regexp {KLayout DRC: \d+ violations} $out2] [regexp {slices connect through overlapping paint} $out2]
 } -result {0 1 1 1 1 1 1}
+
+test comparator-memory-1 {extracted: memory of the previous decision within 0.5 mV at tt; without the preamp-output equaliser (its PMOS removed from the extracted netlist) it is not} -constraints {kit tools} -body {
+    set c $OUT/signoff/comparator_c.spice
+    # the equaliser's devices: sg13_lv_pmos with gate CKB between PP and PN (either orientation)
+    set kept {}; set cut 0
+    foreach l [split [rfile $c] \n] {
+        if {[regexp {^X\S+ (PP|PN) CKB (PP|PN) VDDH sg13_lv_pmos} $l]} { incr cut; continue }
+        lappend kept $l
+    }
+    set fh [open $OUT/noeq_c.spice w]; puts -nonewline $fh [join $kept \n]; close $fh
+    set h {}
+    foreach {d o} [list $c $OUT/mem_eq $OUT/noeq_c.spice $OUT/mem_noeq] {
+        lassign [run tclsh $CELL/bench/run_bench.tcl -out $o -dut $d -tag pex -set nominal -runs 0 -jobs $JOBS -only memory] rc out
+        lappend h [res $o/results.txt hysteresis pex/tt_*]
+    }
+    lassign $h with without
+    puts "extracted hysteresis at tt: [format %.3f [expr {$with * 1e3}]] mV with the equaliser, [expr {$without eq "" ? "none (window edge)" : [format %.3f [expr {$without * 1e3}]]}] mV without"
+    list $cut [expr {$with ne "" && abs($with) <= 0.5e-3}] [expr {$without eq "" || abs($without) > 0.5e-3}]
+} -result {2 1 1}
 
 test comparator-fault-1 {planted fault: one preamp emitter shrunk (le 0.3 um) -> extracted offset beyond its limit} -constraints {kit tools} -body {
     set o $OUT/fault

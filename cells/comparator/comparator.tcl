@@ -12,9 +12,11 @@
 #     Tails: sg13_lv NMOS mirror (lib/matchgrid/mirror.tcl) ratio 1:4:4 from IBIAS (25 uA in).
 #   latch on VDDH, clocked by CKH (0..VDDH, high = evaluate): StrongARM-type: clocked NMOS tail
 #     MT (node T), NMOS input pair (gates PP/PN, drains X/Y), cross-coupled NMOS (ON/OP over X/Y)
-#     and PMOS, PMOS reset of ON/OP, equalisers ON-OP and X-Y.  No reset device from X/Y to VDDH
-#     (X/Y charge to VDDH-Vth through the cross-coupled NMOS): a hard X/Y reset raises node T
-#     fast and kicks the preamp outputs up (that kick set the worst npn Vce, see docs).
+#     and PMOS, PMOS reset of ON/OP, ON-OP and X-Y equalisers, a weak X/Y reset to VDDH (0.5/0.5 um:
+#     a hard one raises node T fast and kicks the preamp outputs up, which sets the worst npn
+#     Vce; without one the extracted latch started each decision from an unequal X/Y/ON/OP).
+#   preamp-output equaliser on VDDH: a PMOS switch PP-PN closed during the evaluate phase
+#     (after the latch has taken its input), from CKH through three inverters (eq_insts).
 #   output stage on VDDL (1.2 V +-10 %), lib/matchgrid/logic.tcl gates: inverters S = !ON,
 #     R = !OP (inputs swing 0..VDDH: fine for lv gates), NOR set/reset latch
 #     OUT = nor(R, OUTB), OUTB = nor(S, OUT).  OUT = 1 when INP-INN > REFP-REFN.
@@ -42,8 +44,9 @@ proc comparator::params {} {
         rl_w 1.0 rl_l 6.0   rc_w 2.0 rc_l 1.0 \
         mirror {type n w 4 l 0.5 nf 2 ratio {1 4 4} rows 3} \
         ibias 25e-6 \
-        latch {wt 6.0 wi 4.0 wn 2.0 wp 2.0 wr 1.0 l 0.13} \
-        inv {wn 0.6 wp 1.2} nor {wn 1 wp 4}]
+        latch {wt 8.0 wi 4.0 wn 2.0 wp 2.0 wr 1.0 wx 0.5 lx 0.5 l 0.13} \
+        inv {wn 0.6 wp 1.2} nor {wn 1 wp 4} \
+        peq_w 8.0 eqdly {{wn 0.6 wp 1.2} {wn 0.6 wp 1.2} {wn 1.0 wp 2.0}}]
 }
 # Exploration only: COMPARATOR_OVERRIDE="key value ..." merges into params (never set in the flow).
 proc comparator::params_x {} {
@@ -60,6 +63,28 @@ proc comparator::logic_insts {p} {
         [list inv iR  {a OP y R}  $i] \
         [list nor2 nQ  {a R b OUTB y OUT}  $n] \
         [list nor2 nQB {a S b OUT y OUTB}  $n]]
+}
+
+# Preamp-output equaliser row on VDDH (lib/matchgrid/logic.tcl gates; its VDD is VDDH): a PMOS
+# switch PP-PN, on while CKB = 0, with CKB = CKH delayed and inverted by an odd chain of
+# inverters (eqdly; D1, D2 internal).  The switch shorts the preamp outputs during the evaluate
+# phase, after the latch has taken its input (three gate delays after the rising clock edge),
+# and opens three gate delays after the falling edge: the preamp then settles from PP ~ PN
+# instead of from the previous decision's full swing (the extracted preamp, f-3dB ~1 GHz, left
+# 10-30 % of a full-scale step at the next edge: memory and no 1/4 LSB decision; design.md).
+# The switch is two parallel PMOS of peq_w/2 (layout: PP and PN reach the channel from the two
+# ends of the row, 2.9 um apart).
+proc comparator::eq_insts {p} {
+    set d [dict get $p eqdly]
+    if {[llength $d] % 2 == 0} { error "comparator: eqdly needs an odd number of inverters (CKB = not CKH)" }
+    set out {}; set a CKH; set k 1
+    foreach sz $d {
+        set y [expr {$k == [llength $d] ? "CKB" : "D$k"}]
+        lappend out [list inv qD$k [list a $a y $y] $sz]
+        set a $y; incr k
+    }
+    lappend out [list pswitch qEQ {a PP y PN en CKB} [list wp [expr {[dict get $p peq_w] / 2.0}] m 2]]
+    return $out
 }
 
 # Flat device list: {name kind {pin net ...} {attr value ...}}
@@ -98,14 +123,16 @@ proc comparator::devices {{p ""}} {
         set kind [expr {$model eq "sg13_lv_nmos" ? "nmos" : "pmos"}]
         lappend d [list $name $kind [list D $dn G $gn S $sn B $bn] [list w $w l $ll ng 1 m $m]]
     }
-    # --- output stage (VDDL)
-    foreach ld [matchgrid::logic_devices [matchgrid::logic_expand [logic_insts $p]]] {
-        lassign $ld name side a g b w ll
-        set kind [expr {$side eq "n" ? "nmos" : "pmos"}]
-        set map {VDD VDDL}
-        set bulk [expr {$side eq "n" ? "VSS" : "VDDL"}]
-        lappend d [list $name $kind [list D [string map $map $a] G [string map $map $g] S [string map $map $b] B $bulk] \
-                       [list w $w l $ll ng 1 m 1]]
+    # --- output stage (VDDL) and the preamp equaliser row (VDDH)
+    foreach {insts vdd} [list [logic_insts $p] VDDL [eq_insts $p] VDDH] {
+        foreach ld [matchgrid::logic_devices [matchgrid::logic_expand $insts]] {
+            lassign $ld name side a g b w ll
+            set kind [expr {$side eq "n" ? "nmos" : "pmos"}]
+            set map [list VDD $vdd]
+            set bulk [expr {$side eq "n" ? "VSS" : $vdd}]
+            lappend d [list $name $kind [list D [string map $map $a] G [string map $map $g] S [string map $map $b] B $bulk] \
+                           [list w $w l $ll ng 1 m 1]]
+        }
     }
     return $d
 }

@@ -9,17 +9,26 @@
 #                                       bbox, columns
 # Parameters (um): wt (tail unit width, 2 units), wi (input unit, 2 units per side), wn / wp
 # (cross-coupled NMOS / PMOS unit, 2 units per side), wr (reset / equaliser PMOS, 1 unit each),
-# l (gate length), x y (lower-left of the nmos column), gap (between the columns).
+# wx / lx (X/Y reset PMOS unit width and length), l (gate length of the others), x y
+# (lower-left of the nmos column), gap (between the columns).
 # Circuit (nets): tail  MT: d T g CKH s VSS;  input MI1: d X g PP s T, MI2: d Y g PN s T;
 #   cross NMOS MN1: d ON g OP s X, MN2: d OP g ON s Y;  cross PMOS MP1: d ON g OP, MP2: d OP g ON
-#   (s VDDH);  reset MR1: d ON, MR2: d OP (s VDDH, g CKH);  equalisers MQ1: ON-OP, MQ2: X-Y
-#   (g CKH).  Bodies: VSS (nmos), VDDH (pmos).
+#   (s VDDH);  reset MR1: d ON, MR2: d OP, MRX: d X, MRY: d Y (s VDDH, g CKH);  equalisers MQ1:
+#   ON-OP, MQ2: X-Y (g CKH).  Bodies: VSS (nmos), VDDH (pmos).
+#   X/Y reset (issue 7, session 4): without it X/Y recharged only through the cross NMOS from
+#   ON/OP, and the extracted latch started the next decision with ON/OP up to 42 mV apart at
+#   ss/85 C/low supplies (measured, design.md "Session 4").  It is weak (wx 0.5 / lx 0.5): at
+#   1.0/0.13 its fast rise of X/Y pulled node T and, through the input pair, the preamp
+#   collectors up at the start of reset (worst npn Vce 1.55 V on the schematic at ff/-40 C/high
+#   supplies; 1.49 V at 0.5/0.5).  The X-Y equaliser stays: without it the weak reset left the
+#   extracted latch 1.8 mV off (first decision) at tt.
 # Matched groups (pattern, bottom row first; D = dummy, never fully shorted so both LVS tools
 #   keep them: nmos dummies gate VSS (off), source/drain VSS/T (lt_xn: gate CKH, source/drain
 #   VSS, so that no T track sits next to ON/OP); pmos dummies gate CKH, source/drain VDDH):
 #   lt_tail DAAD, lt_in DABBAD (A = MI1, B = MI2), lt_xn DABBAD, lt_xp DABBAD,
-#   lt_rst DAECCEBD (A = MR1, B = MR2, C = MQ1 (2 units), E = MQ2 (2 units): mirror symmetric).
-# Column 1 (nmos, bottom to top): lt_tail, lt_in, lt_xn; column 2 (pmos): lt_xp, lt_rst.
+#   lt_rst DAECCEBD (A = MR1, B = MR2, C = MQ1 (2 units), E = MQ2 (2 units): mirror symmetric),
+#   lt_xyr DEFD (E = MRX, F = MRY: X/Y reset, its own unit width wx and length lx).
+# Column 1 (nmos, bottom to top): lt_tail, lt_in, lt_xn; column 2 (pmos): lt_xp, lt_rst, lt_xyr.
 # Each column's tracks go to Metal4 spines left and right of it (mos_group_spines).
 # Track and spine orders keep the two nets of every differential pair (PP/PN, ON/OP, X/Y) apart,
 # with another net between them: adjacent they couple 0.1-0.2 fF/um (Magic), which the latch
@@ -27,11 +36,11 @@
 namespace eval matchgrid {}
 
 proc matchgrid::latch_defaults {} {
-    return [dict create wt 6.0 wi 4.0 wn 2.0 wp 2.0 wr 1.0 l 0.13 x 0 y 0 gap 1.0]
+    return [dict create wt 6.0 wi 4.0 wn 2.0 wp 2.0 wr 1.0 wx 0.5 lx 0.5 l 0.13 x 0 y 0 gap 1.0]
 }
 proc matchgrid::latch_check {params} {
     return [_params latch [latch_defaults] {wt {len 0.45} wi {len 0.45} wn {len 0.45} wp {len 0.45}
-        wr {len 0.45} l {len 0.13} x coord y coord gap {len 0.0}} $params]
+        wr {len 0.45} wx {len 0.45} lx {len 0.13} l {len 0.13} x coord y coord gap {len 0.0}} $params]
 }
 
 proc matchgrid::latch_groups {params} {
@@ -54,7 +63,11 @@ proc matchgrid::latch_groups {params} {
         nets {A {g CKH s VDDH d ON} B {g CKH s VDDH d OP} C {g CKH s ON d OP} E {g CKH s X d Y} D {g CKH s VDDH d VDDH}} \
         bot {X ON VDDH OP Y} top {CKH} ringnet VDDH \
         models {A MR1 B MR2 C MQ1 E MQ2 D MDR}]
-    return [lmap gr $g {dict set gr l $l}]
+    lappend g [dict create name lt_xyr type p w $wx l $lx pattern {DEFD} \
+        nets {E {g CKH s VDDH d X} F {g CKH s VDDH d Y} D {g CKH s VDDH d VDDH}} \
+        bot {X VDDH Y} top {CKH} ringnet VDDH \
+        models {E MRX F MRY D MDX}]
+    return [lmap gr $g {if {![dict exists $gr l]} { dict set gr l $l }; set gr}]
 }
 
 # schematic devices, one per letter: {name model d g s b w l m}
@@ -82,7 +95,7 @@ proc matchgrid::latch_draw {params} {
     set spines {}; set cols {}
     # column 1 bottom to top: tail, cross NMOS, input pair (the input pair on top: the PP/PN
     # spines run from its tracks to the column top only, short, and so does their riser)
-    set col1 {lt_tail lt_xn lt_in}; set col2 {lt_xp lt_rst}
+    set col1 {lt_tail lt_xn lt_in}; set col2 {lt_xp lt_rst lt_xyr}
     # spine orders {left right} (from the ring outwards).  One spine per net and column: the
     # signal spines between the two columns (column 1 right, column 2 left), CKH alone on the
     # far side of each column.  Each order is symmetric by itself: the two nets of every pair

@@ -31,6 +31,8 @@
 #   c2inv a y en enb     y = !a when en=1       wn 0.6 wp 1.2
 #   pload y              PMOS load, gate on VSS wp 0.5 lp 0.5
 #   pbias g y            PMOS load (or, with g = y, its bias diode), gate on g  wp 0.5 lp 0.5
+#   pswitch a y en       one PMOS between a and y, on when en = 0 (body VDD)      wp 2.0
+#                        (the comparator's preamp-output equaliser: a, y above VDD - Vtp)
 #   npar  i0..ik y       parallel NMOS pull-downs to VSS, one per input (n = k+1) wn 0.6
 #   abbar a b y          y = a.!b  (inv + nor2)           composite
 #   tff   clk clkb q qn   rising-edge toggle flip-flop (a JK flip-flop with J = K = 1): C2MOS
@@ -60,6 +62,7 @@ namespace eval matchgrid {
         c2inv {pins {a y en enb}  p {wn 0.6 wp 1.2}}
         pload {pins {y}           p {wp 0.5 lp 0.5}}
         pbias {pins {g y}         p {wp 0.5 lp 0.5}}
+        pswitch {pins {a y en}    p {wp 2.0}}
         npar  {pins {}            p {wn 0.6 n 2}}
         abbar {pins {a b y}       p {wn 0.6 wp 1.2}}
         jkff  {pins {j kb clk clkb q qn} p {}}
@@ -112,6 +115,7 @@ proc matchgrid::_logic_prim {type p} {
         c2inv { return [list [list n $wn 0.13 {VSS a - en y}] [list p $wp 0.13 {VDD a - enb y}]] }
         pload { return [list [list p $wp $lp {VDD VSS y}]] }
         pbias { return [list [list p $wp $lp {VDD g y}]] }
+        pswitch { return [list [list p $wp 0.13 {a en y}]] }
         npar {
             set c {VSS}
             for {set i 0} {$i < $n} {incr i} { lappend c i$i [expr {$i % 2 ? "VSS" : "y"}] }

@@ -8,7 +8,8 @@
 # TopMetal1 straps that run edge to edge):
 #   bottom row of blocks, left to right: quad P1, quad P2 (lib/matchgrid/quad.tcl, 4+4 Nx=1,
 #   dummy ring, guard ring), the rppd loads (guard ring), the tail mirror (mirror.tcl, 1:4:4,
-#   3 rows), the latch (latch.tcl: nmos column lt_tail/lt_in/lt_xn, pmos column lt_xp/lt_rst),
+#   3 rows), the preamp equaliser row (logic.tcl gates on VDDH: CKH delay and the PP-PN switch),
+#   the latch (latch.tcl: nmos column lt_tail/lt_in/lt_xn, pmos column lt_xp/lt_rst/lt_xyr),
 #   the output row (logic.tcl: two inverters and the NOR latch, VDDL rails);
 #   above them a routing channel: one Metal5 track per net, reached by Metal4 risers from every
 #   block pin (Metal4 vertical, Metal5 horizontal: crossings never connect);
@@ -41,6 +42,15 @@ proc cl::move_block {bbox dx dy {m 3.0}} {
     select clear
 }
 proc cl::shift {b dx dy} { lassign $b a c d e; return [list [expr {$a + $dx}] [expr {$c + $dy}] [expr {$d + $dx}] [expr {$e + $dy}]] }
+# slot of the pmos-side gate pin of a net in a logic row plan (its Metal4 stub is where a riser
+# can go straight up through the pmos strip and over the VDD rail)
+proc cl::pgate_slot {plan net} {
+    foreach p [dict get $plan pins] {
+        lassign $p n side kind sl
+        if {$n eq $net && $side eq "p" && $kind eq "gate"} { return $sl }
+    }
+    error "no pmos gate pin of $net in the logic row"
+}
 proc cl::riser {net x y} { variable risers; dict lappend risers $net [list [matchgrid::snap $x] [matchgrid::snap $y]] }
 
 if {[catch {
@@ -164,6 +174,45 @@ dict for {n xy} [dict get $r pins] { cl::riser $n [expr {[lindex $xy 0] + $dx}] 
 set xnext [expr {$x2 + $dx + 1.5}]
 puts "MG_BLOCK rloads [cl::shift [dict get $r bbox] $dx $dy]"
 
+# ---- preamp equaliser row (VDD rail = VDDH): the CKH delay inverters and the PP-PN switch
+# (comparator::eq_insts), drawn at the origin and moved between the loads and the latch.
+# Risers: CKH from the first inverter's gate slot, PP from its leftmost pin and PN from its
+# rightmost pin (the two switch strips' outer columns: 2.9 um apart), VSS and VDDH from the
+# rails extended to the left.
+set einsts [comparator::eq_insts $P]
+set r [matchgrid::logic_row_draw $einsts {CKH PP PN VDD VSS}]
+foreach n {CKH PP PN VDD VSS} { for {set k 0} {$k < 100} {incr k} { if {[catch {port $n index}] || [catch {port $n remove}]} break } }
+set lb [dict get $r bbox]
+set ly [dict get $r y]
+set tr [dict get $r plan tracks]
+set S $matchgrid::logic_slot
+puts "MG_EQROW bbox $lb tracks $tr"
+lassign $lb x1 y1 x2 y2
+set xr0 [expr {$x1 - 0.6}]
+set erisers {}
+foreach {n end} {CKH a PP a PN b} {
+    lassign [dict get $tr $n] t a b
+    set sl [expr {$n eq "CKH" ? [cl::pgate_slot [dict get $r plan] CKH] : ($end eq "a" ? $a : $b)}]
+    dict set erisers $n [list [matchgrid::snap [expr {$sl * $S}]] [expr {[dict get $ly yp] - 0.40}]]
+}
+set k 0
+foreach n {VSS VDD} yr [list 0.2 [expr {[dict get $ly yv] + 0.2}]] {
+    set xr [matchgrid::snap [expr {$xr0 - $k * 0.7}]]
+    matchgrid::rect metal1 [expr {$xr - 0.2}] [expr {$yr - 0.2}] [expr {$x1 + 0.5}] [expr {$yr + 0.2}]
+    matchgrid::via_stack $xr $yr 1 4
+    dict set erisers $n [list $xr $yr]
+    incr k
+}
+box values [cl::um [expr {-0.6}]] [cl::um [expr {[dict get $ly yv] + 0.05}]] [cl::um [expr {-0.1}]] [cl::um [expr {[dict get $ly yv] + 0.35}]]
+select clear; select area label; setlabel text VDDH; select clear
+set ebb [list [expr {$xr0 - $k * 0.7 - 0.5}] [expr {$y1 - 0.3}] [expr {$x2 + 0.5}] $y2]
+lassign $ebb x1 y1 x2 y2
+set dx [expr {$xnext + 1.0 - $x1}]; set dy [expr {$ybot - $y1}]
+cl::move_block $ebb $dx $dy 0.3
+dict for {n xy} $erisers { cl::riser [expr {$n eq "VDD" ? "VDDH" : $n}] [expr {[lindex $xy 0] + $dx}] [expr {[lindex $xy 1] + $dy}] }
+set xnext [expr {$x2 + $dx + 1.5}]
+puts "MG_BLOCK eqrow [cl::shift $ebb $dx $dy]"
+
 # ---- latch (two columns of matched groups)
 set lp [dict merge [dict get $P latch] [list x $SX y $SY]]
 set r [matchgrid::latch_draw $lp]
@@ -194,13 +243,12 @@ set tr [dict get $r plan tracks]
 set TP $matchgrid::logic_tpitch; set S $matchgrid::logic_slot
 puts "MG_LOGIC bbox $lb tracks $tr"
 lassign $lb x1 y1 x2 y2
-# ON / OP: risers straight up from the gate slot (the pmos gate pin's Metal4 stub, up through
+# ON / OP: risers straight up from the pmos gate slot (the pmos gate pin's Metal4 stub, up through
 # the pmos finger and over the VDD rail); VSS / VDD rails extended left, risers there
 set xr0 [expr {$x1 - 0.6}]
 set k 0
 foreach n {ON OP} {
-    lassign [dict get $tr $n] t a b
-    set g [expr {$a % 2 ? $a : $a + 1}]
+    set g [cl::pgate_slot [dict get $r plan] $n]
     set xr [matchgrid::snap [expr {$g * $S}]]
     set yf [expr {[dict get $ly yp] - 0.40}]
     dict set lrisers $n [list $xr $yf]

@@ -206,3 +206,14 @@ is changed by them; they say which table lines the drawn slice does not yet meet
   (cells/comparator/bench/tile.tcl, a `make comparator` step, with negative controls in the tests).
 - **Area (< 0.15 mm^2): not met** — 10,350 um^2 per slice, 0.62 mm^2 for 60; the two dummy-ringed
   quads take 76 x 27 um. The section 1 estimate (440 um^2 per comparator) assumed no dummies or rings.
+- **After session 4** (X/Y reset, preamp-output equaliser, 8 um latch tail; design.md
+  "Session 4"; no limit changed). Offset sigma 2.96 mV schematic, 4.26 mV extracted (60 runs,
+  seed 1: met). Worst Vce 1.487 V schematic, 1.389 V extracted (met, 13 mV margin on the
+  schematic: the X/Y reset strength is set by this line). Extracted memory now within 0.5 mV
+  at 2 of 8 sheet corners (tt 0.94 mV, was 5.5) and 1/4 LSB resolves within 400 ps at tt, ff
+  and sf for a positive input (394 ps at tt), not for a negative one: a second-cycle offset of
+  about -6 mV remains. Nothing passes at the ss corners after extraction (the extracted latch
+  does not decide 100 mV within 400 ps at ss/85 C). Costs: preamp f-3dB 1.73 GHz at the slow
+  corners on the schematic (was 1.95; limit 1.8 GHz: now not met on the schematic either),
+  power per slice 0.84-1.18 mW schematic and 1.19-1.74 mW extracted (was 0.68-0.97 / 0.89-1.45),
+  slice 185.5 x 61.1 um (11,340 um^2, 0.68 mm^2 for 60).

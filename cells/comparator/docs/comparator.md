@@ -7,21 +7,21 @@
 
 |      Parameter       |         Tool         |     Result      | Min Limit  |  Min Value   | Typ Target |  Typ Value   | Max Limit  |  Max Value   |  Status  |
 | :------------------- | :------------------- | :-------------- | ---------: | -----------: | ---------: | -----------: | ---------: | -----------: | :------: |
-| Offset               | ngspice              | offset_sys           |         -0.5 mV |  -0.454 mV |          any |  -0.454 mV |       0.5 mV |  -0.454 mV |   Pass ✅    |
+| Offset               | ngspice              | offset_sys           |         -0.5 mV |   0.132 mV |          any |   0.132 mV |       0.5 mV |   0.132 mV |   Pass ✅    |
+| t resolve            | ngspice              | tres_12.5m_p         |            0 ps | 393.667 ps |          any | 393.667 ps |       400 ps | 393.667 ps |   Pass ✅    |
+| Vce max              | ngspice              | vce_max              |             any |    1.229 V |          any |    1.229 V |        1.5 V |    1.229 V |   Pass ✅    |
+| Power                | ngspice              | power_total          |             any |   1.455 mW |          any |   1.455 mW |      0.83 mW |   1.455 mW |   Fail ❌    |
+| Offset               | ngspice              | offset_sys           |         -0.5 mV |   1.216 mV |          any |   1.216 mV |       0.5 mV |   1.216 mV |   Fail ❌    |
 | t resolve            | ngspice              | tres_12.5m_p         |            0 ps |   0.000 ps |          any |   0.000 ps |       400 ps |   0.000 ps |   Pass ✅    |
-| Vce max              | ngspice              | vce_max              |             any |    1.190 V |          any |    1.190 V |        1.5 V |    1.190 V |   Pass ✅    |
-| Power                | ngspice              | power_total          |             any |   1.205 mW |          any |   1.205 mW |      0.83 mW |   1.205 mW |   Fail ❌    |
-| Offset               | ngspice              | offset_sys           |         -0.5 mV |   0.688 mV |          any |   0.688 mV |       0.5 mV |   0.688 mV |   Fail ❌    |
+| Vce max              | ngspice              | vce_max              |             any |    1.072 V |          any |    1.072 V |        1.5 V |    1.072 V |   Pass ✅    |
+| Power                | ngspice              | power_total          |             any |   1.193 mW |          any |   1.193 mW |      0.83 mW |   1.193 mW |   Fail ❌    |
+| Offset               | ngspice              | offset_sys           |         -0.5 mV |   0.190 mV |          any |   0.190 mV |       0.5 mV |   0.190 mV |   Pass ✅    |
+| t resolve            | ngspice              | tres_12.5m_p         |            0 ps | 270.057 ps |          any | 270.057 ps |       400 ps | 270.057 ps |   Pass ✅    |
+| Vce max              | ngspice              | vce_max              |             any |    1.389 V |          any |    1.389 V |        1.5 V |    1.389 V |   Pass ✅    |
+| Power                | ngspice              | power_total          |             any |   1.642 mW |          any |   1.642 mW |      0.83 mW |   1.642 mW |   Fail ❌    |
+| Offset               | ngspice              | offset_sys           |         -0.5 mV |   1.050 mV |          any |   1.050 mV |       0.5 mV |   1.050 mV |   Fail ❌    |
 | t resolve            | ngspice              | tres_12.5m_p         |            0 ps |   0.000 ps |          any |   0.000 ps |       400 ps |   0.000 ps |   Pass ✅    |
-| Vce max              | ngspice              | vce_max              |             any |    1.023 V |          any |    1.023 V |        1.5 V |    1.023 V |   Pass ✅    |
-| Power                | ngspice              | power_total          |             any |   0.960 mW |          any |   0.960 mW |      0.83 mW |   0.960 mW |   Fail ❌    |
-| Offset               | ngspice              | offset_sys           |         -0.5 mV |  -0.396 mV |          any |  -0.396 mV |       0.5 mV |  -0.396 mV |   Pass ✅    |
-| t resolve            | ngspice              | tres_12.5m_p         |            0 ps | 305.254 ps |          any | 305.254 ps |       400 ps | 305.254 ps |   Pass ✅    |
-| Vce max              | ngspice              | vce_max              |             any |    1.358 V |          any |    1.358 V |        1.5 V |    1.358 V |   Pass ✅    |
-| Power                | ngspice              | power_total          |             any |   1.339 mW |          any |   1.339 mW |      0.83 mW |   1.339 mW |   Fail ❌    |
-| Offset               | ngspice              | offset_sys           |         -0.5 mV |   0.591 mV |          any |   0.591 mV |       0.5 mV |   0.591 mV |   Fail ❌    |
-| t resolve            | ngspice              | tres_12.5m_p         |            0 ps |   0.000 ps |          any |   0.000 ps |       400 ps |   0.000 ps |   Pass ✅    |
-| Vce max              | ngspice              | vce_max              |             any |    1.207 V |          any |    1.207 V |        1.5 V |    1.207 V |   Pass ✅    |
-| Power                | ngspice              | power_total          |             any |   0.892 mW |          any |   0.892 mW |      0.83 mW |   0.892 mW |   Fail ❌    |
-| Offset MC            | ngspice              | offset_mc            |          -20 mV |  -9.741 mV |          any |  -0.879 mV |        20 mV |   8.853 mV |   Pass ✅    |
+| Vce max              | ngspice              | vce_max              |             any |    1.204 V |          any |    1.204 V |        1.5 V |    1.204 V |   Pass ✅    |
+| Power                | ngspice              | power_total          |             any |   1.212 mW |          any |   1.212 mW |      0.83 mW |   1.212 mW |   Fail ❌    |
+| Offset MC            | ngspice              | offset_mc            |          -20 mV |  -8.872 mV |          any |  -0.327 mV |        20 mV |   8.296 mV |   Pass ✅    |
 

@@ -220,3 +220,74 @@ deck's stimulus (10 mV for the first decision, x = -6 mV from 550 ps, next edge 
   lt_xn/lt_xp double with wn/wp), since every gain here is wiring; (2) if the project accepts the
   power, tails 150 uA with RL 4 um and the icc_vddh line revisited by its owner; (3) then the
   latch: cross pair and reset x2 (the 0.76 mV row) with the tail widened until P(meta) passes.
+
+## Session 4: latch reset, preamp-output equaliser, X/Y reset (measured, `make comparator`)
+What changed in the circuit (schematic, layout and benches together, from `comparator.tcl`):
+1. **X/Y reset** (latch.tcl group `lt_xyr`, DEFD, PMOS 0.5/0.5 um to VDDH, gate CKH). Diagnosis
+   on the extracted netlist (ss/wcs/85 C/low, memory deck): at the end of reset ON/OP were
+   1.252/1.210 V (42 mV apart) and X/Y 0.588/0.606 V, still charging through the cross NMOS
+   from ON/OP; the ON-OP equaliser cannot hold ON = OP while the cross NMOS feed X and Y
+   unequal currents. With an X/Y reset ON/OP end the reset 1.2 mV apart.
+   Its strength is set by the npn SOA: at 1.0/0.13 um (hand-edited extracted netlist: tt
+   hysteresis 5.5 -> 1.2 mV, cycle-2 thresholds -0.3 mV) the fast rise of X/Y pulls node T up
+   and, through the input pair's Cgs, kicks PP/PN to 1.81 V at the start of reset while the
+   emitter node is still slewing after the full-scale input step (both devices of a pair off):
+   worst Vce 1.55 V on the schematic (ff/bcs, -40 C, high). 0.5/0.13: 1.511 V; 0.5/0.2: 1.497 V
+   but P(meta) 1.05e-6; 0.5/0.5: 1.486 V. Kept 0.5/0.5, and the X-Y equaliser MQ2 stays
+   (without it the weak reset left the extracted first decision 1.8 mV off at tt).
+2. **Preamp-output equaliser** (`eq_insts`, a logic row on VDDH between the loads and the
+   latch): PMOS PP-PN 2 x 4 um, gate CKB = CKH through three inverters. It is closed during the
+   evaluate phase, three gate delays after the rising edge (the latch has taken its input),
+   and opens three gate delays after the falling edge, so the preamp settles from PP ~ PN
+   instead of from the previous decision. Measured on the extracted netlist, tt, full-scale
+   input then +12.5 mV: without it PP-PN at the decision edge was 5.4 mV of the 34 mV the
+   schematic reaches (the slow preamp, f-3dB 0.85 GHz extracted, still carried the previous
+   full-scale swing). Strength: 2 um closed left 140 mV of a 320 mV full-scale swing (divider
+   against 2 x RL); 8 um is kept. Hand-edited extracted netlists with the strong X/Y reset, tt
+   hysteresis: 4 um after one inverter 0.99 mV, 8 um after one 0.80 mV, 8 um after three
+   0.32 mV (ff/-40 C: 0.37 and 0.002 mV); at 2 um one inverter or five made no difference.
+   Cost: its junctions on PP/PN lower the schematic f-3dB from 1.95 to 1.73 GHz at the slow
+   corners (limit 1.8 GHz: now failing there) and the extracted f-3dB from 0.87-1.11 to
+   0.75-0.95 GHz. Negative control in the tests (comparator-memory-1): the extracted tt
+   hysteresis is 0.94 mV with it and 4.27 mV with its two PMOS removed from the netlist.
+3. **Latch tail 8 um units** (was 6): with the X/Y reset and the equaliser the schematic
+   P(meta) was 1.07e-6 at ss/85 C (limit 1e-6); with 8 um 9.1e-7.
+4. Slice: 185.5 x 61.1 um (11,340 um^2, was 10,350): the equaliser row adds 16 um of width.
+   Sign-off PASS (Magic and KLayout DRC, KLayout and netgen LVS: 48 npn, 55 nmos, 29 pmos,
+   3 rppd), 9 matched groups PASS, 15-slice tile PASS.
+
+Tried and not kept (measured): an NMOS X-Y equaliser on CKB (no change at ss); a NAND
+set/reset output stage driven by ON/OP (two gate delays instead of three: extracted tres at
+ss/85 C 100 mV was 511 ps, of which 395 ps in the inverter + NOR stages; with NANDs the
+schematic resolved 1/4 LSB in 177 ps at tt) - the NAND's PMOS gated by ON loads ON by an
+amount that depends on the held state (13 mV of hysteresis with ON on the upper NMOS, -2 mV on
+the lower one, -0.3..-0.5 mV with a half-size compensating PMOS) and its larger input load
+raised the schematic P(meta) to 1.2-1.7e-6 at ss/85 C: the inverter + NOR stage stays.
+
+### Results after session 4 (sheet corners; schematic / extracted C)
+| line | limit | before (session 3) | now |
+|---|---|---|---|
+| offset sigma, 60 runs seed 1 | <= 5 mV | 3.75 / 4.10 mV | **2.96 / 4.26 mV** |
+| extracted systematic offset (first decision) | +-0.5 mV | -0.45 mV tt; 4 of 8 corners pass | **+0.13 mV tt; 6 of 8 pass** (ss/low: +1.05, +1.22 mV) |
+| memory (hysteresis), extracted | +-0.5 mV | 1.5-18 mV, 0 of 8 pass | tt 0.94, ff/-40 -0.43, sf -0.42 mV pass, ff/85 -0.82, ss/-40 nom 1.51, fs 4.94, ss/-40 low 7.08 mV, ss/85 window edge: **2 of 8 pass** |
+| cycle-2 threshold, extracted tt (after low / high) | - | -3.3 / -8.8 mV | -5.8 / -6.8 mV: the second-cycle offset remains (see below) |
+| tres 12.5 mV after full scale, extracted, p / n | <= 400 ps | ff/-40 305 ps / none | tt 394 / -, ff/-40 270 / 311, ff/85 299 / 385, sf 390 / -, fs 405 / -, ss: none within 400 ps |
+| tres 12.5 mV, schematic | <= 400 ps | 163-362 ps | 162-357 ps |
+| P(meta), schematic ss/85 C and ss/-40 C | <= 1e-6 | 9.5e-7, 7.4e-7 | 9.1e-7, 7.4e-7 |
+| latch tau, schematic | <= 27 ps | 12.1-23.8 ps | 12.0-23.7 ps |
+| hysteresis, schematic | +-0.5 mV | <= 0.31 mV | <= 0.25 mV |
+| worst Vce (ff/bcs, -40 C, high) | <= 1.5 V | 1.441 / 1.375 V | **1.487 / 1.389 V** |
+| worst forward Vbc, schematic | <= 0.55 V | 0.51 V | 0.528 V |
+| preamp f-3dB | >= 1.8 GHz | 1.95-2.72 / 0.87-1.11 GHz | 1.73-2.37 / 0.75-0.95 GHz (worse) |
+| power per slice | <= 0.83 mW | 0.68-0.97 / 0.89-1.45 mW | 0.84-1.18 / 1.19-1.74 mW (worse) |
+| clock power | <= 0.2 mW | 0.13-0.17 / 0.23-0.30 mW | 0.18-0.25 / 0.30-0.40 mW (worse) |
+
+What the extracted slice still lacks: (a) the latch itself is slow after extraction (tau not
+measurable: the 1 mV decision of the regeneration bench does not go the input's way; at
+ss/85 C a 100 mV decision does not reach OUT/OUTB in 400 ps), so nothing at the ss corners
+passes; (b) a second-cycle offset of about -6 mV at tt (both cycle-2 thresholds), which is
+what the continuous converter sees, while the offset_sys bench (first decision from a settled
+reset) reads +0.13 mV: the weak X/Y reset does not finish in 400 ps (a strong one removes it,
+-0.3 mV, but breaks the Vce line on the schematic). The offset_sys bench does not see (b); the
+memory bench's thresholds do, and they are in the table. The order of work is unchanged: less
+capacitance on ON/OP/X/Y (50 / 23 fF of wiring) and on PP/PN before more current.
