@@ -51,6 +51,41 @@ proc cl::pgate_slot {plan net} {
     }
     error "no pmos gate pin of $net in the logic row"
 }
+# A logic row (lib/matchgrid/logic.tcl) as a block of the slice: drawn at the origin, its port
+# labels made plain, its VSS/VDD rails extended to the left with a via stack 1-4 each (the rail
+# risers), the VDD rail label renamed to the supply net vdd, moved so that its left edge is at
+# x0 and its bottom at y0, and a riser registered for every net of `pins`: {net gate} rises from
+# the net's pmos gate slot, {net a|b} from the leftmost/rightmost slot of its Metal3 track (a
+# pmos column there). Returns dict dx dy bbox (after the move) plan y (row heights).
+proc cl::logic_block {insts ports vdd x0 y0 pins} {
+    set r [matchgrid::logic_row_draw $insts $ports]
+    foreach n $ports { for {set k 0} {$k < 100} {incr k} { if {[catch {port $n index}] || [catch {port $n remove}]} break } }
+    set plan [dict get $r plan]; set ly [dict get $r y]
+    set S $matchgrid::logic_slot
+    lassign [dict get $r bbox] x1 y1 x2 y2
+    set rs {}
+    foreach {n how} $pins {
+        lassign [dict get $plan tracks $n] t a b
+        set sl [expr {$how eq "gate" ? [pgate_slot $plan $n] : ($how eq "a" ? $a : $b)}]
+        dict set rs $n [list [matchgrid::snap [expr {$sl * $S}]] [expr {[dict get $ly yp] - 0.40}]]
+    }
+    set xr0 [expr {$x1 - 0.6}]
+    set k 0
+    foreach n [list VSS $vdd] yr [list 0.2 [expr {[dict get $ly yv] + 0.2}]] {
+        set xr [matchgrid::snap [expr {$xr0 - $k * 0.7}]]
+        matchgrid::rect metal1 [expr {$xr - 0.2}] [expr {$yr - 0.2}] [expr {$x1 + 0.5}] [expr {$yr + 0.2}]
+        matchgrid::via_stack $xr $yr 1 4
+        dict set rs $n [list $xr $yr]
+        incr k
+    }
+    box values [um -0.6] [um [expr {[dict get $ly yv] + 0.05}]] [um -0.1] [um [expr {[dict get $ly yv] + 0.35}]]
+    select clear; select area label; setlabel text $vdd; select clear
+    set bb [list [expr {$xr0 - $k * 0.7 - 0.5}] [expr {$y1 - 0.3}] [expr {$x2 + 0.5}] $y2]
+    set dx [expr {$x0 - [lindex $bb 0]}]; set dy [expr {$y0 - [lindex $bb 1]}]
+    move_block $bb $dx $dy 0.3
+    dict for {n xy} $rs { riser $n [expr {[lindex $xy 0] + $dx}] [expr {[lindex $xy 1] + $dy}] }
+    return [dict create dx $dx dy $dy bbox [shift $bb $dx $dy] plan $plan y $ly]
+}
 proc cl::riser {net x y} { variable risers; dict lappend risers $net [list [matchgrid::snap $x] [matchgrid::snap $y]] }
 
 if {[catch {
@@ -179,39 +214,9 @@ puts "MG_BLOCK rloads [cl::shift [dict get $r bbox] $dx $dy]"
 # Risers: CKH from the first inverter's gate slot, PP from its leftmost pin and PN from its
 # rightmost pin (the two switch strips' outer columns: 2.9 um apart), VSS and VDDH from the
 # rails extended to the left.
-set einsts [comparator::eq_insts $P]
-set r [matchgrid::logic_row_draw $einsts {CKH PP PN VDD VSS}]
-foreach n {CKH PP PN VDD VSS} { for {set k 0} {$k < 100} {incr k} { if {[catch {port $n index}] || [catch {port $n remove}]} break } }
-set lb [dict get $r bbox]
-set ly [dict get $r y]
-set tr [dict get $r plan tracks]
-set S $matchgrid::logic_slot
-puts "MG_EQROW bbox $lb tracks $tr"
-lassign $lb x1 y1 x2 y2
-set xr0 [expr {$x1 - 0.6}]
-set erisers {}
-foreach {n end} {CKH a PP a PN b} {
-    lassign [dict get $tr $n] t a b
-    set sl [expr {$n eq "CKH" ? [cl::pgate_slot [dict get $r plan] CKH] : ($end eq "a" ? $a : $b)}]
-    dict set erisers $n [list [matchgrid::snap [expr {$sl * $S}]] [expr {[dict get $ly yp] - 0.40}]]
-}
-set k 0
-foreach n {VSS VDD} yr [list 0.2 [expr {[dict get $ly yv] + 0.2}]] {
-    set xr [matchgrid::snap [expr {$xr0 - $k * 0.7}]]
-    matchgrid::rect metal1 [expr {$xr - 0.2}] [expr {$yr - 0.2}] [expr {$x1 + 0.5}] [expr {$yr + 0.2}]
-    matchgrid::via_stack $xr $yr 1 4
-    dict set erisers $n [list $xr $yr]
-    incr k
-}
-box values [cl::um [expr {-0.6}]] [cl::um [expr {[dict get $ly yv] + 0.05}]] [cl::um [expr {-0.1}]] [cl::um [expr {[dict get $ly yv] + 0.35}]]
-select clear; select area label; setlabel text VDDH; select clear
-set ebb [list [expr {$xr0 - $k * 0.7 - 0.5}] [expr {$y1 - 0.3}] [expr {$x2 + 0.5}] $y2]
-lassign $ebb x1 y1 x2 y2
-set dx [expr {$xnext + 1.0 - $x1}]; set dy [expr {$ybot - $y1}]
-cl::move_block $ebb $dx $dy 0.3
-dict for {n xy} $erisers { cl::riser [expr {$n eq "VDD" ? "VDDH" : $n}] [expr {[lindex $xy 0] + $dx}] [expr {[lindex $xy 1] + $dy}] }
-set xnext [expr {$x2 + $dx + 1.5}]
-puts "MG_BLOCK eqrow [cl::shift $ebb $dx $dy]"
+set e [cl::logic_block [comparator::eq_insts $P] {CKH PP PN VDD VSS} VDDH [expr {$xnext + 1.0}] $ybot {CKH gate PP a PN b}]
+set xnext [expr {[lindex [dict get $e bbox] 2] + 1.5}]
+puts "MG_BLOCK eqrow [dict get $e bbox]"
 
 # ---- latch (two columns of matched groups)
 set lp [dict merge [dict get $P latch] [list x $SX y $SY]]
@@ -234,47 +239,15 @@ set xnext [expr {$x2 + $dx + 1.5}]
 puts "MG_BLOCK latch [cl::shift $lbb $dx $dy]"
 
 # ---- output row (VDD rail = VDDL)
-set insts [comparator::logic_insts $P]
-set r [matchgrid::logic_row_draw $insts {ON OP OUT OUTB VDD VSS}]
-foreach n {ON OP OUT OUTB VDD VSS} { for {set k 0} {$k < 100} {incr k} { if {[catch {port $n index}] || [catch {port $n remove}]} break } }
-set lb [dict get $r bbox]
-set ly [dict get $r y]
-set tr [dict get $r plan tracks]
+set e [cl::logic_block [comparator::logic_insts $P] {ON OP OUT OUTB VDD VSS} VDDL $xnext $ybot {ON gate OP gate}]
+# OUT / OUTB: Metal3 tracks to the right edge later (their y and right end)
 set TP $matchgrid::logic_tpitch; set S $matchgrid::logic_slot
-puts "MG_LOGIC bbox $lb tracks $tr"
-lassign $lb x1 y1 x2 y2
-# ON / OP: risers straight up from the pmos gate slot (the pmos gate pin's Metal4 stub, up through
-# the pmos finger and over the VDD rail); VSS / VDD rails extended left, risers there
-set xr0 [expr {$x1 - 0.6}]
-set k 0
-foreach n {ON OP} {
-    set g [cl::pgate_slot [dict get $r plan] $n]
-    set xr [matchgrid::snap [expr {$g * $S}]]
-    set yf [expr {[dict get $ly yp] - 0.40}]
-    dict set lrisers $n [list $xr $yf]
-}
-foreach n {VSS VDD} yr [list 0.2 [expr {[dict get $ly yv] + 0.2}]] {
-    set xr [matchgrid::snap [expr {$xr0 - $k * 0.7}]]
-    matchgrid::rect metal1 [expr {$xr - 0.2}] [expr {$yr - 0.2}] [expr {$x1 + 0.5}] [expr {$yr + 0.2}]
-    matchgrid::via_stack $xr $yr 1 4
-    dict set lrisers $n [list $xr $yr]
-    incr k
-}
-# VDD label -> VDDL
-box values [cl::um [expr {-0.6}]] [cl::um [expr {[dict get $ly yv] + 0.05}]] [cl::um [expr {-0.1}]] [cl::um [expr {[dict get $ly yv] + 0.35}]]
-select clear; select area label; setlabel text VDDL; select clear
-# OUT / OUTB tracks to the right edge later: remember their y and right end
-set lbb [list [expr {$xr0 - $k * 0.7 - 0.5}] [expr {$y1 - 0.3}] [expr {$x2 + 0.5}] $y2]
-lassign $lbb x1 y1 x2 y2
-set dx [expr {$xnext - $x1}]; set dy [expr {$ybot - $y1}]
-cl::move_block $lbb $dx $dy 0.3
-dict for {n xy} $lrisers { cl::riser [expr {$n eq "VDD" ? "VDDL" : $n}] [expr {[lindex $xy 0] + $dx}] [expr {[lindex $xy 1] + $dy}] }
 foreach n {OUT OUTB} {
-    lassign [dict get $tr $n] t a b
-    dict set outs $n [list [expr {$b * $S + 0.16 + $dx}] [expr {[dict get $ly ytr0] + $t * $TP + $dy}]]
+    lassign [dict get $e plan tracks $n] t a b
+    dict set outs $n [list [expr {$b * $S + 0.16 + [dict get $e dx]}] [expr {[dict get $e y ytr0] + $t * $TP + [dict get $e dy]}]]
 }
-set xright [expr {$x2 + $dx}]
-puts "MG_BLOCK logic [cl::shift $lbb $dx $dy]"
+set xright [lindex [dict get $e bbox] 2]
+puts "MG_BLOCK logic [dict get $e bbox]"
 # quads' risers: collector/base jumpers and the emitter strip go up; VSS from the ring top
 foreach q {qp1 qp2} {
     dict for {n b} [dict get $blocks $q pins] {

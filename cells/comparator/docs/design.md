@@ -29,6 +29,8 @@ netlist), `tclsh tests/comparator.test` (about 5 min on 4 cores).
   preamp outputs up by 0.2 V: worst Vce 1.52 V), ON-OP and X-Y equalisers (without them the
   latch remembered the previous decision by several mV). Units (latch.tcl): tail 2x6u, input
   2x4u per side, cross NMOS/PMOS 2x2u per side, reset 1u, equalisers 2x1u, all L = 0.13.
+  **Changed in session 4** (section "Session 4" below): a weak X/Y reset to VDDH (0.5/0.5 um,
+  slow enough for the Vce line), a preamp-output equaliser, tail 2x8u.
 - Output: inverters on VDDL take the VDDH swing (fine for lv gates), NOR latch holds the
   decision through the reset phase. Outputs are read just before the next edge.
 
