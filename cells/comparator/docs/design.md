@@ -260,7 +260,8 @@ What changed in the circuit (schematic, layout and benches together, from `compa
 
 Tried and not kept (measured): an NMOS X-Y equaliser on CKB (no change at ss); a NAND
 set/reset output stage driven by ON/OP (two gate delays instead of three: extracted tres at
-ss/85 C 100 mV was 511 ps, of which 395 ps in the inverter + NOR stages; with NANDs the
+ss/85 C 100 mV was 511 ps on an intermediate layout (strong X/Y reset), of which 395 ps in the
+inverter + NOR stages; with NANDs the
 schematic resolved 1/4 LSB in 177 ps at tt) - the NAND's PMOS gated by ON loads ON by an
 amount that depends on the held state (13 mV of hysteresis with ON on the upper NMOS, -2 mV on
 the lower one, -0.3..-0.5 mV with a half-size compensating PMOS) and its larger input load
