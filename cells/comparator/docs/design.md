@@ -294,3 +294,7 @@ reset) reads +0.13 mV: the weak X/Y reset does not finish in 400 ps (a strong on
 -0.3 mV, but breaks the Vce line on the schematic). The offset_sys bench does not see (b); the
 memory bench's thresholds do, and they are in the table. The order of work is unchanged: less
 capacitance on ON/OP/X/Y (50 / 23 fF of wiring) and on PP/PN before more current.
+
+Note: `comparator_yield_mc300.md` and `comparator_offset_mc300.png` are still the session-3
+layout's (300 runs: 3.40 / 4.63 mV); the 60-run files are this layout's. The 300-run rerun
+(`make comparator-mc`, about an hour for the extracted netlist here) was not made this session.
