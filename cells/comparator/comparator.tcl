@@ -17,9 +17,9 @@
 #     Vce; without one the extracted latch started each decision from an unequal X/Y/ON/OP).
 #   preamp-output equaliser on VDDH: a PMOS switch PP-PN closed during the evaluate phase
 #     (after the latch has taken its input), from CKH through three inverters (eq_insts).
-#   output stage on VDDL (1.2 V +-10 %), lib/matchgrid/logic.tcl gates: inverters S = !ON,
-#     R = !OP (inputs swing 0..VDDH: fine for lv gates), NOR set/reset latch
-#     OUT = nor(R, OUTB), OUTB = nor(S, OUT).  OUT = 1 when INP-INN > REFP-REFN.
+#   output stage, lib/matchgrid/logic.tcl gates: inverters S = !ON, R = !OP on VDDH (buf_insts),
+#     NOR set/reset latch on VDDL (1.2 V +-10 %) OUT = nor(R, OUTB), OUTB = nor(S, OUT)
+#     (its inputs swing 0..VDDH: fine for lv gates).  OUT = 1 when INP-INN > REFP-REFN.
 # Ports (this order, schematic symbol and layout):
 #   VDDH VDDL VSS INP INN REFP REFN CKH IBIAS OUT OUTB E1 E2
 #   E1/E2 (the emitter nodes of the two input pairs) are ports because the kit's KLayout DRC deck
@@ -45,7 +45,7 @@ proc comparator::params {} {
         mirror {type n w 4 l 0.5 nf 2 ratio {1 4 4} rows 3} \
         ibias 25e-6 \
         latch {wt 8.0 wi 4.0 wn 2.0 wp 2.0 wr 1.0 wx 0.5 lx 0.5 l 0.13} \
-        inv {wn 0.6 wp 1.2} nor {wn 1 wp 4} \
+        inv {wn 0.6 wp 1.2} nor {wn 2 wp 4} \
         peq_w 8.0 eqdly {{wn 0.6 wp 1.2} {wn 0.6 wp 1.2} {wn 1.0 wp 2.0}}]
 }
 # Exploration only: COMPARATOR_OVERRIDE="key value ..." merges into params (never set in the flow).
@@ -55,12 +55,22 @@ proc comparator::params_x {} {
     return $p
 }
 
-# Logic gate list of the output stage (lib/matchgrid/logic.tcl); its VDD is VDDL.
-proc comparator::logic_insts {p} {
-    set i [dict get $p inv]; set n [dict get $p nor]
+# Output stage, first part on VDDH (lib/matchgrid/logic.tcl gates; their VDD is VDDH): the
+# inverters S = !ON, R = !OP.  On VDDH (session 5) their PMOS conducts as soon as the losing
+# latch node has fallen below VDDH - |Vtp| instead of VDDL - |Vtp|, with the larger gate drive
+# of VDDH: measured on the extracted slice (hand-edited netlist, 100 mV after full scale) the
+# edge-to-OUT time went from 327 to 232 ps at tt and from > 490 to 352 ps at ss/wcs/85 C/low
+# supplies (design.md, "Session 5").  S/R swing 0..VDDH into lv gates on VDDL: Vgs <= 1.575 V.
+proc comparator::buf_insts {p} {
+    set i [dict get $p inv]
     return [list \
         [list inv iS  {a ON y S}  $i] \
-        [list inv iR  {a OP y R}  $i] \
+        [list inv iR  {a OP y R}  $i]]
+}
+# Second part on VDDL: the NOR set/reset latch OUT = nor(R, OUTB), OUTB = nor(S, OUT).
+proc comparator::logic_insts {p} {
+    set n [dict get $p nor]
+    return [list \
         [list nor2 nQ  {a R b OUTB y OUT}  $n] \
         [list nor2 nQB {a S b OUT y OUTB}  $n]]
 }
@@ -124,7 +134,7 @@ proc comparator::devices {{p ""}} {
         lappend d [list $name $kind [list D $dn G $gn S $sn B $bn] [list w $w l $ll ng 1 m $m]]
     }
     # --- output stage (VDDL) and the preamp equaliser row (VDDH)
-    foreach {insts vdd} [list [logic_insts $p] VDDL [eq_insts $p] VDDH] {
+    foreach {insts vdd} [list [buf_insts $p] VDDH [logic_insts $p] VDDL [eq_insts $p] VDDH] {
         foreach ld [matchgrid::logic_devices [matchgrid::logic_expand $insts]] {
             lassign $ld name side a g b w ll
             set kind [expr {$side eq "n" ? "nmos" : "pmos"}]

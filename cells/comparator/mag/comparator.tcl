@@ -10,7 +10,7 @@
 #   dummy ring, guard ring), the rppd loads (guard ring), the tail mirror (mirror.tcl, 1:4:4,
 #   3 rows), the preamp equaliser row (logic.tcl gates on VDDH: CKH delay and the PP-PN switch),
 #   the latch (latch.tcl: nmos column lt_tail/lt_in/lt_xn, pmos column lt_xp/lt_rst/lt_xyr),
-#   the output row (logic.tcl: two inverters and the NOR latch, VDDL rails);
+#   the output stage (logic.tcl: the two inverters on VDDH rails, then the NOR latch on VDDL);
 #   above them a routing channel: one Metal5 track per net, reached by Metal4 risers from every
 #   block pin (Metal4 vertical, Metal5 horizontal: crossings never connect);
 #   TopMetal1 straps (vertical, full height) for VDDH VDDL VSS INP INN CKH IBIAS with TopVia1 on
@@ -66,8 +66,9 @@ proc cl::logic_block {insts ports vdd x0 y0 pins} {
     set rs {}
     foreach {n how} $pins {
         lassign [dict get $plan tracks $n] t a b
-        set sl [expr {$how eq "gate" ? [pgate_slot $plan $n] : ($how eq "a" ? $a : $b)}]
-        dict set rs $n [list [matchgrid::snap [expr {$sl * $S}]] [expr {[dict get $ly yp] - 0.40}]]
+        set sl [expr {$how eq "gate" ? [pgate_slot $plan $n] : ([string index $how 0] eq "a" ? $a : $b)}]
+        dict set rs $n [list [matchgrid::snap [expr {$sl * $S}]] [expr {[dict get $ly yp] - 0.40}] \
+                            [expr {[string index $how 1] eq "n" ? 0.10 : 0.15}]]
     }
     set xr0 [expr {$x1 - 0.6}]
     set k 0
@@ -83,10 +84,12 @@ proc cl::logic_block {insts ports vdd x0 y0 pins} {
     set bb [list [expr {$xr0 - $k * 0.7 - 0.5}] [expr {$y1 - 0.3}] [expr {$x2 + 0.5}] $y2]
     set dx [expr {$x0 - [lindex $bb 0]}]; set dy [expr {$y0 - [lindex $bb 1]}]
     move_block $bb $dx $dy 0.3
-    dict for {n xy} $rs { riser $n [expr {[lindex $xy 0] + $dx}] [expr {[lindex $xy 1] + $dy}] }
+    dict for {n xy} $rs { riser $n [expr {[lindex $xy 0] + $dx}] [expr {[lindex $xy 1] + $dy}] [lindex $xy 2] }
     return [dict create dx $dx dy $dy bbox [shift $bb $dx $dy] plan $plan y $ly]
 }
-proc cl::riser {net x y} { variable risers; dict lappend risers $net [list [matchgrid::snap $x] [matchgrid::snap $y]] }
+# a riser foot of net at (x, y); hw: half width of the Metal4 riser (0.10 = the minimum width, for
+# a riser one logic slot (0.48 um) from another; its via4 gets a 0.30 um pad at the track)
+proc cl::riser {net x y {hw 0.15}} { variable risers; if {$hw eq ""} { set hw 0.15 }; dict lappend risers $net [list [matchgrid::snap $x] [matchgrid::snap $y] $hw] }
 
 if {[catch {
 file mkdir $out
@@ -238,8 +241,14 @@ dict for {n bl} [dict get $r spines] { if {$n eq "T"} continue; foreach b $bl { 
 set xnext [expr {$x2 + $dx + 1.5}]
 puts "MG_BLOCK latch [cl::shift $lbb $dx $dy]"
 
-# ---- output row (VDD rail = VDDL)
-set e [cl::logic_block [comparator::logic_insts $P] {ON OP OUT OUTB VDD VSS} VDDL $xnext $ybot {ON gate OP gate}]
+# ---- output stage, first part (VDD rail = VDDH): the inverters S = !ON, R = !OP next to the
+# latch (ON/OP stay short); S/R rise from their output columns (slot 'a' of their tracks, one
+# slot from the ON/OP gate risers: minimum-width risers)
+set e [cl::logic_block [comparator::buf_insts $P] {ON OP S R VDD VSS} VDDH $xnext $ybot {ON gate OP gate S an R an}]
+set xnext [expr {[lindex [dict get $e bbox] 2] + 1.5}]
+puts "MG_BLOCK bufrow [dict get $e bbox]"
+# ---- output row (VDD rail = VDDL): the NOR set/reset latch
+set e [cl::logic_block [comparator::logic_insts $P] {S R OUT OUTB VDD VSS} VDDL $xnext $ybot {S gate R gate}]
 # OUT / OUTB: Metal3 tracks to the right edge later (their y and right end)
 set TP $matchgrid::logic_tpitch; set S $matchgrid::logic_slot
 foreach n {OUT OUTB} {
@@ -297,7 +306,7 @@ set i 0
 # latch side of the channel it put 0.7 fF on Y and none on X):
 # each net of a pair has mirror-image neighbours
 # (a pair's two tracks get the same x span below, so their couplings match)
-foreach n {VDDH E1 E2 - PP - PN - X - ON - OP - Y - VC IBIAS INP REFP INN REFN VDDL VSS - CKH} {
+foreach n {VDDH E1 E2 - PP - PN - X - ON - OP - Y - S - R - VC IBIAS INP REFP INN REFN VDDL VSS - CKH} {
     if {$n eq "-"} { incr i; continue }
     if {$n ni $nets} continue
     dict set tracky $n [matchgrid::snap [expr {$ych0 + $i * $TPC}]]
@@ -312,7 +321,7 @@ proc cl::span {n strapx xleft} {
     if {$n in {REFP REFN}} { lappend xs $xleft }
     return [list [expr {[tcl::mathfunc::min {*}$xs] - 0.2}] [expr {[tcl::mathfunc::max {*}$xs] + 0.2}]]
 }
-set mate {PP PN PN PP E1 E2 E2 E1 X Y Y X ON OP OP ON INP INN INN INP REFP REFN REFN REFP}
+set mate {PP PN PN PP E1 E2 E2 E1 X Y Y X ON OP OP ON S R R S INP INN INN INP REFP REFN REFN REFP}
 dict for {n y} $tracky {
     lassign [cl::span $n $strapx $xleft] xa xb
     if {[dict exists $mate $n] && [dict exists $tracky [dict get $mate $n]]} {
@@ -324,8 +333,9 @@ dict for {n y} $tracky {
     if {[dict exists $cl::risers $n]} {
         foreach f [dict get $cl::risers $n] {
             if {$n ni $nets} break
-            lassign $f x yf
-            matchgrid::rect metal4 [expr {$x - 0.15}] [expr {$yf - 0.15}] [expr {$x + 0.15}] [expr {$y + 0.15}]
+            lassign $f x yf hw
+            matchgrid::rect metal4 [expr {$x - $hw}] [expr {$yf - 0.15}] [expr {$x + $hw}] [expr {$y + 0.15}]
+            matchgrid::rect metal4 [expr {$x - 0.15}] [expr {$y - 0.15}] [expr {$x + 0.15}] [expr {$y + 0.15}]
             matchgrid::rect via4 [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
         }
     }
@@ -343,7 +353,7 @@ foreach n {OUT OUTB} {
 # ---------------------------------------------------------------- ports
 # the generators' port labels become plain labels, except the npn emitters' (E1/E2: the kit DRC
 # deck needs a Metal2 pin on every npn13G2 emitter; they stay ports 12 and 13)
-foreach n {PN PP INP INN REFP REFN VSS VDDH IBIAS ON OP OUT OUTB VDDL VDD IN OUT1 OUT2} {
+foreach n {PN PP INP INN REFP REFN VSS VDDH IBIAS ON OP S R OUT OUTB VDDL VDD IN OUT1 OUT2} {
     for {set k 0} {$k < 100} {incr k} { if {[catch {port $n index}] || [catch {port $n remove}]} break }
 }
 set pi 1
@@ -375,7 +385,7 @@ box values [cl::um [expr {$BX - 5}]] [cl::um [expr {$BY - 5}]] [cl::um [expr {$x
 select clear; select area
 move to [cl::um -5] [cl::um -5]
 select clear
-foreach n {ON OP X Y} { puts "MG_RISERS $n [dict get $cl::risers $n] track [dict get $tracky $n]" }
+foreach n {ON OP X Y S R VDDH VSS} { puts "MG_RISERS $n [dict get $cl::risers $n] track [dict get $tracky $n]" }
 puts "MG_SLICE width [expr {$xedge - $BX}] height $H tracks [dict size $tracky]"
 select top cell
 puts "MG_EXTENT [box values]"
