@@ -245,8 +245,12 @@ puts "MG_BLOCK latch [cl::shift $lbb $dx $dy]"
 # latch (ON/OP stay short); S/R rise from their output columns (slot 'a' of their tracks, one
 # slot from the ON/OP gate risers: minimum-width risers)
 set e [cl::logic_block [comparator::buf_insts $P] {ON OP S R VDD VSS} VDDH $xnext $ybot {ON gate OP gate S an R an}]
-set xnext [expr {[lindex [dict get $e bbox] 2] + 1.5}]
+# 4 um to the NOR row: its VDDL/VSS rail risers (its left edge) 1.5 um away put 0.5 fF more on
+# OP than on ON and moved the extracted first-decision threshold to +0.5..+0.8 mV at the four
+# test corners; at 4 um it is within +-0.1 mV (measured)
+set xnext [expr {[lindex [dict get $e bbox] 2] + 4.0}]
 puts "MG_BLOCK bufrow [dict get $e bbox]"
+set ybufrow_top [lindex [dict get $e bbox] 3]
 # ---- output row (VDD rail = VDDL): the NOR set/reset latch
 set e [cl::logic_block [comparator::logic_insts $P] {S R OUT OUTB VDD VSS} VDDL $xnext $ybot {S gate R gate}]
 # OUT / OUTB: Metal3 tracks to the right edge later (their y and right end)
@@ -257,6 +261,27 @@ foreach n {OUT OUTB} {
 }
 set xright [lindex [dict get $e bbox] 2]
 puts "MG_BLOCK logic [dict get $e bbox]"
+# S/R: local, not through the channel, and below the rows: from each foot (the S/R output
+# column of the inverter row, the S/R gate slot of the NOR row) a minimum-width Metal4 riser
+# runs DOWN through its row to a Metal5 run under the rows.  Measured (Magic C extraction):
+# risers up to the channel ran 40 um beside the ON/OP gate risers one slot away (ON-S 9.9 fF,
+# OP-R 10.2 fF, OP-S 2.0 fF: -3 mV offset at every corner); runs just above the rows still left
+# ON-S 2.4 fF and an OP-S 0.5 fF that ON-R did not have, and the extracted memory at tt grew from
+# about 1 to 4 mV (S falling at the start of reset pulls ON down while the reset recharges it).
+set ylocal [matchgrid::snap [expr {$ybot - 0.8}]]
+foreach n {S R} {
+    set fl [dict get $cl::risers $n]
+    dict unset cl::risers $n
+    set xs [lmap f $fl {lindex $f 0}]
+    foreach f $fl {
+        lassign $f x yf hw
+        matchgrid::rect metal4 [expr {$x - 0.10}] [expr {$ylocal - 0.15}] [expr {$x + 0.10}] [expr {$yf + 0.15}]
+        matchgrid::rect metal4 [expr {$x - 0.15}] [expr {$ylocal - 0.15}] [expr {$x + 0.15}] [expr {$ylocal + 0.15}]
+        matchgrid::rect via4 [expr {$x - 0.1}] [expr {$ylocal - 0.1}] [expr {$x + 0.1}] [expr {$ylocal + 0.1}]
+    }
+    matchgrid::rect metal5 [expr {[tcl::mathfunc::min {*}$xs] - 0.15}] [expr {$ylocal - 0.15}] [expr {[tcl::mathfunc::max {*}$xs] + 0.15}] [expr {$ylocal + 0.15}]
+    set ylocal [matchgrid::snap [expr {$ylocal - 0.8}]]
+}
 # quads' risers: collector/base jumpers and the emitter strip go up; VSS from the ring top
 foreach q {qp1 qp2} {
     dict for {n b} [dict get $blocks $q pins] {
@@ -306,7 +331,7 @@ set i 0
 # latch side of the channel it put 0.7 fF on Y and none on X):
 # each net of a pair has mirror-image neighbours
 # (a pair's two tracks get the same x span below, so their couplings match)
-foreach n {VDDH E1 E2 - PP - PN - X - ON - OP - Y - S - R - VC IBIAS INP REFP INN REFN VDDL VSS - CKH} {
+foreach n {VDDH E1 E2 - PP - PN - X - ON - OP - Y - VC IBIAS INP REFP INN REFN VDDL VSS - CKH} {
     if {$n eq "-"} { incr i; continue }
     if {$n ni $nets} continue
     dict set tracky $n [matchgrid::snap [expr {$ych0 + $i * $TPC}]]
@@ -385,7 +410,7 @@ box values [cl::um [expr {$BX - 5}]] [cl::um [expr {$BY - 5}]] [cl::um [expr {$x
 select clear; select area
 move to [cl::um -5] [cl::um -5]
 select clear
-foreach n {ON OP X Y S R VDDH VSS} { puts "MG_RISERS $n [dict get $cl::risers $n] track [dict get $tracky $n]" }
+foreach n {ON OP X Y VDDH VSS} { puts "MG_RISERS $n [dict get $cl::risers $n] track [dict get $tracky $n]" }
 puts "MG_SLICE width [expr {$xedge - $BX}] height $H tracks [dict size $tracky]"
 select top cell
 puts "MG_EXTENT [box values]"
