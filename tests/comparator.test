@@ -44,14 +44,14 @@ test comparator-desc-1 {device counts and ports of the slice description} -body 
     set p [$i eval {set comparator::ports}]
     interp delete $i
     list $c $p
-} -result {{npn 48 nmos 55 pmos 29 rppd 3} {VDDH VDDL VSS INP INN REFP REFN CKH IBIAS OUT OUTB E1 E2}}
+} -result {{npn 48 nmos 57 pmos 31 rppd 3} {VDDH VDDL VSS INP INN REFP REFN CKH IBIAS OUT OUTB E1 E2}}
 
 test comparator-sch-1 {xschem netlist: subcircuit ports in order, device counts as described} -constraints {kit tools} -body {
     set f [flow::xschem_netlist $CELL/xschem/comparator.sch $OUT/net/comparator.spice]
     set t [rfile $f]
     list [regexp -line {^\.subckt comparator VDDH VDDL VSS INP INN REFP REFN CKH IBIAS OUT OUTB E1 E2$} $t] \
         [flow::count_devices $f comparator]
-} -result {1 {npn13g2 48 rppd 3 sg13_lv_nmos 55 sg13_lv_pmos 29}}
+} -result {1 {npn13g2 48 rppd 3 sg13_lv_nmos 57 sg13_lv_pmos 31}}
 
 test comparator-sch-2 {the committed schematic matches the description: same devices on the same nodes} -constraints {kit tools} -body {
     set i [interp create]

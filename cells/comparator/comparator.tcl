@@ -12,11 +12,13 @@
 #     Tails: sg13_lv NMOS mirror (lib/matchgrid/mirror.tcl) ratio 1:4:4 from IBIAS (25 uA in).
 #   latch on VDDH, clocked by CKH (0..VDDH, high = evaluate): StrongARM-type: clocked NMOS tail
 #     MT (node T), NMOS input pair (gates PP/PN, drains X/Y), cross-coupled NMOS (ON/OP over X/Y)
-#     and PMOS, PMOS reset of ON/OP, ON-OP and X-Y equalisers, a weak X/Y reset to VDDH (0.5/0.5 um:
-#     a hard one raises node T fast and kicks the preamp outputs up, which sets the worst npn
-#     Vce; without one the extracted latch started each decision from an unequal X/Y/ON/OP).
+#     and PMOS, PMOS reset of ON/OP, ON-OP and X-Y equalisers, an X/Y reset to VDDH (1.0/0.13 um
+#     since session 5: without a full X/Y reset the extracted latch started each decision from an
+#     unequal X/Y/ON/OP: memory and a second-cycle offset; it was weak (0.5/0.5) while the
+#     equaliser's clock kick set the worst npn Vce, see eq_insts).
 #   preamp-output equaliser on VDDH: a PMOS switch PP-PN closed during the evaluate phase
-#     (after the latch has taken its input), from CKH through three inverters (eq_insts).
+#     (after the latch has taken its input), from CKH through three inverters, flanked by
+#     half-size dummy switches on PP and PN driven by the complementary clock (eq_insts).
 #   output stage, lib/matchgrid/logic.tcl gates: inverters S = !ON, R = !OP on VDDH (buf_insts),
 #     NOR set/reset latch on VDDL (1.2 V +-10 %) OUT = nor(R, OUTB), OUTB = nor(S, OUT)
 #     (its inputs swing 0..VDDH: fine for lv gates).  OUT = 1 when INP-INN > REFP-REFN.
@@ -44,7 +46,7 @@ proc comparator::params {} {
         rl_w 1.0 rl_l 6.0   rc_w 2.0 rc_l 1.0 \
         mirror {type n w 4 l 0.5 nf 2 ratio {1 4 4} rows 3} \
         ibias 25e-6 \
-        latch {wt 8.0 wi 4.0 wn 2.0 wp 2.0 wr 1.0 wx 0.5 lx 0.5 l 0.13} \
+        latch {wt 5.5 nt 4 wi 4.0 wn 2.0 wp 2.0 wr 1.0 wx 1.0 lx 0.13 l 0.13} \
         inv {wn 0.6 wp 1.2} nor {wn 2 wp 4} \
         peq_w 8.0 eqdly {{wn 0.6 wp 1.2} {wn 0.6 wp 1.2} {wn 1.0 wp 2.0}}]
 }
@@ -93,7 +95,16 @@ proc comparator::eq_insts {p} {
         lappend out [list inv qD$k [list a $a y $y] $sz]
         set a $y; incr k
     }
+    # half-size dummy switches (S = D on PP or PN, gate = the complement of CKB one gate
+    # earlier): when the switch opens at the start of reset, CKB rising pushed PP and PN up
+    # together through the switch's gate overlap and channel charge (PP/PN reached 1.73 V with
+    # VDDH at 1.575 V: the worst npn Vce at ff/bcs, -40 C, high supplies); the dummies' gate
+    # falls at the same time and takes that charge back (measured: design.md, "Session 5")
+    set dq [expr {[llength $d] > 1 ? "D[expr {[llength $d] - 1}]" : "CKH"}]
+    set wd [expr {[dict get $p peq_w] / 2.0}]
+    lappend out [list pswitch qDP [list a PP y PP en $dq] [list wp $wd]]
     lappend out [list pswitch qEQ {a PP y PN en CKB} [list wp [expr {[dict get $p peq_w] / 2.0}] m 2]]
+    lappend out [list pswitch qDN [list a PN y PN en $dq] [list wp $wd]]
     return $out
 }
 

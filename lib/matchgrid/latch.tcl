@@ -7,7 +7,7 @@
 #   matchgrid::latch_draw params     -> draws the two columns (Magic); returns dict
 #                                       spines {net {x1 y1 x2 y2} ...} (left Metal4 spines),
 #                                       bbox, columns
-# Parameters (um): wt (tail unit width, 2 units), wi (input unit, 2 units per side), wn / wp
+# Parameters (um): wt (tail unit width), nt (tail units, default 2), wi (input unit, 2 units per side), wn / wp
 # (cross-coupled NMOS / PMOS unit, 2 units per side), wr (reset / equaliser PMOS, 1 unit each),
 # wx / lx (X/Y reset PMOS unit width and length), l (gate length of the others), x y
 # (lower-left of the nmos column), gap (between the columns).
@@ -17,15 +17,15 @@
 #   ON-OP, MQ2: X-Y (g CKH).  Bodies: VSS (nmos), VDDH (pmos).
 #   X/Y reset (issue 7, session 4): without it X/Y recharged only through the cross NMOS from
 #   ON/OP, and the extracted latch started the next decision with ON/OP up to 42 mV apart at
-#   ss/85 C/low supplies (measured, design.md "Session 4").  It is weak (wx 0.5 / lx 0.5): at
-#   1.0/0.13 its fast rise of X/Y pulled node T and, through the input pair, the preamp
-#   collectors up at the start of reset (worst npn Vce 1.55 V on the schematic at ff/-40 C/high
-#   supplies; 1.49 V at 0.5/0.5).  The X-Y equaliser stays: without it the weak reset left the
-#   extracted latch 1.8 mV off (first decision) at tt.
+#   ss/85 C/low supplies (measured, design.md "Session 4").  Its strength is a parameter (wx, lx;
+#   default 0.5/0.5, weak): in session 4 a 1.0/0.13 reset broke the npn Vce line of the
+#   comparator; the cause was the preamp equaliser's clock kick, now cancelled by dummy
+#   switches (cells/comparator/comparator.tcl eq_insts), and the comparator uses 1.0/0.13
+#   (design.md "Session 5").  The X-Y equaliser stays.
 # Matched groups (pattern, bottom row first; D = dummy, never fully shorted so both LVS tools
 #   keep them: nmos dummies gate VSS (off), source/drain VSS/T (lt_xn: gate CKH, source/drain
 #   VSS, so that no T track sits next to ON/OP); pmos dummies gate CKH, source/drain VDDH):
-#   lt_tail DAAD, lt_in DABBAD (A = MI1, B = MI2), lt_xn DABBAD, lt_xp DABBAD,
+#   lt_tail DAAD (nt = 2; D, nt A, D), lt_in DABBAD (A = MI1, B = MI2), lt_xn DABBAD, lt_xp DABBAD,
 #   lt_rst DAECCEBD (A = MR1, B = MR2, C = MQ1 (2 units), E = MQ2 (2 units): mirror symmetric),
 #   lt_xyr DEFD (E = MRX, F = MRY: X/Y reset, its own unit width wx and length lx).
 # Column 1 (nmos, bottom to top): lt_tail, lt_in, lt_xn; column 2 (pmos): lt_xp, lt_rst, lt_xyr.
@@ -36,10 +36,10 @@
 namespace eval matchgrid {}
 
 proc matchgrid::latch_defaults {} {
-    return [dict create wt 6.0 wi 4.0 wn 2.0 wp 2.0 wr 1.0 wx 0.5 lx 0.5 l 0.13 x 0 y 0 gap 1.0]
+    return [dict create wt 6.0 nt 2 wi 4.0 wn 2.0 wp 2.0 wr 1.0 wx 0.5 lx 0.5 l 0.13 x 0 y 0 gap 1.0]
 }
 proc matchgrid::latch_check {params} {
-    return [_params latch [latch_defaults] {wt {len 0.45} wi {len 0.45} wn {len 0.45} wp {len 0.45}
+    return [_params latch [latch_defaults] {wt {len 0.45} nt {int 1} wi {len 0.45} wn {len 0.45} wp {len 0.45}
         wr {len 0.45} wx {len 0.45} lx {len 0.13} l {len 0.13} x coord y coord gap {len 0.0}} $params]
 }
 
@@ -47,7 +47,7 @@ proc matchgrid::latch_groups {params} {
     set p [latch_check $params]
     dict with p {}
     set g {}
-    lappend g [dict create name lt_tail type n w $wt pattern {DAAD} \
+    lappend g [dict create name lt_tail type n w $wt pattern [list D[string repeat A $nt]D] \
         nets {A {g CKH s VSS d T} D {g VSS s VSS d T}} bot {VSS T} top {CKH VSS} ringnet VSS \
         models {A MT D MDT}]
     lappend g [dict create name lt_in type n w $wi pattern {DABBAD} \
