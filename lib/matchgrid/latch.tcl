@@ -36,11 +36,11 @@
 namespace eval matchgrid {}
 
 proc matchgrid::latch_defaults {} {
-    return [dict create wt 6.0 nt 2 wi 4.0 wn 2.0 wp 2.0 wr 1.0 wx 0.5 lx 0.5 l 0.13 x 0 y 0 gap 1.0]
+    return [dict create wt 6.0 nt 2 wi 4.0 wn 2.0 wp 2.0 wr 1.0 wx 0.5 lx 0.5 l 0.13 x 0 y 0 gap 1.0 sp 0.7]
 }
 proc matchgrid::latch_check {params} {
     return [_params latch [latch_defaults] {wt {len 0.45} nt {int 1} wi {len 0.45} wn {len 0.45} wp {len 0.45}
-        wr {len 0.45} wx {len 0.45} lx {len 0.13} l {len 0.13} x coord y coord gap {len 0.0}} $params]
+        wr {len 0.45} wx {len 0.45} lx {len 0.13} l {len 0.13} x coord y coord gap {len 0.0} sp {len 0.55}} $params]
 }
 
 proc matchgrid::latch_groups {params} {
@@ -134,24 +134,24 @@ proc matchgrid::latch_draw {params} {
         # coupling between the latch nodes.  Names _s* in the order are spacers.
         # one-sided spines: column 1 on its right, column 2 on its left (both in the space
         # between the columns): one spine and one riser per net and column
-        set sp [latch_spines $drawn [lindex $order 0] [lindex $order 1] [snap [expr {$xl0 - 0.8}]] [snap [expr {$xr + 0.8}]]]
+        set sp [latch_spines $drawn [lindex $order 0] [lindex $order 1] [snap [expr {$xl0 - 0.8}]] [snap [expr {$xr + 0.8}]] [dict get $p sp]]
         dict for {n bl} $sp { foreach b $bl { dict lappend spines $n $b } }
         lappend cols [dict create groups $drawn xl $xl0 xr $xr ytop $yc]
-        set xcol [snap [expr {$xr + 0.8 + 0.7 * [llength [lindex $order 1]] + [dict get $p gap] + 0.7 * [llength [lindex $order2 0]] + 1.0}]]
+        set xcol [snap [expr {$xr + 0.8 + [dict get $p sp] * [llength [lindex $order 1]] + [dict get $p gap] + [dict get $p sp] * [llength [lindex $order2 0]] + 1.0}]]
     }
     return [dict create spines $spines columns $cols]
 }
 
-# Spines for a column of mos groups on both sides: net n's left spine at xl - 0.7*slot (lorder),
-# its right spine at xr + 0.7*slot (rorder); spacer names _s* keep a slot empty. Every track is
+# Spines for a column of mos groups on both sides: net n's left spine at xl - pitch*slot (lorder),
+# its right spine at xr + pitch*slot (rorder; pitch default 0.7 um); spacer names _s* keep a slot empty. Every track is
 # drawn (Metal3) from the outermost left to the outermost right spine (equal lengths), with via3
 # cuts on its net's two spines; each group's ring is tied to its ring net's left spine by a Metal1
 # tab (via stack 1-4 on the spine). Returns dict net -> {leftrect rightrect}.
-proc matchgrid::latch_spines {groups lorder rorder xl xr} {
+proc matchgrid::latch_spines {groups lorder rorder xl xr {pitch 0.7}} {
     set offl {}; set offr {}; set k 0
-    foreach n $lorder { dict set offl $n [snap [expr {$k * 0.7}]]; incr k }
+    foreach n $lorder { dict set offl $n [snap [expr {$k * $pitch}]]; incr k }
     set k 0
-    foreach n $rorder { dict set offr $n [snap [expr {$k * 0.7}]]; incr k }
+    foreach n $rorder { dict set offr $n [snap [expr {$k * $pitch}]]; incr k }
     set ys [group_spine_ys $groups]
     set tracks [concat {*}[lmap gr $groups {dict get $gr tracks}]]
     foreach n [dict keys $ys] {
