@@ -107,6 +107,26 @@ test comparator-bench-3 {schematic: worst npn Vce at vce_worst (ff/bcs, -40 C, h
     list [expr {$m > 1.2}] [expr {$m <= 1.5}]
 } -result {1 1}
 
+test comparator-soa-1 {schematic: the equaliser's half-size dummy switches hold the worst npn Vce at vce_worst within 1.5 V; with the two dummies removed from the netlist it exceeds 1.5 V (1.450 -> 1.544 V measured)} -constraints {kit tools} -body {
+    # the xschem netlist that comparator-bench-1 simulated
+    set kept {}; set cut 0
+    foreach l [split [rfile $OUT/sch/comparator.spice] \n] {
+        if {[regexp {^XMqD[PN]_\S+ (PP|PN) D2 (PP|PN) VDDH sg13_lv_pmos} $l]} { incr cut; continue }
+        lappend kept $l
+    }
+    set fh [open $OUT/nodummy.spice w]; puts -nonewline $fh [join $kept \n]; close $fh
+    set m {}
+    foreach {d o} [list $OUT/sch/comparator.spice $OUT/soa_dummy $OUT/nodummy.spice $OUT/soa_nodummy] {
+        lassign [run tclsh $CELL/bench/run_bench.tcl -out $o -dut $d -set vce_worst -runs 0 -jobs $JOBS -only swing -limits ""] rc out
+        set v 0
+        foreach l [split [rfile $o/results.txt] \n] { if {[lindex $l 0] eq "vce_max"} { set v [expr {max($v, [lindex $l 2])}] } }
+        lappend m $v
+    }
+    lassign $m with without
+    puts "worst npn Vce at vce_worst: [format %.3f $with] V with the dummy switches, [format %.3f $without] V without"
+    list $cut [expr {$with > 1.2 && $with <= 1.5}] [expr {$without > 1.5}]
+} -result {2 1 1}
+
 test comparator-bench-4 {negative control: a tightened limit (offset sigma <= 1 mV) fails the bench} -constraints {kit tools} -body {
     set l [string map {"offset_mc_sigma   0.5e-3   5e-3" "offset_mc_sigma   0.5e-3   1e-3"} [rfile $CELL/bench/comparator.limits]]
     set fh [open $OUT/tight.limits w]; puts -nonewline $fh $l; close $fh
@@ -156,7 +176,7 @@ test comparator-tile-3 {two slices at the pitch are DRC clean (Magic and KLayout
     list $rc1 [regexp {Magic DRC: clean} $out1] [regexp {KLayout DRC: clean} $out1] $rc2 [regexp {Magic DRC: \d+ Magic DRC errors} $out2] [regexp {KLayout DRC: \d+ violations} $out2] [regexp {slices connect through overlapping paint} $out2]
 } -result {0 1 1 1 1 1 1}
 
-test comparator-memory-1 {extracted: the preamp-output equaliser cuts the memory of the previous decision at tt by more than half (its PMOS removed from the extracted netlist: 0.94 -> 4.3 mV, limit 0.5 mV)} -constraints {kit tools} -body {
+test comparator-memory-1 {extracted: the preamp-output equaliser cuts the memory of the previous decision at tt by more than half (its PMOS removed from the extracted netlist: -0.69 -> 3.87 mV, limit 0.5 mV)} -constraints {kit tools} -body {
     set c $OUT/signoff/comparator_c.spice
     # the equaliser's devices: sg13_lv_pmos with gate CKB between PP and PN (either orientation)
     set kept {}; set cut 0
@@ -172,8 +192,9 @@ test comparator-memory-1 {extracted: the preamp-output equaliser cuts the memory
     }
     lassign $h with without
     puts "extracted hysteresis at tt: [format %.3f [expr {$with * 1e3}]] mV with the equaliser, [expr {$without eq "" ? "none (window edge)" : [format %.3f [expr {$without * 1e3}]]}] mV without"
-    # measured (design.md "Session 4"): 0.94 mV with, 4.27 mV without; the 0.5 mV line is not met
-    # at tt yet, so this checks the equaliser's effect, not the line (the datasheet judges that)
+    # measured (design.md "Session 5"): -0.69 mV with, 3.87 mV without (session 4: 0.94 / 4.27);
+    # the 0.5 mV line is not met at tt yet, so this checks the equaliser's effect, not the line
+    # (the datasheet judges that)
     list $cut [expr {$with ne "" && abs($with) < 1.5e-3}] [expr {$without eq "" || abs($without) > 2.0 * abs($with)}]
 } -result {2 1 1}
 

@@ -1,7 +1,7 @@
 # Comparator slice (issue 7): design note
 
 One of the converter's 60 comparators: npn13G2 quad-input preamp on VDDH, StrongARM-type CMOS
-latch on VDDH, NOR set/reset output latch on VDDL. Everything is generated from
+latch on VDDH, S/R inverters on VDDH and a NOR set/reset output latch on VDDL (session 5). Everything is generated from
 `cells/comparator/comparator.tcl` (schematic `xschem/gen_sch.tcl`, layout `mag/comparator.tcl`,
 benches `bench/`). CACE datasheets: `comparator.md`, `comparator_schematic.md` (this folder).
 Run: `make comparator` (sign-off, group checker, benches on schematic and extracted layout,
@@ -31,8 +31,13 @@ netlist), `tclsh tests/comparator.test` (about 5 min on 4 cores).
   2x4u per side, cross NMOS/PMOS 2x2u per side, reset 1u, equalisers 2x1u, all L = 0.13.
   **Changed in session 4** (section "Session 4" below): a weak X/Y reset to VDDH (0.5/0.5 um,
   slow enough for the Vce line), a preamp-output equaliser, tail 2x8u.
-- Output: inverters on VDDL take the VDDH swing (fine for lv gates), NOR latch holds the
-  decision through the reset phase. Outputs are read just before the next edge.
+  **Changed in session 5** (section "Session 5" below): half-size dummy switches beside the
+  equaliser cancel its clock kick (that kick, not the X/Y reset, set the worst Vce), so the X/Y
+  reset is strong again (1.0/0.13 um); tail 4 x 5.5 um.
+- Output: inverters S = !ON, R = !OP on VDDH since session 5 (on VDDL they started to pull up
+  only once ON/OP had fallen below VDDL - |Vtp|, and the output stage took 270-400 ps of the
+  extracted slice's time), NOR latch on VDDL (2 um pull-downs) holds the decision through the
+  reset phase. Outputs are read just before the next edge.
 
 ## Schematic results (make comparator, corner set `sheet`; 60-run MC)
 | corner | tres LSB/4 (ps) | tres 2 LSB | tau (ps) | P(meta) | hyst. (mV) | P VDDH/VDDL/clock/total (mW) | Vce max (V) | f-3dB (GHz) |
