@@ -217,3 +217,15 @@ is changed by them; they say which table lines the drawn slice does not yet meet
   corners on the schematic (was 1.95; limit 1.8 GHz: now not met on the schematic either),
   power per slice 0.84-1.18 mW schematic and 1.19-1.74 mW extracted (was 0.68-0.97 / 0.89-1.45),
   slice 185.5 x 61.1 um (11,340 um^2, 0.68 mm^2 for 60).
+- **After session 5** (S/R inverters on VDDH, half-size dummy switches beside the preamp
+  equaliser, strong X/Y reset, tail 4 x 5.5 um; design.md "Session 5"; no limit changed).
+  Offset sigma on 300 seeded runs: 3.13 mV schematic, **4.78 mV extracted** (limit 5 mV: met on
+  the point estimate, 4 % margin, inside the +-8 % 95 % interval of a 300-run sigma; the
+  cross-coupled latch pairs give 4.1 mV of it after extraction). Worst Vce 1.451 V schematic,
+  1.376 V extracted (the equaliser's clock kick, now cancelled, was what pushed it to 1.49-1.54 V).
+  Extracted first-decision threshold within +-0.15 mV at all 8 sheet corners; 100 mV resolves
+  within 400 ps at all 8 (183-372 ps) and 1/4 LSB at 6 of 8 (p) / 5 of 8 (n), not at the three
+  ss corners (436-474 ps); memory within 0.5 mV at 3 of 8 corners (0.59-0.69 mV at four,
+  2.23 mV at ss/85 C). Schematic: 1/4 LSB in 128-252 ps, P(meta) 9.9e-7 at ss/85 C (2 % margin).
+  Costs: preamp f-3dB 1.47-1.97 GHz schematic, 0.65-0.83 GHz extracted; power per slice
+  0.95-1.31 mW schematic, 1.41-1.98 mW extracted; slice 201.95 x 60.58 um (12,234 um^2).

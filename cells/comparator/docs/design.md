@@ -300,6 +300,132 @@ reset) reads +0.13 mV: the weak X/Y reset does not finish in 400 ps (a strong on
 memory bench's thresholds do, and they are in the table. The order of work is unchanged: less
 capacitance on ON/OP/X/Y (50 / 23 fF of wiring) and on PP/PN before more current.
 
-Note: `comparator_yield_mc300.md` and `comparator_offset_mc300.png` are still the session-3
-layout's (300 runs: 3.40 / 4.63 mV); the 60-run files are this layout's. The 300-run rerun
-(`make comparator-mc`, about an hour for the extracted netlist here) was not made this session.
+Note (session 4): `comparator_yield_mc300.md` and `comparator_offset_mc300.png` were then still
+the session-3 layout's (300 runs: 3.40 / 4.63 mV). They are now the session-5 layout's (below).
+
+## Session 5: where the extracted time went, the output stage on VDDH, the equaliser's clock kick
+Measured first (hand-edited copies of the session-4 extracted netlist, 100 mV after a full-scale
+opposite input, times after the clock edge at tt): the latch's losing node ON crossed VDDH/2 at
+56 ps and 0.4 V at 102 ps, S = !ON crossed VDDL/2 at 159 ps, OUTB fell at 247 ps and OUT rose at
+327 ps. At ss/wcs/85 C/low supplies: ON/2 at 79 ps, S at 261 ps, OUTB at 400 ps, OUT not within
+490 ps. **The output stage took 270-400 ps, the latch 60-160 ps**: the S/R inverters ran on VDDL,
+so their PMOS turned on only once ON/OP had fallen below VDDL - |Vtp| (about 0.6 V at ss/1.08 V)
+and then pulled up weakly. S/R carry only 2-4 fF of wiring; it is the supply, not the load.
+Measured alternatives (same netlist, devices edited): inverter PMOS 2.4 um: -20 ps; NOR
+pull-downs 2 um: another -25..-45 ps; NOR PMOS 8 um: slower (input load); **inverters on VDDH +
+NOR pull-downs 2 um: tt 327 -> 232 ps, ss/85 C > 490 -> 352 ps**; with a 2.4 um PMOS on VDDH the
+trip point rose so far that the winning node's common-mode dip fired both S and R (461 ps).
+
+1. **Output stage**: S = !ON and R = !OP are now inverters on VDDH (`buf_insts`, their own
+   logic row next to the latch); the NOR set/reset latch stays on VDDL with 2 um pull-downs.
+   S/R swing 0..VDDH into lv gates on VDDL (Vgs <= 1.575 V). Layout, measured on the way (Magic C
+   extraction): S/R risers up to the channel ran 40 um beside the ON/OP gate risers one logic
+   slot away: ON-S 9.9 fF, OP-R 10.2 fF, OP-S 2.0 fF, offset -3 mV at every corner; runs just
+   above the rows: ON-S 2.4 fF and an OP-S 0.5 fF with no ON-R counterpart, extracted memory at tt
+   4 mV (S falling at the start of reset pulls ON down while it is being recharged). Kept: S/R
+   leave their columns DOWN, through the rows, to Metal5 runs under the rows (ON-S = OP-R =
+   0.73 fF). The NOR row sits 4 um from the inverter row: at 1.5 um its VDDL/VSS rail risers put
+   0.5 fF more on OP than on ON and the first-decision threshold moved to +0.5..+0.8 mV (measured).
+   KLayout LVS caught a floating S riser (a riser at a track slot without a Metal4 stub) that
+   netgen matched, because Magic merged the two pieces by their label: both LVS tools run.
+2. **The worst Vce was the equaliser's clock kick.** At ff/bcs/-40 C/high supplies the preamp
+   outputs rose to 1.73 V (VDDH 1.575 V) at the start of reset: the 8 um PMOS equaliser opening
+   (CKB rising) pushes PP and PN up together through its gate overlap and channel charge. That,
+   not the X/Y reset alone, is what capped the X/Y reset strength in session 4. Half-size dummy
+   switches (PMOS 4 um, source = drain on PP, resp. PN, gate D2 = the complement of CKB one gate
+   earlier) take the charge back: worst Vce (schematic) with the weak X/Y reset 1.487 -> 1.458 V,
+   with a strong 1.0/0.13 reset 1.544 -> 1.450 V; dummies of 2 / 3 um: 1.493 / 1.466 V.
+3. **Strong X/Y reset** (1.0/0.13 um, gate CKH) now fits the Vce line. It raised the schematic
+   P(meta) at ss/85 C to 1.11e-6 (limit 1e-6): tail 2 x 8 um 1.11e-6, 2 x 9 1.05e-6, 2 x 10
+   1.01e-6, 2 x 11 0.98e-6, 2 x 12 0.96e-6; a softer reset (1.0/0.2 with 2 x 10: 1.06e-6, 0.8/0.13:
+   1.04e-6) did not help. Kept: **4 x 5.5 um tail units** (22 um, no finger above 10 um;
+   latch.tcl `nt`): 9.9e-7 at ss/85 C, 8.8e-7 at ss/-40 C (2 % margin).
+   ON/OP reset 2 um (instead of 1) measured on the extracted netlist: ss/85 C hysteresis 2.2 ->
+   0.04 mV, but schematic P(meta) 1.33e-6: not kept.
+4. Latch spine pitch (latch.tcl `sp`, kept 0.7 um), measured ON total: 0.6 um 52.1 fF, 0.7 um
+   50.6 fF, 1.4 um 51.4 fF (the tracks run across every spine and lengthen): the latch's ON/OP
+   capacitance is in its track-and-spine style, not in the pitch.
+
+Tried and not kept (measured): an NMOS cascode between the quads and the loads (gate VDDH) to
+hide the quads' and the channel's capacitance behind a low-impedance node: schematic with the
+extracted wiring lumped, f-3dB 0.8-1.0 -> 1.17-1.52 GHz, but the npn collectors sit at VDDH - Vgs
+and the base-collector junction forward-biases by 0.73 V at ss/-40 C/low supplies (limit 0.55 V);
+an npn cascode is worse (collector at VDDH - Vbe). An NMOS X/Y reset gated by CKB (X/Y to
+VDDH - Vth): no memory gain, first-decision threshold -1.4 mV. Gating the X/Y reset by D2 (later):
+Vce unchanged (1.55 V).
+
+### Results after session 5 (`make comparator`, sheet corners, Magic C extraction)
+Extracted:
+
+| corner | f-3dB (GHz) | tres 12.5 mV p/n (ps) | tres 100 mV p/n (ps) | thr after low/high, hyst. (mV) | offset_sys (mV) | P clock/total (mW) | Vce max (V) |
+|---|---|---|---|---|---|---|---|
+| tt 27 C nom | 0.74 | 316/333 | 253/259 | -1.52/-0.83, -0.69 | -0.06 | 0.39/1.67 | 1.207 |
+| ss/wcs 85 C low | 0.65 | 458/none | 362/372 | -1.08/-3.31, 2.23 | -0.05 | 0.34/1.48 | 1.055 |
+| ff/bcs -40 C high | 0.83 | 227/235 | 183/188 | -0.72/-0.43, -0.30 | 0.02 | 0.44/1.86 | 1.376 |
+| ss/wcs -40 C low | 0.66 | 436/474 | 338/352 | -1.06/-1.38, 0.32 | -0.02 | 0.34/1.41 | 1.226 |
+| sf 27 C nom | 0.74 | 312/326 | 249/255 | -1.24/-0.61, -0.62 | 0.02 | 0.39/1.66 | 1.203 |
+| fs 27 C nom | 0.74 | 321/341 | 259/265 | -1.72/-1.13, -0.59 | -0.15 | 0.39/1.68 | 1.213 |
+| ss/wcs -40 C nom | 0.66 | 373/403 | 292/303 | -1.43/-0.98, -0.46 | -0.03 | 0.38/1.57 | 1.300 |
+| ff/bcs 85 C high | 0.83 | 252/261 | 204/207 | -1.40/-0.80, -0.59 | -0.14 | 0.44/1.98 | 1.224 |
+
+Schematic: tres 12.5 mV 128-252 ps (was 162-357), tau 11.9-23.9 ps, P(meta) 9.9e-7 (ss/85 C) and
+8.8e-7 (ss/-40 C), hysteresis <= 0.14 mV, Vce max 1.451 V, f-3dB 1.47-1.97 GHz, power 0.95-1.31 mW
+(clock 0.21-0.29 mW).
+
+| line | limit | session 4 (sch / extracted) | session 5 (sch / extracted) |
+|---|---|---|---|
+| extracted first-decision threshold (offset_sys) | +-0.5 mV | 6 of 8 corners (+1.05, +1.22 mV at ss/low) | **8 of 8**, -0.15..+0.02 mV |
+| 1/4 LSB resolve, extracted, p / n | <= 400 ps | tt 394 / -, ff 270-299 / 311-385, sf 390 / -, fs 405 / -, ss none | **p: 6 of 8, n: 5 of 8** (227-373 / 235-341 ps); ss/-40 C low 436/474, ss/85 C low 458/none, ss/-40 C nom -/403 |
+| 100 mV resolve, extracted | <= 400 ps | ss/85 C: none | **8 of 8**, 183-372 ps |
+| memory (hysteresis), extracted | +-0.5 mV | 2 of 8 (window edge at ss/85 C) | 3 of 8 pass, 4 more within 0.7 mV; ss/85 C 2.23 mV |
+| cycle-2 thresholds, extracted tt | - | -5.8 / -6.8 mV | -1.5 / -0.8 mV |
+| worst Vce (ff/bcs, -40 C, high) | <= 1.5 V | 1.487 / 1.389 V | **1.451 / 1.376 V** |
+| P(meta) schematic, ss/85 C / ss/-40 C | <= 1e-6 | 9.1e-7 / 7.4e-7 | 9.9e-7 / 8.8e-7 (thinner) |
+| preamp f-3dB | >= 1.8 GHz | 1.73-2.37 / 0.75-0.95 GHz | 1.47-1.97 / 0.65-0.83 GHz (worse: the dummies' junctions, see below) |
+| power per slice | <= 0.83 mW | 0.84-1.18 / 1.19-1.74 mW | 0.95-1.31 / 1.41-1.98 mW (worse) |
+| clock power | <= 0.2 mW | 0.18-0.25 / 0.30-0.40 mW | 0.21-0.29 / 0.34-0.44 mW (worse) |
+| slice | - | 185.5 x 61.1 um | 201.95 x 60.58 um (12,234 um^2) |
+
+The regeneration bench still finds no tau/P(meta) on the extracted netlist except at ff/-40 C
+(30.9 ps): its 1 mV decision at the second edge goes against the input (cycle-2 thresholds
+-0.4..-3.3 mV). kick_residual fails on the extracted netlist (3-7 mV at the -0.35 and 0 V taps,
+limit 2.5 mV); it failed the same way on the session-4 layout (3.3-5.5 mV, measured this session
+before any change), not on the schematic (<= 1.2 mV).
+Extraction note: Magic gives each dummy switch (source = drain on PP or PN) a source area of
+7.55 um^2 and perimeter 72 um, against 2.26 um^2 / 9.1 um for its drain; the node's other
+devices keep their own areas, so PP and PN carry about 5 um^2 and 63 um of junction more than
+drawn. Corrected by hand in a copy of the netlist: f-3dB +4-5 % (0.69-0.87 GHz at the four test
+corners instead of 0.65-0.83), 60-run offset sigma 5.33 instead of 5.41 mV. The tables above are
+the flow's netlist as extracted, artifact included.
+
+### Offset after session 5 (seed 1, 27 C, nominal supplies)
+Decomposition on the extracted netlist (mismatch switched off with `mm_ok=0` on every device but
+one group, same draws; 60 runs each): latch input pair alone 1.80 mV, cross-coupled NMOS+PMOS
+alone **4.08 mV**, every other MOS (tail, resets, equalisers, dummies, output stage) 0.18 mV,
+preamp (quads, loads, mirror) 2.82 mV; root sum 5.28 mV (all together: 5.41 mV). On the schematic the whole latch adds
+about 1.7 mV. The extracted latch starts regenerating with less input integrated (its X/Y and
+ON/OP carry 30 / 50 fF of wiring), so the cross pairs' mismatch (2 x 2 um per side) weighs most.
+Same-draw checks (60 runs, hand-edited copies of the extracted netlist, 5.41 mV as extracted):
+X/Y reset back to 0.5/0.5 um 5.40, dummy switches shrunk to 0.15 um 5.25, equaliser never closing
+5.43, S/R inverters back on VDDL 5.37, tail 4 x 4 um 5.21 mV: none of this session's changes is
+the cause. Different device lists draw different numbers for the same seed, so the session-4
+60-run figure (4.26 mV) and this one (5.41 mV) are not a same-draw comparison.
+
+**300 runs on this layout** (seed 1; `comparator_yield_mc300.md`, `comparator_offset_mc300.png`,
+run this session as `make comparator-mc` runs them, the two netlists in parallel): schematic
+sigma 3.13 mV (mean -0.31, preamp alone 2.65 mV), **extracted 4.78 mV** (mean -0.02, preamp alone
+2.89 mV). Limit 5 mV: met on the point estimate with 0.22 mV (4 %) of margin, less than the
+half-width of a 300-run sigma's 95 % interval (about +-8 %, 4.40-5.17 mV): the line is not met
+with confidence. Yield within +-1/2/3/5/7.5/10 mV: schematic 26/47/69/91/97/100 %, extracted
+17/30/44/68/89/96 %. Next step for it: larger cross-coupled devices (now 2 x 2 um per side), with
+the P(meta) line (2 % margin) watched, since they load ON/OP.
+
+### What the extracted slice still lacks (after session 5)
+- Resolve 1/4 LSB within 400 ps at the three ss corners (436-474 ps; 100 mV resolves everywhere).
+- Memory within 0.5 mV at 5 of 8 corners (0.59-0.69 mV at four, 2.23 mV at ss/85 C: the ON/OP
+  reset is slow there; a 2 um reset fixes it but fails P(meta) on the schematic).
+- Regeneration tau/P(meta) after extraction (the regen bench's 1 mV second decision goes against
+  the input: cycle-2 thresholds -0.4..-3.3 mV).
+- Preamp f-3dB (0.65-0.83 GHz extracted, 1.47-1.97 GHz schematic; limit 1.8 GHz), power per slice
+  (1.41-1.98 mW extracted, limit 0.83 mW), clock power, kick_residual on the extracted netlist.
+- Offset sigma: 4.78 mV extracted on 300 runs, margin inside the statistical uncertainty.
