@@ -66,9 +66,8 @@ proc cl::logic_block {insts ports vdd x0 y0 pins} {
     set rs {}
     foreach {n how} $pins {
         lassign [dict get $plan tracks $n] t a b
-        set sl [expr {$how eq "gate" ? [pgate_slot $plan $n] : ([string index $how 0] eq "a" ? $a : $b)}]
-        dict set rs $n [list [matchgrid::snap [expr {$sl * $S}]] [expr {[dict get $ly yp] - 0.40}] \
-                            [expr {[string index $how 1] eq "n" ? 0.10 : 0.15}]]
+        set sl [expr {$how eq "gate" ? [pgate_slot $plan $n] : ($how eq "a" ? $a : $b)}]
+        dict set rs $n [list [matchgrid::snap [expr {$sl * $S}]] [expr {[dict get $ly yp] - 0.40}]]
     }
     set xr0 [expr {$x1 - 0.6}]
     set k 0
@@ -84,12 +83,10 @@ proc cl::logic_block {insts ports vdd x0 y0 pins} {
     set bb [list [expr {$xr0 - $k * 0.7 - 0.5}] [expr {$y1 - 0.3}] [expr {$x2 + 0.5}] $y2]
     set dx [expr {$x0 - [lindex $bb 0]}]; set dy [expr {$y0 - [lindex $bb 1]}]
     move_block $bb $dx $dy 0.3
-    dict for {n xy} $rs { riser $n [expr {[lindex $xy 0] + $dx}] [expr {[lindex $xy 1] + $dy}] [lindex $xy 2] }
+    dict for {n xy} $rs { riser $n [expr {[lindex $xy 0] + $dx}] [expr {[lindex $xy 1] + $dy}] }
     return [dict create dx $dx dy $dy bbox [shift $bb $dx $dy] plan $plan y $ly]
 }
-# a riser foot of net at (x, y); hw: half width of the Metal4 riser (0.10 = the minimum width, for
-# a riser one logic slot (0.48 um) from another; its via4 gets a 0.30 um pad at the track)
-proc cl::riser {net x y {hw 0.15}} { variable risers; if {$hw eq ""} { set hw 0.15 }; dict lappend risers $net [list [matchgrid::snap $x] [matchgrid::snap $y] $hw] }
+proc cl::riser {net x y} { variable risers; dict lappend risers $net [list [matchgrid::snap $x] [matchgrid::snap $y]] }
 
 if {[catch {
 file mkdir $out
@@ -242,15 +239,14 @@ set xnext [expr {$x2 + $dx + 1.5}]
 puts "MG_BLOCK latch [cl::shift $lbb $dx $dy]"
 
 # ---- output stage, first part (VDD rail = VDDH): the inverters S = !ON, R = !OP next to the
-# latch (ON/OP stay short); S/R rise from their output columns (slot 'a' of their tracks, one
-# slot from the ON/OP gate risers: minimum-width risers)
-set e [cl::logic_block [comparator::buf_insts $P] {ON OP S R VDD VSS} VDDH $xnext $ybot {ON gate OP gate S an R an}]
+# latch (ON/OP stay short); the feet of S/R at their output columns (slot 'a' of their tracks)
+# are routed locally under the rows (below), not through the channel
+set e [cl::logic_block [comparator::buf_insts $P] {ON OP S R VDD VSS} VDDH $xnext $ybot {ON gate OP gate S a R a}]
 # 4 um to the NOR row: its VDDL/VSS rail risers (its left edge) 1.5 um away put 0.5 fF more on
 # OP than on ON and moved the extracted first-decision threshold to +0.5..+0.8 mV at the four
 # test corners; at 4 um it is within +-0.1 mV (measured)
 set xnext [expr {[lindex [dict get $e bbox] 2] + 4.0}]
 puts "MG_BLOCK bufrow [dict get $e bbox]"
-set ybufrow_top [lindex [dict get $e bbox] 3]
 # ---- output row (VDD rail = VDDL): the NOR set/reset latch
 set e [cl::logic_block [comparator::logic_insts $P] {S R OUT OUTB VDD VSS} VDDL $xnext $ybot {S gate R gate}]
 # OUT / OUTB: Metal3 tracks to the right edge later (their y and right end)
@@ -274,7 +270,7 @@ foreach n {S R} {
     dict unset cl::risers $n
     set xs [lmap f $fl {lindex $f 0}]
     foreach f $fl {
-        lassign $f x yf hw
+        lassign $f x yf
         matchgrid::rect metal4 [expr {$x - 0.10}] [expr {$ylocal - 0.15}] [expr {$x + 0.10}] [expr {$yf + 0.15}]
         matchgrid::rect metal4 [expr {$x - 0.15}] [expr {$ylocal - 0.15}] [expr {$x + 0.15}] [expr {$ylocal + 0.15}]
         matchgrid::rect via4 [expr {$x - 0.1}] [expr {$ylocal - 0.1}] [expr {$x + 0.1}] [expr {$ylocal + 0.1}]
@@ -346,7 +342,7 @@ proc cl::span {n strapx xleft} {
     if {$n in {REFP REFN}} { lappend xs $xleft }
     return [list [expr {[tcl::mathfunc::min {*}$xs] - 0.2}] [expr {[tcl::mathfunc::max {*}$xs] + 0.2}]]
 }
-set mate {PP PN PN PP E1 E2 E2 E1 X Y Y X ON OP OP ON S R R S INP INN INN INP REFP REFN REFN REFP}
+set mate {PP PN PN PP E1 E2 E2 E1 X Y Y X ON OP OP ON INP INN INN INP REFP REFN REFN REFP}
 dict for {n y} $tracky {
     lassign [cl::span $n $strapx $xleft] xa xb
     if {[dict exists $mate $n] && [dict exists $tracky [dict get $mate $n]]} {
@@ -358,9 +354,8 @@ dict for {n y} $tracky {
     if {[dict exists $cl::risers $n]} {
         foreach f [dict get $cl::risers $n] {
             if {$n ni $nets} break
-            lassign $f x yf hw
-            matchgrid::rect metal4 [expr {$x - $hw}] [expr {$yf - 0.15}] [expr {$x + $hw}] [expr {$y + 0.15}]
-            matchgrid::rect metal4 [expr {$x - 0.15}] [expr {$y - 0.15}] [expr {$x + 0.15}] [expr {$y + 0.15}]
+            lassign $f x yf
+            matchgrid::rect metal4 [expr {$x - 0.15}] [expr {$yf - 0.15}] [expr {$x + 0.15}] [expr {$y + 0.15}]
             matchgrid::rect via4 [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
         }
     }
