@@ -103,7 +103,7 @@ proc comparator::eq_insts {p} {
     set dq [expr {[llength $d] > 1 ? "D[expr {[llength $d] - 1}]" : "CKH"}]
     set wd [expr {[dict get $p peq_w] / 2.0}]
     lappend out [list pswitch qDP [list a PP y PP en $dq] [list wp $wd]]
-    lappend out [list pswitch qEQ {a PP y PN en CKB} [list wp [expr {[dict get $p peq_w] / 2.0}] m 2]]
+    lappend out [list pswitch qEQ {a PP y PN en CKB} [list wp $wd m 2]]
     lappend out [list pswitch qDN [list a PN y PN en $dq] [list wp $wd]]
     return $out
 }
