@@ -35,6 +35,22 @@ proc res {file q cond} {
     foreach l [split [rfile $file] \n] { if {[lindex $l 0] eq $q && [string match $cond [lindex $l 1]]} { return [lindex $l 2] } }
     return ""
 }
+# worst npn Vce in a run_bench results file (the largest vce_max over its taps and corners)
+proc vce_worst {file} {
+    set m 0
+    foreach l [split [rfile $file] \n] { if {[lindex $l 0] eq "vce_max"} { set m [expr {max($m, [lindex $l 2])}] } }
+    return $m
+}
+# copy of netlist `in` without the device lines matching `re`, written to `out`; returns how many were dropped
+proc drop_devices {in out re} {
+    set kept {}; set cut 0
+    foreach l [split [rfile $in] \n] {
+        if {[regexp $re $l]} { incr cut; continue }
+        lappend kept $l
+    }
+    set fh [open $out w]; puts -nonewline $fh [join $kept \n]; close $fh
+    return $cut
+}
 
 # ---------------------------------------------------------------- description and schematic
 test comparator-desc-1 {device counts and ports of the slice description} -body {
@@ -100,27 +116,17 @@ test comparator-bench-2 {schematic: latch tau <= 27 ps and P(meta) <= 1e-6 at th
 } -result {1 1 1 1}
 
 test comparator-bench-3 {schematic: worst npn Vce at vce_worst (ff/bcs, -40 C, high supplies) <= 1.5 V} -constraints {kit tools} -body {
-    set m 0
-    foreach l [split [rfile $OUT/sch/results.txt] \n] {
-        if {[lindex $l 0] eq "vce_max"} { set m [expr {max($m, [lindex $l 2])}] }
-    }
+    set m [vce_worst $OUT/sch/results.txt]
     list [expr {$m > 1.2}] [expr {$m <= 1.5}]
 } -result {1 1}
 
 test comparator-soa-1 {schematic: the equaliser's half-size dummy switches hold the worst npn Vce at vce_worst within 1.5 V; with the two dummies removed from the netlist it exceeds 1.5 V (1.450 -> 1.544 V measured)} -constraints {kit tools} -body {
     # the xschem netlist that comparator-bench-1 simulated
-    set kept {}; set cut 0
-    foreach l [split [rfile $OUT/sch/comparator.spice] \n] {
-        if {[regexp {^XMqD[PN]_\S+ (PP|PN) D2 (PP|PN) VDDH sg13_lv_pmos} $l]} { incr cut; continue }
-        lappend kept $l
-    }
-    set fh [open $OUT/nodummy.spice w]; puts -nonewline $fh [join $kept \n]; close $fh
+    set cut [drop_devices $OUT/sch/comparator.spice $OUT/nodummy.spice {^XMqD[PN]_\S+ (PP|PN) D2 (PP|PN) VDDH sg13_lv_pmos}]
     set m {}
     foreach {d o} [list $OUT/sch/comparator.spice $OUT/soa_dummy $OUT/nodummy.spice $OUT/soa_nodummy] {
         lassign [run tclsh $CELL/bench/run_bench.tcl -out $o -dut $d -set vce_worst -runs 0 -jobs $JOBS -only swing -limits ""] rc out
-        set v 0
-        foreach l [split [rfile $o/results.txt] \n] { if {[lindex $l 0] eq "vce_max"} { set v [expr {max($v, [lindex $l 2])}] } }
-        lappend m $v
+        lappend m [vce_worst $o/results.txt]
     }
     lassign $m with without
     puts "worst npn Vce at vce_worst: [format %.3f $with] V with the dummy switches, [format %.3f $without] V without"
@@ -179,12 +185,7 @@ test comparator-tile-3 {two slices at the pitch are DRC clean (Magic and KLayout
 test comparator-memory-1 {extracted: the preamp-output equaliser cuts the memory of the previous decision at tt by more than half (its PMOS removed from the extracted netlist: -0.69 -> 3.87 mV, limit 0.5 mV)} -constraints {kit tools} -body {
     set c $OUT/signoff/comparator_c.spice
     # the equaliser's devices: sg13_lv_pmos with gate CKB between PP and PN (either orientation)
-    set kept {}; set cut 0
-    foreach l [split [rfile $c] \n] {
-        if {[regexp {^X\S+ (PP|PN) CKB (PP|PN) VDDH sg13_lv_pmos} $l]} { incr cut; continue }
-        lappend kept $l
-    }
-    set fh [open $OUT/noeq_c.spice w]; puts -nonewline $fh [join $kept \n]; close $fh
+    set cut [drop_devices $c $OUT/noeq_c.spice {^X\S+ (PP|PN) CKB (PP|PN) VDDH sg13_lv_pmos}]
     set h {}
     foreach {d o} [list $c $OUT/mem_eq $OUT/noeq_c.spice $OUT/mem_noeq] {
         lassign [run tclsh $CELL/bench/run_bench.tcl -out $o -dut $d -tag pex -set nominal -runs 0 -jobs $JOBS -only memory] rc out
