@@ -1,0 +1,417 @@
+# flow/ledger.tcl -- the spec ledger (spec/ledger.tcl) filled with the values measured in one run.
+#
+#   tclsh flow/ledger.tcl ?-build DIR? ?-ledger FILE? ?-since STAMP? ?-release 0|1? ?-out FILE?
+#
+# For every row of the ledger: the values its bench wrote (results files under -build, one
+# "<quantity> <condition> <value>" line each), at the row's three corners (typical and two
+# extremes of spec/corners.tcl), judged against the limit in force; one line per row
+#   id | brief | limit | typical | extreme 1 | extreme 2 | MC (runs, seed) | margin | STATUS
+# with STATUS MET, NOT MET (a value past its limit, or a value that is not a number) or NOT
+# MEASURED (no bench yet, no result at a corner, or a result file older than -since). Then the
+# unmet list: every row NOT MET or NOT MEASURED, one per line. Limits are inclusive: a value equal
+# to its limit meets it. A Monte Carlo sigma row (stat ucb95) is judged on the 95 % upper
+# confidence bound of the sample sigma (chi-square with runs-1 degrees of freedom).
+# -since STAMP: only result files modified at or after STAMP count (make test touches it first,
+# so a value from an earlier run can never fill a row). Default: build/ledger/run.stamp if it exists.
+# Exit: 0 printed (the unmet list is informative); with -release 1: 1 while the unmet list holds a
+# row ("release: REFUSED"); 2 on a malformed ledger or bad arguments.
+#
+# Sourceable (namespace ::ledger): load, validate, rule_violations, fill, report, quantities,
+# foreign_fails, ucb95.
+
+namespace eval ::ledger {
+    variable top [file normalize [file join [file dirname [info script]] ..]]
+    variable keys {id line brief from first limit revision unit scale block bench src corners mc use}
+}
+
+proc ::ledger::slurp {f} { set fh [open $f]; set t [read $fh]; close $fh; return $t }
+
+# ---------------------------------------------------------------- loading and the schema
+# Rows of a ledger file (default spec/ledger.tcl), validated; errors name the row and the field.
+proc ::ledger::load {{file ""}} {
+    variable top
+    if {$file eq ""} { set file [file join $top spec ledger.tcl] }
+    if {![file exists $file]} { error "ledger: '$file' does not exist" }
+    set i [interp create -safe]
+    set rc [catch {$i eval [slurp $file]} msg]
+    if {!$rc} { set rc [catch {$i eval {set ::matchgrid::ledger::rows}} rows] ; if {$rc} { set msg $rows } }
+    interp delete $i
+    if {$rc} { error "ledger: '$file' does not read as a ledger: $msg" }
+    set errs [validate $rows]
+    if {[llength $errs]} { error "ledger: '$file' is malformed:\n  [join $errs "\n  "]" }
+    return $rows
+}
+
+proc ::ledger::is_limit {x} { expr {$x eq "-" || [string is double -strict $x]} }
+
+# Schema errors of a list of rows (empty: well-formed).
+proc ::ledger::validate {rows} {
+    variable keys
+    set errs {}; set ids {}
+    if {![llength $rows]} { return [list "no rows"] }
+    set sets [corner_sets]
+    foreach r $rows {
+        if {[catch {dict size $r}]} { lappend errs "a row is not a key-value list: [string range $r 0 60]"; continue }
+        set id [expr {[dict exists $r id] ? [dict get $r id] : "?"}]
+        foreach k $keys { if {![dict exists $r $k]} { lappend errs "$id: no field '$k'" } }
+        foreach k [dict keys $r] { if {$k ni $keys} { lappend errs "$id: unknown field '$k'" } }
+        if {[llength $errs]} continue
+        if {![regexp {^[a-z][a-z0-9_]*$} $id]} { lappend errs "$id: id must be lower-case letters, digits, _" }
+        if {$id in $ids} { lappend errs "$id: id appears twice" }
+        lappend ids $id
+        foreach k {first limit} {
+            set l [dict get $r $k]
+            if {[llength $l] != 2 || ![is_limit [lindex $l 0]] || ![is_limit [lindex $l 1]]} {
+                lappend errs "$id: $k must be {min max}, each a number or -: '$l'"; continue
+            }
+            lassign $l mn mx
+            if {$mn eq "-" && $mx eq "-"} { lappend errs "$id: $k has no side" }
+            if {$mn ne "-" && $mx ne "-" && $mn > $mx} { lappend errs "$id: $k min $mn above max $mx" }
+        }
+        if {[string trim [dict get $r brief]] eq ""} { lappend errs "$id: empty brief" }
+        set from [dict get $r from]
+        if {[dict get $r brief] eq "derived"} {
+            if {![regexp {^docs/spec\.md \S+} $from]} { lappend errs "$id: a derived row names its docs/spec.md section in 'from'" }
+        } elseif {$from ne "brief"} { lappend errs "$id: a brief row has from 'brief'" }
+        if {![string is double -strict [dict get $r scale]] || [dict get $r scale] <= 0} { lappend errs "$id: scale must be a positive number" }
+        if {[dict get $r mc] ni {0 1}} { lappend errs "$id: mc must be 0 or 1" }
+        set cs [dict get $r corners]
+        if {![llength $cs]} { lappend errs "$id: no corners" }
+        foreach c $cs { if {$c ni $sets} { lappend errs "$id: corner '$c' is not a one-corner set of spec/corners.tcl" } }
+        set src [dict get $r src]
+        if {$src ne "none"} {
+            if {[catch {dict size $src}] || ![dict exists $src file] || ![dict exists $src q]} {
+                lappend errs "$id: src must be none or {file F q Q ...}"
+            } else {
+                foreach k [dict keys $src] { if {$k ni {file q si stat runs cond}} { lappend errs "$id: src has an unknown key '$k'" } }
+                set st [expr {[dict exists $src stat] ? [dict get $src stat] : "value"}]
+                if {$st ni {value ucb95}} { lappend errs "$id: src stat must be value or ucb95" }
+                if {$st eq "ucb95" && ![dict exists $src runs]} { lappend errs "$id: src stat ucb95 needs 'runs'" }
+                if {[dict exists $src si] && (![string is double -strict [dict get $src si]] || [dict get $src si] <= 0)} {
+                    lappend errs "$id: src si must be a positive number"
+                }
+            }
+        }
+        set rev [dict get $r revision]
+        if {[llength $rev]} {
+            if {[catch {dict size $rev}] || [lsort [dict keys $rev]] ne {factor reason section}} {
+                lappend errs "$id: revision must be {} or one {section S factor F reason R}"
+            }
+        }
+        foreach u [dict get $r use] {
+            if {[llength $u] ni {3 4} || [lindex $u 2] ni {min max both}} {
+                lappend errs "$id: use entry '$u' must be {file quantity min|max|both ?si?}"
+            }
+        }
+    }
+    return $errs
+}
+
+# Names of the sets of spec/corners.tcl that are one corner each.
+proc ::ledger::corner_sets {} {
+    variable top
+    if {![llength [info commands ::matchgrid::corners::set_of]]} {
+        uplevel #0 [list source [file join $top spec corners.tcl]]
+    }
+    set out {}
+    foreach n [dict keys [matchgrid::corners::field sets]] {
+        if {$n ne "full" && [llength [matchgrid::corners::set_of $n]] == 1} { lappend out $n }
+    }
+    return $out
+}
+
+# The tags by which a bench names the corner of set `name`: the full tag of spec/corners.tcl
+# (tt_typ_typ_T27_Lnom_Hnom) and the logic benches' tag (tt_T27_Lnom).
+proc ::ledger::tags {name} {
+    corner_sets
+    set c [lindex [matchgrid::corners::set_of $name] 0]
+    return [list [dict get $c tag] "[dict get $c mos]_T[dict get $c temp]_L[dict get $c vddl_name]"]
+}
+
+# docs/spec.md as dict: section number (the "N" of a heading "## N. title") -> its text
+proc ::ledger::spec_sections {md} {
+    set out [dict create]; set cur ""
+    foreach l [split $md \n] {
+        if {[regexp {^#+ (\d+)\.} $l -> n]} { set cur $n; dict set out $cur "$l\n"; continue }
+        if {$cur ne ""} { dict append out $cur "$l\n" }
+    }
+    return $out
+}
+
+# ---------------------------------------------------------------- the limit rule
+# Rows that break the limit rule: a limit differs from its first figure only through one revision,
+# by a factor of 2 at most (same sign), whose section (its number) is a heading of docs/spec.md
+# that names the row; the stated factor is the real one (within 1 %); a derived row's 'from'
+# section exists.
+proc ::ledger::rule_violations {rows {specmd ""}} {
+    variable top
+    if {$specmd eq ""} { set specmd [file join $top docs spec.md] }
+    set md [slurp $specmd]
+    set bad {}
+    foreach r $rows {
+        set id [dict get $r id]
+        set rev [dict get $r revision]
+        set first [dict get $r first]; set lim [dict get $r limit]
+        if {[regexp {^docs/spec\.md (\S+)$} [dict get $r from] -> fs] && ![dict exists [spec_sections $md] $fs]} {
+            lappend bad "$id: its line comes from docs/spec.md section $fs, which is not a numbered heading there"
+        }
+        if {![llength $rev]} {
+            if {$first ne $lim} { lappend bad "$id: limit {$lim} differs from its first figure {$first} without a revision" }
+            continue
+        }
+        set worst 1.0
+        foreach a $first b $lim side {min max} {
+            if {$a eq $b} continue
+            if {$a eq "-" || $b eq "-"} { lappend bad "$id: revision opens or closes the $side side ($a -> $b)"; continue }
+            if {$a == 0 || $b == 0 || ($a < 0) != ($b < 0)} { lappend bad "$id: revision of the $side side $a -> $b is not a factor"; continue }
+            set f [expr {double($b) / $a}]
+            if {$f > 2.0 + 1e-9 || $f < 0.5 - 1e-9} { lappend bad "$id: $side limit revised by a factor of [format %.3g $f] ($a -> $b): at most 2" }
+            if {abs(log($f)) > abs(log($worst))} { set worst $f }
+        }
+        if {$worst == 1.0} { lappend bad "$id: a revision that changes nothing" }
+        set sf [dict get $rev factor]
+        if {![string is double -strict $sf] || $sf <= 0 || abs($sf / $worst - 1.0) > 0.01} {
+            lappend bad "$id: revision states factor $sf, the limit moved by [format %.4g $worst]"
+        }
+        set sec [dict get $rev section]
+        set secs [spec_sections $md]
+        if {![dict exists $secs $sec]} {
+            lappend bad "$id: revision section '$sec' is not a numbered heading of docs/spec.md"
+        } elseif {[string first $id [dict get $secs $sec]] < 0} {
+            lappend bad "$id: docs/spec.md section $sec does not name the row"
+        }
+        if {[string trim [dict get $rev reason]] eq ""} { lappend bad "$id: revision without a reason" }
+    }
+    return $bad
+}
+
+# ---------------------------------------------------------------- results
+# {quantity condition value} lines of a results file ("" when it does not exist).
+proc ::ledger::read_results {f} {
+    set out {}
+    if {![file exists $f]} { return $out }
+    foreach l [split [slurp $f] \n] {
+        set l [string trim $l]
+        if {$l eq "" || [string index $l 0] eq "#"} continue
+        set w [regexp -all -inline {\S+} $l]
+        lappend out [list [lindex $w 0] [lindex $w 1] [join [lrange $w 2 end] " "]]
+    }
+    return $out
+}
+
+# Does condition `cond` belong to the corner with these tags (one /-separated segment)?
+proc ::ledger::cond_at {cond tags} {
+    foreach s [split $cond /] { if {$s in $tags} { return 1 } }
+    return 0
+}
+
+proc ::ledger::num {v} {
+    if {![string is double -strict $v] || [regexp -nocase {nan|inf} $v]} { return "" }
+    return [expr {double($v)}]
+}
+
+# chi-square quantile (Wilson-Hilferty), p = 0.05, k degrees of freedom; UCB95 of a sample sigma
+proc ::ledger::ucb95 {s n} {
+    set k [expr {$n - 1.0}]
+    set z -1.6448536
+    set q [expr {$k * (1.0 - 2.0 / (9.0 * $k) + $z * sqrt(2.0 / (9.0 * $k))) ** 3}]
+    return [expr {$s * sqrt($k / $q)}]
+}
+
+# Margin of value v against {min max} in SI: the smaller of the two sides' distances, relative
+# to the limit where it is not zero. Returns {margin relative?} with margin < 0 past the limit.
+proc ::ledger::margin {v lim} {
+    lassign $lim mn mx
+    set best ""
+    foreach l [list $mn $mx] s {1 -1} {
+        if {$l eq "-"} continue
+        set d [expr {$s * ($v - $l)}]
+        set m [expr {$l != 0 ? $d / abs($l) : $d}]
+        set rel [expr {$l != 0}]
+        if {$best eq "" || $m < [lindex $best 0]} { set best [list $m $rel] }
+    }
+    return $best
+}
+
+# One row filled: dict status, cols (list of display strings), mc, margin, reason, worst
+proc ::ledger::fill {r build since} {
+    set src [dict get $r src]
+    set lim [dict get $r limit]
+    set scale [dict get $r scale]
+    set ncol [llength [dict get $r corners]]
+    set cols [lrepeat $ncol "-"]
+    if {$src eq "none"} {
+        return [dict create status "NOT MEASURED" cols $cols mc - margin - reason "no bench yet: [dict get $r block] not built"]
+    }
+    set f [file join $build [dict get $src file]]
+    if {![file exists $f]} {
+        return [dict create status "NOT MEASURED" cols $cols mc - margin - reason "no results: [dict get $src file] not written in this run"]
+    }
+    if {$since ne "" && [file mtime $f] < $since} {
+        return [dict create status "NOT MEASURED" cols $cols mc - margin - reason "stale: [dict get $src file] is older than this run"]
+    }
+    set si [expr {[dict exists $src si] ? [dict get $src si] : 1.0}]
+    set stat [expr {[dict exists $src stat] ? [dict get $src stat] : "value"}]
+    set res [read_results $f]
+    set cols {}; set missing {}; set failed {}; set worst ""; set mcs {}
+    foreach c [dict get $r corners] {
+        set tags [tags $c]
+        set vals {}
+        foreach l $res {
+            lassign $l q cond v
+            if {$q ni [dict get $src q]} continue
+            if {[dict exists $src cond]} { if {![string match [dict get $src cond] $cond]} continue } elseif {![cond_at $cond $tags]} continue
+            lappend vals $v
+        }
+        if {![llength $vals]} { lappend cols "-"; lappend missing $c; continue }
+        set show ""
+        if {$stat eq "ucb95"} {
+            set runs ""; set seed ""
+            foreach l $res {
+                lassign $l q cond v
+                if {$q eq [dict get $src runs] && [cond_at $cond $tags] && [regexp {/seed(\d+)$} $cond -> sd]} { set runs $v; set seed $sd }
+            }
+            if {$runs eq "" || ![string is integer -strict $runs] || $runs < 2} {
+                lappend cols "no run count"; lappend missing $c; continue
+            }
+            lappend mcs "$runs runs seed $seed"
+            set s [num [lindex $vals 0]]
+            if {[llength $vals] != 1} { lappend cols "[llength $vals] sigmas"; lappend failed "$c: [llength $vals] sigma values"; continue }
+            if {$s eq ""} { lappend cols [lindex $vals 0]; lappend failed "$c: sigma [lindex $vals 0]"; continue }
+            set u [expr {[ucb95 [expr {$s * $si}] $runs]}]
+            set vals [list [expr {$u / $si}]]
+            set show "s [fmt [expr {$s * $si / $scale}]] ucb "
+        }
+        # every value judged; the column shows the one with the least margin
+        set cw ""; set cv ""
+        foreach v $vals {
+            set x [num $v]
+            if {$x eq ""} { set cw [list -1e300 0]; set cv $v; lappend failed "$c: value '$v'"; break }
+            set x [expr {$x * $si}]
+            set m [margin $x $lim]
+            if {$cw eq "" || [lindex $m 0] < [lindex $cw 0]} { set cw $m; set cv $x }
+        }
+        if {[lindex $cw 0] < 0 && [lindex $cw 0] > -1e300} { lappend failed "$c: [fmt [expr {$cv / $scale}]] past the limit" }
+        if {$worst eq "" || [lindex $cw 0] < [lindex $worst 0]} { set worst $cw }
+        lappend cols "$show[expr {[string is double -strict $cv] ? [fmt [expr {$cv / $scale}]] : $cv}]"
+    }
+    set mc [expr {[llength $mcs] ? [join [lsort -unique $mcs] ", "] : "-"}]
+    set mtxt "-"
+    if {$worst ne "" && [lindex $worst 0] > -1e300} {
+        set mtxt [expr {[lindex $worst 1] ? "[format %+.1f [expr {100.0 * [lindex $worst 0]}]] %" : "[fmt [expr {[lindex $worst 0] / $scale}]] [dict get $r unit]"}]
+    }
+    if {[llength $failed]} {
+        set st "NOT MET"; set why [join $failed "; "]
+    } elseif {[llength $missing]} {
+        set st "NOT MEASURED"; set why "no result at [join $missing {, }]"
+    } else { set st MET; set why "" }
+    return [dict create status $st cols $cols mc $mc margin $mtxt reason $why]
+}
+
+proc ::ledger::fmt {x} { return [format %.4g $x] }
+
+proc ::ledger::fmt_limit {r} {
+    lassign [dict get $r limit] mn mx
+    set s [dict get $r scale]; set u [dict get $r unit]
+    if {$mn ne "-" && $mx ne "-" && $mn == $mx} { set t "= [fmt [expr {$mn / $s}]]" } \
+    elseif {$mn ne "-" && $mx ne "-"} { set t "[fmt [expr {$mn / $s}]] .. [fmt [expr {$mx / $s}]]" } \
+    elseif {$mn ne "-"} { set t ">= [fmt [expr {$mn / $s}]]" } else { set t "<= [fmt [expr {$mx / $s}]]" }
+    if {$u ne ""} { append t " $u" }
+    if {[llength [dict get $r revision]]} { append t " (rev. [dict get $r revision section], x[dict get $r revision factor])" }
+    return $t
+}
+
+# ---------------------------------------------------------------- the report
+# Prints the ledger and the unmet list on chan; returns the unmet list (one "id: STATUS ..." each).
+proc ::ledger::report {rows build since {chan stdout}} {
+    variable top
+    set hdr [list id brief limit]
+    set cnames {}
+    foreach c [dict get [lindex $rows 0] corners] { lappend cnames $c }
+    lappend hdr "typical ([lindex $cnames 0])" "extreme 1 ([lindex $cnames 1])" "extreme 2 ([lindex $cnames 2])" "MC (runs, seed)" margin STATUS
+    puts $chan "ledger: [llength $rows] rows, values measured [expr {$since eq "" ? "(no run stamp)" : "since [clock format $since -format {%Y-%m-%d %H:%M:%S}]"}] in $build"
+    puts $chan [join $hdr " | "]
+    set unmet {}; set n [dict create MET 0 "NOT MET" 0 "NOT MEASURED" 0]
+    foreach r $rows {
+        set f [fill $r $build $since]
+        set cols [dict get $f cols]
+        while {[llength $cols] < 3} { lappend cols "" }
+        set u [dict get $r unit]
+        set line [list [dict get $r id] [dict get $r brief] [fmt_limit $r]]
+        foreach c $cols cn [dict get $r corners] { if {$c ne "-" && $c ne "" && $u ne "" && [string is double -strict [lindex $c end]]} { set c "$c $u" }; lappend line [expr {$cn eq "" ? $c : $c}] }
+        lappend line [dict get $f mc] [dict get $f margin] [dict get $f status]
+        puts $chan [join $line " | "]
+        dict incr n [dict get $f status]
+        if {[dict get $f status] ne "MET"} {
+            lappend unmet "[dict get $r id]: [dict get $f status] - [dict get $r line] ([dict get $f reason])"
+        }
+    }
+    puts $chan ""
+    puts $chan "unmet list ([llength $unmet] rows):"
+    foreach u $unmet { puts $chan "  $u" }
+    puts $chan "ledger: [llength $rows] rows, [dict get $n MET] met, [dict get $n {NOT MET}] not met, [dict get $n {NOT MEASURED}] not measured"
+    return $unmet
+}
+
+# ---------------------------------------------------------------- for the tests of the benches
+# Quantities that the ledger reads from results file `rel` (path under build/).
+proc ::ledger::quantities {rel {rows ""}} {
+    if {$rows eq ""} { set rows [load] }
+    set qs {}
+    foreach r $rows {
+        set s [dict get $r src]
+        if {$s eq "none" || [dict get $s file] ne $rel} continue
+        foreach q [dict get $s q] { lappend qs $q }
+        if {[dict exists $s runs]} { lappend qs [dict get $s runs] }
+    }
+    return [lsort -unique $qs]
+}
+
+# FAIL lines of a flow/checker.tcl output that the ledger does not cover for results file `rel`:
+# a missing result, a count, a result without a limit, a malformed file (the bench did not measure
+# everything), and any limit verdict of a quantity that no ledger row reads from that file.
+proc ::ledger::foreign_fails {out rel {rows ""}} {
+    set qs [quantities $rel $rows]
+    set bad {}
+    foreach l [split $out \n] {
+        if {![string match "FAIL *" $l]} continue
+        set q [lindex $l 1]
+        if {$q in $qs && [regexp {: (below minimum|above maximum|value is not a number)$} $l]} continue
+        lappend bad $l
+    }
+    return $bad
+}
+
+# ---------------------------------------------------------------- command line
+proc ::ledger::main {argv} {
+    variable top
+    array set o [list -build [file join $top build] -ledger "" -since "" -release 0 -out ""]
+    foreach {k v} $argv {
+        if {![info exists o($k)]} { puts stderr "ledger: unknown option '$k'"; return 2 }
+        set o($k) $v
+    }
+    if {[catch {load $o(-ledger)} rows]} { puts "ledger: ERROR $rows"; return 2 }
+    set since ""
+    set stamp $o(-since)
+    if {$stamp eq ""} { set stamp [file join $o(-build) ledger run.stamp] ; if {![file exists $stamp]} { set stamp "" } }
+    if {$stamp ne ""} {
+        if {![file exists $stamp]} { puts "ledger: ERROR run stamp '$stamp' does not exist"; return 2 }
+        set since [file mtime $stamp]
+    }
+    set chans [list stdout]
+    if {$o(-out) ne ""} { file mkdir [file dirname $o(-out)]; lappend chans [open $o(-out) w] }
+    foreach ch $chans { set unmet [report $rows $o(-build) $since $ch] }
+    foreach ch [lrange $chans 1 end] { close $ch }
+    if {$o(-release)} {
+        if {[llength $unmet]} {
+            puts "release: REFUSED: the unmet list holds [llength $unmet] rows (above); no release while a figure is not met or not measured"
+            return 1
+        }
+        puts "release: every row of the ledger is MET"
+    }
+    return 0
+}
+
+if {[info exists ::argv0] && [file normalize $::argv0] eq [file normalize [info script]]} {
+    exit [::ledger::main $::argv]
+}
