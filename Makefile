@@ -34,8 +34,16 @@ $(VENV)/.stamp: Makefile
 	$(VENV)/bin/pip install -q "cace==$(CACE_VERSION)" "numpy==$(NUMPY_VERSION)"
 	@touch $@
 
+# The suite, then the ledger of what it measured; the suite's closing line is repeated last
+# ("suite: N passed, N failed, N skipped"). The ledger's unmet list does not fail the suite; a
+# ledger that cannot be read does.
 test: check-tools venv
-	$(TCLSH) tests/all.tcl
+	@mkdir -p $(BUILD)/ledger && rm -f $(BUILD)/ledger/suite.txt && touch $(BUILD)/ledger/run.stamp
+	@SUITE_SUMMARY=$(BUILD)/ledger/suite.txt $(TCLSH) tests/all.tcl; rc=$$?; \
+	  $(MAKE) --no-print-directory ledger || rc=1; \
+	  if [ -s $(BUILD)/ledger/suite.txt ]; then echo "suite: $$(cat $(BUILD)/ledger/suite.txt)"; \
+	  else echo "suite: the suite wrote no closing line"; rc=1; fi; \
+	  exit $$rc
 
 clean:
 	rm -rf $(BUILD)

@@ -282,23 +282,28 @@ proc ::ledger::fill {r build since} {
             set vals [list [expr {$u / $si}]]
             set show "s [fmt [expr {$s * $si / $scale}]] ucb "
         }
-        # every value judged; the column shows the one with the least margin
-        set cw ""; set cv ""
+        # every value judged; the column shows the one with the least margin (a value that is not
+        # a number fails the row and is shown as written)
+        set cw ""; set cv ""; set bad ""
         foreach v $vals {
             set x [num $v]
-            if {$x eq ""} { set cw [list -1e300 0]; set cv $v; lappend failed "$c: value '$v'"; break }
+            if {$x eq ""} { if {$v eq ""} { set bad "(no value)" } else { set bad $v }; break }
             set x [expr {$x * $si}]
             set m [margin $x $lim]
             if {$cw eq "" || [lindex $m 0] < [lindex $cw 0]} { set cw $m; set cv $x }
         }
-        if {[lindex $cw 0] < 0 && [lindex $cw 0] > -1e300} { lappend failed "$c: [fmt [expr {$cv / $scale}]] past the limit" }
+        if {$bad ne ""} { lappend cols "$show$bad"; lappend failed "$c: value $bad"; set nanrow 1; continue }
+        if {[lindex $cw 0] < 0} { lappend failed "$c: [fmt [expr {$cv / $scale}]] past the limit" }
         if {$worst eq "" || [lindex $cw 0] < [lindex $worst 0]} { set worst $cw }
-        lappend cols "$show[expr {[string is double -strict $cv] ? [fmt [expr {$cv / $scale}]] : $cv}]"
+        lappend cols "$show[fmt [expr {$cv / $scale}]]"
     }
     set mc [expr {[llength $mcs] ? [join [lsort -unique $mcs] ", "] : "-"}]
     set mtxt "-"
-    if {$worst ne "" && [lindex $worst 0] > -1e300} {
-        set mtxt [expr {[lindex $worst 1] ? "[format %+.1f [expr {100.0 * [lindex $worst 0]}]] %" : "[fmt [expr {[lindex $worst 0] / $scale}]] [dict get $r unit]"}]
+    if {$worst ne ""} {
+        set m [expr {[lindex $worst 0] + 0.0}]
+        if {[lindex $worst 1]} {
+            set mtxt "[format %+.1f [expr {abs($m) < 5e-4 ? 0.0 : 100.0 * $m}]] %"
+        } else { set mtxt [string trim "[format %+.4g [expr {$m / $scale}]] [dict get $r unit]"] }
     }
     if {[llength $failed]} {
         set st "NOT MET"; set why [join $failed "; "]
@@ -338,7 +343,10 @@ proc ::ledger::report {rows build since {chan stdout}} {
         while {[llength $cols] < 3} { lappend cols "" }
         set u [dict get $r unit]
         set line [list [dict get $r id] [dict get $r brief] [fmt_limit $r]]
-        foreach c $cols cn [dict get $r corners] { if {$c ne "-" && $c ne "" && $u ne "" && [string is double -strict [lindex $c end]]} { set c "$c $u" }; lappend line [expr {$cn eq "" ? $c : $c}] }
+        foreach c $cols {
+            if {$u ne "" && [llength $c] && [string is double -strict [lindex $c end]]} { append c " $u" }
+            lappend line $c
+        }
         lappend line [dict get $f mc] [dict get $f margin] [dict get $f status]
         puts $chan [join $line " | "]
         dict incr n [dict get $f status]
@@ -400,7 +408,9 @@ proc ::ledger::main {argv} {
     }
     set chans [list stdout]
     if {$o(-out) ne ""} { file mkdir [file dirname $o(-out)]; lappend chans [open $o(-out) w] }
-    foreach ch $chans { set unmet [report $rows $o(-build) $since $ch] }
+    foreach ch $chans {
+        if {[catch {report $rows $o(-build) $since $ch} unmet]} { puts "ledger: ERROR $unmet"; return 2 }
+    }
     foreach ch [lrange $chans 1 end] { close $ch }
     if {$o(-release)} {
         if {[llength $unmet]} {

@@ -28,4 +28,7 @@ foreach f $files {
 if {[llength $broken]} { puts "files that broke: $broken" }
 puts "suite time: [expr {[clock seconds]-$t0}] s"
 puts "$P passed, $F failed, $S skipped"
+if {[info exists ::env(SUITE_SUMMARY)]} {
+    set fh [open $::env(SUITE_SUMMARY) w]; puts $fh "$P passed, $F failed, $S skipped"; close $fh
+}
 exit [expr {($F > 0 || $P == 0) ? 1 : 0}]

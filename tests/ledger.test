@@ -1,0 +1,198 @@
+package require tcltest 2.5
+namespace import ::tcltest::*
+eval ::tcltest::configure $argv
+
+# The spec ledger (issue 14): spec/ledger.tcl read and held to its rules, flow/ledger.tcl's
+# judgement on every kind of case just past (and exactly at) a limit, the unmet list, the stamp
+# that keeps an earlier run's values out, and `make release` refusing while a row is unmet.
+# Fixtures: tests/cases/ledger/ (mini_ledger.tcl: one row per judging case over
+# out/demo/results.txt; met_ledger.tcl: every row met). Scratch: build/tests/ledger/.
+
+set TOP [file normalize [file join [file dirname [info script]] ..]]
+set FIX [file join $TOP tests cases ledger]
+set W   [file join $TOP build tests ledger]
+file delete -force $W
+file mkdir $W
+source [file join $TOP flow ledger.tcl]
+set env(PDK) ihp-sg13g2
+
+proc run {args} {
+    set rc [catch {exec {*}$args 2>@1} out opts]
+    if {$rc} {
+        set ec [dict get $opts -errorcode]
+        set rc [expr {[lindex $ec 0] eq "CHILDSTATUS" ? [lindex $ec 2] : -1}]
+    }
+    return [list $rc $out]
+}
+proc spit {f t} { set fh [open $f w]; puts -nonewline $fh $t; close $fh }
+proc row {rows id} { foreach r $rows { if {[dict get $r id] eq $id} { return $r } }; error "no row $id" }
+# the ledger's rows with row `id` changed by `args` (key value ...)
+proc changed {rows id args} {
+    lmap r $rows { if {[dict get $r id] eq $id} { foreach {k v} $args { dict set r $k $v } }; set r }
+}
+set ROWS [ledger::load]
+set MINI [ledger::load [file join $FIX mini_ledger.tcl]]
+proc status {id} {
+    set f [ledger::fill [row $::MINI $id] [file join $::FIX out] ""]
+    list [dict get $f status] [dict get $f cols]
+}
+
+# ---------------------------------------------------------------- the ledger itself
+test ledger-1.1 {the ledger reads and is well-formed} -body {
+    list [expr {[llength $ROWS] >= 35}] [ledger::validate $ROWS]
+} -result {1 {}}
+
+test ledger-1.2 {every line of the brief's table is a row, its figure verbatim} -body {
+    set got {}
+    foreach r $ROWS { if {[dict get $r from] eq "brief"} { lappend got [dict get $r id] [dict get $r brief] } }
+    set got
+} -result {full_scale {0.8 Vpp differential (LSB 50 mV)} rate {5 GS/s aggregate} rate_channel {1.25 GS/s per channel} offset_sigma {<= 5 mV} dnl {within 0.5 LSB over corners and mismatch} inl {within 0.5 LSB over corners and mismatch} power_total {< 50 mW} area {< 0.15 mm^2} npn_vce {no Vce above 1.5 V at the fast corner and high supply} ctle_gain {0 dB +-1 dB} ctle_peaking {>= 6 dB near 2.5 GHz} ctle_offset {<= 3 mV}}
+
+test ledger-1.3 {the derived lines of docs/spec.md are rows (hold node, latch tau and P(meta), encoder, pulses, switch settling)} -body {
+    set ids [lmap r $ROWS {dict get $r id}]
+    lmap id {hold_cap latch_tau p_meta encoder_bubble encoder_settle pulse_gap pulse_window channel_skew switch_settle} { expr {$id in $ids} }
+} -result {1 1 1 1 1 1 1 1 1}
+
+test ledger-1.4 {every row with corners has typical and the two extremes of spec/corners.tcl; the Monte Carlo rows are marked} -body {
+    set bad {}
+    foreach r $ROWS {
+        set c [dict get $r corners]
+        if {$c ne {nominal speed_worst vce_worst} && !([dict get $r id] eq "area" && $c eq {nominal})} { lappend bad [dict get $r id] }
+    }
+    list $bad [lmap r $ROWS { expr {[dict get $r mc] ? [dict get $r id] : [continue]} }]
+} -result {{} {offset_sigma dnl inl ctle_offset}}
+
+test ledger-1.5 {every limit rule holds for the ledger as it is (no revision yet)} -body {
+    ledger::rule_violations $ROWS
+} -result {}
+
+test ledger-1.6 {a malformed ledger is an error naming the row and field; the command exits 2} -body {
+    set r [row $ROWS npn_vce]
+    set out {}
+    foreach {k v} {limit {1.5} limit {- abc} corners {nominal hot} src {q vce} mc 2 revision {factor 2}} {
+        set x $r; dict set x $k $v
+        lappend out [llength [ledger::validate [list $x]]]
+    }
+    set dup [ledger::validate [list $r $r]]
+    set x $r; dict unset x unit
+    spit $W/broken.tcl "namespace eval matchgrid::ledger { variable rows {[list $x]} }"
+    lassign [run tclsh $TOP/flow/ledger.tcl -ledger $W/broken.tcl -build $W] rc txt
+    list $out [string match "*id appears twice*" $dup] $rc [regexp {npn_vce: no field 'unit'} $txt]
+} -result {{1 1 1 1 1 1} 1 2 1}
+
+# ---------------------------------------------------------------- the limit rule (negative controls)
+test ledger-2.1 {negative control: a limit revised by 2.5x fails the rule, even with a section and a reason} -body {
+    set bad [ledger::rule_violations [changed $ROWS offset_sigma limit {- 12.5e-3} \
+        revision {section 1 factor 2.5 reason "offset_sigma: wider to pass"}]]
+    llength [lsearch -all -regexp $bad {^offset_sigma: max limit revised by a factor of 2.5 \(5e-3 -> 12.5e-3\): at most 2$}]
+} -result 1
+
+test ledger-2.2 {negative control: a limit changed without a revision fails the rule} -body {
+    ledger::rule_violations [changed $ROWS npn_vce limit {- 1.55}]
+} -result {{npn_vce: limit {- 1.55} differs from its first figure {- 1.5} without a revision}}
+
+test ledger-2.3 {a 1.5x revision with its reason in a numbered docs/spec.md section that names the row passes; a missing section, a section that does not name the row, a wrong stated factor fail} -body {
+    spit $W/spec.md "# spec\n## 1. Table\nrows\n## 13. Revisions\n- offset_sigma: the reason, with numbers.\n## 14. Other\nnothing\n"
+    set ok  [ledger::rule_violations [changed $ROWS offset_sigma limit {- 7.5e-3} revision {section 13 factor 1.5 reason "x"}] $W/spec.md]
+    set nos [ledger::rule_violations [changed $ROWS offset_sigma limit {- 7.5e-3} revision {section 15 factor 1.5 reason "x"}] $W/spec.md]
+    set non [ledger::rule_violations [changed $ROWS offset_sigma limit {- 7.5e-3} revision {section 14 factor 1.5 reason "x"}] $W/spec.md]
+    set wf  [ledger::rule_violations [changed $ROWS offset_sigma limit {- 7.5e-3} revision {section 13 factor 1.2 reason "x"}] $W/spec.md]
+    set ok [lsearch -all -inline -glob $ok offset_sigma*]
+    list $ok [regexp {section '15' is not a numbered heading} $nos] [regexp {section 14 does not name the row} $non] [regexp {states factor 1.2, the limit moved by 1.5} $wf]
+} -result {{} 1 1 1}
+
+test ledger-2.4 {negative control: a second revision, a revision that opens a side, a derived row whose section is gone} -body {
+    set two [ledger::validate [changed $ROWS npn_vce revision {{section 1 factor 1.1 reason a} {section 1 factor 1.1 reason b}}]]
+    set open [ledger::rule_violations [changed $ROWS npn_vce limit {- -} revision {section 1 factor 2 reason "npn_vce"}]]
+    set gone [ledger::rule_violations [changed $ROWS latch_tau from "docs/spec.md 99"]]
+    list [regexp {npn_vce: revision must be} $two] [regexp {opens or closes the max side} $open] [regexp {latch_tau: its line comes from docs/spec.md section 99} $gone]
+} -result {1 1 1}
+
+# ---------------------------------------------------------------- judging: every kind of case
+test ledger-3.1 {a value exactly at a maximum or a minimum meets it (limits are inclusive)} -body {
+    list [status at_max] [status at_min]
+} -result {{MET {0.5 0.9 1}} {MET {0.4 0.5 0.6}}}
+
+test ledger-3.2 {0.1 % above a maximum and 0.1 % below a minimum fail} -body {
+    list [lindex [status past_max] 0] [lindex [status past_min] 0]
+} -result {{NOT MET} {NOT MET}}
+
+test ledger-3.3 {a negative two-sided limit: 0.1 % past on the negative side fails, just inside passes} -body {
+    list [lindex [status neg_past] 0] [lindex [status neg_in] 0]
+} -result {{NOT MET} MET}
+
+test ledger-3.4 {an open side takes any value (1e30 against min 0 only)} -body { lindex [status open_side] 0 } -result MET
+
+test ledger-3.5 {a corner without a result is NOT MEASURED, never MET} -body { status one_missing } -result {{NOT MEASURED} {1 - 1}}
+
+test ledger-3.6 {NaN, inf and a line without a value fail the row} -body {
+    list [status is_nan] [status is_inf] [status no_value]
+} -result {{{NOT MET} {1 nan 1}} {{NOT MET} {1 1 inf}} {{NOT MET} {1 {(no value)} 1}}}
+
+test ledger-3.7 {every value at a corner is judged, not only the first (many taps)} -body { status many } -result {{NOT MET} {1.6 1.1 1.3}}
+
+test ledger-3.8 {logic-bench tags (tt_T27_Lnom) and a file in ps are read; a two-sided window} -body { status logic_ps } -result {MET {1.5e-10 1.6e-10 1.9e-10}}
+
+test ledger-3.9 {Monte Carlo sigma rows are judged on the 95 % upper confidence bound: 4.1 mV on 20 runs is 5.62 mV, past 5 mV; 3.0 mV on 60 runs is 3.54 mV} -body {
+    set a [ledger::fill [row $MINI sigma] $FIX/out ""]
+    set b [ledger::fill [row $MINI sigma_ok] $FIX/out ""]
+    list [dict get $a status] [lindex [dict get $a cols] 2] [dict get $a mc] [dict get $b status] [dict get $b mc] \
+        [format %.3f [expr {1e3 * [ledger::ucb95 4.1e-3 20]}]] [format %.3f [expr {1e3 * [ledger::ucb95 3.0e-3 60]}]]
+} -result {{NOT MET} {s 0.0041 ucb 0.00562} {20 runs seed 1} MET {60 runs seed 7} 5.620 3.541}
+
+test ledger-3.10 {the upper bound agrees with the chi-square quantiles of a table (19 dof: 10.117, 59 dof: 42.339, 299 dof: 259.96) within 0.3 %} -body {
+    lmap {n q} {20 10.117 60 42.339 300 259.96} {
+        expr {abs([ledger::ucb95 1.0 $n] / sqrt(($n - 1) / $q) - 1.0) < 0.003}
+    }
+} -result {1 1 1}
+
+test ledger-3.11 {a sigma without its run count, a quantity the file lacks, a file not written, a block not built: NOT MEASURED} -body {
+    lmap id {sigma_nr absent no_file no_bench} { lindex [status $id] 0 }
+} -result {{NOT MEASURED} {NOT MEASURED} {NOT MEASURED} {NOT MEASURED}}
+
+test ledger-3.12 {a results file older than the run stamp is stale: NOT MEASURED, whatever it says} -body {
+    file mkdir $W/old/demo
+    file copy -force $FIX/out/demo/results.txt $W/old/demo/results.txt
+    file mtime $W/old/demo/results.txt [expr {[clock seconds] - 100}]
+    spit $W/old/run.stamp ""
+    set f [ledger::fill [row $MINI at_max] $W/old [file mtime $W/old/run.stamp]]
+    set g [ledger::fill [row $MINI at_max] $W/old [expr {[file mtime $W/old/run.stamp] - 1000}]]
+    list [dict get $f status] [regexp {stale} [dict get $f reason]] [dict get $g status]
+} -result {{NOT MEASURED} 1 MET}
+
+test ledger-3.13 {the printed ledger: one line per row with brief, limit, three corners, MC, margin, status; then the unmet list} -body {
+    lassign [run tclsh $TOP/flow/ledger.tcl -ledger $FIX/mini_ledger.tcl -build $FIX/out -out $W/mini.txt] rc txt
+    set lines [split $txt \n]
+    set rowlines [lsearch -all -inline -regexp $lines {^[a-z_]+ \| (?!brief)}]
+    set unmet [lrange $lines [expr {[lsearch $lines {unmet list*}] + 1}] end-1]
+    list $rc [llength $rowlines] [lindex $rowlines 0] [llength $unmet] [lindex $lines end] [expr {[file size $W/mini.txt] > 0}]
+} -result {0 19 {at_max | derived | <= 1 | 0.5 | 0.9 | 1 | - | +0.0 % | MET} 13 {ledger: 19 rows, 6 met, 8 not met, 5 not measured} 1}
+
+# ---------------------------------------------------------------- release
+test ledger-4.1 {release: refused, with the unmet list, while it holds a row} -body {
+    lassign [run tclsh $TOP/flow/ledger.tcl -ledger $FIX/mini_ledger.tcl -build $FIX/out -release 1] rc txt
+    list $rc [regexp {release: REFUSED: the unmet list holds 13 rows} $txt] [regexp {past_max: NOT MET} $txt]
+} -result {1 1 1}
+
+test ledger-4.2 {release: allowed when every row is met} -body {
+    lassign [run tclsh $TOP/flow/ledger.tcl -ledger $FIX/met_ledger.tcl -build $FIX/out -release 1] rc txt
+    list $rc [regexp {release: every row of the ledger is MET} $txt]
+} -result {0 1}
+
+test ledger-4.3 {make release refuses with the project's ledger (rows for blocks not built yet) and writes no archive} -body {
+    file mkdir $W/rel
+    lassign [run make -s -C $TOP release BUILD=$W/rel] rc txt
+    list [expr {$rc != 0}] [regexp {release: REFUSED} $txt] [regexp {full_scale: NOT MEASURED} $txt] [glob -nocomplain $W/rel/release/*]
+} -result {1 1 1 {}}
+
+# ---------------------------------------------------------------- what the benches' tests ask of it
+test ledger-5.1 {quantities: what the ledger reads from one results file} -body {
+    ledger::quantities demo/results.txt $MINI
+} -result {absent at_max at_min is_inf is_nan logic_ps many neg_in neg_past no_value one_missing open_side past_max past_min runs runs_nr runs_ok sigma sigma_nr sigma_ok}
+
+test ledger-5.2 {foreign_fails: limit verdicts of ledger quantities are the ledger's; a missing result, a count, a verdict on another quantity are the test's} -body {
+    set out "FAIL at_max sch/x 2 limits \[-inf, 1\]: above maximum\nFAIL is_nan sch/x nan limits \[-inf, 2\]: value is not a number\nFAIL at_max - <missing> limits \[-inf, 1\]: no result for quantity 'at_max'\nFAIL at_max - count 2: expected 3 results\nFAIL gain sch/x 9 limits \[2.5, 5\]: above maximum\nPASS at_min sch/x 0.5 limits \[0.4, +inf\]\nchecker: 6 checked, 1 passed, 5 failed"
+    ledger::foreign_fails $out demo/results.txt $MINI
+} -result {{FAIL at_max - <missing> limits [-inf, 1]: no result for quantity 'at_max'} {FAIL at_max - count 2: expected 3 results} {FAIL gain sch/x 9 limits [2.5, 5]: above maximum}}
+
+cleanupTests
