@@ -145,21 +145,21 @@ namespace eval matchgrid::ledger {
          use {{cells/comparator/bench/comparator.limits hysteresis both}}}
 
         {id comparator_power line "power per comparator slice, every supply and its clock load (50 mW / 60 slices)"
-         brief derived from "docs/spec.md 12" first {- 0.83e-3} limit {- 0.83e-3} revision {}
+         brief derived from "docs/spec.md 13" first {- 0.83e-3} limit {- 0.83e-3} revision {}
          unit mW scale 1e-3 block comparator bench "comparator slice, extracted (Magic C)"
          src {file comparator/test/pex/results.txt q power_total}
          corners {nominal speed_worst vce_worst} mc 0
          use {{cells/comparator/bench/comparator.limits power_total max} {cells/comparator/cace/comparator.yaml power_total max}}}
 
         {id comparator_power_clock line "clock power per comparator slice (its share of the clock budget)"
-         brief derived from "docs/spec.md 12" first {- 0.2e-3} limit {- 0.2e-3} revision {}
+         brief derived from "docs/spec.md 13" first {- 0.2e-3} limit {- 0.2e-3} revision {}
          unit mW scale 1e-3 block comparator bench "comparator slice, extracted (Magic C)"
          src {file comparator/test/pex/results.txt q power_clock}
          corners {nominal speed_worst vce_worst} mc 0
          use {{cells/comparator/bench/comparator.limits power_clock max}}}
 
         {id kick_residual line "ladder tap error left at the next decision by a comparator's kickback (LSB/20)"
-         brief derived from "docs/spec.md 6" first {- 2.5e-3} limit {- 2.5e-3} revision {}
+         brief derived from "docs/spec.md 13" first {- 2.5e-3} limit {- 2.5e-3} revision {}
          unit mV scale 1e-3 block comparator bench "comparator slice, extracted (Magic C), 0.5 kohm taps"
          src {file comparator/test/pex/results.txt q kick_residual}
          corners {nominal speed_worst vce_worst} mc 0
@@ -243,14 +243,14 @@ namespace eval matchgrid::ledger {
          use {{cells/encoder/bench/encoder.limits istatic max 1e-6}}}
 
         {id mux_setup line "output mux set-up margin at the 5 GS/s sampling point"
-         brief derived from "docs/spec.md 11" first {10e-12 -} limit {10e-12 -} revision {}
+         brief derived from "docs/spec.md 13" first {10e-12 -} limit {10e-12 -} revision {}
          unit ps scale 1e-12 block mux bench "4:1 mux, extracted (Magic C)"
          src {file tests/digital/tb_mux/results.txt q setup_margin si 1e-12}
          corners {nominal speed_worst vce_worst} mc 0
          use {{cells/mux/bench/mux.limits setup_margin min 1e-12}}}
 
         {id mux_hold line "output mux hold margin at the 5 GS/s sampling point"
-         brief derived from "docs/spec.md 11" first {10e-12 -} limit {10e-12 -} revision {}
+         brief derived from "docs/spec.md 13" first {10e-12 -} limit {10e-12 -} revision {}
          unit ps scale 1e-12 block mux bench "4:1 mux, extracted (Magic C)"
          src {file tests/digital/tb_mux/results.txt q hold_margin si 1e-12}
          corners {nominal speed_worst vce_worst} mc 0

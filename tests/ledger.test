@@ -80,6 +80,11 @@ test ledger-1.6 {a malformed ledger is an error naming the row and field; the co
     list $out [string match "*id appears twice*" $dup] $rc [regexp {npn_vce: no field 'unit'} $txt]
 } -result {{1 1 1 1 1 1} 1 2 1}
 
+test ledger-1.7 {docs/spec.md section 13 names every row of the ledger (the index of reasons)} -body {
+    set s13 [dict get [ledger::spec_sections [ledger::slurp [file join $TOP docs spec.md]]] 13]
+    lmap r $ROWS { expr {[string first "`[dict get $r id]`" $s13] >= 0 ? [continue] : [dict get $r id]} }
+} -result {}
+
 # ---------------------------------------------------------------- the limit rule (negative controls)
 test ledger-2.1 {negative control: a limit revised by 2.5x fails the rule, even with a section and a reason} -body {
     set bad [ledger::rule_violations [changed $ROWS offset_sigma limit {- 12.5e-3} \
