@@ -22,9 +22,21 @@ missing, `make` stops at once and names it.
 ## The two commands
 
     make        # builds every layout, runs DRC, LVS, extraction and the datasheets, writes docs/
-    make test   # the test suite (tests/all.tcl); ends with "N passed, N failed, N skipped"
+    make test   # the test suite (tests/all.tcl), then the spec ledger of what it measured;
+                # ends with "suite: N passed, N failed, N skipped"
 
-CI runs `.ci/run`, which calls `make test`.
+CI runs `.ci/run`, which installs the Debian packages the suite uses and calls `make test`.
+
+## The spec ledger
+
+`spec/ledger.tcl` is the one source of every specification limit: a row for each line of the
+brief's table (its figure printed beside the limit in force) and for each derived line of
+`docs/spec.md` (section 13 gives every row's reason). `make test` runs the short form of every
+bench (typical and two extreme corners, a seeded Monte Carlo where matching matters) and ends with
+`make ledger`, which fills each row from the values measured in that run and prints
+`id | brief | limit | typical | extreme 1 | extreme 2 | MC (runs, seed) | margin | STATUS`, then the
+**unmet list**: every row NOT MET or NOT MEASURED. That list is the only place a figure that is not
+met lives; `make release` refuses while it holds a row.
 
 ## Where things are
 
@@ -33,7 +45,8 @@ CI runs `.ci/run`, which calls `make test`.
   checker, and the build-time patch of the kit's Magic tech (`magic_tech.tcl`).
 - `lib/matchgrid/` — the Magic Tcl package (device drawers, placer, guard rings, checker).
 - `cells/<name>/` — one CACE-style project per primitive and block (`xschem/ cace/ mag/ bench/ docs/`).
-- `spec/`, `docs/spec.md` — the specification table, its hand analysis and the corner set.
+- `spec/`, `docs/spec.md` — the ledger (`spec/ledger.tcl`), the hand analysis and the corner set
+  (`spec/corners.tcl`); `flow/ledger.tcl` fills and prints the ledger.
 - `tests/` — the suite; `tests/cases/` holds inputs we wrote (e.g. the small cell `tc_small`).
 - `build/` — everything generated (GDS, extraction, runs); never committed.
 
