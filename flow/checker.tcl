@@ -3,7 +3,9 @@
 # Sourceable proc library (namespace ::checker) plus a command line entry:
 #   tclsh flow/checker.tcl RESULTS LIMITS
 # exit 0 when every measurement passes, 1 on any failure, 2 on bad input
-# (missing/empty results file, unreadable limits).
+# (missing/empty results file; a missing or empty limits file, a limits line
+# that is not 3 or 4 words, a limit that is not a number or -, a count that
+# is not a non-negative integer).
 #
 # RESULTS: one measurement per line:   <quantity> <condition> <value>
 #   e.g.   vout mos_tt/-40 0.595084
@@ -11,6 +13,16 @@
 # LIMITS:  one quantity per line:      <quantity> <min> <max> ?<count>?
 #   min/max: a number, or - for "no limit". count: the exact number of
 #   results expected for that quantity (catches a run that wrote nothing).
+#
+# Limits are INCLUSIVE: a value equal to its minimum or maximum passes
+# (min <= value <= max, compared as doubles, so 0.4, 0.40 and 4e-1 are the
+# same limit). A value fails "below minimum" only when value < min and
+# "above maximum" only when value > max.
+# A number (value or limit) is a plain decimal: optional sign, digits with
+# an optional fraction, optional exponent (0.5, -1.2E+09, .5, 3e-4), finite
+# as a double. NaN, inf (any spelling), hex/binary/octal (0x10, which Tcl
+# would read as a double but scan as 0.0) and overflows (1e999 = inf) are
+# "not a number": a value fails, a limit is bad input (exit 2).
 #
 # Every result line is judged and printed as one line:
 #   PASS vout mos_tt/-40 0.595084 limits [0.40, 0.95]
@@ -69,12 +81,12 @@ proc ::checker::read_limits {file} {
         }
         lassign $w q mn mx cnt
         foreach x [list $mn $mx] {
-            if {$x ne "-" && ![string is double -strict $x]} {
+            if {$x ne "-" && ![_isnum $x]} {
                 error "checker: $file:$n: limit '$x' is not a number or -"
             }
         }
-        if {$cnt ne "" && ![string is integer -strict $cnt]} {
-            error "checker: $file:$n: count '$cnt' is not an integer"
+        if {$cnt ne "" && ![regexp {^[0-9]+$} $cnt]} {
+            error "checker: $file:$n: count '$cnt' is not a non-negative integer"
         }
         dict set lim $q [list $mn $mx $cnt]
     }
@@ -82,6 +94,16 @@ proc ::checker::read_limits {file} {
         error "checker: limits file '$file' holds no limits"
     }
     return $lim
+}
+
+# 1 if x is a number as the header defines it (plain decimal, finite).
+# Not "string is double": that accepts nan, inf, 0x10 and 1e999, which scan
+# %g then reads as nothing, Inf or 0.0 (0x5 judged as 0.0 passed [-1, 1];
+# 1e999 passed an open maximum; a limit "nan" crashed the checker).
+proc ::checker::_isnum {x} {
+    if {![regexp {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$} $x]} { return 0 }
+    if {[scan $x %g n] != 1} { return 0 }
+    return [expr {abs($n) <= 1.7976931348623157e308}]
 }
 
 # Numeric value of a limit without touching the caller's string (Tcl would
@@ -110,8 +132,7 @@ proc ::checker::check {results limits {chan stdout}} {
             set lt [_fmt $mn $mx]
             if {$v eq ""} {
                 set line "FAIL $q $c <missing> limits $lt: missing value"
-            } elseif {![string is double -strict $v] || [string match -nocase *nan* $v]
-                      || [string match -nocase *inf* $v]} {
+            } elseif {![_isnum $v]} {
                 set line "FAIL $q $c $v limits $lt: value is not a number"
             } elseif {[scan $v %g num] != 1} {
                 set line "FAIL $q $c $v limits $lt: value is not a number"

@@ -5,6 +5,8 @@
 # counts are compared. Plus a gallery of parameter sets (DRC in both decks) and the _check errors.
 # Output: <repo>/build/devices/test/.  Magic rc: $MG_MAGICRC, else a private patched tech built
 # with flow/magic_tech.tcl (adds EXTBlock over rppd, needed by the KLayout LVS deck).
+# A missing kit or tool is a failure, never a skip: devices-prereq names what is missing, and
+# every test that needs it fails as well.
 package require tcltest 2.5
 namespace import ::tcltest::*
 eval ::tcltest::configure $argv
@@ -14,7 +16,8 @@ set B [file join $TOP build devices test]
 file delete -force $B
 file mkdir $B
 set ::env(PDK) ihp-sg13g2
-set KIT [file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech]
+set PDK_ROOT [expr {[info exists ::env(PDK_ROOT)] ? $::env(PDK_ROOT) : ""}]
+set KIT [file join $PDK_ROOT ihp-sg13g2 libs.tech]
 set PYEXE [expr {[info exists ::env(PYTHON_EXE)] ? $::env(PYTHON_EXE) : "python3"}]
 set KITRC [file join $KIT magic ihp-sg13g2.magicrc]
 
@@ -30,6 +33,8 @@ proc run {args} {
     return [list $rc $out]
 }
 proc magic_run {rc script args} {
+    # no rc file: Magic would start with its default tech and draw something; fail instead
+    if {$rc eq "" || ![file readable $rc]} { error "no Magic rc file '$rc' (see devices-prereq)" }
     # environment for this run only (MG_OUT, MG_CELL, ...) via env(1)
     set kv {}
     foreach {k v} $args { lappend kv $k=$v }
@@ -37,16 +42,44 @@ proc magic_run {rc script args} {
 }
 
 # ---- Magic rc: patched tech (EXTBlock over rppd) ------------------------------------------
-set RC ""
+set RC ""; set RC_ERR ""
 if {[info exists ::env(MG_MAGICRC)] && [file readable $::env(MG_MAGICRC)]} {
     set RC $::env(MG_MAGICRC)
 } else {
     lassign [run [info nameofexecutable] [file join $TOP flow magic_tech.tcl] -out [file join $B tech]] rc out
     if {$rc == 0 && [file readable [file join $B tech ihp-sg13g2.magicrc]]} {
         set RC [file join $B tech ihp-sg13g2.magicrc]
-    } else { puts "magic_tech.tcl failed ($rc): $out" }
+    } else { set RC_ERR "patched Magic tech: flow/magic_tech.tcl failed ($rc): [string range $out 0 400]" }
 }
-testConstraint rc [expr {$RC ne ""}]
+
+# ---- prerequisites: everything this file needs; the message names each missing piece ---------
+proc missing_prereqs {} {
+    global PDK_ROOT KIT PYEXE RC RC_ERR
+    set m {}
+    if {$PDK_ROOT eq ""} {
+        lappend m "PDK_ROOT is not set"
+    } elseif {![file isdirectory [file join $PDK_ROOT ihp-sg13g2]]} {
+        lappend m "kit directory $PDK_ROOT/ihp-sg13g2 (PDK_ROOT=$PDK_ROOT)"
+    } else {
+        foreach f {magic/ihp-sg13g2.magicrc klayout/tech/drc/run_drc.py klayout/tech/lvs/run_lvs.py
+                   netgen/ihp-sg13g2_setup.tcl} {
+            if {![file exists $KIT/$f]} { lappend m "kit file $KIT/$f" }
+        }
+    }
+    foreach t {magic netgen klayout} {
+        if {[auto_execok $t] eq ""} { lappend m "tool '$t' not on PATH" }
+    }
+    if {[auto_execok $PYEXE] eq ""} {
+        lappend m "python '$PYEXE' (PYTHON_EXE) not found"
+    } elseif {[catch {exec $PYEXE -c "import klayout.db, yaml, pandas" 2>@1} err]} {
+        lappend m "python '$PYEXE' without klayout/yaml/pandas for the kit decks ($err)"
+    }
+    if {$RC eq ""} { lappend m $RC_ERR }
+    return [expr {[llength $m] ? "MISSING: [join $m {; }]" : ""}]
+}
+test devices-prereq {the kit, magic, netgen, klayout, the kit decks' python and the patched Magic tech are there (fails naming what is missing)} -body {
+    missing_prereqs
+} -result {}
 
 # ---- helper Magic scripts ---------------------------------------------------------------------
 spit $B/ext_drc.tcl {
@@ -200,12 +233,12 @@ test devices-check-defaults {defaults dicts pass their own check} -body {
 foreach c {box paint label port} { rename ::$c {} }
 
 # ============================================================== tc_small: build
-test devices-tc_small-build {Magic builds tc_small.mag and tc_small.gds into MG_OUT} -constraints rc -body {
+test devices-tc_small-build {Magic builds tc_small.mag and tc_small.gds into MG_OUT} -body {
     lassign [magic_run $RC $SCRIPT MG_OUT $T] rc out
     list [string match *MG_BUILD_DONE* $out] [file size $T/tc_small.mag] [file size $T/tc_small.gds]
 } -match glob -result {1 [1-9]* [1-9]*}
 
-test devices-tc_small-extract-drc {fresh-session extraction: 3 devices; Magic DRC full = 0} -constraints rc -body {
+test devices-tc_small-extract-drc {fresh-session extraction: 3 devices; Magic DRC full = 0} -body {
     lassign [magic_run $RC $B/ext_drc.tcl MG_OUT $T MG_CELL tc_small] rc out
     set sp [slurp $T/tc_small.spice]
     list [spice_devs $T/tc_small.spice] \
@@ -216,28 +249,28 @@ test devices-tc_small-extract-drc {fresh-session extraction: 3 devices; Magic DR
         [magic_drc_verdict $out]
 } -result {{cap_cmim rppd sg13_lv_nmos} 1 1 1 1 {0 0}}
 
-test devices-tc_small-klayout-drc {kit KLayout DRC deck: 0 items} -constraints rc -body {
+test devices-tc_small-klayout-drc {kit KLayout DRC deck: 0 items} -body {
     klayout_drc $T/tc_small.gds tc_small $B/kdrc
 } -result 0
 
-test devices-tc_small-klayout-lvs {KLayout LVS matches the CDL, 3 devices recognised} -constraints rc -body {
+test devices-tc_small-klayout-lvs {KLayout LVS matches the CDL, 3 devices recognised} -body {
     klayout_lvs $T/tc_small.gds $B/tc_small.cdl tc_small $B/klvs
 } -result {match 3 {cap_cmim rppd sg13_lv_nmos}}
 
-test devices-tc_small-netgen {netgen: Magic extraction matches the ngspice netlist, 3 devices each} -constraints rc -body {
+test devices-tc_small-netgen {netgen: Magic extraction matches the ngspice netlist, 3 devices each} -body {
     netgen_lvs $T/tc_small.spice $B/tc_small_sch.spice tc_small $B/netgen.out
 } -result {match {3 3}}
 
 # ---- controls: the same checks must fail when they should
-test devices-ctl-lvs-wrong-l {KLayout LVS fails on a wrong rppd length in the CDL} -constraints rc -body {
+test devices-ctl-lvs-wrong-l {KLayout LVS fails on a wrong rppd length in the CDL} -body {
     spit $B/bad.cdl [string map {l=5u l=6u} $CDL]
     lindex [klayout_lvs $T/tc_small.gds $B/bad.cdl tc_small $B/klvs_bad] 0
 } -result mismatch
-test devices-ctl-netgen-swap {netgen fails when gate and drain are swapped in the schematic} -constraints rc -body {
+test devices-ctl-netgen-swap {netgen fails when gate and drain are swapped in the schematic} -body {
     spit $B/bad_sch.spice [string map {{XM1 OUT IN VSS VSS} {XM1 IN OUT VSS VSS}} $SCH]
     lindex [netgen_lvs $T/tc_small.spice $B/bad_sch.spice tc_small $B/netgen_bad.out] 0
 } -result mismatch
-test devices-ctl-no-extblock {kit tech without the EXTBlock patch: rppd missing in KLayout, LVS fails} -constraints rc -body {
+test devices-ctl-no-extblock {kit tech without the EXTBlock patch: rppd missing in KLayout, LVS fails} -body {
     set K $B/kit_rc
     magic_run $KITRC $SCRIPT MG_OUT $K
     list {*}[lrange [klayout_lvs $K/tc_small.gds $B/tc_small.cdl tc_small $B/klvs_kit] 0 1]
@@ -267,18 +300,18 @@ quit -noprompt
 }]
 set G $B/gallery
 file mkdir $G
-test devices-gallery-build {gallery of parameter sets builds} -constraints rc -body {
+test devices-gallery-build {gallery of parameter sets builds} -body {
     lassign [magic_run $RC $B/gallery.tcl MG_OUT $G] rc out
     list [string match *MG_BUILD_DONE* $out] [file exists $G/gallery.gds]
 } -result {1 1}
-test devices-gallery-extract-drc {gallery: devices by type extracted; Magic DRC full = 0} -constraints rc -body {
+test devices-gallery-extract-drc {gallery: devices by type extracted; Magic DRC full = 0} -body {
     lassign [magic_run $RC $B/ext_drc.tcl MG_OUT $G MG_CELL gallery] rc out
     set d [spice_devs $G/gallery.spice]
     set cnt {}
     foreach t {cap_cmim rppd sg13_lv_nmos sg13_lv_pmos} { lappend cnt $t [llength [lsearch -all $d $t]] }
     list $cnt [magic_drc_verdict $out]
 } -result {{cap_cmim 2 rppd 2 sg13_lv_nmos 7 sg13_lv_pmos 5} {0 0}}
-test devices-gallery-klayout-drc {gallery: kit KLayout DRC deck 0 items} -constraints rc -body {
+test devices-gallery-klayout-drc {gallery: kit KLayout DRC deck 0 items} -body {
     klayout_drc $G/gallery.gds gallery $B/kdrc_gallery
 } -result 0
 

@@ -2,25 +2,26 @@ package require tcltest 2.5
 namespace import ::tcltest::*
 eval ::tcltest::configure $argv
 
-# tc_small schematic side: the result checker (flow/checker.tcl), the xschem
-# netlists, the plain ngspice bench, the CACE datasheet and their agreement,
-# plus negative controls (a violated limit, a missing result file, a missing
-# value, a schematic that does not netlist, a CACE spec failure).
-# Scratch output goes to build/tc_small/test/.
+# tc_small schematic side: the xschem netlists, the plain ngspice bench, the
+# CACE datasheet and their agreement, plus negative controls (a violated limit,
+# a schematic that does not netlist, a CACE spec failure, CACE's own false
+# passes of a 0 and a NaN result). The result checker's tests are in
+# tests/checker.test.
+# A missing kit or tool is a failure, never a skip: tc_small-prereq names what
+# is missing, and every test that needs it fails as well.
+# Scratch output goes to build/tc_small/test/ and build/tests/tc_small_plant/.
 
 set TOP   [file normalize [file join [file dirname [info script]] ..]]
 set CASE  $TOP/tests/cases/tc_small
 set BENCH $CASE/bench
 set CHK   $TOP/flow/checker.tcl
 set OUT   $TOP/build/tc_small/test
+set PLANT $TOP/build/tests/tc_small_plant
 set CACE  $TOP/.venv/bin/cace
 set env(PDK) ihp-sg13g2
-file delete -force $OUT
-file mkdir $OUT
-
-testConstraint kit   [expr {[info exists env(PDK_ROOT)] && [file isdirectory $env(PDK_ROOT)/ihp-sg13g2]}]
-testConstraint tools [expr {[auto_execok xschem] ne "" && [auto_execok ngspice] ne ""}]
-testConstraint cace  [file executable $CACE]
+file delete -force $OUT $PLANT
+file mkdir $OUT $PLANT
+source $TOP/flow/cace.tcl
 
 # Run a command; return {exit-code output}.
 proc run {args} {
@@ -38,59 +39,39 @@ proc wfile {name text} {
 }
 proc rfile {f} { set fh [open $f]; set t [read $fh]; close $fh; return $t }
 
-set LIM [wfile lim.txt "vout 0.40 0.95 2\nf3db 0.8e9 1.6e9\n"]
+# ---------------------------------------------------------------- prerequisites
+# Everything this file needs; the message names each missing piece.
+proc missing_prereqs {} {
+    global env CACE
+    set m {}
+    if {![info exists env(PDK_ROOT)]} {
+        lappend m "PDK_ROOT is not set"
+    } elseif {![file isdirectory $env(PDK_ROOT)/ihp-sg13g2]} {
+        lappend m "kit directory $env(PDK_ROOT)/ihp-sg13g2 (PDK_ROOT=$env(PDK_ROOT))"
+    } else {
+        foreach f {libs.tech/xschem/xschemrc libs.tech/ngspice/.spiceinit libs.tech/ngspice/models/cornerMOSlv.lib} {
+            if {![file exists $env(PDK_ROOT)/ihp-sg13g2/$f]} { lappend m "kit file $env(PDK_ROOT)/ihp-sg13g2/$f" }
+        }
+    }
+    foreach t {xschem ngspice} {
+        if {[auto_execok $t] eq ""} { lappend m "tool '$t' not on PATH" }
+    }
+    if {![file executable $CACE]} { lappend m "CACE executable $CACE (run make venv)" }
+    return [expr {[llength $m] ? "MISSING: [join $m {; }]" : ""}]
+}
+test tc_small-prereq {the kit, xschem, ngspice and the venv's cace are there (fails naming what is missing)} -body {
+    missing_prereqs
+} -result {}
 
-# ---------------------------------------------------------------- checker
-test checker-1 {all values inside limits: exit 0, one PASS line each} -body {
-    set r [wfile r1.txt "vout mos_tt/27 0.676714\nvout mos_ss/27 0.772684\nf3db mos_tt/27 1.14319E+09\n"]
-    lassign [run tclsh $CHK $r $LIM] rc out
-    list $rc [regexp -all -line {^PASS } $out] [regexp {PASS f3db mos_tt/27 1.14319E\+09 limits \[0.8e9, 1.6e9\]} $out] \
-        [regexp {3 checked, 3 passed, 0 failed} $out]
-} -result {0 3 1 1}
-
-test checker-2 {negative control: a violated limit fails, for that value and reason} -body {
-    set r [wfile r2.txt "vout mos_tt/27 0.676714\nvout mos_ff/-40 0.3\nf3db mos_tt/27 1.7e9\n"]
-    lassign [run tclsh $CHK $r $LIM] rc out
-    list $rc [regexp {FAIL vout mos_ff/-40 0.3 limits \[0.40, 0.95\]: below minimum} $out] \
-        [regexp {FAIL f3db mos_tt/27 1.7e9 limits \[0.8e9, 1.6e9\]: above maximum} $out] \
-        [regexp {PASS vout mos_tt/27} $out] [regexp {3 checked, 1 passed, 2 failed} $out]
-} -result {1 1 1 1 1}
-
-test checker-3 {negative control: a missing result file fails} -body {
-    lassign [run tclsh $CHK $OUT/no_such_results.txt $LIM] rc out
-    list $rc [regexp {result file '.*no_such_results.txt' does not exist} $out]
-} -result {2 1}
-
-test checker-4 {negative control: an empty result file fails} -body {
-    set r [wfile r4.txt "# only a comment\n\n"]
-    lassign [run tclsh $CHK $r $LIM] rc out
-    list $rc [regexp {is empty} $out]
-} -result {2 1}
-
-test checker-5 {negative control: a missing value, a NaN, a missing quantity and a short count fail} -body {
-    set r [wfile r5.txt "vout mos_tt/27\nvout mos_ss/27 nan\n"]
-    lassign [run tclsh $CHK $r $LIM] rc out
-    list $rc [regexp {FAIL vout mos_tt/27 <missing> .*: missing value} $out] \
-        [regexp {FAIL vout mos_ss/27 nan .*: value is not a number} $out] \
-        [regexp {FAIL f3db - <missing> .*: no result for quantity 'f3db'} $out]
-} -result {1 1 1 1}
-
-test checker-6 {negative control: a count mismatch and a result without limit fail} -body {
-    set r [wfile r6.txt "vout mos_tt/27 0.6\nf3db mos_tt/27 1e9\nzzz a 1\n"]
-    lassign [run tclsh $CHK $r $LIM] rc out
-    list $rc [regexp {FAIL vout - count 1: expected 2 results} $out] [regexp {FAIL zzz a 1: no limit} $out]
-} -result {1 1 1}
-
-test checker-7 {the checker is a sourceable proc library (no exit on source)} -body {
-    set i [interp create]
-    $i eval [list source $CHK]
-    set d [$i eval {::checker::check {{vout a 0.5} {vout b 1.5}} {vout {0.4 0.95 {}}} [open /dev/null w]}]
-    interp delete $i
-    list [dict get $d passed] [dict get $d failed]
-} -result {1 1}
+test check_tools-nokit {flow/check_tools.tcl with a kit root that does not exist (PDK=nokit): exit 1 naming the kit files} -body {
+    lassign [run env PDK=nokit PDK_ROOT=/nonexistent tclsh $TOP/flow/check_tools.tcl] rc out
+    list $rc [regexp {matchgrid: cannot run, missing:} $out] \
+        [regexp {kit file /nonexistent/ihp-sg13g2/libs.tech/xschem/xschemrc \(is PDK_ROOT=/nonexistent right\?\)} $out] \
+        [regexp {check-tools: kit} $out]
+} -result {1 1 1 0}
 
 # ---------------------------------------------------------------- netlists
-test netlist-1 {xschem netlist of tc_small: ports in order, one device of each kind, bodies on VSS} -constraints {kit tools} -body {
+test netlist-1 {xschem netlist of tc_small: ports in order, one device of each kind, bodies on VSS} -body {
     file mkdir $OUT/net
     lassign [run xschem -n -s -q -x --tcl "set top_is_subckt 1" \
         --rcfile $env(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc -o $OUT/net -N tc_small.spice $CASE/xschem/tc_small.sch] rc out
@@ -102,7 +83,7 @@ test netlist-1 {xschem netlist of tc_small: ports in order, one device of each k
         [llength [regexp -all -line -inline {^X} $t]]
 } -result {0 1 1 1 1 3}
 
-test netlist-2 {CDL (lvs_netlist 1): M/R/C lines; rppd value left as unevaluated expr_eng()} -constraints {kit tools} -body {
+test netlist-2 {CDL (lvs_netlist 1): M/R/C lines; rppd value left as unevaluated expr_eng()} -body {
     file mkdir $OUT/net
     run xschem -n -s -q -x --tcl "set top_is_subckt 1; set lvs_netlist 1" \
         --rcfile $env(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc -o $OUT/net -N tc_small.cdl $CASE/xschem/tc_small.sch
@@ -112,7 +93,7 @@ test netlist-2 {CDL (lvs_netlist 1): M/R/C lines; rppd value left as unevaluated
         [regexp -line {^CC1 OUT VSS cap_cmim w=6.0e-6 l=6.0e-6 m=1$} $t]
 } -result {1 1 1 1}
 
-test netlist-3 {negative control: a schematic with a missing symbol gives a clear error} -constraints {kit tools} -body {
+test netlist-3 {negative control: a schematic with a missing symbol gives a clear error} -body {
     set s [rfile $CASE/xschem/tc_small.sch]
     file mkdir $OUT/broken
     set f $OUT/broken/tc_small.sch
@@ -121,20 +102,20 @@ test netlist-3 {negative control: a schematic with a missing symbol gives a clea
     list $rc [regexp {reports a missing symbol/subcircuit} $out] [file exists $OUT/broken/bench/results.txt]
 } -result {2 1 0}
 
-test netlist-4 {negative control: a schematic that does not exist gives a clear error} -constraints {kit tools} -body {
+test netlist-4 {negative control: a schematic that does not exist gives a clear error} -body {
     lassign [run tclsh $BENCH/run_bench.tcl -out $OUT/nosch -sch $OUT/nothing.sch] rc out
     list $rc [regexp {schematic '.*nothing.sch' does not exist} $out]
 } -result {2 1}
 
 # ---------------------------------------------------------------- plain bench
-test bench-1 {plain ngspice bench: 9 corners + 20-run MC in one process, all pass} -constraints {kit tools} -body {
+test bench-1 {plain ngspice bench: 9 corners + 20-run MC in one process, all pass} -body {
     lassign [run tclsh $BENCH/run_bench.tcl -out $OUT/bench] rc out
     list $rc [regexp {Monte Carlo seed 1 runs 20 \(one ngspice process\)} $out] \
         [regexp {checker: 117 checked, 117 passed, 0 failed} $out] \
         [regexp -all -line {^run_bench: DUT .* devices: nmos 1 rppd 1 cmim 1$} $out]
 } -result {0 1 1 1}
 
-test bench-2 {hand analysis holds at tt/27: OUT 0.6-0.75 V, |Av| 1.3-1.8, f-3dB 1.0-1.3 GHz} -constraints {kit tools} -body {
+test bench-2 {hand analysis holds at tt/27: OUT 0.6-0.75 V, |Av| 1.3-1.8, f-3dB 1.0-1.3 GHz} -body {
     set t [rfile $OUT/bench/results.txt]
     regexp -line {^vout mos_tt/27 (\S+)$} $t -> v
     regexp -line {^gain mos_tt/27 (\S+)$} $t -> g
@@ -142,14 +123,14 @@ test bench-2 {hand analysis holds at tt/27: OUT 0.6-0.75 V, |Av| 1.3-1.8, f-3dB 
     list [expr {$v > 0.6 && $v < 0.75}] [expr {$g > 1.3 && $g < 1.8}] [expr {$f > 1.0e9 && $f < 1.3e9}]
 } -result {1 1 1}
 
-test bench-3 {same seed, same draws: the MC is reproducible} -constraints {kit tools} -body {
+test bench-3 {same seed, same draws: the MC is reproducible} -body {
     run tclsh $BENCH/run_bench.tcl -out $OUT/bench_again -corners {} 
     set a [lsearch -all -inline -regexp [split [rfile $OUT/bench/results.txt] \n] {_mc }]
     set b [lsearch -all -inline -regexp [split [rfile $OUT/bench_again/results.txt] \n] {_mc }]
     list [llength $a] [expr {$a eq $b}]
 } -result {80 1}
 
-test bench-4 {negative control: a tightened limit makes the bench fail for that quantity only} -constraints {kit tools} -body {
+test bench-4 {negative control: a tightened limit makes the bench fail for that quantity only} -body {
     set l [string map {"gain     0.9     2.5" "gain     0.9     1.5"} [rfile $BENCH/tc_small.limits]]
     set lf [wfile tight.limits $l]
     lassign [run tclsh $BENCH/run_bench.tcl -out $OUT/bench_tight -limits $lf] rc out
@@ -189,7 +170,7 @@ test bench-5 {limits file and CACE YAML carry the same limits} -body {
 } -result {}
 
 # ---------------------------------------------------------------- CACE
-test cace-1 {CACE datasheet + plain bench + comparison: exit 0, corners equal, MC comparable} -constraints {kit tools cace} -body {
+test cace-1 {CACE datasheet + plain bench + comparison: exit 0, corners equal, MC comparable} -body {
     lassign [run tclsh $BENCH/sch_flow.tcl -build $OUT/flow -cace $CACE -docs $OUT/flow/docs] rc out
     set cmp [rfile $OUT/flow/compare.log]
     list $rc [regexp {CACE exit 0 \(all specs pass\)} $out] \
@@ -199,7 +180,7 @@ test cace-1 {CACE datasheet + plain bench + comparison: exit 0, corners equal, M
         [file exists $OUT/flow/docs/tc_small_schematic.md] [regexp {sch_flow: PASS} $out]
 } -result {0 1 1 1 4 4 44 1 1 1}
 
-test cace-2 {negative control: a violated spec makes CACE exit 2 and the flow fail, no datasheet} -constraints {kit tools cace} -body {
+test cace-2 {negative control: a violated spec makes CACE exit 2 and the flow fail, no datasheet} -body {
     set p $OUT/cace_fail
     file mkdir $p
     file copy $CASE/xschem $p/xschem
@@ -214,7 +195,7 @@ test cace-2 {negative control: a violated spec makes CACE exit 2 and the flow fa
         [regexp {V\(OUT\)\s[^\n]*Pass} $sum] [file exists $p/docs] [regexp {sch_flow: FAIL \(cace\)} $out]
 } -result {1 1 1 1 0 1}
 
-test cace-3 {negative control: a schematic that does not netlist makes CACE exit 1 (error)} -constraints {kit tools cace} -body {
+test cace-3 {negative control: a schematic that does not netlist makes CACE exit 1 (error)} -body {
     set p $OUT/cace_broken
     file mkdir $p
     file copy $CASE/cace $p/cace
@@ -227,7 +208,7 @@ test cace-3 {negative control: a schematic that does not netlist makes CACE exit
         [regexp {rppd_gone} $log] [file exists $p/docs]
 } -result {1 1 1 1 0}
 
-test cace-4 {CACE exits 0 on an invalid datasheet; the flow still fails (no run summary)} -constraints {kit tools cace} -body {
+test cace-4 {CACE exits 0 on an invalid datasheet; the flow still fails (no run summary)} -body {
     set p $OUT/cace_badyaml
     file mkdir $p/cace
     file copy $CASE/xschem $p/xschem
@@ -236,5 +217,103 @@ test cace-4 {CACE exits 0 on an invalid datasheet; the flow still fails (no run 
     lassign [run tclsh $BENCH/sch_flow.tcl -build $p/flow -proj $p -cace $CACE -docs $p/docs] rc out
     list $crc [regexp {Field "description" is missing} $cout] $rc [regexp {CACE exit 0 but no run summary} $out] [file exists $p/docs]
 } -result {0 1 1 1 0}
+
+# ---------------------------------------------------------------- CACE's false passes: 0 and NaN
+# CACE 2.13 passes a result of exactly 0 (its final failure loop skips falsy values) and a NaN
+# (every comparison with NaN is false): it exits 0 and writes the docs. Planted through a real
+# CACE run in a copy of the project whose testbench template writes the planted value in place of
+# the measured V(OUT) (in every run, corners and Monte Carlo). The copy's datasheet is cut to one
+# corner (mos_tt, 27 C) and 2 Monte Carlo iterations, so one CACE run takes a few seconds.
+# The project's verdicts: flow::cace_datasheet (flow/cace.tcl, the verdict of every cell's
+# cace_flow.tcl; counted here with {^        minimum:}, one line per tc_small spec) and
+# flow/checker.tcl on CACE's numbers (the tc_small driver sch_flow.tcl converts them with
+# compare_cace.tcl and judges them with tc_small.limits).
+proc plant {name value} {
+    set p $::PLANT/$name
+    file delete -force $p
+    file mkdir $p
+    foreach d {cace xschem} { file copy $::CASE/$d $p/$d }
+    set y [rfile $p/cace/tc_small.yaml]
+    set y2 [string map {
+        "enumerate: \[mos_tt, mos_ss, mos_ff\]" "enumerate: \[mos_tt\]"
+        "enumerate: \[-40, 27, 125\]" "enumerate: \[27\]"
+        "enumerate: \[1, 2, 3, 4, 5, 6, 7, 8, 9, 10, 11, 12, 13, 14, 15, 16, 17, 18, 19, 20\]" "enumerate: \[1, 2\]"
+    } $y]
+    if {[regexp -all {enumerate: \[(mos_tt|27|1, 2)\]} $y2] != 3} { error "plant: the datasheet's conditions were not cut" }
+    set fh [open $p/cace/tc_small.yaml w]; puts -nonewline $fh $y2; close $fh
+    set s [rfile $p/xschem/tb_tc_small.sch]
+    set s2 [string map [list {echo $vout $idd } "echo $value \$idd "] $s]
+    if {$s2 eq $s} { error "plant: the template's echo line was not changed" }
+    set fh [open $p/xschem/tb_tc_small.sch w]; puts -nonewline $fh $s2; close $fh
+    return $p
+}
+# CACE itself on the planted project: {exit-code summary.md-text docs-written}
+proc cace_direct {p} {
+    set cwd [pwd]; cd $p
+    lassign [run $::CACE cace/tc_small.yaml -s schematic --run-path runs --no-progress-bar -j 2] rc out
+    cd $cwd
+    set run [lindex [lsort [glob -nocomplain -type d $p/runs/RUN_*]] end]
+    set sum [expr {$run ne "" && [file exists $run/summary.md] ? [rfile $run/summary.md] : ""}]
+    return [list $rc $sum [file exists $p/docs/tc_small.md] $run]
+}
+# the latest CACE run dir of a planted project (runs CACE when there is none yet)
+proc last_run {p} {
+    set run [lindex [lsort [glob -nocomplain -type d $p/runs/RUN_*]] end]
+    if {$run eq ""} { set run [lindex [cace_direct $p] 3] }
+    return $run
+}
+# flow/checker.tcl on CACE's numbers of run dir RUN, converted by compare_cace.tcl (whose own
+# comparison with a plain bench is not wanted here: it gets an empty one)
+proc cace_numbers_checked {run dir} {
+    set empty [wfile $dir.plain.txt ""]
+    run tclsh $::BENCH/compare_cace.tcl $run $empty $::OUT/$dir.cace_results.txt
+    run tclsh $::CHK $::OUT/$dir.cace_results.txt $::BENCH/tc_small.limits
+}
+# the summary row of one spec: {min-value max-value Pass|Fail}
+proc sumrow {sum display} {
+    foreach line [split $sum \n] {
+        set c [lmap x [split $line |] {string trim $x}]
+        if {[lindex $c 1] eq $display} { return [list [lindex $c 5] [lindex $c 9] [lindex [lindex $c 10] 0]] }
+    }
+    return {}
+}
+
+test cace-zero-1 {CACE 2.13 passes a result of exactly 0: exit 0, docs written, although its summary says Fail} -body {
+    set p [plant zero 0]
+    lassign [cace_direct $p] crc sum docs run
+    list $crc $docs [sumrow $sum V(OUT)] [sumrow $sum {V(OUT) MC}] [sumrow $sum Idd]
+} -match glob -result {0 1 {{0.000 V} {0.000 V} Fail} {{0.000 V} {0.000 V} Fail} {{1* uA} {1* uA} Pass}}
+
+test cace-zero-2 {the project fails the 0: flow::cace_datasheet names the summary's Fail, no datasheet; the checker on CACE's numbers says below minimum} -body {
+    set p $PLANT/zero
+    lassign [flow::cace_datasheet $p tc_small $p/flow $CACE $p/project_docs 2 {^        minimum:}] ok msg
+    lassign [cace_numbers_checked [last_run $p] zero] krc kout
+    list $ok [regexp {^summary shows 6 Pass, expected 8, or a Fail: .*/summary.md$} $msg] [file exists $p/project_docs] \
+        [file exists $p/flow/proj/docs/tc_small.md] $krc \
+        [regexp {FAIL vout mos_tt/27 0 limits \[0.40, 0.95\]: below minimum} $kout] \
+        [llength [regexp -all -inline -line {^FAIL vout_mc mc/27/seed\d 0 limits \[0.40, 0.95\]: below minimum$} $kout]]
+} -result {0 1 0 1 1 1 2}
+
+test cace-nan-1 {CACE 2.13 passes a NaN result: exit 0, docs written, and its summary says Pass} -body {
+    set p [plant nan nan]
+    lassign [cace_direct $p] crc sum docs run
+    list $crc $docs [sumrow $sum V(OUT)] [sumrow $sum {V(OUT) MC}] [regexp {Fail} $sum] [regexp -all {Pass} $sum]
+} -result {0 1 {{nan V} {nan V} Pass} {{nan V} {nan V} Pass} 0 8}
+
+test cace-nan-2 {the checker on CACE's numbers fails the NaN as not a number (the tc_small driver's second verdict)} -body {
+    lassign [cace_numbers_checked [last_run $PLANT/nan] nan] krc kout
+    list $krc [regexp {FAIL vout mos_tt/27 nan limits \[0.40, 0.95\]: value is not a number} $kout] \
+        [llength [regexp -all -inline -line {^FAIL vout_mc mc/27/seed\d nan limits \[0.40, 0.95\]: value is not a number$} $kout]]
+} -result {1 1 2}
+
+test cace-nan-3 {KNOWN FALSE PASS of the project: flow::cace_datasheet passes the NaN (it trusts CACE's Pass); expect 0 once flow/cace.tcl judges the values} -body {
+    # flow::cace_datasheet fails on CACE's exit code, a Fail in summary.md or a short Pass count;
+    # a NaN gives none of these. This test records today's behaviour so the false pass is
+    # visible; when flow/cace.tcl rejects nan/inf values in the summary, the expected result
+    # becomes {0 1 0}.
+    set p $PLANT/nan
+    lassign [flow::cace_datasheet $p tc_small $p/flow $CACE $p/project_docs 2 {^        minimum:}] ok msg
+    list $ok [regexp {^tc_small: CACE exit 0, 8/8 specs pass} $msg] [file exists $p/project_docs/tc_small.md]
+} -result {1 1 1}
 
 cleanupTests
