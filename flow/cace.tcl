@@ -37,6 +37,25 @@ proc flow::cace_datasheet {proj v build cace docs {jobs 2} {nspec_re {^\s+value:
     if {$rc != 0} { return [list 0 "CACE exit $rc ([expr {$rc == 2 ? "a spec fails" : "error"}]) for $v in $dt s; log $b/cace.log"] }
     if {$run eq "" || ![file exists $run/summary.md]} { return [list 0 "CACE exit 0 but no summary.md (log $b/cace.log)"] }
     set fh [open $run/summary.md]; set s [read $fh]; close $fh
+    # CACE 2.13 exits 0 on a result of 0 (summary: Fail) and on a NaN (summary: Pass): judge every
+    # row of the summary table: each Min/Typ/Max value a finite number, each status Pass.
+    set judged 0
+    foreach line [split $s \n] {
+        set c [lmap x [split $line |] {string trim $x}]
+        if {[llength $c] < 11 || ![regexp {^(Pass|Fail)} [lindex $c 10]]} continue
+        incr judged
+        foreach i {5 7 9} {
+            set val [lindex [split [lindex $c $i]] 0]
+            if {$val ni {"" any -} && !([regexp {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$} $val]
+                                        && abs($val) <= 1.7976931348623157e308)} {
+                return [list 0 "spec '[lindex $c 1]' has the result '[lindex $c $i]', not a number (CACE passes it): $run/summary.md"]
+            }
+        }
+        if {![string match Pass* [lindex $c 10]]} {
+            return [list 0 "spec '[lindex $c 1]' fails (min [lindex $c 5], max [lindex $c 9]) although CACE exited 0: $run/summary.md"]
+        }
+    }
+    if {!$judged} { return [list 0 "no result row in the summary table (its layout changed?): $run/summary.md"] }
     set npass [regexp -all {Pass} $s]
     if {[regexp {Fail} $s] || $npass != $nspec} { return [list 0 "summary shows $npass Pass, expected $nspec, or a Fail: $run/summary.md"] }
     if {![file exists $cp/docs/$v.md]} { return [list 0 "CACE wrote no datasheet $cp/docs/$v.md"] }

@@ -284,11 +284,11 @@ test cace-zero-1 {CACE 2.13 passes a result of exactly 0: exit 0, docs written, 
     list $crc $docs [sumrow $sum V(OUT)] [sumrow $sum {V(OUT) MC}] [sumrow $sum Idd]
 } -match glob -result {0 1 {{0.000 V} {0.000 V} Fail} {{0.000 V} {0.000 V} Fail} {{1* uA} {1* uA} Pass}}
 
-test cace-zero-2 {the project fails the 0: flow::cace_datasheet names the summary's Fail, no datasheet; the checker on CACE's numbers says below minimum} -body {
+test cace-zero-2 {the project fails the 0: flow::cace_datasheet names the failing spec, no datasheet; the checker on CACE's numbers says below minimum} -body {
     set p $PLANT/zero
     lassign [flow::cace_datasheet $p tc_small $p/flow $CACE $p/project_docs 2 {^        minimum:}] ok msg
     lassign [cace_numbers_checked [last_run $p] zero] krc kout
-    list $ok [regexp {^summary shows 6 Pass, expected 8, or a Fail: .*/summary.md$} $msg] [file exists $p/project_docs] \
+    list $ok [regexp {^spec 'V\(OUT\)[^']*' fails \(min 0.000 V, max 0.000 V\) although CACE exited 0: .*/summary.md$} $msg] [file exists $p/project_docs] \
         [file exists $p/flow/proj/docs/tc_small.md] $krc \
         [regexp {FAIL vout mos_tt/27 0 limits \[0.40, 0.95\]: below minimum} $kout] \
         [llength [regexp -all -inline -line {^FAIL vout_mc mc/27/seed\d 0 limits \[0.40, 0.95\]: below minimum$} $kout]]
@@ -306,14 +306,10 @@ test cace-nan-2 {the checker on CACE's numbers fails the NaN as not a number (th
         [llength [regexp -all -inline -line {^FAIL vout_mc mc/27/seed\d nan limits \[0.40, 0.95\]: value is not a number$} $kout]]
 } -result {1 1 2}
 
-test cace-nan-3 {KNOWN FALSE PASS of the project: flow::cace_datasheet passes the NaN (it trusts CACE's Pass); expect 0 once flow/cace.tcl judges the values} -body {
-    # flow::cace_datasheet fails on CACE's exit code, a Fail in summary.md or a short Pass count;
-    # a NaN gives none of these. This test records today's behaviour so the false pass is
-    # visible; when flow/cace.tcl rejects nan/inf values in the summary, the expected result
-    # becomes {0 1 0}.
+test cace-nan-3 {planted NaN: CACE 2.13 exits 0 and marks the NaN row Pass; the project's verdict (flow::cace_datasheet) fails it, names the spec and writes no docs} -body {
     set p $PLANT/nan
     lassign [flow::cace_datasheet $p tc_small $p/flow $CACE $p/project_docs 2 {^        minimum:}] ok msg
-    list $ok [regexp {^tc_small: CACE exit 0, 8/8 specs pass} $msg] [file exists $p/project_docs/tc_small.md]
-} -result {1 1 1}
+    list $ok [regexp {spec '[^']+' has the result 'nan[^']*', not a number} $msg] [file exists $p/project_docs/tc_small.md]
+} -result {0 1 0}
 
 cleanupTests
