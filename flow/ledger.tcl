@@ -205,9 +205,13 @@ proc ::ledger::cond_at {cond tags} {
     return 0
 }
 
+# a plain finite decimal (as flow/checker.tcl reads values) as a double, else "" (nan, inf, 0x5,
+# 1e999, junk are not numbers)
 proc ::ledger::num {v} {
-    if {![string is double -strict $v] || [regexp -nocase {nan|inf} $v]} { return "" }
-    return [expr {double($v)}]
+    if {![regexp {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$} $v]} { return "" }
+    set x [expr {double($v)}]
+    if {abs($x) > 1.7976931348623157e308} { return "" }
+    return $x
 }
 
 # chi-square quantile (Wilson-Hilferty), p = 0.05, k degrees of freedom; UCB95 of a sample sigma

@@ -134,6 +134,8 @@ test ledger-3.6 {NaN, inf and a line without a value fail the row} -body {
     list [status is_nan] [status is_inf] [status no_value]
 } -result {{{NOT MET} {1 nan 1}} {{NOT MET} {1 1 inf}} {{NOT MET} {1 {(no value)} 1}}}
 
+test ledger-3.6b {0x5 and 1e999 are not numbers to the ledger (as to flow/checker.tcl)} -body { status is_hex } -result {{NOT MET} {0x5 1 1e999}}
+
 test ledger-3.7 {every value at a corner is judged, not only the first (many taps)} -body { status many } -result {{NOT MET} {1.6 1.1 1.3}}
 
 test ledger-3.8 {logic-bench tags (tt_T27_Lnom) and a file in ps are read; a two-sided window} -body { status logic_ps } -result {MET {1.5e-10 1.6e-10 1.9e-10}}
@@ -171,12 +173,12 @@ test ledger-3.13 {the printed ledger: one line per row with brief, limit, three 
     set rowlines [lsearch -all -inline -regexp $lines {^[a-z_]+ \| (?!brief)}]
     set unmet [lrange $lines [expr {[lsearch $lines {unmet list*}] + 1}] end-1]
     list $rc [llength $rowlines] [lindex $rowlines 0] [llength $unmet] [lindex $lines end] [expr {[file size $W/mini.txt] > 0}]
-} -result {0 19 {at_max | derived | <= 1 | 0.5 | 0.9 | 1 | - | +0.0 % | MET} 13 {ledger: 19 rows, 6 met, 8 not met, 5 not measured} 1}
+} -result {0 20 {at_max | derived | <= 1 | 0.5 | 0.9 | 1 | - | +0.0 % | MET} 14 {ledger: 20 rows, 6 met, 9 not met, 5 not measured} 1}
 
 # ---------------------------------------------------------------- release
 test ledger-4.1 {release: refused, with the unmet list, while it holds a row} -body {
     lassign [run tclsh $TOP/flow/ledger.tcl -ledger $FIX/mini_ledger.tcl -build $FIX/out -release 1] rc txt
-    list $rc [regexp {release: REFUSED: the unmet list holds 13 rows} $txt] [regexp {past_max: NOT MET} $txt]
+    list $rc [regexp {release: REFUSED: the unmet list holds 14 rows} $txt] [regexp {past_max: NOT MET} $txt]
 } -result {1 1 1}
 
 test ledger-4.2 {release: allowed when every row is met} -body {
@@ -193,7 +195,7 @@ test ledger-4.3 {make release refuses with the project's ledger (rows for blocks
 # ---------------------------------------------------------------- what the benches' tests ask of it
 test ledger-5.1 {quantities: what the ledger reads from one results file} -body {
     ledger::quantities demo/results.txt $MINI
-} -result {absent at_max at_min is_inf is_nan logic_ps many neg_in neg_past no_value one_missing open_side past_max past_min runs runs_nr runs_ok sigma sigma_nr sigma_ok}
+} -result {absent at_max at_min is_hex is_inf is_nan logic_ps many neg_in neg_past no_value one_missing open_side past_max past_min runs runs_nr runs_ok sigma sigma_nr sigma_ok}
 
 test ledger-5.2 {foreign_fails: limit verdicts of ledger quantities are the ledger's; a missing result, a count, a verdict on another quantity are the test's} -body {
     set out "FAIL at_max sch/x 2 limits \[-inf, 1\]: above maximum\nFAIL is_nan sch/x nan limits \[-inf, 2\]: value is not a number\nFAIL at_max - <missing> limits \[-inf, 1\]: no result for quantity 'at_max'\nFAIL at_max - count 2: expected 3 results\nFAIL gain sch/x 9 limits \[2.5, 5\]: above maximum\nPASS at_min sch/x 0.5 limits \[0.4, +inf\]\nchecker: 6 checked, 1 passed, 5 failed"

@@ -24,6 +24,8 @@ namespace eval matchgrid::ledger {
          unit "" scale 1 block demo bench "fixture" src {file demo/results.txt q is_inf} corners {nominal speed_worst vce_worst} mc 0 use {}}
         {id no_value line "a result line without a value" brief derived from "docs/spec.md 1" first {- 2} limit {- 2} revision {}
          unit "" scale 1 block demo bench "fixture" src {file demo/results.txt q no_value} corners {nominal speed_worst vce_worst} mc 0 use {}}
+        {id is_hex line "0x5 and 1e999 are not numbers (Tcl would read them as 5 and inf)" brief derived from "docs/spec.md 1" first {- 10} limit {- 10} revision {}
+         unit "" scale 1 block demo bench "fixture" src {file demo/results.txt q is_hex} corners {nominal speed_worst vce_worst} mc 0 use {}}
         {id many line "several values per corner: every one judged (1.6 of 4 at tt)" brief derived from "docs/spec.md 1" first {- 1.5} limit {- 1.5} revision {}
          unit "" scale 1 block demo bench "fixture" src {file demo/results.txt q many} corners {nominal speed_worst vce_worst} mc 0 use {}}
         {id logic_ps line "logic-bench corner tags and a ps file unit" brief derived from "docs/spec.md 1" first {150e-12 200e-12} limit {150e-12 200e-12} revision {}
