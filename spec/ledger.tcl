@@ -29,7 +29,7 @@
 #   mc        1 when a seeded Monte Carlo is part of the row (its runs and seed are printed)
 #   use       the datasheets that carry this limit: {{file quantity side ?si?} ...}; side min|max|both;
 #             si: SI value of the file's unit (.limits; default 1; a CACE YAML states its unit).
-#             tests/ledger.test compares them with `limit` (a drifted limit fails).
+#             tests/datasheets.test compares them with `limit` (a drifted limit fails).
 namespace eval matchgrid::ledger {
     variable columns {nominal speed_worst vce_worst}
     variable rows {
