@@ -22,7 +22,7 @@ eval ::tcltest::configure $argv
 #                                 exception. <x>_mc (one value per mismatch run) is a quantity of its
 #                                 own and never borrows the corner limit of <x>; its counterpart is
 #                                 the .limits line <x>_mc (comparator and quad offset_mc, mirror
-#                                 err_mc). A per-run limit without such a line has no source and is
+#                                 err_mc, tgate settle_mc and ped_mc). A per-run limit without such a line has no source and is
 #                                 not written into a CACE YAML: that Monte Carlo is judged through
 #                                 the .limits quantities that exist (ladder tap_sigma, caparray
 #                                 ratio_sigma).

@@ -6,9 +6,6 @@
 |      Parameter       |         Tool         |     Result      | Min Limit  |  Min Value   | Typ Target |  Typ Value   | Max Limit  |  Max Value   |  Status  |
 | :------------------- | :------------------- | :-------------- | ---------: | -----------: | ---------: | -----------: | ---------: | -----------: | :------: |
 | Ratio error          | ngspice              | ratio_err            |             any |    0.000 % |          any |    0.000 % |        0.1 % |    0.000 % |   Pass ✅    |
-| Unit capacitance     | ngspice              | cunit                |             any |  22.235 fF |          any |  24.640 fF |      28.8 fF |  27.046 fF |   Pass ✅    |
-| Top-plate coupling   | ngspice              | c_cross              |             any |   0.000 fF |          any |   0.000 fF |       3.0 fF |   0.000 fF |   Pass ✅    |
-| Ratio error MC       | ngspice              | ratio_err_mc         |             any |    0.002 % |          any |    0.077 % |        1.0 % |    0.242 % |   Pass ✅    |
-| Unit capacitance MC  | ngspice              | cunit_mc             |             any |  24.595 fF |          any |  24.641 fF |      28.8 fF |  24.708 fF |   Pass ✅    |
-| Top-plate coupling MC | ngspice              | c_cross_mc           |             any |   0.000 fF |          any |   0.000 fF |       3.0 fF |   0.000 fF |   Pass ✅    |
+| Capacitance density  | ngspice              | cdens                |             any | 1.390 fF/um² |          any | 1.540 fF/um² |   1.8 fF/um² | 1.690 fF/um² |   Pass ✅    |
+| Top-plate coupling   | ngspice              | c_cross              |             any |   0.000 fF |          any |   0.000 fF |         3 fF |   0.000 fF |   Pass ✅    |
 

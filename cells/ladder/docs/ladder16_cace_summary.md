@@ -8,7 +8,4 @@
 | Tap error            | ngspice              | tap_err              |             any |  0.000 LSB |          any |  0.000 LSB |     0.02 LSB |  0.000 LSB |   Pass ✅    |
 | Tap error loaded     | ngspice              | tap_errl             |             any |  0.080 LSB |          any |  0.087 LSB |      0.1 LSB |  0.094 LSB |   Pass ✅    |
 | Kick settling        | ngspice              | t_kick               |             any | 183.856 ps |          any | 199.799 ps |       800 ps | 215.759 ps |   Pass ✅    |
-| Tap error MC         | ngspice              | tap_err_mc           |             any |  0.005 LSB |          any |  0.010 LSB |     0.05 LSB |  0.019 LSB |   Pass ✅    |
-| Tap error loaded MC  | ngspice              | tap_errl_mc          |             any |  0.077 LSB |          any |  0.087 LSB | 0.15000000000000002 LSB |  0.099 LSB |   Pass ✅    |
-| Kick settling MC     | ngspice              | t_kick_mc            |             any | 200.619 ps |          any | 201.361 ps |       800 ps | 201.904 ps |   Pass ✅    |
 

@@ -8,9 +8,6 @@
 | Tap error            | ngspice              | tap_err              |             any |  0.000 LSB |          any |  0.000 LSB |     0.02 LSB |  0.000 LSB |   Pass ✅    |
 | Tap error loaded     | ngspice              | tap_errl             |             any |  0.007 LSB |          any |  0.007 LSB |     0.25 LSB |  0.008 LSB |   Pass ✅    |
 | Kick settling        | ngspice              | t_kick               |             any |  70.931 ps |          any |  76.535 ps |       800 ps |  82.429 ps |   Pass ✅    |
-| Tap error MC         | ngspice              | tap_err_mc           |             any |  0.002 LSB |          any |  0.007 LSB |     0.05 LSB |  0.019 LSB |   Pass ✅    |
-| Tap error loaded MC  | ngspice              | tap_errl_mc          |             any |  0.003 LSB |          any |  0.008 LSB |      0.3 LSB |  0.022 LSB |   Pass ✅    |
-| Kick settling MC     | ngspice              | t_kick_mc            |             any |  76.258 ps |          any |  77.261 ps |       800 ps |  78.750 ps |   Pass ✅    |
 
 
 ## Plots

@@ -8,7 +8,4 @@
 | Tap error            | ngspice              | tap_err              |             any |  0.000 LSB |          any |  0.000 LSB |     0.02 LSB |  0.000 LSB |   Pass ✅    |
 | Tap error loaded     | ngspice              | tap_errl             |             any |  0.013 LSB |          any |  0.015 LSB |     0.25 LSB |  0.016 LSB |   Pass ✅    |
 | Kick settling        | ngspice              | t_kick               |             any |  71.542 ps |          any |  77.228 ps |       800 ps |  83.203 ps |   Pass ✅    |
-| Tap error MC         | ngspice              | tap_err_mc           |             any |  0.002 LSB |          any |  0.006 LSB |     0.05 LSB |  0.012 LSB |   Pass ✅    |
-| Tap error loaded MC  | ngspice              | tap_errl_mc          |             any |  0.010 LSB |          any |  0.016 LSB |      0.3 LSB |  0.026 LSB |   Pass ✅    |
-| Kick settling MC     | ngspice              | t_kick_mc            |             any |  77.429 ps |          any |  77.766 ps |       800 ps |  78.128 ps |   Pass ✅    |
 
