@@ -83,10 +83,13 @@ proc ::ledger::validate {rows} {
             if {[catch {dict size $src}] || ![dict exists $src file] || ![dict exists $src q]} {
                 lappend errs "$id: src must be none or {file F q Q ...}"
             } else {
-                foreach k [dict keys $src] { if {$k ni {file q si stat runs cond}} { lappend errs "$id: src has an unknown key '$k'" } }
+                foreach k [dict keys $src] { if {$k ni {file q si stat runs minruns cond}} { lappend errs "$id: src has an unknown key '$k'" } }
                 set st [expr {[dict exists $src stat] ? [dict get $src stat] : "value"}]
                 if {$st ni {value ucb95}} { lappend errs "$id: src stat must be value or ucb95" }
                 if {$st eq "ucb95" && ![dict exists $src runs]} { lappend errs "$id: src stat ucb95 needs 'runs'" }
+                if {[dict exists $src minruns] && (![string is integer -strict [dict get $src minruns]] || [dict get $src minruns] < 2)} {
+                    lappend errs "$id: src minruns must be an integer >= 2"
+                }
                 if {[dict exists $src si] && (![string is double -strict [dict get $src si]] || [dict get $src si] <= 0)} {
                     lappend errs "$id: src si must be a positive number"
                 }
@@ -275,9 +278,11 @@ proc ::ledger::fill {r build since} {
                 lassign $l q cond v
                 if {$q eq [dict get $src runs] && [cond_at $cond $tags] && [regexp {/seed(\d+)$} $cond -> sd]} { set runs $v; set seed $sd }
             }
-            if {$runs eq "" || ![string is integer -strict $runs] || $runs < 2} {
+            if {$runs eq "" || ![string is integer -strict $runs]} {
                 lappend cols "no run count"; lappend missing $c; continue
             }
+            set minruns [expr {[dict exists $src minruns] ? [dict get $src minruns] : 20}]
+            if {$runs < $minruns} { lappend cols "$runs runs < $minruns"; lappend missing $c; continue }
             lappend mcs "$runs runs seed $seed"
             set s [num [lindex $vals 0]]
             if {[llength $vals] != 1} { lappend cols "[llength $vals] sigmas"; lappend failed "$c: [llength $vals] sigma values"; continue }

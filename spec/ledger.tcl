@@ -23,7 +23,8 @@
 #               stat   value (default) or ucb95: the value is a Monte Carlo sample sigma and the
 #                      row judges its 95 % upper confidence bound (chi-square, runs - 1 degrees of
 #                      freedom); runs: the quantity holding the run count, its condition ending
-#                      in /seed<N>
+#                      in /seed<N>; minruns: fewer runs than this (default 20, the short form's
+#                      least) leave the corner NOT MEASURED
 #               cond   optional: a glob for the condition instead of the column's corner tag
 #   corners   the columns: typical and two extremes, names of spec/corners.tcl sets
 #   mc        1 when a seeded Monte Carlo is part of the row (its runs and seed are printed)

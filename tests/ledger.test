@@ -147,6 +147,8 @@ test ledger-3.9 {Monte Carlo sigma rows are judged on the 95 % upper confidence 
         [format %.3f [expr {1e3 * [ledger::ucb95 4.1e-3 20]}]] [format %.3f [expr {1e3 * [ledger::ucb95 3.0e-3 60]}]]
 } -result {{NOT MET} {s 0.0041 ucb 0.00562} {20 runs seed 1} MET {60 runs seed 7} 5.620 3.541}
 
+test ledger-3.9b {a Monte Carlo with fewer runs than the row needs (19 < 20) is NOT MEASURED, not judged} -body { status sigma_few } -result {{NOT MEASURED} {{19 runs < 20}}}
+
 test ledger-3.10 {the upper bound agrees with the chi-square quantiles of a table (19 dof: 10.117, 59 dof: 42.339, 299 dof: 259.96) within 0.3 %} -body {
     lmap {n q} {20 10.117 60 42.339 300 259.96} {
         expr {abs([ledger::ucb95 1.0 $n] / sqrt(($n - 1) / $q) - 1.0) < 0.003}
@@ -173,12 +175,12 @@ test ledger-3.13 {the printed ledger: one line per row with brief, limit, three 
     set rowlines [lsearch -all -inline -regexp $lines {^[a-z_]+ \| (?!brief)}]
     set unmet [lrange $lines [expr {[lsearch $lines {unmet list*}] + 1}] end-1]
     list $rc [llength $rowlines] [lindex $rowlines 0] [llength $unmet] [lindex $lines end] [expr {[file size $W/mini.txt] > 0}]
-} -result {0 20 {at_max | derived | <= 1 | 0.5 | 0.9 | 1 | - | +0.0 % | MET} 14 {ledger: 20 rows, 6 met, 9 not met, 5 not measured} 1}
+} -result {0 21 {at_max | derived | <= 1 | 0.5 | 0.9 | 1 | - | +0.0 % | MET} 15 {ledger: 21 rows, 6 met, 9 not met, 6 not measured} 1}
 
 # ---------------------------------------------------------------- release
 test ledger-4.1 {release: refused, with the unmet list, while it holds a row} -body {
     lassign [run tclsh $TOP/flow/ledger.tcl -ledger $FIX/mini_ledger.tcl -build $FIX/out -release 1] rc txt
-    list $rc [regexp {release: REFUSED: the unmet list holds 14 rows} $txt] [regexp {past_max: NOT MET} $txt]
+    list $rc [regexp {release: REFUSED: the unmet list holds 15 rows} $txt] [regexp {past_max: NOT MET} $txt]
 } -result {1 1 1}
 
 test ledger-4.2 {release: allowed when every row is met} -body {
@@ -195,7 +197,7 @@ test ledger-4.3 {make release refuses with the project's ledger (rows for blocks
 # ---------------------------------------------------------------- what the benches' tests ask of it
 test ledger-5.1 {quantities: what the ledger reads from one results file} -body {
     ledger::quantities demo/results.txt $MINI
-} -result {absent at_max at_min is_hex is_inf is_nan logic_ps many neg_in neg_past no_value one_missing open_side past_max past_min runs runs_nr runs_ok sigma sigma_nr sigma_ok}
+} -result {absent at_max at_min is_hex is_inf is_nan logic_ps many neg_in neg_past no_value one_missing open_side past_max past_min runs runs_few runs_nr runs_ok sigma sigma_few sigma_nr sigma_ok}
 
 test ledger-5.2 {foreign_fails: limit verdicts of ledger quantities are the ledger's; a missing result, a count, a verdict on another quantity are the test's} -body {
     set out "FAIL at_max sch/x 2 limits \[-inf, 1\]: above maximum\nFAIL is_nan sch/x nan limits \[-inf, 2\]: value is not a number\nFAIL at_max - <missing> limits \[-inf, 1\]: no result for quantity 'at_max'\nFAIL at_max - count 2: expected 3 results\nFAIL gain sch/x 9 limits \[2.5, 5\]: above maximum\nPASS at_min sch/x 0.5 limits \[0.4, +inf\]\nchecker: 6 checked, 1 passed, 5 failed"

@@ -40,6 +40,8 @@ namespace eval matchgrid::ledger {
          unit "" scale 1 block demo bench "fixture" src {file nothere/results.txt q x} corners {nominal speed_worst vce_worst} mc 0 use {}}
         {id no_bench line "a block that does not exist yet" brief derived from "docs/spec.md 1" first {- 1} limit {- 1} revision {}
          unit "" scale 1 block demo bench "fixture" src none corners {nominal speed_worst vce_worst} mc 0 use {}}
+        {id sigma_few line "MC sigma on 19 runs, one fewer than the 20 a row needs" brief "<= 5 mV" from brief first {- 5e-3} limit {- 5e-3} revision {}
+         unit mV scale 1e-3 block demo bench "fixture" src {file demo/results.txt q sigma_few stat ucb95 runs runs_few} corners {nominal} mc 1 use {}}
         {id sigma_ok line "MC sigma 3.0 mV, 60 runs, seed 7: upper bound 3.6 mV" brief "<= 5 mV" from brief first {- 5e-3} limit {- 5e-3} revision {}
          unit mV scale 1e-3 block demo bench "fixture" src {file demo/results.txt q sigma_ok stat ucb95 runs runs_ok} corners {nominal} mc 1 use {}}
     }
