@@ -660,3 +660,36 @@ proc ::datasheet::nominal {dom {mismatch 0}} {
     }
     return ${dom}_$v[expr {$mismatch ? "_mismatch" : ""}]
 }
+
+# The default_conditions block of a MOS datasheet (vdd, corner, temperature, iterations) at the
+# nominal corner; vdd_desc: the description line of vdd ("" for none).
+proc ::datasheet::mos_default_conditions {vdd_desc} {
+    set y "default_conditions:\n  vdd:\n    display: VDDL\n"
+    if {$vdd_desc ne ""} { append y "    description: $vdd_desc\n" }
+    append y "    unit: V\n    typical: [nominal vddl]\n"
+    append y "  corner:\n    display: Corner\n    description: MOS process corner (lib section of cornerMOSlv.lib)\n    typical: [nominal mos]\n"
+    append y "  temperature:\n    display: Temperature\n    unit: °C\n    typical: [nominal temp]\n"
+    append y "  iterations:\n    display: Seed\n    description: Monte Carlo seed (0 outside Monte Carlo)\n    typical: 0\n\n"
+    return $y
+}
+
+# The tool and conditions of a seeded Monte Carlo parameter: template tb_<v>.sch, seeds 1..n at
+# the nominal MOS corner's mismatch section and temperature.
+proc ::datasheet::mos_mc_tool {v variables n} {
+    set y "    tool:\n      ngspice:\n        template: tb_$v.sch\n        collate: iterations\n        format: ascii\n        suffix: .data\n        variables: \[[join $variables {, }]\]\n"
+    set it {}; for {set i 1} {$i <= $n} {incr i} { lappend it $i }
+    append y "    conditions:\n      corner:\n        typical: [nominal mos 1]\n      temperature:\n        typical: [nominal temp]\n      iterations:\n        enumerate: \[[join $it {, }]\]\n"
+    return $y
+}
+
+# Write cace/<v>.yaml (next to the generator's xschem/ output dir) for each variant of cace_text
+# with `proc` (called as: proc v text); a variant needs its xschem/tb_<v>.sch.
+proc ::datasheet::write_cace {here out cace_text proc} {
+    foreach {v t} $cace_text {
+        if {![file exists [file join $here .. xschem tb_$v.sch]]} { error "gen_sch: $v has a datasheet text but no xschem/tb_$v.sch" }
+        set yf [file join $out .. cace $v.yaml]
+        file mkdir [file dirname $yf]
+        set fh [open $yf w]; fconfigure $fh -encoding utf-8; puts -nonewline $fh [uplevel #0 [list $proc $v $t]]; close $fh
+        puts "gen_sch: $v CACE datasheet [file normalize $yf]"
+    }
+}

@@ -58,25 +58,14 @@ proc mirror_yaml {v t} {
         set dir [expr {$dir eq "ground" ? "inout" : $dir}]
         append y "  $pn:\n    display: $pn\n    description: $desc\n    type: $type\n    direction: $dir\n"
     }
-    append y "\ndefault_conditions:\n  vdd:\n    display: VDDL\n    description: Supply of the reference current source\n    unit: V\n    typical: [datasheet::nominal vddl]\n"
-    append y "  corner:\n    display: Corner\n    description: MOS process corner (lib section of cornerMOSlv.lib)\n    typical: [datasheet::nominal mos]\n"
-    append y "  temperature:\n    display: Temperature\n    unit: °C\n    typical: [datasheet::nominal temp]\n"
-    append y "  iterations:\n    display: Seed\n    description: Monte Carlo seed (0 outside Monte Carlo)\n    typical: 0\n\n"
+    append y "\n[datasheet::mos_default_conditions {Supply of the reference current source}]"
     append y "parameters:\n  corners:\n    display: Ratio error over corners\n    description: OUT1 at V(IN), error of I(OUT1)/Iref against [dict get $t ratio]\n    spec:\n"
     append y [datasheet::spec_yaml $L err_op "Ratio error" "systematic, equal drain voltages" % {min max} 2]
     append y "    tool:\n      ngspice:\n        template: tb_$v.sch\n        format: ascii\n        suffix: .data\n        variables: \[err_op\]\n"
     append y "    conditions:\n      corner:\n        enumerate: \[[join $mos {, }]\]\n      temperature:\n        enumerate: \[[join $temp {, }]\]\n      vdd:\n        enumerate: \[[join $vdd {, }]\]\n\n"
     append y "  montecarlo:\n    display: Monte Carlo (mismatch), 20 seeded runs\n    description: Same bench, [datasheet::nominal mos 1], seeds 1..20, [datasheet::nominal temp] C\n    spec:\n"
     append y [datasheet::spec_yaml $L err_mc "Ratio error MC" "" % {min max} 2]
-    append y "    tool:\n      ngspice:\n        template: tb_$v.sch\n        collate: iterations\n        format: ascii\n        suffix: .data\n        variables: \[err_mc\]\n"
-    set it {}; for {set i 1} {$i <= 20} {incr i} { lappend it $i }
-    append y "    conditions:\n      corner:\n        typical: [datasheet::nominal mos 1]\n      temperature:\n        typical: [datasheet::nominal temp]\n      iterations:\n        enumerate: \[[join $it {, }]\]\n"
+    append y [datasheet::mos_mc_tool $v {err_mc} 20]
     return $y
 }
-foreach {v t} $cace_text {
-    if {![file exists [file join $here .. xschem tb_$v.sch]]} { error "gen_sch: $v has a datasheet text but no xschem/tb_$v.sch" }
-    set yf [file join $out .. cace $v.yaml]
-    file mkdir [file dirname $yf]
-    set fh [open $yf w]; fconfigure $fh -encoding utf-8; puts -nonewline $fh [mirror_yaml $v $t]; close $fh
-    puts "gen_sch: $v CACE datasheet [file normalize $yf]"
-}
+datasheet::write_cace $here $out $cace_text mirror_yaml

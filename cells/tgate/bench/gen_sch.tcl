@@ -62,10 +62,7 @@ proc tgate_yaml {v t} {
     append y "  CLKB:\n    display: CLKB\n    description: Complement of CLK (pmos gate, nmos dummies)\n    type: signal\n    direction: input\n"
     append y "  VDD:\n    display: VDD\n    description: VDDL, nwell and p ring\n    type: power\n    direction: inout\n    Vmin: [lindex $vdd 0]\n    Vmax: [lindex $vdd end]\n"
     append y "  VSS:\n    display: VSS\n    description: Ground, n ring\n    type: ground\n    direction: inout\n\n"
-    append y "default_conditions:\n  vdd:\n    display: VDDL\n    unit: V\n    typical: [datasheet::nominal vddl]\n"
-    append y "  corner:\n    display: Corner\n    description: MOS process corner (lib section of cornerMOSlv.lib)\n    typical: [datasheet::nominal mos]\n"
-    append y "  temperature:\n    display: Temperature\n    unit: °C\n    typical: [datasheet::nominal temp]\n"
-    append y "  iterations:\n    display: Seed\n    description: Monte Carlo seed (0 outside Monte Carlo)\n    typical: 0\n\n"
+    append y [datasheet::mos_default_conditions {}]
     append y "parameters:\n  corners:\n    display: Settling and pedestal over corners\n    description: 150 fF hold, 200 ps track window, 0.4 V step; pedestal at IN = 1.0 V\n    spec:\n"
     append y [datasheet::spec_yaml $L settle "Settling error" "at the end of the track window" V max]
     append y [datasheet::spec_yaml $L ped "Pedestal" "hold value minus the input, IN = 1.0 V" V {min max}]
@@ -74,15 +71,7 @@ proc tgate_yaml {v t} {
     append y "  montecarlo:\n    display: Monte Carlo (mismatch), 20 seeded runs\n    description: Same bench, [datasheet::nominal mos 1], seeds 1..20, [datasheet::nominal temp] C, [datasheet::nominal vddl] V\n    spec:\n"
     append y [datasheet::spec_yaml $L settle_mc "Settling error MC" "" V max]
     append y [datasheet::spec_yaml $L ped_mc "Pedestal MC" "" V {min max}]
-    append y "    tool:\n      ngspice:\n        template: tb_$v.sch\n        collate: iterations\n        format: ascii\n        suffix: .data\n        variables: \[settle_mc, ped_mc\]\n"
-    set it {}; for {set i 1} {$i <= 20} {incr i} { lappend it $i }
-    append y "    conditions:\n      corner:\n        typical: [datasheet::nominal mos 1]\n      temperature:\n        typical: [datasheet::nominal temp]\n      iterations:\n        enumerate: \[[join $it {, }]\]\n"
+    append y [datasheet::mos_mc_tool $v {settle_mc ped_mc} 20]
     return $y
 }
-foreach {v t} $cace_text {
-    if {![file exists [file join $here .. xschem tb_$v.sch]]} { error "gen_sch: $v has a datasheet text but no xschem/tb_$v.sch" }
-    set yf [file join $out .. cace $v.yaml]
-    file mkdir [file dirname $yf]
-    set fh [open $yf w]; fconfigure $fh -encoding utf-8; puts -nonewline $fh [tgate_yaml $v $t]; close $fh
-    puts "gen_sch: $v CACE datasheet [file normalize $yf]"
-}
+datasheet::write_cace $here $out $cace_text tgate_yaml
