@@ -4,23 +4,35 @@ eval ::tcltest::configure $argv
 
 # Comparator slice (issue 7): the description (cells/comparator/comparator.tcl) and its xschem
 # netlist, the plain benches on the schematic over the `tests` corner set (ci + the cold latch
-# corner of docs/spec.md) with a 20-run seeded Monte Carlo, the layout sign-off and the
-# matched-group checker, the extracted systematic and random offset, and the planted fault
-# (one preamp emitter of quad P1 drawn shorter): the offset bench on the extracted netlist
-# must report an offset beyond its limit.  Scratch output: build/comparator/test/.
+# corner of docs/spec.md), the layout sign-off and the matched-group checker, every bench on the
+# extracted slice (Magic C) at the `ci` corners with a 20-run seeded Monte Carlo offset at each
+# of them (build/comparator/test/pex/results.txt: the file the comparator rows of spec/ledger.tcl
+# read), and the planted fault (one preamp emitter of quad P1 drawn shorter): the offset bench on
+# the extracted netlist must report an offset beyond its limit.  Scratch output:
+# build/comparator/test/.
+# The rule for the bench tests: a bench measures everything (no checker FAIL line of kind missing
+# value / no result / count / no limit), and a limit it fails is a figure the ledger judges
+# (ledger::foreign_fails); a test asserts only figures that are met.
+# Nothing is skipped: a missing kit or tool fails comparator-prereq (and the tests that need it).
+# COMPARATOR_JOBS (environment) sets the parallel ngspice runs (default min(4, cores), at least 2).
 
 set TOP   [file normalize [file join [file dirname [info script]] ..]]
 set CELL  $TOP/cells/comparator
 set OUT   $TOP/build/comparator/test
 set env(PDK) ihp-sg13g2
+set PDK_ROOT_GIVEN [info exists env(PDK_ROOT)]
 file delete -force $OUT
 file mkdir $OUT
-source $TOP/flow/flow.tcl
-
-testConstraint kit   [expr {[info exists env(PDK_ROOT)] && [file isdirectory $env(PDK_ROOT)/ihp-sg13g2]}]
-testConstraint tools [expr {[auto_execok xschem] ne "" && [auto_execok ngspice] ne "" && [auto_execok magic] ne ""}]
+# flow.tcl stops on a missing kit: comparator-prereq reports it, the other tests then fail
+set FLOW_ERR ""
+if {[catch {source $TOP/flow/flow.tcl} msg]} { set FLOW_ERR $msg }
+source $TOP/spec/corners.tcl
 set JOBS 2
 catch { set JOBS [expr {min(4, max(2, [exec nproc]))}] }
+if {[info exists env(COMPARATOR_JOBS)] && [string is integer -strict $env(COMPARATOR_JOBS)] && $env(COMPARATOR_JOBS) > 0} {
+    set JOBS $env(COMPARATOR_JOBS)
+}
+puts "comparator.test: $JOBS parallel ngspice runs"
 
 proc run {args} {
     set rc [catch {exec {*}$args 2>@1} out opts]
@@ -41,6 +53,21 @@ proc vce_worst {file} {
     foreach l [split [rfile $file] \n] { if {[lindex $l 0] eq "vce_max"} { set m [expr {max($m, [lindex $l 2])}] } }
     return $m
 }
+# FAIL lines of a checker output (run_bench.tcl) that say a bench did not measure something: every
+# FAIL line that is not a limit verdict (below minimum, above maximum, value is not a number)
+proc unmeasured {out} {
+    set bad {}
+    foreach l [split $out \n] {
+        if {[string match "FAIL *" $l] && ![regexp {: (below minimum|above maximum|value is not a number)$} $l]} { lappend bad $l }
+    }
+    return $bad
+}
+# FAIL lines that the ledger does not judge (flow/ledger.tcl): what a bench test must fail on
+proc foreign {out} {
+    if {![llength [info commands ::ledger::foreign_fails]]} { uplevel #0 [list source $::TOP/flow/ledger.tcl] }
+    return [ledger::foreign_fails $out comparator/test/pex/results.txt]
+}
+proc timed {t0} { return [format %.0f [expr {([clock milliseconds] - $t0) / 1000.0}]] }
 # copy of netlist `in` without the device lines matching `re`, written to `out`; returns how many were dropped
 proc drop_devices {in out re} {
     set kept {}; set cut 0
@@ -52,6 +79,21 @@ proc drop_devices {in out re} {
     return $cut
 }
 
+# ---------------------------------------------------------------- prerequisites
+test comparator-prereq {prerequisites: the kit at $PDK_ROOT/ihp-sg13g2 and xschem, ngspice, magic, klayout, netgen on PATH} -body {
+    set missing {}
+    set root [expr {[info exists env(PDK_ROOT)] ? $env(PDK_ROOT) : "/opt/pdk"}]
+    if {![file isdirectory $root/ihp-sg13g2]} {
+        lappend missing "the kit directory $root/ihp-sg13g2 ([expr {$PDK_ROOT_GIVEN ? "PDK_ROOT=$root" : "PDK_ROOT not set, default /opt/pdk"}])"
+    }
+    foreach t {xschem ngspice magic klayout netgen} {
+        if {[auto_execok $t] eq ""} { lappend missing "$t (not on PATH)" }
+    }
+    if {$FLOW_ERR ne ""} { lappend missing "flow/flow.tcl did not load: $FLOW_ERR" }
+    if {[llength $missing]} { error "comparator tests cannot run; missing: [join $missing {; }]" }
+    return ok
+} -result ok
+
 # ---------------------------------------------------------------- description and schematic
 test comparator-desc-1 {device counts and ports of the slice description} -body {
     set i [interp create]
@@ -62,14 +104,14 @@ test comparator-desc-1 {device counts and ports of the slice description} -body 
     list $c $p
 } -result {{npn 48 nmos 57 pmos 31 rppd 3} {VDDH VDDL VSS INP INN REFP REFN CKH IBIAS OUT OUTB E1 E2}}
 
-test comparator-sch-1 {xschem netlist: subcircuit ports in order, device counts as described} -constraints {kit tools} -body {
+test comparator-sch-1 {xschem netlist: subcircuit ports in order, device counts as described} -body {
     set f [flow::xschem_netlist $CELL/xschem/comparator.sch $OUT/net/comparator.spice]
     set t [rfile $f]
     list [regexp -line {^\.subckt comparator VDDH VDDL VSS INP INN REFP REFN CKH IBIAS OUT OUTB E1 E2$} $t] \
         [flow::count_devices $f comparator]
 } -result {1 {npn13g2 48 rppd 3 sg13_lv_nmos 57 sg13_lv_pmos 31}}
 
-test comparator-sch-2 {the committed schematic matches the description: same devices on the same nodes} -constraints {kit tools} -body {
+test comparator-sch-2 {the committed schematic matches the description: same devices on the same nodes} -body {
     set i [interp create]
     $i eval [list source $CELL/comparator.tcl]
     set want {}
@@ -93,20 +135,18 @@ test comparator-sch-2 {the committed schematic matches the description: same dev
 } -match glob -result {* * {}}
 
 # ---------------------------------------------------------------- schematic benches
-test comparator-bench-1 {plain benches on the schematic, tests corner set + 20-run MC: every limit passes but the known power and preamp-bandwidth shortfalls} -constraints {kit tools} -body {
-    lassign [run tclsh $CELL/bench/run_bench.tcl -out $OUT/sch -set tests -runs 20 -jobs $JOBS] rc out
-    regexp {checker: (\d+) checked, (\d+) passed, (\d+) failed} $out -> n p f
-    # the expected failures (docs/design.md "what falls short"): power per slice (0.84-1.12 mW
-    # against 50 mW / 60 slices = 0.83 mW), the clock's share (0.21-0.25 mW against 0.2 mW) and
-    # the preamp f-3dB at the slow corners (1.73 GHz against 1.8 GHz: the output equaliser's
-    # junctions); any other failing line fails this test
+test comparator-bench-1 {plain benches on the schematic, tests corner set (no Monte Carlo: comparator-bench-4 runs it): every bench measured everything, and every limit it fails is a figure the ledger judges} -body {
+    set t0 [clock milliseconds]
+    lassign [run tclsh $CELL/bench/run_bench.tcl -out $OUT/sch -set tests -runs 0 -jobs $JOBS] rc out
+    puts "comparator-bench-1: schematic benches, 4 corners, [timed $t0] s at $JOBS jobs"
+    set n 0; regexp {checker: (\d+) checked, (\d+) passed, (\d+) failed} $out -> n p f
     set fails [lsearch -all -inline -regexp [split $out \n] {^FAIL }]
-    set other [lsearch -all -inline -not -regexp $fails {^FAIL (power_total|power_clock|f3db) sch/}]
-    list $rc [expr {$n > 250}] [expr {[llength $fails] > 0}] $other \
-        [regexp {MC seed 1 runs 20} [rfile $OUT/sch/mc.cir]] [regexp -line {^setseed 1$} [rfile $OUT/sch/mc.cir]]
-} -result {1 1 1 {} 1 1}
+    foreach l $fails { puts "comparator-bench-1: $l" }
+    # rc 1 exactly when a line fails (2: a tool or input error)
+    list [expr {$rc == ([llength $fails] > 0)}] [expr {$n > 200}] [unmeasured $out] [foreign $out]
+} -result {1 1 {} {}}
 
-test comparator-bench-2 {schematic: latch tau <= 27 ps and P(meta) <= 1e-6 at the cold and hot slow corners} -constraints {kit tools} -body {
+test comparator-bench-2 {schematic: latch tau <= 27 ps and P(meta) <= 1e-6 at the cold and hot slow corners} -body {
     set r $OUT/sch/results.txt
     set out {}
     foreach c {ss_wcs_wcs_T-40_Llow_Hlow ss_wcs_wcs_T85_Llow_Hlow} {
@@ -115,12 +155,12 @@ test comparator-bench-2 {schematic: latch tau <= 27 ps and P(meta) <= 1e-6 at th
     set out
 } -result {1 1 1 1}
 
-test comparator-bench-3 {schematic: worst npn Vce at vce_worst (ff/bcs, -40 C, high supplies) <= 1.5 V} -constraints {kit tools} -body {
+test comparator-bench-3 {schematic: worst npn Vce at vce_worst (ff/bcs, -40 C, high supplies) <= 1.5 V} -body {
     set m [vce_worst $OUT/sch/results.txt]
     list [expr {$m > 1.2}] [expr {$m <= 1.5}]
 } -result {1 1}
 
-test comparator-soa-1 {schematic: the equaliser's half-size dummy switches hold the worst npn Vce at vce_worst within 1.5 V; with the two dummies removed from the netlist it exceeds 1.5 V (1.450 -> 1.544 V measured)} -constraints {kit tools} -body {
+test comparator-soa-1 {schematic: the equaliser's half-size dummy switches hold the worst npn Vce at vce_worst within 1.5 V; with the two dummies removed from the netlist it exceeds 1.5 V (1.450 -> 1.544 V measured)} -body {
     # the xschem netlist that comparator-bench-1 simulated
     set cut [drop_devices $OUT/sch/comparator.spice $OUT/nodummy.spice {^XMqD[PN]_\S+ (PP|PN) D2 (PP|PN) VDDH sg13_lv_pmos}]
     set m {}
@@ -133,12 +173,17 @@ test comparator-soa-1 {schematic: the equaliser's half-size dummy switches hold 
     list $cut [expr {$with > 1.2 && $with <= 1.5}] [expr {$without > 1.5}]
 } -result {2 1 1}
 
-test comparator-bench-4 {negative control: a tightened limit (offset sigma <= 1 mV) fails the bench} -constraints {kit tools} -body {
+test comparator-bench-4 {schematic Monte Carlo at nominal (seed 1, 20 runs) and a negative control: a tightened limit (offset sigma <= 1 mV) fails the bench} -body {
     set l [string map {"offset_mc_sigma   0.5e-3   5e-3" "offset_mc_sigma   0.5e-3   1e-3"} [rfile $CELL/bench/comparator.limits]]
     set fh [open $OUT/tight.limits w]; puts -nonewline $fh $l; close $fh
+    set t0 [clock milliseconds]
     lassign [run tclsh $CELL/bench/run_bench.tcl -out $OUT/sch_tight -set nominal -runs 20 -jobs $JOBS -only mc -limits $OUT/tight.limits] rc out
-    list $rc [regexp {FAIL offset_mc_sigma sch/mc \S+ limits \[0.5e-3, 1e-3\]: above maximum} $out]
-} -result {1 1}
+    puts "comparator-bench-4: schematic Monte Carlo, 20 runs, [timed $t0] s"
+    set cir [rfile $OUT/sch_tight/mc_tt_typ_typ_T27_Lnom_Hnom.cir]
+    list $rc [regexp {FAIL offset_mc_sigma sch/mc/tt_typ_typ_T27_Lnom_Hnom \S+ limits \[0.5e-3, 1e-3\]: above maximum} $out] \
+        [regexp -all -line {^FAIL } $out] [regexp {MC seed 1 runs 20} $cir] [regexp -line {^setseed 1$} $cir] \
+        [res $OUT/sch_tight/results.txt mc_runs sch/mc/tt_typ_typ_T27_Lnom_Hnom/seed1]
+} -result {1 1 1 1 1 20}
 
 test comparator-bench-5 {memory bench: +-20 mV bisection window, no hysteresis value when a threshold sits at the window edge} -body {
     source $CELL/bench/decks.tcl
@@ -147,59 +192,122 @@ test comparator-bench-5 {memory bench: +-20 mV bisection window, no hysteresis v
 } -result {2 1}
 
 # ---------------------------------------------------------------- layout
-test comparator-layout-1 {sign-off of the slice: every step passes} -constraints {kit tools} -body {
+test comparator-layout-1 {sign-off of the slice: every step passes} -body {
     lassign [run tclsh $TOP/flow/signoff.tcl $CELL $OUT/signoff] rc out
     list $rc [regexp {SIGNOFF comparator: PASS} $out]
 } -result {0 1}
 
-test comparator-layout-2 {matched-group checker: both quads, the mirror and the six latch groups pass} -constraints {kit tools} -body {
+test comparator-layout-2 {matched-group checker: both quads, the mirror and the six latch groups pass} -body {
     lassign [run tclsh $TOP/lib/matchgrid/checker.tcl $OUT/signoff/comparator.mag] rc out
     list $rc [regexp -all -line {^GROUP \S+ PASS} $out] [regexp -all -line {^GROUP \S+ FAIL} $out]
 } -result {0 9 0}
 
-test comparator-layout-3 {extracted offset: systematic |offset| <= 0.5 mV (tt), random sigma <= 5 mV (20 runs)} -constraints {kit tools} -body {
+# ---------------------------------------------------------------- extracted slice, ci corners
+# One run of every bench on the extracted netlist of the sign-off (Magic C) at the ci corners of
+# spec/corners.tcl, with the seeded Monte Carlo offset at each of them: pex/results.txt is the file
+# the comparator rows of spec/ledger.tcl read (`make ledger` after `make test`).
+test comparator-pex-1 {extracted slice, ci corners: every bench (static offset_sys mc resolve regen memory swing neighbour power) and a 20-run seeded Monte Carlo (seed 1) at each ci corner measured everything; every limit it fails is a figure the ledger judges} -body {
+    set t0 [clock milliseconds]
     lassign [run tclsh $CELL/bench/run_bench.tcl -out $OUT/pex -dut $OUT/signoff/comparator_c.spice -tag pex \
-                 -set nominal -runs 20 -jobs $JOBS -only {offset_sys mc} -limits ""] rc out
+                 -set ci -mcset ci -runs 20 -seed 1 -jobs $JOBS] rc out
+    puts "comparator-pex-1: extracted benches, 3 corners + 3 x 20 Monte Carlo runs, [timed $t0] s at $JOBS jobs"
+    foreach l [split $out \n] { if {[string match "run_bench: MC *" $l]} { puts "comparator-pex-1: $l" } }
+    set n 0; regexp {checker: (\d+) checked, (\d+) passed, (\d+) failed} $out -> n p f
+    set fails [lsearch -all -inline -regexp [split $out \n] {^FAIL }]
+    foreach l $fails { puts "comparator-pex-1: $l" }
+    # the ledger's figures per corner (for the record; the ledger judges them)
     set r $OUT/pex/results.txt
-    set s [res $r offset_sys pex/tt_*]; set m [res $r offset_mc_sigma pex/mc]
-    list $rc [expr {abs($s) <= 0.5e-3}] [expr {$m > 1e-3 && $m <= 5e-3}]
-} -result {0 1 1}
+    if {[file exists $r]} {
+        foreach c [matchgrid::corners::set_of ci] {
+            set t [dict get $c tag]; set line {}
+            foreach q {vce_max tau p_meta f3db tres_12.5m_p tres_12.5m_n hysteresis power_total power_clock kick_residual offset_mc_sigma mc_runs} {
+                set vs {}
+                foreach l [split [rfile $r] \n] {
+                    if {[lindex $l 0] eq $q && $t in [split [lindex $l 1] /]} { lappend vs [lindex $l 2] }
+                }
+                # several values (taps): the largest
+                set vs [lsearch -all -inline -not $vs {}]
+                if {[llength $vs] > 1} { set vs [lsort -real -decreasing $vs] }
+                if {[llength $vs]} { lappend line "$q [lindex $vs 0]" } else { lappend line "$q -" }
+            }
+            puts "comparator-pex-1: $t: [join $line {, }]"
+        }
+    }
+    list [expr {$rc == ([llength $fails] > 0)}] [expr {$n > 300}] [unmeasured $out] [foreign $out]
+} -result {1 1 {} {}}
 
-test comparator-tile-1 {15 slices at the slice pitch: shared straps one net each, per-slice nets distinct} -constraints {kit tools} -body {
+test comparator-pex-2 {extracted Monte Carlo: at each ci corner its own ngspice deck loads the corner's mismatch sections (present in the kit), runs at the corner's temperature and supplies, seed 1, 20 runs, all valid} -body {
+    set kit $env(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/models
+    set r $OUT/pex/results.txt
+    set bad {}
+    foreach c [matchgrid::corners::set_of ci] {
+        set t [dict get $c tag]
+        set f $OUT/pex/mc_$t.cir
+        if {![file exists $f]} { lappend bad "$t: no Monte Carlo deck"; continue }
+        set cir [split [rfile $f] \n]
+        foreach {lib sec} [list cornerMOSlv.lib mos_[dict get $c mos]_mismatch cornerHBT.lib hbt_[dict get $c hbt]_mismatch \
+                               cornerRES.lib res_[dict get $c res]_mismatch] {
+            if {![regexp -nocase -line "^\\.lib\\s+$sec\\s*\$" [rfile $kit/$lib]]} { lappend bad "$t: the kit's $lib has no section $sec" }
+            if {".lib $lib $sec" ni $cir} { lappend bad "$t: the deck does not load $lib $sec" }
+        }
+        if {[llength [lsearch -all $cir {.lib *}]] != 3} { lappend bad "$t: [llength [lsearch -all $cir {.lib *}]] .lib lines" }
+        foreach want [list ".temp [dict get $c temp]" "VH vddh 0 [dict get $c vddh]" "VL vddl 0 [dict get $c vddl]" \
+                          "setseed 1" {echo "MC seed 1 runs 20"}] {
+            if {$want ni $cir} { lappend bad "$t: no line '$want'" }
+        }
+        if {![regexp -line {^MC done: 20 runs, seed 1$} [rfile $OUT/pex/mc_$t.log]]} { lappend bad "$t: the Monte Carlo did not finish" }
+        set k 0
+        foreach l [split [rfile $r] \n] {
+            if {[lindex $l 0] eq "offset_mc" && [string match pex/mc/$t/run* [lindex $l 1]] && [string is double -strict [lindex $l 2]]} { incr k }
+        }
+        if {$k != 20 || [res $r mc_runs pex/mc/$t/seed1] ne "20"} { lappend bad "$t: $k valid runs, mc_runs [res $r mc_runs pex/mc/$t/seed1]" }
+    }
+    set bad
+} -result {}
+
+test comparator-pex-3 {extracted offset: systematic |offset| <= 0.5 mV at tt; random sigma (20 runs) in a sane range (1-10 mV: the 5 mV line is the ledger's, on its 95 % upper bound) at each ci corner} -body {
+    set r $OUT/pex/results.txt
+    set s [res $r offset_sys pex/tt_*]
+    set out [list [expr {$s ne "" && abs($s) <= 0.5e-3}]]
+    foreach c [matchgrid::corners::set_of ci] {
+        set m [res $r offset_mc_sigma pex/mc/[dict get $c tag]]
+        lappend out [expr {$m ne "" && $m > 1e-3 && $m < 10e-3}]
+    }
+    set out
+} -result {1 1 1 1}
+
+test comparator-tile-1 {15 slices at the slice pitch: shared straps one net each, per-slice nets distinct} -body {
     lassign [run tclsh $CELL/bench/tile.tcl -signoff $OUT/signoff -out $OUT/tile -drc 0] rc out
     list $rc [regexp {shared nets one net each, per-slice nets distinct} $out] [regexp {tile comparator x15: PASS} $out]
 } -result {0 1 1}
 
-test comparator-tile-2 {negative control: a 1 um gap between slices breaks every shared strap except the substrate} -constraints {kit tools} -body {
+test comparator-tile-2 {negative control: a 1 um gap between slices breaks every shared strap except the substrate} -body {
     lassign [run tclsh $CELL/bench/tile.tcl -signoff $OUT/signoff -out $OUT/tile_gap -drc 0 -delta 1.0] rc out
     set verdict ""; regexp -line {^tile comparator x15: (.*)$} $out -> verdict
     list $rc [string match FAIL* $verdict] [regexp -all {(VDDH|VDDL|INP|INN|CKH|IBIAS) is 15 nets over the array, expected 1} $verdict]
 } -result {1 1 6}
 
-test comparator-tile-3 {two slices at the pitch are DRC clean (Magic and KLayout); overlapped by 30 um they are not, and they connect} -constraints {kit tools} -body {
+test comparator-tile-3 {two slices at the pitch are DRC clean (Magic and KLayout); overlapped by 30 um they are not, and they connect} -body {
     lassign [run tclsh $CELL/bench/tile.tcl -signoff $OUT/signoff -out $OUT/tile2 -n 2] rc1 out1
     lassign [run tclsh $CELL/bench/tile.tcl -signoff $OUT/signoff -out $OUT/tile2_ovl -n 2 -delta -30.0] rc2 out2
     list $rc1 [regexp {Magic DRC: clean} $out1] [regexp {KLayout DRC: clean} $out1] $rc2 [regexp {Magic DRC: \d+ Magic DRC errors} $out2] [regexp {KLayout DRC: \d+ violations} $out2] [regexp {slices connect through overlapping paint} $out2]
 } -result {0 1 1 1 1 1 1}
 
-test comparator-memory-1 {extracted: the preamp-output equaliser cuts the memory of the previous decision at tt by more than half (its PMOS removed from the extracted netlist: -0.69 -> 3.87 mV, limit 0.5 mV)} -constraints {kit tools} -body {
+test comparator-memory-1 {extracted: the preamp-output equaliser cuts the memory of the previous decision at tt by more than half (its PMOS removed from the extracted netlist: -0.69 -> 3.87 mV measured)} -body {
     set c $OUT/signoff/comparator_c.spice
     # the equaliser's devices: sg13_lv_pmos with gate CKB between PP and PN (either orientation)
     set cut [drop_devices $c $OUT/noeq_c.spice {^X\S+ (PP|PN) CKB (PP|PN) VDDH sg13_lv_pmos}]
-    set h {}
-    foreach {d o} [list $c $OUT/mem_eq $OUT/noeq_c.spice $OUT/mem_noeq] {
-        lassign [run tclsh $CELL/bench/run_bench.tcl -out $o -dut $d -tag pex -set nominal -runs 0 -jobs $JOBS -only memory] rc out
-        lappend h [res $o/results.txt hysteresis pex/tt_*]
-    }
-    lassign $h with without
-    puts "extracted hysteresis at tt: [format %.3f [expr {$with * 1e3}]] mV with the equaliser, [expr {$without eq "" ? "none (window edge)" : [format %.3f [expr {$without * 1e3}]]}] mV without"
-    # measured (design.md "Session 5"): -0.69 mV with, 3.87 mV without (session 4: 0.94 / 4.27);
-    # the 0.5 mV line is not met at tt yet, so this checks the equaliser's effect, not the line
-    # (the datasheet judges that)
+    # with the equaliser: the tt memory of the extracted ci run (comparator-pex-1)
+    set with [res $OUT/pex/results.txt hysteresis pex/tt_*]
+    lassign [run tclsh $CELL/bench/run_bench.tcl -out $OUT/mem_noeq -dut $OUT/noeq_c.spice -tag pex -set nominal -runs 0 -jobs $JOBS -only memory] rc out
+    set without [res $OUT/mem_noeq/results.txt hysteresis pex/tt_*]
+    puts "extracted hysteresis at tt: [expr {$with eq "" ? "none" : [format %.3f [expr {$with * 1e3}]]}] mV with the equaliser, [expr {$without eq "" ? "none (window edge)" : [format %.3f [expr {$without * 1e3}]]}] mV without"
+    # measured (design.md "Session 5"): -0.69 mV with, 3.87 mV without (session 4: 0.94 / 4.27).
+    # This checks the equaliser's effect; the 0.5 mV line itself is the ledger row `memory`.
     list $cut [expr {$with ne "" && abs($with) < 1.5e-3}] [expr {$without eq "" || abs($without) > 2.0 * abs($with)}]
 } -result {2 1 1}
 
-test comparator-fault-1 {planted fault: one preamp emitter shrunk (le 0.3 um) -> extracted offset beyond its limit} -constraints {kit tools} -body {
+test comparator-fault-1 {planted fault: one preamp emitter shrunk (le 0.3 um) -> extracted offset beyond its limit} -body {
     set o $OUT/fault
     flow::magic_build $CELL/mag/comparator.tcl $o comparator {MG_FAULT emitter}
     set c [flow::magic_extract $o comparator c]

@@ -16,11 +16,12 @@ namespace eval cbench {
     variable lsb 0.05
 }
 
-# corner dict (spec/corners.tcl resolve) -> .lib lines; mc 1: the _mismatch sections
+# corner dict (spec/corners.tcl resolve) -> .lib lines; mc 1: the corner's _mismatch sections
+# (the kit has one per corner: mos_ss_mismatch, hbt_wcs_mismatch, res_wcs_mismatch ... carry the
+# corner's parameters plus the per-instance mismatch; no cap_cmim in the slice, no cornerCAP.lib)
 proc cbench::libs {c {mc 0}} {
     set m [expr {$mc ? "_mismatch" : ""}]
     set mos [dict get $c mos]; set hbt [dict get $c hbt]; set res [dict get $c res]
-    if {$mc} { set mos tt; set hbt typ; set res typ }
     return ".lib cornerMOSlv.lib mos_$mos$m\n.lib cornerHBT.lib hbt_$hbt$m\n.lib cornerRES.lib res_$res$m\n"
 }
 
@@ -107,9 +108,10 @@ proc cbench::deck_offset_sys {dut c} {
     return $s
 }
 
-# --- Monte Carlo offset (mismatch sections, nominal temperature/supplies of corner c):
-# per run the comparator threshold (bisection) and the preamp-only zero crossing (DC, latch in
-# reset: clock source held low by alter).
+# --- Monte Carlo offset at corner c (the corner's mismatch library sections, temperature and
+# supplies): per run the comparator threshold (bisection) and the preamp-only zero crossing (DC,
+# latch in reset: clock source held low by alter).  The deck only echoes (it writes no file), so
+# decks of several corners run side by side in one folder.
 proc cbench::deck_offset_mc {dut c seed runs} {
     set tag [dict get $c tag]
     set s [head offset_mc $dut $c 1]

@@ -1,7 +1,8 @@
 # run_bench.tcl -- plain ngspice benches of the comparator slice, judged by flow/checker.tcl.
 #
 #   tclsh run_bench.tcl -out DIR ?-dut NETLIST | -sch FILE? ?-set tests? ?-seed 1? ?-runs 30?
-#                       ?-limits FILE? ?-only {static offset_sys mc resolve regen memory swing neighbour power}?
+#                       ?-mcset nominal? ?-limits FILE?
+#                       ?-only {static offset_sys mc resolve regen memory swing neighbour power}?
 #                       ?-jobs 2? ?-tag sch?
 #
 # Corner sets: any name of spec/corners.tcl (nominal ci speed_worst vce_worst), or
@@ -9,13 +10,20 @@
 #   sheet  = tests + sf and fs at 27 C nominal + ss/wcs/wcs at -40 C nominal supplies
 #            + ff/bcs/bcs at 85 C high supplies (the datasheet of `make comparator`).
 # Benches (decks.tcl): static (currents, gain, bandwidth, preamp offset), offset_sys (threshold
-# at the middle and an extreme tap), mc (seeded Monte Carlo offset at 27 C, nominal supplies,
-# one ngspice process), resolve (time vs overdrive after a full-scale opposite input), regen
-# (latch regeneration tau and metastability), swing (SOA Vce/Vbc and ladder-tap kickback at the
-# taps -0.35, 0, +0.35 V), power (per supply, and the clock source).
-# Derived results: tau, p_meta (per corner), offset_mc_mean/sigma, yield at several limits,
-# the worst Vce.  Writes DIR/results.txt and DIR/mc_offsets.txt; exit 0 pass, 1 a check failed,
-# 2 a tool or input error.
+# at the middle and an extreme tap), mc (seeded Monte Carlo offset, -runs runs from seed -seed,
+# once per corner of the set -mcset (default nominal): the corner's mismatch library sections,
+# temperature and supplies, one ngspice process per corner, in parallel under -jobs), resolve
+# (time vs overdrive after a full-scale opposite input), regen (latch regeneration tau and
+# metastability), swing (SOA Vce/Vbc and ladder-tap kickback at the taps -0.35, 0, +0.35 V),
+# power (per supply, and the clock source).
+# Derived results: tau, p_meta (per corner), the worst Vce; per Monte Carlo corner <ct> (its
+# spec/corners.tcl tag) offset_mc_mean/offset_mc_sigma/offset_pre_mc_sigma/yield_<L>mV with the
+# condition <tag>/mc/<ct>, the runs as offset_mc <tag>/mc/<ct>/run<k>, and mc_runs
+# <tag>/mc/<ct>/seed<N> <valid runs>.  Writes DIR/results.txt, DIR/mc_offsets_<ct>.txt per Monte
+# Carlo corner and DIR/mc_offsets.txt (the first corner of -mcset: nominal when it is in the set);
+# exit 0 pass, 1 a check failed, 2 a tool or input error.  Limit counts (comparator.limits):
+# corner = per corner of -set, swing = 3 taps per corner, runs = -runs per Monte Carlo corner,
+# one = one per Monte Carlo corner.
 set here [file dirname [file normalize [info script]]]
 set top  [file normalize [file join $here .. .. ..]]
 source [file join $top flow flow.tcl]
@@ -123,7 +131,7 @@ proc ::crun::stats {xs} {
 proc ::crun::main {argv} {
     variable T_meta; variable od_regen; variable yield_limits
     array set o [list -out "" -dut "" -sch [file join $::here .. xschem comparator.sch] -set tests \
-        -seed 1 -runs 30 -limits [file join $::here comparator.limits] \
+        -seed 1 -runs 30 -mcset nominal -limits [file join $::here comparator.limits] \
         -only {static offset_sys mc resolve regen memory swing neighbour power} -jobs 2 -tag sch]
     foreach {k v} $argv {
         if {![info exists o($k)]} { puts stderr "run_bench: unknown option '$k'"; return 2 }
@@ -152,7 +160,7 @@ proc ::crun::main {argv} {
         set counts [flow::count_devices $dut comparator]
         puts "run_bench: DUT $dut devices: $counts"
         set cs [corners $o(-set)]
-        set nom [lindex [matchgrid::corners::set_of nominal] 0]
+        set mcs [expr {"mc" in $o(-only) && $o(-runs) > 0 ? [corners $o(-mcset)] : {}}]
         set decks {}
         foreach c $cs {
             set t [dict get $c tag]
@@ -165,18 +173,22 @@ proc ::crun::main {argv} {
             if {"neighbour" in $o(-only)}  { lappend decks [list neigh_$t [cbench::deck_neighbour $dut $c]] }
             if {"power" in $o(-only)}      { lappend decks [list power_$t [cbench::deck_power $dut $c]] }
         }
-        if {"mc" in $o(-only) && $o(-runs) > 0} {
-            set decks [linsert $decks 0 [list mc [cbench::deck_offset_mc $dut $nom $o(-seed) $o(-runs)]]]
+        # Monte Carlo first (the longest decks): one deck per corner of -mcset, same seed
+        set mcdecks {}
+        foreach c $mcs {
+            lappend mcdecks [list mc_[dict get $c tag] [cbench::deck_offset_mc $dut $c $o(-seed) $o(-runs)]]
         }
+        set decks [concat $mcdecks $decks]
         set logs [run_decks $out $decks $o(-jobs)]
     } msg]} { puts stderr "run_bench: $msg"; return 2 }
 
     # ---- collect and derive
     set res {}
     dict for {name log} $logs {
+        set mct [expr {[string match mc_* $name] ? [string range $name 3 end] : ""}]
         foreach r [results_of $log] {
             lassign $r q cnd v
-            if {$q in {offset_mc offset_pre_mc}} { set cnd "$o(-tag)/mc/$cnd" } else { set cnd "$o(-tag)/$cnd" }
+            if {$mct ne ""} { set cnd "$o(-tag)/mc/$mct/$cnd" } else { set cnd "$o(-tag)/$cnd" }
             lappend res [list $q $cnd $v]
         }
     }
@@ -211,29 +223,41 @@ proc ::crun::main {argv} {
             lappend derived [list kick_shift $cnd $ks]
         }
     }
-    # Monte Carlo
-    set mcv {}; set mcp {}
-    foreach r $res {
-        lassign $r q cnd v
-        if {$q eq "offset_mc" && [string is double -strict $v]} { lappend mcv $v }
-        if {$q eq "offset_pre_mc" && [string is double -strict $v]} { lappend mcp $v }
-    }
-    if {[llength $mcv] > 1} {
-        lassign [stats $mcv] m sd
-        lappend derived [list offset_mc_mean $o(-tag)/mc [format %.4g $m]] [list offset_mc_sigma $o(-tag)/mc [format %.4g $sd]]
-        lappend derived [list mc_runs $o(-tag)/mc/seed$o(-seed) [llength $mcv]]
-        foreach lim $yield_limits {
-            set k 0; foreach x $mcv { if {abs($x) <= $lim} { incr k } }
-            lappend derived [list yield_[format %g [expr {$lim*1e3}]]mV $o(-tag)/mc [format %.4g [expr {100.0 * $k / [llength $mcv]}]]]
+    # Monte Carlo, per corner of -mcset
+    set first 1
+    foreach c $mcs {
+        set ct [dict get $c tag]; set base "$o(-tag)/mc/$ct"
+        set mcv {}; set mcp {}
+        foreach r $res {
+            lassign $r q cnd v
+            if {![string match $base/run* $cnd]} continue
+            if {$q eq "offset_mc" && [string is double -strict $v]} { lappend mcv $v }
+            if {$q eq "offset_pre_mc" && [string is double -strict $v]} { lappend mcp $v }
         }
-        set fh [open [file join $out mc_offsets.txt] w]
-        puts $fh "# comparator offset Monte Carlo ($o(-tag)): seed $o(-seed), [llength $mcv] runs, V; columns: comparator preamp"
-        foreach a $mcv b $mcp { puts $fh "$a $b" }
-        close $fh
-        if {[llength $mcp] > 1} {
-            lassign [stats $mcp] m2 sd2
-            lappend derived [list offset_pre_mc_sigma $o(-tag)/mc [format %.4g $sd2]]
+        set done "did not finish"
+        regexp -line {^MC done: (\d+) runs, seed (\d+)} [dict get $logs mc_$ct] -> nr sd
+        if {[info exists nr]} { set done "$nr runs done, seed $sd"; unset nr sd }
+        puts "run_bench: MC $ct ($o(-tag)): seed $o(-seed), [llength $mcv] valid runs of $o(-runs) ($done)"
+        if {[llength $mcv] > 1} {
+            lassign [stats $mcv] m sd
+            lappend derived [list offset_mc_mean $base [format %.4g $m]] [list offset_mc_sigma $base [format %.4g $sd]]
+            lappend derived [list mc_runs $base/seed$o(-seed) [llength $mcv]]
+            foreach lim $yield_limits {
+                set k 0; foreach x $mcv { if {abs($x) <= $lim} { incr k } }
+                lappend derived [list yield_[format %g [expr {$lim*1e3}]]mV $base [format %.4g [expr {100.0 * $k / [llength $mcv]}]]]
+            }
+            set txt "# comparator offset Monte Carlo ($o(-tag), $ct): seed $o(-seed), [llength $mcv] runs, V; columns: comparator preamp\n"
+            foreach a $mcv b $mcp { append txt "$a $b\n" }
+            flow::spit [file join $out mc_offsets_$ct.txt] $txt
+            if {$first} { flow::spit [file join $out mc_offsets.txt] $txt }
+            if {[llength $mcp] > 1} {
+                lassign [stats $mcp] m2 sd2
+                lappend derived [list offset_pre_mc_sigma $base [format %.4g $sd2]]
+            }
+            puts [format "run_bench: MC %s (%s): offset sigma %.3f mV, mean %.3f mV (seed %s, %d runs)" \
+                $ct $o(-tag) [expr {$sd*1e3}] [expr {$m*1e3}] $o(-seed) [llength $mcv]]
         }
+        set first 0
     }
     set all [concat $res $derived]
     set fh [open [file join $out results.txt] w]
@@ -242,7 +266,7 @@ proc ::crun::main {argv} {
     puts "run_bench: [llength $all] results in $out/results.txt ([expr {([clock milliseconds]-$T0)/1000.0}] s)"
     if {$o(-limits) eq ""} { return 0 }
     # limits with expected counts for this run: per-corner quantities x corners, swing x 3 taps
-    set nc [llength $cs]
+    set nc [llength $cs]; set nmc [llength $mcs]
     set lim ""
     foreach line [split [flow::slurp $o(-limits)] \n] {
         if {[regexp {^\s*#} $line] || [string trim $line] eq ""} continue
@@ -255,8 +279,8 @@ proc ::crun::main {argv} {
         switch -- $mult {
             corner { set n $nc }
             swing  { set n [expr {3 * $nc}] }
-            runs   { set n $o(-runs) }
-            one    { set n 1 }
+            runs   { set n [expr {$o(-runs) * $nmc}] }
+            one    { set n $nmc }
             default { set n "" }
         }
         if {$bench eq "mc" && $o(-runs) <= 1} continue
