@@ -227,14 +227,19 @@ proc ::ledger::ucb95 {s n} {
 
 # Margin of value v against {min max} in SI: the smaller of the two sides' distances, relative
 # to the limit where it is not zero. Returns {margin relative?} with margin < 0 past the limit.
+# A zero limit side is measured against the width of a two-sided limit instead (0 .. 400 ps:
+# 316 ps is 21 % from the maximum and 79 % of the width from the minimum); a lone zero side
+# (= 0, >= 0 alone) gives an absolute margin.
 proc ::ledger::margin {v lim} {
     lassign $lim mn mx
     set best ""
+    set width [expr {$mn ne "-" && $mx ne "-" ? abs($mx - $mn) : 0}]
     foreach l [list $mn $mx] s {1 -1} {
         if {$l eq "-"} continue
         set d [expr {$s * ($v - $l)}]
-        set m [expr {$l != 0 ? $d / abs($l) : $d}]
-        set rel [expr {$l != 0}]
+        set ref [expr {$l != 0 ? abs($l) : $width}]
+        set m [expr {$ref != 0 ? $d / $ref : $d}]
+        set rel [expr {$ref != 0}]
         if {$best eq "" || $m < [lindex $best 0]} { set best [list $m $rel] }
     }
     return $best

@@ -147,6 +147,12 @@ test ledger-3.9 {Monte Carlo sigma rows are judged on the 95 % upper confidence 
         [format %.3f [expr {1e3 * [ledger::ucb95 4.1e-3 20]}]] [format %.3f [expr {1e3 * [ledger::ucb95 3.0e-3 60]}]]
 } -result {{NOT MET} {s 0.0041 ucb 0.00562} {20 runs seed 1} MET {60 runs seed 7} 5.620 3.541}
 
+test ledger-3.8b {margin: relative to the limit; a zero side of a two-sided limit against its width; a lone zero side absolute} -body {
+    lmap {v l} {316e-12 {0 400e-12} 80e-12 {0 400e-12} 0.9 {- 1.0} 1.2 {1.0 -} -0.6e-3 {-0.5e-3 0.5e-3} 0.25 {0 0}} {
+        format %.3f [lindex [ledger::margin $v $l] 0]
+    }
+} -result {0.210 0.200 0.100 0.200 -0.200 -0.250}
+
 test ledger-3.9b {a Monte Carlo with fewer runs than the row needs (19 < 20) is NOT MEASURED, not judged} -body { status sigma_few } -result {{NOT MEASURED} {{19 runs < 20}}}
 
 test ledger-3.10 {the upper bound agrees with the chi-square quantiles of a table (19 dof: 10.117, 59 dof: 42.339, 299 dof: 259.96) within 0.3 %} -body {
