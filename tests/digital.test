@@ -3,10 +3,14 @@ namespace import ::tcltest::*
 eval ::tcltest::configure $argv
 
 # Digital blocks (issue 8): the logic-cell library (lib/matchgrid/logic.tcl), sign-off of the four
-# blocks, and their benches on the extracted netlists at the nominal corner, each with a negative
-# control: an opened gate connection in the decoder is caught by LVS, a swapped pair of timing
-# outputs and a swapped mux select break the order checks, a missing ROM transistor breaks the
-# truth table. The corner sweeps run behind `make digital`. Scratch: build/tests/digital/.
+# blocks, and their benches on the extracted netlists at the three corners of the spec's `ci` set
+# (tt/27 C/1.2 V, ss/85 C/1.08 V, ff/-40 C/1.32 V: the columns of spec/ledger.tcl, which `make
+# ledger` fills from tb_timing, tb_encoder and tb_mux below), each with a negative control at the
+# nominal corner: an opened gate connection in the decoder is caught by LVS, a swapped pair of
+# timing outputs and a swapped mux select break the order checks, a missing ROM transistor breaks
+# the truth table. The full corner sweeps run behind `make digital`. Scratch: build/tests/digital/.
+# The six benches run as background processes, started once the extracted netlists exist and
+# collected by their tests.
 set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root flow signoff.tcl]
 namespace eval matchgrid {}
@@ -17,17 +21,119 @@ set work [file join $root build tests digital]
 file delete -force $work
 file mkdir $work
 set tclsh [info nameofexecutable]
-proc bench {script args} {
-    global tclsh
-    set rc [catch {exec $tclsh $script {*}$args 2>@1} out]
-    return [list [expr {$rc ? [lindex $::errorCode 2] : 0}] $out]
+# ngspice 45 evaluates the models in two OpenMP threads; with the default (spinning) wait policy
+# two ngspice sharing two cores crawl (measured: two copies of a 29 s mux deck had not finished
+# after 9 min). Passive waiting: the two take 46 s together, 58 s one after the other.
+set env(OMP_WAIT_POLICY) PASSIVE
+# Benches run as background processes, as many at a time as there are cores (nproc), in the order
+# started; bench_wait name returns {exit-status output seconds} once the bench has ended (its
+# output also goes to $work/<name>.log).
+set jobs_max [expr {[catch {exec nproc} jobs_max] || ![string is integer -strict $jobs_max] ? 2 : max(1, $jobs_max)}]
+set jobs_queue {}; set jobs_names {}; set jobs_running 0; set jobs_ended 0
+proc bench_start {name script args} {
+    global jobs_queue jobs_names
+    lappend jobs_queue [list $name $script $args]; lappend jobs_names $name
+    jobs_pump
 }
-proc value {dir q} {
+proc jobs_pump {} {
+    global jobs_queue jobs_running jobs_max tclsh jobs_out
+    while {$jobs_running < $jobs_max && [llength $jobs_queue]} {
+        set jobs_queue [lassign $jobs_queue j]
+        lassign $j name script args
+        set ch [open |[list $tclsh $script {*}$args 2>@1] r]
+        fconfigure $ch -blocking 0
+        set jobs_out($name) [list [clock milliseconds] ""]
+        incr jobs_running
+        fileevent $ch readable [list jobs_read $name $ch]
+    }
+}
+proc jobs_read {name ch} {
+    global jobs_out jobs_running done work
+    lassign $jobs_out($name) t0 txt
+    append txt [read $ch]
+    set jobs_out($name) [list $t0 $txt]
+    if {![eof $ch]} return
+    fconfigure $ch -blocking 1
+    set rc 0
+    if {[catch {close $ch} err opts]} {
+        set ec [dict get $opts -errorcode]
+        set rc [expr {[lindex $ec 0] eq "CHILDSTATUS" ? [lindex $ec 2] : "error: $err"}]
+    }
+    flow::spit [file join $work $name.log] $txt
+    incr jobs_running -1
+    set done($name) [list $rc $txt [format %.0f [expr {([clock milliseconds] - $t0) / 1000.0}]]]
+    incr ::jobs_ended
+    jobs_pump
+}
+# 1 if tcltest runs one of these tests (-match / -skip): a bench starts only for its tests
+proc selected {args} {
+    foreach t $args {
+        set m 0
+        foreach p [::tcltest::match] { if {[string match $p $t]} { set m 1 } }
+        foreach p [::tcltest::skip] { if {[string match $p $t]} { set m 0 } }
+        if {$m} { return 1 }
+    }
+    return 0
+}
+proc bench_wait {name} {
+    global done
+    while {![info exists done($name)]} { vwait ::jobs_ended }
+    return $done($name)
+}
+# The value of quantity q in dir/results.txt (the first one, or the one of condition cond).
+proc value {dir q {cond ""}} {
     foreach l [split [flow::slurp [file join $dir results.txt]] \n] {
-        if {[regexp "^$q \\S+ (\\S+)" $l -> v]} { return $v }
+        lassign [regexp -all -inline {\S+} $l] lq lc lv
+        if {$lq eq $q && ($cond eq "" || $lc eq $cond)} { return $lv }
     }
     return ""
 }
+# The checker's FAIL lines of a corner (its tag one `/`-separated segment of the condition).
+proc fails_at {out tag} {
+    lmap l [split $out \n] {expr {[string match FAIL* $l] && $tag in [split [lindex [regexp -all -inline {\S+} $l] 2] /] ? $l : [continue]}}
+}
+# What the ledger needs of a bench run (spec/ledger.tcl reads results.txt at each corner): the
+# bench ran to its verdict (exit 0 or 1, a checker summary line), the checker judged everything
+# (its only FAIL lines are limit verdicts: below minimum, above maximum, not a number; none of
+# missing value, no result, count, no limit), and every quantity of the limits file (checker
+# format: the quantity first) has a result at every corner tag. Returns the problems found.
+proc incomplete {rc out dir limits tags} {
+    set bad {}
+    if {$rc ni {0 1}} { lappend bad "bench exit status $rc" }
+    if {![regexp -line {^checker: \d+ checked} $out]} { lappend bad "no checker summary" }
+    foreach l [split $out \n] {
+        if {[string match FAIL* $l] && ![regexp {: (below minimum|above maximum|value is not a number)$} $l]} { lappend bad $l }
+    }
+    set have {}
+    if {[catch {flow::slurp [file join $dir results.txt]} txt]} { lappend bad "no results.txt"; set txt "" }
+    foreach l [split $txt \n] {
+        set w [regexp -all -inline {\S+} $l]
+        if {[llength $w] < 3 || [string index [lindex $w 0] 0] eq "#"} continue
+        foreach seg [split [lindex $w 1] /] { dict set have [lindex $w 0],$seg 1 }
+    }
+    foreach l [split [flow::slurp $limits] \n] {
+        set q [lindex [regexp -all -inline {\S+} $l] 0]
+        if {$q eq "" || [string index $q 0] eq "#"} continue
+        foreach t $tags { if {![dict exists $have $q,$t]} { lappend bad "no $q at $t" } }
+    }
+    return $bad
+}
+# The limit verdicts of a run that no ledger row covers (flow/ledger.tcl; file: the results file
+# as spec/ledger.tcl names it, relative to build/).
+proc foreign {out file} {
+    global root
+    if {![llength [info commands ::ledger::foreign_fails]]} {
+        if {![file exists [file join $root flow ledger.tcl]]} { error "flow/ledger.tcl is missing" }
+        uplevel #0 [list source [file join $root flow ledger.tcl]]
+    }
+    ledger::foreign_fails [join [lsearch -all -inline -regexp [split $out \n] {^(PASS|FAIL|checker:) }] \n] $file
+}
+# One line for the test log: run time and the failed limits.
+proc report {name rc out secs} {
+    set f [lsearch -all -inline [split $out \n] FAIL*]
+    puts "$name: exit $rc, $secs s, [llength $f] FAIL lines[expr {[llength $f] ? ":\n  [join $f "\n  "]" : ""}]"
+}
+set ci_tags [lmap c [matchgrid::logic_corners ci] {dict get $c tag}]
 
 # ---------------------------------------------------------------- library
 test logic-1.1 {a nand2 is two NMOS in series to VSS and two PMOS in parallel to VDD} {
@@ -90,6 +196,50 @@ set res {}
 foreach cell {abbar encoder mux timing} {
     dict set res $cell [signoff::run [file join $root cells $cell] [file join $work $cell]]
 }
+
+# the benches on the extracted (Magic C) netlists start here, in the background (the longest
+# first): at the ci corners into the folders the ledger reads, the negative controls at the
+# nominal corner
+set tbt [file join $root cells timing bench tb_timing.tcl]
+set tbe [file join $root cells encoder bench tb_encoder.tcl]
+set tbm [file join $root cells mux bench tb_mux.tcl]
+# a ROM without the C5 pull-down on bit line 0 (schematic-level encoder)
+source [file join $root cells encoder gates.tcl]
+set rom_broken {}
+foreach in $encoder_insts {
+    if {[lindex $in 1] eq "rom0"} {
+        set pins [lsearch -all -inline -not [dict values [lindex $in 2]] C5]
+        set pm {}; set i 0
+        foreach p [lrange $pins 0 end-1] { lappend pm i$i $p; incr i }
+        lappend pm y L0
+        set in [list npar rom0 $pm [dict replace [lindex $in 3] n $i]]
+    }
+    lappend rom_broken $in
+}
+flow::spit [file join $work encoder_broken.spice] [matchgrid::logic_spice encoder $encoder_ports $rom_broken]
+if {[selected digital-5.1 digital-5.3]} {
+    bench_start tb_encoder $tbe -out [file join $work tb_encoder] -corners ci -codes near \
+        -abbar [file join $work abbar abbar_c.spice] -encoder [file join $work encoder encoder_c.spice]
+}
+if {[selected digital-6.1 digital-6.3]} {
+    bench_start tb_mux $tbm -out [file join $work tb_mux] -corners ci -netlist [file join $work mux mux_c.spice]
+}
+if {[selected digital-4.1 digital-4.3]} {
+    bench_start tb_timing $tbt -out [file join $work tb_timing] -corners ci -netlist [file join $work timing timing_c.spice]
+}
+if {[selected digital-6.2]} {
+    bench_start tb_mux_swap $tbm -out [file join $work tb_mux_swap] -corners nominal -swap {0 1} \
+        -netlist [file join $work mux mux_c.spice]
+}
+if {[selected digital-5.2]} {
+    bench_start tb_encoder_broken $tbe -out [file join $work tb_encoder_broken] -corners nominal -codes near \
+        -encoder [file join $work encoder_broken.spice]
+}
+if {[selected digital-4.2]} {
+    bench_start tb_timing_swap $tbt -out [file join $work tb_timing_swap] -corners nominal -swap {1 2} \
+        -netlist [file join $work timing timing_c.spice]
+}
+
 foreach cell {abbar encoder mux timing} {
     test digital-2.$cell "$cell signs off: DRC (Magic, KLayout), LVS (KLayout, netgen), extraction" {
         signoff::summary $cell [dict get $res $cell]
@@ -116,56 +266,58 @@ test digital-3.1 {an opened gate connection in the decoder is caught by KLayout 
     list [dict get $r klayout_lvs pass] [dict get $r netgen_lvs pass]
 } {0 0}
 
-# ---------------------------------------------------------------- benches (extracted, nominal)
-set tbt [file join $root cells timing bench tb_timing.tcl]
-test digital-4.1 {four non-overlapping sampling pulses in order at tt (extracted timing block)} {
-    lassign [bench $tbt -out [file join $work tb_timing] -corners nominal \
-                 -netlist [file join $work timing timing_c.spice]] rc out
+# ---------------------------------------------------------------- benches (extracted, ci corners)
+# Each ci run: its met figures at tt (every limit met there), then what the ledger needs (every
+# quantity measured at the three corners, every failed limit one a ledger row judges).
+set tt tt_T27_Lnom
+test digital-4.1 {four non-overlapping sampling pulses in order at tt (extracted timing block, every limit met at tt)} {
+    lassign [bench_wait tb_timing] rc out secs
+    report tb_timing $rc $out $secs
     set d [file join $work tb_timing]
-    list $rc [value $d order_ok] [expr {[value $d gap_sw] > 5}] [expr {[value $d skew] < 5}] [value $d sel_ok]
-} {0 1 1 1 1}
+    list [fails_at $out $tt] [value $d order_ok $tt] [expr {[value $d gap_sw $tt] > 5}] [expr {[value $d skew $tt] < 5}] [value $d sel_ok $tt]
+} {{} 1 1 1 1}
 test digital-4.2 {negative control: two swapped outputs fail the order check} {
-    lassign [bench $tbt -out [file join $work tb_timing_swap] -corners nominal -swap {1 2} \
-                 -netlist [file join $work timing timing_c.spice]] rc out
+    lassign [bench_wait tb_timing_swap] rc out
     list $rc [value [file join $work tb_timing_swap] order_ok] [regexp {FAIL order_ok} $out]
 } {1 0 1}
+test digital-4.3 {timing bench at the ci corners: every quantity measured at all three, no failed limit outside the ledger (pulse_*, channel_skew, np_skew)} {
+    lassign [bench_wait tb_timing] rc out
+    list [incomplete $rc $out [file join $work tb_timing] [file join $root cells timing bench timing.limits] $ci_tags] \
+        [foreign $out tests/digital/tb_timing/results.txt]
+} {{} {}}
 
-set tbe [file join $root cells encoder bench tb_encoder.tcl]
-test digital-5.1 {truth table at speed at tt: 16 codes and the 28 near-transition bubbles (extracted)} {
-    lassign [bench $tbe -out [file join $work tb_encoder] -corners nominal -codes near \
-                 -abbar [file join $work abbar abbar_c.spice] -encoder [file join $work encoder encoder_c.spice]] rc out
+test digital-5.1 {truth table at speed at tt: 16 codes and the 28 near-transition bubbles (extracted, every limit met at tt)} {
+    lassign [bench_wait tb_encoder] rc out secs
+    report tb_encoder $rc $out $secs
     set d [file join $work tb_encoder]
-    list $rc [value $d codes_bad] [value $d valid_bad] [value $d bubble_err]
-} {0 0 0 1}
+    list [fails_at $out $tt] [value $d codes_bad $tt] [value $d valid_bad $tt] [value $d bubble_err $tt]
+} {{} 0 0 1}
 test digital-5.2 {negative control: a ROM without the C5 pull-down on bit line 0 fails the truth table} {
-    source [file join $root cells encoder gates.tcl]
-    set bad {}
-    foreach in $encoder_insts {
-        if {[lindex $in 1] eq "rom0"} {
-            set pins [lsearch -all -inline -not [dict values [lindex $in 2]] C5]
-            set pm {}; set i 0
-            foreach p [lrange $pins 0 end-1] { lappend pm i$i $p; incr i }
-            lappend pm y L0
-            set in [list npar rom0 $pm [dict replace [lindex $in 3] n $i]]
-        }
-        lappend bad $in
-    }
-    set f [file join $work encoder_broken.spice]
-    flow::spit $f [matchgrid::logic_spice encoder $encoder_ports $bad]
-    lassign [bench $tbe -out [file join $work tb_encoder_broken] -corners nominal -codes near -encoder $f] rc out
+    lassign [bench_wait tb_encoder_broken] rc out
     list $rc [expr {[value [file join $work tb_encoder_broken] codes_bad] > 0}]
 } {1 1}
+test digital-5.3 {encoder bench at the ci corners: every quantity measured at all three, no failed limit outside the ledger (encoder_*)} {
+    lassign [bench_wait tb_encoder] rc out
+    list [incomplete $rc $out [file join $work tb_encoder] [file join $root cells encoder bench encoder.limits] $ci_tags] \
+        [foreign $out tests/digital/tb_encoder/results.txt]
+} {{} {}}
 
-set tbm [file join $root cells mux bench tb_mux.tcl]
-test digital-6.1 {mux: channel order and data at 5 GS/s at tt (extracted)} {
-    lassign [bench $tbm -out [file join $work tb_mux] -corners nominal -netlist [file join $work mux mux_c.spice]] rc out
+test digital-6.1 {mux: channel order and data at 5 GS/s at tt (extracted, every limit met at tt)} {
+    lassign [bench_wait tb_mux] rc out secs
+    report tb_mux $rc $out $secs
     set d [file join $work tb_mux]
-    list $rc [value $d order_bad] [expr {[value $d setup_margin] > 10 && [value $d hold_margin] > 10}]
-} {0 0 1}
+    list [fails_at $out $tt] [value $d order_bad $tt] [expr {[value $d setup_margin $tt] > 10 && [value $d hold_margin $tt] > 10}]
+} {{} 0 1}
 test digital-6.2 {negative control: a swapped select makes the mux order check fail} {
-    lassign [bench $tbm -out [file join $work tb_mux_swap] -corners nominal -swap {0 1} \
-                 -netlist [file join $work mux mux_c.spice]] rc out
+    lassign [bench_wait tb_mux_swap] rc out
     list $rc [expr {[value [file join $work tb_mux_swap] order_bad] > 0}]
 } {1 1}
+test digital-6.3 {mux bench at the ci corners: every quantity measured at all three, no failed limit outside the ledger (mux_setup, mux_hold)} {
+    lassign [bench_wait tb_mux] rc out
+    list [incomplete $rc $out [file join $work tb_mux] [file join $root cells mux bench mux.limits] $ci_tags] \
+        [foreign $out tests/digital/tb_mux/results.txt]
+} {{} {}}
 
+# a selection of tests (-match) leaves benches running: collect them all before the end
+foreach name $jobs_names { bench_wait $name }
 cleanupTests

@@ -3,14 +3,20 @@ namespace import ::tcltest::*
 eval ::tcltest::configure $argv
 # sg13_lv transmission gate with half-size dummy switches (issue 5): parameter checks, sign-off of
 # the spec's switch (tgate_m), matched-group checker, schematic bench (ci corners), extracted
-# re-simulation, the dummies' effect on the pedestal, and the negative control: the gate
-# connection of one main switch unit opened (KLayout LVS and netgen both fail).
-# Output: build/tgate/test/.  About 1.5 minutes.
+# re-simulation, the dummies' effect on the pedestal, the negative control: the gate connection
+# of one main switch unit opened (KLayout LVS and netgen both fail), and the extracted R+C bench
+# at the ci corners against the converter's requirement (tgate_spec.limits) in bench_rc, the file
+# the ledger row switch_settle reads (spec/ledger.tcl; it runs in the background from the
+# sign-off on). Output: build/tgate/test/.
 
 set TOP [file normalize [file join [file dirname [info script]] ..]]
 source [file join $TOP flow signoff.tcl]
 namespace eval matchgrid {}
 foreach f {tap place mos mirror tgate checker} { source [file join $TOP lib matchgrid $f.tcl] }
+source [file join $TOP spec corners.tcl]
+# ngspice 45 runs two OpenMP threads: with the default (spinning) wait policy two ngspice on two
+# cores crawl (tests/digital.test); the R+C bench runs next to the others in the background.
+set env(OMP_WAIT_POLICY) PASSIVE
 set B [flow::build tgate test]
 file delete -force $B
 file mkdir $B
@@ -26,6 +32,89 @@ proc ok_steps {res} {
 proc bench {args} {
     return [flow::run [file join $::B bench_[clock clicks].log] [info nameofexecutable] \
                 [file join $::CELL bench run_bench.tcl] {*}$args]
+}
+# a bench as a background process (output to B/<name>.log), collected once: {exit-status output}
+proc bench_start {name args} {
+    set log [file join $::B $name.log]
+    set ::job($name) [list [open |[list [info nameofexecutable] [file join $::CELL bench run_bench.tcl] {*}$args >& $log] w] $log]
+}
+# 1 if tcltest runs one of these tests (-match / -skip)
+proc selected {args} {
+    foreach t $args {
+        set m 0
+        foreach p [::tcltest::match] { if {[string match $p $t]} { set m 1 } }
+        foreach p [::tcltest::skip] { if {[string match $p $t]} { set m 0 } }
+        if {$m} { return 1 }
+    }
+    return 0
+}
+proc bench_wait {name} {
+    if {![info exists ::done($name)]} {
+        lassign $::job($name) ch log
+        set rc 0
+        if {[catch {close $ch} err opts]} {
+            set ec [dict get $opts -errorcode]
+            set rc [expr {[lindex $ec 0] eq "CHILDSTATUS" ? [lindex $ec 2] : "error: $err"}]
+        }
+        set ::done($name) [list $rc [flow::slurp $log]]
+    }
+    return $::done($name)
+}
+# What the ledger needs of a bench run (spec/ledger.tcl reads results.txt at each corner): the
+# bench ran to its verdict (exit 0 or 1, a checker summary line), the checker judged everything
+# (its only FAIL lines are limit verdicts: below minimum, above maximum, not a number; none of
+# missing value, no result, count, no limit), and every quantity of the run's limits.txt has a
+# result at every corner tag (one `/`-separated segment of the condition). Returns the problems.
+proc incomplete {rc out dir tags} {
+    set bad {}
+    if {$rc ni {0 1}} { lappend bad "bench exit status $rc" }
+    if {![regexp -line {^checker: \d+ checked} $out]} { lappend bad "no checker summary" }
+    foreach l [split $out \n] {
+        if {[string match FAIL* $l] && ![regexp {: (below minimum|above maximum|value is not a number)$} $l]} { lappend bad $l }
+    }
+    set have {}
+    if {[catch {flow::slurp [file join $dir results.txt]} txt]} { lappend bad "no results.txt"; set txt "" }
+    foreach l [split $txt \n] {
+        set w [regexp -all -inline {\S+} $l]
+        if {[llength $w] < 3 || [string index [lindex $w 0] 0] eq "#"} continue
+        foreach seg [split [lindex $w 1] /] { dict set have [lindex $w 0],$seg 1 }
+    }
+    if {[catch {flow::slurp [file join $dir limits.txt]} lim]} { lappend bad "no limits.txt"; set lim "" }
+    foreach l [split $lim \n] {
+        set q [lindex [regexp -all -inline {\S+} $l] 0]
+        if {$q eq "" || [string index $q 0] eq "#"} continue
+        foreach t $tags { if {![dict exists $have $q,$t]} { lappend bad "no $q at $t" } }
+    }
+    return $bad
+}
+# The limit verdicts of a run that no ledger row covers (flow/ledger.tcl; file: the results file
+# as spec/ledger.tcl names it, relative to build/).
+proc foreign {out file} {
+    if {![llength [info commands ::ledger::foreign_fails]]} {
+        if {![file exists [file join $::TOP flow ledger.tcl]]} { error "flow/ledger.tcl is missing" }
+        uplevel #0 [list source [file join $::TOP flow ledger.tcl]]
+    }
+    ledger::foreign_fails [join [lsearch -all -inline -regexp [split $out \n] {^(PASS|FAIL|checker:) }] \n] $file
+}
+# A checker limits file of one variant from a tgate limits file ("<variant|*> q min max", the
+# variant's own line over "*", as run_bench.tcl reads it), with the counts of a run's limits.txt.
+proc variant_limits {lf v counts out} {
+    set cnt {}
+    foreach l [split [flow::slurp $counts] \n] { if {[llength $l] == 4} { dict set cnt [lindex $l 0] [lindex $l 3] } }
+    set lim {}
+    foreach who [list * $v] {
+        foreach l [split [flow::slurp $lf] \n] {
+            set w [regexp -all -inline {\S+} $l]
+            if {[llength $w] == 4 && [lindex $w 0] eq $who} { dict set lim [lindex $w 1] [lrange $w 2 3] }
+        }
+    }
+    set txt ""
+    dict for {q n} $cnt {
+        if {![dict exists $lim $q]} { error "no limit for $q ($v) in $lf" }
+        append txt "$q [dict get $lim $q] $n\n"
+    }
+    flow::spit $out $txt
+    return $out
 }
 proc results {f} {
     set r {}
@@ -58,6 +147,13 @@ test tgate-devices {schematic devices: main n+p, half-size dummy switches with S
 test tgate-signoff {tgate_m (the spec's 32 um switch): every sign-off step passes} -body {
     ok_steps [signoff::run $CELL [file join $B tgate_m] {} tgate_m]
 } -result ok
+
+# the extracted R+C bench at the ci corners (about 45 s) runs in the background from here on
+set ci_tags [lmap c [matchgrid::corners::set_of ci] {dict get $c tag}]
+if {[selected tgate-bench-rc]} {
+    bench_start bench_rc -variant tgate_m -dut rc -layout $B/tgate_m -out $B/bench_rc -corners ci \
+        -limits [file join $CELL bench tgate_spec.limits]
+}
 
 test tgate-groups {tgate_m: the n and p groups pass the matched-group checker (common centroid)} -body {
     lmap r [matchgrid::check_groups [file join $B tgate_m tgate_m.mag]] { list [lindex $r 0] [lindex $r 1] [string match "*common centroid*" [lindex $r 2]] }
@@ -103,4 +199,18 @@ test tgate-ctl-gate-open {one main switch unit's gate connection opened: KLayout
     list [expr {$best ne ""}] [dict get $k pass] [dict get $n pass]
 } -result {1 0 0}
 
+test tgate-bench-rc {tgate_m extracted R+C at the ci corners against tgate_spec.limits into bench_rc: every quantity measured at all three corners, the only failed limit the ledger's switch_settle; make tgate's own limits (tgate.limits) all pass} -body {
+    lassign [bench_wait bench_rc] rc txt
+    set d $B/bench_rc
+    foreach l [lsearch -all -inline [split $txt \n] {tgate bench: *Ron*}] { puts $l }
+    foreach l [lsearch -all -inline [split $txt \n] FAIL*] { puts $l }
+    lassign [flow::run $d/check_tgate.log [info nameofexecutable] [file join $TOP flow checker.tcl] $d/results.txt \
+                 [variant_limits [file join $CELL bench tgate.limits] tgate_m $d/limits.txt $d/limits_tgate.txt]] crc ctxt
+    foreach l [lsearch -all -inline [split $ctxt \n] FAIL*] { puts "tgate.limits: $l" }
+    list [incomplete $rc $txt $d $ci_tags] [foreign $txt tgate/test/bench_rc/results.txt] $crc \
+        [regexp {checker: (\d+) checked, \1 passed, 0 failed} $ctxt]
+} -result {{} {} 0 1}
+
+# a selection of tests (-match) leaves the background bench running: collect it before the end
+foreach name [array names ::job] { bench_wait $name }
 cleanupTests
