@@ -528,7 +528,7 @@ proc flow::pget {d k {def ""}} {
 }
 
 # ---------------------------------------------------------------- ngspice
-# One ngspice process per deck, in rundir with the kit's .spiceinit beside it.
+# One ngspice process per deck, in rundir with the kit's .spiceinit (plus num_threads=1) beside it.
 # The deck must end its .control with `quit`; ngspice -b returns 1 otherwise.
 # Fails on a non-zero exit, on a fatal/abort/missing-model message anywhere in the output, on a
 # line starting with "error", on "no such vector" and on "vector ... is not available" (a print or
@@ -537,7 +537,10 @@ proc flow::pget {d k {def ""}} {
 proc flow::ngspice {deck rundir {extra ""}} {
     if {![file exists $deck]} { fail "ngspice: deck $deck not found" }
     file mkdir $rundir
-    file copy -force [file join [kit] libs.tech ngspice .spiceinit] [file join $rundir .spiceinit]
+    # the kit's .spiceinit plus one thread per ngspice: the OSDI models otherwise start a thread
+    # per core in every process, and benches that run side by side slow each other down
+    set fh [open [file join [kit] libs.tech ngspice .spiceinit]]; set init [read $fh]; close $fh
+    set fh [open [file join $rundir .spiceinit] w]; puts $fh "$init\nset num_threads=1"; close $fh
     set d [file normalize $deck]
     set here [pwd]
     cd $rundir

@@ -42,9 +42,10 @@ test ngspice-1.3 {mismatch is drawn anew on every reset (runs differ)} {
     foreach {- x} [lindex [mc_deck e 5 10] 0] { lappend v $x }
     llength [lsort -unique $v]
 } 10
-test ngspice-1.4 {the kit .spiceinit is copied beside the deck} {
-    file exists [file join $work a .spiceinit]
-} 1
+test ngspice-1.4 {the kit .spiceinit is copied beside the deck, with one thread per ngspice} {
+    set t [flow::slurp [file join $work a .spiceinit]]
+    list [string match "*osdi*psp103.osdi*" $t] [regexp -line {^set num_threads=1$} $t]
+} {1 1}
 test ngspice-neg-1 {a deck that fails (unknown model) is an error, not an empty pass} {
     set f [file join $work bad.cir]
     flow::spit $f "* bad\nXM1 d g 0 0 no_such_model w=1u l=1u\nvd d 0 1\n.control\nop\nquit\n.endc\n.end\n"
