@@ -391,14 +391,17 @@ proc ::ledger::quantities {rel {rows ""}} {
 
 # FAIL lines of a flow/checker.tcl output that the ledger does not cover for results file `rel`:
 # a missing result, a count, a result without a limit, a malformed file (the bench did not measure
-# everything), and any limit verdict of a quantity that no ledger row reads from that file.
+# everything), and any limit verdict of a quantity that no ledger row reads from that file. A
+# verdict on a ledger quantity (below minimum, above maximum, not a number, and a result line
+# whose value the bench could not obtain: "missing value", e.g. a decision that never came) is
+# the ledger's: it shows NOT MET there.
 proc ::ledger::foreign_fails {out rel {rows ""}} {
     set qs [quantities $rel $rows]
     set bad {}
     foreach l [split $out \n] {
         if {![string match "FAIL *" $l]} continue
         set q [lindex $l 1]
-        if {$q in $qs && [regexp {: (below minimum|above maximum|value is not a number)$} $l]} continue
+        if {$q in $qs && [regexp {: (below minimum|above maximum|value is not a number|missing value)$} $l]} continue
         lappend bad $l
     }
     return $bad

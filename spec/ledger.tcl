@@ -131,12 +131,25 @@ namespace eval matchgrid::ledger {
          corners {nominal speed_worst vce_worst} mc 0
          use {{cells/comparator/bench/comparator.limits f3db min}}}
 
-        {id resolve_time line "decision time at 1/4 LSB (12.5 mV) after a full-scale opposite input, both signs"
+        {id resolve_time line "decision time at 2 LSB, 1/2 LSB and 1/4 LSB (100, 25, 12.5 mV) after a full-scale opposite input, both signs"
          brief derived from "docs/spec.md 12" first {0 400e-12} limit {0 400e-12} revision {}
          unit ps scale 1e-12 block comparator bench "comparator slice, extracted (Magic C)"
-         src {file comparator/test/pex/results.txt q {tres_12.5m_p tres_12.5m_n}}
+         src {file comparator/test/pex/results.txt q {tres_100m_p tres_100m_n tres_25m_p tres_25m_n tres_12.5m_p tres_12.5m_n}}
          corners {nominal speed_worst vce_worst} mc 0
-         use {{cells/comparator/bench/comparator.limits tres_12.5m_p both} {cells/comparator/bench/comparator.limits tres_12.5m_n both} {cells/comparator/cace/comparator.yaml tres_12.5m_p both}}}
+         use {{cells/comparator/bench/comparator.limits tres_100m_p both} {cells/comparator/bench/comparator.limits tres_100m_n both}
+              {cells/comparator/bench/comparator.limits tres_25m_p both} {cells/comparator/bench/comparator.limits tres_25m_n both}
+              {cells/comparator/bench/comparator.limits tres_12.5m_p both} {cells/comparator/bench/comparator.limits tres_12.5m_n both}
+              {cells/comparator/cace/comparator.yaml tres_12.5m_p both}}}
+
+        {id latch_decision line "latch times to 30 mV, 300 mV and the decision for a +-1 mV input, inside the 400 ps evaluate phase"
+         brief derived from "docs/spec.md 5" first {0 400e-12} limit {0 400e-12} revision {}
+         unit ps scale 1e-12 block comparator bench "comparator slice, extracted (Magic C)"
+         src {file comparator/test/pex/results.txt q {tl30_ap tl30_an tl300_ap tl300_an tld_ap tld_an tld_bp tld_bn}}
+         corners {nominal speed_worst vce_worst} mc 0
+         use {{cells/comparator/bench/comparator.limits tl30_ap both} {cells/comparator/bench/comparator.limits tl30_an both}
+              {cells/comparator/bench/comparator.limits tl300_ap both} {cells/comparator/bench/comparator.limits tl300_an both}
+              {cells/comparator/bench/comparator.limits tld_ap both} {cells/comparator/bench/comparator.limits tld_an both}
+              {cells/comparator/bench/comparator.limits tld_bp both} {cells/comparator/bench/comparator.limits tld_bn both}}}
 
         {id memory line "threshold shift after the opposite previous decision (memory)"
          brief derived from "docs/spec.md 12" first {-0.5e-3 0.5e-3} limit {-0.5e-3 0.5e-3} revision {}
@@ -158,6 +171,20 @@ namespace eval matchgrid::ledger {
          src {file comparator/test/pex/results.txt q power_clock}
          corners {nominal speed_worst vce_worst} mc 0
          use {{cells/comparator/bench/comparator.limits power_clock max}}}
+
+        {id comparator_icc_vddh line "comparator VDDH current at the end of the reset phase (2 x 100 uA tails + 25 uA bias + leakage)"
+         brief derived from "docs/spec.md 13" first {150e-6 280e-6} limit {150e-6 280e-6} revision {}
+         unit uA scale 1e-6 block comparator bench "comparator slice, extracted (Magic C), latch in reset"
+         src {file comparator/test/pex/results.txt q icc_vddh}
+         corners {nominal speed_worst vce_worst} mc 0
+         use {{cells/comparator/bench/comparator.limits icc_vddh both}}}
+
+        {id comparator_icc_vddl line "comparator VDDL static current with the output latch holding (leakage only)"
+         brief derived from "docs/spec.md 13" first {-1e-6 1e-6} limit {-1e-6 1e-6} revision {}
+         unit uA scale 1e-6 block comparator bench "comparator slice, extracted (Magic C), latch in reset"
+         src {file comparator/test/pex/results.txt q icc_vddl}
+         corners {nominal speed_worst vce_worst} mc 0
+         use {{cells/comparator/bench/comparator.limits icc_vddl both}}}
 
         {id kick_residual line "ladder tap error left at the next decision by a comparator's kickback (LSB/20)"
          brief derived from "docs/spec.md 13" first {- 2.5e-3} limit {- 2.5e-3} revision {}

@@ -53,12 +53,13 @@ proc vce_worst {file} {
     foreach l [split [rfile $file] \n] { if {[lindex $l 0] eq "vce_max"} { set m [expr {max($m, [lindex $l 2])}] } }
     return $m
 }
-# FAIL lines of a checker output (run_bench.tcl) that say a bench did not measure something: every
-# FAIL line that is not a limit verdict (below minimum, above maximum, value is not a number)
+# FAIL lines of a checker output (run_bench.tcl) that say a bench did not run a measurement at all:
+# no result line for a quantity, a wrong count, a result without a limit (a result line without a
+# value, a decision that never came, is a verdict: the ledger's for its figures, see foreign)
 proc unmeasured {out} {
     set bad {}
     foreach l [split $out \n] {
-        if {[string match "FAIL *" $l] && ![regexp {: (below minimum|above maximum|value is not a number)$} $l]} { lappend bad $l }
+        if {[string match "FAIL *" $l] && ![regexp {: (below minimum|above maximum|value is not a number|missing value)$} $l]} { lappend bad $l }
     }
     return $bad
 }

@@ -205,9 +205,9 @@ test ledger-5.1 {quantities: what the ledger reads from one results file} -body 
     ledger::quantities demo/results.txt $MINI
 } -result {absent at_max at_min is_hex is_inf is_nan logic_ps many neg_in neg_past no_value one_missing open_side past_max past_min runs runs_few runs_nr runs_ok sigma sigma_few sigma_nr sigma_ok}
 
-test ledger-5.2 {foreign_fails: limit verdicts of ledger quantities are the ledger's; a missing result, a count, a verdict on another quantity are the test's} -body {
-    set out "FAIL at_max sch/x 2 limits \[-inf, 1\]: above maximum\nFAIL is_nan sch/x nan limits \[-inf, 2\]: value is not a number\nFAIL at_max - <missing> limits \[-inf, 1\]: no result for quantity 'at_max'\nFAIL at_max - count 2: expected 3 results\nFAIL gain sch/x 9 limits \[2.5, 5\]: above maximum\nPASS at_min sch/x 0.5 limits \[0.4, +inf\]\nchecker: 6 checked, 1 passed, 5 failed"
+test ledger-5.2 {foreign_fails: limit verdicts (and a value the bench could not obtain) of ledger quantities are the ledger's; a missing result, a count, a verdict on another quantity are the test's} -body {
+    set out "FAIL at_max sch/x 2 limits \[-inf, 1\]: above maximum\nFAIL is_nan sch/x nan limits \[-inf, 2\]: value is not a number\nFAIL no_value sch/x <missing> limits \[-inf, 2\]: missing value\nFAIL gain sch/x <missing> limits \[2.5, 5\]: missing value\nFAIL at_max - <missing> limits \[-inf, 1\]: no result for quantity 'at_max'\nFAIL at_max - count 2: expected 3 results\nFAIL gain sch/x 9 limits \[2.5, 5\]: above maximum\nPASS at_min sch/x 0.5 limits \[0.4, +inf\]\nchecker: 6 checked, 1 passed, 5 failed"
     ledger::foreign_fails $out demo/results.txt $MINI
-} -result {{FAIL at_max - <missing> limits [-inf, 1]: no result for quantity 'at_max'} {FAIL at_max - count 2: expected 3 results} {FAIL gain sch/x 9 limits [2.5, 5]: above maximum}}
+} -result {{FAIL gain sch/x <missing> limits [2.5, 5]: missing value} {FAIL at_max - <missing> limits [-inf, 1]: no result for quantity 'at_max'} {FAIL at_max - count 2: expected 3 results} {FAIL gain sch/x 9 limits [2.5, 5]: above maximum}}
 
 cleanupTests

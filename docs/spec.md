@@ -262,19 +262,25 @@ Rows with their reason (section of this document; where a line's number first ap
   the CTLE are not built yet: their rows are NOT MEASURED until they are.
 - Section 1: `hold_cap` (150 fF per hold node).
 - Section 3: `switch_settle` (LSB/8 = 6.25 mV per side at the end of the track window).
-- Section 5: `latch_tau` (27 ps), `p_meta` (1e-6 per decision), `encoder_bubble` (a single
+- Section 5: `latch_tau` (27 ps), `p_meta` (1e-6 per decision), `latch_decision` (a +-1 mV
+  input decides inside the 400 ps evaluate phase, the T of the metastability estimate), `encoder_bubble` (a single
   bubble moves the code by at most 1 LSB), `encoder_codes` (no wrong code for a valid input).
 - Section 6: `ladder_tap_err` (0.1 LSB with the base currents).
 - Section 10: `ladder_settle` (kickback settled within one channel period, 800 ps).
 - Section 11: `pulse_order`, `pulse_gap` (5 ps), `pulse_window` (150-200 ps), `channel_skew`
   (5 ps), `np_skew` (40 ps), `encoder_settle` (600 ps), `encoder_istatic` (750 uA).
 - Section 12: `preamp_f3db` (1.8 GHz: a full-scale step settles in the 360 ps window),
-  `resolve_time` (1/4 LSB within the 400 ps evaluate phase), `memory` (0.5 mV).
+  `resolve_time` (2 LSB, 1/2 LSB and 1/4 LSB within the 400 ps evaluate phase), `memory` (0.5 mV).
 - This section:
   - `comparator_power`: 0.83 mW per slice = 50 mW / 60 slices, the share at which the
     comparators alone would take the whole budget (cells/comparator/bench/comparator.limits).
   - `comparator_power_clock`: 0.2 mW per slice of clock load, 12 mW for 60 slices, the
     digital/clock/S&H share of section 1's budget.
+  - `comparator_icc_vddh`: 150-280 uA from VDDH at the end of reset: the two 100 uA tails and
+    the 25 uA bias the slice was designed for, plus leakage; more is current the power rows did
+    not budget, less a tail that has lost its headroom.
+  - `comparator_icc_vddl`: +-1 uA from VDDL while the output latch holds: the NOR latch draws
+    leakage only between decisions; more means it is held mid-way.
   - `kick_residual`: LSB/20 = 2.5 mV of ladder-tap error left at the next decision by a
     comparator's kickback (section 6: the tap must settle before the next decision).
   - `mux_setup`, `mux_hold`: the output mux holds 10 ps of set-up and hold margin at the 5 GS/s
