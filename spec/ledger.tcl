@@ -110,12 +110,12 @@ namespace eval matchgrid::ledger {
          corners {nominal speed_worst vce_worst} mc 0
          use {{cells/tgate/bench/tgate_spec.limits settle max}}}
 
-        {id latch_tau line "latch regeneration time constant"
+        {id latch_tau line "latch regeneration time constant (from the 30 -> 300 mV growth, and again from the decision times at two overdrives)"
          brief derived from "docs/spec.md 5" first {- 27e-12} limit {- 27e-12} revision {}
          unit ps scale 1e-12 block comparator bench "comparator slice, extracted (Magic C)"
-         src {file comparator/test/pex/results.txt q tau}
+         src {file comparator/test/pex/results.txt q {tau tau_decision}}
          corners {nominal speed_worst vce_worst} mc 0
-         use {{cells/comparator/bench/comparator.limits tau max}}}
+         use {{cells/comparator/bench/comparator.limits tau max} {cells/comparator/bench/comparator.limits tau_decision max}}}
 
         {id p_meta line "probability of a metastable decision per comparison (400 ps evaluate phase)"
          brief derived from "docs/spec.md 5" first {- 1e-6} limit {- 1e-6} revision {}
