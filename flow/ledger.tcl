@@ -307,7 +307,7 @@ proc ::ledger::fill {r build since} {
             if {$cw eq "" || [lindex $m 0] < [lindex $cw 0]} { set cw $m; set cv $x }
         }
         if {$bad ne ""} { lappend cols "$show$bad"; lappend failed "$c: value $bad"; set nanrow 1; continue }
-        if {[lindex $cw 0] < 0} { lappend failed "$c: [fmt [expr {$cv / $scale}]] past the limit" }
+        if {[lindex $cw 0] < 0} { lappend failed [string map {"  " " "} "$c: [fmt [expr {$cv / $scale}]] [dict get $r unit] past the limit"] }
         if {$worst eq "" || [lindex $cw 0] < [lindex $worst 0]} { set worst $cw }
         lappend cols "$show[fmt [expr {$cv / $scale}]]"
     }
