@@ -6,7 +6,7 @@ latch on VDDH, S/R inverters on VDDH and a NOR set/reset output latch on VDDL (s
 benches `bench/`). CACE datasheets: `comparator.md`, `comparator_schematic.md` (this folder).
 Run: `make comparator` (sign-off, group checker, benches on schematic and extracted layout,
 CACE, yield table; last line `COMPARATOR: PASS|FAIL`), `make comparator-mc` (300 runs per
-netlist), `tclsh tests/comparator.test` (about 5 min on 4 cores).
+netlist), `tclsh tests/comparator.test` (about 16 min on 2 cores: it runs every bench on the extracted slice at the `ci` corners with a 20-run MC at each, the values the ledger rows read).
 
 ## Circuit and the decisions behind it
 - Ports: VDDH VDDL VSS INP INN REFP REFN CKH IBIAS OUT OUTB E1 E2. OUT = 1 when
