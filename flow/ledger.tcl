@@ -149,13 +149,13 @@ proc ::ledger::spec_sections {md} {
 proc ::ledger::rule_violations {rows {specmd ""}} {
     variable top
     if {$specmd eq ""} { set specmd [file join $top docs spec.md] }
-    set md [slurp $specmd]
+    set secs [spec_sections [slurp $specmd]]
     set bad {}
     foreach r $rows {
         set id [dict get $r id]
         set rev [dict get $r revision]
         set first [dict get $r first]; set lim [dict get $r limit]
-        if {[regexp {^docs/spec\.md (\S+)$} [dict get $r from] -> fs] && ![dict exists [spec_sections $md] $fs]} {
+        if {[regexp {^docs/spec\.md (\S+)$} [dict get $r from] -> fs] && ![dict exists $secs $fs]} {
             lappend bad "$id: its line comes from docs/spec.md section $fs, which is not a numbered heading there"
         }
         if {![llength $rev]} {
@@ -177,7 +177,6 @@ proc ::ledger::rule_violations {rows {specmd ""}} {
             lappend bad "$id: revision states factor $sf, the limit moved by [format %.4g $worst]"
         }
         set sec [dict get $rev section]
-        set secs [spec_sections $md]
         if {![dict exists $secs $sec]} {
             lappend bad "$id: revision section '$sec' is not a numbered heading of docs/spec.md"
         } elseif {[string first $id [dict get $secs $sec]] < 0} {
@@ -264,7 +263,11 @@ proc ::ledger::fill {r build since} {
     }
     set si [expr {[dict exists $src si] ? [dict get $src si] : 1.0}]
     set stat [expr {[dict exists $src stat] ? [dict get $src stat] : "value"}]
-    set res [read_results $f]
+    # one read per file and version, however many rows read it
+    variable cache
+    set key [list $f [file mtime $f] [file size $f]]
+    if {![info exists cache] || ![dict exists $cache $key]} { dict set cache $key [read_results $f] }
+    set res [dict get $cache $key]
     set cols {}; set missing {}; set failed {}; set worst ""; set mcs {}
     foreach c [dict get $r corners] {
         set tags [tags $c]
@@ -306,7 +309,7 @@ proc ::ledger::fill {r build since} {
             set m [margin $x $lim]
             if {$cw eq "" || [lindex $m 0] < [lindex $cw 0]} { set cw $m; set cv $x }
         }
-        if {$bad ne ""} { lappend cols "$show$bad"; lappend failed "$c: value $bad"; set nanrow 1; continue }
+        if {$bad ne ""} { lappend cols "$show$bad"; lappend failed "$c: value $bad"; continue }
         if {[lindex $cw 0] < 0} { lappend failed [string map {"  " " "} "$c: [fmt [expr {$cv / $scale}]] [dict get $r unit] past the limit"] }
         if {$worst eq "" || [lindex $cw 0] < [lindex $worst 0]} { set worst $cw }
         lappend cols "$show[fmt [expr {$cv / $scale}]]"

@@ -32,7 +32,6 @@
 #             si: SI value of the file's unit (.limits; default 1; a CACE YAML states its unit).
 #             tests/datasheets.test compares them with `limit` (a drifted limit fails).
 namespace eval matchgrid::ledger {
-    variable columns {nominal speed_worst vce_worst}
     variable rows {
         {id full_scale line "converter full scale (16 x mean code width, ramp test)"
          brief "0.8 Vpp differential (LSB 50 mV)" from brief first {0.775 0.825} limit {0.775 0.825} revision {}
