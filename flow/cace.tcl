@@ -11,6 +11,7 @@
 # empty ones). Returns {1 msg} on pass, {0 reason} on the first failure.
 
 namespace eval flow {}
+source [file join [file dirname [info script]] checker.tcl]
 
 # default count: specs with a maximum/minimum value that is not 'any'
 proc flow::cace_datasheet {proj v build cace docs {jobs 2} {nspec_re {^\s+value: (?!any)\S}}} {
@@ -46,8 +47,7 @@ proc flow::cace_datasheet {proj v build cace docs {jobs 2} {nspec_re {^\s+value:
         incr judged
         foreach i {5 7 9} {
             set val [lindex [split [lindex $c $i]] 0]
-            if {$val ni {"" any -} && !([regexp {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$} $val]
-                                        && abs($val) <= 1.7976931348623157e308)} {
+            if {$val ni {"" any -} && ![::checker::isnum $val]} {
                 return [list 0 "spec '[lindex $c 1]' has the result '[lindex $c $i]', not a number (CACE passes it): $run/summary.md"]
             }
         }

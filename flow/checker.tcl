@@ -31,7 +31,7 @@
 # / count). The last line is "checker: N checked, N passed, N failed".
 
 namespace eval ::checker {
-    namespace export read_results read_limits check run main
+    namespace export read_results read_limits check run main isnum
 }
 
 # Parse a results file. Returns a list of {quantity condition value} with
@@ -81,7 +81,7 @@ proc ::checker::read_limits {file} {
         }
         lassign $w q mn mx cnt
         foreach x [list $mn $mx] {
-            if {$x ne "-" && ![_isnum $x]} {
+            if {$x ne "-" && ![isnum $x]} {
                 error "checker: $file:$n: limit '$x' is not a number or -"
             }
         }
@@ -96,11 +96,12 @@ proc ::checker::read_limits {file} {
     return $lim
 }
 
-# 1 if x is a number as the header defines it (plain decimal, finite).
+# 1 if x is a number as the header defines it (plain decimal, finite). The one rule for what a
+# number is: flow/ledger.tcl, flow/datasheet.tcl and flow/cace.tcl call it too.
 # Not "string is double": that accepts nan, inf, 0x10 and 1e999, which scan
 # %g then reads as nothing, Inf or 0.0 (0x5 judged as 0.0 passed [-1, 1];
 # 1e999 passed an open maximum; a limit "nan" crashed the checker).
-proc ::checker::_isnum {x} {
+proc ::checker::isnum {x} {
     if {![regexp {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$} $x]} { return 0 }
     if {[scan $x %g n] != 1} { return 0 }
     return [expr {abs($n) <= 1.7976931348623157e308}]
@@ -132,7 +133,7 @@ proc ::checker::check {results limits {chan stdout}} {
             set lt [_fmt $mn $mx]
             if {$v eq ""} {
                 set line "FAIL $q $c <missing> limits $lt: missing value"
-            } elseif {![_isnum $v]} {
+            } elseif {![isnum $v]} {
                 set line "FAIL $q $c $v limits $lt: value is not a number"
             } elseif {[scan $v %g num] != 1} {
                 set line "FAIL $q $c $v limits $lt: value is not a number"

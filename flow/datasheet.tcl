@@ -40,6 +40,7 @@
 #                                                                -> supply vddh / vddl (volts)
 #   iterations, mode                                             -> not a corner (seed, bench mode)
 #   anything else                                                -> an error
+source [file join [file dirname [info script]] checker.tcl]
 namespace eval ::datasheet {
     variable top [file normalize [file join [file dirname [info script]] ..]]
     # conditions that are not corners: the Monte Carlo seed, the comparator bench's mode switch
@@ -53,12 +54,8 @@ proc ::datasheet::slurp {f} {
 }
 
 # ---------------------------------------------------------------- numbers and units
-# 1 if x is a plain finite decimal (flow/checker.tcl's rule: no nan/inf/hex, no overflow)
-proc ::datasheet::isnum {x} {
-    if {![regexp {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$} $x]} { return 0 }
-    if {[scan $x %g n] != 1} { return 0 }
-    return [expr {abs($n) <= 1.7976931348623157e308}]
-}
+# 1 if x is a plain finite decimal: flow/checker.tcl's rule (no nan/inf/hex, no overflow)
+proc ::datasheet::isnum {x} { ::checker::isnum $x }
 proc ::datasheet::num {x} { scan $x %g n; return [expr {double($n)}] }
 
 # SI value of one unit. Errors on a unit it does not know.

@@ -19,6 +19,7 @@
 # Sourceable (namespace ::ledger): load, validate, rule_violations, fill, report, quantities,
 # foreign_fails, ucb95.
 
+source [file join [file dirname [info script]] checker.tcl]
 namespace eval ::ledger {
     variable top [file normalize [file join [file dirname [info script]] ..]]
     variable keys {id line brief from first limit revision unit scale block bench src corners mc use}
@@ -207,13 +208,11 @@ proc ::ledger::cond_at {cond tags} {
     return 0
 }
 
-# a plain finite decimal (as flow/checker.tcl reads values) as a double, else "" (nan, inf, 0x5,
-# 1e999, junk are not numbers)
+# a number as flow/checker.tcl reads values (::checker::isnum) as a double, else "" (nan, inf,
+# 0x5, 1e999, junk are not numbers)
 proc ::ledger::num {v} {
-    if {![regexp {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$} $v]} { return "" }
-    set x [expr {double($v)}]
-    if {abs($x) > 1.7976931348623157e308} { return "" }
-    return $x
+    if {![::checker::isnum $v]} { return "" }
+    return [expr {double($v)}]
 }
 
 # chi-square quantile (Wilson-Hilferty), p = 0.05, k degrees of freedom; UCB95 of a sample sigma
