@@ -17,7 +17,7 @@
 # row ("release: REFUSED"); 2 on a malformed ledger or bad arguments.
 #
 # Sourceable (namespace ::ledger): load, validate, rule_violations, fill, report, quantities,
-# foreign_fails, ucb95.
+# foreign_fails, incomplete (for the tests of the benches), ucb95.
 
 source [file join [file dirname [info script]] checker.tcl]
 namespace eval ::ledger {
@@ -405,6 +405,36 @@ proc ::ledger::foreign_fails {out rel {rows ""}} {
         set q [lindex $l 1]
         if {$q in $qs && [regexp {: (below minimum|above maximum|value is not a number|missing value)$} $l]} continue
         lappend bad $l
+    }
+    return $bad
+}
+
+# What the ledger needs of a bench run (the rows read results.txt at each corner): the bench ran
+# to its verdict (exit 0 or 1, a checker summary line), the checker judged everything (its only
+# FAIL lines are limit verdicts: below minimum, above maximum, not a number; none of missing value,
+# no result, count, no limit), and every quantity of the limits file `limits` (checker format: the
+# quantity first) has a result in dir/results.txt at every corner tag (one `/`-separated segment of
+# the condition). Returns the problems found (empty: complete).
+proc ::ledger::incomplete {rc out dir limits tags} {
+    set bad {}
+    if {$rc ni {0 1}} { lappend bad "bench exit status $rc" }
+    if {![regexp -line {^checker: \d+ checked} $out]} { lappend bad "no checker summary" }
+    foreach l [split $out \n] {
+        if {[string match FAIL* $l] && ![regexp {: (below minimum|above maximum|value is not a number)$} $l]} { lappend bad $l }
+    }
+    set have {}
+    set rf [file join $dir results.txt]
+    if {![file exists $rf]} { lappend bad "no results.txt" }
+    foreach r [read_results $rf] {
+        lassign $r q cond v
+        if {$v eq ""} continue
+        foreach seg [split $cond /] { dict set have $q,$seg 1 }
+    }
+    if {![file exists $limits]} { lappend bad "no limits file [file tail $limits]"; return $bad }
+    foreach l [split [slurp $limits] \n] {
+        set q [lindex [regexp -all -inline {\S+} $l] 0]
+        if {$q eq "" || [string index $q 0] eq "#"} continue
+        foreach t $tags { if {![dict exists $have $q,$t]} { lappend bad "no $q at $t" } }
     }
     return $bad
 }

@@ -13,6 +13,7 @@ eval ::tcltest::configure $argv
 # collected by their tests.
 set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root flow signoff.tcl]
+source [file join $root flow ledger.tcl]
 namespace eval matchgrid {}
 source [file join $root lib matchgrid tap.tcl]
 source [file join $root lib matchgrid logic.tcl]
@@ -91,42 +92,6 @@ proc value {dir q {cond ""}} {
 # The checker's FAIL lines of a corner (its tag one `/`-separated segment of the condition).
 proc fails_at {out tag} {
     lmap l [split $out \n] {expr {[string match FAIL* $l] && $tag in [split [lindex [regexp -all -inline {\S+} $l] 2] /] ? $l : [continue]}}
-}
-# What the ledger needs of a bench run (spec/ledger.tcl reads results.txt at each corner): the
-# bench ran to its verdict (exit 0 or 1, a checker summary line), the checker judged everything
-# (its only FAIL lines are limit verdicts: below minimum, above maximum, not a number; none of
-# missing value, no result, count, no limit), and every quantity of the limits file (checker
-# format: the quantity first) has a result at every corner tag. Returns the problems found.
-proc incomplete {rc out dir limits tags} {
-    set bad {}
-    if {$rc ni {0 1}} { lappend bad "bench exit status $rc" }
-    if {![regexp -line {^checker: \d+ checked} $out]} { lappend bad "no checker summary" }
-    foreach l [split $out \n] {
-        if {[string match FAIL* $l] && ![regexp {: (below minimum|above maximum|value is not a number)$} $l]} { lappend bad $l }
-    }
-    set have {}
-    if {[catch {flow::slurp [file join $dir results.txt]} txt]} { lappend bad "no results.txt"; set txt "" }
-    foreach l [split $txt \n] {
-        set w [regexp -all -inline {\S+} $l]
-        if {[llength $w] < 3 || [string index [lindex $w 0] 0] eq "#"} continue
-        foreach seg [split [lindex $w 1] /] { dict set have [lindex $w 0],$seg 1 }
-    }
-    foreach l [split [flow::slurp $limits] \n] {
-        set q [lindex [regexp -all -inline {\S+} $l] 0]
-        if {$q eq "" || [string index $q 0] eq "#"} continue
-        foreach t $tags { if {![dict exists $have $q,$t]} { lappend bad "no $q at $t" } }
-    }
-    return $bad
-}
-# The limit verdicts of a run that no ledger row covers (flow/ledger.tcl; file: the results file
-# as spec/ledger.tcl names it, relative to build/).
-proc foreign {out file} {
-    global root
-    if {![llength [info commands ::ledger::foreign_fails]]} {
-        if {![file exists [file join $root flow ledger.tcl]]} { error "flow/ledger.tcl is missing" }
-        uplevel #0 [list source [file join $root flow ledger.tcl]]
-    }
-    ledger::foreign_fails [join [lsearch -all -inline -regexp [split $out \n] {^(PASS|FAIL|checker:) }] \n] $file
 }
 # One line for the test log: run time and the failed limits.
 proc report {name rc out secs} {
@@ -282,8 +247,8 @@ test digital-4.2 {negative control: two swapped outputs fail the order check} {
 } {1 0 1}
 test digital-4.3 {timing bench at the ci corners: every quantity measured at all three, no failed limit outside the ledger (pulse_*, channel_skew, np_skew)} {
     lassign [bench_wait tb_timing] rc out
-    list [incomplete $rc $out [file join $work tb_timing] [file join $root cells timing bench timing.limits] $ci_tags] \
-        [foreign $out tests/digital/tb_timing/results.txt]
+    list [ledger::incomplete $rc $out [file join $work tb_timing] [file join $root cells timing bench timing.limits] $ci_tags] \
+        [ledger::foreign_fails $out tests/digital/tb_timing/results.txt]
 } {{} {}}
 
 test digital-5.1 {truth table at speed at tt: 16 codes and the 28 near-transition bubbles (extracted, every limit met at tt)} {
@@ -298,8 +263,8 @@ test digital-5.2 {negative control: a ROM without the C5 pull-down on bit line 0
 } {1 1}
 test digital-5.3 {encoder bench at the ci corners: every quantity measured at all three, no failed limit outside the ledger (encoder_*)} {
     lassign [bench_wait tb_encoder] rc out
-    list [incomplete $rc $out [file join $work tb_encoder] [file join $root cells encoder bench encoder.limits] $ci_tags] \
-        [foreign $out tests/digital/tb_encoder/results.txt]
+    list [ledger::incomplete $rc $out [file join $work tb_encoder] [file join $root cells encoder bench encoder.limits] $ci_tags] \
+        [ledger::foreign_fails $out tests/digital/tb_encoder/results.txt]
 } {{} {}}
 
 test digital-6.1 {mux: channel order and data at 5 GS/s at tt (extracted, every limit met at tt)} {
@@ -314,8 +279,8 @@ test digital-6.2 {negative control: a swapped select makes the mux order check f
 } {1 1}
 test digital-6.3 {mux bench at the ci corners: every quantity measured at all three, no failed limit outside the ledger (mux_setup, mux_hold)} {
     lassign [bench_wait tb_mux] rc out
-    list [incomplete $rc $out [file join $work tb_mux] [file join $root cells mux bench mux.limits] $ci_tags] \
-        [foreign $out tests/digital/tb_mux/results.txt]
+    list [ledger::incomplete $rc $out [file join $work tb_mux] [file join $root cells mux bench mux.limits] $ci_tags] \
+        [ledger::foreign_fails $out tests/digital/tb_mux/results.txt]
 } {{} {}}
 
 # a selection of tests (-match) leaves benches running: collect them all before the end

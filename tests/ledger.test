@@ -210,4 +210,14 @@ test ledger-5.2 {foreign_fails: limit verdicts (and a value the bench could not 
     ledger::foreign_fails $out demo/results.txt $MINI
 } -result {{FAIL gain sch/x <missing> limits [2.5, 5]: missing value} {FAIL at_max - <missing> limits [-inf, 1]: no result for quantity 'at_max'} {FAIL at_max - count 2: expected 3 results} {FAIL gain sch/x 9 limits [2.5, 5]: above maximum}}
 
+test ledger-5.3 {incomplete: a bench run the ledger cannot use (bad exit, no checker line, a FAIL that is not a limit verdict, a quantity of the limits without a value at a corner)} -body {
+    spit $W/demo.limits "# q min max\nat_max - 1\nno_value - 2\nabsent - 1\n"
+    set tags {tt_typ_typ_T27_Lnom_Hnom ss_wcs_wcs_T85_Llow_Hlow}
+    set ok "FAIL at_max sch/x 2 limits \[-inf, 1\]: above maximum\nchecker: 7 checked, 6 passed, 1 failed"
+    spit $W/one.limits "at_max - 1\n"
+    set a [ledger::incomplete 1 $ok $FIX/out/demo $W/one.limits $tags]
+    set b [ledger::incomplete 2 "FAIL at_max - count 1: expected 3 results" $FIX/out/demo $W/demo.limits $tags]
+    list $a $b
+} -result {{} {{bench exit status 2} {no checker summary} {FAIL at_max - count 1: expected 3 results} {no no_value at ss_wcs_wcs_T85_Llow_Hlow} {no absent at tt_typ_typ_T27_Lnom_Hnom} {no absent at ss_wcs_wcs_T85_Llow_Hlow}}}
+
 cleanupTests

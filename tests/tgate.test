@@ -11,6 +11,7 @@ eval ::tcltest::configure $argv
 
 set TOP [file normalize [file join [file dirname [info script]] ..]]
 source [file join $TOP flow signoff.tcl]
+source [file join $TOP flow ledger.tcl]
 namespace eval matchgrid {}
 foreach f {tap place mos mirror tgate checker} { source [file join $TOP lib matchgrid $f.tcl] }
 source [file join $TOP spec corners.tcl]
@@ -59,42 +60,6 @@ proc bench_wait {name} {
         set ::done($name) [list $rc [flow::slurp $log]]
     }
     return $::done($name)
-}
-# What the ledger needs of a bench run (spec/ledger.tcl reads results.txt at each corner): the
-# bench ran to its verdict (exit 0 or 1, a checker summary line), the checker judged everything
-# (its only FAIL lines are limit verdicts: below minimum, above maximum, not a number; none of
-# missing value, no result, count, no limit), and every quantity of the run's limits.txt has a
-# result at every corner tag (one `/`-separated segment of the condition). Returns the problems.
-proc incomplete {rc out dir tags} {
-    set bad {}
-    if {$rc ni {0 1}} { lappend bad "bench exit status $rc" }
-    if {![regexp -line {^checker: \d+ checked} $out]} { lappend bad "no checker summary" }
-    foreach l [split $out \n] {
-        if {[string match FAIL* $l] && ![regexp {: (below minimum|above maximum|value is not a number)$} $l]} { lappend bad $l }
-    }
-    set have {}
-    if {[catch {flow::slurp [file join $dir results.txt]} txt]} { lappend bad "no results.txt"; set txt "" }
-    foreach l [split $txt \n] {
-        set w [regexp -all -inline {\S+} $l]
-        if {[llength $w] < 3 || [string index [lindex $w 0] 0] eq "#"} continue
-        foreach seg [split [lindex $w 1] /] { dict set have [lindex $w 0],$seg 1 }
-    }
-    if {[catch {flow::slurp [file join $dir limits.txt]} lim]} { lappend bad "no limits.txt"; set lim "" }
-    foreach l [split $lim \n] {
-        set q [lindex [regexp -all -inline {\S+} $l] 0]
-        if {$q eq "" || [string index $q 0] eq "#"} continue
-        foreach t $tags { if {![dict exists $have $q,$t]} { lappend bad "no $q at $t" } }
-    }
-    return $bad
-}
-# The limit verdicts of a run that no ledger row covers (flow/ledger.tcl; file: the results file
-# as spec/ledger.tcl names it, relative to build/).
-proc foreign {out file} {
-    if {![llength [info commands ::ledger::foreign_fails]]} {
-        if {![file exists [file join $::TOP flow ledger.tcl]]} { error "flow/ledger.tcl is missing" }
-        uplevel #0 [list source [file join $::TOP flow ledger.tcl]]
-    }
-    ledger::foreign_fails [join [lsearch -all -inline -regexp [split $out \n] {^(PASS|FAIL|checker:) }] \n] $file
 }
 # A checker limits file of one variant from a tgate limits file ("<variant|*> q min max", the
 # variant's own line over "*", as run_bench.tcl reads it), with the counts of a run's limits.txt.
@@ -207,7 +172,7 @@ test tgate-bench-rc {tgate_m extracted R+C at the ci corners against tgate_spec.
     lassign [flow::run $d/check_tgate.log [info nameofexecutable] [file join $TOP flow checker.tcl] $d/results.txt \
                  [variant_limits [file join $CELL bench tgate.limits] tgate_m $d/limits.txt $d/limits_tgate.txt]] crc ctxt
     foreach l [lsearch -all -inline [split $ctxt \n] FAIL*] { puts "tgate.limits: $l" }
-    list [incomplete $rc $txt $d $ci_tags] [foreign $txt tgate/test/bench_rc/results.txt] $crc \
+    list [ledger::incomplete $rc $txt $d [file join $d limits.txt] $ci_tags] [ledger::foreign_fails $txt tgate/test/bench_rc/results.txt] $crc \
         [regexp {checker: (\d+) checked, \1 passed, 0 failed} $ctxt]
 } -result {{} {} 0 1}
 
