@@ -27,6 +27,7 @@ file mkdir $OUT
 set FLOW_ERR ""
 if {[catch {source $TOP/flow/flow.tcl} msg]} { set FLOW_ERR $msg }
 source $TOP/spec/corners.tcl
+source $TOP/flow/ledger.tcl
 set JOBS 2
 catch { set JOBS [expr {min(4, max(2, [exec nproc]))}] }
 if {[info exists env(COMPARATOR_JOBS)] && [string is integer -strict $env(COMPARATOR_JOBS)] && $env(COMPARATOR_JOBS) > 0} {
@@ -64,10 +65,7 @@ proc unmeasured {out} {
     return $bad
 }
 # FAIL lines that the ledger does not judge (flow/ledger.tcl): what a bench test must fail on
-proc foreign {out} {
-    if {![llength [info commands ::ledger::foreign_fails]]} { uplevel #0 [list source $::TOP/flow/ledger.tcl] }
-    return [ledger::foreign_fails $out comparator/test/pex/results.txt]
-}
+proc foreign {out} { ledger::foreign_fails $out comparator/test/pex/results.txt }
 proc timed {t0} { return [format %.0f [expr {([clock milliseconds] - $t0) / 1000.0}]] }
 # copy of netlist `in` without the device lines matching `re`, written to `out`; returns how many were dropped
 proc drop_devices {in out re} {
