@@ -347,8 +347,7 @@ proc ::ledger::fmt_limit {r} {
 proc ::ledger::report {rows build since {chan stdout}} {
     variable top
     set hdr [list id brief limit]
-    set cnames {}
-    foreach c [dict get [lindex $rows 0] corners] { lappend cnames $c }
+    set cnames [dict get [lindex $rows 0] corners]
     lappend hdr "typical ([lindex $cnames 0])" "extreme 1 ([lindex $cnames 1])" "extreme 2 ([lindex $cnames 2])" "MC (runs, seed)" margin STATUS
     puts $chan "ledger: [llength $rows] rows, values measured [expr {$since eq "" ? "(no run stamp)" : "since [clock format $since -format {%Y-%m-%d %H:%M:%S}]"}] in $build"
     puts $chan [join $hdr " | "]
