@@ -235,4 +235,97 @@ test quad-neg-emitter {one emitter of side A shrunk (le 0.7): the offset bench o
     list $rc [llength $fails] [expr {$v > 2e-3}] [regexp -line {CA BA E VSS npn13g2 we=70n le=0.7u\s+Nx=0.777778$} [flow::slurp $sp]]
 } -result {1 3 1 1}
 
+# ---------------------------------------------------------------- row form (dummy_sides lr, ring 0)
+# The quad without its dummy rows and guard ring, for arrays that stack quads at 2 x pitch_y.
+test quad-param-4 {row-form keys: bad dummy_sides / ring give a clear matchgrid::quad error} -body {
+    list {*}[lmap p {{dummy_sides lrt} {dummy_sides tb} {dummy_sides {}} {ring 2} {ring x} {ring {}}} { err $p }] \
+        [catch {matchgrid::quad_check {dummy_sides lrt}} m] $m [catch {matchgrid::quad_check {ring 2}} m2] $m2 \
+        [dict get [matchgrid::quad_check {}] dummy_sides] [dict get [matchgrid::quad_check {}] ring] \
+        [dict get [matchgrid::quad_check {dummy_sides lr ring 0 fault_le {0 1 0.7}}] ring] err [err {dummy_sides lr fault_le {2 1 0.7}}]
+} -result [list {*}[lrepeat 6 matchgrid::quad] \
+    1 {matchgrid::quad: dummy_sides must be lrtb (full dummy ring) or lr (row form: dummy columns only), got 'lrt'} \
+    1 {matchgrid::quad: ring must be 1 (own guard ring) or 0 (no guard ring: the caller draws one around the array), got '2'} \
+    lrtb 1 0 err matchgrid::quad]
+test quad-pattern-2 {row form patterns: dummy columns only (DABD/DBAD, DABBAD/DBAABD), common centroid} -body {
+    list [matchgrid::quad_pattern 2 lr] [matchgrid::quad_pattern 4 lr] [matchgrid::pattern_is_cc [matchgrid::quad_pattern 6 lr]] \
+         [catch {matchgrid::quad_pattern 2 lrt}]
+} -result {{DABD DBAD} {DABBAD DBAABD} 1 1}
+
+test quad-rows-1 {row-form quad alone (emitters 2): 8 units, ports CA CB BA BB E VSS (VSS on the unit rings' pads), Magic DRC clean} -body {
+    set d [file join $work row]
+    flow::magic_build [file join $cell mag quad.tcl] $d rq {MG_CELL rq MG_EMITTERS 2 MG_PARAMS {dummy_sides lr ring 0}}
+    set sp [flow::magic_extract $d rq lvs]
+    set t [flow::slurp $sp]
+    list [regexp -line {^\.subckt rq CA CB BA BB E VSS$} $t] [regexp -all -line {^X\S+ CA BA E VSS npn13g2} $t] \
+         [regexp -all -line {^X\S+ CB BB E VSS npn13g2} $t] [regexp -all -line {^X\S+ E E E VSS npn13g2} $t] \
+         [regexp {pattern DABD/DBAD} [flow::slurp $d/rq.route.txt]] [regexp -line {^symmetric 1$} [flow::slurp $d/rq.route.txt]] \
+         [dict get [flow::magic_drc $d rq] count]
+} -result {1 2 2 4 1 1 0}
+
+# the stack's schematic, written from the brief (not by the layout script): per slice k, P1 with
+# C=PN_k/PP_k, B=INP/REFP_k, E=E1_k and P2 with C=PP_k/PN_k, B=INN/REFN_k, E=E2_k; each row quad's
+# 4 dummies C=B=E=its emitter net; the full dummy rows below and above with every terminal on VSS
+proc rows_netlist {file top n e} {
+    set ports [list INP INN]
+    for {set k 0} {$k < $n} {incr k} { lappend ports REFP_$k REFN_$k PN_$k PP_$k E1_$k E2_$k }
+    set s ".subckt $top [join $ports] VSS\n"
+    set i 0
+    for {set k 0} {$k < $n} {incr k} {
+        foreach {ca cb ba bb ee} [list PN_$k PP_$k INP REFP_$k E1_$k PP_$k PN_$k INN REFN_$k E2_$k] {
+            for {set j 0} {$j < $e} {incr j} {
+                append s "XQA[incr i] $ca $ba $ee VSS npn13g2 Nx=1\nXQB[incr i] $cb $bb $ee VSS npn13g2 Nx=1\n"
+            }
+            for {set j 0} {$j < 4} {incr j} { append s "XQD[incr i] $ee $ee $ee VSS npn13g2 Nx=1\n" }
+        }
+    }
+    for {set j 0} {$j < 2 * ($e + 2)} {incr j} { append s "XQV[incr i] VSS VSS VSS VSS npn13g2 Nx=1\n" }
+    flow::spit $file "$s.ends\n"
+    return $file
+}
+# units (Nx=1 devices) in KLayout's extracted layout netlist: it combines parallel units into m=
+proc klayout_units {rundir top} {
+    set n 0
+    foreach l [flow::spice_lines [lindex [glob -directory $rundir *_extracted.cir] 0]] {
+        if {[regexp -nocase {^Q\S*\s.*npn13G2} $l]} { set m 1; regexp -nocase {\sm=(\d+)} $l -> m; incr n $m }
+    }
+    return $n
+}
+proc build_rows {name dy} {
+    set d [file join $::work $name]
+    flow::magic_build [file join $::cell mag quad_rows.tcl] $d quad_rows [list MG_DY $dy]
+    return $d
+}
+test quad-rows-2 {3 slices of row quads stacked at 2 x pitch_y (+ full dummy rows, one guard ring): DRC clean in Magic and KLayout, KLayout LVS and netgen match with every unit counted} -body {
+    set d [build_rows rows3 0]
+    set lay [flow::magic_extract $d quad_rows lvs]
+    set sp [rows_netlist $d/quad_rows_sch.spice quad_rows 3 2]
+    # the kit's KLayout deck drops a device whose terminals are all on one net (the 8 full-row
+    # dummies on VSS) from the layout and keeps it in the schematic: its CDL leaves them out,
+    # netgen (Magic's extraction) compares all 56
+    flow::spit $d/klayout_sch.spice [join [lsearch -all -inline -not -regexp [split [flow::slurp $sp] \n] {^XQV}] \n]
+    flow::spice_to_cdl $d/klayout_sch.spice $d/quad_rows_sch.cdl
+    set kd [flow::klayout_drc $d/quad_rows.gds quad_rows $d/kdrc]
+    set kl [flow::klayout_lvs $d/quad_rows.gds $d/quad_rows_sch.cdl quad_rows $d/klvs]
+    set ng [flow::netgen_lvs $lay $sp quad_rows $d/netgen.out]
+    # a crossed input (INP and INN swapped on slice 1) must not match
+    set bad [cdl_variant rows3_swap.spice [regsub -all -line {^(XQA\d+ PN_1) INP } [regsub -all -line {^(XQA\d+ PP_1) INN } [flow::slurp $sp] {\1 INP }] {\1 INN }]]
+    set ngbad [flow::netgen_lvs $lay $bad quad_rows $work/netgen_rows3_swap.out]
+    set md [flow::magic_drc $d quad_rows]
+    lassign [check_mag $d/quad_rows.mag] crc cout
+    set step [lindex [regexp -inline {step \S+} [flow::slurp $d/magic_build.log]] 0]
+    puts "  3-stack: KLayout DRC [dict get $kd reason]; Magic DRC [dict get $md count]; KLayout LVS [dict get $kl reason], [klayout_units $d/klvs quad_rows] units; netgen [dict get $ng reason]"
+    list [dict get $kd pass] [dict get $md count] [dict get $kl pass] [klayout_units $d/klvs quad_rows] \
+         [flow::count_devices $d/quad_rows_sch.cdl quad_rows] [dict get $ng pass] [flow::count_devices $lay quad_rows] \
+         [dict get $ngbad pass] $crc [regexp -all {GROUP s\dp\d PASS 8 units, ring stack closed} $cout] $step
+} -result {1 0 1 48 {npn13g2 48} 1 {npn13g2 56} 0 0 6 {step 12.420}}
+test quad-rows-neg {negative control: the same stack at a quad pitch 0.5 um smaller fails the KLayout deck (nSDB.e); 0.25 um smaller fails Magic DRC (Cnt.b)} -body {
+    # Magic's deck has no nSDB.e: the 0.5 um overlap is Magic-clean (measured), 0.25 um is not
+    set d [build_rows rows3_dy-0.5 -0.5]
+    set k [flow::klayout_drc $d/quad_rows.gds quad_rows $d/kdrc]
+    set d2 [build_rows rows3_dy-0.25 -0.25]
+    set m [flow::magic_drc $d2 quad_rows]
+    puts "  overlapped stack: -0.5 um KLayout [dict get $k reason]; -0.25 um Magic [dict get $m reason] [dict get $m rules]"
+    list [dict get $k pass] [dict exists [dict get $k rules] nSDB.e] [dict get $m pass] [string match {*Cnt.b*} [dict get $m rules]]
+} -result {0 1 0 1}
+
 cleanupTests

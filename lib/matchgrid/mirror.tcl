@@ -19,6 +19,8 @@
 #   lc     cascode gate length (default: l)
 #   ring   psub | nwell   guard ring kind (nmos needs psub, pmos needs nwell)
 #   name   group name (marks, ring)        x y   lower-left corner of the group
+#   spines both | left    Metal4 spines on both sides of the ring (default) or on the left only
+#                         (a narrower block: the comparator slice's tail mirror)
 #
 # Circuit. Reference A: drain = gate = IN (diode); outputs B, C, E, ...: drain OUT1, OUT2, ...
 # Sources and body on VS (VSS for n, VDD for p). Dummies D (both ends of every row) are drawn
@@ -32,7 +34,7 @@ namespace eval matchgrid {
 }
 
 proc matchgrid::mirror_defaults {} {
-    return [dict create type n w 1.0 l 0.5 nf 1 ratio {1 1} rows 1 casc 0 lc "" ring "" name mirror x 0 y 0]
+    return [dict create type n w 1.0 l 0.5 nf 1 ratio {1 1} rows 1 casc 0 lc "" ring "" name mirror x 0 y 0 spines both]
 }
 
 proc matchgrid::mirror_check {params} {
@@ -58,6 +60,7 @@ proc matchgrid::mirror_check {params} {
         if {$r > 16} { error "matchgrid::mirror: ratio entry $r is above 16" }
     }
     if {$ring ni {psub nwell}} { error "matchgrid::mirror: ring must be psub or nwell, got '$ring'" }
+    if {$spines ni {both left}} { error "matchgrid::mirror: spines must be both or left, got '$spines'" }
     if {$type eq "n" && $ring ne "psub"} { error "matchgrid::mirror: an nmos mirror needs ring psub (an nwell ring cannot enclose nmos), got '$ring'" }
     if {$type eq "p" && $ring ne "nwell"} { error "matchgrid::mirror: a pmos mirror needs ring nwell (its body is the well), got '$ring'" }
     if {![regexp {^[A-Za-z][A-Za-z0-9_]*$} $name]} { error "matchgrid::mirror: bad name '$name'" }
@@ -200,6 +203,7 @@ proc matchgrid::mirror_draw {params} {
     lassign [dict get $g ring outer] ox1 oy1 ox2 oy2
     set ports [mirror_ports $p]
     set order [concat $vs IN $outs [expr {[dict get $p casc] ? "VC" : ""}]]
-    set sp [mos_group_spines [list $g] $order $ports [snap [expr {$ox1 - 0.8}]] [snap [expr {$ox2 + 0.8}]]]
+    set lo [expr {[dict get $p spines] eq "left" ? $order : {}}]
+    set sp [mos_group_spines [list $g] $order $ports [snap [expr {$ox1 - 0.8}]] [snap [expr {$ox2 + 0.8}]] $lo]
     return [dict create group $g ports $ports spines $sp plan $plan]
 }

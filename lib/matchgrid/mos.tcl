@@ -469,6 +469,10 @@ proc matchgrid::mos_group_spines {groups order ports xl xr {leftonly {}}} {
     set last [lindex $order end]
     set xmin [snap [expr {$xl - [dict get $off $last] - [dict get $sw $last] / 2.0}]]
     set xmax [snap [expr {$xr + [dict get $off $last] + [dict get $sw $last] / 2.0}]]
+    # every net on the left spines only: the tracks end at the right spine position's inner edge
+    if {[llength [lsearch -all -inline -not -exact [lmap n $order {expr {$n in $leftonly}}] 1]] == 0} {
+        set xmax [snap [expr {$xr - 0.8}]]
+    }
     set res {}
     set ytopall -1e9
     dict for {n l} $ys { foreach y $l { set ytopall [expr {max($ytopall, $y)}] } }
@@ -509,7 +513,8 @@ proc matchgrid::mos_group_spines {groups order ports xl xr {leftonly {}}} {
         lassign [dict get $gr ring outer] ox1 oy1 ox2 oy2
         set y [snap [expr {$oy1 - 0.55}]]
         set xa [snap [expr {$xl - [dict get $off $n]}]]; set xb [snap [expr {$xr + [dict get $off $n]}]]
-        foreach xc [list $xa $xb] { via_stack $xc $y 1 4 }
+        # a net on the left spine only is tied there; the tab still runs under the whole ring
+        if {$n in $leftonly} { set xb [snap [expr {$xr - 0.8}]]; via_stack $xa $y 1 4 } else { foreach xc [list $xa $xb] { via_stack $xc $y 1 4 } }
         # Metal1 tab under the ring's bottom side, from the left to the right spine
         rect metal1 [snap [expr {$xa - 0.2}]] [expr {$y - 0.2}] [snap [expr {$xb + 0.2}]] [expr {$oy1 + 0.2}]
     }

@@ -1,12 +1,18 @@
 # matchgrid: cross-coupled npn13G2 quad (issue 4 item 2): a differential pair of separate Nx=1
 # npn13G2 units per side, placed A B / B A (common centroid, matchgrid::pattern_common_centroid
-# with 2 rows) with a full ring of dummy units around it (pattern sides lrtb, always present),
+# with 2 rows) with a full ring of dummy units around it (pattern sides lrtb, the default),
 # symmetric emitter/base/collector routing, and a p+ guard ring (matchgrid::guard_ring).
+# Row form (dummy_sides lr, ring 0): the same quad without its dummy rows at the top and bottom
+# and without its own guard ring, for arrays that stack quads vertically at 2 x pitch_y (the
+# neighbours' npn rows are the dummies; the array draws one guard ring around all of them).
 #
 #   matchgrid::quad_defaults            -> dict of parameters and defaults
 #   matchgrid::quad_check params        -> full parameter dict, or a Tcl error (nothing drawn)
 #   matchgrid::quad_draw params         -> paints into the current (empty) edit cell; returns
-#        dict pattern bbox ring pins {name {x1 y1 x2 y2}} route {net metrics} units ...
+#        dict pattern bbox group_bbox ring pins {name {x1 y1 x2 y2}} jumpers vss_pads route params
+#        bbox: ring 1 the guard ring's outer edge, ring 0 the unit sites' extent (= group_bbox);
+#        jumpers: net -> the full Metal J strip (the four jumpers and the emitter strip), where a
+#        caller may drop a via from the layer above anywhere along it
 #
 # Parameters:
 #   emitters  Nx=1 units per side (even, 2..16; 2 -> AB/BA, 4 -> ABBA/BAAB)
@@ -24,17 +30,30 @@
 #             to VSS per collector, at the 0.21 um spacing it leaves), so there is no shield option.
 #   fault_le  "" or {row col le}: draw the unit at pattern site (row, col) with a shorter emitter
 #             (npn_draw allow_small_emitter; negative control for the offset bench only)
+#   dummy_sides  lrtb (default: full dummy ring) | lr (row form: dummy columns left and right only;
+#             rows DABD/DBAD for emitters 2).  The sites span exactly nc x pitch_x by nr x pitch_y
+#             from the group origin; each unit's own p+ ring reaches 0.25 um past the sites on
+#             every side (Activ/Metal1; pSD 0.45), so two row-form quads stacked at 2 x pitch_y
+#             share their ring band exactly as two rows inside one quad do.  Their routing
+#             (Metal2..J) spans y = pitch_y/2 - 1.975 - track_pitch .. 1.5 pitch_y + 1.525 +
+#             track_pitch above the group origin (0.58 .. 11.39 of 12.42 at the defaults): inside
+#             the sites up to track_pitch 1.13, and across the seam the tracks face each other
+#             as row 0's collector tracks face row 1's base tracks inside one quad.
+#   ring      1 (default): own p+ guard ring, pin_vss on it; 0: no guard ring (the caller draws one
+#             around the array and joins the unit rings' Metal1 to it): pin_vss is then a via
+#             stack Metal1..J on the left and right unit-ring band (vss_pads), inside the sites.
 #
 # Terminals: side A units C=pin_ca B=pin_ba E=pin_e, side B C=pin_cb B=pin_bb E=pin_e; the
-# substrate of every unit is the guard ring (pin_vss).  Dummies: C, B and E tied together by a
-# Metal2 strip and to the guard ring (pin_vss) in Metal1: they are npn13G2 devices with all four
-# terminals on VSS (see cells/quad/docs/quad.md for how they appear in the LVS netlists).
+# substrate of every unit is its p+ ring (pin_vss).  Dummies: C, B and E tied together by a
+# Metal2 strip and to the emitter track (pin_e), substrate pin_vss: npn13G2 devices C=B=E=pin_e
+# (see cells/quad/docs/quad.md for how they appear in the LVS netlists).
 #
 # Routing (route layer R = metal3 or metal4, jumpers J = R+1):
-#   each core row k (k = 0 bottom, 1 top) has two collector tracks above its units and two base
-#   tracks below them, on R; the track nearer the units belongs to letter A in row 0 and to B in
-#   row 1, so each side has the same number of near and far stubs.  Each unit reaches its track
-#   with a Metal2 stub (Via1 on the unit's C or B bar, Via2 [+ Metal3 pad + Via3] at the track).
+#   each core row k (k = 0 bottom, 1 top: pattern rows 1, 2 with lrtb, 0, 1 with lr) has two
+#   collector tracks above its units and two base tracks below them, on R; the track nearer
+#   the units belongs to letter A in row 0 and to B in row 1, so each side has the same number
+#   of near and far stubs.  Each unit reaches its track with a Metal2 stub (Via1 on the unit's
+#   C or B bar, Via2 [+ Metal3 pad + Via3] at the track).
 #   Emitters: Via2 [+Via3] on each active unit's Metal2 emitter, one emitter track on R per row,
 #   joined by a vertical J strip at the array centre.  The A tracks end in J jumpers over the
 #   left dummy column, the B tracks in mirror-image jumpers over the right dummy column; track
@@ -53,7 +72,8 @@ namespace eval matchgrid {
 proc matchgrid::quad_defaults {} {
     return [dict create emitters 2 pitch_x 5.8 pitch_y 6.21 route metal3 \
                 pin_ca CA pin_cb CB pin_ba BA pin_bb BB pin_e E pin_vss VSS \
-                name quad ring_width 0.5 unsafe_pitch 0 track_pitch 0.55 fault_le ""]
+                name quad ring_width 0.5 unsafe_pitch 0 track_pitch 0.55 fault_le "" \
+                dummy_sides lrtb ring 1]
 }
 
 proc matchgrid::quad_check {params} {
@@ -69,6 +89,12 @@ proc matchgrid::quad_check {params} {
     if {$e % 2} { error "matchgrid::quad: emitters must be even (a 2-row common centroid needs an even count per side), got $e" }
     foreach k {unsafe_pitch} {
         if {[dict get $p $k] ni {0 1}} { error "matchgrid::quad: $k must be 0 or 1, got '[dict get $p $k]'" }
+    }
+    if {[dict get $p dummy_sides] ni {lrtb lr}} {
+        error "matchgrid::quad: dummy_sides must be lrtb (full dummy ring) or lr (row form: dummy columns only), got '[dict get $p dummy_sides]'"
+    }
+    if {[dict get $p ring] ni {0 1}} {
+        error "matchgrid::quad: ring must be 1 (own guard ring) or 0 (no guard ring: the caller draws one around the array), got '[dict get $p ring]'"
     }
     variable quad_pitch_window
     foreach {k axis} {pitch_x x pitch_y y} {
@@ -102,7 +128,7 @@ proc matchgrid::quad_check {params} {
     if {$f ne ""} {
         if {[llength $f] != 3} { error "matchgrid::quad: fault_le must be {row col le}, got '$f'" }
         lassign $f r c le
-        set pat [quad_pattern $e]
+        set pat [quad_pattern $e [dict get $p dummy_sides]]
         if {![string is integer -strict $r] || ![string is integer -strict $c] || $r < 0 || $c < 0
             || $r >= [llength $pat] || $c >= [string length [lindex $pat 0]]} {
             error "matchgrid::quad: fault_le site ($r, $c) is outside the pattern"
@@ -113,9 +139,11 @@ proc matchgrid::quad_check {params} {
     return $p
 }
 
-# The placement pattern (bottom row first), dummy ring included.
-proc matchgrid::quad_pattern {emitters} {
-    return [pattern_dummies [pattern_common_centroid 2 {A B} $emitters] lrtb]
+# The placement pattern (bottom row first), dummies included: sides lrtb (full dummy ring) or lr
+# (row form: dummy columns only).
+proc matchgrid::quad_pattern {emitters {sides lrtb}} {
+    if {$sides ni {lrtb lr}} { error "matchgrid::quad: dummy_sides must be lrtb (full dummy ring) or lr (row form: dummy columns only), got '$sides'" }
+    return [pattern_dummies [pattern_common_centroid 2 {A B} $emitters] $sides]
 }
 
 # ---------------------------------------------------------------- drawing helpers
@@ -186,7 +214,10 @@ proc matchgrid::quad_draw {params} {
     set p [quad_check $params]
     variable quad_route_log
     set quad_route_log {}
-    set pat [quad_pattern [dict get $p emitters]]
+    set sides [dict get $p dummy_sides]
+    set pat [quad_pattern [dict get $p emitters] $sides]
+    # pattern row of core row 0 (the A B row): 1 below a dummy row (lrtb), 0 in the row form
+    set r0 [expr {$sides eq "lrtb" ? 1 : 0}]
     set px [dict get $p pitch_x]; set py [dict get $p pitch_y]
     set R [string index [dict get $p route] end]
     set J [expr {$R + 1}]
@@ -200,19 +231,20 @@ proc matchgrid::quad_draw {params} {
     set cu [units]
     units internal
     box values 0 0 0 0
-    set g [place_group [dict get $p name] $pat $px $py $X0 $Y0 [list matchgrid::_quad_unit $p] npn lrtb]
+    set g [place_group [dict get $p name] $pat $px $py $X0 $Y0 [list matchgrid::_quad_unit $p] npn $sides]
     # unit table
     set U {}
     foreach u [dict get $g units] {
-        lassign $u l r c x y pins
-        dict set U $r,$c [dict merge $pins [dict create letter $l]]
+        lassign $u l r c x y upins
+        dict set U $r,$c [dict merge $upins [dict create letter $l]]
     }
+    set pins {}
     set cc {pin_ca pin_cb}; set bb {pin_ba pin_bb}
     set net [dict create A,c [dict get $p pin_ca] B,c [dict get $p pin_cb] A,b [dict get $p pin_ba] B,b [dict get $p pin_bb]]
     set E [dict get $p pin_e]; set VSS [dict get $p pin_vss]
     # x positions
-    set ux0 [dict get $U 1,0 ux]; set uxl [dict get $U 1,[expr {$nc - 1}] ux]
-    set ux1 [dict get $U 1,1 ux]; set uxr [dict get $U 1,[expr {$nc - 2}] ux]
+    set ux0 [dict get $U $r0,0 ux]; set uxl [dict get $U $r0,[expr {$nc - 1}] ux]
+    set ux1 [dict get $U $r0,1 ux]; set uxr [dict get $U $r0,[expr {$nc - 2}] ux]
     set xmid [expr {($ux0 + $uxl) / 2.0}]
     set core_l [expr {$ux1 - 1.0}]; set core_r [expr {$uxr + 1.0}]
     # jumpers over the dummy columns: base outer, collector inner; B mirrors A about xmid
@@ -221,10 +253,10 @@ proc matchgrid::quad_draw {params} {
     dict set xj B,c [expr {2 * $xmid - [dict get $xj A,c]}]
     set tw 0.15 ;# track half width
     set tp [dict get $p track_pitch] ;# near-far track pitch
-    set tracks {}
+    set tracks {}; set jumpers {}
     # ---- per core row: stubs and tracks
     foreach k {0 1} {
-        set r [expr {$k + 1}]
+        set r [expr {$k + $r0}]
         set uy [dict get $U $r,1 uy]
         set near [expr {$k == 0 ? "A" : "B"}]
         set far  [expr {$k == 0 ? "B" : "A"}]
@@ -265,6 +297,7 @@ proc matchgrid::quad_draw {params} {
             _qr $n $LJ [expr {$x - $tw}] $y1 [expr {$x + $tw}] $y2
             foreach y [dict get $tracks $l,$t] { _qvia $n $R $x $y }
             dict set pins $n [list [expr {$x - 0.1}] [expr {($y1 + $y2) / 2.0 - 0.1}] [expr {$x + 0.1}] [expr {($y1 + $y2) / 2.0 + 0.1}]]
+            dict set jumpers $n [lmap v [list [expr {$x - $tw}] $y1 [expr {$x + $tw}] $y2] {format %.3f [snap $v]}]
         }
     }
     # ---- emitter: Via2 (+Via3) on every unit's Metal2 emitter (dummies included: their C, B
@@ -279,29 +312,51 @@ proc matchgrid::quad_draw {params} {
         _qvia $E $R $xmid $uy
     }
     _qr $E $LJ [expr {$xmid - $tw}] [expr {[lindex $ye 0] - $tw}] [expr {$xmid + $tw}] [expr {[lindex $ye end] + $tw}]
-    set e0 [lindex $ye 1]; set e1 [lindex $ye 2]
+    dict set jumpers $E [lmap v [list [expr {$xmid - $tw}] [expr {[lindex $ye 0] - $tw}] [expr {$xmid + $tw}] [expr {[lindex $ye end] + $tw}]] {format %.3f [snap $v]}]
+    set e0 [lindex $ye $r0]; set e1 [lindex $ye [expr {$r0 + 1}]]
     dict set pins $E [list [expr {$xmid - 0.1}] [expr {($e0 + $e1) / 2.0 - 0.1}] [expr {$xmid + 0.1}] [expr {($e0 + $e1) / 2.0 + 0.1}]]
-    # ---- guard ring around the placed group
-    set ring [guard_ring [dict get $p name] [dict get $g bbox] [list pin $VSS pinindex [dict get $idx $VSS] width [dict get $p ring_width]]]
-    lassign [dict get $ring inner] ix1 iy1 ix2 iy2
-    dict set pins $VSS [dict get $ring pin]
-    # ---- the unit rings' Metal1 joined to the guard ring's Metal1 on all four sides
-    set u00 [dict get $U 0,0]; set unn [dict get $U [expr {$nr - 1}],[expr {$nc - 1}]]
-    set ax1 [expr {[dict get $u00 ux] - 3.15}]; set ay1 [expr {[dict get $u00 uy] - 3.13}]
-    set ax2 [expr {[dict get $unn ux] + 3.15}]; set ay2 [expr {[dict get $unn uy] + 3.58}]
-    _qr $VSS metal1 $ix1 $iy1 [expr {$ax1 + 0.1}] $iy2
-    _qr $VSS metal1 [expr {$ax2 - 0.1}] $iy1 $ix2 $iy2
-    _qr $VSS metal1 $ix1 $iy1 $ix2 [expr {$ay1 + 0.1}]
-    _qr $VSS metal1 $ix1 [expr {$ay2 - 0.1}] $ix2 $iy2
+    set vss_pads {}
+    if {[dict get $p ring]} {
+        # ---- guard ring around the placed group
+        set ring [guard_ring [dict get $p name] [dict get $g bbox] [list pin $VSS pinindex [dict get $idx $VSS] width [dict get $p ring_width]]]
+        lassign [dict get $ring inner] ix1 iy1 ix2 iy2
+        dict set pins $VSS [dict get $ring pin]
+        # ---- the unit rings' Metal1 joined to the guard ring's Metal1 on all four sides
+        set u00 [dict get $U 0,0]; set unn [dict get $U [expr {$nr - 1}],[expr {$nc - 1}]]
+        set ax1 [expr {[dict get $u00 ux] - 3.15}]; set ay1 [expr {[dict get $u00 uy] - 3.13}]
+        set ax2 [expr {[dict get $unn ux] + 3.15}]; set ay2 [expr {[dict get $unn uy] + 3.58}]
+        _qr $VSS metal1 $ix1 $iy1 [expr {$ax1 + 0.1}] $iy2
+        _qr $VSS metal1 [expr {$ax2 - 0.1}] $iy1 $ix2 $iy2
+        _qr $VSS metal1 $ix1 $iy1 $ix2 [expr {$ay1 + 0.1}]
+        _qr $VSS metal1 $ix1 [expr {$ay2 - 0.1}] $ix2 $iy2
+        set bbox [dict get $ring outer]
+    } else {
+        # ---- no guard ring: pin_vss on the unit rings.  The outermost ring band of the dummy
+        # columns runs along the group's left and right edge (its Metal1 0.25 um inside and 0.25
+        # um outside the sites); a via stack Metal1..J on its inner half at mid-height, each pad
+        # 0.25 x 0.8 um on Metal2..J, inside the sites and 2.15 um from the nearest jumper.
+        set ring {}
+        lassign [dict get $g bbox] gx1 gy1 gx2 gy2
+        set ym [snap [expr {($gy1 + $gy2) / 2.0}]]
+        foreach {xa xb} [list $gx1 [expr {$gx1 + 0.25}] [expr {$gx2 - 0.25}] $gx2] {
+            set xc [expr {($xa + $xb) / 2.0}]
+            for {set m 1} {$m < $J} {incr m} { _qvia $VSS $m $xc $ym }
+            for {set m 2} {$m <= $J} {incr m} { _qr $VSS metal$m $xa [expr {$ym - 0.4}] $xb [expr {$ym + 0.4}] }
+            lappend vss_pads [lmap v [list $xa [expr {$ym - 0.4}] $xb [expr {$ym + 0.4}]] {format %.3f [snap $v]}]
+        }
+        dict set pins $VSS [lindex $vss_pads 0]
+        set bbox [dict get $g bbox]
+    }
     # ---- pins (port order: ca cb ba bb e vss)
     foreach k {pin_ca pin_cb pin_ba pin_bb pin_e} {
         set n [dict get $p $k]
         pin $n $LJ [dict get $pins $n] [dict get $idx $n]
     }
+    if {![dict get $p ring]} { pin $VSS $LJ [dict get $pins $VSS] [dict get $idx $VSS] }
     units {*}$cu
     set rep [quad_route_report $quad_route_log $p]
-    return [dict create pattern $pat bbox [dict get $ring outer] group_bbox [dict get $g bbox] ring $ring \
-                pins $pins route $rep params $p]
+    return [dict create pattern $pat bbox $bbox group_bbox [dict get $g bbox] ring $ring \
+                pins $pins jumpers $jumpers vss_pads $vss_pads route $rep params $p]
 }
 
 # Route metrics from the painted rects {net layer x1 y1 x2 y2}: per net, area per layer, via

@@ -10,7 +10,10 @@
 #           high (evaluate) for 400 ps;
 #   loads   OUT/OUTB 5 fF each (encoder input and wiring, estimate).
 # Result lines are "echo"ed as  RESULT <quantity> <condition> <value>  (collected by run_bench).
+source [file join [file dirname [file normalize [info script]]] .. comparator.tcl]
 namespace eval cbench {
+    # the slice's bias current into IBIAS (comparator::params ibias), from VDDH in every deck
+    variable ibias [dict get [comparator::params_x] ibias]
     variable period 800e-12
     variable t_edge 110e-12      ;# 50 % of the first rising clock edge
     variable lsb 0.05
@@ -34,7 +37,7 @@ proc cbench::head {title dut c {mc 0} {opts {}}} {
     append s ".include $dut\n.temp [dict get $c temp]\n"
     append s ".param vcm=[dict get $o vcm] vr=[dict get $o vr] vh=$vh vl=$vl\n"
     append s "VH vddh 0 $vh\nVL vddl 0 $vl\n"
-    append s "IB vddh ibias 25u\n"
+    append s "IB vddh ibias $cbench::ibias\n"
     if {[dict get $o inwave] ne ""} {
         append s "VD d 0 dc [dict get $o vid] pwl([dict get $o inwave])\n"
     } else {
@@ -250,7 +253,7 @@ proc cbench::deck_neighbour {dut c} {
     set tag [dict get $c tag]
     set s [head neighbour $dut $c 0 {vr 0.35}]
     append s "X2 vddh vddl 0 inp inn refn refp ckh ibias outb2 out2 e1b e2b comparator\nCO2 out2 0 5f\nCOB2 outb2 0 5f\nRPU2 outb2 vddl 100meg\n"
-    append s "IB2 vddh ibias 25u\n"
+    append s "IB2 vddh ibias $cbench::ibias\n"
     append s ".control\n"
     append s [bisect 0.33 0.37 12 [dict get $c vddl]]
     append s "let thrab = thr - 0.35\necho RESULT thr_tap_pair $tag \$&thrab\n"
