@@ -278,3 +278,39 @@ proc cbench::deck_power {dut c} {
     append s "quit\n.endc\n.end\n"
     return $s
 }
+
+# --- the extracted stack as the DUT: the netlist of N slices (comparator::stack_ports order, the
+# middle slice's nets under their plain names) becomes a subcircuit `comparator` with the middle
+# slice's ports; inside it the neighbours get what an array gives them: their own ladder taps one
+# LSB below (slice k < middle) or above (k > middle) the DUT's (ideal sources on the bench's vcm
+# and vr parameters), 5 fF output loads, the same 100 Mohm pull-up that picks an output state
+# (see head) and their own bias current into the shared IBIAS strap; their emitter test points
+# stay open.  The supplies and the clock are straps shared by all slices: a power figure of this
+# DUT is the stack's (the power bench runs on the bare slice's extraction).  Writes `out`.
+proc cbench::middle_dut {stack n out} {
+    variable lsb
+    set txt [string map {"\n+" " "} [flow::slurp $stack]]
+    set lines [split $txt \n]
+    set mid [expr {($n - 1) / 2}]
+    set hdr [lsearch -regexp $lines {^\.subckt\s}]
+    if {$hdr < 0} { error "middle_dut: no .subckt in $stack" }
+    set ports [lrange [lindex $lines $hdr] 2 end]
+    set want [comparator::stack_ports $n]
+    if {$ports ne $want} { error "middle_dut: $stack ports '$ports', expected '$want'" }
+    set extra "* neighbours of the middle slice (cells/comparator/bench/decks.tcl middle_dut)\n"
+    set i 0
+    for {set k 0} {$k < $n} {incr k} {
+        if {$k == $mid} continue
+        set d [expr {($k - $mid) * $lsb}]
+        set s [comparator::slice_suffix $k $n]
+        append extra "VNRP$k REFP$s VSS {vcm+(vr+$d)/2}\nVNRN$k REFN$s VSS {vcm-(vr+$d)/2}\n"
+        append extra "CNO$k OUT$s VSS 5f\nCNOB$k OUTB$s VSS 5f\nRNPU$k OUTB$s VDDL 100meg\n"
+        # the IBIAS strap feeds every slice's mirror: each neighbour brings its own bias current
+        append extra "INB$k VDDH IBIAS $cbench::ibias\n"
+    }
+    set lines [lreplace $lines $hdr $hdr ".subckt comparator VDDH VDDL VSS INP INN REFP REFN CKH IBIAS OUT OUTB E1 E2"]
+    set e [lsearch -regexp $lines {^\.ends}]
+    set lines [linsert $lines $e {*}[split [string trimright $extra \n] \n]]
+    flow::spit $out [join $lines \n]
+    return $out
+}

@@ -3,7 +3,9 @@
 #   tclsh run_bench.tcl -out DIR ?-dut NETLIST | -sch FILE? ?-set tests? ?-seed 1? ?-runs 30?
 #                       ?-mcset nominal? ?-limits FILE?
 #                       ?-only {static offset_sys mc resolve regen memory swing neighbour power}?
-#                       ?-jobs 2? ?-tag sch?
+#                       ?-jobs 2? ?-tag sch? ?-stack N?
+#   -stack N: -dut is the extracted netlist of the N-slice stack (mag/comparator.tcl); the benches
+#   measure its middle slice with its neighbours in place (decks.tcl middle_dut)
 #
 # Corner sets: any name of spec/corners.tcl (nominal ci speed_worst vce_worst), or
 #   tests  = ci + the cold latch corner the spec names (ss/wcs/wcs, -40 C, both supplies low),
@@ -132,7 +134,7 @@ proc ::crun::main {argv} {
     variable T_meta; variable od_regen; variable yield_limits
     array set o [list -out "" -dut "" -sch [file join $::here .. xschem comparator.sch] -set tests \
         -seed 1 -runs 30 -mcset nominal -limits [file join $::here comparator.limits] \
-        -only {static offset_sys mc resolve regen memory swing neighbour power} -jobs 2 -tag sch]
+        -only {static offset_sys mc resolve regen memory swing neighbour power} -jobs 2 -tag sch -stack 0]
     foreach {k v} $argv {
         if {![info exists o($k)]} { puts stderr "run_bench: unknown option '$k'"; return 2 }
         set o($k) $v
@@ -148,6 +150,8 @@ proc ::crun::main {argv} {
         } else {
             set dut [file normalize $o(-dut)]
             if {![file exists $dut]} { error "netlist '$dut' does not exist" }
+            # -stack N: the DUT is the extracted N-slice stack; the benches measure its middle slice
+            if {$o(-stack) > 0} { set dut [cbench::middle_dut $dut $o(-stack) [file join $out dut_middle.spice]] }
         }
         # extracted netlists: drop capacitors between two nodes that no device touches (Magic's
         # rppd body nodes coupled to each other: floating, a singular matrix at DC; flow.tcl's

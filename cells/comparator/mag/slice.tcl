@@ -265,10 +265,11 @@ proc cl::route {s ox oy} {
     set F [dict get $s feet]; set N [dict get $s N]; set B [dict get $s blocks]
     set PP [dict get $N PP]; set PN [dict get $N PN]
     set y [list apply {{oy v} { expr {$oy + $v} }} $oy]
-    # --- preamp outputs.  PP: P1's CB jumper -> RL2 (left load) -> up to P2's CA jumper; a
-    # branch to the latch's PP pin at 11.8.  PN: P1's CA jumper -> RL1 (right load) -> on to a
-    # Metal4 riser right of the latch that joins the latch's PN pin (from the right) and P2's CB
-    # jumper (at 23.3).  No crossing on Metal5.
+    # --- preamp outputs.  PP: P1's CB jumper (9.0) -> RL2 (left load) -> up (Metal5, x of RL2) to
+    # P2's CA jumper (21.5); from RL2 at 11.8 to below the latch's PP pin.  PN: P1's CA jumper (8.2)
+    # -> RL1 (right load); from RL1 at 11.0 to below the latch's PN pin; P2's CB jumper (23.3) joins
+    # on Metal4 over the npn column's right dummies (x 22.1).  The latch's two inputs are reached
+    # the same way (from below, Metal5), away from its clock risers; no crossing on Metal5.
     set fC [foot $F $PP 0]; set fD [foot $F $PP 1]; set fR2 [foot $F $PP 2]; set fLP [foot $F $PP 3]
     set fA [foot $F $PN 0]; set fB [foot $F $PN 1]; set fR1 [foot $F $PN 2]; set fLN [foot $F $PN 3]
     set xr2 [fx $fR2]; set yr [lindex $fR2 2]
@@ -279,19 +280,15 @@ proc cl::route {s ox oy} {
     v4 $PP [fx $fD] [inrange $fD $y21]
     path $PP metal5 [list $xr2 $y11 [fx $fLP] $y11 [fx $fLP] $yl]
     v4 $PP [fx $fLP] $yl
-    set xg [expr {[lindex [dict get $B latch] 2] + 0.6}]
-    set y8 [{*}$y 8.2]; set y23 [{*}$y 23.3]
+    set y8 [{*}$y 8.2]; set y10 [{*}$y 11.0]; set y23 [{*}$y 23.3]; set xj [expr {$ox + 22.1}]
     v4 $PN [fx $fA] [inrange $fA $y8]
-    path $PN metal5 [list [fx $fA] $y8 $xg $y8]
-    path $PN metal5 [list [fx $fR1] $y8 [fx $fR1] [lindex $fR1 2]]
+    path $PN metal5 [list [fx $fA] $y8 [fx $fR1] $y8 [fx $fR1] $y10 [fx $fLN] $y10 [fx $fLN] [lindex $fLN 2]]
     v4 $PN [fx $fR1] [lindex $fR1 2]
-    v4 $PN $xg $y8
-    w $PN metal4 $xg $y8 $xg $y23
-    v4 $PN $xg [lindex $fLN 2]
-    path $PN metal5 [list [fx $fLN] [lindex $fLN 2] $xg [lindex $fLN 2]]
     v4 $PN [fx $fLN] [lindex $fLN 2]
-    v4 $PN $xg $y23
-    path $PN metal5 [list [fx $fB] $y23 $xg $y23]
+    v4 $PN $xj $y8
+    w $PN metal4 $xj $y8 $xj $y23
+    v4 $PN $xj $y23
+    path $PN metal5 [list [fx $fB] $y23 $xj $y23]
     v4 $PN [fx $fB] [inrange $fB $y23]
     # --- tails: E1 straight to the mirror's OUT1 spine; E2 from P2's emitter jumper over P1 on
     # Metal4 (x 21.5, between the base jumpers and the unit ring pads) to the OUT2 spine
@@ -300,7 +297,7 @@ proc cl::route {s ox oy} {
     set ye [{*}$y 3.3]
     v4 $E1 [fx $f1] [inrange $f1 $ye]; path $E1 metal5 [list [fx $f1] $ye [fx $f2] $ye]; v4 $E1 [fx $f2] [inrange $f2 $ye]
     set f1 [foot $F $E2 0]; set f2 [foot $F $E2 1]
-    set ya [{*}$y 15.5]; set yb [{*}$y 3.9]; set xj [expr {$ox + 21.5}]
+    set ya [{*}$y 15.5]; set yb [{*}$y 3.9]; set xj [expr {$ox + 21.4}]
     v4 $E2 [fx $f1] [inrange $f1 $ya]; path $E2 metal5 [list [fx $f1] $ya $xj $ya]; v4 $E2 $xj $ya
     w $E2 metal4 $xj $ya $xj $yb
     v4 $E2 $xj $yb; path $E2 metal5 [list $xj $yb [fx $f2] $yb]; v4 $E2 [fx $f2] [inrange $f2 $yb]
@@ -340,15 +337,27 @@ proc cl::route {s ox oy} {
     dict set straps VSS $xvss
     # --- VDDH: RC's top pad up on Metal4 to a Metal3 bar on the latch's VDDH strip, on to the S/R
     # row's rail riser, the VDDH strap there
+    # (the strap 3.28 um left of VDDL's, over the S/R row's left end: the bar runs on to it)
     set fr [foot $F VDDH 0]; set fv [foot $F VDDH 1]; set fb [foot $F VDDH 2]
     set yb [lindex $fv 2]
+    set xvdd [expr {[fx [foot $F VDDL 0]] - 3.28}]
     w VDDH metal4 [fx $fr] [lindex $fr 2] [fx $fr] $yb
     via 3 [fx $fr] $yb
-    matchgrid::rect metal3 [expr {[fx $fr] - 0.2}] [expr {$yb - 0.15}] [expr {[fx $fb] + 0.2}] [expr {$yb + 0.15}]
-    stack VDDH [fx $fb] [lindex $fb 2] 4 6
-    dict set straps VDDH [fx $fb]
-    # --- CKH and VDDL: straps over their pins
-    set f [foot $F CKH 0]; stack CKH [fx $f] [lindex $f 2] 4 6; dict set straps CKH [fx $f]
+    matchgrid::rect metal3 [expr {[fx $fr] - 0.2}] [expr {$yb - 0.15}] [expr {max([fx $fb], $xvdd) + 0.2}] [expr {$yb + 0.15}]
+    stack VDDH $xvdd $yb 3 6
+    dict set straps VDDH $xvdd
+    # --- CKH: from the latch's clock pin (on its axis) up the axis on Metal5 and right to the
+    # strap in the gap between the latch and the S/R row.  A strap over the latch's axis had ON's
+    # wire to the S/R row under it and OP's not (ON-CKH 0.55 fF, OP-CKH 0.36 fF, measured): both
+    # now pass under it alike.
+    set f [foot $F CKH 0]
+    set xck [expr {$xvdd - 3.4}]; set yck [{*}$y 24.2]
+    if {$xck - 0.82 < [lindex [dict get $B latch] 2] + 0.3} { error "CKH strap over the latch" }
+    v4 CKH [fx $f] [lindex $f 2]
+    path CKH metal5 [list [fx $f] [lindex $f 2] [fx $f] $yck $xck $yck]
+    stack CKH $xck $yck 5 6
+    dict set straps CKH $xck
+    # --- VDDL: the strap over the NOR row's rail riser
     set f [foot $F VDDL 0]; stack VDDL [fx $f] [lindex $f 2] 4 6; dict set straps VDDL [fx $f]
     # --- latch outputs to the S/R row (levels: ON 19.6, OP 20.2 = the row's first track + 0.1 / 0.7)
     set ON [dict get $N ON]; set OP [dict get $N OP]
@@ -358,15 +367,16 @@ proc cl::route {s ox oy} {
         path $net metal5 [list [fx $fa] [lindex $fa 2] [fx $fa] $yv [fx $fb] $yv]
         v4 $net [fx $fb] [inrange $fb $yv]
     }
-    # --- S/R from the S/R row down to the NOR row (S at 21.4 -> x 49.7 -> 3.98, R at 20.81 ->
-    # x 49.0 -> 3.18: the row's levels and the NOR row's first track - 0.1 / + 0.7)
+    # --- S/R from the S/R row down to the NOR row: each leaves its column upwards (the same path
+    # beside its own inverter's input stub), S turns at 23.8, R at 23.0, then down at x 49.7 / 49.0
+    # to the NOR row's levels (its first track + 0.7 / - 0.1)
     set S [dict get $N S]; set R [dict get $N R]
     set xr [expr {[fx [foot $F $R 1]] + 0.76}]; set xs [expr {$xr + 0.7}]
-    foreach net [list $S $R] lt {21.4 20.81} xv [list $xs $xr] lb {3.98 3.18} {
+    foreach net [list $S $R] lv {21.4 20.81} lt {23.8 23.0} xv [list $xs $xr] lb {3.98 3.18} {
         set fn [foot $F $net 0]; set fb [foot $F $net 1]
-        set yt [{*}$y $lt]; set yb [{*}$y $lb]
-        v4 $net [fx $fb] [inrange $fb $yt]
-        path $net metal5 [list [fx $fb] $yt $xv $yt $xv $yb [fx $fn] $yb]
+        set yv [{*}$y $lv]; set yt [{*}$y $lt]; set yb [{*}$y $lb]
+        v4 $net [fx $fb] [inrange $fb $yv]
+        path $net metal5 [list [fx $fb] $yv [fx $fb] $yt $xv $yt $xv $yb [fx $fn] $yb]
         v4 $net [fx $fn] [inrange $fn $yb]
     }
     # --- outputs to the right edge (OUTB 4.58, OUT 5.58)
