@@ -12,7 +12,8 @@
 #        dict bbox {x1 y1 x2 y2} (the p+ implant 0.03 um under the VSS tap included), pins {net {x1 y1
 #        x2 y2}}, pinlayers {net layer}, labels {net box} (X Y T, Metal1), frame {dx dy} (where the
 #        plan's frame origin lies: mirror axis, bottom of the VSS tap), route (per-net metal area per
-#        layer and via counts, `symmetric`, `diff`, `mirror`), plan, params.
+#        layer and via counts, `symmetric`, `diff`, `mirror`, `crossover`: strongarm_route_report),
+#        plan, params.
 #
 # Parameters (um): wt tail unit width, nt tail units (the tail strip needs an even finger count),
 #   wi input unit (2 units per side), wn / wp cross NMOS / PMOS unit (2 units per side, shared gates),
@@ -37,9 +38,11 @@
 #                 the X spine (Metal1, x = -P/2, up to R2) starts with a jog from the inner X column
 #   MP            VDDH [dummy] VDDH [OP] ON [OP] VDDH  X [CKH] Y  VDDH [ON] OP [ON] VDDH [dummy] VDDH
 #                 (centre: MQ2 unit b, on the axis); gate bars on top with the OP pad at x = -1.5 P
-#   Z4            cross-coupling: Metal2 tracks ON (-2.5P..+1.5P) and OP (-1.5P..+2.5P) at two heights
-#                 (the only part that is not an exact mirror image: the two tracks' heights differ);
-#                 each pad rises in Metal1 into the reset row's column of its net
+#   Z4            cross-coupling: Metal2 tracks from the ON link (-2.5P) to the ON gate pad (+1.5P) and
+#                 from the OP link (+2.5P) to the OP gate pad (-1.5P), twisted at the axis: each net
+#                 runs low on its own side and high on the other (ON bridges over on Metal3, OP jogs
+#                 on Metal2: the only pieces that are not mirror images); each gate pad rises in Metal1
+#                 into the reset row's column of its net; the ON/OP pin stacks sit on the low halves
 #   R1            VDDH [dummy] VDDH [CKH] ON [CKH] OP  X [CKH] Y  ON [CKH] OP [CKH] VDDH [dummy] VDDH
 #                 (MR1, MQ1 unit a | MQ2 unit a | MQ1 unit b, MR2)
 #   Z5            one CKH gate bar shared by R1 and R2, pads, CKH Metal2 feed edge to edge, CKH pin
@@ -199,13 +202,14 @@ proc matchgrid::strongarm_spice {params {cell strongarm}} {
 # ---------------------------------------------------------------- painting helpers (Magic)
 # paint a rectangle given in the cell's own frame (axis x = 0, VSS rail bottom y = 0) and log it
 # for the route report when it has a net
-proc matchgrid::_sa {net layer x1 y1 x2 y2} {
+# (tag xo: a piece of the ON/OP crossover, reported apart from the symmetry comparison)
+proc matchgrid::_sa {net layer x1 y1 x2 y2 {tag ""}} {
     variable sa_log
     variable sa_off
     foreach v {x1 y1 x2 y2} { set $v [format %.3f [snap [set $v]]] }
     lassign $sa_off dx dy
     rect $layer [expr {$x1 + $dx}] [expr {$y1 + $dy}] [expr {$x2 + $dx}] [expr {$y2 + $dy}]
-    if {$net ne ""} { lappend sa_log [list $net $layer $x1 $y1 $x2 $y2] }
+    if {$net ne ""} { lappend sa_log [concat [list $net $layer $x1 $y1 $x2 $y2] $tag] }
 }
 proc matchgrid::_sa_m {net} {
     variable sa_swap
@@ -216,9 +220,12 @@ proc matchgrid::_sa2 {net layer x1 y1 x2 y2} {
     _sa $net $layer $x1 $y1 $x2 $y2
     _sa [_sa_m $net] $layer [expr {-$x2}] $y1 [expr {-$x1}] $y2
 }
-proc matchgrid::_sa_via {net n x y {mirror 1}} {
-    set c [expr {$mirror ? "_sa2" : "_sa"}]
-    $c $net via$n [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
+proc matchgrid::_sa_via {net n x y {mirror 1} {tag ""}} {
+    if {$mirror} {
+        _sa2 $net via$n [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
+    } else {
+        _sa $net via$n [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}] $tag
+    }
 }
 # diffusion island: type n|p, bottom y, width W, gate length L, columns {{x net} ...} (contacted, net
 # "" = diffusion only), gates {{x net} ...}; mirrored (with the right half) when mirror = 1
@@ -263,8 +270,8 @@ proc matchgrid::_sa_stack {net x y from {mirror 1}} {
     set c [expr {$mirror ? "_sa2" : "_sa"}]
     for {set m $from} {$m < 4} {incr m} {
         _sa_via $net $m $x $y $mirror
-        set h [expr {$m + 1 == 2 ? 0.2 : 0.24}]
-        $c $net metal[expr {$m + 1}] [expr {$x - $h}] [expr {$y - $h}] [expr {$x + $h}] [expr {$y + $h}]
+        set hy [expr {$m + 1 == 2 ? 0.15 : 0.24}]
+        $c $net metal[expr {$m + 1}] [expr {$x - 0.24}] [expr {$y - $hy}] [expr {$x + 0.24}] [expr {$y + $hy}]
     }
     return [list [snap [expr {$x - 0.24}]] [snap [expr {$y - 0.24}]] [snap [expr {$x + 0.24}]] [snap [expr {$y + 0.24}]]]
 }
@@ -407,7 +414,7 @@ proc matchgrid::strongarm_draw {params} {
         if {$net eq "X"} { _sa_via X 1 $x $yx }
         if {$net eq "ON"} {
             lappend onx $x
-            set ytop [expr {$k == 1 ? $yr1 + 0.10 : $yb + 0.15}]
+            set ytop [expr {$k == 1 ? $yr1 + 0.10 : $ya + 0.15}]
             _sa2 ON metal1 [expr {$x - 0.11}] [expr {$yn2 - 0.10}] [expr {$x + 0.11}] $ytop
         }
         incr k
@@ -438,15 +445,27 @@ proc matchgrid::strongarm_draw {params} {
     _sa CKH poly [expr {-$l / 2.0}] [expr {$yqb - 0.18}] [expr {$l / 2.0}] $yqb
     _sa CKH poly [expr {-$l / 2.0}] $yp2 [expr {$l / 2.0}] $yr1
 
-    # ---- Z4: the cross-coupling tracks (Metal2): ON at ya, OP at yb
+    # ---- Z4: the cross-coupling tracks (Metal2), twisted at the axis so that each net runs at the
+    # lower height ya on its own side and at the upper height yb on the other side (both nets see the
+    # same neighbours: the MP gate bars below ya, the reset row's CKH gates above yb).  ON crosses
+    # over on a Metal3 bridge from (-xt, ya) to (+xt, yb); OP jogs in Metal2 at x = 0.
     set xon [tcl::mathfunc::min {*}$onx]
-    _sa ON metal2 [expr {$xon - 0.16}] [expr {$ya - 0.11}] [expr {1.5 * $P + 0.16}] [expr {$ya + 0.11}]
-    _sa OP metal2 [expr {-1.5 * $P - 0.16}] [expr {$yb - 0.11}] [expr {-$xon + 0.16}] [expr {$yb + 0.11}]
-    foreach x $onx { _sa_via ON 1 $x $ya 0; _sa_via OP 1 [expr {-$x}] $yb 0 }
-    _sa_via ON 1 [expr {1.5 * $P}] $ya 0
-    _sa_via OP 1 [expr {-1.5 * $P}] $yb 0
+    set xt 0.50
+    _sa2 ON metal2 [expr {$xon - 0.16}] [expr {$ya - 0.11}] [expr {-$xt + 0.15}] [expr {$ya + 0.11}]
+    foreach x $onx { _sa_via ON 1 $x $ya }
+    _sa2 OP metal2 [expr {-1.5 * $P - 0.30}] [expr {$yb - 0.11}] [expr {-$xt + 0.15}] [expr {$yb + 0.11}]
+    _sa_via OP 1 [expr {-1.5 * $P}] $yb
+    # the crossover itself (tag xo): ON's Metal3 bridge, OP's Metal2 jog
+    _sa_via ON 2 [expr {-$xt}] $ya 0 xo
+    _sa_via ON 2 $xt $yb 0 xo
+    _sa ON metal3 [expr {-$xt - 0.15}] [expr {$ya - 0.15}] [expr {$xt + 0.15}] [expr {$ya + 0.15}] xo
+    _sa ON metal3 [expr {$xt - 0.15}] [expr {$ya - 0.15}] [expr {$xt + 0.15}] [expr {$yb + 0.15}] xo
+    _sa OP metal2 [expr {-$xt + 0.15}] [expr {$yb - 0.11}] 0.11 [expr {$yb + 0.11}] xo
+    _sa OP metal2 -0.11 [expr {$ya - 0.11}] 0.11 [expr {$yb + 0.11}] xo
+    _sa OP metal2 -0.11 [expr {$ya - 0.11}] [expr {$xt - 0.15}] [expr {$ya + 0.11}] xo
+    # ON/OP pins: via stacks at the ends of the lower track halves (mirror images)
     set pin_on [_sa_stack ON [expr {-2.5 * $P}] $ya 2 0]
-    set pin_op [_sa_stack OP [expr {2.5 * $P}] $yb 2 0]
+    set pin_op [_sa_stack OP [expr {2.5 * $P}] $ya 2 0]
 
     # ---- R1: VDDH [d] VDDH .. VDDH [CKH] ON [CKH] OP (left) | X [CKH] Y | mirror
     set cols [list [list [expr {-1.5 * $P}] OP] [list [expr {-2.5 * $P}] ON] [list [expr {-3.5 * $P}] VDDH]]
@@ -553,16 +572,50 @@ proc matchgrid::_sa_union_area {rects} {
     }
     return $a
 }
-# From the painted rectangles {net layer x1 y1 x2 y2} (cell frame, axis x = 0): per net the union
-# area of each conducting layer (area,<layer>, um^2) and the via count (vias,<via>), then the pairs
-# ON/OP, X/Y, PP/PN compared: `symmetric` 1 when every figure of a pair agrees (1e-6 um^2), `diff`
-# lists the disagreements; `mirror` lists the rectangles of a pair net without a mirror image on its
-# partner (x -> -x): the ON/OP cross tracks, which have equal figures but different heights.
+# From the painted rectangles {net layer x1 y1 x2 y2 ?xo?} (cell frame, axis x = 0): per net the
+# union area of each conducting layer (area,<layer>, um^2) and the via count (vias,<via>), then the
+# pairs ON/OP, X/Y, PP/PN compared: `diff` lists the figures that disagree (1e-6 um^2), `mirror` the
+# rectangles of a pair net with no mirror image (x -> -x, net swapped) on its partner; `symmetric`
+# is 1 when both lists are empty.  The pieces tagged xo (the ON/OP crossover at the axis, which
+# cannot be a mirror image: ON bridges on Metal3 where OP jogs on Metal2) are left out of the
+# comparison and reported on their own as `crossover` (same figures per net).
 proc matchgrid::strongarm_route_report {log} {
-    set by {}
+    set main {}; set xo {}
     foreach r $log {
+        if {[lindex $r 1] ni {poly metal1 metal2 metal3 metal4 via1 via2 via3}} continue
+        if {[lindex $r 6] eq "xo"} { lappend xo [lrange $r 0 5] } else { lappend main [lrange $r 0 5] }
+    }
+    set m [_sa_metrics $main]
+    set diff {}; set mir {}
+    foreach {a b} {ON OP X Y PP PN} {
+        set ma [expr {[dict exists $m $a] ? [dict get $m $a] : {}}]
+        set mb [expr {[dict exists $m $b] ? [dict get $m $b] : {}}]
+        foreach k [lsort -unique [concat [dict keys $ma] [dict keys $mb]]] {
+            set va [expr {[dict exists $ma $k] ? [dict get $ma $k] : 0}]
+            set vb [expr {[dict exists $mb $k] ? [dict get $mb $k] : 0}]
+            if {abs($va - $vb) > 1e-6} { lappend diff "$a/$b $k [format %g $va]/[format %g $vb]" }
+        }
+        foreach {n o} [list $a $b $b $a] {
+            foreach r $main {
+                lassign $r rn ly x1 y1 x2 y2
+                if {$rn ne $n} continue
+                set img [list $o $ly [format %.3f [snap [expr {-$x2}]]] $y1 [format %.3f [snap [expr {-$x1}]]] $y2]
+                if {$img ni $main} { lappend mir "$n $ly [list $x1 $y1 $x2 $y2]" }
+            }
+        }
+    }
+    dict set m symmetric [expr {[llength $diff] == 0 && [llength $mir] == 0}]
+    dict set m diff $diff
+    dict set m mirror $mir
+    dict set m crossover [_sa_metrics $xo]
+    return $m
+}
+# per net: union area of each layer (area,<layer>) and via count (vias,<via>) of rectangles
+# {net layer x1 y1 x2 y2}
+proc matchgrid::_sa_metrics {rects} {
+    set by {}
+    foreach r $rects {
         lassign $r n ly x1 y1 x2 y2
-        if {$ly ni {poly metal1 metal2 metal3 metal4 via1 via2 via3}} continue
         dict lappend by $n,$ly [list $x1 $y1 $x2 $y2]
     }
     set m {}
@@ -574,26 +627,5 @@ proc matchgrid::strongarm_route_report {log} {
             dict set m $n area,$ly [format %.4f [_sa_union_area $rs]]
         }
     }
-    set diff {}; set mir {}
-    foreach {a b} {ON OP X Y PP PN} {
-        set ma [expr {[dict exists $m $a] ? [dict get $m $a] : {}}]
-        set mb [expr {[dict exists $m $b] ? [dict get $m $b] : {}}]
-        foreach k [lsort -unique [concat [dict keys $ma] [dict keys $mb]]] {
-            set va [expr {[dict exists $ma $k] ? [dict get $ma $k] : 0}]
-            set vb [expr {[dict exists $mb $k] ? [dict get $mb $k] : 0}]
-            if {abs($va - $vb) > 1e-6} { lappend diff "$a/$b $k [format %g $va]/[format %g $vb]" }
-        }
-        foreach {n o} [list $a $b $b $a] {
-            foreach r $log {
-                lassign $r rn ly x1 y1 x2 y2
-                if {$rn ne $n || $ly ni {poly metal1 metal2 metal3 metal4 via1 via2 via3}} continue
-                set img [list $o $ly [format %.3f [snap [expr {-$x2}]]] $y1 [format %.3f [snap [expr {-$x1}]]] $y2]
-                if {$img ni $log} { lappend mir "$n $ly [list $x1 $y1 $x2 $y2]" }
-            }
-        }
-    }
-    dict set m symmetric [expr {[llength $diff] == 0}]
-    dict set m diff $diff
-    dict set m mirror $mir
     return $m
 }
