@@ -157,9 +157,10 @@ namespace eval matchgrid::ledger {
          corners {nominal speed_worst vce_worst} mc 0
          use {{cells/comparator/bench/comparator.limits hysteresis both}}}
 
-        {id comparator_power line "power per comparator slice, every supply and its clock load (50 mW / 60 slices)"
-         brief derived from "docs/spec.md 13" first {- 0.83e-3} limit {- 0.83e-3} revision {}
-         unit mW scale 1e-3 block comparator bench "comparator slice, extracted (Magic C)"
+        {id comparator_power line "power per comparator slice, every supply and its clock load (the comparators' share of 50 mW: 60 x 0.60 mW)"
+         brief derived from "docs/spec.md 13" first {- 0.83e-3} limit {- 0.60e-3}
+         revision {section 12 factor 0.7229 reason "the converter's power budget block by block (issue 15): 60 slices at 0.60 mW leave about 14 mW for the ladders, bias, clock drivers, sampling front end and the digital side at the worst corner; 0.83 mW per slice left nothing for them"}
+         unit mW scale 1e-3 block comparator bench "comparator slice, extracted (Magic C; the bare slice: its own supplies and clock)"
          src {file comparator/test/pex/results.txt q power_total}
          corners {nominal speed_worst vce_worst} mc 0
          use {{cells/comparator/bench/comparator.limits power_total max} {cells/comparator/cace/comparator.yaml power_total max}}}
@@ -171,7 +172,7 @@ namespace eval matchgrid::ledger {
          corners {nominal speed_worst vce_worst} mc 0
          use {{cells/comparator/bench/comparator.limits power_clock max}}}
 
-        {id comparator_icc_vddh line "comparator VDDH current at the end of the reset phase (2 x 100 uA tails + 25 uA bias + leakage)"
+        {id comparator_icc_vddh line "comparator VDDH current at the end of the reset phase (2 x 80 uA tails + 20 uA bias + leakage)"
          brief derived from "docs/spec.md 13" first {150e-6 280e-6} limit {150e-6 280e-6} revision {}
          unit uA scale 1e-6 block comparator bench "comparator slice, extracted (Magic C), latch in reset"
          src {file comparator/test/pex/results.txt q icc_vddh}
@@ -184,6 +185,13 @@ namespace eval matchgrid::ledger {
          src {file comparator/test/pex/results.txt q icc_vddl}
          corners {nominal speed_worst vce_worst} mc 0
          use {{cells/comparator/bench/comparator.limits icc_vddl both}}}
+
+        {id comparator_area line "area of one comparator slice in a 15-slice channel array (pitch x width with its share of the end rows)"
+         brief derived from "docs/spec.md 12" first {- 1500e-12} limit {- 1500e-12} revision {}
+         unit um^2 scale 1e-12 block comparator bench "15-slice comparator array layout (bench/array.tcl)"
+         src {file comparator/test/array/area.txt q area_slice cond array/*}
+         corners {nominal} mc 0
+         use {{cells/comparator/bench/comparator.limits area_slice max}}}
 
         {id kick_residual line "ladder tap error left at the next decision by a comparator's kickback (LSB/20)"
          brief derived from "docs/spec.md 13" first {- 2.5e-3} limit {- 2.5e-3} revision {}

@@ -2,14 +2,16 @@ package require tcltest 2.5
 namespace import ::tcltest::*
 eval ::tcltest::configure $argv
 
-# Comparator slice (issue 7): the description (cells/comparator/comparator.tcl) and its xschem
-# netlist, the plain benches on the schematic over the `tests` corner set (ci + the cold latch
-# corner of docs/spec.md), the layout sign-off and the matched-group checker, every bench on the
-# extracted slice (Magic C) at the `ci` corners with a 20-run seeded Monte Carlo offset at each
-# of them (build/comparator/test/pex/results.txt: the file the comparator rows of spec/ledger.tcl
-# read), and the planted fault (one preamp emitter of quad P1 drawn shorter): the offset bench on
-# the extracted netlist must report an offset beyond its limit.  Scratch output:
-# build/comparator/test/.
+# Comparator slice (issue 15): the description (cells/comparator/comparator.tcl) and its xschem
+# netlists (the bare slice and the three-slice stack), the plain benches on the schematic over the
+# `tests` corner set (ci + the cold latch corner of docs/spec.md), the sign-off of both layouts
+# and the matched-group checker, the 15-slice array (DRC, LVS, area: the file the ledger's
+# comparator_area row reads), every bench on the extracted middle slice of the stack (Magic C;
+# power on the bare slice's extraction) at the `ci` corners with a seeded Monte Carlo offset at
+# each of them (build/comparator/test/pex/results.txt: the file the comparator rows of
+# spec/ledger.tcl read), the wiring report, and the planted fault (one preamp emitter of the
+# middle slice's quad P1 drawn shorter): the offset bench on the extracted netlist must report an
+# offset beyond its limit.  Scratch output: build/comparator/test/.
 # The rule for the bench tests: a bench measures everything (no checker FAIL line of kind missing
 # value / no result / count / no limit), and a limit it fails is a figure the ledger judges
 # (ledger::foreign_fails); a test asserts only figures that are met.
@@ -33,7 +35,12 @@ catch { set JOBS [expr {min(4, max(2, [exec nproc]))}] }
 if {[info exists env(COMPARATOR_JOBS)] && [string is integer -strict $env(COMPARATOR_JOBS)] && $env(COMPARATOR_JOBS) > 0} {
     set JOBS $env(COMPARATOR_JOBS)
 }
-puts "comparator.test: $JOBS parallel ngspice runs"
+# Monte Carlo runs per ci corner on the extracted slice (issue 15: 60 in make test)
+set MCRUNS 60
+if {[info exists env(COMPARATOR_MCRUNS)] && [string is integer -strict $env(COMPARATOR_MCRUNS)] && $env(COMPARATOR_MCRUNS) >= 20} {
+    set MCRUNS $env(COMPARATOR_MCRUNS)
+}
+puts "comparator.test: $JOBS parallel ngspice runs, $MCRUNS Monte Carlo runs per corner"
 
 proc run {args} {
     set rc [catch {exec {*}$args 2>@1} out opts]
@@ -101,14 +108,14 @@ test comparator-desc-1 {device counts and ports of the slice description} -body 
     set p [$i eval {set comparator::ports}]
     interp delete $i
     list $c $p
-} -result {{npn 48 nmos 57 pmos 31 rppd 3} {VDDH VDDL VSS INP INN REFP REFN CKH IBIAS OUT OUTB E1 E2}}
+} -result {{npn 16 nmos 31 pmos 24 rppd 3} {VDDH VDDL VSS INP INN REFP REFN CKH IBIAS OUT OUTB E1 E2}}
 
 test comparator-sch-1 {xschem netlist: subcircuit ports in order, device counts as described} -body {
     set f [flow::xschem_netlist $CELL/xschem/comparator.sch $OUT/net/comparator.spice]
     set t [rfile $f]
     list [regexp -line {^\.subckt comparator VDDH VDDL VSS INP INN REFP REFN CKH IBIAS OUT OUTB E1 E2$} $t] \
         [flow::count_devices $f comparator]
-} -result {1 {npn13g2 48 rppd 3 sg13_lv_nmos 57 sg13_lv_pmos 31}}
+} -result {1 {npn13g2 16 rppd 3 sg13_lv_nmos 31 sg13_lv_pmos 24}}
 
 test comparator-sch-2 {the committed schematic matches the description: same devices on the same nodes} -body {
     set i [interp create]
@@ -133,6 +140,29 @@ test comparator-sch-2 {the committed schematic matches the description: same dev
     list [dict size $want] [dict size $got] $bad
 } -match glob -result {* * {}}
 
+test comparator-sch-3 {the committed stack schematic matches comparator::stack_devices 3: ports (the middle slice's plain, the neighbours' _0 / _2), every device on the same nodes, the end rows on the outer slices' emitters} -body {
+    set i [interp create]
+    $i eval [list source $CELL/comparator.tcl]
+    set ports [$i eval {comparator::stack_ports 3}]
+    set want {}
+    foreach l [split [$i eval {comparator::spice "" comparator_stack3 [comparator::stack_devices 3] [comparator::stack_ports 3]}] \n] {
+        if {[string match X* $l]} { dict set want [lindex $l 0] [lrange $l 1 4] }
+    }
+    interp delete $i
+    set f [flow::xschem_netlist $CELL/xschem/comparator_stack3.sch $OUT/net/comparator_stack3.spice]
+    set got {}
+    foreach l [flow::spice_lines $f] { if {[string match X* $l]} { dict set got [lindex $l 0] [lrange $l 1 4] } }
+    set bad {}
+    dict for {n v} $want {
+        if {![dict exists $got $n]} { lappend bad "$n missing"; continue }
+        set g [dict get $got $n]
+        if {[string match XR* $n]} { set v [lrange $v 0 2]; set g [lrange $g 0 2] }
+        if {$g ne $v} { lappend bad "$n: schematic $g, description $v" }
+    }
+    list [flow::subckt_ports $f comparator_stack3] [dict size $want] [dict size $got] $bad \
+        [dict get $got XQENDB1] [dict get $got XQENDT4]
+} -result {{VDDH VDDL VSS INP INN REFP_0 REFN_0 CKH IBIAS OUT_0 OUTB_0 E1_0 E2_0 REFP REFN OUT OUTB E1 E2 REFP_2 REFN_2 OUT_2 OUTB_2 E1_2 E2_2} 233 233 {} {E1_0 E1_0 E1_0 VSS} {E2_2 E2_2 E2_2 VSS}}
+
 # ---------------------------------------------------------------- schematic benches
 test comparator-bench-1 {plain benches on the schematic, tests corner set (no Monte Carlo: comparator-bench-4 runs it): every bench measured everything, and every limit it fails is a figure the ledger judges} -body {
     set t0 [clock milliseconds]
@@ -145,32 +175,10 @@ test comparator-bench-1 {plain benches on the schematic, tests corner set (no Mo
     list [expr {$rc == ([llength $fails] > 0)}] [expr {$n > 200}] [unmeasured $out] [foreign $out]
 } -result {1 1 {} {}}
 
-test comparator-bench-2 {schematic: latch tau <= 27 ps and P(meta) <= 1e-6 at the cold and hot slow corners} -body {
-    set r $OUT/sch/results.txt
-    set out {}
-    foreach c {ss_wcs_wcs_T-40_Llow_Hlow ss_wcs_wcs_T85_Llow_Hlow} {
-        lappend out [expr {[res $r tau sch/$c] <= 27e-12}] [expr {[res $r p_meta sch/$c] <= 1e-6}]
-    }
-    set out
-} -result {1 1 1 1}
-
 test comparator-bench-3 {schematic: worst npn Vce at vce_worst (ff/bcs, -40 C, high supplies) <= 1.5 V} -body {
     set m [vce_worst $OUT/sch/results.txt]
     list [expr {$m > 1.2}] [expr {$m <= 1.5}]
 } -result {1 1}
-
-test comparator-soa-1 {schematic: the equaliser's half-size dummy switches hold the worst npn Vce at vce_worst within 1.5 V; with the two dummies removed from the netlist it exceeds 1.5 V (1.450 -> 1.544 V measured)} -body {
-    # the xschem netlist that comparator-bench-1 simulated
-    set cut [drop_devices $OUT/sch/comparator.spice $OUT/nodummy.spice {^XMqD[PN]_\S+ (PP|PN) D2 (PP|PN) VDDH sg13_lv_pmos}]
-    set m {}
-    foreach {d o} [list $OUT/sch/comparator.spice $OUT/soa_dummy $OUT/nodummy.spice $OUT/soa_nodummy] {
-        lassign [run tclsh $CELL/bench/run_bench.tcl -out $o -dut $d -set vce_worst -runs 0 -jobs $JOBS -only swing -limits ""] rc out
-        lappend m [vce_worst $o/results.txt]
-    }
-    lassign $m with without
-    puts "worst npn Vce at vce_worst: [format %.3f $with] V with the dummy switches, [format %.3f $without] V without"
-    list $cut [expr {$with > 1.2 && $with <= 1.5}] [expr {$without > 1.5}]
-} -result {2 1 1}
 
 test comparator-bench-4 {schematic Monte Carlo at nominal (seed 1, 20 runs) and a negative control: a tightened limit (offset sigma <= 1 mV) fails the bench} -body {
     set l [string map {"offset_mc_sigma   0.5e-3   5e-3" "offset_mc_sigma   0.5e-3   1e-3"} [rfile $CELL/bench/comparator.limits]]
@@ -191,25 +199,56 @@ test comparator-bench-5 {memory bench: +-20 mV bisection window, no hysteresis v
 } -result {2 1}
 
 # ---------------------------------------------------------------- layout
-test comparator-layout-1 {sign-off of the slice: every step passes} -body {
+test comparator-layout-1 {sign-off of both layouts (the bare slice and the three-slice stack with the end rows): every step passes} -body {
     lassign [run tclsh $TOP/flow/signoff.tcl $CELL $OUT/signoff] rc out
-    list $rc [regexp {SIGNOFF comparator: PASS} $out]
-} -result {0 1}
+    list $rc [regexp {SIGNOFF comparator: PASS \(build ok} $out] [regexp {SIGNOFF comparator_stack3: PASS \(build ok} $out] \
+        [regexp {SIGNOFF comparator: PASS \(2 variants} $out]
+} -result {0 1 1 1}
 
-test comparator-layout-2 {matched-group checker: both quads, the mirror and the six latch groups pass} -body {
-    lassign [run tclsh $TOP/lib/matchgrid/checker.tcl $OUT/signoff/comparator.mag] rc out
-    list $rc [regexp -all -line {^GROUP \S+ PASS} $out] [regexp -all -line {^GROUP \S+ FAIL} $out]
-} -result {0 9 0}
+test comparator-layout-2 {matched-group checker on the stack: six row-form quads, three tail mirrors, two end rows, every group ringed by the array's guard ring} -body {
+    lassign [run tclsh $TOP/lib/matchgrid/checker.tcl $OUT/signoff/comparator_stack3/comparator_stack3.mag] rc out
+    list $rc [regexp -all -line {^GROUP \S+ PASS} $out] [regexp -all -line {^GROUP \S+ FAIL} $out] \
+        [regexp -all -line {^GROUP s\dp\d PASS 8 units, ring array closed, common centroid$} $out]
+} -result {0 11 0 6}
+
+# ---------------------------------------------------------------- the channel's array
+test comparator-array-1 {15 slices with the end rows: Magic and KLayout DRC clean, LVS in both tools against comparator::stack_devices 15, area per slice within 1500 um^2 (written for the ledger)} -body {
+    set t0 [clock milliseconds]
+    file mkdir $OUT/array
+    lassign [run tclsh $CELL/bench/array.tcl -out $OUT/array -n 15 -area $OUT/array/area.txt] rc out
+    puts "comparator-array-1: [timed $t0] s; [lindex [regexp -inline -line {^array: slice .*$} $out] 0]"
+    list $rc [regexp {array comparator x15: PASS \(netgen_lvs ok, klayout_lvs ok, klayout_drc ok, magic_drc ok, area ok\)} $out] \
+        [expr {[res $OUT/array/area.txt area_slice array/15] <= 1500e-12}]
+} -result {0 1 1}
+
+test comparator-array-2 {negative control: two slices 0.5 um closer than the pitch overlap and fail DRC} -body {
+    lassign [run tclsh $CELL/bench/array.tcl -out $OUT/array_ovl -n 2 -env {MG_PITCH_DELTA -0.5}] rc out
+    list $rc [regexp {klayout_drc FAIL \d+ violations} $out] [regexp {magic_drc FAIL \d+ Magic DRC errors} $out]
+} -result {1 1 1}
+
+test comparator-array-3 {the slice area cross-checked from the GDS: the 15-slice array's bounding box (ring and end rows included, read with KLayout) over 15 is at least the reported area and within 15 % of it} -body {
+    set py [file join $OUT array bbox.py]
+    set fh [open $py w]
+    puts $fh "import klayout.db as db, sys\nly = db.Layout(); ly.read(sys.argv\[1\])\nb = ly.top_cell().dbbox()\nprint('%.6f %.6f' % (b.width(), b.height()))"
+    close $fh
+    lassign [run $env(PYTHON_EXE) $py $OUT/array/comparator_stack15.gds] rc out
+    lassign [lindex [split [string trim $out] \n] end] w h
+    set a [res $OUT/array/area.txt area_slice array/15]
+    set g [expr {$w * $h / 15.0 * 1e-12}]
+    puts [format "comparator-array-3: GDS %.2f x %.2f um, %.1f um^2 per slice; reported %.1f um^2" $w $h [expr {$g * 1e12}] [expr {$a * 1e12}]]
+    list $rc [expr {$g >= $a && $g <= 1.15 * $a}]
+} -result {0 1}
 
 # ---------------------------------------------------------------- extracted slice, ci corners
 # One run of every bench on the extracted netlist of the sign-off (Magic C) at the ci corners of
 # spec/corners.tcl, with the seeded Monte Carlo offset at each of them: pex/results.txt is the file
 # the comparator rows of spec/ledger.tcl read (`make ledger` after `make test`).
-test comparator-pex-1 {extracted slice, ci corners: every bench (static offset_sys mc resolve regen memory swing neighbour power) and a 20-run seeded Monte Carlo (seed 1) at each ci corner measured everything; every limit it fails is a figure the ledger judges} -body {
+test comparator-pex-1 {extracted middle slice of the stack, ci corners: every bench (static offset_sys mc resolve regen memory swing neighbour; power on the bare slice's extraction) and a seeded Monte Carlo (seed 1, MCRUNS runs) at each ci corner measured everything; every limit it fails is a figure the ledger judges} -body {
     set t0 [clock milliseconds]
-    lassign [run tclsh $CELL/bench/run_bench.tcl -out $OUT/pex -dut $OUT/signoff/comparator_c.spice -tag pex \
-                 -set ci -mcset ci -runs 20 -seed 1 -jobs $JOBS] rc out
-    puts "comparator-pex-1: extracted benches, 3 corners + 3 x 20 Monte Carlo runs, [timed $t0] s at $JOBS jobs"
+    lassign [run tclsh $CELL/bench/run_bench.tcl -out $OUT/pex -dut $OUT/signoff/comparator_stack3/comparator_stack3_c.spice -stack 3 \
+                 -powerdut $OUT/signoff/comparator/comparator_c.spice -tag pex \
+                 -set ci -mcset ci -runs $MCRUNS -seed 1 -jobs $JOBS] rc out
+    puts "comparator-pex-1: extracted benches, 3 corners + 3 x $MCRUNS Monte Carlo runs, [timed $t0] s at $JOBS jobs"
     foreach l [split $out \n] { if {[string match "run_bench: MC *" $l]} { puts "comparator-pex-1: $l" } }
     set n 0; regexp {checker: (\d+) checked, (\d+) passed, (\d+) failed} $out -> n p f
     set fails [lsearch -all -inline -regexp [split $out \n] {^FAIL }]
@@ -235,7 +274,7 @@ test comparator-pex-1 {extracted slice, ci corners: every bench (static offset_s
     list [expr {$rc == ([llength $fails] > 0)}] [expr {$n > 300}] [unmeasured $out] [foreign $out]
 } -result {1 1 {} {}}
 
-test comparator-pex-2 {extracted Monte Carlo: at each ci corner its own ngspice deck loads the corner's mismatch sections (present in the kit), runs at the corner's temperature and supplies, seed 1, 20 runs, all valid} -body {
+test comparator-pex-2 {extracted Monte Carlo: at each ci corner its own ngspice deck loads the corner's mismatch sections (present in the kit), runs at the corner's temperature and supplies, seed 1, MCRUNS runs, all valid} -body {
     set kit $env(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/models
     set r $OUT/pex/results.txt
     set bad {}
@@ -251,20 +290,20 @@ test comparator-pex-2 {extracted Monte Carlo: at each ci corner its own ngspice 
         }
         if {[llength [lsearch -all $cir {.lib *}]] != 3} { lappend bad "$t: [llength [lsearch -all $cir {.lib *}]] .lib lines" }
         foreach want [list ".temp [dict get $c temp]" "VH vddh 0 [dict get $c vddh]" "VL vddl 0 [dict get $c vddl]" \
-                          "setseed 1" {echo "MC seed 1 runs 20"}] {
+                          "setseed 1" "echo \"MC seed 1 runs $MCRUNS\""] {
             if {$want ni $cir} { lappend bad "$t: no line '$want'" }
         }
-        if {![regexp -line {^MC done: 20 runs, seed 1$} [rfile $OUT/pex/mc_$t.log]]} { lappend bad "$t: the Monte Carlo did not finish" }
+        if {![regexp -line "^MC done: $MCRUNS runs, seed 1\$" [rfile $OUT/pex/mc_$t.log]]} { lappend bad "$t: the Monte Carlo did not finish" }
         set k 0
         foreach l [split [rfile $r] \n] {
             if {[lindex $l 0] eq "offset_mc" && [string match pex/mc/$t/run* [lindex $l 1]] && [string is double -strict [lindex $l 2]]} { incr k }
         }
-        if {$k != 20 || [res $r mc_runs pex/mc/$t/seed1] ne "20"} { lappend bad "$t: $k valid runs, mc_runs [res $r mc_runs pex/mc/$t/seed1]" }
+        if {$k != $MCRUNS || [res $r mc_runs pex/mc/$t/seed1] ne $MCRUNS} { lappend bad "$t: $k valid runs, mc_runs [res $r mc_runs pex/mc/$t/seed1]" }
     }
     set bad
 } -result {}
 
-test comparator-pex-3 {extracted offset: systematic |offset| <= 0.5 mV at tt; random sigma (20 runs) in a sane range (1-10 mV: the 5 mV line is the ledger's, on its 95 % upper bound) at each ci corner} -body {
+test comparator-pex-3 {extracted offset: systematic |offset| <= 0.5 mV at tt; random sigma (MCRUNS runs) in a sane range (1-10 mV: the 5 mV line is the ledger's, on its 95 % upper bound) at each ci corner} -body {
     set r $OUT/pex/results.txt
     set s [res $r offset_sys pex/tt_*]
     set out [list [expr {$s ne "" && abs($s) <= 0.5e-3}]]
@@ -275,44 +314,38 @@ test comparator-pex-3 {extracted offset: systematic |offset| <= 0.5 mV at tt; ra
     set out
 } -result {1 1 1 1}
 
-test comparator-tile-1 {15 slices at the slice pitch: shared straps one net each, per-slice nets distinct} -body {
-    lassign [run tclsh $CELL/bench/tile.tcl -signoff $OUT/signoff -out $OUT/tile -drc 0] rc out
-    list $rc [regexp {shared nets one net each, per-slice nets distinct} $out] [regexp {tile comparator x15: PASS} $out]
-} -result {0 1 1}
+test comparator-wiring-1 {per-net wiring report of the extracted middle slice: every net reported, the pairs balanced (ON/OP, X/Y within 0.5 fF; their clock couplings within 0.1 fF), PP/PN within the budget that the bandwidth needs (<= 25 fF each); the same latch nets extracted from the bare slice (a separate extraction) agree within 15 %} -body {
+    lassign [run tclsh $CELL/bench/wiring.tcl $OUT/signoff/comparator_stack3/comparator_stack3_c.spice $OUT/wiring.md $OUT/wiring.txt] rc out
+    lassign [run tclsh $CELL/bench/wiring.tcl $OUT/signoff/comparator/comparator_c.spice $OUT/wiring_bare.md $OUT/wiring_bare.txt] rc2 out2
+    set r $OUT/wiring.txt; set rb $OUT/wiring_bare.txt
+    set ok {}
+    foreach {a b} {ON OP X Y} {
+        lappend ok [expr {abs([res $r wire_dc $a-$b]) <= 0.5e-15}] [expr {abs([res $r wire_dck $a-$b]) <= 0.1e-15}]
+    }
+    foreach n {PP PN} { lappend ok [expr {[res $r wire_c $n] > 5e-15 && [res $r wire_c $n] <= 25e-15}] }
+    foreach n {ON OP X Y T} {
+        set a [res $r wire_c $n]; set b [res $rb wire_c $n]
+        lappend ok [expr {$a > 0 && $b > 0 && abs($a / $b - 1.0) <= 0.15}]
+    }
+    list $rc $rc2 [regexp -all -line {^wire_c } [rfile $r]] $ok
+} -result {0 0 10 {1 1 1 1 1 1 1 1 1 1 1}}
 
-test comparator-tile-2 {negative control: a 1 um gap between slices breaks every shared strap except the substrate} -body {
-    lassign [run tclsh $CELL/bench/tile.tcl -signoff $OUT/signoff -out $OUT/tile_gap -drc 0 -delta 1.0] rc out
-    set verdict ""; regexp -line {^tile comparator x15: (.*)$} $out -> verdict
-    list $rc [string match FAIL* $verdict] [regexp -all {(VDDH|VDDL|INP|INN|CKH|IBIAS) is 15 nets over the array, expected 1} $verdict]
-} -result {1 1 6}
+test comparator-power-1 {power cross-check: the stack's own power bench (all three slices on the shared supplies and clock; the neighbours decide but do not toggle) divided by three lies between 0.75 and 1.0 of the bare slice's power (the slice that toggles every cycle), at tt} -body {
+    lassign [run tclsh $CELL/bench/run_bench.tcl -out $OUT/pow_stack -dut $OUT/signoff/comparator_stack3/comparator_stack3_c.spice -stack 3 \
+                 -tag pex -set nominal -runs 0 -jobs $JOBS -only power -limits ""] rc out
+    set s [res $OUT/pow_stack/results.txt power_total pex/tt_*]
+    set b [res $OUT/pex/results.txt power_total pex/tt_*]
+    puts [format "comparator-power-1: stack / 3 = %.3f mW, bare slice %.3f mW" [expr {$s / 3e-3}] [expr {$b * 1e3}]]
+    list $rc [expr {$s ne "" && $b ne "" && $s / 3.0 >= 0.75 * $b && $s / 3.0 <= 1.0 * $b}]
+} -result {0 1}
 
-test comparator-tile-3 {two slices at the pitch are DRC clean (Magic and KLayout); overlapped by 30 um they are not, and they connect} -body {
-    lassign [run tclsh $CELL/bench/tile.tcl -signoff $OUT/signoff -out $OUT/tile2 -n 2] rc1 out1
-    lassign [run tclsh $CELL/bench/tile.tcl -signoff $OUT/signoff -out $OUT/tile2_ovl -n 2 -delta -30.0] rc2 out2
-    list $rc1 [regexp {Magic DRC: clean} $out1] [regexp {KLayout DRC: clean} $out1] $rc2 [regexp {Magic DRC: \d+ Magic DRC errors} $out2] [regexp {KLayout DRC: \d+ violations} $out2] [regexp {slices connect through overlapping paint} $out2]
-} -result {0 1 1 1 1 1 1}
-
-test comparator-memory-1 {extracted: the preamp-output equaliser cuts the memory of the previous decision at tt by more than half (its PMOS removed from the extracted netlist: -0.69 -> 3.87 mV measured)} -body {
-    set c $OUT/signoff/comparator_c.spice
-    # the equaliser's devices: sg13_lv_pmos with gate CKB between PP and PN (either orientation)
-    set cut [drop_devices $c $OUT/noeq_c.spice {^X\S+ (PP|PN) CKB (PP|PN) VDDH sg13_lv_pmos}]
-    # with the equaliser: the tt memory of the extracted ci run (comparator-pex-1)
-    set with [res $OUT/pex/results.txt hysteresis pex/tt_*]
-    lassign [run tclsh $CELL/bench/run_bench.tcl -out $OUT/mem_noeq -dut $OUT/noeq_c.spice -tag pex -set nominal -runs 0 -jobs $JOBS -only memory] rc out
-    set without [res $OUT/mem_noeq/results.txt hysteresis pex/tt_*]
-    puts "extracted hysteresis at tt: [expr {$with eq "" ? "none" : [format %.3f [expr {$with * 1e3}]]}] mV with the equaliser, [expr {$without eq "" ? "none (window edge)" : [format %.3f [expr {$without * 1e3}]]}] mV without"
-    # measured (design.md "Session 5"): -0.69 mV with, 3.87 mV without (session 4: 0.94 / 4.27).
-    # This checks the equaliser's effect; the 0.5 mV line itself is the ledger row `memory`.
-    list $cut [expr {$with ne "" && abs($with) < 1.5e-3}] [expr {$without eq "" || abs($without) > 2.0 * abs($with)}]
-} -result {2 1 1}
-
-test comparator-fault-1 {planted fault: one preamp emitter shrunk (le 0.3 um) -> extracted offset beyond its limit} -body {
+test comparator-fault-1 {planted fault: one preamp emitter of the middle slice shrunk (le 0.3 um) -> extracted offset of the middle slice beyond its limit} -body {
     set o $OUT/fault
-    flow::magic_build $CELL/mag/comparator.tcl $o comparator {MG_FAULT emitter}
-    set c [flow::magic_extract $o comparator c]
+    flow::magic_build $CELL/mag/comparator.tcl $o comparator_stack3 {MG_CELL comparator_stack3 MG_SLICES 3 MG_ENDS 1 MG_FAULT emitter}
+    set c [flow::magic_extract $o comparator_stack3 c]
     set shrunk [regexp -all {le=0\.3u} [rfile $c]]
-    lassign [run tclsh $CELL/bench/run_bench.tcl -out $o/bench -dut $c -tag pex -set nominal -runs 0 -jobs $JOBS -only offset_sys] rc out
-    list $shrunk $rc [regexp {FAIL offset_sys pex/tt_typ_typ_T27_Lnom_Hnom \S+ limits \[-0.5e-3, 0.5e-3\]: above maximum} $out]
+    lassign [run tclsh $CELL/bench/run_bench.tcl -out $o/bench -dut $c -stack 3 -tag pex -set nominal -runs 0 -jobs $JOBS -only offset_sys] rc out
+    list $shrunk $rc [regexp {FAIL offset_sys pex/tt_typ_typ_T27_Lnom_Hnom \S+ limits \[-0.5e-3, 0.5e-3\]: (above maximum|below minimum)} $out]
 } -result {1 1 1}
 
 cleanupTests

@@ -53,11 +53,11 @@ test ledger-1.3 {the derived lines of docs/spec.md are rows (hold node, latch ta
     lmap id {hold_cap latch_tau p_meta encoder_bubble encoder_settle pulse_gap pulse_window channel_skew switch_settle} { expr {$id in $ids} }
 } -result {1 1 1 1 1 1 1 1 1}
 
-test ledger-1.4 {every row with corners has typical and the two extremes of spec/corners.tcl; the Monte Carlo rows are marked} -body {
+test ledger-1.4 {every row with corners has typical and the two extremes of spec/corners.tcl (the two layout-area rows: one column); the Monte Carlo rows are marked} -body {
     set bad {}
     foreach r $ROWS {
         set c [dict get $r corners]
-        if {$c ne {nominal speed_worst vce_worst} && !([dict get $r id] eq "area" && $c eq {nominal})} { lappend bad [dict get $r id] }
+        if {$c ne {nominal speed_worst vce_worst} && !([dict get $r id] in {area comparator_area} && $c eq {nominal})} { lappend bad [dict get $r id] }
     }
     list $bad [lmap r $ROWS { expr {[dict get $r mc] ? [dict get $r id] : [continue]} }]
 } -result {{} {offset_sigma dnl inl ctle_offset}}

@@ -51,7 +51,7 @@ foreach f {tap place mos mirror quad logic strongarm} {
 # All sizes (um). Changing one here changes schematic, layout and benches together.
 proc comparator::params {} {
     return [dict create \
-        emitters 2 quad_track_pitch 0.92 \
+        emitters 2 quad_track_pitch 1.1 \
         rl_w 1.0 rl_l 8.3   rc_w 2.0 rc_l 1.0 \
         mirror {type n w 2 l 0.5 nf 1 ratio {1 4 4} rows 1} \
         ibias 20e-6 \

@@ -4,21 +4,25 @@
 #                             ?-set sheet? ?-runs N? ?-seed S? ?-docs DIR? ?-jobs J?
 #
 # mode check (make comparator):
-#   1. sign-off: flow/signoff.tcl cells/comparator (Magic build, extraction, xschem netlist,
-#      KLayout DRC, KLayout LVS, netgen LVS, C and RC extraction, Magic DRC);
-#   2. the matched-group checker on the layout (lib/matchgrid/checker.tcl: every quad, mirror
-#      and latch group ringed, dummies present, centroids); the 15-slice array of one channel
-#      (bench/tile.tcl: Magic and KLayout DRC across the seams, shared straps connected);
-#   3. benches (bench/run_bench.tcl) on the schematic and on the C-extracted layout (Magic
-#      ext2spice with capacitances: the RC netlist does not converge at DC), corner set -set
+#   1. sign-off: flow/signoff.tcl cells/comparator, both layouts of cell.tcl: the bare slice
+#      (comparator) and the three-slice stack with the array's end rows (comparator_stack3):
+#      Magic build, extraction, xschem netlist, KLayout DRC, KLayout LVS, netgen LVS, C and RC
+#      extraction, Magic DRC;
+#   2. the matched-group checker on the stack (lib/matchgrid/checker.tcl: every row-form quad and
+#      mirror group, dummies present, centroids); the 15-slice array of one channel
+#      (mag/comparator.tcl MG_SLICES 15): Magic and KLayout DRC across every seam; the slice's
+#      area (pitch x width with its share of the end rows) against the limit;
+#   3. benches (bench/run_bench.tcl) on the schematic and on the extracted middle slice of the
+#      stack (Magic C extraction, -stack 3: its neighbours' coupling included; the power bench on
+#      the bare slice's extraction, which has one slice's supplies and clock), corner set -set
 #      (default sheet) and RUNS seeded Monte Carlo runs (default 60), each judged by the limits;
 #      the extracted systematic offset (offset_sys, typical models) is reported apart from the
-#      random part (offset_mc_sigma);
+#      random part (offset_mc_sigma); the per-net wiring report of the middle slice (wiring.tcl);
 #   4. CACE datasheets (bench/cace_flow.tcl) on the schematic (compared with the plain bench)
-#      and on the extracted layout (source pex), copied to the docs folder;
+#      and on the bare slice's extraction (source pex: one slice, its own supplies), copied to docs/;
 #   5. yield table and histogram of the Monte Carlo offsets (schematic and extracted).
 # mode mc (make comparator-mc): RUNS (default 300) seeded runs on the schematic and the
-#   extracted netlist, histogram PNG + yield table into the docs folder.
+#   extracted middle slice, histogram PNG + yield table into the docs folder.
 # The last line is "COMPARATOR: PASS|FAIL (...)" ("COMPARATOR-MC: ..."). Exit 0 on PASS.
 set here [file dirname [file normalize [info script]]]
 set proj [file normalize [file join $here ..]]
@@ -66,7 +70,9 @@ proc get {f q cond} {
 }
 
 set so [file join $build signoff]
-if {$o(-mode) eq "check" || ![file exists $so/comparator_c.spice]} {
+set stack $so/comparator_stack3/comparator_stack3_c.spice
+set bare  $so/comparator/comparator_c.spice
+if {$o(-mode) eq "check" || ![file exists $stack] || ![file exists $bare]} {
     step signoff {
         set rc [run_tool $build/signoff.log [info nameofexecutable] [file join $top flow signoff.tcl] $proj $so]
         puts "comparator_flow: [last_line $build/signoff.log]"
@@ -76,23 +82,30 @@ if {$o(-mode) eq "check" || ![file exists $so/comparator_c.spice]} {
 }
 if {$o(-mode) eq "check"} {
     step groups {
-        set rc [run_tool $build/groups.log [info nameofexecutable] [file join $top lib matchgrid checker.tcl] $so/comparator.mag]
+        set rc [run_tool $build/groups.log [info nameofexecutable] [file join $top lib matchgrid checker.tcl] $so/comparator_stack3/comparator_stack3.mag]
         puts [flow::slurp $build/groups.log]
         if {$rc} { error "matched-group checker failed" }
         return ""
     }
-    step tile {
-        set rc [run_tool $build/tile.log [info nameofexecutable] [file join $::here tile.tcl] -signoff $so -out $build/tile -n 15]
-        puts "comparator_flow: [last_line $build/tile.log]"
-        if {$rc} { error "15-slice array fails (see $build/tile.log)" }
+    step array {
+        set rc [run_tool $build/array.log [info nameofexecutable] [file join $::here array.tcl] -out $build/array -n 15 -area $build/area.txt]
+        puts "comparator_flow: [last_line $build/array.log]"
+        if {$rc} { error "15-slice array fails (see $build/array.log)" }
+        return ""
+    }
+    step wiring {
+        set rc [run_tool $build/wiring.log [info nameofexecutable] [file join $::here wiring.tcl] $stack $build/wiring.md]
+        puts [flow::slurp $build/wiring.log]
+        if {$rc} { error "wiring report failed" }
+        file copy -force $build/wiring.md [file join $::docs comparator_wiring.md]
         return ""
     }
 }
 # benches
 set bdir [expr {$o(-mode) eq "mc" ? "mc_" : "bench_"}]
-foreach {tag dut} [list sch "" pex $so/comparator_c.spice] {
+foreach {tag dut} [list sch "" pex $stack] {
     set args [list -out $build/$bdir$tag -tag $tag -seed $o(-seed) -runs $o(-runs) -jobs $o(-jobs)]
-    if {$dut ne ""} { lappend args -dut $dut }
+    if {$dut ne ""} { lappend args -dut $dut -stack 3 -powerdut $bare }
     if {$o(-mode) eq "check"} { lappend args -set $o(-set) } else { lappend args -set nominal -only {mc} -limits "" }
     step $bdir$tag {
         if {$::dut ne "" && ![file exists $::dut]} { error "no extracted netlist $::dut (sign-off first)" }
@@ -120,7 +133,7 @@ if {$o(-mode) eq "check" && $o(-cace) ne ""} {
     }
     step cace_pex {
         set rc [run_tool $::build/cace_pex.log [info nameofexecutable] [file join $::here cace_flow.tcl] -source pex \
-            -build $::build/cace_pex -cace $::o(-cace) -signoff $::so -docs $::docs -jobs $::o(-jobs)]
+            -build $::build/cace_pex -cace $::o(-cace) -signoff $::so/comparator -docs $::docs -jobs $::o(-jobs)]
         puts "comparator_flow: [last_line $::build/cace_pex.log]"
         if {$rc} { return "FAIL" }
         return ""

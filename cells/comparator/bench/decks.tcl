@@ -35,6 +35,7 @@ proc cbench::head {title dut c {mc 0} {opts {}}} {
     set s "* comparator bench: $title ([dict get $c tag])\n"
     append s [libs $c $mc]
     append s ".include $dut\n.temp [dict get $c temp]\n"
+
     append s ".param vcm=[dict get $o vcm] vr=[dict get $o vr] vh=$vh vl=$vl\n"
     append s "VH vddh 0 $vh\nVL vddl 0 $vl\n"
     append s "IB vddh ibias $cbench::ibias\n"
@@ -54,8 +55,10 @@ proc cbench::head {title dut c {mc 0} {opts {}}} {
     append s "X1 vddh vddl 0 inp inn refp refn ckh ibias out outb e1 e2 comparator\n"
     append s "CO out 0 [dict get $o cl]\nCOB outb 0 [dict get $o cl]\n"
     # the output latch is bistable and symmetric: the operating point would sit in its metastable
-    # state (.nodeset is released before convergence); a 100 Mohm pull-up on OUTB (12 nA) picks a state
-    append s "RPU outb vddl 100meg\n"
+    # state; a 100 Mohm pull-up on OUTB (12 nA) picks a state, and a .nodeset in that state starts
+    # the solver there (with the extracted stack's three latches the operating point otherwise
+    # failed, "timestep too small", in single bisection steps at ss/-40 C and ff/-40 C: measured)
+    append s "RPU outb vddl 100meg\n.nodeset v(out)=0 v(outb)={vl}\n"
     return $s
 }
 
@@ -252,7 +255,7 @@ proc cbench::deck_swing {dut c vr {vcm 1.1}} {
 proc cbench::deck_neighbour {dut c} {
     set tag [dict get $c tag]
     set s [head neighbour $dut $c 0 {vr 0.35}]
-    append s "X2 vddh vddl 0 inp inn refn refp ckh ibias outb2 out2 e1b e2b comparator\nCO2 out2 0 5f\nCOB2 outb2 0 5f\nRPU2 outb2 vddl 100meg\n"
+    append s "X2 vddh vddl 0 inp inn refn refp ckh ibias outb2 out2 e1b e2b comparator\nCO2 out2 0 5f\nCOB2 outb2 0 5f\nRPU2 outb2 vddl 100meg\n.nodeset v(outb2)={vl} v(out2)=0\n"
     append s "IB2 vddh ibias $cbench::ibias\n"
     append s ".control\n"
     append s [bisect 0.33 0.37 12 [dict get $c vddl]]
@@ -304,7 +307,7 @@ proc cbench::middle_dut {stack n out} {
         set d [expr {($k - $mid) * $lsb}]
         set s [comparator::slice_suffix $k $n]
         append extra "VNRP$k REFP$s VSS {vcm+(vr+$d)/2}\nVNRN$k REFN$s VSS {vcm-(vr+$d)/2}\n"
-        append extra "CNO$k OUT$s VSS 5f\nCNOB$k OUTB$s VSS 5f\nRNPU$k OUTB$s VDDL 100meg\n"
+        append extra "CNO$k OUT$s VSS 5f\nCNOB$k OUTB$s VSS 5f\nRNPU$k OUTB$s VDDL 100meg\n.nodeset v(OUT$s)=0 v(OUTB$s)={vl}\n"
         # the IBIAS strap feeds every slice's mirror: each neighbour brings its own bias current
         append extra "INB$k VDDH IBIAS $cbench::ibias\n"
     }

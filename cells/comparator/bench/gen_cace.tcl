@@ -38,7 +38,7 @@ proc bench_text {} {
     append s ".lib cornerMOSlv.lib CACE{mos}\n.lib cornerHBT.lib CACE{hbt}\n.lib cornerRES.lib CACE{res}\n"
     append s ".include CACE{DUT_path}\n.temp CACE{temperature}\n"
     append s ".param vcm=1.1 vr=0 sg=1 od=0 pre=0 fs=0 pw=0\n"
-    append s "VH vddh 0 CACE{vddh}\nVL vddl 0 CACE{vddl}\nIB vddh ibias 25u\n"
+    append s "VH vddh 0 CACE{vddh}\nVL vddl 0 CACE{vddl}\nIB vddh ibias $cbench::ibias\n"
     append s "VD d1 0 dc 0\n"
     append s "VW d2 d1 pwl(0 {-sg*pre} 500p {-sg*pre} 550p {sg*od})\n"
     append s "VS d3 d2 pwl(0 {-fs*0.4} 500p {-fs*0.4} 550p {fs*0.4} 1300p {fs*0.4} 1350p {-fs*0.4} 2100p {-fs*0.4} 2150p {fs*0.4})\n"

@@ -5,7 +5,9 @@
 #                       ?-only {static offset_sys mc resolve regen memory swing neighbour power}?
 #                       ?-jobs 2? ?-tag sch? ?-stack N?
 #   -stack N: -dut is the extracted netlist of the N-slice stack (mag/comparator.tcl); the benches
-#   measure its middle slice with its neighbours in place (decks.tcl middle_dut)
+#   measure its middle slice with its neighbours in place (decks.tcl middle_dut);
+#   -powerdut NETLIST: the power bench on this netlist (the bare slice's extraction: the stack
+#   shares its supplies and clock between its slices)
 #
 # Corner sets: any name of spec/corners.tcl (nominal ci speed_worst vce_worst), or
 #   tests  = ci + the cold latch corner the spec names (ss/wcs/wcs, -40 C, both supplies low),
@@ -134,7 +136,7 @@ proc ::crun::main {argv} {
     variable T_meta; variable od_regen; variable yield_limits
     array set o [list -out "" -dut "" -sch [file join $::here .. xschem comparator.sch] -set tests \
         -seed 1 -runs 30 -mcset nominal -limits [file join $::here comparator.limits] \
-        -only {static offset_sys mc resolve regen memory swing neighbour power} -jobs 2 -tag sch -stack 0]
+        -only {static offset_sys mc resolve regen memory swing neighbour power} -jobs 2 -tag sch -stack 0 -powerdut ""]
     foreach {k v} $argv {
         if {![info exists o($k)]} { puts stderr "run_bench: unknown option '$k'"; return 2 }
         set o($k) $v
@@ -152,6 +154,13 @@ proc ::crun::main {argv} {
             if {![file exists $dut]} { error "netlist '$dut' does not exist" }
             # -stack N: the DUT is the extracted N-slice stack; the benches measure its middle slice
             if {$o(-stack) > 0} { set dut [cbench::middle_dut $dut $o(-stack) [file join $out dut_middle.spice]] }
+        }
+        # -powerdut: the power bench on another netlist of the same slice (the stack shares its
+        # supplies and clock between its slices: the bare slice's extraction gives one slice's power)
+        set pdut ""
+        if {$o(-powerdut) ne ""} {
+            if {![file exists $o(-powerdut)]} { error "netlist '$o(-powerdut)' does not exist" }
+            set pdut [clean_floating_caps [file normalize $o(-powerdut)] [file join $out dut_power_clean.spice]]
         }
         # extracted netlists: drop capacitors between two nodes that no device touches (Magic's
         # rppd body nodes coupled to each other: floating, a singular matrix at DC; flow.tcl's
@@ -175,7 +184,7 @@ proc ::crun::main {argv} {
             if {"memory" in $o(-only)}     { lappend decks [list memory_$t [cbench::deck_memory $dut $c]] }
             if {"swing" in $o(-only)}      { foreach vr {-0.35 0 0.35} { lappend decks [list swing_${t}_$vr [cbench::deck_swing $dut $c $vr]] } }
             if {"neighbour" in $o(-only)}  { lappend decks [list neigh_$t [cbench::deck_neighbour $dut $c]] }
-            if {"power" in $o(-only)}      { lappend decks [list power_$t [cbench::deck_power $dut $c]] }
+            if {"power" in $o(-only)}      { lappend decks [list power_$t [cbench::deck_power [expr {$pdut ne "" ? $pdut : $dut}] $c]] }
         }
         # Monte Carlo first (the longest decks): one deck per corner of -mcset, same seed
         set mcdecks {}
@@ -193,6 +202,9 @@ proc ::crun::main {argv} {
         foreach r [results_of $log] {
             lassign $r q cnd v
             if {$mct ne ""} { set cnd "$o(-tag)/mc/$mct/$cnd" } else { set cnd "$o(-tag)/$cnd" }
+            # the stack's slices share VDDH and VDDL: at the end of the reset phase every slice draws
+            # the same static current, so one slice's is the stack's divided by N
+            if {$o(-stack) > 0 && $q in {icc_vddh icc_vddl} && [string is double -strict $v]} { set v [expr {$v / double($o(-stack))}] }
             lappend res [list $q $cnd $v]
         }
     }

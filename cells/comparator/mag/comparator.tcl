@@ -3,6 +3,8 @@
 #        MG_SLICES n (default 1): slices abutted bottom to top at the pitch comparator::pitch,
 #        MG_ENDS 0|1 (default 1): the array's dummy npn row below and above the stack and one p+
 #        guard ring around everything,
+#        MG_PITCH_DELTA d (default 0, um): added to the slice pitch (negative control: slices that
+#        overlap must fail DRC),
 #        MG_FAULT "" | "emitter": the test fault, one preamp emitter of the middle slice's quad
 #        P1 (side A) drawn shorter (npn_draw allow_small_emitter): negative control of the
 #        offset bench.
@@ -91,7 +93,7 @@ file delete -force $cell.mag $cell.gds
 box values 0 0 0 0
 load $cell -silent
 
-set H $comparator::pitch
+set H [expr {$comparator::pitch + [env_or MG_PITCH_DELTA 0]}]
 set GX 200.0; set GY 200.0        ;# lower-left site of slice 0 (moved to the origin at the end)
 set SX -1500.0; set SY -1500.0    ;# scratch area for the generators
 set mid [expr {($NS - 1) / 2}]

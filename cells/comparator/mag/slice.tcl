@@ -265,22 +265,23 @@ proc cl::route {s ox oy} {
     set F [dict get $s feet]; set N [dict get $s N]; set B [dict get $s blocks]
     set PP [dict get $N PP]; set PN [dict get $N PN]
     set y [list apply {{oy v} { expr {$oy + $v} }} $oy]
-    # --- preamp outputs.  PP: P1's CB jumper (9.0) -> RL2 (left load) -> up (Metal5, x of RL2) to
-    # P2's CA jumper (21.5); from RL2 at 11.8 to below the latch's PP pin.  PN: P1's CA jumper (8.2)
-    # -> RL1 (right load); from RL1 at 11.0 to below the latch's PN pin; P2's CB jumper (23.3) joins
+    # --- preamp outputs.  PP: P1's CB jumper (9.6) -> RL2 (left load) -> up (Metal5, x of RL2) to
+    # P2's CA jumper (21.5); from RL2 at 12.3 to below the latch's PP pin.  PN: P1's CA jumper (7.6)
+    # -> RL1 (right load); from RL1 at 10.9 to below the latch's PN pin (parallel runs of PP and PN
+    # 1.4 um apart); P2's CB jumper (23.3) joins
     # on Metal4 over the npn column's right dummies (x 22.1).  The latch's two inputs are reached
     # the same way (from below, Metal5), away from its clock risers; no crossing on Metal5.
     set fC [foot $F $PP 0]; set fD [foot $F $PP 1]; set fR2 [foot $F $PP 2]; set fLP [foot $F $PP 3]
     set fA [foot $F $PN 0]; set fB [foot $F $PN 1]; set fR1 [foot $F $PN 2]; set fLN [foot $F $PN 3]
     set xr2 [fx $fR2]; set yr [lindex $fR2 2]
-    set y9 [{*}$y 9.0]; set y21 [{*}$y 21.5]; set y11 [{*}$y 11.8]; set yl [lindex $fLP 2]
+    set y9 [{*}$y 9.6]; set y21 [{*}$y 21.5]; set y11 [{*}$y 12.3]; set yl [lindex $fLP 2]
     v4 $PP [fx $fC] [inrange $fC $y9]
     path $PP metal5 [list [fx $fC] $y9 $xr2 $y9 $xr2 $y21 [fx $fD] $y21]
     v4 $PP $xr2 $yr
     v4 $PP [fx $fD] [inrange $fD $y21]
     path $PP metal5 [list $xr2 $y11 [fx $fLP] $y11 [fx $fLP] $yl]
     v4 $PP [fx $fLP] $yl
-    set y8 [{*}$y 8.2]; set y10 [{*}$y 11.0]; set y23 [{*}$y 23.3]; set xj [expr {$ox + 22.1}]
+    set y8 [{*}$y 7.6]; set y10 [{*}$y 10.9]; set y23 [{*}$y 23.3]; set xj [expr {$ox + 22.1}]
     v4 $PN [fx $fA] [inrange $fA $y8]
     path $PN metal5 [list [fx $fA] $y8 [fx $fR1] $y8 [fx $fR1] $y10 [fx $fLN] $y10 [fx $fLN] [lindex $fLN 2]]
     v4 $PN [fx $fR1] [lindex $fR1 2]
@@ -392,7 +393,7 @@ proc cl::route {s ox oy} {
 # The array's end rows, one guard ring, the straps, the ports.  slices: k -> slice dict.
 proc cl::finish {P n ends gx gy slices cell} {
     variable wires
-    set H $comparator::pitch
+    set H $::H
     set py 6.21; set px 5.8
     set nc [comparator::end_row_units $P]
     set ytop [expr {$gy + $n * $H}]
@@ -483,4 +484,6 @@ proc cl::finish {P n ends gx gy slices cell} {
     set i 0
     foreach net $order { incr i; port $net index $i }
     puts "MG_STACK slices $n pitch $H straps $straps ring [dict get $ring outer]"
+    # the slice's width: its blocks' extent from the npn column's left site edge (ring excluded)
+    puts "MG_SLICE width [format %.3f [expr {$x2 - $gx}]] pitch [format %.3f $H] endrow [format %.3f [expr {$ends ? $py : 0}]]"
 }
