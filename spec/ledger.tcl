@@ -157,6 +157,41 @@ namespace eval matchgrid::ledger {
          corners {nominal speed_worst vce_worst} mc 0
          use {{cells/comparator/bench/comparator.limits hysteresis both}}}
 
+        {id comparator_offset_sys line "systematic decision threshold at the middle tap (typical models per corner, no mismatch)"
+         brief derived from "docs/spec.md 13" first {-0.5e-3 0.5e-3} limit {-0.5e-3 0.5e-3} revision {}
+         unit mV scale 1e-3 block comparator bench "comparator slice, extracted (Magic C)"
+         src {file comparator/test/pex/results.txt q offset_sys}
+         corners {nominal speed_worst vce_worst} mc 0
+         use {{cells/comparator/bench/comparator.limits offset_sys both}}}
+
+        {id comparator_offset_tap line "systematic decision threshold at an extreme tap (vr = 0.35 V: the base currents through the 0.5 kohm taps)"
+         brief derived from "docs/spec.md 13" first {-1.5e-3 1.5e-3} limit {-1.5e-3 1.5e-3} revision {}
+         unit mV scale 1e-3 block comparator bench "comparator slice, extracted (Magic C)"
+         src {file comparator/test/pex/results.txt q offset_sys_tap}
+         corners {nominal speed_worst vce_worst} mc 0
+         use {{cells/comparator/bench/comparator.limits offset_sys_tap both}}}
+
+        {id comparator_tap_pair line "threshold of the comparator that shares both taps with its mirror comparator of the differential ladder"
+         brief derived from "docs/spec.md 13" first {-2e-3 2e-3} limit {-2e-3 2e-3} revision {}
+         unit mV scale 1e-3 block comparator bench "comparator slice, extracted (Magic C), tap pair"
+         src {file comparator/test/pex/results.txt q thr_tap_pair}
+         corners {nominal speed_worst vce_worst} mc 0
+         use {{cells/comparator/bench/comparator.limits thr_tap_pair both}}}
+
+        {id preamp_gain line "preamp differential gain (the latch's offset referred through it)"
+         brief derived from "docs/spec.md 13" first {2.5 5.0} limit {2.5 5.0} revision {}
+         unit "" scale 1 block comparator bench "comparator slice, extracted (Magic C), latch in reset"
+         src {file comparator/test/pex/results.txt q gain}
+         corners {nominal speed_worst vce_worst} mc 0
+         use {{cells/comparator/bench/comparator.limits gain both}}}
+
+        {id preamp_offset_sigma line "preamp input offset sigma alone (its share of the 5 mV offset line)"
+         brief derived from "docs/spec.md 4" first {0.5e-3 4e-3} limit {0.5e-3 4e-3} revision {}
+         unit mV scale 1e-3 block comparator bench "comparator slice, extracted (Magic C), seeded MC, latch in reset"
+         src {file comparator/test/pex/results.txt q offset_pre_mc_sigma runs mc_runs}
+         corners {nominal speed_worst vce_worst} mc 1
+         use {{cells/comparator/bench/comparator.limits offset_pre_mc_sigma both}}}
+
         {id comparator_power line "power per comparator slice, every supply and its clock load (the comparators' share of 50 mW: 60 x 0.60 mW)"
          brief derived from "docs/spec.md 13" first {- 0.83e-3} limit {- 0.60e-3}
          revision {section 12 factor 0.7229 reason "the converter's power budget block by block (issue 15): 60 slices at 0.60 mW leave about 14 mW for the ladders, bias, clock drivers, sampling front end and the digital side at the worst corner; 0.83 mW per slice left nothing for them"}

@@ -161,7 +161,7 @@ test comparator-sch-3 {the committed stack schematic matches comparator::stack_d
     }
     list [flow::subckt_ports $f comparator_stack3] [dict size $want] [dict size $got] $bad \
         [dict get $got XQENDB1] [dict get $got XQENDT4]
-} -result {{VDDH VDDL VSS INP INN REFP_0 REFN_0 CKH IBIAS OUT_0 OUTB_0 E1_0 E2_0 REFP REFN OUT OUTB E1 E2 REFP_2 REFN_2 OUT_2 OUTB_2 E1_2 E2_2} 233 233 {} {E1_0 E1_0 E1_0 VSS} {E2_2 E2_2 E2_2 VSS}}
+} -result {{VDDH VDDL VSS INP INN REFP_0 REFN_0 CKH IBIAS OUT_0 OUTB_0 E1_0 E2_0 REFP REFN OUT OUTB E1 E2 REFP_2 REFN_2 OUT_2 OUTB_2 E1_2 E2_2} 170 170 {} {E1_0 E1_0 E1_0 VSS} {E2_2 E2_2 E2_2 VSS}}
 
 # ---------------------------------------------------------------- schematic benches
 test comparator-bench-1 {plain benches on the schematic, tests corner set (no Monte Carlo: comparator-bench-4 runs it): every bench measured everything, and every limit it fails is a figure the ledger judges} -body {
@@ -175,11 +175,6 @@ test comparator-bench-1 {plain benches on the schematic, tests corner set (no Mo
     list [expr {$rc == ([llength $fails] > 0)}] [expr {$n > 200}] [unmeasured $out] [foreign $out]
 } -result {1 1 {} {}}
 
-test comparator-bench-3 {schematic: worst npn Vce at vce_worst (ff/bcs, -40 C, high supplies) <= 1.5 V} -body {
-    set m [vce_worst $OUT/sch/results.txt]
-    list [expr {$m > 1.2}] [expr {$m <= 1.5}]
-} -result {1 1}
-
 test comparator-bench-4 {schematic Monte Carlo at nominal (seed 1, 20 runs) and a negative control: a tightened limit (offset sigma <= 1 mV) fails the bench} -body {
     set l [string map {"offset_mc_sigma   0.5e-3   5e-3" "offset_mc_sigma   0.5e-3   1e-3"} [rfile $CELL/bench/comparator.limits]]
     set fh [open $OUT/tight.limits w]; puts -nonewline $fh $l; close $fh
@@ -187,10 +182,12 @@ test comparator-bench-4 {schematic Monte Carlo at nominal (seed 1, 20 runs) and 
     lassign [run tclsh $CELL/bench/run_bench.tcl -out $OUT/sch_tight -set nominal -runs 20 -jobs $JOBS -only mc -limits $OUT/tight.limits] rc out
     puts "comparator-bench-4: schematic Monte Carlo, 20 runs, [timed $t0] s"
     set cir [rfile $OUT/sch_tight/mc_tt_typ_typ_T27_Lnom_Hnom.cir]
+    # any other failing line must be a figure the ledger judges (the preamp's own sigma can fail
+    # its 4 mV share on 20 runs: the ledger row preamp_offset_sigma)
     list $rc [regexp {FAIL offset_mc_sigma sch/mc/tt_typ_typ_T27_Lnom_Hnom \S+ limits \[0.5e-3, 1e-3\]: above maximum} $out] \
-        [regexp -all -line {^FAIL } $out] [regexp {MC seed 1 runs 20} $cir] [regexp -line {^setseed 1$} $cir] \
+        [foreign $out] [regexp {MC seed 1 runs 20} $cir] [regexp -line {^setseed 1$} $cir] \
         [res $OUT/sch_tight/results.txt mc_runs sch/mc/tt_typ_typ_T27_Lnom_Hnom/seed1]
-} -result {1 1 1 1 1 20}
+} -result {1 1 {} 1 1 20}
 
 test comparator-bench-5 {memory bench: +-20 mV bisection window, no hysteresis value when a threshold sits at the window edge} -body {
     source $CELL/bench/decks.tcl
@@ -313,6 +310,28 @@ test comparator-pex-3 {extracted offset: systematic |offset| <= 0.5 mV at tt; ra
     }
     set out
 } -result {1 1 1 1}
+
+test comparator-vce-1 {npn Vce cross-check on the extracted middle slice at vce_worst (ff/bcs, -40 C, high supplies): the swing bench's worst Vce (transient, three cycles, three taps) is at most 1.5 V, and a second method, the DC operating point with the latch in reset at both extreme taps and both full-scale inputs (max collector minus min emitter over both pairs), lies within 0.3 V below it and not above it} -body {
+    source $CELL/bench/decks.tcl
+    set c [lindex [matchgrid::corners::set_of vce_worst] 0]
+    set dut $OUT/pex/dut_clean.spice
+    set t [dict get $c tag]
+    set tran [vce_worst $OUT/pex/results.txt]
+    set dc 0; set k 0
+    foreach vr {-0.35 0.35} vid {-0.4 0.4} {
+        foreach v [list $vid [expr {-$vid}]] {
+            set d [cbench::head vce_dc $dut $c 0 [list vr $vr vid $v clock 0]]
+            append d ".control\nop\nlet vc = max(v(x1.pp), v(x1.pn))\nlet ve = min(v(e1), v(e2))\nlet vce = vc - ve\necho RESULT vce_dc $t \$&vce\nquit\n.endc\n.end\n"
+            set dir $OUT/vce_dc; file mkdir $dir
+            set f $dir/vce_[incr k].cir
+            set fh [open $f w]; puts -nonewline $fh $d; close $fh
+            set r [flow::ngspice $f $dir]
+            if {[regexp {RESULT vce_dc \S+ (\S+)} $r -> x]} { set dc [expr {max($dc, $x)}] } else { error "no DC Vce (vr $vr vid $v)" }
+        }
+    }
+    puts [format "comparator-vce-1: worst Vce %.3f V transient, %.3f V DC (vce_worst)" $tran $dc]
+    list [expr {$tran > 1.0 && $tran <= 1.5}] [expr {$dc <= $tran + 1e-3 && $dc >= $tran - 0.3}]
+} -result {1 1}
 
 test comparator-wiring-1 {per-net wiring report of the extracted middle slice: every net reported, the pairs balanced (ON/OP, X/Y within 0.5 fF; their clock couplings within 0.1 fF), PP/PN within the budget that the bandwidth needs (<= 25 fF each); the same latch nets extracted from the bare slice (a separate extraction) agree within 15 %} -body {
     lassign [run tclsh $CELL/bench/wiring.tcl $OUT/signoff/comparator_stack3/comparator_stack3_c.spice $OUT/wiring.md $OUT/wiring.txt] rc out

@@ -60,7 +60,7 @@ test ledger-1.4 {every row with corners has typical and the two extremes of spec
         if {$c ne {nominal speed_worst vce_worst} && !([dict get $r id] in {area comparator_area} && $c eq {nominal})} { lappend bad [dict get $r id] }
     }
     list $bad [lmap r $ROWS { expr {[dict get $r mc] ? [dict get $r id] : [continue]} }]
-} -result {{} {offset_sigma dnl inl ctle_offset}}
+} -result {{} {offset_sigma dnl inl ctle_offset preamp_offset_sigma}}
 
 test ledger-1.5 {every limit rule holds for the ledger as it is (no revision yet)} -body {
     ledger::rule_violations $ROWS

@@ -52,7 +52,7 @@ foreach f {tap place mos mirror quad logic strongarm} {
 proc comparator::params {} {
     return [dict create \
         emitters 2 quad_track_pitch 1.1 \
-        rl_w 1.0 rl_l 8.3   rc_w 2.0 rc_l 1.0 \
+        rl_w 1.0 rl_l 8.6   rc_w 2.0 rc_l 1.0 \
         mirror {type n w 2 l 0.5 nf 1 ratio {1 4 4} rows 1} \
         ibias 20e-6 \
         latch {wt 2.0 nt 2 wi 2.0 wn 1.5 wp 1.5 wr 0.6 wx 0.6 lx 0.13 l 0.13} \

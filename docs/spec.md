@@ -182,61 +182,58 @@ No limit above changes here; this records how the 5 GS/s rate is clocked.
   634 ps over all 226 codes at ss/85 C/1.08 V against the 600 ps line: not met there by up to
   34 ps, codes correct at every corner when read 50 ps before the next code.
 
-## 12. What the comparator slice measured after layout (issue 7, open)
-_Record of the session that measured it; today's status of each line: `make ledger` (section 13)._
-Numbers from `make comparator` (cells/comparator/docs/design.md has the per-corner tables). No limit
-is changed by them; they say which table lines the drawn slice does not yet meet.
-- **Offset sigma (<= 5 mV): met, with little margin** — 300 seeded runs (seed 1,
-  `make comparator-mc`): 3.40 mV schematic, 4.63 mV extracted (60 runs: 3.75 / 4.10 mV). Margin
-  0.37 mV (7 %), about the half-width of the 95 % interval of a 300-run sigma (+-8 %): the
-  extracted slice meets the line but not with room. The extracted sigma is larger than the
-  schematic one although the same devices mismatch; a likely reason, not yet separated by a
-  measurement, is that the slower extracted preamp has less gain at the decision instant, so the
-  latch's own offset weighs more when referred to the input. Yield within +-5 mV: 85.0 % schematic, 75.0 %
-  extracted (cells/comparator/docs/comparator_yield_mc300.md).
-- **Max npn13G2 Vce (<= 1.5 V): met** — 1.441 V schematic, 1.375 V extracted (ff/bcs, -40 C, high).
-- **Rate / latch tau: not met after layout.** Preamp f-3dB 0.87-1.11 GHz extracted against the
-  1.8 GHz the 360 ps settling window needs (PP/PN carry 42.5 fF of wiring each); with slow
-  preamp settling and an incomplete latch reset the extracted slice keeps a 1.5-18 mV memory of
-  the previous decision and does not resolve 1/4 LSB in 400 ps. Closing it needs a lower load
-  resistance with more current or another preamp stage, which collides with the power line.
-  Diagnosed (design.md, "Memory diagnosis"): the extracted memory has three parts: preamp settling
-  (~2 mV at tt, the floor left when the latch is made fast: 1.8-2.0 mV at ff/-40 C), the incomplete
-  latch reset (ON/OP 4 mV apart at the next edge) and a cycle-2 systematic offset (-6 mV mean at tt
-  against -0.45 mV for a decision from a settled reset). Stronger latch devices measured 2.1 / 4.8 /
-  1.8 mV extracted (tt / ss 85 C / ff -40 C) but 2.5e-6 P(meta) on the schematic and +0.2 mW: not kept.
-  The 0.5 mV memory line needs about 1.6 GHz of extracted preamp bandwidth first.
-- **Total power (< 50 mW): not met at 60 slices** — 0.89-1.45 mW per slice extracted
-  (53-87 mW for the comparators alone); the section 1 estimate (0.38 mW per slice) left out the
-  VDDH latch, its clock and the wiring capacitance.
-- **Channel array:** 15 slices stacked at the 61.08 um pitch (916.2 um) are Magic and KLayout DRC
-  clean, the seven shared straps are one net each and the per-slice nets distinct
-  (cells/comparator/bench/tile.tcl, a `make comparator` step, with negative controls in the tests).
-- **Area (< 0.15 mm^2): not met** — 10,350 um^2 per slice, 0.62 mm^2 for 60; the two dummy-ringed
-  quads take 76 x 27 um. The section 1 estimate (440 um^2 per comparator) assumed no dummies or rings.
-- **After session 4** (X/Y reset, preamp-output equaliser, 8 um latch tail; design.md
-  "Session 4"; no limit changed). Offset sigma 2.96 mV schematic, 4.26 mV extracted (60 runs,
-  seed 1: met). Worst Vce 1.487 V schematic, 1.389 V extracted (met, 13 mV margin on the
-  schematic: the X/Y reset strength is set by this line). Extracted memory now within 0.5 mV
-  at 2 of 8 sheet corners (tt 0.94 mV, was 5.5) and 1/4 LSB resolves within 400 ps at tt, ff
-  and sf for a positive input (394 ps at tt), not for a negative one: a second-cycle offset of
-  about -6 mV remains. Nothing passes at the ss corners after extraction (the extracted latch
-  does not decide 100 mV within 400 ps at ss/85 C). Costs: preamp f-3dB 1.73 GHz at the slow
-  corners on the schematic (was 1.95; limit 1.8 GHz: now not met on the schematic either),
-  power per slice 0.84-1.18 mW schematic and 1.19-1.74 mW extracted (was 0.68-0.97 / 0.89-1.45),
-  slice 185.5 x 61.1 um (11,340 um^2, 0.68 mm^2 for 60).
-- **After session 5** (S/R inverters on VDDH, half-size dummy switches beside the preamp
-  equaliser, strong X/Y reset, tail 4 x 5.5 um; design.md "Session 5"; no limit changed).
-  Offset sigma on 300 seeded runs: 3.13 mV schematic, **4.78 mV extracted** (limit 5 mV: met on
-  the point estimate, 4 % margin, inside the +-8 % 95 % interval of a 300-run sigma; the
-  cross-coupled latch pairs give 4.1 mV of it after extraction). Worst Vce 1.451 V schematic,
-  1.376 V extracted (the equaliser's clock kick, now cancelled, was what pushed it to 1.49-1.54 V).
-  Extracted first-decision threshold within +-0.15 mV at all 8 sheet corners; 100 mV resolves
-  within 400 ps at all 8 (183-372 ps) and 1/4 LSB at 6 of 8 (p) / 5 of 8 (n), not at the three
-  ss corners (436-474 ps); memory within 0.5 mV at 3 of 8 corners (0.59-0.69 mV at four,
-  2.23 mV at ss/85 C). Schematic: 1/4 LSB in 128-252 ps, P(meta) 9.9e-7 at ss/85 C (2 % margin).
-  Costs: preamp f-3dB 1.47-1.97 GHz schematic, 0.65-0.83 GHz extracted; power per slice
-  0.95-1.31 mW schematic, 1.41-1.98 mW extracted; slice 201.95 x 60.58 um (12,234 um^2).
+## 12. The comparator slice redrawn for the channel's array (issue 15), and the budget table
+_Status of each line: `make ledger` (section 13). Per-corner tables, the exploration and the history
+of the issue-7 slice: cells/comparator/docs/design.md._
+
+**Why it was redrawn.** The issue-7 slice (two dummy-ringed quad_e4, a six-group latch, a Metal4/5
+routing channel) was 201.95 x 60.58 um and drew 1.41-1.98 mW after extraction: PP/PN carried 42.5 fF
+of wiring each, and its preamp reached 0.65-0.83 GHz. It could not be tuned into the table.
+
+**The slice now.** One cell of a channel's array: copies abut vertically at a pitch of 4 npn rows
+(24.84 um); the neighbours' npn rows are the input pairs' dummies above and below, the array adds a
+dummy row at its top and bottom and one guard ring; the shared nets (VDDH VDDL VSS INP INN CKH
+IBIAS) are TopMetal1 straps over the cells, the slice's own nets run on Metal5 over its blocks.
+Preamp: two row-form quads (2 Nx=1 units per side, rows DABD/DBAD), 2 x 80 uA tails from a one-row
+mirror (1:4:4, 20 uA in), rppd loads 1 x 8.3 um; latch: one mirror-symmetric StrongARM cell
+(6.8 x 12 um); output: S/R inverters on VDDH, NOR set/reset latch on VDDL; the issue-7 preamp
+equaliser is gone. Signed off as the bare slice and as a three-slice stack with the end rows
+(Magic and KLayout DRC, KLayout and netgen LVS, group checker); the 15-slice array is DRC and LVS
+clean too. The benches measure the extracted middle slice of the stack (its neighbours' coupling
+included); the power bench the bare slice's extraction (its own supplies and clock).
+
+**Budget table (issue 15): the converter's 50 mW and 0.15 mm^2 block by block.** Power at the worst
+corner (ff, 85 C, high supplies), area as drawn or as estimated where the block is not drawn yet.
+
+| block | power | area | source |
+|---|---:|---:|---|
+| comparator arrays: 4 channels x 15 slices | 36 mW (0.60 mW per slice) | 0.090 mm^2 (1,500 um^2 per slice) | rows `comparator_power`, `comparator_area` |
+| reference ladders (4 x ladder16), their drivers, bias | 4 mW | 0.013 mm^2 (4 x 3,185 um^2 drawn) | estimate (power), ladder16 layout |
+| digital side: timing, 4 AB-bar rows, 4 encoders, mux | 8 mW | 0.020 mm^2 | issue 19's share; drawn blocks |
+| sampling front end: 4 tgate_m and hold nodes | in the timing block's drive | 0.004 mm^2 (4 x 553 um^2 drawn) | tgate_m layout |
+| wiring, decoupling, margin | 2 mW | 0.023 mm^2 | remainder |
+| **converter** | **50 mW** | **0.15 mm^2** | brief |
+
+Two rows follow from it: `comparator_power` (per slice, every supply and its clock load) revised
+from 0.83 mW (50 mW / 60 slices, which left nothing for the other blocks) to 0.60 mW, a factor of
+0.72; and `comparator_area`, 1,500 um^2 per slice (pitch x width with its share of the two end
+rows of a 15-slice array). The brief's lines are unchanged.
+
+**Measured (issue 15, `make comparator` at the sheet corners; ledger short form at the ci corners).**
+- Area: 58.10 x 24.84 um, 1,491 um^2 per slice with its end-row share (met; the 15-slice array
+  measures 60.5 x 384.2 um with its ring).
+- Offset sigma, 20 seeded runs per corner, extracted middle slice: 3.87 mV (tt), 4.50 mV (ss, 85 C),
+  3.20 mV (ff, -40 C); the preamp alone 3.80 / 4.59 / 2.91 mV: two units per device leave the
+  preamp's npn area mismatch (10 % per instance) as the dominant part.
+- Extracted first-decision threshold within +-0.33 mV at all eight corners (a 0.19 fF imbalance of
+  the clock strap's coupling onto ON/OP had given +3.9 mV: the strap now sits beside the latch).
+- Worst npn Vce 1.42 V, forward Vbc at most 0.48 V (met).
+- Power per slice (bare slice extracted): 0.54-0.73 mW, not met at tt (0.63 mW) and the ff and
+  sf/fs corners; clock 0.10-0.13 mW.
+- Preamp f-3dB 1.53-1.99 GHz extracted (PP/PN carry 16-18 fF of wiring), not met except at the
+  ff corners; 1/4 LSB resolves within 400 ps except at the two low-supply ss corners (418-457 ps);
+  latch tau 17.8-35.2 ps and P(meta) up to 3e-4 at the ss corners (not met); memory 0.30-0.66 mV
+  (not met at the three ss corners).
 
 ## 13. The ledger: every row, its limit and where it is measured
 `spec/ledger.tcl` holds one row per line of the brief's table (its figure verbatim) and one per
@@ -244,7 +241,7 @@ derived line that this document added; the datasheets (`cells/*/bench/*.limits`,
 `cells/*/cace/*.yaml`) carry the same limits (tests/datasheets.test compares them), and every row
 is held to the limit rule (tests/ledger.test): a limit changes once, for a reason written in a
 numbered section here that names the row, by a factor of 2 at most; the brief's figure stays
-printed beside it. No limit has been revised so far.
+printed beside it. One limit has been revised: `comparator_power` (section 12).
 
 How a row is judged (`flow/ledger.tcl`): every value its bench wrote at the row's corners, typical
 (tt/typ, 27 C, nominal supplies) and the two extremes `speed_worst` (ss/wcs, 85 C, both supplies
@@ -272,13 +269,27 @@ Rows with their reason (section of this document; where a line's number first ap
 - Section 12: `preamp_f3db` (1.8 GHz: a full-scale step settles in the 360 ps window),
   `resolve_time` (2 LSB, 1/2 LSB and 1/4 LSB within the 400 ps evaluate phase), `memory` (0.5 mV).
 - This section:
-  - `comparator_power`: 0.83 mW per slice = 50 mW / 60 slices, the share at which the
-    comparators alone would take the whole budget (cells/comparator/bench/comparator.limits).
+  - `comparator_power`: first 0.83 mW per slice = 50 mW / 60 slices, the share at which the
+    comparators alone would take the whole budget; revised in section 12 (the budget table) to
+    0.60 mW (cells/comparator/bench/comparator.limits).
+  - `comparator_area` (section 12): 1,500 um^2 per slice, pitch x width with its share of the end
+    rows of a 15-slice array (cells/comparator/bench/array.tcl measures it on the drawn array).
   - `comparator_power_clock`: 0.2 mW per slice of clock load, 12 mW for 60 slices, the
     digital/clock/S&H share of section 1's budget.
-  - `comparator_icc_vddh`: 150-280 uA from VDDH at the end of reset: the two 100 uA tails and
-    the 25 uA bias the slice was designed for, plus leakage; more is current the power rows did
-    not budget, less a tail that has lost its headroom.
+  - `comparator_offset_sys`: +-0.5 mV (1 % of an LSB) of systematic threshold at the middle tap,
+    per corner without mismatch: a layout asymmetry shows here (issue 15: 0.19 fF of clock
+    coupling difference on ON/OP gave 3.9 mV).
+  - `comparator_offset_tap`: +-1.5 mV at an extreme tap (vr = 0.35 V): the preamp's base currents
+    through the 0.5 kohm tap resistance and the low common mode of one pair there.
+  - `comparator_tap_pair`: +-2 mV for the comparator whose mirror partner of the differential
+    ladder shares both its taps (its base-current load included).
+  - `preamp_gain`: 2.5-5 (section 4: the latch's offset is referred to the input through it; above
+    5 the preamp saturates before the latch samples).
+  - `preamp_offset_sigma` (section 4): 4 mV for the preamp alone, its share of the 5 mV line
+    (quad4 gave 2.85 mV; the issue-15 slice uses two units per device, quad2 4.1 mV in section 4).
+  - `comparator_icc_vddh`: 150-280 uA from VDDH at the end of reset: the two tails and the bias
+    the slice is designed for (2 x 80 uA + 20 uA since issue 15; 2 x 100 + 25 uA before), plus
+    leakage; more is current the power rows did not budget, less a tail that has lost its headroom.
   - `comparator_icc_vddl`: +-1 uA from VDDL while the output latch holds: the NOR latch draws
     leakage only between decisions; more means it is held mid-way.
   - `kick_residual`: LSB/20 = 2.5 mV of ladder-tap error left at the next decision by a
