@@ -1,4 +1,5 @@
-# Comparator slice (issue 7): sign-off, matched-group checker, benches on the schematic and the
+# Comparator slice (issue 15): sign-off of the slice and its 3-slice stack, the 15-slice array,
+# matched-group checker, benches on the schematic and the
 # extracted layout, CACE datasheets, offset yield table and histogram (cells/comparator/docs/).
 # `make comparator` ends with one line "COMPARATOR: PASS|FAIL (...)"; `make comparator-mc` runs
 # COMPARATOR_MC_RUNS seeded Monte Carlo runs per netlist (histogram + yield table in docs/).

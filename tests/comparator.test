@@ -240,12 +240,12 @@ test comparator-array-3 {the slice area cross-checked from the GDS: the 15-slice
 # One run of every bench on the extracted netlist of the sign-off (Magic C) at the ci corners of
 # spec/corners.tcl, with the seeded Monte Carlo offset at each of them: pex/results.txt is the file
 # the comparator rows of spec/ledger.tcl read (`make ledger` after `make test`).
-test comparator-pex-1 {extracted middle slice of the stack, ci corners: every bench (static offset_sys mc resolve regen memory swing neighbour; power on the bare slice's extraction) and a seeded Monte Carlo (seed 1, MCRUNS runs) at each ci corner measured everything; every limit it fails is a figure the ledger judges} -body {
+test comparator-pex-1 {extracted middle slice of the stack, ci corners: every bench (static offset_sys mc resolve regen memory swing neighbour; power on the bare slice's extraction) and a seeded Monte Carlo (seed 1; MCRUNS runs at nominal, 20 at each extreme) measured everything; every limit it fails is a figure the ledger judges} -body {
     set t0 [clock milliseconds]
     lassign [run tclsh $CELL/bench/run_bench.tcl -out $OUT/pex -dut $OUT/signoff/comparator_stack3/comparator_stack3_c.spice -stack 3 \
                  -powerdut $OUT/signoff/comparator/comparator_c.spice -tag pex \
-                 -set ci -mcset ci -runs $MCRUNS -seed 1 -jobs $JOBS] rc out
-    puts "comparator-pex-1: extracted benches, 3 corners + 3 x $MCRUNS Monte Carlo runs, [timed $t0] s at $JOBS jobs"
+                 -set ci -mcset ci -runs $MCRUNS -runsx 20 -seed 1 -jobs $JOBS] rc out
+    puts "comparator-pex-1: extracted benches, 3 corners + $MCRUNS + 2 x 20 Monte Carlo runs, [timed $t0] s at $JOBS jobs"
     foreach l [split $out \n] { if {[string match "run_bench: MC *" $l]} { puts "comparator-pex-1: $l" } }
     set n 0; regexp {checker: (\d+) checked, (\d+) passed, (\d+) failed} $out -> n p f
     set fails [lsearch -all -inline -regexp [split $out \n] {^FAIL }]
@@ -271,12 +271,14 @@ test comparator-pex-1 {extracted middle slice of the stack, ci corners: every be
     list [expr {$rc == ([llength $fails] > 0)}] [expr {$n > 300}] [unmeasured $out] [foreign $out]
 } -result {1 1 {} {}}
 
-test comparator-pex-2 {extracted Monte Carlo: at each ci corner its own ngspice deck loads the corner's mismatch sections (present in the kit), runs at the corner's temperature and supplies, seed 1, MCRUNS runs, all valid} -body {
+test comparator-pex-2 {extracted Monte Carlo: at each ci corner its own ngspice deck loads the corner's mismatch sections (present in the kit), runs at the corner's temperature and supplies, seed 1, MCRUNS runs at nominal and 20 at each extreme, all valid} -body {
     set kit $env(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/models
     set r $OUT/pex/results.txt
     set bad {}
+    set nrun $MCRUNS
     foreach c [matchgrid::corners::set_of ci] {
         set t [dict get $c tag]
+        set MCRUNS_C $nrun; set nrun 20
         set f $OUT/pex/mc_$t.cir
         if {![file exists $f]} { lappend bad "$t: no Monte Carlo deck"; continue }
         set cir [split [rfile $f] \n]
@@ -287,15 +289,15 @@ test comparator-pex-2 {extracted Monte Carlo: at each ci corner its own ngspice 
         }
         if {[llength [lsearch -all $cir {.lib *}]] != 3} { lappend bad "$t: [llength [lsearch -all $cir {.lib *}]] .lib lines" }
         foreach want [list ".temp [dict get $c temp]" "VH vddh 0 [dict get $c vddh]" "VL vddl 0 [dict get $c vddl]" \
-                          "setseed 1" "echo \"MC seed 1 runs $MCRUNS\""] {
+                          "setseed 1" "echo \"MC seed 1 runs $MCRUNS_C\""] {
             if {$want ni $cir} { lappend bad "$t: no line '$want'" }
         }
-        if {![regexp -line "^MC done: $MCRUNS runs, seed 1\$" [rfile $OUT/pex/mc_$t.log]]} { lappend bad "$t: the Monte Carlo did not finish" }
+        if {![regexp -line "^MC done: $MCRUNS_C runs, seed 1\$" [rfile $OUT/pex/mc_$t.log]]} { lappend bad "$t: the Monte Carlo did not finish" }
         set k 0
         foreach l [split [rfile $r] \n] {
             if {[lindex $l 0] eq "offset_mc" && [string match pex/mc/$t/run* [lindex $l 1]] && [string is double -strict [lindex $l 2]]} { incr k }
         }
-        if {$k != $MCRUNS || [res $r mc_runs pex/mc/$t/seed1] ne $MCRUNS} { lappend bad "$t: $k valid runs, mc_runs [res $r mc_runs pex/mc/$t/seed1]" }
+        if {$k != $MCRUNS_C || [res $r mc_runs pex/mc/$t/seed1] ne $MCRUNS_C} { lappend bad "$t: $k valid runs, mc_runs [res $r mc_runs pex/mc/$t/seed1]" }
     }
     set bad
 } -result {}

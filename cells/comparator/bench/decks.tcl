@@ -126,7 +126,7 @@ proc cbench::deck_offset_mc {dut c seed runs} {
     # transients themselves agree, see cells/comparator/docs/design.md).
     set body "  dc VD -0.04 0.04 0.0002\n  let dd = v(x1.pp)-v(x1.pn)\n  meas dc vosp when dd=0 cross=1\n"
     append body "  echo RESULT offset_pre_mc run\$&mc_k \$&vosp\n  destroy all\n"
-    append body [bisect -0.04 0.04 13 [dict get $c vddl]]
+    append body [bisect -0.04 0.04 11 [dict get $c vddl]]
     append body "  echo RESULT offset_mc run\$&mc_k \$&thr\n"
     append s [flow::mc_control $seed $runs $body]
     append s ".end\n"

@@ -1,9 +1,10 @@
 # run_bench.tcl -- plain ngspice benches of the comparator slice, judged by flow/checker.tcl.
 #
 #   tclsh run_bench.tcl -out DIR ?-dut NETLIST | -sch FILE? ?-set tests? ?-seed 1? ?-runs 30?
-#                       ?-mcset nominal? ?-limits FILE?
+#                       ?-mcset nominal? ?-runsx N? ?-limits FILE?
 #                       ?-only {static offset_sys mc resolve regen memory swing neighbour power}?
 #                       ?-jobs 2? ?-tag sch? ?-stack N?
+#   -runsx N: Monte Carlo runs at the corners of -mcset after the first (default -runs)
 #   -stack N: -dut is the extracted netlist of the N-slice stack (mag/comparator.tcl); the benches
 #   measure its middle slice with its neighbours in place (decks.tcl middle_dut);
 #   -powerdut NETLIST: the power bench on this netlist (the bare slice's extraction: the stack
@@ -136,12 +137,13 @@ proc ::crun::main {argv} {
     variable T_meta; variable od_regen; variable yield_limits
     array set o [list -out "" -dut "" -sch [file join $::here .. xschem comparator.sch] -set tests \
         -seed 1 -runs 30 -mcset nominal -limits [file join $::here comparator.limits] \
-        -only {static offset_sys mc resolve regen memory swing neighbour power} -jobs 2 -tag sch -stack 0 -powerdut ""]
+        -only {static offset_sys mc resolve regen memory swing neighbour power} -jobs 2 -tag sch -stack 0 -powerdut "" -runsx ""]
     foreach {k v} $argv {
         if {![info exists o($k)]} { puts stderr "run_bench: unknown option '$k'"; return 2 }
         set o($k) $v
     }
     if {$o(-out) eq ""} { puts stderr "run_bench: -out DIR is required"; return 2 }
+    if {$o(-runsx) eq ""} { set o(-runsx) $o(-runs) }
     set ::env(PDK) ihp-sg13g2
     set out [file normalize $o(-out)]
     file mkdir $out
@@ -189,7 +191,9 @@ proc ::crun::main {argv} {
         # Monte Carlo first (the longest decks): one deck per corner of -mcset, same seed
         set mcdecks {}
         foreach c $mcs {
-            lappend mcdecks [list mc_[dict get $c tag] [cbench::deck_offset_mc $dut $c $o(-seed) $o(-runs)]]
+            set nr [expr {[llength $mcdecks] == 0 ? $o(-runs) : $o(-runsx)}]
+            lappend mcdecks [list mc_[dict get $c tag] [cbench::deck_offset_mc $dut $c $o(-seed) $nr]]
+            dict set mcruns [dict get $c tag] $nr
         }
         set decks [concat $mcdecks $decks]
         set logs [run_decks $out $decks $o(-jobs)]
@@ -253,7 +257,7 @@ proc ::crun::main {argv} {
         set done "did not finish"
         regexp -line {^MC done: (\d+) runs, seed (\d+)} [dict get $logs mc_$ct] -> nr sd
         if {[info exists nr]} { set done "$nr runs done, seed $sd"; unset nr sd }
-        puts "run_bench: MC $ct ($o(-tag)): seed $o(-seed), [llength $mcv] valid runs of $o(-runs) ($done)"
+        puts "run_bench: MC $ct ($o(-tag)): seed $o(-seed), [llength $mcv] valid runs of [dict get $mcruns $ct] ($done)"
         if {[llength $mcv] > 1} {
             lassign [stats $mcv] m sd
             lappend derived [list offset_mc_mean $base [format %.4g $m]] [list offset_mc_sigma $base [format %.4g $sd]]
@@ -295,7 +299,7 @@ proc ::crun::main {argv} {
         switch -- $mult {
             corner { set n $nc }
             swing  { set n [expr {3 * $nc}] }
-            runs   { set n [expr {$o(-runs) * $nmc}] }
+            runs   { set n [expr {$nmc > 0 ? $o(-runs) + $o(-runsx) * ($nmc - 1) : 0}] }
             one    { set n $nmc }
             default { set n "" }
         }

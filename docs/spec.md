@@ -221,7 +221,7 @@ rows of a 15-slice array). The brief's lines are unchanged.
 
 **Measured (issue 15, `make comparator` at the sheet corners; ledger short form at the ci corners).**
 - Area: 58.10 x 24.84 um, 1,491 um^2 per slice with its end-row share (met; the 15-slice array
-  measures 60.5 x 384.2 um with its ring).
+  measures 60.56 x 388.28 um with its ring and end rows).
 - Offset sigma, 20 seeded runs per corner, extracted middle slice: 3.87 mV (tt), 4.50 mV (ss, 85 C),
   3.20 mV (ff, -40 C); the preamp alone 3.80 / 4.59 / 2.91 mV: two units per device leave the
   preamp's npn area mismatch (10 % per instance) as the dominant part.
