@@ -1,5 +1,5 @@
 # matchgrid: compact StrongARM latch as ONE mirror-symmetric cell (the comparator slice redrawn at a
-# 24.84 um pitch).  Same circuit as latch.tcl (latch_groups / latch_devices), drawn as stacked
+# 24.84 um pitch).  The circuit of the issue-7 six-group latch (latch.tcl, removed), drawn as stacked
 # strips of shared diffusion instead of six guard-ringed groups.
 #
 #   matchgrid::strongarm_defaults          -> parameter dict
