@@ -35,7 +35,7 @@ set out    [file normalize [env_or MG_OUT "$mg_top/build/comparator/mag"]]
 set fault  [env_or MG_FAULT ""]
 set NS     [env_or MG_SLICES 1]
 set ENDS   [env_or MG_ENDS 1]
-set P [comparator::params]
+set P [comparator::params_x]
 
 namespace eval cl {
     variable log {}

@@ -222,18 +222,21 @@ rows of a 15-slice array). The brief's lines are unchanged.
 **Measured (issue 15, `make comparator` at the sheet corners; ledger short form at the ci corners).**
 - Area: 58.10 x 24.84 um, 1,491 um^2 per slice with its end-row share (met; the 15-slice array
   measures 60.56 x 388.28 um with its ring and end rows).
-- Offset sigma, 20 seeded runs per corner, extracted middle slice: 3.87 mV (tt), 4.50 mV (ss, 85 C),
-  3.20 mV (ff, -40 C); the preamp alone 3.80 / 4.59 / 2.91 mV: two units per device leave the
-  preamp's npn area mismatch (10 % per instance) as the dominant part.
-- Extracted first-decision threshold within +-0.33 mV at all eight corners (a 0.19 fF imbalance of
+- Offset sigma, extracted middle slice, seed 1: 4.96 mV on 60 runs at tt (95 % upper bound
+  5.85 mV: not met), 5.60 mV (20 runs, ss/85 C), 4.19 mV (20 runs, ff/-40 C); schematic 3.28 mV
+  (60 runs). The preamp alone 3.8 mV (4.6 mV at ss/85 C, above its 4 mV share): two units per
+  device leave the npn's 10 % per-instance area mismatch dominant, and after extraction the latch
+  adds about 3.2 mV.
+- Extracted first-decision threshold within +-0.32 mV at all eight corners (a 0.19 fF imbalance of
   the clock strap's coupling onto ON/OP had given +3.9 mV: the strap now sits beside the latch).
-- Worst npn Vce 1.42 V, forward Vbc at most 0.48 V (met).
-- Power per slice (bare slice extracted): 0.54-0.73 mW, not met at tt (0.63 mW) and the ff and
-  sf/fs corners; clock 0.10-0.13 mW.
-- Preamp f-3dB 1.53-1.99 GHz extracted (PP/PN carry 16-18 fF of wiring), not met except at the
-  ff corners; 1/4 LSB resolves within 400 ps except at the two low-supply ss corners (418-457 ps);
-  latch tau 17.8-35.2 ps and P(meta) up to 3e-4 at the ss corners (not met); memory 0.30-0.66 mV
-  (not met at the three ss corners).
+- Worst npn Vce 1.42 V extracted, forward Vbc at most 0.49 V (met). On the schematic (no wiring)
+  the extreme taps reach 1.61 V at ff/-40 C: the low pair's emitter sits near 0 V there.
+- Power per slice (bare slice extracted): 0.54-0.73 mW, met at the four ss corners only (0.62 mW
+  at tt, 0.73 mW at ff/85 C); clock 0.10-0.13 mW.
+- Preamp f-3dB 1.48-1.92 GHz extracted (PP/PN carry 16-18 fF of wiring; 2.9-4.0 GHz on the
+  schematic): met at the ff corners only. 1/4 LSB resolves within 400 ps except at the two
+  low-supply ss corners (419-458 ps); latch tau 17.9-35.2 ps, P(meta) 2.5e-6 to 2.9e-4 at tt, sf,
+  fs and the ss corners (not met); memory 0.33-0.73 mV (not met at the three ss corners).
 
 ## 13. The ledger: every row, its limit and where it is measured
 `spec/ledger.tcl` holds one row per line of the brief's table (its figure verbatim) and one per

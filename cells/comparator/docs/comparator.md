@@ -7,21 +7,21 @@
 
 |      Parameter       |         Tool         |     Result      | Min Limit  |  Min Value   | Typ Target |  Typ Value   | Max Limit  |  Max Value   |  Status  |
 | :------------------- | :------------------- | :-------------- | ---------: | -----------: | ---------: | -----------: | ---------: | -----------: | :------: |
-| Offset               | ngspice              | offset_sys           |         -0.5 mV |  -0.063 mV |          any |  -0.063 mV |       0.5 mV |  -0.063 mV |   Pass ✅    |
-| t resolve            | ngspice              | tres_12.5m_p         |            0 ps | 316.385 ps |          any | 316.385 ps |       400 ps | 316.385 ps |   Pass ✅    |
-| Vce max              | ngspice              | vce_max              |             any |    1.207 V |          any |    1.207 V |        1.5 V |    1.207 V |   Pass ✅    |
-| Power                | ngspice              | power_total          |             any |   1.670 mW |          any |   1.670 mW |      0.83 mW |   1.670 mW |   Fail ❌    |
-| Offset               | ngspice              | offset_sys           |         -0.5 mV |  -0.054 mV |          any |  -0.054 mV |       0.5 mV |  -0.054 mV |   Pass ✅    |
-| t resolve            | ngspice              | tres_12.5m_p         |            0 ps | 457.877 ps |          any | 457.877 ps |       400 ps | 457.877 ps |   Fail ❌    |
-| Vce max              | ngspice              | vce_max              |             any |    1.055 V |          any |    1.055 V |        1.5 V |    1.055 V |   Pass ✅    |
-| Power                | ngspice              | power_total          |             any |   1.482 mW |          any |   1.482 mW |      0.83 mW |   1.482 mW |   Fail ❌    |
-| Offset               | ngspice              | offset_sys           |         -0.5 mV |   0.024 mV |          any |   0.024 mV |       0.5 mV |   0.024 mV |   Pass ✅    |
-| t resolve            | ngspice              | tres_12.5m_p         |            0 ps | 226.881 ps |          any | 226.881 ps |       400 ps | 226.881 ps |   Pass ✅    |
-| Vce max              | ngspice              | vce_max              |             any |    1.362 V |          any |    1.362 V |        1.5 V |    1.362 V |   Pass ✅    |
-| Power                | ngspice              | power_total          |             any |   1.860 mW |          any |   1.860 mW |      0.83 mW |   1.860 mW |   Fail ❌    |
-| Offset               | ngspice              | offset_sys           |         -0.5 mV |  -0.024 mV |          any |  -0.024 mV |       0.5 mV |  -0.024 mV |   Pass ✅    |
-| t resolve            | ngspice              | tres_12.5m_p         |            0 ps | 436.186 ps |          any | 436.186 ps |       400 ps | 436.186 ps |   Fail ❌    |
-| Vce max              | ngspice              | vce_max              |             any |    1.194 V |          any |    1.194 V |        1.5 V |    1.194 V |   Pass ✅    |
-| Power                | ngspice              | power_total          |             any |   1.410 mW |          any |   1.410 mW |      0.83 mW |   1.410 mW |   Fail ❌    |
-| Offset MC            | ngspice              | offset_mc            |          -20 mV | -14.487 mV |          any |   1.104 mV |        20 mV |  11.060 mV |   Pass ✅    |
+| Offset               | ngspice              | offset_sys           |         -0.5 mV |   0.591 mV |          any |   0.591 mV |       0.5 mV |   0.591 mV |   Fail ❌    |
+| t resolve            | ngspice              | tres_12.5m_p         |            0 ps | 309.178 ps |          any | 309.178 ps |       400 ps | 309.178 ps |   Pass ✅    |
+| Vce max              | ngspice              | vce_max              |             any |    1.244 V |          any |    1.244 V |        1.5 V |    1.244 V |   Pass ✅    |
+| Power                | ngspice              | power_total          |             any |   0.624 mW |          any |   0.624 mW |       0.6 mW |   0.624 mW |   Fail ❌    |
+| Offset               | ngspice              | offset_sys           |         -0.5 mV |   0.435 mV |          any |   0.435 mV |       0.5 mV |   0.435 mV |   Pass ✅    |
+| t resolve            | ngspice              | tres_12.5m_p         |            0 ps | 454.106 ps |          any | 454.106 ps |       400 ps | 454.106 ps |   Fail ❌    |
+| Vce max              | ngspice              | vce_max              |             any |    1.107 V |          any |    1.107 V |        1.5 V |    1.107 V |   Pass ✅    |
+| Power                | ngspice              | power_total          |             any |   0.566 mW |          any |   0.566 mW |       0.6 mW |   0.566 mW |   Pass ✅    |
+| Offset               | ngspice              | offset_sys           |         -0.5 mV |   0.767 mV |          any |   0.767 mV |       0.5 mV |   0.767 mV |   Fail ❌    |
+| t resolve            | ngspice              | tres_12.5m_p         |            0 ps | 217.688 ps |          any | 217.688 ps |       400 ps | 217.688 ps |   Pass ✅    |
+| Vce max              | ngspice              | vce_max              |             any |    1.404 V |          any |    1.404 V |        1.5 V |    1.404 V |   Pass ✅    |
+| Power                | ngspice              | power_total          |             any |   0.683 mW |          any |   0.683 mW |       0.6 mW |   0.683 mW |   Fail ❌    |
+| Offset               | ngspice              | offset_sys           |         -0.5 mV |   0.708 mV |          any |   0.708 mV |       0.5 mV |   0.708 mV |   Fail ❌    |
+| t resolve            | ngspice              | tres_12.5m_p         |            0 ps | 419.815 ps |          any | 419.815 ps |       400 ps | 419.815 ps |   Fail ❌    |
+| Vce max              | ngspice              | vce_max              |             any |    1.253 V |          any |    1.253 V |        1.5 V |    1.253 V |   Pass ✅    |
+| Power                | ngspice              | power_total          |             any |   0.537 mW |          any |   0.537 mW |       0.6 mW |   0.537 mW |   Pass ✅    |
+| Offset MC            | ngspice              | offset_mc            |          -20 mV |  -7.925 mV |          any |   1.548 mV |        20 mV |  10.874 mV |   Pass ✅    |
 

@@ -74,37 +74,50 @@ Measured on the way (Magic C extraction of the stack, offset_sys on its middle s
 5. The stack's operating point failed ("timestep too small") in single bisection steps at ss/-40 C
    and ff/-40 C: three bistable output latches. A .nodeset in the state the pull-up picks cured it.
 
-## Results (RL 8.3 um; sheet corners; schematic without wiring / extracted middle slice)
+## Results (`make comparator`: sheet corners; schematic without wiring / extracted middle slice)
 | corner | f-3dB (GHz) | tres 1/4 LSB (ps) | tau (ps) | P(meta) | hyst. (mV) | offset_sys (mV) | Vce max (V) | power (mW) |
 |---|---|---|---|---|---|---|---|---|
-| tt 27 C | 3.52 / 1.75 | 208 / 308-312 | 18.8 / 24.3 | 3.0e-8 / 3.0e-6 | 0.15 / 0.44 | 0.00 / 0.13 | 1.41 / 1.25 | 0.53 / 0.63 |
-| ss 85 C low | 2.99 / 1.53 | 298 / 452-457 | 26.4 / 34.3 | 1.1e-5 / 3.0e-4 | 0.11 / 0.57 | 0.00 / 0.01 | 1.23 / 1.11 | 0.49 / 0.57 |
-| ff -40 C high | 4.13 / 1.99 | 150 / 217-219 | 13.9 / 17.9 | 2e-11 / 9.5e-9 | 0.23 / 0.39 | 0.00 / 0.32 | 1.60 / 1.42 | 0.58 / 0.68 |
-| ss -40 C low | 2.98 / 1.54 | 278 / 418-422 | 27.0 / 35.2 | 7.8e-6 / 2.0e-4 | 0.17 / 0.66 | 0.00 / 0.30 | 1.36 / 1.26 | 0.46 / 0.54 |
-| sf / fs 27 C | 3.5 / 1.75 | 203-213 / 299-322 | 18.5-19.1 / 23.9-24.7 | 3.5e-8 / 3.4e-6 | 0.15 / 0.43-0.44 | 0.00 / 0.07-0.18 | 1.41 / 1.25 | 0.53 / 0.62-0.63 |
-| ss -40 C nom | 3.01 / 1.54 | 234 / 352-355 | 22.6 / 29.4 | 5.8e-7 / 2.7e-5 | 0.19 / 0.66 | 0.00 / 0.28 | 1.46 / 1.34 | 0.50 / 0.59 |
-| ff 85 C high | 4.17 / 1.99 | 169 / 245-248 | 15.3 / 19.8 | 4.4e-10 / 1.3e-7 | 0.14 / 0.30 | 0.00 / -0.23 | 1.46 / 1.29 | 0.62 / 0.73 |
+| tt 27 C | 3.40 / 1.68 | 208 / 308-312 | 18.8 / 24.4 | 3.0e-8 / 2.9e-6 | 0.15 / 0.48 | 0.00 / 0.15 | 1.41 / 1.26 | 0.53 / 0.62 |
+| ss 85 C low | 2.88 / 1.48 | 298 / 453-458 | 26.4 / 34.4 | 1.1e-5 / 2.9e-4 | 0.11 / 0.64 | 0.00 / 0.03 | 1.23 / 1.12 | 0.48 / 0.57 |
+| ff -40 C high | 3.99 / 1.92 | 150 / 217-219 | 13.9 / 17.9 | 2e-11 / 9.4e-9 | 0.22 / 0.42 | 0.00 / 0.32 | 1.61 / 1.42 | 0.58 / 0.68 |
+| ss -40 C low | 2.88 / 1.48 | 277 / 419-422 | 27.1 / 35.2 | 7.8e-6 / 1.9e-4 | 0.18 / 0.72 | 0.00 / 0.30 | 1.37 / 1.26 | 0.46 / 0.54 |
+| sf / fs 27 C | 3.4 / 1.68-1.69 | 203-213 / 299-322 | 18.5-19.1 / 23.9-24.7 | 3.5e-8 / 3.3e-6 | 0.15 / 0.47-0.49 | 0.00 / 0.09-0.19 | 1.41 / 1.26 | 0.53 / 0.62-0.63 |
+| ss -40 C nom | 2.90 / 1.49 | 234 / 352-355 | 22.7 / 29.4 | 5.8e-7 / 2.7e-5 | 0.19 / 0.73 | 0.00 / 0.28 | 1.46 / 1.33 | 0.50 / 0.59 |
+| ff 85 C high | 4.03 / 1.92 | 168 / 245-248 | 15.4 / 19.8 | 4.5e-10 / 1.3e-7 | 0.14 / 0.33 | 0.00 / -0.20 | 1.46 / 1.29 | 0.62 / 0.73 |
 
-Extracted offset sigma (20 runs per corner, seed 1): 3.87 mV tt, 4.50 mV ss/85 C, 3.20 mV ff/-40 C
-(preamp alone 3.80 / 4.59 / 2.91 mV). Kickback residue at the next decision <= 0.94 mV (limit 2.5);
-extreme-tap threshold <= 0.66 mV, tap pair <= 0.62 mV; forward Vbc <= 0.48 V.
-The schematic's worst Vce (1.60 V at ff/-40 C, extreme taps) is higher than the extracted one
-(1.42 V): at -40 C the low pair's emitter sits near 0 V at an extreme tap, and without wiring the
-collector overshoots further at the reset edge. The limit is judged on the extracted slice.
+Gain 2.58-4.09 (both). Offset, 60 seeded runs at tt (seed 1): schematic sigma 3.28 mV (mean -0.52),
+**extracted 4.96 mV** (mean 0.43); the preamp alone 3.81 mV in both (`comparator_yield_mc60.md`,
+`comparator_offset_mc60.png`). In the ledger's short form (tests/comparator.test, ci corners, the
+same middle slice): 4.96 mV (60 runs, tt), 5.60 mV (20 runs, ss/85 C), 4.19 mV (20 runs, ff/-40 C).
+Kickback residue at the next decision <= 1.0 mV (limit 2.5); extreme-tap threshold <= 0.61 mV
+extracted (1.83 mV on the schematic at ff/-40 C), tap pair <= 0.62 mV; forward Vbc <= 0.49 V.
+The bare slice's own extraction (CACE pex datasheet `comparator.md`: no neighbours, the ring right
+beside its npn rows) puts the first-decision threshold at 0.59-0.77 mV at three corners where the
+stack's middle slice reads <= 0.32 mV: an end slice of the array sees other surroundings than a
+middle one (issue 16's per-position systematic error).
+The schematic's worst Vce (1.61 V at ff/-40 C, extreme taps) is higher than the extracted one
+(1.42 V): at -40 C the low pair's emitter sits near 0 V at an extreme tap (its tail has no
+headroom) and without wiring the collectors overshoot further at the reset edge. The limit is
+judged on the extracted slice; a DC operating point (tests/comparator.test comparator-vce-1) gives
+1.38 V there.
 
 ## What falls short (extracted middle slice), and why
-- Power per slice 0.54-0.73 mW (limit 0.60 mW): met only at the ss corners. 0.29 mW is the preamp
+- Power per slice 0.54-0.73 mW (limit 0.60 mW): met at the four ss corners only. 0.29 mW is the preamp
   and bias (180 uA from VDDH); the rest is the latch and output stage switching about 90 fF per
   cycle on VDDH and 40-50 fF of clock load (0.10-0.13 mW; the PMOS dummies' gates are on CKH so
   that both LVS tools keep them).
-- Preamp f-3dB 1.53-1.99 GHz (limit 1.8 GHz): PP/PN carry 16-18 fF of wiring, the quads and the
+- Preamp f-3dB 1.48-1.92 GHz (limit 1.8 GHz), met at the two ff corners: PP/PN carry 16-18 fF of wiring, the quads and the
   Metal5 runs to the loads and the latch over the npn column. The schematic alone reaches 3-4 GHz.
-- Latch tau 29-35 ps and P(meta) 2.7e-5 to 3e-4 at the three ss corners, 3e-6 at tt (limits 27 ps,
-  1e-6); 1/4 LSB resolves in 418-457 ps at the two low-supply ss corners (limit 400 ps); memory
-  0.57-0.66 mV at the three ss corners (limit 0.5 mV). The latch was shrunk for power (tail 4 um,
+- Latch tau 29-35 ps and P(meta) 2.7e-5 to 2.9e-4 at the three ss corners, 2.5-3.3e-6 at tt, sf
+  and fs (limits 27 ps, 1e-6); 1/4 LSB resolves in 419-458 ps at the two low-supply ss corners
+  (limit 400 ps); memory 0.64-0.73 mV at the three ss corners (limit 0.5 mV). The latch was shrunk for power (tail 4 um,
   cross pairs 3 um per side): faster regeneration needs larger cross pairs and costs power.
-- Offset: the preamp alone is 4.59 mV at ss/85 C on 20 runs (its 4 mV share): two units per device
-  leave the npn13G2's 10 % per-instance area mismatch as the dominant part.
+- Offset sigma 4.96 mV extracted on 60 runs at tt (95 % upper bound 5.85 mV), 5.60 mV on 20 runs at
+  ss/85 C (limit: upper bound <= 5 mV): not met. The preamp alone is 3.8 mV (4.6 mV at ss/85 C,
+  its 4 mV share): two units per device leave the npn13G2's 10 % per-instance area mismatch as the
+  dominant part, and after extraction the latch adds about 3.2 mV (on the schematic it adds little):
+  the smaller cross-coupled pairs (3 um per side, 4 um in issue 7) weigh more when the extracted
+  latch starts regenerating with less integrated input.
 
 ## History: the issue-7 slice (sessions 1-5)
 Two dummy-ringed quad_e4 (4 units per side, 16 dummies each), a six-group latch with its own
