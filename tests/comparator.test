@@ -223,6 +223,12 @@ test comparator-array-2 {negative control: two slices 0.5 um closer than the pit
     list $rc [regexp {klayout_drc FAIL \d+ violations} $out] [regexp {magic_drc FAIL \d+ Magic DRC errors} $out]
 } -result {1 1 1}
 
+test comparator-array-4 {negative control of the area line: slices 2 um further apart (DRC and LVS still clean) give more than 1500 um^2 per slice, and array.tcl fails on it} -body {
+    lassign [run tclsh $CELL/bench/array.tcl -out $OUT/array_wide -n 1 -area $OUT/array_wide/area.txt -env {MG_PITCH_DELTA 2.0}] rc out
+    list $rc [regexp {array comparator x1: FAIL \(netgen_lvs ok, klayout_lvs ok, klayout_drc ok, magic_drc ok, area FAIL\)} $out] \
+        [expr {[res $OUT/array_wide/area.txt area_slice array/1] > 1500e-12}]
+} -result {1 1 1}
+
 test comparator-array-3 {the slice area cross-checked from the GDS: the 15-slice array's bounding box (ring and end rows included, read with KLayout) over 15 is at least the reported area and within 15 % of it} -body {
     set py [file join $OUT array bbox.py]
     set fh [open $py w]
