@@ -119,6 +119,19 @@ judged on the extracted slice; a DC operating point (tests/comparator.test compa
   the smaller cross-coupled pairs (3 um per side, 4 um in issue 7) weigh more when the extracted
   latch starts regenerating with less integrated input.
 
+## Where the extracted offset comes from (same netlist, mismatch switched off with `mm_ok=0`)
+The extracted middle slice's netlist at tt, seed 1, 40 runs each, with mismatch left on one group
+only: preamp (its quads, loads and tail mirror) 3.05 mV; the whole latch 3.08 mV, of which the
+input pair alone 2.26 mV and the cross-coupled NMOS and PMOS alone 2.08 mV (root sum 3.07 mV).
+On the schematic the latch adds little (3.81 mV total, 3.85 mV preamp zero crossing, 300 runs): the
+extracted latch starts regenerating with less integrated input, so its own mismatch weighs as much
+as the preamp's. Both halves need area for the 5 mV line: four units per device (preamp, against
+the bandwidth) or resistive averaging between neighbouring preamps (issue 15's measured fact:
+3.7 -> 2.0-2.4 mV), and larger latch input and cross-coupled pairs (against power and the clock
+load). A bigger cross pair alone (2 x 2.0 um per side) measured 0.65 mW at tt instead of 0.62 and
+tau 23.2 instead of 24.4 ps; its 60-run offset drew other random numbers (a different device list)
+and did not separate from this one.
+
 ## History: the issue-7 slice (sessions 1-5)
 Two dummy-ringed quad_e4 (4 units per side, 16 dummies each), a six-group latch with its own
 rings, a preamp-output equaliser with half-size dummy switches, a Metal4/Metal5 routing channel:
