@@ -119,6 +119,11 @@ judged on the extracted slice; a DC operating point (tests/comparator.test compa
   the smaller cross-coupled pairs (3 um per side, 4 um in issue 7) weigh more when the extracted
   latch starts regenerating with less integrated input.
 
+- R+C extraction: the benches run on the stack's C extraction. On its R+C extraction (Magic
+  extresist, 121 kB netlist) the bisection decks' operating point fails repeatedly (14 "timestep
+  too small" in one offset deck at tt, 7 fallbacks to a transient operating point; neither the
+  output-latch nodesets nor gmin/rshunt options cure it), so no R+C figure is reported.
+
 ## Where the extracted offset comes from (same netlist, mismatch switched off with `mm_ok=0`)
 The extracted middle slice's netlist at tt, seed 1, 40 runs each, with mismatch left on one group
 only: preamp (its quads, loads and tail mirror) 3.05 mV; the whole latch 3.08 mV, of which the
