@@ -85,9 +85,11 @@ Measured on the way (Magic C extraction of the stack, offset_sys on its middle s
 | ss -40 C nom | 2.90 / 1.49 | 234 / 352-355 | 22.7 / 29.4 | 5.8e-7 / 2.7e-5 | 0.19 / 0.73 | 0.00 / 0.28 | 1.46 / 1.33 | 0.50 / 0.59 |
 | ff 85 C high | 4.03 / 1.92 | 168 / 245-248 | 15.4 / 19.8 | 4.5e-10 / 1.3e-7 | 0.14 / 0.33 | 0.00 / -0.20 | 1.46 / 1.29 | 0.62 / 0.73 |
 
-Gain 2.58-4.09 (both). Offset, 60 seeded runs at tt (seed 1): schematic sigma 3.28 mV (mean -0.52),
-**extracted 4.96 mV** (mean 0.43); the preamp alone 3.81 mV in both (`comparator_yield_mc60.md`,
-`comparator_offset_mc60.png`). In the ledger's short form (tests/comparator.test, ci corners, the
+Gain 2.58-4.09 (both). Offset at tt, seed 1: **300 runs (`make comparator-mc`): schematic sigma
+3.81 mV (mean -0.23), extracted 4.50 mV (mean 0.50), 95 % upper bound 4.83 mV (limit 5 mV: met
+on 300 runs, 3.4 % margin)**; the preamp alone 3.85 / 3.71 mV (`comparator_yield_mc300.md`,
+`comparator_offset_mc300.png`; yield within +-5 mV 81.7 % schematic, 75.0 % extracted). The first
+60 of them (`make comparator`): schematic 3.28 mV, extracted 4.96 mV (upper bound 5.86 mV). In the ledger's short form (tests/comparator.test, ci corners, the
 same middle slice): 4.96 mV (60 runs, tt), 5.60 mV (20 runs, ss/85 C), 4.19 mV (20 runs, ff/-40 C).
 Kickback residue at the next decision <= 1.0 mV (limit 2.5); extreme-tap threshold <= 0.61 mV
 extracted (1.83 mV on the schematic at ff/-40 C), tap pair <= 0.62 mV; forward Vbc <= 0.49 V.
@@ -112,8 +114,9 @@ judged on the extracted slice; a DC operating point (tests/comparator.test compa
   and fs (limits 27 ps, 1e-6); 1/4 LSB resolves in 419-458 ps at the two low-supply ss corners
   (limit 400 ps); memory 0.64-0.73 mV at the three ss corners (limit 0.5 mV). The latch was shrunk for power (tail 4 um,
   cross pairs 3 um per side): faster regeneration needs larger cross pairs and costs power.
-- Offset sigma 4.96 mV extracted on 60 runs at tt (95 % upper bound 5.85 mV), 5.60 mV on 20 runs at
-  ss/85 C (limit: upper bound <= 5 mV): not met. The preamp alone is 3.8 mV (4.6 mV at ss/85 C,
+- Offset sigma: 4.50 mV extracted on 300 runs at tt (95 % upper bound 4.83 mV: met, 3.4 % margin);
+  the ledger's short form reads the first 60 (4.96 mV, upper bound 5.86 mV) and 20 at each extreme
+  (4.62 mV at ss/85 C, upper bound 6.33 mV): NOT MET there, and the margin on 300 runs is thin. The preamp alone is 3.8 mV (4.6 mV at ss/85 C,
   its 4 mV share): two units per device leave the npn13G2's 10 % per-instance area mismatch as the
   dominant part, and after extraction the latch adds about 3.2 mV (on the schematic it adds little):
   the smaller cross-coupled pairs (3 um per side, 4 um in issue 7) weigh more when the extracted
