@@ -16,6 +16,7 @@
 set here [file dirname [file normalize [info script]]]
 set top  [file normalize [file join $here .. .. ..]]
 source [file join $top flow flow.tcl]
+source [file join $top flow datasheet.tcl]
 source [file join $here .. comparator.tcl]
 
 array set o {-out "" -n 15 -area "" -env {}}
@@ -52,9 +53,9 @@ if {[catch {
     puts [format "array: slice %.2f x %.2f um, end rows %.2f um: %.1f um^2 per slice (15-slice channel)" $w $h $er [expr {$a * 1e12}]]
     if {$o(-area) ne ""} { flow::spit $o(-area) "area_slice array/$n $a\nslice_width array/$n [expr {$w * 1e-6}]\nslice_pitch array/$n [expr {$h * 1e-6}]\n" }
     # judged against bench/comparator.limits area_slice (its maximum)
-    set amax ""
-    foreach l [split [flow::slurp [file join $here comparator.limits]] \n] { if {[lindex $l 0] eq "area_slice"} { set amax [lindex $l 2] } }
-    if {![string is double -strict $amax]} { error "no area_slice maximum in comparator.limits" }
+    set rec [lsearch -inline -index 0 -exact [datasheet::read_limits [file join $here comparator.limits]] area_slice]
+    set amax [lindex $rec 2]
+    if {$rec eq "" || $amax eq "-"} { error "no area_slice maximum in comparator.limits" }
     verdict area [dict create pass [expr {$a <= $amax}] reason [format "%.1f um^2 per slice, limit %.0f um^2" [expr {$a * 1e12}] [expr {$amax * 1e12}]]]
 } msg]} {
     puts "array: $msg"

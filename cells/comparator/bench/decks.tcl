@@ -292,8 +292,7 @@ proc cbench::deck_power {dut c} {
 # DUT is the stack's (the power bench runs on the bare slice's extraction).  Writes `out`.
 proc cbench::middle_dut {stack n out} {
     variable lsb
-    set txt [string map {"\n+" " "} [flow::slurp $stack]]
-    set lines [split $txt \n]
+    set lines [flow::spice_lines $stack]
     set mid [expr {($n - 1) / 2}]
     set hdr [lsearch -regexp $lines {^\.subckt\s}]
     if {$hdr < 0} { error "middle_dut: no .subckt in $stack" }

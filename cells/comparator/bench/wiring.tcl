@@ -12,15 +12,14 @@
 # format) for the tests and the datasheet.  Last line: "wiring: N nets".
 lassign $argv in md rf
 if {$in eq "" || $md eq ""} { puts stderr "usage: wiring.tcl STACK_C_NETLIST OUT.md ?RESULTS?"; exit 2 }
-set fh [open $in]; set t [read $fh]; close $fh
-set t [string map {"\n+" " "} $t]
+source [file join [file dirname [file normalize [info script]]] .. .. .. flow flow.tcl]
 set tot {}; set cpl {}
 proc num {v} {
     foreach {suf m} {f 1e-15 a 1e-18 p 1e-12 n 1e-9} { if {[regexp "^(\[-0-9.eE+\]+)$suf\$" $v -> x]} { return [expr {$x * $m}] } }
     return [expr {$v * 1.0}]
 }
 set nc 0
-foreach l [split $t \n] {
+foreach l [flow::spice_lines $in] {
     if {![regexp {^C\S*\s+(\S+)\s+(\S+)\s+(\S+)} $l -> a b v]} continue
     if {[catch {num $v} v]} continue
     incr nc

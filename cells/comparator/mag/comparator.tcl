@@ -38,7 +38,6 @@ set ENDS   [env_or MG_ENDS 1]
 set P [comparator::params_x]
 
 namespace eval cl {
-    variable log {}
     variable pidx {}        ;# net -> port index (one per name over the whole cell)
     variable nextport 100
 }
@@ -72,12 +71,6 @@ proc cl::relabel {b text} {
     select clear; select area label
     setlabel text $text
     select clear
-}
-# wires of width w (default 0.3) along a horizontal or vertical segment
-proc cl::wire {layer x1 y1 x2 y2 {w 0.3}} {
-    set h [expr {$w / 2.0}]
-    matchgrid::rect $layer [matchgrid::snap [expr {min($x1, $x2) - $h}]] [matchgrid::snap [expr {min($y1, $y2) - $h}]] \
-        [matchgrid::snap [expr {max($x1, $x2) + $h}]] [matchgrid::snap [expr {max($y1, $y2) + $h}]]
 }
 proc cl::via {n x y} {
     matchgrid::rect via$n [matchgrid::snap [expr {$x - 0.1}]] [matchgrid::snap [expr {$y - 0.1}]] [matchgrid::snap [expr {$x + 0.1}]] [matchgrid::snap [expr {$y + 0.1}]]
