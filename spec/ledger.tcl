@@ -251,35 +251,35 @@ namespace eval matchgrid::ledger {
 
         {id pulse_order line "four sampling pulses in order, each channel once a cycle (1 = yes)"
          brief derived from "docs/spec.md 11" first {1 1} limit {1 1} revision {}
-         unit "" scale 1 block timing bench "timing block, extracted (Magic C), four switches"
+         unit "" scale 1 block timing bench "timing block, extracted (Magic C), loaded by four extracted tgate_m"
          src {file tests/digital/tb_timing/results.txt q {order_ok sel_ok}}
          corners {nominal speed_worst vce_worst} mc 0
          use {{cells/timing/bench/timing.limits order_ok both} {cells/timing/bench/timing.limits sel_ok both}}}
 
         {id pulse_gap line "non-overlap of the sampling pulses (n gates, p gates, switch windows)"
          brief derived from "docs/spec.md 11" first {5e-12 -} limit {5e-12 -} revision {}
-         unit ps scale 1e-12 block timing bench "timing block, extracted (Magic C), four switches"
+         unit ps scale 1e-12 block timing bench "timing block, extracted (Magic C), loaded by four extracted tgate_m"
          src {file tests/digital/tb_timing/results.txt q {gap_p gap_pb gap_sw} si 1e-12}
          corners {nominal speed_worst vce_worst} mc 0
          use {{cells/timing/bench/timing.limits gap_p min 1e-12} {cells/timing/bench/timing.limits gap_pb min 1e-12} {cells/timing/bench/timing.limits gap_sw min 1e-12}}}
 
         {id pulse_window line "switch on-window (track time)"
          brief derived from "docs/spec.md 11" first {150e-12 200e-12} limit {150e-12 200e-12} revision {}
-         unit ps scale 1e-12 block timing bench "timing block, extracted (Magic C), four switches"
+         unit ps scale 1e-12 block timing bench "timing block, extracted (Magic C), loaded by four extracted tgate_m"
          src {file tests/digital/tb_timing/results.txt q {width_min width_max} si 1e-12}
          corners {nominal speed_worst vce_worst} mc 0
          use {{cells/timing/bench/timing.limits width_min min 1e-12} {cells/timing/bench/timing.limits width_max max 1e-12}}}
 
         {id channel_skew line "systematic sampling-instant skew of a channel against the 200 ps grid"
          brief derived from "docs/spec.md 11" first {- 5e-12} limit {- 5e-12} revision {}
-         unit ps scale 1e-12 block timing bench "timing block, extracted (Magic C), four switches"
+         unit ps scale 1e-12 block timing bench "timing block, extracted (Magic C), loaded by four extracted tgate_m"
          src {file tests/digital/tb_timing/results.txt q skew si 1e-12}
          corners {nominal speed_worst vce_worst} mc 0
          use {{cells/timing/bench/timing.limits skew max 1e-12}}}
 
         {id np_skew line "n-gate against p-gate skew at the sampling edge"
          brief derived from "docs/spec.md 11" first {- 40e-12} limit {- 40e-12} revision {}
-         unit ps scale 1e-12 block timing bench "timing block, extracted (Magic C), four switches"
+         unit ps scale 1e-12 block timing bench "timing block, extracted (Magic C), loaded by four extracted tgate_m"
          src {file tests/digital/tb_timing/results.txt q np_skew si 1e-12}
          corners {nominal speed_worst vce_worst} mc 0
          use {{cells/timing/bench/timing.limits np_skew max 1e-12}}}

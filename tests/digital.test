@@ -161,6 +161,11 @@ set res {}
 foreach cell {abbar encoder mux timing} {
     dict set res $cell [signoff::run [file join $root cells $cell] [file join $work $cell]]
 }
+# the timing block's load: the drawn sampling switch (cells/tgate, variant tgate_m), signed off and
+# extracted here; the timing bench is loaded by four of its extracted netlist (issue 23)
+set tgm [file join $work tgate_m]
+set res_tgm [signoff::run [file join $root cells tgate] $tgm {} tgate_m]
+set tgm_c [file join $tgm tgate_m_c.spice]
 
 # the benches on the extracted (Magic C) netlists start here, in the background (the longest
 # first): at the ci corners into the folders the ledger reads, the negative controls at the
@@ -190,7 +195,8 @@ if {[selected digital-6.1 digital-6.3]} {
     bench_start tb_mux $tbm -out [file join $work tb_mux] -corners ci -netlist [file join $work mux mux_c.spice]
 }
 if {[selected digital-4.1 digital-4.3]} {
-    bench_start tb_timing $tbt -out [file join $work tb_timing] -corners ci -netlist [file join $work timing timing_c.spice]
+    bench_start tb_timing $tbt -out [file join $work tb_timing] -corners ci -netlist [file join $work timing timing_c.spice] \
+        -switch $tgm_c
 }
 if {[selected digital-6.2]} {
     bench_start tb_mux_swap $tbm -out [file join $work tb_mux_swap] -corners nominal -swap {0 1} \
@@ -202,7 +208,7 @@ if {[selected digital-5.2]} {
 }
 if {[selected digital-4.2]} {
     bench_start tb_timing_swap $tbt -out [file join $work tb_timing_swap] -corners nominal -swap {1 2} \
-        -netlist [file join $work timing timing_c.spice]
+        -netlist [file join $work timing timing_c.spice] -switch $tgm_c
 }
 
 foreach cell {abbar encoder mux timing} {
@@ -210,6 +216,9 @@ foreach cell {abbar encoder mux timing} {
         signoff::summary $cell [dict get $res $cell]
     } "SIGNOFF $cell: PASS (build ok, extract ok, netlist ok, klayout_drc ok, klayout_lvs ok, netgen_lvs ok, parasitics ok, magic_drc ok)"
 }
+test digital-2.6 {the timing block's load, the drawn sampling switch tgate_m, signs off} {
+    signoff::summary tgate_m $res_tgm
+} "SIGNOFF tgate_m: PASS (build ok, extract ok, netlist ok, klayout_drc ok, klayout_lvs ok, netgen_lvs ok, parasitics ok, magic_drc ok)"
 test digital-2.5 {the committed schematics are the ones the gate lists write now} {
     set stale {}
     foreach cell {abbar encoder mux timing} {
@@ -250,6 +259,103 @@ test digital-4.3 {timing bench at the ci corners: every quantity measured at all
     list [ledger::incomplete $rc $out [file join $work tb_timing] [file join $root cells timing bench timing.limits] $ci_tags] \
         [ledger::foreign_fails $out tests/digital/tb_timing/results.txt]
 } {{} {}}
+
+# ---- the timing bench's load (issue 23, case shared/cases/c-timing-load): the drawn switch, not
+# a lighter stand-in. The problems of a bench deck's load against the drawn switch's netlist sw:
+# the deck must include sw and connect four tgate_m by sw's own port names (CLK = Pk, CLKB = PBk,
+# OUT = the hold node hk, IN = in, VDD = vdds, VSS = 0), and carry no MOS of its own.
+proc load_problems {deck sw} {
+    set p {}
+    set lines [split [flow::slurp $deck] \n]
+    if {[lsearch -exact $lines ".include $sw"] < 0} { lappend p "no .include $sw" }
+    set ports [flow::subckt_ports $sw tgate_m]
+    foreach k {0 1 2 3} {
+        set want [dict create IN in OUT h$k CLK p$k CLKB pb$k VDD vdds VSS 0]
+        set l [lsearch -inline -regexp $lines "^XSW$k\\s"]
+        set t [regexp -all -inline {\S+} $l]
+        if {[lindex $t end] ne "tgate_m" || [llength $t] != [llength $ports] + 2} { lappend p "channel $k: no tgate_m instance"; continue }
+        foreach port $ports net [lrange $t 1 end-1] {
+            if {$net ne [dict get $want [string toupper $port]]} { lappend p "channel $k: $port on $net" }
+        }
+    }
+    foreach l $lines { if {[regexp -nocase {^x\S*\s.*\ssg13_lv_[np]mos\s} $l]} { lappend p "MOS in the bench: [lindex $l 0]" } }
+    return $p
+}
+# The stand-in the bench used before issue 23: n and p 32/0.13 um and one pair of 16 um dummies
+# on the hold side, no wiring.
+set standin [file join $work standin_switch.spice]
+flow::spit $standin ".subckt tgate_m IN OUT CLK CLKB VDD VSS
+XSN IN CLK OUT VSS sg13_lv_nmos w=32u l=0.13u ng=8
+XSP IN CLKB OUT VDD sg13_lv_pmos w=32u l=0.13u ng=8
+XDN OUT CLKB OUT VSS sg13_lv_nmos w=16u l=0.13u ng=4
+XDP OUT CLK OUT VDD sg13_lv_pmos w=16u l=0.13u ng=4
+.ends
+"
+# Second way (independent of the timing bench): the charge a switch netlist takes from CLK and
+# from CLKB on complementary 0 -> VDD / VDD -> 0 ramps of 20 ps at ss, 85 C, VDDL 1.08 V (IN at
+# 1.0 V, OUT to 150 fF), integrated over 650 ps; returns {fF_clk fF_clkb} (charge / 1.08 V).
+proc gate_charge {sw dir} {
+    set ports [flow::subckt_ports $sw tgate_m]
+    set map [dict create IN in OUT h CLK clk CLKB clkb VDD vdds VSS 0]
+    set s "* gate charge of $sw\n.lib cornerMOSlv.lib mos_ss\n.temp 85\n.include $sw\n"
+    append s "VDD vdds 0 1.08\nVIN in 0 1.0\nVA clk 0 PWL(0 0 100p 0 120p 1.08)\nVB clkb 0 PWL(0 1.08 100p 1.08 120p 0)\n"
+    append s "XSW [join [lmap q $ports {dict get $map [string toupper $q]}]] tgate_m\nCH h 0 150f\n"
+    append s ".control\ntran 0.5p 700p\nmeas tran qa integ i(VA) from=50p to=700p\nmeas tran qb integ i(VB) from=50p to=700p\n"
+    append s "echo \"RESULT qa \$&qa\"\necho \"RESULT qb \$&qb\"\nquit\n.endc\n.end\n"
+    file mkdir $dir
+    flow::spit [file join $dir q.cir] $s
+    set log [flow::ngspice [file join $dir q.cir] $dir]
+    if {![regexp {RESULT qa (\S+)} $log -> qa] || ![regexp {RESULT qb (\S+)} $log -> qb]} { error "gate_charge: no result in $dir" }
+    return [list [expr {-$qa / 1.08e-15}] [expr {$qb / 1.08e-15}]]
+}
+set ss ss_T85_Llow
+test digital-4.4 {the timing bench's load is the drawn switch: four extracted tgate_m connected by port name, no MOS of the bench's own} {
+    lassign [bench_wait tb_timing] rc out
+    set deck [file join $work tb_timing $ss tb_timing.cir]
+    list [regexp {load 4 x tgate_m \S+: ports IN OUT CLK CLKB VDD VSS, 20 sg13_lv_nmos, 20 sg13_lv_pmos} $out] \
+        [load_problems $deck $tgm_c]
+} {1 {}}
+test digital-4.5 {negative control: a deck loaded by the old stand-in, or with its own MOS, or with CLK and CLKB swapped, is not the drawn load} {
+    set deck [file join $work tb_timing $ss tb_timing.cir]
+    set txt [flow::slurp $deck]
+    set bad [file join $work deck_bad.cir]
+    flow::spit $bad [string map [list ".include $tgm_c" ".include $standin"] $txt]
+    set a [llength [load_problems $bad $tgm_c]]
+    flow::spit $bad [string map [list "XSW0 " "XSN0 in p0 h0 0 sg13_lv_nmos w=32u l=0.13u ng=8\nXSW0 "] $txt]
+    set b [load_problems $bad $tgm_c]
+    regexp -line {^XSW1 .*$} $txt l1
+    set l2 [join [lmap t [regexp -all -inline {\S+} $l1] {expr {$t eq "p1" ? "pb1" : $t eq "pb1" ? "p1" : $t}}]]
+    flow::spit $bad [string map [list $l1 $l2] $txt]
+    set c [load_problems $bad $tgm_c]
+    list [expr {$a > 0}] [lindex $b 0] $c
+} {1 {MOS in the bench: XSN0} {{channel 1: CLK on pb1} {channel 1: CLKB on p1}}}
+test digital-4.6 {the bench refuses to run without the switch, and on a switch netlist with other ports} {
+    set a [catch {exec $tclsh $tbt -out [file join $work tb_noswitch] -netlist [file join $work timing timing_c.spice]} ea]
+    set f [file join $work switch_ports.spice]
+    flow::spit $f [string map {"CLKB VDD VSS" "CLKB VDD GND"} [flow::slurp $standin]]
+    set b [catch {exec $tclsh $tbt -out [file join $work tb_badports] -netlist [file join $work timing timing_c.spice] -switch $f} eb]
+    list $a [string match "*-switch FILE*required*" $ea] $b [string match "*expected CLK CLKB IN OUT VDD VSS*" $eb]
+} {1 1 1 1}
+test digital-4.7 {second way: the gate charge of the drawn switch (extracted) is the case's 140/141 fF (+-10 %), three times the stand-in's 45/51 fF} {
+    lassign [gate_charge $tgm_c [file join $work qgate_drawn]] qa qb
+    lassign [gate_charge $standin [file join $work qgate_standin]] sa sb
+    puts "gate charge at ss/85 C/1.08 V: drawn tgate_m CLK [format %.1f $qa] fF, CLKB [format %.1f $qb] fF; stand-in [format %.1f $sa] / [format %.1f $sb] fF"
+    list [expr {abs($qa - 140) <= 14}] [expr {abs($qb - 141) <= 14.1}] [expr {abs($sa - 45) <= 4.5}] [expr {abs($sb - 51) <= 5.1}] \
+        [expr {$qa > 2.5 * $sa && $qb > 2.5 * $sb}]
+} {1 1 1 1 1}
+test digital-4.8 {case c-timing-load: on the drawn switch at speed_worst the shortest window is 103.5 ps (+-3) and the skew 7.0 ps (+-1), and the ledger judges pulse_window and channel_skew NOT MET there} {
+    bench_wait tb_timing
+    set d [file join $work tb_timing]
+    set w [value $d width_min $ss]; set k [value $d skew $ss]
+    puts "case c-timing-load: width_min $w ps, skew $k ps at $ss"
+    set st {}
+    foreach id {pulse_window channel_skew} {
+        set r [lsearch -inline -index 1 [ledger::load] $id]
+        set f [ledger::fill $r [file join $root build] ""]
+        lappend st [dict get $f status] [string match "*speed_worst: * past the limit*" [dict get $f reason]]
+    }
+    list [expr {abs($w - 103.5) <= 3}] [expr {abs($k - 7.0) <= 1}] $st
+} {1 1 {{NOT MET} 1 {NOT MET} 1}}
 
 test digital-5.1 {truth table at speed at tt: 16 codes and the 28 near-transition bubbles (extracted, every limit met at tt)} {
     lassign [bench_wait tb_encoder] rc out secs

@@ -94,8 +94,9 @@ proc datasheet::write {cell build tb corners ext} {
     append s "\n## Benches (extracted netlist ${cell}_$ext.spice)\n\n"
     switch -- $cell {
         timing {
-            append s "Timing check, cells/timing/bench/tb_timing.tcl, corners `$corners`: four sampling switches\n"
-            append s "(32/0.13 um n and p, half-size dummies, 150 fF) on P/PB; times in ps, power in mW.\n\n"
+            append s "Timing check, cells/timing/bench/tb_timing.tcl, corners `$corners`: P/PB loaded by four of the\n"
+            append s "drawn sampling switch tgate_m as extracted (tgate_m_$ext.spice of cells/tgate: n and p 32/0.13 um, a\n"
+            append s "half-size dummy switch on each side, its wiring), each into 150 fF; times in ps, power in mW.\n\n"
             append s "!\[timing\](timing.png)\n\n"
             if {[dict exists $tb timing]} { append s [table [dict get $tb timing] [file join $top cells timing bench timing.limits]] }
         }

@@ -9,7 +9,9 @@
 #             runs on the spec's `ci` set.
 #   -extract: which extracted netlist the benches use: c (Magic C, default) or rc.
 # Steps per cell: the schematic in the repository must equal the one the gate list writes now
-# (a stale schematic is a FAIL), flow/signoff.tcl's steps, then the benches. The last line is
+# (a stale schematic is a FAIL), flow/signoff.tcl's steps, then the benches (the timing bench is
+# loaded by four of the drawn sampling switch tgate_m, signed off into <build>/tgate_m and
+# extracted like the blocks). The last line is
 #   DIGITAL: PASS|FAIL (<per-cell verdicts>)
 set here [file dirname [file normalize [info script]]]
 set top  [file normalize [file join $here .. .. ..]]
@@ -54,6 +56,15 @@ foreach cell $cells {
     note $cell signoff [string match "*: PASS *" $line]
 }
 
+# ---- the timing block's load: the drawn sampling switch tgate_m (cells/tgate), signed off here
+# so that the timing bench is loaded by its extracted netlist (issue 23)
+if {"timing" in $cells} {
+    set res [signoff::run [file join $top cells tgate] [file join $build tgate_m] {} tgate_m]
+    set line [signoff::summary tgate_m $res]
+    puts $line
+    note timing "load tgate_m signoff" [string match "*: PASS *" $line]
+}
+
 # ---- benches on the extracted netlists
 proc bench {cell name script args} {
     global build
@@ -67,7 +78,8 @@ proc bench {cell name script args} {
 set tb [dict create]
 if {"timing" in $cells} {
     dict set tb timing [bench timing bench [file join $top cells timing bench tb_timing.tcl] \
-        -netlist [file join $build timing timing_$ext.spice] -corners $corners]
+        -netlist [file join $build timing timing_$ext.spice] -corners $corners \
+        -switch [file join $build tgate_m tgate_m_$ext.spice]]
 }
 if {"encoder" in $cells && "abbar" in $cells} {
     set a [file join $build abbar abbar_$ext.spice]; set e [file join $build encoder encoder_$ext.spice]

@@ -1,12 +1,18 @@
 # tb_timing.tcl -- 4-channel timing check of the timing block (counter, pulse decoder, drivers),
-# loaded by four real sampling switches (docs/spec.md: lv transmission gate 32/0.13 um n and p,
-# half-size dummies, 150 fF hold capacitor, input at the 1.0 V common mode), judged by
-# flow/checker.tcl.
+# loaded by four of the drawn sampling switches tgate_m (cells/tgate: n and p 32/0.13 um, a
+# half-size dummy switch on each side, with its wiring when the netlist is an extraction), each
+# into a 150 fF hold capacitor from an input at the 1.0 V common mode, judged by flow/checker.tcl.
 #
-#   tclsh tb_timing.tcl -out DIR ?-netlist FILE? ?-corners ci? ?-limits FILE? ?-ncyc 4?
-#                       ?-wave TAG?
+#   tclsh tb_timing.tcl -out DIR -switch FILE ?-netlist FILE? ?-corners ci? ?-limits FILE?
+#                       ?-ncyc 4? ?-period 400e-12?
 #   -netlist: a SPICE file with .subckt timing (ports in the order of gates.tcl); default: the
 #             schematic-level netlist written from the gate list (matchgrid::logic_spice).
+#   -switch:  a SPICE file with .subckt tgate_m, the sampling switch as drawn: the extracted
+#             netlist of the signed-off layout (tgate_m_c.spice) for every figure that is
+#             reported. Required: the switch is the block's load and sets its edges (issue 23:
+#             a lighter stand-in switch passed the window and skew lines the drawn one fails).
+#             Its ports are connected by name (IN OUT CLK CLKB VDD VSS, in any order):
+#             CLK = Pk, CLKB = PBk, OUT = the hold node, VDD/VSS = the switch wells (VDDS, 0).
 #   -corners: a set of matchgrid::logic_corners (nominal, ci, speed_worst, vce_worst, digital).
 #   -swap {1 2}: connects outputs k and j (P and PB) the wrong way round in the bench (negative
 #             control: the order check must fail).
@@ -36,7 +42,7 @@ source [file join $top lib matchgrid tap.tcl]
 source [file join $top lib matchgrid logic.tcl]
 source [file join $here .. gates.tcl]
 
-set opt [dict create -out "" -netlist "" -corners ci -limits [file join $here timing.limits] -ncyc 4 -wave "" -period 400e-12 -swap "" -tags ""]
+set opt [dict create -out "" -switch "" -netlist "" -corners ci -limits [file join $here timing.limits] -ncyc 4 -wave "" -period 400e-12 -swap "" -tags ""]
 foreach {k v} $argv {
     if {![dict exists $opt $k]} { puts stderr "tb_timing: unknown option $k"; exit 2 }
     dict set opt $k $v
@@ -70,6 +76,23 @@ if {$pl ne [string tolower $timing_ports]} { die "$net: ports '$pl' differ from 
 set ndev [flow::count_devices $net timing]
 puts "tb_timing: DUT $net: [flow::devsum $ndev]"
 
+# the load: the drawn sampling switch, connected by port name
+set sw [dict get $opt -switch]
+if {$sw eq ""} { die "-switch FILE (the tgate_m netlist, extracted) is required" }
+set sw [file normalize $sw]
+if {![file exists $sw]} { die "switch netlist $sw not found" }
+if {[catch {flow::subckt_ports $sw tgate_m} swports]} { die $swports }
+set want {CLK CLKB IN OUT VDD VSS}
+if {[lsort [string toupper $swports]] ne $want} { die "$sw: tgate_m ports '$swports', expected $want in any order" }
+set swdev [flow::count_devices $sw tgate_m]
+puts "tb_timing: load 4 x tgate_m $sw: ports $swports, [flow::devsum $swdev]"
+# the instance line of channel k's switch
+proc switch_line {k} {
+    global swports
+    set map [dict create IN in OUT h$k CLK p$k CLKB pb$k VDD vdds VSS 0]
+    return "XSW$k [join [lmap p $swports {dict get $map [string toupper $p]}]] tgate_m\n"
+}
+
 set T [dict get $opt -period]
 set t0 [expr {4 * $T}]
 set t1 [expr {$t0 + $ncyc * 2 * $T}]
@@ -79,11 +102,11 @@ foreach k {0 1 2 3} { lappend sigs pb$k }
 foreach k {0 1 2 3} { lappend sigs sel$k }
 
 proc deck {c} {
-    global net T t0 t1 sigs
+    global net sw T t0 t1 sigs
     set vdd [dict get $c vdd]
     set tr 20e-12
     set s "* timing bench [dict get $c tag]\n.lib cornerMOSlv.lib mos_[dict get $c mos]\n.temp [dict get $c temp]\n"
-    append s ".include $net\n"
+    append s ".include $net\n.include $sw\n"
     append s "VDD vdd 0 $vdd\nVDDS vdds 0 $vdd\nVIN in 0 1.0\n"
     append s "VCLK clk 0 PULSE(0 $vdd 100p $tr $tr [expr {$T/2 - $tr}] $T)\n"
     append s "VCLKB clkb 0 PULSE($vdd 0 100p $tr $tr [expr {$T/2 - $tr}] $T)\n"
@@ -94,12 +117,8 @@ proc deck {c} {
     }
     append s "X1 vdd clk clkb [join [lmap k $o {string cat p $k}]] [join [lmap k $o {string cat pb $k}]] [join [lmap k $o {string cat sel $k}]] 0 timing\n"
     foreach k {0 1 2 3} {
-        # docs/spec.md sampling switch: n and p 32/0.13 (8 fingers of 4 um), half-size dummies
-        # on the hold side driven by the opposite phase, 150 fF hold capacitance
-        append s "XSN$k in p$k h$k 0 sg13_lv_nmos w=32u l=0.13u ng=8\n"
-        append s "XSP$k in pb$k h$k vdds sg13_lv_pmos w=32u l=0.13u ng=8\n"
-        append s "XDN$k h$k pb$k h$k 0 sg13_lv_nmos w=16u l=0.13u ng=4\n"
-        append s "XDP$k h$k p$k h$k vdds sg13_lv_pmos w=16u l=0.13u ng=4\n"
+        # the drawn sampling switch into the 150 fF hold capacitance of docs/spec.md
+        append s [switch_line $k]
         append s "CH$k h$k 0 150f\n"
         # the output mux's select input (4 NAND2 gates, about 12 fF)
         append s "CS$k sel$k 0 12f\n"
