@@ -161,12 +161,25 @@ No limit above changes here; this records how the 5 GS/s rate is clocked.
   The clock source (outside this block) must therefore hold the duty cycle within about +-1 %,
   or the even/odd skew must be calibrated with the channel offsets; the bench drives an ideal
   50 % pair, so the datasheet's skew is the block's own contribution only.
-- **Measured with this scheme (extracted timing block, 45 corners, cells/timing/docs/timing.md):**
-  four ordered, non-overlapping pulses at all 45 corners (450 of 450 checks): min switch gap
-  6.15 ps (ff/-40 C/1.32 V; limit 5) to 37.4 ps (ss/85 C/1.08 V), on-windows 154.2 ps (ss/85 C/
-  1.08 V; limit 150) to 195.1 ps, channel skew 0.6-4.4 ps (limit 5), n/p skew 3.4-26.9 ps
-  (limit 40), 4.6-8.0 mW from VDDL. The margins are thin at both ends (1.2 ps of gap at ff,
-  4.2 ps of window at ss): the slot gates trade one against the other (cells/timing/gates.tcl).
+- **Measured with this scheme (extracted timing block loaded by four extracted tgate_m, 45
+  corners, cells/timing/docs/timing.md):** 434 of 450 checks pass; every failure is at VDDL low
+  (1.08 V). At ss/1.08 V (-40, 27, 85 C) the on-window is 111.2, 107.7 and 103.8 ps (limit 150),
+  the channel skew 6.5-7.1 ps (limit 5), the n/p skew up to 60.3 ps (limit 40), the select check
+  fails at all three and the order check at 85 C; at fs/85 C/1.08 V the window is 148.4 ps, and
+  the select check fails at the three fs/1.08 V corners. At the other corners: windows
+  151.1-193.9 ps, skew 0.45-3.1 ps, n/p skew 4.1-10.7 ps. At all 45: switch gap 7.5 ps
+  (ff/-40 C/1.32 V; limit 5) or more, 5.0-9.65 mW from VDDL (limit 10). The ledger rows `pulse_order`, `pulse_window`,
+  `channel_skew` and `np_skew` are NOT MET at speed_worst.
+- **Why (issue 23):** the drawn switch takes 139.8 fF of charge from P and 141.0 fF from PB on a
+  20 ps edge at ss/85 C/1.08 V (CLK/CLKB wiring and both dummy switches included; its schematic
+  takes 79 fF). The figures this section printed before (windows 154.2-195.1 ps, skew 0.6-4.4 ps,
+  all 450 checks) came from a bench loaded by a lighter stand-in (32 um n and p with one pair of
+  16 um dummies, no wiring: 44.8/50.7 fF). With the drawn load the P/PB drivers (2 fingers of
+  3.2/6.4 um) do not slew in the slot at ss/1.08 V: P reaches 0.74 V of 1.08 V. Larger final
+  drivers alone make it worse (4 fingers: no pulse at all at ss/85 C/1.08 V in the extracted
+  layout), so the block needs its driver chain redesigned for the drawn load; not done yet.
+- The clock margins are thin at both ends: the slot gates trade the ff gap against the ss window
+  (cells/timing/gates.tcl).
   The earlier counter (a TG latch loop of five elements with an inverter ci) did not run at ss
   with VDDL 1.08 V after extraction: the loop took longer than the 400 ps period and locked into
   a divide-by-three mode (measured B period 1200 ps); the B stage is now a C2MOS clocked inverter
