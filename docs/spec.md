@@ -175,9 +175,16 @@ No limit above changes here; this records how the 5 GS/s rate is clocked.
   takes 79 fF). The figures this section printed before (windows 154.2-195.1 ps, skew 0.6-4.4 ps,
   all 450 checks) came from a bench loaded by a lighter stand-in (32 um n and p with one pair of
   16 um dummies, no wiring: 44.8/50.7 fF). With the drawn load the P/PB drivers (2 fingers of
-  3.2/6.4 um) do not slew in the slot at ss/1.08 V: P reaches 0.74 V of 1.08 V. Larger final
-  drivers alone make it worse (4 fingers: no pulse at all at ss/85 C/1.08 V in the extracted
-  layout), so the block needs its driver chain redesigned for the drawn load; not done yet.
+  3.2/6.4 um) do not slew in the slot at ss/1.08 V: P reaches 0.74 V of 1.08 V.
+- **Resizing tried (extracted, spot corners; none adopted):** larger drivers alone make it worse
+  (final stage 4 fingers: no pulse at all at ss/85 C/1.08 V): the NOR slot gate's output still
+  carries a full 189 ps pulse there, but its slow series-stack start erodes it stage by stage, and
+  a larger driver loads it more. Scaling the slot gates with the drivers reaches windows of
+  154.6-160.5 ps at ss/1.08 V, but then the switch gap at the fast 1.32 V corners falls to
+  -2.6..4.6 ps (limit 5) and the block draws 11.2-11.7 mW at ff/-40 C/1.32 V (limit 10; 9.57 mW
+  now). The gap made by the stack asymmetry changes 6-10x over the corners, so window and gap
+  are not both met by sizing: the block needs a non-overlap that varies less over the corners and
+  power saved in the counter or the slot clocks kd/kbd. Not done here.
 - The clock margins are thin at both ends: the slot gates trade the ff gap against the ss window
   (cells/timing/gates.tcl).
   The earlier counter (a TG latch loop of five elements with an inverter ci) did not run at ss

@@ -52,11 +52,14 @@ structure and delay (no n/p gate skew from an odd inverter).
 Non-overlap: a slot starts through a series stack (NOR: 2 PMOS, NAND: 2 NMOS) and ends through
 a single device, so it starts late and ends early: that edge asymmetry is the gap. It sets the
 switch gap at the fast corner against the on-window at the slow one (extracted, spot corners
-ss/-40 and 85 C/1.08 V, ff/-40 and 85 C/1.32 V): NOR PMOS 9.0 / NAND NMOS 4.4 um gave
+ss/-40 and 85 C/1.08 V, ff/-40 and 85 C/1.32 V; these sizes were chosen on a lighter
+stand-in switch load, 45 fF per phase): NOR PMOS 9.0 / NAND NMOS 4.4 um gave
 windows of 144-147 ps at ss (limit 150); 10.0 / 5.0 gave a 5.1 ps gap at ff (limit 5);
 9.6 / 4.8 gave 154-158 ps and 6.1-6.6 ps but a 4.8 ps PB gap at sf/1.32 V (45 corners);
 9.6 / 4.4 gives 154 ps at ss/85 C/1.08 V and a 7.2 ps switch gap at sf/1.32 V. (An explicit
 s.delay(s) stage cost 70 ps of the 200 ps at tt: FO4 is 43 ps.)
+On the drawn switch tgate_m (140 fF per phase, extracted; issue 23) the block misses its window,
+skew, n/p skew and select lines at ss/1.08 V (103.8 ps at 85 C): docs/spec.md section 11.
 SEL0..3: !ns through one inverter (one-hot, for the output mux).
 Ports: VDD CLK CLKB P0..P3 PB0..PB3 SEL0..SEL3 VSS
 ```
