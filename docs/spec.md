@@ -181,7 +181,7 @@ No limit above changes here; this records how the 5 GS/s rate is clocked.
   carries a full 189 ps pulse there, but its slow series-stack start erodes it stage by stage, and
   a larger driver loads it more. Scaling the slot gates with the drivers reaches windows of
   154.6-160.5 ps at ss/1.08 V, but then the switch gap at the fast 1.32 V corners falls to
-  -2.6..4.6 ps (limit 5) and the block draws 11.2-11.7 mW at ff/-40 C/1.32 V (limit 10; 9.57 mW
+  -2.6..4.6 ps (limit 5) and the block draws 11.4-11.7 mW at ff/-40 C/1.32 V (limit 10; 9.57 mW
   now). The gap made by the stack asymmetry changes 6-10x over the corners, so window and gap
   are not both met by sizing: the block needs a non-overlap that varies less over the corners and
   power saved in the counter or the slot clocks kd/kbd. Not done here.
