@@ -383,6 +383,15 @@ proc flow::subckt_ports {file cell} {
     }
     error "no .subckt $cell in $file"
 }
+# The nets of an instance connected by port name: netmap maps each port name to its net, and the
+# nets come in the order of ports (a subcircuit's own, flow::subckt_ports); a port that netmap
+# does not name is an error.
+proc flow::port_nets {ports netmap} {
+    lmap p $ports {
+        if {![dict exists $netmap $p]} { error "unknown port $p" }
+        dict get $netmap $p
+    }
+}
 
 # The model of a device line: X lines name it as the last token before the first
 # param=value; M/Q/R/C lines likewise (CDL), else by letter.

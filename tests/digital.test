@@ -295,11 +295,10 @@ XDP OUT CLK OUT VDD sg13_lv_pmos w=16u l=0.13u ng=4
 # from CLKB on complementary 0 -> VDD / VDD -> 0 ramps of 20 ps at ss, 85 C, VDDL 1.08 V (IN at
 # 1.0 V, OUT to 150 fF), integrated over 650 ps; returns {fF_clk fF_clkb} (charge / 1.08 V).
 proc gate_charge {sw dir} {
-    set ports [flow::subckt_ports $sw tgate_m]
-    set map [dict create IN in OUT h CLK clk CLKB clkb VDD vdds VSS 0]
+    set ports [string toupper [flow::subckt_ports $sw tgate_m]]
     set s "* gate charge of $sw\n.lib cornerMOSlv.lib mos_ss\n.temp 85\n.include $sw\n"
     append s "VDD vdds 0 1.08\nVIN in 0 1.0\nVA clk 0 PWL(0 0 100p 0 120p 1.08)\nVB clkb 0 PWL(0 1.08 100p 1.08 120p 0)\n"
-    append s "XSW [join [lmap q $ports {dict get $map [string toupper $q]}]] tgate_m\nCH h 0 150f\n"
+    append s "XSW [join [flow::port_nets $ports {IN in OUT h CLK clk CLKB clkb VDD vdds VSS 0}]] tgate_m\nCH h 0 150f\n"
     append s ".control\ntran 0.5p 700p\nmeas tran qa integ i(VA) from=50p to=700p\nmeas tran qb integ i(VB) from=50p to=700p\n"
     append s "echo \"RESULT qa \$&qa\"\necho \"RESULT qb \$&qb\"\nquit\n.endc\n.end\n"
     file mkdir $dir

@@ -119,6 +119,9 @@ test flow-neg-missing {missing result files and GDS are errors, not passes} {
 } {1 1 1 1}
 
 # ---- bad input
+test flow-port-nets {an instance connected by port name: nets in the subcircuit's port order; a port the map does not name is an error} {
+    list [flow::port_nets {IN OUT CLK} {CLK c OUT o IN i}] [catch {flow::port_nets {IN GND} {IN i}} e] $e
+} {{i o c} 1 {unknown port GND}}
 test flow-bad-cellname {a cell description without a cell name is a clear error} {
     set d [file join $work badcell]; file mkdir $d
     flow::spit [file join $d cell.tcl] "set layout x.tcl\nset schematic x.sch\n"

@@ -66,15 +66,7 @@ proc tbench::deck {dut cell ports c chold raw tag} {
     append s "VCK ck 0 PWL(0 0 0.1n 0 '0.1n+tr' {vdd} 1.1n {vdd} '1.1n+tr' 0 1.5n 0 '1.5n+tr' {vdd} 1.7n {vdd} '1.7n+tr' 0)\n"
     append s "VCKB ckb 0 PWL(0 {vdd} 0.1n {vdd} '0.1n+tr' 0 1.1n 0 '1.1n+tr' {vdd} 1.5n {vdd} '1.5n+tr' 0 1.7n 0 '1.7n+tr' {vdd})\n"
     append s "CH out 0 $chold\n"
-    set conn {}
-    foreach p $ports {
-        switch -- $p {
-            IN { lappend conn in } OUT { lappend conn out } CLK { lappend conn ck } CLKB { lappend conn ckb }
-            VDD { lappend conn vdd } VSS { lappend conn 0 }
-            default { error "unknown port $p" }
-        }
-    }
-    append s "X1 [join $conn] $cell\n"
+    append s "X1 [join [flow::port_nets $ports {IN in OUT out CLK ck CLKB ckb VDD vdd VSS 0}]] $cell\n"
     return $s
 }
 

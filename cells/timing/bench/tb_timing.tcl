@@ -88,9 +88,8 @@ set swdev [flow::count_devices $sw tgate_m]
 puts "tb_timing: load 4 x tgate_m $sw: ports $swports, [flow::devsum $swdev]"
 # the instance line of channel k's switch
 proc switch_line {k} {
-    global swports
-    set map [dict create IN in OUT h$k CLK p$k CLKB pb$k VDD vdds VSS 0]
-    return "XSW$k [join [lmap p $swports {dict get $map [string toupper $p]}]] tgate_m\n"
+    set nets [flow::port_nets [string toupper $::swports] [list IN in OUT h$k CLK p$k CLKB pb$k VDD vdds VSS 0]]
+    return "XSW$k [join $nets] tgate_m\n"
 }
 
 set T [dict get $opt -period]
