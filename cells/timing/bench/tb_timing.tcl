@@ -42,7 +42,7 @@ source [file join $top lib matchgrid tap.tcl]
 source [file join $top lib matchgrid logic.tcl]
 source [file join $here .. gates.tcl]
 
-set opt [dict create -out "" -switch "" -netlist "" -corners ci -limits [file join $here timing.limits] -ncyc 4 -wave "" -period 400e-12 -swap "" -tags ""]
+set opt [dict create -out "" -switch "" -netlist "" -corners ci -limits [file join $here timing.limits] -ncyc 4 -period 400e-12 -swap "" -tags ""]
 foreach {k v} $argv {
     if {![dict exists $opt $k]} { puts stderr "tb_timing: unknown option $k"; exit 2 }
     dict set opt $k $v
