@@ -5,8 +5,10 @@
 #   flow::magic_extract outdir cell lvs|c|rc      -> extracted SPICE netlist (fresh Magic session)
 #   flow::magic_drc     outdir cell               -> dict count/rules (full style, run last)
 #   flow::klayout_drc   gds cell rundir           -> dict count/rules from the kit deck's .lyrdb
-#   flow::klayout_lvs   gds cdl cell rundir       -> dict verdict/devices from the kit deck's .lvsdb
+#   flow::klayout_lvs   gds cdl cell rundir ports -> dict verdict/devices from the kit deck's .lvsdb
 #   flow::netgen_lvs    lay sch cell outfile      -> dict verdict/devices from netgen's report
+#       (both fail on device sizes past the kit's tolerance and on a schematic port order
+#        that is not the layout's)
 #   flow::xschem_netlist sch outfile              -> ngspice-style netlist (top as .subckt)
 #   flow::spice_to_cdl  spice cdl                 -> CDL netlist for the KLayout deck
 #   flow::count_devices netlist ?cell?            -> dict model -> count (flattened)
@@ -268,8 +270,11 @@ proc flow::klayout_drc {gds cell rundir args} {
 
 # Kit LVS deck against a CDL netlist. It exits 0 on a mismatch: the verdict is read
 # from the .lvsdb (flow/lvsdb_report.py) and its Status line, device counts by type
-# must agree and be non-zero on both sides.
-proc flow::klayout_lvs {gds cdl cell rundir args} {
+# must agree and be non-zero on both sides. A GDS has no port order, so `ports` gives the
+# layout's (its Magic port numbering, as in its extracted netlist: flow::layout_ports): each
+# port must be a pin of the layout and the schematic's subcircuit must list them in that order.
+proc flow::klayout_lvs {gds cdl cell rundir ports args} {
+    if {![llength $ports]} { fail "klayout_lvs: the layout's port order of $cell was not given" }
     if {![file exists $gds]} { fail "klayout_lvs: GDS $gds missing" }
     if {![file exists $cdl]} { fail "klayout_lvs: CDL $cdl missing" }
     if {[dict size [count_devices $cdl $cell]] == 0} { fail "klayout_lvs: schematic CDL $cdl has no devices in $cell" }
@@ -291,9 +296,11 @@ proc flow::klayout_lvs {gds cdl cell rundir args} {
                  [file join [root] flow lvsdb_report.py] [lindex $db 0] $cell] rrc rep
     spit [file join $rundir lvsdb_report.txt] $rep
     if {![regexp -line {^verdict (\S+)} $rep -> verdict]} { fail "klayout_lvs: could not read $db ($rep)" }
-    set lay {}; set sch {}; set msgs {}
+    set lay {}; set sch {}; set msgs {}; set pins {layout {} schematic {}}
     foreach line [split $rep \n] {
-        if {[regexp {^devices (layout|schematic) (\S+) (\d+)} $line -> side cls k]} {
+        if {[regexp {^pins (layout|schematic)(.*)$} $line -> side names]} {
+            dict set pins $side [string trim $names]
+        } elseif {[regexp {^devices (layout|schematic) (\S+) (\d+)} $line -> side cls k]} {
             if {$cls eq "none"} continue
             dict incr [expr {$side eq "layout" ? "lay" : "sch"}] [string tolower $cls] $k
         } elseif {[regexp {^message E (.*)} $line -> m]} { lappend msgs $m }
@@ -305,6 +312,11 @@ proc flow::klayout_lvs {gds cdl cell rundir args} {
     if {[dict size $sch] == 0} { lappend why "no devices in schematic" }
     set cmp [compare_counts $lay $sch]
     if {$cmp ne ""} { lappend why "device counts differ: $cmp" }
+    # (the deck makes a pin of every labelled net; the ports must be among them)
+    set missing [lmap p $ports { expr {$p in [dict get $pins layout] ? [continue] : $p} }]
+    if {[llength $missing]} { lappend why "ports not found as layout pins: $missing" }
+    set po [port_order_problem $ports [dict get $pins schematic]]
+    if {$po ne ""} { lappend why $po }
     set pass [expr {[llength $why] == 0}]
     if {!$pass && [llength $msgs]} { lappend why "first errors: [lrange $msgs 0 2]" }
     return [dict create pass $pass verdict $verdict status $status layout $lay schematic $sch \
@@ -349,11 +361,41 @@ proc flow::netgen_lvs {lay sch cell outfile} {
         if {[regexp {failed pin matching} "$out$rep"]} { set final "top level cell failed pin matching" }
         lappend why "netgen: [expr {$final eq "" ? "no verdict line" : $final}]"
     }
+    # Device sizes: netgen judges W/L (the kit setup's tolerances) but still says "match";
+    # its "Property errors were found" is a failure here, with the first offending devices.
+    if {[regexp {Property errors were found|match[^\n]*with property errors} "$out$rep"]} {
+        lappend why "netgen: property (size) errors: [property_errors $rep]"
+    }
     set cmp [compare_counts [lower_keys $cl] [lower_keys $cs]]
     if {$cmp ne ""} { lappend why "device counts differ: $cmp" }
+    set po [port_order_problem [subckt_ports $lay $cell] [subckt_ports $sch $cell]]
+    if {$po ne ""} { lappend why $po }
     set pass [expr {[llength $why] == 0}]
     return [dict create pass $pass layout $cl schematic $cs \
                 reason [expr {$pass ? "match, [devsum $cl]" : [join $why {; }]}]]
+}
+# The device pairs netgen lists under "... with property errors." (up to 3), one string.
+proc flow::property_errors {rep} {
+    set items {}; set on 0
+    foreach line [split $rep \n] {
+        if {[regexp {with property errors} $line]} { set on 1; continue }
+        if {!$on} continue
+        if {[string trim $line] eq "" || [regexp {^(Subcircuit|Circuit|Final|Netlists|Cell)} $line]} { set on 0; continue }
+        if {[regexp {^(\S+) vs\. (\S+):$} $line -> a b]} { lappend items "$a/[string trimright $b :]"; continue }
+        if {[llength $items]} { lset items end "[lindex $items end] [string trim $line]" }
+    }
+    if {![llength $items]} { return "(see report)" }
+    set more [expr {[llength $items] > 3 ? " (+[expr {[llength $items]-3}] more)" : ""}]
+    return "[join [lrange $items 0 2] {; }]$more"
+}
+# "" when the schematic's subcircuit lists the layout's ports in the same order, else the
+# failure: a parent or bench that connects the cell by position would wire it wrongly.
+proc flow::port_order_problem {layports schports} {
+    if {$layports eq $schports} { return "" }
+    if {[lsort $layports] eq [lsort $schports]} {
+        return "port order differs: layout ($layports), schematic ($schports)"
+    }
+    return "ports differ: layout ($layports), schematic ($schports)"
 }
 proc flow::lower_keys {d} { set r {}; dict for {k v} $d { dict incr r [string tolower $k] $v }; return $r }
 
@@ -382,6 +424,14 @@ proc flow::subckt_ports {file cell} {
         }
     }
     error "no .subckt $cell in $file"
+}
+# The layout's port order of a cell drawn in Magic: the .subckt line of its extracted LVS
+# netlist (<cell>_lvs.spice, written by flow::magic_extract beside the GDS), which follows
+# the layout's port numbering.
+proc flow::layout_ports {gds cell} {
+    set sp [file join [file dirname $gds] ${cell}_lvs.spice]
+    if {![file exists $sp]} { fail "layout_ports: no extracted netlist $sp beside [file tail $gds]" }
+    return [subckt_ports $sp $cell]
 }
 # The nets of an instance connected by port name: netmap maps each port name to its net, and the
 # nets come in the order of ports (a subcircuit's own, flow::subckt_ports); a port that netmap

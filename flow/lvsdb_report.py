@@ -2,6 +2,7 @@
 #   circuit <layout> <schematic> <status>
 #   devices layout|schematic <class> <count>      (top circuit, flattened counts)
 #   nets layout|schematic <count>
+#   pins layout|schematic <name> ...                (top circuit, in its own order)
 #   message <severity> <text>
 #   verdict MATCH|MISMATCH
 # Used by flow/klayout.tcl; the deck's exit code is never trusted.
@@ -59,6 +60,7 @@ def main(path, topname):
         if not cnt:
             print(f"devices {side} none 0")
         print(f"nets {side} {sum(1 for _ in c.each_net())}")
+        print(f"pins {side} " + " ".join(p.name() or "?" for p in c.each_pin()))
     # The log entries (e.g. port mismatches) have no Python accessor: read them from the file.
     import re
     for sev, text in re.findall(r"M\((E|W|I)\s+B\('((?:[^'\\]|\\.)*)'\)\)", open(path).read()):

@@ -51,12 +51,15 @@ edit comment-text ihp-sg13g2-cifout.tech \
 #    own type list (Magic resis/: ResAddPlumbing, ResEachTile). With "gec"
 #    alone every npn13G2 emitter stayed on the net's main node in `extresist` output ("Missing
 #    terminal connection"). gemitter exists only under gec, so `extract` writes the same .ext.
+#    The device is written as npn13G2, the kit's own spelling (models, symbol, netgen setup): the
+#    kit's netgen rules for npn13G2 (le compared within 1 %, we summed over parallel units, Nx not
+#    compared) are keyed by that exact name and do not apply to the kit tech's "npn13g2".
 edit extract-npn13g2-msub ihp-sg13g2-extract.tech \
     " device msubcircuit npn13g2 npn gec *ndiff space/w error w1=we l1=le\n" \
-    " device msubcircuit npn13g2 npn gec,gemitter *ndiff space/w error w1=le l1=we\n"
+    " device msubcircuit npn13G2 npn gec,gemitter *ndiff space/w error w1=le l1=we\n"
 edit extract-npn13g2-bjt ihp-sg13g2-extract.tech \
     " device bjt npn13g2 npn gec *ndiff space/w error w1=we l1=le\n" \
-    " device bjt npn13g2 npn gec,gemitter *ndiff space/w error w1=le l1=we\n"
+    " device bjt npn13G2 npn gec,gemitter *ndiff space/w error w1=le l1=we\n"
 
 # 7. EXTBlock (111/0) over rppd/rhigh/rsil bodies (the KLayout LVS deck needs it to see rppd).
 edit extblock-res ihp-sg13g2-cifout.tech \

@@ -46,26 +46,28 @@ proc schgen::write_sch {file cell ports devices {comment ""}} {
 }
 
 # Box symbol: `left` pins on the left edge, `right` on the right (default: first port left,
-# the others right).
+# the others right). The pins are written in the order of `ports`, whatever their side: xschem
+# netlists a subcircuit's ports in the symbol's pin order, and that must be the layout's.
 proc schgen::write_sym {file cell ports {left ""} {right ""}} {
     if {$left eq "" && $right eq ""} { set left [lrange $ports 0 0]; set right [lrange $ports 1 end] }
+    if {[lsort [concat $left $right]] ne [lsort $ports]} {
+        error "schgen::write_sym: the sides ($left | $right) are not the ports ($ports)"
+    }
     set n [expr {max([llength $left], [llength $right])}]
     set h [expr {($n + 1) * 20}]
     set s "v {xschem version=3.4.7 file_version=1.2}\nG {}\nK {type=subcircuit\nformat=\"@name @pinlist @symname\"\ntemplate=\"name=x1\"\n}\nV {}\nS {}\nE {}\n"
     append s "L 4 -60 -$h 60 -$h {}\nL 4 60 -$h 60 $h {}\nL 4 60 $h -60 $h {}\nL 4 -60 $h -60 -$h {}\n"
-    set i 0
-    foreach p $left {
-        set y [expr {-$h + 40 + $i * 40}]
-        append s "L 4 -80 $y -60 $y {}\nB 5 -82.5 [expr {$y - 2.5}] -77.5 [expr {$y + 2.5}] {name=$p dir=inout}\n"
-        append s "T {$p} -55 [expr {$y - 5}] 0 0 0.15 0.15 {}\n"
-        incr i
-    }
-    set i 0
-    foreach p $right {
-        set y [expr {-$h + 40 + $i * 40}]
-        append s "L 4 60 $y 80 $y {}\nB 5 77.5 [expr {$y - 2.5}] 82.5 [expr {$y + 2.5}] {name=$p dir=inout}\n"
-        append s "T {$p} 55 [expr {$y - 5}] 0 1 0.15 0.15 {}\n"
-        incr i
+    foreach p $ports {
+        set i [lsearch -exact $left $p]
+        if {$i >= 0} {
+            set y [expr {-$h + 40 + $i * 40}]
+            append s "L 4 -80 $y -60 $y {}\nB 5 -82.5 [expr {$y - 2.5}] -77.5 [expr {$y + 2.5}] {name=$p dir=inout}\n"
+            append s "T {$p} -55 [expr {$y - 5}] 0 0 0.15 0.15 {}\n"
+        } else {
+            set y [expr {-$h + 40 + [lsearch -exact $right $p] * 40}]
+            append s "L 4 60 $y 80 $y {}\nB 5 77.5 [expr {$y - 2.5}] 82.5 [expr {$y + 2.5}] {name=$p dir=inout}\n"
+            append s "T {$p} 55 [expr {$y - 5}] 0 1 0.15 0.15 {}\n"
+        }
     }
     append s "T {@symname} -40 [expr {-$h - 25}] 0 0 0.2 0.2 {}\nT {@name} -55 [expr {$h + 5}] 0 0 0.2 0.2 {}\n"
     spit $file $s

@@ -93,7 +93,8 @@ proc signoff::step_klayout_drc {c outdir gds} {
 }
 proc signoff::step_klayout_lvs {c outdir gds} {
     set cell [dict get $c cell]
-    return [flow::klayout_lvs $gds [file join $outdir ${cell}_sch.cdl] $cell [file join $outdir klayout_lvs]]
+    return [flow::klayout_lvs $gds [file join $outdir ${cell}_sch.cdl] $cell [file join $outdir klayout_lvs] \
+                [flow::layout_ports $gds $cell]]
 }
 proc signoff::step_netgen_lvs {c outdir gds} {
     set cell [dict get $c cell]

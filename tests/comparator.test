@@ -115,7 +115,7 @@ test comparator-sch-1 {xschem netlist: subcircuit ports in order, device counts 
     set t [rfile $f]
     list [regexp -line {^\.subckt comparator VDDH VDDL VSS INP INN REFP REFN CKH IBIAS OUT OUTB E1 E2$} $t] \
         [flow::count_devices $f comparator]
-} -result {1 {npn13g2 16 rppd 3 sg13_lv_nmos 31 sg13_lv_pmos 24}}
+} -result {1 {npn13G2 16 rppd 3 sg13_lv_nmos 31 sg13_lv_pmos 24}}
 
 test comparator-sch-2 {the committed schematic matches the description: same devices on the same nodes} -body {
     set i [interp create]

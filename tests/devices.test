@@ -153,7 +153,7 @@ proc netgen_lvs {lay sch top out} {
 proc spice_devs {f} {
     set devs {}
     foreach line [split [slurp $f] \n] {
-        if {[regexp {^X\S*\s.*\s(sg13_\w+|rppd|cap_cmim|npn13g2\w*)\s} $line -> t]} { lappend devs $t }
+        if {[regexp {^X\S*\s.*\s(sg13_\w+|rppd|cap_cmim|npn13G2\w*)\s} $line -> t]} { lappend devs $t }
     }
     return [lsort $devs]
 }

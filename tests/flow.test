@@ -74,7 +74,7 @@ test flow-neg-open {an opened OUT wire fails KLayout LVS and netgen} {
     # cut the metal1 strip that joins the nmos drain to the resistor and the MIM cap
     flow::magic_edit $d tc_small "box 2.7um 0.7um 2.9um 1.2um\nerase metal1"
     flow::magic_extract $d tc_small lvs
-    set k [flow::klayout_lvs [file join $d tc_small.gds] [file join $d tc_small_sch.cdl] tc_small [file join $d klvs]]
+    set k [flow::klayout_lvs [file join $d tc_small.gds] [file join $d tc_small_sch.cdl] tc_small [file join $d klvs] [flow::layout_ports [file join $d tc_small.gds] tc_small]]
     set n [flow::netgen_lvs [file join $d tc_small_lvs.spice] [file join $d tc_small_sch.spice] tc_small [file join $d ng.out]]
     list [dict get $k pass] [dict get $k verdict] [dict get $n pass] [string match *netgen:* [dict get $n reason]]
 } {0 MISMATCH 0 1}
@@ -84,7 +84,7 @@ test flow-neg-schematic {a device missing from the schematic fails LVS on the de
     set cdl [file join $d tc_small_sch.cdl]
     set txt [join [lsearch -all -inline -not [split [flow::slurp $cdl] \n] CC1*] \n]
     flow::spit $cdl $txt
-    set k [flow::klayout_lvs [file join $d tc_small.gds] $cdl tc_small [file join $d klvs]]
+    set k [flow::klayout_lvs [file join $d tc_small.gds] $cdl tc_small [file join $d klvs] [flow::layout_ports [file join $d tc_small.gds] tc_small]]
     list [dict get $k pass] [string match "*cap_cmim layout 1 schematic 0*" [dict get $k reason]]
 } {0 1}
 
@@ -94,7 +94,7 @@ test flow-neg-unrecognised {an rppd without its EXTBlock marker vanishes in KLay
     set ::env(MG_MAGICRC) [file join [flow::kit] libs.tech magic ihp-sg13g2.magicrc]
     catch {flow::magic_edit $d tc_small ""} e
     unset ::env(MG_MAGICRC)
-    set k [flow::klayout_lvs [file join $d tc_small.gds] [file join $d tc_small_sch.cdl] tc_small [file join $d klvs]]
+    set k [flow::klayout_lvs [file join $d tc_small.gds] [file join $d tc_small_sch.cdl] tc_small [file join $d klvs] [flow::layout_ports [file join $d tc_small.gds] tc_small]]
     list [dict get $k pass] [dict exists [dict get $k layout] rppd] [string match "*rppd layout 0 schematic 1*" [dict get $k reason]]
 } {0 0 1}
 
@@ -108,7 +108,7 @@ test flow-neg-empty {an empty extracted netlist fails netgen LVS instead of pass
 test flow-neg-empty-cdl {an empty schematic CDL fails KLayout LVS instead of passing} {
     set d [fresh emptycdl]
     flow::spit [file join $d e.cdl] ".SUBCKT tc_small VDD IN OUT VSS\n.ENDS\n"
-    list [catch {flow::klayout_lvs [file join $d tc_small.gds] [file join $d e.cdl] tc_small [file join $d klvs]} e] \
+    list [catch {flow::klayout_lvs [file join $d tc_small.gds] [file join $d e.cdl] tc_small [file join $d klvs] [flow::layout_ports [file join $d tc_small.gds] tc_small]} e] \
         [string match "*has no devices*" $e]
 } {1 1}
 
@@ -117,6 +117,56 @@ test flow-neg-missing {missing result files and GDS are errors, not passes} {
     list [catch {flow::klayout_drc [file join $d nope.gds] tc_small [file join $d k]} e1] [string match *missing* $e1] \
          [catch {flow::magic_extract [file join $d nowhere] tc_small lvs} e2] [string match *missing* $e2]
 } {1 1 1 1}
+
+# ---- case c-lvs-damage (issue 24): sizes just past the kit's tolerance and a port-order swap
+# The damaged schematics of the case (tests/fixtures/c-lvs-damage, copied from shared/cases; the
+# shared copy is run too when it is there) against the unchanged, signed-off tc_small layout:
+# each LVS step of the sign-off must FAIL, netgen on the property (size) error or the port order.
+proc lvs_pair {sch tag} {
+    global good work
+    set d [file join $work damage]
+    file mkdir $d
+    flow::spice_to_cdl $sch [file join $d $tag.cdl]
+    set gds [file join $good tc_small.gds]
+    set k [flow::klayout_lvs $gds [file join $d $tag.cdl] tc_small [file join $d klvs_$tag] [flow::layout_ports $gds tc_small]]
+    set n [flow::netgen_lvs [file join $good tc_small_lvs.spice] $sch tc_small [file join $d $tag.netgen]]
+    puts "  $tag: KLayout [dict get $k reason]\n  $tag: netgen [dict get $n reason]"
+    return [list $k $n]
+}
+set damage_files [lsort [glob [file join $root tests fixtures c-lvs-damage *.spice]]]
+set shared_case [file join $root .. shared cases c-lvs-damage]
+if {[file isdirectory $shared_case]} { lappend damage_files {*}[lsort [glob -nocomplain [file join $shared_case *.spice]]] }
+test flow-lvs-damage {case c-lvs-damage: W, L of M1 and w of R1 +2 %, IN/OUT swapped in the .subckt line: KLayout LVS and netgen both FAIL, each for its reason} -body {
+    set r {}
+    foreach f $damage_files {
+        set tag [file rootname [file tail $f]]
+        lassign [lvs_pair $f $tag] k n
+        set why [expr {[string match *ports_swapped* $tag] ? "*port order differs*" : "*property (size) errors*"}]
+        lappend r [list $tag [dict get $k pass] [dict get $n pass] [string match $why [dict get $n reason]]]
+    }
+    list [llength $r] [lsort -unique [lmap x $r {lrange $x 1 end}]]
+} -result [list [llength $damage_files] {{0 0 1}}]
+test flow-lvs-damage-edges {the other side and the edge: W of M1 -2 % and the ports VDD/VSS swapped FAIL both steps; W +0.5 % (inside the kit setup's 1 %) passes netgen} -body {
+    set sch [flow::slurp [file join $good tc_small_sch.spice]]
+    set d [file join $work damage]; file mkdir $d
+    set r {}
+    foreach {tag from to} {w_minus2pct { w=2u } { w=1.96u } ports_vdd_vss {tc_small VDD IN OUT VSS} {tc_small VSS IN OUT VDD} w_plus0p5pct { w=2u } { w=2.01u }} {
+        if {[string first $from $sch] < 0} { error "no '$from' in the schematic" }
+        flow::spit [file join $d $tag.spice] [string map [list $from $to] $sch]
+        lassign [lvs_pair [file join $d $tag.spice] $tag] k n
+        lappend r [expr {$tag eq "w_plus0p5pct" ? [dict get $n pass] : [list [dict get $k pass] [dict get $n pass]]}]
+    }
+    set r
+} -result {{0 0} {0 0} 1}
+test flow-lvs-ports-given {KLayout LVS needs the layout's port order: none given is an error; a port the layout lacks fails} -body {
+    set gds [file join $good tc_small.gds]
+    set e [catch {flow::klayout_lvs $gds [file join $good tc_small_sch.cdl] tc_small [file join $work klvs_noports] {}} m]
+    set k [flow::klayout_lvs $gds [file join $good tc_small_sch.cdl] tc_small [file join $work klvs_extra] {VDD IN OUT VSS EN}]
+    list $e [string match "*port order of tc_small was not given*" $m] [dict get $k pass] [string match "*ports not found as layout pins: EN*" [dict get $k reason]]
+} -result {1 1 0 1}
+test flow-property-errors {netgen's property-error report read into the reason: device pair and the offending property} -body {
+    flow::property_errors "Netlists match uniquely with property errors.\nsg13_lv_nmos:2 vs. sg13_lv_nmos:M1:\n w circuit1: 2e-06   circuit2: 2.04e-06   (delta=1.98%, cutoff=1%)\n\nSubcircuit pins:\n"
+} -result {sg13_lv_nmos:2/sg13_lv_nmos:M1 w circuit1: 2e-06   circuit2: 2.04e-06   (delta=1.98%, cutoff=1%)}
 
 # ---- bad input
 test flow-port-nets {an instance connected by port name: nets in the subcircuit's port order; a port the map does not name is an error} {

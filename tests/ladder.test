@@ -1,8 +1,8 @@
 # rppd reference ladder (issue 6): parameter checks, sign-off of the 16-segment converter
 # ladder and the small ladder4, the KLayout deck seeing every strip, the matched-group checker,
 # the tap bench over the ci corners (schematic and extracted), and the negative controls:
-# two adjacent taps shorted in the layout (both LVS fail, the tap bench shows the missing step)
-# and a dummy strip removed (the checker fails).
+# two adjacent taps shorted in the layout (both LVS fail, the tap bench shows the missing step),
+# strips drawn 2 % wide (both LVS fail on the size) and a dummy strip removed (the checker fails).
 package require tcltest 2.5
 namespace import ::tcltest::*
 eval ::tcltest::configure $argv
@@ -148,6 +148,17 @@ test ladder-4.3 {taps shorted: the tap bench on the extracted layout shows the m
     list $rc [format %.3f [dict get $r "step_min c/tt_typ_typ_T27_Lnom_Hnom"]] $crc \
         [regexp {FAIL step_min c/tt_typ_typ_T27_Lnom_Hnom} $cout]
 } {0 0.000 1 1}
+# ladder4 drawn with strips 2 % wide (0.51 um for the schematic's 0.5 um; the kit's netgen setup
+# allows 1 % on rppd w): the schematic is unchanged, so both LVS steps must fail on the size
+set wide [file join $work wide]
+file delete -force $wide
+flow::magic_build [file join $celldir mag ladder.tcl] $wide ladder4 {MG_CELL ladder4 MG_PARAMS {n 4 w 0.51 l 2.0 s 2 pattern mirror}}
+set resW [signoff::run $celldir $wide {extract netlist klayout_lvs netgen_lvs} ladder4]
+test ladder-4.5 {strips drawn 2 % wide against the schematic: KLayout LVS and netgen both FAIL, netgen on the rppd property} {
+    puts "  w 0.51 drawn: netgen [dict get $resW netgen_lvs reason]"
+    list [dict get $resW klayout_lvs pass] [dict get $resW netgen_lvs pass] \
+         [regexp {property \(size\) errors: rppd} [dict get $resW netgen_lvs reason]]
+} {0 0 1}
 set dum [fresh dummy]
 flow::magic_edit $dum ladder4 "box values 0.3um 0.1um 0.8um 3.1um\nerase rppd,poly,pc\n"
 test ladder-4.4 {a dummy strip removed: the matched-group checker fails} {

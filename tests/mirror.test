@@ -99,10 +99,29 @@ test mirror-lvs-dummies {dummies counted by both LVS tools: dropping them from t
     regsub -all -line {^XMDUM .*$} $sp {} sp2
     flow::spit [file join $B nodum.spice] $sp2
     flow::spice_to_cdl [file join $B nodum.spice] [file join $B nodum.cdl]
-    set k [flow::klayout_lvs [file join $d $v.gds] [file join $B nodum.cdl] $v [file join $B klvs_nodum]]
+    set k [flow::klayout_lvs [file join $d $v.gds] [file join $B nodum.cdl] $v [file join $B klvs_nodum] [flow::layout_ports [file join $d $v.gds] $v]]
     set n [flow::netgen_lvs [file join $d ${v}_lvs.spice] [file join $B nodum.spice] $v [file join $B netgen_nodum.out]]
     list [regexp {XMDUM} $sp] [dict get $k pass] [dict get $n pass] [dict get $k layout]
 } -result {1 0 0 {sg13_lv_nmos 3}}
+
+test mirror-lvs-size {the output device XMB 2 % wide or 2 % long in the schematic (the kit's netgen setup allows 1 %): both LVS steps FAIL, netgen on a property error} -body {
+    set v mirror_n12
+    set d [file join $B $v]
+    set sp [flow::slurp [file join $d ${v}_sch.spice]]
+    set r {}
+    foreach {tag re} {w {^(XMB .* w=)(\S+)} l {^(XMB .* l=)(\S+)}} {
+        if {![regexp -line $re $sp -> - val]} { error "no XMB $tag in the schematic" }
+        set val [expr {[string map {u e-6} $val] * 1.02}]
+        regsub -line $re $sp "\\1$val" bad
+        flow::spit [file join $B size_$tag.spice] $bad
+        flow::spice_to_cdl [file join $B size_$tag.spice] [file join $B size_$tag.cdl]
+        set k [flow::klayout_lvs [file join $d $v.gds] [file join $B size_$tag.cdl] $v [file join $B klvs_size_$tag] [flow::layout_ports [file join $d $v.gds] $v]]
+        set n [flow::netgen_lvs [file join $d ${v}_lvs.spice] [file join $B size_$tag.spice] $v [file join $B netgen_size_$tag.out]]
+        puts "  $tag +2 %: netgen [dict get $n reason]"
+        lappend r [dict get $k pass] [dict get $n pass] [string match *property* [dict get $n reason]]
+    }
+    set r
+} -result {0 0 1 0 0 1}
 
 # ---------------------------------------------------------------- benches
 test mirror-bench-sch {mirror_n12 schematic bench: ci corners, 30-run seeded MC, all limits pass} -body {

@@ -28,7 +28,7 @@ proc mag {cell params} {
     spit [file join $::out $cell.magic.log] $o
     if {![regexp {RESULT ok} $o] || ![regexp {RESULT drc (\d+)} $o -> n]} { error "magic failed for $cell: [lrange [split $o \n] end-5 end]" }
     foreach f {gds lvs.spice sim.spice} { if {![file size [file join $d $cell.$f]]} { error "magic wrote no $cell.$f" } }
-    set lines [regexp -all -inline -line {^X\S+ .*npn13g2.*$} [slurp [file join $d $cell.lvs.spice]]]
+    set lines [regexp -all -inline -line {^X\S+ .*npn13G2.*$} [slurp [file join $d $cell.lvs.spice]]]
     return [dict create drc $n lines $lines dir $d]
 }
 # Kit KLayout DRC -> number of violation items (retry once if the run died on a signal)
@@ -63,13 +63,15 @@ proc klvs {cell cdl tag} {
 }
 proc cdl {cell order nx} { return ".SUBCKT $cell C B E sub!\nQ1 $order sub! npn13G2 we=70n le=900n Nx=$nx\n.ENDS\n" }
 # netgen on Magic's ext2spice lvs netlist (port sub -> sub!) -> MATCH / NOMATCH
-proc ngen {cell order tag} {
+proc ngen {cell order tag {le 0.9u}} {
     set d [file join $::out $cell]
     spit $d/lay_$tag.spice [regsub -all {\msub\M(?!!)} [slurp $d/$cell.lvs.spice] {sub!}]
-    spit $d/sch_$tag.spice ".subckt $cell C B E sub!\nXQ1 $order sub! npn13G2 we=0.07u le=0.9u Nx=1\n.ends\n"
+    spit $d/sch_$tag.spice ".subckt $cell C B E sub!\nXQ1 $order sub! npn13G2 we=0.07u le=$le Nx=1\n.ends\n"
     lassign [run netgen -batch lvs "$d/lay_$tag.spice $cell" "$d/sch_$tag.spice $cell" \
                  $::kit/libs.tech/netgen/ihp-sg13g2_setup.tcl $d/netgen_$tag.out] rc o
     spit $d/netgen_$tag.log $o
+    # a size outside the kit setup's tolerance: netgen still says "match", with property errors
+    if {[regexp {Property errors were found} $o[slurp $d/netgen_$tag.out]]} { puts "  netgen $tag: property errors"; return NOMATCH }
     if {[regexp {Final result: Circuits match uniquely} [slurp $d/netgen_$tag.out]]} { return MATCH }
     # anything else with a final verdict is a failure (e.g. "Top level cell failed pin matching")
     if {[regexp {Final result: ([^\n]*)} [slurp $d/netgen_$tag.out] -> why]} { puts "  netgen $tag: $why"; return NOMATCH }
@@ -136,13 +138,14 @@ test params-1 {bad parameters give clear errors} -body {
 set ::n1 [mag npn_t1 {Nx 1}]
 test nx1-magic {Magic DRC clean; extraction gives npn13G2 with C B E sub and we/le} -body {
     list [dict get $::n1 drc] [dict get $::n1 lines]
-} -result {0 {{X0 C B E sub npn13g2 we=70n le=0.9u}}}
+} -result {0 {{X0 C B E sub npn13G2 we=70n le=0.9u}}}
 test nx1-kdrc {kit KLayout DRC deck clean} -body { kdrc npn_t1 } -result 0
 test nx1-klvs {KLayout LVS matches (1 npn13G2, Nx=1)} -body { klvs npn_t1 [cdl npn_t1 "C B E" 1] good } -result {PASS 1 1}
 test nx1-klvs-swap {KLayout LVS fails with C/B swapped} -body { lindex [klvs npn_t1 [cdl npn_t1 "B C E" 1] swap] 0 } -result FAIL
 test nx1-klvs-nx {KLayout LVS fails with Nx=2 in the schematic} -body { lindex [klvs npn_t1 [cdl npn_t1 "C B E" 2] nx2] 0 } -result FAIL
 test nx1-netgen {netgen matches Magic's extraction} -body { ngen npn_t1 "C B E" good } -result MATCH
 test nx1-netgen-swap {netgen fails with C/B swapped} -body { ngen npn_t1 "B C E" swap } -result NOMATCH
+test nx1-netgen-le {netgen fails with the emitter 2 % long in the schematic (le 0.918u; the kit setup allows 1 %)} -body { ngen npn_t1 "C B E" le2 0.918u } -result NOMATCH
 test nx1-sim {extracted device (with parasitic C) simulates within 2 % of the schematic device} -body {
     lassign [sim npn_t1 [file join [dict get $::n1 dir] npn_t1.sim.spice] raw] a b r
     puts "  nx1: Ic extracted $a, schematic $b, rel $r"
@@ -157,13 +160,13 @@ test nx2-klvs {Nx=2: KLayout LVS matches Nx=2 and fails Nx=1} -body {
 } -result {{PASS 1 2} FAIL}
 test nx2-magic-limitation {KNOWN LIMITATION: Magic extracts Nx=2 as one device without Nx} -body {
     dict get $::n2 lines
-} -result {{X0 C B E sub npn13g2 we=70n le=0.9u}}
+} -result {{X0 C B E sub npn13G2 we=70n le=0.9u}}
 
 # ---------- a smaller emitter: what each check sees, and the area route ----------
 set ::ns [mag npn_ts {le 0.8 allow_small_emitter 1}]
 test small-1 {le=0.8: Magic DRC flags it, extraction carries le=0.8u} -body {
     list [dict get $::ns drc] [dict get $::ns lines]
-} -result {1 {{X0 C B E sub npn13g2 we=70n le=0.8u}}}
+} -result {1 {{X0 C B E sub npn13G2 we=70n le=0.8u}}}
 test small-2 {le=0.8: KLayout LVS no longer sees an npn13G2 (0 devices, FAIL)} -body {
     klvs npn_ts [cdl npn_ts "C B E" 1] good
 } -result {FAIL 0 {}}
@@ -182,7 +185,7 @@ test area-1 {area route leaves a full emitter unchanged (Nx=1, within 2 %)} -bod
     set d [dict get $::n1 dir]
     matchgrid::npn_area_scale $d/npn_t1.sim.spice $d/npn_t1.area.spice
     lassign [sim npn_t1 $d/npn_t1.area.spice area] a b r
-    list [regexp -line {npn13g2 we=70n le=0.9u Nx=1$} [slurp $d/npn_t1.area.spice]] [expr {abs($r) < 0.02}]
+    list [regexp -line {npn13G2 we=70n le=0.9u Nx=1$} [slurp $d/npn_t1.area.spice]] [expr {abs($r) < 0.02}]
 } -result {1 1}
 
 # ---------- extresist: wiring resistance reaches the npn13G2 terminals (rc extraction) ----------
@@ -198,28 +201,28 @@ proc rcx {cell rcfile} {   ;# -> {npn line, R elements touching an E.* node}
     set ::env(MG_MAGICRC) $saved
     if {$rc} { error $sp }
     set t [slurp $sp]
-    set q [regexp -all -inline -line {^X\S+ .*npn13g2.*$} $t]
+    set q [regexp -all -inline -line {^X\S+ .*npn13G2.*$} $t]
     set r [regexp -all -inline -line {^R\S* (?:E\S* E\.\S+|E\.\S+ E\S*) .*$} $t]
     return [list [string trim [lindex $q 0]] [llength $r]]
 }
 test rcx-emitter {rc extraction: the npn13G2 emitter sits on a sub-node of E, joined to E by wiring R} -body {
     lassign [rcx npn_t1 $::rc] q nr
-    list [regexp {^X\S+ C B E\.t\d+ sub npn13g2 we=70n le=0.9u} $q] [expr {$nr >= 1}]
+    list [regexp {^X\S+ C B E\.t\d+ sub npn13G2 we=70n le=0.9u} $q] [expr {$nr >= 1}]
 } -result {1 1}
 test rcx-emitter-neg {negative control: with the emitter terminal "gec" alone, extresist leaves E on the main node} -body {
     set p [file join $::out patch_gec_only.tcl]
     set txt [slurp $::top/flow/magic_tech_patch.tcl]
-    set n [regsub -all {npn13g2 npn gec,gemitter \*ndiff} $txt {npn13g2 npn gec *ndiff} txt]
+    set n [regsub -all {npn13G2 npn gec,gemitter \*ndiff} $txt {npn13G2 npn gec *ndiff} txt]
     spit $p $txt
     lassign [run [info nameofexecutable] $::top/flow/magic_tech.tcl -patch $p -out $::out/tech_gec_only] rc o
     lassign [rcx npn_t1 $::out/tech_gec_only/ihp-sg13g2.magicrc] q nr
-    list $n $rc [regexp {^X\S+ C B E sub npn13g2} $q] $nr
+    list $n $rc [regexp {^X\S+ C B E sub npn13G2} $q] $nr
 } -result {2 0 1 0}
 test rcx-lvs-same {the patch leaves the LVS extraction of the npn unchanged (C B E sub, we/le)} -body {
     set d [file join $::out npn_t1]
     set sp [flow::magic_extract $d npn_t1 lvs]
-    regexp -all -inline -line {^X\S+ .*npn13g2.*$} [slurp $sp]
-} -result {{X0 C B E sub npn13g2 we=70n le=0.9u}}
+    regexp -all -inline -line {^X\S+ .*npn13G2.*$} [slurp $sp]
+} -result {{X0 C B E sub npn13G2 we=70n le=0.9u}}
 test rcx-base-collector-limitation {KNOWN LIMITATION: extresist attaches no wiring R to npn13G2 base and collector} -body {
     # Base (npn, well plane) is reached from pbc (active plane) only by overlap, which extresist
     # does not follow; the collector (*ndiff) abuts the base without overlapping it. Neither can

@@ -66,11 +66,11 @@ test quad-signoff-2 {quad_e4: all sign-off steps pass} -body {
 test quad-signoff-3 {device counts: 4+12 and 8+16 npn13G2 (each an Nx=1 unit), in layout and schematic} -body {
     list [flow::count_devices $work/quad_e2/quad_e2_lvs.spice quad_e2] [flow::count_devices $work/quad_e2/quad_e2_sch.spice quad_e2] \
          [flow::count_devices $work/quad_e4/quad_e4_lvs.spice quad_e4]
-} -result {{npn13g2 16} {npn13g2 16} {npn13g2 24}}
+} -result {{npn13G2 16} {npn13G2 16} {npn13G2 24}}
 test quad-signoff-4 {extraction: active units on CA/BA and CB/BB, dummies C=B=E=E, substrate VSS, port order} -body {
     set t [flow::slurp $work/quad_e2/quad_e2_lvs.spice]
-    list [regexp -line {^\.subckt quad_e2 CA CB BA BB E VSS$} $t] [regexp -all -line {^X\S+ CA BA E VSS npn13g2} $t] \
-         [regexp -all -line {^X\S+ CB BB E VSS npn13g2} $t] [regexp -all -line {^X\S+ E E E VSS npn13g2} $t]
+    list [regexp -line {^\.subckt quad_e2 CA CB BA BB E VSS$} $t] [regexp -all -line {^X\S+ CA BA E VSS npn13G2} $t] \
+         [regexp -all -line {^X\S+ CB BB E VSS npn13G2} $t] [regexp -all -line {^X\S+ E E E VSS npn13G2} $t]
 } -result {1 2 2 12}
 test quad-checker-1 {the matched-group checker accepts both layouts (ring closed, dummies, centroid)} -body {
     lmap v {quad_e2 quad_e4} { lindex [check_mag $work/$v/$v.mag] 0 }
@@ -98,23 +98,37 @@ test quad-dummy-1 {schematic without the dummies: KLayout LVS and netgen both FA
     set s [join [lsearch -all -inline -not -regexp [split $sch2 \n] {^XQD}] \n]
     set sp [cdl_variant nodum.spice $s]
     flow::spice_to_cdl $sp $work/nodum.cdl
-    list [dict get [flow::klayout_lvs $lay2/quad_e2.gds $work/nodum.cdl quad_e2 $work/klvs_nodum] pass] \
+    list [dict get [flow::klayout_lvs $lay2/quad_e2.gds $work/nodum.cdl quad_e2 $work/klvs_nodum [flow::layout_ports $lay2/quad_e2.gds quad_e2]] pass] \
          [dict get [flow::netgen_lvs $lay2/quad_e2_lvs.spice $sp quad_e2 $work/netgen_nodum.out] pass]
 } -result {0 0}
 test quad-dummy-2 {dummies fully shorted to VSS in the schematic: KLayout FAIL (layout has them on E)} -body {
     set sp [cdl_variant vssdum.spice [regsub -all -line {^(XQD\S+) E E E VSS} $sch2 {\1 VSS VSS VSS VSS}]]
     flow::spice_to_cdl $sp $work/vssdum.cdl
-    dict get [flow::klayout_lvs $lay2/quad_e2.gds $work/vssdum.cdl quad_e2 $work/klvs_vssdum] pass
+    dict get [flow::klayout_lvs $lay2/quad_e2.gds $work/vssdum.cdl quad_e2 $work/klvs_vssdum [flow::layout_ports $lay2/quad_e2.gds quad_e2]] pass
 } -result 0
-test quad-dummy-3 {model name npn13G2 (kit case) in the schematic: netgen merges only the schematic's parallel units and FAILS} -body {
-    set sp [cdl_variant upper.spice [string map {npn13g2 npn13G2} $sch2]]
-    dict get [flow::netgen_lvs $lay2/quad_e2_lvs.spice $sp quad_e2 $work/netgen_upper.out] pass
+test quad-dummy-3 {the kit tech's own spelling npn13g2 in the schematic (extraction writes the kit's npn13G2): netgen FAILS on the device class} -body {
+    set sp [cdl_variant lower.spice [string map {npn13G2 npn13g2} $sch2]]
+    dict get [flow::netgen_lvs $lay2/quad_e2_lvs.spice $sp quad_e2 $work/netgen_lower.out] pass
 } -result 0
+test quad-lvs-size {one unit's emitter 2 % long in the schematic (QA1 le 0.918u; the kit's netgen setup allows 1 %) and the same 2 % short: netgen and KLayout both FAIL, netgen on a property error; 0.5 % long passes netgen} -body {
+    set r {}
+    foreach le {0.918u 0.882u 0.9045u} {
+        set sp [cdl_variant le_$le.spice [regsub -line {^(XQA1 .* le=)0\.9u} $sch2 "\\1$le"]]
+        flow::spice_to_cdl $sp $work/le_$le.cdl
+        set n [flow::netgen_lvs $lay2/quad_e2_lvs.spice $sp quad_e2 $work/netgen_le_$le.out]
+        lappend r [dict get $n pass] [string match *property* [dict get $n reason]]
+        if {$le ne "0.9045u"} {
+            lappend r [dict get [flow::klayout_lvs $lay2/quad_e2.gds $work/le_$le.cdl quad_e2 $work/klvs_le_$le [flow::layout_ports $lay2/quad_e2.gds quad_e2]] pass]
+        }
+        puts "  QA1 le $le: netgen [dict get $n reason]"
+    }
+    set r
+} -result {0 1 0 0 1 0 1 0}
 test quad-lvs-neg-1 {a swapped collector pair (CA/CB on one A unit) fails KLayout LVS and netgen} -body {
     set s [regsub -line {^(XQA1) CA BA} $sch2 {\1 CB BA}]
     set sp [cdl_variant swap.spice $s]
     flow::spice_to_cdl $sp $work/swap.cdl
-    list [dict get [flow::klayout_lvs $lay2/quad_e2.gds $work/swap.cdl quad_e2 $work/klvs_swap] pass] \
+    list [dict get [flow::klayout_lvs $lay2/quad_e2.gds $work/swap.cdl quad_e2 $work/klvs_swap [flow::layout_ports $lay2/quad_e2.gds quad_e2]] pass] \
          [dict get [flow::netgen_lvs $lay2/quad_e2_lvs.spice $sp quad_e2 $work/netgen_swap.out] pass]
 } -result {0 0}
 
@@ -168,7 +182,7 @@ test quad-rcx-emitters {RC extraction: every active npn13G2 emitter hangs on its
     set n {}
     foreach v {quad_e2 quad_e4} {
         set t [flow::slurp $work/$v/${v}_rc.spice]
-        set act [regexp -all -inline -line {^X\S+ C[AB] B[AB] \S+ VSS npn13g2 .*$} $t]
+        set act [regexp -all -inline -line {^X\S+ C[AB] B[AB] \S+ VSS npn13G2 .*$} $t]
         set sub [lsearch -all -inline -regexp $act {^X\S+ \S+ \S+ E\.t\d+ }]
         set own [lsort -unique [lmap l $sub {lindex $l 3}]]
         lappend n [llength $act] [llength $sub] [llength $own]
@@ -232,7 +246,7 @@ test quad-neg-emitter {one emitter of side A shrunk (le 0.7): the offset bench o
     set fails [lsearch -all -inline -regexp [split $out \n] {^FAIL offset_sys}]
     puts "  [join [lsearch -all -inline -regexp [split $out \n] {systematic}] "\n  "]"
     set v [lindex [lindex $fails 0] 3]
-    list $rc [llength $fails] [expr {$v > 2e-3}] [regexp -line {CA BA E VSS npn13g2 we=70n le=0.7u\s+Nx=0.777778$} [flow::slurp $sp]]
+    list $rc [llength $fails] [expr {$v > 2e-3}] [regexp -line {CA BA E VSS npn13G2 we=70n le=0.7u\s+Nx=0.777778$} [flow::slurp $sp]]
 } -result {1 3 1 1}
 
 # ---------------------------------------------------------------- row form (dummy_sides lr, ring 0)
@@ -256,8 +270,8 @@ test quad-rows-1 {row-form quad alone (emitters 2): 8 units, ports CA CB BA BB E
     flow::magic_build [file join $cell mag quad.tcl] $d rq {MG_CELL rq MG_EMITTERS 2 MG_PARAMS {dummy_sides lr ring 0}}
     set sp [flow::magic_extract $d rq lvs]
     set t [flow::slurp $sp]
-    list [regexp -line {^\.subckt rq CA CB BA BB E VSS$} $t] [regexp -all -line {^X\S+ CA BA E VSS npn13g2} $t] \
-         [regexp -all -line {^X\S+ CB BB E VSS npn13g2} $t] [regexp -all -line {^X\S+ E E E VSS npn13g2} $t] \
+    list [regexp -line {^\.subckt rq CA CB BA BB E VSS$} $t] [regexp -all -line {^X\S+ CA BA E VSS npn13G2} $t] \
+         [regexp -all -line {^X\S+ CB BB E VSS npn13G2} $t] [regexp -all -line {^X\S+ E E E VSS npn13G2} $t] \
          [regexp {pattern DABD/DBAD} [flow::slurp $d/rq.route.txt]] [regexp -line {^symmetric 1$} [flow::slurp $d/rq.route.txt]] \
          [dict get [flow::magic_drc $d rq] count]
 } -result {1 2 2 4 1 1 0}
@@ -273,12 +287,12 @@ proc rows_netlist {file top n e} {
     for {set k 0} {$k < $n} {incr k} {
         foreach {ca cb ba bb ee} [list PN_$k PP_$k INP REFP_$k E1_$k PP_$k PN_$k INN REFN_$k E2_$k] {
             for {set j 0} {$j < $e} {incr j} {
-                append s "XQA[incr i] $ca $ba $ee VSS npn13g2 Nx=1\nXQB[incr i] $cb $bb $ee VSS npn13g2 Nx=1\n"
+                append s "XQA[incr i] $ca $ba $ee VSS npn13G2 Nx=1 we=70n le=0.9u\nXQB[incr i] $cb $bb $ee VSS npn13G2 Nx=1 we=70n le=0.9u\n"
             }
-            for {set j 0} {$j < 4} {incr j} { append s "XQD[incr i] $ee $ee $ee VSS npn13g2 Nx=1\n" }
+            for {set j 0} {$j < 4} {incr j} { append s "XQD[incr i] $ee $ee $ee VSS npn13G2 Nx=1 we=70n le=0.9u\n" }
         }
     }
-    for {set j 0} {$j < 2 * ($e + 2)} {incr j} { append s "XQV[incr i] VSS VSS VSS VSS npn13g2 Nx=1\n" }
+    for {set j 0} {$j < 2 * ($e + 2)} {incr j} { append s "XQV[incr i] VSS VSS VSS VSS npn13G2 Nx=1 we=70n le=0.9u\n" }
     flow::spit $file "$s.ends\n"
     return $file
 }
@@ -305,7 +319,7 @@ test quad-rows-2 {3 slices of row quads stacked at 2 x pitch_y (+ full dummy row
     flow::spit $d/klayout_sch.spice [join [lsearch -all -inline -not -regexp [split [flow::slurp $sp] \n] {^XQV}] \n]
     flow::spice_to_cdl $d/klayout_sch.spice $d/quad_rows_sch.cdl
     set kd [flow::klayout_drc $d/quad_rows.gds quad_rows $d/kdrc]
-    set kl [flow::klayout_lvs $d/quad_rows.gds $d/quad_rows_sch.cdl quad_rows $d/klvs]
+    set kl [flow::klayout_lvs $d/quad_rows.gds $d/quad_rows_sch.cdl quad_rows $d/klvs [flow::layout_ports $d/quad_rows.gds quad_rows]]
     set ng [flow::netgen_lvs $lay $sp quad_rows $d/netgen.out]
     # a crossed input (INP and INN swapped on slice 1) must not match
     set bad [cdl_variant rows3_swap.spice [regsub -all -line {^(XQA\d+ PN_1) INP } [regsub -all -line {^(XQA\d+ PP_1) INN } [flow::slurp $sp] {\1 INP }] {\1 INN }]]
@@ -317,7 +331,7 @@ test quad-rows-2 {3 slices of row quads stacked at 2 x pitch_y (+ full dummy row
     list [dict get $kd pass] [dict get $md count] [dict get $kl pass] [klayout_units $d/klvs quad_rows] \
          [flow::count_devices $d/quad_rows_sch.cdl quad_rows] [dict get $ng pass] [flow::count_devices $lay quad_rows] \
          [dict get $ngbad pass] $crc [regexp -all {GROUP s\dp\d PASS 8 units, ring stack closed} $cout] $step
-} -result {1 0 1 48 {npn13g2 48} 1 {npn13g2 56} 0 0 6 {step 12.420}}
+} -result {1 0 1 48 {npn13G2 48} 1 {npn13G2 56} 0 0 6 {step 12.420}}
 test quad-rows-neg {negative control: the same stack at a quad pitch 0.5 um smaller fails the KLayout deck (nSDB.e); 0.25 um smaller fails Magic DRC (Cnt.b)} -body {
     # Magic's deck has no nSDB.e: the 0.5 um overlap is Magic-clean (measured), 0.25 um is not
     set d [build_rows rows3_dy-0.5 -0.5]

@@ -139,16 +139,16 @@ test strongarm-dummies-1 {dummies are devices to both LVS tools: a schematic wit
     set sp [join [lsearch -all -inline -not -regexp [split [flow::slurp $d/strongarm_sch.spice] \n] {^XMD}] \n]
     flow::spit $B/nodum.spice $sp
     flow::spice_to_cdl $B/nodum.spice $B/nodum.cdl
-    set k [flow::klayout_lvs $d/strongarm.gds $B/nodum.cdl strongarm $B/klvs_nodum]
-    set n [sa::netgen $d/strongarm_lvs.spice $B/nodum.spice $B/netgen_nodum.out]
+    set k [flow::klayout_lvs $d/strongarm.gds $B/nodum.cdl strongarm $B/klvs_nodum [flow::layout_ports $d/strongarm.gds strongarm]]
+    set n [flow::netgen_lvs $d/strongarm_lvs.spice $B/nodum.spice strongarm $B/netgen_nodum.out]
     list [dict get $k pass] [dict get $n pass] [dict get $k layout]
 } -result {0 0 {sg13_lv_nmos 8 sg13_lv_pmos 9}}
 test strongarm-neg-mr1 {reset PMOS MR1 removed from the layout: KLayout LVS and netgen both FAIL on the PMOS count} -body {
     set d [sa::build test/no_mr1 {} {MG_FAULT no_mr1}]
     flow::magic_extract $d strongarm lvs
     sa::schematic test/no_mr1 {}
-    set k [flow::klayout_lvs $d/strongarm.gds $d/strongarm_sch.cdl strongarm $d/klayout_lvs]
-    set n [sa::netgen $d/strongarm_lvs.spice $d/strongarm_sch.spice $d/netgen_lvs.out]
+    set k [flow::klayout_lvs $d/strongarm.gds $d/strongarm_sch.cdl strongarm $d/klayout_lvs [flow::layout_ports $d/strongarm.gds strongarm]]
+    set n [flow::netgen_lvs $d/strongarm_lvs.spice $d/strongarm_sch.spice strongarm $d/netgen_lvs.out]
     puts "  no MR1: KLayout [dict get $k reason]\n  no MR1: netgen [dict get $n reason]"
     list [dict get $k pass] [dict get $n pass] [dict get $k layout] \
         [regexp {sg13_lv_pmos layout 17 schematic 18} [dict get $n reason]]

@@ -159,7 +159,7 @@ test tgate-ctl-gate-open {one main switch unit's gate connection opened: KLayout
     lassign $best a b c e
     flow::magic_edit $d $v "box values ${a}um ${b}um ${c}um ${e}um\nerase via1\n"
     flow::magic_extract $d $v lvs
-    set k [flow::klayout_lvs [file join $d $v.gds] [file join $d ${v}_sch.cdl] $v [file join $d klvs]]
+    set k [flow::klayout_lvs [file join $d $v.gds] [file join $d ${v}_sch.cdl] $v [file join $d klvs] [flow::layout_ports [file join $d $v.gds] $v]]
     set n [flow::netgen_lvs [file join $d ${v}_lvs.spice] [file join $d ${v}_sch.spice] $v [file join $d netgen.out]]
     list [expr {$best ne ""}] [dict get $k pass] [dict get $n pass]
 } -result {1 0 0}

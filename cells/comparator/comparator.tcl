@@ -207,7 +207,7 @@ proc comparator::spice {{p ""} {cell comparator} {devs ""} {pl ""}} {
     foreach dv $devs {
         lassign $dv name kind pins attrs
         switch $kind {
-            npn  { append s "X$name [dict get $pins C] [dict get $pins B] [dict get $pins E] [dict get $pins S] npn13g2 Nx=1\n" }
+            npn  { append s "X$name [dict get $pins C] [dict get $pins B] [dict get $pins E] [dict get $pins S] npn13G2 Nx=1 we=70n le=0.9u\n" }
             rppd { append s "X$name [dict get $pins P] [dict get $pins M] [dict get $attrs body] rppd w=[dict get $attrs w]u l=[dict get $attrs l]u m=1 b=0\n" }
             default {
                 set model [expr {$kind eq "nmos" ? "sg13_lv_nmos" : "sg13_lv_pmos"}]

@@ -31,17 +31,6 @@ proc sa::schematic {name params} {
     flow::spice_to_cdl $d/${cell}_sch.spice $d/${cell}_sch.cdl
     return $d/${cell}_sch.spice
 }
-# netgen with the size check: property errors fail (flow::netgen_lvs judges topology and counts)
-proc sa::netgen {lay sch out} {
-    variable cell
-    set r [flow::netgen_lvs $lay $sch $cell $out]
-    set txt "[flow::slurp $out][flow::slurp $out.log]"
-    if {[regexp -nocase {property errors were found|property mismatch} $txt]} {
-        dict set r pass 0
-        dict set r reason "[dict get $r reason]; netgen reports property (size) errors"
-    }
-    return $r
-}
 # net capacitances from a Magic C extraction: total C on a net (every capacitor touching it, to
 # ground and to other nets) and the coupling between two nets (fF)
 proc sa::caps {spice} {
@@ -108,11 +97,11 @@ proc sa::step_klayout_drc {name params d} {
 }
 proc sa::step_klayout_lvs {name params d} {
     variable cell
-    return [flow::klayout_lvs $d/$cell.gds $d/${cell}_sch.cdl $cell $d/klayout_lvs]
+    return [flow::klayout_lvs $d/$cell.gds $d/${cell}_sch.cdl $cell $d/klayout_lvs [flow::layout_ports $d/$cell.gds $cell]]
 }
 proc sa::step_netgen_lvs {name params d} {
     variable cell
-    return [netgen $d/${cell}_lvs.spice $d/${cell}_sch.spice $d/netgen_lvs.out]
+    return [flow::netgen_lvs $d/${cell}_lvs.spice $d/${cell}_sch.spice $cell $d/netgen_lvs.out]
 }
 proc sa::step_caps {name params d} {
     variable cell

@@ -45,7 +45,7 @@ if {[catch {
     flow::spit $sch [comparator::spice "" $cell [comparator::stack_devices $n] [comparator::stack_ports $n]]
     flow::spice_to_cdl $sch [file join $out ${cell}_sch.cdl]
     verdict netgen_lvs [flow::netgen_lvs $sp $sch $cell [file join $out netgen_lvs.out]]
-    verdict klayout_lvs [flow::klayout_lvs $gds [file join $out ${cell}_sch.cdl] $cell [file join $out klayout_lvs]]
+    verdict klayout_lvs [flow::klayout_lvs $gds [file join $out ${cell}_sch.cdl] $cell [file join $out klayout_lvs] [flow::layout_ports $gds $cell]]
     verdict klayout_drc [flow::klayout_drc $gds $cell [file join $out klayout_drc]]
     verdict magic_drc [flow::magic_drc $out $cell]
     # area of one slice in a 15-slice channel: its pitch x width, plus 2/15 of an end row

@@ -6,11 +6,11 @@
 #   xschem/quad_e<N>.sym   its symbol, pins in port order CA CB BA BB E VSS
 #   xschem/tb_quad_e<N>.sch  CACE template bench (corners, systematic offset, Monte Carlo)
 #
-# Model name: the instances use "npn13g2" (lower case), the name Magic's extraction writes.  The
-# kit's netgen setup enables parallel merging (we add) only for the exact name "npn13G2", so a
-# schematic with "npn13G2" merges its parallel units while the Magic netlist does not, and every
-# cell with parallel npn13G2 fails netgen.  With the same name on both sides neither merges and
-# the netlists compare device by device.  ngspice and the KLayout deck do not care about case.
+# Model name: "npn13G2", the kit's spelling, which the patched Magic extraction writes too
+# (flow/magic_tech_patch.tcl): the kit's netgen rules for npn13G2 (parallel units merged on both
+# sides, le within 1 %, Nx not compared) are keyed by that exact name.  Each instance carries the
+# unit's emitter we=70n le=0.9u: the kit symbol's spice format writes only Nx, so the instance
+# gives its own format (netgen compares le and we; the model reads Nx only).
 set here [file dirname [file normalize [info script]]]
 set proj [file normalize [file join $here ..]]
 source [file join $proj .. .. lib matchgrid place.tcl]
@@ -20,7 +20,7 @@ proc wr {f s} { set fh [open $f w]; puts -nonewline $fh $s; close $fh; puts "wro
 
 proc npn_inst {name x y c b e s} {
     # npn13G2.sym pins: C (20,-30) B (-20,0) E (20,30) S (20,0)
-    set o "C {sg13g2_pr/npn13G2.sym} $x $y 0 0 {name=$name\nmodel=npn13g2\nspiceprefix=X\nNx=1\n}\n"
+    set o "C {sg13g2_pr/npn13G2.sym} $x $y 0 0 {name=$name\nmodel=npn13G2\nspiceprefix=X\nNx=1\nwe=70n\nle=0.9u\nformat=\"@spiceprefix@name @pinlist @model Nx=@Nx we=@we le=@le\"\n}\n"
     foreach {dx dy lab flip} [list 20 -30 $c 1 -20 0 $b 0 20 30 $e 1 20 0 $s 1] {
         append o "C {devices/lab_pin.sym} [expr {$x + $dx}] [expr {$y + $dy}] 0 $flip {name=l_${name}_$lab$dx$dy sig_type=std_logic lab=$lab}\n"
     }
@@ -36,7 +36,7 @@ proc cell_sch {n} {
 pattern (bottom row first) [join $pat /], $nd dummies.
 Side A: C=CA B=BA E=E; side B: C=CB B=BB E=E; substrate of every unit = VSS (guard ring).
 Dummies: C, B and E tied to the emitter rail E, substrate VSS, as drawn (lib/matchgrid/quad.tcl).
-Model name npn13g2 in lower case on purpose (netgen, see cells/quad/docs/quad.md).} -300 -420 0 0 0.25 0.25 {}\n"
+Model npn13G2, each unit we=70n le=0.9u as drawn (netgen compares them, see cells/quad/docs/quad.md).} -300 -420 0 0 0.25 0.25 {}\n"
     set y -220
     foreach {p sym flip} {CA iopin 1 CB iopin 1 BA ipin 0 BB ipin 0 E iopin 1 VSS iopin 1} {
         append s "C {devices/$sym.sym} -260 $y 0 $flip {name=p_$p lab=$p}\n"

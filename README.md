@@ -9,6 +9,10 @@ rings around any of these), the blocks built from them (first the 4-channel time
 flash converter), and a sign-off flow in which every check can fail: the kit's KLayout DRC and LVS
 decks read for their own verdict, netgen LVS, extraction and re-simulation, CACE datasheets over
 corners and a fixed-seed Monte Carlo, each with a planted fault in the tests that must make it fail.
+Both LVS steps also judge device sizes (netgen's property errors, past the kit setup's 1 % on MOS
+and rppd W/L and on the npn13G2 emitter, fail the step; cap_cmim sizes are judged by KLayout only,
+the kit's netgen setup allowing them 1000 %) and the port order: a schematic subcircuit whose ports
+are not in the layout's order (its Magic port numbering) fails both.
 
 ## What it needs
 
@@ -47,7 +51,8 @@ met lives; `make release` refuses while it holds a row.
 - `cells/<name>/` — one CACE-style project per primitive and block (`xschem/ cace/ mag/ bench/ docs/`).
 - `spec/`, `docs/spec.md` — the ledger (`spec/ledger.tcl`), the hand analysis and the corner set
   (`spec/corners.tcl`); `flow/ledger.tcl` fills and prints the ledger.
-- `tests/` — the suite; `tests/cases/` holds inputs we wrote (e.g. the small cell `tc_small`).
+- `tests/` — the suite; `tests/cases/` holds inputs we wrote (e.g. the small cell `tc_small`),
+  `tests/fixtures/` files from elsewhere (the shared cases' inputs).
 - `build/` — everything generated (GDS, extraction, runs); never committed.
 
 Single steps: `tclsh flow/signoff.tcl tests/cases/tc_small` signs off one cell and ends with

@@ -54,14 +54,17 @@ anything is painted.
   the emitter rail E; substrate VSS. Dummies fully shorted to VSS are dropped by the KLayout deck on
   the layout side but kept in the schematic (LVS fails), and a schematic without them fails netgen
   (Magic keeps them). With C=B=E=E, S=VSS both tools keep them: the schematic carries every dummy
-  exactly as drawn (`XQD* E E E VSS npn13g2`) and both LVS tools match (tests quad-dummy-1/2).
+  exactly as drawn (`XQD* E E E VSS npn13G2`) and both LVS tools match (tests quad-dummy-1/2).
   Cost: the dummies' collector-substrate junctions (reverse biased by the tail voltage, about
   0.2 V) add capacitance and leakage to the tail node, a common-mode node.
-- **Model name `npn13g2` in the schematic.** Magic extracts `npn13g2`; the kit's netgen setup
-  enables parallel merging (`we add`) only for the exact name `npn13G2`, so with the kit name the
-  schematic's parallel units merge and the layout's do not: netgen fails (test quad-dummy-3).
-  ngspice and KLayout are case-insensitive. If the flow later normalises case in netgen, this stays
-  correct.
+- **Model name `npn13G2` and the emitter size in the schematic.** The patched Magic tech extracts
+  the kit's spelling `npn13G2` (flow/magic_tech_patch.tcl, edit 6), and the schematic uses it too,
+  so the kit's netgen rules for npn13G2 apply on both sides: parallel units merge alike, `le` must
+  agree within 1 %, `Nx` is not compared (KLayout compares it). Each instance carries the drawn
+  unit's emitter `we=70n le=0.9u` (the kit symbol's spice format writes only `Nx`): without it
+  netgen ends with property errors, which fail the sign-off. Tests: quad-dummy-3 (the kit tech's
+  lower-case `npn13g2` in the schematic fails netgen), quad-lvs-size (one unit's `le` 2 % off fails
+  both LVS steps).
 - **Routing** (route layer R = metal3, jumpers J = metal4): per core row, two collector tracks
   above and two base tracks below the units; the nearer track is side A's in row 0 and side B's in
   row 1. Each unit reaches its track by a Metal2 stub (Via1 on its C or B bar, Via2 at the track).
