@@ -72,7 +72,11 @@ proc flow::spit {f s} { file mkdir [file dirname $f]; set fh [open $f w]; puts -
 # applies stops the flow. MG_MAGICRC overrides (the tests use the kit's own rc to
 # plant an "rppd without marker" fault).
 proc flow::magicrc {} {
-    if {[info exists ::env(MG_MAGICRC)] && $::env(MG_MAGICRC) ne ""} { return $::env(MG_MAGICRC) }
+    if {[info exists ::env(MG_MAGICRC)] && $::env(MG_MAGICRC) ne ""} {
+        # Magic given a missing rc file silently loads its default tech: never let it
+        if {![file isfile $::env(MG_MAGICRC)]} { fail "MG_MAGICRC '$::env(MG_MAGICRC)' is not a file" }
+        return $::env(MG_MAGICRC)
+    }
     set p [build tech magic ihp-sg13g2.magicrc]
     set stamp [build tech magic PATCHED]
     set newest 0

@@ -172,6 +172,12 @@ test flow-property-errors {netgen's property-error report read into the reason: 
 test flow-port-nets {an instance connected by port name: nets in the subcircuit's port order; a port the map does not name is an error} {
     list [flow::port_nets {IN OUT CLK} {CLK c OUT o IN i}] [catch {flow::port_nets {IN GND} {IN i}} e] $e
 } {{i o c} 1 {unknown port GND}}
+test flow-bad-magicrc {a Magic rc file that does not exist is an error (Magic itself would load its default tech)} {
+    set ::env(MG_MAGICRC) [file join $work nokit.magicrc]
+    set e [catch {flow::magic_extract $good tc_small lvs} m]
+    unset ::env(MG_MAGICRC)
+    list $e [string match "*MG_MAGICRC*is not a file*" $m]
+} {1 1}
 test flow-bad-cellname {a cell description without a cell name is a clear error} {
     set d [file join $work badcell]; file mkdir $d
     flow::spit [file join $d cell.tcl] "set layout x.tcl\nset schematic x.sch\n"

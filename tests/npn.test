@@ -214,9 +214,10 @@ test rcx-emitter-neg {negative control: with the emitter terminal "gec" alone, e
     set txt [slurp $::top/flow/magic_tech_patch.tcl]
     set n [regsub -all {npn13G2 npn gec,gemitter \*ndiff} $txt {npn13G2 npn gec *ndiff} txt]
     spit $p $txt
-    lassign [run [info nameofexecutable] $::top/flow/magic_tech.tcl -patch $p -out $::out/tech_gec_only] rc o
+    # (not "rc": the body runs at global level, where ::rc is the patched tech's rc file)
+    lassign [run [info nameofexecutable] $::top/flow/magic_tech.tcl -patch $p -out $::out/tech_gec_only] trc o
     lassign [rcx npn_t1 $::out/tech_gec_only/ihp-sg13g2.magicrc] q nr
-    list $n $rc [regexp {^X\S+ C B E sub npn13G2} $q] $nr
+    list $n $trc [regexp {^X\S+ C B E sub npn13G2} $q] $nr
 } -result {2 0 1 0}
 test rcx-lvs-same {the patch leaves the LVS extraction of the npn unchanged (C B E sub, we/le)} -body {
     set d [file join $::out npn_t1]
