@@ -146,18 +146,18 @@ test flow-lvs-damage {case c-lvs-damage: W, L of M1 and w of R1 +2 %, IN/OUT swa
     }
     list [llength $r] [lsort -unique [lmap x $r {lrange $x 1 end}]]
 } -result [list [llength $damage_files] {{0 0 1}}]
-test flow-lvs-damage-edges {the other side and the edge: W of M1 -2 % and the ports VDD/VSS swapped FAIL both steps; W +0.5 % (inside the kit setup's 1 %) passes netgen} -body {
+test flow-lvs-damage-edges {the other side and the edge: W of M1 -2 %, the width of C1 +2 % and the ports VDD/VSS swapped FAIL both steps; W +0.5 % (inside the kit setup's 1 %) passes netgen} -body {
     set sch [flow::slurp [file join $good tc_small_sch.spice]]
     set d [file join $work damage]; file mkdir $d
     set r {}
-    foreach {tag from to} {w_minus2pct { w=2u } { w=1.96u } ports_vdd_vss {tc_small VDD IN OUT VSS} {tc_small VSS IN OUT VDD} w_plus0p5pct { w=2u } { w=2.01u }} {
+    foreach {tag from to} {w_minus2pct { w=2u } { w=1.96u } cw_plus2pct {w=6.0e-6 l=6.0e-6} {w=6.12e-6 l=6.0e-6} ports_vdd_vss {tc_small VDD IN OUT VSS} {tc_small VSS IN OUT VDD} w_plus0p5pct { w=2u } { w=2.01u }} {
         if {[string first $from $sch] < 0} { error "no '$from' in the schematic" }
         flow::spit [file join $d $tag.spice] [string map [list $from $to] $sch]
         lassign [lvs_pair [file join $d $tag.spice] $tag] k n
         lappend r [expr {$tag eq "w_plus0p5pct" ? [dict get $n pass] : [list [dict get $k pass] [dict get $n pass]]}]
     }
     set r
-} -result {{0 0} {0 0} 1}
+} -result {{0 0} {0 0} {0 0} 1}
 test flow-lvs-ports-given {KLayout LVS needs the layout's port order: none given is an error; a port the layout lacks fails} -body {
     set gds [file join $good tc_small.gds]
     set e [catch {flow::klayout_lvs $gds [file join $good tc_small_sch.cdl] tc_small [file join $work klvs_noports] {}} m]
@@ -173,8 +173,9 @@ test flow-port-nets {an instance connected by port name: nets in the subcircuit'
     list [flow::port_nets {IN OUT CLK} {CLK c OUT o IN i}] [catch {flow::port_nets {IN GND} {IN i}} e] $e
 } {{i o c} 1 {unknown port GND}}
 test flow-bad-magicrc {a Magic rc file that does not exist is an error (Magic itself would load its default tech)} {
+    set d [fresh badrc]
     set ::env(MG_MAGICRC) [file join $work nokit.magicrc]
-    set e [catch {flow::magic_extract $good tc_small lvs} m]
+    set e [catch {flow::magic_extract $d tc_small lvs} m]
     unset ::env(MG_MAGICRC)
     list $e [string match "*MG_MAGICRC*is not a file*" $m]
 } {1 1}

@@ -9,10 +9,10 @@ rings around any of these), the blocks built from them (first the 4-channel time
 flash converter), and a sign-off flow in which every check can fail: the kit's KLayout DRC and LVS
 decks read for their own verdict, netgen LVS, extraction and re-simulation, CACE datasheets over
 corners and a fixed-seed Monte Carlo, each with a planted fault in the tests that must make it fail.
-Both LVS steps also judge device sizes (netgen's property errors, past the kit setup's 1 % on MOS
-and rppd W/L and on the npn13G2 emitter, fail the step; cap_cmim sizes are judged by KLayout only,
-the kit's netgen setup allowing them 1000 %) and the port order: a schematic subcircuit whose ports
-are not in the layout's order (its Magic port numbering) fails both.
+Both LVS steps also judge device sizes (netgen's property errors fail the step: the kit setup allows
+1 % on MOS and rppd W/L, cap_cmim area and perimeter and the npn13G2 emitter length; KLayout's
+deck is stricter) and the port order: a schematic subcircuit whose ports are not in the layout's
+order (its Magic port numbering) fails both.
 
 ## What it needs
 
