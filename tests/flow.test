@@ -164,6 +164,12 @@ test flow-lvs-ports-given {KLayout LVS needs the layout's port order: none given
     set k [flow::klayout_lvs $gds [file join $good tc_small_sch.cdl] tc_small [file join $work klvs_extra] {VDD IN OUT VSS EN}]
     list $e [string match "*port order of tc_small was not given*" $m] [dict get $k pass] [string match "*ports not found as layout pins: EN*" [dict get $k reason]]
 } -result {1 1 0 1}
+test flow-port-order {port lists: equal passes; the same ports in another order and a port missing or renamed fail, each named} -body {
+    list [flow::port_order_problem {VDD IN OUT VSS} {VDD IN OUT VSS}] \
+         [flow::port_order_problem {VDD IN OUT VSS} {VDD OUT IN VSS}] \
+         [flow::port_order_problem {VDD IN OUT VSS} {VDD IN OUT}] \
+         [flow::port_order_problem {VDD IN OUT VSS} {VDD IN OUT vss}]
+} -result {{} {port order differs: layout (VDD IN OUT VSS), schematic (VDD OUT IN VSS)} {ports differ: layout (VDD IN OUT VSS), schematic (VDD IN OUT)} {ports differ: layout (VDD IN OUT VSS), schematic (VDD IN OUT vss)}}
 test flow-property-errors {netgen's property-error report read into the reason: device pair and the offending property} -body {
     flow::property_errors "Netlists match uniquely with property errors.\nsg13_lv_nmos:2 vs. sg13_lv_nmos:M1:\n w circuit1: 2e-06   circuit2: 2.04e-06   (delta=1.98%, cutoff=1%)\n\nSubcircuit pins:\n"
 } -result {sg13_lv_nmos:2/sg13_lv_nmos:M1 w circuit1: 2e-06   circuit2: 2.04e-06   (delta=1.98%, cutoff=1%)}
