@@ -44,7 +44,7 @@ namespace eval comparator {
     # slice pitch (um): 4 npn rows of the quad's minimum pitch
     variable pitch [expr {4 * 6.21}]
 }
-foreach f {tap place mos mirror quad logic strongarm} {
+foreach f {tap place mos mirror npn quad logic strongarm} {
     source [file join $comparator::top lib matchgrid $f.tcl]
 }
 
@@ -207,7 +207,7 @@ proc comparator::spice {{p ""} {cell comparator} {devs ""} {pl ""}} {
     foreach dv $devs {
         lassign $dv name kind pins attrs
         switch $kind {
-            npn  { append s "X$name [dict get $pins C] [dict get $pins B] [dict get $pins E] [dict get $pins S] npn13G2 Nx=1 we=70n le=0.9u\n" }
+            npn  { append s "X$name [dict get $pins C] [dict get $pins B] [dict get $pins E] [dict get $pins S] npn13G2 Nx=1 [matchgrid::npn_emitter_spice]\n" }
             rppd { append s "X$name [dict get $pins P] [dict get $pins M] [dict get $attrs body] rppd w=[dict get $attrs w]u l=[dict get $attrs l]u m=1 b=0\n" }
             default {
                 set model [expr {$kind eq "nmos" ? "sg13_lv_nmos" : "sg13_lv_pmos"}]

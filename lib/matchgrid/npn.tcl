@@ -17,6 +17,19 @@ proc matchgrid::npn_defaults {} {
     return {Nx 1 we 0.07 le 0.9 cpin C bpin B epin E subpin sub! ring 1 ports 1 allow_small_emitter 0}
 }
 
+# The drawn unit's emitter as SPICE instance parameters ("we=70n le=0.9u", from npn_defaults):
+# the schematics carry it on every npn13G2 so that netgen compares it with the extraction.
+proc matchgrid::npn_emitter_spice {} {
+    set d [npn_defaults]
+    return [format "we=%gn le=%gu" [expr {[dict get $d we] * 1000}] [dict get $d le]]
+}
+# xschem attributes of one npn13G2 unit instance (kit symbol sg13g2_pr/npn13G2.sym): the kit's
+# model name, and a format of its own because the symbol's writes only Nx, not the emitter.
+proc matchgrid::npn_xschem_attrs {name nx} {
+    lassign [split [npn_emitter_spice]] we le
+    return "name=$name\nmodel=npn13G2\nspiceprefix=X\nNx=$nx\n$we\n$le\nformat=\"@spiceprefix@name @pinlist @model Nx=@Nx we=@we le=@le\"\n"
+}
+
 proc matchgrid::npn_check {params} {
     set p [npn_defaults]
     foreach k [dict keys $params] {

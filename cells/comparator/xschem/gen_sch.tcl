@@ -5,9 +5,8 @@
 #                          rppd loads, the tail mirror (with its dummies), the latch, the output gates
 #   xschem/comparator_stack3.sch  three slices and the array's end rows (comparator::stack_devices)
 #   xschem/comparator.sym  symbol, pins in port order
-# npn13G2 instances: the kit's name (as Magic's patched extraction writes it, so the kit's netgen
-# rules for npn13G2 apply) and the unit's emitter we=70n le=0.9u on every instance; the kit
-# symbol's spice format writes only Nx, so the instance gives its own (netgen compares le/we).
+# npn13G2 instances: matchgrid::npn_xschem_attrs (the kit's name, as Magic's patched extraction
+# writes it, so the kit's netgen rules for npn13G2 apply, and the unit's emitter on every instance).
 set here [file dirname [file normalize [info script]]]
 source [file join $here .. comparator.tcl]
 
@@ -16,7 +15,7 @@ proc wr {f s} { set fh [open $f w]; puts -nonewline $fh $s; close $fh; puts "wro
 proc inst {kind name x y pins attrs} {
     switch $kind {
         npn  { set sym sg13g2_pr/npn13G2.sym
-               set a "name=$name\nmodel=npn13G2\nspiceprefix=X\nNx=[dict get $attrs Nx]\nwe=70n\nle=0.9u\nformat=\"@spiceprefix@name @pinlist @model Nx=@Nx we=@we le=@le\"\n"
+               set a [matchgrid::npn_xschem_attrs $name [dict get $attrs Nx]]
                set pp {C 20 -30 1 B -20 0 0 E 20 30 1 S 20 0 1} }
         rppd { set sym sg13g2_pr/rppd.sym
                set a "name=$name\nw=[dict get $attrs w]e-6\nl=[dict get $attrs l]e-6\nmodel=rppd\nbody=[dict get $attrs body]\nspiceprefix=X\nb=0\nm=1\n"

@@ -9,18 +9,18 @@
 # Model name: "npn13G2", the kit's spelling, which the patched Magic extraction writes too
 # (flow/magic_tech_patch.tcl): the kit's netgen rules for npn13G2 (parallel units merged on both
 # sides, le within 1 %, Nx not compared) are keyed by that exact name.  Each instance carries the
-# unit's emitter we=70n le=0.9u: the kit symbol's spice format writes only Nx, so the instance
-# gives its own format (netgen compares le and we; the model reads Nx only).
+# unit's emitter (matchgrid::npn_xschem_attrs; netgen compares le and we, the model reads Nx only).
 set here [file dirname [file normalize [info script]]]
 set proj [file normalize [file join $here ..]]
 source [file join $proj .. .. lib matchgrid place.tcl]
+source [file join $proj .. .. lib matchgrid npn.tcl]
 source [file join $proj .. .. lib matchgrid quad.tcl]
 
 proc wr {f s} { set fh [open $f w]; puts -nonewline $fh $s; close $fh; puts "wrote $f" }
 
 proc npn_inst {name x y c b e s} {
     # npn13G2.sym pins: C (20,-30) B (-20,0) E (20,30) S (20,0)
-    set o "C {sg13g2_pr/npn13G2.sym} $x $y 0 0 {name=$name\nmodel=npn13G2\nspiceprefix=X\nNx=1\nwe=70n\nle=0.9u\nformat=\"@spiceprefix@name @pinlist @model Nx=@Nx we=@we le=@le\"\n}\n"
+    set o "C {sg13g2_pr/npn13G2.sym} $x $y 0 0 {[matchgrid::npn_xschem_attrs $name 1]}\n"
     foreach {dx dy lab flip} [list 20 -30 $c 1 -20 0 $b 0 20 30 $e 1 20 0 $s 1] {
         append o "C {devices/lab_pin.sym} [expr {$x + $dx}] [expr {$y + $dy}] 0 $flip {name=l_${name}_$lab$dx$dy sig_type=std_logic lab=$lab}\n"
     }
