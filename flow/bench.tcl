@@ -12,6 +12,10 @@
 #   flow::bench::strip_count cir re      sum of m= on the lines of cir matching re (0 if no file)
 #   flow::bench::cace_variant drv v build cace docs   run bench/cace_flow.tcl of a cell: {rc line}
 #   flow::bench::summary NAME nvariants t0   "NAME: PASS|FAIL (...)" of the recorded checks: {ok line}
+#   flow::bench::kit_mismatch            the kit's local-mismatch constants (read from its models)
+#   flow::bench::cmim_sigma w l          relative sigma of one cap_cmim of w x l um (kit's law)
+#   flow::bench::rppd_sigma w l          relative sigma of one rppd strip of w x l um (kit's law)
+#   flow::bench::sample_sigma values     the sample standard deviation (n - 1)
 
 namespace eval flow::bench {
     variable prefix bench
@@ -231,4 +235,64 @@ proc flow::bench::array_flow {cfg proj argv} {
     lassign [summary [string toupper $cell] [llength $o(-variants)] $T0] ok line
     puts $line
     exit [expr {!$ok}]
+}
+
+# ---------------------------------------------------------------- the kit's mismatch law
+# A Monte Carlo sigma is judged against what the kit's mismatch model must give for the drawn
+# sizes (issue 25: a deck on the plain section, or runs that never re-draw, give exactly 0).
+# The constants are read from the kit's own model files, so the estimate follows the kit; a file
+# that no longer has them in this form is an error, never a silent default:
+#   cap_area   cap_cmim (capacitors_mod_mismatch.lib): cap_carea_mm = agauss(1, cap_area, 1),
+#              scale 1 + (cap_carea_mm - 1) / sqrt(l w 1e12): sigma(dC/C) = cap_area / sqrt(W L/um^2)
+#   rsh w l    rppd (resistors_mod_mismatch.lib, R3_CMC): smm_rsh (% um), smm_w, smm_l (um um^0.5)
+#   rzspec     rppd head resistance times width (ohm m): rz = rzspec / w at each end, not varied
+#   rsh_typ    rppd sheet of res_typ (cornerRES.lib), ohm/sq
+proc flow::bench::kit_mismatch {} {
+    variable kit_mm
+    if {[info exists kit_mm]} { return $kit_mm }
+    set dir [file join [flow::kit] libs.tech ngspice models]
+    set cap [flow::slurp [file join $dir capacitors_mod_mismatch.lib]]
+    if {![regexp {cap_carea_mm\s*=\s*'agauss\(1,\s*([0-9.eE+-]+),} $cap -> ca] ||
+        ![regexp {scale='\(1\+\(cap_carea_mm-1\)/sqrt\(l\*w\*1e12\)\)'} $cap]} {
+        flow::fail "kit_mismatch: cap_cmim's mismatch law (cap_carea_mm, scale over sqrt(l*w)) not found in $dir/capacitors_mod_mismatch.lib"
+    }
+    set res [flow::slurp [file join $dir resistors_mod_mismatch.lib]]
+    if {![regexp {\.subckt rppd .*?\.ends rppd} $res rp]} { flow::fail "kit_mismatch: no .subckt rppd in $dir/resistors_mod_mismatch.lib" }
+    set m [dict create cap_area $ca]
+    foreach {k re} {rsh {\n\+smm_rsh=([^\s;]+)} w {\n\+smm_w=([^\s;]+)} l {\n\+smm_l=([^\s;]+)} rzspec {\n\+rzspec=([^\s;]+)}} {
+        if {![regexp $re $rp -> v] || ![string is double -strict $v]} { flow::fail "kit_mismatch: rppd has no $re in $dir/resistors_mod_mismatch.lib" }
+        dict set m $k $v
+    }
+    foreach sw {sw_mman=1 {nsmm_rsh='gauss(1, 1,} {nsmm_w='gauss(1, 1,} {nsmm_l='gauss(1, 1,}} {
+        if {[string first $sw $rp] < 0} { flow::fail "kit_mismatch: rppd no longer has '$sw' (its mismatch law changed)" }
+    }
+    set cr [flow::slurp [file join $dir cornerRES.lib]]
+    if {![regexp {\.LIB res_typ\n.*?\.ENDL res_typ} $cr typ] || ![regexp {\n\s*\.param rsh_rppd\s*=\s*([0-9.]+)} $typ -> rs]} { flow::fail "kit_mismatch: no rsh_rppd in res_typ of $dir/cornerRES.lib" }
+    dict set m rsh_typ $rs
+    set kit_mm $m
+    return $m
+}
+# sigma(dC/C) of one cap_cmim, w x l in um
+proc flow::bench::cmim_sigma {w l} {
+    return [expr {[dict get [kit_mismatch] cap_area] / sqrt($w * $l)}]
+}
+# sigma(dR/R) of one rppd strip (b = 0), w x l in um: the R3_CMC mismatch of sheet, width and
+# length, sqrt((smm_rsh/100)^2/(w l) + (smm_w/w)^2/l + (smm_l/l)^2/w), diluted by the two heads
+# (rzspec/w each, not varied): times R_body / (R_body + 2 rz). Against 400 seeded runs of single
+# strips (res_typ_mismatch): 2 x 1.4 um 0.93 % (measured 0.98), 1 x 2 1.21 (1.19),
+# 0.5 x 2 1.92 (1.93), 2 x 10 0.368 (0.367).
+proc flow::bench::rppd_sigma {w l} {
+    set k [kit_mismatch]
+    set body [expr {[dict get $k rsh_typ] * $l / $w}]
+    set heads [expr {2.0 * [dict get $k rzspec] / ($w * 1e-6)}]
+    set var [expr {([dict get $k rsh] / 100.0) ** 2 / ($w * $l) + ([dict get $k w] / $w) ** 2 / $l + ([dict get $k l] / $l) ** 2 / $w}]
+    return [expr {$body / ($body + $heads) * sqrt($var)}]
+}
+# sample standard deviation (n - 1) of a list of numbers
+proc flow::bench::sample_sigma {vals} {
+    set n [llength $vals]
+    if {$n < 2} { error "sample_sigma: $n values" }
+    set m [expr {[tcl::mathop::+ {*}$vals] / double($n)}]
+    set ss 0.0; foreach v $vals { set ss [expr {$ss + ($v - $m) ** 2}] }
+    return [expr {sqrt($ss / ($n - 1))}]
 }

@@ -34,7 +34,8 @@
 #
 # Corner conditions of a YAML (corner_problems, ci_missing; spec/corners.tcl is THE corner set):
 #   a condition whose values are <mos|hbt|res|cap>_<name>        -> that corner domain
-#   (<name>_mismatch only in a Monte Carlo parameter: collate: iterations, or an iterations list)
+#   (<name>_mismatch only in a Monte Carlo parameter: collate: iterations, or an iterations list;
+#    there, only <name>_mismatch: the plain section draws no mismatch)
 #   temperature                                                  -> temp
 #   a condition with unit V whose display/description names VDDH or VDDL (one of them)
 #                                                                -> supply vddh / vddl (volts)
@@ -450,7 +451,8 @@ proc ::datasheet::canon {dom v mc} {
 }
 
 # Conditions of a YAML that spec/corners.tcl does not have: list of "<param>: <cond> <value>"
-# (default_conditions are checked as "default_conditions"). _mismatch only in Monte Carlo parameters.
+# (default_conditions are checked as "default_conditions"). _mismatch only in Monte Carlo
+# parameters, and a Monte Carlo parameter's mos/hbt/res/cap condition only _mismatch sections.
 proc ::datasheet::corner_problems {file} {
     set dom [condition_domains $file]
     set bad {}
@@ -469,7 +471,11 @@ proc ::datasheet::corner_problems {file} {
             set d [dict get $dom $c]
             if {$d eq ""} continue
             foreach v $vs {
-                if {[canon $d $v [dict get $p mc]] eq ""} { lappend bad "[dict get $p name]: $c $v" }
+                if {[canon $d $v [dict get $p mc]] eq ""} { lappend bad "[dict get $p name]: $c $v"; continue }
+                # a Monte Carlo on the plain section draws no mismatch: every iteration the same circuit
+                if {[dict get $p mc] && $d in {mos hbt res cap} && ![string match *_mismatch $v]} {
+                    lappend bad "[dict get $p name]: $c $v (a Monte Carlo parameter on a plain section draws no mismatch)"
+                }
             }
         }
     }

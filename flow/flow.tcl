@@ -599,6 +599,8 @@ proc flow::pget {d k {def ""}} {
 # as an error when a line matches it (e.g. {failed}; gmin-stepping warnings contain "failed").
 proc flow::ngspice {deck rundir {extra ""}} {
     if {![file exists $deck]} { fail "ngspice: deck $deck not found" }
+    set why [mc_deck_problem [slurp $deck]]
+    if {$why ne ""} { fail "ngspice: $deck: $why" }
     file mkdir $rundir
     # the kit's .spiceinit plus one thread per ngspice: the OSDI models otherwise start a thread
     # per core in every process, and benches that run side by side slow each other down
@@ -619,6 +621,23 @@ proc flow::ngspice {deck rundir {extra ""}} {
         }
     }
     return $out
+}
+
+# A Monte Carlo deck (one with a `setseed` line: flow::mc_control, the spec decks) must load
+# the kit's _mismatch sections and nothing else: a corner's plain section (mos_tt, res_typ,
+# cap_typ, hbt_typ) gives every instance the same parameters, so every run would simulate the
+# same circuit and the spread would come out as zero. "" when the deck is fine (or no Monte
+# Carlo deck), else the reason.
+proc flow::mc_deck_problem {text} {
+    if {![regexp -line -nocase {^\s*setseed\M} $text]} { return "" }
+    set secs [regexp -all -inline -line -nocase {^\s*\.lib\s+\S+\s+(\S+)} $text]
+    if {![llength $secs]} { return "a Monte Carlo deck that loads no library section (.lib FILE SECTION_mismatch)" }
+    foreach {- s} $secs {
+        if {![string match -nocase *_mismatch $s]} {
+            return "a Monte Carlo deck that loads the plain section $s: it draws no mismatch (the kit's section is ${s}_mismatch)"
+        }
+    }
+    return ""
 }
 
 # Seeded Monte Carlo wrapper: writes a .control that sets the seed, resets, loops

@@ -5,11 +5,13 @@
 # @TAG@ @SEED@ @NMC@, and prints lines
 #   RESULT <name> <value> <unit>      (one number)
 #   MC <name> <run> <value> <unit>    (one Monte Carlo sample; statistics computed here)
-# Exit 1 when ngspice fails, a deck prints no RESULT/MC line, or a measurement failed.
+# Exit 1 when ngspice fails, a deck prints no RESULT/MC line, a measurement failed, or a deck
+# with `setseed` (Monte Carlo) loads a library section that is not a _mismatch one.
 set here [file dirname [file normalize [info script]]]
 set top  [file dirname $here]
 source [file join $here corners.tcl]
 source [file join $here decks.tcl]
+source [file join $top flow flow.tcl]
 
 set nmc 200 ; set out [file join $top build spec] ; set only {}
 for {set i 0} {$i < $argc} {incr i} {
@@ -36,6 +38,9 @@ proc run_deck {deck corner nmc seed} {
     file mkdir $dir
     file copy -force $spiceinit [file join $dir .spiceinit]
     set f [open [file join $dir deck.cir] w]; puts -nonewline $f [string map $map $txt]; close $f
+    # a Monte Carlo deck on a plain library section would give every sigma as zero
+    set why [flow::mc_deck_problem [string map $map $txt]]
+    if {$why ne ""} { error "$deck $tag: $why" }
     set t0 [clock milliseconds]
     set rc [catch {exec sh -c "cd '$dir' && ngspice -b deck.cir" 2>@1} log]
     set f [open [file join $dir ngspice.log] w]; puts $f $log; close $f

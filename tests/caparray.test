@@ -100,7 +100,7 @@ test caparray-3.1 {binary array, extracted R+C, ci corners + 20 MC runs: within 
     flow::spit $lim $l
     set crc [catch {exec tclsh [file join $root flow checker.tcl] [file join $d results.txt] $lim} cout]
     list $rc $crc [lindex [split $cout \n] end]
-} {0 0 {checker: 28 checked, 28 passed, 0 failed}}
+} {0 0 {checker: 40 checked, 40 passed, 0 failed}}
 test caparray-3.2 {extraction is really simulated: wiring adds to the unit, ratio error small but not zero, coupling non-zero} {
     set r [results [file join $work bench1248_rc]]
     set t rc/tt_typ_typ_T27_Lnom_Hnom

@@ -28,7 +28,8 @@ eval ::tcltest::configure $argv
 #                                 ratio_sigma).
 #   datasheets-corners-<variant>  every condition of the YAML uses names and values of
 #                                 spec/corners.tcl: MOS/HBT/RES/CAP sections (_mismatch only in a
-#                                 Monte Carlo parameter), temperatures, vddl/vddh low/nom/high volts.
+#                                 Monte Carlo parameter, and there only _mismatch: a plain section
+#                                 draws no mismatch), temperatures, vddl/vddh low/nom/high volts.
 #   datasheets-ci-<variant>       the `ci` set (typical and the two extremes), projected on the
 #                                 corner conditions the YAML has, is among the corners of every
 #                                 quantity (the union of the cross products of its non-Monte-Carlo
@@ -338,6 +339,13 @@ test datasheets-neg-8 {a _mismatch section outside Monte Carlo, and an unplaceab
     set b [mutate neg8b cells/ladder/cace/ladder16.yaml {^default_conditions:$} "default_conditions:\n  flavour:\n    display: Flavour\n    typical: vanilla"]
     list [datasheet::corner_problems $a] [errof { datasheet::corner_problems $b }]
 } -match glob -result {{{corners: rcorner res_bcs_mismatch}} {*condition 'flavour' (values vanilla) is no corner of spec/corners.tcl*}}
+
+test datasheets-neg-mc-plain {a Monte Carlo parameter on a plain section (mos_tt, hbt_typ, no _mismatch) fails: it draws no mismatch (issue 25)} -body {
+    set a [mutate negmca cells/mirror/cace/mirror_n12.yaml {^(        typical: )mos_tt_mismatch$} {\1mos_tt}]
+    set b [mutate negmcb cells/tgate/cace/tgate_m.yaml {^(        typical: )mos_tt_mismatch$} {\1mos_tt}]
+    set c [mutate negmcc cells/quad/cace/quad_e2.yaml {^(        typical: )hbt_typ_mismatch$} {\1hbt_typ}]
+    list [datasheet::corner_problems $a] [datasheet::corner_problems $b] [datasheet::corner_problems $c]
+} -result {{{montecarlo: corner mos_tt (a Monte Carlo parameter on a plain section draws no mismatch)}} {{montecarlo: corner mos_tt (a Monte Carlo parameter on a plain section draws no mismatch)}} {{montecarlo: hcorner hbt_typ (a Monte Carlo parameter on a plain section draws no mismatch)}}}
 
 test datasheets-neg-9 {a datasheet whose corners miss a ci corner fails (ladder16 without 85 C; comparator without its ss corner)} -body {
     set a [mutate neg9a cells/ladder/cace/ladder16.yaml {^(        enumerate: \[-40, 27), 85\]} {\1]}]

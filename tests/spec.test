@@ -38,21 +38,49 @@ test spec-deck-1 {hbt_dc deck runs in ngspice; Vbe and beta at 100 uA land in ra
     list [expr {$vbe > 0.75 && $vbe < 0.83}] [expr {$beta > 300 && $beta < 1500}]
 } -result {1 1}
 
-test spec-deck-2 {a deck with a broken measurement makes run.tcl fail} -body {
-    set out [file join $top build spec test_fail]
+# run.tcl on a private copy of the spec dir (flow/ linked) whose only deck is `text`; its output
+proc private_spec {name text} {
+    set out [file join $::top build spec $name]
     file delete -force $out; file mkdir $out
-    # a private copy of the spec dir with a deck that measures a node that does not exist
     set d [file join $out spec]; file mkdir $d
-    foreach f {corners.tcl run.tcl} { file copy [file join $top spec $f] $d }
+    foreach f {corners.tcl run.tcl} { file copy [file join $::top spec $f] $d }
+    file link -symbolic [file join $out flow] [file join $::top flow]
     set g [open [file join $d decks.tcl] w]
     puts $g {set ::spec_decks {bad nominal}; proc deck_corners {s} { matchgrid::corners::set_of $s }}
     close $g
-    set g [open [file join $d bad.cir] w]
-    puts $g "* bad\n.lib cornerHBT.lib hbt_@HBT@\nV1 a 0 1\nR1 a 0 1k\n.control\nop\nmeas op x find v(nonode)\necho RESULT bad.x \$&x V\nquit\n.endc\n.end"
-    close $g
-    catch {exec [info nameofexecutable] [file join $d run.tcl] -out [file join $out b] 2>@1} msg
-    regexp {FAIL} $msg
-} -result 1
+    set g [open [file join $d bad.cir] w]; puts $g $text; close $g
+    set rc [catch {exec [info nameofexecutable] [file join $d run.tcl] -out [file join $out b] -nmc 5 2>@1} msg]
+    return [list $rc $msg]
+}
+
+test spec-deck-2 {a deck with a broken measurement makes run.tcl fail} -body {
+    # a deck that measures a node that does not exist
+    lassign [private_spec test_fail "* bad\n.lib cornerHBT.lib hbt_@HBT@\nV1 a 0 1\nR1 a 0 1k\n.control\nop\nmeas op x find v(nonode)\necho RESULT bad.x \$&x V\nquit\n.endc\n.end"] rc msg
+    list $rc [regexp {FAIL} $msg] [regexp {FAIL: bad \S+: ngspice reported} $msg]
+} -result {1 1 1}
+
+test spec-deck-3 {a Monte Carlo deck (setseed) on the plain rppd section fails before ngspice runs: it draws no mismatch (issue 25); on res_typ_mismatch the same deck passes} -body {
+    set mc {
+.temp 27
+I1 0 a 10u
+XA a 0 0 rppd w=2u l=2u b=0 m=1
+.control
+setseed @SEED@
+let k = 0
+while k < @NMC@
+  reset
+  op
+  echo MC bad.r.@TAG@ $&k $&v(a) V
+  destroy all
+  let k = k + 1
+end
+quit
+.endc
+.end}
+    lassign [private_spec test_mc_plain "* mc\n.lib cornerRES.lib res_@RES@$mc"] rc1 msg1
+    lassign [private_spec test_mc_ok "* mc\n.lib cornerRES.lib res_@RES@_mismatch$mc"] rc2 msg2
+    list $rc1 [regexp {loads the plain section res_typ: it draws no mismatch} $msg1] $rc2
+} -result {1 1 0}
 
 test spec-doc-1 {every line of the spec table has a CONFIRMED or REVISED verdict} -body {
     set f [open [file join $top docs spec.md]]; set t [read $f]; close $f

@@ -18,6 +18,10 @@
 #              what the shield leaves between top-plate nets
 #   ratio_sigma max_j sigma(C_j / (ratio_j k cunit_active) - 1) in % over the Monte Carlo
 #              (mismatch library of the corner, setseed/reset, `runs` runs in one ngspice process)
+#   ratio_sigma_rel  per capacitor (<kind>/<tag>/Pj): that sample sigma over the kit's mismatch law
+#              for the drawn units, sigma_u sqrt(1/n_j - 1/N) with sigma_u = 1 % / sqrt(u^2 / um^2)
+#              (flow::bench::cmim_sigma; n_j units of N): 1 when the Monte Carlo draws what the kit
+#              gives, 0 when it draws nothing (a plain library section, runs that never re-draw)
 # Writes DIR/results.txt ("<quantity> <kind>/<corner tag> <value>"); with -limits runs
 # flow/checker.tcl. Exit 0 pass, 1 a check failed, 2 a tool/input error.
 # -tranonly 1: skip the Monte Carlo (name kept from the ladder bench).
@@ -61,6 +65,8 @@ if {![dict size [flow::count_devices $net $o(-cell)]]} { die "netlist $net has n
 set out [file normalize $o(-out)]
 file mkdir $out
 set w [expr {2 * 3.14159265358979 * $o(-freq)}]
+# the kit's mismatch law for one unit (u x u um cap_cmim): sigma(dC/C)
+set sigma_unit [flow::bench::cmim_sigma [dict get $prm u] [dict get $prm u]]
 
 proc deck_head {corner mc} {
     global o ports net nc
@@ -139,9 +145,11 @@ foreach c [matchgrid::corners::set_of $o(-set)] {
     }
     set smax 0.0
     dict for {j es} $errs {
-        set m 0.0; foreach e $es { set m [expr {$m + $e}] }; set m [expr {$m / [llength $es]}]
-        set ss 0.0; foreach e $es { set ss [expr {$ss + ($e - $m) ** 2}] }
-        set smax [expr {max($smax, sqrt($ss / ([llength $es] - 1)))}]
+        set sj [flow::bench::sample_sigma $es]
+        set smax [expr {max($smax, $sj)}]
+        # against the kit's law for the drawn units (zero spread: no mismatch was drawn)
+        set ej [expr {$sigma_unit * sqrt(1.0 / [lindex $counts [expr {$j - 1}]] - 1.0 / $utot)}]
+        lappend res [list ratio_sigma_rel $o(-kind)/$tag/P$j [expr {$sj / $ej}]]
     }
     lappend res [list ratio_sigma $o(-kind)/$tag [expr {$smax * 100}]]
     puts "run_bench: $tag MC seed $sd, $nr runs"

@@ -13,6 +13,10 @@
 #   step_min / step_max   smallest / largest V(Tk+1)-V(Tk) over the ideal step (vrt-vrb)/n
 #   tap_sigma  max over taps of the Monte Carlo sigma of the tap voltage, in LSB (mismatch
 #              library of the corner; setseed/reset, `runs` runs in one ngspice process)
+#   tap_sigma_rel  per inner tap (<kind>/<tag>/Tk): that sample sigma over the kit's mismatch law,
+#              (vrt - vrb) sigma_seg sqrt(k (n - k) / n^3), sigma_seg = flow::bench::rppd_sigma of
+#              the variant's w x l strip (cells/ladder/cell.tcl) / sqrt(s): 1 when the Monte Carlo
+#              draws what the kit gives, 0 when it draws nothing (plain section, no re-draw)
 #   t_kick     time for the middle tap to settle within 0.01 LSB after a kickback charge q
 #              (20 ps pulse) into it; every inner tap carries ctap (comparator input, ideal)
 #   t_load     same after every inner tap's load steps 0 -> ib (preamps switching on)
@@ -58,6 +62,12 @@ for {set k 0} {$k <= $n} {incr k} { if {"T$k" ni $ports} { die "$o(-cell): port 
 set ndev [dict size [flow::count_devices $net $o(-cell)]]
 if {!$ndev} { die "netlist $net has no devices in $o(-cell)" }
 set mid [expr {$n / 2}]
+# the variant's strips (cell.tcl): the kit's mismatch law for one segment of s parallel w x l strips
+source [file join $here .. cell.tcl]
+if {![dict exists $ladder_params $o(-cell)]} { die "no variant $o(-cell) in cells/ladder/cell.tcl" }
+set prm [dict get $ladder_params $o(-cell)]
+if {[dict get $prm n] != $n} { die "$o(-cell): $n segments in the netlist, [dict get $prm n] in cell.tcl" }
+set sigma_seg [expr {[flow::bench::rppd_sigma [dict get $prm w] [dict get $prm l]] / sqrt([dict get $prm s])}]
 # LSB: the differential step of an n-segment ladder over the span (50 mV for n = 16)
 if {$o(-lsb) eq ""} { set o(-lsb) [expr {2.0 * ($o(-vrt) - $o(-vrb)) / $n}] }
 set out [file normalize $o(-out)]
@@ -147,10 +157,11 @@ foreach c [matchgrid::corners::set_of $o(-set)] {
     for {set k 1} {$k < $n} {incr k} {
         set vs [dict get $sums $k]
         if {[llength $vs] != $o(-runs)} { die "$tag: tap $k has [llength $vs] MC values, expected $o(-runs)" }
-        set m 0.0; foreach v $vs { set m [expr {$m + $v}] }; set m [expr {$m / [llength $vs]}]
-        set ss 0.0; foreach v $vs { set ss [expr {$ss + ($v - $m) ** 2}] }
-        set sg [expr {sqrt($ss / ([llength $vs] - 1)) / $o(-lsb)}]
+        set sg [expr {[flow::bench::sample_sigma $vs] / $o(-lsb)}]
         if {$sg > $smax} { set smax $sg; set kmax $k }
+        # against the kit's law: segment sums S_k / S_n of n equal segments
+        set est [expr {($o(-vrt) - $o(-vrb)) * $sigma_seg * sqrt($k * ($n - $k) / double($n) ** 3) / $o(-lsb)}]
+        lappend res [list tap_sigma_rel $o(-kind)/$tag/T$k [expr {$sg / $est}]]
     }
     lappend res [list tap_sigma $o(-kind)/$tag $smax]
     puts "run_bench: $tag MC seed $sd, $nr runs, worst tap T$kmax"
