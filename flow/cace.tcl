@@ -8,10 +8,12 @@
 # (0 pass, 2 a spec fails, 1 error; CACE's exit 0 alone is never trusted) and its summary (every
 # result Pass, the expected count = lines of the YAML matching nspec_re), then copies the
 # datasheet (V.md, V_*.md/svg) to DOCS and redraws the schematic/symbol SVGs (CACE 2.13 exports
-# empty ones). Returns {1 msg} on pass, {0 reason} on the first failure.
+# empty ones). Returns {1 msg} on pass, {0 reason} on the first failure. The summary is judged by
+# flow::cace_summary_problem (a Monte Carlo parameter's own specs must spread over its iterations).
 
 namespace eval flow {}
 source [file join [file dirname [info script]] checker.tcl]
+source [file join [file dirname [info script]] datasheet.tcl]
 
 # default count: specs with a maximum/minimum value that is not 'any'
 proc flow::cace_datasheet {proj v build cace docs {jobs 2} {nspec_re {^\s+value: (?!any)\S}}} {
@@ -38,26 +40,9 @@ proc flow::cace_datasheet {proj v build cace docs {jobs 2} {nspec_re {^\s+value:
     if {$rc != 0} { return [list 0 "CACE exit $rc ([expr {$rc == 2 ? "a spec fails" : "error"}]) for $v in $dt s; log $b/cace.log"] }
     if {$run eq "" || ![file exists $run/summary.md]} { return [list 0 "CACE exit 0 but no summary.md (log $b/cace.log)"] }
     set fh [open $run/summary.md]; set s [read $fh]; close $fh
-    # CACE 2.13 exits 0 on a result of 0 (summary: Fail) and on a NaN (summary: Pass): judge every
-    # row of the summary table: each Min/Typ/Max value a finite number, each status Pass.
-    set judged 0
-    foreach line [split $s \n] {
-        set c [lmap x [split $line |] {string trim $x}]
-        if {[llength $c] < 11 || ![regexp {^(Pass|Fail)} [lindex $c 10]]} continue
-        incr judged
-        foreach i {5 7 9} {
-            set val [lindex [split [lindex $c $i]] 0]
-            if {$val ni {"" any -} && ![::checker::isnum $val]} {
-                return [list 0 "spec '[lindex $c 1]' has the result '[lindex $c $i]', not a number (CACE passes it): $run/summary.md"]
-            }
-        }
-        if {![string match Pass* [lindex $c 10]]} {
-            return [list 0 "spec '[lindex $c 1]' fails (min [lindex $c 5], max [lindex $c 9]) although CACE exited 0: $run/summary.md"]
-        }
-    }
-    if {!$judged} { return [list 0 "no result row in the summary table (its layout changed?): $run/summary.md"] }
+    set why [cace_summary_problem $s $yaml $nspec]
+    if {$why ne ""} { return [list 0 "$why: $run/summary.md"] }
     set npass [regexp -all {Pass} $s]
-    if {[regexp {Fail} $s] || $npass != $nspec} { return [list 0 "summary shows $npass Pass, expected $nspec, or a Fail: $run/summary.md"] }
     if {![file exists $cp/docs/$v.md]} { return [list 0 "CACE wrote no datasheet $cp/docs/$v.md"] }
     file mkdir $docs
     foreach f [glob -directory $cp/docs $v.md ${v}_*.md ${v}_*.svg] { file copy -force $f $docs }
@@ -69,6 +54,51 @@ proc flow::cace_datasheet {proj v build cace docs {jobs 2} {nspec_re {^\s+value:
         if {[regexp -all {<path|<text} $t] < 5} { return [list 0 "xschem drew an empty $kind SVG ($svg)"] }
     }
     return [list 1 "$v: CACE exit 0, $npass/$nspec specs pass, $dt s, datasheet in $docs"]
+}
+
+# Judge a CACE summary.md (text) of the datasheet yaml: "" when it passes, else the reason.
+# CACE 2.13 exits 0 on a result of 0 (summary: Fail) and on a NaN (summary: Pass): every row of
+# the summary table is judged (each Min/Typ/Max value a finite number, each status Pass), and the
+# Pass count must be nspec. A Monte Carlo parameter (collate: iterations) whose specs of its own
+# show the same Min and Max value over all iterations drew no mismatch (a plain library section,
+# a template that never re-draws): that fails too (issue 25).
+proc flow::cace_summary_problem {s yaml nspec} {
+    set judged 0
+    set rows {}
+    foreach line [split $s \n] {
+        set c [lmap x [split $line |] {string trim $x}]
+        if {[llength $c] < 11 || ![regexp {^(Pass|Fail)} [lindex $c 10]]} continue
+        incr judged
+        foreach i {5 7 9} {
+            set val [lindex [split [lindex $c $i]] 0]
+            if {$val ni {"" any -} && ![::checker::isnum $val]} {
+                return "spec '[lindex $c 1]' has the result '[lindex $c $i]', not a number (CACE passes it)"
+            }
+        }
+        if {![string match Pass* [lindex $c 10]]} {
+            return "spec '[lindex $c 1]' fails (min [lindex $c 5], max [lindex $c 9]) although CACE exited 0"
+        }
+        dict lappend rows [lindex $c 3] [list [lindex $c 5] [lindex $c 9]]
+    }
+    if {!$judged} { return "no result row in the summary table (its layout changed?)" }
+    set npass [regexp -all {Pass} $s]
+    if {[regexp {Fail} $s] || $npass != $nspec} { return "summary shows $npass Pass, expected $nspec, or a Fail" }
+    # Monte Carlo spread: over the specs only Monte Carlo parameters have
+    set params [::datasheet::yaml_params $yaml]
+    set plain {}
+    foreach p $params { if {![dict get $p mc]} { foreach sp [dict get $p specs] { lappend plain [lindex $sp 0] } } }
+    foreach p $params {
+        if {![dict get $p mc]} continue
+        set own [lmap sp [dict get $p specs] {expr {[lindex $sp 0] in $plain ? [continue] : [lindex $sp 0]}}]
+        set seen 0; set spread 0
+        foreach q $own {
+            if {![dict exists $rows $q]} continue
+            foreach mm [dict get $rows $q] { incr seen; if {[lindex $mm 0] ne [lindex $mm 1]} { set spread 1 } }
+        }
+        if {!$seen} { return "Monte Carlo parameter '[dict get $p name]': no summary row of a spec of its own ([join $own {, }])" }
+        if {!$spread} { return "Monte Carlo parameter '[dict get $p name]': every spec shows one value over all iterations (min = max): no mismatch was drawn" }
+    }
+    return ""
 }
 
 # Draw proj/xschem/<file> (.sch or .sym) as an SVG with the project's xschemrc; 1 if the file exists.

@@ -13,6 +13,7 @@
 #   flow::spice_to_cdl  spice cdl                 -> CDL netlist for the KLayout deck
 #   flow::count_devices netlist ?cell?            -> dict model -> count (flattened)
 #   flow::ngspice       deck rundir               -> runs one ngspice process with the kit .spiceinit
+#       (a Monte Carlo deck must load _mismatch sections only: flow::mc_deck_problem)
 #
 # Every proc reads the tool's own verdict and raises a Tcl error ("FLOW: ...") when a
 # tool did not run, a result file is missing or empty, or a netlist has no devices.
@@ -592,7 +593,9 @@ proc flow::pget {d k {def ""}} {
 
 # ---------------------------------------------------------------- ngspice
 # One ngspice process per deck, in rundir with the kit's .spiceinit (plus num_threads=1) beside it.
-# The deck must end its .control with `quit`; ngspice -b returns 1 otherwise.
+# The deck must end its .control with `quit`; ngspice -b returns 1 otherwise. A Monte Carlo deck
+# (`setseed`) on a library section that is not a _mismatch one is refused before ngspice runs
+# (flow::mc_deck_problem).
 # Fails on a non-zero exit, on a fatal/abort/missing-model message anywhere in the output, on a
 # line starting with "error", on "no such vector" and on "vector ... is not available" (a print or
 # let of a vector the run did not make). `extra`: a further regexp a caller counts

@@ -13,6 +13,12 @@ Both LVS steps also judge device sizes (netgen's property errors fail the step: 
 1 % on MOS and rppd W/L, cap_cmim area and perimeter and the npn13G2 emitter length; KLayout's
 deck is stricter) and the port order: a schematic subcircuit whose ports are not in the layout's
 order (its Magic port numbering) fails both.
+A Monte Carlo must draw the kit's mismatch: a deck with `setseed` on a plain library section is
+refused, every Monte Carlo sigma has a floor above zero (0.4 x what the kit's mismatch gives the
+drawn devices), and the cap-array and ladder benches judge each sample sigma against the kit's
+mismatch law for the drawn sizes (docs/spec.md section 4). A per-run Monte Carlo figure of a CACE
+datasheet (tgate_m, mirror_n12) is judged only for spread (its iterations must not all give one
+value), not against an expected sigma.
 
 ## What it needs
 

@@ -77,6 +77,30 @@ include cold: the `ci` set alone is not enough for the latch.
   Latch input referred through the preamp (gain >= 4.34): 4/0.13 gives 1.85 mV.
 - rppd sheet (two-length method): 258.6 ohm/sq typ, 232.8 bcs, 284.5 wcs at 27 C; +1.1 % from
   27 to 85 C. Pair mismatch sigma: 1x1 um 2.4 %, 2x2 1.1 %, 4x4 0.55 %, 2x10 0.52 %.
+- **A Monte Carlo must draw the kit's mismatch (issue 25).** The kit's `_mismatch` sections give
+  every sg13_lv device, npn13G2, rppd and cap_cmim a per-instance spread; a deck on a corner's
+  plain section, or runs that are never re-drawn, simulate one circuit over and over and report a
+  sigma of 0, which a limit of `0 .. max` passed. Three guards:
+  (1) a deck with `setseed` whose `.lib` sections are not all `_mismatch` ones is refused before
+  ngspice runs (`flow::ngspice`, `spec/run.tcl`), and so is a CACE Monte Carlo parameter on a plain
+  section (`flow/datasheet.tcl`); a CACE Monte Carlo parameter whose own specs show one value over
+  all iterations fails its datasheet (`flow/cace.tcl`).
+  (2) Every Monte Carlo sigma limit has a floor above 0, set at **0.4 x what the kit's mismatch
+  gives the drawn devices**: a sample sigma of 20 runs falls below 0.4 x the true sigma with
+  probability 1.2e-5 (chi-square, 19 degrees of freedom; 7e-8 at 30 runs), so the floor never
+  fails a real draw and always fails a missing one. Cap arrays `ratio_sigma >= 0.05 %` (kit law:
+  cap11 0.125, cap1124 0.132, cap1248 0.242 %); ladders `tap_sigma >= 0.0025 LSB` (ladder16, law
+  0.0066) and `>= 0.0017 LSB` (ladder8 0.0043, ladder4 0.0068); mirrors `sigma_mc >=` 0.4 x the
+  300-run sigma (n11 0.98, n12 1.19, n14 0.57, n23 1.26, p112 0.47, nc12 1.09 %). The quad
+  (`>= 1.0 / 1.5 mV`) and comparator (`>= 0.5 mV`) floors were already there. These are new
+  minimums; no maximum changed.
+  (3) The kit's law for the drawn sizes, read from its model files (`flow::bench::kit_mismatch`):
+  cap_cmim sigma(dC/C) = 1 % / sqrt(W L / um^2); rppd sigma(dR/R) = sqrt(1.5^2/(W L) + (0.01/W)^2/L
+  + (0.01/L)^2/W) % (smm_rsh, smm_w, smm_l), diluted by the heads (35 ohm um / W each end). Against
+  400 seeded runs of single devices it gives 0.93 / 1.21 / 1.92 / 0.368 % for 2x1.4, 1x2, 0.5x2,
+  2x10 um strips (measured 0.98 / 1.19 / 1.93 / 0.367) and 0.25 % for a 4x4 um MIM (0.247). The
+  cap-array and ladder benches report each capacitor's and each tap's sample sigma over this law
+  (`ratio_sigma_rel`, `tap_sigma_rel`, limits 0.4 .. 2); 300 runs give 0.92-1.06.
 
 ## 5. Latch, metastability, bubbles
 First-cut latch (`spec/latch.cir`: cross-coupled 4/0.13 n, 2/0.13 p, 5 fF load): tau 33.5 ps
