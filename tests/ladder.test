@@ -93,12 +93,12 @@ test ladder-3.1 {converter ladder, extracted R+C, ci corners + 20 MC runs: withi
     foreach line [split [flow::slurp [file join $celldir bench ladder16.limits]] \n] {
         if {[regexp {^(\S+)\s+(\S+)\s+(\S+)\s+(\d+)} $line -> q a b n]} {
             append l "$q $a $b [expr {$q eq "mc_runs" ? 1 : 3}]\n"
-        }
+        } elseif {[regexp {^(\S+)\s+(\S+)\s+(\S+)\s*$} $line -> q a b] && ![string match #* $q]} { append l "$q $a $b\n" }
     }
     flow::spit $lim $l
     set crc [catch {exec tclsh [file join $root flow checker.tcl] [file join $d results.txt] $lim} cout]
     list $rc $crc [lindex [split $cout \n] end]
-} {0 0 {checker: 22 checked, 22 passed, 0 failed}}
+} {0 0 {checker: 67 checked, 67 passed, 0 failed}}
 test ladder-3.2 {extracted systematic tap error is small but not zero (the layout is really simulated)} {
     set r [results [file join $work bench16_rc]]
     set e [dict get $r "tap_err rc/tt_typ_typ_T27_Lnom_Hnom"]
