@@ -157,7 +157,7 @@ foreach v {mirror_n11 mirror_n12 mirror_n14 mirror_n23 mirror_p112 mirror_nc12} 
         edges [mirror_limits $v 1 30] sigma_mc OUT1
     } -result {FAIL PASS FAIL FAIL PASS FAIL}
 }
-test mc-count-missing {caparray ratio_sigma and ladder16 tap_sigma: five of the six results, or none, fail the count / as missing} -body {
+test mc-count-missing {caparray ratio_sigma and ladder16 tap_sigma: five of the six results, or none, fail the count / as missing; no ratio_sigma_rel / tap_sigma_rel result fails as missing} -body {
     set r5 {}; foreach k {sch rc} { foreach c $CORNERS { lappend r5 "ratio_sigma $k/$c 0.2" "tap_sigma $k/$c 0.006" } }
     flow::spit $OUT/five.txt [join [lrange $r5 0 end-2] \n]
     flow::spit $OUT/none.txt "c_cross rc/x 1.0\n"
@@ -165,10 +165,11 @@ test mc-count-missing {caparray ratio_sigma and ladder16 tap_sigma: five of the 
     foreach {lim q} {caparray/bench/caparray.limits ratio_sigma ladder/bench/ladder16.limits tap_sigma} {
         lassign [judge $OUT/five.txt [file join $TOP cells $lim]] - o5
         lassign [judge $OUT/none.txt [file join $TOP cells $lim]] - o0
-        lappend out [regexp "FAIL $q - count 5: expected 6 results" $o5] [regexp "FAIL $q - <missing> .*no result for quantity '$q'" $o0]
+        lappend out [regexp "FAIL $q - count 5: expected 6 results" $o5] [regexp "FAIL $q - <missing> .*no result for quantity '$q'" $o0] \
+            [regexp "FAIL ${q}_rel - <missing> .*no result for quantity '${q}_rel'" $o0]
     }
     set out
-} -result {1 1 1 1}
+} -result {1 1 1 1 1 1}
 
 # ---------------------------------------------------------------- the kit's mismatch law
 test mc-kit-law {flow::bench::kit_mismatch reads the kit's constants: cap_cmim 1 % um, rppd smm_rsh 1.5 %, smm_w/l 0.01 um, rzspec 35e-6, rsh 260} -body {

@@ -86,12 +86,17 @@ proc deck_head {corner mc} {
     }
     return $s
 }
-proc echo_taps {tag} {
+# The values go to a file of their own (vf), not to the log: ngspice's warnings (the open dummy
+# ends of an extracted ladder make the matrix singular until gmin stepping) are written unbuffered
+# and land in the middle of a stdout line, which then no longer reads as a value.
+proc echo_taps {tag vf} {
     global n
     set s ""
-    for {set k 0} {$k <= $n} {incr k} { append s "let tv$k = v(T$k)\necho \"$tag $k \$&tv$k\"\n" }
+    for {set k 0} {$k <= $n} {incr k} { append s "let tv$k = v(T$k)\necho $tag $k \$&tv$k >> $vf\n" }
     return $s
 }
+# the lines of a values file, the file removed first by the caller
+proc values {vf} { return [expr {[file exists $vf] ? [flow::slurp $vf] : ""}] }
 
 set res {}
 set t0 [clock milliseconds]
@@ -106,16 +111,19 @@ foreach c [matchgrid::corners::set_of $o(-set)] {
     set ik [expr {$o(-q) / 20e-12}]
     set tol [expr {0.01 * $o(-lsb)}]
     append d "Vctl ctl 0 dc 0 pwl(0 0 1.5n 0 1.502n 1)\nIK T$mid 0 dc 0 pulse(0 $ik 100p 2p 2p 18p 1)\n"
-    append d ".control\nop\n[echo_taps DC0]alter Vctl dc=1\nop\n[echo_taps DC1]alter Vctl dc=0\ntran 1p 3n 0 2p\n"
+    set vf [file join $cdir dc_values.txt]
+    file delete $vf
+    append d ".control\nop\n[echo_taps DC0 $vf]alter Vctl dc=1\nop\n[echo_taps DC1 $vf]alter Vctl dc=0\ntran 1p 3n 0 2p\n"
     append d "meas tran vf1 find v(T$mid) at=1.45n\nmeas tran vf2 find v(T$mid) at=3n\n"
     append d "let dev1 = abs(v(T$mid) - vf1)\nlet dev2 = abs(v(T$mid) - vf2)\n"
     # settling: last crossing of the tolerance band; a node that never leaves it settled at once
     append d "meas tran dm1 max dev1 from=100p to=1.45n\nmeas tran dm2 max dev2 from=1.5n\n"
     append d "let tk = 100p\nlet tl = 1.5n\n"
-    append d "if dm1 > $tol\n  meas tran tk when dev1=$tol cross=LAST to=1.45n\nend\necho \"TKICK \$&tk\"\n"
-    append d "if dm2 > $tol\n  meas tran tl when dev2=$tol cross=LAST from=1.5n\nend\necho \"TLOAD \$&tl\"\nquit\n.endc\n.end\n"
+    append d "if dm1 > $tol\n  meas tran tk when dev1=$tol cross=LAST to=1.45n\nend\necho TKICK \$&tk >> $vf\n"
+    append d "if dm2 > $tol\n  meas tran tl when dev2=$tol cross=LAST from=1.5n\nend\necho TLOAD \$&tl >> $vf\nquit\n.endc\n.end\n"
     flow::spit [file join $cdir dc.cir] $d
-    set log [flow::ngspice [file join $cdir dc.cir] $cdir]
+    flow::ngspice [file join $cdir dc.cir] $cdir
+    set log [values $vf]
     foreach {q var} {DC0 v0 DC1 v1} {
         set $var {}
         foreach {- k v} [regexp -all -inline -line "^$q (\\d+) (\\S+)" $log] { dict set $var $k $v }
@@ -144,13 +152,15 @@ foreach c [matchgrid::corners::set_of $o(-set)] {
     # --- Monte Carlo, mismatch library of the corner, unloaded
     set d [deck_head $c 1]
     append d "Vctl ctl 0 0\n"
-    append d [flow::mc_control $o(-seed) $o(-runs) "  op\n[echo_taps MC]"]
+    set vf [file join $cdir mc_values.txt]
+    file delete $vf
+    append d [flow::mc_control $o(-seed) $o(-runs) "  op\n[echo_taps MC $vf]"]
     append d ".end\n"
     flow::spit [file join $cdir mc.cir] $d
     set log [flow::ngspice [file join $cdir mc.cir] $cdir]
     if {![regexp -line "^MC done: (\\d+) runs, seed (\\d+)" $log -> nr sd] || $nr != $o(-runs)} { die "$tag: Monte Carlo did not finish (log $cdir/mc.log)" }
     set sums {}
-    foreach {- k v} [regexp -all -inline -line {^MC (\d+) (\S+)} $log] {
+    foreach {- k v} [regexp -all -inline -line {^MC (\d+) (\S+)} [values $vf]] {
         dict lappend sums $k $v
     }
     set smax 0.0; set kmax 0

@@ -1,6 +1,6 @@
 # cap_cmim unit arrays: measured results
 
-Written by `make caparray` (bench/caparray_flow.tcl), 2026-12-16.
+Written by `make caparray` (bench/caparray_flow.tcl), 2026-12-17.
 Capacitances at 1 MHz (AC current into Pj per volt on BOT). Corners: `ci` set of spec/corners.tcl.
 Monte Carlo: seed 1, 200 runs per corner (mismatch library of the corner).
 
@@ -16,6 +16,8 @@ Monte Carlo: seed 1, 200 runs per corner (mismatch library of the corner).
 | cdens | sch/tt_typ_typ_T27_Lnom_Hnom | 1.54 |
 | ratio_err | sch/tt_typ_typ_T27_Lnom_Hnom | 0 |
 | c_cross | sch/tt_typ_typ_T27_Lnom_Hnom | 0 |
+| ratio_sigma_rel | sch/tt_typ_typ_T27_Lnom_Hnom/P1 | 1.087 |
+| ratio_sigma_rel | sch/tt_typ_typ_T27_Lnom_Hnom/P2 | 1.087 |
 | ratio_sigma | sch/tt_typ_typ_T27_Lnom_Hnom | 0.1359 |
 | c | sch/ss_wcs_wcs_T85_Llow_Hlow/P1 | 54.09 |
 | c | sch/ss_wcs_wcs_T85_Llow_Hlow/P2 | 54.09 |
@@ -23,6 +25,8 @@ Monte Carlo: seed 1, 200 runs per corner (mismatch library of the corner).
 | cdens | sch/ss_wcs_wcs_T85_Llow_Hlow | 1.69 |
 | ratio_err | sch/ss_wcs_wcs_T85_Llow_Hlow | 0 |
 | c_cross | sch/ss_wcs_wcs_T85_Llow_Hlow | 0 |
+| ratio_sigma_rel | sch/ss_wcs_wcs_T85_Llow_Hlow/P1 | 1.087 |
+| ratio_sigma_rel | sch/ss_wcs_wcs_T85_Llow_Hlow/P2 | 1.087 |
 | ratio_sigma | sch/ss_wcs_wcs_T85_Llow_Hlow | 0.1359 |
 | c | sch/ff_bcs_bcs_T-40_Lhigh_Hhigh/P1 | 44.47 |
 | c | sch/ff_bcs_bcs_T-40_Lhigh_Hhigh/P2 | 44.47 |
@@ -30,6 +34,8 @@ Monte Carlo: seed 1, 200 runs per corner (mismatch library of the corner).
 | cdens | sch/ff_bcs_bcs_T-40_Lhigh_Hhigh | 1.39 |
 | ratio_err | sch/ff_bcs_bcs_T-40_Lhigh_Hhigh | 0 |
 | c_cross | sch/ff_bcs_bcs_T-40_Lhigh_Hhigh | 0 |
+| ratio_sigma_rel | sch/ff_bcs_bcs_T-40_Lhigh_Hhigh/P1 | 1.087 |
+| ratio_sigma_rel | sch/ff_bcs_bcs_T-40_Lhigh_Hhigh/P2 | 1.087 |
 | ratio_sigma | sch/ff_bcs_bcs_T-40_Lhigh_Hhigh | 0.1359 |
 | mc_runs | sch | 200 |
 | c | rc/tt_typ_typ_T27_Lnom_Hnom/P1 | 50.78 |
@@ -38,6 +44,8 @@ Monte Carlo: seed 1, 200 runs per corner (mismatch library of the corner).
 | cdens | rc/tt_typ_typ_T27_Lnom_Hnom | 1.587 |
 | ratio_err | rc/tt_typ_typ_T27_Lnom_Hnom | 0.002363 |
 | c_cross | rc/tt_typ_typ_T27_Lnom_Hnom | 2.112 |
+| ratio_sigma_rel | rc/tt_typ_typ_T27_Lnom_Hnom/P1 | 0.9807 |
+| ratio_sigma_rel | rc/tt_typ_typ_T27_Lnom_Hnom/P2 | 0.9807 |
 | ratio_sigma | rc/tt_typ_typ_T27_Lnom_Hnom | 0.1226 |
 | c | rc/ss_wcs_wcs_T85_Llow_Hlow/P1 | 55.59 |
 | c | rc/ss_wcs_wcs_T85_Llow_Hlow/P2 | 55.59 |
@@ -45,6 +53,8 @@ Monte Carlo: seed 1, 200 runs per corner (mismatch library of the corner).
 | cdens | rc/ss_wcs_wcs_T85_Llow_Hlow | 1.737 |
 | ratio_err | rc/ss_wcs_wcs_T85_Llow_Hlow | 0.002248 |
 | c_cross | rc/ss_wcs_wcs_T85_Llow_Hlow | 2.112 |
+| ratio_sigma_rel | rc/ss_wcs_wcs_T85_Llow_Hlow/P1 | 0.9833 |
+| ratio_sigma_rel | rc/ss_wcs_wcs_T85_Llow_Hlow/P2 | 0.9833 |
 | ratio_sigma | rc/ss_wcs_wcs_T85_Llow_Hlow | 0.1229 |
 | c | rc/ff_bcs_bcs_T-40_Lhigh_Hhigh/P1 | 45.97 |
 | c | rc/ff_bcs_bcs_T-40_Lhigh_Hhigh/P2 | 45.97 |
@@ -52,6 +62,8 @@ Monte Carlo: seed 1, 200 runs per corner (mismatch library of the corner).
 | cdens | rc/ff_bcs_bcs_T-40_Lhigh_Hhigh | 1.437 |
 | ratio_err | rc/ff_bcs_bcs_T-40_Lhigh_Hhigh | 0.002719 |
 | c_cross | rc/ff_bcs_bcs_T-40_Lhigh_Hhigh | 2.112 |
+| ratio_sigma_rel | rc/ff_bcs_bcs_T-40_Lhigh_Hhigh/P1 | 0.9776 |
+| ratio_sigma_rel | rc/ff_bcs_bcs_T-40_Lhigh_Hhigh/P2 | 0.9776 |
 | ratio_sigma | rc/ff_bcs_bcs_T-40_Lhigh_Hhigh | 0.1222 |
 | mc_runs | rc | 200 |
 
@@ -69,6 +81,10 @@ Monte Carlo: seed 1, 200 runs per corner (mismatch library of the corner).
 | cdens | sch/tt_typ_typ_T27_Lnom_Hnom | 1.54 |
 | ratio_err | sch/tt_typ_typ_T27_Lnom_Hnom | 2.22e-14 |
 | c_cross | sch/tt_typ_typ_T27_Lnom_Hnom | 0 |
+| ratio_sigma_rel | sch/tt_typ_typ_T27_Lnom_Hnom/P1 | 1.101 |
+| ratio_sigma_rel | sch/tt_typ_typ_T27_Lnom_Hnom/P2 | 0.8765 |
+| ratio_sigma_rel | sch/tt_typ_typ_T27_Lnom_Hnom/P3 | 0.997 |
+| ratio_sigma_rel | sch/tt_typ_typ_T27_Lnom_Hnom/P4 | 1.007 |
 | ratio_sigma | sch/tt_typ_typ_T27_Lnom_Hnom | 0.2659 |
 | c | sch/ss_wcs_wcs_T85_Llow_Hlow/P1 | 27.05 |
 | c | sch/ss_wcs_wcs_T85_Llow_Hlow/P2 | 54.09 |
@@ -78,6 +94,10 @@ Monte Carlo: seed 1, 200 runs per corner (mismatch library of the corner).
 | cdens | sch/ss_wcs_wcs_T85_Llow_Hlow | 1.69 |
 | ratio_err | sch/ss_wcs_wcs_T85_Llow_Hlow | 0.0003081 |
 | c_cross | sch/ss_wcs_wcs_T85_Llow_Hlow | 0 |
+| ratio_sigma_rel | sch/ss_wcs_wcs_T85_Llow_Hlow/P1 | 1.101 |
+| ratio_sigma_rel | sch/ss_wcs_wcs_T85_Llow_Hlow/P2 | 0.8766 |
+| ratio_sigma_rel | sch/ss_wcs_wcs_T85_Llow_Hlow/P3 | 0.9971 |
+| ratio_sigma_rel | sch/ss_wcs_wcs_T85_Llow_Hlow/P4 | 1.007 |
 | ratio_sigma | sch/ss_wcs_wcs_T85_Llow_Hlow | 0.2659 |
 | c | sch/ff_bcs_bcs_T-40_Lhigh_Hhigh/P1 | 22.23 |
 | c | sch/ff_bcs_bcs_T-40_Lhigh_Hhigh/P2 | 44.47 |
@@ -87,6 +107,10 @@ Monte Carlo: seed 1, 200 runs per corner (mismatch library of the corner).
 | cdens | sch/ff_bcs_bcs_T-40_Lhigh_Hhigh | 1.39 |
 | ratio_err | sch/ff_bcs_bcs_T-40_Lhigh_Hhigh | 0.0002399 |
 | c_cross | sch/ff_bcs_bcs_T-40_Lhigh_Hhigh | 0 |
+| ratio_sigma_rel | sch/ff_bcs_bcs_T-40_Lhigh_Hhigh/P1 | 1.101 |
+| ratio_sigma_rel | sch/ff_bcs_bcs_T-40_Lhigh_Hhigh/P2 | 0.8765 |
+| ratio_sigma_rel | sch/ff_bcs_bcs_T-40_Lhigh_Hhigh/P3 | 0.997 |
+| ratio_sigma_rel | sch/ff_bcs_bcs_T-40_Lhigh_Hhigh/P4 | 1.007 |
 | ratio_sigma | sch/ff_bcs_bcs_T-40_Lhigh_Hhigh | 0.2659 |
 | mc_runs | sch | 200 |
 | c | rc/tt_typ_typ_T27_Lnom_Hnom/P1 | 25.32 |
@@ -97,6 +121,10 @@ Monte Carlo: seed 1, 200 runs per corner (mismatch library of the corner).
 | cdens | rc/tt_typ_typ_T27_Lnom_Hnom | 1.582 |
 | ratio_err | rc/tt_typ_typ_T27_Lnom_Hnom | 0.008953 |
 | c_cross | rc/tt_typ_typ_T27_Lnom_Hnom | 1.511 |
+| ratio_sigma_rel | rc/tt_typ_typ_T27_Lnom_Hnom/P1 | 1.003 |
+| ratio_sigma_rel | rc/tt_typ_typ_T27_Lnom_Hnom/P2 | 0.9677 |
+| ratio_sigma_rel | rc/tt_typ_typ_T27_Lnom_Hnom/P3 | 0.9825 |
+| ratio_sigma_rel | rc/tt_typ_typ_T27_Lnom_Hnom/P4 | 1.003 |
 | ratio_sigma | rc/tt_typ_typ_T27_Lnom_Hnom | 0.2423 |
 | c | rc/ss_wcs_wcs_T85_Llow_Hlow/P1 | 27.72 |
 | c | rc/ss_wcs_wcs_T85_Llow_Hlow/P2 | 55.44 |
@@ -106,6 +134,10 @@ Monte Carlo: seed 1, 200 runs per corner (mismatch library of the corner).
 | cdens | rc/ss_wcs_wcs_T85_Llow_Hlow | 1.733 |
 | ratio_err | rc/ss_wcs_wcs_T85_Llow_Hlow | 0.008273 |
 | c_cross | rc/ss_wcs_wcs_T85_Llow_Hlow | 1.511 |
+| ratio_sigma_rel | rc/ss_wcs_wcs_T85_Llow_Hlow/P1 | 1.006 |
+| ratio_sigma_rel | rc/ss_wcs_wcs_T85_Llow_Hlow/P2 | 0.9701 |
+| ratio_sigma_rel | rc/ss_wcs_wcs_T85_Llow_Hlow/P3 | 0.9849 |
+| ratio_sigma_rel | rc/ss_wcs_wcs_T85_Llow_Hlow/P4 | 1.006 |
 | ratio_sigma | rc/ss_wcs_wcs_T85_Llow_Hlow | 0.2429 |
 | c | rc/ff_bcs_bcs_T-40_Lhigh_Hhigh/P1 | 22.91 |
 | c | rc/ff_bcs_bcs_T-40_Lhigh_Hhigh/P2 | 45.82 |
@@ -115,6 +147,10 @@ Monte Carlo: seed 1, 200 runs per corner (mismatch library of the corner).
 | cdens | rc/ff_bcs_bcs_T-40_Lhigh_Hhigh | 1.432 |
 | ratio_err | rc/ff_bcs_bcs_T-40_Lhigh_Hhigh | 0.009879 |
 | c_cross | rc/ff_bcs_bcs_T-40_Lhigh_Hhigh | 1.511 |
+| ratio_sigma_rel | rc/ff_bcs_bcs_T-40_Lhigh_Hhigh/P1 | 1 |
+| ratio_sigma_rel | rc/ff_bcs_bcs_T-40_Lhigh_Hhigh/P2 | 0.965 |
+| ratio_sigma_rel | rc/ff_bcs_bcs_T-40_Lhigh_Hhigh/P3 | 0.9797 |
+| ratio_sigma_rel | rc/ff_bcs_bcs_T-40_Lhigh_Hhigh/P4 | 1.001 |
 | ratio_sigma | rc/ff_bcs_bcs_T-40_Lhigh_Hhigh | 0.2416 |
 | mc_runs | rc | 200 |
 
@@ -132,6 +168,10 @@ Monte Carlo: seed 1, 200 runs per corner (mismatch library of the corner).
 | cdens | sch/tt_typ_typ_T27_Lnom_Hnom | 1.532 |
 | ratio_err | sch/tt_typ_typ_T27_Lnom_Hnom | 0 |
 | c_cross | sch/tt_typ_typ_T27_Lnom_Hnom | 0 |
+| ratio_sigma_rel | sch/tt_typ_typ_T27_Lnom_Hnom/P1 | 0.9843 |
+| ratio_sigma_rel | sch/tt_typ_typ_T27_Lnom_Hnom/P2 | 0.9613 |
+| ratio_sigma_rel | sch/tt_typ_typ_T27_Lnom_Hnom/P3 | 0.9917 |
+| ratio_sigma_rel | sch/tt_typ_typ_T27_Lnom_Hnom/P4 | 1.014 |
 | ratio_sigma | sch/tt_typ_typ_T27_Lnom_Hnom | 0.1302 |
 | c | sch/ss_wcs_wcs_T85_Llow_Hlow/P1 | 84.12 |
 | c | sch/ss_wcs_wcs_T85_Llow_Hlow/P2 | 84.12 |
@@ -141,6 +181,10 @@ Monte Carlo: seed 1, 200 runs per corner (mismatch library of the corner).
 | cdens | sch/ss_wcs_wcs_T85_Llow_Hlow | 1.682 |
 | ratio_err | sch/ss_wcs_wcs_T85_Llow_Hlow | 0.0001783 |
 | c_cross | sch/ss_wcs_wcs_T85_Llow_Hlow | 0 |
+| ratio_sigma_rel | sch/ss_wcs_wcs_T85_Llow_Hlow/P1 | 0.9843 |
+| ratio_sigma_rel | sch/ss_wcs_wcs_T85_Llow_Hlow/P2 | 0.9613 |
+| ratio_sigma_rel | sch/ss_wcs_wcs_T85_Llow_Hlow/P3 | 0.9914 |
+| ratio_sigma_rel | sch/ss_wcs_wcs_T85_Llow_Hlow/P4 | 1.014 |
 | ratio_sigma | sch/ss_wcs_wcs_T85_Llow_Hlow | 0.1302 |
 | c | sch/ff_bcs_bcs_T-40_Lhigh_Hhigh/P1 | 69.08 |
 | c | sch/ff_bcs_bcs_T-40_Lhigh_Hhigh/P2 | 69.08 |
@@ -150,6 +194,10 @@ Monte Carlo: seed 1, 200 runs per corner (mismatch library of the corner).
 | cdens | sch/ff_bcs_bcs_T-40_Lhigh_Hhigh | 1.382 |
 | ratio_err | sch/ff_bcs_bcs_T-40_Lhigh_Hhigh | 0 |
 | c_cross | sch/ff_bcs_bcs_T-40_Lhigh_Hhigh | 0 |
+| ratio_sigma_rel | sch/ff_bcs_bcs_T-40_Lhigh_Hhigh/P1 | 0.9841 |
+| ratio_sigma_rel | sch/ff_bcs_bcs_T-40_Lhigh_Hhigh/P2 | 0.9614 |
+| ratio_sigma_rel | sch/ff_bcs_bcs_T-40_Lhigh_Hhigh/P3 | 0.9914 |
+| ratio_sigma_rel | sch/ff_bcs_bcs_T-40_Lhigh_Hhigh/P4 | 1.014 |
 | ratio_sigma | sch/ff_bcs_bcs_T-40_Lhigh_Hhigh | 0.1302 |
 | mc_runs | sch | 200 |
 | c | rc/tt_typ_typ_T27_Lnom_Hnom/P1 | 78.31 |
@@ -160,6 +208,10 @@ Monte Carlo: seed 1, 200 runs per corner (mismatch library of the corner).
 | cdens | rc/tt_typ_typ_T27_Lnom_Hnom | 1.566 |
 | ratio_err | rc/tt_typ_typ_T27_Lnom_Hnom | 0.006289 |
 | c_cross | rc/tt_typ_typ_T27_Lnom_Hnom | 2.348 |
+| ratio_sigma_rel | rc/tt_typ_typ_T27_Lnom_Hnom/P1 | 1.049 |
+| ratio_sigma_rel | rc/tt_typ_typ_T27_Lnom_Hnom/P2 | 1.027 |
+| ratio_sigma_rel | rc/tt_typ_typ_T27_Lnom_Hnom/P3 | 0.954 |
+| ratio_sigma_rel | rc/tt_typ_typ_T27_Lnom_Hnom/P4 | 0.9437 |
 | ratio_sigma | rc/tt_typ_typ_T27_Lnom_Hnom | 0.1388 |
 | c | rc/ss_wcs_wcs_T85_Llow_Hlow/P1 | 85.83 |
 | c | rc/ss_wcs_wcs_T85_Llow_Hlow/P2 | 85.83 |
@@ -169,6 +221,10 @@ Monte Carlo: seed 1, 200 runs per corner (mismatch library of the corner).
 | cdens | rc/ss_wcs_wcs_T85_Llow_Hlow | 1.717 |
 | ratio_err | rc/ss_wcs_wcs_T85_Llow_Hlow | 0.005811 |
 | c_cross | rc/ss_wcs_wcs_T85_Llow_Hlow | 2.348 |
+| ratio_sigma_rel | rc/ss_wcs_wcs_T85_Llow_Hlow/P1 | 1.051 |
+| ratio_sigma_rel | rc/ss_wcs_wcs_T85_Llow_Hlow/P2 | 1.029 |
+| ratio_sigma_rel | rc/ss_wcs_wcs_T85_Llow_Hlow/P3 | 0.9558 |
+| ratio_sigma_rel | rc/ss_wcs_wcs_T85_Llow_Hlow/P4 | 0.9457 |
 | ratio_sigma | rc/ss_wcs_wcs_T85_Llow_Hlow | 0.1391 |
 | c | rc/ff_bcs_bcs_T-40_Lhigh_Hhigh/P1 | 70.8 |
 | c | rc/ff_bcs_bcs_T-40_Lhigh_Hhigh/P2 | 70.79 |
@@ -178,6 +234,10 @@ Monte Carlo: seed 1, 200 runs per corner (mismatch library of the corner).
 | cdens | rc/ff_bcs_bcs_T-40_Lhigh_Hhigh | 1.416 |
 | ratio_err | rc/ff_bcs_bcs_T-40_Lhigh_Hhigh | 0.006957 |
 | c_cross | rc/ff_bcs_bcs_T-40_Lhigh_Hhigh | 2.348 |
+| ratio_sigma_rel | rc/ff_bcs_bcs_T-40_Lhigh_Hhigh/P1 | 1.047 |
+| ratio_sigma_rel | rc/ff_bcs_bcs_T-40_Lhigh_Hhigh/P2 | 1.025 |
+| ratio_sigma_rel | rc/ff_bcs_bcs_T-40_Lhigh_Hhigh/P3 | 0.9515 |
+| ratio_sigma_rel | rc/ff_bcs_bcs_T-40_Lhigh_Hhigh/P4 | 0.9414 |
 | ratio_sigma | rc/ff_bcs_bcs_T-40_Lhigh_Hhigh | 0.1385 |
 | mc_runs | rc | 200 |
 

@@ -1,6 +1,6 @@
 # rppd ladder: measured results
 
-Written by `make ladder` (bench/ladder_flow.tcl), 2026-12-16.
+Written by `make ladder` (bench/ladder_flow.tcl), 2026-12-17.
 LSB = 2 x (0.4 V span) / n (50 mV for the 16-segment converter ladder). Corners: `ci` set of spec/corners.tcl.
 Monte Carlo: seed 1, 100 runs per corner (mismatch library of the corner).
 
@@ -16,6 +16,21 @@ Monte Carlo: seed 1, 100 runs per corner (mismatch library of the corner).
 | step_max | sch/tt_typ_typ_T27_Lnom_Hnom | 1 |
 | t_kick | sch/tt_typ_typ_T27_Lnom_Hnom | 200 ps |
 | t_load | sch/tt_typ_typ_T27_Lnom_Hnom | 132 ps |
+| tap_sigma_rel | sch/tt_typ_typ_T27_Lnom_Hnom/T1 | 1.02 |
+| tap_sigma_rel | sch/tt_typ_typ_T27_Lnom_Hnom/T2 | 1.129 |
+| tap_sigma_rel | sch/tt_typ_typ_T27_Lnom_Hnom/T3 | 1.131 |
+| tap_sigma_rel | sch/tt_typ_typ_T27_Lnom_Hnom/T4 | 1.005 |
+| tap_sigma_rel | sch/tt_typ_typ_T27_Lnom_Hnom/T5 | 0.9101 |
+| tap_sigma_rel | sch/tt_typ_typ_T27_Lnom_Hnom/T6 | 0.9547 |
+| tap_sigma_rel | sch/tt_typ_typ_T27_Lnom_Hnom/T7 | 1.06 |
+| tap_sigma_rel | sch/tt_typ_typ_T27_Lnom_Hnom/T8 | 1.097 |
+| tap_sigma_rel | sch/tt_typ_typ_T27_Lnom_Hnom/T9 | 1.147 |
+| tap_sigma_rel | sch/tt_typ_typ_T27_Lnom_Hnom/T10 | 1.168 |
+| tap_sigma_rel | sch/tt_typ_typ_T27_Lnom_Hnom/T11 | 1.068 |
+| tap_sigma_rel | sch/tt_typ_typ_T27_Lnom_Hnom/T12 | 1.111 |
+| tap_sigma_rel | sch/tt_typ_typ_T27_Lnom_Hnom/T13 | 1.095 |
+| tap_sigma_rel | sch/tt_typ_typ_T27_Lnom_Hnom/T14 | 1.066 |
+| tap_sigma_rel | sch/tt_typ_typ_T27_Lnom_Hnom/T15 | 1.054 |
 | tap_sigma | sch/tt_typ_typ_T27_Lnom_Hnom | 0.007506 |
 | tap_err | sch/ss_wcs_wcs_T85_Llow_Hlow | 4.441e-15 |
 | tap_errl | sch/ss_wcs_wcs_T85_Llow_Hlow | 0.09448 |
@@ -23,6 +38,21 @@ Monte Carlo: seed 1, 100 runs per corner (mismatch library of the corner).
 | step_max | sch/ss_wcs_wcs_T85_Llow_Hlow | 1 |
 | t_kick | sch/ss_wcs_wcs_T85_Llow_Hlow | 216 ps |
 | t_load | sch/ss_wcs_wcs_T85_Llow_Hlow | 148 ps |
+| tap_sigma_rel | sch/ss_wcs_wcs_T85_Llow_Hlow/T1 | 1.045 |
+| tap_sigma_rel | sch/ss_wcs_wcs_T85_Llow_Hlow/T2 | 1.157 |
+| tap_sigma_rel | sch/ss_wcs_wcs_T85_Llow_Hlow/T3 | 1.159 |
+| tap_sigma_rel | sch/ss_wcs_wcs_T85_Llow_Hlow/T4 | 1.03 |
+| tap_sigma_rel | sch/ss_wcs_wcs_T85_Llow_Hlow/T5 | 0.9328 |
+| tap_sigma_rel | sch/ss_wcs_wcs_T85_Llow_Hlow/T6 | 0.9785 |
+| tap_sigma_rel | sch/ss_wcs_wcs_T85_Llow_Hlow/T7 | 1.086 |
+| tap_sigma_rel | sch/ss_wcs_wcs_T85_Llow_Hlow/T8 | 1.124 |
+| tap_sigma_rel | sch/ss_wcs_wcs_T85_Llow_Hlow/T9 | 1.176 |
+| tap_sigma_rel | sch/ss_wcs_wcs_T85_Llow_Hlow/T10 | 1.196 |
+| tap_sigma_rel | sch/ss_wcs_wcs_T85_Llow_Hlow/T11 | 1.096 |
+| tap_sigma_rel | sch/ss_wcs_wcs_T85_Llow_Hlow/T12 | 1.139 |
+| tap_sigma_rel | sch/ss_wcs_wcs_T85_Llow_Hlow/T13 | 1.121 |
+| tap_sigma_rel | sch/ss_wcs_wcs_T85_Llow_Hlow/T14 | 1.09 |
+| tap_sigma_rel | sch/ss_wcs_wcs_T85_Llow_Hlow/T15 | 1.082 |
 | tap_sigma | sch/ss_wcs_wcs_T85_Llow_Hlow | 0.007694 |
 | tap_err | sch/ff_bcs_bcs_T-40_Lhigh_Hhigh | 4.441e-15 |
 | tap_errl | sch/ff_bcs_bcs_T-40_Lhigh_Hhigh | 0.08004 |
@@ -30,6 +60,21 @@ Monte Carlo: seed 1, 100 runs per corner (mismatch library of the corner).
 | step_max | sch/ff_bcs_bcs_T-40_Lhigh_Hhigh | 1 |
 | t_kick | sch/ff_bcs_bcs_T-40_Lhigh_Hhigh | 185 ps |
 | t_load | sch/ff_bcs_bcs_T-40_Lhigh_Hhigh | 117 ps |
+| tap_sigma_rel | sch/ff_bcs_bcs_T-40_Lhigh_Hhigh/T1 | 0.9884 |
+| tap_sigma_rel | sch/ff_bcs_bcs_T-40_Lhigh_Hhigh/T2 | 1.095 |
+| tap_sigma_rel | sch/ff_bcs_bcs_T-40_Lhigh_Hhigh/T3 | 1.097 |
+| tap_sigma_rel | sch/ff_bcs_bcs_T-40_Lhigh_Hhigh/T4 | 0.9743 |
+| tap_sigma_rel | sch/ff_bcs_bcs_T-40_Lhigh_Hhigh/T5 | 0.8829 |
+| tap_sigma_rel | sch/ff_bcs_bcs_T-40_Lhigh_Hhigh/T6 | 0.926 |
+| tap_sigma_rel | sch/ff_bcs_bcs_T-40_Lhigh_Hhigh/T7 | 1.028 |
+| tap_sigma_rel | sch/ff_bcs_bcs_T-40_Lhigh_Hhigh/T8 | 1.064 |
+| tap_sigma_rel | sch/ff_bcs_bcs_T-40_Lhigh_Hhigh/T9 | 1.112 |
+| tap_sigma_rel | sch/ff_bcs_bcs_T-40_Lhigh_Hhigh/T10 | 1.132 |
+| tap_sigma_rel | sch/ff_bcs_bcs_T-40_Lhigh_Hhigh/T11 | 1.036 |
+| tap_sigma_rel | sch/ff_bcs_bcs_T-40_Lhigh_Hhigh/T12 | 1.077 |
+| tap_sigma_rel | sch/ff_bcs_bcs_T-40_Lhigh_Hhigh/T13 | 1.065 |
+| tap_sigma_rel | sch/ff_bcs_bcs_T-40_Lhigh_Hhigh/T14 | 1.035 |
+| tap_sigma_rel | sch/ff_bcs_bcs_T-40_Lhigh_Hhigh/T15 | 1.024 |
 | tap_sigma | sch/ff_bcs_bcs_T-40_Lhigh_Hhigh | 0.007275 |
 | mc_runs | sch | 100 |
 | tap_err | rc/tt_typ_typ_T27_Lnom_Hnom | 0.0034 |
@@ -38,6 +83,21 @@ Monte Carlo: seed 1, 100 runs per corner (mismatch library of the corner).
 | step_max | rc/tt_typ_typ_T27_Lnom_Hnom | 1.007 |
 | t_kick | rc/tt_typ_typ_T27_Lnom_Hnom | 415 ps |
 | t_load | rc/tt_typ_typ_T27_Lnom_Hnom | 460 ps |
+| tap_sigma_rel | rc/tt_typ_typ_T27_Lnom_Hnom/T1 | 0.9048 |
+| tap_sigma_rel | rc/tt_typ_typ_T27_Lnom_Hnom/T2 | 0.8913 |
+| tap_sigma_rel | rc/tt_typ_typ_T27_Lnom_Hnom/T3 | 0.9239 |
+| tap_sigma_rel | rc/tt_typ_typ_T27_Lnom_Hnom/T4 | 0.9439 |
+| tap_sigma_rel | rc/tt_typ_typ_T27_Lnom_Hnom/T5 | 0.9537 |
+| tap_sigma_rel | rc/tt_typ_typ_T27_Lnom_Hnom/T6 | 0.9038 |
+| tap_sigma_rel | rc/tt_typ_typ_T27_Lnom_Hnom/T7 | 0.9155 |
+| tap_sigma_rel | rc/tt_typ_typ_T27_Lnom_Hnom/T8 | 0.8078 |
+| tap_sigma_rel | rc/tt_typ_typ_T27_Lnom_Hnom/T9 | 0.8009 |
+| tap_sigma_rel | rc/tt_typ_typ_T27_Lnom_Hnom/T10 | 0.8126 |
+| tap_sigma_rel | rc/tt_typ_typ_T27_Lnom_Hnom/T11 | 0.8808 |
+| tap_sigma_rel | rc/tt_typ_typ_T27_Lnom_Hnom/T12 | 0.9145 |
+| tap_sigma_rel | rc/tt_typ_typ_T27_Lnom_Hnom/T13 | 0.9237 |
+| tap_sigma_rel | rc/tt_typ_typ_T27_Lnom_Hnom/T14 | 0.8628 |
+| tap_sigma_rel | rc/tt_typ_typ_T27_Lnom_Hnom/T15 | 0.9117 |
 | tap_sigma | rc/tt_typ_typ_T27_Lnom_Hnom | 0.005992 |
 | tap_err | rc/ss_wcs_wcs_T85_Llow_Hlow | 0.0034 |
 | tap_errl | rc/ss_wcs_wcs_T85_Llow_Hlow | 0.09722 |
@@ -45,6 +105,21 @@ Monte Carlo: seed 1, 100 runs per corner (mismatch library of the corner).
 | step_max | rc/ss_wcs_wcs_T85_Llow_Hlow | 1.007 |
 | t_kick | rc/ss_wcs_wcs_T85_Llow_Hlow | 447 ps |
 | t_load | rc/ss_wcs_wcs_T85_Llow_Hlow | 513 ps |
+| tap_sigma_rel | rc/ss_wcs_wcs_T85_Llow_Hlow/T1 | 0.9311 |
+| tap_sigma_rel | rc/ss_wcs_wcs_T85_Llow_Hlow/T2 | 0.9173 |
+| tap_sigma_rel | rc/ss_wcs_wcs_T85_Llow_Hlow/T3 | 0.9505 |
+| tap_sigma_rel | rc/ss_wcs_wcs_T85_Llow_Hlow/T4 | 0.9711 |
+| tap_sigma_rel | rc/ss_wcs_wcs_T85_Llow_Hlow/T5 | 0.9811 |
+| tap_sigma_rel | rc/ss_wcs_wcs_T85_Llow_Hlow/T6 | 0.9298 |
+| tap_sigma_rel | rc/ss_wcs_wcs_T85_Llow_Hlow/T7 | 0.942 |
+| tap_sigma_rel | rc/ss_wcs_wcs_T85_Llow_Hlow/T8 | 0.8307 |
+| tap_sigma_rel | rc/ss_wcs_wcs_T85_Llow_Hlow/T9 | 0.8237 |
+| tap_sigma_rel | rc/ss_wcs_wcs_T85_Llow_Hlow/T10 | 0.8359 |
+| tap_sigma_rel | rc/ss_wcs_wcs_T85_Llow_Hlow/T11 | 0.9041 |
+| tap_sigma_rel | rc/ss_wcs_wcs_T85_Llow_Hlow/T12 | 0.9411 |
+| tap_sigma_rel | rc/ss_wcs_wcs_T85_Llow_Hlow/T13 | 0.9503 |
+| tap_sigma_rel | rc/ss_wcs_wcs_T85_Llow_Hlow/T14 | 0.8879 |
+| tap_sigma_rel | rc/ss_wcs_wcs_T85_Llow_Hlow/T15 | 0.9394 |
 | tap_sigma | rc/ss_wcs_wcs_T85_Llow_Hlow | 0.006165 |
 | tap_err | rc/ff_bcs_bcs_T-40_Lhigh_Hhigh | 0.0032 |
 | tap_errl | rc/ff_bcs_bcs_T-40_Lhigh_Hhigh | 0.08252 |
@@ -52,6 +127,21 @@ Monte Carlo: seed 1, 100 runs per corner (mismatch library of the corner).
 | step_max | rc/ff_bcs_bcs_T-40_Lhigh_Hhigh | 1.006 |
 | t_kick | rc/ff_bcs_bcs_T-40_Lhigh_Hhigh | 385 ps |
 | t_load | rc/ff_bcs_bcs_T-40_Lhigh_Hhigh | 410 ps |
+| tap_sigma_rel | rc/ff_bcs_bcs_T-40_Lhigh_Hhigh/T1 | 0.8734 |
+| tap_sigma_rel | rc/ff_bcs_bcs_T-40_Lhigh_Hhigh/T2 | 0.8613 |
+| tap_sigma_rel | rc/ff_bcs_bcs_T-40_Lhigh_Hhigh/T3 | 0.8926 |
+| tap_sigma_rel | rc/ff_bcs_bcs_T-40_Lhigh_Hhigh/T4 | 0.9117 |
+| tap_sigma_rel | rc/ff_bcs_bcs_T-40_Lhigh_Hhigh/T5 | 0.921 |
+| tap_sigma_rel | rc/ff_bcs_bcs_T-40_Lhigh_Hhigh/T6 | 0.8727 |
+| tap_sigma_rel | rc/ff_bcs_bcs_T-40_Lhigh_Hhigh/T7 | 0.8843 |
+| tap_sigma_rel | rc/ff_bcs_bcs_T-40_Lhigh_Hhigh/T8 | 0.7793 |
+| tap_sigma_rel | rc/ff_bcs_bcs_T-40_Lhigh_Hhigh/T9 | 0.7729 |
+| tap_sigma_rel | rc/ff_bcs_bcs_T-40_Lhigh_Hhigh/T10 | 0.784 |
+| tap_sigma_rel | rc/ff_bcs_bcs_T-40_Lhigh_Hhigh/T11 | 0.8488 |
+| tap_sigma_rel | rc/ff_bcs_bcs_T-40_Lhigh_Hhigh/T12 | 0.8838 |
+| tap_sigma_rel | rc/ff_bcs_bcs_T-40_Lhigh_Hhigh/T13 | 0.8921 |
+| tap_sigma_rel | rc/ff_bcs_bcs_T-40_Lhigh_Hhigh/T14 | 0.8343 |
+| tap_sigma_rel | rc/ff_bcs_bcs_T-40_Lhigh_Hhigh/T15 | 0.885 |
 | tap_sigma | rc/ff_bcs_bcs_T-40_Lhigh_Hhigh | 0.005788 |
 | mc_runs | rc | 100 |
 
@@ -67,6 +157,13 @@ Monte Carlo: seed 1, 100 runs per corner (mismatch library of the corner).
 | step_max | sch/tt_typ_typ_T27_Lnom_Hnom | 1 |
 | t_kick | sch/tt_typ_typ_T27_Lnom_Hnom | 77 ps |
 | t_load | sch/tt_typ_typ_T27_Lnom_Hnom | 10 ps |
+| tap_sigma_rel | sch/tt_typ_typ_T27_Lnom_Hnom/T1 | 1.075 |
+| tap_sigma_rel | sch/tt_typ_typ_T27_Lnom_Hnom/T2 | 1.048 |
+| tap_sigma_rel | sch/tt_typ_typ_T27_Lnom_Hnom/T3 | 1.098 |
+| tap_sigma_rel | sch/tt_typ_typ_T27_Lnom_Hnom/T4 | 0.9737 |
+| tap_sigma_rel | sch/tt_typ_typ_T27_Lnom_Hnom/T5 | 0.9207 |
+| tap_sigma_rel | sch/tt_typ_typ_T27_Lnom_Hnom/T6 | 1.002 |
+| tap_sigma_rel | sch/tt_typ_typ_T27_Lnom_Hnom/T7 | 1 |
 | tap_sigma | sch/tt_typ_typ_T27_Lnom_Hnom | 0.004538 |
 | tap_err | sch/ss_wcs_wcs_T85_Llow_Hlow | 1.11e-15 |
 | tap_errl | sch/ss_wcs_wcs_T85_Llow_Hlow | 0.01607 |
@@ -74,6 +171,13 @@ Monte Carlo: seed 1, 100 runs per corner (mismatch library of the corner).
 | step_max | sch/ss_wcs_wcs_T85_Llow_Hlow | 1 |
 | t_kick | sch/ss_wcs_wcs_T85_Llow_Hlow | 83 ps |
 | t_load | sch/ss_wcs_wcs_T85_Llow_Hlow | 13 ps |
+| tap_sigma_rel | sch/ss_wcs_wcs_T85_Llow_Hlow/T1 | 1.094 |
+| tap_sigma_rel | sch/ss_wcs_wcs_T85_Llow_Hlow/T2 | 1.067 |
+| tap_sigma_rel | sch/ss_wcs_wcs_T85_Llow_Hlow/T3 | 1.118 |
+| tap_sigma_rel | sch/ss_wcs_wcs_T85_Llow_Hlow/T4 | 0.9906 |
+| tap_sigma_rel | sch/ss_wcs_wcs_T85_Llow_Hlow/T5 | 0.936 |
+| tap_sigma_rel | sch/ss_wcs_wcs_T85_Llow_Hlow/T6 | 1.021 |
+| tap_sigma_rel | sch/ss_wcs_wcs_T85_Llow_Hlow/T7 | 1.02 |
 | tap_sigma | sch/ss_wcs_wcs_T85_Llow_Hlow | 0.004621 |
 | tap_err | sch/ff_bcs_bcs_T-40_Lhigh_Hhigh | 1.11e-15 |
 | tap_errl | sch/ff_bcs_bcs_T-40_Lhigh_Hhigh | 0.01342 |
@@ -81,6 +185,13 @@ Monte Carlo: seed 1, 100 runs per corner (mismatch library of the corner).
 | step_max | sch/ff_bcs_bcs_T-40_Lhigh_Hhigh | 1 |
 | t_kick | sch/ff_bcs_bcs_T-40_Lhigh_Hhigh | 72 ps |
 | t_load | sch/ff_bcs_bcs_T-40_Lhigh_Hhigh | 7 ps |
+| tap_sigma_rel | sch/ff_bcs_bcs_T-40_Lhigh_Hhigh/T1 | 1.05 |
+| tap_sigma_rel | sch/ff_bcs_bcs_T-40_Lhigh_Hhigh/T2 | 1.024 |
+| tap_sigma_rel | sch/ff_bcs_bcs_T-40_Lhigh_Hhigh/T3 | 1.074 |
+| tap_sigma_rel | sch/ff_bcs_bcs_T-40_Lhigh_Hhigh/T4 | 0.952 |
+| tap_sigma_rel | sch/ff_bcs_bcs_T-40_Lhigh_Hhigh/T5 | 0.9005 |
+| tap_sigma_rel | sch/ff_bcs_bcs_T-40_Lhigh_Hhigh/T6 | 0.9819 |
+| tap_sigma_rel | sch/ff_bcs_bcs_T-40_Lhigh_Hhigh/T7 | 0.9778 |
 | tap_sigma | sch/ff_bcs_bcs_T-40_Lhigh_Hhigh | 0.004435 |
 | mc_runs | sch | 100 |
 | tap_err | rc/tt_typ_typ_T27_Lnom_Hnom | 0.0016 |
@@ -89,6 +200,13 @@ Monte Carlo: seed 1, 100 runs per corner (mismatch library of the corner).
 | step_max | rc/tt_typ_typ_T27_Lnom_Hnom | 1.003 |
 | t_kick | rc/tt_typ_typ_T27_Lnom_Hnom | 138 ps |
 | t_load | rc/tt_typ_typ_T27_Lnom_Hnom | 28 ps |
+| tap_sigma_rel | rc/tt_typ_typ_T27_Lnom_Hnom/T1 | 0.9522 |
+| tap_sigma_rel | rc/tt_typ_typ_T27_Lnom_Hnom/T2 | 0.9167 |
+| tap_sigma_rel | rc/tt_typ_typ_T27_Lnom_Hnom/T3 | 0.8402 |
+| tap_sigma_rel | rc/tt_typ_typ_T27_Lnom_Hnom/T4 | 0.9909 |
+| tap_sigma_rel | rc/tt_typ_typ_T27_Lnom_Hnom/T5 | 0.9605 |
+| tap_sigma_rel | rc/tt_typ_typ_T27_Lnom_Hnom/T6 | 0.9916 |
+| tap_sigma_rel | rc/tt_typ_typ_T27_Lnom_Hnom/T7 | 0.9984 |
 | tap_sigma | rc/tt_typ_typ_T27_Lnom_Hnom | 0.004228 |
 | tap_err | rc/ss_wcs_wcs_T85_Llow_Hlow | 0.0018 |
 | tap_errl | rc/ss_wcs_wcs_T85_Llow_Hlow | 0.01697 |
@@ -96,6 +214,13 @@ Monte Carlo: seed 1, 100 runs per corner (mismatch library of the corner).
 | step_max | rc/ss_wcs_wcs_T85_Llow_Hlow | 1.003 |
 | t_kick | rc/ss_wcs_wcs_T85_Llow_Hlow | 149 ps |
 | t_load | rc/ss_wcs_wcs_T85_Llow_Hlow | 35 ps |
+| tap_sigma_rel | rc/ss_wcs_wcs_T85_Llow_Hlow/T1 | 0.9724 |
+| tap_sigma_rel | rc/ss_wcs_wcs_T85_Llow_Hlow/T2 | 0.9361 |
+| tap_sigma_rel | rc/ss_wcs_wcs_T85_Llow_Hlow/T3 | 0.8581 |
+| tap_sigma_rel | rc/ss_wcs_wcs_T85_Llow_Hlow/T4 | 1.012 |
+| tap_sigma_rel | rc/ss_wcs_wcs_T85_Llow_Hlow/T5 | 0.9808 |
+| tap_sigma_rel | rc/ss_wcs_wcs_T85_Llow_Hlow/T6 | 1.012 |
+| tap_sigma_rel | rc/ss_wcs_wcs_T85_Llow_Hlow/T7 | 1.02 |
 | tap_sigma | rc/ss_wcs_wcs_T85_Llow_Hlow | 0.004318 |
 | tap_err | rc/ff_bcs_bcs_T-40_Lhigh_Hhigh | 0.0016 |
 | tap_errl | rc/ff_bcs_bcs_T-40_Lhigh_Hhigh | 0.01439 |
@@ -103,6 +228,13 @@ Monte Carlo: seed 1, 100 runs per corner (mismatch library of the corner).
 | step_max | rc/ff_bcs_bcs_T-40_Lhigh_Hhigh | 1.003 |
 | t_kick | rc/ff_bcs_bcs_T-40_Lhigh_Hhigh | 127 ps |
 | t_load | rc/ff_bcs_bcs_T-40_Lhigh_Hhigh | 20 ps |
+| tap_sigma_rel | rc/ff_bcs_bcs_T-40_Lhigh_Hhigh/T1 | 0.9276 |
+| tap_sigma_rel | rc/ff_bcs_bcs_T-40_Lhigh_Hhigh/T2 | 0.893 |
+| tap_sigma_rel | rc/ff_bcs_bcs_T-40_Lhigh_Hhigh/T3 | 0.8187 |
+| tap_sigma_rel | rc/ff_bcs_bcs_T-40_Lhigh_Hhigh/T4 | 0.9656 |
+| tap_sigma_rel | rc/ff_bcs_bcs_T-40_Lhigh_Hhigh/T5 | 0.9371 |
+| tap_sigma_rel | rc/ff_bcs_bcs_T-40_Lhigh_Hhigh/T6 | 0.9652 |
+| tap_sigma_rel | rc/ff_bcs_bcs_T-40_Lhigh_Hhigh/T7 | 0.9739 |
 | tap_sigma | rc/ff_bcs_bcs_T-40_Lhigh_Hhigh | 0.00412 |
 | mc_runs | rc | 100 |
 
@@ -118,6 +250,9 @@ Monte Carlo: seed 1, 100 runs per corner (mismatch library of the corner).
 | step_max | sch/tt_typ_typ_T27_Lnom_Hnom | 1 |
 | t_kick | sch/tt_typ_typ_T27_Lnom_Hnom | 77 ps |
 | t_load | sch/tt_typ_typ_T27_Lnom_Hnom | 0 ps |
+| tap_sigma_rel | sch/tt_typ_typ_T27_Lnom_Hnom/T1 | 0.8738 |
+| tap_sigma_rel | sch/tt_typ_typ_T27_Lnom_Hnom/T2 | 0.9487 |
+| tap_sigma_rel | sch/tt_typ_typ_T27_Lnom_Hnom/T3 | 0.9393 |
 | tap_sigma | sch/tt_typ_typ_T27_Lnom_Hnom | 0.006443 |
 | tap_err | sch/ss_wcs_wcs_T85_Llow_Hlow | 0 |
 | tap_errl | sch/ss_wcs_wcs_T85_Llow_Hlow | 0.00795 |
@@ -125,6 +260,9 @@ Monte Carlo: seed 1, 100 runs per corner (mismatch library of the corner).
 | step_max | sch/ss_wcs_wcs_T85_Llow_Hlow | 1 |
 | t_kick | sch/ss_wcs_wcs_T85_Llow_Hlow | 82 ps |
 | t_load | sch/ss_wcs_wcs_T85_Llow_Hlow | 0 ps |
+| tap_sigma_rel | sch/ss_wcs_wcs_T85_Llow_Hlow/T1 | 0.8899 |
+| tap_sigma_rel | sch/ss_wcs_wcs_T85_Llow_Hlow/T2 | 0.9659 |
+| tap_sigma_rel | sch/ss_wcs_wcs_T85_Llow_Hlow/T3 | 0.9567 |
 | tap_sigma | sch/ss_wcs_wcs_T85_Llow_Hlow | 0.00656 |
 | tap_err | sch/ff_bcs_bcs_T-40_Lhigh_Hhigh | 0 |
 | tap_errl | sch/ff_bcs_bcs_T-40_Lhigh_Hhigh | 0.00664 |
@@ -132,6 +270,9 @@ Monte Carlo: seed 1, 100 runs per corner (mismatch library of the corner).
 | step_max | sch/ff_bcs_bcs_T-40_Lhigh_Hhigh | 1 |
 | t_kick | sch/ff_bcs_bcs_T-40_Lhigh_Hhigh | 71 ps |
 | t_load | sch/ff_bcs_bcs_T-40_Lhigh_Hhigh | 0 ps |
+| tap_sigma_rel | sch/ff_bcs_bcs_T-40_Lhigh_Hhigh/T1 | 0.854 |
+| tap_sigma_rel | sch/ff_bcs_bcs_T-40_Lhigh_Hhigh/T2 | 0.9267 |
+| tap_sigma_rel | sch/ff_bcs_bcs_T-40_Lhigh_Hhigh/T3 | 0.9177 |
 | tap_sigma | sch/ff_bcs_bcs_T-40_Lhigh_Hhigh | 0.006294 |
 | mc_runs | sch | 100 |
 | tap_err | rc/tt_typ_typ_T27_Lnom_Hnom | 0.000725 |
@@ -140,6 +281,9 @@ Monte Carlo: seed 1, 100 runs per corner (mismatch library of the corner).
 | step_max | rc/tt_typ_typ_T27_Lnom_Hnom | 1.003 |
 | t_kick | rc/tt_typ_typ_T27_Lnom_Hnom | 101 ps |
 | t_load | rc/tt_typ_typ_T27_Lnom_Hnom | 0 ps |
+| tap_sigma_rel | rc/tt_typ_typ_T27_Lnom_Hnom/T1 | 0.9091 |
+| tap_sigma_rel | rc/tt_typ_typ_T27_Lnom_Hnom/T2 | 0.9468 |
+| tap_sigma_rel | rc/tt_typ_typ_T27_Lnom_Hnom/T3 | 0.9439 |
 | tap_sigma | rc/tt_typ_typ_T27_Lnom_Hnom | 0.00643 |
 | tap_err | rc/ss_wcs_wcs_T85_Llow_Hlow | 0.000935 |
 | tap_errl | rc/ss_wcs_wcs_T85_Llow_Hlow | 0.00832 |
@@ -147,6 +291,9 @@ Monte Carlo: seed 1, 100 runs per corner (mismatch library of the corner).
 | step_max | rc/ss_wcs_wcs_T85_Llow_Hlow | 1.003 |
 | t_kick | rc/ss_wcs_wcs_T85_Llow_Hlow | 109 ps |
 | t_load | rc/ss_wcs_wcs_T85_Llow_Hlow | 0 ps |
+| tap_sigma_rel | rc/ss_wcs_wcs_T85_Llow_Hlow/T1 | 0.929 |
+| tap_sigma_rel | rc/ss_wcs_wcs_T85_Llow_Hlow/T2 | 0.9677 |
+| tap_sigma_rel | rc/ss_wcs_wcs_T85_Llow_Hlow/T3 | 0.9637 |
 | tap_sigma | rc/ss_wcs_wcs_T85_Llow_Hlow | 0.006572 |
 | tap_err | rc/ff_bcs_bcs_T-40_Lhigh_Hhigh | 0.00065 |
 | tap_errl | rc/ff_bcs_bcs_T-40_Lhigh_Hhigh | 0.00702 |
@@ -154,6 +301,9 @@ Monte Carlo: seed 1, 100 runs per corner (mismatch library of the corner).
 | step_max | rc/ff_bcs_bcs_T-40_Lhigh_Hhigh | 1.002 |
 | t_kick | rc/ff_bcs_bcs_T-40_Lhigh_Hhigh | 94 ps |
 | t_load | rc/ff_bcs_bcs_T-40_Lhigh_Hhigh | 0 ps |
+| tap_sigma_rel | rc/ff_bcs_bcs_T-40_Lhigh_Hhigh/T1 | 0.8853 |
+| tap_sigma_rel | rc/ff_bcs_bcs_T-40_Lhigh_Hhigh/T2 | 0.9218 |
+| tap_sigma_rel | rc/ff_bcs_bcs_T-40_Lhigh_Hhigh/T3 | 0.9183 |
 | tap_sigma | rc/ff_bcs_bcs_T-40_Lhigh_Hhigh | 0.00626 |
 | mc_runs | rc | 100 |
 
