@@ -167,9 +167,8 @@ proc mbench::main {argv} {
                 dict lappend rows $r $e
             }
             if {[llength $vals] != $o(-runs)} { die 2 "Monte Carlo: [llength $vals] results for OUT$k, expected $o(-runs)" }
-            set m 0.0; foreach x $vals { set m [expr {$m + $x}] }; set m [expr {$m / [llength $vals]}]
-            set s2 0.0; foreach x $vals { set s2 [expr {$s2 + ($x - $m) ** 2}] }
-            set sd [expr {sqrt($s2 / ([llength $vals] - 1))}]
+            set m [expr {[tcl::mathop::+ {*}$vals] / double([llength $vals])}]
+            set sd [flow::bench::sample_sigma $vals]
             lappend res [list sigma_mc OUT$k [format %.5g $sd]]
             lappend res [list mean_mc OUT$k [format %.5g $m]]
             puts "mirror bench: MC OUT$k mean [format %.3f $m] % sigma [format %.3f $sd] % ($o(-runs) runs, seed $o(-seed))"
