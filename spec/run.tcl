@@ -37,9 +37,10 @@ proc run_deck {deck corner nmc seed} {
     set dir [file join $out run ${deck}_$tag]
     file mkdir $dir
     file copy -force $spiceinit [file join $dir .spiceinit]
-    set f [open [file join $dir deck.cir] w]; puts -nonewline $f [string map $map $txt]; close $f
+    set txt [string map $map $txt]
+    set f [open [file join $dir deck.cir] w]; puts -nonewline $f $txt; close $f
     # a Monte Carlo deck on a plain library section would give every sigma as zero
-    set why [flow::mc_deck_problem [string map $map $txt]]
+    set why [flow::mc_deck_problem $txt]
     if {$why ne ""} { error "$deck $tag: $why" }
     set t0 [clock milliseconds]
     set rc [catch {exec sh -c "cd '$dir' && ngspice -b deck.cir" 2>@1} log]
