@@ -35,13 +35,18 @@ $(VENV)/.stamp: Makefile
 	@touch $@
 
 # The suite, then the ledger of what it measured; the suite's closing line is repeated last
-# ("suite: N passed, N failed, N skipped"). The ledger's unmet list does not fail the suite; a
-# ledger that cannot be read does.
+# ("suite: N passed, N failed, N skipped"). A row of the ledger's unmet list that was never met does
+# not fail the suite; a row met on main (spec/met_rows.txt) that this run misses, and a ledger that
+# cannot be read, do: each counts as one more failure on that closing line, which names it.
 test: check-tools venv
 	@mkdir -p $(BUILD)/ledger && rm -f $(BUILD)/ledger/suite.txt && touch $(BUILD)/ledger/run.stamp
 	@SUITE_SUMMARY=$(BUILD)/ledger/suite.txt $(TCLSH) tests/all.tcl; rc=$$?; \
-	  $(MAKE) --no-print-directory ledger || rc=1; \
-	  if [ -s $(BUILD)/ledger/suite.txt ]; then echo "suite: $$(cat $(BUILD)/ledger/suite.txt)"; \
+	  $(MAKE) --no-print-directory ledger; lrc=$$?; \
+	  if [ -s $(BUILD)/ledger/suite.txt ]; then \
+	    read p w1 f w2 s w3 < $(BUILD)/ledger/suite.txt; why=""; \
+	    if [ $$lrc -ne 0 ]; then f=$$((f + 1)); rc=1; \
+	      why=" (1 of them the ledger: a row met on main is missed, or the ledger cannot be read)"; fi; \
+	    echo "suite: $$p passed, $$f failed, $$s skipped$$why"; \
 	  else echo "suite: the suite wrote no closing line"; rc=1; fi; \
 	  exit $$rc
 

@@ -13,11 +13,16 @@
 # confidence bound of the sample sigma (chi-square with runs-1 degrees of freedom).
 # -since STAMP: only result files modified at or after STAMP count (make test touches it first,
 # so a value from an earlier run can never fill a row). Default: build/ledger/run.stamp if it exists.
-# Exit: 0 printed (the unmet list is informative); with -release 1: 1 while the unmet list holds a
-# row ("release: REFUSED"); 2 on a malformed ledger or bad arguments.
+# -met FILE|none: the record of the rows met on main (default spec/met_rows.txt with the
+# project's ledger, none with another -ledger). A recorded row that is not MET in this run (NOT MET,
+# or NOT MEASURED: a met row may not silently become unmeasured) is MISSED and fails the run; a
+# row not recorded stands in the unmet list only. A row MET and not recorded is named ("newly met":
+# record it in the same change, so that a later miss fails).
+# Exit: 0 printed; 1 when a row met on main is missed, and with -release 1 while the unmet list
+# holds a row ("release: REFUSED"); 2 on a malformed ledger or record, or bad arguments.
 #
-# Sourceable (namespace ::ledger): load, validate, rule_violations, fill, report, quantities,
-# foreign_fails, incomplete (for the tests of the benches), ucb95.
+# Sourceable (namespace ::ledger): load, load_met, validate, rule_violations, fill, report,
+# met_check, quantities, foreign_fails, incomplete (for the tests of the benches), ucb95.
 
 source [file join [file dirname [info script]] checker.tcl]
 namespace eval ::ledger {
@@ -41,6 +46,25 @@ proc ::ledger::load {{file ""}} {
     set errs [validate $rows]
     if {[llength $errs]} { error "ledger: '$file' is malformed:\n  [join $errs "\n  "]" }
     return $rows
+}
+
+# The record of the rows met on main: ids of `rows`, one per line ("#" starts a comment, also
+# after an id). Errors: no file, an id that is not a row, an id twice, a line of two words.
+proc ::ledger::load_met {file rows} {
+    if {![file isfile $file]} { error "ledger: the record of met rows '$file' does not exist" }
+    set ids [lmap r $rows { dict get $r id }]
+    set met {}; set errs {}; set n 0
+    foreach l [split [slurp $file] \n] {
+        incr n
+        set l [string trim [lindex [split $l #] 0]]
+        if {$l eq ""} continue
+        if {[llength [regexp -all -inline {\S+} $l]] != 1} { lappend errs "line $n: one row id per line, got '$l'"; continue }
+        if {$l ni $ids} { lappend errs "line $n: '$l' is not a row of the ledger"; continue }
+        if {$l in $met} { lappend errs "line $n: '$l' is recorded twice"; continue }
+        lappend met $l
+    }
+    if {[llength $errs]} { error "ledger: the record of met rows '$file' is malformed:\n  [join $errs "\n  "]" }
+    return $met
 }
 
 proc ::ledger::is_limit {x} { expr {$x eq "-" || [string is double -strict $x]} }
@@ -309,7 +333,9 @@ proc ::ledger::fill {r build since} {
             if {$cw eq "" || [lindex $m 0] < [lindex $cw 0]} { set cw $m; set cv $x }
         }
         if {$bad ne ""} { lappend cols "$show$bad"; lappend failed "$c: value $bad"; continue }
-        if {[lindex $cw 0] < 0} { lappend failed [string map {"  " " "} "$c: [fmt [expr {$cv / $scale}]] [dict get $r unit] past the limit"] }
+        # past the limit: beyond a part in 1e9 of it (a value written at its limit in the file's
+        # unit, 0.3 mV = 0.3 * 1e-3, lands one rounding step off the limit written in SI)
+        if {[lindex $cw 0] < ([lindex $cw 1] ? -1e-9 : 0)} { lappend failed [string map {"  " " "} "$c: [fmt [expr {$cv / $scale}]] [dict get $r unit] past the limit"] }
         if {$worst eq "" || [lindex $cw 0] < [lindex $worst 0]} { set worst $cw }
         lappend cols "$show[fmt [expr {$cv / $scale}]]"
     }
@@ -343,8 +369,10 @@ proc ::ledger::fmt_limit {r} {
 }
 
 # ---------------------------------------------------------------- the report
-# Prints the ledger and the unmet list on chan; returns the unmet list (one "id: STATUS ..." each).
+# Prints the ledger and the unmet list on chan; returns the unmet list (one "id: STATUS ..." each)
+# and leaves each row's {status reason} in the dict ::ledger::statuses (id -> {status reason}).
 proc ::ledger::report {rows build since {chan stdout}} {
+    variable statuses [dict create]
     variable top
     set hdr [list id brief limit]
     set cnames [dict get [lindex $rows 0] corners]
@@ -365,6 +393,7 @@ proc ::ledger::report {rows build since {chan stdout}} {
         lappend line [dict get $f mc] [dict get $f margin] [dict get $f status]
         puts $chan [join $line " | "]
         dict incr n [dict get $f status]
+        dict set statuses [dict get $r id] [list [dict get $f status] [dict get $f reason]]
         if {[dict get $f status] ne "MET"} {
             lappend unmet "[dict get $r id]: [dict get $f status] - [dict get $r line] ([dict get $f reason])"
         }
@@ -374,6 +403,39 @@ proc ::ledger::report {rows build since {chan stdout}} {
     foreach u $unmet { puts $chan "  $u" }
     puts $chan "ledger: [llength $rows] rows, [dict get $n MET] met, [dict get $n {NOT MET}] not met, [dict get $n {NOT MEASURED}] not measured"
     return $unmet
+}
+
+# The rows met on main (`met`, ids) against this run's statuses (id -> {status reason}):
+# dict missed {"id: STATUS (reason)" ...} (recorded and not MET: NOT MET or NOT MEASURED, and a
+# recorded row this run did not judge at all) and newly {id ...} (MET, not recorded).
+proc ::ledger::met_check {met statuses} {
+    set missed {}; set newly {}
+    foreach id $met {
+        if {![dict exists $statuses $id]} { lappend missed "$id: not judged in this run"; continue }
+        lassign [dict get $statuses $id] st why
+        if {$st ne "MET"} { lappend missed "$id: $st ($why)" }
+    }
+    dict for {id sw} $statuses {
+        if {[lindex $sw 0] eq "MET" && $id ni $met} { lappend newly $id }
+    }
+    return [dict create missed $missed newly $newly]
+}
+
+# Prints the check of the rows met on main on chan; returns 1 when one is missed.
+proc ::ledger::met_report {met metfile statuses {chan stdout}} {
+    set c [met_check $met $statuses]
+    set missed [dict get $c missed]
+    puts $chan ""
+    puts $chan "rows met on main ([llength $met] recorded in $metfile): [expr {[llength $met] - [llength $missed]}] met, [llength $missed] missed"
+    foreach m $missed { puts $chan "  MISSED $m" }
+    if {[llength [dict get $c newly]]} {
+        puts $chan "newly met (not in $metfile; record them in this change, so that a later miss fails): [join [dict get $c newly] {, }]"
+    }
+    if {[llength $missed]} {
+        puts $chan "ledger: FAIL: [llength $missed] row(s) met on main missed: [join [lmap m $missed { lindex [split $m :] 0 }] {, }]"
+        return 1
+    }
+    return 0
 }
 
 # ---------------------------------------------------------------- for the tests of the benches
@@ -395,7 +457,8 @@ proc ::ledger::quantities {rel {rows ""}} {
 # everything), and any limit verdict of a quantity that no ledger row reads from that file. A
 # verdict on a ledger quantity (below minimum, above maximum, not a number, and a result line
 # whose value the bench could not obtain: "missing value", e.g. a decision that never came) is
-# the ledger's: it shows NOT MET there.
+# the ledger's: it shows NOT MET there, and fails the run when the row is met on main
+# (spec/met_rows.txt).
 proc ::ledger::foreign_fails {out rel {rows ""}} {
     set qs [quantities $rel $rows]
     set bad {}
@@ -441,12 +504,15 @@ proc ::ledger::incomplete {rc out dir limits tags} {
 # ---------------------------------------------------------------- command line
 proc ::ledger::main {argv} {
     variable top
-    array set o [list -build [file join $top build] -ledger "" -since "" -release 0 -out ""]
+    array set o [list -build [file join $top build] -ledger "" -since "" -release 0 -out "" -met ""]
     foreach {k v} $argv {
         if {![info exists o($k)]} { puts stderr "ledger: unknown option '$k'"; return 2 }
         set o($k) $v
     }
     if {[catch {load $o(-ledger)} rows]} { puts "ledger: ERROR $rows"; return 2 }
+    if {$o(-met) eq ""} { set o(-met) [expr {$o(-ledger) eq "" ? [file join $top spec met_rows.txt] : "none"}] }
+    set met none
+    if {$o(-met) ne "none" && [catch {load_met $o(-met) $rows} met]} { puts "ledger: ERROR $met"; return 2 }
     set since ""
     set stamp $o(-since)
     if {$stamp eq ""} { set stamp [file join $o(-build) ledger run.stamp] ; if {![file exists $stamp]} { set stamp "" } }
@@ -456,8 +522,13 @@ proc ::ledger::main {argv} {
     }
     set chans [list stdout]
     if {$o(-out) ne ""} { file mkdir [file dirname $o(-out)]; lappend chans [open $o(-out) w] }
+    set fail 0
     foreach ch $chans {
         if {[catch {report $rows $o(-build) $since $ch} unmet]} { puts "ledger: ERROR $unmet"; return 2 }
+        if {$met ne "none"} {
+            variable statuses
+            set fail [met_report $met [file tail $o(-met)] $statuses $ch]
+        }
     }
     foreach ch [lrange $chans 1 end] { close $ch }
     if {$o(-release)} {
@@ -467,7 +538,7 @@ proc ::ledger::main {argv} {
         }
         puts "release: every row of the ledger is MET"
     }
-    return 0
+    return $fail
 }
 
 if {[info exists ::argv0] && [file normalize $::argv0] eq [file normalize [info script]]} {

@@ -7,7 +7,8 @@ tc_small-signoff: check-tools
 help:
 	@echo "make            build, sign off and write docs/ for every cell: $(ALL_TARGETS)"
 	@echo "make test       the suite (tests/all.tcl); TESTS='x.test' MATCH='name*' narrow it"
-	@echo "make ledger     the spec ledger filled from the last make test run, and its unmet list"
+	@echo "make ledger     the spec ledger filled from the last make test run, and its unmet list;"
+	@echo "                fails when a row met on main (spec/met_rows.txt) is missed"
 	@echo "make release    refuses while the ledger's unmet list holds a row"
 	@echo "targets:        $(ALL_TARGETS)"
 

@@ -2,7 +2,8 @@
 # `make test` measured in the same run (flow/ledger.tcl; only result files written after
 # build/ledger/run.stamp, which `make test` touches first, count).
 #   make ledger    prints every row (brief figure, limit, typical and two extreme corners, MC runs
-#                  and seed, margin, MET / NOT MET / NOT MEASURED) and the unmet list; informative
+#                  and seed, margin, MET / NOT MET / NOT MEASURED) and the unmet list; fails when a
+#                  row recorded as met on main (spec/met_rows.txt) is not MET in this run
 #   make release   refuses, with the unmet list, while that list holds a row; otherwise writes
 #                  build/release/matchgrid-<commit>.tar.gz of the committed tree
 LEDGER_STAMP := $(BUILD)/ledger/run.stamp

@@ -14,7 +14,8 @@ eval ::tcltest::configure $argv
 # offset beyond its limit.  Scratch output: build/comparator/test/.
 # The rule for the bench tests: a bench measures everything (no checker FAIL line of kind missing
 # value / no result / count / no limit), and a limit it fails is a figure the ledger judges
-# (ledger::foreign_fails); a test asserts only figures that are met.
+# (ledger::foreign_fails; the ledger fails the run when that row is met on main, spec/met_rows.txt);
+# a test asserts only figures that are met.
 # Nothing is skipped: a missing kit or tool fails comparator-prereq (and the tests that need it).
 # COMPARATOR_JOBS (environment) sets the parallel ngspice runs (default min(4, cores), at least 2).
 

@@ -242,7 +242,8 @@ test digital-3.1 {an opened gate connection in the decoder is caught by KLayout 
 
 # ---------------------------------------------------------------- benches (extracted, ci corners)
 # Each ci run: its met figures at tt (every limit met there), then what the ledger needs (every
-# quantity measured at the three corners, every failed limit one a ledger row judges).
+# quantity measured at the three corners, every failed limit one a ledger row judges; the ledger
+# fails the run when that row is met on main, spec/met_rows.txt).
 set tt tt_T27_Lnom
 test digital-4.1 {four non-overlapping sampling pulses in order at tt (extracted timing block, every limit met at tt)} {
     lassign [bench_wait tb_timing] rc out secs

@@ -118,6 +118,18 @@ test ledger-3.1 {a value exactly at a maximum or a minimum meets it (limits are 
     list [status at_max] [status at_min]
 } -result {{MET {0.5 0.9 1}} {MET {0.4 0.5 0.6}}}
 
+test ledger-3.1b {a value written at its minimum in the file's unit meets it though the product with si is one rounding step below (0.7 ps: 0.7 * 1e-12 < 0.7e-12); 1e-6 below fails} -body {
+    set r [dict create id at_si limit {0.7e-12 -} scale 1e-12 unit ps corners {nominal speed_worst vce_worst} \
+        src {file si/results.txt q w si 1e-12}]
+    file mkdir $W/si/si
+    set out {}
+    foreach v {0.7 0.6999993} {
+        spit $W/si/si/results.txt "w tt_T27_Lnom 0.9\nw ss_T85_Llow $v\nw ff_T-40_Lhigh 0.8\n"
+        lappend out [dict get [ledger::fill $r $W/si ""] status]
+    }
+    list [expr {0.7 * 1e-12 < 0.7e-12}] {*}$out
+} -result {1 MET {NOT MET}}
+
 test ledger-3.2 {0.1 % above a maximum and 0.1 % below a minimum fail} -body {
     list [lindex [status past_max] 0] [lindex [status past_min] 0]
 } -result {{NOT MET} {NOT MET}}
@@ -219,5 +231,95 @@ test ledger-5.3 {incomplete: a bench run the ledger cannot use (bad exit, no che
     set b [ledger::incomplete 2 "FAIL at_max - count 1: expected 3 results" $FIX/out/demo $W/demo.limits $tags]
     list $a $b
 } -result {{} {{bench exit status 2} {no checker summary} {FAIL at_max - count 1: expected 3 results} {no no_value at ss_wcs_wcs_T85_Llow_Hlow} {no absent at tt_typ_typ_T27_Lnom_Hnom} {no absent at ss_wcs_wcs_T85_Llow_Hlow}}}
+
+# ---------------------------------------------------------------- rows met on main (issue 26)
+# Case c-met-row (tests/cases/c-met-row, README): the project's ledger, a planted record of rows met
+# on main (pulse_window, channel_skew, npn_vce) and planted results. A recorded row that a run does
+# not meet (NOT MET, or NOT MEASURED) fails the ledger; a row never met only stands in the unmet list.
+set MR [file join $TOP tests cases c-met-row]
+# {exit status, the four rows' statuses, MISSED ids, unmet-list ids of the four, newly-met line}
+proc metcase {case} {
+    lassign [run tclsh $::TOP/flow/ledger.tcl -met $::MR/met_rows.txt -build $::MR/$case] rc txt
+    set st {}
+    foreach id {pulse_window channel_skew npn_vce switch_settle} {
+        regexp -line "^$id \\|.* \\| (\[A-Z \]+)\$" $txt -> s
+        lappend st $s
+    }
+    set missed [lmap m [regexp -all -inline -line {^  MISSED (\w+):} $txt] { if {[string match "  *" $m]} continue; set m }]
+    set unmet {}
+    foreach id {pulse_window channel_skew npn_vce switch_settle} { if {[regexp -line "^  $id: NOT" $txt]} { lappend unmet $id } }
+    set newly [expr {[regexp -line {^newly met [^:]*: (.*)$} $txt -> n] ? $n : ""}]
+    list $rc $st $missed $unmet $newly [regexp -line {^ledger: FAIL: } $txt]
+}
+test ledger-6.1 {c-met-row 1: pulse_window, met on main, 0.1 % below its minimum at ss (149.85 ps): NOT MET, missed, the ledger fails} -body {
+    metcase case1
+} -result {1 {{NOT MET} MET MET {NOT MET}} pulse_window {pulse_window switch_settle} {} 1}
+
+test ledger-6.2 {c-met-row 2: channel_skew, met on main, 0.1 % above its maximum at ff (5.005 ps): NOT MET, missed, the ledger fails} -body {
+    metcase case2
+} -result {1 {MET {NOT MET} MET {NOT MET}} channel_skew {channel_skew switch_settle} {} 1}
+
+test ledger-6.3 {c-met-row 3: npn_vce, met on main, 0.1 % above 1.5 V at ff: NOT MET, missed, the ledger fails} -body {
+    metcase case3
+} -result {1 {MET MET {NOT MET} {NOT MET}} npn_vce {npn_vce switch_settle} {} 1}
+
+test ledger-6.4 {c-met-row 4: switch_settle, never met, NOT MET: in the unmet list only; the ledger passes} -body {
+    metcase case4
+} -result {0 {MET MET MET {NOT MET}} {} switch_settle {} 0}
+
+test ledger-6.5 {c-met-row 5: the four rows exactly at their limits at an extreme corner are MET; the ledger passes and names switch_settle newly met} -body {
+    metcase case5
+} -result {0 {MET MET MET MET} {} {} switch_settle 0}
+
+test ledger-6.6 {c-met-row 6: case 1 without its ss values: pulse_window NOT MEASURED, and for a row met on main that fails too} -body {
+    lassign [metcase case6] rc st missed
+    lassign [run tclsh $TOP/flow/ledger.tcl -met $MR/met_rows.txt -build $MR/case6] - txt
+    list $rc $st $missed [regexp -line {^  MISSED pulse_window: NOT MEASURED \(no result at speed_worst\)$} $txt]
+} -result {1 {{NOT MEASURED} MET MET {NOT MET}} pulse_window 1}
+
+test ledger-6.7 {met_check: a recorded row that the run did not judge is missed; MET rows not recorded are newly met} -body {
+    set c [ledger::met_check {a b c} [dict create a {MET ""} b {{NOT MET} x} d {MET ""} e {{NOT MEASURED} y}]]
+    list [dict get $c missed] [dict get $c newly]
+} -result {{{b: NOT MET (x)} {c: not judged in this run}} d}
+
+test ledger-6.8 {a malformed record of met rows (an id not in the ledger, an id twice, two words on a line) or none at all: exit 2, naming the line} -body {
+    spit $W/met_bad.txt "# record\npulse_window\nno_such_row\npulse_window # again\nnpn_vce channel_skew\n"
+    lassign [run tclsh $TOP/flow/ledger.tcl -met $W/met_bad.txt -build $MR/case4] rc1 t1
+    lassign [run tclsh $TOP/flow/ledger.tcl -met $W/met_none.txt -build $MR/case4] rc2 t2
+    list $rc1 [regexp {line 3: 'no_such_row' is not a row} $t1] [regexp {line 4: 'pulse_window' is recorded twice} $t1] \
+        [regexp {line 5: one row id per line} $t1] $rc2 [regexp {met_none.txt' does not exist} $t2]
+} -result {2 1 1 1 2 1}
+
+test ledger-6.9 {the project's record (spec/met_rows.txt) reads; `make ledger` on a run that measured nothing fails and names every recorded row MISSED} -body {
+    set met [ledger::load_met $TOP/spec/met_rows.txt $ROWS]
+    file mkdir $W/empty
+    lassign [run make -s -C $TOP ledger BUILD=$W/empty] rc txt
+    set missed [regexp -all -inline -line {^  MISSED (\w+): NOT MEASURED} $txt]
+    list [expr {[llength $met] > 0}] [expr {$rc != 0}] [expr {[llength $missed] / 2 == [llength $met]}] \
+        [regexp "ledger: FAIL: [llength $met] row\\(s\\) met on main missed" $txt]
+} -result {1 1 1 1}
+
+test ledger-6.10 {`make test`: the ledger's failure is one more failure on the suite's closing line, and make exits non-zero} -body {
+    file mkdir $W/mt
+    lassign [run env TESTS=smoke.test make -s -C $TOP test BUILD=$W/mt] rc txt
+    list [expr {$rc != 0}] [regexp -line {^suite: 1 passed, 1 failed, 0 skipped \(1 of them the ledger: a row met on main is missed} $txt]
+} -result {1 1}
+
+test ledger-6.11 {a row leaves the record of met rows only with its reason: every id that any committed version of spec/met_rows.txt held is recorded now or named under "Rows given up" in docs/spec.md section 13} -body {
+    set ever {}
+    if {![catch {exec git -C $TOP log --format=%H -- spec/met_rows.txt} revs]} {
+        foreach c $revs {
+            if {[catch {exec git -C $TOP show $c:spec/met_rows.txt} t]} continue
+            foreach l [split $t \n] { set l [string trim [lindex [split $l #] 0]]; if {$l ne ""} { lappend ever $l } }
+        }
+    }
+    set now [ledger::load_met $TOP/spec/met_rows.txt $ROWS]
+    set sec [dict get [ledger::spec_sections [ledger::slurp $TOP/docs/spec.md]] 13]
+    if {![regexp -line {^Rows given up \([^)]*\): (.*)$} $sec -> up]} { return "no 'Rows given up' line in section 13" }
+    set given [regexp -all -inline {`[a-z0-9_]+`} $up]
+    set bad {}
+    foreach id [lsort -unique $ever] { if {$id ni $now && "`$id`" ni $given} { lappend bad $id } }
+    set bad
+} -result {}
 
 cleanupTests

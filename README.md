@@ -46,7 +46,11 @@ bench (typical and two extreme corners, a seeded Monte Carlo where matching matt
 `make ledger`, which fills each row from the values measured in that run and prints
 `id | brief | limit | typical | extreme 1 | extreme 2 | MC (runs, seed) | margin | STATUS`, then the
 **unmet list**: every row NOT MET or NOT MEASURED. That list is the only place a figure that is not
-met lives; `make release` refuses while it holds a row.
+met lives; `make release` refuses while it holds a row. `spec/met_rows.txt` records the rows met on
+main: a recorded row that a run does not meet (NOT MET, or NOT MEASURED) fails `make ledger` and
+with it `make test` and CI (one more failure on the closing line). A row that was never met stands
+in the unmet list only; a row that a change makes MET is named "newly met" and is recorded in that
+change.
 
 ## Where things are
 

@@ -9,7 +9,8 @@ Numbers below are measured unless marked **(est)**. MC: seed 1, 300 runs (`SPEC_
 
 **Whether a line is met today is not written here.** The one source of every limit is the ledger,
 `spec/ledger.tcl` (section 13); `make test` measures every row's figure in the same run and ends
-with `make ledger`, whose unmet list is the only list of what is not met or not yet measured.
+with `make ledger`, whose unmet list is the only list of what is not met or not yet measured;
+`spec/met_rows.txt` records the rows met on main, and missing one of them fails the run.
 Sections 1-12 keep the engineering reasons and the numbers of the sessions that measured them.
 
 ## 1. The table
@@ -297,6 +298,16 @@ value that is not a number fails; a missing corner is NOT MEASURED, never MET. A
 is judged on its 95 % upper confidence bound (chi-square, runs - 1 degrees of freedom: x1.37 on 20
 runs, x1.08 on 300), because a point estimate of a 20-run sigma says little about a 5 mV line.
 Only results written after `make test` started count (build/ledger/run.stamp).
+
+A row once met stays met: `spec/met_rows.txt` records the rows MET on main, and `make ledger` (the
+end of `make test`, so CI) fails when a recorded row is NOT MET or NOT MEASURED in the run. The
+bench tests leave a failed limit on a ledger quantity to the ledger (`ledger::foreign_fails`):
+for a row never met it stands in the unmet list; for a recorded row it fails the run there. A row
+that a change makes MET is printed "newly met" and is recorded in the same change; a row leaves
+the record only with its reason written here, in the list below (tests/ledger.test reads the
+record's git history and fails on a row removed without one).
+
+Rows given up (once recorded as met, removed from spec/met_rows.txt): none.
 
 Rows with their reason (section of this document; where a line's number first appears):
 - Brief: `full_scale` (0.8 Vpp; limit +-1/2 LSB = +-25 mV, the gain error the INL line would
