@@ -369,10 +369,8 @@ proc ::ledger::fmt_limit {r} {
 }
 
 # ---------------------------------------------------------------- the report
-# Prints the ledger and the unmet list on chan; returns the unmet list (one "id: STATUS ..." each)
-# and leaves each row's {status reason} in the dict ::ledger::statuses (id -> {status reason}).
+# Prints the ledger and the unmet list on chan; returns the unmet list (one "id: STATUS ..." each).
 proc ::ledger::report {rows build since {chan stdout}} {
-    variable statuses [dict create]
     variable top
     set hdr [list id brief limit]
     set cnames [dict get [lindex $rows 0] corners]
@@ -393,7 +391,6 @@ proc ::ledger::report {rows build since {chan stdout}} {
         lappend line [dict get $f mc] [dict get $f margin] [dict get $f status]
         puts $chan [join $line " | "]
         dict incr n [dict get $f status]
-        dict set statuses [dict get $r id] [list [dict get $f status] [dict get $f reason]]
         if {[dict get $f status] ne "MET"} {
             lappend unmet "[dict get $r id]: [dict get $f status] - [dict get $r line] ([dict get $f reason])"
         }
@@ -405,25 +402,23 @@ proc ::ledger::report {rows build since {chan stdout}} {
     return $unmet
 }
 
-# The rows met on main (`met`, ids) against this run's statuses (id -> {status reason}):
-# dict missed {"id: STATUS (reason)" ...} (recorded and not MET: NOT MET or NOT MEASURED, and a
-# recorded row this run did not judge at all) and newly {id ...} (MET, not recorded).
-proc ::ledger::met_check {met statuses} {
-    set missed {}; set newly {}
-    foreach id $met {
-        if {![dict exists $statuses $id]} { lappend missed "$id: not judged in this run"; continue }
-        lassign [dict get $statuses $id] st why
-        if {$st ne "MET"} { lappend missed "$id: $st ($why)" }
+# The rows met on main (`met`, ids) against this run's unmet list (report's, "id: STATUS ..."
+# entries) over the ids of the ledger's rows: dict missed {entry ...} (recorded and NOT MET or NOT
+# MEASURED) and newly {id ...} (MET, not recorded).
+proc ::ledger::met_check {met ids unmet} {
+    set missed {}; set out {}
+    foreach u $unmet {
+        set id [lindex [split $u :] 0]
+        lappend out $id
+        if {$id in $met} { lappend missed $u }
     }
-    dict for {id sw} $statuses {
-        if {[lindex $sw 0] eq "MET" && $id ni $met} { lappend newly $id }
-    }
+    set newly [lmap id $ids { if {$id in $out || $id in $met} continue; set id }]
     return [dict create missed $missed newly $newly]
 }
 
 # Prints the check of the rows met on main on chan; returns 1 when one is missed.
-proc ::ledger::met_report {met metfile statuses {chan stdout}} {
-    set c [met_check $met $statuses]
+proc ::ledger::met_report {met metfile ids unmet {chan stdout}} {
+    set c [met_check $met $ids $unmet]
     set missed [dict get $c missed]
     puts $chan ""
     puts $chan "rows met on main ([llength $met] recorded in $metfile): [expr {[llength $met] - [llength $missed]}] met, [llength $missed] missed"
@@ -526,8 +521,7 @@ proc ::ledger::main {argv} {
     foreach ch $chans {
         if {[catch {report $rows $o(-build) $since $ch} unmet]} { puts "ledger: ERROR $unmet"; return 2 }
         if {$met ne "none"} {
-            variable statuses
-            set fail [met_report $met [file tail $o(-met)] $statuses $ch]
+            set fail [met_report $met [file tail $o(-met)] [lmap r $rows { dict get $r id }] $unmet $ch]
         }
     }
     foreach ch [lrange $chans 1 end] { close $ch }

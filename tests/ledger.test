@@ -274,13 +274,13 @@ test ledger-6.5 {c-met-row 5: the four rows exactly at their limits at an extrem
 test ledger-6.6 {c-met-row 6: case 1 without its ss values: pulse_window NOT MEASURED, and for a row met on main that fails too} -body {
     lassign [metcase case6] rc st missed
     lassign [run tclsh $TOP/flow/ledger.tcl -met $MR/met_rows.txt -build $MR/case6] - txt
-    list $rc $st $missed [regexp -line {^  MISSED pulse_window: NOT MEASURED \(no result at speed_worst\)$} $txt]
+    list $rc $st $missed [regexp -line {^  MISSED pulse_window: NOT MEASURED - .* \(no result at speed_worst\)$} $txt]
 } -result {1 {{NOT MEASURED} MET MET {NOT MET}} pulse_window 1}
 
-test ledger-6.7 {met_check: a recorded row that the run did not judge is missed; MET rows not recorded are newly met} -body {
-    set c [ledger::met_check {a b c} [dict create a {MET ""} b {{NOT MET} x} d {MET ""} e {{NOT MEASURED} y}]]
+test ledger-6.7 {met_check: recorded rows of the unmet list are missed (NOT MET and NOT MEASURED alike); MET rows not recorded are newly met} -body {
+    set c [ledger::met_check {a b c} {a b c d e} {{b: NOT MET - x (y)} {c: NOT MEASURED - x (z)} {e: NOT MET - x (w)}}]
     list [dict get $c missed] [dict get $c newly]
-} -result {{{b: NOT MET (x)} {c: not judged in this run}} d}
+} -result {{{b: NOT MET - x (y)} {c: NOT MEASURED - x (z)}} d}
 
 test ledger-6.8 {a malformed record of met rows (an id not in the ledger, an id twice, two words on a line) or none at all: exit 2, naming the line} -body {
     spit $W/met_bad.txt "# record\npulse_window\nno_such_row\npulse_window # again\nnpn_vce channel_skew\n"
