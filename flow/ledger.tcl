@@ -22,7 +22,7 @@
 # holds a row ("release: REFUSED"); 2 on a malformed ledger or record, or bad arguments.
 #
 # Sourceable (namespace ::ledger): load, load_met, validate, rule_violations, fill, report,
-# met_check, quantities, foreign_fails, incomplete (for the tests of the benches), ucb95.
+# met_check, record_lines, quantities, foreign_fails, incomplete (for the tests of the benches), ucb95.
 
 source [file join [file dirname [info script]] checker.tcl]
 namespace eval ::ledger {
@@ -48,16 +48,26 @@ proc ::ledger::load {{file ""}} {
     return $rows
 }
 
-# The record of the rows met on main: ids of `rows`, one per line ("#" starts a comment, also
-# after an id). Errors: no file, an id that is not a row, an id twice, a line of two words.
+# The lines of a record of met rows that say something: {number text} each, "#" starting a
+# comment (also after an id), blank lines left out.
+proc ::ledger::record_lines {text} {
+    set out {}; set n 0
+    foreach l [split $text \n] {
+        incr n
+        set l [string trim [lindex [split $l #] 0]]
+        if {$l ne ""} { lappend out [list $n $l] }
+    }
+    return $out
+}
+
+# The record of the rows met on main: ids of `rows`, one per line (record_lines). Errors: no
+# file, an id that is not a row, an id twice, a line of two words.
 proc ::ledger::load_met {file rows} {
     if {![file isfile $file]} { error "ledger: the record of met rows '$file' does not exist" }
     set ids [lmap r $rows { dict get $r id }]
-    set met {}; set errs {}; set n 0
-    foreach l [split [slurp $file] \n] {
-        incr n
-        set l [string trim [lindex [split $l #] 0]]
-        if {$l eq ""} continue
+    set met {}; set errs {}
+    foreach nl [record_lines [slurp $file]] {
+        lassign $nl n l
         if {[llength [regexp -all -inline {\S+} $l]] != 1} { lappend errs "line $n: one row id per line, got '$l'"; continue }
         if {$l ni $ids} { lappend errs "line $n: '$l' is not a row of the ledger"; continue }
         if {$l in $met} { lappend errs "line $n: '$l' is recorded twice"; continue }

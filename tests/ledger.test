@@ -237,15 +237,18 @@ test ledger-5.3 {incomplete: a bench run the ledger cannot use (bad exit, no che
 # on main (pulse_window, channel_skew, npn_vce) and planted results. A recorded row that a run does
 # not meet (NOT MET, or NOT MEASURED) fails the ledger; a row never met only stands in the unmet list.
 set MR [file join $TOP tests cases c-met-row]
-# {exit status, the four rows' statuses, MISSED ids, unmet-list ids of the four, newly-met line}
+# {exit status, the four rows' statuses, MISSED ids, unmet-list ids of the four, newly-met line};
+# the ledger's output is left in ::metout
 proc metcase {case} {
     lassign [run tclsh $::TOP/flow/ledger.tcl -met $::MR/met_rows.txt -build $::MR/$case] rc txt
+    set ::metout $txt
     set st {}
     foreach id {pulse_window channel_skew npn_vce switch_settle} {
         regexp -line "^$id \\|.* \\| (\[A-Z \]+)\$" $txt -> s
         lappend st $s
     }
-    set missed [lmap m [regexp -all -inline -line {^  MISSED (\w+):} $txt] { if {[string match "  *" $m]} continue; set m }]
+    set missed {}
+    foreach {- id} [regexp -all -inline -line {^  MISSED (\w+):} $txt] { lappend missed $id }
     set unmet {}
     foreach id {pulse_window channel_skew npn_vce switch_settle} { if {[regexp -line "^  $id: NOT" $txt]} { lappend unmet $id } }
     set newly [expr {[regexp -line {^newly met [^:]*: (.*)$} $txt -> n] ? $n : ""}]
@@ -273,8 +276,7 @@ test ledger-6.5 {c-met-row 5: the four rows exactly at their limits at an extrem
 
 test ledger-6.6 {c-met-row 6: case 1 without its ss values: pulse_window NOT MEASURED, and for a row met on main that fails too} -body {
     lassign [metcase case6] rc st missed
-    lassign [run tclsh $TOP/flow/ledger.tcl -met $MR/met_rows.txt -build $MR/case6] - txt
-    list $rc $st $missed [regexp -line {^  MISSED pulse_window: NOT MEASURED - .* \(no result at speed_worst\)$} $txt]
+    list $rc $st $missed [regexp -line {^  MISSED pulse_window: NOT MEASURED - .* \(no result at speed_worst\)$} $metout]
 } -result {1 {{NOT MEASURED} MET MET {NOT MET}} pulse_window 1}
 
 test ledger-6.7 {met_check: recorded rows of the unmet list are missed (NOT MET and NOT MEASURED alike); MET rows not recorded are newly met} -body {
@@ -310,7 +312,7 @@ test ledger-6.11 {a row leaves the record of met rows only with its reason: ever
     if {![catch {exec git -C $TOP log --format=%H -- spec/met_rows.txt} revs]} {
         foreach c $revs {
             if {[catch {exec git -C $TOP show $c:spec/met_rows.txt} t]} continue
-            foreach l [split $t \n] { set l [string trim [lindex [split $l #] 0]]; if {$l ne ""} { lappend ever $l } }
+            foreach nl [ledger::record_lines $t] { lappend ever [lindex $nl 1] }
         }
     }
     set now [ledger::load_met $TOP/spec/met_rows.txt $ROWS]
