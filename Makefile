@@ -20,9 +20,25 @@ export MATCHGRID := $(TOP)
 ALL_TARGETS :=
 -include $(sort $(wildcard mk/*.mk))
 
+# `make` runs every target of ALL_TARGETS in turn, each in a make of its own, whatever the ones
+# before it gave: a cell that misses a figure reports FAIL and the next cell is still built. After
+# each: "make: <target>: PASS|FAIL (exit N, S s)", also written to build/make/targets.txt (status
+# puts that table in docs/signoff.md). The last line names every target that failed, and make exits
+# 1 then: "make: FAIL: k of N targets failed: a b" or "make: PASS: all N targets passed".
+MAKE_RESULTS := $(BUILD)/make/targets.txt
 .PHONY: all test check-tools venv clean
-all: check-tools venv $(ALL_TARGETS)
-	@echo "make: all targets done: $(ALL_TARGETS)"
+all: check-tools venv
+	@mkdir -p $(dir $(MAKE_RESULTS)) && rm -f $(MAKE_RESULTS); \
+	  n=$(words $(ALL_TARGETS)); k=0; failed=""; \
+	  for t in $(ALL_TARGETS); do k=$$((k + 1)); t0=$$(date +%s); \
+	    echo "make: target $$k of $$n: $$t"; \
+	    if $(MAKE) --no-print-directory $$t; then rc=0; v=PASS; else rc=$$?; v=FAIL; failed="$$failed $$t"; fi; \
+	    dt=$$(( $$(date +%s) - t0 )); echo "$$t $$v $$rc $$dt" >> $(MAKE_RESULTS); \
+	    echo "make: $$t: $$v (exit $$rc, $$dt s)"; \
+	  done; \
+	  if [ -n "$$failed" ]; then \
+	    echo "make: FAIL: $$(echo $$failed | wc -w) of $$n targets failed:$$failed"; exit 1; \
+	  else echo "make: PASS: all $$n targets passed"; fi
 
 check-tools:
 	@$(TCLSH) flow/check_tools.tcl

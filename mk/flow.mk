@@ -6,6 +6,8 @@ tc_small-signoff: check-tools
 
 help:
 	@echo "make            build, sign off and write docs/ for every cell: $(ALL_TARGETS)"
+	@echo "                (each target in turn, whatever the ones before it gave; the last line names"
+	@echo "                every target that failed)"
 	@echo "make test       the suite (tests/all.tcl); TESTS='x.test' MATCH='name*' narrow it"
 	@echo "make ledger     the spec ledger filled from the last make test run, and its unmet list;"
 	@echo "                fails when a row met on main (spec/met_rows.txt) is missed"

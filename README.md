@@ -35,6 +35,13 @@ missing, `make` stops at once and names it.
     make test   # the test suite (tests/all.tcl), then the spec ledger of what it measured;
                 # ends with "suite: N passed, N failed, N skipped"
 
+`make` runs every target that `make help` lists, in turn, each in a make of its own, whatever the
+ones before it gave: a cell that misses a figure reports FAIL and the next cell is still built.
+After each comes `make: <target>: PASS|FAIL (exit N, S s)`; `status` (last) writes those verdicts
+and every sign-off step into `docs/signoff.md`. The last line names every target that failed,
+`make: FAIL: k of N targets failed: ...` (make then exits non-zero, after its own `Error 1` line),
+or says `make: PASS: all N targets passed`. One target alone: `make comparator`.
+
 CI runs `.ci/run`, which installs the Debian packages the suite uses and calls `make test`.
 
 ## The spec ledger
