@@ -24,7 +24,7 @@ ALL_TARGETS :=
 # before it gave: a cell that misses a figure reports FAIL and the next cell is still built. After
 # each: "make: <target>: PASS|FAIL (exit N, S s)", also written to build/make/targets.txt (status
 # puts that table in docs/signoff.md). The last line names every target that failed, and make exits
-# 1 then: "make: FAIL: k of N targets failed: a b" or "make: PASS: all N targets passed".
+# non-zero then: "make: FAIL: k of N targets failed: a b"; else "make: PASS: all N targets passed".
 MAKE_RESULTS := $(BUILD)/make/targets.txt
 .PHONY: all test check-tools venv clean
 all: check-tools venv
