@@ -630,13 +630,32 @@ proc matchgrid::_logic_corners {name} {
 
 # Reads an ngspice `wrdata` file written with `set wr_singlescale` (time, then one column per
 # vector). Returns dict: t {times} and name -> {values} for the given names, in column order.
+# Every line that is not blank must be one row: a time and one finite number per name, times
+# not decreasing. Any other line stops the read with an error that names the file, the line
+# number and the line (issue 28: a line that did not parse used to be skipped silently).
 proc matchgrid::logic_wave_read {file names} {
     set fh [open $file]; set txt [read $fh]; close $fh
     set t {}; foreach n $names { set col($n) {} }
+    set nf [expr {[llength $names] + 1}]
+    set ln 0; set tl ""
     foreach line [split $txt \n] {
+        incr ln
+        if {[string trim $line] eq ""} continue
         set w [regexp -all -inline {\S+} $line]
-        if {[llength $w] != [llength $names] + 1 || ![string is double -strict [lindex $w 0]]} continue
-        lappend t [lindex $w 0]
+        set why ""
+        if {[llength $w] != $nf} {
+            set why "[llength $w] fields, expected $nf (time [join $names])"
+        } else {
+            foreach x $w {
+                if {![string is double -strict $x] || $x != $x || abs($x) > 1e300} { set why "'$x' is not a finite number"; break }
+            }
+            if {$why eq "" && $tl ne "" && [lindex $w 0] < $tl} { set why "time [lindex $w 0] before the line above ($tl)" }
+        }
+        if {$why ne ""} {
+            error "matchgrid::logic_wave_read: $file line $ln: $why: '[string range [string trim $line] 0 79]'"
+        }
+        set tl [lindex $w 0]
+        lappend t $tl
         set i 1
         foreach n $names { lappend col($n) [lindex $w $i]; incr i }
     }

@@ -42,15 +42,14 @@ source [file join $top lib matchgrid tap.tcl]
 source [file join $top lib matchgrid logic.tcl]
 source [file join $here .. gates.tcl]
 
-set opt [dict create -out "" -switch "" -netlist "" -corners ci -limits [file join $here timing.limits] -ncyc 4 -period 400e-12 -swap "" -tags ""]
+set opt [dict create -out "" -switch "" -netlist "" -corners ci -limits [file join $here timing.limits] -ncyc 4 -period 400e-12 -swap "" -tags "" -analyse "" -vdd 1.2]
 foreach {k v} $argv {
     if {![dict exists $opt $k]} { puts stderr "tb_timing: unknown option $k"; exit 2 }
     dict set opt $k $v
 }
 set out [dict get $opt -out]
-if {$out eq ""} { puts stderr "tb_timing: -out DIR is required"; exit 2 }
-file mkdir $out
-set out [file normalize $out]
+if {$out eq "" && [dict get $opt -analyse] eq ""} { puts stderr "tb_timing: -out DIR is required"; exit 2 }
+if {$out ne ""} { file mkdir $out; set out [file normalize $out] }
 set ncyc [dict get $opt -ncyc]
 
 # a value for results.txt: numbers formatted (integers as they are), anything else (nan) as is
@@ -61,36 +60,6 @@ proc fmtv {v fmt} {
     return [format $fmt $v]
 }
 proc die {msg} { puts stderr "tb_timing: $msg"; exit 2 }
-
-# the device under test
-set net [dict get $opt -netlist]
-if {$net eq ""} {
-    set net [file join $out timing_sch.spice]
-    flow::spit $net [matchgrid::logic_spice timing $timing_ports $timing_insts]
-}
-set net [file normalize $net]
-if {![file exists $net]} { die "netlist $net not found" }
-if {![regexp -nocase -line {^\.subckt\s+timing\s+(.*)$} [join [flow::spice_lines $net] \n] -> pl]} { die "$net has no .subckt timing" }
-set pl [string tolower [regexp -all -inline {\S+} $pl]]
-if {$pl ne [string tolower $timing_ports]} { die "$net: ports '$pl' differ from '$timing_ports'" }
-set ndev [flow::count_devices $net timing]
-puts "tb_timing: DUT $net: [flow::devsum $ndev]"
-
-# the load: the drawn sampling switch, connected by port name
-set sw [dict get $opt -switch]
-if {$sw eq ""} { die "-switch FILE (the tgate_m netlist, extracted) is required" }
-set sw [file normalize $sw]
-if {![file exists $sw]} { die "switch netlist $sw not found" }
-if {[catch {flow::subckt_ports $sw tgate_m} swports]} { die $swports }
-set want {CLK CLKB IN OUT VDD VSS}
-if {[lsort [string toupper $swports]] ne $want} { die "$sw: tgate_m ports '$swports', expected $want in any order" }
-set swdev [flow::count_devices $sw tgate_m]
-puts "tb_timing: load 4 x tgate_m $sw: ports $swports, [flow::devsum $swdev]"
-# the instance line of channel k's switch
-proc switch_line {k} {
-    set nets [flow::port_nets [string toupper $::swports] [list IN in OUT h$k CLK p$k CLKB pb$k VDD vdds VSS 0]]
-    return "XSW$k [join $nets] tgate_m\n"
-}
 
 set T [dict get $opt -period]
 set t0 [expr {4 * $T}]
@@ -208,16 +177,59 @@ proc analyse {c wfile log} {
             if {($j == $k) != ($v > $th)} { set sok 0 }
         }
     }
-    if {![regexp {RESULT iavg (\S+)} $log -> iavg]} { set iavg nan }
+    if {![regexp {RESULT iavg (\S+)} $log -> iavg] || [catch {expr {abs($iavg)}}]} { set iavg "" }
     dict set r order_ok $ok
     foreach {q v} [list gap_p $gp gap_pb $gb gap_sw $gs width_min $wmin width_max $wmax skew $skew np_skew $nps] {
         if {[catch {expr {$v * 1e12}} x] || [catch {expr {$x == $x}}]} { set x nan }
         dict set r $q $x
     }
     dict set r sel_ok $sok
-    dict set r power [expr {[string is double -strict $iavg] ? abs($iavg) * $vdd * 1e3 : "nan"}]
+    dict set r power [if {$iavg ne ""} { expr {abs($iavg) * $vdd * 1e3} } else { string cat nan }]
     return $r
 }
+
+# -analyse FILE: the analysis alone, on a wave file of the deck's wrdata form (time, then
+# v(p0..p3) v(pb0..pb3) v(sel0..sel3)), at supply -vdd; prints "<quantity> <value>" lines (times
+# in ps) and the channel offsets, no limits judged, no DUT or switch needed. For known-answer
+# tests of the reductions (tests/timing_kat.test, case c-minmax). Exit 0, or 2 with the error.
+if {[dict get $opt -analyse] ne ""} {
+    set c [dict create tag analyse vdd [dict get $opt -vdd]]
+    if {[catch {analyse $c [dict get $opt -analyse] ""} r]} { die "analysis of [dict get $opt -analyse]: $r" }
+    foreach q {order_ok gap_p gap_pb gap_sw width_min width_max skew np_skew sel_ok} { puts "$q [fmtv [dict get $r $q] %.4g]" }
+    foreach k {0 1 2 3} { puts "offset ch$k [format %.3f [dict get $r off$k]]" }
+    exit 0
+}
+
+# the device under test
+set net [dict get $opt -netlist]
+if {$net eq ""} {
+    set net [file join $out timing_sch.spice]
+    flow::spit $net [matchgrid::logic_spice timing $timing_ports $timing_insts]
+}
+set net [file normalize $net]
+if {![file exists $net]} { die "netlist $net not found" }
+if {![regexp -nocase -line {^\.subckt\s+timing\s+(.*)$} [join [flow::spice_lines $net] \n] -> pl]} { die "$net has no .subckt timing" }
+set pl [string tolower [regexp -all -inline {\S+} $pl]]
+if {$pl ne [string tolower $timing_ports]} { die "$net: ports '$pl' differ from '$timing_ports'" }
+set ndev [flow::count_devices $net timing]
+puts "tb_timing: DUT $net: [flow::devsum $ndev]"
+
+# the load: the drawn sampling switch, connected by port name
+set sw [dict get $opt -switch]
+if {$sw eq ""} { die "-switch FILE (the tgate_m netlist, extracted) is required" }
+set sw [file normalize $sw]
+if {![file exists $sw]} { die "switch netlist $sw not found" }
+if {[catch {flow::subckt_ports $sw tgate_m} swports]} { die $swports }
+set want {CLK CLKB IN OUT VDD VSS}
+if {[lsort [string toupper $swports]] ne $want} { die "$sw: tgate_m ports '$swports', expected $want in any order" }
+set swdev [flow::count_devices $sw tgate_m]
+puts "tb_timing: load 4 x tgate_m $sw: ports $swports, [flow::devsum $swdev]"
+# the instance line of channel k's switch
+proc switch_line {k} {
+    set nets [flow::port_nets [string toupper $::swports] [list IN in OUT h$k CLK p$k CLKB pb$k VDD vdds VSS 0]]
+    return "XSW$k [join $nets] tgate_m\n"
+}
+
 
 if {[catch {matchgrid::logic_corners [dict get $opt -corners] [dict get $opt -tags]} corners]} { die $corners }
 set res [open [file join $out results.txt] w]
