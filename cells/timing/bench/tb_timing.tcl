@@ -149,24 +149,34 @@ proc analyse {c wfile log} {
             set gs [expr {min($gs, $s2 - $e)}]
         }
     }
-    # skew: sampling instants against a 200 ps grid fitted through all of them
-    set n 0; set sum 0; set idx {}
+    # skew: each channel's mean sampling instant against the 200 ps grid; the grid's phase is the
+    # mean of the four channel means (each channel weighs the same, whatever its number of
+    # complete windows: a window cut by the end of the run does not move the grid)
+    set idx {}
     if {![llength $inst]} { set ok 0; set gp nan; set gb nan; set gs nan; set wmin nan; set wmax nan; set nps nan; set inst {} }
     set e0 [lindex $inst 0 1]
     foreach x $inst {
         lassign $x k e
         set j [expr {round(($e - $e0) / ($T / 2))}]
         lappend idx [list $k [expr {$e - $e0 - $j * $T / 2}]]
-        set sum [expr {$sum + $e - $e0 - $j * $T / 2}]; incr n
     }
-    set mean [expr {$n ? $sum / $n : 0}]
-    set skew 0
+    set cm {}
     foreach k {0 1 2 3} {
         set s 0; set m 0
         foreach x $idx { if {[lindex $x 0] == $k} { set s [expr {$s + [lindex $x 1]}]; incr m } }
-        if {$m} { set skew [expr {max($skew, abs($s / $m - $mean))}] }
-        dict set r off$k [expr {$m ? ($s / $m - $mean) * 1e12 : 0}]
+        if {$m} { dict set cm $k [expr {$s / $m}] }
     }
+    set mean 0
+    dict for {k v} $cm { set mean [expr {$mean + $v / [dict size $cm]}] }
+    # a channel without a sampling instant leaves the skew unmeasured (nan), not 0
+    set skew [expr {[dict size $cm] == 4 ? 0 : "none"}]
+    foreach k {0 1 2 3} {
+        if {[dict exists $cm $k]} {
+            if {$skew ne "none"} { set skew [expr {max($skew, abs([dict get $cm $k] - $mean))}] }
+            dict set r off$k [expr {([dict get $cm $k] - $mean) * 1e12}]
+        } else { dict set r off$k 0 }
+    }
+    if {$skew eq "none"} { set skew nan }
     # selects: at the middle of each pulse only its SEL is high
     set sok 1
     foreach x $wins {
