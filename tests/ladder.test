@@ -19,10 +19,15 @@ file mkdir $work
 source [file join $celldir cell.tcl]
 
 proc errof {script} { catch {uplevel 1 $script} m; return $m }
+# a bench's results.txt as a dict "quantity key" -> value; a line that is not three words stops
 proc results {dir} {
     set r {}
+    set i 0
     foreach l [split [flow::slurp [file join $dir results.txt]] \n] {
-        if {[llength $l] == 3} { dict set r "[lindex $l 0] [lindex $l 1]" [lindex $l 2] }
+        incr i
+        if {[string trim $l] eq ""} continue
+        if {[llength $l] != 3} { error "$dir/results.txt line $i cannot be read: '$l'" }
+        dict set r "[lindex $l 0] [lindex $l 1]" [lindex $l 2]
     }
     return $r
 }
@@ -104,6 +109,166 @@ test ladder-3.2 {extracted systematic tap error is small but not zero (the layou
     set e [dict get $r "tap_err rc/tt_typ_typ_T27_Lnom_Hnom"]
     list [expr {$e > 1e-4}] [expr {$e < 0.02}]
 } {1 1}
+
+# ---------------------------------------------------------------- second methods (issue 28)
+# Every figure of bench16_rc (ladder-3.1: the ledger's ladder_tap_err and ladder_settle rows, the
+# figures of docs/ladder_results.md) found a second way, at each of the three ci corners:
+#   tap_err, tap_errl, step_min, step_max: the tap voltages solved in Tcl (lbench::hand_taps, nodal
+#     analysis of the extracted netlist's R lines and rppd strips, each strip's resistance from a
+#     one-strip deck at the corner, the 1.26 uA loads drawn by hand), reduced by lbench::hand_figures
+#   t_kick, t_load: the last band crossing found in Tcl (lbench::last_exit) on the middle tap's
+#     wave, written by wrdata in the same transient that ngspice's meas (cross=LAST) measured
+#   tap_sigma: the kit's mismatch law at the middle tap (lbench::law_sigma); tap_sigma and every
+#     tap_sigma_rel also from the Monte Carlo values by the pairwise formula
+#     sigma^2 = sum_{i<j} (x_i - x_j)^2 / (N (N - 1)) (not the bench's flow::bench::sample_sigma)
+# Tolerances (ladder_xcheck): tap_err/tap_errl 1e-4 LSB + 1 % (the values are 0.002 / 0.08-0.1
+# LSB; the taps are printed to 1 uV = 2e-5 LSB); steps 3e-4 absolute (the min and max step differ
+# by 0.006); t_kick/t_load 1 ps + 0.5 % (both interpolate the same samples; 0.2 ps seen);
+# tap_sigma over the law 0.6 .. 1.55 (20 seeded runs: 0.85-0.87; a factor 2 gives 1.7 or 0.43,
+# the smallest tap's sigma about 0.45); the pairwise sigmas 1e-9 relative. So a value x2, negated,
+# the least of the taps (or the first crossing) in place of the greatest (the last), or the other
+# event's settling time fails (ladder-5.5 plants each).
+source $bench
+set b16 [file join $work bench16_rc]
+set lsb16 0.05
+set tol16 {tap_err {1e-4 0.01} tap_errl {1e-4 0.01} step_min {3e-4 0} step_max {3e-4 0}
+           t_kick {1e-12 0.005} t_load {1e-12 0.005}}
+# the quantities of fig (q -> bench value) that disagree with sec (q -> second value): {q bench second ...}
+proc ladder_xcheck {fig sec} {
+    global tol16
+    set bad {}
+    dict for {q v} $fig {
+        if {![dict exists $tol16 $q]} { error "ladder_xcheck: no tolerance for $q" }
+        lassign [dict get $tol16 $q] abs rel
+        if {![lbench::agree $v [dict get $sec $q] $rel $abs]} { lappend bad $q $v [dict get $sec $q] }
+    }
+    return $bad
+}
+# tap_sigma (and its tap) over the law at the middle tap: "" when within 0.6 .. 1.55
+proc ladder_sigma_check {ts law} {
+    if {![string is double -strict $ts] || $ts < 0.6 * $law || $ts > 1.55 * $law} { return "tap_sigma $ts, law $law" }
+    return ""
+}
+# sample sigma by the pairwise formula
+proc pair_sigma {xs} {
+    set s 0.0; set nn [llength $xs]
+    for {set i 0} {$i < $nn} {incr i} {
+        for {set j [expr {$i + 1}]} {$j < $nn} {incr j} { set s [expr {$s + ([lindex $xs $i] - [lindex $xs $j]) ** 2}] }
+    }
+    return [expr {sqrt($s / ($nn * ($nn - 1.0)))}]
+}
+set prm16 [dict get $ladder_params ladder16]
+set sseg16 [expr {[flow::bench::rppd_sigma [dict get $prm16 w] [dict get $prm16 l]] / sqrt([dict get $prm16 s])}]
+set law16 [lbench::law_sigma 8 16 0.8 1.2 $lsb16 $sseg16]
+set net16 [lbench::dc_network [file join $work ladder16 ladder16_rc.spice] ladder16]
+# per corner: bench figures, second figures, per-tap voltages both ways, the wave
+set x16 {}
+foreach c [matchgrid::corners::set_of ci] {
+    set tag [dict get $c tag]
+    set r [results $b16]
+    set fig {}
+    foreach q {tap_err tap_errl step_min step_max t_kick t_load} { dict set fig $q [dict get $r "$q rc/$tag"] }
+    set rs [lbench::strip_r $net16 $c [file join $work hand16 $tag]]
+    set hu [lbench::hand_taps $net16 $rs 16 0.8 1.2 0]
+    set hl [lbench::hand_taps $net16 $rs 16 0.8 1.2 1.26e-6]
+    set sec [lbench::hand_figures $hu $hl 16 0.8 1.2 $lsb16]
+    set tv [lbench::wave_read [file join $b16 $tag tran_mid.txt]]
+    dict set sec t_kick [expr {[lbench::last_exit $tv 100e-12 1.45e-9 [expr {0.01 * $lsb16}]] - 100e-12}]
+    dict set sec t_load [expr {[lbench::last_exit $tv 1.5e-9 3e-9 [expr {0.01 * $lsb16}]] - 1.5e-9}]
+    dict set x16 $tag [dict create fig $fig sec $sec hu $hu hl $hl rs $rs tv $tv \
+                           vals [lbench::read_values [file join $b16 $tag dc_values.txt]] \
+                           mc [lbench::read_values [file join $b16 $tag mc_values.txt]] ts [dict get $r "tap_sigma rc/$tag"]]
+}
+test ladder-5.1 {second method: tap_err, tap_errl, step_min, step_max of the extracted ladder16 from a Tcl nodal solution of its R lines and strips, at each ci corner} {
+    set out {}
+    dict for {tag x} $x16 {
+        dict with x {}
+        puts "  $tag: strip [dict values $rs] ohm"
+        foreach q {tap_err tap_errl step_min step_max} { puts [format "    %-9s bench %.6f  hand %.6f" $q [dict get $fig $q] [dict get $sec $q]] }
+        lappend out $tag [ladder_xcheck [dict filter $fig key tap_* step_*] $sec]
+    }
+    set out
+} [list tt_typ_typ_T27_Lnom_Hnom {} ss_wcs_wcs_T85_Llow_Hlow {} ff_bcs_bcs_T-40_Lhigh_Hhigh {}]
+test ladder-5.2 {second method: every tap voltage of the bench (unloaded and loaded) within 10 uV of the Tcl nodal solution, at each ci corner} {
+    set out {}
+    dict for {tag x} $x16 {
+        dict with x {}
+        set worst 0.0
+        foreach {q h} [list DC0 $hu DC1 $hl] {
+            for {set k 0} {$k <= 16} {incr k} { set worst [expr {max($worst, abs([dict get $vals $q $k] - [dict get $h $k]))}] }
+        }
+        puts [format "  %s: largest tap difference %.2f uV" $tag [expr {$worst * 1e6}]]
+        lappend out $tag [expr {$worst < 10e-6}]
+    }
+    set out
+} [list tt_typ_typ_T27_Lnom_Hnom 1 ss_wcs_wcs_T85_Llow_Hlow 1 ff_bcs_bcs_T-40_Lhigh_Hhigh 1]
+test ladder-5.3 {second method: t_kick and t_load (ngspice meas, last crossing) against the last band crossing found in Tcl on the wrdata wave of the same run, at each ci corner} {
+    set out {}
+    dict for {tag x} $x16 {
+        dict with x {}
+        foreach q {t_kick t_load} { puts [format "  %s %-6s meas %.2f ps  Tcl %.2f ps" $tag $q [expr {[dict get $fig $q] * 1e12}] [expr {[dict get $sec $q] * 1e12}]] }
+        lappend out $tag [ladder_xcheck [dict filter $fig key t_*] $sec]
+    }
+    set out
+} [list tt_typ_typ_T27_Lnom_Hnom {} ss_wcs_wcs_T85_Llow_Hlow {} ff_bcs_bcs_T-40_Lhigh_Hhigh {}]
+test ladder-5.4 {second method: tap_sigma within 0.6 .. 1.55 of the kit's law at the middle tap; tap_sigma and every tap_sigma_rel equal to the pairwise-formula sigmas of the Monte Carlo values, at each ci corner} {
+    set r [results $b16]
+    set out {}
+    dict for {tag x} $x16 {
+        dict with x {}
+        set worst 0.0; set bad {}
+        for {set k 1} {$k < 16} {incr k} {
+            set sg [expr {[pair_sigma [dict get $mc MC $k]] / $lsb16}]
+            set worst [expr {max($worst, $sg)}]
+            set rel [dict get $r "tap_sigma_rel rc/$tag/T$k"]
+            if {![lbench::agree $rel [expr {$sg / [lbench::law_sigma $k 16 0.8 1.2 $lsb16 $sseg16]}] 1e-9 0]} { lappend bad T$k }
+        }
+        puts [format "  %s: tap_sigma %.5f LSB (pairwise %.5f), law at T8 %.5f LSB: ratio %.3f" $tag $ts $worst $law16 [expr {$ts / $law16}]]
+        lappend out $tag [ladder_sigma_check $ts $law16] [lbench::agree $ts $worst 1e-9 0] $bad
+    }
+    set out
+} [list tt_typ_typ_T27_Lnom_Hnom {} 1 {} ss_wcs_wcs_T85_Llow_Hlow {} 1 {} ff_bcs_bcs_T-40_Lhigh_Hhigh {} 1 {}]
+# the first crossing of the band edge after t0 (the wrong edge for a settling time)
+proc first_cross {tv t0 t1 tol} {
+    set ref [lbench::wave_at $tv $t1]
+    foreach {t v} $tv {
+        if {$t < $t0} continue
+        set out [expr {abs($v - $ref) > $tol}]
+        if {[info exists prev] && $out != $prev} { return $t }
+        set prev $out
+    }
+    return $t0
+}
+test ladder-5.5 {planted faults: each comparison rejects the bench value x2, negated, the least tap (smallest step, smallest sigma) for the greatest, the first band crossing for the last (t_kick), the other event's time (t_kick and t_load swapped), at tt} {
+    set x [dict get $x16 tt_typ_typ_T27_Lnom_Hnom]
+    dict with x {}
+    # the least over the inner taps of |error| (unloaded, loaded) and the other extreme of the steps
+    foreach {q d} {tap_err DC0 tap_errl DC1} {
+        set e {}
+        for {set k 1} {$k < 16} {incr k} { lappend e [expr {abs([dict get $vals $d $k] - (0.8 + 0.025 * $k)) / $lsb16}] }
+        set least($q) [lindex [lsort -real $e] 0]
+    }
+    set least(step_max) [dict get $fig step_min]
+    set least(step_min) [dict get $fig step_max]
+    set least(t_kick) [expr {[first_cross $tv 100e-12 1.45e-9 [expr {0.01 * $lsb16}]] - 100e-12}]
+    # the load settles monotonically (its first crossing is its last): its wrong edge is the kick's
+    set least(t_load) [dict get $fig t_kick]
+    set other(t_kick) [dict get $fig t_load]
+    set out {}
+    dict for {q v} $fig {
+        foreach {how bad} [list x2 [expr {2 * $v}] neg [expr {-$v}] least $least($q)] {
+            if {![llength [ladder_xcheck [dict create $q $bad] $sec]]} { lappend out "$q $how accepted ($bad)" }
+        }
+    }
+    if {![llength [ladder_xcheck [dict create t_kick $other(t_kick)] $sec]]} { lappend out "t_kick other accepted" }
+    set smin 1e9
+    for {set k 1} {$k < 16} {incr k} { set smin [expr {min($smin, [pair_sigma [dict get $mc MC $k]] / $lsb16)}] }
+    foreach {how bad} [list x2 [expr {2 * $ts}] half [expr {$ts / 2}] neg [expr {-$ts}] least $smin] {
+        if {[ladder_sigma_check $bad $law16] eq ""} { lappend out "tap_sigma $how accepted ($bad)" }
+    }
+    # and the true values pass
+    list $out [ladder_xcheck $fig $sec] [ladder_sigma_check $ts $law16]
+} {{} {} {}}
 
 # ---------------------------------------------------------------- negative controls
 proc fresh {name} {
