@@ -112,9 +112,8 @@ test timing-kat-1.4 {case c-minmax: the garbled file stops the analysis (exit 2)
 # centred on the crossings, 2 ps steps, cycles -2 .. 3 (the bench's settling cycles included).
 # plant: dict k -> {w d o} in ps. opts: swap {a b} (P/PB/SEL of two channels exchanged),
 # stuck k (SEL_k held high), drop k (channel k never pulses).
-proc kat_wave {file plant {opts {}}} {
+proc kat_events {plant {opts {}}} {
     set T 400e-12; set t0 [expr {4 * $T}]
-    set edges {}
     foreach k {0 1 2 3} { foreach s {p pb sel} { set ev($s$k) {} } }
     for {set c -2} {$c <= 3} {incr c} {
         foreach k {0 1 2 3} {
@@ -128,19 +127,26 @@ proc kat_wave {file plant {opts {}}} {
         }
     }
     if {[dict exists $opts stuck]} { set ev(sel[dict get $opts stuck]) {} }
-    set names {}
-    foreach s {p pb sel} { foreach k {0 1 2 3} { lappend names $s$k } }
     if {[dict exists $opts swap]} {
         lassign [dict get $opts swap] a b
         foreach s {p pb sel} { set x $ev($s$a); set ev($s$a) $ev($s$b); set ev($s$b) $x }
     }
+    set out [dict create]
+    foreach s {p pb sel} {
+        foreach k {0 1 2 3} {
+            set init [expr {$s eq "pb" || ([dict exists $opts stuck] && "$s$k" eq "sel[dict get $opts stuck]") ? 1 : 0}]
+            dict set out $s$k [list $init [lsort -real -index 0 $ev($s$k)]]
+        }
+    }
+    return $out
+}
+proc kat_wave {file plant {opts {}}} {
     set vdd 1.2
     set cols {}
-    foreach n $names {
-        set init [expr {[string match pb* $n] ? $vdd : ([dict exists $opts stuck] && $n eq "sel[dict get $opts stuck]" ? $vdd : 0.0)}]
+    dict for {n e} [kat_events $plant $opts] {
+        lassign $e init evs
         set col {}
-        set evs [lsort -real -index 0 $ev($n)]
-        set v $init; set i 0; set ne [llength $evs]
+        set v [expr {$init * $vdd}]; set i 0; set ne [llength $evs]
         for {set j 0} {$j < 2398} {incr j} {
             set t [expr {$j * 2e-12}]
             # the level: the last edge whose ramp ended; inside a ramp, linear
@@ -163,6 +169,38 @@ proc kat_wave {file plant {opts {}}} {
     }
     close $fh
     return $file
+}
+# The same planted waves as PWL sources (bench elements), simulated by ngspice and written as a
+# raw file of the bench's form (v(p0..p3) v(pb0..pb3) v(sel0..sel3) i(VDD)) for the second
+# method; VDD 1.2 V into 1 kohm: 1.44 mW.
+proc kat_raw {dir name plant {opts {}}} {
+    set vdd 1.2
+    set s "* planted timing waves $name\n"
+    dict for {n e} [kat_events $plant $opts] {
+        lassign $e init evs
+        set v [expr {$init * $vdd}]
+        set pwl "0 $v"
+        foreach x $evs {
+            lassign $x te to
+            append pwl " [format %.6g [expr {$te - 5e-12}]] $v"
+            set v [expr {$to * $vdd}]
+            append pwl " [format %.6g [expr {$te + 5e-12}]] $v"
+        }
+        append s "V$n $n 0 PWL($pwl)\nR$n $n 0 1meg\n"
+    }
+    append s "VDD vdd 0 $vdd\nRDD vdd 0 1k\n.control\ntran 2p 4.8n\n"
+    append s "write $name.raw [join [lmap n {p0 p1 p2 p3 pb0 pb1 pb2 pb3 sel0 sel1 sel2 sel3} {string cat v( $n )}]] i(VDD)\nquit\n.endc\n.end\n"
+    set fh [open [file join $dir $name.cir] w]; puts -nonewline $fh $s; close $fh
+    exec sh -c "cd '$dir' && ngspice -b $name.cir > $name.log 2>&1"
+    return [file join $dir $name.raw]
+}
+# the second method on a raw file: {exit-code dict-or-message}
+proc second_file {f {vdd 1.2}} {
+    set rc [catch {exec [info nameofexecutable] $::TB -second $f -vdd $vdd 2>@1} out opts]
+    if {$rc} { return [list 1 $out] }
+    set d [dict create]
+    foreach l [split $out \n] { if {[regexp {^(\S+) (\S+)$} $l -> q v]} { dict set d $q $v } }
+    return [list 0 $d]
 }
 # the answers by arithmetic from the planted numbers (see kat_wave)
 proc kat_answer {plant} {
@@ -244,6 +282,41 @@ test timing-kat-3.5 {planted: all channels late by 7 ps together is no skew; one
     set b [lindex [analyse_file [kat_wave [file join $OUT late_one.txt] [dict replace $p0 1 {160 0 7}]]] 1]
     list [format %.2f [dict get $a skew]] [format %.2f [dict get $b skew]]
 } {0.00 5.25}
+
+# ---- the second method (ngspice's own measures of the raw waves, tb_timing.tcl second_deck) on
+# the same planted waves, simulated from PWL sources: its reductions are written in the control
+# language, apart from the Tcl analysis, and must give the same known answers in every order
+test timing-kat-5.1 {second method, case c-minmax windows in both orders: the case's answers, and the power of the planted 1.2 V / 1 kohm supply (1.44 mW)} {
+    set bad {}
+    foreach n {order1 order2} p [list [dict create 0 {170 0 0} 1 {150 0 0} 2 {180 3 0} 3 {160 0 0}] \
+                                      [dict create 0 {160 0 0} 1 {180 3 0} 2 {150 0 0} 3 {170 0 0}]] {
+        lassign [second_file [kat_raw $OUT case_$n $p]] rc d
+        if {$rc} { lappend bad "$n: $d"; continue }
+        foreach x [differ $d [dict merge $case_want {power 1.44}] 0.01] { lappend bad "$n: $x" }
+    }
+    set bad
+} {}
+test timing-kat-5.2 {second method: every reduction gives the planted answer in all 24 orders of the four channels} {
+    set bad {}; set n 0
+    foreach perm [permutations {a b c d}] {
+        set p [dict create]
+        foreach k {0 1 2 3} x $perm { dict set p $k [dict get $planted $x] }
+        lassign [second_file [kat_raw $OUT perm_[join $perm ""] $p]] rc d
+        incr n
+        if {$rc} { lappend bad "[join $perm ""]: $d"; continue }
+        foreach x [differ $d [kat_answer $p] 0.01] { lappend bad "[join $perm ""]: $x" }
+    }
+    list $n $bad
+} {24 {}}
+test timing-kat-5.3 {second method, planted faults: swapped channels give order_ok 0; a stuck select sel_ok 0; overlapping windows gaps of -15 ps; a channel that never pulses order_ok 0 and no timing figure (nan)} {
+    set a [lindex [second_file [kat_raw $OUT s_swap $p0 {swap {1 2}}]] 1]
+    set b [lindex [second_file [kat_raw $OUT s_stuck $p0 {stuck 2}]] 1]
+    set c [lindex [second_file [kat_raw $OUT s_overlap [dict replace $p0 3 {215 0 0}]]] 1]
+    set e [lindex [second_file [kat_raw $OUT s_drop $p0 {drop 2}]] 1]
+    list [dict get $a order_ok] [dict get $b order_ok] [dict get $b sel_ok] \
+        [lmap q {gap_p gap_pb gap_sw width_max} {format %.1f [dict get $c $q]}] \
+        [dict get $e order_ok] [dict get $e skew] [dict get $e width_min] [dict get $e power]
+} {0 1 0 {-15.0 -15.0 -15.0 215.0} 0 nan nan 1.44}
 
 # ---- the wave reader never skips a line it cannot read
 proc wave_lines {file lines} { set fh [open $file w]; puts $fh [join $lines \n]; close $fh; return $file }

@@ -42,13 +42,13 @@ source [file join $top lib matchgrid tap.tcl]
 source [file join $top lib matchgrid logic.tcl]
 source [file join $here .. gates.tcl]
 
-set opt [dict create -out "" -switch "" -netlist "" -corners ci -limits [file join $here timing.limits] -ncyc 4 -period 400e-12 -swap "" -tags "" -analyse "" -vdd 1.2]
+set opt [dict create -out "" -switch "" -netlist "" -corners ci -limits [file join $here timing.limits] -ncyc 4 -period 400e-12 -swap "" -tags "" -analyse "" -second "" -vdd 1.2]
 foreach {k v} $argv {
     if {![dict exists $opt $k]} { puts stderr "tb_timing: unknown option $k"; exit 2 }
     dict set opt $k $v
 }
 set out [dict get $opt -out]
-if {$out eq "" && [dict get $opt -analyse] eq ""} { puts stderr "tb_timing: -out DIR is required"; exit 2 }
+if {$out eq "" && [dict get $opt -analyse] eq "" && [dict get $opt -second] eq ""} { puts stderr "tb_timing: -out DIR is required"; exit 2 }
 if {$out ne ""} { file mkdir $out; set out [file normalize $out] }
 set ncyc [dict get $opt -ncyc]
 
@@ -94,10 +94,103 @@ proc deck {c} {
     append s ".control\nset wr_singlescale\ntran 1p [format %.4g $t1]\n"
     append s "meas tran iavg avg i(VDD) from=[format %.4g $t0] to=[format %.4g $t1]\n"
     append s "echo \"RESULT iavg \$&iavg\"\n"
+    # the raw waves (the simulator's own time points) for the second method (second_deck)
+    append s "write tb_[dict get $c tag].raw [join [lmap n $sigs {string cat v( $n )}]] i(VDD)\n"
     append s "linearize [join [lmap n $sigs {string cat v( $n )}]]\n"
     append s "wrdata wave_[dict get $c tag].txt [join [lmap n $sigs {string cat v( $n )}]]\n"
     append s "quit\n.endc\n.end\n"
     return $s
+}
+
+# The second method (issue 28): the same figures from the same run, measured by ngspice itself
+# on the raw waves (its own time points and interpolation, its own reductions in the control
+# language), in a deck of its own that loads the raw file: a failed measurement there cannot stop
+# the bench, it leaves the figure nan in second.txt. Per channel k and each complete cycle
+# j = 1 .. ncyc-1 after t0 (the last cycle may be cut by the end of the run):
+#   pr: the j-th rise of P_k after t0; bf: PB_k's first fall after pr - T/4; pf: P_k's first fall
+#   after pr; br: PB_k's first rise after bf; window [min(pr,bf), max(pf,br)]; the next channel's
+#   first P rise and PB fall after this window's start give the gaps; in order: the other two
+#   channels' first rises after pr come later, and PB_k's low pulse overlaps P_k's high pulse;
+#   every SEL is read at the window's middle. Where a channel is out of order the other figures
+#   are those of a broken pulse train (tests/digital.test compares them only where both methods
+#   find the train in order).
+# skew: each channel's mean window end, folded onto one cycle and onto its slot (k x T/2), against
+# the mean of the four. Echoes "RESULT2 <quantity> <value>" in seconds (order_ok, sel_ok 0/1).
+proc second_deck {c raw} {
+    global T t0 t1 ncyc
+    set th [expr {[dict get $c vdd] / 2.0}]
+    set s "* timing bench, second method [dict get $c tag]\n.control\nload $raw\n"
+    append s "let gpm = 1\nlet gbm = 1\nlet gsm = 1\nlet wmn = 1\nlet wmx = 0\nlet npm = 0\nlet ordok = 1\nlet selok = 1\nlet nwin = 0\n"
+    set nj [expr {$ncyc - 1}]
+    foreach k {0 1 2 3} {
+        set k1 [expr {($k + 1) % 4}]; set k2 [expr {($k + 2) % 4}]; set k3 [expr {($k + 3) % 4}]
+        append s "let es$k = 0\n"
+        for {set j 1} {$j <= $nj} {incr j} {
+            # every measured name is this window's own (x = kj): a failed measurement leaves its
+            # name undefined, and everything computed from it fails too, never a stale value
+            set x $k$j
+            append s "meas tran pr$x when v(p$k)=$th rise=$j td=[format %.6g $t0]\n"
+            append s "let tq$x = pr$x - [format %.6g [expr {$T / 4}]]\n"
+            append s "meas tran bf$x when v(pb$k)=$th fall=1 td=\$&tq$x\n"
+            append s "meas tran pf$x when v(p$k)=$th fall=1 td=\$&pr$x\n"
+            append s "meas tran br$x when v(pb$k)=$th rise=1 td=\$&bf$x\n"
+            append s "meas tran nr$x when v(p$k1)=$th rise=1 td=\$&pr$x\n"
+            append s "meas tran nb$x when v(pb$k1)=$th fall=1 td=\$&tq$x\n"
+            append s "meas tran oa$x when v(p$k2)=$th rise=1 td=\$&pr$x\n"
+            append s "meas tran ob$x when v(p$k3)=$th rise=1 td=\$&pr$x\n"
+            append s "let ws$x = min(pr$x, bf$x)\nlet we$x = max(pf$x, br$x)\nlet tm$x = (ws$x + we$x) / 2\n"
+            foreach m {0 1 2 3} { append s "meas tran sl${m}w$x find v(sel$m) at=\$&tm$x\n" }
+            append s "let gpm = min(gpm, nr$x - pf$x)\nlet gbm = min(gbm, nb$x - br$x)\nlet gsm = min(gsm, min(nr$x, nb$x) - we$x)\n"
+            append s "let wmn = min(wmn, we$x - ws$x)\nlet wmx = max(wmx, we$x - ws$x)\nlet npm = max(npm, abs(pf$x - br$x))\n"
+            # in order: the next channel rises before the other two, and PB_k's low pulse
+            # overlaps P_k's high pulse (a PB that does not switch leaves the switch half-driven)
+            append s "let ordok = ordok * (nr$x lt oa$x) * (nr$x lt ob$x) * (bf$x lt pf$x) * (pr$x lt br$x)\n"
+            append s "let selok = selok * (sl${k}w$x gt $th)"
+            foreach m {0 1 2 3} { if {$m != $k} { append s " * (sl${m}w$x lt $th)" } }
+            append s "\nlet es$k = es$k + we$x - [format %.6g [expr {($j - 1) * 2 * $T}]]\n"
+            # counts the window only when every name of it exists (the bench needs all of them)
+            append s "let nwin = nwin + 1 + 0 * (pr$x + bf$x + pf$x + br$x + nr$x + nb$x + oa$x + ob$x + sl0w$x + sl1w$x + sl2w$x + sl3w$x)\n"
+        }
+        append s "let es$k = es$k / $nj - [format %.6g [expr {$k * $T / 2}]]\n"
+    }
+    # fold the channel means onto channel 0's cycle, then their spread about the mean of the four
+    foreach k {1 2 3} { append s "let es$k = es$k - [format %.6g [expr {2 * $T}]] * nint((es$k - es0) / [format %.6g [expr {2 * $T}]])\n" }
+    append s "let esm = (es0 + es1 + es2 + es3) / 4\n"
+    append s "let skw = max(max(abs(es0 - esm), abs(es1 - esm)), max(abs(es2 - esm), abs(es3 - esm)))\n"
+    append s "meas tran qdd integ i(vdd) from=[format %.6g $t0] to=[format %.6g $t1]\n"
+    append s "let iav = qdd / [format %.6g [expr {$t1 - $t0}]]\n"
+    append s "echo \"RESULT2 windows \$&nwin\"\n"
+    foreach {q v} {order_ok ordok gap_p gpm gap_pb gbm gap_sw gsm width_min wmn width_max wmx skew skw np_skew npm sel_ok selok iavg iav} {
+        append s "echo \"RESULT2 $q \$&$v\"\n"
+    }
+    append s "quit\n.endc\n.end\n"
+    return $s
+}
+# Runs the second method on a corner's raw file; returns a dict quantity -> value (times in ps,
+# power in mW; nan for a figure it could not measure). Never stops the bench.
+proc second_method {c d {raw ""}} {
+    set tag [dict get $c tag]
+    if {$raw eq ""} { set raw tb_$tag.raw }
+    set q2 {order_ok gap_p gap_pb gap_sw width_min width_max skew np_skew sel_ok power}
+    set r [dict create]
+    foreach q $q2 { dict set r $q nan }
+    flow::spit [file join $d second.cir] [second_deck $c $raw]
+    if {[catch {exec sh -c "cd '$d' && ngspice -b second.cir > second.log 2>&1"}]} {}
+    if {[catch {flow::slurp [file join $d second.log]} log]} { return $r }
+    # every window of every channel must have been measured, else no timing figure stands and
+    # the train is out of order (a channel that does not pulse every cycle)
+    set all [expr {[regexp -line {^RESULT2 windows (\S+)\s*$} $log -> nw] && [string is double -strict $nw] && $nw == 4 * ($::ncyc - 1)}]
+    foreach {- q v} [regexp -all -inline -line {^RESULT2 (\S+) (\S+)\s*$} $log] {
+        if {![string is double -strict $v] || [catch {expr {abs($v)}}]} continue
+        switch -- $q {
+            windows {}
+            iavg { dict set r power [expr {abs($v) * [dict get $c vdd] * 1e3}] }
+            order_ok - sel_ok { if {$all} { dict set r $q [expr {$v > 0.5 ? 1 : 0}] } }
+            default { if {$all} { dict set r $q [expr {$v * 1e12}] } }
+        }
+    }
+    if {!$all} { dict set r order_ok 0; dict set r sel_ok 0 }
+    return $r
 }
 
 # Analysis of one corner's waves. Returns a dict of results (times in ps).
@@ -202,6 +295,17 @@ proc analyse {c wfile log} {
 # v(p0..p3) v(pb0..pb3) v(sel0..sel3)), at supply -vdd; prints "<quantity> <value>" lines (times
 # in ps) and the channel offsets, no limits judged, no DUT or switch needed. For known-answer
 # tests of the reductions (tests/timing_kat.test, case c-minmax). Exit 0, or 2 with the error.
+# -second RAW: the second method alone on a raw file (ngspice `write` of v(p0..p3) v(pb0..pb3)
+# v(sel0..sel3) i(VDD)), at supply -vdd, in the folder of the raw file; prints "<quantity> <value>"
+# (times in ps, power in mW, nan where it measured nothing). Exit 0.
+if {[dict get $opt -second] ne ""} {
+    set raw [file normalize [dict get $opt -second]]
+    if {![file exists $raw]} { die "raw file $raw not found" }
+    set c [dict create tag [file rootname [file tail $raw]] vdd [dict get $opt -vdd]]
+    set r2 [second_method $c [file dirname $raw] [file tail $raw]]
+    foreach q {order_ok gap_p gap_pb gap_sw width_min width_max skew np_skew sel_ok power} { puts "$q [fmtv [dict get $r2 $q] %.4g]" }
+    exit 0
+}
 if {[dict get $opt -analyse] ne ""} {
     set c [dict create tag analyse vdd [dict get $opt -vdd]]
     if {[catch {analyse $c [dict get $opt -analyse] ""} r]} { die "analysis of [dict get $opt -analyse]: $r" }
@@ -243,6 +347,8 @@ proc switch_line {k} {
 
 if {[catch {matchgrid::logic_corners [dict get $opt -corners] [dict get $opt -tags]} corners]} { die $corners }
 set res [open [file join $out results.txt] w]
+set sec [open [file join $out second.txt] w]
+puts $sec "# the second method (ngspice measures of the raw waves, tb_timing.tcl second_deck): <quantity> <corner> <value>"
 set i 0
 foreach c $corners {
     incr i
@@ -261,8 +367,18 @@ foreach c $corners {
     }
     foreach k {0 1 2 3} { puts $res "# offset ch$k $tag [format %.2f [dict get $r off$k]] ps" }
     puts $line
+    # the second method (ngspice's own measurement of the same run): second.txt, compared with
+    # results.txt by tests/digital.test (figure by figure, at every corner)
+    set r2 [second_method $c $d]
+    set line "  second method: "
+    dict for {q v} $r2 {
+        puts $sec "$q $tag [fmtv $v %.2f]"
+        append line "$q=[fmtv $v %.4g] "
+    }
+    puts $line
 }
 close $res
+close $sec
 set lim [dict get $opt -limits]
 set ck [::checker::run [file join $out results.txt] $lim]
 exit $ck
