@@ -195,6 +195,30 @@ test ledger-3.13 {the printed ledger: one line per row with brief, limit, three 
     list $rc [llength $rowlines] [lindex $rowlines 0] [llength $unmet] [lindex $lines end] [expr {[file size $W/mini.txt] > 0}]
 } -result {0 21 {at_max | derived | <= 1 | 0.5 | 0.9 | 1 | - | +0.0 % | MET} 15 {ledger: 21 rows, 6 met, 9 not met, 6 not measured} 1}
 
+# Known answers for the ledger's reductions in both orders (issue 28): each column shows the value
+# of its corner with the least margin, the margin column the least over the columns; planted so
+# that the answer is the first value of the file in one order and the last in the other, on a
+# one-sided limit and on both sides of a window.
+proc kat_fill {name lim lines} {
+    file mkdir $::W/kat_$name/demo
+    spit $::W/kat_$name/demo/results.txt [join $lines \n]\n
+    set r [dict merge [row $::MINI many] [list src {file demo/results.txt q x} limit $lim first $lim]]
+    set f [ledger::fill $r $::W/kat_$name ""]
+    list [dict get $f status] [dict get $f cols] [dict get $f margin]
+}
+test ledger-3.14 {reductions, one-sided (<= 1.5): the largest of four values per corner is shown whether it comes first or last; the margin is the least over the corners, in both orders of the corners} -body {
+    set tt sch/tt_typ_typ_T27_Lnom_Hnom; set ss sch/ss_wcs_wcs_T85_Llow_Hlow; set ff sch/ff_bcs_bcs_T-40_Lhigh_Hhigh
+    set a [kat_fill max_first {- 1.5} [list "x $tt/a 1.4" "x $tt/b 1.0" "x $tt/c 1.2" "x $tt/d 0.9" "x $ss/a 1.3" "x $ff/a 0.5" "x $ff/b 0.7"]]
+    set b [kat_fill max_last {- 1.5} [list "x $ff/b 0.7" "x $ff/a 0.5" "x $ss/a 1.3" "x $tt/d 0.9" "x $tt/c 1.2" "x $tt/b 1.0" "x $tt/a 1.4"]]
+    list $a $b
+} -result {{MET {1.4 1.3 0.7} {+6.7 %}} {MET {1.4 1.3 0.7} {+6.7 %}}}
+test ledger-3.15 {reductions, a window (150 .. 200): the value nearest either side is shown, whichever side and order; a value past the low side among values inside fails the row in both orders} -body {
+    set tt tt_T27_Lnom; set ss ss_T85_Llow; set ff ff_T-40_Lhigh
+    set a [kat_fill win_lo {150 200} [list "x $tt 152" "x $tt 190" "x $ss 197" "x $ss 160" "x $ff 170" "x $ff 149"]]
+    set b [kat_fill win_hi {150 200} [list "x $ff 149" "x $ff 170" "x $ss 160" "x $ss 197" "x $tt 190" "x $tt 152"]]
+    list $a $b
+} -result {{{NOT MET} {152 197 149} {-0.7 %}} {{NOT MET} {152 197 149} {-0.7 %}}}
+
 # ---------------------------------------------------------------- release
 test ledger-4.1 {release: refused, with the unmet list, while it holds a row} -body {
     lassign [run tclsh $TOP/flow/ledger.tcl -ledger $FIX/mini_ledger.tcl -build $FIX/out -release 1] rc txt
