@@ -7,8 +7,21 @@ set f [open [file join $out results.txt]]
 foreach line [split [read $f] \n] { if {[llength $line] >= 2} { set R([lindex $line 0]) [lindex $line 1] } }
 close $f
 proc r {name} { global R; if {![info exists R($name)]} { error "analysis: missing measured number $name" }; return $R($name) }
-proc maxof {pat} { global R; set m -1e99; foreach n [array names R $pat] { if {$R($n) > $m} { set m $R($n) } }; if {$m == -1e99} { error "no $pat" }; return $m }
-proc minof {pat} { global R; set m 1e99; foreach n [array names R $pat] { if {$R($n) < $m} { set m $R($n) } }; if {$m == 1e99} { error "no $pat" }; return $m }
+# the largest / smallest measured number whose name matches pat; a value that is not a finite
+# number stops the analysis (a comparison with nan is false and would drop it silently)
+proc maxof {pat} { return [extremeof $pat max] }
+proc minof {pat} { return [extremeof $pat min] }
+proc extremeof {pat f} {
+    global R
+    set m ""
+    foreach n [lsort [array names R $pat]] {
+        set v $R($n)
+        if {![string is double -strict $v] || [catch {expr {abs($v) < 1e300}} ok] || !$ok} { error "analysis: $n is '$v', not a number" }
+        if {$m eq "" || ($f eq "max" ? $v > $m : $v < $m)} { set m $v }
+    }
+    if {$m eq ""} { error "analysis: no measured number matches $pat" }
+    return $m
+}
 set D {}
 # complementary error function (Numerical Recipes erfcc, relative error < 1.2e-7)
 proc tcl::mathfunc::erfc {x} {

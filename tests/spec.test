@@ -82,6 +82,34 @@ quit
     list $rc1 [regexp {loads the plain section res_typ: it draws no mismatch} $msg1] $rc2
 } -result {1 1 0}
 
+# Known answers for the hand analysis's reductions (spec/analysis.tcl maxof / minof, issue 28):
+# the procs as the file defines them, on planted numbers, the extreme first and last.
+proc analysis_procs {} {
+    set f [open [file join $::top spec analysis.tcl]]; set t [read $f]; close $f
+    set a [string first "proc maxof" $t]; set b [string first "set D \{\}" $t]
+    if {$a < 0 || $b < $a} { error "spec/analysis.tcl: maxof/minof not found" }
+    namespace eval ::kat [string range $t $a [expr {$b - 1}]]
+}
+test spec-analysis-1 {maxof/minof: the largest and the smallest of unequal numbers, whether they come first or last in name order; only the names that match} -body {
+    analysis_procs
+    set out {}
+    foreach vals {{0.9 1.4 -0.2 1.1} {1.1 -0.2 1.4 0.9}} {
+        array unset ::R; array set ::R {other.x 99}
+        foreach v $vals k {a b c d} { set ::R(vce.$k) $v }
+        lappend out [::kat::maxof vce.*] [::kat::minof vce.*]
+    }
+    set out
+} -result {1.4 -0.2 1.4 -0.2}
+test spec-analysis-2 {maxof/minof: nan, a word, no match are errors naming the value, never skipped} -body {
+    analysis_procs
+    set out {}
+    foreach bad {nan abc inf} {
+        array unset ::R; array set ::R [list vce.a 1.0 vce.b $bad vce.c 1.2]
+        lappend out [catch {::kat::maxof vce.*} m] [string match "*vce.b is '$bad'*" $m]
+    }
+    lappend out [catch {::kat::minof none.*} m] [string match "*no measured number matches none.*" $m]
+} -result {1 1 1 1 1 1 1 1}
+
 test spec-doc-1 {every line of the spec table has a CONFIRMED or REVISED verdict} -body {
     set f [open [file join $top docs spec.md]]; set t [read $f]; close $f
     set lines {}
