@@ -320,6 +320,167 @@ test comparator-pex-3 {extracted offset: systematic |offset| <= 0.5 mV at tt; ra
     set out
 } -result {1 1 1 1}
 
+# ---------------------------------------------------------------- second methods (issue 28)
+# Every figure of the comparator rows of spec/ledger.tcl got a second way in the pex-1 run itself
+# (pex/second.txt, written by run_bench.tcl): the decks' waves (wrdata) reduced in Tcl by
+# ::crun::second_waves, apart from the decks' meas/let lines; the preamp gain as the slope of the
+# DC transfer (AC in the first method); icc_vddh at the DC operating point with the clock held low
+# (the transient's average in the first).  Tolerances: |first - second| <= rel * |first| + abs.
+# Each is far below 50 %, so a value x2 (100 % off) or of the other sign (200 %) fails it, and
+# below the gap to the value of the wrong reduction of the same waves (the `wrong` column: the
+# smaller of the two output crossings for tres, the least npn group for vce_max, the falling
+# crossing for the latch times, the -6 dB point for f3db, the tap error at the decision edge for
+# kick_residual, the total without the clock for power_total ...: 18 % to 3x away).  Where they
+# come from: the waves and the meas lines read the same samples (agree within 0.1 %; 1 % kept);
+# the DC slope over +-1 mV and the AC gain at 10 MHz differ by 0.8-1.8 % (5 %); the operating
+# point and the transient average of VDDH by 2-4 % (8 %); icc_vddl is leakage (9-300 nA against
+# its +-1 uA limit): the meas average and the trapezoids of the same samples differ by up to
+# 12 nA, so 5 % + 20 nA (a factor 2 is caught above 40 nA: tt and ss, not ff's 9 nA).
+# Thresholds found by bisection (offset_sys, offset_sys_tap, thr_tap_pair, thr_after_low/high and
+# so hysteresis) are confirmed by single decisions in the same bench setup at the reported value
+# +- 20 uV (cbench::deck_decide; comparator-second-3).  No second method: offset_mc_sigma and
+# offset_pre_mc_sigma (a second Monte Carlo costs what the first does, 12+ minutes).
+set SECOND_TOL {
+    icc_vddh,op {0.08 0} icc_vddh,waves {0.01 0} icc_vddl,waves {0.05 20e-9} gain,dcslope {0.05 0}
+    f3db,waves {0.01 0} tau,waves {0.01 0} tau_decision,waves {0.01 0} p_meta,waves {0.05 0}
+    vce_max,waves {0 1e-3} kick_residual,waves {0.02 2e-6} kick_peak,waves {0.02 0}
+    power_clock,waves {0.01 0} power_total,waves {0.01 0}
+    tres,waves {0.01 0} tl,waves {0.01 0}
+}
+proc second_tol {q m} {
+    set k [regsub {^(tres|tl)[^,]*} $q {\1}],$m
+    if {![dict exists $::SECOND_TOL $k]} { error "no tolerance for $q by $m" }
+    return [dict get $::SECOND_TOL $k]
+}
+# 1 when the first value a and the second b agree within the tolerance of q by method m
+proc second_ok {q m a b} {
+    if {![string is double -strict $a] || ![string is double -strict $b]} { return 0 }
+    lassign [second_tol $q $m] rel abs
+    return [expr {abs($a - $b) <= $rel * abs($a) + $abs}]
+}
+# results file -> dict "q cond" -> value; a line that is not "q cond ?value?" stops with an error naming it
+proc read_results {f} {
+    set d {}; set k 0
+    foreach l [split [rfile $f] \n] {
+        incr k
+        if {[string trim $l] eq "" || [string match #* $l]} continue
+        if {[llength $l] < 2} { error "$f line $k: cannot read '$l'" }
+        dict set d "[lindex $l 0] [lindex $l 1]" [lindex $l 2]
+    }
+    return $d
+}
+# the figures that need a second method, and how many conditions each has per corner
+set SECOND_FIGS {icc_vddh 1 icc_vddl 1 gain 1 f3db 1 tau 1 tau_decision 1 p_meta 1 vce_max 3 kick_residual 3 kick_peak 3
+    power_clock 1 power_total 1 tres_100m_p 1 tres_100m_n 1 tres_25m_p 1 tres_25m_n 1 tres_12.5m_p 1 tres_12.5m_n 1
+    tl30_ap 1 tl30_an 1 tl300_ap 1 tl300_an 1 tld_ap 1 tld_an 1 tld_bp 1 tld_bn 1}
+
+test comparator-second-1 {second methods of the extracted slice's figures (pex-1's second.txt: waves reduced in Tcl, DC slope, operating point) agree with results.txt at every ci corner within the stated tolerances} -body {
+    set r [read_results $OUT/pex/results.txt]
+    set bad {}; set n 0; set seen {}
+    foreach l [lrange [split [string trim [rfile $OUT/pex/second.txt]] \n] 1 end] {
+        lassign $l q cnd b m wrong
+        if {![dict exists $r "$q $cnd"]} { lappend bad "$q $cnd: not in results.txt"; continue }
+        set a [dict get $r "$q $cnd"]
+        set t [lindex [split $cnd /] 1]
+        dict incr seen "$q $t"
+        incr n
+        puts [format "comparator-second-1: %-14s %-42s first %-12s second %-12s (%s)" $q $cnd $a [format %.6g $b] $m]
+        if {![second_ok $q $m $a $b]} { lappend bad "$q $cnd: $a, second ($m) $b" }
+    }
+    # every figure at every ci corner (swing: three taps), each with a second value
+    foreach c [matchgrid::corners::set_of ci] {
+        foreach {q k} $SECOND_FIGS {
+            set have [expr {[dict exists $seen "$q [dict get $c tag]"] ? [dict get $seen "$q [dict get $c tag]"] : 0}]
+            if {$have < $k} { lappend bad "$q [dict get $c tag]: $have second values, $k wanted" }
+        }
+    }
+    # 33 lines per corner: icc_vddh twice (operating point, waves), 8 latch times, 6 resolve
+    # times, 3 taps x 3 swing figures and 10 more
+    list $n $bad
+} -result {99 {}}
+
+test comparator-second-2 {planted faults: the comparison of comparator-second-1 rejects each first value x2, of the other sign, and the wrong reduction of the same waves (other edge / min for max / other window), at every ci corner} -body {
+    set r [read_results $OUT/pex/results.txt]
+    set missed {}; set planted 0
+    foreach l [lrange [split [string trim [rfile $OUT/pex/second.txt]] \n] 1 end] {
+        lassign $l q cnd b m wrong
+        set a [dict get $r "$q $cnd"]
+        lassign [second_tol $q $m] rel abs
+        # a fault smaller than the absolute floor (icc_vddl at ff: 9 nA) is not one the check can see
+        set faults {}
+        if {abs($a) > 2.0 * $abs / (1.0 - $rel)} { lappend faults x2 [expr {2.0 * $a}] sign [expr {-$a}] }
+        if {$wrong ne ""} { lappend faults wrong $wrong }
+        foreach {f v} $faults {
+            incr planted
+            if {[second_ok $q $m $v $b]} { lappend missed "$q $cnd $f: $v passes against $b" }
+        }
+        if {$m eq "waves" && $q ni {icc_vddh icc_vddl tau tau_decision p_meta power_clock} && $wrong eq ""} { lappend missed "$q $cnd: no wrong reduction planted" }
+    }
+    puts "comparator-second-2: $planted planted faults"
+    list [expr {$planted >= 250}] $missed
+} -result {1 {}}
+
+# decisions of a deck_decide log: dict "kind x" -> 1 (OUT above OUTB) or 0; a DECIDE line that
+# cannot be read stops with an error naming it
+proc decisions {log} {
+    set d {}
+    foreach l [split $log \n] {
+        if {![string match DECIDE* $l]} continue
+        if {![regexp {^DECIDE (\S+) (\S+) (\S+) (\S+)\s*$} $l -> k x vq vqb] || ![string is double -strict $vq] || ![string is double -strict $vqb]} {
+            error "cannot read the decision line '$l'"
+        }
+        dict set d "$k $x" [expr {$vq > $vqb}]
+    }
+    return $d
+}
+# a threshold thr of `kind` is confirmed when the decision at thr - d is low and at thr + d high
+proc bracket_ok {dec kind thr d} {
+    set lo [format %.7g [expr {$thr - $d}]]; set hi [format %.7g [expr {$thr + $d}]]
+    if {![dict exists $dec "$kind $lo"] || ![dict exists $dec "$kind $hi"]} { error "no decision of $kind at $lo / $hi" }
+    return [expr {[dict get $dec "$kind $lo"] == 0 && [dict get $dec "$kind $hi"] == 1}]
+}
+set BRACKET_D 20e-6
+
+test comparator-second-3 {second method of the bisection thresholds (offset_sys, offset_sys_tap, thr_tap_pair, thr_after_low/high: so hysteresis within 40 uV): at every ci corner single decisions in the bench's own setup at the reported value -20 uV go low and at +20 uV high; planted faults at tt (each value x2, of the other sign, and the two memory thresholds swapped) are rejected} -body {
+    source $CELL/bench/run_bench.tcl
+    set r [read_results $OUT/pex/results.txt]
+    set d $BRACKET_D
+    set t0 [clock milliseconds]
+    # kind -> figure of results.txt
+    set kinds {osys offset_sys tap offset_sys_tap pair thr_tap_pair low thr_after_low high thr_after_high}
+    set decks {}; set want {}
+    foreach c [matchgrid::corners::set_of ci] {
+        set t [dict get $c tag]
+        set claims {}
+        foreach {k q} $kinds { dict set claims $k [list ok [dict get $r "$q pex/$t"]] }
+        if {[string match tt_* $t]} {
+            foreach {k q} $kinds {
+                set v [dict get $r "$q pex/$t"]
+                dict lappend claims $k x2 [expr {2.0 * $v}] sign [expr {-$v}]
+            }
+            # the memory thresholds swapped (hysteresis of the other sign)
+            dict lappend claims low swap [dict get $r "thr_after_high pex/$t"]
+            dict lappend claims high swap [dict get $r "thr_after_low pex/$t"]
+        }
+        dict for {k cl} $claims {
+            set xs {}
+            foreach {f v} $cl { lappend xs [format %.7g [expr {$v - $d}]] [format %.7g [expr {$v + $d}]]; lappend want [list $t $k $f $v] }
+            lappend decks [list decide_${k}_$t [cbench::deck_decide $OUT/pex/dut_clean.spice $c $k $xs]]
+        }
+    }
+    file mkdir $OUT/decide
+    set logs [::crun::run_decks $OUT/decide $decks $JOBS]
+    set bad {}
+    foreach w $want {
+        lassign $w t k f v
+        set ok [bracket_ok [decisions [dict get $logs decide_${k}_$t]] $k $v $d]
+        puts [format "comparator-second-3: %-30s %-5s %-5s %10.4f mV: %s" $t $k $f [expr {$v * 1e3}] [expr {$ok ? "confirmed" : "rejected"}]]
+        if {$ok != ($f eq "ok")} { lappend bad "$t $k $f [format %.4g $v]: [expr {$ok ? "confirmed" : "rejected"}]" }
+    }
+    puts "comparator-second-3: [llength $decks] decks, [timed $t0] s"
+    list [llength $want] $bad
+} -result {27 {}}
+
 test comparator-vce-1 {npn Vce cross-check on the extracted middle slice at vce_worst (ff/bcs, -40 C, high supplies): the swing bench's worst Vce (transient, three cycles, three taps) is at most 1.5 V, and a second method, the DC operating point with the latch in reset at both extreme taps and both full-scale inputs (max collector minus min emitter over both pairs), lies within 0.3 V below it and not above it} -body {
     source $CELL/bench/decks.tcl
     set c [lindex [matchgrid::corners::set_of vce_worst] 0]

@@ -10,6 +10,11 @@
 #           high (evaluate) for 400 ps;
 #   loads   OUT/OUTB 5 fF each (encoder input and wiring, estimate).
 # Result lines are "echo"ed as  RESULT <quantity> <condition> <value>  (collected by run_bench).
+# Second methods (issue 28): lines  CHECK <quantity> <condition> <value>  are the same figure got
+# another way in the same run (DC operating point, DC sweep slope), collected by run_bench into
+# second.txt; a deck given a wave name `w` also writes its waves (ngspice wrdata, one time column,
+# vector names in the first line) to w*.wave, which run_bench.tcl reduces in Tcl (::crun::wv_*),
+# without the deck's meas lines, for the same figures.
 source [file join [file dirname [file normalize [info script]]] .. comparator.tcl]
 namespace eval cbench {
     # the slice's bias current into IBIAS (comparator::params ibias), from VDDH in every deck
@@ -29,6 +34,11 @@ proc cbench::libs {c {mc 0}} {
 }
 
 # Common deck head. opts: vcm vr rtap vid (dc differential input) inwave (PWL for VD or "")
+# wrdata header: one scale column and the vectors' names (read by ::crun::wv_read)
+proc cbench::wr {file args} {
+    return "set wr_singlescale\nset wr_vecnames\nwrdata $file [join $args]\n"
+}
+
 proc cbench::head {title dut c {mc 0} {opts {}}} {
     set o [dict merge {vcm 1.1 vr 0 rtap 500 vid 0 inwave "" clock 1 cl 5f} $opts]
     set vh [dict get $c vddh]; set vl [dict get $c vddl]
@@ -63,7 +73,7 @@ proc cbench::head {title dut c {mc 0} {opts {}}} {
 }
 
 # --- static: supply currents, node voltages, preamp gain/bandwidth, preamp systematic offset
-proc cbench::deck_static {dut c} {
+proc cbench::deck_static {dut c {w ""}} {
     set tag [dict get $c tag]
     # static currents and node voltages at the end of the reset phase after one decision
     # (an operating point alone would leave the output latch in its metastable state)
@@ -71,16 +81,31 @@ proc cbench::deck_static {dut c} {
     append s ".control\ntran 2p 880p 0 5p\n"
     append s "let ih = -i(VH)\nlet il = -i(VL)\n"
     append s "meas tran icch avg ih from=800p to=880p\nmeas tran iccl avg il from=800p to=880p\n"
+    if {$w ne ""} { append s [wr $w.tran.wave i(VH) i(VL)] }
     foreach {q e} {vc x1.vc vpp x1.pp ve1 e1 ve2 e2} { append s "meas tran m$q find v($e) at=880p\n" }
     foreach {q e} {icc_vddh icch icc_vddl iccl vc mvc vpp mvpp ve1 mve1 ve2 mve2} {
         append s "echo RESULT $q $tag \$&$e\n"
     }
     append s "destroy all\nalter VD dc=0\nalter VCK dc=0\n"
+    # second method of icc_vddh: the DC operating point with the clock held low (the latch in
+    # reset, the state the transient's average is taken in).  Not of icc_vddl: the operating
+    # point leaves the output NOR latch, which no decision has set, in its metastable state
+    # (OUT = OUTB = 0.61 V, 22 uA through VDDL per slice at tt: measured); its second method is
+    # the wave of the same transient (run_bench.tcl second_waves)
+    append s "op\nlet icch_op = -i(VH)\necho CHECK icc_vddh $tag \$&icch_op\ndestroy all\n"
     append s "alter VD ac=1\nac dec 40 1e7 1e11\nlet g = mag(v(x1.pp)-v(x1.pn))\n"
     append s "meas ac gdc find g at=1e7\nlet g3 = gdc/sqrt(2)\nmeas ac f3db when g=g3 fall=1\n"
     append s "echo RESULT gain $tag \$&gdc\necho RESULT f3db $tag \$&f3db\n"
-    append s "dc VD -0.01 0.01 0.0001\nlet dd = v(x1.pp)-v(x1.pn)\nmeas dc vos when dd=0 cross=1\n"
+    if {$w ne ""} { append s [wr $w.ac.wave g] }
+    # reset first: a DC sweep that follows the transient without it started from a wrong state
+    # and stayed there (the preamp saturated, PP = PN = 0.57 V, E1 0.59 V, slope -0.27 where the
+    # AC gain is +3.17: measured on the extracted slice at tt, ngspice 45; found by the second
+    # method of the gain below, issue 28); offset_pre_sys read that state until then
+    append s "reset\ndc VD -0.01 0.01 0.0001\nlet dd = v(x1.pp)-v(x1.pn)\nmeas dc vos when dd=0 cross=1\n"
     append s "echo RESULT offset_pre_sys $tag \$&vos\n"
+    # second method of gain: the slope of the DC transfer over +-1 mV around zero input
+    append s "meas dc ddp find dd at=0.001\nmeas dc ddn find dd at=-0.001\nlet gsl = (ddp-ddn)/0.002\n"
+    append s "echo CHECK gain $tag \$&gsl\n"
     append s "quit\n.endc\n.end\n"
     return $s
 }
@@ -136,7 +161,7 @@ proc cbench::deck_offset_mc {dut c seed runs} {
 # --- resolve time versus overdrive, after a full-scale opposite input in the previous cycle.
 # Input: -s*0.4 V in cycle 1, +s*od from 500 ps (50 ps ramp), decision at the edge at 910 ps.
 # t_res = time from that edge (50 %) until OUT and OUTB have both crossed VDDL/2 (the later).
-proc cbench::deck_resolve {dut c ods} {
+proc cbench::deck_resolve {dut c ods {w ""}} {
     set tag [dict get $c tag]; set vl [dict get $c vddl]
     set s [head resolve $dut $c 0 {inwave "0 {-sg*0.4} 500p {-sg*0.4} 550p {sg*od}" vid 0}]
     set s [string map {".param vcm=" ".param sg=1 od=0.0125 vcm="} $s]
@@ -148,6 +173,7 @@ proc cbench::deck_resolve {dut c ods} {
             append s "meas tran ta when v($q)=[expr {$vl/2}] rise=1 from=900p\n"
             append s "meas tran tb when v($qb)=[expr {$vl/2}] fall=1 from=900p\n"
             append s "let tr = max(ta, tb) - 910p\n"
+            if {$w ne ""} { append s [wr ${w}_[format %g [expr {$od*1e3}]]m_[expr {$sg > 0 ? "p" : "n"}].wave v(out) v(outb)] }
             append s "echo RESULT tres_[format %g [expr {$od*1e3}]]m_[expr {$sg > 0 ? "p" : "n"}] $tag \$&tr\n"
             append s "destroy all\n"
         }
@@ -163,7 +189,7 @@ proc cbench::deck_resolve {dut c ods} {
 # VDDH/2 (the decision).  At 10*od1 the decision time again (consistency of the tau used for
 # the metastability extrapolation).  reltol 1e-5: the default leaves a numerical floor near
 # 10 uV at the preamp input.
-proc cbench::deck_regen {dut c {od1 1e-3}} {
+proc cbench::deck_regen {dut c {od1 1e-3} {w ""}} {
     set tag [dict get $c tag]; set vh [dict get $c vddh]
     set s [head regen $dut $c 0 {vid 0}]
     append s ".options reltol=1e-5\n.control\n"
@@ -174,6 +200,7 @@ proc cbench::deck_regen {dut c {od1 1e-3}} {
             # signed: the decision must go the input's way (a memory of the previous decision
             # stronger than od would flip it: the measurement then fails)
             append s "let sep = [expr {$sg > 0 ? "v(x1.op)-v(x1.on)" : "v(x1.on)-v(x1.op)"}]\n"
+            if {$w ne ""} { append s [wr ${w}_$k$pn.wave v(x1.op) v(x1.on)] }
             set th [list d [expr {$vh/2}]]
             if {$k eq "a"} { set th [list 30 0.03 300 0.3 d [expr {$vh/2}]] }
             foreach {nm v} $th {
@@ -212,10 +239,10 @@ proc cbench::deck_memory {dut c} {
 
 # --- kickback on the ladder tap (rtap) and SOA (Vce, Vbc of every npn13G2 group) over three
 # cycles with the input toggling between +-full scale (worst swing) at tap vr.
-proc cbench::deck_swing {dut c vr {vcm 1.1}} {
+proc cbench::deck_swing {dut c vr {vcm 1.1} {w ""}} {
     set tag [dict get $c tag]
-    set w "0 -0.4 500p -0.4 550p 0.4 1300p 0.4 1350p -0.4 2100p -0.4 2150p 0.4"
-    set s [head swing $dut $c 0 [list vr $vr vcm $vcm inwave $w]]
+    set iw "0 -0.4 500p -0.4 550p 0.4 1300p 0.4 1350p -0.4 2100p -0.4 2150p 0.4"
+    set s [head swing $dut $c 0 [list vr $vr vcm $vcm inwave $iw]]
     set cond "$tag/vr[format %g $vr]/cm$vcm"
     append s ".control\ntran 2p 2.5n 0 5p\n"
     # npn groups: P1A C=PN B=INP E=E1, P1B C=PP B=REFP E=E1, P2A C=PP B=INN E=E2, P2B C=PN B=REFN E=E2
@@ -234,6 +261,7 @@ proc cbench::deck_swing {dut c vr {vcm 1.1}} {
     # is held); the input step at 1300..1350 ps couples through the reference devices'
     # base-emitter capacitance (input_couple, reported apart); residual: at the next edge
     append s "let kp = v(refp) - v(trp)\nlet kn = v(refn) - v(trn)\nlet kd = kp - kn\n"
+    if {$w ne ""} { append s [wr $w.wave v(x1.pp) v(x1.pn) v(e1) v(e2) v(refp) v(trp) v(refn) v(trn)] }
     append s "meas tran kp0 find kp at=890p\nmeas tran kd0 find kd at=890p\n"
     append s "meas tran kpmax max kp from=900p to=1290p\nmeas tran kpmin min kp from=900p to=1290p\n"
     append s "meas tran kdmax max kd from=900p to=1290p\nmeas tran kdmin min kd from=900p to=1290p\n"
@@ -255,8 +283,7 @@ proc cbench::deck_swing {dut c vr {vcm 1.1}} {
 proc cbench::deck_neighbour {dut c} {
     set tag [dict get $c tag]
     set s [head neighbour $dut $c 0 {vr 0.35}]
-    append s "X2 vddh vddl 0 inp inn refn refp ckh ibias outb2 out2 e1b e2b comparator\nCO2 out2 0 5f\nCOB2 outb2 0 5f\nRPU2 outb2 vddl 100meg\n.nodeset v(outb2)={vl} v(out2)=0\n"
-    append s "IB2 vddh ibias $cbench::ibias\n"
+    append s [partner]
     append s ".control\n"
     append s [bisect 0.33 0.37 12 [dict get $c vddl]]
     append s "let thrab = thr - 0.35\necho RESULT thr_tap_pair $tag \$&thrab\n"
@@ -264,16 +291,59 @@ proc cbench::deck_neighbour {dut c} {
     return $s
 }
 
+# the neighbour bench's tap partner B (X2: REFP and REFN swapped, its own loads and bias)
+proc cbench::partner {} {
+    set s "X2 vddh vddl 0 inp inn refn refp ckh ibias outb2 out2 e1b e2b comparator\nCO2 out2 0 5f\nCOB2 outb2 0 5f\nRPU2 outb2 vddl 100meg\n.nodeset v(outb2)={vl} v(out2)=0\n"
+    append s "IB2 vddh ibias $cbench::ibias\n"
+    return $s
+}
+
+# --- second method of the thresholds that a bisection finds (issue 28): single decisions at given
+# inputs, in the bench's own setup, each echoed as  DECIDE <kind> <x> <v(out)> <v(outb)>  (OUT
+# above OUTB: the comparator decided that the input is above its threshold).  kind and x:
+#   osys  the offset_sys bench at the middle tap, input x (the first decision from reset)
+#   tap   the offset_sys bench at the extreme tap vr = 0.35 V, input 0.35 V + x
+#   pair  the neighbour bench (the tap partner deciding at the same edge), input 0.35 V + x
+#   low / high  the memory bench: cycle-2 input x after a low (-10 mV) / high (+10 mV) decision
+# A threshold thr is confirmed when the decision at thr - d is low and at thr + d high.
+proc cbench::deck_decide {dut c kind xs} {
+    set tag [dict get $c tag]
+    switch -- $kind {
+        osys { set s [head decide $dut $c 0]; set x0 0.0 }
+        tap  { set s [head decide $dut $c 0 {vr 0.35}]; set x0 0.35 }
+        pair { set s "[head decide $dut $c 0 {vr 0.35}][partner]"; set x0 0.35 }
+        low - high {
+            set s [head decide $dut $c 0 {inwave "0 {-sg*0.01} 500p {-sg*0.01} 550p {x}" vid 0}]
+            set s [string map {".param vcm=" ".param sg=1 x=0 vcm="} $s]
+        }
+        default { error "deck_decide: unknown kind '$kind'" }
+    }
+    append s ".control\n"
+    foreach x $xs {
+        if {$kind in {low high}} {
+            append s "alterparam sg = [expr {$kind eq "low" ? 1 : -1}]\nalterparam x = $x\nreset\ntran 2p 1.7n 0 5p\n"
+            append s "meas tran vq find v(out) at=1.69n\nmeas tran vqb find v(outb) at=1.69n\n"
+        } else {
+            append s "alter VD dc = [expr {$x0 + $x}]\ntran 2p 895p 0 5p\n"
+            append s "meas tran vq find v(out) at=890p\nmeas tran vqb find v(outb) at=890p\n"
+        }
+        append s "echo DECIDE $kind $x \$&vq \$&vqb\ndestroy all\n"
+    }
+    append s "quit\n.endc\n.end\n"
+    return $s
+}
+
 # --- power: input toggling +-LSB/4 every cycle (the latch and the output flip every cycle),
 # average supply currents and the clock source's charge over cycles 2..4.
-proc cbench::deck_power {dut c} {
+proc cbench::deck_power {dut c {w ""}} {
     set tag [dict get $c tag]
-    set w "0 0.0125 500p 0.0125 550p -0.0125 1300p -0.0125 1350p 0.0125 2100p 0.0125 2150p -0.0125 2900p -0.0125 2950p 0.0125"
-    set s [head power $dut $c 0 [list inwave $w]]
+    set iw "0 0.0125 500p 0.0125 550p -0.0125 1300p -0.0125 1350p 0.0125 2100p 0.0125 2150p -0.0125 2900p -0.0125 2950p 0.0125"
+    set s [head power $dut $c 0 [list inwave $iw]]
     append s ".control\ntran 2p 3.3n 0 5p\n"
     # clock: the ideal source returns the charge it delivers; a driver on VDDH draws only the
     # charging part from its supply: average of the positive part of the source current
     append s "let ih = -i(VH)\nlet il = -i(VL)\nlet ik = (abs(i(VCK))-i(VCK))/2\n"
+    if {$w ne ""} { append s [wr $w.wave i(VH) i(VL) i(VCK)] }
     append s "meas tran ihav avg ih from=900p to=3300p\nmeas tran ilav avg il from=900p to=3300p\nmeas tran ikav avg ik from=900p to=3300p\n"
     append s "let ph = ihav*[dict get $c vddh]\nlet pl = ilav*[dict get $c vddl]\nlet pk = ikav*[dict get $c vddh]\n"
     append s "echo RESULT power_vddh $tag \$&ph\necho RESULT power_vddl $tag \$&pl\necho RESULT power_clock $tag \$&pk\n"

@@ -40,6 +40,8 @@ namespace eval ::crun {
     variable T_meta 400e-12    ;# regeneration window: the evaluate phase (half the 800 ps period)
     variable od_regen 1e-3
     variable yield_limits {1e-3 2e-3 3e-3 5e-3 7.5e-3 10e-3}
+    variable ods_resolve {0.1 0.025 0.0125}
+    variable vrs_swing {-0.35 0 0.35}
 }
 
 proc ::crun::corners {name} {
@@ -117,10 +119,10 @@ proc ::crun::clean_floating_caps {in out} {
     return $out
 }
 
-proc ::crun::results_of {log} {
+proc ::crun::results_of {log {kind RESULT}} {
     set out {}
     foreach l [split $log \n] {
-        if {[regexp {^RESULT (\S+) (\S+) ?(\S*)\s*$} $l -> q cnd v]} { lappend out [list $q $cnd $v] }
+        if {[regexp "^$kind (\\S+) (\\S+) ?(\\S*)\\s*\$" $l -> q cnd v]} { lappend out [list $q $cnd $v] }
     }
     return $out
 }
@@ -133,8 +135,204 @@ proc ::crun::stats {xs} {
     return [list $m [expr {$n > 1 ? sqrt($q / ($n - 1)) : 0.0}]]
 }
 
+# ---- second methods from the waves (issue 28): the decks given a wave name write their waves
+# with wrdata; these procs reduce them in Tcl, apart from the decks' meas/let lines (no code in
+# common), to the same figures.  ::crun::second_waves writes them to second.txt beside the CHECK
+# lines of the decks; tests/comparator.test compares them with results.txt.
+# wave file -> dict names {scale v1 ...} cols {name {values} ...}; a line that is not one number
+# per column stops with an error that names the file and the line.
+proc ::crun::wv_read {file} {
+    set fh [open $file]; set txt [read $fh]; close $fh
+    set lines [split [string trimright $txt \n] \n]
+    set names [regexp -all -inline {\S+} [lindex $lines 0]]
+    if {[llength $names] < 2} { error "wv_read: $file line 1: no header of vector names: '[lindex $lines 0]'" }
+    set n [llength $names]
+    set cols [lrepeat $n {}]
+    set k 1
+    foreach l [lrange $lines 1 end] {
+        incr k
+        set f [regexp -all -inline {\S+} $l]
+        if {[llength $f] != $n} { error "wv_read: $file line $k: [llength $f] fields, $n expected: '$l'" }
+        set i 0
+        foreach x $f {
+            if {![string is double -strict $x]} { error "wv_read: $file line $k: '$x' is not a number: '$l'" }
+            lset cols $i end+1 $x; incr i
+        }
+    }
+    if {$k < 3} { error "wv_read: $file: no data lines" }
+    set d {}
+    foreach nm $names c $cols { dict set d $nm $c }
+    return [dict create names $names cols $d]
+}
+proc ::crun::wv_col {w name} {
+    if {![dict exists $w cols $name]} { error "wv_col: no vector '$name' (have [dict get $w names])" }
+    return [dict get $w cols $name]
+}
+# value of y at time `at` (linear between samples)
+proc ::crun::wv_at {t y at} {
+    set n [llength $t]
+    if {$at < [lindex $t 0] || $at > [lindex $t end]} { error "wv_at: $at outside [lindex $t 0]..[lindex $t end]" }
+    for {set i 1} {$i < $n} {incr i} {
+        set t1 [lindex $t $i]
+        if {$t1 >= $at} {
+            set t0 [lindex $t [expr {$i-1}]]; set y0 [lindex $y [expr {$i-1}]]; set y1 [lindex $y $i]
+            if {$t1 == $t0} { return $y1 }
+            return [expr {$y0 + ($y1 - $y0) * ($at - $t0) / ($t1 - $t0)}]
+        }
+    }
+    return [lindex $y end]
+}
+# the first time at or after `from` at which y crosses `level` going up (rise) or down (fall),
+# linear between samples; "" if it never does
+proc ::crun::wv_cross {t y level dir from} {
+    set n [llength $t]
+    set tp $from; set yp [wv_at $t $y $from]
+    for {set i 0} {$i < $n} {incr i} {
+        set tc [lindex $t $i]
+        if {$tc <= $from} continue
+        set yc [lindex $y $i]
+        set hit [expr {$dir eq "rise" ? ($yp < $level && $yc >= $level) : ($yp > $level && $yc <= $level)}]
+        if {$hit} { return [expr {$tp + ($level - $yp) * ($tc - $tp) / ($yc - $yp)}] }
+        set tp $tc; set yp $yc
+    }
+    return ""
+}
+# samples of y in [from, to] plus the values at both ends; extreme: max or min
+proc ::crun::wv_extreme {t y from to extreme} {
+    set v [list [wv_at $t $y $from] [wv_at $t $y $to]]
+    foreach tc $t yc $y { if {$tc > $from && $tc < $to} { lappend v $yc } }
+    return [tcl::mathfunc::$extreme {*}$v]
+}
+# time average of y over [from, to], trapezoids between samples
+proc ::crun::wv_avg {t y from to} {
+    set a 0.0
+    set tp $from; set yp [wv_at $t $y $from]
+    foreach tc $t yc $y {
+        if {$tc <= $from} continue
+        if {$tc >= $to} { set yc [wv_at $t $y $to]; set tc $to }
+        set a [expr {$a + 0.5 * ($yp + $yc) * ($tc - $tp)}]
+        set tp $tc; set yp $yc
+        if {$tc >= $to} break
+    }
+    return [expr {$a / ($to - $from)}]
+}
+# list arithmetic on vectors of the same scale
+proc ::crun::wv_map {expr args} {
+    set out {}
+    foreach {*}$args { lappend out [expr $expr] }
+    return $out
+}
+# second methods of the figures of one corner from the wave files in dir; returns lines
+# {q cond value method wrong}: wrong = what a wrong reduction of the same waves gives (the smaller
+# of the two crossings for tres, the least group for vce_max, the falling crossing for the
+# latch times ...; the planted faults of tests/comparator.test feed it to the comparison)
+proc ::crun::second_waves {dir c tag benches {nslice 1}} {
+    variable ods_resolve; variable vrs_swing; variable od_regen; variable T_meta
+    set t [dict get $c tag]; set vl [dict get $c vddl]; set vh [dict get $c vddh]
+    set out {}
+    if {"static" in $benches} {
+        set w [wv_read [file join $dir static_$t.ac.wave]]
+        set f [wv_col $w frequency]; set g [wv_col $w g]
+        set g0 [wv_at $f $g 1e7]
+        set f3 [wv_cross $f $g [expr {$g0 / sqrt(2.0)}] fall 1e7]
+        # wrong: the frequency where the gain has fallen to half (a -6 dB point)
+        lappend out [list f3db $tag/$t $f3 waves [wv_cross $f $g [expr {$g0 / 2.0}] fall 1e7]]
+        # supply currents at the end of the reset phase (800..880 ps); the stack: one slice's share
+        set w [wv_read [file join $dir static_$t.tran.wave]]
+        set tt [wv_col $w time]
+        foreach q {icc_vddh icc_vddl} v {i(VH) i(VL)} {
+            set i [expr {-[wv_avg $tt [wv_col $w $v] 800e-12 880e-12] / $nslice}]
+            lappend out [list $q $tag/$t $i waves ""]
+        }
+    }
+    if {"resolve" in $benches} {
+        foreach od $ods_resolve {
+            set m [format %g [expr {$od*1e3}]]
+            foreach pn {p n} {
+                set w [wv_read [file join $dir resolve_${t}_${m}m_$pn.wave]]
+                set tt [wv_col $w time]
+                lassign [expr {$pn eq "p" ? {v(out) v(outb)} : {v(outb) v(out)}}] q qb
+                set ta [wv_cross $tt [wv_col $w $q] [expr {$vl/2.0}] rise 900e-12]
+                set tb [wv_cross $tt [wv_col $w $qb] [expr {$vl/2.0}] fall 900e-12]
+                if {$ta eq "" || $tb eq ""} { set r ""; set wr "" } else {
+                    set r [expr {($ta > $tb ? $ta : $tb) - 910e-12}]; set wr [expr {($ta < $tb ? $ta : $tb) - 910e-12}]
+                }
+                lappend out [list tres_${m}m_$pn $tag/$t $r waves $wr]
+            }
+        }
+    }
+    if {"regen" in $benches} {
+        set tl {}
+        foreach k {a b} {
+            foreach pn {p n} {
+                set w [wv_read [file join $dir regen_${t}_$k$pn.wave]]
+                set tt [wv_col $w time]
+                set op [wv_col $w v(x1.op)]; set on [wv_col $w v(x1.on)]
+                set sep [expr {$pn eq "p" ? [wv_map {$a - $b} a $op b $on] : [wv_map {$b - $a} a $op b $on]}]
+                set lv [list d [expr {$vh/2.0}]]
+                if {$k eq "a"} { set lv [list 30 0.03 300 0.3 d [expr {$vh/2.0}]] }
+                # wrong: the 30 and 300 mV levels swapped; the decision level on the other edge
+                # (the separation falling through it at the reset)
+                set wl [dict create 30 {0.3 rise} 300 {0.03 rise} d [list [expr {$vh/2.0}] fall]]
+                foreach {nm v} $lv {
+                    set x [wv_cross $tt $sep $v rise 900e-12]
+                    set y [wv_cross $tt $sep {*}[dict get $wl $nm] 900e-12]
+                    set x [expr {$x eq "" ? "" : $x - 910e-12}]; set y [expr {$y eq "" ? "" : $y - 910e-12}]
+                    lappend out [list tl${nm}_$k$pn $tag/$t $x waves $y]
+                    dict set tl $nm$k$pn $x
+                }
+            }
+        }
+        # tau from the 30 -> 300 mV growth, tau_decision from the decision times at od and 10 od,
+        # p_meta = 2 Vmin / LSB with Vmin = od exp(-(T_meta - t_d(od)) / tau)
+        if {[catch {
+            set a30 [expr {([dict get $tl 30ap] + [dict get $tl 30an]) / 2.0}]
+            set a300 [expr {([dict get $tl 300ap] + [dict get $tl 300an]) / 2.0}]
+            set da [expr {([dict get $tl dap] + [dict get $tl dan]) / 2.0}]
+            set db [expr {([dict get $tl dbp] + [dict get $tl dbn]) / 2.0}]
+            set tau [expr {($a300 - $a30) / log(10.0)}]
+            set taud [expr {($da - $db) / log(10.0)}]
+            set pm [expr {2.0 * $od_regen * exp(-($T_meta - $da) / $tau) / $cbench::lsb}]
+        }]} { set tau ""; set taud ""; set pm "" }
+        lappend out [list tau $tag/$t $tau waves ""] [list tau_decision $tag/$t $taud waves ""] [list p_meta $tag/$t $pm waves ""]
+    }
+    if {"swing" in $benches} {
+        foreach vr $vrs_swing {
+            set w [wv_read [file join $dir swing_${t}_$vr.wave]]
+            set tt [wv_col $w time]; set end [lindex $tt end]
+            set pp [wv_col $w v(x1.pp)]; set pn [wv_col $w v(x1.pn)]; set e1 [wv_col $w v(e1)]; set e2 [wv_col $w v(e2)]
+            # Vce of the four npn groups: P1A PN-E1, P1B PP-E1, P2A PP-E2, P2B PN-E2
+            set m {}
+            foreach {cv ev} [list $pn $e1 $pp $e1 $pp $e2 $pn $e2] {
+                lappend m [wv_extreme $tt [wv_map {$a - $b} a $cv b $ev] 100e-12 $end max]
+            }
+            set cnd $tag/$t/vr[format %g $vr]/cm1.1
+            lappend out [list vce_max $cnd [tcl::mathfunc::max {*}$m] waves [tcl::mathfunc::min {*}$m]]
+            set kp [wv_map {$a - $b} a [wv_col $w v(refp)] b [wv_col $w v(trp)]]
+            set kn [wv_map {$a - $b} a [wv_col $w v(refn)] b [wv_col $w v(trn)]]
+            set k0 [wv_at $tt $kp 890e-12]; set k1 [wv_at $tt $kp 1690e-12]
+            # wrong: the tap error at the decision edge instead of the next one
+            lappend out [list kick_residual $cnd [expr {abs($k1 - $k0)}] waves [expr {abs([wv_at $tt $kp 910e-12] - $k0)}]]
+            set up [expr {[wv_extreme $tt $kp 900e-12 1290e-12 max] - $k0}]; set dn [expr {$k0 - [wv_extreme $tt $kp 900e-12 1290e-12 min]}]
+            lappend out [list kick_peak $cnd [expr {max($up, $dn)}] waves [expr {min($up, $dn)}]]
+        }
+    }
+    if {"power" in $benches} {
+        set w [wv_read [file join $dir power_$t.wave]]
+        set tt [wv_col $w time]
+        set ph [expr {[wv_avg $tt [wv_map {-$a} a [wv_col $w i(VH)]] 900e-12 3300e-12] * $vh}]
+        set pl [expr {[wv_avg $tt [wv_map {-$a} a [wv_col $w i(VL)]] 900e-12 3300e-12] * $vl}]
+        # the clock: what a driver on VDDH delivers, the source's current out of its + terminal
+        set ick [wv_col $w i(VCK)]
+        set pk [expr {[wv_avg $tt [wv_map {$a < 0 ? -$a : 0.0} a $ick] 900e-12 3300e-12] * $vh}]
+        # (no wrong reduction for power_clock: the part the ideal source takes back is as large)
+        lappend out [list power_clock $tag/$t $pk waves ""] [list power_total $tag/$t [expr {$ph + $pl + $pk}] waves [expr {$ph + $pl}]]
+    }
+    return $out
+}
+
 proc ::crun::main {argv} {
-    variable T_meta; variable od_regen; variable yield_limits
+    variable T_meta; variable od_regen; variable yield_limits; variable ods_resolve; variable vrs_swing
     array set o [list -out "" -dut "" -sch [file join $::here .. xschem comparator.sch] -set tests \
         -seed 1 -runs 30 -mcset nominal -limits [file join $::here comparator.limits] \
         -only {static offset_sys mc resolve regen memory swing neighbour power} -jobs 2 -tag sch -stack 0 -powerdut "" -runsx ""]
@@ -179,14 +377,14 @@ proc ::crun::main {argv} {
         set decks {}
         foreach c $cs {
             set t [dict get $c tag]
-            if {"static" in $o(-only)}     { lappend decks [list static_$t [cbench::deck_static $dut $c]] }
+            if {"static" in $o(-only)}     { lappend decks [list static_$t [cbench::deck_static $dut $c static_$t]] }
             if {"offset_sys" in $o(-only)} { lappend decks [list osys_$t [cbench::deck_offset_sys $dut $c]] }
-            if {"resolve" in $o(-only)}    { lappend decks [list resolve_$t [cbench::deck_resolve $dut $c {0.1 0.025 0.0125}]] }
-            if {"regen" in $o(-only)}      { lappend decks [list regen_$t [cbench::deck_regen $dut $c $od_regen]] }
+            if {"resolve" in $o(-only)}    { lappend decks [list resolve_$t [cbench::deck_resolve $dut $c $ods_resolve resolve_$t]] }
+            if {"regen" in $o(-only)}      { lappend decks [list regen_$t [cbench::deck_regen $dut $c $od_regen regen_$t]] }
             if {"memory" in $o(-only)}     { lappend decks [list memory_$t [cbench::deck_memory $dut $c]] }
-            if {"swing" in $o(-only)}      { foreach vr {-0.35 0 0.35} { lappend decks [list swing_${t}_$vr [cbench::deck_swing $dut $c $vr]] } }
+            if {"swing" in $o(-only)}      { foreach vr $vrs_swing { lappend decks [list swing_${t}_$vr [cbench::deck_swing $dut $c $vr 1.1 swing_${t}_$vr]] } }
             if {"neighbour" in $o(-only)}  { lappend decks [list neigh_$t [cbench::deck_neighbour $dut $c]] }
-            if {"power" in $o(-only)}      { lappend decks [list power_$t [cbench::deck_power [expr {$pdut ne "" ? $pdut : $dut}] $c]] }
+            if {"power" in $o(-only)}      { lappend decks [list power_$t [cbench::deck_power [expr {$pdut ne "" ? $pdut : $dut}] $c power_$t]] }
         }
         # Monte Carlo first (the longest decks): one deck per corner of -mcset, same seed
         set mcdecks {}
@@ -200,9 +398,15 @@ proc ::crun::main {argv} {
     } msg]} { puts stderr "run_bench: $msg"; return 2 }
 
     # ---- collect and derive
-    set res {}
+    set res {}; set sec {}
     dict for {name log} $logs {
         set mct [expr {[string match mc_* $name] ? [string range $name 3 end] : ""}]
+        # second methods echoed by the decks (CHECK lines: the operating point, the DC slope)
+        foreach r [results_of $log CHECK] {
+            lassign $r q cnd v
+            if {$o(-stack) > 0 && $q in {icc_vddh icc_vddl} && [string is double -strict $v]} { set v [expr {$v / double($o(-stack))}] }
+            lappend sec [list $q $o(-tag)/$cnd $v [dict get {icc_vddh op gain dcslope} $q]]
+        }
         foreach r [results_of $log] {
             lassign $r q cnd v
             if {$mct ne ""} { set cnd "$o(-tag)/mc/$mct/$cnd" } else { set cnd "$o(-tag)/$cnd" }
@@ -282,6 +486,14 @@ proc ::crun::main {argv} {
     set all [concat $res $derived]
     set fh [open [file join $out results.txt] w]
     foreach r $all { puts $fh [join $r " "] }
+    close $fh
+    # second methods: the decks' CHECK lines and the waves reduced in Tcl (second_waves)
+    if {[catch {
+        foreach c $cs { lappend sec {*}[second_waves $out $c $o(-tag) $o(-only) [expr {$o(-stack) > 0 ? $o(-stack) : 1}]] }
+    } msg]} { puts stderr "run_bench: second methods: $msg"; return 2 }
+    set fh [open [file join $out second.txt] w]
+    puts $fh "# second methods of the figures in results.txt (run_bench.tcl): quantity condition value method ?wrong reduction?"
+    foreach r $sec { puts $fh [join $r " "] }
     close $fh
     puts "run_bench: [llength $all] results in $out/results.txt ([expr {([clock milliseconds]-$T0)/1000.0}] s)"
     if {$o(-limits) eq ""} { return 0 }
