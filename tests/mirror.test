@@ -138,6 +138,232 @@ test mirror-bench-rc {mirror_p112 extracted RC re-simulation: all limits pass, s
     list $rc [expr {$worst > 0 && $worst < 0.5}] [regexp {MC done: 20 runs, seed 2} [flow::slurp $B/bench_rc/tb_mc.spice]]
 } -result {0 1 1}
 
+# ---------------------------------------------------------------- second methods (issue 28)
+# 1. err_op and V(IN): a second deck on the bench's DUT at each ci corner: no alter, the outputs
+#    held at V(IN) by a VCVS (VO = V(IN) exactly), the reference current read by an ammeter in
+#    series with the current source (not the bench's constant), the rail current by another
+#    (Kirchhoff: rail = reference + outputs), values printed to 12 digits. err2_k = (I_k / I_ref)
+#    / (ratio_k / ratio_0) - 1 with the currents' own signs (n and p alike, no sign handling).
+#    Tolerances: V(IN) 0.5 mV (the bench reads V(IN) with the outputs at 0.6 V, the second deck at
+#    V(IN): the extracted p112's supply track moves it by 10 uV); err_op 2e-4 %-point + 2 % (the
+#    bench holds VO at V(IN) to 6 digits: 1e-5 V x ~10 %/V = 1e-4 %). A doubled or sign-flipped
+#    err_op of the extracted p112 (0.0005 .. 0.004 %) is rejected; the schematic's err_op (< 1e-4
+#    %) is zero within that tolerance, and a factor 2 of it cannot be told from zero.
+# 2. err_win: ngspice's meas max/min of each output's err over the window in the bench's own deck
+#    (raw_<corner>.txt) against the Tcl reduction (mbench::window_worst): the one of larger
+#    magnitude, sign kept; 1e-3 %-point + 1e-4 (6-digit echo). The figures are 1.5 .. 6.5 %:
+#    doubled, sign-flipped, the other extreme (the smaller of max and |min|) and the window
+#    mirrored (the n window on the p mirror) all move it by > 0.1 %.
+# 3. the Monte Carlo: mean and sample sigma recomputed from the per-run values (raw_mc.txt) by this
+#    file's own arithmetic (1e-4); the sigma against the kit's mismatch law (Pelgrom): per um^2 of
+#    gate, sigma_I^2 = (gm/Id x delvto_mm)^2 + factuo_mm^2 (sg13g2_moslv_mismatch.lib), err_k:
+#    sigma^2 (1/A_ref + 1/A_k), A = the summed m w l of the side's devices in the DUT netlist;
+#    gm/Id = ln(1.02) / dV(IN) for 2 % more reference current (second deck, tt). Against 300-run
+#    sigmas the law is within 0.96 .. 1.08 (n12, p112); the per-instance W and L draws (4 and
+#    2 nm, < 0.8 % in quadrature) are left out. Band 0.7 .. 1.43 for a 20- or 30-run sample
+#    sigma (outside with probability ~2 % at 20 runs for a random seed; the seeds are fixed):
+#    twice or half the sigma falls outside.
+source [file join $TOP spec corners.tcl]
+proc spice_val {t} {
+    if {![regexp -nocase {^([-+]?[0-9.]+(?:e[-+]?\d+)?)([fpnumk])?$} $t -> v sfx]} { error "not a SPICE number: '$t'" }
+    return [expr {$v * [dict get {"" 1 f 1e-15 p 1e-12 n 1e-9 u 1e-6 m 1e-3 k 1e3} [string tolower $sfx]]}]
+}
+# the DUT netlist a bench run used (its tt deck's .include)
+proc bench_dut {dir} {
+    set f [lindex [glob -directory $dir tb_tt_*.spice] 0]
+    if {![regexp -line {^\.include (\S+)$} [flow::slurp $f] -> dut]} { error "no .include in $f" }
+    return $dut
+}
+# results.txt of a bench run: dict "quantity condition" -> value
+proc bench_results {dir} {
+    set r {}
+    foreach l [split [flow::slurp [file join $dir results.txt]] \n] { if {[llength $l] == 3} { dict set r "[lindex $l 0] [lindex $l 1]" [lindex $l 2] } }
+    return $r
+}
+# the second deck at one corner: dict vin, ir, irail, i (k -> I_k), and vin2 (2 % more reference current)
+proc second_op {v dut corner dir} {
+    set p [matchgrid::mirror_check [dict get $::mirror_params $v]]
+    set n [expr {[dict get $p type] eq "n"}]
+    set units [dict get [matchgrid::mirror_plan $p] counts]
+    set iref [expr {($n ? 15e-6 : 5e-6) * [dict get $p w] * [dict get $p nf] / [dict get $p l] * [lindex $units 0]}]
+    set s "* second deck of $v: VO = V(IN) by a VCVS, reference current by an ammeter\n.lib cornerMOSlv.lib mos_[dict get $corner mos]\n"
+    append s ".include $dut\n.temp [dict get $corner temp]\n.option rshunt=1e12\nVdd vdd 0 [dict get $corner vddl]\n"
+    append s [expr {$n ? "Iref vdd r $iref\n" : "Iref r 0 $iref\n"}] "Vr r in 0\nEo vo 0 in 0 1\n"
+    set conn {}; set vecs {v(in) i(vr) i(vrail)}
+    foreach pt [flow::subckt_ports $dut $v] {
+        switch -glob -- $pt {
+            IN { lappend conn in }
+            OUT* { set k [string range $pt 3 end]; append s "Vm$k vo o$k 0\n"; lappend conn o$k; lappend vecs i(vm$k) }
+            VC { lappend conn vc; append s "Bvc vc 0 V=v(in)[expr {$n ? "+" : "-"}]0.3\n" }
+            VSS { lappend conn rail; append s "Vrail rail 0 0\n" }
+            VDD { lappend conn rail; append s "Vrail vdd rail 0\n" }
+            default { error "port $pt" }
+        }
+    }
+    append s "X1 [join $conn] $v\n.control\nset numdgt=12\nop\nprint [join $vecs]\nalter iref dc = [expr {$iref * 1.02}]\nop\nlet vin2 = v(in)\nprint vin2\nquit\n.endc\n.end\n"
+    file mkdir $dir
+    set f [file join $dir second_[dict get $corner tag].spice]
+    flow::spit $f $s
+    set log [flow::ngspice $f $dir]
+    if {[regexp {Transient op} $log]} { error "second deck $f: no DC operating point (transient op)" }
+    set r {}
+    foreach {- name val} [regexp -all -inline -line {^(\S+) = (\S+)$} $log] {
+        switch -regexp -matchvar m -- $name {
+            {^v\(in\)$} { dict set r vin $val }
+            {^i\(vr\)$} { dict set r ir $val }
+            {^i\(vrail\)$} { dict set r irail $val }
+            {^i\(vm(\d+)\)$} { dict set r i [lindex $m 1] $val }
+            {^vin2$} { dict set r vin2 $val }
+        }
+    }
+    foreach q {vin ir irail i vin2} { if {![dict exists $r $q]} { error "second deck $f: no $q in its output" } }
+    return $r
+}
+proc err2 {v r k} {
+    set ratio [dict get $::mirror_params $v ratio]
+    return [expr {100 * ([dict get $r i $k] / [dict get $r ir] / (double([lindex $ratio $k]) / [lindex $ratio 0]) - 1)}]
+}
+proc agree_op {bench second} { expr {abs($bench - $second) <= 2e-4 + 0.02 * abs($second)} }
+proc agree_vin {bench second} { expr {abs($bench - $second) <= 5e-4} }
+proc agree_win {bench meas} { expr {abs($bench - $meas) <= 1e-3 + 1e-4 * abs($meas)} }
+proc agree_sigma {sigma law} { expr {$sigma / $law >= 0.7 && $sigma / $law <= 1.43} }
+# ngspice's worst over the window: the meas max or min of larger magnitude
+proc meas_worst {dir tag k} {
+    set raw [flow::slurp [file join $dir raw_$tag.txt]]
+    if {![regexp -line "^RES win_max$k (\\S+)\$" $raw -> mx] || ![regexp -line "^RES win_min$k (\\S+)\$" $raw -> mn]} { error "no meas of the window in $dir/raw_$tag.txt" }
+    return [expr {abs($mx) >= abs($mn) ? $mx : $mn}]
+}
+# the kit's Pelgrom law for output k of a simple (not cascode) mirror: sigma of err_k in %
+proc law_sigma {v dut gmid k} {
+    set p [matchgrid::mirror_check [dict get $::mirror_params $v]]
+    if {[dict get $p casc]} { error "law_sigma: no law here for a cascode mirror" }
+    set t [expr {[dict get $p type] eq "n" ? "nmos" : "pmos"}]
+    set mm [flow::slurp [file join [flow::kit] libs.tech ngspice models sg13g2_moslv_mismatch.lib]]
+    foreach q {delvto factuo} { if {![regexp "\\.param sg13g2_lv_${t}_${q}_mm\\s*=\\s*(\\S+)" $mm -> c($q)]} { error "no ${q}_mm for $t in the kit" } }
+    set area {}
+    foreach l [flow::spice_lines $dut] {
+        set w [regexp -all -inline {\S+} $l]
+        if {![string match -nocase x* [lindex $w 0]] || [lindex $w 5] ne "sg13_lv_$t"} continue
+        set pr [dict create m 1]
+        foreach kv [lrange $w 6 end] { lassign [split $kv =] a b; dict set pr $a $b }
+        set a [expr {[spice_val [dict get $pr m]] * [spice_val [dict get $pr w]] * [spice_val [dict get $pr l]] * 1e12}]
+        set side ""
+        foreach term [list [lindex $w 1] [lindex $w 3]] { set base [lindex [split $term .] 0]; if {$base eq "IN" || [string match OUT* $base]} { set side $base } }
+        if {$side ne ""} { dict set area $side [expr {[dict exists $area $side] ? [dict get $area $side] + $a : $a}] }
+    }
+    set su2 [expr {($gmid * $c(delvto)) ** 2 + $c(factuo) ** 2}]
+    return [expr {100 * sqrt($su2 * (1.0 / [dict get $area IN] + 1.0 / [dict get $area OUT$k]))}]
+}
+# mean and sample sigma of output k's Monte Carlo errors, by this file's own reading of raw_mc.txt
+proc mc_stats {dir k} {
+    set x {}; set n 0
+    foreach l [split [flow::slurp [file join $dir raw_mc.txt]] \n] {
+        incr n
+        if {$l eq ""} continue
+        if {![regexp {^RES mc(\d+) run (\d+) (\S+)$} $l -> kk run e] || ![string is double -strict $e]} { error "raw_mc.txt line $n: '$l'" }
+        if {$kk == $k} { lappend x $e }
+    }
+    set m 0.0; foreach e $x { set m [expr {$m + $e / [llength $x]}] }
+    set q 0.0; foreach e $x { set q [expr {$q + ($e - $m) * ($e - $m)}] }
+    return [list $m [expr {sqrt($q / ([llength $x] - 1))}] [llength $x]]
+}
+set SECOND {}   ;# variant dir -> corner tag -> second deck values
+foreach {v dir} [list mirror_n12 $B/bench_sch mirror_p112 $B/bench_rc] {
+    foreach c [matchgrid::corners::set_of ci] {
+        if {[catch {second_op $v [bench_dut $dir] $c [file join $B second_$v]} r]} { set r [list error $r] }
+        dict set SECOND $v [dict get $c tag] $r
+    }
+}
+test mirror-second-op {second deck (VO = V(IN) by a VCVS, measured reference current) at the three ci corners: V(IN), each output's err_op and the rail current (Kirchhoff) agree with the bench, mirror_n12 schematic and mirror_p112 extracted} -body {
+    set out {}
+    foreach {v dir} [list mirror_n12 $B/bench_sch mirror_p112 $B/bench_rc] {
+        set b [bench_results $dir]
+        set nout [expr {[llength [dict get $mirror_params $v ratio]] - 1}]
+        dict for {tag r} [dict get $SECOND $v] {
+            if {[dict exists $r error]} { lappend out "$v $tag: [dict get $r error]"; continue }
+            set line "$v $tag: vin bench [dict get $b "vin $tag"] second [format %.6f [dict get $r vin]]"
+            if {![agree_vin [dict get $b "vin $tag"] [dict get $r vin]]} { lappend out "$v $tag vin" }
+            set sum [dict get $r ir]
+            for {set k 1} {$k <= $nout} {incr k} {
+                set e [err2 $v $r $k]
+                append line "; err_op OUT$k bench [dict get $b "err_op $tag/OUT$k"] second [format %.6g $e]"
+                if {![agree_op [dict get $b "err_op $tag/OUT$k"] $e]} { lappend out "$v $tag err_op OUT$k" }
+                set sum [expr {$sum + [dict get $r i $k]}]
+            }
+            if {abs(abs($sum) - abs([dict get $r irail])) > 1e-5 * abs([dict get $r irail])} { lappend out "$v $tag rail [dict get $r irail] vs $sum" }
+            puts "  $line"
+        }
+    }
+    set out
+} -result {}
+test mirror-second-win {err_win at the three ci corners: the Tcl reduction of the sweep (results) equals ngspice's meas max/min over the same window in the same deck} -body {
+    set out {}
+    foreach {v dir} [list mirror_n12 $B/bench_sch mirror_p112 $B/bench_rc] {
+        set b [bench_results $dir]
+        set nout [expr {[llength [dict get $mirror_params $v ratio]] - 1}]
+        foreach c [matchgrid::corners::set_of ci] {
+            set tag [dict get $c tag]
+            for {set k 1} {$k <= $nout} {incr k} {
+                set m [meas_worst $dir $tag $k]
+                puts "  $v $tag OUT$k: err_win bench [dict get $b "err_win $tag/OUT$k"] meas $m"
+                if {![agree_win [dict get $b "err_win $tag/OUT$k"] $m]} { lappend out "$v $tag OUT$k" }
+            }
+        }
+    }
+    set out
+} -result {}
+test mirror-second-mc {Monte Carlo: mean and sigma equal this file's recomputation from the per-run values; each output's sigma within 0.7 .. 1.43 of the kit's mismatch law (gm/Id from the second deck at tt)} -body {
+    set out {}
+    foreach {v dir} [list mirror_n12 $B/bench_sch mirror_p112 $B/bench_rc] {
+        set b [bench_results $dir]
+        set dut [bench_dut $dir]
+        set r [dict get $SECOND $v tt_typ_typ_T27_Lnom_Hnom]
+        set gmid [expr {log(1.02) / abs([dict get $r vin2] - [dict get $r vin])}]
+        set nout [expr {[llength [dict get $mirror_params $v ratio]] - 1}]
+        for {set k 1} {$k <= $nout} {incr k} {
+            lassign [mc_stats $dir $k] m sd nr
+            set law [law_sigma $v $dut $gmid $k]
+            set sg [dict get $b "sigma_mc OUT$k"]
+            puts [format "  %s OUT%d: mean %.4f (own %.4f), sigma %.4f (own %.4f, %d runs), law %.3f %% (gm/Id %.2f /V): ratio %.2f" $v $k [dict get $b "mean_mc OUT$k"] $m $sg $sd $nr $law $gmid [expr {$sg / $law}]]
+            lappend out [expr {abs([dict get $b "mean_mc OUT$k"] - $m) <= 1e-4 * $sd}] [expr {abs($sg - $sd) <= 1e-4 * $sd}] [agree_sigma $sg $law]
+        }
+    }
+    set out
+} -result {1 1 1 1 1 1 1 1 1}
+test mirror-second-faults {planted faults: each comparison rejects the bench's figure doubled and sign-flipped (err_op of the extracted p112, V(IN), err_win, sigma halved too), err_win's other extreme (the smaller of max and |min|) and err_win of the mirrored window (the n window on the p mirror)} -body {
+    set out {}
+    set v mirror_p112; set dir $B/bench_rc
+    set b [bench_results $dir]
+    interp create mbk
+    mbk eval [list set argv {}]
+    mbk eval [list source [file join $CELL bench run_bench.tcl]]
+    foreach c [matchgrid::corners::set_of ci] {
+        set tag [dict get $c tag]
+        set r [dict get $SECOND $v $tag]
+        foreach k {1 2} {
+            set x [dict get $b "err_op $tag/OUT$k"]; set e [err2 $v $r $k]
+            lappend out [agree_op [expr {2 * $x}] $e] [agree_op [expr {-$x}] $e]
+            set w [dict get $b "err_win $tag/OUT$k"]; set m [meas_worst $dir $tag $k]
+            set raw [flow::slurp [file join $dir raw_$tag.txt]]
+            regexp -line "^RES win_max$k (\\S+)\$" $raw -> mx; regexp -line "^RES win_min$k (\\S+)\$" $raw -> mn
+            set other [expr {abs($mx) >= abs($mn) ? $mn : $mx}]
+            set mirrored [dict get [mbk eval [list mbench::window_worst [file join $dir sweep_$tag.txt] [dict get $b "vin $tag"] 2 -0.15 0.25]] $k]
+            lappend out [agree_win [expr {2 * $w}] $m] [agree_win [expr {-$w}] $m] [agree_win $other $m] [agree_win $mirrored $m]
+        }
+        set vin [dict get $b "vin $tag"]
+        lappend out [agree_vin [expr {2 * $vin}] [dict get $r vin]] [agree_vin [expr {-$vin}] [dict get $r vin]]
+    }
+    interp delete mbk
+    set r [dict get $SECOND $v tt_typ_typ_T27_Lnom_Hnom]
+    set gmid [expr {log(1.02) / abs([dict get $r vin2] - [dict get $r vin])}]
+    foreach k {1 2} {
+        set law [law_sigma $v [bench_dut $dir] $gmid $k]
+        set sg [dict get $b "sigma_mc OUT$k"]
+        lappend out [agree_sigma [expr {2 * $sg}] $law] [agree_sigma [expr {0.5 * $sg}] $law]
+    }
+    set out
+} -result [lrepeat 46 0]
+
 # ---------------------------------------------------------------- negative controls
 test mirror-ctl-dummy-removed {a dummy finger removed: the matched-group checker fails} -body {
     set v mirror_n12

@@ -22,6 +22,10 @@
 #   sigma_mc    standard deviation of err_mc (per output)
 #   vin         V(IN) at each corner (information; limits wide)
 # Also writes DIR/sweep_<corner>.txt (VO, err per output) and DIR/mc.txt for the datasheet plots.
+# DIR/raw_<corner>.txt also holds ngspice's own reduction of the same sweep (meas max/min of each
+# output's err over the window: "RES win_max<k>", "RES win_min<k>"), a second code path for err_win
+# that tests/mirror.test compares with the Tcl reduction (mbench::window_worst).
+# Sourcing this file defines the procs and runs nothing (tests/mirror_kat.test).
 # Exit 0 pass, 1 a limit failed, 2 a tool or input error.
 
 set here [file dirname [file normalize [info script]]]
@@ -46,6 +50,12 @@ proc mbench::deck_head {p dut cell ports corner ratio lib} {
     set iref [expr {$iu * [lindex $units 0]}]
     set s "* mirror bench [dict get $p name] [dict get $corner tag]\n"
     append s ".lib cornerMOSlv.lib $lib\n.include $dut\n.temp [dict get $corner temp]\n"
+    # a DC path (1 Tohm) on every node: an extracted netlist can hold nodes that only capacitors
+    # touch (mirror_p112_rc: an nwell piece). Without it the operating point is singular, ngspice
+    # falls back to a transient op that stops short of the DC solution, and err_op came out
+    # -0.21 % where the DC solution gives 0.0006 % (found by the second deck of tests/mirror.test).
+    # 1 Tohm draws ~1 pA per node against >= 10 uA currents (1e-7).
+    append s ".option rshunt=1e12\n"
     append s "Vdd vdd 0 $vdd\n"
     if {$n} { append s "Iref vdd in $iref\n" } else { append s "Iref in 0 $iref\n" }
     append s "Vsw vo 0 [expr {$n ? 0.6 : $vdd - 0.6}]\n"
@@ -70,6 +80,33 @@ proc mbench::errexpr {p k iref ratio} {
     set r [expr {double([lindex $ratio $k]) / [lindex $ratio 0]}]
     set i [expr {$n ? "i(vm$k)" : "(-i(vm$k))"}]
     return "(100*($i/$iref/$r - 1))"
+}
+
+# err_win of each output: the err of largest magnitude (sign kept) over the sweep points with
+# VO - vin in [lo, hi] (1 nV slack). file: the deck's wrdata, "VO err_1 VO err_2 .." per line.
+# Returns a dict k -> err. A line that is not 2 x nout numbers is an error naming the line; so is
+# an output without a point in the window.
+proc mbench::window_worst {file vin nout lo hi} {
+    set worst {}
+    set n 0
+    foreach line [split [flow::slurp $file] \n] {
+        incr n
+        if {[string trim $line] eq ""} continue
+        set w [regexp -all -inline {\S+} $line]
+        if {[llength $w] != 2 * $nout || [llength [lsearch -all -not -regexp $w {^[-+]?[0-9.]+([eE][-+]?[0-9]+)?$}]]} {
+            error "[file tail $file] line $n is not [expr {2 * $nout}] numbers: '$line'"
+        }
+        set vo [lindex $w 0]
+        if {$vo - $vin < $lo - 1e-9 || $vo - $vin > $hi + 1e-9} continue
+        for {set k 1} {$k <= $nout} {incr k} {
+            set e [lindex $w [expr {2 * $k - 1}]]
+            if {![dict exists $worst $k] || abs($e) > abs([dict get $worst $k])} { dict set worst $k $e }
+        }
+    }
+    for {set k 1} {$k <= $nout} {incr k} {
+        if {![dict exists $worst $k]} { error "[file tail $file] has no point of OUT$k in the window V(IN) $lo .. $hi V" }
+    }
+    return $worst
 }
 
 proc mbench::main {argv} {
@@ -116,7 +153,15 @@ proc mbench::main {argv} {
         append s "dc vsw 0.05 $vdd 0.01\n"
         set cols {}
         for {set k 1} {$k <= $nout} {incr k} { append s "let s$k = [errexpr $p $k $iref $ratio]\n"; lappend cols s$k }
-        append s "wrdata [file join $out sweep_$tag.txt] [join $cols]\nquit\n.endc\n.end\n"
+        append s "wrdata [file join $out sweep_$tag.txt] [join $cols]\n"
+        # ngspice's own reduction of the window (second code path, compared by tests/mirror.test)
+        lassign [expr {$n ? {-0.15 0.25} : {-0.25 0.15}}] lo hi
+        append s "let wlo = \$vin_s + ($lo)\nlet whi = \$vin_s + ($hi)\n"
+        for {set k 1} {$k <= $nout} {incr k} {
+            append s "meas dc wmax$k max s$k from=\$&wlo to=\$&whi\nmeas dc wmin$k min s$k from=\$&wlo to=\$&whi\n"
+            append s "echo RES win_max$k \$&wmax$k >> [file join $out raw_$tag.txt]\necho RES win_min$k \$&wmin$k >> [file join $out raw_$tag.txt]\n"
+        }
+        append s "quit\n.endc\n.end\n"
         flow::spit [file join $out tb_$tag.spice] $s
         if {[catch {flow::ngspice [file join $out tb_$tag.spice] $out} log]} { die 2 $log }
         set log [flow::slurp [file join $out raw_$tag.txt]]
@@ -127,20 +172,8 @@ proc mbench::main {argv} {
             lappend res [list err_op $tag/OUT$k $e]
         }
         # window: VO - V(IN) in [-0.15, +0.25] (n) or [-0.25, +0.15] (p)
-        lassign [expr {$n ? {-0.15 0.25} : {-0.25 0.15}}] lo hi
-        set worst {}
-        foreach line [split [flow::slurp [file join $out sweep_$tag.txt]] \n] {
-            set w [regexp -all -inline {\S+} $line]
-            if {[llength $w] < 2 * $nout} continue
-            set vo [lindex $w 0]
-            if {$vo - $vin < $lo - 1e-9 || $vo - $vin > $hi + 1e-9} continue
-            for {set k 1} {$k <= $nout} {incr k} {
-                set e [lindex $w [expr {2 * $k - 1}]]
-                if {![dict exists $worst $k] || abs($e) > abs([dict get $worst $k])} { dict set worst $k $e }
-            }
-        }
+        if {[catch {window_worst [file join $out sweep_$tag.txt] $vin $nout $lo $hi} worst]} { die 2 "$tag: $worst" }
         for {set k 1} {$k <= $nout} {incr k} {
-            if {![dict exists $worst $k]} { die 2 "sweep of $tag has no point in the window" }
             lappend res [list err_win $tag/OUT$k [dict get $worst $k]]
         }
     }
