@@ -24,6 +24,8 @@ file mkdir $B
 set CELL [file join $TOP cells tgate]
 set tgate_params {}
 source [file join $CELL cell.tcl]
+# the bench's procs (tbench::second and its readers, issue 28); it runs only as a script
+source [file join $CELL bench run_bench.tcl]
 
 proc ok_steps {res} {
     set bad {}
@@ -81,9 +83,15 @@ proc variant_limits {lf v counts out} {
     flow::spit $out $txt
     return $out
 }
+# a results.txt as a dict "quantity,key" -> value; a line that is not three words stops
 proc results {f} {
-    set r {}
-    foreach l [split [flow::slurp $f] \n] { if {[llength $l] >= 3} { dict set r [lindex $l 0],[lindex $l 1] [lindex $l 2] } }
+    set r {}; set i 0
+    foreach l [split [flow::slurp $f] \n] {
+        incr i
+        if {[string trim $l] eq ""} continue
+        if {[llength $l] != 3} { error "$f line $i cannot be read: '$l'" }
+        dict set r [lindex $l 0],[lindex $l 1] [lindex $l 2]
+    }
     return $r
 }
 
@@ -115,7 +123,7 @@ test tgate-signoff {tgate_m (the spec's 32 um switch): every sign-off step passe
 
 # the extracted R+C bench at the ci corners (about 45 s) runs in the background from here on
 set ci_tags [lmap c [matchgrid::corners::set_of ci] {dict get $c tag}]
-if {[selected tgate-bench-rc]} {
+if {[selected tgate-bench-rc tgate-second-rc tgate-second-faults]} {
     bench_start bench_rc -variant tgate_m -dut rc -layout $B/tgate_m -out $B/bench_rc -corners ci \
         -limits [file join $CELL bench tgate_spec.limits]
 }
@@ -175,6 +183,111 @@ test tgate-bench-rc {tgate_m extracted R+C at the ci corners against tgate_spec.
     list [ledger::incomplete $rc $txt $d [file join $d limits.txt] $ci_tags] [ledger::foreign_fails $txt tgate/test/bench_rc/results.txt] $crc \
         [regexp {checker: (\d+) checked, \1 passed, 0 failed} $ctxt]
 } -result {{} {} 0 1}
+
+# ---------------------------------------------------------------- second methods (issue 28)
+# Every figure of the benches above (ron_1v0, ron_max, settle and its two directions, ped and
+# ped_nodum at 0.8/1.0/1.2 V, ped_gain, ft: the datasheet docs/tgate.md and the ledger's
+# switch_settle, the settle of bench_rc) found a second way at every corner the bench ran
+# (tbench::second, cells/tgate/bench/run_bench.tcl): Ron from a second deck of DC operating points
+# (IN and OUT held by grounded sources, V/I, the largest and the 1.0 V point taken in Tcl); the
+# transient figures in Tcl from the wrdata waves of the same runs (the sampling instant found on
+# the clock wave, the pedestal and the feedthrough levels as means over 200 ps, the input levels
+# from the wave, not the deck's parameters).
+# Tolerances (|bench - second| <= abs + rel |second|): Ron 0.5 % (0.04 % seen: the ops and the dc
+# sweep solve the same circuit); settle and its directions 5 uV + 0.5 %, ped 5 uV + 1 %, ped_gain
+# 2e-5 + 1 %, ft 1e-4 + 1 % (seen: 1 uV, 2 uV, 1e-5 relative, 0.03 %). The smallest figures
+# (ff settle 3 mV, ss ped at 0.8 V 74 uV, ped_gain 0.0037, ft 0.032, Ron 78 ohm) stay 10x above
+# the tolerance, so a factor 2 and a sign fail; so do the smaller direction's error for the worst
+# one, the least Ron of the window for the largest, and each figure taken at the other clock
+# edge (tgate-second-faults plants each).
+set tol_tg {ron_1v0 {0 0.005} ron_max {0 0.005} settle {5e-6 0.005} settle_up {5e-6 0.005} settle_dn {5e-6 0.005}
+            ped {5e-6 0.01} ped_nodum {5e-6 0.01} ped_gain {2e-5 0.01} ft {1e-4 0.01}}
+# {q key bench second} of every figure of a bench directory at one corner
+proc tgate_pairs {d c} {
+    set tag [dict get $c tag]
+    set r [results $d/results.txt]
+    set raw [tbench::read_raw $d/raw_$tag.txt]
+    set s [tbench::second $d $tag [dict get $c vddl]]
+    set n [tbench::second $d $tag [dict get $c vddl] nodum_]
+    set p {}
+    foreach q {ron_1v0 ron_max settle ped_gain ft} { lappend p [list $q $tag [dict get $r $q,$tag] [dict get $s $q]] }
+    foreach q {settle_up settle_dn} { lappend p [list $q $tag [dict get $raw $q] [dict get $s $q]] }
+    foreach x {0.8 1.0 1.2} {
+        lappend p [list ped $tag/in$x [dict get $r ped,$tag/in$x] [dict get $s ped_$x]]
+        lappend p [list ped_nodum $tag/in$x [dict get $r ped_nodum,$tag/in$x] [dict get $n ped_$x]]
+    }
+    return $p
+}
+# the pairs that disagree beyond the tolerance of their quantity
+proc tgate_xcheck {pairs} {
+    global tol_tg
+    set bad {}
+    foreach p $pairs {
+        lassign $p q k a b
+        if {![dict exists $tol_tg $q]} { error "tgate_xcheck: no tolerance for $q" }
+        lassign [dict get $tol_tg $q] abs rel
+        if {![string is double -strict $a] || abs($a - $b) > $abs + $rel * abs($b)} { lappend bad "$q $k: bench $a, second $b" }
+    }
+    return $bad
+}
+proc tgate_second {d corners} {
+    set bad {}
+    foreach c $corners {
+        set p [tgate_pairs $d $c]
+        foreach x $p { if {[lindex $x 0] in {ron_max settle ped_gain ft}} { puts [format "  %s %-9s %-28s bench %-11s second %.6g" [file tail $d] [lindex $x 0] [lindex $x 1] [lindex $x 2] [lindex $x 3]] } }
+        lappend bad {*}[tgate_xcheck $p]
+    }
+    return $bad
+}
+test tgate-second-sch {second method: every figure of the schematic bench (bench_sch) at the ci corners agrees with the Ron operating points and the Tcl reductions of its waves} -body {
+    tgate_second $B/bench_sch [matchgrid::corners::set_of ci]
+} -result {}
+test tgate-second-c {second method: every figure of the extracted C bench (bench_c, tt) agrees} -body {
+    tgate_second $B/bench_c [matchgrid::corners::set_of nominal]
+} -result {}
+test tgate-second-rc {second method: every figure of the extracted R+C bench (bench_rc: the ledger's switch_settle) at the ci corners agrees} -body {
+    bench_wait bench_rc
+    tgate_second $B/bench_rc [matchgrid::corners::set_of ci]
+} -result {}
+test tgate-second-faults {planted faults, bench_rc at ss: each figure x2 and negated, the smaller direction's settling error for the worst, the least Ron over the window for the largest and the 0.8 V Ron for the 1.0 V one, settle and ped taken at the other clock edge: every one rejected} -body {
+    bench_wait bench_rc
+    set d $B/bench_rc
+    set c [lindex [matchgrid::corners::set_of ci] 1]
+    set tag [dict get $c tag]
+    set vdd [dict get $c vddl]
+    set pairs [tgate_pairs $d $c]
+    set wrong {}
+    foreach p $pairs {
+        lassign $p q k a b
+        lappend wrong [list x2 $q $k [expr {2 * $a}] $b] [list neg $q $k [expr {-$a}] $b]
+    }
+    set s [tbench::second $d $tag $vdd]
+    # the least of the reductions
+    lappend wrong [list least settle $tag [expr {min(abs([dict get $s settle_up]), abs([dict get $s settle_dn]))}] [dict get $s settle]]
+    set rons {}
+    foreach l [split [string trim [flow::slurp $d/ronop_$tag.txt]] \n] { lassign $l - vi vo io; lappend rons [expr {($vi - $vo) / $io}] }
+    lappend wrong [list least ron_max $tag [lindex [lsort -real $rons] 0] [dict get $s ron_max]]
+    lappend wrong [list other ron_1v0 $tag [lindex $rons 0] [dict get $s ron_1v0]]
+    # the other clock edge: 20 ps before the window's rising edge (settle), before the falling one (ped)
+    foreach dir {up dn} {
+        set w [tbench::wave_read $d/wave_settle_${dir}_$tag.txt]
+        set tr ""; set pt ""
+        foreach {t a b ck} $w { if {$pt ne "" && $pc < $vdd / 2 && $ck >= $vdd / 2} { set tr $t }; set pt $t; set pc $ck }
+        set ts [expr {$tr - 20e-12}]
+        lappend wrong [list other settle_$dir $tag [expr {[tbench::at $w 2 $ts] - [tbench::at $w 1 $ts]}] [dict get $s settle_$dir]]
+    }
+    foreach x {0.8 1.0 1.2} {
+        set w [tbench::wave_read $d/wave_ped_${x}_$tag.txt]
+        set ts [expr {[tbench::last_fall $w $vdd] - 20e-12}]
+        lappend wrong [list other ped $tag/in$x [expr {[tbench::at $w 2 $ts] - [tbench::at $w 1 $ts]}] [dict get $s ped_$x]]
+    }
+    set accepted {}
+    foreach x $wrong {
+        lassign $x how q k a b
+        if {![llength [tgate_xcheck [list [list $q $k $a $b]]]]} { lappend accepted "$how $q $k ($a for $b)" }
+    }
+    list [llength $wrong] $accepted [tgate_xcheck $pairs]
+} -result {34 {} {}}
 
 # a selection of tests (-match) leaves the background bench running: collect it before the end
 foreach name [array names ::job] { bench_wait $name }

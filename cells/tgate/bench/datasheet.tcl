@@ -13,10 +13,18 @@ source [file join $here .. cell.tcl]
 set variants [expr {$o(-variants) ne "" ? $o(-variants) : [dict keys $tgate_params]}]
 set b [file normalize $o(-build)]; set docs [file normalize $o(-docs)]
 file mkdir $docs
+# a bench's results.txt as a dict "quantity,key" -> value (empty when there is no file: the table
+# shows "-"); a line that is not three words stops the datasheet with an error naming it
 proc results {f} {
     set r {}
     if {![file exists $f]} { return $r }
-    foreach l [split [flow::slurp $f] \n] { if {[llength $l] >= 3} { dict set r [lindex $l 0],[lindex $l 1] [lindex $l 2] } }
+    set i 0
+    foreach l [split [flow::slurp $f] \n] {
+        incr i
+        if {[string trim $l] eq ""} continue
+        if {[llength $l] != 3} { error "$f line $i cannot be read: '$l'" }
+        dict set r [lindex $l 0],[lindex $l 1] [lindex $l 2]
+    }
     return $r
 }
 proc g {r k {f %.1f} {scale 1}} { if {[dict exists $r $k]} { return [format $f [expr {[dict get $r $k] * $scale}]] }; return - }
