@@ -177,7 +177,7 @@ proc ::crun::wv_at {t y at} {
         if {$t1 >= $at} {
             set t0 [lindex $t [expr {$i-1}]]; set y0 [lindex $y [expr {$i-1}]]; set y1 [lindex $y $i]
             if {$t1 == $t0} { return $y1 }
-            return [expr {$y0 + ($y1 - $y0) * ($at - $t0) / ($t1 - $t0)}]
+            return [expr {$y0 + ($y1 - $y0) * double($at - $t0) / ($t1 - $t0)}]
         }
     }
     return [lindex $y end]
@@ -192,7 +192,7 @@ proc ::crun::wv_cross {t y level dir from} {
         if {$tc <= $from} continue
         set yc [lindex $y $i]
         set hit [expr {$dir eq "rise" ? ($yp < $level && $yc >= $level) : ($yp > $level && $yc <= $level)}]
-        if {$hit} { return [expr {$tp + ($level - $yp) * ($tc - $tp) / ($yc - $yp)}] }
+        if {$hit} { return [expr {$tp + double($level - $yp) * ($tc - $tp) / ($yc - $yp)}] }
         set tp $tc; set yp $yc
     }
     return ""
