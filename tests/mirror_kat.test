@@ -78,6 +78,14 @@ test mirror_kat-2.1 {datasheet worst_win: the worst err_win over the corners of 
          [ds eval [list worst_win $p 3]] [catch {ds eval [list worst_win {{tt/OUT1 1.0} {ss/OUT1 x}} 1]} m] $m
 } -result {-6.5 -6.5 9.9 - 1 {err_win ss/OUT1: not a number: 'x'}}
 
+test mirror_kat-2.2 {the datasheet's reader of results.txt: three words per line, else an error naming the line} -body {
+    set f [file join $work res.txt]
+    flow::spit $f "err_win tt/OUT1 -6.5\nerr_win ss/OUT1 2.0\n\nerr_win ff/OUT1\n"
+    set g [file join $work res_ok.txt]
+    flow::spit $g "err_win tt/OUT1 -6.5\nerr_win ss/OUT1 2.0\nvin tt 0.6\n"
+    list [catch {ds eval [list results $f]} m] $m [ds eval [list results $g]]
+} -result {1 {res.txt line 4 is not '<quantity> <condition> <value>': 'err_win ff/OUT1'} {err_win {{tt/OUT1 -6.5} {ss/OUT1 2.0}} vin {{tt 0.6}}}}
+
 # ---------------------------------------------------------------- the whole bench on stub mirrors
 # A stub with the variant's ports: V(IN) held by a source (the bench's reference current flows
 # into it), each output an ideal current source I_k = Iref (ratio_k / ratio_0) (1 + err(x) / 100)

@@ -6,11 +6,17 @@ set top  [file normalize [file join $here .. .. ..]]
 source [file join $top flow flow.tcl]
 namespace eval matchgrid {}
 foreach f {tap place mos mirror} { source [file join $top lib matchgrid $f.tcl] }
+# a bench's results.txt: dict quantity -> list of {condition value}; a line that is not
+# "<quantity> <condition> <value>" is an error naming it (none when the file is missing)
 proc results {f} {
     set r {}
     if {![file exists $f]} { return $r }
+    set n 0
     foreach l [split [flow::slurp $f] \n] {
-        if {[llength $l] >= 3} { dict lappend r [lindex $l 0] [list [lindex $l 1] [lindex $l 2]] }
+        incr n
+        if {[string trim $l] eq ""} continue
+        if {[catch {llength $l} nw] || $nw != 3} { error "[file tail $f] line $n is not '<quantity> <condition> <value>': '$l'" }
+        dict lappend r [lindex $l 0] [list [lindex $l 1] [lindex $l 2]]
     }
     return $r
 }
