@@ -481,6 +481,51 @@ test comparator-second-3 {second method of the bisection thresholds (offset_sys,
     list [llength $want] $bad
 } -result {27 {}}
 
+test comparator-second-4 {Monte Carlo sigma (no second simulation: see above): offset_mc_sigma and offset_pre_mc_sigma of results.txt recomputed here from the per-run offsets run_bench wrote (mc_offsets_<corner>.txt, and the offset_mc run lines of results.txt), within the 4 digits it prints, at every ci corner; a sigma x2 or of the other column is rejected} -body {
+    set r [read_results $OUT/pex/results.txt]
+    set bad {}
+    foreach c [matchgrid::corners::set_of ci] {
+        set t [dict get $c tag]
+        set a {}; set b {}; set k 0
+        foreach l [split [rfile $OUT/pex/mc_offsets_$t.txt] \n] {
+            incr k
+            if {[string match #* $l] || [string trim $l] eq ""} continue
+            if {[llength $l] != 2 || ![string is double -strict [lindex $l 0]] || ![string is double -strict [lindex $l 1]]} {
+                error "mc_offsets_$t.txt line $k: cannot read '$l'"
+            }
+            lappend a [lindex $l 0]; lappend b [lindex $l 1]
+        }
+        set runs {}
+        dict for {key v} $r { if {[lindex $key 0] eq "offset_mc" && [string match pex/mc/$t/run* [lindex $key 1]]} { lappend runs $v } }
+        # sample standard deviation, two passes
+        set sd {}
+        foreach xs [list $a $b $runs] {
+            set m 0.0; foreach x $xs { set m [expr {$m + $x}] }; set m [expr {$m / [llength $xs]}]
+            set q 0.0; foreach x $xs { set q [expr {$q + ($x - $m) * ($x - $m)}] }
+            lappend sd [expr {sqrt($q / ([llength $xs] - 1))}]
+        }
+        lassign $sd sa sb sr
+        set ma [dict get $r "offset_mc_sigma pex/mc/$t"]; set mb [dict get $r "offset_pre_mc_sigma pex/mc/$t"]
+        puts [format "comparator-second-4: %s: sigma %.4g / %.4g mV (reported %.4g / %.4g), %d runs" $t [expr {$sa*1e3}] [expr {$sb*1e3}] [expr {$ma*1e3}] [expr {$mb*1e3}] [llength $a]]
+        set ok [expr {abs($sa - $ma) <= 1e-3 * $ma && abs($sb - $mb) <= 1e-3 * $mb && abs($sr - $sa) <= 1e-9 && [llength $runs] == [llength $a]}]
+        # planted: x2, the other column
+        set f1 [expr {abs($sa - 2.0 * $ma) <= 1e-3 * $ma}]; set f2 [expr {abs($sa - $mb) <= 1e-3 * $ma}]
+        if {!$ok || $f1 || $f2} { lappend bad "$t: ok $ok, x2 passes $f1, other column passes $f2" }
+    }
+    set bad
+} -result {}
+
+test comparator-worst-1 {known answers of vce_worst (the largest vce_max over the taps and corners of a results file, judged by comparator-vce-1): the largest first, last and in the middle} -body {
+    set out {}
+    foreach vs {{1.42 1.31 1.40} {1.31 1.40 1.42} {1.31 1.42 1.40}} {
+        set txt "icc_vddh x/tt 1e-4\n"
+        foreach v $vs vr {-0.35 0 0.35} { append txt "vce_max x/tt/vr$vr/cm1.1 $v\nvcb_max x/tt/vr$vr/cm1.1 1.9\n" }
+        set fh [open $OUT/vce_kat.txt w]; puts -nonewline $fh $txt; close $fh
+        lappend out [vce_worst $OUT/vce_kat.txt]
+    }
+    set out
+} -result {1.42 1.42 1.42}
+
 test comparator-vce-1 {npn Vce cross-check on the extracted middle slice at vce_worst (ff/bcs, -40 C, high supplies): the swing bench's worst Vce (transient, three cycles, three taps) is at most 1.5 V, and a second method, the DC operating point with the latch in reset at both extreme taps and both full-scale inputs (max collector minus min emitter over both pairs), lies within 0.3 V below it and not above it} -body {
     source $CELL/bench/decks.tcl
     set c [lindex [matchgrid::corners::set_of vce_worst] 0]

@@ -119,10 +119,14 @@ proc ::crun::clean_floating_caps {in out} {
     return $out
 }
 
+# the "<kind> quantity condition ?value?" lines of a log; a line of that kind that does not read
+# so stops with an error that names it (it was skipped: its figure then went missing unexplained)
 proc ::crun::results_of {log {kind RESULT}} {
     set out {}
     foreach l [split $log \n] {
-        if {[regexp "^$kind (\\S+) (\\S+) ?(\\S*)\\s*\$" $l -> q cnd v]} { lappend out [list $q $cnd $v] }
+        if {![string match "$kind *" $l]} continue
+        if {![regexp "^$kind (\\S+) (\\S+) ?(\\S*)\\s*\$" $l -> q cnd v]} { error "results_of: cannot read the line '$l'" }
+        lappend out [list $q $cnd $v]
     }
     return $out
 }
@@ -399,6 +403,7 @@ proc ::crun::main {argv} {
 
     # ---- collect and derive
     set res {}; set sec {}
+    if {[catch {
     dict for {name log} $logs {
         set mct [expr {[string match mc_* $name] ? [string range $name 3 end] : ""}]
         # second methods echoed by the decks (CHECK lines: the operating point, the DC slope)
@@ -416,6 +421,7 @@ proc ::crun::main {argv} {
             lappend res [list $q $cnd $v]
         }
     }
+    } msg]} { puts stderr "run_bench: $msg"; return 2 }
     set derived {}
     # tau and metastability per corner (regen): tau from the exponential growth (30 -> 300 mV of
     # latch differential) at od_regen; the decision time t_d(od) = t0 - tau*ln(od) extrapolated to
