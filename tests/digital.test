@@ -357,6 +357,57 @@ test digital-4.8 {case c-timing-load: on the drawn switch at speed_worst the sho
     list [expr {abs($w - 103.5) <= 3}] [expr {abs($k - 7.0) <= 1}] $st
 } {1 1 {{NOT MET} 1 {NOT MET} 1}}
 
+# ---- the timing figures by a second method (issue 28): tb_timing.tcl also measures every figure
+# with ngspice's own measures on the raw waves of the same run (second_deck: its own crossings,
+# pairing and reductions in the control language), writes them to second.txt and compares
+# (second_disagree): order_ok and sel_ok at every corner, power within 1 %, and where both methods
+# find the train in order every time within 0.5 ps; a disagreement is a FAIL line of the bench
+# (digital-4.3 fails on it too). At ss, 85 C, VDDL low the train is out of order (PB0 stays high in
+# most cycles): its other figures are those of a broken train and are not compared there.
+proc compare_files {first second} {
+    set rc [catch {exec $::tclsh $::tbt -compare [list $first $second] 2>@1} out opts]
+    if {$rc} { set rc [lindex [dict get $opts -errorcode] 2] }
+    return [list $rc [lsearch -all -inline [split $out \n] "FAIL second method:*"]]
+}
+test digital-4.9 {second method: at every ci corner the ngspice measures of the raw waves agree with the bench's figures (all figures at the corners in order, order_ok and sel_ok everywhere)} {
+    lassign [bench_wait tb_timing] rc out
+    set d [file join $work tb_timing]
+    foreach l [split [flow::slurp [file join $d second.txt]] \n] { if {![string match #* $l]} { puts "second method: $l (bench: [value $d [lindex $l 0] [lindex $l 1]])" } }
+    list [regexp {second method \(ngspice measures of the raw waves\): 0 disagreements at 3 corners \(every figure compared at the 2 in order\)} $out] \
+        [compare_files [file join $d results.txt] [file join $d second.txt]]
+} {1 {0 {}}}
+test digital-4.10 {second method, negative control: with two timing outputs swapped it too finds the train out of order} {
+    lassign [bench_wait tb_timing_swap] rc out
+    list [value [file join $work tb_timing_swap] order_ok] [regexp {second method .*: 0 disagreements at 1 corners} $out] \
+        [lindex [regexp -all -inline -line "^order_ok $tt (\\S+)" [flow::slurp [file join $work tb_timing_swap second.txt]]] 1]
+} {0 1 0}
+test digital-4.11 {planted faults: the comparison fails a doubled gap, a skew of the wrong sign, the shortest window reported as the longest, a P rise taken for its fall, a nan, a missing figure and another order verdict, at tt and at ff} {
+    bench_wait tb_timing
+    set d [file join $work tb_timing]
+    set lines [split [string trim [flow::slurp [file join $d results.txt]]] \n]
+    set out {}
+    foreach tag {tt_T27_Lnom ff_T-40_Lhigh} {
+        set v [dict create]
+        foreach l $lines { lassign $l q c x; if {$c eq $tag} { dict set v $q $x } }
+        foreach plant [list \
+            [list gap_sw [expr {2 * [dict get $v gap_sw]}]] \
+            [list skew [expr {-[dict get $v skew]}]] \
+            [list width_max [dict get $v width_min]] \
+            [list gap_p [expr {[dict get $v gap_p] + [dict get $v width_min]}]] \
+            [list np_skew nan] \
+            [list gap_pb ""] \
+            [list order_ok 0]] {
+            lassign $plant q x
+            set bad [file join $work planted_results.txt]
+            set t [lmap l $lines {expr {[lindex $l 0] eq $q && [lindex $l 1] eq $tag ? ($x eq "" ? [continue] : "$q $tag $x") : $l}}]
+            flow::spit $bad [join $t \n]\n
+            lassign [compare_files $bad [file join $d second.txt]] rc f
+            lappend out [list $rc [llength $f] [string match "*$tag $q*" [lindex $f 0]]]
+        }
+    }
+    lsort -unique $out
+} {{1 1 1}}
+
 test digital-5.1 {truth table at speed at tt: 16 codes and the 28 near-transition bubbles (extracted, every limit met at tt)} {
     lassign [bench_wait tb_encoder] rc out secs
     report tb_encoder $rc $out $secs

@@ -18,6 +18,12 @@
 #             control: the order check must fail).
 #   -tags:    only the corners with these tags (e.g. "tt_T27_Llow ss_T85_Lnom"), for diagnosis.
 #   -period:  CLK period (default 400e-12: 2.5 GHz, 5 GS/s); widths/gaps scale, limits do not.
+#   tclsh tb_timing.tcl -analyse WAVEFILE ?-vdd 1.2?   the analysis alone on a wave file
+#   tclsh tb_timing.tcl -second RAWFILE ?-vdd 1.2?     the second method alone on a raw file
+#   tclsh tb_timing.tcl -compare {RESULTS SECOND}       the two methods' files compared
+# Second method (issue 28): every figure is also measured by ngspice on the raw waves of the same
+# run (second_deck) into second.txt; the bench compares the two (second_disagree) and fails with
+# "FAIL second method: ..." lines when they disagree.
 # Clock: CLK/CLKB complementary, 2.5 GHz, 20 ps edges; 2 cycles (1.6 ns) of settling, then ncyc
 # channel cycles (800 ps each) are measured. Thresholds at VDD/2.
 # Per corner (results.txt, "<quantity> <corner> <value>", times in ps):
@@ -42,13 +48,13 @@ source [file join $top lib matchgrid tap.tcl]
 source [file join $top lib matchgrid logic.tcl]
 source [file join $here .. gates.tcl]
 
-set opt [dict create -out "" -switch "" -netlist "" -corners ci -limits [file join $here timing.limits] -ncyc 4 -period 400e-12 -swap "" -tags "" -analyse "" -second "" -vdd 1.2]
+set opt [dict create -out "" -switch "" -netlist "" -corners ci -limits [file join $here timing.limits] -ncyc 4 -period 400e-12 -swap "" -tags "" -analyse "" -second "" -compare "" -vdd 1.2]
 foreach {k v} $argv {
     if {![dict exists $opt $k]} { puts stderr "tb_timing: unknown option $k"; exit 2 }
     dict set opt $k $v
 }
 set out [dict get $opt -out]
-if {$out eq "" && [dict get $opt -analyse] eq "" && [dict get $opt -second] eq ""} { puts stderr "tb_timing: -out DIR is required"; exit 2 }
+if {$out eq "" && [dict get $opt -analyse] eq "" && [dict get $opt -second] eq "" && [dict get $opt -compare] eq ""} { puts stderr "tb_timing: -out DIR is required"; exit 2 }
 if {$out ne ""} { file mkdir $out; set out [file normalize $out] }
 set ncyc [dict get $opt -ncyc]
 
@@ -193,6 +199,53 @@ proc second_method {c d {raw ""}} {
     return $r
 }
 
+# The two methods compared (issue 28). first, second: dicts corner -> quantity -> value. Both
+# must agree on order_ok and sel_ok at every corner and on the power within 1 %; where both find
+# the train in order, every time within 0.5 ps (they agree to about 0.01 ps: measured at tt and ff).
+# Where the train is out of order its other figures are those of a broken train: not compared.
+# 0.5 ps catches a gap doubled or of the wrong sign (gaps >= 5 ps where the limits are met), the
+# shortest window reported for the longest (176.8 / 185.4 ps at tt), a rise taken for a fall
+# (100 ps and more), a skew doubled (1.2 .. 1.7 ps). Returns the disagreements, {} when none.
+set timing_figs {gap_p gap_pb gap_sw width_min width_max skew np_skew}
+proc isnum {x} { return [expr {[string is double -strict $x] && ![catch {expr {abs($x) < 1e300}} ok] && $ok}] }
+proc second_disagree {first second tags} {
+    global timing_figs
+    set bad {}
+    foreach tag $tags {
+        set miss 0
+        foreach q [concat order_ok sel_ok $timing_figs power] {
+            foreach {src d} [list first $first second $second] {
+                if {![dict exists $d $tag $q]} { lappend bad "$tag $q: no value (the $src method)"; incr miss }
+            }
+        }
+        if {$miss} continue
+        set a [dict get $first $tag]; set b [dict get $second $tag]
+        foreach q {order_ok sel_ok} {
+            if {[dict get $a $q] ne [dict get $b $q]} { lappend bad "$tag $q: [dict get $a $q] (bench) vs [dict get $b $q] (ngspice measures)" }
+        }
+        set x [dict get $a power]; set y [dict get $b power]
+        if {![isnum $x] || ![isnum $y] || abs($x - $y) > 0.01 * abs($x)} { lappend bad "$tag power: $x vs $y mW" }
+        if {[dict get $a order_ok] ne "1" || [dict get $b order_ok] ne "1"} continue
+        foreach q $timing_figs {
+            set x [dict get $a $q]; set y [dict get $b $q]
+            if {![isnum $x] || ![isnum $y] || abs($x - $y) > 0.5} { lappend bad "$tag $q: $x vs $y ps" }
+        }
+    }
+    return $bad
+}
+# a results file as a dict corner -> quantity -> value (comment lines skipped)
+proc results_dict {file} {
+    set d [dict create]
+    foreach l [split [flow::slurp $file] \n] {
+        if {[string match #* [string trim $l]] || [string trim $l] eq ""} continue
+        set w [regexp -all -inline {\S+} $l]
+        if {[llength $w] != 3} { error "$file: '$l' is not '<quantity> <corner> <value>'" }
+        lassign $w q c v
+        dict set d $c $q $v
+    }
+    return $d
+}
+
 # Analysis of one corner's waves. Returns a dict of results (times in ps).
 proc analyse {c wfile log} {
     global sigs T t0 t1
@@ -295,6 +348,17 @@ proc analyse {c wfile log} {
 # v(p0..p3) v(pb0..pb3) v(sel0..sel3)), at supply -vdd; prints "<quantity> <value>" lines (times
 # in ps) and the channel offsets, no limits judged, no DUT or switch needed. For known-answer
 # tests of the reductions (tests/timing_kat.test, case c-minmax). Exit 0, or 2 with the error.
+# -compare {RESULTS SECOND}: the two methods' files compared alone (second_disagree) at every
+# corner of RESULTS; prints each disagreement as a FAIL line; exit 1 on any, 2 on unreadable input.
+if {[dict get $opt -compare] ne ""} {
+    lassign [dict get $opt -compare] f1 f2
+    if {[catch {list [results_dict $f1] [results_dict $f2]} ds]} { die $ds }
+    lassign $ds first second
+    set dis [second_disagree $first $second [dict keys $first]]
+    foreach x $dis { puts "FAIL second method: $x" }
+    puts "tb_timing: second method: [llength $dis] disagreements at [dict size $first] corners"
+    exit [expr {[llength $dis] > 0}]
+}
 # -second RAW: the second method alone on a raw file (ngspice `write` of v(p0..p3) v(pb0..pb3)
 # v(sel0..sel3) i(VDD)), at supply -vdd, in the folder of the raw file; prints "<quantity> <value>"
 # (times in ps, power in mW, nan where it measured nothing). Exit 0.
@@ -348,6 +412,7 @@ proc switch_line {k} {
 if {[catch {matchgrid::logic_corners [dict get $opt -corners] [dict get $opt -tags]} corners]} { die $corners }
 set res [open [file join $out results.txt] w]
 set sec [open [file join $out second.txt] w]
+set first [dict create]; set second [dict create]
 puts $sec "# the second method (ngspice measures of the raw waves, tb_timing.tcl second_deck): <quantity> <corner> <value>"
 set i 0
 foreach c $corners {
@@ -370,6 +435,10 @@ foreach c $corners {
     # the second method (ngspice's own measurement of the same run): second.txt, compared with
     # results.txt by tests/digital.test (figure by figure, at every corner)
     set r2 [second_method $c $d]
+    foreach q {order_ok gap_p gap_pb gap_sw width_min width_max skew np_skew sel_ok power} {
+        dict set first $tag $q [fmtv [dict get $r $q] %.2f]
+        dict set second $tag $q [fmtv [dict get $r2 $q] %.2f]
+    }
     set line "  second method: "
     dict for {q v} $r2 {
         puts $sec "$q $tag [fmtv $v %.2f]"
@@ -381,4 +450,10 @@ close $res
 close $sec
 set lim [dict get $opt -limits]
 set ck [::checker::run [file join $out results.txt] $lim]
+# the second method must agree (a disagreement is a FAIL line and fails the bench)
+set dis [second_disagree $first $second [dict keys $first]]
+foreach x $dis { puts "FAIL second method: $x" }
+set nin [llength [lmap t [dict keys $first] {expr {[dict get $first $t order_ok] eq "1" && [dict get $second $t order_ok] eq "1" ? $t : [continue]}}]]
+puts "tb_timing: second method (ngspice measures of the raw waves): [llength $dis] disagreements at [dict size $first] corners (every figure compared at the $nin in order)"
+if {[llength $dis]} { set ck 1 }
 exit $ck
