@@ -112,7 +112,8 @@ test ladder-3.2 {extracted systematic tap error is small but not zero (the layou
 
 # ---------------------------------------------------------------- second methods (issue 28)
 # Every figure of bench16_rc (ladder-3.1: the ledger's ladder_tap_err and ladder_settle rows, the
-# figures of docs/ladder_results.md) found a second way, at each of the three ci corners:
+# figures of docs/ladder_results.md) found a second way, at each of the three ci corners (and the
+# tap and settling figures of the other netlists the suite builds, ladder-5.6):
 #   tap_err, tap_errl, step_min, step_max: the tap voltages solved in Tcl (lbench::hand_taps, nodal
 #     analysis of the extracted netlist's R lines and rppd strips, each strip's resistance from a
 #     one-strip deck at the corner, the 1.26 uA loads drawn by hand), reduced by lbench::hand_figures
@@ -160,24 +161,34 @@ proc pair_sigma {xs} {
 set prm16 [dict get $ladder_params ladder16]
 set sseg16 [expr {[flow::bench::rppd_sigma [dict get $prm16 w] [dict get $prm16 l]] / sqrt([dict get $prm16 s])}]
 set law16 [lbench::law_sigma 8 16 0.8 1.2 $lsb16 $sseg16]
-set net16 [lbench::dc_network [file join $work ladder16 ladder16_rc.spice] ladder16]
-# per corner: bench figures, second figures, per-tap voltages both ways, the wave
-set x16 {}
-foreach c [matchgrid::corners::set_of ci] {
-    set tag [dict get $c tag]
-    set r [results $b16]
-    set fig {}
-    foreach q {tap_err tap_errl step_min step_max t_kick t_load} { dict set fig $q [dict get $r "$q rc/$tag"] }
-    set rs [lbench::strip_r $net16 $c [file join $work hand16 $tag]]
-    set hu [lbench::hand_taps $net16 $rs 16 0.8 1.2 0]
-    set hl [lbench::hand_taps $net16 $rs 16 0.8 1.2 1.26e-6]
-    set sec [lbench::hand_figures $hu $hl 16 0.8 1.2 $lsb16]
-    set tv [lbench::wave_read [file join $b16 $tag tran_mid.txt]]
-    dict set sec t_kick [expr {[lbench::last_exit $tv 100e-12 1.45e-9 [expr {0.01 * $lsb16}]] - 100e-12}]
-    dict set sec t_load [expr {[lbench::last_exit $tv 1.5e-9 3e-9 [expr {0.01 * $lsb16}]] - 1.5e-9}]
-    dict set x16 $tag [dict create fig $fig sec $sec hu $hu hl $hl rs $rs tv $tv \
-                           vals [lbench::read_values [file join $b16 $tag dc_values.txt]] \
-                           mc [lbench::read_values [file join $b16 $tag mc_values.txt]] ts [dict get $r "tap_sigma rc/$tag"]]
+# per corner of a bench run (dir bdir, netlist kind, n segments): the bench's figures, the second
+# figures, the tap voltages both ways, the wave: dict tag -> {fig sec hu hl rs tv vals}
+proc ladder_second {cell netfile bdir kind n} {
+    global work
+    set lsb [expr {0.8 / $n}]
+    set net [lbench::dc_network $netfile $cell]
+    set r [results $bdir]
+    set x {}
+    foreach c [matchgrid::corners::set_of ci] {
+        set tag [dict get $c tag]
+        set fig {}
+        foreach q {tap_err tap_errl step_min step_max t_kick t_load} { dict set fig $q [dict get $r "$q $kind/$tag"] }
+        set rs [lbench::strip_r $net $c [file join $work hand_${cell}_$kind $tag]]
+        set hu [lbench::hand_taps $net $rs $n 0.8 1.2 0]
+        set hl [lbench::hand_taps $net $rs $n 0.8 1.2 1.26e-6]
+        set sec [lbench::hand_figures $hu $hl $n 0.8 1.2 $lsb]
+        set tv [lbench::wave_read [file join $bdir $tag tran_mid.txt]]
+        dict set sec t_kick [expr {[lbench::last_exit $tv 100e-12 1.45e-9 [expr {0.01 * $lsb}]] - 100e-12}]
+        dict set sec t_load [expr {[lbench::last_exit $tv 1.5e-9 3e-9 [expr {0.01 * $lsb}]] - 1.5e-9}]
+        dict set x $tag [dict create fig $fig sec $sec hu $hu hl $hl rs $rs tv $tv vals [lbench::read_values [file join $bdir $tag dc_values.txt]]]
+    }
+    return $x
+}
+set x16 [ladder_second ladder16 [file join $work ladder16 ladder16_rc.spice] $b16 rc 16]
+set r16 [results $b16]
+dict for {tag x} $x16 {
+    dict set x16 $tag mc [lbench::read_values [file join $b16 $tag mc_values.txt]]
+    dict set x16 $tag ts [dict get $r16 "tap_sigma rc/$tag"]
 }
 test ladder-5.1 {second method: tap_err, tap_errl, step_min, step_max of the extracted ladder16 from a Tcl nodal solution of its R lines and strips, at each ci corner} {
     set out {}
@@ -189,14 +200,20 @@ test ladder-5.1 {second method: tap_err, tap_errl, step_min, step_max of the ext
     }
     set out
 } [list tt_typ_typ_T27_Lnom_Hnom {} ss_wcs_wcs_T85_Llow_Hlow {} ff_bcs_bcs_T-40_Lhigh_Hhigh {}]
+# the largest difference (V) between the bench's tap voltages (vals: DC0 unloaded, DC1 loaded)
+# and the nodal solution's (hu, hl)
+proc ladder_tap_diff {vals hu hl} {
+    set worst 0.0
+    foreach {q h} [list DC0 $hu DC1 $hl] {
+        foreach k [dict keys $h] { set worst [expr {max($worst, abs([dict get $vals $q $k] - [dict get $h $k]))}] }
+    }
+    return $worst
+}
 test ladder-5.2 {second method: every tap voltage of the bench (unloaded and loaded) within 10 uV of the Tcl nodal solution, at each ci corner} {
     set out {}
     dict for {tag x} $x16 {
         dict with x {}
-        set worst 0.0
-        foreach {q h} [list DC0 $hu DC1 $hl] {
-            for {set k 0} {$k <= 16} {incr k} { set worst [expr {max($worst, abs([dict get $vals $q $k] - [dict get $h $k]))}] }
-        }
+        set worst [ladder_tap_diff $vals $hu $hl]
         puts [format "  %s: largest tap difference %.2f uV" $tag [expr {$worst * 1e6}]]
         lappend out $tag [expr {$worst < 10e-6}]
     }
@@ -239,7 +256,7 @@ proc first_cross {tv t0 t1 tol} {
     }
     return $t0
 }
-test ladder-5.5 {planted faults: each comparison rejects the bench value x2, negated, the least tap (smallest step, smallest sigma) for the greatest, the first band crossing for the last (t_kick), the other event's time (t_kick and t_load swapped), at tt} {
+test ladder-5.5 {planted faults: each comparison rejects the bench value x2, negated, the least tap (smallest step, smallest sigma) for the greatest, the first band crossing for the last (t_kick), the other event's time (t_kick and t_load swapped), the loaded tap voltages' deviations x2, mirrored and in reverse tap order, a tap_sigma_rel x2, at tt} {
     set x [dict get $x16 tt_typ_typ_T27_Lnom_Hnom]
     dict with x {}
     # the least over the inner taps of |error| (unloaded, loaded) and the other extreme of the steps
@@ -266,9 +283,44 @@ test ladder-5.5 {planted faults: each comparison rejects the bench value x2, neg
     foreach {how bad} [list x2 [expr {2 * $ts}] half [expr {$ts / 2}] neg [expr {-$ts}] least $smin] {
         if {[ladder_sigma_check $bad $law16] eq ""} { lappend out "tap_sigma $how accepted ($bad)" }
     }
+    # the tap voltages: loaded deviations from the ideal doubled, mirrored about it, the taps in
+    # reverse order; a tap_sigma_rel x2
+    foreach how {x2 sign reversed} {
+        set bad $vals
+        for {set k 1} {$k < 16} {incr k} {
+            set id [expr {0.8 + 0.025 * $k}]
+            set v [dict get $vals DC1 $k]
+            switch $how {
+                x2 { set v [expr {$id + 2 * ($v - $id)}] }
+                sign { set v [expr {$id - ($v - $id)}] }
+                reversed { set v [expr {$id + [dict get $vals DC1 [expr {16 - $k}]] - (0.8 + 0.025 * (16 - $k))}] }
+            }
+            dict set bad DC1 $k $v
+        }
+        if {[ladder_tap_diff $bad $hu $hl] < 10e-6} { lappend out "taps $how accepted" }
+    }
+    set rel [dict get [results $b16] "tap_sigma_rel rc/tt_typ_typ_T27_Lnom_Hnom/T8"]
+    if {[lbench::agree [expr {2 * $rel}] [expr {[pair_sigma [dict get $mc MC 8]] / $lsb16 / [lbench::law_sigma 8 16 0.8 1.2 $lsb16 $sseg16]}] 1e-9 0]} { lappend out "tap_sigma_rel x2 accepted" }
     # and the true values pass
-    list $out [ladder_xcheck $fig $sec] [ladder_sigma_check $ts $law16]
-} {{} {} {}}
+    list $out [ladder_xcheck $fig $sec] [ladder_sigma_check $ts $law16] [expr {[ladder_tap_diff $vals $hu $hl] < 10e-6}]
+} {{} {} {} 1}
+
+test ladder-5.6 {second method on the other netlists the suite builds (ladder16 schematic, ladder4 schematic and extracted; tap figures and settling, no Monte Carlo) at each ci corner} {
+    set out {}
+    foreach {cell kind n} {ladder16 sch 16 ladder4 sch 4 ladder4 rc 4} {
+        set d [file join $work x_${cell}_$kind]
+        set net [file join $work $cell ${cell}_$kind.spice]
+        if {[catch {exec tclsh $bench -cell $cell -netlist $net -out $d -kind $kind -tranonly 1 2>@1} m]} { lappend out "$cell $kind: bench failed: $m"; continue }
+        dict for {tag x} [ladder_second $cell $net $d $kind $n] {
+            dict with x {}
+            puts [format "  %s %s %s: tap_errl %.5f / %.5f, t_kick %.1f / %.1f ps" $cell $kind [string range $tag 0 1] \
+                      [dict get $fig tap_errl] [dict get $sec tap_errl] [expr {[dict get $fig t_kick] * 1e12}] [expr {[dict get $sec t_kick] * 1e12}]]
+            set bad [ladder_xcheck $fig $sec]
+            if {[llength $bad]} { lappend out "$cell $kind $tag: $bad" }
+        }
+    }
+    set out
+} {}
 
 # ---------------------------------------------------------------- negative controls
 proc fresh {name} {

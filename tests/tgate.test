@@ -67,12 +67,18 @@ proc bench_wait {name} {
 # variant's own line over "*", as run_bench.tcl reads it), with the counts of a run's limits.txt.
 proc variant_limits {lf v counts out} {
     set cnt {}
-    foreach l [split [flow::slurp $counts] \n] { if {[llength $l] == 4} { dict set cnt [lindex $l 0] [lindex $l 3] } }
+    foreach l [split [flow::slurp $counts] \n] {
+        if {[string trim $l] eq ""} continue
+        if {[llength $l] != 4} { error "$counts: line cannot be read: '$l'" }
+        dict set cnt [lindex $l 0] [lindex $l 3]
+    }
     set lim {}
     foreach who [list * $v] {
         foreach l [split [flow::slurp $lf] \n] {
             set w [regexp -all -inline {\S+} $l]
-            if {[llength $w] == 4 && [lindex $w 0] eq $who} { dict set lim [lindex $w 1] [lrange $w 2 3] }
+            if {![llength $w] || [string match #* [lindex $w 0]]} continue
+            if {[llength $w] != 4} { error "$lf: line cannot be read: '$l'" }
+            if {[lindex $w 0] eq $who} { dict set lim [lindex $w 1] [lrange $w 2 3] }
         }
     }
     set txt ""

@@ -322,9 +322,12 @@ proc tbench::main {argv} {
     set nc [llength $corners]
     set counts [dict create ron_1v0 $nc ron_max $nc settle $nc ped [expr {3 * $nc}] ped_nodum [expr {3 * $nc}] ped_gain $nc ft $nc]
     set l {}
+    set i 0
     foreach line [split [flow::slurp $lf] \n] {
+        incr i
         set w [regexp -all -inline {\S+} $line]
         if {![llength $w] || [string index [lindex $w 0] 0] eq "#"} continue
+        if {[llength $w] != 4} { die 2 "$lf line $i cannot be read (not '<variant|*> quantity min max'): '$line'" }
         lassign $w who q mn mx
         if {$who eq $v || ($who eq "*" && ![dict exists $l $q,own])} {
             dict set l $q [list $mn $mx]
