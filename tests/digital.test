@@ -229,6 +229,64 @@ test digital-2.5 {the committed schematics are the ones the gate lists write now
     set stale
 } {}
 
+# The committed datasheets' layout lines by a second method (issue 28): the size that Magic's
+# drawing reported (MG_BBOX) against KLayout's bounding box of the GDS this run wrote (all layers:
+# 0.03 um of well below the drawn box), within 0.15 um (0.05 of rounding); the extracted device
+# counts against the schematic netlist written from the gate list.
+proc gds_bbox {gds} {
+    set py [file join $::work bbox.py]
+    flow::spit $py "import klayout.db as db, sys\nly = db.Layout(); ly.read(sys.argv\[1\])\nb = ly.top_cell().dbbox()\nprint('%.4f %.4f' % (b.width(), b.height()))\n"
+    lassign [lindex [split [string trim [exec $::env(PYTHON_EXE) $py $gds]] \n] end] w h
+    return [list $w $h]
+}
+# the layout lines of a datasheet text: {w h {type count ...}}
+proc sheet_layout {txt} {
+    if {![regexp -line {^- size: (\S+) x (\S+) um} $txt -> w h]} { return "" }
+    if {![regexp -line {^- devices \(extracted\): (.*)$} $txt -> dl]} { return "" }
+    set d [dict create]
+    foreach x [split $dl ,] { lassign [string trim $x] n t; dict set d $t $n }
+    return [list $w $h $d]
+}
+# disagreements of a datasheet's layout lines with the GDS box {w h} and the device counts (dict)
+proc layout_disagree {txt box counts} {
+    set l [sheet_layout $txt]
+    if {$l eq ""} { return "no size or device line" }
+    lassign $l w h d
+    lassign $box gw gh
+    set bad {}
+    if {abs($w - $gw) > 0.15 || abs($h - $gh) > 0.15} { lappend bad "size $w x $h um, GDS [format %.2f $gw] x [format %.2f $gh]" }
+    foreach t [lsort -unique [concat [dict keys $d] [dict keys $counts]]] {
+        set a [expr {[dict exists $d $t] ? [dict get $d $t] : 0}]; set b [expr {[dict exists $counts $t] ? [dict get $counts $t] : 0}]
+        if {$a != $b} { lappend bad "$t: $a in the datasheet, $b in the schematic" }
+    }
+    return $bad
+}
+test digital-2.7 {second method for the committed datasheets' layout lines: the size within 0.15 um of KLayout's box of the GDS, the device counts those of the schematic netlist (four cells)} {
+    set bad {}
+    foreach cell {abbar encoder mux timing} {
+        set box [gds_bbox [file join $work $cell $cell.gds]]
+        set counts [flow::count_devices [file join $work $cell ${cell}_sch.spice] $cell]
+        set txt [flow::slurp [file join $root cells $cell docs $cell.md]]
+        puts "$cell: datasheet [lrange [sheet_layout $txt] 0 1], GDS $box; schematic $counts"
+        foreach x [layout_disagree $txt $box $counts] { lappend bad "$cell: $x" }
+    }
+    set bad
+} {}
+test digital-2.8 {planted faults: width and height swapped, a doubled width, a device count off by one, a device type missing: each fails the layout check} {
+    set txt [flow::slurp [file join $root cells mux docs mux.md]]
+    set box [gds_bbox [file join $work mux mux.gds]]
+    set counts [flow::count_devices [file join $work mux mux_sch.spice] mux]
+    lassign [sheet_layout $txt] w h
+    regexp -line {^- devices \(extracted\): .*$} $txt dline
+    set out [llength [layout_disagree $txt $box $counts]]
+    foreach plant [list [list "size: $w x $h" "size: $h x $w"] [list "size: $w x" "size: [expr {2 * $w}] x"] \
+                       [list $dline [regsub {(\d+) sg13_lv_nmos} $dline {41 sg13_lv_nmos}]] \
+                       [list $dline [regsub {, (\d+) sg13_lv_nmos} $dline {}]]] {
+        lappend out [expr {[llength [layout_disagree [string map $plant $txt] $box $counts]] > 0}]
+    }
+    set out
+} {0 1 1 1 1}
+
 # negative control: the decoder's slot-1 NOR loses its clock-input gate connection (via1 erased)
 test digital-3.1 {an opened gate connection in the decoder is caught by KLayout and netgen LVS} {
     source [file join $root cells timing gates.tcl]
