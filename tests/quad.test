@@ -7,6 +7,7 @@ eval ::tcltest::configure $argv
 # make its check FAIL for the reason asserted).  Outputs under build/tests/quad/.
 set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root flow signoff.tcl]
+source [file join $root spec corners.tcl]
 foreach f {place quad checker} { source [file join $root lib matchgrid $f.tcl] }
 set cell  [file join $root cells quad]
 set work  [file join $root build tests quad]
@@ -189,6 +190,210 @@ test quad-rcx-emitters {RC extraction: every active npn13G2 emitter hangs on its
     }
     set n
 } -result {4 4 4 8 8 8}
+
+# ---------------------------------------------------------------- second methods (issue 28)
+# The bench's figures come from ngspice (.control: op lets, meas on the DC sweep, deriv). The
+# second path is this file's Tcl on the waves the same runs write (sweep_<corner>.txt,
+# mc_waves.txt), sharing no reduction code: the offset is the VD where v(op) - v(on) changes sign
+# (linear interpolation between the two sweep points; exactly one crossing, else an error), the
+# gain the chord slope over those two points, vout_cm / vtail / vce / icc the sweep's VD = 0 point
+# (a DC sweep point against the bench's op). Two hand checks beside them: KCL through the loads,
+# vout_cm = VCC - RL icc / 2 (RL 2 k, VCC the corner's VDDH), and the gain within 0.85 .. 1.0 of
+# gm RL = (icc / 2) / (kT/q) x RL (emitter and base resistance only lower it: 0.91 .. 0.94 here).
+# The Monte Carlo sigma is set against the kit's law: qarea = agauss(1, a, 1) per npn13G2 instance
+# (sg13g2_hbt_mod_mismatch.lib), I_S proportional to it, so sigma(Vos) = kT/q a sqrt(1/n_A + 1/n_B)
+# with n the active units per side in the DUT netlist (quad_e2: 2.59 mV; 500-run sigmas 2.71 /
+# 2.80 mV: ratio 1.05 / 1.08); band 0.7 .. 1.43 for the 30-run sample sigma (see tests/mirror.test).
+# Tolerances: offset 1e-8 V + 1e-4 (the figures: 0.07 .. 0.6 uV systematic, mV in the Monte Carlo;
+# the waves have 9 digits: 4e-10 V; doubled or sign-flipped, the smallest moves by 7e-8 V);
+# gain 0.5 % (deriv against the chord: < 0.1 % measured); vout_cm, vtail, vce, icc 1e-5 + 1e-6 abs
+# (op and DC point of one circuit; a factor 2 or a sign is >= 50 %); mean/sigma 1e-4.
+set kB_q 8.617333262e-5
+# numbers of a wrdata file: list of rows; a row that is not ncol numbers is an error naming it
+proc wave_rows {file ncol} {
+    set rows {}; set n 0
+    foreach line [split [flow::slurp $file] \n] {
+        incr n
+        if {[string trim $line] eq ""} continue
+        set w [regexp -all -inline {\S+} $line]
+        if {[llength $w] != $ncol || [llength [lsearch -all -not -regexp $w {^[-+]?[0-9.]+([eE][-+]?[0-9]+)?$}]]} { error "[file tail $file] line $n: '$line'" }
+        lappend rows $w
+    }
+    return $rows
+}
+# zero crossing of y(x): {x slope}; exactly one sign change (a point at exactly 0 counts once)
+proc crossing {xs ys} {
+    set found {}
+    for {set i 1} {$i < [llength $xs]} {incr i} {
+        set y0 [lindex $ys $i-1]; set y1 [lindex $ys $i]
+        if {($y0 < 0 && $y1 >= 0) || ($y0 > 0 && $y1 <= 0)} {
+            set x0 [lindex $xs $i-1]; set x1 [lindex $xs $i]
+            lappend found [list [expr {$x0 - $y0 * ($x1 - $x0) / ($y1 - $y0)}] [expr {($y1 - $y0) / ($x1 - $x0)}]]
+        }
+    }
+    if {[llength $found] != 1} { error "[llength $found] zero crossings" }
+    return [lindex $found 0]
+}
+# the figures of one corner from its sweep file: dict offset gain vout_cm vtail vce icc
+proc wave_figures {file} {
+    set rows [wave_rows $file 8]
+    set xs [lmap r $rows {lindex $r 0}]
+    set vo [lmap r $rows {expr {[lindex $r 1] - [lindex $r 3]}}]
+    lassign [crossing $xs $vo] off g
+    set z [lsearch -exact -real [lmap x $xs {expr {abs($x) < 1e-9 ? 0.0 : 1.0}}] 0.0]
+    if {$z < 0} { error "$file: no VD = 0 point" }
+    lassign [lindex $rows $z] - op - on - tail - ivcc
+    return [dict create offset $off gain $g vout_cm [expr {($op + $on) / 2}] vtail $tail vce [expr {($op + $on) / 2 - $tail}] icc [expr {-$ivcc}]]
+}
+# per-run offsets of mc_waves.txt (blocks of npts rows, each starting at VD = -0.04)
+proc wave_mc_offsets {file runs} {
+    set rows [wave_rows $file 2]
+    if {[llength $rows] % $runs} { error "$file: [llength $rows] rows for $runs runs" }
+    set np [expr {[llength $rows] / $runs}]
+    set offs {}
+    for {set r 0} {$r < $runs} {incr r} {
+        set blk [lrange $rows [expr {$r * $np}] [expr {($r + 1) * $np - 1}]]
+        if {abs([lindex $blk 0 0] + 0.04) > 1e-9} { error "$file: run [expr {$r + 1}] does not start at VD = -0.04" }
+        lappend offs [lindex [crossing [lmap b $blk {lindex $b 0}] [lmap b $blk {lindex $b 1}]] 0]
+    }
+    return $offs
+}
+proc quad_results {dir} {
+    set r {}
+    foreach l [split [flow::slurp [file join $dir results.txt]] \n] { if {[llength $l] == 3} { dict set r "[lindex $l 0] [lindex $l 1]" [lindex $l 2] } }
+    return $r
+}
+proc agree_q {q bench second} {
+    switch -- $q {
+        offset_sys - offset_mc { return [expr {abs($bench - $second) <= 1e-8 + 1e-4 * abs($second)}] }
+        gain { return [expr {abs($bench - $second) <= 5e-3 * abs($second)}] }
+        vout_cm - vtail - vce - icc { return [expr {abs($bench - $second) <= 1e-5 * abs($second) + ($q eq "icc" ? 1e-10 : 1e-6)}] }
+        sigma { return [expr {$bench / $second >= 0.7 && $bench / $second <= 1.43}] }
+        stat { return [expr {abs($bench - $second) <= 1e-4 * abs($second) + 1e-12}] }
+    }
+    error "agree_q: $q"
+}
+# the kit's law for the offset sigma of a quad netlist (V)
+proc law_offset {dut cell} {
+    set mm [flow::slurp [file join [flow::kit] libs.tech ngspice models sg13g2_hbt_mod_mismatch.lib]]
+    if {![regexp {\.subckt npn13G2 .*?\.param qarea='agauss\(1,\s*([0-9.eE+-]+),\s*\(mm_ok != 1 \? 0 : 1\)\)'\s*\nQnpn13G2 \S+ \S+ \S+ \S+ \S+ \S+ dtemp=dtemp m=1 area=qarea} $mm -> a]} {
+        error "the kit's npn13G2 mismatch is no longer one agauss on the area per instance"
+    }
+    set na 0; set nb 0
+    foreach l [flow::spice_lines $dut] {
+        if {[regexp {^X\S+ (CA|CB)(?:\.\S+)? (BA|BB)(?:\.\S+)? \S+ \S+ npn13G2} $l -> c b]} { if {$c eq "CA"} { incr na } else { incr nb } }
+    }
+    if {!$na || !$nb} { error "no active units in $dut" }
+    return [expr {$::kB_q * 300.15 * $a * sqrt(1.0 / $na + 1.0 / $nb)}]
+}
+set QB [list sch $work/bench_sch $work/quad_e2/quad_e2_sch.spice rcx $work/bench_rc $work/quad_e2/quad_e2_rc.spice]
+test quad-second-1 {the corner figures recomputed in Tcl from the same runs' waves (ci corners, schematic and extracted quad_e2): offset, gain, vout_cm, vtail, vce, icc agree; KCL through the loads and the gain against gm RL by hand} -body {
+    set out {}
+    foreach {tag dir dut} $QB {
+        set b [quad_results $dir]
+        foreach c [matchgrid::corners::set_of ci] {
+            set ct [dict get $c tag]
+            set w [wave_figures [file join $dir sweep_$ct.txt]]
+            set line "  $tag $ct:"
+            foreach {q k} {offset_sys offset gain gain vout_cm vout_cm vtail vtail vce vce icc icc} {
+                set bv [dict get $b "$q $tag/$ct"]
+                append line [format " %s %.6g/%.6g" $q $bv [dict get $w $k]]
+                if {![agree_q $q $bv [dict get $w $k]]} { lappend out "$tag $ct $q bench $bv waves [dict get $w $k]" }
+            }
+            set vcc [dict get $c vddh]
+            set icc [dict get $b "icc $tag/$ct"]
+            if {abs([dict get $b "vout_cm $tag/$ct"] - ($vcc - 2000.0 * $icc / 2)) > 1e-4} { lappend out "$tag $ct KCL" }
+            set ideal [expr {$icc / 2 / ($::kB_q * ([dict get $c temp] + 273.15)) * 2000.0}]
+            set gr [expr {[dict get $b "gain $tag/$ct"] / $ideal}]
+            append line [format "; gain / gm RL %.3f" $gr]
+            if {$gr < 0.85 || $gr > 1.0} { lappend out "$tag $ct gain / gm RL $gr" }
+            puts $line
+        }
+    }
+    set out
+} -result {}
+test quad-second-2 {the Monte Carlo recomputed from its waves: every run's offset (30 runs) agrees with the meas value, mean and sigma with the bench's; the sigma within 0.7 .. 1.43 of the kit's law} -body {
+    set out {}
+    foreach {tag dir dut} $QB {
+        set b [quad_results $dir]
+        set meas [lmap l [split [flow::slurp [file join $dir results.txt]] \n] { if {[lindex $l 0] ne "offset_mc"} continue; lindex $l 2 }]
+        set offs [wave_mc_offsets [file join $dir mc_waves.txt] 30]
+        set bad 0
+        foreach m $meas o $offs { if {![agree_q offset_mc $m $o]} { incr bad } }
+        set n [llength $offs]
+        set mean [expr {[tcl::mathop::+ {*}$offs] / $n}]
+        set ss 0.0; foreach o $offs { set ss [expr {$ss + ($o - $mean) ** 2}] }
+        set sd [expr {sqrt($ss / ($n - 1))}]
+        set law [law_offset $dut quad_e2]
+        set bs [dict get $b "offset_mc_sigma $tag/mc"]
+        puts [format "  %s: %d runs, %d disagree; mean %.4f / %.4f mV, sigma %.4f / %.4f mV, law %.3f mV (ratio %.2f)" $tag $n $bad \
+                  [expr {[dict get $b "offset_mc_mean $tag/mc"] * 1e3}] [expr {$mean * 1e3}] [expr {$bs * 1e3}] [expr {$sd * 1e3}] [expr {$law * 1e3}] [expr {$bs / $law}]]
+        lappend out [llength $meas] $bad [agree_q stat [dict get $b "offset_mc_mean $tag/mc"] $mean] [agree_q stat $bs $sd] [agree_q sigma $bs $law]
+    }
+    set out
+} -result {30 0 1 1 1 30 0 1 1 1}
+test quad-second-3 {planted faults: every comparison rejects the bench's figure doubled and sign-flipped (offsets, gain, vout_cm, vtail, vce, icc at each corner; a Monte Carlo run's offset), and the sigma doubled or halved} -body {
+    set out {}
+    foreach {tag dir dut} $QB {
+        set b [quad_results $dir]
+        foreach c [matchgrid::corners::set_of ci] {
+            set ct [dict get $c tag]
+            set w [wave_figures [file join $dir sweep_$ct.txt]]
+            foreach {q k} {offset_sys offset gain gain vout_cm vout_cm vtail vtail vce vce icc icc} {
+                set bv [dict get $b "$q $tag/$ct"]
+                lappend out [agree_q $q [expr {2 * $bv}] [dict get $w $k]] [agree_q $q [expr {-$bv}] [dict get $w $k]]
+            }
+        }
+        set offs [wave_mc_offsets [file join $dir mc_waves.txt] 30]
+        set m [lindex [lmap l [split [flow::slurp [file join $dir results.txt]] \n] { if {[lindex $l 0] ne "offset_mc"} continue; lindex $l 2 }] 0]
+        lappend out [agree_q offset_mc [expr {2 * $m}] [lindex $offs 0]] [agree_q offset_mc [expr {-$m}] [lindex $offs 0]]
+        set law [law_offset $dut quad_e2]
+        set bs [dict get $b "offset_mc_sigma $tag/mc"]
+        lappend out [agree_q sigma [expr {2 * $bs}] $law] [agree_q sigma [expr {0.5 * $bs}] $law]
+    }
+    lsort -unique $out
+} -result 0
+test quad-second-4 {the wave reader stops at a line it cannot read, and the crossing finder refuses a sweep with no or two crossings} -body {
+    set f [file join $work badwave.txt]
+    flow::spit $f " -4.0e-02  1.0e-01 \n -3.95e-02  2.0e-0x \n"
+    list [catch {wave_rows $f 2} m1] $m1 [catch {crossing {0 1 2} {1 2 3}} m2] $m2 [catch {crossing {0 1 2 3} {-1 1 -1 -2}} m3] $m3 \
+         [crossing {0.0 1.0 2.0} {-1.0 1.0 3.0}] [crossing {0.0 1.0 2.0} {3.0 1.0 -1.0}]
+} -result {1 {badwave.txt line 2: ' -3.95e-02  2.0e-0x '} 1 {0 zero crossings} 1 {2 zero crossings} {0.5 2.0} {1.5 -2.0}}
+
+# the yield table of the datasheet (bench/plot_mc.py: share of runs with |offset| <= each limit,
+# mean, sigma) against this file's count over the offsets found in the Monte Carlo waves
+set PY [file join $root .venv bin python]
+proc yield_table {py offsets_files} {   ;# -> list of rows {label runs mean sigma y1 .. y7}
+    set args {}
+    foreach {label f} $offsets_files { lappend args $label=$f }
+    set t [file join $::work yield_[clock clicks].md]
+    exec $py [file join $::cell bench plot_mc.py] --png [file rootname $t].png --table $t --title kat {*}$args
+    set rows {}
+    foreach l [lrange [split [string trim [flow::slurp $t]] \n] 2 end] {
+        lappend rows [lmap c [lrange [split $l |] 1 end-1] {string trim [string map {" %" ""} $c]}]
+    }
+    return $rows
+}
+proc yield_tcl {label offs} {   ;# the same row by this file's arithmetic (offsets in V)
+    set n [llength $offs]
+    set m [expr {[tcl::mathop::+ {*}$offs] / $n}]
+    set ss 0.0; foreach o $offs { set ss [expr {$ss + ($o - $m) ** 2}] }
+    set row [list $label $n [format %.3f [expr {$m * 1e3}]] [format %.3f [expr {sqrt($ss / ($n - 1)) * 1e3}]]]
+    foreach lim {0.5 1.0 2.0 3.0 5.0 7.5 10.0} {
+        set k 0; foreach o $offs { if {abs($o) * 1e3 <= $lim} { incr k } }
+        lappend row [format %.1f [expr {100.0 * $k / $n}]]
+    }
+    return $row
+}
+test quad-second-5 {the yield table (plot_mc.py) of both Monte Carlo runs equals this file's count over the offsets of the waves; a table of the offsets doubled does not} -body {
+    set py [yield_table $PY [list schematic $work/bench_sch/mc_offsets.txt extracted $work/bench_rc/mc_offsets.txt]]
+    set tcl [list [yield_tcl schematic [wave_mc_offsets $work/bench_sch/mc_waves.txt 30]] [yield_tcl extracted [wave_mc_offsets $work/bench_rc/mc_waves.txt 30]]]
+    puts "  plot_mc.py: [join $py {; }]\n  Tcl:        [join $tcl {; }]"
+    set f2 [file join $work offsets_x2.txt]
+    flow::spit $f2 [join [lmap x [lrange [split [string trim [flow::slurp $work/bench_sch/mc_offsets.txt]] \n] 1 end] {expr {2 * $x}}] \n]
+    set py2 [yield_table $PY [list schematic $f2]]
+    list [expr {$py eq $tcl}] [expr {[lindex $py2 0] eq [lindex $tcl 0]}]
+} -result {1 0}
 
 # ---------------------------------------------------------------- negative controls
 test quad-neg-spacing {device spacing cut below the rule (pitch_x 4.3 < 5.8, unsafe_pitch): both DRC decks FAIL} -body {

@@ -16,6 +16,11 @@
 #      offset_mc_sigma (the random part, sample standard deviation) are added to the results.
 # All values go to DIR/results.txt ("<quantity> <tag>/<condition> <value>") and are judged by
 # flow/checker.tcl against LIMITS when given.  Exit 0 pass, 1 a check failed, 2 a tool error.
+# The same runs also write their waves (wrdata): DIR/sweep_<corner>.txt (VD, v(op), v(on),
+# v(tail), i(VCC) of the DC sweep) and DIR/mc_waves.txt (VD, v(op)-v(on) of every Monte Carlo run,
+# one block of sweep points per run), from which tests/quad.test recomputes every figure in Tcl
+# (a second code path: crossing by linear interpolation, chord slope, the VD = 0 point).
+# Sourcing this file defines the procs and runs nothing (tests/quad_kat.test).
 set here [file dirname [file normalize [info script]]]
 set top  [file normalize [file join $here .. .. ..]]
 source [file join $top flow flow.tcl]
@@ -41,8 +46,9 @@ X1 on op inp inn tail 0 $cell
 "
 }
 
-# ngspice commands measuring one point; results appended to $res with condition $cond
-proc ::qbench::measure {res cond {mc 0}} {
+# ngspice commands measuring one point; results appended to $res with condition $cond; the sweep's
+# waves written to $wave (Monte Carlo: appended, one block per run)
+proc ::qbench::measure {res cond {mc 0} {wave ""}} {
     set r $res
     set s "op\nlet vcm = (v(op)+v(on))/2\nlet vt = v(tail)\nlet vce = vcm - vt\nlet icc = -i(VCC)\n"
     if {!$mc} {
@@ -51,11 +57,37 @@ proc ::qbench::measure {res cond {mc 0}} {
     append s "dc VD -0.04 0.04 0.0005\nlet vo = v(op)-v(on)\nmeas dc vos when vo=0 cross=1\n"
     if {$mc} {
         append s "echo \"offset_mc $cond\$&mc_k \$&vos\" >> $r\n"
+        if {$wave ne ""} { append s "set appendwrite\nwrdata $wave vo\n" }
     } else {
         append s "let g = deriv(vo)\nmeas dc gain find g when vo=0 cross=1\n"
         append s "echo \"offset_sys $cond \$&vos\" >> $r\necho \"gain $cond \$&gain\" >> $r\n"
+        if {$wave ne ""} { append s "wrdata $wave v(op) v(on) v(tail) i(VCC)\n" }
     }
     return $s
+}
+
+# the Monte Carlo offsets of a results file, in order: every offset_mc line must be
+# "offset_mc <condition> <number>" (a line it cannot read is an error naming it)
+proc ::qbench::mc_values {res} {
+    set v {}
+    set n 0
+    foreach line [split [flow::slurp $res] \n] {
+        incr n
+        if {![string match offset_mc\ * $line]} continue
+        if {![regexp {^offset_mc \S+ (\S+)$} $line -> x] || ![string is double -strict $x]} {
+            error "[file tail $res] line $n is not 'offset_mc <run> <offset>': '$line'"
+        }
+        lappend v $x
+    }
+    return $v
+}
+# mean and sample standard deviation of a list
+proc ::qbench::mc_stats {v} {
+    set k [llength $v]
+    if {$k < 2} { error "mc_stats: $k values" }
+    set m [expr {[tcl::mathop::+ {*}$v] / double($k)}]
+    set ss 0.0; foreach x $v { set ss [expr {$ss + ($x - $m) ** 2}] }
+    return [list $m [expr {sqrt($ss / ($k - 1))}]]
 }
 
 proc ::qbench::main {argv} {
@@ -81,7 +113,7 @@ proc ::qbench::main {argv} {
             set t0 [clock milliseconds]
             set ct [dict get $c tag]
             set deck [file join $out corner_$ct.spice]
-            flow::spit $deck "[circuit $dut $o(-cell) hbt_[dict get $c hbt] [dict get $c temp] [dict get $c vddh]].control\n[measure $res $tag/$ct]quit\n.endc\n.end\n"
+            flow::spit $deck "[circuit $dut $o(-cell) hbt_[dict get $c hbt] [dict get $c temp] [dict get $c vddh]].control\n[measure $res $tag/$ct 0 [file join $out sweep_$ct.txt]]quit\n.endc\n.end\n"
             flow::ngspice $deck [file join $out run]
             lappend times $ct [expr {([clock milliseconds] - $t0) / 1000.0}]
         }
@@ -89,7 +121,8 @@ proc ::qbench::main {argv} {
             set t0 [clock milliseconds]
             set c [lindex [matchgrid::corners::set_of nominal] 0]
             set deck [file join $out mc.spice]
-            flow::spit $deck "[circuit $dut $o(-cell) hbt_typ_mismatch [dict get $c temp] [dict get $c vddh]][flow::mc_control $o(-seed) $o(-runs) [measure $res $tag/mc/run 1]].end\n"
+            file delete -force [file join $out mc_waves.txt]
+            flow::spit $deck "[circuit $dut $o(-cell) hbt_typ_mismatch [dict get $c temp] [dict get $c vddh]][flow::mc_control $o(-seed) $o(-runs) [measure $res $tag/mc/run 1 [file join $out mc_waves.txt]]].end\n"
             set log [flow::ngspice $deck [file join $out run]]
             if {![regexp "MC done: $o(-runs) runs, seed $o(-seed)" [flow::slurp [file join $out run mc.log]]]} { error "Monte Carlo did not finish" }
             lappend times mc [expr {([clock milliseconds] - $t0) / 1000.0}]
@@ -98,10 +131,7 @@ proc ::qbench::main {argv} {
     } msg]} { puts stderr "run_bench: $msg"; return 2 }
     # Monte Carlo statistics (random part; the mean is the systematic part seen under mismatch)
     if {$o(-runs) > 0} {
-        set v {}
-        foreach line [split [flow::slurp $res] \n] {
-            if {[regexp {^offset_mc \S+ (\S+)$} $line -> x] && [string is double -strict $x]} { lappend v $x }
-        }
+        if {[catch {qbench::mc_values $res} v]} { puts stderr "run_bench: $v"; return 2 }
         set fh [open [file join $out mc_offsets.txt] w]
         puts $fh "# $o(-cell) $tag offset (V), seed $o(-seed), $o(-runs) runs, hbt_typ_mismatch 27 C"
         foreach x $v { puts $fh $x }
@@ -109,9 +139,7 @@ proc ::qbench::main {argv} {
         set k [llength $v]
         if {$k != $o(-runs)} { puts stderr "run_bench: Monte Carlo gave $k offsets for $o(-runs) runs (see $res)"; return 2 }
         if {$k >= 2} {
-            set m [expr {[tcl::mathop::+ {*}$v] / double($k)}]
-            set ss 0.0; foreach x $v { set ss [expr {$ss + ($x - $m) ** 2}] }
-            set sd [expr {sqrt($ss / ($k - 1))}]
+            lassign [qbench::mc_stats $v] m sd
             set fh [open $res a]
             puts $fh "offset_mc_mean $tag/mc $m"
             puts $fh "offset_mc_sigma $tag/mc $sd"
