@@ -264,17 +264,17 @@ test caparray-5.1 {second method, cap1248 extracted R+C: the bench's AC capacita
     show_hand $b $h rc
     compare_hand $b $h
 } -result {{} 24}
-test caparray-5.2 {second method, cap1248 and cap11 schematics (bench without Monte Carlo): every figure equals the hand value at the three ci corners} -body {
+test caparray-5.2 {second method, cap1248 and cap11 schematics and the extracted cap11 (bench without Monte Carlo): every figure equals the hand value at the three ci corners} -body {
     set out {}
-    foreach v {cap1248 cap11} {
-        set d [file join $work bench_${v}_sch]
-        exec tclsh $bench -cell $v -netlist [file join $work $v ${v}_sch.spice] -out $d -kind sch -tranonly 1 2>@1
-        set h [hand_results [file join $work $v ${v}_sch.spice] $v sch [matchgrid::caparray_counts [dict get $caparray_params $v]] 4.0]
-        show_hand [results $d] $h sch
+    foreach {v kind} {cap1248 sch cap11 sch cap11 rc} {
+        set d [file join $work bench_${v}_$kind]
+        exec tclsh $bench -cell $v -netlist [file join $work $v ${v}_$kind.spice] -out $d -kind $kind -tranonly 1 2>@1
+        set h [hand_results [file join $work $v ${v}_$kind.spice] $v $kind [matchgrid::caparray_counts [dict get $caparray_params $v]] 4.0]
+        show_hand [results $d] $h $kind
         lappend out {*}[compare_hand [results $d] $h]
     }
     set out
-} -result {{} 24 {} 18}
+} -result {{} 24 {} 18 {} 18}
 test caparray-5.3 {planted faults: the comparison rejects each extracted figure doubled, sign-flipped, and the least ratio error / least coupling reported for the largest} -body {
     set b [results [file join $work bench1248_rc]]
     set h [hand_results [file join $work cap1248 cap1248_rc.spice] cap1248 rc $c1248 4.0]

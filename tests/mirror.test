@@ -330,7 +330,7 @@ test mirror-second-mc {Monte Carlo: mean and sigma equal this file's recomputati
     }
     set out
 } -result {1 1 1 1 1 1 1 1 1}
-test mirror-second-faults {planted faults: each comparison rejects the bench's figure doubled and sign-flipped (err_op of the extracted p112, V(IN), err_win, sigma halved too), err_win's other extreme (the smaller of max and |min|) and err_win of the mirrored window (the n window on the p mirror)} -body {
+test mirror-second-faults {planted faults: each comparison rejects the bench's figure doubled and sign-flipped (err_op of the extracted p112, V(IN), err_win, the Monte Carlo mean; the sigma doubled, halved against the law, with n for n - 1 against the recomputation), err_win's other extreme (the smaller of max and |min|) and err_win of the mirrored window (the n window on the p mirror)} -body {
     set out {}
     set v mirror_p112; set dir $B/bench_rc
     set b [bench_results $dir]
@@ -360,9 +360,14 @@ test mirror-second-faults {planted faults: each comparison rejects the bench's f
         set law [law_sigma $v [bench_dut $dir] $gmid $k]
         set sg [dict get $b "sigma_mc OUT$k"]
         lappend out [agree_sigma [expr {2 * $sg}] $law] [agree_sigma [expr {0.5 * $sg}] $law]
+        # the recomputation: mean doubled / sign-flipped, sigma doubled or with n for n - 1
+        lassign [mc_stats $dir $k] m sd nr
+        set bm [dict get $b "mean_mc OUT$k"]
+        lappend out [expr {abs(2 * $bm - $m) <= 1e-4 * $sd}] [expr {abs(-$bm - $m) <= 1e-4 * $sd}] \
+                    [expr {abs(2 * $sg - $sd) <= 1e-4 * $sd}] [expr {abs($sg * sqrt(($nr - 1.0) / $nr) - $sd) <= 1e-4 * $sd}]
     }
     set out
-} -result [lrepeat 46 0]
+} -result [lrepeat 54 0]
 
 # ---------------------------------------------------------------- negative controls
 test mirror-ctl-dummy-removed {a dummy finger removed: the matched-group checker fails} -body {

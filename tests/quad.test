@@ -332,7 +332,7 @@ test quad-second-2 {the Monte Carlo recomputed from its waves: every run's offse
     }
     set out
 } -result {30 0 1 1 1 30 0 1 1 1}
-test quad-second-3 {planted faults: every comparison rejects the bench's figure doubled and sign-flipped (offsets, gain, vout_cm, vtail, vce, icc at each corner; a Monte Carlo run's offset), and the sigma doubled or halved} -body {
+test quad-second-3 {planted faults: every comparison rejects the bench's figure doubled and sign-flipped (offsets, gain, vout_cm, vtail, vce, icc at each corner; a Monte Carlo run's offset; the Monte Carlo mean), the sigma doubled or with n for n - 1 against the recomputation, and doubled or halved against the law} -body {
     set out {}
     foreach {tag dir dut} $QB {
         set b [quad_results $dir]
@@ -347,6 +347,13 @@ test quad-second-3 {planted faults: every comparison rejects the bench's figure 
         set offs [wave_mc_offsets [file join $dir mc_waves.txt] 30]
         set m [lindex [lmap l [split [flow::slurp [file join $dir results.txt]] \n] { if {[lindex $l 0] ne "offset_mc"} continue; lindex $l 2 }] 0]
         lappend out [agree_q offset_mc [expr {2 * $m}] [lindex $offs 0]] [agree_q offset_mc [expr {-$m}] [lindex $offs 0]]
+        set n [llength $offs]
+        set mean [expr {[tcl::mathop::+ {*}$offs] / $n}]
+        set ss 0.0; foreach o $offs { set ss [expr {$ss + ($o - $mean) ** 2}] }
+        set sd [expr {sqrt($ss / ($n - 1))}]
+        set bm [dict get $b "offset_mc_mean $tag/mc"]; set bsd [dict get $b "offset_mc_sigma $tag/mc"]
+        lappend out [agree_q stat [expr {2 * $bm}] $mean] [agree_q stat [expr {-$bm}] $mean] [agree_q stat [expr {2 * $bsd}] $sd] \
+                    [agree_q stat [expr {$bsd * sqrt(($n - 1.0) / $n)}] $sd]
         set law [law_offset $dut quad_e2]
         set bs [dict get $b "offset_mc_sigma $tag/mc"]
         lappend out [agree_q sigma [expr {2 * $bs}] $law] [agree_q sigma [expr {0.5 * $bs}] $law]
