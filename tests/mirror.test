@@ -369,6 +369,37 @@ test mirror-second-faults {planted faults: each comparison rejects the bench's f
     set out
 } -result [lrepeat 54 0]
 
+# 4. the datasheet's ring box (datasheet.tcl bbox_of: the union of the mg_ring marks) against the
+#    bounding box of the ring's own tap diffusion paint in the built layout (psubdiff for nmos,
+#    nwell ring: nsubdiff), this file's reading; 0.01 um (both on the 5 nm grid). Planted: width
+#    doubled, width and height swapped, the ring's inner box (less two ring widths) rejected.
+proc tap_box {mag type} {
+    set m [matchgrid::read_mag $mag]
+    if {![dict exists [dict get $m paint] $type]} { error "$mag has no $type paint" }
+    set xs {}; set ys {}
+    foreach r [dict get $m paint $type] { lassign $r a b c d; lappend xs $a $c; lappend ys $b $d }
+    set xs [lsort -real $xs]; set ys [lsort -real $ys]
+    return [list [expr {[lindex $xs end] - [lindex $xs 0]}] [expr {[lindex $ys end] - [lindex $ys 0]}]]
+}
+proc agree_box {a b} { expr {abs([lindex $a 0] - [lindex $b 0]) <= 0.01 && abs([lindex $a 1] - [lindex $b 1]) <= 0.01} }
+test mirror-second-ringbox {the datasheet's ring box of mirror_n12, mirror_p112, mirror_nc12 equals the bounding box of the ring's tap diffusion; planted faults rejected} -body {
+    interp create dsi
+    dsi eval [list set argv {}]
+    dsi eval [list source [file join $CELL bench datasheet.tcl]]
+    set out {}
+    foreach v {mirror_n12 mirror_p112 mirror_nc12} {
+        set mag [file join $B $v $v.mag]
+        set ds [dsi eval [list bbox_of $mag]]
+        set t [tap_box $mag [expr {[dict get $mirror_params $v type] eq "n" ? "psubdiff" : "nsubdiff"}]]
+        puts "  $v: datasheet [format {%.2f x %.2f} {*}$ds] um, tap diffusion [format {%.2f x %.2f} {*}$t] um"
+        lassign $ds w h
+        lappend out [agree_box $ds $t] [agree_box [list [expr {2 * $w}] $h] $t] [agree_box [list $h $w] $t] \
+            [agree_box [list [expr {$w - 0.6}] [expr {$h - 0.6}]] $t]
+    }
+    interp delete dsi
+    set out
+} -result {1 0 0 0 1 0 0 0 1 0 0 0}
+
 # ---------------------------------------------------------------- negative controls
 test mirror-ctl-dummy-removed {a dummy finger removed: the matched-group checker fails} -body {
     set v mirror_n12

@@ -86,6 +86,18 @@ test mirror_kat-2.2 {the datasheet's reader of results.txt: three words per line
     list [catch {ds eval [list results $f]} m] $m [ds eval [list results $g]]
 } -result {1 {res.txt line 4 is not '<quantity> <condition> <value>': 'err_win ff/OUT1'} {err_win {{tt/OUT1 -6.5} {ss/OUT1 2.0}} vin {{tt 0.6}}}}
 
+test mirror_kat-2.3 {the datasheet's ring box (bbox_of): the union of the mg_ring marks (two planted rings, in both orders), other marks left out} -body {
+    set out {}
+    foreach {name order} {ab {A B} ba {B A}} {
+        set lab [dict create A "rlabel comment s 0 0 100 50 0 mg_ring:a:psub:0.3" B "rlabel comment s -20 10 80 70 0 mg_ring:b:psub:0.3"]
+        set f [file join $work ring_$name.mag]
+        flow::spit $f "magic\ntech ihp-sg13g2\nmagscale 1 2\n<< labels >>\nrlabel comment s -500 -500 900 900 0 mg_unit:x:A:0:0\n[dict get $lab [lindex $order 0]]\n[dict get $lab [lindex $order 1]]\n<< end >>\n"
+        set sc [dict get [ds eval [list matchgrid::read_mag $f]] scale]
+        lappend out [lmap x [ds eval [list bbox_of $f]] {format %.4f [expr {$x / $sc}]}]
+    }
+    set out
+} -result {{120.0000 70.0000} {120.0000 70.0000}}
+
 # ---------------------------------------------------------------- the whole bench on stub mirrors
 # A stub with the variant's ports: V(IN) held by a source (the bench's reference current flows
 # into it), each output an ideal current source I_k = Iref (ratio_k / ratio_0) (1 + err(x) / 100)
