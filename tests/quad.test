@@ -164,6 +164,31 @@ test quad-tp-1 {track_pitch 0.92 (quad_e4): DRC clean in both decks, checker and
          [expr {$cc0 > 5.0}] [expr {$cc < 0.5 * $cc0}]
 } -result {1 1 0 1 1 1}
 
+# second method for the CA-CB coupling that quad.md reports (7.2 -> 2.7 fF): an ngspice AC run of
+# the same C-extracted netlists with the kit's npn models, 1 V at 1 MHz on CA, every other port at
+# AC ground, C = |i(CB)| / (2 pi f) (the devices' junctions reach CB only through grounded
+# nodes). Tolerance 0.5 % + 0.01 fF; the value doubled, halved and the other pitch's value are
+# rejected.
+proc ac_ccap {spice cell dir} {
+    file mkdir $dir
+    set f [file join $dir ccap.cir]
+    flow::spit $f "* CA-CB by AC\n.lib cornerHBT.lib hbt_typ\n.include $spice\nVCA ca 0 dc 0 ac 1\nVCB cb 0 0\nVBA ba 0 0\nVBB bb 0 0\nVE e 0 0\nX1 ca cb ba bb e 0 $cell\n.control\nset numdgt=10\nac lin 1 1e6 1e6\nlet ccb = mag(i(vcb)) / (2 * 3.14159265358979 * 1e6) * 1e15\nprint ccb\nquit\n.endc\n.end\n"
+    set log [flow::ngspice $f $dir]
+    if {![regexp -line {^ccb = (\S+)$} $log -> c]} { error "no ccb in $dir" }
+    return $c
+}
+test quad-tp-2 {the CA-CB coupling of quad_e4 at track_pitch 0.55 and 0.92 by an AC run equals the sum of the extracted capacitors; planted faults rejected} -body {
+    set out {}
+    set pairs [list $work/quad_e4/quad_e4_c.spice $work/tp/quad_e4_c.spice]
+    set sums [lmap f $pairs {ccap $f CA CB}]
+    set acs {}
+    foreach f $pairs tag {tp055 tp092} { lappend acs [ac_ccap $f quad_e4 [file join $work ccap_$tag]] }
+    puts "  CA-CB: sum of C elements [join [lmap x $sums {format %.3f $x}] { / }] fF, AC [join [lmap x $acs {format %.3f $x}] { / }] fF (pitch 0.55 / 0.92)"
+    proc agc {a b} { expr {abs($a - $b) <= 0.01 + 0.005 * abs($b)} }
+    foreach s $sums a $acs o [lreverse $acs] { lappend out [agc $s $a] [agc [expr {2 * $s}] $a] [agc [expr {0.5 * $s}] $a] [agc $s $o] }
+    set out
+} -result {1 0 0 0 1 0 0 0}
+
 # ---------------------------------------------------------------- offset bench
 test quad-bench-1 {offset bench on the schematic (ci corners + 30 seeded MC runs) passes its limits} -body {
     lassign [run tclsh $bench -dut $work/quad_e2/quad_e2_sch.spice -cell quad_e2 -out $work/bench_sch -tag sch \
