@@ -486,6 +486,27 @@ test quad-neg-emitter {one emitter of side A shrunk (le 0.7): the offset bench o
     list $rc [llength $fails] [expr {$v > 2e-3}] [regexp -line {CA BA E VSS npn13G2 we=70n le=0.7u\s+Nx=0.777778$} [flow::slurp $sp]]
 } -result {1 3 1 1}
 
+test quad-neg-emitter-2 {the shrunk emitter's offset (quad.md: 3.30 / 3.99 / 2.51 mV) at the three ci corners: equal to the Tcl crossing of the same runs' waves, and within 0.9 .. 1.25 of kT/q ln(Nx_B / Nx_A) by hand (the Nx of the extracted units: I_S in proportion; the units' resistances add to it); doubled or sign-flipped rejected} -body {
+    set d [file join $work small]
+    set b [quad_results $d/bench]
+    set na 0.0; set nb 0.0
+    foreach l [flow::spice_lines $d/quad_e2_c.spice] {
+        if {[regexp {^X\S+ (CA|CB) (?:BA|BB) \S+ \S+ npn13G2 .*\sNx=(\S+)} $l -> c nx]} { if {$c eq "CA"} { set na [expr {$na + $nx}] } else { set nb [expr {$nb + $nx}] } }
+    }
+    set out {}
+    foreach c [matchgrid::corners::set_of ci] {
+        set ct [dict get $c tag]
+        set bv [dict get $b "offset_sys c/$ct"]
+        set w [dict get [wave_figures [file join $d bench sweep_$ct.txt]] offset]
+        set hand [expr {$::kB_q * ([dict get $c temp] + 273.15) * log($nb / $na)}]
+        puts [format "  %s: offset %.4f mV, waves %.4f mV, hand %.4f mV (Nx %.4f / %.4f): ratio %.3f" $ct [expr {$bv * 1e3}] [expr {$w * 1e3}] [expr {$hand * 1e3}] $na $nb [expr {$bv / $hand}]]
+        foreach x [list $bv [expr {2 * $bv}] [expr {-$bv}]] {
+            lappend out [agree_q offset_sys $x $w] [expr {$x / $hand >= 0.9 && $x / $hand <= 1.25}]
+        }
+    }
+    set out
+} -result [lrepeat 3 1 1 0 0 0 0]
+
 # ---------------------------------------------------------------- row form (dummy_sides lr, ring 0)
 # The quad without its dummy rows and guard ring, for arrays that stack quads at 2 x pitch_y.
 test quad-param-4 {row-form keys: bad dummy_sides / ring give a clear matchgrid::quad error} -body {
