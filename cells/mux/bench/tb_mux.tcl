@@ -34,7 +34,8 @@ source [file join $top lib matchgrid tap.tcl]
 source [file join $top lib matchgrid logic.tcl]
 source [file join $here .. gates.tcl]
 
-set opt [dict create -out "" -netlist "" -corners ci -limits [file join $here mux.limits] -swap "" -latency 140e-12]
+set opt [dict create -out "" -netlist "" -corners ci -limits [file join $here mux.limits] -swap "" -latency 140e-12 \
+             -analyse "" -vdd 1.2 -fault "" -agree ""]
 foreach {k v} $argv {
     if {![dict exists $opt $k]} { puts stderr "tb_mux: unknown option $k"; exit 2 }
     dict set opt $k $v
@@ -46,20 +47,12 @@ proc fmtv {v fmt} {
     if {$fmt ne "%.4g" && $v == int($v)} { return $v }
     return [format $fmt $v]
 }
+# the value of expression x in the caller when condition ok holds there, else nan (expr itself
+# cannot return nan)
+proc ifnum {ok x} { if {[uplevel 1 [list expr $ok]]} { return [uplevel 1 [list expr $x]] }; return nan }
 proc die {msg} { puts stderr "tb_mux: $msg"; exit 2 }
 set out [dict get $opt -out]
-if {$out eq ""} { die "-out DIR is required" }
-file mkdir $out
-set out [file normalize $out]
-set net [dict get $opt -netlist]
-if {$net eq ""} {
-    set net [file join $out mux_sch.spice]
-    flow::spit $net [matchgrid::logic_spice mux $mux_ports $mux_insts]
-}
-set net [file normalize $net]
-if {![regexp -nocase -line {^\.subckt\s+mux\s+(.*)$} [join [flow::spice_lines $net] \n] -> pl]} { die "$net has no .subckt mux" }
-if {[string tolower [regexp -all -inline {\S+} $pl]] ne [string tolower $mux_ports]} { die "$net: ports differ from gates.tcl" }
-puts "tb_mux: DUT [file tail $net]: [flow::devsum [flow::count_devices $net mux]]"
+if {$out eq "" && [dict get $opt -analyse] eq "" && [dict get $opt -agree] eq ""} { die "-out DIR is required" }
 
 set S 200e-12      ;# slot
 set C [expr {4 * $S}]
@@ -143,7 +136,64 @@ proc deck {c} {
     append s ".control\nset wr_singlescale\ntran 2p [format %.5g $tend]\n"
     append s "meas tran iavg avg i(VDD) from=[format %.5g [expr {2 * $C}]] to=[format %.5g [expr {10 * $C}]]\n"
     append s "echo \"RESULT iavg \$&iavg\"\n"
+    append s [meas_control $vdd]
+    # the supply current for the second reduction of the power (Tcl)
+    append s "wrdata iwave_[dict get $c tag].txt i(VDD)\n"
     append s "linearize v(o0) v(o1) v(o2) v(o3)\nwrdata wave_[dict get $c tag].txt v(o0) v(o1) v(o2) v(o3)\nquit\n.endc\n.end\n"
+    return $s
+}
+
+# ---- second method (issue 28): every figure but the power again, by ngspice `meas` on the
+# simulator's own time points (not the linearized wrdata), reduced in the deck's .control (not by
+# `analyse`). Per part-1 slot: FIND v(ob) AT= the sampling point (order), per bit WHEN v(ob)=VDD/2
+# CROSS=LAST in [tc - slot, tc] (set-up margin, latency) and CROSS=1 in [tc, tc + slot] (hold
+# margin); per sweep cycle FIND at its sampling point (data set-up/hold). Echoed as
+# "CHECK <quantity> <value>" (times in s, nan: none found). A WHEN that finds no crossing is an
+# ngspice error: it is asked only where the bit's extremes in the window lie on both sides of VDD/2.
+proc meas_control {vdd} {
+    global S expect sweep opt
+    set L [dict get $opt -latency]
+    set th [expr {$vdd / 2.0}]
+    set f {x {format %.6g $x}}
+    set s "let th = $th\nlet nbad = 0\nlet su = 1\nlet ho = 1\nlet lat = -1\n"
+    set i 0
+    foreach e $expect {
+        lassign $e ts k v
+        set tc [expr {$ts + $S / 2 + $L}]
+        set a [apply $f [expr {$tc - $S}]]; set b [apply $f $tc]; set z [apply $f [expr {$tc + $S}]]
+        append s "* slot $i: channel $k, word $v\nlet o = 0\nlet xl = -1\nlet xf = 1\n"
+        foreach j {0 1 2 3} {
+            append s "let x = 0\nmeas tran x find v(o$j) at=$b\nif x gt th\nlet o = o + [expr {1 << $j}]\nend\n"
+            append s "meas tran hi max v(o$j) from=$a to=$b\nmeas tran lo min v(o$j) from=$a to=$b\n"
+            append s "if (hi gt th) and (lo lt th)\nmeas tran x when v(o$j)=$th cross=last from=$a to=$b\nif x gt xl\nlet xl = x\nend\nend\n"
+            append s "meas tran hi max v(o$j) from=$b to=$z\nmeas tran lo min v(o$j) from=$b to=$z\n"
+            append s "if (hi gt th) and (lo lt th)\nmeas tran x when v(o$j)=$th cross=1 from=$b to=$z\nif x lt xf\nlet xf = x\nend\nend\n"
+        }
+        append s "if o ne $v\nlet nbad = nbad + 1\nend\n"
+        append s "if xl ge 0\nif ($b - xl) lt su\nlet su = $b - xl\nend\nif (xl - [apply $f $ts]) gt lat\nlet lat = xl - [apply $f $ts]\nend\nend\n"
+        append s "if xf lt 1\nif (xf - $b) lt ho\nlet ho = xf - $b\nend\nend\n"
+        incr i
+    }
+    # data set-up: the largest d up to which every set-up cycle reads the new word; hold: the
+    # smallest d from which on every hold cycle reads the old word
+    append s "let sud = -1\nlet sufail = 0\nlet hd = -1\n"
+    foreach e $sweep {
+        lassign $e kind d slot0 val
+        set tx [apply $f [expr {$slot0 + $S / 2 + $L}]]
+        append s "* sweep $kind d=[format %.0f [expr {$d * 1e12}]] ps\nlet o = 0\n"
+        foreach j {0 1 2 3} { append s "let x = 0\nmeas tran x find v(o$j) at=$tx\nif x gt th\nlet o = o + [expr {1 << $j}]\nend\n" }
+        if {$kind eq "su"} {
+            append s "if o ne $val\nlet sufail = 1\nend\nif (o eq $val) and (sufail eq 0)\nlet sud = [apply $f $d]\nend\n"
+        } else {
+            append s "if o ne $val\nlet hd = -1\nend\nif (o eq $val) and (hd lt 0)\nlet hd = [apply $f $d]\nend\n"
+        }
+    }
+    append s "echo \"CHECK order_bad \$&nbad\"\n"
+    append s "if lat ge 0\necho \"CHECK latency \$&lat\"\nelse\necho \"CHECK latency nan\"\nend\n"
+    append s "if su lt 1\necho \"CHECK setup_margin \$&su\"\nelse\necho \"CHECK setup_margin nan\"\nend\n"
+    append s "if ho lt 1\necho \"CHECK hold_margin \$&ho\"\nelse\necho \"CHECK hold_margin nan\"\nend\n"
+    append s "if sud ge 0\nlet x = [apply $f [expr {$S / 2 + $L}]] - sud\necho \"CHECK data_tsu \$&x\"\nelse\necho \"CHECK data_tsu nan\"\nend\n"
+    append s "if hd ge 0\nlet x = hd - [apply $f [expr {$S / 2 + $L}]]\necho \"CHECK data_th \$&x\"\nelse\necho \"CHECK data_th nan\"\nend\n"
     return $s
 }
 
@@ -153,46 +203,163 @@ proc readout {w t tx th} {
     return $o
 }
 
+# ---- the analysis (first method): the linearized waves, read in Tcl
+# data_tsu / data_th: the set-up sweep's d rises from 0, the hold sweep's from 100 ps. The data
+# set-up time is set by the largest d up to which every set-up cycle reads the new word, the hold
+# time by the smallest d from which on every hold cycle reads the old word: a cycle read right
+# beyond a failing one does not extend the window. (Up to issue 28 the last right set-up read and
+# the first right hold read counted, whatever failed before or after them.)
 proc analyse {c wfile log} {
     global S expect sweep opt
     set L [dict get $opt -latency]
+    set fault [dict get $opt -fault]
+    # the other edge: read at the slot centre without the sampling delay
+    set Lr [expr {$fault eq "edge" ? 0 : $L}]
     set vdd [dict get $c vdd]; set th [expr {$vdd / 2.0}]
     set w [matchgrid::logic_wave_read $wfile {o0 o1 o2 o3}]
     set t [dict get $w t]
     set xs {}
     foreach b {0 1 2 3} { foreach x [matchgrid::logic_cross $t [dict get $w o$b] $th] { lappend xs [lindex $x 0] } }
     set xs [lsort -real $xs]
-    set bad 0; set su 1; set ho 1; set lat 0
+    set mn [expr {$fault eq "min" ? "max" : "min"}]; set mx [expr {$fault eq "min" ? "min" : "max"}]
+    set bad 0; set su [expr {$fault eq "min" ? 0 : 1}]; set ho $su; set lat [expr {$fault eq "min" ? 1 : 0}]; set nlat 0
     foreach e $expect {
         lassign $e ts k v
         set tc [expr {$ts + $S / 2 + $L}]
-        if {[readout $w $t $tc $th] != $v} { incr bad }
-        # last crossing in [tc - S, tc] and first in [tc, tc + S]
+        if {[readout $w $t [expr {$ts + $S / 2 + $Lr}] $th] != $v} { incr bad }
+        # last crossing in [tc - S, tc] and first in [tc, tc + S] (fault edge: first and last)
         set last ""; set first ""
         foreach x $xs {
-            if {$x > $tc - $S && $x <= $tc} { set last $x }
-            if {$x > $tc && $x < $tc + $S && $first eq ""} { set first $x }
+            if {$x > $tc - $S && $x <= $tc && ($fault ne "edge" || $last eq "")} { set last $x }
+            if {$x > $tc && $x < $tc + $S && ($first eq "" || $fault eq "edge")} { set first $x }
         }
-        if {$last ne ""} { set su [expr {min($su, $tc - $last)}]; set lat [expr {max($lat, $last - $ts)}] }
-        if {$first ne ""} { set ho [expr {min($ho, $first - $tc)}] }
+        if {$last ne ""} { set su [expr "${mn}(\$su, \$tc - \$last)"]; set lat [expr "${mx}(\$lat, \$last - \$ts)"]; incr nlat }
+        if {$first ne ""} { set ho [expr "${mn}(\$ho, \$first - \$tc)"] }
     }
     # data set-up / hold from the sweeps
-    set sumax ""; set hmin ""
+    set sumax ""; set sufail 0; set hmin ""
     foreach s $sweep {
         lassign $s kind d slot0 val
-        set ok [expr {[readout $w $t [expr {$slot0 + $S / 2 + $L}] $th] == $val}]
-        if {$kind eq "su" && $ok} { set sumax $d }
-        if {$kind eq "h" && $ok && $hmin eq ""} { set hmin $d }
+        set ok [expr {[readout $w $t [expr {$slot0 + $S / 2 + $Lr}] $th] == $val}]
+        if {$fault eq "min"} {
+            # the shortest window for the longest: the first set-up read right, the last hold read
+            if {$ok && $kind eq "su" && $sumax eq ""} { set sumax $d }
+            if {$ok && $kind eq "h"} { set hmin $d }
+        } elseif {$kind eq "su"} {
+            if {!$ok} { set sufail 1 } elseif {!$sufail} { set sumax $d }
+        } else {
+            if {!$ok} { set hmin "" } elseif {$hmin eq ""} { set hmin $d }
+        }
     }
-    set tsu [expr {$sumax eq "" ? "nan" : ($S / 2 + $L - $sumax) * 1e12}]
-    set th_ [expr {$hmin eq "" ? "nan" : ($hmin - $S / 2 - $L) * 1e12}]
-    if {![regexp {RESULT iavg (\S+)} $log -> iavg]} { set iavg nan }
-    return [dict create order_bad $bad latency [expr {$lat * 1e12}] setup_margin [expr {$su * 1e12}] hold_margin [expr {$ho * 1e12}] \
-                data_tsu $tsu data_th $th_ power [expr {[string is double -strict $iavg] ? abs($iavg) * $vdd * 1e3 : "nan"}]]
+    set tsu [ifnum {$sumax ne ""} {($S / 2 + $L - $sumax) * 1e12}]
+    set th_ [ifnum {$hmin ne ""} {($hmin - $S / 2 - $L) * 1e12}]
+    if {![regexp {RESULT iavg (\S+)} $log -> iavg] || ![::checker::isnum $iavg]} { set iavg nan }
+    return [dict create order_bad $bad latency [ifnum {$nlat} {$lat * 1e12}] \
+                setup_margin [ifnum {$su < 1 && $nlat} {$su * 1e12}] hold_margin [ifnum {$ho < 1 && $ho > 0} {$ho * 1e12}] \
+                data_tsu $tsu data_th $th_ power [ifnum {$iavg ne "nan"} {abs($iavg) * $vdd * 1e3}]]
 }
+
+# ---- second reduction of the power (issue 28): i(VDD) of the same run (wrdata of the simulator's
+# own time points) averaged in Tcl by the trapezoid rule, not by ngspice `meas avg`.
+proc iavg {t v t1 t2} {
+    set s 0.0
+    set ta $t1; set va [matchgrid::logic_at $t $v $t1]
+    foreach ti $t vi $v {
+        if {$ti <= $t1} continue
+        if {$ti >= $t2} break
+        set s [expr {$s + ($ti - $ta) * ($vi + $va) / 2.0}]
+        set ta $ti; set va $vi
+    }
+    set s [expr {$s + ($t2 - $ta) * ([matchgrid::logic_at $t $v $t2] + $va) / 2.0}]
+    return [expr {$s / ($t2 - $t1)}]
+}
+# The second figures of one corner: dict quantity -> value (as results.txt: ps, mW).
+proc second {c log iwfile} {
+    global C
+    set r [dict create]
+    foreach q {order_bad latency setup_margin hold_margin data_tsu data_th} {
+        if {[regexp "CHECK $q (\\S+)" $log -> v] && [::checker::isnum $v]} {
+            dict set r $q [expr {$q eq "order_bad" ? round($v) : $v * 1e12}]
+        } else { dict set r $q nan }
+    }
+    set w [matchgrid::logic_wave_read $iwfile {i}]
+    dict set r power [expr {abs([iavg [dict get $w t] [dict get $w i] [expr {2 * $C}] [expr {10 * $C}]]) * [dict get $c vdd] * 1e3}]
+    return $r
+}
+
+# ---- the cross-check (issue 28) of a figure of results.txt (a) with its second method (b,
+# second.txt): "" when they agree, else the reason. Tolerances (absolute in the figure's unit, or
+# relative to b), and why each still rejects a value twice as large, of the other sign, of the
+# other edge, or the best case reported for the worst:
+#   order_bad              exact (read at the same instants of the same run)
+#   latency setup_margin hold_margin   0.5 ps: the two crossing interpolations (2 ps
+#                          linearized vs the simulator's points) agree within 0.05 ps; the
+#                          figures are 11..230 ps at the ci corners: twice or minus the value is
+#                          at least 11 ps off, the other edge (first crossing before the sampling
+#                          point, last after it) 1.4..48 ps, the best slot for the worst 49..136 ps
+#   data_tsu data_th       12 ps, one step of the sweep: both read the same cycles at the same
+#                          instants, a cycle whose output crosses within the interpolation
+#                          error of the sampling point may read differently; the figures are
+#                          90..200 ps in size
+#   power                  2 % of the second value (trapezoid vs meas avg agree within 0.1 %;
+#                          results.txt rounds to 10 uW): twice is 100 % off, minus it 200 %
+# A figure of only one method (nan on one side) does not agree. -agree {{q a b} ...} prints one
+# line per triple: "ok q" or "REJECT q: reason" (exit 0); for tests/digital.test and its planted
+# faults.
+set agree_tol {order_bad {0 -} latency {0.5 -} setup_margin {0.5 -} hold_margin {0.5 -} data_tsu {12 -} data_th {12 -} power {- 0.02}}
+proc agree {q a b} {
+    global agree_tol
+    if {![dict exists $agree_tol $q]} { return "no tolerance for $q" }
+    set an [::checker::isnum $a]; set bn [::checker::isnum $b]
+    if {!$an && !$bn && $a eq "nan" && $b eq "nan"} { return "" }
+    if {!$an || !$bn} { return "$a vs $b: not both numbers" }
+    lassign [dict get $agree_tol $q] abs rel
+    set tol [expr {$abs ne "-" ? $abs : $rel * abs($b)}]
+    if {abs($a - $b) > $tol + 1e-9} { return "$a vs $b: differ by [format %.4g [expr {abs($a - $b)}]], more than [format %.4g $tol]" }
+    return ""
+}
+if {[dict exists $opt -agree] && [dict get $opt -agree] ne ""} {
+    foreach x [dict get $opt -agree] {
+        lassign $x q a b
+        set why [agree $q $a $b]
+        puts [expr {$why eq "" ? "ok $q" : "REJECT $q: $why"}]
+    }
+    exit 0
+}
+
+# -analyse FILE: the analysis alone on a wave file of the deck's wrdata form (time, then v(o0..o3),
+# the bench's stimulus timing), at supply -vdd and sampling delay -latency; prints
+# "<quantity> <value>" lines (ps); no limits judged, no DUT needed. For the known-answer tests
+# (tests/digital_kat.test). Exit 0, or 2 with the error.
+# -fault (with -analyse only; planted faults for the cross-checks of tests/digital.test, which
+# must reject what comes out): edge = the other edge (reads at the slot centre without the
+# sampling delay, the first crossing before the sampling point for the set-up margin and latency,
+# the last after it for the hold margin); min = the best case reported for the worst (largest
+# margins, shortest latency, the first set-up read right, the last hold read right).
+if {[dict get $opt -analyse] ne ""} {
+    set c [dict create tag analyse vdd [dict get $opt -vdd]]
+    if {[catch {analyse $c [dict get $opt -analyse] ""} r]} { die "analysis of [dict get $opt -analyse]: $r" }
+    foreach q {order_bad latency setup_margin hold_margin data_tsu data_th} { puts "$q [fmtv [dict get $r $q] %.4g]" }
+    exit 0
+}
+
+file mkdir $out
+set out [file normalize $out]
+set net [dict get $opt -netlist]
+if {$net eq ""} {
+    set net [file join $out mux_sch.spice]
+    flow::spit $net [matchgrid::logic_spice mux $mux_ports $mux_insts]
+}
+set net [file normalize $net]
+if {![regexp -nocase -line {^\.subckt\s+mux\s+(.*)$} [join [flow::spice_lines $net] \n] -> pl]} { die "$net has no .subckt mux" }
+if {[string tolower [regexp -all -inline {\S+} $pl]] ne [string tolower $mux_ports]} { die "$net: ports differ from gates.tcl" }
+puts "tb_mux: DUT [file tail $net]: [flow::devsum [flow::count_devices $net mux]]"
 
 set corners [matchgrid::logic_corners [dict get $opt -corners]]
 set res [open [file join $out results.txt] w]
+# the second method's figures (issue 28), "<quantity> <corner> <value>" as results.txt, not judged
+# by the checker: tests/digital.test compares them with results.txt
+set sec [open [file join $out second.txt] w]
 set i 0
 foreach c $corners {
     incr i
@@ -203,12 +370,20 @@ foreach c $corners {
     flow::spit [file join $d tb_mux.cir] [deck $c]
     if {[catch {flow::ngspice [file join $d tb_mux.cir] $d} log]} { die $log }
     if {[catch {analyse $c [file join $d wave_$tag.txt] $log} r]} { die "analysis of $tag: $r" }
+    if {[catch {second $c $log [file join $d iwave_$tag.txt]} r2]} { die "second method of $tag: $r2" }
     set line "  "
     dict for {q v} $r {
         puts $res "$q $tag [fmtv $v %.2f]"
         append line "$q=[fmtv $v %.4g] "
     }
     puts $line
+    set line "  second:"
+    dict for {q v} $r2 {
+        puts $sec "$q $tag [fmtv $v %.2f]"
+        append line " $q=[fmtv $v %.4g]"
+    }
+    puts $line
 }
 close $res
+close $sec
 exit [::checker::run [file join $out results.txt] [dict get $opt -limits]]
