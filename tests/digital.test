@@ -187,11 +187,11 @@ foreach in $encoder_insts {
     lappend rom_broken $in
 }
 flow::spit [file join $work encoder_broken.spice] [matchgrid::logic_spice encoder $encoder_ports $rom_broken]
-if {[selected digital-5.1 digital-5.3]} {
+if {[selected digital-5.1 digital-5.3 digital-5.4 digital-5.5]} {
     bench_start tb_encoder $tbe -out [file join $work tb_encoder] -corners ci -codes near \
         -abbar [file join $work abbar abbar_c.spice] -encoder [file join $work encoder encoder_c.spice]
 }
-if {[selected digital-6.1 digital-6.3]} {
+if {[selected digital-6.1 digital-6.3 digital-6.4 digital-6.5]} {
     bench_start tb_mux $tbm -out [file join $work tb_mux] -corners ci -netlist [file join $work mux mux_c.spice]
 }
 if {[selected digital-4.1 digital-4.3]} {
@@ -373,6 +373,91 @@ test digital-5.3 {encoder bench at the ci corners: every quantity measured at al
         [ledger::foreign_fails $out tests/digital/tb_encoder/results.txt]
 } {{} {}}
 
+# ---- second methods (issue 28): each bench writes its figures a second way into second.txt
+# (ngspice `meas` lines of the same deck reduced in its .control, a Tcl trapezoid of the supply
+# currents of the same run, for istatic also the DC operating point with code 15 held); the
+# bench's own cross-check (-agree, its tolerance table and why each rejects a factor 2, a sign,
+# the other edge and the best case for the worst) compares them with results.txt at every ci
+# corner. The planted faults: each figure x2 and sign-flipped, and the bench's analysis re-run on
+# the corner's own waves with -fault edge (the other edge / read instant) and -fault min (the best
+# case for the worst): the cross-check must reject every one. Known answers without the DUT:
+# tests/digital_kat.test.
+# The value of q at corner cond in dir/second.txt
+proc value2 {dir q cond} {
+    foreach l [split [flow::slurp [file join $dir second.txt]] \n] {
+        lassign [regexp -all -inline {\S+} $l] lq lc lv
+        if {$lq eq $q && $lc eq $cond} { return $lv }
+    }
+    return ""
+}
+# the bench's -agree verdicts on {q a b} triples: the lines that are not "ok" (all: every line)
+proc agree_lines {tb triples {all 0}} {
+    set out [split [exec $::tclsh $tb -agree $triples] \n]
+    if {[llength $out] != [llength $triples]} { return [list "-agree gave [llength $out] lines for [llength $triples] triples"] }
+    if {$all} { return $out }
+    return [lmap l $out {expr {[lindex $l 0] eq "ok" ? [continue] : $l}}]
+}
+# the -analyse figures of a corner's wave file, with a planted fault
+proc fault_run {tb dir tag vdd fault args} {
+    set d [dict create]
+    foreach l [split [exec $::tclsh $tb -analyse [file join $dir $tag wave_$tag.txt] -vdd $vdd -fault $fault {*}$args] \n] {
+        if {[regexp {^(\S+) (\S+)$} $l -> q v]} { dict set d $q $v }
+    }
+    return $d
+}
+# planted faults of figure q (first-method value a, second b): x2 and sign-flipped; REJECT lines
+# expected for all, the triples that pass are returned
+proc faults_pass {tb triples} {
+    set out [agree_lines $tb $triples 1]
+    set pass {}
+    foreach l $out t $triples { if {[lindex $l 0] ne "REJECT"} { lappend pass "$t: $l" } }
+    return $pass
+}
+set ci_vdd {}
+foreach c [matchgrid::logic_corners ci] { dict set ci_vdd [dict get $c tag] [dict get $c vdd] }
+
+test digital-5.4 {encoder: every figure agrees with its second method at the three ci corners (meas/.control for the truth table and settle, Tcl trapezoid for power and istatic, DC operating point for istatic)} {
+    lassign [bench_wait tb_encoder] rc out
+    set d [file join $work tb_encoder]
+    set tr {}
+    foreach tag $ci_tags {
+        foreach q {codes_bad valid_bad bubble_err settle power_abbar power_encoder istatic} {
+            lappend tr [list $q [value $d $q $tag] [value2 $d $q $tag]]
+        }
+        lappend tr [list istatic_op [value $d istatic $tag] [value2 $d istatic_op $tag]]
+    }
+    set lines [agree_lines $tbe $tr 1]
+    puts "encoder cross-check: [join [lmap t $tr l $lines {string cat "[lindex $t 0] [lindex $t 1]/[lindex $t 2] [lindex $l 0]"}] {; }]"
+    list [llength $tr] [lmap l $lines {expr {[lindex $l 0] eq "ok" ? [continue] : $l}}]
+} {24 {}}
+test digital-5.5 {encoder planted faults at the ci corners: x2, sign, the other edge, the best code for the worst, code 0's static current for code 15's: the cross-check rejects each} {
+    bench_wait tb_encoder
+    set d [file join $work tb_encoder]
+    set tr {}
+    foreach tag $ci_tags {
+        set vdd [dict get $ci_vdd $tag]
+        foreach q {settle power_abbar power_encoder istatic} {
+            set a [value $d $q $tag]; set b [value2 $d $q $tag]
+            lappend tr [list $q [expr {2 * $a}] $b] [list $q [expr {-$a}] $b]
+        }
+        set a [value $d istatic $tag]
+        lappend tr [list istatic_op [expr {2 * $a}] [value2 $d istatic_op $tag]] [list istatic_op [expr {-$a}] [value2 $d istatic_op $tag]]
+        set e [fault_run $tbe $d $tag $vdd edge -codes near]
+        foreach q {codes_bad valid_bad bubble_err settle} { lappend tr [list $q [dict get $e $q] [value2 $d $q $tag]] }
+        # the best code for the worst: settle (the bubble error of every near bubble is 1 by the
+        # majority model, its min-for-max: tests/digital_kat.test kat-4.1)
+        set m [fault_run $tbe $d $tag $vdd min -codes near]
+        lappend tr [list settle [dict get $m settle] [value2 $d settle $tag]]
+        # code 0 (no bit line low) held: the end of the first period, i(VDDE) averaged by samples
+        set w [matchgrid::logic_wave_read [file join $d $tag iwave_$tag.txt] {ia ie}]
+        set s 0; set k 0
+        foreach t [dict get $w t] i [dict get $w ie] { if {$t >= 560e-12 && $t <= 800e-12} { set s [expr {$s + $i}]; incr k } }
+        set i0 [expr {abs($s / $k) * 1e6}]
+        lappend tr [list istatic $i0 [value2 $d istatic $tag]] [list istatic_op $i0 [value2 $d istatic_op $tag]]
+    }
+    list [llength $tr] [faults_pass $tbe $tr]
+} {51 {}}
+
 test digital-6.1 {mux: channel order and data at 5 GS/s at tt (extracted, every limit met at tt)} {
     lassign [bench_wait tb_mux] rc out secs
     report tb_mux $rc $out $secs
@@ -388,6 +473,37 @@ test digital-6.3 {mux bench at the ci corners: every quantity measured at all th
     list [ledger::incomplete $rc $out [file join $work tb_mux] [file join $root cells mux bench mux.limits] $ci_tags] \
         [ledger::foreign_fails $out tests/digital/tb_mux/results.txt]
 } {{} {}}
+
+test digital-6.4 {mux: every figure agrees with its second method at the three ci corners (meas/.control for order, margins, latency and the data window, Tcl trapezoid for the power)} {
+    lassign [bench_wait tb_mux] rc out
+    set d [file join $work tb_mux]
+    set tr {}
+    foreach tag $ci_tags {
+        foreach q {order_bad latency setup_margin hold_margin data_tsu data_th power} {
+            lappend tr [list $q [value $d $q $tag] [value2 $d $q $tag]]
+        }
+    }
+    set lines [agree_lines $tbm $tr 1]
+    puts "mux cross-check: [join [lmap t $tr l $lines {string cat "[lindex $t 0] [lindex $t 1]/[lindex $t 2] [lindex $l 0]"}] {; }]"
+    list [llength $tr] [lmap l $lines {expr {[lindex $l 0] eq "ok" ? [continue] : $l}}]
+} {21 {}}
+test digital-6.5 {mux planted faults at the ci corners: x2, sign, the other edge, the best slot for the worst: the cross-check rejects each} {
+    bench_wait tb_mux
+    set d [file join $work tb_mux]
+    set tr {}
+    foreach tag $ci_tags {
+        set vdd [dict get $ci_vdd $tag]
+        foreach q {latency setup_margin hold_margin data_tsu data_th power} {
+            set a [value $d $q $tag]; set b [value2 $d $q $tag]
+            lappend tr [list $q [expr {2 * $a}] $b] [list $q [expr {-$a}] $b]
+        }
+        set e [fault_run $tbm $d $tag $vdd edge]
+        set m [fault_run $tbm $d $tag $vdd min]
+        foreach q {order_bad latency setup_margin hold_margin data_tsu data_th} { lappend tr [list $q [dict get $e $q] [value2 $d $q $tag]] }
+        foreach q {latency setup_margin hold_margin data_tsu data_th} { lappend tr [list $q [dict get $m $q] [value2 $d $q $tag]] }
+    }
+    list [llength $tr] [faults_pass $tbm $tr]
+} {69 {}}
 
 # a selection of tests (-match) leaves benches running: collect them all before the end
 foreach name $jobs_names { bench_wait $name }

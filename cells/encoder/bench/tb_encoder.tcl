@@ -3,6 +3,8 @@
 #
 #   tclsh tb_encoder.tcl -out DIR ?-abbar FILE? ?-encoder FILE? ?-corners ci? ?-codes all|near?
 #                        ?-limits FILE? ?-period 800e-12? ?-tags {corner tags}?
+#   tclsh tb_encoder.tcl -analyse WAVEFILE ?-codes near? ?-vdd 1.2? ?-fault edge|min?
+#   tclsh tb_encoder.tcl -agree {{quantity first second} ...}
 #   -abbar/-encoder: SPICE files with .subckt abbar / .subckt encoder (ports as in gates.tcl);
 #                    default: the schematic-level netlists written from the gate lists.
 #   -codes all:  the 16 thermometer codes and every single-bubble code (one input flipped that
@@ -15,9 +17,17 @@
 #   codes_bad   codes whose output differs from the model (must be 0)
 #   valid_bad   valid thermometer codes not encoded as their number of ones (must be 0)
 #   bubble_err  largest |output - number of ones of the valid code| over single bubbles (<= 1)
-#   settle      ps from the input change to the last output crossing of VDD/2, worst code
+#   settle      ps from the input change to the last output crossing of VDD/2, worst code (a
+#               bit still off its code's value at the period end counts with its crossing to it in
+#               the following period(s), more than 800 ps: no wrap modulo the period)
 #   power_abbar, power_encoder   mW at speed (separate supplies)
 #   istatic     uA from the encoder supply with code 15 held (all four bit lines pulled low)
+# second.txt (issue 28; same form, not judged): every figure by a second method -- the truth
+# table and settle from ngspice `meas` lines of the same deck reduced in its .control, the powers
+# and istatic from the supply currents of the same run averaged in Tcl, istatic_op from a DC
+# operating point with code 15 held; tests/digital.test compares them (-agree, tolerances below).
+# -analyse: the analysis alone on a wave file (known-answer tests, tests/digital_kat.test);
+# -fault: planted faults in that analysis; -agree: the cross-check's verdicts.
 # Exit status: 0 pass, 1 a check failed, 2 a tool or input error.
 set here [file dirname [file normalize [info script]]]
 set top  [file normalize [file join $here .. .. ..]]

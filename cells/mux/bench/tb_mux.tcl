@@ -2,6 +2,8 @@
 # channel-data set-up/hold window, judged by flow/checker.tcl.
 #
 #   tclsh tb_mux.tcl -out DIR ?-netlist FILE? ?-corners ci? ?-limits FILE? ?-swap {a b}?
+#   tclsh tb_mux.tcl -analyse WAVEFILE ?-vdd 1.2? ?-latency 140e-12? ?-fault edge|min?
+#   tclsh tb_mux.tcl -agree {{quantity first second} ...}
 #   -netlist: SPICE file with .subckt mux (ports as in gates.tcl); default: schematic level.
 #   -swap {0 1}: connects SEL0 and SEL1 of the bench the wrong way round (negative control:
 #                the order check must fail).
@@ -21,9 +23,16 @@
 #   latency      SEL k rising (50 %) -> last output crossing of the slot, worst slot
 #   setup_margin sampling point - last output crossing before it (output settled this early)
 #   hold_margin  first output crossing after it - sampling point
-#   data_tsu     channel data must be valid this long before the sampling point
-#   data_th      channel data must stay valid this long after the sampling point (<0: none)
+#   data_tsu     channel data must be valid this long before the sampling point (from the
+#                largest d up to which every set-up cycle reads right)
+#   data_th      channel data must stay valid this long after the sampling point (<0: none;
+#                from the smallest d from which on every hold cycle reads right)
 #   power        mW from VDD at 5 GS/s with the part-1 data
+# second.txt (issue 28; same form, not judged): every figure by a second method -- all but the
+# power from ngspice `meas` lines of the same deck reduced in its .control, the power from i(VDD)
+# of the same run averaged in Tcl; tests/digital.test compares them (-agree, tolerances below).
+# -analyse: the analysis alone on a wave file (known-answer tests, tests/digital_kat.test);
+# -fault: planted faults in that analysis; -agree: the cross-check's verdicts.
 # Exit status: 0 pass, 1 a check failed, 2 a tool or input error.
 set here [file dirname [file normalize [info script]]]
 set top  [file normalize [file join $here .. .. ..]]
@@ -297,16 +306,18 @@ proc second {c log iwfile} {
 #                          figures are 11..230 ps at the ci corners: twice or minus the value is
 #                          at least 11 ps off, the other edge (first crossing before the sampling
 #                          point, last after it) 1.4..48 ps, the best slot for the worst 49..136 ps
-#   data_tsu data_th       12 ps, one step of the sweep: both read the same cycles at the same
-#                          instants, a cycle whose output crosses within the interpolation
-#                          error of the sampling point may read differently; the figures are
-#                          90..200 ps in size
+#   data_tsu data_th       0.5 ps: both read the same cycles at the same instants, so they
+#                          name the same cycle (a sweep step is 12 ps; only an output crossing
+#                          within the interpolation error, 0.05 ps, of a sampling point could
+#                          make them differ by a step); the figures are 80..230 ps in size,
+#                          twice or minus them are 80 ps off or more, the other read instant and
+#                          the first set-up / last hold cycle read right 12 ps or more
 #   power                  2 % of the second value (trapezoid vs meas avg agree within 0.1 %;
 #                          results.txt rounds to 10 uW): twice is 100 % off, minus it 200 %
 # A figure of only one method (nan on one side) does not agree. -agree {{q a b} ...} prints one
 # line per triple: "ok q" or "REJECT q: reason" (exit 0); for tests/digital.test and its planted
 # faults.
-set agree_tol {order_bad {0 -} latency {0.5 -} setup_margin {0.5 -} hold_margin {0.5 -} data_tsu {12 -} data_th {12 -} power {- 0.02}}
+set agree_tol {order_bad {0 -} latency {0.5 -} setup_margin {0.5 -} hold_margin {0.5 -} data_tsu {0.5 -} data_th {0.5 -} power {- 0.02}}
 proc agree {q a b} {
     global agree_tol
     if {![dict exists $agree_tol $q]} { return "no tolerance for $q" }
