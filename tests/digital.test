@@ -401,12 +401,12 @@ proc agree_lines {tb triples {all 0}} {
 proc fault_run {tb dir tag vdd fault args} {
     set d [dict create]
     foreach l [split [exec $::tclsh $tb -analyse [file join $dir $tag wave_$tag.txt] -vdd $vdd -fault $fault {*}$args] \n] {
-        if {[regexp {^(\S+) (\S+)$} $l -> q v]} { dict set d $q $v }
+        if {[regexp {^(\S+) (\S+)$} $l -> q v]} { dict set d $q $v } elseif {![regexp {^(\s|$)} $l]} { error "fault_run: cannot read '$l'" }
     }
     return $d
 }
-# planted faults of figure q (first-method value a, second b): x2 and sign-flipped; REJECT lines
-# expected for all, the triples that pass are returned
+# the planted faults {q faulty-value second-value} that the bench's cross-check does NOT reject
+# (with its verdict): empty when every one is rejected
 proc faults_pass {tb triples} {
     set out [agree_lines $tb $triples 1]
     set pass {}

@@ -34,11 +34,12 @@ set tbe [file join $root cells encoder bench tb_encoder.tcl]
 set tbm [file join $root cells mux bench tb_mux.tcl]
 set t_start [clock milliseconds]
 
-# "<quantity> <value>" lines of an -analyse run as a dict (indented diagnosis lines skipped)
+# "<quantity> <value>" lines of an -analyse run as a dict (indented diagnosis lines skipped; any
+# other line is an error)
 proc kv {out} {
     set d [dict create]
     foreach l [split $out \n] {
-        if {[regexp {^(\S+) (\S+)$} $l -> q v]} { dict set d $q $v }
+        if {[regexp {^(\S+) (\S+)$} $l -> q v]} { dict set d $q $v } elseif {![regexp {^(\s|$)} $l]} { error "kv: cannot read '$l'" }
     }
     return $d
 }
@@ -49,7 +50,9 @@ proc res {dir {file results.txt}} {
     set d [dict create]
     foreach l [split [flow::slurp [file join $dir $file]] \n] {
         set w [regexp -all -inline {\S+} $l]
-        if {[llength $w] == 3 && [string index $l 0] ne "#"} { dict set d [lindex $w 0] [lindex $w 2] }
+        if {![llength $w] || [string index $l 0] eq "#"} continue
+        if {[llength $w] != 3} { error "res: $dir/$file: cannot read '$l'" }
+        dict set d [lindex $w 0] [lindex $w 2]
     }
     return $d
 }
