@@ -238,7 +238,7 @@ proc bench_copy {name cell edits} {
     return $f
 }
 # the bug "runs never re-drawn": flow::mc_control without the reset at the end of each run
-set NOREDRAW [list {(source \[file join \$top flow bench.tcl\]\n)} \
+set NOREDRAW [list {(source \[file join \$(?:lbench::)?top flow bench.tcl\]\n)} \
     "\\1rename flow::mc_control flow::mc_control_kit\nproc flow::mc_control {seed runs body} {\n    if {!\[regsub {\\n  reset\\nend\\n} \[flow::mc_control_kit \$seed \$runs \$body\] \"\\nend\\n\" c\]} { error \"no reset to drop\" }\n    return \$c\n}\n"]
 set PLAIN_SECTION {{\$mc \? "_mismatch" : ""} {$mc ? "" : ""}}
 
