@@ -321,27 +321,40 @@ test comparator-pex-3 {extracted offset: systematic |offset| <= 0.5 mV at tt; ra
 } -result {1 1 1 1}
 
 # ---------------------------------------------------------------- second methods (issue 28)
-# Every figure of the comparator rows of spec/ledger.tcl got a second way in the pex-1 run itself
-# (pex/second.txt, written by run_bench.tcl): the decks' waves (wrdata) reduced in Tcl by
-# ::crun::second_waves, apart from the decks' meas/let lines; the preamp gain as the slope of the
-# DC transfer (AC in the first method); icc_vddh at the DC operating point with the clock held low
-# (the transient's average in the first).  Tolerances: |first - second| <= rel * |first| + abs.
-# Each is far below 50 %, so a value x2 (100 % off) or of the other sign (200 %) fails it, and
-# below the gap to the value of the wrong reduction of the same waves (the `wrong` column: the
-# smaller of the two output crossings for tres, the least npn group for vce_max, the falling
-# crossing for the latch times, the -6 dB point for f3db, the tap error at the decision edge for
-# kick_residual, the total without the clock for power_total ...: 18 % to 3x away).  Where they
-# come from: the waves and the meas lines read the same samples (agree within 0.1 %; 1 % kept);
-# the DC slope over +-1 mV and the AC gain at 10 MHz differ by 0.8-1.8 % (5 %); the operating
-# point and the transient average of VDDH by 2-4 % (8 %); icc_vddl is leakage (9-300 nA against
-# its +-1 uA limit): the meas average and the trapezoids of the same samples differ by up to
-# 12 nA, so 5 % + 20 nA (a factor 2 is caught above 40 nA: tt and ss, not ff's 9 nA).
+# Every figure of the comparator rows of spec/ledger.tcl gets a second way in the benches' own runs
+# (second.txt beside results.txt, written by run_bench.tcl; compared for pex-1, the extracted slice
+# at the ci corners, and bench-1, the schematic at the corners of `tests`): the decks' waves
+# (wrdata) reduced in Tcl by ::crun::second_waves, apart from the decks' meas/let lines (latch and
+# resolve times, tau, tau_decision, p_meta, f3db, icc, vce_max, kick_residual, kick_peak,
+# power_clock, power_total); the preamp gain as the slope of the DC transfer over +-1 mV (AC at
+# 10 MHz in the first method); icc_vddh at the DC operating point with the clock held low (the
+# transient's average over 800..880 ps in the first); tau from the decision times at 1 and 10 mV
+# (tau_decision: other transients; the first from the 30 -> 300 mV growth).
+# Tolerances |first - second| <= rel * |first| + abs, each far below 50 %: a value x2 (100 % off)
+# or of the other sign (200 %) fails it, and so does the value of the wrong reduction of the
+# same waves (the `wrong` column: the earlier of the two output crossings for tres, the least npn
+# group for vce_max, the 30 and 300 mV levels swapped and the decision level on the falling edge
+# for the latch times, the -6 dB point for f3db, the tap error at the decision edge for
+# kick_residual, the smaller of rise and fall for kick_peak, the total without the clock for
+# power_total: 18 % to 3x away).  Why these: the waves and the meas lines read the same samples
+# (within 0.1 %; 1 % kept, 5 % for p_meta, exponential in the times); the DC slope and the AC gain
+# differ by 0.8-1.8 % (5 %); the operating point and the transient average of VDDH by 1-4 % (8 %:
+# the stack's average is 1 % to 4 % below); tau and tau_decision by 0.4-2 % (5 %).
+# icc_vddl (VDDL "leakage", 9-309 nA per slice against its +-1 uA limit) has no second method that
+# can see a factor 2 at every corner: the transient's window holds the settling tail of the
+# reset (ss, extracted: 1.3 uA of the stack at 800 ps, halving every ~30 ps) and trapezoidal
+# ringing of +-1.75 uA per 5 ps step, so the meas average and the trapezoids of the same samples
+# differ by up to 41 nA (5 % + 50 nA: a factor 2 or a sign is caught above 100 nA only, the
+# extracted ss corner); the operating point with the output latches held (0.1-0.3 nA per slice,
+# the true leakage) is a bound only: not above the transient's figure by more than 50 nA.
 # Thresholds found by bisection (offset_sys, offset_sys_tap, thr_tap_pair, thr_after_low/high and
 # so hysteresis) are confirmed by single decisions in the same bench setup at the reported value
 # +- 20 uV (cbench::deck_decide; comparator-second-3).  No second method: offset_mc_sigma and
-# offset_pre_mc_sigma (a second Monte Carlo costs what the first does, 12+ minutes).
+# offset_pre_mc_sigma (a second Monte Carlo costs what the first does, 12+ minutes; the sigmas are
+# recomputed from the per-run offsets only, comparator-second-4).
 set SECOND_TOL {
-    icc_vddh,op {0.08 0} icc_vddh,waves {0.01 0} icc_vddl,waves {0.05 20e-9} gain,dcslope {0.05 0}
+    icc_vddh,op {0.08 0} icc_vddh,waves {0.01 0} icc_vddl,waves {0.05 50e-9} icc_vddl,opbound {0 50e-9} gain,dcslope {0.05 0}
+    tau,decision {0.05 0}
     f3db,waves {0.01 0} tau,waves {0.01 0} tau_decision,waves {0.01 0} p_meta,waves {0.05 0}
     vce_max,waves {0 1e-3} kick_residual,waves {0.02 2e-6} kick_peak,waves {0.02 0}
     power_clock,waves {0.01 0} power_total,waves {0.01 0}
@@ -352,10 +365,12 @@ proc second_tol {q m} {
     if {![dict exists $::SECOND_TOL $k]} { error "no tolerance for $q by $m" }
     return [dict get $::SECOND_TOL $k]
 }
-# 1 when the first value a and the second b agree within the tolerance of q by method m
+# 1 when the first value a and the second b agree within the tolerance of q by method m; a
+# bound (method *bound): b is not above a by more than the tolerance
 proc second_ok {q m a b} {
     if {![string is double -strict $a] || ![string is double -strict $b]} { return 0 }
     lassign [second_tol $q $m] rel abs
+    if {[string match *bound $m]} { return [expr {$b - $a <= $rel * abs($a) + $abs}] }
     return [expr {abs($a - $b) <= $rel * abs($a) + $abs}]
 }
 # results file -> dict "q cond" -> value; a line that is not "q cond ?value?" stops with an error naming it
@@ -374,50 +389,63 @@ set SECOND_FIGS {icc_vddh 1 icc_vddl 1 gain 1 f3db 1 tau 1 tau_decision 1 p_meta
     power_clock 1 power_total 1 tres_100m_p 1 tres_100m_n 1 tres_25m_p 1 tres_25m_n 1 tres_12.5m_p 1 tres_12.5m_n 1
     tl30_ap 1 tl30_an 1 tl300_ap 1 tl300_an 1 tld_ap 1 tld_an 1 tld_bp 1 tld_bn 1}
 
-test comparator-second-1 {second methods of the extracted slice's figures (pex-1's second.txt: waves reduced in Tcl, DC slope, operating point) agree with results.txt at every ci corner within the stated tolerances} -body {
-    set r [read_results $OUT/pex/results.txt]
-    set bad {}; set n 0; set seen {}
-    foreach l [lrange [split [string trim [rfile $OUT/pex/second.txt]] \n] 1 end] {
-        lassign $l q cnd b m wrong
-        if {![dict exists $r "$q $cnd"]} { lappend bad "$q $cnd: not in results.txt"; continue }
-        set a [dict get $r "$q $cnd"]
-        set t [lindex [split $cnd /] 1]
-        dict incr seen "$q $t"
-        incr n
-        puts [format "comparator-second-1: %-14s %-42s first %-12s second %-12s (%s)" $q $cnd $a [format %.6g $b] $m]
-        if {![second_ok $q $m $a $b]} { lappend bad "$q $cnd: $a, second ($m) $b" }
-    }
-    # every figure at every ci corner (swing: three taps), each with a second value
-    foreach c [matchgrid::corners::set_of ci] {
-        foreach {q k} $SECOND_FIGS {
-            set have [expr {[dict exists $seen "$q [dict get $c tag]"] ? [dict get $seen "$q [dict get $c tag]"] : 0}]
-            if {$have < $k} { lappend bad "$q [dict get $c tag]: $have second values, $k wanted" }
+test comparator-second-1 {second methods (second.txt of the benches' runs: waves reduced in Tcl, DC slope, operating point) agree with results.txt within the stated tolerances: the extracted slice at every ci corner (pex-1), the schematic at every corner of its set (bench-1)} -body {
+    source $CELL/bench/run_bench.tcl
+    set bad {}; set ns {}
+    foreach {dir cset} {pex ci sch tests} {
+        set r [read_results $OUT/$dir/results.txt]
+        set n 0; set seen {}
+        foreach l [lrange [split [string trim [rfile $OUT/$dir/second.txt]] \n] 1 end] {
+            lassign $l q cnd b m wrong
+            if {![dict exists $r "$q $cnd"]} { lappend bad "$q $cnd: not in results.txt"; continue }
+            set a [dict get $r "$q $cnd"]
+            set t [lindex [split $cnd /] 1]
+            dict incr seen "$q $t"
+            incr n
+            if {$dir eq "pex"} {
+                puts [format "comparator-second-1: %-14s %-42s first %-12s second %-12s (%s)" $q $cnd $a [format %.6g $b] $m]
+            }
+            if {![second_ok $q $m $a $b]} { lappend bad "$q $cnd: $a, second ($m) $b" }
         }
+        # every figure at every corner (swing: three taps), each with a second value
+        set cs [expr {$cset eq "tests" ? [crun::corners tests] : [matchgrid::corners::set_of $cset]}]
+        foreach c $cs {
+            foreach {q k} $SECOND_FIGS {
+                set have [expr {[dict exists $seen "$q [dict get $c tag]"] ? [dict get $seen "$q [dict get $c tag]"] : 0}]
+                if {$have < $k} { lappend bad "$dir $q [dict get $c tag]: $have second values, $k wanted" }
+            }
+        }
+        puts "comparator-second-1: $dir: $n second values over [llength $cs] corners"
+        lappend ns $n
     }
-    # 33 lines per corner: icc_vddh twice (operating point, waves), 8 latch times, 6 resolve
-    # times, 3 taps x 3 swing figures and 10 more
-    list $n $bad
-} -result {99 {}}
+    # 35 lines per corner: icc_vddh, icc_vddl and tau twice each, 8 latch times, 6 resolve times,
+    # 3 taps x 3 swing figures and 9 more; 3 ci corners (pex), 4 of the tests set (sch)
+    list $ns $bad
+} -result {{105 140} {}}
 
-test comparator-second-2 {planted faults: the comparison of comparator-second-1 rejects each first value x2, of the other sign, and the wrong reduction of the same waves (other edge / min for max / other window), at every ci corner} -body {
-    set r [read_results $OUT/pex/results.txt]
+test comparator-second-2 {planted faults: the comparison of comparator-second-1 rejects each first value x2, of the other sign, and the wrong reduction of the same waves (other edge / min for max / other window), at every corner of both runs} -body {
     set missed {}; set planted 0
-    foreach l [lrange [split [string trim [rfile $OUT/pex/second.txt]] \n] 1 end] {
-        lassign $l q cnd b m wrong
-        set a [dict get $r "$q $cnd"]
-        lassign [second_tol $q $m] rel abs
-        # a fault smaller than the absolute floor (icc_vddl at ff: 9 nA) is not one the check can see
-        set faults {}
-        if {abs($a) > 2.0 * $abs / (1.0 - $rel)} { lappend faults x2 [expr {2.0 * $a}] sign [expr {-$a}] }
-        if {$wrong ne ""} { lappend faults wrong $wrong }
-        foreach {f v} $faults {
-            incr planted
-            if {[second_ok $q $m $v $b]} { lappend missed "$q $cnd $f: $v passes against $b" }
+    foreach dir {pex sch} {
+        set r [read_results $OUT/$dir/results.txt]
+        foreach l [lrange [split [string trim [rfile $OUT/$dir/second.txt]] \n] 1 end] {
+            lassign $l q cnd b m wrong
+            # a bound is no comparison (icc_vddl's operating point, see above): no faults planted
+            if {[string match *bound $m]} continue
+            set a [dict get $r "$q $cnd"]
+            lassign [second_tol $q $m] rel abs
+            # a fault smaller than the absolute floor (icc_vddl at ff: 9 nA) is not one the check can see
+            set faults {}
+            if {abs($a) > 2.0 * $abs / (1.0 - $rel)} { lappend faults x2 [expr {2.0 * $a}] sign [expr {-$a}] }
+            if {$wrong ne ""} { lappend faults wrong $wrong }
+            foreach {f v} $faults {
+                incr planted
+                if {[second_ok $q $m $v $b]} { lappend missed "$q $cnd $f: $v passes against $b" }
+            }
+            if {$m eq "waves" && $q ni {icc_vddh icc_vddl tau tau_decision p_meta power_clock} && $wrong eq ""} { lappend missed "$q $cnd: no wrong reduction planted" }
         }
-        if {$m eq "waves" && $q ni {icc_vddh icc_vddl tau tau_decision p_meta power_clock} && $wrong eq ""} { lappend missed "$q $cnd: no wrong reduction planted" }
     }
     puts "comparator-second-2: $planted planted faults"
-    list [expr {$planted >= 250}] $missed
+    list [expr {$planted >= 600}] $missed
 } -result {1 {}}
 
 # decisions of a deck_decide log: dict "kind x" -> 1 (OUT above OUTB) or 0; a DECIDE line that

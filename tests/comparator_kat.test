@@ -53,18 +53,20 @@ proc expect {d rows} {
 
 # stub comparator: ports with a DC path (the bench drives INP INN REFP REFN CKH IBIAS and loads
 # OUT OUTB), internal nodes pp pn op on of the names the decks read (x1.pp ...); `parts` replaces
-# the default lines of a group: pre (pp pn E1 E2), kick (REFP REFN), latch (op on), out (OUT OUTB)
+# the default lines of a group: pre (pp pn E1 E2), kick (REFP REFN), latch (op on), out (OUT OUTB),
+# ck (the clock's load)
 proc stub {name parts} {
     set d [dict create \
         pre  "VPP pp VSS 1.0\nVPN pn VSS 1.0\nVE1 E1 VSS 0.3\nVE2 E2 VSS 0.3\n" \
         kick "" \
         latch "VOP op VSS 0\nVON on VSS 0\n" \
-        out  "ROUT OUT VSS 1meg\nROUTB OUTB VSS 1meg\n"]
+        out  "ROUT OUT VSS 1meg\nROUTB OUTB VSS 1meg\n" \
+        ck   "RCK CKH VSS 1meg\n"]
     set d [dict merge $d $parts]
     set s "* comparator stub for the known-answer tests (tests/comparator_kat.test): $name\n"
     append s ".subckt comparator VDDH VDDL VSS INP INN REFP REFN CKH IBIAS OUT OUTB E1 E2\n"
-    append s "RIB IBIAS VSS 1k\nRCK CKH VSS 1meg\n"
-    foreach k {pre kick latch out} { append s [dict get $d $k] }
+    append s "RIB IBIAS VSS 1k\n"
+    foreach k {pre kick latch out ck} { append s [dict get $d $k] }
     append s ".ends comparator\n"
     set f $::OUT/stub_$name.spice
     wfile $f $s
@@ -221,6 +223,47 @@ test comparator-kat-5 {offset_sys and neighbour benches, stub: the bisection thr
     lassign [bench osys [stub osys [dict create out $out]] {offset_sys neighbour}] rc r s
     list $rc [expect $r [list offset_sys $C 0.3e-3 4.9e-6 offset_sys_tap $C -0.7e-3 4.9e-6 thr_tap_pair $C -0.7e-3 4.9e-6 kick_shift $C 0 9.8e-6]]
 } -result {0 {}}
+
+# ---------------------------------------------------------------- static: supply currents, gain, f3db, preamp offset
+# The stub's preamp: PP = +1.5 (VD - 0.2 mV), PN = -1.5 (VD - 0.2 mV), each through 1 kohm onto
+# 159.155 fF (one pole at 1.0000 GHz): differential gain 3, offset_pre_sys +0.2 mV; the gain at
+# 10 MHz 3 / sqrt(1 + 1e-4) and its -3 dB point 1 GHz x sqrt(1 + 2e-4).  Supplies: 150 uA from
+# VDDH inside the stub plus the bench's bias current into IBIAS (cbench::ibias, 20 uA): icc_vddh
+# 170 uA (the transient's
+# average and the operating point); 0.5 uA from VDDL, OUTB held at VDDL (as the output latch
+# holds it: no current in the bench's pull-up): icc_vddl 0.5 uA.
+test comparator-kat-7 {static bench, stub: supply currents (transient average, operating point, waves), differential gain (AC, DC slope), f3db (deck, waves) and the preamp offset as planted} -body {
+    set pre "BPP pp0 VSS V = 1.5 * (v(INP) - v(INN) - 0.2e-3)\nRPP pp0 pp 1k\nCPP pp VSS 159.155f\n"
+    append pre "BPN pn0 VSS V = -1.5 * (v(INP) - v(INN) - 0.2e-3)\nRPN pn0 pn 1k\nCPN pn VSS 159.155f\n"
+    append pre "VVC vc VSS 1.4\nVE1 E1 VSS 0.3\nVE2 E2 VSS 0.3\nIH VDDH VSS 150u\nIL VDDL VSS 0.5u\n"
+    lassign [bench static [stub static [dict create pre $pre out "ROUT OUT VSS 1meg\nVOUTB OUTB VDDL 0\n"]] static] rc r s
+    set il 0.5e-6
+    set ih [expr {150e-6 + $cbench::ibias}]
+    set f3 [expr {1e9 * sqrt(1.0 + 2e-4)}]
+    set s2 {}
+    # second.txt holds icc_vddh and icc_vddl twice (operating point, waves): read both
+    foreach l [split [rfile $OUT/static/second.txt] \n] {
+        if {[llength $l] >= 4} { dict set s2 "[lindex $l 0] [lindex $l 1] [lindex $l 3]" [lindex $l 2] }
+    }
+    list $rc [expect $r [list icc_vddh $C $ih 0.1e-6 icc_vddl $C $il 1e-9 gain $C [expr {3.0 / sqrt(1.0 + 1e-4)}] 1e-3 \
+                              f3db $C $f3 [expr {0.01 * $f3}] offset_pre_sys $C 0.2e-3 1e-6]] \
+        [expect $s2 [list icc_vddh "$C op" $ih 0.1e-6 icc_vddh "$C waves" $ih 0.1e-6 icc_vddl "$C waves" $il 1e-9 icc_vddl "$C opbound" $il 1e-9 \
+                         gain "$C dcslope" 3.0 1e-3 f3db "$C waves" $f3 [expr {0.01 * $f3}]]]
+} -result {0 {} {}}
+
+# ---------------------------------------------------------------- power: averages over cycles 2..4
+# The stub draws 100 uA from VDDH (with the bench's 20 uA bias: 120 uA x 1.5 V = 180 uW), 10 uA
+# from VDDL (with the pull-up's 1.2 V / 101 Mohm: 12.0143 uW), and loads the clock with 20 fF
+# through 100 ohm: three rising edges (900, 1700, 2500 ps) in the 2.4 ns window each take 20 fF x
+# 1.5 V from the source: power_clock 90 fC x 1.5 V / 2.4 ns = 56.25 uW; power_total 248.264 uW.
+test comparator-kat-8 {power bench, stub: power per supply, the clock's charging part only, and the total as planted, from the deck and from its waves} -body {
+    set pre "VPP pp VSS 1.0\nVPN pn VSS 1.0\nVE1 E1 VSS 0.3\nVE2 E2 VSS 0.3\nIH VDDH VSS 100u\nIL VDDL VSS 10u\n"
+    lassign [bench power [stub power [dict create pre $pre ck "RCK CKH ck1 100\nCCK ck1 VSS 20f\n"]] power] rc r s
+    set pl [expr {(10e-6 + 1.2 / 101e6) * 1.2}]
+    set ph [expr {(100e-6 + $cbench::ibias) * 1.5}]
+    set rows [list power_vddh $C $ph 0.2e-6 power_vddl $C $pl 0.02e-6 power_clock $C 56.25e-6 0.3e-6 power_total $C [expr {$ph + $pl + 56.25e-6}] 0.5e-6]
+    list $rc [expect $r $rows] [expect $s [lrange $rows 8 end]]
+} -result {0 {} {}}
 
 # ---------------------------------------------------------------- the Tcl reductions and the wave reader
 test comparator-kat-6 {run_bench.tcl wave reductions on synthetic waves: first crossing after `from` in either direction, extremes with the largest sample first or last, average; the reader stops on a garbled line and names it} -body {

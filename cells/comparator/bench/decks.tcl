@@ -3,7 +3,8 @@
 # Every deck instantiates the DUT subcircuit `comparator` (ports VDDH VDDL VSS INP INN REFP REFN
 # CKH IBIAS OUT OUTB E1 E2) as X1 and reads its internal nets by name (x1.pp x1.pn x1.on
 # x1.op: the schematic's net names, which the layout labels too).  Bench elements are ideal:
-#   supplies VDDH/VDDL of the corner; IBIAS 25 uA from VDDH (counted in VDDH power);
+#   supplies VDDH/VDDL of the corner; IBIAS comparator::params ibias (20 uA) from VDDH (counted in
+#           VDDH power);
 #   inputs  INP/INN = VCM +- vid/2 (VD: the differential input), REFP/REFN = VCM +- vr/2 through
 #           the ladder-tap Thevenin resistance rtap (docs/spec.md section 6: 0.5 kohm);
 #   clock   CKH 0..VDDH, 20 ps edges, period 800 ps (1.25 GS/s), rising edge 50 % at 110 ps,
@@ -87,12 +88,18 @@ proc cbench::deck_static {dut c {w ""}} {
         append s "echo RESULT $q $tag \$&$e\n"
     }
     append s "destroy all\nalter VD dc=0\nalter VCK dc=0\n"
-    # second method of icc_vddh: the DC operating point with the clock held low (the latch in
-    # reset, the state the transient's average is taken in).  Not of icc_vddl: the operating
-    # point leaves the output NOR latch, which no decision has set, in its metastable state
-    # (OUT = OUTB = 0.61 V, 22 uA through VDDL per slice at tt: measured); its second method is
-    # the wave of the same transient (run_bench.tcl second_waves)
-    append s "op\nlet icch_op = -i(VH)\necho CHECK icc_vddh $tag \$&icch_op\ndestroy all\n"
+    # second method of icc_vddh and icc_vddl: the DC operating point with the clock held low (the
+    # latch in reset, the state the transient's average is taken in).  The output NOR latches
+    # (the DUT's and, in a stack, its neighbours': RNPU<k> of middle_dut) are held in the
+    # nodeset's state by their pull-ups lowered to 1 kohm for the operating point (no current
+    # through them in that state): with 100 Mohm the operating point sat in the metastable state,
+    # OUT = OUTB = 0.61 V, 22 uA through VDDL per slice at tt (measured)
+    set pu [list RPU]
+    foreach l [split [flow::slurp $dut] \n] { if {[regexp -nocase {^RNPU(\d+)\s} $l -> k]} { lappend pu "@r.x1.rnpu$k\[resistance\]" } }
+    foreach r $pu { append s "alter $r = 1k\n" }
+    append s "op\nlet icch_op = -i(VH)\nlet iccl_op = -i(VL)\n"
+    append s "echo CHECK icc_vddh $tag \$&icch_op\necho CHECK icc_vddl $tag \$&iccl_op\ndestroy all\n"
+    foreach r $pu { append s "alter $r = 100meg\n" }
     append s "alter VD ac=1\nac dec 40 1e7 1e11\nlet g = mag(v(x1.pp)-v(x1.pn))\n"
     append s "meas ac gdc find g at=1e7\nlet g3 = gdc/sqrt(2)\nmeas ac f3db when g=g3 fall=1\n"
     append s "echo RESULT gain $tag \$&gdc\necho RESULT f3db $tag \$&f3db\n"

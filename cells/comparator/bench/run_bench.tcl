@@ -410,7 +410,7 @@ proc ::crun::main {argv} {
         foreach r [results_of $log CHECK] {
             lassign $r q cnd v
             if {$o(-stack) > 0 && $q in {icc_vddh icc_vddl} && [string is double -strict $v]} { set v [expr {$v / double($o(-stack))}] }
-            lappend sec [list $q $o(-tag)/$cnd $v [dict get {icc_vddh op gain dcslope} $q]]
+            lappend sec [list $q $o(-tag)/$cnd $v [dict get {icc_vddh op icc_vddl opbound gain dcslope} $q]]
         }
         foreach r [results_of $log] {
             lassign $r q cnd v
@@ -442,6 +442,8 @@ proc ::crun::main {argv} {
             set pm [expr {2.0 * $vmin / $cbench::lsb}]
             lappend derived [list tau $cnd [format %.4g $tau]] [list tau_decision $cnd [format %.4g $tau_dec]] \
                 [list p_meta $cnd [format %.3g $pm]]
+            # second method of tau: the decision times at od and 10 od (other transients, other levels)
+            lappend sec [list tau $cnd [format %.4g $tau_dec] decision ""]
         }]} { lappend derived [list tau $cnd ""] [list tau_decision $cnd ""] [list p_meta $cnd ""] }
     }
     # neighbour kickback: threshold shift of A caused by B (both share the taps)
