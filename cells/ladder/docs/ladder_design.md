@@ -35,8 +35,11 @@ Ends 0.8 / 1.2 V. tap_err: max |tap - ideal|, unloaded; tap_errl: 1.26 uA per in
 steps over the ideal 25 mV; tap_sigma: Monte Carlo sigma of the worst tap (res_<corner>_mismatch,
 setseed/reset); t_kick: middle tap back within 0.01 LSB after 2 fC (20 ps) into it, 20 fF per tap;
 t_load: same after every tap's load steps 0 -> 1.26 uA. Corners: `ci`.
-ladder16 (make ladder, 100 MC runs): systematic 0 (schematic) / 0.0034 LSB (extracted, all ci corners);
-loaded 0.080-0.094 / 0.083-0.097 LSB; steps 0.995-1.007 extracted; sigma 0.0073-0.0077 (sch) /
+ladder16 (make ladder, 100 MC runs): systematic 0 (schematic) / 0.0021-0.0025 LSB (extracted, ci corners;
+0.0034 before issue 28, when ngspice fell back to an unsettled transient operating point on the
+capacitor-only nodes of the extraction: the bench now ties every node to ground through 1 Tohm,
+`.options rshunt`, and the tap voltages agree with a hand nodal solution of the extracted resistors);
+loaded 0.080-0.094 / 0.083-0.097 LSB; steps 0.998-1.005 extracted; sigma 0.0073-0.0077 (sch) /
 0.0058-0.0062 LSB (extracted); t_kick 185-216 ps (sch) / 385-447 ps (ext); t_load 117-148 / 410-513 ps.
 
 ## Limits of this work

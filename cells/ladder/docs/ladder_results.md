@@ -1,6 +1,6 @@
 # rppd ladder: measured results
 
-Written by `make ladder` (bench/ladder_flow.tcl), 2026-12-17.
+Written by `make ladder` (bench/ladder_flow.tcl), 2026-12-18.
 LSB = 2 x (0.4 V span) / n (50 mV for the 16-segment converter ladder). Corners: `ci` set of spec/corners.tcl.
 Monte Carlo: seed 1, 100 runs per corner (mismatch library of the corner).
 
@@ -20,8 +20,8 @@ Monte Carlo: seed 1, 100 runs per corner (mismatch library of the corner).
 | tap_sigma_rel | sch/tt_typ_typ_T27_Lnom_Hnom/T2 | 1.129 |
 | tap_sigma_rel | sch/tt_typ_typ_T27_Lnom_Hnom/T3 | 1.131 |
 | tap_sigma_rel | sch/tt_typ_typ_T27_Lnom_Hnom/T4 | 1.005 |
-| tap_sigma_rel | sch/tt_typ_typ_T27_Lnom_Hnom/T5 | 0.9101 |
-| tap_sigma_rel | sch/tt_typ_typ_T27_Lnom_Hnom/T6 | 0.9547 |
+| tap_sigma_rel | sch/tt_typ_typ_T27_Lnom_Hnom/T5 | 0.9102 |
+| tap_sigma_rel | sch/tt_typ_typ_T27_Lnom_Hnom/T6 | 0.9548 |
 | tap_sigma_rel | sch/tt_typ_typ_T27_Lnom_Hnom/T7 | 1.06 |
 | tap_sigma_rel | sch/tt_typ_typ_T27_Lnom_Hnom/T8 | 1.097 |
 | tap_sigma_rel | sch/tt_typ_typ_T27_Lnom_Hnom/T9 | 1.147 |
@@ -65,11 +65,11 @@ Monte Carlo: seed 1, 100 runs per corner (mismatch library of the corner).
 | tap_sigma_rel | sch/ff_bcs_bcs_T-40_Lhigh_Hhigh/T3 | 1.097 |
 | tap_sigma_rel | sch/ff_bcs_bcs_T-40_Lhigh_Hhigh/T4 | 0.9743 |
 | tap_sigma_rel | sch/ff_bcs_bcs_T-40_Lhigh_Hhigh/T5 | 0.8829 |
-| tap_sigma_rel | sch/ff_bcs_bcs_T-40_Lhigh_Hhigh/T6 | 0.926 |
+| tap_sigma_rel | sch/ff_bcs_bcs_T-40_Lhigh_Hhigh/T6 | 0.9261 |
 | tap_sigma_rel | sch/ff_bcs_bcs_T-40_Lhigh_Hhigh/T7 | 1.028 |
 | tap_sigma_rel | sch/ff_bcs_bcs_T-40_Lhigh_Hhigh/T8 | 1.064 |
 | tap_sigma_rel | sch/ff_bcs_bcs_T-40_Lhigh_Hhigh/T9 | 1.112 |
-| tap_sigma_rel | sch/ff_bcs_bcs_T-40_Lhigh_Hhigh/T10 | 1.132 |
+| tap_sigma_rel | sch/ff_bcs_bcs_T-40_Lhigh_Hhigh/T10 | 1.131 |
 | tap_sigma_rel | sch/ff_bcs_bcs_T-40_Lhigh_Hhigh/T11 | 1.036 |
 | tap_sigma_rel | sch/ff_bcs_bcs_T-40_Lhigh_Hhigh/T12 | 1.077 |
 | tap_sigma_rel | sch/ff_bcs_bcs_T-40_Lhigh_Hhigh/T13 | 1.065 |
@@ -77,72 +77,72 @@ Monte Carlo: seed 1, 100 runs per corner (mismatch library of the corner).
 | tap_sigma_rel | sch/ff_bcs_bcs_T-40_Lhigh_Hhigh/T15 | 1.024 |
 | tap_sigma | sch/ff_bcs_bcs_T-40_Lhigh_Hhigh | 0.007275 |
 | mc_runs | sch | 100 |
-| tap_err | rc/tt_typ_typ_T27_Lnom_Hnom | 0.0034 |
+| tap_err | rc/tt_typ_typ_T27_Lnom_Hnom | 0.00232 |
 | tap_errl | rc/tt_typ_typ_T27_Lnom_Hnom | 0.08968 |
-| step_min | rc/tt_typ_typ_T27_Lnom_Hnom | 0.9948 |
-| step_max | rc/tt_typ_typ_T27_Lnom_Hnom | 1.007 |
+| step_min | rc/tt_typ_typ_T27_Lnom_Hnom | 0.998 |
+| step_max | rc/tt_typ_typ_T27_Lnom_Hnom | 1.005 |
 | t_kick | rc/tt_typ_typ_T27_Lnom_Hnom | 415 ps |
 | t_load | rc/tt_typ_typ_T27_Lnom_Hnom | 460 ps |
-| tap_sigma_rel | rc/tt_typ_typ_T27_Lnom_Hnom/T1 | 0.9048 |
-| tap_sigma_rel | rc/tt_typ_typ_T27_Lnom_Hnom/T2 | 0.8913 |
-| tap_sigma_rel | rc/tt_typ_typ_T27_Lnom_Hnom/T3 | 0.9239 |
-| tap_sigma_rel | rc/tt_typ_typ_T27_Lnom_Hnom/T4 | 0.9439 |
-| tap_sigma_rel | rc/tt_typ_typ_T27_Lnom_Hnom/T5 | 0.9537 |
-| tap_sigma_rel | rc/tt_typ_typ_T27_Lnom_Hnom/T6 | 0.9038 |
-| tap_sigma_rel | rc/tt_typ_typ_T27_Lnom_Hnom/T7 | 0.9155 |
-| tap_sigma_rel | rc/tt_typ_typ_T27_Lnom_Hnom/T8 | 0.8078 |
-| tap_sigma_rel | rc/tt_typ_typ_T27_Lnom_Hnom/T9 | 0.8009 |
-| tap_sigma_rel | rc/tt_typ_typ_T27_Lnom_Hnom/T10 | 0.8126 |
-| tap_sigma_rel | rc/tt_typ_typ_T27_Lnom_Hnom/T11 | 0.8808 |
-| tap_sigma_rel | rc/tt_typ_typ_T27_Lnom_Hnom/T12 | 0.9145 |
+| tap_sigma_rel | rc/tt_typ_typ_T27_Lnom_Hnom/T1 | 0.9031 |
+| tap_sigma_rel | rc/tt_typ_typ_T27_Lnom_Hnom/T2 | 0.8889 |
+| tap_sigma_rel | rc/tt_typ_typ_T27_Lnom_Hnom/T3 | 0.9232 |
+| tap_sigma_rel | rc/tt_typ_typ_T27_Lnom_Hnom/T4 | 0.9446 |
+| tap_sigma_rel | rc/tt_typ_typ_T27_Lnom_Hnom/T5 | 0.9548 |
+| tap_sigma_rel | rc/tt_typ_typ_T27_Lnom_Hnom/T6 | 0.9046 |
+| tap_sigma_rel | rc/tt_typ_typ_T27_Lnom_Hnom/T7 | 0.9162 |
+| tap_sigma_rel | rc/tt_typ_typ_T27_Lnom_Hnom/T8 | 0.8066 |
+| tap_sigma_rel | rc/tt_typ_typ_T27_Lnom_Hnom/T9 | 0.8003 |
+| tap_sigma_rel | rc/tt_typ_typ_T27_Lnom_Hnom/T10 | 0.8111 |
+| tap_sigma_rel | rc/tt_typ_typ_T27_Lnom_Hnom/T11 | 0.8784 |
+| tap_sigma_rel | rc/tt_typ_typ_T27_Lnom_Hnom/T12 | 0.9149 |
 | tap_sigma_rel | rc/tt_typ_typ_T27_Lnom_Hnom/T13 | 0.9237 |
-| tap_sigma_rel | rc/tt_typ_typ_T27_Lnom_Hnom/T14 | 0.8628 |
-| tap_sigma_rel | rc/tt_typ_typ_T27_Lnom_Hnom/T15 | 0.9117 |
-| tap_sigma | rc/tt_typ_typ_T27_Lnom_Hnom | 0.005992 |
-| tap_err | rc/ss_wcs_wcs_T85_Llow_Hlow | 0.0034 |
+| tap_sigma_rel | rc/tt_typ_typ_T27_Lnom_Hnom/T14 | 0.8663 |
+| tap_sigma_rel | rc/tt_typ_typ_T27_Lnom_Hnom/T15 | 0.9169 |
+| tap_sigma | rc/tt_typ_typ_T27_Lnom_Hnom | 0.005997 |
+| tap_err | rc/ss_wcs_wcs_T85_Llow_Hlow | 0.00214 |
 | tap_errl | rc/ss_wcs_wcs_T85_Llow_Hlow | 0.09722 |
-| step_min | rc/ss_wcs_wcs_T85_Llow_Hlow | 0.9948 |
-| step_max | rc/ss_wcs_wcs_T85_Llow_Hlow | 1.007 |
+| step_min | rc/ss_wcs_wcs_T85_Llow_Hlow | 0.998 |
+| step_max | rc/ss_wcs_wcs_T85_Llow_Hlow | 1.004 |
 | t_kick | rc/ss_wcs_wcs_T85_Llow_Hlow | 447 ps |
 | t_load | rc/ss_wcs_wcs_T85_Llow_Hlow | 513 ps |
-| tap_sigma_rel | rc/ss_wcs_wcs_T85_Llow_Hlow/T1 | 0.9311 |
-| tap_sigma_rel | rc/ss_wcs_wcs_T85_Llow_Hlow/T2 | 0.9173 |
-| tap_sigma_rel | rc/ss_wcs_wcs_T85_Llow_Hlow/T3 | 0.9505 |
-| tap_sigma_rel | rc/ss_wcs_wcs_T85_Llow_Hlow/T4 | 0.9711 |
-| tap_sigma_rel | rc/ss_wcs_wcs_T85_Llow_Hlow/T5 | 0.9811 |
-| tap_sigma_rel | rc/ss_wcs_wcs_T85_Llow_Hlow/T6 | 0.9298 |
-| tap_sigma_rel | rc/ss_wcs_wcs_T85_Llow_Hlow/T7 | 0.942 |
-| tap_sigma_rel | rc/ss_wcs_wcs_T85_Llow_Hlow/T8 | 0.8307 |
-| tap_sigma_rel | rc/ss_wcs_wcs_T85_Llow_Hlow/T9 | 0.8237 |
-| tap_sigma_rel | rc/ss_wcs_wcs_T85_Llow_Hlow/T10 | 0.8359 |
-| tap_sigma_rel | rc/ss_wcs_wcs_T85_Llow_Hlow/T11 | 0.9041 |
-| tap_sigma_rel | rc/ss_wcs_wcs_T85_Llow_Hlow/T12 | 0.9411 |
-| tap_sigma_rel | rc/ss_wcs_wcs_T85_Llow_Hlow/T13 | 0.9503 |
-| tap_sigma_rel | rc/ss_wcs_wcs_T85_Llow_Hlow/T14 | 0.8879 |
-| tap_sigma_rel | rc/ss_wcs_wcs_T85_Llow_Hlow/T15 | 0.9394 |
-| tap_sigma | rc/ss_wcs_wcs_T85_Llow_Hlow | 0.006165 |
-| tap_err | rc/ff_bcs_bcs_T-40_Lhigh_Hhigh | 0.0032 |
+| tap_sigma_rel | rc/ss_wcs_wcs_T85_Llow_Hlow/T1 | 0.9292 |
+| tap_sigma_rel | rc/ss_wcs_wcs_T85_Llow_Hlow/T2 | 0.9145 |
+| tap_sigma_rel | rc/ss_wcs_wcs_T85_Llow_Hlow/T3 | 0.9498 |
+| tap_sigma_rel | rc/ss_wcs_wcs_T85_Llow_Hlow/T4 | 0.9715 |
+| tap_sigma_rel | rc/ss_wcs_wcs_T85_Llow_Hlow/T5 | 0.9821 |
+| tap_sigma_rel | rc/ss_wcs_wcs_T85_Llow_Hlow/T6 | 0.9307 |
+| tap_sigma_rel | rc/ss_wcs_wcs_T85_Llow_Hlow/T7 | 0.9425 |
+| tap_sigma_rel | rc/ss_wcs_wcs_T85_Llow_Hlow/T8 | 0.8297 |
+| tap_sigma_rel | rc/ss_wcs_wcs_T85_Llow_Hlow/T9 | 0.8243 |
+| tap_sigma_rel | rc/ss_wcs_wcs_T85_Llow_Hlow/T10 | 0.8339 |
+| tap_sigma_rel | rc/ss_wcs_wcs_T85_Llow_Hlow/T11 | 0.9033 |
+| tap_sigma_rel | rc/ss_wcs_wcs_T85_Llow_Hlow/T12 | 0.9404 |
+| tap_sigma_rel | rc/ss_wcs_wcs_T85_Llow_Hlow/T13 | 0.9534 |
+| tap_sigma_rel | rc/ss_wcs_wcs_T85_Llow_Hlow/T14 | 0.8898 |
+| tap_sigma_rel | rc/ss_wcs_wcs_T85_Llow_Hlow/T15 | 0.944 |
+| tap_sigma | rc/ss_wcs_wcs_T85_Llow_Hlow | 0.006169 |
+| tap_err | rc/ff_bcs_bcs_T-40_Lhigh_Hhigh | 0.0025 |
 | tap_errl | rc/ff_bcs_bcs_T-40_Lhigh_Hhigh | 0.08252 |
-| step_min | rc/ff_bcs_bcs_T-40_Lhigh_Hhigh | 0.9948 |
-| step_max | rc/ff_bcs_bcs_T-40_Lhigh_Hhigh | 1.006 |
+| step_min | rc/ff_bcs_bcs_T-40_Lhigh_Hhigh | 0.9976 |
+| step_max | rc/ff_bcs_bcs_T-40_Lhigh_Hhigh | 1.005 |
 | t_kick | rc/ff_bcs_bcs_T-40_Lhigh_Hhigh | 385 ps |
 | t_load | rc/ff_bcs_bcs_T-40_Lhigh_Hhigh | 410 ps |
-| tap_sigma_rel | rc/ff_bcs_bcs_T-40_Lhigh_Hhigh/T1 | 0.8734 |
-| tap_sigma_rel | rc/ff_bcs_bcs_T-40_Lhigh_Hhigh/T2 | 0.8613 |
-| tap_sigma_rel | rc/ff_bcs_bcs_T-40_Lhigh_Hhigh/T3 | 0.8926 |
-| tap_sigma_rel | rc/ff_bcs_bcs_T-40_Lhigh_Hhigh/T4 | 0.9117 |
-| tap_sigma_rel | rc/ff_bcs_bcs_T-40_Lhigh_Hhigh/T5 | 0.921 |
-| tap_sigma_rel | rc/ff_bcs_bcs_T-40_Lhigh_Hhigh/T6 | 0.8727 |
-| tap_sigma_rel | rc/ff_bcs_bcs_T-40_Lhigh_Hhigh/T7 | 0.8843 |
-| tap_sigma_rel | rc/ff_bcs_bcs_T-40_Lhigh_Hhigh/T8 | 0.7793 |
-| tap_sigma_rel | rc/ff_bcs_bcs_T-40_Lhigh_Hhigh/T9 | 0.7729 |
-| tap_sigma_rel | rc/ff_bcs_bcs_T-40_Lhigh_Hhigh/T10 | 0.784 |
-| tap_sigma_rel | rc/ff_bcs_bcs_T-40_Lhigh_Hhigh/T11 | 0.8488 |
-| tap_sigma_rel | rc/ff_bcs_bcs_T-40_Lhigh_Hhigh/T12 | 0.8838 |
-| tap_sigma_rel | rc/ff_bcs_bcs_T-40_Lhigh_Hhigh/T13 | 0.8921 |
-| tap_sigma_rel | rc/ff_bcs_bcs_T-40_Lhigh_Hhigh/T14 | 0.8343 |
-| tap_sigma_rel | rc/ff_bcs_bcs_T-40_Lhigh_Hhigh/T15 | 0.885 |
-| tap_sigma | rc/ff_bcs_bcs_T-40_Lhigh_Hhigh | 0.005788 |
+| tap_sigma_rel | rc/ff_bcs_bcs_T-40_Lhigh_Hhigh/T1 | 0.8724 |
+| tap_sigma_rel | rc/ff_bcs_bcs_T-40_Lhigh_Hhigh/T2 | 0.8585 |
+| tap_sigma_rel | rc/ff_bcs_bcs_T-40_Lhigh_Hhigh/T3 | 0.8917 |
+| tap_sigma_rel | rc/ff_bcs_bcs_T-40_Lhigh_Hhigh/T4 | 0.9121 |
+| tap_sigma_rel | rc/ff_bcs_bcs_T-40_Lhigh_Hhigh/T5 | 0.9222 |
+| tap_sigma_rel | rc/ff_bcs_bcs_T-40_Lhigh_Hhigh/T6 | 0.8737 |
+| tap_sigma_rel | rc/ff_bcs_bcs_T-40_Lhigh_Hhigh/T7 | 0.8851 |
+| tap_sigma_rel | rc/ff_bcs_bcs_T-40_Lhigh_Hhigh/T8 | 0.7813 |
+| tap_sigma_rel | rc/ff_bcs_bcs_T-40_Lhigh_Hhigh/T9 | 0.7724 |
+| tap_sigma_rel | rc/ff_bcs_bcs_T-40_Lhigh_Hhigh/T10 | 0.7849 |
+| tap_sigma_rel | rc/ff_bcs_bcs_T-40_Lhigh_Hhigh/T11 | 0.8478 |
+| tap_sigma_rel | rc/ff_bcs_bcs_T-40_Lhigh_Hhigh/T12 | 0.8848 |
+| tap_sigma_rel | rc/ff_bcs_bcs_T-40_Lhigh_Hhigh/T13 | 0.8942 |
+| tap_sigma_rel | rc/ff_bcs_bcs_T-40_Lhigh_Hhigh/T14 | 0.8364 |
+| tap_sigma_rel | rc/ff_bcs_bcs_T-40_Lhigh_Hhigh/T15 | 0.8862 |
+| tap_sigma | rc/ff_bcs_bcs_T-40_Lhigh_Hhigh | 0.005793 |
 | mc_runs | rc | 100 |
 
 ## ladder8  `n 8  w 1.0 l 2.0 s 4 pattern mirror`
@@ -188,54 +188,54 @@ Monte Carlo: seed 1, 100 runs per corner (mismatch library of the corner).
 | tap_sigma_rel | sch/ff_bcs_bcs_T-40_Lhigh_Hhigh/T1 | 1.05 |
 | tap_sigma_rel | sch/ff_bcs_bcs_T-40_Lhigh_Hhigh/T2 | 1.024 |
 | tap_sigma_rel | sch/ff_bcs_bcs_T-40_Lhigh_Hhigh/T3 | 1.074 |
-| tap_sigma_rel | sch/ff_bcs_bcs_T-40_Lhigh_Hhigh/T4 | 0.952 |
+| tap_sigma_rel | sch/ff_bcs_bcs_T-40_Lhigh_Hhigh/T4 | 0.9521 |
 | tap_sigma_rel | sch/ff_bcs_bcs_T-40_Lhigh_Hhigh/T5 | 0.9005 |
 | tap_sigma_rel | sch/ff_bcs_bcs_T-40_Lhigh_Hhigh/T6 | 0.9819 |
 | tap_sigma_rel | sch/ff_bcs_bcs_T-40_Lhigh_Hhigh/T7 | 0.9778 |
 | tap_sigma | sch/ff_bcs_bcs_T-40_Lhigh_Hhigh | 0.004435 |
 | mc_runs | sch | 100 |
-| tap_err | rc/tt_typ_typ_T27_Lnom_Hnom | 0.0016 |
+| tap_err | rc/tt_typ_typ_T27_Lnom_Hnom | 0.0007 |
 | tap_errl | rc/tt_typ_typ_T27_Lnom_Hnom | 0.01564 |
-| step_min | rc/tt_typ_typ_T27_Lnom_Hnom | 0.9968 |
-| step_max | rc/tt_typ_typ_T27_Lnom_Hnom | 1.003 |
+| step_min | rc/tt_typ_typ_T27_Lnom_Hnom | 0.9996 |
+| step_max | rc/tt_typ_typ_T27_Lnom_Hnom | 1.001 |
 | t_kick | rc/tt_typ_typ_T27_Lnom_Hnom | 138 ps |
 | t_load | rc/tt_typ_typ_T27_Lnom_Hnom | 28 ps |
-| tap_sigma_rel | rc/tt_typ_typ_T27_Lnom_Hnom/T1 | 0.9522 |
-| tap_sigma_rel | rc/tt_typ_typ_T27_Lnom_Hnom/T2 | 0.9167 |
-| tap_sigma_rel | rc/tt_typ_typ_T27_Lnom_Hnom/T3 | 0.8402 |
-| tap_sigma_rel | rc/tt_typ_typ_T27_Lnom_Hnom/T4 | 0.9909 |
-| tap_sigma_rel | rc/tt_typ_typ_T27_Lnom_Hnom/T5 | 0.9605 |
-| tap_sigma_rel | rc/tt_typ_typ_T27_Lnom_Hnom/T6 | 0.9916 |
-| tap_sigma_rel | rc/tt_typ_typ_T27_Lnom_Hnom/T7 | 0.9984 |
-| tap_sigma | rc/tt_typ_typ_T27_Lnom_Hnom | 0.004228 |
-| tap_err | rc/ss_wcs_wcs_T85_Llow_Hlow | 0.0018 |
+| tap_sigma_rel | rc/tt_typ_typ_T27_Lnom_Hnom/T1 | 0.9525 |
+| tap_sigma_rel | rc/tt_typ_typ_T27_Lnom_Hnom/T2 | 0.9179 |
+| tap_sigma_rel | rc/tt_typ_typ_T27_Lnom_Hnom/T3 | 0.8407 |
+| tap_sigma_rel | rc/tt_typ_typ_T27_Lnom_Hnom/T4 | 0.9905 |
+| tap_sigma_rel | rc/tt_typ_typ_T27_Lnom_Hnom/T5 | 0.9595 |
+| tap_sigma_rel | rc/tt_typ_typ_T27_Lnom_Hnom/T6 | 0.9894 |
+| tap_sigma_rel | rc/tt_typ_typ_T27_Lnom_Hnom/T7 | 0.998 |
+| tap_sigma | rc/tt_typ_typ_T27_Lnom_Hnom | 0.004226 |
+| tap_err | rc/ss_wcs_wcs_T85_Llow_Hlow | 0.0006 |
 | tap_errl | rc/ss_wcs_wcs_T85_Llow_Hlow | 0.01697 |
-| step_min | rc/ss_wcs_wcs_T85_Llow_Hlow | 0.9964 |
-| step_max | rc/ss_wcs_wcs_T85_Llow_Hlow | 1.003 |
+| step_min | rc/ss_wcs_wcs_T85_Llow_Hlow | 0.9996 |
+| step_max | rc/ss_wcs_wcs_T85_Llow_Hlow | 1.001 |
 | t_kick | rc/ss_wcs_wcs_T85_Llow_Hlow | 149 ps |
 | t_load | rc/ss_wcs_wcs_T85_Llow_Hlow | 35 ps |
-| tap_sigma_rel | rc/ss_wcs_wcs_T85_Llow_Hlow/T1 | 0.9724 |
-| tap_sigma_rel | rc/ss_wcs_wcs_T85_Llow_Hlow/T2 | 0.9361 |
-| tap_sigma_rel | rc/ss_wcs_wcs_T85_Llow_Hlow/T3 | 0.8581 |
+| tap_sigma_rel | rc/ss_wcs_wcs_T85_Llow_Hlow/T1 | 0.9728 |
+| tap_sigma_rel | rc/ss_wcs_wcs_T85_Llow_Hlow/T2 | 0.9372 |
+| tap_sigma_rel | rc/ss_wcs_wcs_T85_Llow_Hlow/T3 | 0.8584 |
 | tap_sigma_rel | rc/ss_wcs_wcs_T85_Llow_Hlow/T4 | 1.012 |
-| tap_sigma_rel | rc/ss_wcs_wcs_T85_Llow_Hlow/T5 | 0.9808 |
-| tap_sigma_rel | rc/ss_wcs_wcs_T85_Llow_Hlow/T6 | 1.012 |
+| tap_sigma_rel | rc/ss_wcs_wcs_T85_Llow_Hlow/T5 | 0.9801 |
+| tap_sigma_rel | rc/ss_wcs_wcs_T85_Llow_Hlow/T6 | 1.011 |
 | tap_sigma_rel | rc/ss_wcs_wcs_T85_Llow_Hlow/T7 | 1.02 |
 | tap_sigma | rc/ss_wcs_wcs_T85_Llow_Hlow | 0.004318 |
-| tap_err | rc/ff_bcs_bcs_T-40_Lhigh_Hhigh | 0.0016 |
+| tap_err | rc/ff_bcs_bcs_T-40_Lhigh_Hhigh | 0.0007 |
 | tap_errl | rc/ff_bcs_bcs_T-40_Lhigh_Hhigh | 0.01439 |
-| step_min | rc/ff_bcs_bcs_T-40_Lhigh_Hhigh | 0.9974 |
-| step_max | rc/ff_bcs_bcs_T-40_Lhigh_Hhigh | 1.003 |
+| step_min | rc/ff_bcs_bcs_T-40_Lhigh_Hhigh | 0.9996 |
+| step_max | rc/ff_bcs_bcs_T-40_Lhigh_Hhigh | 1.001 |
 | t_kick | rc/ff_bcs_bcs_T-40_Lhigh_Hhigh | 127 ps |
 | t_load | rc/ff_bcs_bcs_T-40_Lhigh_Hhigh | 20 ps |
-| tap_sigma_rel | rc/ff_bcs_bcs_T-40_Lhigh_Hhigh/T1 | 0.9276 |
-| tap_sigma_rel | rc/ff_bcs_bcs_T-40_Lhigh_Hhigh/T2 | 0.893 |
-| tap_sigma_rel | rc/ff_bcs_bcs_T-40_Lhigh_Hhigh/T3 | 0.8187 |
-| tap_sigma_rel | rc/ff_bcs_bcs_T-40_Lhigh_Hhigh/T4 | 0.9656 |
-| tap_sigma_rel | rc/ff_bcs_bcs_T-40_Lhigh_Hhigh/T5 | 0.9371 |
-| tap_sigma_rel | rc/ff_bcs_bcs_T-40_Lhigh_Hhigh/T6 | 0.9652 |
-| tap_sigma_rel | rc/ff_bcs_bcs_T-40_Lhigh_Hhigh/T7 | 0.9739 |
-| tap_sigma | rc/ff_bcs_bcs_T-40_Lhigh_Hhigh | 0.00412 |
+| tap_sigma_rel | rc/ff_bcs_bcs_T-40_Lhigh_Hhigh/T1 | 0.9282 |
+| tap_sigma_rel | rc/ff_bcs_bcs_T-40_Lhigh_Hhigh/T2 | 0.8944 |
+| tap_sigma_rel | rc/ff_bcs_bcs_T-40_Lhigh_Hhigh/T3 | 0.8192 |
+| tap_sigma_rel | rc/ff_bcs_bcs_T-40_Lhigh_Hhigh/T4 | 0.9648 |
+| tap_sigma_rel | rc/ff_bcs_bcs_T-40_Lhigh_Hhigh/T5 | 0.9347 |
+| tap_sigma_rel | rc/ff_bcs_bcs_T-40_Lhigh_Hhigh/T6 | 0.9644 |
+| tap_sigma_rel | rc/ff_bcs_bcs_T-40_Lhigh_Hhigh/T7 | 0.9728 |
+| tap_sigma | rc/ff_bcs_bcs_T-40_Lhigh_Hhigh | 0.004117 |
 | mc_runs | rc | 100 |
 
 ## ladder4  `n 4  w 0.5 l 2.0 s 2 pattern mirror`
@@ -262,7 +262,7 @@ Monte Carlo: seed 1, 100 runs per corner (mismatch library of the corner).
 | t_load | sch/ss_wcs_wcs_T85_Llow_Hlow | 0 ps |
 | tap_sigma_rel | sch/ss_wcs_wcs_T85_Llow_Hlow/T1 | 0.8899 |
 | tap_sigma_rel | sch/ss_wcs_wcs_T85_Llow_Hlow/T2 | 0.9659 |
-| tap_sigma_rel | sch/ss_wcs_wcs_T85_Llow_Hlow/T3 | 0.9567 |
+| tap_sigma_rel | sch/ss_wcs_wcs_T85_Llow_Hlow/T3 | 0.9566 |
 | tap_sigma | sch/ss_wcs_wcs_T85_Llow_Hlow | 0.00656 |
 | tap_err | sch/ff_bcs_bcs_T-40_Lhigh_Hhigh | 0 |
 | tap_errl | sch/ff_bcs_bcs_T-40_Lhigh_Hhigh | 0.00664 |
@@ -275,35 +275,35 @@ Monte Carlo: seed 1, 100 runs per corner (mismatch library of the corner).
 | tap_sigma_rel | sch/ff_bcs_bcs_T-40_Lhigh_Hhigh/T3 | 0.9177 |
 | tap_sigma | sch/ff_bcs_bcs_T-40_Lhigh_Hhigh | 0.006294 |
 | mc_runs | sch | 100 |
-| tap_err | rc/tt_typ_typ_T27_Lnom_Hnom | 0.000725 |
+| tap_err | rc/tt_typ_typ_T27_Lnom_Hnom | 0.000105 |
 | tap_errl | rc/tt_typ_typ_T27_Lnom_Hnom | 0.007655 |
-| step_min | rc/tt_typ_typ_T27_Lnom_Hnom | 0.9985 |
-| step_max | rc/tt_typ_typ_T27_Lnom_Hnom | 1.003 |
+| step_min | rc/tt_typ_typ_T27_Lnom_Hnom | 0.9998 |
+| step_max | rc/tt_typ_typ_T27_Lnom_Hnom | 1 |
 | t_kick | rc/tt_typ_typ_T27_Lnom_Hnom | 101 ps |
 | t_load | rc/tt_typ_typ_T27_Lnom_Hnom | 0 ps |
-| tap_sigma_rel | rc/tt_typ_typ_T27_Lnom_Hnom/T1 | 0.9091 |
-| tap_sigma_rel | rc/tt_typ_typ_T27_Lnom_Hnom/T2 | 0.9468 |
-| tap_sigma_rel | rc/tt_typ_typ_T27_Lnom_Hnom/T3 | 0.9439 |
-| tap_sigma | rc/tt_typ_typ_T27_Lnom_Hnom | 0.00643 |
-| tap_err | rc/ss_wcs_wcs_T85_Llow_Hlow | 0.000935 |
+| tap_sigma_rel | rc/tt_typ_typ_T27_Lnom_Hnom/T1 | 0.9115 |
+| tap_sigma_rel | rc/tt_typ_typ_T27_Lnom_Hnom/T2 | 0.9462 |
+| tap_sigma_rel | rc/tt_typ_typ_T27_Lnom_Hnom/T3 | 0.941 |
+| tap_sigma | rc/tt_typ_typ_T27_Lnom_Hnom | 0.006426 |
+| tap_err | rc/ss_wcs_wcs_T85_Llow_Hlow | 0.0001 |
 | tap_errl | rc/ss_wcs_wcs_T85_Llow_Hlow | 0.00832 |
-| step_min | rc/ss_wcs_wcs_T85_Llow_Hlow | 0.9982 |
-| step_max | rc/ss_wcs_wcs_T85_Llow_Hlow | 1.003 |
+| step_min | rc/ss_wcs_wcs_T85_Llow_Hlow | 0.9998 |
+| step_max | rc/ss_wcs_wcs_T85_Llow_Hlow | 1 |
 | t_kick | rc/ss_wcs_wcs_T85_Llow_Hlow | 109 ps |
 | t_load | rc/ss_wcs_wcs_T85_Llow_Hlow | 0 ps |
-| tap_sigma_rel | rc/ss_wcs_wcs_T85_Llow_Hlow/T1 | 0.929 |
-| tap_sigma_rel | rc/ss_wcs_wcs_T85_Llow_Hlow/T2 | 0.9677 |
-| tap_sigma_rel | rc/ss_wcs_wcs_T85_Llow_Hlow/T3 | 0.9637 |
-| tap_sigma | rc/ss_wcs_wcs_T85_Llow_Hlow | 0.006572 |
-| tap_err | rc/ff_bcs_bcs_T-40_Lhigh_Hhigh | 0.00065 |
+| tap_sigma_rel | rc/ss_wcs_wcs_T85_Llow_Hlow/T1 | 0.9315 |
+| tap_sigma_rel | rc/ss_wcs_wcs_T85_Llow_Hlow/T2 | 0.967 |
+| tap_sigma_rel | rc/ss_wcs_wcs_T85_Llow_Hlow/T3 | 0.9616 |
+| tap_sigma | rc/ss_wcs_wcs_T85_Llow_Hlow | 0.006567 |
+| tap_err | rc/ff_bcs_bcs_T-40_Lhigh_Hhigh | 0.000115 |
 | tap_errl | rc/ff_bcs_bcs_T-40_Lhigh_Hhigh | 0.00702 |
-| step_min | rc/ff_bcs_bcs_T-40_Lhigh_Hhigh | 0.9987 |
-| step_max | rc/ff_bcs_bcs_T-40_Lhigh_Hhigh | 1.002 |
+| step_min | rc/ff_bcs_bcs_T-40_Lhigh_Hhigh | 0.9998 |
+| step_max | rc/ff_bcs_bcs_T-40_Lhigh_Hhigh | 1 |
 | t_kick | rc/ff_bcs_bcs_T-40_Lhigh_Hhigh | 94 ps |
 | t_load | rc/ff_bcs_bcs_T-40_Lhigh_Hhigh | 0 ps |
-| tap_sigma_rel | rc/ff_bcs_bcs_T-40_Lhigh_Hhigh/T1 | 0.8853 |
-| tap_sigma_rel | rc/ff_bcs_bcs_T-40_Lhigh_Hhigh/T2 | 0.9218 |
-| tap_sigma_rel | rc/ff_bcs_bcs_T-40_Lhigh_Hhigh/T3 | 0.9183 |
-| tap_sigma | rc/ff_bcs_bcs_T-40_Lhigh_Hhigh | 0.00626 |
+| tap_sigma_rel | rc/ff_bcs_bcs_T-40_Lhigh_Hhigh/T1 | 0.8874 |
+| tap_sigma_rel | rc/ff_bcs_bcs_T-40_Lhigh_Hhigh/T2 | 0.9211 |
+| tap_sigma_rel | rc/ff_bcs_bcs_T-40_Lhigh_Hhigh/T3 | 0.9157 |
+| tap_sigma | rc/ff_bcs_bcs_T-40_Lhigh_Hhigh | 0.006256 |
 | mc_runs | rc | 100 |
 
