@@ -164,7 +164,8 @@ Numbers from the primitives' own sign-off (`make quad mirror tgate ladder caparr
   coupling), longer than the 200 ps track window: kickback must be settled by the next track phase
   of the same channel (800 ps), which it is.
 - **Mirrors:** random ratio error sigma 1.1-3.2 % at the drawn unit sizes; systematic after extraction
-  below 0.25 %.
+  below 0.02 % (issue 28: the 0.25 % written here before was an unsettled operating point of the
+  extracted p112, see cells/mirror/bench/mirror.limits).
 
 ## 11. Clock scheme of the digital side (issue 8): decision and reason
 _Record of the session that measured it; today's status of each line: `make ledger` (section 13)._
