@@ -24,7 +24,10 @@
 # Derived results: tau, p_meta (per corner), the worst Vce; per Monte Carlo corner <ct> (its
 # spec/corners.tcl tag) offset_mc_mean/offset_mc_sigma/offset_pre_mc_sigma/yield_<L>mV with the
 # condition <tag>/mc/<ct>, the runs as offset_mc <tag>/mc/<ct>/run<k>, and mc_runs
-# <tag>/mc/<ct>/seed<N> <valid runs>.  Writes DIR/results.txt, DIR/mc_offsets_<ct>.txt per Monte
+# <tag>/mc/<ct>/seed<N> <valid runs>.  Writes DIR/results.txt, DIR/second.txt (issue 28: the
+# second methods of the figures, "quantity condition value method ?wrong?": the decks' CHECK lines,
+# tau from the decision times, and the decks' waves DIR/*.wave reduced in Tcl by second_waves; the
+# comparison is tests/comparator.test's), DIR/mc_offsets_<ct>.txt per Monte
 # Carlo corner and DIR/mc_offsets.txt (the first corner of -mcset: nominal when it is in the set);
 # exit 0 pass, 1 a check failed, 2 a tool or input error.  Limit counts (comparator.limits):
 # corner = per corner of -set, swing = 3 taps per corner, runs = -runs per Monte Carlo corner,
