@@ -325,18 +325,18 @@ test comparator-pex-3 {extracted offset: systematic |offset| <= 0.5 mV at tt; ra
 # (second.txt beside results.txt, written by run_bench.tcl; compared for pex-1, the extracted slice
 # at the ci corners, and bench-1, the schematic at the corners of `tests`): the decks' waves
 # (wrdata) reduced in Tcl by ::crun::second_waves, apart from the decks' meas/let lines (latch and
-# resolve times, tau, tau_decision, p_meta, f3db, icc, vce_max, kick_residual, kick_peak,
-# power_clock, power_total); the preamp gain as the slope of the DC transfer over +-1 mV (AC at
+# resolve times, tau, tau_decision, p_meta, f3db, icc, vce_max, vcb_max, vbc_fwd, kick_residual,
+# kick_peak, kick_diff_peak, input_couple, power_clock, power_total); the preamp gain as the slope of the DC transfer over +-1 mV (AC at
 # 10 MHz in the first method); icc_vddh at the DC operating point with the clock held low (the
 # transient's average over 800..880 ps in the first); tau from the decision times at 1 and 10 mV
 # (tau_decision: other transients; the first from the 30 -> 300 mV growth).
 # Tolerances |first - second| <= rel * |first| + abs, each far below 50 %: a value x2 (100 % off)
 # or of the other sign (200 %) fails it, and so does the value of the wrong reduction of the
 # same waves (the `wrong` column: the earlier of the two output crossings for tres, the least npn
-# group for vce_max, the 30 and 300 mV levels swapped and the decision level on the falling edge
+# group for vce_max and vcb_max (the largest for vbc_fwd), the 30 and 300 mV levels swapped and the decision level on the falling edge
 # for the latch times, the -6 dB point for f3db, the tap error at the decision edge for
-# kick_residual, the smaller of rise and fall for kick_peak, the total without the clock for
-# power_total: 18 % to 3x away).  Why these: the waves and the meas lines read the same samples
+# kick_residual, the smaller of rise and fall for the kick peaks and input_couple, the total
+# without the clock for power_total: 6.6 % (kick_diff_peak, ff) to 3x away).  Why these: the waves and the meas lines read the same samples
 # (within 0.1 %; 1 % kept, 5 % for p_meta, exponential in the times); the DC slope and the AC gain
 # differ by 0.8-1.8 % (5 %); the operating point and the transient average of VDDH by 1-4 % (8 %:
 # the stack's average is 1 % to 4 % below); tau and tau_decision by 0.4-2 % (5 %).
@@ -356,7 +356,8 @@ set SECOND_TOL {
     icc_vddh,op {0.08 0} icc_vddh,waves {0.01 0} icc_vddl,waves {0.05 50e-9} icc_vddl,opbound {0 50e-9} gain,dcslope {0.05 0}
     tau,decision {0.05 0}
     f3db,waves {0.01 0} tau,waves {0.01 0} tau_decision,waves {0.01 0} p_meta,waves {0.05 0}
-    vce_max,waves {0 1e-3} kick_residual,waves {0.02 2e-6} kick_peak,waves {0.02 0}
+    vce_max,waves {0 1e-3} vcb_max,waves {0 1e-3} vbc_fwd,waves {0 1e-3} kick_residual,waves {0.02 2e-6} kick_peak,waves {0.02 0}
+    kick_diff_peak,waves {0.01 0} input_couple,waves {0.02 0}
     power_clock,waves {0.01 0} power_total,waves {0.01 0}
     tres,waves {0.01 0} tl,waves {0.01 0}
 }
@@ -386,6 +387,7 @@ proc read_results {f} {
 }
 # the figures that need a second method, and how many conditions each has per corner
 set SECOND_FIGS {icc_vddh 1 icc_vddl 1 gain 1 f3db 1 tau 1 tau_decision 1 p_meta 1 vce_max 3 kick_residual 3 kick_peak 3
+    vcb_max 3 vbc_fwd 3 kick_diff_peak 3 input_couple 3
     power_clock 1 power_total 1 tres_100m_p 1 tres_100m_n 1 tres_25m_p 1 tres_25m_n 1 tres_12.5m_p 1 tres_12.5m_n 1
     tl30_ap 1 tl30_an 1 tl300_ap 1 tl300_an 1 tld_ap 1 tld_an 1 tld_bp 1 tld_bn 1}
 
@@ -418,10 +420,10 @@ test comparator-second-1 {second methods (second.txt of the benches' runs: waves
         puts "comparator-second-1: $dir: $n second values over [llength $cs] corners"
         lappend ns $n
     }
-    # 35 lines per corner: icc_vddh, icc_vddl and tau twice each, 8 latch times, 6 resolve times,
-    # 3 taps x 3 swing figures and 9 more; 3 ci corners (pex), 4 of the tests set (sch)
+    # 47 lines per corner: icc_vddh, icc_vddl and tau twice each, 8 latch times, 6 resolve times,
+    # 3 taps x 7 swing figures and 9 more; 3 ci corners (pex), 4 of the tests set (sch)
     list $ns $bad
-} -result {{105 140} {}}
+} -result {{141 188} {}}
 
 test comparator-second-2 {planted faults: the comparison of comparator-second-1 rejects each first value x2, of the other sign, and the wrong reduction of the same waves (other edge / min for max / other window), at every corner of both runs} -body {
     set missed {}; set planted 0

@@ -140,7 +140,8 @@ test comparator-kat-1 {swing bench, stub A / B / C: the largest Vce of the four 
                     kick_peak $cnd 0.02 1e-5 kick_diff_peak $cnd 0.02 1e-5 input_couple $cnd 0.005 1e-5 kick_residual $cnd 0.001 1e-6]] {
                 lappend bad "$v deck: $m"
             }
-            foreach m [expect $s [list vce_max $cnd 1.4 1e-4 kick_peak $cnd 0.02 1e-5 kick_residual $cnd 0.001 1e-6]] { lappend bad "$v waves: $m" }
+            foreach m [expect $s [list vce_max $cnd 1.4 1e-4 vcb_max $cnd $vcb 1e-4 vbc_fwd $cnd $vbc 1e-4 kick_peak $cnd 0.02 1e-5 \
+                    kick_diff_peak $cnd 0.02 1e-5 input_couple $cnd 0.005 1e-5 kick_residual $cnd 0.001 1e-6]] { lappend bad "$v waves: $m" }
         }
     }
     set bad

@@ -268,7 +268,7 @@ proc cbench::deck_swing {dut c vr {vcm 1.1} {w ""}} {
     # is held); the input step at 1300..1350 ps couples through the reference devices'
     # base-emitter capacitance (input_couple, reported apart); residual: at the next edge
     append s "let kp = v(refp) - v(trp)\nlet kn = v(refn) - v(trn)\nlet kd = kp - kn\n"
-    if {$w ne ""} { append s [wr $w.wave v(x1.pp) v(x1.pn) v(e1) v(e2) v(refp) v(trp) v(refn) v(trn)] }
+    if {$w ne ""} { append s [wr $w.wave v(x1.pp) v(x1.pn) v(e1) v(e2) v(inp) v(inn) v(refp) v(trp) v(refn) v(trn)] }
     append s "meas tran kp0 find kp at=890p\nmeas tran kd0 find kd at=890p\n"
     append s "meas tran kpmax max kp from=900p to=1290p\nmeas tran kpmin min kp from=900p to=1290p\n"
     append s "meas tran kdmax max kd from=900p to=1290p\nmeas tran kdmin min kd from=900p to=1290p\n"

@@ -315,6 +315,15 @@ proc ::crun::second_waves {dir c tag benches {nslice 1}} {
             }
             set cnd $tag/$t/vr[format %g $vr]/cm1.1
             lappend out [list vce_max $cnd [tcl::mathfunc::max {*}$m] waves [tcl::mathfunc::min {*}$m]]
+            # Vcb of the groups (bases INP REFP INN REFN): the largest, and the forward Vbc (the
+            # least Vcb, negated); wrong: the least group's maximum / the largest group's minimum
+            set hi {}; set lo {}
+            foreach {cv bv} [list $pn [wv_col $w v(inp)] $pp [wv_col $w v(refp)] $pp [wv_col $w v(inn)] $pn [wv_col $w v(refn)]] {
+                set vcb [wv_map {$a - $b} a $cv b $bv]
+                lappend hi [wv_extreme $tt $vcb 100e-12 $end max]; lappend lo [wv_extreme $tt $vcb 100e-12 $end min]
+            }
+            lappend out [list vcb_max $cnd [tcl::mathfunc::max {*}$hi] waves [tcl::mathfunc::min {*}$hi]]
+            lappend out [list vbc_fwd $cnd [expr {-[tcl::mathfunc::min {*}$lo]}] waves [expr {-[tcl::mathfunc::max {*}$lo]}]]
             set kp [wv_map {$a - $b} a [wv_col $w v(refp)] b [wv_col $w v(trp)]]
             set kn [wv_map {$a - $b} a [wv_col $w v(refn)] b [wv_col $w v(trn)]]
             set k0 [wv_at $tt $kp 890e-12]; set k1 [wv_at $tt $kp 1690e-12]
@@ -322,6 +331,13 @@ proc ::crun::second_waves {dir c tag benches {nslice 1}} {
             lappend out [list kick_residual $cnd [expr {abs($k1 - $k0)}] waves [expr {abs([wv_at $tt $kp 910e-12] - $k0)}]]
             set up [expr {[wv_extreme $tt $kp 900e-12 1290e-12 max] - $k0}]; set dn [expr {$k0 - [wv_extreme $tt $kp 900e-12 1290e-12 min]}]
             lappend out [list kick_peak $cnd [expr {max($up, $dn)}] waves [expr {min($up, $dn)}]]
+            # the same of REFP - REFN (kick_diff_peak) and of the tap after the decision window
+            # (input_couple, 1290..1690 ps); wrong: the smaller of rise and fall
+            set kd [wv_map {$a - $b} a $kp b $kn]; set d0 [wv_at $tt $kd 890e-12]
+            set up [expr {[wv_extreme $tt $kd 900e-12 1290e-12 max] - $d0}]; set dn [expr {$d0 - [wv_extreme $tt $kd 900e-12 1290e-12 min]}]
+            lappend out [list kick_diff_peak $cnd [expr {max($up, $dn)}] waves [expr {min($up, $dn)}]]
+            set up [expr {[wv_extreme $tt $kp 1290e-12 1690e-12 max] - $k0}]; set dn [expr {$k0 - [wv_extreme $tt $kp 1290e-12 1690e-12 min]}]
+            lappend out [list input_couple $cnd [expr {max($up, $dn)}] waves [expr {min($up, $dn)}]]
         }
     }
     if {"power" in $benches} {
