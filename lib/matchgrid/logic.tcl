@@ -628,6 +628,29 @@ proc matchgrid::_logic_corners {name} {
     return $out
 }
 
+# A figure against its second method (issue 28; tb_encoder, tb_mux): tols is a dict quantity ->
+# {abs rel} (one of the two "-"): a and b agree when |a - b| <= abs, or <= rel x |b|. nan on both
+# sides agrees; a number on one side only does not. Returns "" or the reason.
+proc matchgrid::logic_agree {tols q a b} {
+    if {![dict exists $tols $q]} { return "no tolerance for $q" }
+    set num {x {expr {[regexp {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$} $x] && abs($x) < 1e300}}}
+    set an [apply $num $a]; set bn [apply $num $b]
+    if {!$an && !$bn && $a eq "nan" && $b eq "nan"} { return "" }
+    if {!$an || !$bn} { return "$a vs $b: not both numbers" }
+    lassign [dict get $tols $q] abs rel
+    set tol [expr {$abs ne "-" ? $abs : $rel * abs($b)}]
+    if {abs($a - $b) > $tol + 1e-9} { return "$a vs $b: differ by [format %.4g [expr {abs($a - $b)}]], more than [format %.4g $tol]" }
+    return ""
+}
+# The lines of a bench's -agree option: one per {quantity a b}, "ok q" or "REJECT q: reason".
+proc matchgrid::logic_agree_lines {tols triples} {
+    lmap x $triples {
+        lassign $x q a b
+        set why [logic_agree $tols $q $a $b]
+        expr {$why eq "" ? "ok $q" : "REJECT $q: $why"}
+    }
+}
+
 # Reads an ngspice `wrdata` file written with `set wr_singlescale` (time, then one column per
 # vector). Returns dict: t {times} and name -> {values} for the given names, in column order.
 # Every line that is not blank must be one row: a time and one finite number per name, times

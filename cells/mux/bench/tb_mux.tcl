@@ -318,23 +318,9 @@ proc second {c log iwfile} {
 # line per triple: "ok q" or "REJECT q: reason" (exit 0); for tests/digital.test and its planted
 # faults.
 set agree_tol {order_bad {0 -} latency {0.5 -} setup_margin {0.5 -} hold_margin {0.5 -} data_tsu {0.5 -} data_th {0.5 -} power {- 0.02}}
-proc agree {q a b} {
-    global agree_tol
-    if {![dict exists $agree_tol $q]} { return "no tolerance for $q" }
-    set an [::checker::isnum $a]; set bn [::checker::isnum $b]
-    if {!$an && !$bn && $a eq "nan" && $b eq "nan"} { return "" }
-    if {!$an || !$bn} { return "$a vs $b: not both numbers" }
-    lassign [dict get $agree_tol $q] abs rel
-    set tol [expr {$abs ne "-" ? $abs : $rel * abs($b)}]
-    if {abs($a - $b) > $tol + 1e-9} { return "$a vs $b: differ by [format %.4g [expr {abs($a - $b)}]], more than [format %.4g $tol]" }
-    return ""
-}
+proc agree {q a b} { return [matchgrid::logic_agree $::agree_tol $q $a $b] }
 if {[dict exists $opt -agree] && [dict get $opt -agree] ne ""} {
-    foreach x [dict get $opt -agree] {
-        lassign $x q a b
-        set why [agree $q $a $b]
-        puts [expr {$why eq "" ? "ok $q" : "REJECT $q: $why"}]
-    }
+    puts [join [matchgrid::logic_agree_lines $agree_tol [dict get $opt -agree]] \n]
     exit 0
 }
 
