@@ -59,6 +59,60 @@ with it `make test` and CI (one more failure on the closing line). A row that wa
 in the unmet list only; a row that a change makes MET is named "newly met" and is recorded in that
 change.
 
+## Every figure twice
+
+Each figure that a datasheet or the ledger reports is also obtained a second way, except those named
+under "Not covered" below, and CI compares the two (at typical and the two extreme corners for the
+benches) with a tolerance that a factor of 2, a wrong sign or edge, or a best case reported for the
+worst cannot pass; each comparison has planted faults that must fail it. Each reduction to a worst
+value (least gap, longest window, largest Vce, worst tap, last settling crossing, worst over
+corners) also has known-answer tests on planted inputs in both orders, without the real device
+(`tests/*_kat.test`): synthetic waves, or the bench's own deck run on a stub subcircuit of ideal
+sources. A file a bench reads that has a line it cannot parse stops the bench, naming the line (case
+c-minmax: the timing analysis on a garbled wave file).
+
+| block | first method | second method |
+|---|---|---|
+| timing (pulse order, gaps, windows, skews, power) | Tcl crossings of the waves | ngspice's own `meas` on the raw waves of the same run (`tb_timing.tcl` second_deck); the bench fails on a disagreement; layout size vs KLayout's GDS box |
+| encoder, mux | Tcl analysis of the waves | ngspice `meas` reduced in `.control`; supply currents by a Tcl trapezoid; istatic by a DC operating point |
+| comparator | ngspice `meas`/`let` and bisections | Tcl over `wrdata` waves of the same runs (latch and resolve times, tau, P(meta), f-3dB, Vce/Vcb, kick, power); gain by the DC sweep's slope; icc by the operating point; tau by the decision times; every threshold confirmed by single decisions at +-20 uV; Vce by the DC point; area by the GDS box; power by the stack / 3 |
+| ladder | ngspice DC and settling | tap voltages by a hand nodal solution of the extracted resistors; settling in Tcl on the waves; sigma against the kit's law |
+| tgate | ngspice transients | Ron by a deck of DC operating points (V/I); settle, pedestal, feedthrough in Tcl on the waves, instants found on the clock wave |
+| mirror | ngspice sweeps | a second deck (outputs held at V(IN), reference current measured); the window by ngspice `meas`; sigma against the kit's law |
+| quad | ngspice sweeps | the test recomputes offset, gain and every Monte Carlo offset from the bench's waves; gain against gm RL; sigma against the kit's npn law |
+| cap arrays | ngspice | capacitances by hand from the netlist (area x CJ + perimeter x CJSW of the corner); sigma against the kit's law |
+
+What the second methods found: the extracted ladder16's unloaded tap error was 0.0034 LSB and the
+extracted mirror p112's error -0.1 .. -0.24 % because ngspice fell back to an unsettled transient
+operating point on capacitor-only nodes (now 0.0021-0.0025 LSB and 0.000-0.004 %: both benches tie
+every node to ground through 1 Tohm); the mux data window took the last good cycle instead of the
+first bad one (data_tsu at ss 228 ps, was 192); the encoder's settle wrapped a crossing later than a
+period; the timing skew weighted a channel by its number of whole windows (up to 0.2 ps); the
+comparator's preamp offset (DC sweep) was read on a preamp left saturated by the transient before it,
+and its VDDL current at the end of reset is the reset's settling tail (38-309 nA per slice), not
+leakage (0.1-0.3 nA at the operating point; the ledger row judges the transient figure).
+
+Not covered, plainly:
+- Where both methods read the same simulation, a wrong deck (stimulus, load, supply) fools both;
+  only the rows named above with a second deck or a hand calculation are independent of it.
+- At a corner where the timing pulses are out of order (ss, 85 C, VDDL low) only order_ok and
+  sel_ok are compared: the other timing figures there are those of a broken pulse train.
+- Monte Carlo sigmas: the per-run values are recomputed and, except for the comparator (no law for
+  the whole slice), the sigma is held against the kit's mismatch law within a band; no second Monte
+  Carlo is run. The 300-500-run figures of `make *-mc` are not run in CI (CI runs 20-200 runs of the
+  same code).
+- CACE datasheets (`*_cace_summary.md`, the CACE pages of ladder, tgate, mirror, caparray,
+  comparator, tc_small): CACE's own benches, not compared by a second method; neither are the
+  hand-written numbers of the design notes, nor the hand analysis of spec/analysis.tcl (whose
+  reductions have known answers).
+- Variants built only by `make` (mirror n11/n14/n23, quad_e4's bench, cap1124, tgate_s/tgate_l,
+  ladder8) and the full 45-corner digital sweeps: the same code is compared in CI on the variants
+  and corners CI runs; the timing bench compares its two methods at every corner it runs.
+- Figures that are zero by construction (schematic mirror and cap-array ratio errors, the encoder
+  counts) or near the resolution of their second method (comparator VDDL current below about
+  100 nA, kick_shift 20-30 uV and offset_sys at ss 34 uV against decisions 20 uV apart): a factor
+  of 2 cannot be seen there; the faults are shown on extracted or stub runs or at tt.
+
 ## Where things are
 
 - `flow/` — one wrapper per tool for any cell (`flow.tcl`), the cell sign-off driver
