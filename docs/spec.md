@@ -193,7 +193,8 @@ No limit above changes here; this records how the 5 GS/s rate is clocked.
   the channel skew 6.5-7.1 ps (limit 5), the n/p skew up to 60.3 ps (limit 40), the select check
   fails at all three and the order check at 85 C; at fs/85 C/1.08 V the window is 148.4 ps, and
   the select check fails at the three fs/1.08 V corners. At the other corners: windows
-  151.1-193.9 ps, skew 0.45-3.1 ps, n/p skew 4.1-10.7 ps. At all 45: switch gap 7.5 ps
+  151.1-193.9 ps, skew 0.42-2.9 ps (0.45-3.1 ps before issue 28 weighted a channel by its number
+  of whole windows), n/p skew 4.1-10.7 ps. At all 45: switch gap 7.5 ps
   (ff/-40 C/1.32 V; limit 5) or more, 5.0-9.65 mW from VDDL (limit 10). The ledger rows `pulse_order`, `pulse_window`,
   `channel_skew` and `np_skew` are NOT MET at speed_worst.
 - **Why (issue 23):** the drawn switch takes 139.8 fF of charge from P and 141.0 fF from PB on a
