@@ -207,7 +207,6 @@ proc second_method {c d {raw ""}} {
 # shortest window reported for the longest (176.8 / 185.4 ps at tt), a rise taken for a fall
 # (100 ps and more), a skew doubled (1.2 .. 1.7 ps). Returns the disagreements, {} when none.
 set timing_figs {gap_p gap_pb gap_sw width_min width_max skew np_skew}
-proc isnum {x} { return [expr {[string is double -strict $x] && ![catch {expr {abs($x) < 1e300}} ok] && $ok}] }
 proc second_disagree {first second tags} {
     global timing_figs
     set bad {}
@@ -224,11 +223,11 @@ proc second_disagree {first second tags} {
             if {[dict get $a $q] ne [dict get $b $q]} { lappend bad "$tag $q: [dict get $a $q] (bench) vs [dict get $b $q] (ngspice measures)" }
         }
         set x [dict get $a power]; set y [dict get $b power]
-        if {![isnum $x] || ![isnum $y] || abs($x - $y) > 0.01 * abs($x)} { lappend bad "$tag power: $x vs $y mW" }
+        if {![::checker::isnum $x] || ![::checker::isnum $y] || abs($x - $y) > 0.01 * abs($x)} { lappend bad "$tag power: $x vs $y mW" }
         if {[dict get $a order_ok] ne "1" || [dict get $b order_ok] ne "1"} continue
         foreach q $timing_figs {
             set x [dict get $a $q]; set y [dict get $b $q]
-            if {![isnum $x] || ![isnum $y] || abs($x - $y) > 0.5} { lappend bad "$tag $q: $x vs $y ps" }
+            if {![::checker::isnum $x] || ![::checker::isnum $y] || abs($x - $y) > 0.5} { lappend bad "$tag $q: $x vs $y ps" }
         }
     }
     return $bad
