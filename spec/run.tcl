@@ -61,7 +61,8 @@ proc run_deck {deck corner nmc seed} {
             if {![string is double -strict $v]} { error "$deck $tag: MC $n run $k has no number ($v)" }
             dict lappend mc $n $v
             dict set mcunit $n $u
-        } elseif {[regexp {^MCINFO\s+(.*)} $line -> info]} { puts "  $deck $tag: $info" }
+        } elseif {[regexp {^MCINFO\s+(.*)} $line -> info]} { puts "  $deck $tag: $info"
+        } elseif {[regexp {^(RESULT|MC)\M} $line]} { error "$deck $tag: a RESULT or MC line that cannot be read: '$line'" }
     }
     if {![llength $res] && ![dict size $mc]} { error "$deck $tag: no RESULT or MC line (see $dir/ngspice.log)" }
     puts [format "  %-10s %-40s %6.1f s  %d results %d MC series" $deck $tag $dt [expr {[llength $res]/3}] [dict size $mc]]

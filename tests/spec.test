@@ -59,6 +59,11 @@ test spec-deck-2 {a deck with a broken measurement makes run.tcl fail} -body {
     list $rc [regexp {FAIL} $msg] [regexp {FAIL: bad \S+: ngspice reported} $msg]
 } -result {1 1 1}
 
+test spec-deck-2b {a RESULT line without a value (no ngspice error beside it) makes run.tcl fail, naming the line; it is never skipped} -body {
+    lassign [private_spec test_noval "* bad\n.lib cornerHBT.lib hbt_@HBT@\nV1 a 0 1\nR1 a 0 1k\n.control\nop\necho RESULT bad.y 1.0 V\necho RESULT bad.x\nquit\n.endc\n.end"] rc msg
+    list $rc [regexp {a RESULT or MC line that cannot be read: 'RESULT bad.x'} $msg]
+} -result {1 1}
+
 test spec-deck-3 {a Monte Carlo deck (setseed) on the plain rppd section fails before ngspice runs: it draws no mismatch (issue 25); on res_typ_mismatch the same deck passes} -body {
     set mc {
 .temp 27
