@@ -117,6 +117,12 @@ proc cbench::deck_static {dut c {w ""}} {
     return $s
 }
 
+# ngspice lines: one decision read -- a transient to stop, then OUT and OUTB read at `at` into
+# vq and vqb (the same read for the bisections and for the decisions that confirm them)
+proc cbench::decision {stop at {ind ""}} {
+    return "${ind}tran 2p $stop 0 5p\n${ind}meas tran vq find v(out) at=$at\n${ind}meas tran vqb find v(outb) at=$at\n"
+}
+
 # ngspice lines: bisection of the decision threshold (the input vid at which OUT flips) with
 # short transients from reset, single decision at the first clock edge; VD altered in place
 # (no reset: a Monte Carlo draw stays).  Leaves vector const.thr.  lo/hi: search window.
@@ -126,7 +132,7 @@ proc cbench::bisect {lo hi n vl} {
     # OUT read just before the next edge (890 ps): a late decision still reaches OUT through the
     # set/reset latch after the latch resets; reading it earlier biases the threshold towards
     # the initial state of the output latch
-    append s "  tran 2p 895p 0 5p\n  meas tran vq find v(out) at=890p\n  meas tran vqb find v(outb) at=890p\n"
+    append s [decision 895p 890p "  "]
     append s "  setplot const\n  if tran1.vq > tran1.vqb\n    let bhi = bmid\n  else\n    let blo = bmid\n  end\n"
     append s "  destroy all\nend\nsetplot const\nlet thr = (blo+bhi)/2\n"
     return $s
@@ -231,8 +237,8 @@ proc cbench::deck_memory {dut c} {
     append s ".control\n"
     foreach sg {1 -1} {
         append s "setplot const\nlet blo = -0.02\nlet bhi = 0.02\nrepeat 14\n  setplot const\n  let bmid = (blo+bhi)/2\n"
-        append s "  alterparam sg = $sg\n  alterparam x = \$&bmid\n  reset\n  tran 2p 1.7n 0 5p\n"
-        append s "  meas tran vq find v(out) at=1.69n\n  meas tran vqb find v(outb) at=1.69n\n"
+        append s "  alterparam sg = $sg\n  alterparam x = \$&bmid\n  reset\n"
+        append s [decision 1.7n 1.69n "  "]
         append s "  setplot const\n  if tran1.vq > tran1.vqb\n    let bhi = bmid\n  else\n    let blo = bmid\n  end\n  destroy all\nend\n"
         append s "setplot const\nlet thr[expr {$sg > 0 ? "lo" : "hi"}] = (blo+bhi)/2\n"
     }
@@ -328,11 +334,11 @@ proc cbench::deck_decide {dut c kind xs} {
     append s ".control\n"
     foreach x $xs {
         if {$kind in {low high}} {
-            append s "alterparam sg = [expr {$kind eq "low" ? 1 : -1}]\nalterparam x = $x\nreset\ntran 2p 1.7n 0 5p\n"
-            append s "meas tran vq find v(out) at=1.69n\nmeas tran vqb find v(outb) at=1.69n\n"
+            append s "alterparam sg = [expr {$kind eq "low" ? 1 : -1}]\nalterparam x = $x\nreset\n"
+            append s [decision 1.7n 1.69n]
         } else {
-            append s "alter VD dc = [expr {$x0 + $x}]\ntran 2p 895p 0 5p\n"
-            append s "meas tran vq find v(out) at=890p\nmeas tran vqb find v(outb) at=890p\n"
+            append s "alter VD dc = [expr {$x0 + $x}]\n"
+            append s [decision 895p 890p]
         }
         append s "echo DECIDE $kind $x \$&vq \$&vqb\ndestroy all\n"
     }
