@@ -52,32 +52,21 @@ proc matchgrid::caparray_defaults {} {
     return [dict create rows 2 cols 2 u 4.0 ratio {1 1} ring psub x 0 y 0 name caparray]
 }
 
+proc matchgrid::caparray_spec {} {
+    return {rows {int 1 16 "active rows"} cols {int 1 16 "active columns"}
+        u {len 3.0 75 "TopVia2 0.9 um + 2 x 0.5 um TopMetal1 enclosure over the MIM top plate, MIM - 2 x 0.48 um; MIM.g max area 5625 um^2"}
+        x coord y coord}
+}
+
 proc matchgrid::caparray_check {params} {
-    if {[llength $params] % 2} { error "matchgrid::caparray: parameters must be a dict (key value ...), got '$params'" }
-    set p [caparray_defaults]
-    dict for {k v} $params {
-        if {![dict exists $p $k]} { error "matchgrid::caparray: unknown parameter '$k' (known: [lsort [dict keys $p]])" }
-        dict set p $k $v
-    }
+    set p [_params caparray [caparray_defaults] [caparray_spec] $params]
     dict with p {}
-    foreach k {rows cols} {
-        set v [set $k]
-        if {![string is integer -strict $v]} { error "matchgrid::caparray: $k must be an integer, got '$v'" }
-        if {$v < 1 || $v > 16} { error "matchgrid::caparray: $k=$v must be 1..16" }
-    }
-    if {![string is double -strict $u]} { error "matchgrid::caparray: u must be a number (um), got '$u'" }
-    if {abs(round($u / 0.005) * 0.005 - $u) > 1e-6} { error "matchgrid::caparray: u=$u um is not on the 0.005 um grid" }
-    if {$u < 3.0 - 1e-9} { error "matchgrid::caparray: u=$u um is below the minimum 3.0 um (TopVia2 0.9 um + 2 x 0.5 um TopMetal1 enclosure over the MIM top plate, MIM - 2 x 0.48 um)" }
-    if {$u > 75.0} { error "matchgrid::caparray: u=$u um is above 75 um (MIM.g max area 5625 um^2)" }
-    foreach k {x y} {
-        set v [set $k]
-        if {![string is double -strict $v] || abs(round($v / 0.005) * 0.005 - $v) > 1e-6} { error "matchgrid::caparray: $k must be a number on the 0.005 um grid, got '$v'" }
-    }
     if {[catch {llength $ratio} nr] || $nr < 2} { error "matchgrid::caparray: ratio must be a list of at least 2 positive integers, got '$ratio'" }
     if {$nr > 25} { error "matchgrid::caparray: at most 25 capacitors (one pattern letter each), got $nr" }
     set sum 0
     foreach r $ratio {
         if {![string is integer -strict $r] || $r < 1} { error "matchgrid::caparray: ratio entries must be positive integers, got '$r' in '$ratio'" }
+        num caparray "ratio entry" $r int 1 256 "units of one capacitor: at most the 16 x 16 active sites"
         incr sum $r
     }
     set total [expr {$rows * $cols}]
@@ -255,8 +244,7 @@ proc matchgrid::caparray_draw {params} {
     rect metal3 {*}$outer
     foreach h $holes {
         lassign $h hx hy
-        box values [format %.3fum [snap [expr {$hx - 0.45}]]] [format %.3fum [snap [expr {$hy - 0.45}]]] \
-            [format %.3fum [snap [expr {$hx + 0.45}]]] [format %.3fum [snap [expr {$hy + 0.45}]]]
+        box_um [snap [expr {$hx - 0.45}]] [snap [expr {$hy - 0.45}]] [snap [expr {$hx + 0.45}]] [snap [expr {$hy + 0.45}]] caparray
         erase metal3
     }
     # ---- per unit: TopMetal2 stub, TopMetal1 pad stack, Metal5 jog, via stack down

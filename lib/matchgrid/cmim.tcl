@@ -8,10 +8,14 @@
 proc matchgrid::cmim_defaults {} {
     return [dict create x 0 y 0 w 6.0 l 6.0 topvia2 0]
 }
+proc matchgrid::cmim_spec {} {
+    # 2.6 um: the TopMetal1 over the 0.48 um-inset contact must stay >= 1.64 um wide;
+    # 75 um: the kit's largest MIM side (cap_rfcmim wmax / lmax 75, MIM.g area 5625 um^2)
+    return {x coord y coord w {len 2.6 75 "TopMetal1 over the inset contact >= 1.64 um; kit MIM side <= 75 um"}
+        l {len 2.6 75 "TopMetal1 over the inset contact >= 1.64 um; kit MIM side <= 75 um"} topvia2 enum:0|1}
+}
 proc matchgrid::cmim_check {params} {
-    # 2.6 um: the TopMetal1 over the 0.48 um-inset contact must stay >= 1.64 um wide
-    set p [_params cmim [cmim_defaults] {x coord y coord w {len 2.6} l {len 2.6} topvia2 enum:0|1} $params]
-    return $p
+    return [_params cmim [cmim_defaults] [cmim_spec] $params]
 }
 proc matchgrid::cmim_draw {params} {
     set p [cmim_check $params]

@@ -55,6 +55,12 @@ proc matchgrid::guard_ring_defaults {} {
     return [dict create kind psub space 0.3 width 0.3 pitch 0 pin "" pinindex "" pinlayer metal1 search 2.5]
 }
 
+proc matchgrid::guard_ring_spec {} {
+    return {space {len 0 50 "ring to the enclosed devices (each rule pushes it further out)"}
+        width {len 0.3 5 "contact 0.16 + 2 x 0.07; 5 um"}
+        pitch {len 0 5 "contact pitch: 0 (automatic) or 0.34 .. 5 um"}
+        search {len 0 50 "how far around the box the ring looks for devices"}}
+}
 proc matchgrid::guard_ring_check {params} {
     if {[llength $params] % 2} { error "matchgrid::guard_ring: options must be a dict, got '$params'" }
     set p [guard_ring_defaults]
@@ -63,25 +69,21 @@ proc matchgrid::guard_ring_check {params} {
         dict set p $k $v
     }
     if {[dict get $p kind] ni {psub nwell}} { error "matchgrid::guard_ring: kind must be psub or nwell, got '[dict get $p kind]'" }
-    foreach k {space width pitch search} {
-        set v [dict get $p $k]
-        if {![string is double -strict $v] || $v < 0} { error "matchgrid::guard_ring: $k must be a number >= 0, got '$v'" }
-        if {abs(round($v / 0.005) * 0.005 - $v) > 1e-6} { error "matchgrid::guard_ring: $k=$v is not on the 0.005 um grid" }
-    }
-    if {[dict get $p width] < 0.3 - 1e-9} { error "matchgrid::guard_ring: width must be >= 0.3 (contact 0.16 + 2 x 0.07), got [dict get $p width]" }
+    dict for {k r} [_ranges [guard_ring_spec]] { num guard_ring $k [dict get $p $k] {*}$r }
     set pitch [dict get $p pitch]
     if {$pitch != 0 && $pitch < 0.34 - 1e-9} { error "matchgrid::guard_ring: pitch must be 0 (automatic) or >= 0.34, got $pitch" }
     if {[dict get $p pinlayer] ne "metal1"} { error "matchgrid::guard_ring: pinlayer must be metal1, got '[dict get $p pinlayer]'" }
     set pin [dict get $p pin]
     if {$pin ne "" && ![regexp {^[A-Za-z_][A-Za-z0-9_!\[\]]*$} $pin]} { error "matchgrid::guard_ring: bad pin name '$pin'" }
     set pi [dict get $p pinindex]
-    if {$pi ne "" && (![string is integer -strict $pi] || $pi < 1)} { error "matchgrid::guard_ring: pinindex must be a positive integer, got '$pi'" }
+    if {$pi ne ""} { num guard_ring pinindex $pi int 1 10000 "Magic port index" }
     return $p
 }
 
 proc matchgrid::_bbox_check {proc bbox} {
     if {[llength $bbox] != 4} { error "matchgrid::$proc: bbox must be {x1 y1 x2 y2}, got '$bbox'" }
-    foreach v $bbox { if {![string is double -strict $v]} { error "matchgrid::$proc: bbox must be numbers, got '$bbox'" } }
+    variable reach
+    foreach v $bbox k {x1 y1 x2 y2} { num $proc "bbox $k" $v real -$reach $reach "the reach of a drawing" }
     lassign $bbox x1 y1 x2 y2
     if {$x2 <= $x1 || $y2 <= $y1} { error "matchgrid::$proc: empty bbox '$bbox'" }
     return [list [snap $x1] [snap $y1] [snap $x2] [snap $y2]]
@@ -90,7 +92,7 @@ proc matchgrid::_bbox_check {proc bbox} {
 # Extent {x1 y1 x2 y2} (um) of the given Magic types inside window (um), or "" when none.
 proc matchgrid::_extent {types window} {
     lassign $window x1 y1 x2 y2
-    box values [format %.3fum $x1] [format %.3fum $y1] [format %.3fum $x2] [format %.3fum $y2]
+    box_um $x1 $y1 $x2 $y2 guard_ring
     select clear
     select area [join $types ,]
     set bb ""

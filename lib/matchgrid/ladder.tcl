@@ -42,28 +42,16 @@ proc matchgrid::ladder_defaults {} {
     return [dict create n 16 w 2.0 l 1.4 s 2 pattern mirror ring psub gap 0.6 x 0 y 0 name ladder]
 }
 
+proc matchgrid::ladder_spec {} {
+    set r [rppd_spec]
+    return [list n {int 2 25 "segments: one pattern letter per segment"} s {int 1 8 "strips per segment"} \
+        w [dict get $r w] l [dict get $r l] \
+        gap {len 0.6 20 "strip space 0.6; 20 um: beyond it the strips no longer share one gradient"} x coord y coord]
+}
+
 proc matchgrid::ladder_check {params} {
-    if {[llength $params] % 2} { error "matchgrid::ladder: parameters must be a dict (key value ...), got '$params'" }
-    set p [ladder_defaults]
-    dict for {k v} $params {
-        if {![dict exists $p $k]} { error "matchgrid::ladder: unknown parameter '$k' (known: [lsort [dict keys $p]])" }
-        dict set p $k $v
-    }
+    set p [_params ladder [ladder_defaults] [ladder_spec] $params]
     dict with p {}
-    if {![string is integer -strict $n]} { error "matchgrid::ladder: n (segments) must be an integer, got '$n'" }
-    if {$n < 2} { error "matchgrid::ladder: n=$n segments: a ladder needs n >= 2" }
-    if {$n > 25} { error "matchgrid::ladder: n=$n segments: at most 25 (one pattern letter per segment)" }
-    if {![string is integer -strict $s] || $s < 1 || $s > 8} { error "matchgrid::ladder: s (strips per segment) must be an integer 1..8, got '$s'" }
-    foreach {k min rule} {w 0.5 "Rppd.a min width 0.5" l 0.5 "Rppd.e min SalBlock length 0.5" gap 0.6 "strip space 0.6"} {
-        set v [set $k]
-        if {![string is double -strict $v]} { error "matchgrid::ladder: $k must be a number (um), got '$v'" }
-        if {abs(round($v / 0.005) * 0.005 - $v) > 1e-6} { error "matchgrid::ladder: $k=$v um is not on the 0.005 um grid" }
-        if {$v < $min - 1e-9} { error "matchgrid::ladder: $k=$v um is below the rule ($rule um)" }
-    }
-    foreach k {x y} {
-        set v [set $k]
-        if {![string is double -strict $v] || abs(round($v / 0.005) * 0.005 - $v) > 1e-6} { error "matchgrid::ladder: $k must be a number on the 0.005 um grid, got '$v'" }
-    }
     if {$pattern ni {mirror linear}} { error "matchgrid::ladder: pattern must be mirror or linear, got '$pattern'" }
     if {$pattern eq "mirror" && $s % 2} { error "matchgrid::ladder: pattern mirror needs an even s (strips per segment), got s=$s" }
     if {$ring ne "psub"} { error "matchgrid::ladder: ring must be psub (the rppd body is the substrate: an nwell ring would sit over the resistor body), got '$ring'" }

@@ -89,8 +89,13 @@ proc matchgrid::logic_params {type params} {
         error "matchgrid::logic: unknown gate type '$type' (known: [dict keys $logic_types])"
     }
     set d [dict merge [dict get $logic_types $type p] {m 1}]
-    set spec {wn {len 0.5} wp {len 0.5} lp {len 0.13} nf {int 1} n {int 1} m {int 1}}
-    return [_params $type $d $spec $params]
+    return [_params $type $d [logic_spec] $params]
+}
+proc matchgrid::logic_spec {} {
+    variable mos_l_range
+    set w {len 0.5 10 "a strip's finger: 0.5 um; 10 um per finger: the model's limit"}
+    return [list wn $w wp $w lp $mos_l_range nf {int 1 16 "fingers of a strip"} \
+        n {int 1 16 "parallel inputs of npar"} m {int 1 16 "copies of the gate"}]
 }
 
 # Strips of one primitive, nets given by pin names. Returns {{side w l cols} ...}.
@@ -531,8 +536,7 @@ proc matchgrid::logic_row_draw {insts ports} {
         if {$net in $ports || $net in {VDD VSS}} continue
         lassign $t k a b
         set yt [expr {$ytr0 + $k * $TP}]
-        box values [format %.3fum [expr {$a * $S - 0.16}]] [format %.3fum [expr {$yt - 0.11}]] \
-            [format %.3fum [expr {$a * $S + 0.16}]] [format %.3fum [expr {$yt + 0.11}]]
+        box_um [expr {$a * $S - 0.16}] [expr {$yt - 0.11}] [expr {$a * $S + 0.16}] [expr {$yt + 0.11}] logic
         label $net c metal3
     }
     # ports
@@ -571,10 +575,13 @@ proc matchgrid::_logic_stub {layer xc y0 net tracks ytr0 via} {
 # `pins` (pin -> net map; default: each pin on a net of its own name). _draw paints that gate as
 # a one-gate row (rails, channel, pins) at the origin and returns logic_row_draw's dict.
 foreach _lg_t [dict keys $matchgrid::logic_types] {
+    # tgate: the name of the sampling-switch family (tgate.tcl), which this API would shadow
+    if {$_lg_t eq "tgate"} continue
     proc matchgrid::${_lg_t}_defaults {} [string map [list @T@ $_lg_t] {
         variable logic_types
         return [dict merge [dict get $logic_types @T@ p] {m 1 pins {}}]
     }]
+    proc matchgrid::${_lg_t}_spec {} { return [logic_spec] }
     proc matchgrid::${_lg_t}_check {params} [string map [list @T@ $_lg_t] {
         set pins [expr {[dict exists $params pins] ? [dict get $params pins] : {}}]
         set p [logic_params @T@ [dict remove $params pins]]

@@ -37,6 +37,12 @@ proc matchgrid::mirror_defaults {} {
     return [dict create type n w 1.0 l 0.5 nf 1 ratio {1 1} rows 1 casc 0 lc "" ring "" name mirror x 0 y 0 spines both]
 }
 
+proc matchgrid::mirror_spec {} {
+    set g [mos_group_spec]
+    return [list type enum:n|p w [dict get $g w] l [dict get $g l] nf {int 1 8 "fingers per unit"} rows {int 1 6 "rows of units"} \
+        casc enum:0|1 lc [dict get $g lc] x coord y coord]
+}
+
 proc matchgrid::mirror_check {params} {
     if {[llength $params] % 2} { error "matchgrid::mirror: parameters must be a dict (key value ...), got '$params'" }
     set d [mirror_defaults]
@@ -46,18 +52,14 @@ proc matchgrid::mirror_check {params} {
     set p [dict merge $d $params]
     if {[dict get $p lc] eq ""} { dict set p lc [dict get $p l] }
     if {[dict get $p ring] eq ""} { dict set p ring [expr {[dict get $p type] eq "p" ? "nwell" : "psub"}] }
-    set p [_params mirror $p {type enum:n|p w {len 0.45} l {len 0.13} nf {int 1} rows {int 1}
-        casc enum:0|1 lc {len 0.13} x coord y coord} {}]
+    set p [_params mirror $p [mirror_spec] {}]
     dict with p {}
-    if {$w > 10.0} { error "matchgrid::mirror: w=$w um per finger is above 10 (the model misbehaves for wider single fingers)" }
-    if {$nf > 8} { error "matchgrid::mirror: nf=$nf fingers per unit is above 8" }
-    if {$rows > 6} { error "matchgrid::mirror: rows=$rows is above 6" }
     if {[catch {llength $ratio} n] || $n < 2} { error "matchgrid::mirror: ratio must be a list of at least 2 integers {ref out1 ...}, got '$ratio'" }
     if {$n > 8} { error "matchgrid::mirror: ratio has $n entries, at most 8" }
     foreach r $ratio {
         if {![string is integer -strict $r]} { error "matchgrid::mirror: ratio entries must be whole numbers of units, got '$r' in '$ratio'" }
         if {$r < 1} { error "matchgrid::mirror: ratio entries must be >= 1, got $r in '$ratio'" }
-        if {$r > 16} { error "matchgrid::mirror: ratio entry $r is above 16" }
+        num mirror "ratio entry" $r int 1 16 "units per ratio step"
     }
     if {$ring ni {psub nwell}} { error "matchgrid::mirror: ring must be psub or nwell, got '$ring'" }
     if {$spines ni {both left}} { error "matchgrid::mirror: spines must be both or left, got '$spines'" }

@@ -15,18 +15,29 @@ proc matchgrid::mos_defaults {} {
 proc matchgrid::nmos_defaults {} { return [dict replace [mos_defaults] type n] }
 proc matchgrid::pmos_defaults {} { return [dict replace [mos_defaults] type p] }
 
+# The sizes every MOS drawing proc allows (um): a finger up to 10 um wide (the model misbehaves for
+# wider single fingers), gates 0.13..10 um long (sg13_lv minimum; 10 um: 10 x the longest gate
+# of a cell here, mirror_n14 at 1 um; a longer bias device is better drawn as a series stack).
+namespace eval matchgrid {
+    variable mos_l_range {len 0.13 10 "sg13_lv minimum 0.13; 10 um: 10 x the longest gate of a cell here"}
+}
+proc matchgrid::mos_spec {} {
+    variable mos_l_range
+    return [list type enum:n|p x coord y coord w {len 0.3 10 "a contact fits at 0.3; 10 um per finger: the model's limit"} \
+        l $mos_l_range ng {int 1 64 "fingers of one device"} body enum:none|strip tie_source enum:0|1]
+}
 proc matchgrid::mos_check {params} {
-    set p [_params mos [mos_defaults] {type enum:n|p x coord y coord w {len 0.3} l {len 0.13}
-        ng {int 1} body enum:none|strip tie_source enum:0|1} $params]
+    set p [_params mos [mos_defaults] [mos_spec] $params]
     if {[dict get $p tie_source] && [dict get $p body] ne "strip"} {
         error "matchgrid::mos: tie_source 1 needs body strip"
     }
     if {[dict get $p ng] > 1 && [dict get $p w] < 0.45} {
         error "matchgrid::mos: w=[dict get $p w] is below the minimum 0.45 for ng > 1 (Metal1 area next to the source bus)"
     }
-    if {[dict get $p ng] > 64} { error "matchgrid::mos: ng=[dict get $p ng] is above 64" }
     return $p
 }
+proc matchgrid::nmos_spec {} { return [mos_spec] }
+proc matchgrid::pmos_spec {} { return [mos_spec] }
 proc matchgrid::nmos_check {params} { return [mos_check [dict replace $params type n]] }
 proc matchgrid::pmos_check {params} { return [mos_check [dict replace $params type p]] }
 
@@ -158,10 +169,14 @@ proc matchgrid::mos_unit_defaults {} {
     return [dict create type n x 0 y 0 w 1.0 l 0.13 nf 1 casc 0 lc 0.13 ybot -2.0 ytop 3.0 well 0 \
                 up {} gright 0 vcuts 1]
 }
+proc matchgrid::mos_unit_spec {} {
+    variable mos_l_range
+    return [list type enum:n|p x coord y coord w {len 0.45 10 "Metal1 area next to the bus at 0.45; 10 um per finger: the model's limit"} \
+        l $mos_l_range nf {int 1 32 "fingers per unit"} casc enum:0|1 lc $mos_l_range ybot coord ytop coord well enum:0|1 \
+        gright enum:0|1 vcuts {int 1 32 "via1 cuts per column (as many as fit are drawn)"}]
+}
 proc matchgrid::mos_unit_check {params} {
-    set p [_params mos_unit [mos_unit_defaults] {type enum:n|p x coord y coord w {len 0.45}
-        l {len 0.13} nf {int 1} casc enum:0|1 lc {len 0.13} ybot coord ytop coord well enum:0|1
-        gright enum:0|1 vcuts {int 1}} $params]
+    set p [_params mos_unit [mos_unit_defaults] [mos_unit_spec] $params]
     foreach i [dict get $p up] {
         if {![string is integer -strict $i] || $i < 0 || $i > [dict get $p nf]} {
             error "matchgrid::mos_unit: up: column index '$i' is not in 0..[dict get $p nf]"
@@ -173,8 +188,6 @@ proc matchgrid::mos_unit_check {params} {
     if {[llength [dict get $p up]] && [dict get $p casc]} {
         error "matchgrid::mos_unit: columns going up are not supported with casc 1"
     }
-    if {[dict get $p nf] > 32} { error "matchgrid::mos_unit: nf=[dict get $p nf] is above 32" }
-    if {[dict get $p w] > 10.0} { error "matchgrid::mos_unit: w=[dict get $p w] is above 10 um per finger (model)" }
     set g [mos_unit_geom $p]
     if {[dict get $p ybot] > [dict get $g ystub_bot_max]} {
         error "matchgrid::mos_unit: ybot=[dict get $p ybot] must be <= [dict get $g ystub_bot_max]"
@@ -313,9 +326,14 @@ proc matchgrid::mos_group_defaults {} {
     return [dict create name g type n w 1.0 l 0.13 nf 1 casc 0 lc 0.13 pattern {DAD} nets {} \
                 top {} bot {} x0 0 y0 0 ring {} ringnet "" tw 0.3 vcuts 1]
 }
+proc matchgrid::mos_group_spec {} {
+    variable mos_l_range
+    return [list type enum:n|p w {len 0.45 10 "Metal1 area next to the bus at 0.45; 10 um per finger: the model's limit"} \
+        l $mos_l_range nf {int 1 32 "fingers per unit"} casc enum:0|1 lc $mos_l_range x0 coord y0 coord \
+        tw {len 0.3 5 "Metal3 track width: min 0.3 (two cuts at 0.72); 5 um"} vcuts {int 1 32 "via1 cuts per column (as many as fit are drawn)"}]
+}
 proc matchgrid::mos_group_check {params} {
-    set p [_params mos_group [mos_group_defaults] {type enum:n|p w {len 0.45} l {len 0.13} nf {int 1}
-        casc enum:0|1 lc {len 0.13} x0 coord y0 coord tw {len 0.3} vcuts {int 1}} $params]
+    set p [_params mos_group [mos_group_defaults] [mos_group_spec] $params]
     set rows [pattern_check [dict get $p pattern] 0]
     set why [pattern_sides_ok $rows lr]
     if {$why ne ""} { error "matchgrid::mos_group: $why" }

@@ -30,23 +30,24 @@ proc matchgrid::npn_xschem_attrs {name nx} {
     return "name=$name\nmodel=npn13G2\nspiceprefix=X\nNx=$nx\n$we\n$le\nformat=\"@spiceprefix@name @pinlist @model Nx=@Nx we=@we le=@le\"\n"
 }
 
+# The numeric ranges (matchgrid::num) of npn_check; allow_small_emitter 1 widens le to 0.2..0.9.
+proc matchgrid::npn_spec {} {
+    return {Nx {int 1 10 "emitters of one npn13G2 (the kit's nxmax)"} we {real 0.07 0.07 "fixed for npn13G2"}
+        le {real 0.9 0.9 "fixed for npn13G2 (allow_small_emitter 1 for a deliberate fault)"}}
+}
 proc matchgrid::npn_check {params} {
     set p [npn_defaults]
     foreach k [dict keys $params] {
         if {![dict exists $p $k]} { error "npn: unknown parameter '$k' (known: [dict keys $p])" }
         dict set p $k [dict get $params $k]
     }
-    set nx [dict get $p Nx]
-    if {![string is integer -strict $nx] || $nx < 1 || $nx > 10} { error "npn: Nx must be an integer 1..10, got '$nx'" }
-    foreach k {we le} {
-        if {![string is double -strict [dict get $p $k]]} { error "npn: $k must be a number in um, got '[dict get $p $k]'" }
-    }
-    if {abs([dict get $p we] - 0.07) > 1e-6} { error "npn: we is fixed at 0.07 um for npn13G2, got [dict get $p we]" }
-    set le [dict get $p le]
+    set spec [npn_spec]
+    foreach k {Nx we} { num npn $k [dict get $p $k] {*}[dict get $spec $k] }
+    if {![string is boolean -strict [dict get $p allow_small_emitter]]} { error "npn: allow_small_emitter must be 0/1" }
     if {[dict get $p allow_small_emitter]} {
-        if {$le < 0.2 || $le > 0.9 + 1e-6} { error "npn: le must be in 0.2..0.9 um, got $le" }
-    } elseif {abs($le - 0.9) > 1e-6} {
-        error "npn: le is fixed at 0.9 um for npn13G2 (set allow_small_emitter 1 for a deliberate fault), got $le"
+        num npn le [dict get $p le] real 0.2 0.9 "allow_small_emitter 1: a deliberately short emitter"
+    } else {
+        num npn le [dict get $p le] {*}[dict get $spec le]
     }
     foreach k {cpin bpin epin subpin} {
         if {![regexp {^[A-Za-z_][A-Za-z0-9_!\[\]]*$} [dict get $p $k]]} { error "npn: bad pin name $k='[dict get $p $k]'" }
@@ -58,9 +59,10 @@ proc matchgrid::npn_check {params} {
 }
 
 # box in microns
-proc matchgrid::_box {x1 y1 x2 y2} { box values ${x1}um ${y1}um ${x2}um ${y2}um }
+proc matchgrid::_box {x1 y1 x2 y2} { box_um $x1 $y1 $x2 $y2 npn raw }
 proc matchgrid::_paint {layer x1 y1 x2 y2} { _box $x1 $y1 $x2 $y2; paint $layer }
 proc matchgrid::_poly {layer pts} {
+    _far npn {*}$pts
     set args {}
     foreach {x y} $pts { lappend args ${x}um ${y}um }
     polygon $layer {*}$args

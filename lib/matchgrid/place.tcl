@@ -210,10 +210,14 @@ proc matchgrid::pattern_sides_ok {pattern sides} {
 }
 
 # ---------------------------------------------------------------- placer (Magic)
-proc matchgrid::_num {proc name v {min ""}} {
-    if {![string is double -strict $v]} { error "matchgrid::$proc: $name must be a number (um), got '$v'" }
-    if {abs(round($v / 0.005) * 0.005 - $v) > 1e-6} { error "matchgrid::$proc: $name=$v um is not on the 0.005 um grid" }
-    if {$min ne "" && $v <= $min} { error "matchgrid::$proc: $name must be > $min, got $v" }
+# The numeric arguments of place_group (matchgrid::num ranges, um) and the most sites of a group.
+namespace eval matchgrid {
+    variable place_group_spec {
+        pitch_x {len 0.005 1000 "one grid step up to 1 mm per unit"}
+        pitch_y {len 0.005 1000 "one grid step up to 1 mm per unit"}
+        x0 coord y0 coord
+    }
+    variable place_group_sites 4096
 }
 
 # A sticky label on the comment layer over box (um): goes to TEXT 63/0 in GDS (patched tech),
@@ -223,7 +227,7 @@ proc matchgrid::_mark {text x1 y1 x2 y2} {
     # Magic refuses (with a message only) spaces and "/" in label names
     if {![regexp {^[A-Za-z0-9_:.-]+$} $text]} { error "matchgrid::_mark: bad label text '$text'" }
     set off 1000.0
-    box values [format %.3fum $x1] [format %.3fum [expr {$y1 - $off}]] [format %.3fum $x2] [format %.3fum [expr {$y2 - $off}]]
+    box_um $x1 [expr {$y1 - $off}] $x2 [expr {$y2 - $off}] _mark
     select clear
     label $text c comment
     select area label
@@ -238,16 +242,23 @@ proc matchgrid::place_group {name pattern pitch_x pitch_y x0 y0 unitcmd kind sid
     # ---- validate everything before painting anything
     if {![regexp {^[A-Za-z][A-Za-z0-9_]*$} $name]} { error "matchgrid::place_group: bad group name '$name' (letters, digits, _)" }
     set rows [pattern_check $pattern]
-    _num place_group pitch_x $pitch_x 0
-    _num place_group pitch_y $pitch_y 0
-    _num place_group x0 $x0
-    _num place_group y0 $y0
+    variable place_group_spec; variable place_group_sites; variable reach
+    dict for {k r} [_ranges $place_group_spec] { num place_group $k [set $k] {*}$r }
+    set nr [llength $rows]; set nc [string length [lindex $rows 0]]
+    if {$nr * $nc > $place_group_sites} {
+        error "matchgrid::place_group: group $name: $nr x $nc = [expr {$nr * $nc}] sites is above the maximum $place_group_sites (allowed 1..$place_group_sites sites)"
+    }
+    foreach {k o n p} [list x x0 $nc pitch_x y y0 $nr pitch_y] {
+        set far [expr {[set $o] + $n * [set $p]}]
+        if {abs($far) > $reach} {
+            error "matchgrid::place_group: group $name: $o + $n x $p = [format %.3f $far] um is beyond the reach -$reach..$reach um (lower $p or $o)"
+        }
+    }
     if {$kind ni $group_kinds} { error "matchgrid::place_group: kind must be one of $group_kinds, got '$kind'" }
     set sides [_sides_check place_group $sides]
     set why [pattern_sides_ok $rows $sides]
     if {$why ne ""} { error "matchgrid::place_group: group $name: $why" }
     if {![llength $unitcmd]} { error "matchgrid::place_group: empty unit command" }
-    set nr [llength $rows]; set nc [string length [lindex $rows 0]]
     set bbox [lmap v [list $x0 $y0 [expr {$x0 + $nc * $pitch_x}] [expr {$y0 + $nr * $pitch_y}]] {format %.3f $v}]
     # ---- marks first (on an empty area), made sticky, then the units
     set sidetxt [expr {$sides eq "" ? "none" : $sides}]

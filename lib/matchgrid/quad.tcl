@@ -76,6 +76,19 @@ proc matchgrid::quad_defaults {} {
                 dummy_sides lrtb ring 1]
 }
 
+# The numeric ranges (matchgrid::num) of quad_check; unsafe_pitch 1 widens the pitches to 0.005..50.
+proc matchgrid::quad_spec {} {
+    variable quad_pitch_window
+    set s [dict create emitters {int 2 16 "units per side"}]
+    foreach {k axis} {pitch_x x pitch_y y} {
+        lassign [dict get $quad_pitch_window $axis] lo hi
+        dict set s $k [list len $lo $hi "the DRC-clean window: device spacing rules below, separate rings above"]
+    }
+    dict set s track_pitch {len 0.55 1.25 "Metal3 tracks under the jumpers"}
+    dict set s ring_width [dict get [guard_ring_spec] width]
+    return $s
+}
+
 proc matchgrid::quad_check {params} {
     if {[catch {llength $params} n] || $n % 2} { error "matchgrid::quad: parameters must be a dict (key value ...), got '$params'" }
     set p [quad_defaults]
@@ -83,9 +96,8 @@ proc matchgrid::quad_check {params} {
         if {![dict exists $p $k]} { error "matchgrid::quad: unknown parameter '$k' (known: [lsort [dict keys $p]])" }
         dict set p $k $v
     }
-    set e [dict get $p emitters]
-    if {![string is integer -strict $e]} { error "matchgrid::quad: emitters must be an integer, got '$e'" }
-    if {$e < 2 || $e > 16} { error "matchgrid::quad: emitters must be 2..16 per side, got $e" }
+    set spec [quad_spec]
+    set e [num quad emitters [dict get $p emitters] {*}[dict get $spec emitters]]
     if {$e % 2} { error "matchgrid::quad: emitters must be even (a 2-row common centroid needs an even count per side), got $e" }
     foreach k {unsafe_pitch} {
         if {[dict get $p $k] ni {0 1}} { error "matchgrid::quad: $k must be 0 or 1, got '[dict get $p $k]'" }
@@ -96,18 +108,13 @@ proc matchgrid::quad_check {params} {
     if {[dict get $p ring] ni {0 1}} {
         error "matchgrid::quad: ring must be 1 (own guard ring) or 0 (no guard ring: the caller draws one around the array), got '[dict get $p ring]'"
     }
-    variable quad_pitch_window
-    foreach {k axis} {pitch_x x pitch_y y} {
-        set v [dict get $p $k]
-        if {![string is double -strict $v]} { error "matchgrid::quad: $k must be a number (um), got '$v'" }
-        if {$v <= 0} { error "matchgrid::quad: $k must be > 0, got $v" }
-        if {abs(round($v / 0.005) * 0.005 - $v) > 1e-6} { error "matchgrid::quad: $k=$v is not on the 0.005 um grid" }
-        lassign [dict get $quad_pitch_window $axis] lo hi
-        if {![dict get $p unsafe_pitch]} {
-            if {$v < $lo - 1e-9} { error "matchgrid::quad: $k=$v is below the minimum $lo um (device spacing rules)" }
-            if {$v > $hi + 1e-9} { error "matchgrid::quad: $k=$v is above $hi um (outside the DRC-clean window $lo..$hi um)" }
+    foreach k {pitch_x pitch_y} {
+        if {[dict get $p unsafe_pitch]} {
+            # the deliberate-fault form (DRC must catch it): any pitch up to 50 um
+            num quad $k [dict get $p $k] len 0.005 50 "unsafe_pitch 1: outside the DRC-clean window on purpose"
+        } else {
+            num quad $k [dict get $p $k] {*}[dict get $spec $k]
         }
-        if {$v > 50} { error "matchgrid::quad: $k=$v is above 50 um" }
     }
     if {[dict get $p route] ni {metal3 metal4}} { error "matchgrid::quad: route must be metal3 or metal4, got '[dict get $p route]'" }
     set names {}
@@ -118,12 +125,7 @@ proc matchgrid::quad_check {params} {
         lappend names [string tolower $v]
     }
     if {![regexp {^[A-Za-z][A-Za-z0-9_]*$} [dict get $p name]]} { error "matchgrid::quad: bad group name '[dict get $p name]'" }
-    set tp [dict get $p track_pitch]
-    if {![string is double -strict $tp] || $tp < 0.55 - 1e-9 || $tp > 1.25 + 1e-9 || abs(round($tp / 0.005) * 0.005 - $tp) > 1e-6} {
-        error "matchgrid::quad: track_pitch must be 0.55..1.25 um on the 0.005 grid, got '$tp'"
-    }
-    set w [dict get $p ring_width]
-    if {![string is double -strict $w] || $w < 0.3 - 1e-9 || $w > 5} { error "matchgrid::quad: ring_width must be a number 0.3..5 um, got '$w'" }
+    foreach k {track_pitch ring_width} { num quad $k [dict get $p $k] {*}[dict get $spec $k] }
     set f [dict get $p fault_le]
     if {$f ne ""} {
         if {[llength $f] != 3} { error "matchgrid::quad: fault_le must be {row col le}, got '$f'" }
@@ -134,7 +136,7 @@ proc matchgrid::quad_check {params} {
             error "matchgrid::quad: fault_le site ($r, $c) is outside the pattern"
         }
         if {[string index [lindex $pat $r] $c] eq "D"} { error "matchgrid::quad: fault_le site ($r, $c) is a dummy" }
-        if {![string is double -strict $le] || $le < 0.2 || $le >= 0.9} { error "matchgrid::quad: fault_le length must be 0.2..0.9 um, got '$le'" }
+        num quad "fault_le length" $le real 0.2 0.895 "a shorter emitter than the 0.9 um of npn13G2"
     }
     return $p
 }

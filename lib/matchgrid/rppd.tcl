@@ -6,9 +6,12 @@
 proc matchgrid::rppd_defaults {} {
     return [dict create x 0 y 0 w 0.5 l 5.0]
 }
+proc matchgrid::rppd_spec {} {
+    return {x coord y coord w {len 0.5 100 "Rppd.a min width 0.5; 100 um: 50 x the widest strip drawn here (2 um)"}
+        l {len 0.5 1000 "Rppd.e min SalBlock length 0.5; 1 mm: over 100 x the longest strip drawn here (8.6 um)"}}
+}
 proc matchgrid::rppd_check {params} {
-    set p [_params rppd [rppd_defaults] {x coord y coord w {len 0.5} l {len 0.5}} $params]
-    return $p
+    return [_params rppd [rppd_defaults] [rppd_spec] $params]
 }
 proc matchgrid::rppd_draw {params} {
     set p [rppd_check $params]

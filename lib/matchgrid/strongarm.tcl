@@ -64,23 +64,18 @@ proc matchgrid::strongarm_defaults {} {
 }
 proc matchgrid::strongarm_ports {} { return {CKH PP PN ON OP VDDH VSS} }
 
+proc matchgrid::strongarm_spec {} {
+    set u {len 0.45 50 "a unit's width, split into fingers up to wmax; 50 um: a latch unit, not a power device"}
+    set g {len 0.13 5 "sg13_lv minimum 0.13; 5 um: a latch gate, not a bias device"}
+    return [list wt $u nt {int 2 64 "tail units (an even finger count)"} wi $u wn $u wp $u wr $u wx $u lx $g l $g \
+        wmax {len 1.0 10 "widest finger: 10 um, the model's limit"} hmax {len 5.0 50 "tallest cell"} x coord y coord]
+}
 proc matchgrid::strongarm_check {params} {
     if {[catch {llength $params} n] || $n % 2} {
         error "matchgrid::strongarm: parameters must be a dict (key value ...), got '$params'"
     }
-    set p [_params strongarm [strongarm_defaults] {wt {len 0.45} nt {int 2} wi {len 0.45} wn {len 0.45}
-        wp {len 0.45} wr {len 0.45} wx {len 0.45} lx {len 0.13} l {len 0.13} wmax {len 1.0} hmax {len 5.0}
-        x coord y coord} $params]
+    set p [_params strongarm [strongarm_defaults] [strongarm_spec] $params]
     dict with p {}
-    foreach k {wt wi wn wp wr wx} {
-        if {[set $k] > 50.0} { error "matchgrid::strongarm: $k=[set $k] um is absurd (above 50 um)" }
-    }
-    foreach k {l lx} {
-        if {[set $k] > 5.0} { error "matchgrid::strongarm: $k=[set $k] um is absurd (above 5 um)" }
-    }
-    if {$wmax > 10.0} { error "matchgrid::strongarm: wmax=$wmax is above 10 um (the model's widest finger)" }
-    if {$nt > 64} { error "matchgrid::strongarm: nt=$nt is above 64" }
-    if {$hmax > 50.0} { error "matchgrid::strongarm: hmax=$hmax um is absurd (above 50 um)" }
     foreach k {wr wx} {
         if {[set $k] > $wmax} { error "matchgrid::strongarm: $k=[set $k] um is above wmax=$wmax (reset fingers are not split)" }
     }

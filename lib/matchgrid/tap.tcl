@@ -5,12 +5,52 @@
 
 namespace eval matchgrid {
     variable grid 0.005
+    # reach (um): the largest |coordinate| any drawing proc takes or hands to Magic: 10 mm, beyond
+    # any die of the process. Magic itself dies (segmentation fault, no message, nothing written)
+    # on a box past about 5e6 um (issue 29), so nothing past the reach reaches it.
+    variable reach 10000
 }
 
-# Merge user parameters over defaults; unknown keys, non-numbers and off-grid values are errors.
-# spec: dict key -> {kind min} with kind in {len int enum:<a|b>}; min is the smallest legal value.
+# The one rule for a numeric parameter of a drawing proc (issue 29), checked before anything is
+# painted:  matchgrid::num family name value kind lo hi ?why?
+#   kind  len | coord  um on the 0.005 um grid;  int  a decimal integer;  real  a number.
+#   The value is a plain decimal number (no hex, no leading zero on an integer, no nan or inf, no
+#   spaces), finite, within lo..hi (inclusive). Returns the value. An error names the parameter, the
+#   value and the allowed range:
+#     matchgrid::<family>: <name> must be a number|an integer in <lo>..<hi> <unit>, got '<v>'
+#     matchgrid::<family>: <name>=<v> is below the minimum <lo> (allowed <lo>..<hi> <unit>: <why>)
+#     matchgrid::<family>: <name>=<v> is above the maximum <hi> (allowed ...)
+#     matchgrid::<family>: <name>=<v> um is not on the 0.005 um grid (allowed ...)
+proc matchgrid::num {family name v kind lo hi {why ""}} {
+    if {$kind ni {len coord int real}} { error "matchgrid::num: internal: kind '$kind' of $family $name is not len, coord, int or real" }
+    foreach b [list $lo $hi] {
+        if {![string is double -strict $b]} { error "matchgrid::num: internal: $family $name has no numeric range ($lo..$hi)" }
+    }
+    set unit [expr {$kind in {len coord} ? " um" : ""}]
+    set range "$lo..$hi$unit"
+    set allowed "allowed $range[expr {$why eq "" ? "" : ": $why"}]"
+    if {$kind eq "int"} {
+        if {![regexp {^[-+]?(0|[1-9][0-9]*)$} $v]} { error "matchgrid::${family}: $name must be an integer in $range, got '$v'" }
+    } elseif {![regexp {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$} $v]} {
+        error "matchgrid::${family}: $name must be a number in $range, got '$v'"
+    }
+    # a huge integer is compared as a double (exact enough to be far outside any range)
+    set d [expr {double($v)}]
+    if {$d < $lo - 1e-9} { error "matchgrid::${family}: $name=$v is below the minimum $lo ($allowed)" }
+    if {$d > $hi + 1e-9} { error "matchgrid::${family}: $name=$v is above the maximum $hi ($allowed)" }
+    if {$kind in {len coord} && abs(round($d / 0.005) * 0.005 - $d) > 1e-6} {
+        error "matchgrid::${family}: $name=$v um is not on the 0.005 um grid ($allowed)"
+    }
+    return $v
+}
+
+# Merge user parameters over defaults; unknown keys and bad values are errors (before any paint).
+# spec: dict key -> {kind lo hi ?why?} with kind len | int | real (lo..hi the allowed range, both
+# required: every number has an upper bound), coord (lo hi optional: -reach..reach by default), or
+# enum:<a|b|...>. Numbers go through matchgrid::num.
 proc matchgrid::_params {family defaults spec params} {
-    if {[llength $params] % 2} {
+    variable reach
+    if {[catch {llength $params} n] || $n % 2} {
         error "matchgrid::${family}: parameters must be a dict (key value ...), got '$params'"
     }
     set p $defaults
@@ -22,7 +62,7 @@ proc matchgrid::_params {family defaults spec params} {
     }
     dict for {k v} $p {
         if {![dict exists $spec $k]} continue
-        lassign [dict get $spec $k] kind min
+        lassign [dict get $spec $k] kind lo hi why
         if {[string match enum:* $kind]} {
             set allowed [split [string range $kind 5 end] |]
             if {$v ni $allowed} {
@@ -30,32 +70,50 @@ proc matchgrid::_params {family defaults spec params} {
             }
             continue
         }
-        if {![string is double -strict $v]} {
-            error "matchgrid::${family}: $k must be a number, got '$v'"
+        if {$kind eq "coord" && $lo eq "" && $hi eq ""} {
+            set lo -$reach; set hi $reach; set why "the reach of a drawing"
         }
-        if {$kind eq "int" && ![string is integer -strict $v]} {
-            error "matchgrid::${family}: $k must be an integer, got '$v'"
-        }
-        if {$kind eq "len" && abs(round($v / 0.005) * 0.005 - $v) > 1e-6} {
-            error "matchgrid::${family}: $k=$v um is not on the 0.005 um grid"
-        }
-        if {$kind eq "coord"} {
-            if {abs(round($v / 0.005) * 0.005 - $v) > 1e-6} {
-                error "matchgrid::${family}: $k=$v um is not on the 0.005 um grid"
-            }
-            continue
-        }
-        if {$min ne "" && $v < $min - 1e-9} {
-            error "matchgrid::${family}: $k=$v is below the minimum $min"
-        }
+        num $family $k $v $kind $lo $hi $why
     }
     return $p
+}
+
+# The ranges of a family's spec, as num reads them: dict key -> {kind lo hi why} (numbers only).
+proc matchgrid::_ranges {spec} {
+    variable reach
+    set out {}
+    dict for {k s} $spec {
+        lassign $s kind lo hi why
+        if {[string match enum:* $kind]} continue
+        if {$kind eq "coord" && $lo eq "" && $hi eq ""} { set lo -$reach; set hi $reach; set why "the reach of a drawing" }
+        dict set out $k [list $kind $lo $hi $why]
+    }
+    return $out
+}
+
+# Set Magic's box (um), refusing any corner that is not a finite number within twice the reach
+# (room for the placer's marks, 1000 um below a group, and the generators' scratch areas): the last
+# guard before Magic, for coordinates computed from parameters (a proc's own range checks come
+# first). what: the caller, for the message; fmt raw hands the numbers over as they are written.
+proc matchgrid::box_um {x1 y1 x2 y2 {what box} {fmt %.3f}} {
+    _far $what $x1 $y1 $x2 $y2
+    if {$fmt eq "raw"} { box values ${x1}um ${y1}um ${x2}um ${y2}um; return }
+    box values [format ${fmt}um $x1] [format ${fmt}um $y1] [format ${fmt}um $x2] [format ${fmt}um $y2]
+}
+proc matchgrid::_far {what args} {
+    variable reach
+    set far [expr {2 * $reach}]
+    foreach v $args {
+        if {![string is double -strict $v] || [regexp -nocase {nan|inf} $v] || abs($v) > $far} {
+            error "matchgrid::${what}: coordinate '$v' um is beyond -$far..$far um ($args): nothing past it is handed to Magic"
+        }
+    }
 }
 
 # Paint one rectangle (um) with a Magic type.
 proc matchgrid::rect {type x1 y1 x2 y2} {
     if {$x2 <= $x1 || $y2 <= $y1} { error "matchgrid::rect: empty box $x1 $y1 $x2 $y2 for $type" }
-    box values [format %.3fum $x1] [format %.3fum $y1] [format %.3fum $x2] [format %.3fum $y2]
+    box_um $x1 $y1 $x2 $y2 "rect $type"
     paint $type
 }
 
@@ -64,7 +122,7 @@ proc matchgrid::snap {v} { return [expr {round($v / 0.005) * 0.005}] }
 # Put a port label on a box (um) on a metal layer; index gives the port order.
 proc matchgrid::pin {name layer boxlist {index ""}} {
     lassign $boxlist x1 y1 x2 y2
-    box values [format %.3fum $x1] [format %.3fum $y1] [format %.3fum $x2] [format %.3fum $y2]
+    box_um $x1 $y1 $x2 $y2 "pin $name"
     label $name c $layer
     if {$index ne ""} {
         port make $index
@@ -78,9 +136,14 @@ proc matchgrid::pin {name layer boxlist {index ""}} {
 proc matchgrid::tap_defaults {} {
     return [dict create type p x 0 y 0 w 1.0 h 0.3 well 0]
 }
+proc matchgrid::tap_spec {} {
+    variable reach
+    return [list type enum:p|n x coord y coord \
+        w [list len 0.3 $reach "contact 0.16 + 2 x 0.07; a strip spans at most the reach"] \
+        h [list len 0.3 $reach "contact 0.16 + 2 x 0.07; a strip spans at most the reach"] well enum:0|1]
+}
 proc matchgrid::tap_check {params} {
-    set p [_params tap [tap_defaults] {type enum:p|n x {coord} y {coord} w {len 0.3} h {len 0.3} well {enum:0|1}} $params]
-    return $p
+    return [_params tap [tap_defaults] [tap_spec] $params]
 }
 proc matchgrid::tap_draw {params} {
     set p [tap_check $params]
@@ -112,9 +175,13 @@ proc matchgrid::tap_draw {params} {
 # via region `size` um square (>= 0.2 for via1..via4; via5/TopVia1 region is 0.62 minimum).
 # Returns the pad box of each metal level as m1..m6.
 proc matchgrid::via_stack {x y from to {size 0.26}} {
-    if {![string is integer -strict $from] || ![string is integer -strict $to] || $from < 1 || $to > 6 || $from >= $to} {
-        error "matchgrid::via_stack: need 1 <= from < to <= 6, got $from $to"
-    }
+    variable reach
+    num via_stack x $x real -$reach $reach "the reach of a drawing"
+    num via_stack y $y real -$reach $reach "the reach of a drawing"
+    num via_stack from $from int 1 5 "Metal1..Metal5"
+    num via_stack to $to int 2 6 "Metal2..TopMetal1"
+    if {$from >= $to} { error "matchgrid::via_stack: need 1 <= from < to <= 6, got $from $to" }
+    num via_stack size $size real 0.2 5.0 "via1..via4 region >= 0.2 um; a pad of 5 um is no longer a via stack"
     set pads {}
     for {set lv $from} {$lv <= $to} {incr lv} {
         # metal pad: large enough for min area (0.144 um^2 for M2..M5) and via enclosure

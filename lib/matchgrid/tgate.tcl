@@ -28,16 +28,18 @@
 proc matchgrid::tgate_defaults {} {
     return [dict create units 4 nf 2 wn 4.0 wp 4.0 l 0.13 rows 1 gap 2.5 tw 0.72 name tg x 0 y 0]
 }
+proc matchgrid::tgate_spec {} {
+    set g [mos_group_spec]
+    return [list units {int 4 32 "units of the main switch, a multiple of 4"} nf {int 1 4 "fingers per unit"} \
+        wn [dict get $g w] wp [dict get $g w] l [dict get $g l] rows {int 1 4 "rows per device type"} \
+        gap {len 2.5 50 "n ring to p group: 2.5 um; 50 um: beyond it the two rows no longer share one gradient"} \
+        tw [dict get $g tw] x coord y coord]
+}
 proc matchgrid::tgate_check {params} {
     if {[llength $params] % 2} { error "matchgrid::tgate: parameters must be a dict (key value ...), got '$params'" }
-    set p [_params tgate [tgate_defaults] {units {int 4} nf {int 1} wn {len 0.45} wp {len 0.45} l {len 0.13}
-        rows {int 1} gap {len 2.5} tw {len 0.3} x coord y coord} $params]
+    set p [_params tgate [tgate_defaults] [tgate_spec] $params]
     dict with p {}
     if {$units % 4} { error "matchgrid::tgate: units=$units must be a multiple of 4 (two half-size dummies of an even unit count)" }
-    if {$units > 32} { error "matchgrid::tgate: units=$units is above 32" }
-    if {$nf > 4} { error "matchgrid::tgate: nf=$nf fingers per unit is above 4" }
-    foreach k {wn wp} { if {[set $k] > 10.0} { error "matchgrid::tgate: $k=[set $k] um per finger is above 10" } }
-    if {$rows > 4} { error "matchgrid::tgate: rows=$rows is above 4" }
     if {![regexp {^[A-Za-z][A-Za-z0-9_]*$} $name]} { error "matchgrid::tgate: bad name '$name'" }
     tgate_plan_of $p
     return $p

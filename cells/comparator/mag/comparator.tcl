@@ -42,7 +42,7 @@ namespace eval cl {
     variable nextport 100
 }
 proc cl::um {v} { return [format %.3fum $v] }
-proc cl::bx {x1 y1 x2 y2} { box values [um $x1] [um $y1] [um $x2] [um $y2] }
+proc cl::bx {x1 y1 x2 y2} { matchgrid::box_um $x1 $y1 $x2 $y2 comparator }
 proc cl::shift {b dx dy} { lassign $b a c d e; return [list [expr {$a + $dx}] [expr {$c + $dy}] [expr {$d + $dx}] [expr {$e + $dy}]] }
 proc cl::cx {b} { return [matchgrid::snap [expr {([lindex $b 0] + [lindex $b 2]) / 2.0}]] }
 proc cl::cy {b} { return [matchgrid::snap [expr {([lindex $b 1] + [lindex $b 3]) / 2.0}]] }
@@ -77,7 +77,8 @@ proc cl::via {n x y} {
 }
 
 if {[catch {
-if {![string is integer -strict $NS] || $NS < 1 || $NS > 15} { error "MG_SLICES must be 1..15, got '$NS'" }
+matchgrid::num comparator MG_SLICES $NS int 1 15 "slices of one channel's array"
+set pitch_delta [matchgrid::num comparator MG_PITCH_DELTA [env_or MG_PITCH_DELTA 0] len -5 5 "added to the slice pitch (negative controls)"]
 if {$ENDS ni {0 1}} { error "MG_ENDS must be 0 or 1, got '$ENDS'" }
 if {$fault ni {"" emitter}} { error "MG_FAULT must be empty or emitter, got '$fault'" }
 file mkdir $out
@@ -86,7 +87,7 @@ file delete -force $cell.mag $cell.gds
 box values 0 0 0 0
 load $cell -silent
 
-set H [expr {$comparator::pitch + [env_or MG_PITCH_DELTA 0]}]
+set H [expr {$comparator::pitch + $pitch_delta}]
 set GX 200.0; set GY 200.0        ;# lower-left site of slice 0 (moved to the origin at the end)
 set SX -1500.0; set SY -1500.0    ;# scratch area for the generators
 set mid [expr {($NS - 1) / 2}]

@@ -30,10 +30,8 @@ proc matchgrid::quad_rows_check {params} {
         if {![dict exists $p $k]} { error "quad_rows: unknown parameter '$k'" }
         dict set p $k $v
     }
-    set n [dict get $p n]
-    if {![string is integer -strict $n] || $n < 1 || $n > 20} { error "quad_rows: stack must be 1..20 slices, got '$n'" }
-    set dy [dict get $p dy]
-    if {![string is double -strict $dy] || abs(round($dy / 0.005) * 0.005 - $dy) > 1e-6 || abs($dy) > 5} { error "quad_rows: dy must be a number on the 0.005 grid, |dy| <= 5, got '$dy'" }
+    set n [num quad_rows n [dict get $p n] int 1 20 "slices in the stack"]
+    set dy [num quad_rows dy [dict get $p dy] len -5 5 "added to the quad-to-quad pitch"]
     foreach k {dummy_sides ring pin_ca pin_cb pin_ba pin_bb pin_e pin_vss name} {
         if {[dict exists [dict get $p quad] $k]} { error "quad_rows: quad parameter $k is set by the stack" }
     }
@@ -51,7 +49,7 @@ proc matchgrid::_qs_move {bbox dx dy {m 1.0}} {
     move to [format %.3fum [expr {$x1 - $m + $dx}]] [format %.3fum [expr {$y1 - $m + $dy}]]
     select clear
 }
-proc matchgrid::rect_box {x1 y1 x2 y2} { box values [format %.3fum $x1] [format %.3fum $y1] [format %.3fum $x2] [format %.3fum $y2] }
+proc matchgrid::rect_box {x1 y1 x2 y2} { box_um $x1 $y1 $x2 $y2 quad_rows }
 proc matchgrid::_qs_shift {b dx dy} { lassign $b a c d e; return [list [expr {$a + $dx}] [expr {$c + $dy}] [expr {$d + $dx}] [expr {$e + $dy}]] }
 # metal piece of width 0.3 along a segment (x1,y1)-(x2,y2) (horizontal or vertical)
 proc matchgrid::_qs_wire {layer x1 y1 x2 y2} {

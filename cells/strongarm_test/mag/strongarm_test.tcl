@@ -17,7 +17,7 @@ proc ::mg_sa_report {r out cell} {
         lassign [dict get $r frame] dx dy
         set x [expr {$dx - 3 * $P}]
         set y1 [expr {$dy + [dict get $pl yr1]}]; set y2 [expr {$dy + [dict get $pl yr2]}]
-        box values [format %.3fum [expr {$x - $l / 2.0}]] [format %.3fum $y1] [format %.3fum [expr {$x + $l / 2.0}]] [format %.3fum $y2]
+        matchgrid::box_um [expr {$x - $l / 2.0}] $y1 [expr {$x + $l / 2.0}] $y2 strongarm_test
         erase pfet
         puts "MG_FAULT no_mr1 at x=$x"
     }
