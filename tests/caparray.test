@@ -38,10 +38,10 @@ proc units {cir} {
 # ---------------------------------------------------------------- parameters
 test caparray-1.1 {a non-integer shape is refused} {
     errof { matchgrid::caparray_check {rows 2.5} }
-} {matchgrid::caparray: rows must be an integer, got '2.5'}
+} {matchgrid::caparray: rows must be an integer in 1..16, got '2.5'}
 test caparray-1.2 {a unit below the rule is refused, with the reason} {
     errof { matchgrid::caparray_check {u 2.0} }
-} {matchgrid::caparray: u=2.0 um is below the minimum 3.0 um (TopVia2 0.9 um + 2 x 0.5 um TopMetal1 enclosure over the MIM top plate, MIM - 2 x 0.48 um)}
+} {matchgrid::caparray: u=2.0 is below the minimum 3.0 (allowed 3.0..75 um: TopVia2 0.9 um + 2 x 0.5 um TopMetal1 enclosure over the MIM top plate, MIM - 2 x 0.48 um; MIM.g max area 5625 um^2)}
 test caparray-1.3 {the array must hold a whole number of ratio steps; ratios are positive integers; >= 2 capacitors} {
     list [errof { matchgrid::caparray_check {rows 2 cols 2 ratio {1 2}} }] \
          [errof { matchgrid::caparray_check {ratio {1 0}} }] [errof { matchgrid::caparray_check {ratio {4}} }]

@@ -40,16 +40,16 @@ proc strips {cir} {
 # ---------------------------------------------------------------- parameters
 test ladder-1.1 {n < 2 is refused with a clear error} {
     errof { matchgrid::ladder_check {n 1} }
-} {matchgrid::ladder: n=1 segments: a ladder needs n >= 2}
+} {matchgrid::ladder: n=1 is below the minimum 2 (allowed 2..25: segments: one pattern letter per segment)}
 test ladder-1.2 {a non-integer n is refused} {
     errof { matchgrid::ladder_check {n 2.5} }
-} {matchgrid::ladder: n (segments) must be an integer, got '2.5'}
+} {matchgrid::ladder: n must be an integer in 2..25, got '2.5'}
 test ladder-1.3 {w below the rppd width rule is refused} {
     errof { matchgrid::ladder_check {w 0.4} }
-} {matchgrid::ladder: w=0.4 um is below the rule (Rppd.a min width 0.5 um)}
+} {matchgrid::ladder: w=0.4 is below the minimum 0.5 (allowed 0.5..100 um: Rppd.a min width 0.5; 100 um: 50 x the widest strip drawn here (2 um))}
 test ladder-1.4 {l below the rule is refused} {
     errof { matchgrid::ladder_check {l 0.3} }
-} {matchgrid::ladder: l=0.3 um is below the rule (Rppd.e min SalBlock length 0.5 um)}
+} {matchgrid::ladder: l=0.3 is below the minimum 0.5 (allowed 0.5..1000 um: Rppd.e min SalBlock length 0.5; 1 mm: over 100 x the longest strip drawn here (8.6 um))}
 test ladder-1.5 {mirror interleave needs an even strip count; unknown keys are refused} {
     list [errof { matchgrid::ladder_check {s 3} }] [errof { matchgrid::ladder_check {N 4} }]
 } {{matchgrid::ladder: pattern mirror needs an even s (strips per segment), got s=3} {matchgrid::ladder: unknown parameter 'N' (known: gap l n name pattern ring s w x y)}}

@@ -40,7 +40,7 @@ foreach {name params pat} {
     unknown-key    {ratio {1 2} colour red}  {*unknown parameter 'colour'*}
     off-grid       {w 1.0013}                {*not on the 0.005 um grid*}
     ring-kind      {type p ring psub}        {*pmos mirror needs ring nwell*}
-    rows-too-many  {ratio {1 1} rows 7}      {*rows=7 is above 6*}
+    rows-too-many  {ratio {1 1} rows 7}      {*rows=7 is above the maximum 6*}
 } {
     test mirror-check-$name "mirror_check rejects $params" -body {
         list [catch {matchgrid::mirror_check $params} e] $e

@@ -41,7 +41,7 @@ test quad-param-1 {invalid parameters give a clear matchgrid::quad error} -body 
 } -result [lrepeat 22 matchgrid::quad]
 test quad-param-2 {the messages name the problem} -body {
     list [catch {matchgrid::quad_check {emitters 3}} m] $m [catch {matchgrid::quad_check {pitch_x 5.0}} m2] $m2
-} -result {1 {matchgrid::quad: emitters must be even (a 2-row common centroid needs an even count per side), got 3} 1 {matchgrid::quad: pitch_x=5.0 is below the minimum 5.8 um (device spacing rules)}}
+} -result {1 {matchgrid::quad: emitters must be even (a 2-row common centroid needs an even count per side), got 3} 1 {matchgrid::quad: pitch_x=5.0 is below the minimum 5.8 (allowed 5.8..5.95 um: the DRC-clean window: device spacing rules below, separate rings above)}}
 test quad-param-3 {a bad parameter writes no cell (layout script)} -body {
     set d [file join $work bad]
     list [catch {flow::magic_build [file join $cell mag quad.tcl] $d quad_e2 {MG_CELL quad_e2 MG_EMITTERS 3}} m] \

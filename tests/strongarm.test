@@ -38,7 +38,7 @@ test strongarm-param-1 {invalid parameters give a matchgrid::strongarm error} -b
 } -result [lrepeat 18 1]
 test strongarm-param-2 {the messages name the problem} -body {
     list [err {foo 1}] [err {wt 0.3}] [err {wt 60}] [err {nt 3}] [err {wr 11}] [err {wt 10 nt 2}]
-} -result {{matchgrid::strongarm: unknown parameter 'foo' (known: hmax l lx nt wi wmax wn wp wr wt wx x y)} {matchgrid::strongarm: wt=0.3 is below the minimum 0.45} {matchgrid::strongarm: wt=60 um is absurd (above 50 um)} {matchgrid::strongarm: nt=3 gives 3 tail fingers: the tail strip needs an even finger count to be mirror-symmetric} {matchgrid::strongarm: wr=11 um is above wmax=10.0 (reset fingers are not split)} {matchgrid::strongarm: the cell would be 25.72 um tall, above hmax=23.5 um (lower wmax to fold the wide fingers, or shrink wt/wi)}}
+} -result {{matchgrid::strongarm: unknown parameter 'foo' (known: hmax l lx nt wi wmax wn wp wr wt wx x y)} {matchgrid::strongarm: wt=0.3 is below the minimum 0.45 (allowed 0.45..50 um: a unit's width, split into fingers up to wmax; 50 um: a latch unit, not a power device)} {matchgrid::strongarm: wt=60 is above the maximum 50 (allowed 0.45..50 um: a unit's width, split into fingers up to wmax; 50 um: a latch unit, not a power device)} {matchgrid::strongarm: nt=3 gives 3 tail fingers: the tail strip needs an even finger count to be mirror-symmetric} {matchgrid::strongarm: wr=11 um is above wmax=10.0 (reset fingers are not split)} {matchgrid::strongarm: the cell would be 25.72 um tall, above hmax=23.5 um (lower wmax to fold the wide fingers, or shrink wt/wi)}}
 test strongarm-param-3 {valid sets pass the check; a fold brings a too tall tail back under hmax} -body {
     list [err {}] [err $sa::small] [err {wt 10 nt 2 wmax 5}]
 } -result {ok ok ok}

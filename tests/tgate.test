@@ -107,7 +107,7 @@ foreach {name params pat} {
     wn-below-rule  {wn 0.3}           {*wn=0.3 is below the minimum 0.45*}
     l-below-rule   {l 0.1}            {*l=0.1 is below the minimum 0.13*}
     unknown-key    {units 4 speed 5}  {*unknown parameter 'speed'*}
-    wide-finger    {wn 12}            {*above 10*}
+    wide-finger    {wn 12}            {*wn=12 is above the maximum 10*}
 } {
     test tgate-check-$name "tgate_check rejects $params" -body {
         list [catch {matchgrid::tgate_check $params} e] $e

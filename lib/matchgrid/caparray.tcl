@@ -41,6 +41,9 @@
 #     them; the sheet is tied to the ring through via stacks. Side by side, tracks are separated
 #     by Metal2 shield lines and buses by Metal4 shield lines (one also between the array and the
 #     first bus), each tied to the sheet.
+# what this file uses from the others, sourced when a caller loaded this file alone
+if {[info commands ::matchgrid::num] eq ""} { source [file join [file dirname [file normalize [info script]]] tap.tcl] }
+if {[info commands ::matchgrid::place_group] eq ""} { source [file join [file dirname [file normalize [info script]]] place.tcl] }
 
 namespace eval matchgrid {
     variable cap_letters {A B C E F G H I J K L M N O P Q R S T U V W X Y Z}

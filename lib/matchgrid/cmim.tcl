@@ -5,6 +5,8 @@
 # topvia2 1: TopVia2 array over the whole top plate and TopMetal2 (metal7) over it; plus is then
 #   the TopMetal2 box. Use it to leave the plate: Magic's MIM.e check counts any plain metal6
 #   within 0.6 um of the MIM as unrelated, even a strip touching the plate (the KLayout deck does not).
+# what this file uses from the others, sourced when a caller loaded this file alone
+if {[info commands ::matchgrid::num] eq ""} { source [file join [file dirname [file normalize [info script]]] tap.tcl] }
 proc matchgrid::cmim_defaults {} {
     return [dict create x 0 y 0 w 6.0 l 6.0 topvia2 0]
 }

@@ -16,6 +16,8 @@
 #   search  how far outside bbox (um) paint is looked for when applying the rules (default 2.5)
 # Returns dict outer {..} inner {..} pin {..} well {..} (um; well only for nwell).
 # Marks: sticky comment label mg_ring:<name>:<kind>:<width> on the outer tap box.
+# what this file uses from the others, sourced when a caller loaded this file alone
+if {[info commands ::matchgrid::num] eq ""} { source [file join [file dirname [file normalize [info script]]] tap.tcl] }
 
 namespace eval matchgrid {
     # clearance (um) from a layer's extent to the ring's inner tap edge: {left bottom right top}

@@ -30,6 +30,10 @@
 # stubs a few milliohm), instead of growing along the ladder. Tap pins sit on the
 # tracks at the row centre (symmetric feed of the bias ends). Dummies: bottom end to VSS (the
 # ring), top end open (a dummy with both ends on one net is dropped by the KLayout deck).
+# what this file uses from the others, sourced when a caller loaded this file alone
+if {[info commands ::matchgrid::num] eq ""} { source [file join [file dirname [file normalize [info script]]] tap.tcl] }
+if {[info commands ::matchgrid::rppd_spec] eq ""} { source [file join [file dirname [file normalize [info script]]] rppd.tcl] }
+if {[info commands ::matchgrid::place_group] eq ""} { source [file join [file dirname [file normalize [info script]]] place.tcl] }
 
 namespace eval matchgrid {
     variable ladder_letters {A B C E F G H I J K L M N O P Q R S T U V W X Y Z}

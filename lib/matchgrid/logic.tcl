@@ -44,6 +44,8 @@
 #         tried: two TGs in series into the master were too slow at ss in the extracted layout.)
 # Every type has <type>_defaults, <type>_check and <type>_draw (draws that one gate as a row).
 # All params except pins: any type also takes m (parallel copies of the whole gate).
+# what this file uses from the others, sourced when a caller loaded this file alone
+if {[info commands ::matchgrid::num] eq ""} { source [file join [file dirname [file normalize [info script]]] tap.tcl] }
 
 namespace eval matchgrid {
     variable logic_root [file normalize [file join [file dirname [info script]] .. ..]]

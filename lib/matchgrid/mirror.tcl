@@ -28,6 +28,10 @@
 # They are NOT fully shorted (gate on IN), so the KLayout deck keeps them and netgen counts them;
 # the schematic carries them as real devices (see cells/mirror/docs).
 # Ports: IN OUT1 .. OUTn ?VC? VS   (VS is named VSS for n and VDD for p).
+# what this file uses from the others, sourced when a caller loaded this file alone
+if {[info commands ::matchgrid::num] eq ""} { source [file join [file dirname [file normalize [info script]]] tap.tcl] }
+if {[info commands ::matchgrid::place_group] eq ""} { source [file join [file dirname [file normalize [info script]]] place.tcl] }
+if {[info commands ::matchgrid::mos_group_spec] eq ""} { source [file join [file dirname [file normalize [info script]]] mos.tcl] }
 
 namespace eval matchgrid {
     variable mirror_letters {A B C E F G H I J K L M N O P Q R S T U V W X Y Z}

@@ -8,6 +8,9 @@
 #         strip -> a tap strip below (p+ in substrate for nmos, n+ in the nwell for pmos); pin b
 #   tie_source 1 -> the source bus / column is joined to the body strip in Metal1 (needs body strip)
 # Returns dict: d s g [b] (Metal1 boxes; d is Metal2 when ng > 1), bbox.
+# what this file uses from the others, sourced when a caller loaded this file alone
+if {[info commands ::matchgrid::num] eq ""} { source [file join [file dirname [file normalize [info script]]] tap.tcl] }
+if {[info commands ::matchgrid::place_group] eq ""} { source [file join [file dirname [file normalize [info script]]] place.tcl] }
 
 proc matchgrid::mos_defaults {} {
     return [dict create type n x 0 y 0 w 1.0 l 0.13 ng 1 body none tie_source 0]
@@ -16,11 +19,7 @@ proc matchgrid::nmos_defaults {} { return [dict replace [mos_defaults] type n] }
 proc matchgrid::pmos_defaults {} { return [dict replace [mos_defaults] type p] }
 
 # The sizes every MOS drawing proc allows (um): a finger up to 10 um wide (the model misbehaves for
-# wider single fingers), gates 0.13..10 um long (sg13_lv minimum; 10 um: 10 x the longest gate
-# of a cell here, mirror_n14 at 1 um; a longer bias device is better drawn as a series stack).
-namespace eval matchgrid {
-    variable mos_l_range {len 0.13 10 "sg13_lv minimum 0.13; 10 um: 10 x the longest gate of a cell here"}
-}
+# wider single fingers), gates in mos_l_range (tap.tcl).
 proc matchgrid::mos_spec {} {
     variable mos_l_range
     return [list type enum:n|p x coord y coord w {len 0.3 10 "a contact fits at 0.3; 10 um per finger: the model's limit"} \

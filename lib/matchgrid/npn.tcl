@@ -8,6 +8,8 @@
 # Parameters (dict): Nx (emitters, 1..10), we (0.07, fixed), le (0.9, fixed by the model, may be set
 # smaller only with allow_small_emitter 1, for offset studies), cpin bpin epin subpin (pin names),
 # ring (1: draw the substrate ring), ports (1: make ports).
+# what this file uses from the others, sourced when a caller loaded this file alone
+if {[info commands ::matchgrid::num] eq ""} { source [file join [file dirname [file normalize [info script]]] tap.tcl] }
 package provide matchgrid::npn 0.1
 namespace eval matchgrid {
     variable npn_pitch 1.85   ;# emitter pitch of the npn13G2 structure (um)

@@ -12,6 +12,8 @@
 #   matchgrid::place_group name pattern pitch_x pitch_y x0 y0 unitcmd kind sides
 #       -> dict units {{letter row col x y pins} ...} bbox {x1 y1 x2 y2} (site grid, um)
 # The pure pattern procs run in plain tclsh; place_group needs Magic.
+# what this file uses from the others, sourced when a caller loaded this file alone
+if {[info commands ::matchgrid::num] eq ""} { source [file join [file dirname [file normalize [info script]]] tap.tcl] }
 
 namespace eval matchgrid {
     variable group_kinds {npn nmos pmos rppd cmim}

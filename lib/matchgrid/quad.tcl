@@ -58,6 +58,10 @@
 #   joined by a vertical J strip at the array centre.  The A tracks end in J jumpers over the
 #   left dummy column, the B tracks in mirror-image jumpers over the right dummy column; track
 #   and jumper lengths are equal for A and B by construction and verified by quad_route_report.
+# what this file uses from the others, sourced when a caller loaded this file alone
+if {[info commands ::matchgrid::num] eq ""} { source [file join [file dirname [file normalize [info script]]] tap.tcl] }
+if {[info commands ::matchgrid::place_group] eq ""} { source [file join [file dirname [file normalize [info script]]] place.tcl] }
+if {[info commands ::matchgrid::guard_ring_spec] eq ""} { source [file join [file dirname [file normalize [info script]]] guard_ring.tcl] }
 package provide matchgrid::quad 0.1
 
 namespace eval matchgrid {

@@ -53,6 +53,8 @@
 #   source VSS, drain on the strip's end column (T, X / Y); PMOS dummies gate CKH, source/drain VDDH.
 #   The tail and the single-finger equalisers carry no dummies.
 # Layers: poly, Metal1-3; Metal4 only for the CKH PP PN ON OP pin pads; nothing on Metal5/TopMetal.
+# what this file uses from the others, sourced when a caller loaded this file alone
+if {[info commands ::matchgrid::num] eq ""} { source [file join [file dirname [file normalize [info script]]] tap.tcl] }
 namespace eval matchgrid {
     variable sa_log {}
     variable sa_off {0 0}

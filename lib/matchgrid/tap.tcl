@@ -9,6 +9,10 @@ namespace eval matchgrid {
     # any die of the process. Magic itself dies (segmentation fault, no message, nothing written)
     # on a box past about 5e6 um (issue 29), so nothing past the reach reaches it.
     variable reach 10000
+    # the gate lengths every MOS drawing proc allows (um): sg13_lv minimum 0.13; 10 um is 10 x the
+    # longest gate of a cell here (mirror_n14, 1 um); a longer bias device is better drawn as a
+    # series stack
+    variable mos_l_range {len 0.13 10 "sg13_lv minimum 0.13; 10 um: 10 x the longest gate of a cell here"}
 }
 
 # The one rule for a numeric parameter of a drawing proc (issue 29), checked before anything is

@@ -24,6 +24,11 @@
 # the outermost of the top tracks (above CLK, CLKB and the rail), so IN and OUT wiring never
 # run side by side and every OUT stub crosses both clock tracks once.
 #   name   base name of the groups (<name>_n, <name>_p)         x y  lower-left corner
+# what this file uses from the others, sourced when a caller loaded this file alone
+if {[info commands ::matchgrid::num] eq ""} { source [file join [file dirname [file normalize [info script]]] tap.tcl] }
+if {[info commands ::matchgrid::place_group] eq ""} { source [file join [file dirname [file normalize [info script]]] place.tcl] }
+if {[info commands ::matchgrid::mos_group_spec] eq ""} { source [file join [file dirname [file normalize [info script]]] mos.tcl] }
+if {[info commands ::matchgrid::_mirror_cc] eq ""} { source [file join [file dirname [file normalize [info script]]] mirror.tcl] }
 
 proc matchgrid::tgate_defaults {} {
     return [dict create units 4 nf 2 wn 4.0 wp 4.0 l 0.13 rows 1 gap 2.5 tw 0.72 name tg x 0 y 0]
