@@ -91,9 +91,9 @@ proc matchgrid::logic_params {type params} {
         error "matchgrid::logic: unknown gate type '$type' (known: [dict keys $logic_types])"
     }
     set d [dict merge [dict get $logic_types $type p] {m 1}]
-    return [_params $type $d [logic_spec] $params]
+    return [_params $type $d [_logic_spec] $params]
 }
-proc matchgrid::logic_spec {} {
+proc matchgrid::_logic_spec {} {
     variable mos_l_range
     set w {len 0.5 10 "a strip's finger: 0.5 um; 10 um per finger: the model's limit"}
     return [list wn $w wp $w lp $mos_l_range nf {int 1 16 "fingers of a strip"} \
@@ -583,7 +583,9 @@ foreach _lg_t [dict keys $matchgrid::logic_types] {
         variable logic_types
         return [dict merge [dict get $logic_types @T@ p] {m 1 pins {}}]
     }]
-    proc matchgrid::${_lg_t}_spec {} { return [logic_spec] }
+    proc matchgrid::${_lg_t}_spec {} [string map [list @T@ $_lg_t] {
+        return [dict filter [_logic_spec] script {k r} { dict exists [@T@_defaults] $k }]
+    }]
     proc matchgrid::${_lg_t}_check {params} [string map [list @T@ $_lg_t] {
         set pins [expr {[dict exists $params pins] ? [dict get $params pins] : {}}]
         set p [logic_params @T@ [dict remove $params pins]]

@@ -11,6 +11,7 @@
 # what this file uses from the others, sourced when a caller loaded this file alone
 if {[info commands ::matchgrid::num] eq ""} { source [file join [file dirname [file normalize [info script]]] tap.tcl] }
 if {[info commands ::matchgrid::place_group] eq ""} { source [file join [file dirname [file normalize [info script]]] place.tcl] }
+if {[info commands ::matchgrid::guard_ring_spec] eq ""} { source [file join [file dirname [file normalize [info script]]] guard_ring.tcl] }
 
 proc matchgrid::mos_defaults {} {
     return [dict create type n x 0 y 0 w 1.0 l 0.13 ng 1 body none tie_source 0]
@@ -353,6 +354,10 @@ proc matchgrid::mos_group_check {params} {
         }
     }
     if {[dict get $p ringnet] eq ""} { error "matchgrid::mos_group: ringnet (the ring's net) is required" }
+    # the ring's options are checked here too, before the units are painted
+    if {[catch {guard_ring_check [dict merge [dict create kind [expr {[dict get $p type] eq "n" ? "psub" : "nwell"}]] [dict get $p ring]]} e]} {
+        error "matchgrid::mos_group: ring: $e"
+    }
     return $p
 }
 # S/D columns of a letter whose net has only a top track: their stubs go up.
@@ -469,12 +474,15 @@ proc matchgrid::group_spine_ys {groups} {
 # in `ports`) on the left spines' top ends. Nets in `leftonly` get the left spine only (less
 # wiring capacitance). Returns dict net -> {x1 y1 x2 y2} of the left spine.
 proc matchgrid::mos_group_spines {groups order ports xl xr {leftonly {}}} {
+    variable reach
+    foreach k {xl xr} { num mos_group_spines $k [set $k] real -$reach $reach "the reach of a drawing" }
     # order entries: net or net:width (spine width, default 0.3); 0.4 um between spines
     set sw {}; set off {}; set names {}
     set o 0.0; set prev ""
     foreach e $order {
         lassign [split $e :] n w
         if {$w eq ""} { set w 0.3 }
+        num mos_group_spines "spine width of $n" $w len 0.3 5 "Metal4 spine: 0.3 um minimum"
         if {$prev ne ""} { set o [expr {$o + $prev / 2.0 + 0.4 + $w / 2.0}] }
         dict set sw $n $w; dict set off $n [snap $o]; lappend names $n
         set prev $w

@@ -35,7 +35,8 @@ proc matchgrid::npn_xschem_attrs {name nx} {
 # The numeric ranges (matchgrid::num) of npn_check; allow_small_emitter 1 widens le to 0.2..0.9.
 proc matchgrid::npn_spec {} {
     return {Nx {int 1 10 "emitters of one npn13G2 (the kit's nxmax)"} we {real 0.07 0.07 "fixed for npn13G2"}
-        le {real 0.9 0.9 "fixed for npn13G2 (allow_small_emitter 1 for a deliberate fault)"}}
+        le {real 0.9 0.9 "fixed for npn13G2 (allow_small_emitter 1 for a deliberate fault)"}
+        ring enum:0|1 ports enum:0|1 allow_small_emitter enum:0|1}
 }
 proc matchgrid::npn_check {params} {
     set p [npn_defaults]
@@ -45,7 +46,7 @@ proc matchgrid::npn_check {params} {
     }
     set spec [npn_spec]
     foreach k {Nx we} { num npn $k [dict get $p $k] {*}[dict get $spec $k] }
-    if {![string is boolean -strict [dict get $p allow_small_emitter]]} { error "npn: allow_small_emitter must be 0/1" }
+    if {[dict get $p allow_small_emitter] ni {0 1}} { error "npn: allow_small_emitter must be 0/1" }
     if {[dict get $p allow_small_emitter]} {
         num npn le [dict get $p le] real 0.2 0.9 "allow_small_emitter 1: a deliberately short emitter"
     } else {
@@ -55,7 +56,7 @@ proc matchgrid::npn_check {params} {
         if {![regexp {^[A-Za-z_][A-Za-z0-9_!\[\]]*$} [dict get $p $k]]} { error "npn: bad pin name $k='[dict get $p $k]'" }
     }
     foreach k {ring ports allow_small_emitter} {
-        if {![string is boolean -strict [dict get $p $k]]} { error "npn: $k must be 0/1" }
+        if {[dict get $p $k] ni {0 1}} { error "npn: $k must be 0/1" }
     }
     return $p
 }

@@ -90,6 +90,8 @@ proc matchgrid::quad_spec {} {
     }
     dict set s track_pitch {len 0.55 1.25 "Metal3 tracks under the jumpers"}
     dict set s ring_width [dict get [guard_ring_spec] width]
+    dict set s unsafe_pitch enum:0|1
+    dict set s ring enum:0|1
     return $s
 }
 

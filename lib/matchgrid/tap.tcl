@@ -18,8 +18,8 @@ namespace eval matchgrid {
 # The one rule for a numeric parameter of a drawing proc (issue 29), checked before anything is
 # painted:  matchgrid::num family name value kind lo hi ?why?
 #   kind  len | coord  um on the 0.005 um grid;  int  a decimal integer;  real  a number.
-#   The value is a plain decimal number (no hex, no leading zero on an integer, no nan or inf, no
-#   spaces), finite, within lo..hi (inclusive). Returns the value. An error names the parameter, the
+#   The value is a plain decimal number (no hex, no leading zero before a digit: Tcl reads 010 as
+#   octal 8; no nan or inf, no spaces), finite, within lo..hi (inclusive). Returns the value. An error names the parameter, the
 #   value and the allowed range:
 #     matchgrid::<family>: <name> must be a number|an integer in <lo>..<hi> <unit>, got '<v>'
 #     matchgrid::<family>: <name>=<v> is below the minimum <lo> (allowed <lo>..<hi> <unit>: <why>)
@@ -35,7 +35,7 @@ proc matchgrid::num {family name v kind lo hi {why ""}} {
     set allowed "allowed $range[expr {$why eq "" ? "" : ": $why"}]"
     if {$kind eq "int"} {
         if {![regexp {^[-+]?(0|[1-9][0-9]*)$} $v]} { error "matchgrid::${family}: $name must be an integer in $range, got '$v'" }
-    } elseif {![regexp {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$} $v]} {
+    } elseif {![regexp {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$} $v] || [regexp {^[-+]?0[0-9]} $v]} {
         error "matchgrid::${family}: $name must be a number in $range, got '$v'"
     }
     # a huge integer is compared as a double (exact enough to be far outside any range)
@@ -82,13 +82,14 @@ proc matchgrid::_params {family defaults spec params} {
     return $p
 }
 
-# The ranges of a family's spec, as num reads them: dict key -> {kind lo hi why} (numbers only).
+# The ranges of a family's spec, as num reads them: dict key -> {kind lo hi why} (numbers only;
+# enum:<a|b> entries are not magnitudes).
 proc matchgrid::_ranges {spec} {
     variable reach
     set out {}
     dict for {k s} $spec {
         lassign $s kind lo hi why
-        if {[string match enum:* $kind]} continue
+        if {$kind ni {len coord int real}} continue
         if {$kind eq "coord" && $lo eq "" && $hi eq ""} { set lo -$reach; set hi $reach; set why "the reach of a drawing" }
         dict set out $k [list $kind $lo $hi $why]
     }

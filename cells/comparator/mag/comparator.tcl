@@ -29,7 +29,8 @@
 set mg_top [expr {[info exists ::env(MG_ROOT)] ? $::env(MG_ROOT) : [file normalize [file join [file dirname [info script]] .. .. ..]]}]
 source $mg_top/lib/matchgrid/matchgrid.tcl
 source $mg_top/cells/comparator/comparator.tcl
-proc env_or {n d} { return [expr {[info exists ::env($n)] && $::env($n) ne "" ? $::env($n) : $d}] }
+# the setting as written (not through expr, which reads 1e9 as 1000000000.0 and 010 as octal 8)
+proc env_or {n d} { return [matchgrid::env_or $n $d] }
 set cell   [env_or MG_CELL comparator]
 set out    [file normalize [env_or MG_OUT "$mg_top/build/comparator/mag"]]
 set fault  [env_or MG_FAULT ""]
