@@ -7,9 +7,9 @@
 #   matchgrid::caparray_ports params   -> P1 .. Pk BOT VSS
 #
 # Parameters (dict; lengths in um):
-#   rows cols  shape of the active array (the dummy ring adds a row/column on every side)
-#   u          unit MIM side (square, >= 3.0: TopVia2 over the top plate needs 0.9 + 2 x 0.5 um
-#              of TopMetal1, which is the MIM minus 2 x 0.48 um)
+#   rows cols  shape of the active array, 1..16 each (the dummy ring adds a row/column on every side)
+#   u          unit MIM side (square, 3.0..75: TopVia2 over the top plate needs 0.9 + 2 x 0.5 um
+#              of TopMetal1, which is the MIM minus 2 x 0.48 um; the kit's largest MIM is 75 um)
 #   ratio      list of positive integers, one per capacitor (>= 2 capacitors), e.g. {1 1},
 #              {1 2 4 8}; sum(ratio) * k must equal rows*cols for an integer k (units per ratio
 #              step). Capacitor j gets ratio_j * k units, letter A, B, C, E, ... (no D).

@@ -7,14 +7,14 @@
 #
 # Parameters (dict; lengths in um):
 #   n        segments (integer 2..25); taps T0..Tn, T0 and Tn are the bias ends
-#   w l      unit strip width and length (rppd body, >= 0.5 each: Rppd.a / Rppd.e)
+#   w l      unit strip width and length (rppd body: w 0.5..100, l 0.5..1000; Rppd.a / Rppd.e)
 #   s        strips per segment (parallel; integer 1..8)
 #   pattern  mirror: s/2 blocks of (A..N N..A) -> every segment's strips are placed symmetric
 #                    about the row centre, so a linear gradient gives every segment the same sum
 #                    (needs s even);
 #            linear: s blocks of A..N (no gradient cancellation; for comparison)
 #   ring     psub (p+ substrate ring, pin VSS); the rppd body is the substrate
-#   gap      space between strips (>= 0.6)
+#   gap      space between strips (0.6..20)
 #   x y      lower-left corner of the strip row (first dummy site)
 #   name     group name for the placer/checker marks
 #

@@ -8,7 +8,7 @@
 #
 # Parameters (dict; lengths in um):
 #   type   n | p          sg13_lv_nmos (sources and ring on VSS) or sg13_lv_pmos (VDD)
-#   w      unit finger width (0.45 .. 10)      l   gate length (>= 0.13)
+#   w      unit finger width (0.45 .. 10)      l   gate length (0.13 .. 10)
 #   nf     fingers per unit (1 .. 8)
 #   ratio  integer list {ref out1 ?out2 ...?}, >= 2 entries, each 1..16: device i gets
 #          ratio_i * k units, k the smallest multiplier that gives a common-centroid pattern

@@ -1,6 +1,7 @@
 # matchgrid: sg13_lv_nmos / sg13_lv_pmos drawn directly in Magic (own geometry).
 # Fingers along x, gates vertical. Origin (x,y) = lower-left corner of the active area.
-#   w: width per finger (um, >= 0.3 so a contact fits), l: gate length (>= 0.13), ng: fingers.
+#   w: width per finger (um, 0.3..10: a contact fits; the model), l: gate length (0.13..10),
+#   ng: fingers (1..64).
 #   Columns of S/D contacts: even columns = source, odd = drain.
 #   ng = 1: S and D are the two Metal1 columns.  ng > 1: sources joined by a Metal1 bus below
 #   the device, drains by a Metal2 strip (via1 on each drain column), gates by a poly bar on top.

@@ -20,7 +20,7 @@
 #   route     metal3 | metal4: layer of the horizontal tracks (vertical jumpers one layer up)
 #   pin_ca pin_cb pin_ba pin_bb pin_e pin_vss   pin names (port order is this order)
 #   name      group name written in the mg_group / mg_ring marks
-#   ring_width  guard ring tap width (um, >= 0.3)
+#   ring_width  guard ring tap width (um, 0.3..5)
 #   unsafe_pitch 1: skip the pitch window check (negative control for DRC only)
 #   track_pitch  pitch (um) of the near and far track of each row (collector pair, base pair),
 #             0.55..1.25, default 0.55 (the layout of issue 4).  At 0.55 the two collector tracks of

@@ -1,7 +1,9 @@
 # matchgrid: common helpers, substrate / well taps and via stacks (Magic Tcl, IHP SG13G2).
 # All lengths are plain numbers in microns, on the 0.005 um grid.
-# Convention per family <name>: <name>_defaults (dict), <name>_check (dict -> dict or error),
-# <name>_draw (paints into the current edit cell, returns a dict of pin boxes {x1 y1 x2 y2} in um).
+# Convention per family <name>: <name>_defaults (dict), <name>_spec (the allowed range of every
+# numeric parameter, lower and upper bound, with the reason), <name>_check (dict -> dict or error,
+# every number through matchgrid::num before anything is painted), <name>_draw (paints into the
+# current edit cell, returns a dict of pin boxes {x1 y1 x2 y2} in um).
 
 namespace eval matchgrid {
     variable grid 0.005

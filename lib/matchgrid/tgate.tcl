@@ -16,9 +16,9 @@
 # Parameters (dict; lengths in um):
 #   units  units of the main switch (multiple of 4; each dummy switch gets units/2)
 #   nf     fingers per unit (1..4; 2: source-drain-source, the OUT column shared by two fingers)
-#   wn wp  finger width of the n and p units (0.45 .. 10)     l  gate length (>= 0.13)
+#   wn wp  finger width of the n and p units (0.45 .. 10)     l  gate length (0.13 .. 10)
 #   rows   rows per device type (1..4)
-#   gap    vertical space between the n ring and the p group (>= 2.5)
+#   gap    vertical space between the n ring and the p group (2.5 .. 50)
 #   tw     Metal3 track width (default 0.72: two via cuts per crossing)
 # Routing: source columns (IN) go down to the IN track, drain columns (OUT) up to the OUT track,
 # the outermost of the top tracks (above CLK, CLKB and the rail), so IN and OUT wiring never

@@ -118,7 +118,14 @@ Not covered, plainly:
 - `flow/` — one wrapper per tool for any cell (`flow.tcl`), the cell sign-off driver
   (`signoff.tcl`), the KLayout LVS report reader (`lvsdb_report.py`), the tool check, the result
   checker, and the build-time patch of the kit's Magic tech (`magic_tech.tcl`).
-- `lib/matchgrid/` — the Magic Tcl package (device drawers, placer, guard rings, checker).
+- `lib/matchgrid/` — the Magic Tcl package (device drawers, placer, guard rings, checker). Every
+  numeric parameter of every drawing proc has a range with a lower and an upper bound
+  (`<family>_spec`, with the reason) and goes through one rule, `matchgrid::num`, before anything
+  is painted: anything but a plain finite decimal number in range is a Tcl error naming the
+  parameter and the range (a layout script prints it as `MG_BUILD_ERROR ...` and writes no cell).
+  Coordinates stay within -10000..10000 um. Magic itself dies without a message on a box past
+  about 5e6 um, so `matchgrid::box_um` also refuses any coordinate past twice that reach before
+  Magic sees it (`tests/magnitude.test`, issue 29).
 - `cells/<name>/` — one CACE-style project per primitive and block (`xschem/ cace/ mag/ bench/ docs/`).
 - `spec/`, `docs/spec.md` — the ledger (`spec/ledger.tcl`), the hand analysis and the corner set
   (`spec/corners.tcl`); `flow/ledger.tcl` fills and prints the ledger.

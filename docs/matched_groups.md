@@ -52,7 +52,13 @@ pattern sides` returns "" or why the promise is broken; `matchgrid::pattern_is_c
     pattern that does not keep that promise, and any invalid argument, before painting anything;
   - `mg_unit:<name>:<letter>:<row>:<col>` on each unit's site box.
 - `name`: letters, digits, `_`. `kind`: `npn nmos pmos rppd cmim`. Pitches and origin on the
-  0.005 um grid. The unit command runs at global level (`uplevel #0`) and must paint flat into
+  0.005 um grid, each through the library's one range rule (`matchgrid::num`: a plain finite
+  decimal number within its range, or an error naming the argument and the range): pitches
+  0.005..1000 um, origin within the reach of -10000..10000 um, the group's far edge
+  (`x0 + columns x pitch_x`, likewise in y) within the reach too, at most 4096 sites. Every
+  drawing family of the library does the same for every numeric parameter (`<family>_spec`), and
+  `matchgrid::box_um` refuses any coordinate past twice the reach before Magic sees it: Magic 8.3
+  dies (segmentation fault, no message, nothing written) on a box past about 5e6 um (issue 29). The unit command runs at global level (`uplevel #0`) and must paint flat into
   the edit cell (the checker reads flat paint only; subcell instances are not seen). A unit
   command error is re-raised naming the site (units already drawn stay). The marks are made
   first (each in an empty spot 1000 um below, set sticky there, then moved into place), so a
