@@ -211,6 +211,10 @@ test magnitude-3.2 {place_group: the site count is bounded (4096 sites pass the 
     set no [attempt [list matchgrid::place_group g [concat [lrepeat 64 [string repeat A 64]] [list [string repeat A 64]]] 0.5 0.5 0 0 nounit npn none]]
     list [string match *sites* [lindex $ok 1]] [expr {[lindex $ok 2] > 0}] [lrange $no 0 1] [lindex $no 2]
 } -result {0 1 {1 {matchgrid::place_group: group g: 65 x 64 = 4160 sites is above the maximum 4096 (allowed 1..4096 sites)}} 0}
+test magnitude-3.2b {the pattern procs' counts are bounded by the same 4096 sites (a longer pattern places nothing; 1e9 would fill the memory first)} -body {
+    list [attempt {matchgrid::pattern_interleave 1000000000 AB}] [attempt {matchgrid::pattern_interleave 2 AB 1000000000}] \
+        [attempt {matchgrid::pattern_common_centroid 2 AB 4097}] [attempt {matchgrid::pattern_interleave 2 AB 2}]
+} -result {{1 {matchgrid::pattern_interleave: n=1000000000 is above the maximum 4096 (allowed 1..4096: no group holds more sites)} 0} {1 {matchgrid::pattern_interleave: dummies=1000000000 is above the maximum 4096 (allowed 0..4096: no group holds more sites)} 0} {1 {matchgrid::pattern_common_centroid: count=4097 is above the maximum 4096 (allowed 1..4096: no group holds more sites)} 0} {0 DDABBADD 0}}
 test magnitude-3.3 {via_stack, guard_ring's box and mos_group_spines refuse absurd numbers, naming them, nothing drawn} -body {
     set r {}
     foreach {cmd want} {

@@ -91,8 +91,10 @@ proc matchgrid::_letters_check {proc letters} {
     if {[llength [lsort -unique $letters]] != [llength $letters]} { error "matchgrid::$proc: repeated letter in '$letters'" }
     return $letters
 }
+# a count of a pattern proc: 1 .. the most sites a group may hold (a longer pattern places nothing)
 proc matchgrid::_posint {proc name v} {
-    if {![string is integer -strict $v] || $v < 1} { error "matchgrid::$proc: $name must be a positive integer, got '$v'" }
+    variable place_group_sites
+    num $proc $name $v int 1 $place_group_sites "no group holds more sites"
 }
 
 # Common-centroid array: `rows` rows, each letter `count` units (default 2 per row).
@@ -152,7 +154,8 @@ proc matchgrid::pattern_common_centroid {rows letters {count ""}} {
 proc matchgrid::pattern_interleave {n letters {dummies 0}} {
     _posint pattern_interleave n $n
     set letters [_letters_check pattern_interleave $letters]
-    if {![string is integer -strict $dummies] || $dummies < 0} { error "matchgrid::pattern_interleave: dummies must be an integer >= 0, got '$dummies'" }
+    variable place_group_sites
+    num pattern_interleave dummies $dummies int 0 $place_group_sites "no group holds more sites"
     set k [llength $letters]
     set s ""
     if {$n % 2 == 0} {
