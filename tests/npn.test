@@ -129,10 +129,10 @@ test tech-4 {patched tech writes EXTBlock 111/0 over rppd (the kit tech does not
 test params-1 {bad parameters give clear errors} -body {
     set r {}
     foreach p {{foo 1} {Nx 0} {Nx x} {le 0.8} {we 0.1} {le 0.1 allow_small_emitter 1}} {
-        lappend r [expr {[catch {matchgrid::npn_check $p} m] ? [lindex [split $m :] 0] : "ok"}]
+        lappend r [expr {[catch {matchgrid::npn_check $p} m] ? [string match "matchgrid::npn: *" $m] : "ok"}]
     }
     set r
-} -result {npn npn npn npn npn npn}
+} -result {1 1 1 1 1 1}
 
 # ---------- Nx=1: the trusted device ----------
 set ::n1 [mag npn_t1 {Nx 1}]

@@ -39,24 +39,25 @@ proc matchgrid::npn_spec {} {
         ring enum:0|1 ports enum:0|1 allow_small_emitter enum:0|1}
 }
 proc matchgrid::npn_check {params} {
+    if {[catch {llength $params} n] || $n % 2} { error "matchgrid::npn: parameters must be a dict (key value ...), got '$params'" }
     set p [npn_defaults]
     foreach k [dict keys $params] {
-        if {![dict exists $p $k]} { error "npn: unknown parameter '$k' (known: [dict keys $p])" }
+        if {![dict exists $p $k]} { error "matchgrid::npn: unknown parameter '$k' (known: [dict keys $p])" }
         dict set p $k [dict get $params $k]
     }
     set spec [npn_spec]
     foreach k {Nx we} { num npn $k [dict get $p $k] {*}[dict get $spec $k] }
-    if {[dict get $p allow_small_emitter] ni {0 1}} { error "npn: allow_small_emitter must be 0/1" }
+    if {[dict get $p allow_small_emitter] ni {0 1}} { error "matchgrid::npn: allow_small_emitter must be 0/1" }
     if {[dict get $p allow_small_emitter]} {
         num npn le [dict get $p le] real 0.2 0.9 "allow_small_emitter 1: a deliberately short emitter"
     } else {
         num npn le [dict get $p le] {*}[dict get $spec le]
     }
     foreach k {cpin bpin epin subpin} {
-        if {![regexp {^[A-Za-z_][A-Za-z0-9_!\[\]]*$} [dict get $p $k]]} { error "npn: bad pin name $k='[dict get $p $k]'" }
+        if {![regexp {^[A-Za-z_][A-Za-z0-9_!\[\]]*$} [dict get $p $k]]} { error "matchgrid::npn: bad pin name $k='[dict get $p $k]'" }
     }
     foreach k {ring ports allow_small_emitter} {
-        if {[dict get $p $k] ni {0 1}} { error "npn: $k must be 0/1" }
+        if {[dict get $p $k] ni {0 1}} { error "matchgrid::npn: $k must be 0/1" }
     }
     return $p
 }
@@ -169,7 +170,7 @@ proc matchgrid::npn_draw {params} {
 # Returns the number of instances rewritten.  Errors on an npn13G2 line without we= and le=.
 proc matchgrid::_spice_num {v} {
     array set sc {f 1e-15 p 1e-12 n 1e-9 u 1e-6 m 1e-3 k 1e3 meg 1e6 g 1e9 t 1e12}
-    if {![regexp -nocase {^([-+0-9.eE]+?)(meg|[fpnumkgt])?$} $v -> num suf]} { error "npn: cannot parse number '$v'" }
+    if {![regexp -nocase {^([-+0-9.eE]+?)(meg|[fpnumkgt])?$} $v -> num suf]} { error "matchgrid::npn: cannot parse number '$v'" }
     if {$suf eq ""} { return [expr {double($num)}] }
     return [expr {$num * $sc([string tolower $suf])}]
 }
