@@ -206,6 +206,7 @@ proc matchgrid::_quad_unit {p letter row col x y} {
     npn_draw $np
     box values -3.5um -3.5um 3.5um 4.0um
     select area
+    _far quad [expr {$ux - 3.5}] [expr {$uy - 3.5}]
     move to [format %.3fum [expr {$ux - 3.5}]] [format %.3fum [expr {$uy - 3.5}]]
     select clear
     if {$letter eq "D"} {

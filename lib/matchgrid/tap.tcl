@@ -21,8 +21,8 @@ namespace eval matchgrid {
 # painted:  matchgrid::num family name value kind lo hi ?why?
 #   kind  len | coord  um on the 0.005 um grid;  int  a decimal integer;  real  a number.
 #   The value is a plain decimal number (no hex, no leading zero before a digit: Tcl reads 010 as
-#   octal 8; no nan or inf, no spaces), finite, within lo..hi (inclusive). Returns the value. An error names the parameter, the
-#   value and the allowed range:
+#   octal 8; no nan or inf, no spaces), finite, within lo..hi (inclusive). Returns the value. An
+#   error names the parameter, the value and the allowed range:
 #     matchgrid::<family>: <name> must be a number|an integer in <lo>..<hi> <unit>, got '<v>'
 #     matchgrid::<family>: <name>=<v> is below the minimum <lo> (allowed <lo>..<hi> <unit>: <why>)
 #     matchgrid::<family>: <name>=<v> is above the maximum <hi> (allowed ...)
