@@ -55,7 +55,6 @@ proc matchgrid::num {family name v kind lo hi {why ""}} {
 # required: every number has an upper bound), coord (lo hi optional: -reach..reach by default), or
 # enum:<a|b|...>. Numbers go through matchgrid::num.
 proc matchgrid::_params {family defaults spec params} {
-    variable reach
     if {[catch {llength $params} n] || $n % 2} {
         error "matchgrid::${family}: parameters must be a dict (key value ...), got '$params'"
     }
@@ -68,7 +67,7 @@ proc matchgrid::_params {family defaults spec params} {
     }
     dict for {k v} $p {
         if {![dict exists $spec $k]} continue
-        lassign [dict get $spec $k] kind lo hi why
+        set kind [lindex [dict get $spec $k] 0]
         if {[string match enum:* $kind]} {
             set allowed [split [string range $kind 5 end] |]
             if {$v ni $allowed} {
@@ -76,24 +75,25 @@ proc matchgrid::_params {family defaults spec params} {
             }
             continue
         }
-        if {$kind eq "coord" && $lo eq "" && $hi eq ""} {
-            set lo -$reach; set hi $reach; set why "the reach of a drawing"
-        }
-        num $family $k $v $kind $lo $hi $why
+        num $family $k $v {*}[_range [dict get $spec $k]]
     }
     return $p
+}
+
+# One entry of a spec as num reads it: {kind lo hi why}; a coord without a range gets the reach.
+proc matchgrid::_range {entry} {
+    variable reach
+    lassign $entry kind lo hi why
+    if {$kind eq "coord" && $lo eq "" && $hi eq ""} { return [list coord -$reach $reach "the reach of a drawing"] }
+    return [list $kind $lo $hi $why]
 }
 
 # The ranges of a family's spec, as num reads them: dict key -> {kind lo hi why} (numbers only;
 # enum:<a|b> entries are not magnitudes).
 proc matchgrid::_ranges {spec} {
-    variable reach
     set out {}
     dict for {k s} $spec {
-        lassign $s kind lo hi why
-        if {$kind ni {len coord int real}} continue
-        if {$kind eq "coord" && $lo eq "" && $hi eq ""} { set lo -$reach; set hi $reach; set why "the reach of a drawing" }
-        dict set out $k [list $kind $lo $hi $why]
+        if {[lindex $s 0] in {len coord int real}} { dict set out $k [_range $s] }
     }
     return $out
 }
