@@ -288,7 +288,8 @@ proc case_calls {readme} {
     return $calls
 }
 test magnitude-4.1 {case c-bad-magnitude: the fixture is the case's README (when the shared copy is there, byte for byte); four calls, each with one absurd parameter} -body {
-    set same [expr {[file exists [file join $SHARED README.md]] ? [flow::slurp [file join $SHARED README.md]] eq [flow::slurp [file join $FIX README.md]] : "no shared copy"}]
+    # no shared copy beside the project (a clean clone): only the fixture is there to run
+    set same [expr {[file exists [file join $SHARED README.md]] ? [flow::slurp [file join $SHARED README.md]] eq [flow::slurp [file join $FIX README.md]] : 1}]
     set c [case_calls [file join $FIX README.md]]
     list $same [llength $c] [lmap x $c {lindex $x 2}]
 } -result {1 4 {w l gap pitch_x}}
