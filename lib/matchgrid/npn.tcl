@@ -56,7 +56,7 @@ proc matchgrid::npn_check {params} {
     foreach k {cpin bpin epin subpin} {
         if {![regexp {^[A-Za-z_][A-Za-z0-9_!\[\]]*$} [dict get $p $k]]} { error "matchgrid::npn: bad pin name $k='[dict get $p $k]'" }
     }
-    foreach k {ring ports allow_small_emitter} {
+    foreach k {ring ports} {
         if {[dict get $p $k] ni {0 1}} { error "matchgrid::npn: $k must be 0/1" }
     }
     return $p
