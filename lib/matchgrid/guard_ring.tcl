@@ -84,8 +84,7 @@ proc matchgrid::guard_ring_check {params} {
 
 proc matchgrid::_bbox_check {proc bbox} {
     if {[llength $bbox] != 4} { error "matchgrid::$proc: bbox must be {x1 y1 x2 y2}, got '$bbox'" }
-    variable reach
-    foreach v $bbox k {x1 y1 x2 y2} { num $proc "bbox $k" $v real -$reach $reach "the reach of a drawing" }
+    foreach v $bbox k {x1 y1 x2 y2} { num $proc "bbox $k" $v {*}[_range real] }
     lassign $bbox x1 y1 x2 y2
     if {$x2 <= $x1 || $y2 <= $y1} { error "matchgrid::$proc: empty bbox '$bbox'" }
     return [list [snap $x1] [snap $y1] [snap $x2] [snap $y2]]

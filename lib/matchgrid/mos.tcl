@@ -327,11 +327,11 @@ proc matchgrid::mos_group_defaults {} {
     return [dict create name g type n w 1.0 l 0.13 nf 1 casc 0 lc 0.13 pattern {DAD} nets {} \
                 top {} bot {} x0 0 y0 0 ring {} ringnet "" tw 0.3 vcuts 1]
 }
+# a group's units are mos_units: the same sizes
 proc matchgrid::mos_group_spec {} {
-    variable mos_l_range
-    return [list type enum:n|p w {len 0.45 10 "Metal1 area next to the bus at 0.45; 10 um per finger: the model's limit"} \
-        l $mos_l_range nf {int 1 32 "fingers per unit"} casc enum:0|1 lc $mos_l_range x0 coord y0 coord \
-        tw {len 0.3 5 "Metal3 track width: min 0.3 (two cuts at 0.72); 5 um"} vcuts {int 1 32 "via1 cuts per column (as many as fit are drawn)"}]
+    set u [mos_unit_spec]
+    return [list type enum:n|p {*}[dict filter $u key w l nf casc lc vcuts] x0 coord y0 coord \
+        tw {len 0.3 5 "Metal3 track width: min 0.3 (two cuts at 0.72); 5 um"}]
 }
 proc matchgrid::mos_group_check {params} {
     set p [_params mos_group [mos_group_defaults] [mos_group_spec] $params]
@@ -475,8 +475,7 @@ proc matchgrid::group_spine_ys {groups} {
 # in `ports`) on the left spines' top ends. Nets in `leftonly` get the left spine only (less
 # wiring capacitance). Returns dict net -> {x1 y1 x2 y2} of the left spine.
 proc matchgrid::mos_group_spines {groups order ports xl xr {leftonly {}}} {
-    variable reach
-    foreach k {xl xr} { num mos_group_spines $k [set $k] real -$reach $reach "the reach of a drawing" }
+    foreach k {xl xr} { num mos_group_spines $k [set $k] {*}[_range real] }
     # order entries: net or net:width (spine width, default 0.3); 0.4 um between spines
     set sw {}; set off {}; set names {}
     set o 0.0; set prev ""

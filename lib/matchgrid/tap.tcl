@@ -80,11 +80,12 @@ proc matchgrid::_params {family defaults spec params} {
     return $p
 }
 
-# One entry of a spec as num reads it: {kind lo hi why}; a coord without a range gets the reach.
+# One entry of a spec as num reads it: {kind lo hi why}; a coord (or a real: off the grid) without
+# a range gets the reach.
 proc matchgrid::_range {entry} {
     variable reach
     lassign $entry kind lo hi why
-    if {$kind eq "coord" && $lo eq "" && $hi eq ""} { return [list coord -$reach $reach "the reach of a drawing"] }
+    if {$kind in {coord real} && $lo eq "" && $hi eq ""} { return [list $kind -$reach $reach "the reach of a drawing"] }
     return [list $kind $lo $hi $why]
 }
 
@@ -182,9 +183,8 @@ proc matchgrid::tap_draw {params} {
 # via region `size` um square (>= 0.2 for via1..via4; via5/TopVia1 region is 0.62 minimum).
 # Returns the pad box of each metal level as m1..m6.
 proc matchgrid::via_stack {x y from to {size 0.26}} {
-    variable reach
-    num via_stack x $x real -$reach $reach "the reach of a drawing"
-    num via_stack y $y real -$reach $reach "the reach of a drawing"
+    num via_stack x $x {*}[_range real]
+    num via_stack y $y {*}[_range real]
     num via_stack from $from int 1 5 "Metal1..Metal5"
     num via_stack to $to int 2 6 "Metal2..TopMetal1"
     if {$from >= $to} { error "matchgrid::via_stack: need 1 <= from < to <= 6, got $from $to" }
