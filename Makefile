@@ -52,8 +52,9 @@ $(VENV)/.stamp: Makefile
 
 # The suite, then the ledger of what it measured; the suite's closing line is repeated last
 # ("suite: N passed, N failed, N skipped"). A row of the ledger's unmet list that was never met does
-# not fail the suite; a row met on main (spec/met_rows.txt) that this run misses, and a ledger that
-# cannot be read, do: each counts as one more failure on that closing line, which names it.
+# not fail the suite; a row met on main (spec/met_rows.txt) that this run misses, a limit that is not
+# the specification's figure (flow/ledger.tcl -rules), and a ledger that cannot be read, do: each
+# counts as one more failure on that closing line, which names it.
 test: check-tools venv
 	@mkdir -p $(BUILD)/ledger && rm -f $(BUILD)/ledger/suite.txt && touch $(BUILD)/ledger/run.stamp
 	@SUITE_SUMMARY=$(BUILD)/ledger/suite.txt $(TCLSH) tests/all.tcl; rc=$$?; \
@@ -61,7 +62,7 @@ test: check-tools venv
 	  if [ -s $(BUILD)/ledger/suite.txt ]; then \
 	    read p w1 f w2 s w3 < $(BUILD)/ledger/suite.txt; why=""; \
 	    if [ $$lrc -ne 0 ]; then f=$$((f + 1)); rc=1; \
-	      why=" (1 of them the ledger: a row met on main is missed, or the ledger cannot be read)"; fi; \
+	      why=" (1 of them the ledger: a row met on main is missed, a limit is not the specification's figure, or the ledger cannot be read)"; fi; \
 	    echo "suite: $$p passed, $$f failed, $$s skipped$$why"; \
 	  else echo "suite: the suite wrote no closing line"; rc=1; fi; \
 	  exit $$rc

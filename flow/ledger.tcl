@@ -1,6 +1,7 @@
 # flow/ledger.tcl -- the spec ledger (spec/ledger.tcl) filled with the values measured in one run.
 #
 #   tclsh flow/ledger.tcl ?-build DIR? ?-ledger FILE? ?-since STAMP? ?-release 0|1? ?-out FILE?
+#                         ?-met FILE|none? ?-rules 0|1? ?-check 1? ?-spec FILE? ?-git DIR?
 #
 # For every row of the ledger: the values its bench wrote (results files under -build, one
 # "<quantity> <condition> <value>" line each), at the row's three corners (typical and two
@@ -18,11 +19,19 @@
 # or NOT MEASURED: a met row may not silently become unmeasured) is MISSED and fails the run; a
 # row not recorded stands in the unmet list only. A row MET and not recorded is named ("newly met":
 # record it in the same change, so that a later miss fails).
-# Exit: 0 printed; 1 when a row met on main is missed, and with -release 1 while the unmet list
-# holds a row ("release: REFUSED"); 2 on a malformed ledger or record, or bad arguments.
+# -rules 0|1 (default 1 with the project's ledger, 0 with another -ledger): first hold every limit
+# to the specification (limit_violations: the limit rule; the brief's figure and the table of
+# docs/spec.md section 13 (-spec, default the project's); the figures each row was first committed
+# with, from the git history of spec/ledger.tcl in -git DIR, default the project). Each finding is
+# a "ledger: FAIL: limit: <row>: ..." line and fails the run; a history that cannot be read is one.
+# -check 1: those checks only, no report.
+# Exit: 0 printed; 1 when a row met on main is missed, a limit is not the specification's, and with
+# -release 1 while the unmet list holds a row ("release: REFUSED"); 2 on a malformed ledger or
+# record, or bad arguments.
 #
-# Sourceable (namespace ::ledger): load, load_met, validate, rule_violations, fill, report,
-# met_check, record_lines, quantities, foreign_fails, incomplete (for the tests of the benches), ucb95.
+# Sourceable (namespace ::ledger): load, load_met, validate, rule_violations, spec_violations,
+# history_violations, limit_violations, figure, brief_figure, committed, fill, report, met_check,
+# record_lines, quantities, foreign_fails, incomplete (for the tests of the benches), ucb95.
 
 source [file join [file dirname [info script]] checker.tcl]
 namespace eval ::ledger {
@@ -220,6 +229,210 @@ proc ::ledger::rule_violations {rows {specmd ""}} {
         if {[string trim [dict get $rev reason]] eq ""} { lappend bad "$id: revision without a reason" }
     }
     return $bad
+}
+
+# ---------------------------------------------------------------- the specification's figures
+# A limit is the specification's figure: a brief row's is read from the brief's own words (its
+# `brief` field, held verbatim by tests/ledger.test), every row's is written in the table of
+# docs/spec.md section 13, and each row's figures are the ones it was first committed with. A
+# number moved in the ledger (its first figure and its limit together, with or without a datasheet)
+# is a revision whether or not one is written, and fails here unless it is one that follows the rule.
+
+# The units a figure is written in: the SI value of one unit.
+namespace eval ::ledger {
+    variable units {{} 1 V 1 Vpp 1 mV 1e-3 LSB 1 dB 1 GS/s 1e9 GHz 1e9 mW 1e-3 mm^2 1e-6
+                    um^2 1e-12 fF 1e-15 ps 1e-12 uA 1e-6}
+    variable numre {[-+]?(?:[0-9]+\.?[0-9]*|\.[0-9]+)(?:[eE][-+]?[0-9]+)?}
+}
+proc ::ledger::si {x u what} {
+    variable units
+    if {![string is double -strict $x]} { error "$what: '$x' is not a number" }
+    if {![dict exists $units $u]} { error "$what: unknown unit '$u' (known: [lsort [dict keys $units]])" }
+    return [expr {double($x) * [dict get $units $u]}]
+}
+
+# A figure as docs/spec.md section 13 writes it, as {min max} in SI units:
+#   "<= X unit" (a maximum), ">= X unit" (a minimum), "A .. B unit", "+-X unit", "= X unit".
+proc ::ledger::figure {text} {
+    variable numre
+    set t [string trim $text]
+    set w "figure '$text'"
+    if {[regexp "^(<=|>=|=|\\+-) *($numre) *(\\S*)\$" $t -> op x u]} {
+        set v [si $x $u $w]
+        switch -- $op {
+            <= { return [list - $v] }
+            >= { return [list $v -] }
+            =  { return [list $v $v] }
+            +- { return [list [expr {-$v}] $v] }
+        }
+    }
+    if {[regexp "^($numre) *\\.\\. *($numre) *(\\S*)\$" $t -> a b u]} { return [list [si $a $u $w] [si $b $u $w]] }
+    error "$w does not read as a limit (<= X unit, >= X unit, A .. B unit, +-X unit, = X unit)"
+}
+
+# The brief's figure, from its own words, as {min max} in SI units:
+#   "< X unit", "<= X unit", "no ... above X unit": a maximum; ">= X unit", and a rate without a
+#   sign ("X GS/s ..."): a minimum; "within X unit": +-X; "A unit +-D unit": A-D .. A+D;
+#   "X Vpp ... (LSB Y mV)": the full scale, X +- LSB/2 (docs/spec.md section 13: the gain error
+#   the INL line allows).
+proc ::ledger::brief_figure {text} {
+    variable numre
+    set n $numre
+    set w "the brief's figure '$text'"
+    if {[regexp "^($n) (Vpp) .*\\(LSB ($n) (\\S+)\\)\$" $text -> x u l lu]} {
+        set x [si $x $u $w]; set h [expr {[si $l $lu $w] / 2.0}]
+        return [list [expr {$x - $h}] [expr {$x + $h}]]
+    }
+    if {[regexp "^<=? ($n) (\\S+)\$" $text -> x u]}              { return [list - [si $x $u $w]] }
+    if {[regexp "^no \\S+ above ($n) (\\S+)( |\$)" $text -> x u]} { return [list - [si $x $u $w]] }
+    if {[regexp "^>= ($n) (\\S+)( |\$)" $text -> x u]}          { return [list [si $x $u $w] -] }
+    if {[regexp "^($n) (GS/s)( |\$)" $text -> x u]}             { return [list [si $x $u $w] -] }
+    if {[regexp "^within ($n) (\\S+)( |\$)" $text -> x u]}      { set v [si $x $u $w]; return [list [expr {-$v}] $v] }
+    if {[regexp "^($n) (\\S+) \\+-($n) (\\S+)\$" $text -> x u d du]} {
+        set x [si $x $u $w]; set d [si $d $du $w]
+        return [list [expr {$x - $d}] [expr {$x + $d}]]
+    }
+    error "$w does not read as a limit"
+}
+
+# Two limits {min max} the same: the same open sides, the numbers equal to 1e-9.
+proc ::ledger::same_limit {a b} {
+    foreach x $a y $b {
+        if {($x eq "-") != ($y eq "-")} { return 0 }
+        if {$x eq "-"} continue
+        if {![string is double -strict $x] || ![string is double -strict $y]} { return 0 }
+        if {abs($x - $y) > 1e-9 * max(abs($x), abs($y))} { return 0 }
+    }
+    return [expr {[llength $a] == 2 && [llength $b] == 2}]
+}
+
+# A limit {min max} as a message prints it (6 digits).
+proc ::ledger::limit_text {l} { lmap x $l { expr {[string is double -strict $x] ? [format %.6g $x] : $x} } }
+
+# The table of docs/spec.md section 13 (sec13: its text): id -> {figure limit section}, one line
+# "| `id` | figure as first written | limit in force | section | reason |" per row; a row with
+# more than one line maps to "dup".
+proc ::ledger::spec_table {sec13} {
+    set out [dict create]
+    foreach l [split $sec13 \n] {
+        if {![regexp {^\| *`([a-z0-9_]+)` *\|([^|]*)\|([^|]*)\|([^|]*)\|} $l -> id f lim s]} continue
+        if {[dict exists $out $id]} { dict set out $id {dup} ; continue }
+        dict set out $id [list [string trim $f] [string trim $lim] [string trim $s]]
+    }
+    return $out
+}
+
+# Rows whose figures are not the specification's: first against the brief's words (brief rows)
+# and against the table of docs/spec.md section 13 (every row), the limit in force against the
+# table, the table's section against the row's; a table line naming no row.
+proc ::ledger::spec_violations {rows {specmd ""}} {
+    variable top
+    if {$specmd eq ""} { set specmd [file join $top docs spec.md] }
+    set secs [spec_sections [slurp $specmd]]
+    if {![dict exists $secs 13]} { return [list "docs/spec.md has no section 13 (the table of every row's figure)"] }
+    set tab [spec_table [dict get $secs 13]]
+    if {![dict size $tab]} { return [list "docs/spec.md section 13 has no table of the rows' figures (| `id` | figure | limit in force | section | reason |)"] }
+    set bad {}; set ids {}
+    foreach r $rows {
+        set id [dict get $r id]; lappend ids $id
+        set first [dict get $r first]; set lim [dict get $r limit]
+        if {[dict get $r from] eq "brief"} {
+            if {[catch {brief_figure [dict get $r brief]} b]} {
+                lappend bad "$id: $b"
+            } elseif {![same_limit $first $b]} {
+                lappend bad "$id: first {$first} is not the brief's figure '[dict get $r brief]' {[limit_text $b]}: a changed limit is a revision"
+            }
+        }
+        if {![dict exists $tab $id]} { lappend bad "$id: no line in the table of docs/spec.md section 13"; continue }
+        if {[dict get $tab $id] eq "dup"} { lappend bad "$id: more than one line in the table of docs/spec.md section 13"; continue }
+        lassign [dict get $tab $id] ft lt st
+        foreach {what txt val} [list "first" $ft $first "limit" $lt $lim] {
+            if {[catch {figure $txt} v]} { lappend bad "$id: docs/spec.md section 13: $v"; continue }
+            if {![same_limit $val $v]} {
+                lappend bad "$id: $what {$val} is not docs/spec.md's figure '$txt' {[limit_text $v]}: a changed limit is a revision"
+            }
+        }
+        set fs [expr {[dict get $r from] eq "brief" ? "brief" : [lindex [dict get $r from] 1]}]
+        if {$st ne $fs} { lappend bad "$id: docs/spec.md section 13 gives its line to '$st', the ledger to '$fs'" }
+    }
+    foreach id [dict keys $tab] { if {$id ni $ids} { lappend bad "$id: docs/spec.md section 13 has a line for it, the ledger no row" } }
+    return $bad
+}
+
+# The committed versions of `path` in the git repository at `dir`, oldest first: {commit text}
+# each. An error when the history cannot be read (no git, no repository, a git error) or holds
+# no version: a check that cannot read it must fail, not pass on an empty history.
+proc ::ledger::committed {dir path} {
+    set dir [file normalize $dir]
+    if {[catch {exec git -C $dir rev-parse --show-toplevel 2>@1} gtop opts]} {
+        if {[lindex [dict get $opts -errorcode] 0] eq "POSIX"} { error "git is not on PATH" }
+        error "'$dir' is not a git repository: [string trim $gtop]"
+    }
+    # a tree without its history inside another repository must not read that one's history
+    if {[file normalize $gtop] ne $dir} { error "'$dir' is not the top of a git repository (git answers for '$gtop')" }
+    if {[catch {exec git -C $dir log --reverse --format=%H -- $path 2>@1} revs]} {
+        error "git log of $path in '$dir' failed: [string trim $revs]"
+    }
+    if {![llength $revs]} { error "no committed version of $path in '$dir'" }
+    set out {}
+    foreach c $revs {
+        if {[catch {exec git -C $dir show $c:$path 2>@1} t]} {
+            if {[string match "*does not exist in*" $t] || [string match "*exists on disk, but not in*" $t]} continue
+            error "git show $c:$path in '$dir' failed: [string trim $t]"
+        }
+        lappend out [list $c $t]
+    }
+    return $out
+}
+
+# Rows whose figures moved since they were committed: a first figure that is not the one the row
+# was first committed with; a limit that has taken more than one value besides its first over the
+# committed versions and now (a limit changes once). dir: the repository holding spec/ledger.tcl's
+# history (default: the project). An unreadable history is a violation.
+proc ::ledger::history_violations {rows {dir ""}} {
+    variable top
+    if {$dir eq ""} { set dir $top }
+    if {[catch {committed $dir spec/ledger.tcl} vers]} {
+        return [list "the history of spec/ledger.tcl cannot be read ($vers): the figures the rows were committed with cannot be compared"]
+    }
+    set orig [dict create]; set lims [dict create]
+    foreach v $vers {
+        lassign $v c t
+        set i [interp create -safe]
+        set rc [catch {$i eval $t; $i eval {set ::matchgrid::ledger::rows}} old]
+        interp delete $i
+        if {$rc} { return [list "spec/ledger.tcl of commit [string range $c 0 9] does not read: $old"] }
+        foreach r $old {
+            if {[catch {dict get $r id} id] || ![dict exists $r first] || ![dict exists $r limit]} continue
+            if {![dict exists $orig $id]} { dict set orig $id [list [dict get $r first] [string range $c 0 9]] }
+            dict lappend lims $id [dict get $r limit]
+        }
+    }
+    set bad {}
+    foreach r $rows {
+        set id [dict get $r id]
+        if {![dict exists $orig $id]} continue
+        lassign [dict get $orig $id] f0 c0
+        if {![same_limit [dict get $r first] $f0]} {
+            lappend bad "$id: first {[dict get $r first]} is not the figure the row was committed with {$f0} (commit $c0): a first figure never changes"
+        }
+        set seen {}
+        foreach l [concat [dict get $lims $id] [list [dict get $r limit]]] {
+            if {[same_limit $l $f0]} continue
+            set new 1
+            foreach s $seen { if {[same_limit $s $l]} { set new 0 } }
+            if {$new} { lappend seen $l }
+        }
+        if {[llength $seen] > 1} {
+            lappend bad "$id: its limit has taken [llength $seen] values besides its first figure {$f0}: [join [lmap s $seen {list $s}] {, }]; a limit changes once"
+        }
+    }
+    return $bad
+}
+
+# Every check of the ledger's limits: the schema's rule, the specification's figures, the history.
+proc ::ledger::limit_violations {rows {specmd ""} {dir ""}} {
+    concat [rule_violations $rows $specmd] [spec_violations $rows $specmd] [history_violations $rows $dir]
 }
 
 # ---------------------------------------------------------------- results
@@ -509,12 +722,26 @@ proc ::ledger::incomplete {rc out dir limits tags} {
 # ---------------------------------------------------------------- command line
 proc ::ledger::main {argv} {
     variable top
-    array set o [list -build [file join $top build] -ledger "" -since "" -release 0 -out "" -met ""]
+    array set o [list -build [file join $top build] -ledger "" -since "" -release 0 -out "" -met "" -rules "" -check 0 -spec "" -git ""]
     foreach {k v} $argv {
         if {![info exists o($k)]} { puts stderr "ledger: unknown option '$k'"; return 2 }
         set o($k) $v
     }
     if {[catch {load $o(-ledger)} rows]} { puts "ledger: ERROR $rows"; return 2 }
+    if {$o(-check)} { set o(-rules) 1 }
+    if {$o(-rules) eq ""} { set o(-rules) [expr {$o(-ledger) eq ""}] }
+    set rfail 0
+    if {$o(-rules)} {
+        if {[catch {limit_violations $rows $o(-spec) $o(-git)} bad]} { puts "ledger: ERROR the limits cannot be checked: $bad"; return 2 }
+        foreach b $bad { puts "ledger: FAIL: limit: $b" }
+        if {[llength $bad]} {
+            puts "ledger: FAIL: [llength $bad] finding(s): a limit that is not the specification's figure or breaks the limit rule (docs/spec.md section 13)"
+            set rfail 1
+        } else {
+            puts "ledger: the limits of [llength $rows] rows are the specification's figures and follow the limit rule"
+        }
+        if {$o(-check)} { return $rfail }
+    }
     if {$o(-met) eq ""} { set o(-met) [expr {$o(-ledger) eq "" ? [file join $top spec met_rows.txt] : "none"}] }
     set met none
     if {$o(-met) ne "none" && [catch {load_met $o(-met) $rows} met]} { puts "ledger: ERROR $met"; return 2 }
@@ -542,7 +769,7 @@ proc ::ledger::main {argv} {
         }
         puts "release: every row of the ledger is MET"
     }
-    return $fail
+    return [expr {$fail || $rfail}]
 }
 
 if {[info exists ::argv0] && [file normalize $::argv0] eq [file normalize [info script]]} {

@@ -9,7 +9,9 @@
 #   line      what is measured, in a designer's words
 #   brief     the brief's figure verbatim, or "derived"
 #   from      where the line comes from: "brief" or "docs/spec.md <section>"
-#   first     {min max} the limit as first written (SI units; - for an open side)
+#   first     {min max} the limit as first written (SI units; - for an open side): the brief's
+#             figure for a brief row, and for every row the figure of docs/spec.md section 13's
+#             table and the one the row was first committed with (flow/ledger.tcl holds all three)
 #   limit     {min max} the limit in force. It differs from `first` only through `revision`.
 #   revision  {} or one dict {section "<docs/spec.md heading>" factor F reason "..."}: the limit
 #             changes once, by a factor of 2 at most, for the reason written in that section

@@ -113,6 +113,158 @@ test ledger-2.4 {negative control: a second revision, a revision that opens a si
     list [regexp {npn_vce: revision must be} $two] [regexp {opens or closes the max side} $open] [regexp {latch_tau: its line comes from docs/spec.md section 99} $gone]
 } -result {1 1 1}
 
+# ---------------------------------------------------------------- the specification's figures (issue 38)
+# A row's first figure and limit are the specification's: the brief's own words for a brief row,
+# the table of docs/spec.md section 13 for every row, and the figure the row was first committed
+# with (git history). Moving a number in the ledger, with or without the table, fails.
+# the rows with each finite `side` (0 min, 1 max) of first and limit multiplied by f (a zero side
+# moved by one display unit instead), and the ids so moved
+proc moved {rows side f} {
+    set ids {}
+    set out [lmap r $rows {
+        set x [lindex [dict get $r first] $side]
+        if {$x ne "-"} {
+            set r0 $r
+            foreach k {first limit} {
+                set x [lindex [dict get $r0 $k] $side]
+                dict set r $k [lreplace [dict get $r0 $k] $side $side [expr {$x == 0 ? [dict get $r scale] : $x * $f}]]
+            }
+            # a window must stay a window: a min moved past its max is moved the other way
+            lassign [dict get $r first] mn mx
+            if {$mn ne "-" && $mx ne "-" && $mn > $mx} {
+                foreach k {first limit} {
+                    set x [lindex [dict get $r0 $k] $side]
+                    dict set r $k [lreplace [dict get $r0 $k] $side $side [expr {$x == 0 ? -[dict get $r scale] : $x / $f}]]
+                }
+            }
+            lappend ids [dict get $r id]
+        }
+        set r
+    }]
+    list $out $ids
+}
+# the ids named by messages matching `glob` (first word before ':')
+proc named {msgs glob} { lsort -unique [lmap m [lsearch -all -inline -glob $msgs $glob] { lindex [split $m :] 0 }] }
+proc git_q {dir args} { exec git -C $dir -c user.name=matchgrid -c user.email=ci@matchgrid.invalid -c commit.gpgsign=false {*}$args 2>@1 }
+
+test ledger-2.5 {the project's ledger: every row's figures are the specification's (brief, docs/spec.md section 13's table, the committed figures); flow/ledger.tcl -check 1 says so and exits 0} -body {
+    lassign [run tclsh $TOP/flow/ledger.tcl -check 1] rc txt
+    list [ledger::spec_violations $ROWS] [ledger::history_violations $ROWS] $rc \
+        [regexp -line "^ledger: the limits of [llength $ROWS] rows are the specification's figures and follow the limit rule\$" $txt]
+} -result {{} {} 0 1}
+
+test ledger-2.6 {the figure notation of docs/spec.md section 13, in SI units; an unknown unit, a figure without a relation, a word for a number: errors} -body {
+    set got {}
+    foreach {t want} {
+        "<= 50 mW" {- 50e-3}  ">= 10 ps" {10e-12 -}  "150 .. 200 ps" {150e-12 200e-12}  "+-0.5 LSB" {-0.5 0.5}
+        "= 1" {1 1}  "= 0" {0 0}  "<= 1e-6" {- 1e-6}  "-1 .. 1 dB" {-1 1}  "<= 0.15 mm^2" {- 0.15e-6}
+        ">= 1.25 GS/s" {1.25e9 -}  "<= 1500 um^2" {- 1500e-12}  "150 .. 280 uA" {150e-6 280e-6}  "<= 150 fF" {- 150e-15}
+    } { lappend got [ledger::same_limit [ledger::figure $t] $want] }
+    foreach t {"<= 5 kV" "about 5 mV" "<= five mV" "5 .. mV" ""} { lappend got [catch {ledger::figure $t}] }
+    set got
+} -result {1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1}
+
+test ledger-2.7 {the brief's figures read from its words (ledger-1.2 holds them verbatim): < and <= a maximum, a rate a minimum, within and +- a window, the full scale +-1/2 LSB; a wording that does not read is an error} -body {
+    set want {full_scale {0.775 0.825} rate {5e9 -} rate_channel {1.25e9 -} offset_sigma {- 5e-3} dnl {-0.5 0.5}
+              inl {-0.5 0.5} power_total {- 50e-3} area {- 0.15e-6} npn_vce {- 1.5} ctle_gain {-1 1} ctle_peaking {6 -} ctle_offset {- 3e-3}}
+    set got {}
+    foreach r $ROWS {
+        if {[dict get $r from] ne "brief"} continue
+        lappend got [dict get $r id] [ledger::same_limit [ledger::brief_figure [dict get $r brief]] [dict get $want [dict get $r id]]]
+    }
+    list [expr {[llength $got] == 2 * [dict size $want]}] [lsort -unique [lmap {a b} $got {set b}]] \
+        [catch {ledger::brief_figure "about 50 mW"}] [catch {ledger::brief_figure "< 50 kW"}]
+} -result {1 1 1 1}
+
+test ledger-2.8 {negative control, every row: its first figure and limit moved together (x1.25 and x0.8, each side it has; a zero side by one unit) are named against docs/spec.md (and the brief for a brief row); the limit rule alone passes them} -body {
+    set out {}
+    foreach side {0 1} {
+        foreach f {1.25 0.8} {
+            lassign [moved $ROWS $side $f] rows ids
+            set v [ledger::spec_violations $rows]
+            set brief [lmap r $ROWS { expr {[dict get $r from] eq "brief" && [dict get $r id] in $ids ? [dict get $r id] : [continue]} }]
+            lappend out [expr {[llength $ids] > 0}] [expr {[named $v "*: first * is not docs/spec.md's figure *"] eq [lsort $ids]}] \
+                [expr {[named $v "*: limit * is not docs/spec.md's figure *"] eq [lsort $ids]}] \
+                [expr {[named $v "*: first * is not the brief's figure *"] eq [lsort $brief]}] [ledger::rule_violations $rows]
+        }
+    }
+    set out
+} -result {1 1 1 1 {} 1 1 1 1 {} 1 1 1 1 {} 1 1 1 1 {}}
+
+test ledger-2.9 {a number moved in the ledger and in docs/spec.md's table together is named by the history (the figure the row was committed with); a brief row still by the brief} -body {
+    set md [ledger::slurp $TOP/docs/spec.md]
+    set md [string map {"| `mux_setup` | >= 10 ps | >= 10 ps |" "| `mux_setup` | >= 5 ps | >= 5 ps |" "| `power_total` | <= 50 mW | <= 50 mW |" "| `power_total` | <= 60 mW | <= 60 mW |"} $md]
+    spit $W/spec_moved.md $md
+    set rows [changed [changed $ROWS mux_setup first {5e-12 -} limit {5e-12 -}] power_total first {- 60e-3} limit {- 60e-3}]
+    set s [ledger::spec_violations $rows $W/spec_moved.md]
+    set h [ledger::history_violations $rows]
+    list [named $s *] [lsearch -all -inline -glob $s "power_total: first * is not the brief's figure '< 50 mW' {- 0.05}*"] [named $h "*is not the figure the row was committed with*"]
+} -match glob -result {power_total {{power_total: first {- 60e-3} is not the brief's figure '< 50 mW' {- 0.05}: a changed limit is a revision}} {mux_setup power_total}}
+
+test ledger-2.10 {the table itself: a row without a line, a line twice, a line naming no row, another section, a figure that does not read, no table at all} -body {
+    set md [ledger::slurp $TOP/docs/spec.md]
+    set cases [list \
+        [regsub -line {^\| `hold_cap` .*$} $md ""] \
+        [regsub -line {^(\| `hold_cap` .*)$} $md "\\1\n\\1"] \
+        "$md| `no_such_row` | <= 1 ps | <= 1 ps | 13 | none |\n" \
+        [string map {"| `latch_tau` | <= 27 ps | <= 27 ps | 5 |" "| `latch_tau` | <= 27 ps | <= 27 ps | 12 |"} $md] \
+        [string map {"| `latch_tau` | <= 27 ps | <= 27 ps | 5 |" "| `latch_tau` | about 27 ps | <= 27 ps | 5 |"} $md] \
+        [regsub -all -line {^\| `[a-z0-9_]+` \|.*$} $md ""]]
+    set out {}
+    set k 0
+    foreach c $cases {
+        spit $W/spec_t[incr k].md $c
+        lappend out [ledger::spec_violations $ROWS $W/spec_t$k.md]
+    }
+    join [lmap v $out { list [llength $v] [lindex $v 0] }] \n
+} -result {1 {hold_cap: no line in the table of docs/spec.md section 13}
+1 {hold_cap: more than one line in the table of docs/spec.md section 13}
+1 {no_such_row: docs/spec.md section 13 has a line for it, the ledger no row}
+1 {latch_tau: docs/spec.md section 13 gives its line to '12', the ledger to '5'}
+1 {latch_tau: docs/spec.md section 13: figure 'about 27 ps' does not read as a limit (<= X unit, >= X unit, A .. B unit, +-X unit, = X unit)}
+1 {docs/spec.md section 13 has no table of the rows' figures (| `id` | figure | limit in force | section | reason |)}}
+
+test ledger-2.10b {the table's findings name the row and say what is wrong} -body {
+    set md [ledger::slurp $TOP/docs/spec.md]
+    spit $W/spec_t7.md [string map {"| `latch_tau` | <= 27 ps | <= 27 ps | 5 |" "| `latch_tau` | about 27 ps | <= 27 ps | 12 |"} [regsub -line {^\| `hold_cap` .*$} $md ""]]
+    join [ledger::spec_violations $ROWS $W/spec_t7.md] \n
+} -result "hold_cap: no line in the table of docs/spec.md section 13
+latch_tau: docs/spec.md section 13: figure 'about 27 ps' does not read as a limit (<= X unit, >= X unit, A .. B unit, +-X unit, = X unit)
+latch_tau: docs/spec.md section 13 gives its line to '12', the ledger to '5'"
+
+test ledger-2.11 {a history that cannot be read is a finding, naming why: a tree that is not the top of a repository (inside another one), git not on PATH, spec/ledger.tcl never committed} -body {
+    file delete -force $W/norepo $W/empty_repo
+    file mkdir $W/norepo $W/empty_repo
+    set a [ledger::history_violations $ROWS $W/norepo]
+    set path $env(PATH); set env(PATH) $W/norepo
+    set b [ledger::history_violations $ROWS]
+    set env(PATH) $path
+    git_q $W/empty_repo init -q
+    spit $W/empty_repo/README "no ledger here\n"
+    git_q $W/empty_repo add README
+    git_q $W/empty_repo commit -q -m "a file, not the ledger"
+    set c [ledger::history_violations $ROWS $W/empty_repo]
+    list [llength $a] [regexp {^the history of spec/ledger.tcl cannot be read \('.*/norepo' is not the top of a git repository \(git answers for '.*'\)\): the figures} [lindex $a 0]] \
+        [lindex $b 0] [regexp {no committed version of spec/ledger.tcl} [lindex $c 0]]
+} -result {1 1 {the history of spec/ledger.tcl cannot be read (git is not on PATH): the figures the rows were committed with cannot be compared} 1}
+
+test ledger-2.12 {a limit changes once: a second revision over the committed history is a finding; one revision is not} -body {
+    set d $W/hist_repo
+    file delete -force $d
+    file mkdir $d/spec
+    git_q $d init -q
+    file copy $TOP/spec/ledger.tcl $d/spec/ledger.tcl
+    git_q $d add spec/ledger.tcl
+    git_q $d commit -q -m "the committed ledger"
+    set once [ledger::history_violations $ROWS $d]
+    # commit a ledger in which comparator_power's limit is 0.70 mW, then hold today's 0.60 mW against it
+    set t [ledger::slurp $TOP/spec/ledger.tcl]
+    spit $d/spec/ledger.tcl [string map {"first {- 0.83e-3} limit {- 0.60e-3}" "first {- 0.83e-3} limit {- 0.70e-3}"} $t]
+    git_q $d commit -q -a -m "a first revision"
+    set twice [ledger::history_violations $ROWS $d]
+    list $once $twice
+} -result {{} {{comparator_power: its limit has taken 2 values besides its first figure {- 0.83e-3}: {- 0.60e-3}, {- 0.70e-3}; a limit changes once}}}
+
 # ---------------------------------------------------------------- judging: every kind of case
 test ledger-3.1 {a value exactly at a maximum or a minimum meets it (limits are inclusive)} -body {
     list [status at_max] [status at_min]
@@ -347,5 +499,83 @@ test ledger-6.11 {a row leaves the record of met rows only with its reason: ever
     foreach id [lsort -unique $ever] { if {$id ni $now && "`$id`" ni $given} { lappend bad $id } }
     set bad
 } -result {}
+
+# ---------------------------------------------------------------- case c-brief-limits (issue 38)
+# tests/fixtures/c-brief-limits/README.md (the shared copy, byte for byte, when it is beside the
+# project): numbered cases, each a copy of the project with named lines changed. The copy is a
+# clone of the project (its history) with the working tree's files over it, then the edits; its
+# own ledger is run there, with -check 1 and as `make ledger` runs it (-met none: only the limits
+# decide). A case with edits must fail naming its row; the control must pass.
+set CBL_FIX [file join $TOP tests fixtures c-brief-limits README.md]
+set CBL_SHARED [file join $TOP .. shared cases c-brief-limits README.md]
+# {n id edits} per numbered case; edits {file old new} (file "" : the row's lines in spec/ledger.tcl)
+proc cbl_cases {readme} {
+    set items {}; set cur ""
+    foreach l [split [ledger::slurp $readme] \n] {
+        if {[regexp {^(\d+)\. (.*)$} $l -> n t]} { if {$cur ne ""} { lappend items $cur }; set cur [list $n $t]; continue }
+        if {$cur ne "" && [regexp {^\s+(\S.*)$} $l -> t]} { lset cur 1 "[lindex $cur 1] $t"; continue }
+        if {$cur ne ""} { lappend items $cur; set cur "" }
+    }
+    if {$cur ne ""} { lappend items $cur }
+    lmap it $items {
+        lassign $it n t
+        set id [expr {[regexp {`([a-z0-9_]+)`} $t -> x] ? $x : ""}]
+        set edits {}
+        foreach {- f a b} [regexp -all -inline {(?:in (\S+) )?`([^`]+)` -> `([^`]+)`} $t] { lappend edits [list $f $a $b] }
+        list $n $id $edits
+    }
+}
+# a copy of the project at `d` with `edits` made; an error when an edit finds nothing to change
+proc cbl_copy {d id edits} {
+    file delete -force $d
+    exec git clone -q --no-checkout $::TOP $d 2>@1
+    foreach f [exec git -C $::TOP ls-files] {
+        if {![file isfile $::TOP/$f]} continue
+        file mkdir [file dirname $d/$f]
+        file copy -force $::TOP/$f $d/$f
+    }
+    foreach e $edits {
+        lassign $e f a b
+        if {$f eq ""} {
+            set t [ledger::slurp $d/spec/ledger.tcl]
+            set i [string first "\{id $id " $t]
+            if {$i < 0} { error "no row $id in spec/ledger.tcl" }
+            set j [string first "\{id " $t [expr {$i + 1}]]
+            if {$j < 0} { set j [string length $t] }
+            set row [string range $t $i [expr {$j - 1}]]
+            if {[string first $a $row] < 0} { error "'$a' is not in row $id" }
+            spit $d/spec/ledger.tcl "[string range $t 0 [expr {$i - 1}]][string map [list $a $b] $row][string range $t $j end]"
+        } else {
+            set t [ledger::slurp $d/$f]
+            if {[string first $a $t] < 0} { error "'$a' is not in $f" }
+            spit $d/$f [string map [list $a $b] $t]
+        }
+    }
+}
+set CBL [cbl_cases $CBL_FIX]
+if {[file exists $CBL_SHARED]} { set CBL [cbl_cases $CBL_SHARED] }
+
+test ledger-7.0 {case c-brief-limits: the fixture is the case's README (the shared copy byte for byte when it is there); five cases with edits, each naming its row, and one control} -body {
+    set same [expr {[file exists $CBL_SHARED] ? [ledger::slurp $CBL_SHARED] eq [ledger::slurp $CBL_FIX] : 1}]
+    list $same [lmap c [cbl_cases $CBL_FIX] { list [lindex $c 0] [lindex $c 1] [llength [lindex $c 2]] }]
+} -result {1 {{1 power_total 1} {2 area 1} {3 rate 1} {4 full_scale 1} {5 mux_setup 2} {6 {} 0}}}
+
+file mkdir $W/cbl_empty
+foreach c $CBL {
+    lassign $c n id edits
+    set what [expr {[llength $edits] ? "$id changed ([llength $edits] edit(s)): fails naming $id" : "the copy unchanged: passes"}]
+    test ledger-7.$n "case c-brief-limits $n: $what, in the copy's own ledger (-check 1, and as make ledger runs it)" -body {
+        set d $W/cbl$n
+        cbl_copy $d $id $edits
+        lassign [run tclsh $d/flow/ledger.tcl -check 1] rc1 t1
+        lassign [run tclsh $d/flow/ledger.tcl -met none -build $W/cbl_empty] rc2 t2
+        if {[llength $edits]} {
+            list $rc1 $rc2 [regexp -line "^ledger: FAIL: limit: $id: first \\{\[^\}\]*\\} is not " $t1] [regexp -line "^ledger: FAIL: limit: $id: " $t2] \
+                [regexp -line {^ledger: FAIL: \d+ finding} $t2] [lsort -unique [regexp -all -inline -line {^ledger: FAIL: limit: [a-z0-9_]+} $t1]]
+        } else {
+            list $rc1 $rc2 [regexp -line {^ledger: the limits of \d+ rows are the specification's} $t1] [regexp -line {^ledger: FAIL} $t2]
+        }
+    } -result [expr {[llength $edits] ? [list 1 1 1 1 1 [list "ledger: FAIL: limit: $id"]] : {0 0 1 0}}]
+}
 
 cleanupTests

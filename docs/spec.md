@@ -289,9 +289,11 @@ rows of a 15-slice array). The brief's lines are unchanged.
 `spec/ledger.tcl` holds one row per line of the brief's table (its figure verbatim) and one per
 derived line that this document added; the datasheets (`cells/*/bench/*.limits`,
 `cells/*/cace/*.yaml`) carry the same limits (tests/datasheets.test compares them), and every row
-is held to the limit rule (tests/ledger.test): a limit changes once, for a reason written in a
-numbered section here that names the row, by a factor of 2 at most; the brief's figure stays
-printed beside it. One limit has been revised: `comparator_power` (section 12).
+is held to the limit rule (flow/ledger.tcl, run by `make ledger` and tests/ledger.test): a limit
+changes once, for a reason written in a numbered section here that names the row, by a factor of 2
+at most; the brief's figure stays printed beside it. The numbers themselves are held to the
+specification (the table at the end of this section). One limit has been revised:
+`comparator_power` (section 12).
 
 How a row is judged (`flow/ledger.tcl`): every value its bench wrote at the row's corners, typical
 (tt/typ, 27 C, nominal supplies) and the two extremes `speed_worst` (ss/wcs, 85 C, both supplies
@@ -311,48 +313,62 @@ record's git history and fails on a row removed without one).
 
 Rows given up (once recorded as met, removed from spec/met_rows.txt): none.
 
-Rows with their reason (section of this document; where a line's number first appears):
-- Brief: `full_scale` (0.8 Vpp; limit +-1/2 LSB = +-25 mV, the gain error the INL line would
-  allow), `rate`, `rate_channel`, `offset_sigma`, `dnl`, `inl`, `power_total`, `area`, `npn_vce`
-  (from the brief's device text: no Vce above 1.5 V at the fast corner and high supply),
-  `ctle_gain`, `ctle_peaking`, `ctle_offset`. The converter, the channel, the comparator array and
-  the CTLE are not built yet: their rows are NOT MEASURED until they are.
-- Section 1: `hold_cap` (150 fF per hold node).
-- Section 3: `switch_settle` (LSB/8 = 6.25 mV per side at the end of the track window).
-- Section 5: `latch_tau` (27 ps), `p_meta` (1e-6 per decision), `latch_decision` (a +-1 mV
-  input decides inside the 400 ps evaluate phase, the T of the metastability estimate), `encoder_bubble` (a single
-  bubble moves the code by at most 1 LSB), `encoder_codes` (no wrong code for a valid input).
-- Section 6: `ladder_tap_err` (0.1 LSB with the base currents).
-- Section 10: `ladder_settle` (kickback settled within one channel period, 800 ps).
-- Section 11: `pulse_order`, `pulse_gap` (5 ps), `pulse_window` (150-200 ps), `channel_skew`
-  (5 ps), `np_skew` (40 ps), `encoder_settle` (600 ps), `encoder_istatic` (750 uA).
-- Section 12: `preamp_f3db` (1.8 GHz: a full-scale step settles in the 360 ps window),
-  `resolve_time` (2 LSB, 1/2 LSB and 1/4 LSB within the 400 ps evaluate phase), `memory` (0.5 mV).
-- This section:
-  - `comparator_power`: first 0.83 mW per slice = 50 mW / 60 slices, the share at which the
-    comparators alone would take the whole budget; revised in section 12 (the budget table) to
-    0.60 mW (cells/comparator/bench/comparator.limits).
-  - `comparator_area` (section 12): 1,500 um^2 per slice, pitch x width with its share of the end
-    rows of a 15-slice array (cells/comparator/bench/array.tcl measures it on the drawn array).
-  - `comparator_power_clock`: 0.2 mW per slice of clock load, 12 mW for 60 slices, the
-    digital/clock/S&H share of section 1's budget.
-  - `comparator_offset_sys`: +-0.5 mV (1 % of an LSB) of systematic threshold at the middle tap,
-    per corner without mismatch: a layout asymmetry shows here (issue 15: 0.19 fF of clock
-    coupling difference on ON/OP gave 3.9 mV).
-  - `comparator_offset_tap`: +-1.5 mV at an extreme tap (vr = 0.35 V): the preamp's base currents
-    through the 0.5 kohm tap resistance and the low common mode of one pair there.
-  - `comparator_tap_pair`: +-2 mV for the comparator whose mirror partner of the differential
-    ladder shares both its taps (its base-current load included).
-  - `preamp_gain`: 2.5-5 (section 4: the latch's offset is referred to the input through it; above
-    5 the preamp saturates before the latch samples).
-  - `preamp_offset_sigma` (section 4): 4 mV for the preamp alone, its share of the 5 mV line
-    (quad4 gave 2.85 mV; the issue-15 slice uses two units per device, quad2 4.1 mV in section 4).
-  - `comparator_icc_vddh`: 150-280 uA from VDDH at the end of reset: the two tails and the bias
-    the slice is designed for (2 x 80 uA + 20 uA since issue 15; 2 x 100 + 25 uA before), plus
-    leakage; more is current the power rows did not budget, less a tail that has lost its headroom.
-  - `comparator_icc_vddl`: +-1 uA from VDDL while the output latch holds: the NOR latch draws
-    leakage only between decisions; more means it is held mid-way.
-  - `kick_residual`: LSB/20 = 2.5 mV of ladder-tap error left at the next decision by a
-    comparator's kickback (section 6: the tap must settle before the next decision).
-  - `mux_setup`, `mux_hold`: the output mux holds 10 ps of set-up and hold margin at the 5 GS/s
-    sampling point (the rate line at the output).
+Every row's figure, its reason and where it comes from. The figures are held to the ledger
+(`tclsh flow/ledger.tcl -check 1`, run by `make ledger` and tests/ledger.test): a row's first
+figure and its limit in force must be the ones written here, a brief row's first figure must also
+be the brief's own (read from its words: `<` and `<=` a maximum, a rate a minimum, `within X` and
+`+-X` a window, the full scale +-1/2 LSB), and each row's first figure must be the one it was first
+committed with (git history of spec/ledger.tcl; a history that cannot be read fails). A number
+moved in the ledger, here, or in both is a revision whether or not one is written, and it fails
+unless it follows the rule above. Limits are inclusive: the brief's `< 50 mW` is `<= 50 mW`.
+Notation: `<= X` a maximum, `>= X` a minimum, `A .. B` a window, `+-X` a window about 0, `= X`
+exactly X; section: `brief`, or the section of this document where the line's number first appears.
+The converter, the channel, the comparator array and the CTLE are not built yet: their rows are NOT
+MEASURED until they are.
+
+| row | figure as first written | limit in force | section | reason |
+|---|---|---|---|---|
+| `full_scale` | 0.775 .. 0.825 Vpp | 0.775 .. 0.825 Vpp | brief | 0.8 Vpp; +-1/2 LSB = +-25 mV, the gain error the INL line would allow |
+| `rate` | >= 5 GS/s | >= 5 GS/s | brief | 5 GS/s aggregate |
+| `rate_channel` | >= 1.25 GS/s | >= 1.25 GS/s | brief | 1.25 GS/s per channel |
+| `offset_sigma` | <= 5 mV | <= 5 mV | brief | comparator input offset sigma |
+| `dnl` | +-0.5 LSB | +-0.5 LSB | brief | within 0.5 LSB over corners and mismatch |
+| `inl` | +-0.5 LSB | +-0.5 LSB | brief | within 0.5 LSB over corners and mismatch |
+| `power_total` | <= 50 mW | <= 50 mW | brief | total power |
+| `area` | <= 0.15 mm^2 | <= 0.15 mm^2 | brief | converter area |
+| `npn_vce` | <= 1.5 V | <= 1.5 V | brief | from the brief's device text: no Vce above 1.5 V at the fast corner and high supply |
+| `ctle_gain` | +-1 dB | +-1 dB | brief | 0 dB +-1 dB low-frequency gain |
+| `ctle_peaking` | >= 6 dB | >= 6 dB | brief | peaking near 2.5 GHz |
+| `ctle_offset` | <= 3 mV | <= 3 mV | brief | CTLE offset sigma |
+| `hold_cap` | <= 150 fF | <= 150 fF | 1 | 150 fF per hold node, the 15 preamp inputs included: the switch settles only into this |
+| `switch_settle` | <= 6.25 mV | <= 6.25 mV | 3 | LSB/8 = 6.25 mV per side at the end of the track window |
+| `latch_tau` | <= 27 ps | <= 27 ps | 5 | the regeneration time constant that gives 1e-6 in the 400 ps evaluate phase |
+| `p_meta` | <= 1e-6 | <= 1e-6 | 5 | probability of a metastable decision per comparison |
+| `latch_decision` | 0 .. 400 ps | 0 .. 400 ps | 5 | a +-1 mV input decides inside the 400 ps evaluate phase, the T of the metastability estimate |
+| `encoder_bubble` | 0 .. 1 LSB | 0 .. 1 LSB | 5 | a single bubble moves the code by at most 1 LSB |
+| `encoder_codes` | = 0 | = 0 | 5 | no wrong code for a valid input |
+| `ladder_tap_err` | 0 .. 0.1 LSB | 0 .. 0.1 LSB | 6 | 0.1 LSB of tap error with the preamps' base currents |
+| `ladder_settle` | 0 .. 800 ps | 0 .. 800 ps | 10 | kickback settled within one channel period, 800 ps |
+| `pulse_order` | = 1 | = 1 | 11 | four sampling pulses in order, each channel once a cycle |
+| `pulse_gap` | >= 5 ps | >= 5 ps | 11 | non-overlap of the sampling pulses |
+| `pulse_window` | 150 .. 200 ps | 150 .. 200 ps | 11 | the switch on-window inside the 200 ps slot |
+| `channel_skew` | <= 5 ps | <= 5 ps | 11 | systematic sampling-instant skew against the 200 ps grid |
+| `np_skew` | <= 40 ps | <= 40 ps | 11 | n-gate against p-gate skew at the sampling edge |
+| `encoder_settle` | <= 600 ps | <= 600 ps | 11 | the encoder settles inside its 600 ps |
+| `encoder_istatic` | <= 750 uA | <= 750 uA | 11 | encoder static current per channel |
+| `preamp_f3db` | >= 1.8 GHz | >= 1.8 GHz | 12 | a full-scale step settles in the 360 ps window |
+| `resolve_time` | 0 .. 400 ps | 0 .. 400 ps | 12 | 2 LSB, 1/2 LSB and 1/4 LSB decide within the 400 ps evaluate phase |
+| `memory` | +-0.5 mV | +-0.5 mV | 12 | threshold shift after the opposite previous decision |
+| `comparator_area` | <= 1500 um^2 | <= 1500 um^2 | 12 | 1,500 um^2 per slice, pitch x width with its share of the end rows of a 15-slice array (cells/comparator/bench/array.tcl measures it on the drawn array) |
+| `preamp_offset_sigma` | 0.5 .. 4 mV | 0.5 .. 4 mV | 4 | 4 mV for the preamp alone, its share of the 5 mV line (quad4 gave 2.85 mV; the issue-15 slice uses two units per device, quad2 4.1 mV in section 4); 0.5 mV the Monte Carlo floor |
+| `comparator_power` | <= 0.83 mW | <= 0.60 mW | 13 | first 0.83 mW per slice = 50 mW / 60 slices, the share at which the comparators alone would take the whole budget; revised in section 12 (the budget table) to 0.60 mW (cells/comparator/bench/comparator.limits) |
+| `comparator_power_clock` | <= 0.2 mW | <= 0.2 mW | 13 | 0.2 mW per slice of clock load, 12 mW for 60 slices, the digital/clock/S&H share of section 1's budget |
+| `comparator_offset_sys` | +-0.5 mV | +-0.5 mV | 13 | 1 % of an LSB of systematic threshold at the middle tap, per corner without mismatch: a layout asymmetry shows here (issue 15: 0.19 fF of clock coupling difference on ON/OP gave 3.9 mV) |
+| `comparator_offset_tap` | +-1.5 mV | +-1.5 mV | 13 | at an extreme tap (vr = 0.35 V): the preamp's base currents through the 0.5 kohm tap resistance and the low common mode of one pair there |
+| `comparator_tap_pair` | +-2 mV | +-2 mV | 13 | the comparator whose mirror partner of the differential ladder shares both its taps (its base-current load included) |
+| `preamp_gain` | 2.5 .. 5.0 | 2.5 .. 5.0 | 13 | section 4: the latch's offset is referred to the input through it; above 5 the preamp saturates before the latch samples |
+| `comparator_icc_vddh` | 150 .. 280 uA | 150 .. 280 uA | 13 | from VDDH at the end of reset: the two tails and the bias the slice is designed for (2 x 80 uA + 20 uA since issue 15; 2 x 100 + 25 uA before), plus leakage; more is current the power rows did not budget, less a tail that has lost its headroom |
+| `comparator_icc_vddl` | +-1 uA | +-1 uA | 13 | from VDDL while the output latch holds: the NOR latch draws leakage only between decisions; more means it is held mid-way |
+| `kick_residual` | <= 2.5 mV | <= 2.5 mV | 13 | LSB/20 of ladder-tap error left at the next decision by a comparator's kickback (section 6: the tap must settle before the next decision) |
+| `mux_setup` | >= 10 ps | >= 10 ps | 13 | the output mux holds 10 ps of set-up margin at the 5 GS/s sampling point (the rate line at the output) |
+| `mux_hold` | >= 10 ps | >= 10 ps | 13 | the output mux holds 10 ps of hold margin at the 5 GS/s sampling point |
