@@ -359,26 +359,31 @@ proc ::ledger::spec_violations {rows {specmd ""}} {
     return $bad
 }
 
+# What git said, without Tcl's own line for its exit status.
+proc ::ledger::git_said {t} { string trim [regsub {\s*child process exited abnormally$} $t ""] }
+
 # The committed versions of `path` in the git repository at `dir`, oldest first: {commit text}
 # each. An error when the history cannot be read (no git, no repository, a git error) or holds
 # no version: a check that cannot read it must fail, not pass on an empty history.
 proc ::ledger::committed {dir path} {
     set dir [file normalize $dir]
-    if {[catch {exec git -C $dir rev-parse --show-toplevel 2>@1} gtop opts]} {
+    if {[catch {exec git -C $dir rev-parse --show-prefix --show-toplevel 2>@1} gtop opts]} {
         if {[lindex [dict get $opts -errorcode] 0] eq "POSIX"} { error "git is not on PATH" }
-        error "'$dir' is not a git repository: [string trim $gtop]"
+        error "'$dir' is not a git repository: [git_said $gtop]"
     }
-    # a tree without its history inside another repository must not read that one's history
-    if {[file normalize $gtop] ne $dir} { error "'$dir' is not the top of a git repository (git answers for '$gtop')" }
+    # a tree without its history inside another repository must not read that one's history:
+    # the folder is the repository's top (git's prefix for it is empty)
+    lassign [split $gtop \n] prefix gtop
+    if {$prefix ne ""} { error "'$dir' is not the top of a git repository (git answers for '$gtop')" }
     if {[catch {exec git -C $dir log --reverse --format=%H -- $path 2>@1} revs]} {
-        error "git log of $path in '$dir' failed: [string trim $revs]"
+        error "git log of $path in '$dir' failed: [git_said $revs]"
     }
     if {![llength $revs]} { error "no committed version of $path in '$dir'" }
     set out {}
     foreach c $revs {
         if {[catch {exec git -C $dir show $c:$path 2>@1} t]} {
             if {[string match "*does not exist in*" $t] || [string match "*exists on disk, but not in*" $t]} continue
-            error "git show $c:$path in '$dir' failed: [string trim $t]"
+            error "git show $c:$path in '$dir' failed: [git_said $t]"
         }
         lappend out [list $c $t]
     }

@@ -232,10 +232,15 @@ test ledger-2.10b {the table's findings name the row and say what is wrong} -bod
 latch_tau: docs/spec.md section 13: figure 'about 27 ps' does not read as a limit (<= X unit, >= X unit, A .. B unit, +-X unit, = X unit)
 latch_tau: docs/spec.md section 13 gives its line to '12', the ledger to '5'"
 
-test ledger-2.11 {a history that cannot be read is a finding, naming why: a tree that is not the top of a repository (inside another one), git not on PATH, spec/ledger.tcl never committed} -body {
+test ledger-2.11 {a history that cannot be read is a finding, naming why: a tree that is not the top of a repository (inside another one), a tree outside any, git not on PATH, spec/ledger.tcl never committed} -body {
     file delete -force $W/norepo $W/empty_repo
     file mkdir $W/norepo $W/empty_repo
     set a [ledger::history_violations $ROWS $W/norepo]
+    # the same tree outside any repository
+    set out [file join [expr {[info exists env(TMPDIR)] ? $env(TMPDIR) : "/tmp"}] matchgrid-norepo-[pid]]
+    file mkdir $out
+    set a2 [ledger::history_violations $ROWS $out]
+    file delete -force $out
     set path $env(PATH); set env(PATH) $W/norepo
     set b [ledger::history_violations $ROWS]
     set env(PATH) $path
@@ -245,8 +250,9 @@ test ledger-2.11 {a history that cannot be read is a finding, naming why: a tree
     git_q $W/empty_repo commit -q -m "a file, not the ledger"
     set c [ledger::history_violations $ROWS $W/empty_repo]
     list [llength $a] [regexp {^the history of spec/ledger.tcl cannot be read \('.*/norepo' is not the top of a git repository \(git answers for '.*'\)\): the figures} [lindex $a 0]] \
+        [regexp {^the history of spec/ledger.tcl cannot be read \('.*matchgrid-norepo-\d+' is not a git repository: fatal: not a git repository[^\n]*\): the figures} [lindex $a2 0]] \
         [lindex $b 0] [regexp {no committed version of spec/ledger.tcl} [lindex $c 0]]
-} -result {1 1 {the history of spec/ledger.tcl cannot be read (git is not on PATH): the figures the rows were committed with cannot be compared} 1}
+} -result {1 1 1 {the history of spec/ledger.tcl cannot be read (git is not on PATH): the figures the rows were committed with cannot be compared} 1}
 
 test ledger-2.12 {a limit changes once: a second revision over the committed history is a finding; one revision is not} -body {
     set d $W/hist_repo
