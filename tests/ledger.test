@@ -271,6 +271,18 @@ test ledger-2.12 {a limit changes once: a second revision over the committed his
     list $once $twice
 } -result {{} {{comparator_power: its limit has taken 2 values besides its first figure {- 0.83e-3}: {- 0.60e-3}, {- 0.70e-3}; a limit changes once}}}
 
+test ledger-2.13 {a revision that follows the rule passes every check (limit x1.5 with its section, its factor and the table's limit in force); the same without the table's line, or x2.5, fails} -body {
+    set md [string map {"| `offset_sigma` | <= 5 mV | <= 5 mV |" "| `offset_sigma` | <= 5 mV | <= 7.5 mV |"} [ledger::slurp $TOP/docs/spec.md]]
+    spit $W/spec_rev.md $md
+    set rev [changed $ROWS offset_sigma limit {- 7.5e-3} revision {section 13 factor 1.5 reason "offset_sigma: the reason"}]
+    set ok [ledger::limit_violations $rev $W/spec_rev.md]
+    set notab [named [ledger::limit_violations $rev] *]
+    set far [changed $ROWS offset_sigma limit {- 12.5e-3} revision {section 13 factor 2.5 reason "offset_sigma: wider"}]
+    set md2 [string map {"| `offset_sigma` | <= 5 mV | <= 5 mV |" "| `offset_sigma` | <= 5 mV | <= 12.5 mV |"} [ledger::slurp $TOP/docs/spec.md]]
+    spit $W/spec_far.md $md2
+    list $ok $notab [ledger::limit_violations $far $W/spec_far.md]
+} -result {{} offset_sigma {{offset_sigma: max limit revised by a factor of 2.5 (5e-3 -> 12.5e-3): at most 2}}}
+
 # ---------------------------------------------------------------- judging: every kind of case
 test ledger-3.1 {a value exactly at a maximum or a minimum meets it (limits are inclusive)} -body {
     list [status at_max] [status at_min]
