@@ -47,13 +47,18 @@ proc ::ledger::load {{file ""}} {
     variable top
     if {$file eq ""} { set file [file join $top spec ledger.tcl] }
     if {![file exists $file]} { error "ledger: '$file' does not exist" }
-    set i [interp create -safe]
-    set rc [catch {$i eval [slurp $file]} msg]
-    if {!$rc} { set rc [catch {$i eval {set ::matchgrid::ledger::rows}} rows] ; if {$rc} { set msg $rows } }
-    interp delete $i
-    if {$rc} { error "ledger: '$file' does not read as a ledger: $msg" }
+    if {[catch {read_rows [slurp $file]} rows]} { error "ledger: '$file' does not read as a ledger: $rows" }
     set errs [validate $rows]
     if {[llength $errs]} { error "ledger: '$file' is malformed:\n  [join $errs "\n  "]" }
+    return $rows
+}
+
+# The rows a ledger's text sets (::matchgrid::ledger::rows), read in a safe interpreter, unchecked.
+proc ::ledger::read_rows {text} {
+    set i [interp create -safe]
+    set rc [catch {$i eval $text; $i eval {set ::matchgrid::ledger::rows}} rows]
+    interp delete $i
+    if {$rc} { error $rows }
     return $rows
 }
 
@@ -403,10 +408,7 @@ proc ::ledger::history_violations {rows {dir ""}} {
     set orig [dict create]; set lims [dict create]
     foreach v $vers {
         lassign $v c t
-        set i [interp create -safe]
-        set rc [catch {$i eval $t; $i eval {set ::matchgrid::ledger::rows}} old]
-        interp delete $i
-        if {$rc} { return [list "spec/ledger.tcl of commit [string range $c 0 9] does not read: $old"] }
+        if {[catch {read_rows $t} old]} { return [list "spec/ledger.tcl of commit [string range $c 0 9] does not read: $old"] }
         foreach r $old {
             if {[catch {dict get $r id} id] || ![dict exists $r first] || ![dict exists $r limit]} continue
             if {![dict exists $orig $id]} { dict set orig $id [list [dict get $r first] [string range $c 0 9]] }

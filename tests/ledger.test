@@ -122,20 +122,17 @@ test ledger-2.4 {negative control: a second revision, a revision that opens a si
 proc moved {rows side f} {
     set ids {}
     set out [lmap r $rows {
-        set x [lindex [dict get $r first] $side]
-        if {$x ne "-"} {
+        if {[lindex [dict get $r first] $side] ne "-"} {
             set r0 $r
-            foreach k {first limit} {
-                set x [lindex [dict get $r0 $k] $side]
-                dict set r $k [lreplace [dict get $r0 $k] $side $side [expr {$x == 0 ? [dict get $r scale] : $x * $f}]]
-            }
             # a window must stay a window: a min moved past its max is moved the other way
-            lassign [dict get $r first] mn mx
-            if {$mn ne "-" && $mx ne "-" && $mn > $mx} {
+            foreach {g z} [list $f 1 [expr {1.0 / $f}] -1] {
+                set r $r0
                 foreach k {first limit} {
                     set x [lindex [dict get $r0 $k] $side]
-                    dict set r $k [lreplace [dict get $r0 $k] $side $side [expr {$x == 0 ? -[dict get $r scale] : $x / $f}]]
+                    dict set r $k [lreplace [dict get $r0 $k] $side $side [expr {$x == 0 ? $z * [dict get $r scale] : $x * $g}]]
                 }
+                lassign [dict get $r first] mn mx
+                if {$mn eq "-" || $mx eq "-" || $mn <= $mx} break
             }
             lappend ids [dict get $r id]
         }
