@@ -15,6 +15,8 @@
 #   flow::bench::kit_mismatch            the kit's local-mismatch constants (read from its models)
 #   flow::bench::cmim_sigma w l          relative sigma of one cap_cmim of w x l um (kit's law)
 #   flow::bench::rppd_sigma w l          relative sigma of one rppd strip of w x l um (kit's law)
+#   flow::bench::npn_vbe_sigma n temp    sigma (V) of the Vbe of one npn13G2 device of n Nx=1
+#                                        instances at a fixed collector current, temp in C (kit's law)
 #   flow::bench::sample_sigma values     the sample standard deviation (n - 1)
 
 namespace eval flow::bench {
@@ -247,6 +249,10 @@ proc flow::bench::array_flow {cfg proj argv} {
 #   rsh w l    rppd (resistors_mod_mismatch.lib, R3_CMC): smm_rsh (% um), smm_w, smm_l (um um^0.5)
 #   rzspec     rppd head resistance times width (ohm m): rz = rzspec / w at each end, not varied
 #   rsh_typ    rppd sheet of res_typ (cornerRES.lib), ohm/sq
+#   npn_area   npn13G2 (sg13g2_hbt_mod_mismatch.lib): qarea = agauss(1, npn_area, 1) per instance,
+#              whatever its size, multiplies the instance's area (its saturation current): at a
+#              fixed collector current sigma(dVbe) = kT/q npn_area / sqrt(n) for n instances in
+#              parallel
 proc flow::bench::kit_mismatch {} {
     variable kit_mm
     if {[info exists kit_mm]} { return $kit_mm }
@@ -269,6 +275,13 @@ proc flow::bench::kit_mismatch {} {
     set cr [flow::slurp [file join $dir cornerRES.lib]]
     if {![regexp {\.LIB res_typ\n.*?\.ENDL res_typ} $cr typ] || ![regexp {\n\s*\.param rsh_rppd\s*=\s*([0-9.]+)} $typ -> rs]} { flow::fail "kit_mismatch: no rsh_rppd in res_typ of $dir/cornerRES.lib" }
     dict set m rsh_typ $rs
+    set hbt [flow::slurp [file join $dir sg13g2_hbt_mod_mismatch.lib]]
+    if {![regexp {\.subckt npn13G2 c b e bn\n.*?\.ends npn13G2} $hbt q] ||
+        ![regexp {\n\.param qarea='agauss\(1,\s*([0-9.eE+-]+),\s*\(mm_ok != 1 \? 0 : 1\)\)'} $q -> qa] ||
+        ![string is double -strict $qa] || ![regexp {\nQnpn13G2 c b e s1 t npn13G2_NX_vbic [^\n]*\marea=qarea\M} $q]} {
+        flow::fail "kit_mismatch: npn13G2's mismatch law (qarea = agauss(1, sigma, 1), the instance's area=qarea) not found in $dir/sg13g2_hbt_mod_mismatch.lib"
+    }
+    dict set m npn_area $qa
     set kit_mm $m
     return $m
 }
@@ -287,6 +300,12 @@ proc flow::bench::rppd_sigma {w l} {
     set heads [expr {2.0 * [dict get $k rzspec] / ($w * 1e-6)}]
     set var [expr {([dict get $k rsh] / 100.0) ** 2 / ($w * $l) + ([dict get $k w] / $w) ** 2 / $l + ([dict get $k l] / $l) ** 2 / $w}]
     return [expr {$body / ($body + $heads) * sqrt($var)}]
+}
+# sigma (V) of the Vbe of one npn13G2 device made of n Nx=1 instances in parallel, at a fixed
+# collector current and temp (C): kT/q times npn_area / sqrt(n) (the instances' areas add).
+# Against 200 seeded runs of single devices (tests/mc.test mc-kit-law-npn).
+proc flow::bench::npn_vbe_sigma {n temp} {
+    return [expr {8.617333e-5 * ($temp + 273.15) * [dict get [kit_mismatch] npn_area] / sqrt($n)}]
 }
 # sample standard deviation (n - 1) of a list of numbers
 proc flow::bench::sample_sigma {vals} {

@@ -11,7 +11,9 @@
 # MEASURED (no bench yet, no result at a corner, or a result file older than -since). Then the
 # unmet list: every row NOT MET or NOT MEASURED, one per line. Limits are inclusive: a value equal
 # to its limit meets it. A Monte Carlo sigma row (stat ucb95) is judged on the 95 % upper
-# confidence bound of the sample sigma (chi-square with runs-1 degrees of freedom).
+# confidence bound of the sample sigma (chi-square with runs-1 degrees of freedom); a row whose src
+# has `kit` is met at a corner only when the bench's ratio of that sigma over what the kit's
+# mismatch gives is inside the bench's limits for it (its floor: issue 39).
 # -since STAMP: only result files modified at or after STAMP count (make test touches it first,
 # so a value from an earlier run can never fill a row). Default: build/ledger/run.stamp if it exists.
 # -met FILE|none: the record of the rows met on main (default spec/met_rows.txt with the
@@ -31,7 +33,8 @@
 #
 # Sourceable (namespace ::ledger): load, load_met, validate, rule_violations, spec_violations,
 # history_violations, limit_violations, figure, brief_figure, committed, fill, report, met_check,
-# record_lines, quantities, foreign_fails, incomplete (for the tests of the benches), ucb95.
+# record_lines, quantities, foreign_fails, incomplete (for the tests of the benches), ucb95,
+# kit_limits.
 
 source [file join [file dirname [info script]] checker.tcl]
 namespace eval ::ledger {
@@ -132,7 +135,8 @@ proc ::ledger::validate {rows} {
             if {[catch {dict size $src}] || ![dict exists $src file] || ![dict exists $src q]} {
                 lappend errs "$id: src must be none or {file F q Q ...}"
             } else {
-                foreach k [dict keys $src] { if {$k ni {file q si stat runs minruns cond}} { lappend errs "$id: src has an unknown key '$k'" } }
+                foreach k [dict keys $src] { if {$k ni {file q si stat runs minruns cond kit}} { lappend errs "$id: src has an unknown key '$k'" } }
+                if {[dict exists $src kit] && [catch {kit_limits $src} msg]} { lappend errs "$id: $msg" }
                 set st [expr {[dict exists $src stat] ? [dict get $src stat] : "value"}]
                 if {$st ni {value ucb95}} { lappend errs "$id: src stat must be value or ucb95" }
                 if {$st eq "ucb95" && ![dict exists $src runs]} { lappend errs "$id: src stat ucb95 needs 'runs'" }
@@ -456,6 +460,35 @@ proc ::ledger::read_results {f} {
     return $out
 }
 
+# src kit {q Q limits FILE}: a Monte Carlo sigma row is judged only with the bench's own ratio of
+# that sigma over what the kit's mismatch gives (Q, e.g. offset_mc_sigma_rel) inside FILE's limits
+# for Q (a .limits file of the project; its minimum is the floor, above 0). Returns {min max}.
+proc ::ledger::kit_limits {src} {
+    variable top
+    set k [dict get $src kit]
+    if {[catch {dict size $k}] || [lsort [dict keys $k]] ne {limits q}} { error "src kit must be {q Q limits FILE}" }
+    if {![llength [info commands ::datasheet::read_limits]]} { source [file join $top flow datasheet.tcl] }
+    set f [file join $top [dict get $k limits]]
+    variable kit_cache
+    set key [list $f [expr {[file exists $f] ? [file mtime $f] : ""}]]
+    if {![info exists kit_cache] || ![dict exists $kit_cache $key]} {
+        if {[catch {::datasheet::read_limits $f} L]} { error "src kit: $L" }
+        dict set kit_cache $key $L
+    }
+    set L [dict get $kit_cache $key]
+    set i [lsearch -exact -index 0 $L [dict get $k q]]
+    if {$i < 0 || [llength [lindex $L $i]] != 4} { error "src kit: [dict get $k limits] has no line for [dict get $k q]" }
+    lassign [lindex $L $i] - mn mx
+    if {$mn eq "-" || $mn <= 0} { error "src kit: [dict get $k q] in [dict get $k limits] has no minimum above 0" }
+    return [list $mn $mx]
+}
+
+# Is a results line's condition one of the row's at the corner with these tags?
+proc ::ledger::at {src cond tags} {
+    if {[dict exists $src cond]} { return [string match [dict get $src cond] $cond] }
+    return [cond_at $cond $tags]
+}
+
 # Does condition `cond` belong to the corner with these tags (one /-separated segment)?
 proc ::ledger::cond_at {cond tags} {
     foreach s [split $cond /] { if {$s in $tags} { return 1 } }
@@ -527,11 +560,23 @@ proc ::ledger::fill {r build since} {
         set vals {}
         foreach l $res {
             lassign $l q cond v
-            if {$q ni [dict get $src q]} continue
-            if {[dict exists $src cond]} { if {![string match [dict get $src cond] $cond]} continue } elseif {![cond_at $cond $tags]} continue
+            if {$q ni [dict get $src q] || ![at $src $cond $tags]} continue
             lappend vals $v
         }
         if {![llength $vals]} { lappend cols "-"; lappend missing $c; continue }
+        if {[dict exists $src kit]} {
+            # the sigma counts only as a draw of the kit's mismatch: the bench's ratio over it
+            set kq [dict get $src kit q]
+            lassign [kit_limits $src] kmn kmx
+            set kv {}
+            foreach l $res { lassign $l q cond v; if {$q eq $kq && [at $src $cond $tags]} { lappend kv $v } }
+            if {[llength $kv] != 1 || [num [lindex $kv 0]] eq ""} {
+                set what [expr {[llength $kv] > 1 ? "[llength $kv] values of $kq" : [llength $kv] == 0 ? "no $kq" : [lindex $kv 0] eq "" ? "$kq without a value" : "$kq '[lindex $kv 0]'"}]
+                lappend failed "$c: $what: the sigma is not judged against what the kit's mismatch gives"
+            } elseif {[set x [num [lindex $kv 0]]] < $kmn || ($kmx ne "-" && $x > $kmx)} {
+                lappend failed "$c: sigma [fmt $x] x what the kit's mismatch gives, outside \[$kmn, $kmx\] ($kq)"
+            }
+        }
         set show ""
         if {$stat eq "ucb95"} {
             set runs ""; set seed ""

@@ -28,6 +28,10 @@
 #                      in /seed<N>; minruns: fewer runs than this (default 20, the short form's
 #                      least) leave the corner NOT MEASURED
 #               cond   optional: a glob for the condition instead of the column's corner tag
+#               kit    optional {q Q limits FILE}: a Monte Carlo sigma counts at a corner only
+#                      with the bench's ratio Q of it over what the kit's mismatch gives there,
+#                      inside FILE's limits for Q (the floor: a Monte Carlo that draws less than
+#                      the kit's mismatch is NOT MET, however small its sigma)
 #   corners   the columns: typical and two extremes, names of spec/corners.tcl sets
 #   mc        1 when a seeded Monte Carlo is part of the row (its runs and seed are printed)
 #   use       the datasheets that carry this limit: {{file quantity side ?si?} ...}; side min|max|both;
@@ -53,7 +57,8 @@ namespace eval matchgrid::ledger {
         {id offset_sigma line "comparator input offset sigma (95 % upper confidence bound of the seeded MC sigma)"
          brief "<= 5 mV" from brief first {- 5e-3} limit {- 5e-3} revision {}
          unit mV scale 1e-3 block comparator bench "comparator slice, extracted (Magic C), seeded MC"
-         src {file comparator/test/pex/results.txt q offset_mc_sigma stat ucb95 runs mc_runs}
+         src {file comparator/test/pex/results.txt q offset_mc_sigma stat ucb95 runs mc_runs
+              kit {q offset_mc_sigma_rel limits cells/comparator/bench/comparator.limits}}
          corners {nominal speed_worst vce_worst} mc 1
          use {{cells/comparator/bench/comparator.limits offset_mc_sigma max}}}
 
@@ -190,7 +195,8 @@ namespace eval matchgrid::ledger {
         {id preamp_offset_sigma line "preamp input offset sigma alone (its share of the 5 mV offset line)"
          brief derived from "docs/spec.md 4" first {0.5e-3 4e-3} limit {0.5e-3 4e-3} revision {}
          unit mV scale 1e-3 block comparator bench "comparator slice, extracted (Magic C), seeded MC, latch in reset"
-         src {file comparator/test/pex/results.txt q offset_pre_mc_sigma runs mc_runs}
+         src {file comparator/test/pex/results.txt q offset_pre_mc_sigma runs mc_runs
+              kit {q offset_pre_mc_sigma_rel limits cells/comparator/bench/comparator.limits}}
          corners {nominal speed_worst vce_worst} mc 1
          use {{cells/comparator/bench/comparator.limits offset_pre_mc_sigma both}}}
 

@@ -190,6 +190,30 @@ test comparator-bench-4 {schematic Monte Carlo at nominal (seed 1, 20 runs) and 
         [res $OUT/sch_tight/results.txt mc_runs sch/mc/tt_typ_typ_T27_Lnom_Hnom/seed1]
 } -result {1 1 {} 1 1 20}
 
+# The floor (issue 39, case c-mc-floor): every Monte Carlo sigma over what the kit's mismatch gives
+# the drawn slice (offset_mc_sigma_rel, offset_pre_mc_sigma_rel: 0.4 .. 2). Planted fault: the
+# same schematic with the npn13G2 mismatch switched off (mm_ok=0 on every HBT instance; the MOS
+# and rppd mismatch still drawn), as issue 39 did to the extracted slice (preamp 0.47 mV there).
+# The preamp's floor catches it (0.51 mV, 0.14 x its law); the slice's cannot: without the HBTs'
+# mismatch the latch's still gives the slice 3.6 mV (0.94 x mc_kit.txt; with it 2.9 mV on the same
+# 20 runs: the two parts are not independent), as on the extracted slice (3.69 mV in issue 39).
+test comparator-bench-4b {schematic Monte Carlo (seed 1, 20 runs): both sigmas within 0.4 .. 2 x what the kit gives; with the npn13G2 mismatch switched off the preamp's falls below 0.4 x the kit's law and FAILs (the slice's does not: the latch's mismatch alone keeps it above its floor)} -body {
+    set net [rfile $OUT/sch_tight/comparator.spice]
+    set n [regsub -all -line {^(X\S+ \S+ \S+ \S+ \S+ npn13G2 .*)$} $net {\1 mm_ok=0} net]
+    file mkdir $OUT/sch_nohbt
+    set fh [open $OUT/sch_nohbt/dut.spice w]; puts -nonewline $fh $net; close $fh
+    set t0 [clock milliseconds]
+    lassign [run tclsh $CELL/bench/run_bench.tcl -out $OUT/sch_nohbt/out -dut $OUT/sch_nohbt/dut.spice -set nominal -runs 20 -jobs $JOBS -only mc] rc out
+    puts "comparator-bench-4b: schematic Monte Carlo without the HBT mismatch, 20 runs, [timed $t0] s"
+    foreach l [split $out \n] { if {[string match "run_bench: MC *sigma*" $l] || [string match "FAIL *" $l]} { puts "comparator-bench-4b: $l" } }
+    set tt tt_typ_typ_T27_Lnom_Hnom
+    list $n [expr {$rc == 1}] \
+        [regexp "FAIL offset_pre_mc_sigma_rel sch/mc/$tt \\S+ limits \\\[0.4, 2\\\]: below minimum" $out] \
+        [regexp "FAIL offset_mc_sigma_rel" $out] [expr {[res $OUT/sch_nohbt/out/results.txt offset_mc_sigma_rel sch/mc/$tt] >= 0.4}] \
+        [lmap q {offset_mc_sigma_rel offset_pre_mc_sigma_rel} { set v [res $OUT/sch_tight/results.txt $q sch/mc/$tt]; expr {$v >= 0.4 && $v <= 2} }] \
+        [regexp -line "^\\.include .*/sch_nohbt/dut\\.spice\$" [rfile $OUT/sch_nohbt/out/mc_$tt.cir]]
+} -result {16 1 1 0 1 {1 1} 1}
+
 test comparator-bench-5 {memory bench: +-20 mV bisection window, no hysteresis value when a threshold sits at the window edge} -body {
     source $CELL/bench/decks.tcl
     set d [cbench::deck_memory dut.spice [dict create tag t vddl 1.2 vddh 1.5 mos tt hbt typ res typ temp 27]]

@@ -387,6 +387,36 @@ test ledger-3.15 {reductions, a window (150 .. 200): the value nearest either si
 } -result {{{NOT MET} {152 197 149} {-0.7 %}} {{NOT MET} {152 197 149} {-0.7 %}}}
 
 # ---------------------------------------------------------------- release
+# src kit (issue 39): a Monte Carlo sigma counts at a corner only with the bench's ratio of it over
+# what the kit's mismatch gives there inside the bench's limits for that ratio (comparator.limits
+# offset_pre_mc_sigma_rel 0.4 .. 2)
+test ledger-3.16 {src kit: at each corner the ratio is judged: 0.399 below the floor and 2.001 above it NOT MET naming the corner; 0.4 and 2 MET; no ratio, a ratio without a value, NaN, two ratios NOT MET} -body {
+    set r [dict create id kitrow limit {0.5e-3 4e-3} scale 1e-3 unit mV corners {nominal speed_worst vce_worst} \
+        src {file kit/results.txt q s kit {q offset_pre_mc_sigma_rel limits cells/comparator/bench/comparator.limits}}]
+    set out {}
+    foreach {name k} {below 0.399 at_min 0.4 at_max 2 above 2.001 none "" empty "offset_pre_mc_sigma_rel ss_T85_Llow\n" nan "offset_pre_mc_sigma_rel ss_T85_Llow nan\n" two "offset_pre_mc_sigma_rel ss_T85_Llow 1\noffset_pre_mc_sigma_rel ss_T85_Llow/x 1\n"} {
+        set txt "s tt_T27_Lnom 2e-3\ns ss_T85_Llow 2e-3\ns ff_T-40_Lhigh 2e-3\noffset_pre_mc_sigma_rel tt_T27_Lnom 1\noffset_pre_mc_sigma_rel ff_T-40_Lhigh 1\n"
+        if {[string is double -strict $k]} { append txt "offset_pre_mc_sigma_rel ss_T85_Llow $k\n" } else { append txt $k }
+        file mkdir $W/kit_$name/kit
+        spit $W/kit_$name/kit/results.txt $txt
+        set f [ledger::fill $r $W/kit_$name ""]
+        lappend out $name [dict get $f status] [dict get $f reason]
+    }
+    set out
+} -result {below {NOT MET} {speed_worst: sigma 0.399 x what the kit's mismatch gives, outside [0.4, 2.0] (offset_pre_mc_sigma_rel)} at_min MET {} at_max MET {} above {NOT MET} {speed_worst: sigma 2.001 x what the kit's mismatch gives, outside [0.4, 2.0] (offset_pre_mc_sigma_rel)} none {NOT MET} {speed_worst: no offset_pre_mc_sigma_rel: the sigma is not judged against what the kit's mismatch gives} empty {NOT MET} {speed_worst: offset_pre_mc_sigma_rel without a value: the sigma is not judged against what the kit's mismatch gives} nan {NOT MET} {speed_worst: offset_pre_mc_sigma_rel 'nan': the sigma is not judged against what the kit's mismatch gives} two {NOT MET} {speed_worst: 2 values of offset_pre_mc_sigma_rel: the sigma is not judged against what the kit's mismatch gives}}
+
+test ledger-3.17 {src kit in the ledger: the two comparator Monte Carlo rows carry it; a kit that is not {q Q limits FILE}, a limits file that does not exist, a quantity it has no line for, or one without a minimum above 0 is a malformed row} -body {
+    set carry [lmap r $ROWS { expr {[dict get $r src] ne "none" && [dict exists [dict get $r src] kit] ? [dict get $r id] : [continue]} }]
+    set r [row $ROWS preamp_offset_sigma]
+    set out {}
+    foreach k {{q offset_pre_mc_sigma_rel} {q offset_pre_mc_sigma_rel limits cells/comparator/bench/nokit.limits}
+               {q offset_nokit_rel limits cells/comparator/bench/comparator.limits} {q offset_mc_mean limits cells/comparator/bench/comparator.limits}} {
+        set x $r; dict set x src kit $k
+        lappend out [ledger::validate [list $x]]
+    }
+    list $carry $out
+} -match glob -result {{offset_sigma preamp_offset_sigma} {{{preamp_offset_sigma: src kit must be {q Q limits FILE}}} {{preamp_offset_sigma: src kit: *nokit.limits*}} {{preamp_offset_sigma: src kit: cells/comparator/bench/comparator.limits has no line for offset_nokit_rel}} {{preamp_offset_sigma: src kit: offset_mc_mean in cells/comparator/bench/comparator.limits has no minimum above 0}}}}
+
 test ledger-4.1 {release: refused, with the unmet list, while it holds a row} -body {
     lassign [run tclsh $TOP/flow/ledger.tcl -ledger $FIX/mini_ledger.tcl -build $FIX/out -release 1] rc txt
     list $rc [regexp {release: REFUSED: the unmet list holds 15 rows} $txt] [regexp {past_max: NOT MET} $txt]

@@ -7,7 +7,9 @@
 #     not all _mismatch ones (flow::mc_deck_problem); the CACE lint refuses a Monte Carlo parameter
 #     on a plain section (datasheets.test datasheets-neg-mc-plain);
 #   - the figure: every Monte Carlo sigma in a .limits file has a floor above 0 (0.4 x what the kit's
-#     mismatch gives the drawn devices; docs/spec.md section 4);
+#     mismatch gives the drawn devices; docs/spec.md section 4); the comparator's sigmas are judged
+#     over what the kit gives its drawn slice at each netlist and corner (offset_mc_sigma_rel,
+#     offset_pre_mc_sigma_rel; case shared/cases/c-mc-floor, issue 39);
 #   - the law: the caparray and ladder benches judge each sample sigma against the kit's mismatch
 #     law for the drawn sizes (flow::bench::cmim_sigma / rppd_sigma, ratio_sigma_rel and
 #     tap_sigma_rel within 0.4 .. 2); the law itself is checked here against a plain Monte Carlo
@@ -22,6 +24,9 @@ source [file join $TOP flow flow.tcl]
 source [file join $TOP flow bench.tcl]
 source [file join $TOP flow checker.tcl]
 source [file join $TOP flow cace.tcl]
+source [file join $TOP flow datasheet.tcl]
+source [file join $TOP flow ledger.tcl]
+source [file join $TOP spec corners.tcl]
 set ::env(PDK) ihp-sg13g2
 set OUT [file join $TOP build tests mc]
 file delete -force $OUT
@@ -131,7 +136,7 @@ test mc-floors-everywhere {every Monte Carlo sigma limit of every cell has a min
 # Each side of each floor: just past it fails, the limit itself passes, 0 and NaN fail.
 set NULL [open /dev/null w]
 proc edges {limits q cond} {
-    set L [::checker::read_limits $limits]
+    set L {}; foreach r [::datasheet::read_limits $limits] { dict set L [lindex $r 0] [lrange $r 1 2] }
     lassign [dict get $L $q] mn mx
     set out {}
     foreach v [list [expr {$mn * 0.999}] $mn 0 nan $mx [expr {$mx * 1.001}]] {
@@ -147,6 +152,8 @@ foreach {name lim q} {
     ladder16-tap_sigma_rel   cells/ladder/bench/ladder16.limits   tap_sigma_rel
     ladder-tap_sigma         cells/ladder/bench/ladder.limits     tap_sigma
     ladder-tap_sigma_rel     cells/ladder/bench/ladder.limits     tap_sigma_rel
+    comparator-offset_mc_sigma_rel     cells/comparator/bench/comparator.limits offset_mc_sigma_rel
+    comparator-offset_pre_mc_sigma_rel cells/comparator/bench/comparator.limits offset_pre_mc_sigma_rel
 } {
     test mc-edges-$name "$lim $q: 0.1 % below the floor, 0 and NaN fail, the floor and the maximum pass, 0.1 % above the maximum fails" -body {
         edges [file join $TOP $lim] $q x
@@ -172,20 +179,22 @@ test mc-count-missing {caparray ratio_sigma and ladder16 tap_sigma: five of the 
 } -result {1 1 1 1 1 1}
 
 # ---------------------------------------------------------------- the kit's mismatch law
-test mc-kit-law {flow::bench::kit_mismatch reads the kit's constants: cap_cmim 1 % um, rppd smm_rsh 1.5 %, smm_w/l 0.01 um, rzspec 35e-6, rsh 260} -body {
+test mc-kit-law {flow::bench::kit_mismatch reads the kit's constants: cap_cmim 1 % um, rppd smm_rsh 1.5 %, smm_w/l 0.01 um, rzspec 35e-6, rsh 260, npn13G2 area 10 % per instance} -body {
     flow::bench::kit_mismatch
-} -result {cap_area 0.01 rsh 1.5 w 0.01 l 0.01 rzspec 35e-6 rsh_typ 260.0}
+} -result {cap_area 0.01 rsh 1.5 w 0.01 l 0.01 rzspec 35e-6 rsh_typ 260.0 npn_area 0.1}
 
-test mc-kit-law-changed {a kit whose cap_cmim mismatch is no longer scaled over sqrt(l w) (or whose rppd lost smm_rsh) is an error naming the law, never a silent estimate} -body {
+test mc-kit-law-changed {a kit whose cap_cmim mismatch is no longer scaled over sqrt(l w) (or whose rppd lost smm_rsh, or whose npn13G2 no longer takes its area from qarea) is an error naming the law, never a silent estimate} -body {
     set out {}
     foreach {name file re sub} {
         cap capacitors_mod_mismatch.lib {/sqrt\(l\*w\*1e12\)} {/sqrt(l*1e6)}
         res resistors_mod_mismatch.lib  {\+smm_rsh=1.5 } {+smm_rsh_x=1.5 }
+        npn sg13g2_hbt_mod_mismatch.lib {(Qnpn13G2 c b e s1 t npn13G2_NX_vbic [^\n]*)area=qarea} {\1area=1}
+        npnq sg13g2_hbt_mod_mismatch.lib {agauss\(1, 0.1, \(mm_ok} {agauss(1, 0.1*le*1e6, (mm_ok}
     } {
         set kit [file join $OUT kit_$name ihp-sg13g2]
         set md [file join $kit libs.tech ngspice models]
         file mkdir $md
-        foreach f {capacitors_mod_mismatch.lib resistors_mod_mismatch.lib cornerRES.lib} { file copy -force [file join [flow::kit] libs.tech ngspice models $f] $md }
+        foreach f {capacitors_mod_mismatch.lib resistors_mod_mismatch.lib cornerRES.lib sg13g2_hbt_mod_mismatch.lib} { file copy -force [file join [flow::kit] libs.tech ngspice models $f] $md }
         set t [flow::slurp [file join $md $file]]
         if {![regsub -all -- $re $t $sub t]} { error "planted fault '$re' not found in $file" }
         flow::spit [file join $md $file] $t
@@ -195,10 +204,10 @@ test mc-kit-law-changed {a kit whose cap_cmim mismatch is no longer scaled over 
         set ::env(PDK_ROOT) [file join $OUT kit_$name]
         lassign [run [info nameofexecutable] $s] rc msg
         set ::env(PDK_ROOT) $env_old
-        lappend out $rc [regexp {kit_mismatch: (cap_cmim's mismatch law|rppd has no .*smm_rsh)} $msg]
+        lappend out $rc [regexp {kit_mismatch: (cap_cmim's mismatch law|rppd has no .*smm_rsh|npn13G2's mismatch law)} $msg]
     }
     set out
-} -result {1 1 1 1}
+} -result {1 1 1 1 1 1 1 1}
 
 # The law against the kit itself: 200 seeded runs of single devices (one ngspice process); the
 # sample sigma of 200 runs is within +-20 % of the true one with probability > 0.9999.
@@ -219,6 +228,175 @@ test mc-kit-law-vs-mc {rppd 2 x 1.4 and 0.5 x 2 um strips and a 4 x 4 um cap_cmi
     }
     set out
 } -result {200 200 1 1 1}
+
+# The npn13G2 law against the kit: 400 seeded runs of a diode-connected single instance and of a
+# device of two instances in parallel, at 27 C and -40 C (the Vbe at a fixed current); the sample
+# sigma of 400 runs is within +-12 % of the true one with probability > 0.999. (1000 runs put the
+# kit 4-6 % above the law: ln(area) and the area-scaled series resistances.)
+test mc-kit-law-npn {npn13G2 1 and 2 instances at 27 C and -40 C: 400-run sigma of Vbe within 0.9 .. 1.2 of flow::bench::npn_vbe_sigma} -body {
+    set out {}
+    foreach temp {27 -40} {
+        set d [file join $OUT npnlaw$temp]
+        set body "  op\n  let a = v(a)\n  let b = v(b)\n  echo \"MCV \$&a \$&b\"\n"
+        flow::spit $d/law.cir "* the kit's npn13G2 mismatch\n.lib cornerHBT.lib hbt_typ_mismatch\n.temp $temp\nIA 0 a 20u\nXA a a 0 0 npn13G2 Nx=1\nIB 0 b 40u\nXB1 b b 0 0 npn13G2 Nx=1\nXB2 b b 0 0 npn13G2 Nx=1\n[flow::mc_control 7 400 $body].end\n"
+        set va {}; set vb {}
+        foreach {- a b} [regexp -all -inline -line {^MCV (\S+) (\S+)} [flow::ngspice $d/law.cir $d]] { lappend va $a; lappend vb $b }
+        lappend out [llength $va]
+        foreach vals [list $va $vb] n {1 2} {
+            set r [expr {[flow::bench::sample_sigma $vals] / [flow::bench::npn_vbe_sigma $n $temp]}]
+            puts "npn law, $n instance(s), $temp C: measured/law [format %.3f $r]"
+            lappend out [expr {$r > 0.9 && $r < 1.2}]
+        }
+    }
+    set out
+} -result {400 1 1 400 1 1}
+
+# ---------------------------------------------------------------- the comparator's floor (issue 39)
+# Case shared/cases/c-mc-floor (fixture tests/fixtures/c-mc-floor/README.md; the shared copy byte
+# for byte when it is beside the project): a tt Monte Carlo of the extracted slice reporting a
+# quarter of what the kit's mismatch gives it. The comparator's sigmas are judged over what the kit
+# gives the drawn slice (run_bench.tcl crun::kit_rel: the preamp over the kit's npn13G2 law, the
+# slice over mc_kit.txt), 0.4 .. 2; the ledger rows read the same ratio (src kit).
+set CMF_FIX [file join $TOP tests fixtures c-mc-floor README.md]
+set CMF_SHARED [file join $TOP .. shared cases c-mc-floor README.md]
+set CMF [expr {[file exists $CMF_SHARED] ? $CMF_SHARED : $CMF_FIX}]
+# the case's results lines (the README's indented "<quantity> <condition> <value>" lines)
+proc cmf_lines {f} {
+    set out {}
+    foreach l [split [flow::slurp $f] \n] {
+        if {[regexp {^    ([a-z_]+) (\S+/\S+) (\S+)$} $l -> q c v]} { lappend out [list $q $c $v] }
+    }
+    return $out
+}
+# the comparator's bench procs, in an interp of their own
+set CMP [interp create]
+$CMP eval [list source [file join $TOP cells comparator bench run_bench.tcl]]
+proc kit_rel {res {corner ""}} { lindex [$::CMP eval [list crun::kit_rel $res $corner]] 0 }
+# the comparator's Monte Carlo limit lines for one Monte Carlo corner (mc:one; the per-run lines aside)
+proc cmp_mc_limits {name} {
+    set l ""
+    foreach line [split [flow::slurp [file join $::TOP cells comparator bench comparator.limits]] \n] {
+        lassign [regexp -all -inline {\S+} $line] q mn mx
+        if {$q in {offset_mc_mean offset_mc_sigma offset_pre_mc_sigma mc_runs offset_mc_sigma_rel offset_pre_mc_sigma_rel}} { append l "$q $mn $mx 1\n" }
+    }
+    set f [file join $::OUT $name.limits]
+    flow::spit $f $l
+    return $f
+}
+proc lines_file {name lines} { set f [file join $::OUT $name.txt]; flow::spit $f "[join [lmap l $lines {join $l " "}] \n]\n"; return $f }
+
+test mc-floor-0 {case c-mc-floor: the fixture is the case's README (the shared copy byte for byte when it is there); its four results lines} -body {
+    list [expr {$CMF eq $CMF_FIX || [flow::slurp $CMF] eq [flow::slurp $CMF_FIX]}] [cmf_lines $CMF]
+} -result {1 {{offset_mc_mean pex/mc/tt_typ_typ_T27_Lnom_Hnom 0.0002} {offset_mc_sigma pex/mc/tt_typ_typ_T27_Lnom_Hnom 0.0012} {mc_runs pex/mc/tt_typ_typ_T27_Lnom_Hnom/seed1 20} {offset_pre_mc_sigma pex/mc/tt_typ_typ_T27_Lnom_Hnom 0.0010}}}
+
+test mc-floor-1 {case c-mc-floor: its lines as the bench derives them (crun::kit_rel), judged with the comparator's Monte Carlo limit lines: the slice 0.27 x and the preamp 0.27 x what the kit gives FAIL below 0.4; the four lines of the case alone FAIL for the two ratios they lack} -body {
+    set lines [cmf_lines $CMF]
+    set rel [kit_rel $lines]
+    lassign [judge [lines_file cmf_derived [concat $lines $rel]] [cmp_mc_limits cmf]] rc out
+    lassign [judge [lines_file cmf_raw $lines] [cmp_mc_limits cmf]] rc2 out2
+    list $rc [regexp -all -inline -line {^FAIL .*} $out] [regexp {checker: 6 checked, 4 passed, 2 failed} $out] \
+        $rc2 [regexp -all -inline -line {^FAIL \S+} $out2]
+} -result {1 {{FAIL offset_mc_sigma_rel pex/mc/tt_typ_typ_T27_Lnom_Hnom 0.2665 limits [0.4, 2]: below minimum} {FAIL offset_pre_mc_sigma_rel pex/mc/tt_typ_typ_T27_Lnom_Hnom 0.2734 limits [0.4, 2]: below minimum}} 1 1 {{FAIL offset_mc_sigma_rel} {FAIL offset_pre_mc_sigma_rel}}}
+
+# a pex results file for the ledger's two comparator Monte Carlo rows: the case's tt lines (or
+# those given) and, at the extremes, sigmas of what the kit gives there (60 / 20 / 20 runs)
+proc cmf_results {dir tt} {
+    set lines $tt
+    foreach {ct s p} {ss_wcs_wcs_T85_Llow_Hlow 3.5e-3 3.8e-3 ff_bcs_bcs_T-40_Lhigh_Hhigh 3.3e-3 2.8e-3} {
+        lappend lines [list offset_mc_sigma pex/mc/$ct $s] [list offset_pre_mc_sigma pex/mc/$ct $p] [list mc_runs pex/mc/$ct/seed1 20]
+    }
+    set lines [concat $lines [kit_rel $lines]]
+    set f [file join $dir comparator test pex results.txt]
+    flow::spit $f "[join [lmap l $lines {join $l " "}] \n]\n"
+    return $f
+}
+test mc-floor-2 {case c-mc-floor through the ledger: offset_sigma (its 95 % bound 1.6 mV) and preamp_offset_sigma NOT MET at tt, naming the ratio to the kit's; the same rows with sigmas near what the kit gives (tt 3.9 / 3.7 mV on 60 runs) MET; the case's lines without the ratios NOT MET too} -body {
+    set rows [ledger::load]
+    set out {}
+    foreach {name tt} [list case [cmf_lines $CMF] kit {{offset_mc_sigma pex/mc/tt_typ_typ_T27_Lnom_Hnom 3.9e-3} {offset_pre_mc_sigma pex/mc/tt_typ_typ_T27_Lnom_Hnom 3.7e-3} {mc_runs pex/mc/tt_typ_typ_T27_Lnom_Hnom/seed1 60}}] {
+        cmf_results $OUT/ledger_$name $tt
+        foreach id {offset_sigma preamp_offset_sigma} {
+            set f [ledger::fill [lindex $rows [lsearch -index 1 $rows $id]] $OUT/ledger_$name ""]
+            lappend out $name $id [dict get $f status] [regexp -all -inline {nominal: sigma \S+ x what the kit's mismatch gives, outside \[0.4, 2\.0\] \(\S+\)} [dict get $f reason]]
+        }
+    }
+    # the case's lines without the ratios the bench writes
+    set f [file join $OUT ledger_raw comparator test pex results.txt]
+    flow::spit $f "[join [lmap l [cmf_lines $CMF] {join $l " "}] \n]\n"
+    set r [ledger::fill [lindex $rows [lsearch -index 1 $rows preamp_offset_sigma]] $OUT/ledger_raw ""]
+    lappend out [dict get $r status] [regexp {nominal: no offset_pre_mc_sigma_rel: the sigma is not judged} [dict get $r reason]]
+} -result {case offset_sigma {NOT MET} {{nominal: sigma 0.2665 x what the kit's mismatch gives, outside [0.4, 2.0] (offset_mc_sigma_rel)}} case preamp_offset_sigma {NOT MET} {{nominal: sigma 0.2734 x what the kit's mismatch gives, outside [0.4, 2.0] (offset_pre_mc_sigma_rel)}} kit offset_sigma MET {} kit preamp_offset_sigma MET {} {NOT MET} 1}
+
+# Every netlist and corner the comparator's Monte Carlo runs at: a slice sigma and a preamp sigma just
+# past each side of 0.4 .. 2 x what the kit gives there FAIL, just inside PASS; NaN FAILs; a corner
+# that mc_kit.txt does not cover (sf at 27 C) gets no ratio for the slice: FAIL (missing value).
+test mc-floor-3 {the comparator's floors at every netlist and corner of mc_kit.txt (slice) and every ci corner (preamp law): 0.399 x and 2.001 x FAIL, 0.401 x and 1.999 x PASS, NaN and an uncovered corner FAIL} -body {
+    set table [$CMP eval crun::kit_table]
+    set lines {}; set want {}
+    dict for {key d} $table {
+        lassign [split $key /] tag ct
+        foreach k {0.399 0.401 1.999 2.001} {
+            lappend lines [list offset_mc_sigma $tag/mc/$ct [expr {$k * [dict get $d slice]}]]
+            regexp {_T(-?[0-9]+)_} $ct -> temp
+            lappend lines [list offset_pre_mc_sigma $tag/mc/$ct [expr {$k * [$CMP eval [list crun::preamp_law $temp]]}]]
+            lappend want {*}[lrepeat 2 [expr {$k in {0.401 1.999} ? "PASS" : "FAIL"}]]
+        }
+    }
+    lappend lines {offset_mc_sigma pex/mc/tt_typ_typ_T27_Lnom_Hnom nan} {offset_mc_sigma pex/mc/sf_typ_typ_T27_Lnom_Hnom 4.5e-3}
+    lappend want FAIL FAIL
+    set got {}
+    foreach r [kit_rel $lines] {
+        lassign $r q c v
+        set d [::checker::check [list $r] [dict create $q {0.4 2 {}}] $::NULL]
+        lappend got [expr {[dict get $d failed] ? "FAIL" : "PASS"}]
+    }
+    list [dict size $table] [expr {$got eq $want}] [llength $got]
+} -result {4 1 34}
+
+test mc-floor-4 {the preamp's law (kit's npn13G2 area sigma, two Nx=1 instances per input device, four devices): 3.66 mV at 27 C, 4.36 at 85 C, 2.84 at -40 C; mc_kit.txt: malformed lines are errors} -body {
+    set law [lmap t {27 85 -40} { format %.3f [expr {1e3 * [$CMP eval [list crun::preamp_law $t]]}] }]
+    set errs {}
+    foreach {name text} {
+        fields "pex/tt_typ_typ_T27_Lnom_Hnom 4.5e-3 3.7e-3 300\n"
+        zero   "pex/tt_typ_typ_T27_Lnom_Hnom 0 3.7e-3 300 1\n"
+        few    "pex/tt_typ_typ_T27_Lnom_Hnom 4.5e-3 3.7e-3 60 1\n"
+        twice  "pex/tt_typ_typ_T27_Lnom_Hnom 4.5e-3 3.7e-3 300 1\npex/tt_typ_typ_T27_Lnom_Hnom 4.4e-3 3.7e-3 300 2\n"
+        nokey  "tt_typ_typ_T27_Lnom_Hnom 4.5e-3 3.7e-3 300 1\n"
+    } {
+        flow::spit $OUT/kit_$name.txt $text
+        lappend errs $name [catch {$CMP eval [list crun::kit_table $OUT/kit_$name.txt]}]
+    }
+    list $law $errs
+} -result {{3.658 4.365 2.841} {fields 1 zero 1 few 1 twice 1 nokey 1}}
+
+# mc_kit.txt against the law: its long Monte Carlos drew the kit's mismatch (the preamp column
+# within 0.9 .. 1.2 of the law; the slice at least 0.9 x the preamp's law), and it covers every
+# netlist and corner the project runs the comparator's Monte Carlo at (make comparator: sch and pex
+# at nominal; tests/comparator.test: pex at the ci corners, sch at nominal).
+proc kit_table_problems {table} {
+    set bad {}
+    dict for {key d} $table {
+        regexp {_T(-?[0-9]+)_} $key -> temp
+        set law [$::CMP eval [list crun::preamp_law $temp]]
+        set rp [expr {[dict get $d preamp] / $law}]; set rs [expr {[dict get $d slice] / $law}]
+        puts "mc_kit.txt $key: preamp [format %.3f $rp] x the law, slice [format %.3f $rs] x ([dict get $d runs] runs, seeds [dict get $d seeds])"
+        if {$rp < 0.9 || $rp > 1.2} { lappend bad "$key: preamp [format %.3f $rp] x the law" }
+        if {$rs < 0.9} { lappend bad "$key: slice [format %.3f $rs] x the preamp's law" }
+    }
+    set need [list sch/[dict get [lindex [matchgrid::corners::set_of nominal] 0] tag]]
+    foreach c [matchgrid::corners::set_of ci] { lappend need pex/[dict get $c tag] }
+    foreach k $need { if {![dict exists $table $k]} { lappend bad "$k: no line" } }
+    return $bad
+}
+test mc-floor-5 {mc_kit.txt: every line's preamp sigma within 0.9 .. 1.2 of the kit's law and its slice sigma at least 0.9 x the law; lines for sch at nominal and pex at the three ci corners. Planted: a preamp column x 1.25, a slice at 0.85 x the law, a line missing: each named} -body {
+    set table [$CMP eval crun::kit_table]
+    set tt pex/tt_typ_typ_T27_Lnom_Hnom
+    set p $table
+    dict set p $tt preamp [expr {1.25 * [dict get $table $tt preamp]}]
+    dict set p sch/tt_typ_typ_T27_Lnom_Hnom slice [expr {0.85 * [$CMP eval {crun::preamp_law 27}]}]
+    dict unset p pex/ff_bcs_bcs_T-40_Lhigh_Hhigh
+    list [kit_table_problems $table] [lmap b [kit_table_problems $p] { lindex [split $b :] 0 }]
+} -result {{} {sch/tt_typ_typ_T27_Lnom_Hnom pex/tt_typ_typ_T27_Lnom_Hnom pex/ff_bcs_bcs_T-40_Lhigh_Hhigh}}
 
 # ---------------------------------------------------------------- part 2: the real benches, broken
 # A private tree (flow, spec, lib linked; the cell's folder copied) whose bench is changed by

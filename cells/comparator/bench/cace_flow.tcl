@@ -9,7 +9,9 @@
 #  2. CACE 2.13 `-s <source>`; exit 0 pass, 2 a spec fails, 1 error (never trusted alone: a
 #     run without summary.md or without every parameter's results is an error);
 #  3. CACE's numbers -> DIR/cace_results.txt (checker format, SI units), judged by
-#     flow/checker.tcl with bench/comparator.limits (Monte Carlo mean and sigma computed here);
+#     flow/checker.tcl with bench/comparator.limits (Monte Carlo mean and sigma computed here, and
+#     the sigma over what the kit's mismatch gives the slice at 27 C tt: run_bench.tcl
+#     crun::kit_rel, mc_kit.txt's line of the same netlist tag at nominal);
 #  4. with -plain (run_bench.tcl results of the same netlist and corner set): every corner
 #     value must agree (offset within 0.1 mV, time within 2 ps, Vce within 2 mV, power within
 #     1 %) and the Monte Carlo sigma ratio must lie within [0.5, 2];
@@ -122,6 +124,12 @@ if {![llength $fails]} {
         set q 0.0; foreach x $mc { set q [expr {$q + ($x - $m) ** 2}] }
         set ::cace_sigma [expr {sqrt($q / ($n - 1))}]
         lappend lines "offset_mc_mean $tag/mc $m" "offset_mc_sigma $tag/mc $::cace_sigma" "mc_runs $tag/cace $n"
+        # the sigma over what the kit gives (the montecarlo parameter's conditions: nominal)
+        if {![llength [info commands ::crun::kit_rel]]} { source [file join $here run_bench.tcl] }
+        lassign [::crun::kit_rel [list [list offset_mc_sigma $tag/mc $::cace_sigma]] \
+            [dict get [lindex [matchgrid::corners::set_of nominal] 0] tag]] rel notes
+        foreach r $rel { lappend lines [join $r " "] }
+        foreach nt $notes { puts "cace_flow comparator $src: $nt" }
         flow::spit $build/cace_results.txt "[join $lines \n]\n"
         set lim ""
         foreach l [split [flow::slurp [file join $here comparator.limits]] \n] {
@@ -129,7 +137,7 @@ if {![llength $fails]} {
             switch -- $q {
                 offset_sys - tres_12.5m_p - vce_max - power_total { append lim "$q $mn $mx $ncorner\n" }
                 offset_mc { append lim "$q $mn $mx 30\n" }
-                offset_mc_mean - offset_mc_sigma - mc_runs { append lim "$q $mn $mx 1\n" }
+                offset_mc_mean - offset_mc_sigma - offset_mc_sigma_rel - mc_runs { append lim "$q $mn $mx 1\n" }
             }
         }
         flow::spit $build/cace.limits $lim

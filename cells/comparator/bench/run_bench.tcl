@@ -22,8 +22,9 @@
 # metastability), swing (SOA Vce/Vbc and ladder-tap kickback at the taps -0.35, 0, +0.35 V),
 # power (per supply, and the clock source).
 # Derived results: tau, p_meta (per corner), the worst Vce; per Monte Carlo corner <ct> (its
-# spec/corners.tcl tag) offset_mc_mean/offset_mc_sigma/offset_pre_mc_sigma/yield_<L>mV with the
-# condition <tag>/mc/<ct>, the runs as offset_mc <tag>/mc/<ct>/run<k>, and mc_runs
+# spec/corners.tcl tag) offset_mc_mean/offset_mc_sigma/offset_pre_mc_sigma/yield_<L>mV and the
+# two sigmas over what the kit's mismatch gives the drawn slice (offset_mc_sigma_rel,
+# offset_pre_mc_sigma_rel: crun::kit_rel) with the condition <tag>/mc/<ct>, the runs as offset_mc <tag>/mc/<ct>/run<k>, and mc_runs
 # <tag>/mc/<ct>/seed<N> <valid runs>.  Writes DIR/results.txt, DIR/second.txt (issue 28: the
 # second methods of the figures, "quantity condition value method ?wrong?": the decks' CHECK lines,
 # tau from the decision times, and the decks' waves DIR/*.wave reduced in Tcl by second_waves; the
@@ -36,6 +37,7 @@ set here [file dirname [file normalize [info script]]]
 set top  [file normalize [file join $here .. .. ..]]
 source [file join $top flow flow.tcl]
 source [file join $top flow checker.tcl]
+source [file join $top flow bench.tcl]
 source [file join $top spec corners.tcl]
 source [file join $here decks.tcl]
 
@@ -140,6 +142,71 @@ proc ::crun::stats {xs} {
     set m [expr {$s / $n}]; set q 0.0
     foreach x $xs { set q [expr {$q + ($x - $m) ** 2}] }
     return [list $m [expr {$n > 1 ? sqrt($q / ($n - 1)) : 0.0}]]
+}
+
+# ---- what the kit's mismatch gives the drawn slice (issue 39): every Monte Carlo sigma is judged
+# over it (offset_mc_sigma_rel, offset_pre_mc_sigma_rel; comparator.limits: 0.4 .. 2), so a Monte
+# Carlo that draws less than the kit's mismatch (none, or not the HBTs') fails at every corner.
+#   preamp: the kit's law. P1 (INP vs REFP) and P2 (INN vs REFN) each move the threshold by their
+#     Vbe difference: sigma = sqrt(sum over the four input devices of sigma(Vbe)^2), each device
+#     its Nx=1 npn13G2 instances (comparator::devices, by base net), sigma(Vbe) = kT/q x the kit's
+#     per-instance area sigma / sqrt(instances) at the corner's temperature
+#     (flow::bench::npn_vbe_sigma): 3.66 mV at 27 C, 4.36 mV at 85 C, 2.84 mV at -40 C.
+#   slice: no law covers the latch (after extraction it adds about as much as the preamp), so the
+#     reference is the sample sigma of a long seeded Monte Carlo of the same netlist at the same
+#     corner, mc_kit.txt (tests/comparator.test holds its preamp column to the law). A netlist and
+#     corner without a line there get no value: the checker fails it (missing value).
+proc ::crun::preamp_law {temp} {
+    set n [dict create]
+    foreach d [comparator::devices] {
+        lassign $d name kind pins attr
+        if {$kind ne "npn" || [dict get $pins B] ni {INP REFP INN REFN}} continue
+        if {[dict get $attr Nx] != 1} { error "preamp_law: $name is Nx=[dict get $attr Nx], the law counts Nx=1 instances" }
+        dict incr n [dict get $pins B]
+    }
+    if {[lsort [dict keys $n]] ne {INN INP REFN REFP}} { error "preamp_law: the input devices are [dict keys $n], not INP REFP INN REFN" }
+    set v 0.0
+    dict for {b k} $n { set v [expr {$v + [flow::bench::npn_vbe_sigma $k $temp] ** 2}] }
+    return [expr {sqrt($v)}]
+}
+# mc_kit.txt: dict "<tag>/<corner tag>" -> {slice S preamp P runs N seeds SEEDS}
+proc ::crun::kit_table {{file ""}} {
+    if {$file eq ""} { set file [file join $::here mc_kit.txt] }
+    set d [dict create]; set k 0
+    foreach line [split [flow::slurp $file] \n] {
+        incr k
+        if {[regexp {^\s*(#|$)} $line]} continue
+        lassign [regexp -all -inline {\S+} $line] key s p n seeds
+        if {[llength [regexp -all -inline {\S+} $line]] != 5 || ![regexp {^[^/]+/[^/]+$} $key] || ![checker::isnum $s] || $s <= 0
+            || ![checker::isnum $p] || $p <= 0 || ![string is integer -strict $n] || $n < 100 || [dict exists $d $key]} {
+            error "kit_table: $file:$k: expected '<tag>/<corner tag> <slice sigma> <preamp sigma> <runs >= 100> <seeds>' once per key, got '$line'"
+        }
+        dict set d $key [dict create slice $s preamp $p runs $n seeds $seeds]
+    }
+    return $d
+}
+# For every offset_mc_sigma / offset_pre_mc_sigma line of res ({quantity condition value}, the
+# condition <tag>/mc/<corner tag>, or <tag>/mc with the corner given: CACE's Monte Carlo) the line
+# <quantity>_rel <condition> <sigma over the kit's>; no value where there is no reference or no
+# sigma.  Returns {lines notes}.
+proc ::crun::kit_rel {res {corner ""} {table ""}} {
+    if {$table eq ""} { set table [kit_table] }
+    set out {}; set notes {}
+    foreach r $res {
+        lassign $r q cnd v
+        if {$q ni {offset_mc_sigma offset_pre_mc_sigma} || ![regexp {^([^/]+)/mc(?:/([^/]+))?$} $cnd -> tag ct]} continue
+        if {$ct eq ""} { set ct $corner }
+        set ref ""
+        if {$q eq "offset_pre_mc_sigma"} {
+            if {[regexp {_T(-?[0-9]+)_} $ct -> temp]} { set ref [preamp_law $temp] } else { lappend notes "$q $cnd: no temperature in the corner '$ct'" }
+        } elseif {[dict exists $table $tag/$ct]} {
+            set ref [dict get $table $tag/$ct slice]
+        } else { lappend notes "$q $cnd: no line '$tag/$ct' in mc_kit.txt (what the kit's mismatch gives this netlist at this corner)" }
+        set rel ""
+        if {$ref ne "" && [checker::isnum $v]} { set rel [format %.4g [expr {$v / $ref}]] }
+        lappend out [list ${q}_rel $cnd $rel]
+    }
+    return [list $out $notes]
 }
 
 # ---- second methods from the waves (issue 28): the decks given a wave name write their waves
@@ -510,6 +577,9 @@ proc ::crun::main {argv} {
         }
         set first 0
     }
+    lassign [kit_rel $derived] rel notes
+    foreach n $notes { puts "run_bench: $n" }
+    lappend derived {*}$rel
     set all [concat $res $derived]
     set fh [open [file join $out results.txt] w]
     foreach r $all { puts $fh [join $r " "] }

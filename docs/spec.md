@@ -92,9 +92,19 @@ include cold: the `ci` set alone is not enough for the latch.
   fails a real draw and always fails a missing one. Cap arrays `ratio_sigma >= 0.05 %` (kit law:
   cap11 0.125, cap1124 0.132, cap1248 0.242 %); ladders `tap_sigma >= 0.0025 LSB` (ladder16, law
   0.0066) and `>= 0.0017 LSB` (ladder8 0.0043, ladder4 0.0068); mirrors `sigma_mc >=` 0.4 x the
-  300-run sigma (n11 0.98, n12 1.19, n14 0.57, n23 1.26, p112 0.47, nc12 1.09 %). The quad
-  (`>= 1.0 / 1.5 mV`) and comparator (`>= 0.5 mV`) floors were already there. These are new
-  minimums; no maximum changed.
+  300-run sigma (n11 0.98, n12 1.19, n14 0.57, n23 1.26, p112 0.47, nc12 1.09 %; p112's floor is
+  its smaller output's, 0.36 x its other output's 1.30 %). The quad floors (`>= 1.0 / 1.5 mV`,
+  0.5 x its 300-run sigma) were already there. These are new minimums; no maximum changed.
+  The comparator (issue 39): its absolute `>= 0.5 mV` minimums (`offset_mc_sigma`,
+  `offset_pre_mc_sigma`, the row `preamp_offset_sigma`) are 0.12 x what the kit gives the slice,
+  no floor. Its floor is the ratio of each sigma over what the kit gives the drawn slice at that
+  netlist and corner, `offset_mc_sigma_rel` and `offset_pre_mc_sigma_rel` within 0.4 .. 2 (new
+  lines; the 0.5 mV minimums and every maximum unchanged): the preamp's over the kit's npn13G2 law
+  (3), the slice's over a long seeded Monte Carlo of the same netlist and corner
+  (`cells/comparator/bench/mc_kit.txt`: no law covers the latch). The ledger rows `offset_sigma`
+  and `preamp_offset_sigma` read the same ratios (`src kit`): a sigma whose ratio is missing or
+  outside is NOT MET. The preamp's floor catches a Monte Carlo without the HBTs' mismatch (0.14 x
+  on the schematic); the slice's cannot (the latch alone keeps it at 0.94 x).
   (3) The kit's law for the drawn sizes, read from its model files (`flow::bench::kit_mismatch`):
   cap_cmim sigma(dC/C) = 1 % / sqrt(W L / um^2); rppd sigma(dR/R) = sqrt(1.5^2/(W L) + (0.01/W)^2/L
   + (0.01/L)^2/W) % (smm_rsh, smm_w, smm_l), diluted by the heads (35 ohm um / W each end). Against
@@ -102,6 +112,13 @@ include cold: the `ci` set alone is not enough for the latch.
   2x10 um strips (measured 0.98 / 1.19 / 1.93 / 0.367) and 0.25 % for a 4x4 um MIM (0.247). The
   cap-array and ladder benches report each capacitor's and each tap's sample sigma over this law
   (`ratio_sigma_rel`, `tap_sigma_rel`, limits 0.4 .. 2); 300 runs give 0.92-1.06.
+  npn13G2: every instance's area (its saturation current) is `qarea = agauss(1, 0.1, 1)`, whatever
+  its size, so at a fixed current sigma(Vbe) = kT/q x 0.1 / sqrt(n) for n Nx=1 instances in
+  parallel (`flow::bench::npn_vbe_sigma`); 1000 seeded runs put the kit 4-6 % above it (1 and 2
+  instances, 27 and -40 C). The comparator's preamp threshold moves with the Vbe differences of
+  its two pairs, four devices of two instances: sqrt(4) x kT/q x 0.1 / sqrt(2) = 3.66 mV at 27 C,
+  4.36 mV at 85 C, 2.84 mV at -40 C (`crun::preamp_law`). Its 300-run sigmas at tt: 3.85 mV on
+  the schematic (1.05 x), 3.71 mV extracted (1.01 x).
 
 ## 5. Latch, metastability, bubbles
 First-cut latch (`spec/latch.cir`: cross-coupled 4/0.13 n, 2/0.13 p, 5 fF load): tau 33.5 ps
@@ -360,7 +377,7 @@ MEASURED until they are.
 | `resolve_time` | 0 .. 400 ps | 0 .. 400 ps | 12 | 2 LSB, 1/2 LSB and 1/4 LSB decide within the 400 ps evaluate phase |
 | `memory` | +-0.5 mV | +-0.5 mV | 12 | threshold shift after the opposite previous decision |
 | `comparator_area` | <= 1500 um^2 | <= 1500 um^2 | 12 | 1,500 um^2 per slice, pitch x width with its share of the end rows of a 15-slice array (cells/comparator/bench/array.tcl measures it on the drawn array) |
-| `preamp_offset_sigma` | 0.5 .. 4 mV | 0.5 .. 4 mV | 4 | 4 mV for the preamp alone, its share of the 5 mV line (quad4 gave 2.85 mV; the issue-15 slice uses two units per device, quad2 4.1 mV in section 4); 0.5 mV the Monte Carlo floor |
+| `preamp_offset_sigma` | 0.5 .. 4 mV | 0.5 .. 4 mV | 4 | 4 mV for the preamp alone, its share of the 5 mV line (quad4 gave 2.85 mV; the issue-15 slice uses two units per device, quad2 4.1 mV in section 4); 0.5 mV the row's minimum, 0.12 x the kit's: the floor is 0.4 x the kit's law (`offset_pre_mc_sigma_rel`, section 4) |
 | `comparator_power` | <= 0.83 mW | <= 0.60 mW | 13 | first 0.83 mW per slice = 50 mW / 60 slices, the share at which the comparators alone would take the whole budget; revised in section 12 (the budget table) to 0.60 mW (cells/comparator/bench/comparator.limits) |
 | `comparator_power_clock` | <= 0.2 mW | <= 0.2 mW | 13 | 0.2 mW per slice of clock load, 12 mW for 60 slices, the digital/clock/S&H share of section 1's budget |
 | `comparator_offset_sys` | +-0.5 mV | +-0.5 mV | 13 | 1 % of an LSB of systematic threshold at the middle tap, per corner without mismatch: a layout asymmetry shows here (issue 15: 0.19 fF of clock coupling difference on ON/OP gave 3.9 mV) |
