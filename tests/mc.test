@@ -231,9 +231,10 @@ test mc-kit-law-vs-mc {rppd 2 x 1.4 and 0.5 x 2 um strips and a 4 x 4 um cap_cmi
 
 # The npn13G2 law against the kit: 400 seeded runs of a diode-connected single instance and of a
 # device of two instances in parallel, at 27 C and -40 C (the Vbe at a fixed current); the sample
-# sigma of 400 runs is within +-12 % of the true one with probability > 0.999. (1000 runs put the
-# kit 4-6 % above the law: ln(area) and the area-scaled series resistances.)
-test mc-kit-law-npn {npn13G2 1 and 2 instances at 27 C and -40 C: 400-run sigma of Vbe within 0.9 .. 1.2 of flow::bench::npn_vbe_sigma} -body {
+# sigma of 400 runs is within +-12 % of the true one with probability > 0.999, and 1000 runs put
+# the kit 4-6 % above the law (ln(area), the area-scaled series resistances): 0.85 .. 1.25 holds
+# both and fails a law off by a factor sqrt(2) (seed 7 gives 1.09-1.12).
+test mc-kit-law-npn {npn13G2 1 and 2 instances at 27 C and -40 C: 400-run sigma of Vbe within 0.85 .. 1.25 of flow::bench::npn_vbe_sigma} -body {
     set out {}
     foreach temp {27 -40} {
         set d [file join $OUT npnlaw$temp]
@@ -245,7 +246,7 @@ test mc-kit-law-npn {npn13G2 1 and 2 instances at 27 C and -40 C: 400-run sigma 
         foreach vals [list $va $vb] n {1 2} {
             set r [expr {[flow::bench::sample_sigma $vals] / [flow::bench::npn_vbe_sigma $n $temp]}]
             puts "npn law, $n instance(s), $temp C: measured/law [format %.3f $r]"
-            lappend out [expr {$r > 0.9 && $r < 1.2}]
+            lappend out [expr {$r > 0.85 && $r < 1.25}]
         }
     }
     set out

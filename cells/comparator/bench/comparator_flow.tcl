@@ -22,14 +22,20 @@
 #      and on the bare slice's extraction (source pex: one slice, its own supplies), copied to docs/;
 #   5. yield table and histogram of the Monte Carlo offsets (schematic and extracted).
 # mode mc (make comparator-mc): RUNS (default 300) seeded runs on the schematic and the
-#   extracted middle slice, histogram PNG + yield table into the docs folder.
+#   extracted middle slice, histogram PNG + yield table into the docs folder; then what the kit's
+#   mismatch gives the extracted slice at the two extreme ci corners (speed_worst, vce_worst:
+#   -kitseeds seeds from -seed, -kitruns runs each, in parallel under -jobs) and DIR/mc_kit.txt:
+#   the lines of bench/mc_kit.txt (slice and preamp sigma per netlist and corner) as measured here,
+#   printed beside the committed ones (the bench judges every Monte Carlo sigma over that file).
 # The last line is "COMPARATOR: PASS|FAIL (...)" ("COMPARATOR-MC: ..."). Exit 0 on PASS.
 set here [file dirname [file normalize [info script]]]
 set proj [file normalize [file join $here ..]]
 set top  [file normalize [file join $proj .. ..]]
 source [file join $top flow flow.tcl]
+source [file join $top flow bench.tcl]
+source [file join $top spec corners.tcl]
 
-array set o {-build "" -cace "" -py "" -mode check -set sheet -runs "" -seed 1 -docs "" -jobs 2}
+array set o {-build "" -cace "" -py "" -mode check -set sheet -runs "" -seed 1 -docs "" -jobs 2 -kitseeds 6 -kitruns 40}
 foreach {k v} $argv {
     if {![info exists o($k)]} { puts stderr "comparator_flow: unknown option $k"; exit 2 }
     set o($k) $v
@@ -136,6 +142,64 @@ if {$o(-mode) eq "check" && $o(-cace) ne ""} {
             -build $::build/cace_pex -cace $::o(-cace) -signoff $::so/comparator -docs $::docs -jobs $::o(-jobs)]
         puts "comparator_flow: [last_line $::build/cace_pex.log]"
         if {$rc} { return "FAIL" }
+        return ""
+    }
+}
+# mode mc: what the kit's mismatch gives the extracted slice at the extreme ci corners, in
+# parallel chunks (one run_bench per seed and corner, one ngspice each), and the table mc_kit.txt
+# per-run offsets (slice, preamp) of run_bench's mc_offsets_<ct>.txt files
+proc offsets_of {files} {
+    set s {}; set p {}
+    foreach f $files { foreach l [split [flow::slurp $f] \n] { if {[llength $l] == 2 && [string is double -strict [lindex $l 0]]} { lappend s [lindex $l 0]; lappend p [lindex $l 1] } } }
+    return [list $s $p]
+}
+if {$o(-mode) eq "mc"} {
+    step kit {
+        set chunks {}
+        foreach cset {speed_worst vce_worst} {
+            for {set k 0} {$k < $::o(-kitseeds)} {incr k} {
+                set sd [expr {$::o(-seed) + $k}]
+                lappend chunks [list $cset $sd $::build/mc_kit/${cset}_s$sd]
+            }
+        }
+        set pending $chunks; set running {}; set n 0
+        while {[llength $pending] || [llength $running]} {
+            while {[llength $pending] && [llength $running] < $::o(-jobs)} {
+                lassign [lindex $pending 0] cset sd d
+                set pending [lrange $pending 1 end]
+                file delete -force $d $d.rc $d.log; file mkdir $d
+                exec sh -c "[list [info nameofexecutable]] [list [file join $::here run_bench.tcl]] -out [list $d] -tag pex -dut [list $::stack] -stack 3 -only mc -mcset $cset -runs $::o(-kitruns) -seed $sd -limits '' -jobs 1 > [list $d.log] 2>&1; echo \$? > [list $d.rc]" &
+                lappend running [list $cset $sd $d]
+            }
+            after 1000
+            set still {}
+            foreach r $running {
+                lassign $r cset sd d
+                if {[file exists $d.rc] && [string trim [flow::slurp $d.rc]] ne ""} {
+                    incr n
+                    puts "comparator_flow: kit: chunk $n of [llength $chunks] done ($cset, seed $sd, $::o(-kitruns) runs, rc [string trim [flow::slurp $d.rc]])"; flush stdout
+                } else { lappend still $r }
+            }
+            set running $still
+        }
+        set txt "# mc_kit.txt as measured by make comparator-mc ([clock format [clock seconds] -format %Y-%m-%d -gmt 1])\n"
+        foreach {tag dir} [list sch $::build/mc_sch pex $::build/mc_pex] {
+            foreach f [glob -nocomplain $dir/mc_offsets_*.txt] {
+                lassign [offsets_of [list $f]] s p
+                if {[llength $s] < 100} continue
+                append txt [format "%-36s %.4g %.4g %d %d\n" $tag/[string range [file rootname [file tail $f]] 11 end] [flow::bench::sample_sigma $s] [flow::bench::sample_sigma $p] [llength $s] $::o(-seed)]
+            }
+        }
+        foreach cset {speed_worst vce_worst} {
+            set ct [dict get [lindex [matchgrid::corners::set_of $cset] 0] tag]
+            set fs [glob -nocomplain $::build/mc_kit/${cset}_s*/mc_offsets_$ct.txt]
+            lassign [offsets_of $fs] s p
+            if {[llength $s] < 100} { error "$cset: [llength $s] valid runs, 100 needed" }
+            append txt [format "%-36s %.4g %.4g %d %s\n" pex/$ct [flow::bench::sample_sigma $s] [flow::bench::sample_sigma $p] [llength $s] $::o(-seed)..[expr {$::o(-seed) + $::o(-kitseeds) - 1}]]
+        }
+        flow::spit $::build/mc_kit.txt $txt
+        puts "comparator_flow: kit: measured ($::build/mc_kit.txt):\n$txt"
+        puts "comparator_flow: kit: committed (bench/mc_kit.txt):\n[join [lsearch -all -inline -not -regexp [split [flow::slurp [file join $::here mc_kit.txt]] \n] {^\s*(#|$)}] \n]"
         return ""
     }
 }

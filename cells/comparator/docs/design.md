@@ -127,6 +127,14 @@ judged on the extracted slice; a DC operating point (tests/comparator.test compa
   too small" in one offset deck at tt, 7 fallbacks to a transient operating point; neither the
   output-latch nodesets nor gmin/rshunt options cure it), so no R+C figure is reported.
 
+- What the kit's mismatch gives the extracted slice at the extreme ci corners (issue 39, 6 seeds x
+  40 runs each): 5.46 mV at ss/85 C low supplies (preamp 4.62 mV), 3.99 mV at ff/-40 C high
+  (preamp 2.93 mV). These and the 300-run figures at tt are `bench/mc_kit.txt`. Every Monte Carlo
+  sigma of the benches is judged over it (the slice's) or over the kit's npn13G2 law (the preamp's:
+  3.66 / 4.36 / 2.84 mV at 27 / 85 / -40 C; the long runs give 1.01-1.06 x), 0.4 .. 2: the
+  floor. The preamp's catches a Monte Carlo without the HBTs' mismatch; the slice's cannot (the
+  latch alone gives the slice 3.6 mV on the schematic, 3.7 mV extracted).
+
 ## Where the extracted offset comes from (same netlist, mismatch switched off with `mm_ok=0`)
 The extracted middle slice's netlist at tt, seed 1, 40 runs each, with mismatch left on one group
 only: preamp (its quads, loads and tail mirror) 3.05 mV; the whole latch 3.08 mV, of which the
