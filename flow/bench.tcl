@@ -303,7 +303,7 @@ proc flow::bench::rppd_sigma {w l} {
 }
 # sigma (V) of the Vbe of one npn13G2 device made of n Nx=1 instances in parallel, at a fixed
 # collector current and temp (C): kT/q times npn_area / sqrt(n) (the instances' areas add).
-# Against 200 seeded runs of single devices (tests/mc.test mc-kit-law-npn).
+# Against 400 seeded runs of 1 and 2 instances at 27 and -40 C (tests/mc.test mc-kit-law-npn).
 proc flow::bench::npn_vbe_sigma {n temp} {
     return [expr {8.617333e-5 * ($temp + 273.15) * [dict get [kit_mismatch] npn_area] / sqrt($n)}]
 }

@@ -24,8 +24,8 @@
 # Derived results: tau, p_meta (per corner), the worst Vce; per Monte Carlo corner <ct> (its
 # spec/corners.tcl tag) offset_mc_mean/offset_mc_sigma/offset_pre_mc_sigma/yield_<L>mV and the
 # two sigmas over what the kit's mismatch gives the drawn slice (offset_mc_sigma_rel,
-# offset_pre_mc_sigma_rel: crun::kit_rel) with the condition <tag>/mc/<ct>, the runs as offset_mc <tag>/mc/<ct>/run<k>, and mc_runs
-# <tag>/mc/<ct>/seed<N> <valid runs>.  Writes DIR/results.txt, DIR/second.txt (issue 28: the
+# offset_pre_mc_sigma_rel: crun::kit_rel) with the condition <tag>/mc/<ct>, the runs as
+# offset_mc <tag>/mc/<ct>/run<k>, and mc_runs <tag>/mc/<ct>/seed<N> <valid runs>.  Writes DIR/results.txt, DIR/second.txt (issue 28: the
 # second methods of the figures, "quantity condition value method ?wrong?": the decks' CHECK lines,
 # tau from the decision times, and the decks' waves DIR/*.wave reduced in Tcl by second_waves; the
 # comparison is tests/comparator.test's), DIR/mc_offsets_<ct>.txt per Monte
@@ -154,7 +154,7 @@ proc ::crun::stats {xs} {
 #     (flow::bench::npn_vbe_sigma): 3.66 mV at 27 C, 4.36 mV at 85 C, 2.84 mV at -40 C.
 #   slice: no law covers the latch (after extraction it adds about as much as the preamp), so the
 #     reference is the sample sigma of a long seeded Monte Carlo of the same netlist at the same
-#     corner, mc_kit.txt (tests/comparator.test holds its preamp column to the law). A netlist and
+#     corner, mc_kit.txt (tests/mc.test mc-floor-5 holds its preamp column to the law). A netlist and
 #     corner without a line there get no value: the checker fails it (missing value).
 proc ::crun::preamp_law {temp} {
     set n [dict create]
