@@ -17,19 +17,19 @@ A Monte Carlo must draw the kit's mismatch: a deck with `setseed` on a plain lib
 refused, and every Monte Carlo sigma has a floor above zero at 0.4 x what the kit's mismatch gives
 the drawn devices (docs/spec.md section 4; a real 20-run draw falls below it with probability
 1.2e-5). The cap-array and ladder benches judge each sample sigma over the kit's mismatch law for
-the drawn sizes. The comparator judges, at every netlist and corner, its preamp's sigma over the
-kit's npn13G2 law (2.84-4.36 mV from -40 to 85 C) and its slice's sigma over a long seeded Monte
-Carlo of the same netlist and corner (`cells/comparator/bench/mc_kit.txt`; the latch has no law),
-both within 0.4 .. 2; the ledger's comparator sigma rows count only with those ratios inside.
-The comparator's absolute 0.5 mV minimums (0.12 x) are the ledger row's figure, not its floor.
-The quads' floors are 0.5 x their 300-run sigma; the mirrors' 0.4 x the 300-run sigma of their
-smaller output (0.36 x for the other output of mirror_p112). A floor catches a Monte Carlo that
-draws none of the kit's mismatch, or too little of it. It cannot catch a missing part when the
-other parts stay above 0.4 x. An example is the comparator's slice with the HBTs' mismatch
-switched off: the latch alone gives it 3.6-3.7 mV, so only its preamp's floor fails (0.5 mV,
-0.14 x its law). A per-run Monte Carlo figure of a CACE
-datasheet (tgate_m, mirror_n12) is judged only for spread (its iterations must not all give one
-value), not against an expected sigma.
+the drawn sizes. The comparator judges its preamp's sigma over the kit's npn13G2 law (2.84-4.36
+mV from -40 to 85 C) and its slice's sigma over a long seeded Monte Carlo of the same netlist and
+corner (`cells/comparator/bench/mc_kit.txt`; the latch has no law; a netlist or corner without a
+line there fails), both within 0.4 .. 2; the ledger's comparator sigma rows count only with those
+ratios inside. The comparator's absolute 0.5 mV minimums (0.12 x) are the ledger row's figure,
+not its floor. The quads' floors are 0.5-0.54 x their 300-run sigma; the mirrors' 0.4 x the
+300-run sigma of their smaller output (0.36 x for the other output of mirror_p112). A floor
+catches a Monte Carlo that draws none of the kit's mismatch, or too little of it. It cannot catch
+a missing part when the other parts stay above 0.4 x. An example is the comparator's slice with
+the HBTs' mismatch switched off: the latch alone gives it 3.6-3.7 mV, so only its preamp's floor
+fails (0.5 mV, 0.14 x its law). A per-run Monte Carlo figure of a CACE datasheet (tgate_m,
+mirror_n12) is judged only for spread (its iterations must not all give one value), not against
+an expected sigma.
 
 ## What it needs
 
