@@ -284,7 +284,9 @@ proc cmp_mc_limits {name} {
     flow::spit $f $l
     return $f
 }
-proc lines_file {name lines} { set f [file join $::OUT $name.txt]; flow::spit $f "[join [lmap l $lines {join $l " "}] \n]\n"; return $f }
+# results lines {quantity condition value} written to file f (or $OUT/<name>.txt): the file
+proc write_lines {f lines} { flow::spit $f "[join [lmap l $lines {join $l " "}] \n]\n"; return $f }
+proc lines_file {name lines} { write_lines [file join $::OUT $name.txt] $lines }
 
 test mc-floor-0 {case c-mc-floor: the fixture is the case's README (the shared copy byte for byte when it is there); its four results lines} -body {
     list [expr {$CMF eq $CMF_FIX || [flow::slurp $CMF] eq [flow::slurp $CMF_FIX]}] [cmf_lines $CMF]
@@ -306,10 +308,7 @@ proc cmf_results {dir tt} {
     foreach {ct s p} {ss_wcs_wcs_T85_Llow_Hlow 3.5e-3 3.8e-3 ff_bcs_bcs_T-40_Lhigh_Hhigh 3.3e-3 2.8e-3} {
         lappend lines [list offset_mc_sigma pex/mc/$ct $s] [list offset_pre_mc_sigma pex/mc/$ct $p] [list mc_runs pex/mc/$ct/seed1 20]
     }
-    set lines [concat $lines [kit_rel $lines]]
-    set f [file join $dir comparator test pex results.txt]
-    flow::spit $f "[join [lmap l $lines {join $l " "}] \n]\n"
-    return $f
+    write_lines [file join $dir comparator test pex results.txt] [concat $lines [kit_rel $lines]]
 }
 test mc-floor-2 {case c-mc-floor through the ledger: offset_sigma (its 95 % bound 1.6 mV) and preamp_offset_sigma NOT MET at tt, naming the ratio to the kit's; the same rows with sigmas near what the kit gives (tt 3.9 / 3.7 mV on 60 runs) MET; the case's lines without the ratios NOT MET too} -body {
     set rows [ledger::load]
@@ -322,8 +321,7 @@ test mc-floor-2 {case c-mc-floor through the ledger: offset_sigma (its 95 % boun
         }
     }
     # the case's lines without the ratios the bench writes
-    set f [file join $OUT ledger_raw comparator test pex results.txt]
-    flow::spit $f "[join [lmap l [cmf_lines $CMF] {join $l " "}] \n]\n"
+    write_lines [file join $OUT ledger_raw comparator test pex results.txt] [cmf_lines $CMF]
     set r [ledger::fill [lindex $rows [lsearch -index 1 $rows preamp_offset_sigma]] $OUT/ledger_raw ""]
     lappend out [dict get $r status] [regexp {nominal: no offset_pre_mc_sigma_rel: the sigma is not judged} [dict get $r reason]]
 } -result {case offset_sigma {NOT MET} {{nominal: sigma 0.2665 x what the kit's mismatch gives, outside [0.4, 2.0] (offset_mc_sigma_rel)}} case preamp_offset_sigma {NOT MET} {{nominal: sigma 0.2734 x what the kit's mismatch gives, outside [0.4, 2.0] (offset_pre_mc_sigma_rel)}} kit offset_sigma MET {} kit preamp_offset_sigma MET {} {NOT MET} 1}
