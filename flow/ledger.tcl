@@ -32,9 +32,9 @@
 # record, or bad arguments.
 #
 # Sourceable (namespace ::ledger): load, load_met, validate, rule_violations, spec_violations,
-# history_violations, limit_violations, figure, brief_figure, committed, fill, report, met_check,
-# record_lines, quantities, foreign_fails, incomplete (for the tests of the benches), ucb95,
-# kit_limits.
+# history_violations, record_violations, limit_violations, figure, brief_figure, committed, fill,
+# report, met_check, record_lines, quantities, foreign_fails, incomplete (for the tests of the
+# benches), ucb95, kit_limits.
 
 source [file join [file dirname [info script]] checker.tcl]
 namespace eval ::ledger {
@@ -384,6 +384,11 @@ proc ::ledger::committed {dir path} {
     # the folder is the repository's top (git's prefix for it is empty)
     lassign [split $gtop \n] prefix gtop
     if {$prefix ne ""} { error "'$dir' is not the top of a git repository (git answers for '$gtop')" }
+    # a shallow clone holds only its last commits: an older version would be missed unseen
+    if {[catch {exec git -C $dir rev-parse --is-shallow-repository 2>@1} shallow]} {
+        error "git rev-parse in '$dir' failed: [git_said $shallow]"
+    }
+    if {$shallow ne "false"} { error "'$dir' is a shallow clone: its history is cut short (git fetch --unshallow gives the whole of it)" }
     if {[catch {exec git -C $dir log --reverse --format=%H -- $path 2>@1} revs]} {
         error "git log of $path in '$dir' failed: [git_said $revs]"
     }
@@ -397,6 +402,38 @@ proc ::ledger::committed {dir path} {
         lappend out [list $c $t]
     }
     return $out
+}
+
+# Rows once recorded as met that left the record without a reason (issue 40): every id that any
+# committed version of spec/met_rows.txt in the repository at `dir` (default: the project) held
+# must be in `met` (the record now, ids) or named under "Rows given up" in section 13 of `spec`
+# (default docs/spec.md). A history that cannot be read is a finding naming why, and so is a
+# section 13 without that line: a check that cannot compare must fail, not pass on nothing.
+proc ::ledger::record_violations {met {dir ""} {spec ""}} {
+    variable top
+    if {$dir eq ""} { set dir $top }
+    if {$spec eq ""} { set spec [file join $top docs spec.md] }
+    if {[catch {committed $dir spec/met_rows.txt} vers]} {
+        return [list "the history of spec/met_rows.txt cannot be read ($vers): the rows once recorded as met cannot be compared"]
+    }
+    set secs [spec_sections [slurp $spec]]
+    set sec [expr {[dict exists $secs 13] ? [dict get $secs 13] : ""}]
+    if {![regexp -line {^Rows given up \([^)]*\): (.*)$} $sec -> up]} {
+        return [list "no 'Rows given up' line in section 13 of $spec"]
+    }
+    set given [lmap g [regexp -all -inline {`[a-z0-9_]+`} $up] { string trim $g `}]
+    set last [dict create]
+    foreach v $vers {
+        lassign $v c t
+        foreach nl [record_lines $t] { dict set last [lindex $nl 1] [string range $c 0 9] }
+    }
+    set bad {}
+    foreach id [lsort [dict keys $last]] {
+        if {$id ni $met && $id ni $given} {
+            lappend bad "$id: recorded as met in spec/met_rows.txt up to commit [dict get $last $id], not recorded now and not named under 'Rows given up' in docs/spec.md section 13"
+        }
+    }
+    return $bad
 }
 
 # Rows whose figures moved since they were committed: a first figure that is not the one the row

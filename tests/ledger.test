@@ -528,21 +528,8 @@ test ledger-6.10 {`make test`: the ledger's failure is one more failure on the s
     list [expr {$rc != 0}] [regexp -line {^suite: 1 passed, 1 failed, 0 skipped \(1 of them the ledger: a row met on main is missed} $txt]
 } -result {1 1}
 
-test ledger-6.11 {a row leaves the record of met rows only with its reason: every id that any committed version of spec/met_rows.txt held is recorded now or named under "Rows given up" in docs/spec.md section 13} -body {
-    set ever {}
-    if {![catch {exec git -C $TOP log --format=%H -- spec/met_rows.txt} revs]} {
-        foreach c $revs {
-            if {[catch {exec git -C $TOP show $c:spec/met_rows.txt} t]} continue
-            foreach nl [ledger::record_lines $t] { lappend ever [lindex $nl 1] }
-        }
-    }
-    set now [ledger::load_met $TOP/spec/met_rows.txt $ROWS]
-    set sec [dict get [ledger::spec_sections [ledger::slurp $TOP/docs/spec.md]] 13]
-    if {![regexp -line {^Rows given up \([^)]*\): (.*)$} $sec -> up]} { return "no 'Rows given up' line in section 13" }
-    set given [regexp -all -inline {`[a-z0-9_]+`} $up]
-    set bad {}
-    foreach id [lsort -unique $ever] { if {$id ni $now && "`$id`" ni $given} { lappend bad $id } }
-    set bad
+test ledger-6.11 {a row leaves the record of met rows only with its reason: every id that any committed version of spec/met_rows.txt held is recorded now or named under "Rows given up" in docs/spec.md section 13; a history that cannot be read fails naming why (ledger::record_violations; case c-no-git-history, ledger-8.*)} -body {
+    join [ledger::record_violations [ledger::load_met $TOP/spec/met_rows.txt $ROWS]] \n
 } -result {}
 
 # ---------------------------------------------------------------- case c-brief-limits (issue 38)
@@ -574,11 +561,18 @@ proc cbl_cases {readme} {
 proc cbl_copy {d id edits} {
     file delete -force $d
     exec git clone -q --no-checkout $::TOP $d 2>@1
+    tree_copy $d
+    edit_copy $d $id $edits
+}
+# the project's tracked files as they are in the working tree, copied into `d`
+proc tree_copy {d} {
     foreach f [exec git -C $::TOP ls-files] {
         if {![file isfile $::TOP/$f]} continue
         file mkdir [file dirname $d/$f]
         file copy -force $::TOP/$f $d/$f
     }
+}
+proc edit_copy {d id edits} {
     foreach e $edits {
         lassign $e f a b
         if {$f eq ""} {
@@ -622,5 +616,107 @@ foreach c $CBL {
         }
     } -result [expr {[llength $edits] ? [list 1 1 1 1 1 [list "ledger: FAIL: limit: $id"]] : {0 0 1 0}}]
 }
+
+# ---------------------------------------------------------------- case c-no-git-history (issue 40)
+# tests/fixtures/c-no-git-history/README.md (the shared copy, byte for byte, when it is beside the
+# project): the project's tree without its git history, the recorded row mux_hold deleted from
+# spec/met_rows.txt and no reason written; the copy's own `tests/ledger.test -match ledger-6.11`
+# must fail naming why. The tree is the working tree's tracked files (what `git archive HEAD`
+# exports on a clean clone), in a folder outside any repository and in one inside the project's.
+set CNG_FIX [file join $TOP tests fixtures c-no-git-history README.md]
+set CNG_SHARED [file join $TOP .. shared cases c-no-git-history README.md]
+set NOREPO [file join [expr {[info exists env(TMPDIR)] ? $env(TMPDIR) : "/tmp"}] matchgrid-nohistory-[pid]]
+set NO_MUX_HOLD [list [list spec/met_rows.txt "\nmux_hold\n" "\n"]]
+# the copy's ledger-6.11, run in the copy with PATH `path`: {failed? output}
+proc cng_run {d {path ""}} {
+    set env_path $::env(PATH)
+    if {$path ne ""} { set ::env(PATH) $path }
+    lassign [run [info nameofexecutable] $d/tests/ledger.test -match ledger-6.11] rc out
+    set ::env(PATH) $env_path
+    list [regexp -line {Total\s+\d+\s+Passed\s+0\s+Skipped\s+\d+\s+Failed\s+1$} $out] $out
+}
+# the finding the copy's ledger-6.11 printed as its result ("" when none)
+proc cng_said {out} { expr {[regexp -- {---- Result was:\n(.*?)\n---- Result should have been} $out -> r] ? $r : ""} }
+
+test ledger-8.0 {case c-no-git-history: the fixture is the case's README (the shared copy byte for byte when it is there); it names the test and the row} -body {
+    set same [expr {[file exists $CNG_SHARED] ? [ledger::slurp $CNG_SHARED] eq [ledger::slurp $CNG_FIX] : 1}]
+    set t [ledger::slurp $CNG_FIX]
+    list $same [regexp {ledger-6\.11} $t] [regexp {`mux_hold`} $t] [expr {"mux_hold" in [ledger::load_met $TOP/spec/met_rows.txt $ROWS]}]
+} -result {1 1 1 1}
+
+test ledger-8.1 {case c-no-git-history: the tree without its history, mux_hold deleted from the record: the copy's ledger-6.11 fails naming why, outside any repository (not a git repository) and inside the project's (not the top of one)} -body {
+    file delete -force $NOREPO $W/nohistory
+    file mkdir $NOREPO $W/nohistory
+    set r {}
+    foreach d [list $NOREPO $W/nohistory] {
+        tree_copy $d
+        edit_copy $d "" $NO_MUX_HOLD
+        lassign [cng_run $d] failed out
+        lappend r $failed [cng_said $out]
+    }
+    file delete -force $NOREPO
+    list [lindex $r 0] [regexp {^the history of spec/met_rows.txt cannot be read \('[^']*matchgrid-nohistory-\d+' is not a git repository: fatal: not a git repository[^\n]*\): the rows once recorded as met cannot be compared$} [lindex $r 1]] \
+        [lindex $r 2] [regexp {^the history of spec/met_rows.txt cannot be read \('[^']*/nohistory' is not the top of a git repository \(git answers for '[^']*'\)\): the rows} [lindex $r 3]]
+} -result {1 1 1 1}
+
+test ledger-8.2 {case c-no-git-history in a clone: mux_hold deleted fails naming mux_hold, and with git not on PATH fails naming that; the clone unchanged passes} -body {
+    set d $W/nohistory_clone
+    cbl_copy $d "" {}
+    lassign [cng_run $d] f0 o0
+    edit_copy $d "" $NO_MUX_HOLD
+    lassign [cng_run $d] f1 o1
+    file mkdir $W/nogit_bin
+    lassign [cng_run $d $W/nogit_bin] f2 o2
+    list $f0 [regexp -line {Failed\s+0$} $o0] $f1 [regexp {^mux_hold: recorded as met in spec/met_rows.txt up to commit [0-9a-f]{10}, not recorded now and not named under 'Rows given up'} [cng_said $o1]] \
+        $f2 [cng_said $o2]
+} -result {0 1 1 1 1 {the history of spec/met_rows.txt cannot be read (git is not on PATH): the rows once recorded as met cannot be compared}}
+
+test ledger-8.3 {record_violations: a row given up with its reason is no finding; a section 13 without its "Rows given up" line, a record never committed, a shallow clone and a git error (a version's object missing) are findings naming why} -body {
+    set d $W/record_repo
+    file delete -force $d
+    file mkdir $d/spec
+    git_q $d init -q
+    spit $d/spec/met_rows.txt "npn_vce\nmux_hold # a comment\n"
+    git_q $d add spec/met_rows.txt
+    git_q $d commit -q -m "two rows met"
+    spit $d/spec/met_rows.txt "npn_vce\n"
+    set md [ledger::slurp $TOP/docs/spec.md]
+    spit $W/given.md [regsub -line {^Rows given up (\([^)]*\)): .*$} $md {Rows given up \1: `mux_hold` (a design change gives it up).}]
+    spit $W/noline.md [regsub -line {^Rows given up .*$} $md ""]
+    set a [ledger::record_violations {npn_vce} $d]
+    set b [ledger::record_violations {npn_vce} $d $W/given.md]
+    set c [ledger::record_violations {npn_vce mux_hold} $d $W/noline.md]
+    # never committed
+    set e $W/record_empty
+    file delete -force $e; file mkdir $e; git_q $e init -q
+    spit $e/README "no record here\n"; git_q $e add README; git_q $e commit -q -m "a file"
+    set n [ledger::record_violations {} $e]
+    # shallow: the last commit only
+    set s $W/record_shallow
+    file delete -force $s
+    git_q $d commit -q -a -m "mux_hold given up"
+    exec git clone -q --depth 1 file://$d $s 2>@1
+    set sh [ledger::record_violations {npn_vce} $s]
+    set hs [ledger::history_violations $ROWS $s]
+    # a git error: the first version's object gone
+    set g $W/record_broken
+    file delete -force $g
+    exec git clone -q --no-local $d $g 2>@1
+    # loose objects (unpack-objects skips those already in a pack, so the pack goes first)
+    foreach p [glob $g/.git/objects/pack/*.pack] {
+        file rename $p $W/record_broken.pack
+        file delete {*}[glob $g/.git/objects/pack/*]
+        set fh [open $W/record_broken.pack rb]; exec git -C $g unpack-objects -q <@ $fh; close $fh
+    }
+    set blob [git_q $g rev-parse HEAD~1:spec/met_rows.txt]
+    file delete $g/.git/objects/[string range $blob 0 1]/[string range $blob 2 end]
+    set ge [ledger::record_violations {npn_vce} $g]
+    list [regexp {^mux_hold: recorded as met in spec/met_rows.txt up to commit [0-9a-f]{10}, not recorded now} [lindex $a 0]] [llength $a] $b \
+        [regexp {^no 'Rows given up' line in section 13 of .*noline.md$} [lindex $c 0]] \
+        [regexp {cannot be read \(no committed version of spec/met_rows.txt in '[^']*record_empty'\)} [lindex $n 0]] \
+        [regexp {cannot be read \('[^']*record_shallow' is a shallow clone: its history is cut short} [lindex $sh 0]] \
+        [regexp {^the history of spec/ledger.tcl cannot be read \('[^']*record_shallow' is a shallow clone} [lindex $hs 0]] \
+        [regexp {cannot be read \(git show [0-9a-f]+:spec/met_rows.txt in '[^']*record_broken' failed: [^)]+\)} [lindex $ge 0]]
+} -result {1 1 {} 1 1 1 1 1}
 
 cleanupTests

@@ -68,12 +68,16 @@ met lives; `make release` refuses while it holds a row. `spec/met_rows.txt` reco
 main: a recorded row that a run does not meet (NOT MET, or NOT MEASURED) fails `make ledger` and
 with it `make test` and CI (one more failure on the closing line). A row that was never met stands
 in the unmet list only; a row that a change makes MET is named "newly met" and is recorded in that
-change. Before it judges anything, `make ledger` holds every limit to the specification: a brief
+change. A row leaves the record only with its reason under "Rows given up" in `docs/spec.md`
+section 13: `tests/ledger.test` (ledger-6.11) reads every committed version of the record and fails
+on a row removed without one, and fails too when it cannot read that history. Before it judges anything, `make ledger` holds every limit to the specification: a brief
 row's first figure to the brief's own words, every row's first figure and limit in force to the
 table of `docs/spec.md` section 13, and each first figure to the one the row was first committed
 with (the git history of `spec/ledger.tcl`). A number moved in the ledger, in that table or in both
 fails the run unless it is a revision that follows the rule (once, by a factor of 2 at most, its
-reason in `docs/spec.md`); so does a history that cannot be read (no git, no repository).
+reason in `docs/spec.md`); so does a history that cannot be read (no git, no repository, a
+folder inside another repository, a shallow clone, a git error). The suite therefore runs in a
+full clone; an export of the tree (`git archive`) fails these checks, naming why.
 
 ## Every figure twice
 

@@ -326,7 +326,8 @@ bench tests leave a failed limit on a ledger quantity to the ledger (`ledger::fo
 for a row never met it stands in the unmet list; for a recorded row it fails the run there. A row
 that a change makes MET is printed "newly met" and is recorded in the same change; a row leaves
 the record only with its reason written here, in the list below (tests/ledger.test reads the
-record's git history and fails on a row removed without one).
+record's git history and fails on a row removed without one; it fails too, naming why, when that
+history cannot be read: no git, no repository, a shallow clone or a git error).
 
 Rows given up (once recorded as met, removed from spec/met_rows.txt): none.
 
