@@ -142,6 +142,8 @@ proc moved {rows side f} {
 }
 # the ids named by messages matching `glob` (first word before ':')
 proc named {msgs glob} { lsort -unique [lmap m [lsearch -all -inline -glob $msgs $glob] { lindex [split $m :] 0 }] }
+# a scratch folder outside any repository (under TMPDIR): matchgrid-<name>-<pid>
+proc outside_repo {name} { file join [expr {[info exists ::env(TMPDIR)] ? $::env(TMPDIR) : "/tmp"}] matchgrid-$name-[pid] }
 proc git_q {dir args} { exec git -C $dir -c user.name=matchgrid -c user.email=ci@matchgrid.invalid -c commit.gpgsign=false {*}$args 2>@1 }
 
 test ledger-2.5 {the project's ledger: every row's figures are the specification's (brief, docs/spec.md section 13's table, the committed figures); flow/ledger.tcl -check 1 says so and exits 0} -body {
@@ -234,7 +236,7 @@ test ledger-2.11 {a history that cannot be read is a finding, naming why: a tree
     file mkdir $W/norepo $W/empty_repo
     set a [ledger::history_violations $ROWS $W/norepo]
     # the same tree outside any repository
-    set out [file join [expr {[info exists env(TMPDIR)] ? $env(TMPDIR) : "/tmp"}] matchgrid-norepo-[pid]]
+    set out [outside_repo norepo]
     file mkdir $out
     set a2 [ledger::history_violations $ROWS $out]
     file delete -force $out
@@ -625,7 +627,7 @@ foreach c $CBL {
 # exports on a clean clone), in a folder outside any repository and in one inside the project's.
 set CNG_FIX [file join $TOP tests fixtures c-no-git-history README.md]
 set CNG_SHARED [file join $TOP .. shared cases c-no-git-history README.md]
-set NOREPO [file join [expr {[info exists env(TMPDIR)] ? $env(TMPDIR) : "/tmp"}] matchgrid-nohistory-[pid]]
+set NOREPO [outside_repo nohistory]
 set NO_MUX_HOLD [list [list spec/met_rows.txt "\nmux_hold\n" "\n"]]
 # the copy's ledger-6.11, run in the copy with PATH `path`: {failed? output}
 proc cng_run {d {path ""}} {
